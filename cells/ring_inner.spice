@@ -1,0 +1,122 @@
+* ring_inner: starved five-stage ring cell, last stage strapped
+.subckt ring_inner vc_ring vmid ib_ring band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5 fine6
++ seg1 seg2 seg3 seg4 seg5 seg6 seg7 out tap vdd vss
+
+* reference leg, 10 uA from bias_gen
+* m scales a kit device and mult only its mismatch, so multiples carry both
+* 128 DAC units in parallel, so one unit mirrors the 78 nA fine step
+XMref ib_ring ib_ring vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=128 mult=128 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* V-to-I against the middle tap
+* split tails of 8 x Iref, so the pair stays linear over the outer window
+XMta sa ib_ring vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=1024 mult=1024 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtb sb ib_ring vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=1024 mult=1024 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* wide pair, so 2/gm stays small against the degeneration
+XMa vdd vc_ring sa vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 m=2 mult=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XMb fold vmid sb vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 m=2 mult=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
+* degeneration sets Kvco from a res_high_po ratio with bias_gen
+XRdeg sa sb vss sky130_fd_pr__res_high_po_0p69 l=10
+
+* PMOS reference for the folding source and the DAC
+XMrn pref ib_ring vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=128 mult=128 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrp pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=128 mult=128 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* folding source, tail plus a fixed share of 560 units
+* The ring frequency goes about as the square root of its current, so the
+* fixed share is held to 560 units for at least 21 % of fine range each side
+* of mid-code (1024 units of DAC on top of it).
+XMfold fold pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=1584 mult=1584 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* fine DAC, seven binary bits and seven equal segments of 128 units
+* PMOS units with NMOS switches, because the fold node sits near 0.7 V
+XMf0 df0 pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSf0 fold fine0 df0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMf1 df1 pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSf1 fold fine1 df1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMf2 df2 pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSf2 fold fine2 df2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMf3 df3 pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSf3 fold fine3 df3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMf4 df4 pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSf4 fold fine4 df4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMf5 df5 pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=32 mult=32 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSf5 fold fine5 df5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMf6 df6 pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=64 mult=64 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSf6 fold fine6 df6 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMs1 ds1 pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=128 mult=128 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSs1 fold seg1 ds1 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
+XMs2 ds2 pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=128 mult=128 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSs2 fold seg2 ds2 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
+XMs3 ds3 pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=128 mult=128 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSs3 fold seg3 ds3 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
+XMs4 ds4 pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=128 mult=128 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSs4 fold seg4 ds4 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
+XMs5 ds5 pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=128 mult=128 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSs5 fold seg5 ds5 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
+XMs6 ds6 pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=128 mult=128 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSs6 fold seg6 ds6 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
+XMs7 ds7 pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=128 mult=128 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSs7 fold seg7 ds7 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
+
+* summing diode, V-to-I plus DAC
+* 13 bank units, so the top band still reaches 620 MHz at the slow corner
+XMsum fold fold vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=13 mult=13 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* band bank, 2 units always on plus 1, 2 and 4 switched
+* the ring frequency goes about as the square root of its current, so
+* bands step from 1.22 apart at the bottom to 1.06 at the top
+XMbase pmaster fold vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMb0 db0 fold vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSb0 pmaster band0 db0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMb1 db1 fold vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSb1 pmaster band1 db1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMb2 db2 fold vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSb2 pmaster band2 db2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
+
+* ring masters, five times a starving device in area at its W/L
+XMpm pmaster pmaster vdd vdd sky130_fd_pr__pfet_01v8 w=44.7 l=1.12 ad=13 as=13 pd=90 ps=90
+XMpn nmaster pmaster vdd vdd sky130_fd_pr__pfet_01v8 w=44.7 l=1.12 ad=13 as=13 pd=90 ps=90
+XMnm nmaster nmaster vss vss sky130_fd_pr__nfet_01v8 w=22.4 l=2.24 ad=6.5 as=6.5 pd=45 ps=45
+
+* stages 1 to 4, starved unit inverters
+* starving devices of 10 um2 at twice minimum length or more, for flicker
+XP1s vp1 pmaster vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XP1 n1 out vp1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN1 n1 out vn1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN1s vn1 nmaster vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XP2s vp2 pmaster vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XP2 n2 n1 vp2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN2 n2 n1 vn2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN2s vn2 nmaster vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XP3s vp3 pmaster vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XP3 tap n2 vp3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN3 tap n2 vn3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN3s vn3 nmaster vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XP4s vp4 pmaster vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XP4 n4 tap vp4 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN4 n4 tap vn4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN4s vn4 nmaster vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+
+* last stage, two unit inverters sized for half a met3 line each
+XP5as vp5a pmaster vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 m=4 mult=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XP5a out n4 vp5a vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XN5a out n4 vn5a vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XN5as vn5a nmaster vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=4 mult=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XP5bs vp5b pmaster vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 m=4 mult=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XP5b out_b n4 vp5b vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XN5b out_b n4 vn5b vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XN5bs vn5b nmaster vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=4 mult=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
+
+* strap between the two last-stage outputs
+Rstrap out_b out 0.5
+
+* wire loads
+Cw1 n1 vss 2f
+Cw2 n2 vss 2f
+Cw3 tap vss 3f
+Cw4 n4 vss 4f
+Cw5 out vss 6f
+Cw5b out_b vss 2f
+Cwb pmaster vss 20f
+Cwn nmaster vss 20f
+.ends ring_inner

@@ -1,0 +1,124 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches" / "pump"))
+
+import admittance  # noqa: E402
+import charge  # noqa: E402
+import currents  # noqa: E402
+import tail  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+# current sweeps
+
+def test_sweep_read():
+    up = currents.read_sweep(CASES / "pump_sweep_up.txt")
+    assert up[1] == (pytest.approx(1.15), pytest.approx(16.347e-6))
+    assert len(up) == 3
+
+
+@pytest.mark.parametrize("name", ["pump_sweep_ragged.txt", "no_such_sweep.txt"])
+def test_sweep_garbled_or_missing_fails(name):
+    with pytest.raises(ValueError):
+        currents.read_sweep(CASES / name)
+
+
+def test_mismatch_worst_point():
+    up = currents.read_sweep(CASES / "pump_sweep_up.txt")
+    down = currents.read_sweep(CASES / "pump_sweep_down.txt")
+    # worst at 0.9 V: 16.423 against 16.109
+    assert currents.mismatch(up, down) == pytest.approx(31.4 / 16.266, rel=1e-3)
+
+
+def test_mismatch_either_side_larger():
+    up = [(1.0, 10e-6), (1.2, 12e-6)]
+    down = [(1.0, -12e-6), (1.2, -10e-6)]
+    assert currents.mismatch(up, down) == pytest.approx(2 / 11 * 100)
+    assert currents.mismatch([(1.0, 12e-6), (1.2, 10e-6)], [(1.0, -10e-6), (1.2, -12e-6)]) == pytest.approx(2 / 11 * 100)
+
+
+def test_mismatch_swapped_sign_fails():
+    up = currents.read_sweep(CASES / "pump_sweep_up.txt")
+    down = currents.read_sweep(CASES / "pump_sweep_down.txt")
+    with pytest.raises(ValueError):
+        currents.mismatch(down, up)
+
+
+# net charge
+
+def test_charge_log_parsed():
+    values = charge.parse((CASES / "pump_charge_log.txt").read_text())
+    assert values["qnet"] == pytest.approx(2.17e-16)
+    assert values["dnwidth"] == pytest.approx(225.6e-12)
+    assert values["upwidth"] == pytest.approx(246.8e-12)
+
+
+def test_charge_log_missing_value_fails():
+    with pytest.raises(ValueError):
+        charge.parse((CASES / "pump_charge_log_failed.txt").read_text())
+
+
+def test_zero_crossing_and_slope_of_a_line():
+    # 16 uA per ns of offset with a 20 ps lead: charge = 16e-6 * (offset + 20 ps)
+    offsets = list(range(-400, 401, 50))
+    charges = [16e-6 * (x + 20) * 1e-12 for x in offsets]
+    assert charge.zero_crossing(offsets, charges) == pytest.approx(-20)
+    assert charge.slope(offsets, charges) * 1e18 == pytest.approx(16)
+
+
+def test_zero_crossing_order_free():
+    offsets = [100, -100, 0]
+    charges = [1.92e-15, -1.28e-15, 0.32e-15]
+    assert charge.zero_crossing(offsets, charges) == pytest.approx(-20)
+
+
+def test_zero_crossing_none_or_many_fails():
+    with pytest.raises(ValueError):
+        charge.zero_crossing([-100, 0, 100], [1e-15, 2e-15, 3e-15])
+    with pytest.raises(ValueError):
+        charge.zero_crossing([-100, 0, 100], [1e-15, -1e-15, 1e-15])
+
+
+# tail charge
+
+def test_edge_charge_removes_flat_current():
+    values = {"ton": 1e-9, "toff": 2e-9, "ion": 16e-6, "qpulse": 14e-15, "qtail": 3e-15}
+    assert tail.edge_charge(values) == pytest.approx(1e-15)
+    down = {"ton": 1e-9, "toff": 2e-9, "ion": -16e-6, "qpulse": -15e-15, "qtail": -2e-15}
+    assert tail.edge_charge(down) == pytest.approx(-1e-15)
+
+
+def test_edge_charge_reversed_gate_fails():
+    with pytest.raises(ValueError):
+        tail.edge_charge({"ton": 2e-9, "toff": 1e-9, "ion": 16e-6, "qpulse": 0, "qtail": 0})
+
+
+def test_turn_off_mismatch_signs():
+    assert tail.mismatch(15e-15, -23e-15) == pytest.approx(-8e-15)
+    assert tail.mismatch(23e-15, -15e-15) == pytest.approx(8e-15)
+    with pytest.raises(ValueError):
+        tail.mismatch(-15e-15, 23e-15)
+
+
+# loop filter
+
+def test_filter_fit_recovers_values():
+    frequency = np.logspace(3, 10, 71)
+    measured = admittance.admittance(frequency, 18e3, 36e-12, 1.9e-12)
+    r1, c1, c2, worst = admittance.fit(frequency, measured)
+    assert r1 == pytest.approx(18e3, rel=1e-4)
+    assert c1 == pytest.approx(36e-12, rel=1e-4)
+    assert c2 == pytest.approx(1.9e-12, rel=1e-4)
+    assert worst < 1e-6
+
+
+def test_filter_table_garbled_or_missing_fails():
+    for name in ("pump_admittance_ragged.txt", "no_such_table.txt"):
+        with pytest.raises(ValueError):
+            admittance.read_admittance(CASES / name)
