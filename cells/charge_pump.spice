@@ -2,20 +2,30 @@
 
 .subckt charge_pump up upb dn dnb vc ib_pump trim0 trim1 vdd vss
 
-* Current units are 4 uA. The N unit is 3/3 and the P unit 6/1.5, so both
+* Current units are 4 uA. The N unit is 3.9/2.3 and the P unit 6/1.5, so both
 * sources have the same gate area and about the same overdrive, which makes
 * their channel charge and turn-off tails equal.
 
+* The references carry a fixed 16 uA while the output switches carry the
+* trimmed current. Their replica switches therefore narrow as the trim rises,
+* so that the reference sees the same switch drop as the output at each code.
+
 * down reference
-XMD ib_pump ib_pump sd vss sky130_fd_pr__nfet_01v8 w=3 l=3 mult=4 m=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ four N units take the 16 uA input
-XMDS sd vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of the closed down switch
+XMD ib_pump ib_pump sd vss sky130_fd_pr__nfet_01v8 w=3.9 l=2.3 mult=4 m=4 ad=1.131 as=1.131 pd=8.38 ps=8.38 $ four N units take the 16 uA input
+XMDS sd vdd vss vss sky130_fd_pr__nfet_01v8 w=1.333 l=0.15 ad=0.3866 as=0.3866 pd=3.246 ps=3.246 $ replica of the closed down switch at trim 3
+XMDS1 sd trim1_n vss vss sky130_fd_pr__nfet_01v8 w=0.667 l=0.15 ad=0.1934 as=0.1934 pd=1.914 ps=1.914 $ a third of the switch, on at trim 0 and 1
+XMDS0 sd trim0_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.236 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lengthened to about an eighth of the switch, on at trim 0 and 2
 XCBN ib_pump vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mult=1 m=1 $ 1 pF holds vbn against channel charge of the sources
 
 * up reference
-XMNB vbp ib_pump sb vss sky130_fd_pr__nfet_01v8 w=3.1 l=3 mult=4 m=4 ad=0.9 as=0.9 pd=6.78 ps=6.78 $ 3 % wide, makes up for its low drain and centres up on down
-XMNBS sb vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of the closed down switch
+XMNB vbp ib_pump sb vss sky130_fd_pr__nfet_01v8 w=4.06 l=2.3 mult=4 m=4 ad=1.177 as=1.177 pd=8.7 ps=8.7 $ 4 % wide, makes up for its low drain and centres up on down
+XMNBS sb vdd vss vss sky130_fd_pr__nfet_01v8 w=1.333 l=0.15 ad=0.3866 as=0.3866 pd=3.246 ps=3.246 $ same as XMDS
+XMNBS1 sb trim1_n vss vss sky130_fd_pr__nfet_01v8 w=0.667 l=0.15 ad=0.1934 as=0.1934 pd=1.914 ps=1.914 $ same as XMDS1
+XMNBS0 sb trim0_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.236 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as XMDS0
 XMPD vbp vbp spd vdd sky130_fd_pr__pfet_01v8 w=6 l=1.5 mult=4 m=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ four P units
-XMPDS spd vss vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ replica of the closed up switch
+XMPDS spd vss vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of the closed up switch at trim 3
+XMPDS1 spd trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a third of the switch, on at trim 0 and 1
+XMPDS0 spd trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ about an eighth of the switch, on at trim 0 and 2
 XCBP vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mult=1 m=1 $ 1 pF, same as XCBN so both gates see the same kick
 
 * trim decode
@@ -35,9 +45,9 @@ XMGP1 gp1 trim1_n vbp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.12
 XMGP1X gp1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the units off
 
 * down source
-XMN vc ib_pump sn vss sky130_fd_pr__nfet_01v8 w=3 l=3 mult=3 m=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three fixed units, 0.75 of 16 uA
-XMN0 vc gn0 sn vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one unit on trim0
-XMN1 vc gn1 sn vss sky130_fd_pr__nfet_01v8 w=3 l=3 mult=2 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two units on trim1
+XMN vc ib_pump sn vss sky130_fd_pr__nfet_01v8 w=3.9 l=2.3 mult=3 m=3 ad=1.131 as=1.131 pd=8.38 ps=8.38 $ three fixed units, 0.75 of 16 uA
+XMN0 vc gn0 sn vss sky130_fd_pr__nfet_01v8 w=3.9 l=2.3 ad=1.131 as=1.131 pd=8.38 ps=8.38 $ one unit on trim0
+XMN1 vc gn1 sn vss sky130_fd_pr__nfet_01v8 w=3.9 l=2.3 mult=2 m=2 ad=1.131 as=1.131 pd=8.38 ps=8.38 $ two units on trim1
 XMSN sn dn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast turn-on of the source node, 5 mV drop
 
 * up source
@@ -50,34 +60,34 @@ XMSP sp upb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 
 * An open source node is pulled straight to the vc replica, so the source
 * turns off through the clamp and not by draining its own node into vc. Held
 * at vc the source has almost no drain-source voltage, so it barely leaks.
-XMCNN sn dnb replica vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ lifts sn past the overdrive within tens of ps
+XMCNN sn dnb replica vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lifts sn past the overdrive within tens of ps
 XMCNP sn dn replica vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ finishes the swing near the top of the window
 XMCPN sp upb replica vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ finishes the swing near the bottom of the window
-XMCPP sp up replica vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drops sp past the overdrive within tens of ps
+XMCPP sp up replica vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drops sp past the overdrive, sized with XMCNN to balance the turn-off charge
 
 * bias-line dummies
 * Each source array has a dummy copy, switched the other way with its drain
 * on a rail. The dummy's channel forms as the main one vanishes, so the bias
 * gates keep their charge and a short pulse gets its full current.
-XMNX vdd ib_pump snx vss sky130_fd_pr__nfet_01v8 w=3 l=3 mult=3 m=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of XMN
-XMNX0 vdd gn0 snx vss sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of XMN0
-XMNX1 vdd gn1 snx vss sky130_fd_pr__nfet_01v8 w=3 l=3 mult=2 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of XMN1
+XMNX vdd ib_pump snx vss sky130_fd_pr__nfet_01v8 w=3.9 l=2.3 mult=3 m=3 ad=1.131 as=1.131 pd=8.38 ps=8.38 $ copy of XMN
+XMNX0 vdd gn0 snx vss sky130_fd_pr__nfet_01v8 w=3.9 l=2.3 ad=1.131 as=1.131 pd=8.38 ps=8.38 $ copy of XMN0
+XMNX1 vdd gn1 snx vss sky130_fd_pr__nfet_01v8 w=3.9 l=2.3 mult=2 m=2 ad=1.131 as=1.131 pd=8.38 ps=8.38 $ copy of XMN1
 XMSNX snx dnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of XMSN
-XMCNXN snx dn replica vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ copy of XMCNN
+XMCNXN snx dn replica vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of XMCNN
 XMCNXP snx dnb replica vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ copy of XMCNP
 XMPX vss vbp spx vdd sky130_fd_pr__pfet_01v8 w=6 l=1.5 mult=3 m=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy of XMP
 XMPX0 vss gp0 spx vdd sky130_fd_pr__pfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy of XMP0
 XMPX1 vss gp1 spx vdd sky130_fd_pr__pfet_01v8 w=6 l=1.5 mult=2 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy of XMP1
 XMSPX spx up vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy of XMSP
 XMCPXN spx up replica vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ copy of XMCPN
-XMCPXP spx upb replica vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of XMCPP
+XMCPXP spx upb replica vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of XMCPP
 
 * vc replica follower
 XMF1 fx vc ft vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair, long enough for a few mV offset
 XMF2 replica replica ft vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair
 XMF3 fx fx vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide load, low source-gate drop keeps XMF1 saturated at the window top
 XMF4 replica fx vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ mirror load
-XMFT ft ib_pump vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 mult=2 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two N units, 8 uA, sinks the clamp charge of a run of up pulses
+XMFT ft ib_pump vss vss sky130_fd_pr__nfet_01v8 w=3.9 l=2.3 mult=2 m=2 ad=1.131 as=1.131 pd=8.38 ps=8.38 $ two N units, 8 uA, sinks the clamp charge of a run of up pulses
 XCREPLICA replica vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mult=2 m=2 $ 2 pF takes each clamp kick at about 10 mV, and sets the follower's dominant pole
 
 * wire loads

@@ -61,7 +61,8 @@ XMRP4 reset_n dn_latch vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 a
 
 * reset delay and hold
 * One weak inverter and the NOR stretch the reset so that up and dn overlap
-* by about 230 ps, which clears the dead zone. hold forces the reset on.
+* by about 210 ps at the typical corner, which clears the dead zone. hold
+* forces the reset on.
 XMD1N reset_d1 reset_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak stage, one of the two delay stages
 XMD1P reset_d1 reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ weak stage
 XMDN1 reset_late reset_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fast fall starts the reset
@@ -71,7 +72,10 @@ XMDP2 reset_p hold vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.
 
 * up outputs
 * The pass gate in the upb branch stands in for one inverter, so up and upb
-* switch together and upb and dn reach the pump switches at the same time.
+* switch together. The upb driver differs from the dnb driver on purpose.
+* The up source node swings from the vc replica to vdd through a PMOS switch
+* and needs a different lead than the down source, so XMQUDN and XMQUDP are
+* sized on the charge bench for equal up and down charge at zero offset.
 XMQUAN up_a up_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives two branches
 XMQUAP up_a up_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ drives two branches
 XMQUBN up_b up_a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matched to the pass gate
@@ -80,11 +84,11 @@ XMQUCN up up_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 XMQUCP up up_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the switch and clamp gates
 XMQUTN up_t vdd up_a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ always-on pass, delay of one inverter
 XMQUTP up_t vss up_a vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ always-on pass
-XMQUDN upb up_t vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ strong fall, turns its switch on with the inverter branch
-XMQUDP upb up_t vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak rise, turns its switch off with the inverter branch
+XMQUDN upb up_t vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ set with XMQUDP for equal up and down charge at zero offset
+XMQUDP upb up_t vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the up switch and the dummy clamp
 
 * down outputs
-* Same structure as the up side, which keeps dn in step with upb.
+* Same structure as the up side.
 XMQDAN dn_a dn_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives two branches
 XMQDAP dn_a dn_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ drives two branches
 XMQDBN dn_b dn_a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matched to the pass gate
@@ -93,8 +97,8 @@ XMQDCN dn dn_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 XMQDCP dn dn_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the switch and clamp gates
 XMQDTN dn_t vdd dn_a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ always-on pass, delay of one inverter
 XMQDTP dn_t vss dn_a vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ always-on pass
-XMQDDN dnb dn_t vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ strong fall, turns its switch on with the inverter branch
-XMQDDP dnb dn_t vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak rise, turns its switch off with the inverter branch
+XMQDDN dnb dn_t vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ strong fall, dummy switch off as dn rises
+XMQDDP dnb dn_t vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak rise, dummy switch back on after dn falls
 
 * wire loads
 CWREFN ref_n vss 1f

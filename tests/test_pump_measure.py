@@ -122,3 +122,15 @@ def test_filter_table_garbled_or_missing_fails():
     for name in ("pump_admittance_ragged.txt", "no_such_table.txt"):
         with pytest.raises(ValueError):
             admittance.read_admittance(CASES / name)
+
+
+def test_slope_far_and_near_of_a_kinked_curve():
+    # 20 fC/ns within 50 ps of zero, 16 fC/ns outside
+    offsets = list(range(-400, 401, 50))
+    def q(x):
+        if abs(x) <= 50:
+            return 20e-18 * x
+        return (16e-18 * (abs(x) - 50) + 20e-18 * 50) * (1 if x > 0 else -1)
+    charges = [q(x) for x in offsets]
+    assert charge.slope(offsets, charges, span=50.0) * 1e18 == pytest.approx(20)
+    assert charge.far_slope(offsets, charges) * 1e18 == pytest.approx(16)

@@ -12,6 +12,7 @@ Cpad ref_clk 0 5f
 
 Xref ref_clk ref vbuf 0 ref_buffer
 Cpfd ref 0 10f
+Cwire_ref ref 0 5f
 
 .control
 set wr_singlescale

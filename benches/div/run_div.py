@@ -17,7 +17,7 @@ import counting  # noqa: E402
 import edges  # noqa: E402
 import spice  # noqa: E402
 
-DIVIDERS = ["div2_tspc", "div456"]
+DIVIDERS = ["divider_tap", "div2_tspc", "div456"]
 PINS = {4: (0, 0), 5: (1, 0), 6: (0, 1)}
 RING_600 = 600e6
 REF = 50e6

@@ -112,6 +112,17 @@ def zero_crossing(offsets, charges):
 def slope(offsets, charges, span=200.0):
     """Least-squares slope of charge against offset within +-span of zero offset."""
     points = [(x, q) for x, q in zip(offsets, charges) if abs(x) <= span]
+    return fitted_slope(points)
+
+
+def far_slope(offsets, charges, inner=200.0):
+    """Mean of the slopes fitted separately to the points at or beyond +-inner."""
+    right = [(x, q) for x, q in zip(offsets, charges) if x >= inner]
+    left = [(x, q) for x, q in zip(offsets, charges) if x <= -inner]
+    return 0.5 * (fitted_slope(right) + fitted_slope(left))
+
+
+def fitted_slope(points):
     if len(points) < 2:
         raise ValueError("fewer than two points inside the slope span")
     mean_x = sum(x for x, _ in points) / len(points)
@@ -145,9 +156,13 @@ def main():
     print(table.read_text(), end="")
     crossing = zero_crossing(offsets, charges)
     gain = slope(offsets, charges)
+    near = slope(offsets, charges, span=50.0)
+    far = far_slope(offsets, charges)
     print(f"pump.corner {args.corner}")
     print(f"pump.zero_crossing_ps {crossing:.1f}")
     print(f"pump.charge_slope_fc_per_ns {gain * 1e18:.3f}")
+    print(f"pump.charge_slope_near_fc_per_ns {near * 1e18:.3f}")
+    print(f"pump.charge_slope_far_fc_per_ns {far * 1e18:.3f}")
 
 
 if __name__ == "__main__":

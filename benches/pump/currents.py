@@ -20,8 +20,8 @@ DECK = """pump currents {state} trim {trim}
 .options method=trap
 .option seed=1
 
-* ideal 16 uA standing in for bias_gen's ib_pump mirror
-IB vdd ib 16u
+* ideal current standing in for bias_gen's ib_pump mirror
+IB vdd ib {ib_ua}u
 VDD vdd 0 {{vdd}}
 VVC vc 0 {{0.64*vdd}}
 VUP up 0 {{{up}*vdd}}
@@ -44,15 +44,15 @@ wrdata {out} icurrent
 """
 
 
-def sweep(corner, state, trim, workdir):
+def sweep(corner, state, trim, workdir, ib_ua=16.0):
     """Current out of the pump into vc (positive charges vc) over the window."""
-    workdir = Path(workdir) / f"{corner}_{state}_t{trim}"
+    workdir = Path(workdir) / f"{corner}_{state}_t{trim}_{ib_ua:g}ua"
     workdir.mkdir(parents=True, exist_ok=True)
     header = spice.header_for(corner, workdir)
     up, upb, dn, dnb = STATES[state]
     vdd = spice.corner_settings(corner)["vdd"]
     lo, hi = WINDOW[0] * vdd, WINDOW[1] * vdd
-    deck = DECK.format(state=state, trim=trim, header=header,
+    deck = DECK.format(state=state, trim=trim, header=header, ib_ua=ib_ua,
                        cell=spice.cell_files(["charge_pump"])[0],
                        up=up, upb=upb, dn=dn, dnb=dnb, trim0=trim & 1, trim1=trim >> 1,
                        lo=f"{lo:.6f}", hi=f"{hi:.6f}", step=f"{(hi - lo) / (POINTS - 1):.6f}",
@@ -99,14 +99,14 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--trim", type=int, default=1, choices=range(4))
+    parser.add_argument("--ib-ua", type=float, default=16.0, help="current into ib_pump")
     parser.add_argument("--out", default="build/pump")
     args = parser.parse_args()
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    up = sweep(args.corner, "up", args.trim, out / "currents")
-    down = sweep(args.corner, "down", args.trim, out / "currents")
-    off = sweep(args.corner, "off", args.trim, out / "currents")
-    table = out / f"currents_{args.corner}_t{args.trim}.csv"
+    up, down, off = (sweep(args.corner, state, args.trim, out / "currents", args.ib_ua)
+                     for state in ("up", "down", "off"))
+    table = out / f"currents_{args.corner}_t{args.trim}_{args.ib_ua:g}ua.csv"
     with open(table, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["vc_v", "up_ua", "down_ua", "off_na"])

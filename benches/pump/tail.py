@@ -52,7 +52,7 @@ XLF vcf 0 loop_filter
 tran {step} {stop} 0 {step}
 meas tran ton when v({gate})={half_vdd} td={start} {onset}=1
 meas tran toff when v({gate})={half_vdd} td={start} {direction}=1
-meas tran ion find i(vam) at={{toff-100p}}
+meas tran ion avg i(vam) from={{ton+400p}} to={{toff-250p}}
 meas tran qtail integ i(vam) from=toff to={{toff+{window}}}
 meas tran qpulse integ i(vam) from={start} to=toff
 .endc

@@ -28,7 +28,7 @@ The two counter flops and the ratio flops are TSPC. Their outputs dip at a clock
 
 ## ref_buffer
 
-Four inverters, the middle two with 0.525 µm channels. We trimmed that length to match the feedback path at the typical corner. Both paths are chains of static and dynamic gates of the same kit devices, so they follow each other over the corners.
+Four inverters, the middle two with 0.535 µm channels. We trimmed that length to match the feedback path at the typical corner. Both paths are chains of static and dynamic gates of the same kit devices, so they follow each other over the corners.
 
 ## Bench
 
@@ -36,10 +36,10 @@ Four inverters, the middle two with 0.525 µm channels. We trimmed that length t
 
 | Deck | What it drives |
 |---|---|
-| feedback.cir | a pulse through a divider_tap-sized inverter into div2_tspc, div456 and 20 fF on fb |
+| feedback.cir | a pulse with 150 ps edges into divider_tap, then div2_tspc and div456 with the top level's wire loads (20 fF on the tap output, 5 fF on the div2_tspc output) and 20 fF on fb |
 | div456.cir | div456 from an inverter of div2_tspc's output size, ratio pins from logic inverters with a change at a set time |
 | div456_start.cir | div456 from every state of q1 q2 q3, with the ratio register holding the opposite of the pins |
-| ref_buffer.cir | ref_buffer from a 1 kΩ source with 200 ps edges into 10 fF |
+| ref_buffer.cir | ref_buffer from a 1 kΩ source with 200 ps edges into 10 fF of PFD and 5 fF of wire |
 
 | Figure | Meaning |
 |---|---|
@@ -51,3 +51,23 @@ Four inverters, the middle two with 0.525 µm channels. We trimmed that length t
 | delay_div2_ps, delay_div456_ps | clk to div2_tspc output and div456 clock to fb, rising edges at half vdd, 600 MHz ring |
 | delay_feedback_ps, delay_ref_ps | their sum, and ref_clk to ref for rising edges |
 | power_div2_uw, power_div456_uw, power_ref_uw | supply power of each block, 600 MHz ring and ratio 6, or 50 MHz reference |
+| tap_rise_ps | 10 to 90 % rise of the tap output into div2_tspc |
+
+## Results
+
+From `python3 benches/div/run_div.py --corner NAME` at each corner. Every division, ratio change and start-up check passed at all three corners (`div.failures = 0`).
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| div2_tspc clk to out, ps | 251.6 | 329.4 | 197.5 |
+| div456 clk to fb, ps | 298.6 | 393.3 | 235.0 |
+| Feedback path, ps | 550.2 | 722.7 | 432.5 |
+| ref_buffer ref_clk to ref, ps | 548.9 | 715.3 | 415.4 |
+| ref less feedback, ps | -1.4 | -7.4 | -17.2 |
+| Start-up, worst clocks for ratios 4, 5, 6 | 6, 8, 6 | 8, 8, 6 | 6, 6, 6 |
+| div2_tspc power at a 600 MHz ring, µW | 58.0 | 53.5 | 63.1 |
+| div456 power at ratio 6, µW | 33.6 | 31.7 | 36.1 |
+| ref_buffer power at 50 MHz, µW | 6.4 | 6.0 | 7.0 |
+| Tap output rise, 10 to 90 %, ps | 205 | 234 | 187 |
+
+The ratio changes gave 5 5 6 6, 6 6 4 4 and 4 4 4 6 6 at every corner, both 1 ns after an fb edge and half a clock before the load. The tap output rises in about 200 ps rather than 100 ps because the top level puts a 20 fF wire on it, and the divider works with that edge.
