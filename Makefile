@@ -4,7 +4,7 @@ CORNER ?= typical
 ROOT ?= .
 DEPS := build/.deps
 
-.PHONY: all deps build test loop loop-behavioural signoff clean
+.PHONY: all deps build test loop loop-behavioural fine-range signoff clean
 
 all: build test
 
@@ -30,6 +30,11 @@ loop: $(DEPS)
 # behavioural oscillator and dividers around the transistor pump path
 loop-behavioural: $(DEPS)
 	$(PYTHON) benches/loop_behavioural.py --corner $(CORNER) --workdir build/loop_behavioural/$(CORNER)
+
+# fine DAC range of the array in one band (BAND=4 holds 600 MHz at typical)
+BAND ?= 4
+fine-range: $(DEPS)
+	$(PYTHON) benches/fine_range.py --corner $(CORNER) --band $(BAND) --workdir build/fine_range/$(CORNER)
 
 signoff: build
 	signoff run signoff/sdo_clock.toml

@@ -103,10 +103,12 @@ class Bench:
 
     # tuning
 
-    def tune_point(self, band, share):
+    def tune_point(self, band, share, fine=MID_CODE):
         vdd = self.vdd
         name = f"tune_b{band}_{int(round(share * 100))}"
-        levels = code_levels(band, MID_CODE, vdd)
+        if fine != MID_CODE:
+            name += f"_f{fine}"
+        levels = code_levels(band, fine, vdd)
         body = "\n".join([
             f"Vsupply vdd 0 {vdd}",
             *(f"Vsupply_ring{k} vdd_ring{k} 0 {vdd}" for k in range(1, 5)),
@@ -251,7 +253,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
     parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--stop-ns", type=float, default=2000.0)
+    parser.add_argument("--stop-ns", type=float, default=2400.0)
     args = parser.parse_args()
     workdir = args.workdir or f"build/loop/{args.corner}"
     bench = Bench(args.corner, workdir)

@@ -83,11 +83,15 @@ XMCPXN spx up replica vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.12
 XMCPXP spx upb replica vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of XMCPP
 
 * vc replica follower
-XMF1 fx vc ft vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair, long enough for a few mV offset
-XMF2 replica replica ft vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair
-XMF3 fx fx vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide load, low source-gate drop keeps XMF1 saturated at the window top
-XMF4 replica fx vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ mirror load
-XMFT ft ib_pump vss vss sky130_fd_pr__nfet_01v8 w=3.9 l=2.3 mult=2 m=2 ad=1.131 as=1.131 pd=8.38 ps=8.38 $ two N units, 8 uA, sinks the clamp charge of a run of up pulses
+XMF1 fx vc ft vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.6 ps=24.6 $ pair near weak inversion for gm, long for offset
+XMF2 replica replica ft vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.6 ps=24.6 $ pair
+XMF3 fx fx vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ wide load, low source-gate drop keeps XMF1 saturated at the window top
+XMF4 replica fx vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ mirror load
+XMFT ft ib_pump vss vss sky130_fd_pr__nfet_01v8 w=3.9 l=2.3 mult=6 m=6 ad=1.131 as=1.131 pd=8.38 ps=8.38 $ six N units, 24 uA
+* Every switch-off clamp kicks the replica down about 22 mV. At 8 uA the
+* follower recovered with an 18 ns time constant, so the replica sat about
+* 30 mV under vc at each edge and moved with the pulse widths. At 24 uA and
+* the wider pair it recovers within a reference period.
 XCREPLICA replica vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mult=2 m=2 $ 2 pF takes each clamp kick at about 10 mV, and sets the follower's dominant pole
 
 * wire loads

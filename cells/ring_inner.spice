@@ -21,11 +21,11 @@ XRdeg sa sb vss sky130_fd_pr__res_high_po_0p69 l=10
 XMrn pref ib_ring vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=128 mult=128 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMrp pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=128 mult=128 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* folding source, tail plus a fixed share of 560 units
-* The ring frequency goes about as the square root of its current, so the
-* fixed share is held to 560 units for at least 21 % of fine range each side
-* of mid-code (1024 units of DAC on top of it).
-XMfold fold pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=1584 mult=1584 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* folding source, tail plus a fixed share of 420 units
+* The ring frequency goes as the 0.45 power of its current, so the fixed
+* share is held to 420 units for at least 21 % of fine range each side of
+* mid-code (1024 units of DAC on top of it).
+XMfold fold pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=1444 mult=1444 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * fine DAC, seven binary bits and seven equal segments of 128 units
 * PMOS units with NMOS switches, because the fold node sits near 0.7 V
@@ -59,8 +59,8 @@ XMs7 ds7 pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=128 mult=128 ad=0.58 as=
 XSs7 fold seg7 ds7 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
 
 * summing diode, V-to-I plus DAC
-* 13 bank units, so the top band still reaches 620 MHz at the slow corner
-XMsum fold fold vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=13 mult=13 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 12 bank units, so the top band still reaches 620 MHz at the slow corner
+XMsum fold fold vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=12 mult=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * band bank, 2 units always on plus 1, 2 and 4 switched
 * the ring frequency goes about as the square root of its current, so

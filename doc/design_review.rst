@@ -48,7 +48,7 @@ part of the work it comes.
      - misses ramp_unlocks
      - Five comparators on a res_high_po ladder (0.50, 0.56, 0.64, 0.72 and
        0.78 of vdd). Built in window_comparator.
-     - Comparator bench (``make bias-window``); logic bench case not built yet.
+     - Comparator bench (``make bias-comparator``); logic bench case not built yet.
    * - R5
      - Stored codes leave vc off the middle tap, and a preset cannot reset
        C1 behind R1, so relock needs up to 16 %.
@@ -93,10 +93,12 @@ part of the work it comes.
        window absorb 14.5 % against a 20 % ramp, and cal_fail rises.
      - misses ramp_unlocks
      - Fine DAC of ten bits at the same step, with at least 21 % each side
-       of mid-code. Built in the ring cells (fixed share of 560 units under
-       1024 units of DAC).
-     - Not built yet: ring bench fine range, and the model ramp started
-       from the worst band residual in both directions.
+       of mid-code. Built in the ring cells (fixed share of 420 units under
+       1024 units of DAC). The array at typical, band 4, middle tap, gives
+       -29.8 % and +21.7 % about mid-code.
+     - ``make fine-range`` at typical. Not built yet: the ring bench's fine
+       range at every corner and band, and the model ramp started from the
+       worst band residual in both directions.
    * - S2
      - The gain measurement forces vc to the inner-window taps, but the
        preset reached only the middle tap, so Kvco reads zero and pump trim

@@ -84,3 +84,18 @@ def test_slow_header_is_hot_low_supply_and_high_passives(tmp_path):
 def test_unknown_corner_fails(tmp_path):
     with pytest.raises(KeyError):
         spice.write_header("nokit", tmp_path / "h.spice")
+
+
+# fine range
+
+def test_fine_range_is_taken_about_mid_code():
+    import fine_range
+    below, above = fine_range.fine_range({0: 400e6, 512: 500e6, 1023: 610e6})
+    assert below == pytest.approx(0.20)
+    assert above == pytest.approx(0.22)
+
+
+def test_fine_range_with_a_falling_code_fails():
+    import fine_range
+    with pytest.raises(ValueError):
+        fine_range.fine_range({0: 610e6, 512: 500e6, 1023: 400e6})

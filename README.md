@@ -28,7 +28,66 @@ Every figure below comes from the schematic (hand-written SPICE on the kit's
 devices, with junction areas and estimated wire loads); nothing is drawn or
 extracted yet, and the phase-domain model is not written yet.
 
-RESULTS_TABLE
+### Closed loop on transistors
+
+The loop bench (`benches/loop.py`, the `loop` bench of `signoff/sdo_clock.toml`)
+measures the ring array's frequency at the middle tap in all eight bands,
+takes the band nearest 600 MHz, measures that band's tuning curve over the
+window and sets the preset control voltage for 600 MHz from it. It then runs
+the whole transistor deck for 2 µs from the preset codes (fine code at
+mid-code, divide by 12) and that voltage, with the reference edge 1 ns ahead
+of the feedback edge at the PFD. The reference reaches ref_clk from a pulse
+source with 100 ps edges through 1 kΩ, and every clock output drives 100 fF.
+`locked` is 1 when, over the last 20 reference cycles, the feedback-minus-
+reference offset at the PFD moves by less than 20 ps and every ring's mean
+period is within 0.1 % of 1/600 MHz. Static phase error is the size of the
+mean offset over those cycles, and power is the mean power of all five
+supplies over them.
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| band holding 600 MHz, and its frequency at the middle tap (MHz) | 4, 595.2 | 7, 609.6 | 2, 594.2 |
+| Kvco in that band over the inner window (MHz/V) | 385 | 289 | 448 |
+| preset control voltage (V) | 1.1653 | 1.0631 | 1.2235 |
+| locked | 1 | LOCK_SLOW | 1 |
+| offset spread over the last 20 cycles (ps) | 2.99 | SPREAD_SLOW | 1.46 |
+| static phase error (ps) | 24.5 | SPE_SLOW | 7.1 |
+| power in lock (mW) | 5.73 | | |
+| CPU time of the 2 µs lock run (s) | 1130 | 1059 | 1284 |
+
+All figures in this table are from the schematic, made by `make loop
+CORNER=typical` (and `slow`, `fast`) on the netlists of this commit, which is
+also what CI's signoff run repeats. The lock run's CPU time is ngspice's alone;
+the tuning runs before it (twelve 40 ns runs, three at a time) add about
+5 minutes. Every corner's lock run stays under the 30 minutes at which the
+two-run fallback would apply.
+
+![Tuning of the ring array at typical](doc/plots/tuning_typical.png)
+![Lock transient at typical](doc/plots/lock_typical.png)
+
+Both plots are written by `benches/plot_loop.py` from the typical loop run
+above.
+
+### Blocks
+
+| Figure | typical | slow | fast | Run |
+|---|---|---|---|---|
+| pump net charge zero crossing (ps) | 0.2 | -30.3 | 11.1 | `make pump-charge`, `make pump-charge-corners` |
+| pump charge slope within ±200 ps (fC/ns) | 17.9 | 18.1 | 17.8 | same |
+| pump up and down current match over the window (%) | 2.2 | 2.0 | 3.2 | `make pump-currents` |
+| pump leakage, both switches off (nA) | 1.0 | 4.5 | 0.12 | same |
+| ib_pump × R1 (V) | 0.288 | 0.276 | 0.301 | `make bias-gen` |
+| follower offset σ, 40 mismatch samples (mV) | 2.43 | 2.39 | 2.54 | `make bias-follower` |
+| feedback path delay, tap to fb (ps) | 550 | 723 | 433 | `make div-corners` |
+| ref_buffer delay (ps) | 549 | 715 | 415 | same |
+
+These come from the block benches on the schematic, at the corners of the
+locked limits. `doc/pump.md`, `doc/dividers.md` and `doc/bias.md` give the
+rest of each block's figures, with what was not run.
+
+The pump charge bench drives the PFD from ideal-timed inverters and holds vc
+still, so its zero crossing is the pump path's own share of static phase
+error. The loop bench's figure is measured in the closed loop itself.
 
 ## Sign-off
 

@@ -7,9 +7,12 @@ allows before its two-run fallback applies. The four-ring array alone took
 16.6 s for 40 ns.
 
 Fix: the loop decks use ngspice's KLU solver (`.options klu`), which took the
-same pre-run to 28 s. The lock run stops at 2 µs, which the behavioural loop
-showed to be enough: it settled to within 10 ps by 1.29 µs, leaving the 20
-reference cycles of the lock window after settling. The measured CPU time of
+same pre-run to 28 s. The lock run first stopped at 2 µs, which the
+behavioural loop showed to be enough: it settled to within 10 ps by 1.29 µs,
+leaving the 20 reference cycles of the lock window after settling. The
+transistor loop settles more slowly at the slow corner (see
+slow-corner-offset-steps.md), so the lock run now stops at 2.4 µs, which
+costs about a fifth more CPU time. The measured CPU time of
 the transistor run is in the README; if a corner exceeds 30 minutes, the
 two-run fallback (behavioural settling run from `make loop-behavioural`,
 then ten reference cycles on transistors started in lock) takes its place
