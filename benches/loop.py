@@ -79,7 +79,7 @@ def ring_ic(prefix, vdd):
 class Bench:
     def __init__(self, corner, workdir):
         self.corner = corner
-        self.workdir = Path(workdir)
+        self.workdir = Path(workdir).resolve()
         self.workdir.mkdir(parents=True, exist_ok=True)
         self.vdd = float(spice.corner_settings(corner)["vdd"])
         self.header = spice.header_for(corner, self.workdir)

@@ -99,3 +99,12 @@ def test_fine_range_with_a_falling_code_fails():
     import fine_range
     with pytest.raises(ValueError):
         fine_range.fine_range({0: 610e6, 512: 500e6, 1023: 400e6})
+
+
+def test_bench_folder_is_absolute_so_decks_find_their_includes(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    bench = loop.Bench("typical", "relative/run")
+    assert bench.workdir.is_absolute()
+    assert all(Path(path).is_absolute() and Path(path).exists() for path in bench.includes)

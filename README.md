@@ -34,7 +34,7 @@ The loop bench (`benches/loop.py`, the `loop` bench of `signoff/sdo_clock.toml`)
 measures the ring array's frequency at the middle tap in all eight bands,
 takes the band nearest 600 MHz, measures that band's tuning curve over the
 window and sets the preset control voltage for 600 MHz from it. It then runs
-the whole transistor deck for 2 µs from the preset codes (fine code at
+the whole transistor deck for 2.4 µs from the preset codes (fine code at
 mid-code, divide by 12) and that voltage, with the reference edge 1 ns ahead
 of the feedback edge at the PFD. The reference reaches ref_clk from a pulse
 source with 100 ps edges through 1 kΩ, and every clock output drives 100 fF.
@@ -46,21 +46,30 @@ supplies over them.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| band holding 600 MHz, and its frequency at the middle tap (MHz) | 4, 595.2 | 7, 609.6 | 2, 594.2 |
-| Kvco in that band over the inner window (MHz/V) | 385 | 289 | 448 |
-| preset control voltage (V) | 1.1653 | 1.0631 | 1.2235 |
-| locked | 1 | LOCK_SLOW | 1 |
-| offset spread over the last 20 cycles (ps) | 2.99 | SPREAD_SLOW | 1.46 |
-| static phase error (ps) | 24.5 | SPE_SLOW | 7.1 |
-| power in lock (mW) | 5.73 | | |
-| CPU time of the 2 µs lock run (s) | 1130 | 1059 | 1284 |
+| band holding 600 MHz, and its frequency at the middle tap (MHz) | 4, 580.2 | 7, 598.9 | 2, 577.4 |
+| Kvco in that band over the inner window (MHz/V) | 434 | 325 | 502 |
+| preset control voltage (V) | 1.2004 | 1.0981 | 1.2583 |
+| locked | 1 | 0 | 1 |
+| offset spread over the last 20 cycles (ps) | 1.82 | 26.37 | 0.43 |
+| static phase error (ps) | 24.5 | not given | 7.0 |
+| power in lock (mW) | 5.71 | | 6.61 |
+| CPU time of the 2.4 µs lock run (s) | 1513 | 1443 | 1664 |
 
 All figures in this table are from the schematic, made by `make loop
 CORNER=typical` (and `slow`, `fast`) on the netlists of this commit, which is
 also what CI's signoff run repeats. The lock run's CPU time is ngspice's alone;
 the tuning runs before it (twelve 40 ns runs, three at a time) add about
 5 minutes. Every corner's lock run stays under the 30 minutes at which the
-two-run fallback would apply.
+two-run fallback would apply, the fast corner's closest at 27.7 minutes.
+
+The slow corner does not lock yet. Its offset settles in steps and still
+moves by 26.4 ps over the last 20 cycles, against 20 ps. We think a slow
+pole in the ring's current mirrors is the cause; the failure note "Slow
+corner does not settle within the lock window" has the runs and the planned
+fix, and the row stays on the pending list. Kvco is also higher than the
+plan's 300 MHz/V (434 at typical), so the loop bandwidth at nominal pump
+current will come out high; the pump trim and the model's loop_bandwidth row
+will settle that.
 
 ![Tuning of the ring array at typical](doc/plots/tuning_typical.png)
 ![Lock transient at typical](doc/plots/lock_typical.png)
@@ -72,17 +81,18 @@ above.
 
 | Figure | typical | slow | fast | Run |
 |---|---|---|---|---|
-| pump net charge zero crossing (ps) | 0.2 | -30.3 | 11.1 | `make pump-charge`, `make pump-charge-corners` |
-| pump charge slope within ±200 ps (fC/ns) | 17.9 | 18.1 | 17.8 | same |
-| pump up and down current match over the window (%) | 2.2 | 2.0 | 3.2 | `make pump-currents` |
-| pump leakage, both switches off (nA) | 1.0 | 4.5 | 0.12 | same |
+| pump net charge zero crossing (ps) | -4.1 | -32.7 | 6.4 | `make pump-charge`, `make pump-charge-corners` |
+| pump charge slope within ±200 ps (fC/ns) | 17.7 | 18.1 | 17.5 | same |
+| pump up and down current match over the window (%) | 2.2 | 2.0 | 3.2 | `make pump-currents`, before the last replica change |
+| pump leakage, both switches off (nA) | 1.0 | 4.5 | 0.12 | same run |
 | ib_pump × R1 (V) | 0.288 | 0.276 | 0.301 | `make bias-gen` |
 | follower offset σ, 40 mismatch samples (mV) | 2.43 | 2.39 | 2.54 | `make bias-follower` |
 | feedback path delay, tap to fb (ps) | 550 | 723 | 433 | `make div-corners` |
 | ref_buffer delay (ps) | 549 | 715 | 415 | same |
 
 These come from the block benches on the schematic, at the corners of the
-locked limits. `doc/pump.md`, `doc/dividers.md` and `doc/bias.md` give the
+locked limits. The fine DAC of the array in band 4 at typical spans -29.8 %
+and +21.7 % of frequency about mid-code (`make fine-range`). `doc/pump.md`, `doc/dividers.md` and `doc/bias.md` give the
 rest of each block's figures, with what was not run.
 
 The pump charge bench drives the PFD from ideal-timed inverters and holds vc

@@ -28,13 +28,15 @@ The charge bench drives ref and fb at 50 MHz through 1 kΩ and a kit inverter ea
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| zero crossing (ps) | 0.2 | -30.3 | 11.1 |
-| slope within ±200 ps (fC/ns) | 17.91 | 18.09 | 17.75 |
-| slope within ±50 ps (fC/ns) | 19.96 | 19.33 | 19.65 |
-| slope beyond ±200 ps (fC/ns) | 16.21 | 16.22 | 16.26 |
+| zero crossing (ps) | -4.1 | -32.7 | 6.4 |
+| slope within ±200 ps (fC/ns) | 17.73 | 18.07 | 17.54 |
+| slope within ±50 ps (fC/ns) | 19.32 | 19.96 | 19.28 |
+| slope beyond ±200 ps (fC/ns) | 16.09 | 15.95 | 16.21 |
 | up and dn width at zero offset (ps) | 204, 222 | 265, 293 | 162, 169 |
 
 Near zero offset the later pulse is up to 20 ps shorter than it is far out, so the small-signal gain in lock is about 20 fC/ns, a quarter above the pump current.
+
+The charge figures above are from `make pump-charge` and `make pump-charge-corners` after the replica follower went to 24 µA. The currents, tail charge and leakage below were measured before that change and have not been run again.
 
 ## Currents, tail charge and leakage
 

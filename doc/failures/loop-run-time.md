@@ -10,8 +10,8 @@ Fix: the loop decks use ngspice's KLU solver (`.options klu`), which took the
 same pre-run to 28 s. The lock run first stopped at 2 µs, which the
 behavioural loop showed to be enough: it settled to within 10 ps by 1.29 µs,
 leaving the 20 reference cycles of the lock window after settling. The
-transistor loop settles more slowly at the slow corner (see
-slow-corner-offset-steps.md), so the lock run now stops at 2.4 µs, which
+transistor loop settles more slowly at the slow corner (see the failure
+note on it), so the lock run now stops at 2.4 µs, which
 costs about a fifth more CPU time. The measured CPU time of
 the transistor run is in the README; if a corner exceeds 30 minutes, the
 two-run fallback (behavioural settling run from `make loop-behavioural`,
