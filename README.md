@@ -63,10 +63,11 @@ the tuning runs before it (twelve 40 ns runs, three at a time) add about
 two-run fallback would apply, the fast corner's closest at 27.7 minutes.
 
 The slow corner does not lock yet. Its offset settles in steps and still
-moves by 26.4 ps over the last 20 cycles, against 20 ps. We think a slow
-pole in the ring's current mirrors is the cause; the failure note "Slow
-corner does not settle within the lock window" has the runs and the planned
-fix, and the row stays on the pending list. Kvco is also higher than the
+moves by 26.4 ps over the last 20 cycles, against 20 ps. A typical run at
+half the time step showed no such steps, so they come from the simulator's
+step control at 50 steps a cycle; the failure note "Slow corner does not
+settle within the lock window" has the three runs and the way forward, and
+the row stays on the pending list. Kvco is also higher than the
 plan's 300 MHz/V (434 at typical), so the loop bandwidth at nominal pump
 current will come out high; the pump trim and the model's loop_bandwidth row
 will settle that.

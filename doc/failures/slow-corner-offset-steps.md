@@ -16,17 +16,30 @@ the 20 ps that lock allows.
 2. A longer run, 2.4 µs instead of 2 µs, so that the window starts later.
    A new step arrived at 2.2 µs, and the spread was 26.4 ps.
 
+3. The same typical deck with half the maximum time step (100 steps a ring
+   cycle instead of 50) as a check of the simulator. Its trajectory has no
+   resting steps at all. It overshoots further (-740 ps against -395 ps,
+   since the preset from the 50-step tuning curve is off at the finer step)
+   and then settles smoothly, still moving by about 6 ps every 80 ns at
+   2 µs.
+
 ## Where we think the cause is
 
-The ring frequency lags vc by 200 to 300 ns in these runs, and such a lag is
-a pole near 0.6 MHz in the oscillator's gain path, inside a loop of about
-2 MHz. The ring's PMOS reference node (pref) carries the gates of about 2600
-mirror units of 2 by 2 µm, close to 90 pF, behind a diode that takes 10 µA in
-weak inversion (about 275 µS), which is a time constant near 300 ns, and the
-fold node couples into it through the overlap of those units' gates. The
-reference diode on ib_ring sees a similar load from the split tails. This is
-an estimate from device sizes and has not been simulated yet. The fix we
-plan is to run the two reference legs at four times the current with four
-times the diode width, so each unit keeps its 78 nA and the time constants
-fall by four, and to check the ring's small-signal response from vc to
-frequency in the ring bench before the next loop run.
+The resting steps come from the simulator. At 50 steps a cycle the array's
+simulated frequency depends on the step pattern (the array alone ran 0.3 %
+slower at 30 ps than at 5 ps steps), and a change of that pattern shifts
+the ring frequency by about 0.015 % for a few hundred nanoseconds while vc
+stays put, which the loop then corrects. The finer run shows the loop's own
+tail underneath: the offset still creeps after 2 µs, slowest where Kvco is
+lowest.
+
+Before the slow corner can pass we must do one of two things. The lock run
+can use a finer step, which roughly doubles its CPU time beyond the 30
+minutes a corner, so the specification's two-run fallback (a behavioural
+settling run fitted at the corner, then ten reference cycles on transistors
+started in lock) would take its place. Or the loop can settle faster, which
+a pump trim matched to each corner's Kvco would give. Both come with the
+model and the logic. We estimated one circuit cause from device sizes, a
+pole near 0.6 MHz from the ring's PMOS reference node (about 90 pF of mirror
+gates behind a 10 µA diode), but the finer run does not show it, so it
+stays unconfirmed.
