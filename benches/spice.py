@@ -83,8 +83,9 @@ def header_for(corner, workdir):
     """The header to include: signoff's own when it runs us, else a fresh one."""
     given = os.environ.get("SIGNOFF_HEADER")
     if given and os.environ.get("SIGNOFF_CORNER", corner) == corner:
-        return Path(given)
-    return write_header(corner, Path(workdir) / f"header_{corner}.spice")
+        return Path(given).resolve()
+    # absolute, because every deck runs in its own folder
+    return write_header(corner, Path(workdir).resolve() / f"header_{corner}.spice")
 
 
 def cell_files(names):

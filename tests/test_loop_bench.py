@@ -108,3 +108,11 @@ def test_bench_folder_is_absolute_so_decks_find_their_includes(tmp_path, monkeyp
     bench = loop.Bench("typical", "relative/run")
     assert bench.workdir.is_absolute()
     assert all(Path(path).is_absolute() and Path(path).exists() for path in bench.includes)
+
+
+def test_header_path_is_absolute_for_a_relative_folder(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    (tmp_path / "run").mkdir()
+    header = spice.header_for("typical", "run")
+    assert header.is_absolute() and header.exists()
