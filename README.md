@@ -53,11 +53,13 @@ supplies over them.
 | offset spread over the last 20 cycles (ps) | 1.82 | 26.37 | 0.43 |
 | static phase error (ps) | 24.5 | not given | 7.0 |
 | power in lock (mW) | 5.71 | | 6.61 |
-| CPU time of the 2.4 µs lock run (s) | 1513 | 1443 | 1664 |
+| CPU time of the 2.4 µs lock run in CI's signoff run (s) | 1247 | 1169 | 1371 |
+| CPU time of the same run from `make loop`, on a busier machine (s) | 1513 | 1443 | 1664 |
 
 All figures in this table are from the schematic, made by `make loop
-CORNER=typical` (and `slow`, `fast`) on the netlists of this commit, which is
-also what CI's signoff run repeats. The lock run's CPU time is ngspice's alone;
+CORNER=typical` (and `slow`, `fast`) on the netlists of this commit. CI's
+signoff run (`.ci/run` in a clean clone, 1545 s in all) gave the same
+figures to the last digit, apart from the CPU times. The lock run's CPU time is ngspice's alone;
 the tuning runs before it (twelve 40 ns runs, three at a time) add about
 5 minutes. Every corner's lock run stays under the 30 minutes at which the
 two-run fallback would apply, the fast corner's closest at 27.7 minutes.
