@@ -66,7 +66,7 @@ def sources(levels):
 
 
 def ring_ic(prefix, vdd):
-    """Start every ring from the same half-swing pattern, so the array starts in phase."""
+    """Start every ring from the same pattern of rail levels, so the array starts in phase."""
     values = []
     for ring in range(1, 5):
         for node, level in zip(RING_NODES, (0, vdd, vdd)):

@@ -92,7 +92,7 @@ XMFT ft ib_pump vss vss sky130_fd_pr__nfet_01v8 w=3.9 l=2.3 mult=6 m=6 ad=1.131 
 * follower recovered with an 18 ns time constant, so the replica sat about
 * 30 mV under vc at each edge and moved with the pulse widths. At 24 uA and
 * the wider pair it recovers within a reference period.
-XCREPLICA replica vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mult=2 m=2 $ 2 pF takes each clamp kick at about 10 mV, and sets the follower's dominant pole
+XCREPLICA replica vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mult=2 m=2 $ 2 pF holds each clamp kick to about 22 mV, and sets the follower's dominant pole
 
 * wire loads
 CWSN sn vss 2f
