@@ -1,0 +1,93 @@
+"""Parameters of the loop at one corner, as the block benches measure them."""
+import json
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+WINDOW_SHARES = (0.50, 0.56, 0.64, 0.72, 0.78)
+RATIOS = (8, 10, 12)
+MID_CODE = 512
+FINE_CODES = 1024
+BANDS = 8
+
+
+def _plan_curves():
+    # plan values: bands 1.13 apart, Kvco/f about 0.5 per volt around the middle tap
+    vc = np.linspace(0.50, 0.78, 8) * 1.8
+    mid = 0.64 * 1.8
+    centres = 600e6 * 1.13 ** (np.arange(BANDS) - 5)
+    return vc.tolist(), [(c * (1 + 0.5 * (vc - mid))).tolist() for c in centres]
+
+
+def _plan_fine():
+    # uniform units on a current of 932 units at mid-code, frequency as current^0.45
+    codes = np.arange(FINE_CODES)
+    rel = ((420.0 + codes) / (420.0 + MID_CODE)) ** 0.45
+    return [rel.tolist() for _ in range(BANDS)]
+
+
+@dataclass
+class LoopParams:
+    corner: str = "typical"
+    source: str = "plan"
+    vdd: float = 1.8
+    temp: float = 27.0
+    f_ref: float = 50e6
+    ratios: tuple = RATIOS
+    window_shares: tuple = WINDOW_SHARES
+    hysteresis_v: float = 0.010
+
+    # oscillator: frequency of the array at fine mid-code, by band, on a grid of vc
+    vc_grid: list = field(default_factory=lambda: _plan_curves()[0])
+    band_freq: list = field(default_factory=lambda: _plan_curves()[1])
+    # frequency at each fine code as a share of that at mid-code, by band
+    fine_rel: list = field(default_factory=_plan_fine)
+    # DAC current filter time constant (s), 0 where the DAC feeds the ring directly
+    dac_tau_s: float = 0.0
+    # extra phase advance of the ring after a fine code change (s of ring time), by code pair
+    fine_jump_s: dict = field(default_factory=dict)
+    # band frequency at -40 and 125 C as a share of that at the corner's temperature
+    drift_cold: list = field(default_factory=lambda: [1.07] * BANDS)
+    drift_hot: list = field(default_factory=lambda: [0.93] * BANDS)
+
+    # pump: charge per second of offset near zero offset (A), by trim code
+    icp: list = field(default_factory=lambda: [(7 + k) / 16 * 16e-6 * 1.2 for k in range(8)])
+    pump_offset_s: float = 0.0
+    pump_leak_a: float = 0.0
+
+    # filter and the poles after it
+    r1: float = 18e3
+    c1: float = 36e-12
+    c2: float = 1.9e-12
+    follower_pole_hz: float = 40e6
+    ring_filter_pole_hz: float = 20e6
+
+    # delays into the PFD
+    feedback_delay_s: float = 550e-12
+    ref_buffer_delay_s: float = 549e-12
+
+    def vc_of_share(self, share):
+        return share * self.vdd
+
+    def frequency(self, band, fine, vc, temp=None):
+        """Array frequency at a band, fine code and control voltage, at temp (default the corner's)."""
+        f = np.interp(vc, self.vc_grid, self.band_freq[band]) * self.fine_rel[band][fine]
+        if temp is None or temp == self.temp:
+            return float(f)
+        if temp < self.temp:
+            share = (self.temp - temp) / (self.temp + 40.0)
+            return float(f * (1 + share * (self.drift_cold[band] - 1)))
+        share = (temp - self.temp) / (125.0 - self.temp) if self.temp < 125 else 0.0
+        return float(f * (1 + share * (self.drift_hot[band] - 1)))
+
+    def to_json(self, path):
+        Path(path).write_text(json.dumps(asdict(self), indent=1))
+
+    @classmethod
+    def from_json(cls, path):
+        data = json.loads(Path(path).read_text())
+        data["ratios"] = tuple(data["ratios"])
+        data["window_shares"] = tuple(data["window_shares"])
+        data["fine_jump_s"] = {str(k): v for k, v in data["fine_jump_s"].items()}
+        return cls(**data)
