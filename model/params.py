@@ -67,6 +67,9 @@ class LoopParams:
     feedback_delay_s: float = 550e-12
     ref_buffer_delay_s: float = 549e-12
 
+    # preset: source resistance of the ladder tap and its transmission gate (ohm)
+    preset_r_ohm: float = 28e3
+
     def vc_of_share(self, share):
         return share * self.vdd
 

@@ -1,0 +1,451 @@
+"""The loop around the logic, advanced one reference cycle at a time."""
+import math
+from array import array
+
+from .params import MID_CODE
+
+TAP_NONE, TAP_LO, TAP_MID, TAP_HI = 0, 1, 2, 3
+
+# Relinearise the oscillator, at the start of a cycle, after this much movement
+# of vc_ring or temperature, so that the frequency stays continuous to about
+# 1e-5 at a knee of the curves.
+LINEAR_SPAN_V = 0.25e-3
+LINEAR_SPAN_C = 0.5
+
+
+def lag(a0, a1, terms, y0, tau):
+    """First-order lag y' = (x - y)/tau driven by x = a0 + a1 t + sum(b exp(-t/s))."""
+    shaped = []
+    start = a0 - a1 * tau
+    for b, s in terms:
+        if abs(s - tau) < 1e-3 * tau:
+            # equal time constants: move the lag by 0.2 % rather than carry t exp(-t/tau)
+            tau *= 1.002
+            start = a0 - a1 * tau
+            return lag(a0, a1, terms, y0, tau)
+        shaped.append((b * s / (s - tau), s))
+    rest = y0 - start - sum(b for b, _ in shaped)
+    shaped.append((rest, tau))
+    return start, a1, shaped
+
+
+def value(a0, a1, terms, t):
+    return a0 + a1 * t + sum(b * math.exp(-t / s) for b, s in terms)
+
+
+def integral(a0, a1, terms, t):
+    return a0 * t + 0.5 * a1 * t * t + sum(b * s * (1.0 - math.exp(-t / s)) for b, s in terms)
+
+
+def fine_jump(params, old, new):
+    """Extra ring phase (s of ring time) of a fine code change old to new.
+
+    Keys of params.fine_jump_s are "a-b" for a change from code a to code b. A
+    change is looked up as itself, then reversed with its sign turned, and a
+    step of one code then by its class: the same codes modulo 128 ("63-64" for
+    the sixth bit, "127-128" for a segment boundary).
+    """
+    jumps = params.fine_jump_s
+    if not jumps or old == new:
+        return 0.0
+    if f"{old}-{new}" in jumps:
+        return jumps[f"{old}-{new}"]
+    if f"{new}-{old}" in jumps:
+        return -jumps[f"{new}-{old}"]
+    if abs(new - old) != 1:
+        return 0.0
+    low = min(old, new) % 128
+    key = f"{low}-{low + 1}"
+    if key not in jumps:
+        return 0.0
+    return jumps[key] if new > old else -jumps[key]
+
+
+class Plant:
+    """PFD, pump, filter, follower and ring filter, array, dividers, preset and comparators.
+
+    Time is in seconds from the start of the simulation, and reference edges
+    reach the PFD at k/f_ref + ref_buffer_delay_s for k = 1, 2, ...  Codes are
+    applied by set_codes() at the present time and hold until the next call.
+    """
+
+    def __init__(self, params, temp=None, vc=None, phase=0.0):
+        p = params
+        self.params = p
+        self.period = 1.0 / p.f_ref
+        self.ratios = list(p.ratios)
+
+        # filter and poles
+        self.ctot = p.c1 + p.c2
+        self.share = p.c1 / self.ctot
+        self.tau = p.r1 * p.c1 * p.c2 / self.ctot
+        self.tau_follower = 1.0 / (2 * math.pi * p.follower_pole_hz)
+        self.tau_ring = 1.0 / (2 * math.pi * p.ring_filter_pole_hz)
+        self.tau_dac = p.dac_tau_s
+        tau, tau_f, tau_r = self.tau, self.tau_follower, self.tau_ring
+        if abs(tau_r - tau_f) < 1e-3 * tau_f or min(abs(tau - tau_f), abs(tau - tau_r)) < 1e-3 * tau:
+            # equal time constants: move the ring filter by 0.2 % rather than carry t exp(-t/tau)
+            self.tau_ring = tau_r = tau_r * 1.002
+        self.gain_f = tau / (tau - tau_f)
+        self.gain_fr = self.gain_f * tau / (tau - tau_r)
+        self.gain_r = tau_f / (tau_f - tau_r)
+
+        # preset onto a tap: two-pole network of the tap resistance, C2, R1 and C1
+        g_p, g_1 = 1.0 / p.preset_r_ohm, 1.0 / p.r1
+        m00, m01 = -(g_p + g_1) / p.c2, g_1 / p.c2
+        m10, m11 = g_1 / p.c1, -g_1 / p.c1
+        trace, det = m00 + m11, m00 * m11 - m01 * m10
+        root = math.sqrt(trace * trace / 4 - det)
+        self.preset_rates = (trace / 2 + root, trace / 2 - root)
+        self.preset_vectors = [(m01, lam - m00) for lam in self.preset_rates]
+
+        # comparators and taps
+        self.thresholds = [share * p.vdd for share in p.window_shares]
+        self.taps = {TAP_LO: p.window_shares[1] * p.vdd, TAP_MID: p.window_shares[2] * p.vdd,
+                     TAP_HI: p.window_shares[3] * p.vdd}
+
+        # state
+        start = p.window_shares[0] * p.vdd if vc is None else vc
+        self.t = 0.0
+        self.vc = self.vz = self.vf = self.vr = start
+        self.dac = 0.0
+        self.phase = phase
+        self.divide = self.ratios[0]
+        self.up = self.dn = False
+        self.up_time = self.dn_time = 0.0
+        self.next_ref = 1
+        self.fb_pending = []
+        self.win = self._compare(0)
+
+        self.temp = p.temp if temp is None else temp
+        self.temp_time = 0.0
+        self.temp_rate = 0.0
+
+        self.band, self.fine, self.ratio, self.trim = 4, MID_CODE, 0, 3
+        self.tap, self.hold = TAP_NONE, True
+        self.icp = p.icp[self.trim]
+        self._linear_key = None
+        self._linearise()
+
+        # logs: fb edges at the PFD (and the logic), and the PFD's error each cycle
+        self.fb_edges = array("d")
+        self.error_times = array("d")
+        self.errors = array("d")
+
+    # operating conditions
+
+    def temperature(self, t=None):
+        t = self.t if t is None else t
+        return self.temp + self.temp_rate * (t - self.temp_time)
+
+    def set_temperature(self, temp, rate=0.0):
+        """Temperature now (C), changing at rate (C/s) from now on."""
+        self.temp, self.temp_time, self.temp_rate = temp, self.t, rate
+        self._linear_key = None
+
+    def set_codes(self, band, fine, ratio, trim, tap, hold):
+        old_fine = self.fine
+        if fine != old_fine:
+            self.phase += fine_jump(self.params, old_fine, fine) * self.frequency_now()
+        if band != self.band or fine != old_fine:
+            if fine != old_fine and self.tau_dac > 0:
+                # the DAC current settles through its RC: the fine step starts from nothing
+                f, temp = self.params.frequency, self.temperature()
+                ratio_now = f(band, old_fine, self.vr, temp) / f(band, fine, self.vr, temp)
+                self.dac = (1.0 + self.dac) * ratio_now - 1.0
+            self.band, self.fine = band, fine
+            self._linear_key = None
+            self._linearise()
+        self.ratio, self.trim = ratio, trim
+        self.icp = self.params.icp[trim]
+        self.tap = tap
+        if hold and not self.hold:
+            self.up = self.dn = False
+        self.hold = hold
+
+    # oscillator
+
+    def _linearise(self):
+        temp = self.temperature()
+        key = (self.band, self.fine)
+        if (key == self._linear_key and abs(self.vr - self.v_lin) < LINEAR_SPAN_V
+                and abs(temp - self.temp_lin) < LINEAR_SPAN_C):
+            return
+        f = self.params.frequency
+        self._linear_key = key
+        self.v_lin, self.temp_lin = self.vr, temp
+        self.f_lin = f(self.band, self.fine, self.vr, temp)
+        self.k_v = (f(self.band, self.fine, self.vr + 1e-3, temp) - self.f_lin) / 1e-3
+        self.k_t = (f(self.band, self.fine, self.vr, temp + 1.0) - self.f_lin) / 1.0
+
+    def frequency_now(self, dac=None):
+        dac = self.dac if dac is None else dac
+        base = (self.f_lin + self.k_v * (self.vr - self.v_lin)
+                + self.k_t * (self.temperature() - self.temp_lin))
+        return base * (1.0 + dac)
+
+    # one stretch of constant pump current, from the present state
+
+    def _stretch(self, current):
+        """Coefficients of vc, vz, vf, vr over a stretch with constant current into vc."""
+        if self.tap == TAP_NONE:
+            d0 = self.vc - self.vz
+            mean0 = (self.params.c1 * self.vz + self.params.c2 * self.vc) / self.ctot
+            d_end = current * self.tau / self.params.c2
+            slope = current / self.ctot
+            vc_form = (mean0 + self.share * d_end, slope, [(self.share * (d0 - d_end), self.tau)])
+            vz_form = (mean0 - (1 - self.share) * d_end, slope,
+                       [(-(1 - self.share) * (d0 - d_end), self.tau)])
+        else:
+            final = self.taps[self.tap] + current * self.params.preset_r_ohm
+            x0, z0 = self.vc - final, self.vz - final
+            (a, b), (c, d) = self.preset_vectors
+            det = a * d - b * c
+            w0 = (d * x0 - c * z0) / det
+            w1 = (-b * x0 + a * z0) / det
+            (r0, r1) = self.preset_rates
+            vc_form = (final, 0.0, [(a * w0, -1.0 / r0), (c * w1, -1.0 / r1)])
+            vz_form = (final, 0.0, [(b * w0, -1.0 / r0), (d * w1, -1.0 / r1)])
+        vf_form = lag(*vc_form, self.vf, self.tau_follower)
+        vr_form = lag(*vf_form, self.vr, self.tau_ring)
+        return vc_form, vz_form, vf_form, vr_form
+
+    def _phase_terms(self, vr_form, t):
+        """Ring cycles advanced in t, and the frequency at t."""
+        base = self.f_lin - self.k_v * self.v_lin + self.k_t * (self.temperature() - self.temp_lin)
+        cycles = base * t + self.k_v * integral(*vr_form, t) + 0.5 * self.k_t * self.temp_rate * t * t
+        rate = base + self.k_v * value(*vr_form, t) + self.k_t * self.temp_rate * t
+        if self.dac != 0.0 and self.tau_dac > 0:
+            decay = math.exp(-t / self.tau_dac)
+            cycles += self.f_lin * self.dac * self.tau_dac * (1.0 - decay)
+            rate += self.f_lin * self.dac * decay
+        return cycles, rate
+
+    def _crossing(self, vr_form, need, span):
+        """Time within span at which the ring has advanced by need cycles."""
+        low, high = 0.0, span
+        _, rate = self._phase_terms(vr_form, 0.0)
+        t = min(max(need / rate, 0.0), span)
+        for _ in range(30):
+            cycles, rate = self._phase_terms(vr_form, t)
+            miss = cycles - need
+            if miss > 0:
+                high = t
+            else:
+                low = t
+            if abs(miss) < 1e-9:
+                break
+            t = t - miss / rate
+            if not low < t < high:
+                t = 0.5 * (low + high)
+        return t
+
+    # the PFD
+
+    def _pfd_edge(self, is_ref, time):
+        if self.hold:
+            return
+        if is_ref:
+            if not self.up:
+                self.up, self.up_time = True, time
+        elif not self.dn:
+            self.dn, self.dn_time = True, time
+        if self.up and self.dn:
+            self.error_times.append(self.up_time)
+            self.errors.append(self.dn_time - self.up_time)
+            self.up = self.dn = False
+            # offset charge at reset, as if fb were pump_offset_s later
+            self.vc += self.icp * self.params.pump_offset_s / self.params.c2
+
+    def _compare(self, win):
+        hysteresis = self.params.hysteresis_v
+        for k, threshold in enumerate(self.thresholds):
+            bit = 1 << k
+            if win & bit:
+                if self.vc < threshold - hysteresis:
+                    win &= ~bit
+            elif self.vc > threshold:
+                win |= bit
+        return win
+
+    # fast path with no tap selected: vc = a + s t + b exp(-t/tau), and its two lags
+
+    def _free_stretch(self, current, span, delay):
+        """Move the state over up to span with constant current into vc.
+
+        Returns the time of a terminal count inside the stretch, or None. The
+        stretch ends early where that count's edge reaches the PFD, delay
+        later, so that the PFD sees its edges in order.
+        """
+        tau, tau_f, tau_r = self.tau, self.tau_follower, self.tau_ring
+        gain_f, gain_fr, gain_r = self.gain_f, self.gain_fr, self.gain_r
+        p = self.params
+        exp = math.exp
+
+        vc, vz, vf, vr = self.vc, self.vz, self.vf, self.vr
+        d0 = vc - vz
+        d_end = current * tau / p.c2
+        slope = current / self.ctot
+        a = (p.c1 * vz + p.c2 * vc) / self.ctot + self.share * d_end
+        b = self.share * (d0 - d_end)
+        f0 = a - slope * tau_f
+        cf = vf - f0 - b * gain_f
+        r0 = f0 - slope * tau_r
+        cr = vr - r0 - b * gain_fr - cf * gain_r
+        bt, ct, rt = b * gain_fr * tau, cf * gain_r * tau_f, cr * tau_r
+        bv, cv = b * gain_fr, cf * gain_r
+
+        k_v, f_lin = self.k_v, self.f_lin
+        drift = self.k_t * self.temp_rate
+        temp = self.temp + self.temp_rate * (self.t - self.temp_time)
+        base = f_lin - k_v * self.v_lin + self.k_t * (temp - self.temp_lin)
+        dac, tau_dac = self.dac, self.tau_dac
+        dac_area = f_lin * dac * tau_dac
+
+        full = span
+
+        def advanced(t):
+            x0, x1, x2 = exp(-t / tau), exp(-t / tau_f), exp(-t / tau_r)
+            done = base * t + 0.5 * drift * t * t + k_v * (
+                r0 * t + 0.5 * slope * t * t + bt * (1.0 - x0) + ct * (1.0 - x1) + rt * (1.0 - x2))
+            if dac != 0.0:
+                done += dac_area * (1.0 - exp(-t / tau_dac))
+            return done, x0, x1, x2
+
+        total, e0, e1, e2 = advanced(span)
+
+        # a terminal count: advanced(t) = need, by Newton within [0, span]
+        crossing = None
+        need = self.divide - self.phase
+        if total >= need:
+            low, high = 0.0, span
+            t = span * need / total
+            for _ in range(40):
+                done, x0, x1, x2 = advanced(t)
+                rate = base + drift * t + k_v * (r0 + slope * t + bv * x0 + cv * x1 + cr * x2)
+                if dac != 0.0:
+                    rate += f_lin * dac * exp(-t / tau_dac)
+                miss = done - need
+                if abs(miss) < 1e-9:
+                    break
+                if miss > 0:
+                    high = t
+                else:
+                    low = t
+                t -= miss / rate
+                if not low < t < high:
+                    t = 0.5 * (low + high)
+            crossing = self.t + t
+            # stop where that edge reaches the PFD, so that edges keep their order
+            if t + delay < span:
+                span = t + delay
+                total, e0, e1, e2 = advanced(span)
+            # a new ratio takes effect at the terminal count
+            self.phase -= self.divide
+            if self.ratio < len(self.ratios):
+                self.divide = self.ratios[self.ratio]
+        self.phase += total
+
+        d = d_end + (d0 - d_end) * e0
+        self.vc = a - self.share * d_end + slope * span + self.share * d
+        self.vz = self.vc - d
+        self.vf = f0 + slope * span + b * gain_f * e0 + cf * e1
+        self.vr = r0 + slope * span + bv * e0 + cv * e1 + cr * e2
+        if dac != 0.0:
+            self.dac = dac * exp(-span / tau_dac)
+            if abs(self.dac) < 1e-12:
+                self.dac = 0.0
+        if crossing is not None and span < full:
+            self.t = crossing + delay
+        else:
+            self.t += span
+        return crossing
+
+    # general path, used while a tap is selected
+
+    def _tap_move(self, forms, t):
+        vc_form, vz_form, vf_form, vr_form = forms
+        self.phase += self._phase_terms(vr_form, t)[0]
+        self.vc = value(*vc_form, t)
+        self.vz = value(*vz_form, t)
+        self.vf = value(*vf_form, t)
+        self.vr = value(*vr_form, t)
+        if self.tau_dac > 0:
+            self.dac *= math.exp(-t / self.tau_dac)
+        self.t += t
+
+    # one reference cycle
+
+    def advance(self, t_end):
+        """Run to t_end, returning the comparator outputs there (bit k: vc above threshold k)."""
+        p = self.params
+        if t_end <= self.t:
+            return self.win
+        self._linearise()
+        while True:
+            ref_time = self.next_ref * self.period + p.ref_buffer_delay_s
+            fb_time = self.fb_pending[0] if self.fb_pending else t_end
+            event = min(ref_time, fb_time, t_end)
+            current = -p.pump_leak_a
+            if self.up and not self.dn:
+                current += self.icp
+            elif self.dn and not self.up:
+                current -= self.icp
+            span = event - self.t
+            if self.tap == TAP_NONE:
+                start = self.t
+                crossing = self._free_stretch(current, span, p.feedback_delay_s)
+                if self.t != start + span:
+                    # stopped at the new edge's arrival at the PFD
+                    event = fb_time = self.t
+            else:
+                crossing = None
+                forms = self._stretch(current)
+                need = self.divide - self.phase
+                if self._phase_terms(forms[3], span)[0] >= need:
+                    # terminal count: split the stretch there and go round again
+                    self._tap_move(forms, self._crossing(forms[3], need, span))
+                    self.phase = 0.0
+                    if self.ratio < len(self.ratios):
+                        self.divide = self.ratios[self.ratio]
+                    crossing = self.t
+                    event = None
+                else:
+                    self._tap_move(forms, span)
+            if crossing is not None:
+                edge = crossing + p.feedback_delay_s
+                self.fb_pending.append(edge)
+                self.fb_edges.append(edge)
+            if event is None:
+                continue
+            self.t = event
+            if event >= t_end:
+                break
+            if event == fb_time and self.fb_pending:
+                self.fb_pending.pop(0)
+                self._pfd_edge(False, event)
+            else:
+                self.next_ref += 1
+                self._pfd_edge(True, event)
+        self.win = self._compare(self.win)
+        return self.win
+
+    # bookkeeping for the harness
+
+    def snapshot(self):
+        return (self.t, self.vc, self.vz, self.vf, self.vr, self.dac, self.phase, self.divide,
+                self.up, self.dn, self.up_time, self.dn_time, self.next_ref, tuple(self.fb_pending),
+                self.win, self.temp, self.temp_time, self.temp_rate, self.band, self.fine, self.ratio,
+                self.trim, self.icp, self.tap, self.hold, self._linear_key, self.v_lin, self.temp_lin,
+                self.f_lin, self.k_v, self.k_t, len(self.fb_edges), len(self.errors))
+
+    def restore(self, snap):
+        (self.t, self.vc, self.vz, self.vf, self.vr, self.dac, self.phase, self.divide,
+         self.up, self.dn, self.up_time, self.dn_time, self.next_ref, pending,
+         self.win, self.temp, self.temp_time, self.temp_rate, self.band, self.fine, self.ratio,
+         self.trim, self.icp, self.tap, self.hold, self._linear_key, self.v_lin, self.temp_lin,
+         self.f_lin, self.k_v, self.k_t, edges, errors) = snap
+        self.fb_pending = list(pending)
+        del self.fb_edges[edges:]
+        del self.error_times[errors:]
+        del self.errors[errors:]

@@ -1,0 +1,208 @@
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy import signal
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model.params import MID_CODE, LoopParams  # noqa: E402
+from model.plant import TAP_MID, TAP_NONE, Plant, fine_jump  # noqa: E402
+
+PERIOD = 20e-9
+MID = 0.64 * 1.8
+
+
+def run(plant, cycles):
+    t = plant.t
+    for _ in range(cycles):
+        t += PERIOD
+        plant.advance(t)
+
+
+def locked_plant(params=None, band=5, trim=3):
+    params = params or LoopParams()
+    plant = Plant(params, vc=MID)
+    plant.set_codes(band, MID_CODE, 2, trim, TAP_NONE, False)
+    plant.advance(0.5 * PERIOD)
+    run(plant, 2000)
+    return plant
+
+
+# open loop
+
+def test_free_running_fb_period_is_ratio_over_frequency():
+    params = LoopParams()
+    plant = Plant(params, vc=1.10)
+    for ratio, divide in enumerate(params.ratios):
+        plant.set_codes(3, 700, ratio, 3, TAP_NONE, True)
+        start = len(plant.fb_edges)
+        run(plant, 200)
+        edges = np.array(plant.fb_edges[start + 2:])
+        expected = divide / params.frequency(3, 700, 1.10)
+        assert np.diff(edges).mean() == pytest.approx(expected, rel=1e-9)
+
+
+def test_new_ratio_waits_for_terminal_count():
+    params = LoopParams()
+    plant = Plant(params, vc=MID)
+    plant.set_codes(5, MID_CODE, 2, 3, TAP_NONE, True)
+    run(plant, 50)
+    ring = 1 / params.frequency(5, MID_CODE, MID)
+    count = len(plant.fb_edges)
+    while len(plant.fb_edges) == count:
+        plant.advance(plant.t + 0.1 * ring)
+    last = plant.fb_edges[-1]
+    # change the ratio a third of the way into a feedback period
+    plant.advance(last - params.feedback_delay_s + 4 * ring)
+    plant.set_codes(5, MID_CODE, 0, 3, TAP_NONE, True)
+    run(plant, 10)
+    edges = np.array(plant.fb_edges[count:])
+    gaps = np.diff(edges) / ring
+    assert edges[0] == last
+    assert gaps[0] == pytest.approx(12, abs=1e-6)
+    assert gaps[1:] == pytest.approx(8, abs=1e-6)
+
+
+def test_temperature_ramp_moves_the_frequency_as_the_parameters_say():
+    params = LoopParams()
+    plant = Plant(params, vc=MID)
+    plant.set_codes(5, MID_CODE, 2, 3, TAP_NONE, True)
+    plant.set_temperature(27.0, 1e5)
+    run(plant, 2000)
+    edges = np.array(plant.fb_edges[-21:])
+    measured = 12 / np.diff(edges).mean()
+    temp = plant.temperature(edges.mean())
+    assert measured == pytest.approx(params.frequency(5, MID_CODE, MID, temp), rel=1e-6)
+    assert measured < params.frequency(5, MID_CODE, MID) * 0.999
+
+
+# closed loop
+
+def test_lock_has_no_static_error_without_offsets():
+    plant = locked_plant()
+    assert max(abs(e) for e in plant.errors[-100:]) < 1e-13
+    assert abs(plant.vc - MID) < 1e-3
+
+
+def test_pump_offset_sets_the_static_error():
+    params = replace(LoopParams(), pump_offset_s=30e-12)
+    plant = locked_plant(params)
+    # the loop cancels an offset charge with the opposite timing error
+    assert np.mean(plant.errors[-100:]) == pytest.approx(-30e-12, rel=0.02)
+
+
+def linear_step(params, icp, feedback_gain, times):
+    r1, c1, c2 = params.r1, params.c1, params.c2
+    series = c1 * c2 / (c1 + c2)
+    tf = 1 / (2 * np.pi * params.follower_pole_hz)
+    tr = 1 / (2 * np.pi * params.ring_filter_pole_hz)
+    d = PERIOD / 2
+    num = np.polymul([icp * feedback_gain * r1 * c1, icp * feedback_gain], [d * d / 12, -d / 2, 1])
+    den = np.polymul(np.polymul(np.polymul([c1 + c2, 0, 0], [r1 * series, 1]), np.polymul([tf, 1], [tr, 1])),
+                     [d * d / 12, d / 2, 1])
+    return signal.step(signal.TransferFunction(-den, np.polyadd(den, num)), T=times)[1]
+
+
+def test_phase_step_follows_the_linear_loop():
+    params = LoopParams()
+    plant = locked_plant(params)
+    count = len(plant.errors)
+    step_time = plant.t
+    plant.phase += 1e-9 * plant.frequency_now()
+    run(plant, 250)
+    times = np.array(plant.error_times[count:]) - step_time
+    errors = np.array(plant.errors[count:])
+    feedback_gain = (params.frequency(5, MID_CODE, MID + 1e-3) - params.frequency(5, MID_CODE, MID)) / 1e-3 / 12
+    expected = 1e-9 * linear_step(params, params.icp[3], feedback_gain, times)
+    # the sampled loop parts from the continuous one over the first few cycles
+    later = times > 0.3e-6
+    assert np.max(np.abs(errors[later] - expected[later])) < 20e-12
+    # the first error is the whole step, fb early
+    assert errors[0] == pytest.approx(-1e-9, abs=2e-12)
+
+
+def test_wrong_pump_sign_is_not_a_loop():
+    params = replace(LoopParams(), icp=[-i for i in LoopParams().icp])
+    plant = Plant(params, vc=MID)
+    plant.set_codes(5, MID_CODE, 2, 3, TAP_NONE, False)
+    plant.advance(0.5 * PERIOD)
+    plant.phase += 0.5e-9 * plant.frequency_now()
+    run(plant, 500)
+    assert abs(plant.vc - MID) > 0.05
+
+
+# preset and comparators
+
+def test_preset_settles_like_the_bench():
+    params = LoopParams()
+    plant = Plant(params, vc=0.50 * 1.8)
+    plant.set_codes(5, MID_CODE, 2, 3, TAP_MID, True)
+    settled = None
+    for cycle in range(600):
+        plant.advance((cycle + 1) * PERIOD)
+        if settled is None and abs(plant.vc - MID) < 5e-3:
+            settled = plant.t
+    # the preset bench gives 6.5 us from 0.50 of vdd at typical
+    assert 5.5e-6 < settled < 7.5e-6
+    assert abs(plant.vc - MID) < 1e-3
+
+
+def test_comparators_have_hysteresis():
+    params = LoopParams()
+    plant = Plant(params, vc=MID)
+    plant.set_codes(5, MID_CODE, 2, 3, TAP_NONE, True)
+    for vc, expected in ((MID + 0.002, 0b00111), (MID - 0.005, 0b00111), (MID - 0.011, 0b00011),
+                         (MID - 0.005, 0b00011), (0.79 * 1.8, 0b11111), (0.49 * 1.8, 0b00000)):
+        plant.vc = plant.vz = vc
+        plant.advance(plant.t + PERIOD)
+        assert plant.win == expected, f"vc {vc:.4f}: {plant.win:05b}"
+
+
+# fine code
+
+def test_fine_jump_lookup():
+    params = replace(LoopParams(), fine_jump_s={"63-64": 2e-12, "127-128": 5e-12, "511-512": 9e-12})
+    assert fine_jump(params, 63, 64) == 2e-12
+    assert fine_jump(params, 64, 63) == -2e-12
+    assert fine_jump(params, 191, 192) == 2e-12
+    assert fine_jump(params, 255, 256) == 5e-12
+    assert fine_jump(params, 512, 511) == -9e-12
+    assert fine_jump(params, 10, 11) == 0.0
+    assert fine_jump(params, 63, 65) == 0.0
+
+
+def test_fine_step_moves_frequency_and_phase():
+    params = replace(LoopParams(), fine_jump_s={"511-512": 10e-12})
+    plant = Plant(params, vc=MID)
+    plant.set_codes(5, 511, 2, 3, TAP_NONE, True)
+    before_f, before_phase = plant.frequency_now(), plant.phase
+    plant.set_codes(5, 512, 2, 3, TAP_NONE, True)
+    assert plant.frequency_now() / before_f == pytest.approx(params.fine_rel[5][512] / params.fine_rel[5][511])
+    assert plant.phase - before_phase == pytest.approx(10e-12 * before_f)
+
+
+def test_dac_filter_delays_the_fine_step():
+    params = replace(LoopParams(), dac_tau_s=0.5e-6)
+    plant = Plant(params, vc=MID)
+    plant.set_codes(5, 600, 2, 3, TAP_NONE, True)
+    run(plant, 1000)
+    before = plant.frequency_now()
+    plant.set_codes(5, 601, 2, 3, TAP_NONE, True)
+    assert plant.frequency_now() == pytest.approx(before, rel=1e-12)
+    run(plant, 25)
+    step = params.fine_rel[5][601] / params.fine_rel[5][600] - 1
+    assert plant.frequency_now() / before - 1 == pytest.approx(step * (1 - np.exp(-1.0)), rel=0.02)
+
+
+def test_snapshot_restore_repeats_the_edges():
+    plant = locked_plant()
+    snap = plant.snapshot()
+    run(plant, 30)
+    first = list(plant.fb_edges[-30:])
+    plant.restore(snap)
+    run(plant, 30)
+    assert list(plant.fb_edges[-30:]) == first
