@@ -400,17 +400,33 @@ async def scenario_cold_start(dut, params, ops=(0, 1, 2), temp=None, max_cycles=
     return {"scenario": "cold_start", "calibrated_points": calibrated, "runs": results}
 
 
+def every_step(params, step=None, jump_s=None):
+    """Parameters with every fine step set to step (relative) and every code change jumping by jump_s."""
+    if step is not None:
+        rel = [(1.0 + step) ** (code - MID_CODE) for code in range(len(params.fine_rel[0]))]
+        params = replace(params, fine_rel=[list(rel) for _ in params.fine_rel])
+    if jump_s is not None:
+        params = replace(params, fine_jump_s={f"{k}-{k + 1}": jump_s for k in range(128)})
+    return params
+
+
 async def scenario_ramp(dut, params, direction="up", op=2, residual="worst", rate_c_per_ms=10.0,
-                        settle_cycles=1000, max_cycles=40000):
-    """Temperature ramp over -40 to 125 C from lock, started from the worst band residual."""
+                        every_fine_step=None, every_fine_jump_s=None, settle_cycles=1000, max_cycles=40000):
+    """Temperature ramp over -40 to 125 C from lock, started from the worst band residual.
+
+    every_fine_step and every_fine_jump_s put one step size (relative) and one
+    phase jump (s) on every fine code, such as the worst step under mismatch.
+    """
     start, end = (RAMP_LOW_C, RAMP_HIGH_C) if direction == "up" else (RAMP_HIGH_C, RAMP_LOW_C)
+    params = every_step(params, every_fine_step, every_fine_jump_s)
     chosen = None
     start_residual = None
     if residual == "worst":
         params, chosen, start_residual = worst_residual(params, op, start, direction)
     harness, source, cold = await _cold_start(dut, params, op, start, max_cycles, settle_cycles)
     result = {"scenario": "ramp", "direction": direction, "op": op, "rate_c_per_ms": rate_c_per_ms,
-              "band_planned": chosen, "residual_planned": start_residual, "cold_start": cold}
+              "band_planned": chosen, "residual_planned": start_residual, "every_fine_step": every_fine_step,
+              "every_fine_jump_s": every_fine_jump_s, "cold_start": cold}
     if not cold["locked"]:
         result.update({"ramp_unlocks": None, "peak_error_ps": None, "completed": False})
         return result

@@ -140,3 +140,16 @@ def test_cold_start_through_icarus(tmp_path):
     assert run["locked"] and not run["cal_fail"] and run["select_errors"] == 0
     assert [p["band"] for p in run["stored"]] == run["nearest_band"]
     assert json.loads((tmp_path / "out.json").read_text())["calibrated_points"] == 1
+
+
+def test_every_step_sets_each_fine_step_and_jump():
+    from model.plant import fine_jump
+
+    params = loop.every_step(LoopParams(), 0.00084, 3e-12)
+    rel = params.fine_rel[4]
+    assert rel[MID_CODE] == 1.0
+    assert rel[701] / rel[700] == pytest.approx(1.00084)
+    assert rel[100] / rel[99] == pytest.approx(1.00084)
+    assert fine_jump(params, 700, 701) == 3e-12
+    assert fine_jump(params, 511, 510) == -3e-12
+    assert loop.every_step(LoopParams()).fine_rel == LoopParams().fine_rel

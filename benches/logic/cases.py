@@ -93,6 +93,13 @@ async def reset_leaves_no_unknown_output(dut):
     watcher = cocotb.start_soon(watch(300))
     await harness.run(300)
     await watcher
+
+    stopped = loop.IdealSource(1.0, 1.0, INNER, PERIOD_PS * 1e-12)
+    harness = loop.Harness(dut, stopped, PERIOD_PS)
+    await harness.start(op_sel=2)
+    watcher = cocotb.start_soon(watch(300))
+    await harness.run(300)
+    await watcher
     record("unknown_outputs", len(unknown))
     assert not unknown, f"unknown outputs after reset: {sorted(unknown)}"
 
@@ -235,11 +242,13 @@ async def hold_outside_inner(dut, level, direction):
 
     changes = band_changes(harness, since)
     assert all(s.lock for _, s in changes), "lock dropped while vc sat between the inner and outer thresholds"
-    steps = [(since, start_fine)] + [(at, s.fine) for at, s in changes]
-    fines = [f for _, f in steps]
-    moves = [b - a for a, b in zip(fines, fines[1:]) if b != a]
+    moves, times, last = [], [], start_fine
+    for at, status in changes:
+        if status.fine != last:
+            moves.append(status.fine - last)
+            times.append(at)
+            last = status.fine
     assert moves and all(m == direction for m in moves), f"fine moves {moves}"
-    times = [at for (at, f), (_, g) in zip(steps, steps[1:]) if g != f]
     gaps = [(b - a) / PERIOD_PS for a, b in zip(times, times[1:])]
     assert all(g >= 100 for g in gaps), f"fine steps closer than 100 cycles: {min(gaps)}"
     assert len(moves) >= 15, f"only {len(moves)} steps in 2000 cycles"

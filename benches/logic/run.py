@@ -2,8 +2,10 @@
 """Logic bench: sdo_ctrl in Icarus, closed around the model, printing its figures."""
 import json
 import os
+import resource
 import sys
 import time
+import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -16,6 +18,12 @@ from model import closed_loop as loop  # noqa: E402
 LISTED_MISSES = {}
 
 
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def main():
     workdir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -24,7 +32,7 @@ def main():
         figures_path.unlink()
     results_xml = workdir / "results.xml"
 
-    started = time.process_time()
+    started = cpu_seconds()
     runner = loop.build(workdir)
     os.environ["SDO_LOGIC_FIGURES"] = str(figures_path)
     try:
@@ -37,18 +45,19 @@ def main():
 
     names, failed = loop.failed_tests(results_xml)
     figures = json.loads(figures_path.read_text()) if figures_path.is_file() else {}
+    seconds = {case.get("name"): float(case.get("time", 0.0))
+               for case in ElementTree.parse(results_xml).getroot().iter("testcase")}
     for name in names:
         state = "failed" if name in failed else "passed"
         note = f" (listed miss: {LISTED_MISSES[name]})" if name in LISTED_MISSES else ""
-        print(f"case {name}: {state}{note}")
-    print(f"logic.cases = {len(names)}")
-    print(f"logic.failures = {len(failed)}")
+        print(f"case {name}: {state} in {seconds[name]:.1f} s{note}")
+    print(f"cases = {len(names)}")
+    print(f"failures = {len(failed)}")
     missing = [name for name in ("no_band_flagged", "unknown_outputs") if name not in figures]
     for name in ("no_band_flagged", "unknown_outputs"):
         if name in figures:
-            print(f"logic.{name} = {figures[name]}")
-    print(f"logic bench took {time.process_time() - started:.1f} s of CPU in this process; "
-          f"see {workdir / 'cases.log'} for the simulator's own")
+            print(f"{name} = {figures[name]}")
+    print(f"logic bench took {cpu_seconds() - started:.1f} s of CPU with its simulator; log in {workdir / 'cases.log'}")
     if missing:
         print(f"logic bench: no figure for {', '.join(missing)}")
         return 1
