@@ -610,19 +610,15 @@ def run(scenario, params_json, out_json, workdir, options=None):
         sys.path.insert(0, str(ROOT))
     runner = build(workdir)
     results_xml = workdir / f"{scenario}.results.xml"
-    saved = os.environ.get(SPEC_VARIABLE)
-    os.environ[SPEC_VARIABLE] = str(spec_path)
+    # the runner lets the caller's environment win over extra_env
+    if SPEC_VARIABLE in os.environ:
+        raise RuntimeError(f"{SPEC_VARIABLE} is set in this process; run() sets it for the simulator itself")
     try:
         runner.test(test_module="model.closed_loop", hdl_toplevel="sdo_harness", build_dir=str(workdir / "sim"),
-                    test_dir=str(workdir), results_xml=str(results_xml),
+                    test_dir=str(workdir), results_xml=str(results_xml), extra_env={SPEC_VARIABLE: str(spec_path)},
                     log_file=str(workdir / f"{scenario}.log"), seed=1)
     except SystemExit as stop:
         raise RuntimeError(f"simulation of {scenario} failed ({stop.code}); see {workdir / (scenario + '.log')}")
-    finally:
-        if saved is None:
-            os.environ.pop(SPEC_VARIABLE, None)
-        else:
-            os.environ[SPEC_VARIABLE] = saved
     _, failed = failed_tests(results_xml)
     if failed or not out_json.is_file():
         raise RuntimeError(f"scenario {scenario} failed; see {workdir / (scenario + '.log')}")

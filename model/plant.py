@@ -20,9 +20,7 @@ def lag(a0, a1, terms, y0, tau):
     for b, s in terms:
         if abs(s - tau) < 1e-3 * tau:
             # equal time constants: move the lag by 0.2 % rather than carry t exp(-t/tau)
-            tau *= 1.002
-            start = a0 - a1 * tau
-            return lag(a0, a1, terms, y0, tau)
+            return lag(a0, a1, terms, y0, tau * 1.002)
         shaped.append((b * s / (s - tau), s))
     rest = y0 - start - sum(b for b, _ in shaped)
     shaped.append((rest, tau))

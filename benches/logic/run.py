@@ -4,7 +4,6 @@ import json
 import os
 import resource
 import sys
-import time
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
