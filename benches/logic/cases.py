@@ -68,6 +68,7 @@ def unknown_bits(dut):
 async def reset_leaves_no_unknown_output(dut):
     """Asynchronous reset, then run: every output bit known at every falling edge."""
     unknown = set()
+    before = int(dut.select_errors.value)
     dut.op_sel.value = 0
     dut.rst_n.value = 0
     await Timer(1, unit="ns")
@@ -102,6 +103,7 @@ async def reset_leaves_no_unknown_output(dut):
     await watcher
     record("unknown_outputs", len(unknown))
     assert not unknown, f"unknown outputs after reset: {sorted(unknown)}"
+    check_select_rule(dut, before)
 
 
 # feedback counting
