@@ -1,0 +1,313 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "benches" / "array"))
+
+import edges  # noqa: E402
+import run_array  # noqa: E402
+import sweep  # noqa: E402
+from skew import cycle_table, output_edges, skew_figures, skew_trace  # noqa: E402
+
+VDD = 1.8
+PERIOD = 1 / 600e6
+RISE = 40e-12
+NAMES = [f"clk_out{k}" for k in range(1, 5)]
+
+
+def grid(stop, step=2e-12):
+    return np.arange(0, stop, step)
+
+
+def clock(t, first, period=PERIOD, high=None, swing=VDD, count=None):
+    """Trapezoid clock whose rising ramps are centred on first + k * period."""
+    high = period / 2 if high is None else high
+    rising = first + period * np.arange(count or int((t[-1] - first) / period) + 2)
+    times, values = [-1.0], [0.0]
+    for edge in rising:
+        times += [edge - RISE / 2, edge + RISE / 2, edge + high - RISE / 2, edge + high + RISE / 2]
+        values += [0.0, swing, swing, 0.0]
+    return np.interp(t, times, values)
+
+
+def array(t, offsets, names=NAMES, **options):
+    return {name: clock(t, 0.5e-9 + offset, **options) for name, offset in zip(names, offsets)}
+
+
+def figures(t, waves, levels=None, rising=True):
+    levels = levels or {name: VDD / 2 for name in waves}
+    return skew_figures(output_edges(t, waves, levels, rising=rising))
+
+
+# known skew
+
+def test_known_skew_and_its_ends():
+    t = grid(40e-9)
+    result = figures(t, array(t, [0, 12e-12, -7e-12, 30e-12]))
+    assert result["skew_ps"] == pytest.approx(37, abs=0.01)
+    assert result["mean_skew_ps"] == pytest.approx(37, abs=0.01)
+    assert result["earliest"] == "clk_out3"
+    assert result["latest"] == "clk_out4"
+    assert result["frequency_hz"] == pytest.approx(600e6, rel=1e-6)
+    assert result["settled"]
+    mean = (0 + 12 - 7 + 30) / 4
+    assert result["offsets_ps"]["clk_out4"] == pytest.approx(30 - mean, abs=0.01)
+    assert result["offsets_ps"]["clk_out3"] == pytest.approx(-7 - mean, abs=0.01)
+
+
+def test_outputs_in_step_give_no_skew():
+    t = grid(40e-9)
+    assert figures(t, array(t, [0, 0, 0, 0]))["skew_ps"] == pytest.approx(0, abs=0.01)
+
+
+def test_each_output_at_its_own_threshold():
+    # a drooped output swings to 1.62 V and is timed at half of that
+    t = grid(40e-9)
+    waves = array(t, [0, 0, 0, 0])
+    waves["clk_out2"] = clock(t, 0.5e-9, swing=0.9 * VDD)
+    own = {name: VDD / 2 for name in NAMES} | {"clk_out2": 0.45 * VDD}
+    assert figures(t, waves, own)["skew_ps"] == pytest.approx(0, abs=0.01)
+    # at the nominal threshold its rising edge reads 1/18 of the ramp late
+    shared = figures(t, waves)
+    assert shared["skew_ps"] == pytest.approx(RISE * 1e12 / 18, abs=0.01)
+    assert shared["latest"] == "clk_out2"
+
+
+def test_missing_threshold_fails():
+    t = grid(40e-9)
+    with pytest.raises(ValueError):
+        output_edges(t, array(t, [0, 0, 0, 0]), {name: VDD / 2 for name in NAMES[:3]})
+
+
+# edges of the right direction
+
+def test_falling_edges_see_a_duty_cycle_change_and_rising_edges_do_not():
+    t = grid(40e-9)
+    waves = array(t, [0, 0, 0, 0])
+    waves["clk_out1"] = clock(t, 0.5e-9, high=PERIOD / 2 + 25e-12)
+    assert figures(t, waves)["skew_ps"] == pytest.approx(0, abs=0.01)
+    falling = figures(t, waves, rising=False)
+    assert falling["skew_ps"] == pytest.approx(25, abs=0.01)
+    assert falling["latest"] == "clk_out1"
+
+
+def test_inverted_output_fails():
+    t = grid(40e-9)
+    waves = array(t, [0, 0, 0, 0])
+    waves["clk_out3"] = VDD - waves["clk_out3"]
+    with pytest.raises(ValueError, match="quarter period"):
+        figures(t, waves)
+
+
+# the worst cycle and the worst pair, in both orders
+
+@pytest.mark.parametrize("late_at_end", [True, False])
+def test_worst_cycle_is_taken_wherever_it_lies(late_at_end):
+    t = grid(40e-9)
+    waves = array(t, [0, 0, 0, 0])
+    first = 0.5e-9 + PERIOD * np.arange(30)
+    # the window is clk_out1's last 10 full cycles, its last edge left out
+    anchor = edges.crossings(t, waves["clk_out1"], VDD / 2)
+    target = anchor[-2] if late_at_end else anchor[-11]
+    shift = np.where(np.abs(first - target) < PERIOD / 4, 20e-12, 0.0)
+    times, values = [-1.0], [0.0]
+    for edge in first + shift:
+        times += [edge - RISE / 2, edge + RISE / 2, edge + PERIOD / 2 - RISE / 2, edge + PERIOD / 2 + RISE / 2]
+        values += [0.0, VDD, VDD, 0.0]
+    waves["clk_out2"] = np.interp(t, times, values)
+    result = figures(t, waves)
+    assert result["skew_ps"] == pytest.approx(20, abs=0.01)
+    assert result["mean_skew_ps"] == pytest.approx(2, abs=0.01)
+    assert result["latest"] == "clk_out2"
+
+
+@pytest.mark.parametrize("names", [NAMES, NAMES[::-1]])
+def test_largest_pair_in_both_orders_of_outputs(names):
+    t = grid(40e-9)
+    result = figures(t, array(t, [5e-12, -9e-12, 2e-12, 16e-12], names=names))
+    assert result["skew_ps"] == pytest.approx(25, abs=0.01)
+    assert result["earliest"] == names[1]
+    assert result["latest"] == names[3]
+
+
+# settling
+
+def test_drifting_output_is_not_settled():
+    t = grid(40e-9)
+    waves = array(t, [0, 0, 0, 0])
+    count = int(40e-9 / PERIOD) + 2
+    first = 0.5e-9 + PERIOD * np.arange(count)
+    # 0.2 ps a cycle, so the mean offset moves by 2 ps over ten cycles, 1.5 ps against the mean edge
+    drifting = first + 0.2e-12 * np.arange(count)
+    times, values = [-1.0], [0.0]
+    for edge in drifting:
+        times += [edge - RISE / 2, edge + RISE / 2, edge + PERIOD / 2 - RISE / 2, edge + PERIOD / 2 + RISE / 2]
+        values += [0.0, VDD, VDD, 0.0]
+    waves["clk_out4"] = np.interp(t, times, values)
+    result = figures(t, waves)
+    assert not result["settled"]
+    assert result["drift_ps"] == pytest.approx(1.5, abs=0.01)
+
+
+def test_settled_offset_is_settled():
+    t = grid(40e-9)
+    result = figures(t, array(t, [0, 40e-12, 0, 0]))
+    assert result["settled"]
+    assert result["drift_ps"] == pytest.approx(0, abs=0.01)
+
+
+def test_trace_follows_rings_pulling_in():
+    t = grid(40e-9)
+    waves = array(t, [0, 0, 0, 0])
+    count = int(40e-9 / PERIOD) + 2
+    first = 0.5e-9 + PERIOD * np.arange(count)
+    pulled = first + 300e-12 * np.exp(-np.arange(count) / 2)
+    times, values = [-1.0], [0.0]
+    for edge in pulled:
+        times += [edge - RISE / 2, edge + RISE / 2, edge + PERIOD / 2 - RISE / 2, edge + PERIOD / 2 + RISE / 2]
+        values += [0.0, VDD, VDD, 0.0]
+    waves["clk_out1"] = np.interp(t, times, values)
+    at, spread = skew_trace(output_edges(t, waves, {name: VDD / 2 for name in NAMES}))
+    assert spread[0] == pytest.approx(300, abs=0.01)
+    assert spread[-1] < 0.01
+    assert np.all(np.diff(spread) <= 0)
+
+
+# garbled or short runs
+
+def test_too_few_cycles_fail():
+    t = grid(25e-9)
+    with pytest.raises(ValueError, match="edges"):
+        figures(t, array(t, [0, 0, 0, 0]))
+
+
+def test_a_missing_edge_fails():
+    t = grid(40e-9)
+    waves = array(t, [0, 0, 0, 0])
+    gap = (t > 30e-9) & (t < 30e-9 + PERIOD)
+    waves["clk_out2"][gap] = 0.0
+    with pytest.raises(ValueError):
+        figures(t, waves)
+
+
+def test_output_at_another_frequency_fails():
+    t = grid(40e-9)
+    waves = array(t, [0, 0, 0, 0])
+    waves["clk_out3"] = clock(t, 0.5e-9, period=PERIOD * 1.01)
+    with pytest.raises(ValueError, match="period"):
+        figures(t, waves)
+
+
+def test_stopped_output_fails():
+    t = grid(40e-9)
+    waves = array(t, [0, 0, 0, 0])
+    waves["clk_out4"] = np.zeros_like(t)
+    with pytest.raises(ValueError, match="no edges"):
+        figures(t, waves)
+
+
+def test_one_output_is_not_an_array():
+    with pytest.raises(ValueError):
+        cycle_table({"clk_out1": PERIOD * np.arange(40)}, 20)
+
+
+def test_garbled_waveform_file_fails(tmp_path):
+    path = tmp_path / "waves.dat"
+    path.write_text("time v(clk_out1) v(clk_out2)\n0 0 0\n1e-12 0.1\n")
+    with pytest.raises(ValueError):
+        edges.read_wrdata(path)
+    path.write_text("time v(clk_out1) v(clk_out2)\n0 0 0\n1e-12 nan 0.1\n")
+    with pytest.raises(ValueError):
+        edges.read_wrdata(path)
+
+
+# bench helpers
+
+def test_ring_states_are_ring_oscillator_states():
+    for shift in range(10):
+        state = run_array.ring_state(shift)
+        # exactly one node equals its driver, the one switching next
+        assert sum(state[k] == state[k - 1] for k in range(5)) == 1
+    assert run_array.ring_state(0) == [0, 1, 0, 1, 1]
+    assert run_array.ring_state(5) == [1 - level for level in run_array.ring_state(0)]
+    assert run_array.ring_state(10) == run_array.ring_state(0)
+
+
+def test_out_of_phase_start_sets_every_ring():
+    line = run_array.initial_conditions(run_array.OUT_OF_PHASE, [1.8, 1.62, 1.8, 1.8])
+    assert "v(xarray.out1)=1.8" in line
+    assert "v(xarray.out2)=0" in line
+    assert "v(xarray.xring2.n1)=1.62" in line
+    assert line.count("=") == 20
+
+
+def test_band_prediction_moves_towards_the_target():
+    assert run_array.predicted_band({4: 500e6}) > 4
+    assert run_array.predicted_band({4: 700e6}) < 4
+    assert run_array.predicted_band({4: 590e6, 5: 640e6}) == 4
+    assert run_array.predicted_band({4: 560e6, 5: 605e6}) == 5
+
+
+@pytest.mark.parametrize("points", [[(1.0, 580e6), (1.1, 620e6)], [(1.1, 620e6), (1.0, 580e6)]])
+def test_secant_lands_on_the_target(points):
+    assert run_array.secant(points) == pytest.approx(1.05, abs=1e-9)
+
+
+def test_secant_uses_the_two_nearest_points():
+    points = [(0.9, 500e6), (1.0, 590e6), (1.1, 630e6)]
+    assert run_array.secant(points) == pytest.approx(1.025, abs=1e-9)
+
+
+def test_secant_without_a_slope_fails():
+    with pytest.raises(RuntimeError):
+        run_array.secant([(1.0, 580e6), (1.1, 580e6)])
+
+
+def test_mismatch_header_turns_the_switch_on(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param MC_MM_SWITCH=0\n.option seed=1\n.temp 27\n")
+    text = run_array.mismatch_header(header, 17, tmp_path).read_text()
+    assert ".param MC_MM_SWITCH=1" in text
+    assert ".option seed=17" in text
+    assert "seed=1\n" not in text
+
+
+def test_mismatch_header_without_a_switch_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".option seed=1\n")
+    with pytest.raises(RuntimeError):
+        run_array.mismatch_header(header, 3, tmp_path)
+
+
+# sweep distribution
+
+def sample(skew_ps, offsets):
+    return {"skew_ps": skew_ps, "offsets_ps": dict(zip(NAMES, offsets))}
+
+
+def test_distribution_of_known_samples():
+    samples = [sample(20.0, [-10, 10, 0, 0]), sample(10.0, [5, -5, 0, 0]), sample(31.0, [0, 0, 15.5, -15.5])]
+    stats = sweep.distribution(samples)
+    assert stats["samples"] == 3
+    assert stats["mean_ps"] == pytest.approx(61 / 3)
+    assert stats["max_ps"] == 31.0
+    assert stats["over_limit"] == 1
+    # sample sigma of (-10, 5, 0) is 7.64 ps, and the mean-edge reference hides a quarter of the variance
+    assert stats["output_sigma_ps"][0] == pytest.approx(np.std([-10, 5, 0], ddof=1) * np.sqrt(4 / 3))
+
+
+def test_distribution_estimate_grows_with_sigma():
+    rng = np.random.default_rng(3)
+    narrow = [sample(0.0, list(x)) for x in rng.normal(0, 3, size=(40, 4))]
+    wide = [sample(0.0, list(x)) for x in rng.normal(0, 9, size=(40, 4))]
+    assert sweep.distribution(narrow)["row_pass_estimate"] > 0.999
+    assert sweep.distribution(wide)["row_pass_estimate"] < 0.9
+
+
+def test_distribution_needs_two_samples():
+    with pytest.raises(ValueError):
+        sweep.distribution([sample(5.0, [1, -1, 0, 0])])
