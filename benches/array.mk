@@ -7,7 +7,7 @@ ARRAY_CORNERS = typical slow fast
 SAMPLES ?= 200
 FIRST_SEED ?= 1
 
-.PHONY: array array-droop array-mismatch array-sweep array-test array-ring-shift
+.PHONY: array array-droop array-mismatch array-sweep array-test array-ring-shift array-buffer
 
 array: array-droop array-mismatch
 
@@ -35,3 +35,9 @@ array-ring-shift:
 	@for corner in $(ARRAY_CORNERS); do \
 		$(ARRAY_RUN) --corner $$corner --ring-shift --workdir $(ARRAY_WORK)/$${corner}_ring_shift || exit 1; \
 	done
+
+# clock buffer delay spread, driven by the ring node of mismatch sample 1 at typical
+array-buffer:
+	$(ARRAY_RUN) --corner typical --droop-ring 0 --seed 1 --workdir $(ARRAY_WORK)/buffer_source
+	python3 $(ROOT)/benches/array/buffer_delay.py --waves $(ARRAY_WORK)/buffer_source/skew1/waves.dat \
+		--workdir $(ARRAY_WORK)/buffer_delay

@@ -9,6 +9,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "benches" / "array"))
 
 import edges  # noqa: E402
+import buffer_delay  # noqa: E402
 import run_array  # noqa: E402
 import sweep  # noqa: E402
 from skew import cycle_table, output_edges, skew_figures, skew_trace  # noqa: E402
@@ -311,3 +312,41 @@ def test_distribution_estimate_grows_with_sigma():
 def test_distribution_needs_two_samples():
     with pytest.raises(ValueError):
         sweep.distribution([sample(5.0, [1, -1, 0, 0])])
+
+
+# clock buffer delays
+
+def write_waves(path, t, columns):
+    names = ["time"] + list(columns)
+    rows = np.column_stack([t] + [columns[name] for name in columns])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{x:.6e}" for x in row) for row in rows) + "\n")
+
+
+def test_buffer_delays_of_known_buffers(tmp_path, monkeypatch):
+    monkeypatch.setattr(buffer_delay, "BUFFERS", 2)
+    t = grid(30e-9)
+    # buffers on a supply 10 % low, timed at half of it; out1's falling edge comes 40 ps later
+    columns = {"v(ring_source)": clock(t, 0.5e-9),
+               "v(out0)": clock(t, 0.5e-9 + 200e-12, swing=0.9 * VDD),
+               "v(out1)": clock(t, 0.5e-9 + 230e-12, high=PERIOD / 2 + 40e-12, swing=0.9 * VDD)}
+    write_waves(tmp_path / "delay.dat", t, columns)
+    result = buffer_delay.delays(tmp_path / "delay.dat", 0.9 * VDD, VDD)
+    np.testing.assert_allclose(result["rising"], [200, 230], atol=0.01)
+    np.testing.assert_allclose(result["falling"], [200, 270], atol=0.01)
+
+
+def test_buffer_without_enough_edges_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(buffer_delay, "BUFFERS", 2)
+    t = grid(30e-9)
+    columns = {"v(ring_source)": clock(t, 0.5e-9), "v(out0)": clock(t, 0.7e-9),
+               "v(out1)": np.where(t < 15e-9, clock(t, 0.7e-9), 0.0)}
+    write_waves(tmp_path / "delay.dat", t, columns)
+    with pytest.raises(ValueError, match="buffer 1"):
+        buffer_delay.delays(tmp_path / "delay.dat", VDD, VDD)
+
+
+def test_ring_edge_needs_its_node(tmp_path):
+    t = grid(40e-9)
+    write_waves(tmp_path / "waves.dat", t, {"v(clk_out1)": clock(t, 0.5e-9)})
+    with pytest.raises(ValueError, match="no column"):
+        buffer_delay.ring_edge(tmp_path / "waves.dat")

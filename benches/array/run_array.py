@@ -50,7 +50,7 @@ MISMATCH_RUN_NS = 50
 # Ring nodes from input to output; out drives n1 again.
 RING_NODES = ["n1", "n2", "tap", "n4", "out"]
 # Stage shifts of rings 1 to 4 for the droop runs, in tenths of a period. Neighbours
-# start 180, 108 and 180 degrees apart, and no two inner rings mirror each other.
+# start 180, 108 and 180 degrees apart, a pattern with no symmetry that could hold it.
 OUT_OF_PHASE = (0, 5, 2, 7)
 IN_PHASE = (0, 0, 0, 0)
 
@@ -164,7 +164,7 @@ class ArrayBench:
 
     def simulate(self, name, band, vc, shifts, stop_ns):
         step = 1 / F_TARGET / self.steps
-        outputs = " ".join(f"v({name})" for name in OUTPUTS + RING_OUTPUTS)
+        outputs = " ".join(f"v({node})" for node in OUTPUTS + RING_OUTPUTS)
         deck = "\n".join([
             f"* array {name}",
             *(f".include {path}" for path in self.includes),
@@ -187,7 +187,7 @@ class ArrayBench:
         cpu = after.children_user + after.children_system - before.children_user - before.children_system
         self.cpu_s += cpu
         data = edges.read_wrdata(rundir / "waves.dat")
-        waves = {name: data[f"v({name})"] for name in OUTPUTS + RING_OUTPUTS}
+        waves = {node: data[f"v({node})"] for node in OUTPUTS + RING_OUTPUTS}
         # each clock output at half its own supply, the shared ring nodes at half the nominal
         levels = dict(zip(OUTPUTS, (supply / 2 for supply in self.supplies)))
         levels.update({name: self.vdd / 2 for name in RING_OUTPUTS})
@@ -198,7 +198,7 @@ class ArrayBench:
 
     def frequency(self, band, vc, name):
         t, waves, levels = self.simulate(name, band, vc, IN_PHASE, PROBE_NS)
-        freqs = [edges.mean_frequency(t, waves[name], levels[name], PROBE_CYCLES) for name in OUTPUTS]
+        freqs = [edges.mean_frequency(t, waves[out], levels[out], PROBE_CYCLES) for out in OUTPUTS]
         if max(freqs) / min(freqs) - 1 > 1e-3:
             raise RuntimeError(f"{name}: outputs not in step, {[f'{f / 1e6:.2f}' for f in freqs]} MHz")
         self.runs[-1]["frequency_mhz"] = float(np.mean(freqs)) / 1e6
@@ -228,8 +228,8 @@ class ArrayBench:
         shifts = IN_PHASE if self.droop_ring == 0 else OUT_OF_PHASE
         stop = MISMATCH_RUN_NS if self.droop_ring == 0 else DROOP_RUN_NS
         t, waves, levels = self.simulate(f"skew{index}", band, vc, shifts, stop)
-        clocks = {name: waves[name] for name in OUTPUTS}
-        rings = {name: waves[name] for name in RING_OUTPUTS}
+        clocks = {out: waves[out] for out in OUTPUTS}
+        rings = {out: waves[out] for out in RING_OUTPUTS}
         rising = skew.output_edges(t, clocks, levels)
         figures = skew.skew_figures(rising)
         figures["falling_skew_ps"] = skew.skew_figures(skew.output_edges(t, clocks, levels, rising=False))["skew_ps"]
@@ -315,8 +315,7 @@ def main():
           f"largest spread after 10 ns {max(s for t, s in zip(times, spreads) if t > 10e-9):.1f} ps")
     print(f"runs: {len(bench.runs)}, ngspice cpu {bench.cpu_s:.0f} s")
     summary = {"corner": args.corner, "droop_ring": args.droop_ring, "seed": args.seed,
-               "cpu_s": bench.cpu_s, "runs": bench.runs,
-               **{k: v for k, v in figures.items()}}
+               "cpu_s": bench.cpu_s, "runs": bench.runs, **figures}
     (bench.workdir / "summary.json").write_text(json.dumps(summary, indent=1))
     if not figures["settled"]:
         print(f"not settled: an output's mean offset moved by {figures['drift_ps']:.2f} ps "
