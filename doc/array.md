@@ -132,11 +132,12 @@ Every run settled (largest drift 0.01 ps). The skew_droop row (at most
 typical with all supplies nominal and no mismatch gives 0.85 ps, the two end
 outputs 0.8 ps later than the inner ones (band 5, vc 1.1303 V, 598.42 MHz).
 
-An earlier revision of the bench (24 ns tuning runs, 60 ns skew runs) was
-run once through `signoff sim` at typical with signoff's own headers and
-netlists. It gave 4.94 and 4.17 ps for droop rings 1 and 2 and 7.22 and
-3.88 ps for mismatch samples 1 and 2, and signoff's header for sample N
-carried seed N.
+Through `signoff sim` with signoff's own headers and netlists, this bench
+gave the same figures to the last digit at slow and fast (4.20, 3.28, 2.50
+and 2.12 ps). An earlier revision (24 ns tuning runs, 60 ns skew runs) gave
+4.94 and 4.17 ps at typical for droop rings 1 and 2 and 7.22 and 3.88 ps for
+mismatch samples 1 and 2 that way, and signoff's header for sample N carried
+seed N.
 
 ### Under mismatch
 
