@@ -350,3 +350,16 @@ def test_ring_edge_needs_its_node(tmp_path):
     write_waves(tmp_path / "waves.dat", t, {"v(clk_out1)": clock(t, 0.5e-9)})
     with pytest.raises(ValueError, match="no column"):
         buffer_delay.ring_edge(tmp_path / "waves.dat")
+
+
+def test_split_supply_moves_only_the_first_stage_pmos():
+    text = (ROOT / "cells" / "clock_buffer.spice").read_text()
+    split = buffer_delay.split_supply(text)
+    assert ".subckt clock_buffer in out vdd vss vdd_first" in split
+    assert "XP1 mid in vdd_first vdd_first" in split
+    assert "XP2 out mid vdd vdd" in split
+
+
+def test_split_supply_of_another_buffer_fails():
+    with pytest.raises(ValueError):
+        buffer_delay.split_supply(".subckt clock_buffer in out vdd vss\nXP9 mid in vdd vdd x\n.ends\n")

@@ -32,14 +32,27 @@ def ring_edge(waves_path, node="v(xarray.out2)", length_ns=30.0):
     return t[keep] - t[keep][0], data[node][keep]
 
 
-def deck(header, cells, t, v, supply):
+def split_supply(text):
+    """The clock_buffer netlist with its first stage on a supply pin of its own, vdd_first."""
+    split = text.replace(".subckt clock_buffer in out vdd vss", ".subckt clock_buffer in out vdd vss vdd_first")
+    split = split.replace("XP1 mid in vdd vdd", "XP1 mid in vdd_first vdd_first")
+    if split.count("vdd_first") != 3:
+        raise ValueError("clock_buffer changed; its first-stage PMOS was not found")
+    return split
+
+
+def deck(header, cells, t, v, supply, first_supply=None):
     points = " ".join(f"{a:.5e} {b:.5f}" for a, b in zip(t, v))
     lines = ["* clock buffer delay", f".include {header}", f".include {cells}",
              f"Vsupply vdd 0 {supply}", f"Vring ring_source 0 PWL({points})"]
+    pins = "vdd 0"
+    if first_supply is not None:
+        lines.append(f"Vsupply_first vdd_first 0 {first_supply}")
+        pins = "vdd 0 vdd_first"
     # each buffer has its own source resistor, as each sits at its own ring node
     for k in range(BUFFERS):
         lines += [f"Rsource{k} ring_source in{k} {SOURCE_OHM}",
-                  f"Xbuffer{k} in{k} out{k} vdd 0 clock_buffer", f"Cload{k} out{k} 0 100f"]
+                  f"Xbuffer{k} in{k} out{k} {pins} clock_buffer", f"Cload{k} out{k} 0 100f"]
     saved = "v(ring_source) " + " ".join(f"v(out{k})" for k in range(BUFFERS))
     lines += [".options method=trap klu", ".control", "set wr_singlescale", "set wr_vecnames",
               f"tran 10p {t[-1] * 1e9:.2f}n 0 10p", f"wrdata delay.dat {saved}", ".endc", ".end", ""]
@@ -73,6 +86,8 @@ def main():
     parser.add_argument("--cell", default=str(spice.ROOT / "cells" / "clock_buffer.spice"),
                         help="clock_buffer netlist, for comparing a variant")
     parser.add_argument("--seeds", type=int, default=4)
+    parser.add_argument("--split-supply", action="store_true",
+                        help="first stage held at the nominal vdd while the rest takes the lowered supply")
     parser.add_argument("--workdir", default="build/array/buffer_delay")
     args = parser.parse_args()
     workdir = Path(args.workdir).resolve()
@@ -80,7 +95,9 @@ def main():
     vdd = float(spice.corner_settings("typical")["vdd"])
     header = spice.write_header("typical", workdir / "header_typical.spice")
     cells = workdir / "clock_buffer.spice"
-    cells.write_text(Path(args.cell).read_text())
+    text = Path(args.cell).read_text()
+    cells.write_text(split_supply(text) if args.split_supply else text)
+    first = vdd if args.split_supply else None
     t, v = ring_edge(args.waves)
 
     # mismatch, one run a seed
@@ -89,7 +106,7 @@ def main():
         rundir = workdir / f"seed{seed}"
         rundir.mkdir(exist_ok=True)
         sampled = run_array.mismatch_header(header, seed, rundir)
-        spice.run(deck(sampled, cells, t, v, vdd), rundir)
+        spice.run(deck(sampled, cells, t, v, vdd, first), rundir)
         for edge, values in delays(rundir / "delay.dat", vdd, vdd).items():
             spread[edge] += list(values)
 
@@ -97,7 +114,7 @@ def main():
     shift = {}
     for supply in (vdd, vdd * (1 - run_array.DROOP)):
         rundir = workdir / f"supply{supply:.3f}"
-        spice.run(deck(header, cells, t, v, supply), rundir)
+        spice.run(deck(header, cells, t, v, supply, first), rundir)
         shift[supply] = {edge: float(values.mean()) for edge, values in delays(rundir / "delay.dat", supply, vdd).items()}
 
     low = vdd * (1 - run_array.DROOP)

@@ -200,9 +200,11 @@ ring carries a third of the drive.
   rings' supply, and the drooped buffer's first-stage PMOS turns on only
   once that node falls below its own lower supply less a threshold. The tile
   is clocked on rising edges, so skew_droop holds, but the duty cycle of a
-  drooped region moves by about 10 %. Running the buffer's first stage from
-  vdd, which is present at each ring for its follower, would remove most of
-  this shift; it changes the supply plan and has not been tried.
+  drooped region moves by about 10 %. With the buffer's first stage on vdd,
+  which is present at each ring for its follower, one buffer moves by
+  -7.3 ps on the falling edge and +15.0 ps on the rising edge at 0.9 vdd
+  (`buffer_delay.py --split-supply`). That changes the supply plan and the
+  buffer's ports, so it waits for review.
 - The ring's free-running shift at 10 % droop is about three times the
   budget's 6 %. It does not threaten the skew rows, but a static droop of an
   inner ring moves the array by about 7 %, and a dynamic one moves vc by as

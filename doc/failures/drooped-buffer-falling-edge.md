@@ -15,5 +15,9 @@ does not move. `benches/array/buffer_delay.py` shows the same in one buffer:
 +1.7 ps on the rising edge and +86.3 ps on the falling edge at 0.9 vdd.
 
 Fix: none yet. Feeding the first stage from vdd, which each ring already has
-for its follower, would leave only the second stage on the drooped supply.
-That changes the supply plan of the array, so it is left for review.
+for its follower, leaves only the second stage on the drooped supply.
+`buffer_delay.py --split-supply` tried this on one buffer: the falling-edge
+shift at 0.9 vdd becomes -7.3 ps, and the rising-edge shift grows from +1.7
+to +15.0 ps, the figure that the skew budget allowed. The array bench would
+then give about 15 ps on rising edges. That changes the supply plan of the
+array and the clock_buffer's ports, so it is left for review.
