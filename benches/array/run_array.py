@@ -16,6 +16,7 @@ sys.path.insert(0, str(HERE))
 import edges  # noqa: E402
 import skew  # noqa: E402
 import spice  # noqa: E402
+from loop import code_levels  # noqa: E402
 
 LEAF_CELLS = ["bias_gen", "window_comparator", "vc_follower", "ring_inner", "ring_end",
               "met3_line", "clock_buffer", "divider_tap", "div2_tspc"]
@@ -72,13 +73,6 @@ def initial_conditions(shifts, supplies):
             path = f"xarray.{node}{ring}" if node in ("tap", "out") else f"xarray.xring{ring}.{node}"
             values.append(f"v({path})={level * supply:.4g}")
     return ".ic " + " ".join(values)
-
-
-def code_levels(band, fine, vdd):
-    levels = {f"band{k}": vdd * ((band >> k) & 1) for k in range(3)}
-    levels.update({f"fine{k}": vdd * (((fine % 128) >> k) & 1) for k in range(7)})
-    levels.update({f"seg{k}": vdd * (k <= fine // 128) for k in range(1, 8)})
-    return levels
 
 
 def predicted_band(measured, target=F_TARGET):

@@ -19,5 +19,6 @@ for its follower, leaves only the second stage on the drooped supply.
 `buffer_delay.py --split-supply` tried this on one buffer: the falling-edge
 shift at 0.9 vdd becomes -7.3 ps, and the rising-edge shift grows from +1.7
 to +15.0 ps, the figure that the skew budget allowed. The array bench would
-then give about 15 ps on rising edges. That changes the supply plan of the
-array and the clock_buffer's ports, so it is left for review.
+then be expected to give about 15 ps on rising edges (not run). That changes
+the supply plan of the array and the clock_buffer's ports, so it is left for
+review.
