@@ -363,3 +363,11 @@ def test_split_supply_moves_only_the_first_stage_pmos():
 def test_split_supply_of_another_buffer_fails():
     with pytest.raises(ValueError):
         buffer_delay.split_supply(".subckt clock_buffer in out vdd vss\nXP9 mid in vdd vdd x\n.ends\n")
+
+
+def test_ignored_initial_conditions_are_found():
+    log = ("Warning : IC on non-existent node - xarray.xring2.n1, ignored\n"
+           "   Please check line .ic v(xarray.xring2.n1)=0\n"
+           "Warning : IC on non-existent node - xarray.tap3, ignored\n")
+    assert run_array.ignored_initial_conditions(log) == ["xarray.xring2.n1", "xarray.tap3"]
+    assert run_array.ignored_initial_conditions("Initial Transient Solution\n") == []

@@ -75,6 +75,11 @@ def initial_conditions(shifts, supplies):
     return ".ic " + " ".join(values)
 
 
+def ignored_initial_conditions(log):
+    """Nodes of .ic lines that ngspice ignored because the netlist has no such node."""
+    return re.findall(r"IC on non-existent node - (\S+), ignored", log)
+
+
 def predicted_band(measured, target=F_TARGET):
     """The band expected nearest the target, from the mid-tap frequencies measured so far."""
     def guess(band):
@@ -176,8 +181,12 @@ class ArrayBench:
         ])
         rundir = self.workdir / name
         before = os.times()
-        spice.run(deck, rundir)
+        log = spice.run(deck, rundir)
         after = os.times()
+        # a renamed ring node would otherwise leave that ring's start pattern out silently
+        ignored = ignored_initial_conditions(log)
+        if ignored:
+            raise RuntimeError(f"{name}: initial conditions on missing nodes {ignored}")
         cpu = after.children_user + after.children_system - before.children_user - before.children_system
         self.cpu_s += cpu
         data = edges.read_wrdata(rundir / "waves.dat")
