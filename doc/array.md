@@ -86,7 +86,8 @@ with the droop present and can differ from the band of the nominal array.
 
 The droop runs start the rings out of phase, at stage shifts of 0, 5, 2 and
 7 tenths of a period (0°, 180°, 72° and 252°), by initial conditions on every
-ring node. The lines pull the four outputs together within the first cycle.
+ring node (a node that ngspice cannot find stops the run). The lines pull
+the four outputs together within the first cycle.
 The first rising edges at the clock outputs lie 6 to 207 ps apart, and no
 cycle after 10 ns is more than 0.2 ps above the settled skew. The mismatch
 samples start in phase, which is near their steady state. Both runs last
