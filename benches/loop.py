@@ -161,7 +161,8 @@ class Bench:
     def loop_body(self, band, vc_preset, ref_first_ns, hold_release_ns, ref_on):
         vdd = self.vdd
         levels = code_levels(band, MID_CODE, vdd)
-        levels.update({"ratio0": 0, "ratio1": vdd, "trim0": vdd, "trim1": 0,
+        # pump trim code 3, 10/16 of ib_pump, until the loop takes the logic's trim
+        levels.update({"ratio0": 0, "ratio1": vdd, "trim0": vdd, "trim1": vdd, "trim2": 0,
                        "sel_lo": 0, "sel_mid": 0, "sel_hi": 0})
         period_ns = 1e9 / F_REF
         if ref_on:
@@ -176,7 +177,7 @@ class Bench:
             hold = f"Vhold pfd_hold 0 PWL(0 {vdd} {hold_release_ns}n {vdd} {hold_release_ns + 0.1}n 0)"
         pins = ("ref_clk clk_out1 clk_out2 clk_out3 clk_out4 fb win0 win1 win2 win3 win4 "
                 + " ".join(code_pins())
-                + " ratio0 ratio1 trim0 trim1 sel_lo sel_mid sel_hi pfd_hold"
+                + " ratio0 ratio1 trim0 trim1 trim2 sel_lo sel_mid sel_hi pfd_hold"
                   " vdd vdd_ring1 vdd_ring2 vdd_ring3 vdd_ring4 0")
         return "\n".join([
             f"Vsupply vdd 0 {vdd}",

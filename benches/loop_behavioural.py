@@ -46,7 +46,8 @@ def run(bench, f_center, kvco, vc_center, vc_preset, stop_ns, delay_cycles=0.0):
                        "ib_foll4", "ib_comp"]),
         "Xref ref_clk ref vdd 0 ref_buffer",
         "Xpfd ref fb 0 up upb dn dnb vdd 0 pfd",
-        "Xpump up upb dn dnb vc ib_pump trim0 0 vdd 0 charge_pump",
+        # pump trim code 3, as in the transistor loop
+        "Xpump up upb dn dnb vc ib_pump trim0 trim0 0 vdd 0 charge_pump",
         f"Vtrim0 trim0 0 {vdd}",
         "Xfilter vc 0 loop_filter",
         "Cw_vc vc 0 300f",

@@ -11,6 +11,7 @@ import admittance  # noqa: E402
 import charge  # noqa: E402
 import currents  # noqa: E402
 import tail  # noqa: E402
+import trim_pins  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
@@ -52,16 +53,51 @@ def test_mismatch_swapped_sign_fails():
 
 # net charge
 
-def test_charge_log_parsed():
-    values = charge.parse((CASES / "pump_charge_log.txt").read_text())
-    assert values["qnet"] == pytest.approx(2.17e-16)
-    assert values["dnwidth"] == pytest.approx(225.6e-12)
-    assert values["upwidth"] == pytest.approx(246.8e-12)
+def test_charge_sequence_log_parsed():
+    rows = charge.parse((CASES / "pump_charge_sequence_log.txt").read_text(), 4)
+    assert [row["qnet"] for row in rows] == [pytest.approx(-5.306e-16), pytest.approx(1.78e-16),
+                                             pytest.approx(8.196e-16)]
+    assert rows[0]["dnwidth"] == pytest.approx(421e-12)
+    assert rows[2]["upwidth"] == pytest.approx(248e-12)
 
 
 def test_charge_log_missing_value_fails():
     with pytest.raises(ValueError):
-        charge.parse((CASES / "pump_charge_log_failed.txt").read_text())
+        charge.parse((CASES / "pump_charge_sequence_failed.txt").read_text(), 4)
+    # one period more than the log holds
+    with pytest.raises(ValueError):
+        charge.parse((CASES / "pump_charge_sequence_log.txt").read_text(), 5)
+
+
+def test_feedback_edges_follow_offsets():
+    text = charge.fb_pwl([0, -50, 120], vdd_text="1.8")
+    values = text.split()
+    times = [float(t) for t in values[0::2]]
+    assert times == sorted(times)
+    falls = [float(values[2 * (1 + 4 * k)]) for k in range(3)]
+    assert falls[0] == pytest.approx(charge.FIRST_EDGE)
+    assert falls[1] - falls[0] == pytest.approx(charge.PERIOD - 50e-12)
+    assert falls[2] - falls[1] == pytest.approx(charge.PERIOD + 170e-12)
+
+
+def test_grid_covers_both_edges():
+    values = charge.grid_pwl([0, -400, 300]).split()
+    times = [float(t) for t in values[2::2]]
+    assert times == sorted(times)
+    assert times[1] - times[0] == pytest.approx(charge.STEP)
+    low, high = charge.FINE_WINDOW
+    for index, offset in enumerate([0, -400, 300]):
+        edge = charge.FIRST_EDGE + index * charge.PERIOD
+        inside = [t for t in times if abs(t - edge) < charge.PERIOD / 2]
+        # fb leads ref by 400 ps in the second period and lags by 300 ps in the third
+        assert inside[0] == pytest.approx(edge + min(0, offset * 1e-12) + low)
+        assert inside[-1] == pytest.approx(edge + max(0, offset * 1e-12) + high, abs=charge.STEP)
+
+
+def test_chunks_keep_order_and_items():
+    parts = charge.chunks(list(range(19)), 2)
+    assert parts == [list(range(10)), list(range(10, 19))]
+    assert charge.chunks([1, 2], 3) == [[1], [2]]
 
 
 def test_zero_crossing_and_slope_of_a_line():
@@ -134,3 +170,23 @@ def test_slope_far_and_near_of_a_kinked_curve():
     charges = [q(x) for x in offsets]
     assert charge.slope(offsets, charges, span=50.0) * 1e18 == pytest.approx(20)
     assert charge.far_slope(offsets, charges) * 1e18 == pytest.approx(16)
+
+
+# trim codes
+
+def test_trim_bits_and_units():
+    assert trim_pins.trim_bits(0) == (0, 0, 0)
+    assert trim_pins.trim_bits(6) == (0, 1, 1)
+    assert trim_pins.trim_bits(1) == (1, 0, 0)
+    assert [trim_pins.units(k) for k in trim_pins.CODES] == list(range(7, 15))
+
+
+@pytest.mark.parametrize("code", [-1, 8, 2.0, True, "3", None])
+def test_trim_code_out_of_range_fails(code):
+    with pytest.raises(ValueError):
+        trim_pins.trim_bits(code)
+
+
+def test_trim_sources_set_each_pin():
+    text = trim_pins.sources(5, suffix="_5")
+    assert text.splitlines() == ["VT0_5 trim0_5 0 {1*vdd}", "VT1_5 trim1_5 0 {0*vdd}", "VT2_5 trim2_5 0 {1*vdd}"]

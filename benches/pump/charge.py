@@ -7,16 +7,28 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
+import trim_pins  # noqa: E402
 
 PERIOD = 20e-9
 EDGE = 50e-12
-OFFSETS_PS = list(range(-400, 401, 50))
+FULL_OFFSETS_PS = sorted(list(range(-400, 401, 50)) + [-25, 25])
 PRESET = 0.64
 FIRST_EDGE = 5e-9
-MEASURED_PERIOD = 1
+SETTLE_PERIODS = 1
+STEP = 5e-12
+QUIET_STEP = 50e-12
+FINE_WINDOW = (-0.3e-9, 1.3e-9)
 
-DECK = """pump charge, fb offset {offset_ps} ps
+# ib_pump from an ideal source, or from bias_gen with its other outputs loaded
+IDEAL_BIAS = "IB vdd ib {ib_ua}u"
+BIAS_GEN = """Xbias ib ib_ring1 ib_ring2 ib_ring3 ib_ring4 ib_foll1 ib_foll2 ib_foll3 ib_foll4 ib_comp vdd 0 bias_gen
+""" + "\n".join(f"Xload_{name} {name} {name} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+                for name in ("ib_ring1", "ib_ring2", "ib_ring3", "ib_ring4",
+                             "ib_foll1", "ib_foll2", "ib_foll3", "ib_foll4", "ib_comp"))
+
+DECK = """pump charge, trim {code}, fb offsets {offsets}
 .include {header}
 {cells}
 .options method=trap
@@ -24,15 +36,19 @@ DECK = """pump charge, fb offset {offset_ps} ps
 
 VDD vdd 0 {{vdd}}
 VHOLD hold 0 0
-VT0 trim0 0 {{vdd}}
-VT1 trim1 0 0
+{trim_sources}
 
-* ideal 16 uA standing in for bias_gen's ib_pump mirror
-IB vdd ib 16u
+* Breakpoints every {step_ps:g} ps around each pair of edges, and time steps of at
+* most {quiet_ps:g} ps elsewhere. The slope near zero offset matches that of a
+* fixed 1 ps step within 0.2 % at a seventh of the CPU time.
+VGRID grid 0 pwl({grid_pwl})
+RGRID grid 0 1meg
+
+{bias}
 
 * reference and feedback, each through 1 kohm into a driving inverter
 VREF refsrc 0 pulse({{vdd}} 0 {first_edge} {edge} {edge} {half} {period})
-VFB fbsrc 0 pulse({{vdd}} 0 {fb_edge} {edge} {edge} {half} {period})
+VFB fbsrc 0 pwl({fb_pwl})
 RREF refsrc refin 1k
 RFB fbsrc fbin 1k
 XDRN ref refin 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -43,52 +59,101 @@ CWREF ref 0 5f
 CWFB fb 0 5f
 
 XPFD ref fb hold up upb dn dnb vdd 0 pfd
-XCP up upb dn dnb vc ib trim0 trim1 vdd 0 charge_pump
+XCP up upb dn dnb vc ib trim0 trim1 trim2 vdd 0 charge_pump
 VAM vc vcf 0
 XLF vcf 0 loop_filter
 .ic v(vc)={{{preset}*vdd}} v(vcf)={{{preset}*vdd}} v(xlf.nz)={{{preset}*vdd}}
 
 .control
-tran {step} {stop} 0 {step}
-meas tran qnet integ i(vam) from={start} to={end}
-meas tran vcstart find v(vcf) at={start}
-meas tran dnwidth trig v(dn) val={half_vdd} rise={edge_count} targ v(dn) val={half_vdd} fall={edge_count}
-meas tran upwidth trig v(upb) val={half_vdd} fall={edge_count} targ v(upb) val={half_vdd} rise={edge_count}
+tran {step} {stop} 0 {quiet_step}
+{measures}
 .endc
 .end
 """
 
 
-def deck(corner, offset_ps, workdir):
-    """The deck for one feedback offset (positive: fb edge after ref edge)."""
+def fb_pwl(offsets_ps, vdd_text="{vdd}"):
+    """Feedback source edges: one falling edge a period, offset from ref's by each entry."""
+    points = [f"0 {vdd_text}"]
+    for index, offset_ps in enumerate(offsets_ps):
+        fall = FIRST_EDGE + index * PERIOD + offset_ps * 1e-12
+        rise = fall + EDGE + PERIOD / 2 - EDGE
+        points += [f"{fall:.6e} {vdd_text}", f"{fall + EDGE:.6e} 0",
+                   f"{rise:.6e} 0", f"{rise + EDGE:.6e} {vdd_text}"]
+    return " ".join(points)
+
+
+def grid_pwl(offsets_ps, step=STEP):
+    """A source that changes level every step round each period's ref and fb edges, for its breakpoints."""
+    points, level = ["0 0"], 0
+    for index, offset_ps in enumerate(offsets_ps):
+        edge = FIRST_EDGE + index * PERIOD
+        start = edge + min(0.0, offset_ps * 1e-12) + FINE_WINDOW[0]
+        end = edge + max(0.0, offset_ps * 1e-12) + FINE_WINDOW[1]
+        for n in range(int(round((end - start) / step))):
+            level = 1 - level
+            points.append(f"{start + n * step:.6e} {level}")
+    return " ".join(points)
+
+
+def measures(count, half_vdd):
+    """Net charge and up and dn widths in each period from the first after settling."""
+    lines = []
+    for index in range(SETTLE_PERIODS, count):
+        middle = FIRST_EDGE + index * PERIOD
+        edge = index + 1
+        lines += [
+            f"meas tran q{index} integ i(vam) from={middle - PERIOD / 2:.6e} to={middle + PERIOD / 2:.6e}",
+            f"meas tran dn{index} trig v(dn) val={half_vdd} rise={edge} targ v(dn) val={half_vdd} fall={edge}",
+            f"meas tran up{index} trig v(upb) val={half_vdd} fall={edge} targ v(upb) val={half_vdd} rise={edge}",
+        ]
+    return "\n".join(lines)
+
+
+def deck(corner, code, offsets_ps, workdir, bias="ideal", ib_ua=16.0, step=STEP):
+    """One deck: SETTLE_PERIODS at zero offset, then one period for each offset in turn."""
+    if bias not in ("ideal", "bias_gen"):
+        raise ValueError(f"bias must be ideal or bias_gen, not {bias!r}")
     settings = spice.corner_settings(corner)
     header = spice.header_for(corner, workdir)
-    cells = "\n".join(f".include {path}" for path in spice.cell_files(["pfd", "charge_pump", "loop_filter"]))
-    middle = FIRST_EDGE + MEASURED_PERIOD * PERIOD
+    blocks = ["pfd", "charge_pump", "loop_filter"] + (["bias_gen"] if bias == "bias_gen" else [])
+    cells = "\n".join(f".include {path}" for path in spice.cell_files(blocks))
+    sequence = [0] * SETTLE_PERIODS + list(offsets_ps)
+    stop = FIRST_EDGE + (len(sequence) - 0.5) * PERIOD
     return DECK.format(
-        offset_ps=offset_ps, header=header, cells=cells, period=PERIOD, half=PERIOD / 2 - EDGE,
-        edge=EDGE, first_edge=FIRST_EDGE, fb_edge=FIRST_EDGE + offset_ps * 1e-12, preset=PRESET,
-        step=2e-12, stop=middle + PERIOD / 2, start=middle - PERIOD / 2, end=middle + PERIOD / 2,
-        half_vdd=settings["vdd"] / 2, edge_count=MEASURED_PERIOD + 1)
+        code=code, offsets=" ".join(str(x) for x in offsets_ps), header=header, cells=cells,
+        trim_sources=trim_pins.sources(code),
+        bias=IDEAL_BIAS.format(ib_ua=ib_ua) if bias == "ideal" else BIAS_GEN,
+        period=PERIOD, half=PERIOD / 2 - EDGE, edge=EDGE, first_edge=FIRST_EDGE,
+        fb_pwl=fb_pwl(sequence), preset=PRESET, step=step, stop=f"{stop:.6e}",
+        grid_pwl=grid_pwl(sequence, step), quiet_step=QUIET_STEP,
+        step_ps=step * 1e12, quiet_ps=QUIET_STEP * 1e12,
+        measures=measures(len(sequence), settings["vdd"] / 2))
 
 
-def parse(log):
-    """Measured values from an ngspice log, by name; a missing one is an error."""
-    values = {}
-    for name in ("qnet", "vcstart", "dnwidth", "upwidth"):
-        match = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
-        if not match:
-            raise ValueError(f"no {name} in the ngspice log")
-        values[name] = float(match.group(1))
-    return values
+def parse(log, count):
+    """Charge and widths of periods SETTLE_PERIODS to count-1; a missing value is an error."""
+    rows = []
+    for index in range(SETTLE_PERIODS, count):
+        row = {}
+        for key, name in (("qnet", f"q{index}"), ("dnwidth", f"dn{index}"), ("upwidth", f"up{index}")):
+            match = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
+            if not match:
+                raise ValueError(f"no {name} in the ngspice log")
+            row[key] = float(match.group(1))
+        rows.append(row)
+    return rows
 
 
-def run_offset(corner, offset_ps, root):
-    workdir = Path(root) / f"{corner}_{offset_ps:+d}ps"
+def sweep(corner, code, offsets_ps, workdir, bias="ideal", ib_ua=16.0, step=STEP):
+    """Net charge and pulse widths at each offset (positive: fb edge after ref edge)."""
+    workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    values = parse(spice.run(deck(corner, offset_ps, workdir), workdir))
-    values["offset_ps"] = offset_ps
-    return values
+    text = spice.run(deck(corner, code, offsets_ps, workdir, bias, ib_ua, step), workdir)
+    rows = parse(text, SETTLE_PERIODS + len(offsets_ps))
+    for row, offset_ps in zip(rows, offsets_ps):
+        row["offset_ps"] = offset_ps
+    return rows
 
 
 def zero_crossing(offsets, charges):
@@ -133,36 +198,52 @@ def fitted_slope(points):
     return sum((x - mean_x) * (q - mean_q) for x, q in points) / spread
 
 
+def chunks(items, count):
+    """items split into count runs of nearly equal length, in order."""
+    size, extra = divmod(len(items), count)
+    out, start = [], 0
+    for index in range(count):
+        end = start + size + (1 if index < extra else 0)
+        if end > start:
+            out.append(items[start:end])
+        start = end
+    return out
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="typical")
+    parser.add_argument("--trim", type=int, default=3, choices=trim_pins.CODES)
+    parser.add_argument("--bias", default="ideal", choices=("ideal", "bias_gen"))
     parser.add_argument("--out", default="build/pump")
-    parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
+    parser.add_argument("--jobs", type=int, default=1, choices=(1, 2))
     args = parser.parse_args()
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    runs = out / "charge_runs"
+    name = f"charge_{args.corner}_t{args.trim}_{args.bias}"
+    parts = chunks(FULL_OFFSETS_PS, args.jobs)
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = list(pool.map(lambda x: run_offset(args.corner, x, runs), OFFSETS_PS))
+        runs = pool.map(lambda item: sweep(args.corner, args.trim, item[1], out / "charge_runs" / f"{name}_{item[0]}",
+                                           args.bias), enumerate(parts))
+        results = [row for rows in runs for row in rows]
     offsets = [r["offset_ps"] for r in results]
     charges = [r["qnet"] for r in results]
-    table = out / ("charge.csv" if args.corner == "typical" else f"charge_{args.corner}.csv")
+    table = out / f"{name}.csv"
     with open(table, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["offset_ps", "charge_fc", "vc_v", "up_width_ps", "dn_width_ps"])
+        writer.writerow(["offset_ps", "charge_fc", "up_width_ps", "dn_width_ps"])
         for r in results:
-            writer.writerow([r["offset_ps"], f"{r['qnet'] * 1e15:.3f}", f"{r['vcstart']:.4f}",
+            writer.writerow([r["offset_ps"], f"{r['qnet'] * 1e15:.3f}",
                              f"{r['upwidth'] * 1e12:.1f}", f"{r['dnwidth'] * 1e12:.1f}"])
     print(table.read_text(), end="")
-    crossing = zero_crossing(offsets, charges)
-    gain = slope(offsets, charges)
-    near = slope(offsets, charges, span=50.0)
-    far = far_slope(offsets, charges)
+    zero = results[offsets.index(0)]
     print(f"pump.corner {args.corner}")
-    print(f"pump.zero_crossing_ps {crossing:.1f}")
-    print(f"pump.charge_slope_fc_per_ns {gain * 1e18:.3f}")
-    print(f"pump.charge_slope_near_fc_per_ns {near * 1e18:.3f}")
-    print(f"pump.charge_slope_far_fc_per_ns {far * 1e18:.3f}")
+    print(f"pump.trim {args.trim}")
+    print(f"pump.zero_crossing_ps {zero_crossing(offsets, charges):.1f}")
+    print(f"pump.charge_slope_fc_per_ns {slope(offsets, charges) * 1e18:.3f}")
+    print(f"pump.charge_slope_near_fc_per_ns {slope(offsets, charges, span=50.0) * 1e18:.3f}")
+    print(f"pump.charge_slope_far_fc_per_ns {far_slope(offsets, charges) * 1e18:.3f}")
+    print(f"pump.up_dn_width_at_zero_ps {zero['upwidth'] * 1e12:.1f} {zero['dnwidth'] * 1e12:.1f}")
 
 
 if __name__ == "__main__":

@@ -6,7 +6,9 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
+import trim_pins  # noqa: E402
 
 WINDOW = (0.50, 0.78)
 POINTS = 15
@@ -28,9 +30,8 @@ VUP up 0 {{{up}*vdd}}
 VUPB upb 0 {{{upb}*vdd}}
 VDN dn 0 {{{dn}*vdd}}
 VDNB dnb 0 {{{dnb}*vdd}}
-VT0 trim0 0 {{{trim0}*vdd}}
-VT1 trim1 0 {{{trim1}*vdd}}
-XP up upb dn dnb vc ib trim0 trim1 vdd 0 charge_pump
+{trim_sources}
+XP up upb dn dnb vc ib trim0 trim1 trim2 vdd 0 charge_pump
 
 .control
 set wr_singlescale
@@ -54,7 +55,7 @@ def sweep(corner, state, trim, workdir, ib_ua=16.0):
     lo, hi = WINDOW[0] * vdd, WINDOW[1] * vdd
     deck = DECK.format(state=state, trim=trim, header=header, ib_ua=ib_ua,
                        cell=spice.cell_files(["charge_pump"])[0],
-                       up=up, upb=upb, dn=dn, dnb=dnb, trim0=trim & 1, trim1=trim >> 1,
+                       up=up, upb=upb, dn=dn, dnb=dnb, trim_sources=trim_pins.sources(trim),
                        lo=f"{lo:.6f}", hi=f"{hi:.6f}", step=f"{(hi - lo) / (POINTS - 1):.6f}",
                        out="current.txt")
     spice.run(deck, workdir)
@@ -98,7 +99,7 @@ def mismatch(up, down):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="typical")
-    parser.add_argument("--trim", type=int, default=1, choices=range(4))
+    parser.add_argument("--trim", type=int, default=3, choices=trim_pins.CODES)
     parser.add_argument("--ib-ua", type=float, default=16.0, help="current into ib_pump")
     parser.add_argument("--out", default="build/pump")
     args = parser.parse_args()
@@ -114,6 +115,11 @@ def main():
             writer.writerow([f"{vc:.4f}", f"{iu * 1e6:.3f}", f"{-idn * 1e6:.3f}", f"{ioff * 1e9:.3f}"])
     print(table.read_text(), end="")
     leak = max(abs(i) for _, i in off)
+    vdd = spice.corner_settings(args.corner)["vdd"]
+    middle = min(range(len(up)), key=lambda n: abs(up[n][0] - 0.64 * vdd))
+    print(f"pump.corner {args.corner}")
+    print(f"pump.trim {args.trim}")
+    print(f"pump.middle_up_down_ua {up[middle][1] * 1e6:.3f} {-down[middle][1] * 1e6:.3f}")
     print(f"pump.mismatch_pct {mismatch(up, down):.2f}")
     print(f"pump.leak_na {leak * 1e9:.3f}")
 

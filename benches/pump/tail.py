@@ -5,7 +5,9 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
+import trim_pins  # noqa: E402
 
 PERIOD = 20e-9
 EDGE = 50e-12
@@ -14,15 +16,14 @@ HOLD_DELAY = 1e-9
 TAIL_WINDOW = 3e-9
 PRESET = 0.64
 
-DECK = """pump tail, {side} source alone
+DECK = """pump tail, {side} source alone, trim {code}
 .include {header}
 {cells}
 .options method=trap
 .option seed=1
 
 VDD vdd 0 {{vdd}}
-VT0 trim0 0 {{vdd}}
-VT1 trim1 0 0
+{trim_sources}
 
 * ideal 16 uA standing in for bias_gen's ib_pump mirror
 IB vdd ib 16u
@@ -43,7 +44,7 @@ XHOLDN hold holdin 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 XHOLDP hold holdin vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 XPFD ref fb hold up upb dn dnb vdd 0 pfd
-XCP up upb dn dnb vc ib trim0 trim1 vdd 0 charge_pump
+XCP up upb dn dnb vc ib trim0 trim1 trim2 vdd 0 charge_pump
 VAM vc vcf 0
 XLF vcf 0 loop_filter
 .ic v(vc)={{{preset}*vdd}} v(vcf)={{{preset}*vdd}} v(xlf.nz)={{{preset}*vdd}}
@@ -60,7 +61,7 @@ meas tran qpulse integ i(vam) from={start} to=toff
 """
 
 
-def deck(corner, side, workdir):
+def deck(corner, side, workdir, code=3):
     settings = spice.corner_settings(corner)
     header = spice.header_for(corner, workdir)
     cells = "\n".join(f".include {path}" for path in spice.cell_files(["pfd", "charge_pump", "loop_filter"]))
@@ -68,7 +69,7 @@ def deck(corner, side, workdir):
     gate, onset, direction = ("upb", "fall", "rise") if side == "up" else ("dn", "rise", "fall")
     start = SET_EDGE + PERIOD - 1e-9
     return DECK.format(
-        side=side, header=header, cells=cells, set_net=set_net, idle_net=idle_net,
+        side=side, code=code, trim_sources=trim_pins.sources(code), header=header, cells=cells, set_net=set_net, idle_net=idle_net,
         period=PERIOD, half=PERIOD / 2 - EDGE, edge=EDGE, set_edge=SET_EDGE,
         hold_edge=SET_EDGE + HOLD_DELAY, hold_width=2e-9, preset=PRESET, step=2e-12,
         stop=SET_EDGE + PERIOD + HOLD_DELAY + TAIL_WINDOW + 1e-9, gate=gate, onset=onset, direction=direction,
@@ -104,14 +105,16 @@ def mismatch(up, down):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="typical")
+    parser.add_argument("--trim", type=int, default=3, choices=trim_pins.CODES)
     parser.add_argument("--out", default="build/pump")
     args = parser.parse_args()
     result = {}
     for side in ("up", "down"):
-        workdir = Path(args.out) / "tail" / f"{args.corner}_{side}"
+        workdir = Path(args.out) / "tail" / f"{args.corner}_t{args.trim}_{side}"
         workdir.mkdir(parents=True, exist_ok=True)
-        result[side] = parse(spice.run(deck(args.corner, side, workdir), workdir))
+        result[side] = parse(spice.run(deck(args.corner, side, workdir, args.trim), workdir))
     print(f"pump.corner {args.corner}")
+    print(f"pump.trim {args.trim}")
     for side in ("up", "down"):
         values = result[side]
         print(f"pump.{side}_current_ua {values['ion'] * 1e6:.3f}")
