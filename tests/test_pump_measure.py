@@ -190,3 +190,20 @@ def test_trim_code_out_of_range_fails(code):
 def test_trim_sources_set_each_pin():
     text = trim_pins.sources(5, suffix="_5")
     assert text.splitlines() == ["VT0_5 trim0_5 0 {1*vdd}", "VT1_5 trim1_5 0 {0*vdd}", "VT2_5 trim2_5 0 {1*vdd}"]
+
+
+def test_charge_deck_settles_at_first_offset(tmp_path):
+    text = charge.deck("typical", 2, [-50, 0, 50], tmp_path)
+    line = next(row for row in text.splitlines() if row.startswith("VFB "))
+    values = line[line.index("(") + 1:line.rindex(")")].split()
+    falls = [float(values[2 * (1 + 4 * k)]) for k in range(4)]
+    assert falls[0] == pytest.approx(charge.FIRST_EDGE - 50e-12)
+    assert falls[1] - falls[0] == pytest.approx(charge.PERIOD)
+    assert falls[3] - falls[2] == pytest.approx(charge.PERIOD + 50e-12)
+    assert "VT1 trim1 0 {1*vdd}" in text and "VT0 trim0 0 {0*vdd}" in text
+    assert "meas tran q3 integ" in text and "meas tran q4" not in text
+
+
+def test_charge_deck_unknown_bias_fails(tmp_path):
+    with pytest.raises(ValueError):
+        charge.deck("typical", 2, [0], tmp_path, bias="ideal16")

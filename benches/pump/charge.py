@@ -111,14 +111,18 @@ def measures(count, half_vdd):
 
 
 def deck(corner, code, offsets_ps, workdir, bias="ideal", ib_ua=16.0, step=STEP):
-    """One deck: SETTLE_PERIODS at zero offset, then one period for each offset in turn."""
+    """One deck: SETTLE_PERIODS at the first offset, then one period for each offset in turn."""
     if bias not in ("ideal", "bias_gen"):
         raise ValueError(f"bias must be ideal or bias_gen, not {bias!r}")
     settings = spice.corner_settings(corner)
     header = spice.header_for(corner, workdir)
     blocks = ["pfd", "charge_pump", "loop_filter"] + (["bias_gen"] if bias == "bias_gen" else [])
     cells = "\n".join(f".include {path}" for path in spice.cell_files(blocks))
-    sequence = [0] * SETTLE_PERIODS + list(offsets_ps)
+    # The bias gates and the vc replica remember the last period, so a jump of
+    # 50 ps in offset moves the next period's charge by up to 0.03 fC. Settling
+    # at the first offset and stepping in small increments keeps each period
+    # within 0.01 fC of its steady state.
+    sequence = [offsets_ps[0]] * SETTLE_PERIODS + list(offsets_ps)
     stop = FIRST_EDGE + (len(sequence) - 0.5) * PERIOD
     return DECK.format(
         code=code, offsets=" ".join(str(x) for x in offsets_ps), header=header, cells=cells,

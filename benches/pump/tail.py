@@ -69,7 +69,8 @@ def deck(corner, side, workdir, code=3):
     gate, onset, direction = ("upb", "fall", "rise") if side == "up" else ("dn", "rise", "fall")
     start = SET_EDGE + PERIOD - 1e-9
     return DECK.format(
-        side=side, code=code, trim_sources=trim_pins.sources(code), header=header, cells=cells, set_net=set_net, idle_net=idle_net,
+        side=side, code=code, trim_sources=trim_pins.sources(code), header=header, cells=cells,
+        set_net=set_net, idle_net=idle_net,
         period=PERIOD, half=PERIOD / 2 - EDGE, edge=EDGE, set_edge=SET_EDGE,
         hold_edge=SET_EDGE + HOLD_DELAY, hold_width=2e-9, preset=PRESET, step=2e-12,
         stop=SET_EDGE + PERIOD + HOLD_DELAY + TAIL_WINDOW + 1e-9, gate=gate, onset=onset, direction=direction,
