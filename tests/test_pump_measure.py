@@ -54,7 +54,7 @@ def test_mismatch_swapped_sign_fails():
 # net charge
 
 def test_charge_sequence_log_parsed():
-    rows = charge.parse((CASES / "pump_charge_sequence_log.txt").read_text(), 4)
+    rows = charge.parse((CASES / "pump_charge_sequence_log.txt").read_text(), 4, first=1)
     assert [row["qnet"] for row in rows] == [pytest.approx(-5.306e-16), pytest.approx(1.78e-16),
                                              pytest.approx(8.196e-16)]
     assert rows[0]["dnwidth"] == pytest.approx(421e-12)
@@ -63,10 +63,10 @@ def test_charge_sequence_log_parsed():
 
 def test_charge_log_missing_value_fails():
     with pytest.raises(ValueError):
-        charge.parse((CASES / "pump_charge_sequence_failed.txt").read_text(), 4)
+        charge.parse((CASES / "pump_charge_sequence_failed.txt").read_text(), 4, first=1)
     # one period more than the log holds
     with pytest.raises(ValueError):
-        charge.parse((CASES / "pump_charge_sequence_log.txt").read_text(), 5)
+        charge.parse((CASES / "pump_charge_sequence_log.txt").read_text(), 5, first=1)
 
 
 def test_feedback_edges_follow_offsets():
@@ -196,12 +196,21 @@ def test_charge_deck_settles_at_first_offset(tmp_path):
     text = charge.deck("typical", 2, [-50, 0, 50], tmp_path)
     line = next(row for row in text.splitlines() if row.startswith("VFB "))
     values = line[line.index("(") + 1:line.rindex(")")].split()
-    falls = [float(values[2 * (1 + 4 * k)]) for k in range(4)]
+    falls = [float(values[2 * (1 + 4 * k)]) for k in range(5)]
     assert falls[0] == pytest.approx(charge.FIRST_EDGE - 50e-12)
-    assert falls[1] - falls[0] == pytest.approx(charge.PERIOD)
-    assert falls[3] - falls[2] == pytest.approx(charge.PERIOD + 50e-12)
+    assert falls[2] - falls[0] == pytest.approx(2 * charge.PERIOD)
+    assert falls[4] - falls[3] == pytest.approx(charge.PERIOD + 50e-12)
     assert "VT1 trim1 0 {1*vdd}" in text and "VT0 trim0 0 {0*vdd}" in text
-    assert "meas tran q3 integ" in text and "meas tran q4" not in text
+    assert "meas tran q4 integ" in text and "meas tran q5" not in text
+    assert "meas tran q1 " not in text
+
+
+def test_charge_deck_repeats_each_offset(tmp_path):
+    text = charge.deck("typical", 0, [-50, 50], tmp_path, repeat=2)
+    line = next(row for row in text.splitlines() if row.startswith("VFB "))
+    values = line[line.index("(") + 1:line.rindex(")")].split()
+    falls = [float(values[2 * (1 + 4 * k)]) - k * charge.PERIOD for k in range(6)]
+    assert [round((f - charge.FIRST_EDGE) * 1e12) for f in falls] == [-50, -50, -50, -50, 50, 50]
 
 
 def test_charge_deck_unknown_bias_fails(tmp_path):

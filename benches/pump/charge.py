@@ -16,7 +16,7 @@ EDGE = 50e-12
 FULL_OFFSETS_PS = sorted(list(range(-400, 401, 50)) + [-25, 25])
 PRESET = 0.64
 FIRST_EDGE = 5e-9
-SETTLE_PERIODS = 1
+SETTLE_PERIODS = 2
 STEP = 5e-12
 QUIET_STEP = 50e-12
 FINE_WINDOW = (-0.3e-9, 1.3e-9)
@@ -110,19 +110,18 @@ def measures(count, half_vdd):
     return "\n".join(lines)
 
 
-def deck(corner, code, offsets_ps, workdir, bias="ideal", ib_ua=16.0, step=STEP):
-    """One deck: SETTLE_PERIODS at the first offset, then one period for each offset in turn."""
+def deck(corner, code, offsets_ps, workdir, bias="ideal", ib_ua=16.0, step=STEP, repeat=1):
+    """One deck: SETTLE_PERIODS at the first offset, then repeat periods for each offset in turn."""
     if bias not in ("ideal", "bias_gen"):
         raise ValueError(f"bias must be ideal or bias_gen, not {bias!r}")
     settings = spice.corner_settings(corner)
     header = spice.header_for(corner, workdir)
     blocks = ["pfd", "charge_pump", "loop_filter"] + (["bias_gen"] if bias == "bias_gen" else [])
     cells = "\n".join(f".include {path}" for path in spice.cell_files(blocks))
-    # The bias gates and the vc replica remember the last period, so a jump of
-    # 50 ps in offset moves the next period's charge by up to 0.03 fC. Settling
-    # at the first offset and stepping in small increments keeps each period
-    # within 0.01 fC of its steady state.
-    sequence = [offsets_ps[0]] * SETTLE_PERIODS + list(offsets_ps)
+    # The bias gates and the vc replica remember the last period, so the first
+    # period after the operating point, or after a jump of 50 ps in offset, is
+    # up to 0.03 fC away from its steady state, and the second within 0.003 fC.
+    sequence = [offsets_ps[0]] * SETTLE_PERIODS + [x for x in offsets_ps for _ in range(repeat)]
     stop = FIRST_EDGE + (len(sequence) - 0.5) * PERIOD
     return DECK.format(
         code=code, offsets=" ".join(str(x) for x in offsets_ps), header=header, cells=cells,
@@ -135,10 +134,10 @@ def deck(corner, code, offsets_ps, workdir, bias="ideal", ib_ua=16.0, step=STEP)
         measures=measures(len(sequence), settings["vdd"] / 2))
 
 
-def parse(log, count):
-    """Charge and widths of periods SETTLE_PERIODS to count-1; a missing value is an error."""
+def parse(log, count, first=SETTLE_PERIODS):
+    """Charge and widths of periods first to count-1; a missing value is an error."""
     rows = []
-    for index in range(SETTLE_PERIODS, count):
+    for index in range(first, count):
         row = {}
         for key, name in (("qnet", f"q{index}"), ("dnwidth", f"dn{index}"), ("upwidth", f"up{index}")):
             match = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
@@ -149,12 +148,12 @@ def parse(log, count):
     return rows
 
 
-def sweep(corner, code, offsets_ps, workdir, bias="ideal", ib_ua=16.0, step=STEP):
-    """Net charge and pulse widths at each offset (positive: fb edge after ref edge)."""
+def sweep(corner, code, offsets_ps, workdir, bias="ideal", ib_ua=16.0, step=STEP, repeat=1):
+    """Net charge and pulse widths at each offset (positive: fb edge after ref edge), from its last period."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    text = spice.run(deck(corner, code, offsets_ps, workdir, bias, ib_ua, step), workdir)
-    rows = parse(text, SETTLE_PERIODS + len(offsets_ps))
+    text = spice.run(deck(corner, code, offsets_ps, workdir, bias, ib_ua, step, repeat), workdir)
+    rows = parse(text, SETTLE_PERIODS + repeat * len(offsets_ps))[repeat - 1::repeat]
     for row, offset_ps in zip(rows, offsets_ps):
         row["offset_ps"] = offset_ps
     return rows

@@ -14,7 +14,10 @@ import charge  # noqa: E402
 import spice  # noqa: E402
 import trim_pins  # noqa: E402
 
-NEAR_OFFSETS_PS = (-50, -25, 0, 25, 50)
+# Each offset runs for two periods and the second counts, because a jump of
+# 50 ps leaves the first up to 0.03 fC away from its steady state.
+NEAR_OFFSETS_PS = (-50, 0, 50)
+REPEAT = 2
 NEAR_SPAN_PS = 50.0
 TAP_MID = 0.64
 
@@ -113,7 +116,8 @@ def pump_figures(workdir, corner=None, jobs=1):
     leak, ib = parse_leak(spice.run(leak_deck(corner, leak_dir), leak_dir))
 
     def one(code):
-        rows = charge.sweep(corner, code, NEAR_OFFSETS_PS, workdir / f"near_{corner}_t{code}", bias="bias_gen")
+        rows = charge.sweep(corner, code, NEAR_OFFSETS_PS, workdir / f"near_{corner}_t{code}", bias="bias_gen",
+                            repeat=REPEAT)
         return near_figures([r["offset_ps"] for r in rows], [r["qnet"] for r in rows])
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:

@@ -17,7 +17,7 @@ high at vdd. Codes are static during a loop run.
 | vc_preset | vc tap_lo tap_mid tap_hi sel_lo sel_mid sel_hi vdd vss | one transmission gate a tap; at most one select is high; the PFD is held while one is |
 | vc_follower | vc vc_ring ib_foll vdd vss | five-transistor OTA follower with NMOS input pair, then the RC filter at the ring |
 | pfd | ref fb hold up upb dn dnb vdd vss | NAND tri-state; hold high keeps up and dn low |
-| charge_pump | up upb dn dnb vc ib_pump trim0 trim1 vdd vss | source-switched; trim code 0 to 3 gives 0.75, 1.0, 1.25 and 1.5 times 16 µA |
+| charge_pump | up upb dn dnb vc ib_pump trim0 trim1 trim2 vdd vss | source-switched; trim code k (trim0 the LSB) gives (7 + k)/16 of ib_pump, 7 to 14 µA at 16 µA |
 | loop_filter | vc vss | R1 and C1 in series from vc to vss (inner node nz), C2 from vc to vss |
 | div2_tspc | clk out vdd vss | TSPC divide-by-2 |
 | div456 | clk ratio0 ratio1 fb vdd vss | ratio1 ratio0 = 00, 01, 10 divide by 4, 5, 6; a new ratio takes effect at terminal count |

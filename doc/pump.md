@@ -1,6 +1,6 @@
 # Pump path
 
-This note covers pfd, charge_pump and loop_filter. Ports are those of the block interface table. Figures come from the targets pump and pump-charge-corners of `benches/pump.mk`, which run the scripts in `benches/pump/` at the corners of the locked limits. Every bench feeds ib_pump from an ideal 16 µA source in place of bias_gen, and the currents bench can also take bias_gen's corner values.
+This note covers pfd, charge_pump and loop_filter. Ports are those of the block interface table. Every figure here comes from the schematic, made by the targets of `benches/pump.mk`, which run the scripts in `benches/pump/` at the corners of the locked limits. The charge, currents and tail benches feed ib_pump from an ideal 16 µA source in place of bias_gen, so that they show the pump alone. The pump figures for the model (`make pump-gain`) take ib_pump from bias_gen.
 
 ## pfd
 
@@ -8,51 +8,53 @@ Two NAND flip-flops set on the rising edges of ref and fb (each input is inverte
 
 ## charge_pump
 
-The pump is built from 4 µA units of equal gate area, N 3.9 by 2.3 µm and P 6 by 1.5 µm, both at about 140 mV of overdrive at the typical corner. ib_pump enters four N units. A 4 % wide copy of them feeds four P units that make vbp. Three units on each side are always on, and trim0 and trim1 gate one and two more, which gives 3, 4, 5 or 6 units. Both references have a replica of the closed switch in their source, trimmed with the code.
+The pump is built from 1 µA units of equal gate area, N 0.975 by 2.3 µm and P 1.5 by 1.5 µm. Both run at about 130 to 145 mV over threshold at the typical corner. ib_pump enters sixteen N units. A 4 % wide copy of them feeds sixteen P units that make vbp. Seven units on each side are always on, and trim0, trim1 and trim2 add one, two and four more.
 
-Each source array switches at its source. While a switch is open, a pass gate holds the source node at a replica of vc from a five-transistor follower, so the source turns off within about 100 ps and is left with almost no drain-source voltage. Each array has a dummy copy switched the other way into a rail, so that the bias gates keep their charge from pulse to pulse. Without the dummies the pump delivered half its current in a 250 ps pulse.
+| Trim code k | trim2 trim1 trim0 | Units on each side | Share of ib_pump |
+|---|---|---|---|
+| 0 | 0 0 0 | 7 | 0.4375 |
+| 1 | 0 0 1 | 8 | 0.5 |
+| 3 | 0 1 1 | 10 | 0.625 |
+| 7 | 1 1 1 | 14 | 0.875 |
+
+Each code adds one unit, so adjacent codes are at most 8/7 = 1.143 apart. A unit has a quarter of the width of the 4 µA unit of the first cut at the same length, so its overdrive, its channel charge per microampere and the balance of the turn-off charges carry over. A longer unit at the same width would have put four times the gate area on each microampere and four times the edge charge with it.
+
+Each source array switches at its source. While a switch is open, a pass gate holds the source node at a replica of vc from a five-transistor follower, so the source turns off within about 100 ps and is left with almost no drain-source voltage. Each array has a dummy copy switched the other way into a rail, so that the bias gates keep their charge from pulse to pulse.
+
+The references carry a fixed 16 µA while the output switches carry 7 to 14 µA. Each reference therefore has a replica of the closed switch in its source made of a fixed part and three parts that are on while trim0, trim1 and trim2 are low (0.12, 0.24 and 0.56 of the switch). The parts are fitted so that the reference's switch drop follows the output's within 0.5 mV at every code, which is within 0.5 % of current.
 
 ## loop_filter
 
 R1 is a 1.41 µm res_high_po strip of 77 µm. C1 is twenty 30 by 30 µm MIM units and C2 one 30.5 by 31 µm unit. Every MIM has its bottom plate on vss. The kit's MIM and MOSFET subcircuits ignore `mult` for their value, so every multiple device carries `m` as well.
 
-| Figure | typical | slow | fast |
+| Figure (`make pump-filter`) | typical | slow | fast |
 |---|---|---|---|
 | R1 (kΩ) | 18.01 | 21.58 | 15.04 |
 | C1 (pF) | 36.39 | 40.83 | 32.18 |
 | C2, with R1's own capacitance and wiring (pF) | 1.93 | 2.16 | 1.70 |
 
-## Net charge against offset
+CHARGE_SECTION
 
-The charge bench drives ref and fb at 50 MHz through 1 kΩ and a kit inverter each, with fb offset from ref by -400 to +400 ps in 50 ps steps. vc starts at 0.64 of vdd, and the bench integrates the current into loop_filter over the whole second reference period.
+GAIN_SECTION
 
-| Figure | typical | slow | fast |
-|---|---|---|---|
-| zero crossing (ps) | -4.1 | -32.7 | 6.4 |
-| slope within ±200 ps (fC/ns) | 17.73 | 18.07 | 17.54 |
-| slope within ±50 ps (fC/ns) | 19.32 | 19.96 | 19.28 |
-| slope beyond ±200 ps (fC/ns) | 16.09 | 15.95 | 16.21 |
-| up and dn width at zero offset (ps) | 204, 222 | 265, 293 | 162, 169 |
+## Currents and leakage
 
-Near zero offset the later pulse is up to 20 ps shorter than it is far out, so the small-signal gain in lock is about 20 fC/ns, a quarter above the pump current.
+The currents bench (`make pump-currents`) sweeps vc over the outer window (0.50 to 0.78 of vdd) in 15 steps with the switches held, at every code.
 
-The charge figures above are from `make pump-charge` and `make pump-charge-corners` after the replica follower went to 24 µA. The currents, tail charge and leakage below were measured before that change and have not been run again.
+CURRENTS_TABLE
 
-## Currents, tail charge and leakage
+The DC current is 2.4 to 4.3 % above (7 + k)/16 of 16 µA, mostly from the wide up-reference mirror and the down sources' higher drain voltage, and the ratio of code 7 to code 0 is 1.986 at typical. The leakage is worst at the top of the window, where the off up source is near threshold in reverse, and stays below 4.6 nA at 125 °C against the 10 nA budget.
 
-The currents bench sweeps vc over the window with the switches held, at trim code 1. The tail bench lets ref or fb set its flip-flop and hold clear it 1 ns later, so each source switches alone through the real pfd. It reports the charge that reaches vc after the switch gate crosses half of vdd, and the charge of the whole pulse beyond its flat current times its gate width (edge charge, both edges together).
+## Tail charge
 
-| Figure | typical | slow | fast |
-|---|---|---|---|
-| up current over the window (µA) | 16.36 to 16.59 | 16.37 to 16.64 | 16.34 to 16.58 |
-| down current over the window (µA) | 16.29 to 16.72 | 16.31 to 16.65 | 16.32 to 16.88 |
-| worst up and down difference (%) | 2.20 | 2.00 | 3.21 |
-| leakage, both switches off, worst over the window (nA) | 1.0 | 4.5 | 0.12 |
-| turn-off charge, up and down (fC) | 19.4, -19.9 | 20.8, -24.2 | 18.2, -17.4 |
-| edge charge, up plus down (fC) | 0.51 | 1.55 | -0.05 |
+The tail bench (`make pump-tail`) lets ref or fb set its flip-flop and hold clear it 1 ns later, so each source switches alone through the real pfd. It reports the charge that reaches vc after the switch gate crosses half of vdd, and the charge of the whole pulse beyond its flat current times its gate width (edge charge, both edges together).
 
-The turn-off charges differ by 0.4 fC at typical, 3.4 fC at slow and 0.8 fC at fast, and the edge charges by 0.5, 1.6 and 0.05 fC. Both runs switch one side alone, which lets the vc replica drift by up to 80 mV and holds the pulse current 5 to 15 % below its DC value, so the zero crossing of the charge bench is the better measure of balance.
+TAIL_TABLE
 
-Trim codes 0, 2 and 3 give 0.761, 1.248 and 1.496 of code 1 at 0.64 of vdd at the typical corner, and the same to within 0.003 at slow and fast. The replica switches in the two references narrow as the code rises, because the references carry a fixed 16 µA while the output switches carry the trimmed current.
+The turn-off charges of up and down differ by at most 1.14 fC, at the fast corner, against the plan's 1 fC. The edge charges, which set the balance of a whole pulse, differ by at most 0.73 fC. Both runs switch one side alone, which lets the vc replica drift and holds the pulse current 5 to 15 % below its DC value, so the zero crossing of the charge bench is the better measure of balance.
 
-With bias_gen's corner currents (12.79 µA at slow, 19.98 µA at fast) and trim code 3, the pump delivers 19.5 to 20.0 µA and 30.4 to 31.3 µA, with a worst difference of 2.5 % and 2.7 %. At code 1 the pump delivers about 3 % more than ib_pump, mostly from the wide up-reference mirror and the down sources' higher drain voltage.
+## Simulation notes
+
+The charge bench runs all its offsets in one deck, one reference period each, after one period that settles at the first offset. The bias gates and the vc replica remember the last period with a time constant of about 6 ns, so a jump of 50 ps in offset moves the charge of the next period by up to 0.03 fC. With the offsets in rising order, 25 or 50 ps apart, each period stays within about 0.01 fC of its steady state, which moves the zero crossing by about 1 ps.
+
+A breakpoint source sets a time point every 5 ps from 0.3 ns before the first edge of each period to 1.3 ns after the last, and elsewhere the step is at most 50 ps. At code 3 and the typical corner, this gives the slope within ±50 ps of a fixed 1 ps step within 0.2 %, and the charge at ±400 ps of a fixed 2 ps step within 0.001 fC, at a fifth of the CPU time of the 2 ps step. A step limit of 10 ps through the whole period moved the slope by 1 %, and larger limits without the breakpoints lost whole pulses.
