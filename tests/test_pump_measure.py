@@ -216,3 +216,12 @@ def test_charge_deck_repeats_each_offset(tmp_path):
 def test_charge_deck_unknown_bias_fails(tmp_path):
     with pytest.raises(ValueError):
         charge.deck("typical", 2, [0], tmp_path, bias="ideal16")
+
+
+def test_cells_from_signoff_netlist(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    own = charge.cell_includes(["pfd", "charge_pump"]).splitlines()
+    assert [Path(line.split()[1]).name for line in own] == ["pfd.spice", "charge_pump.spice"]
+    netlist = tmp_path / "netlist.spice"
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    assert charge.cell_includes(["pfd", "charge_pump"]) == f".include {netlist.resolve()}"

@@ -1,6 +1,7 @@
 """Net charge per reference period from pfd and charge_pump into loop_filter."""
 import argparse
 import csv
+import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -72,6 +73,13 @@ tran {step} {stop} 0 {quiet_step}
 """
 
 
+def cell_includes(blocks):
+    """Include lines for the blocks: signoff's netlist when it runs us, else the cells' own files."""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    paths = [Path(given).resolve()] if given else spice.cell_files(blocks)
+    return "\n".join(f".include {path}" for path in paths)
+
+
 def fb_pwl(offsets_ps, vdd_text="{vdd}"):
     """Feedback source edges: one falling edge a period, offset from ref's by each entry."""
     points = [f"0 {vdd_text}"]
@@ -117,7 +125,7 @@ def deck(corner, code, offsets_ps, workdir, bias="ideal", ib_ua=16.0, step=STEP,
     settings = spice.corner_settings(corner)
     header = spice.header_for(corner, workdir)
     blocks = ["pfd", "charge_pump", "loop_filter"] + (["bias_gen"] if bias == "bias_gen" else [])
-    cells = "\n".join(f".include {path}" for path in spice.cell_files(blocks))
+    cells = cell_includes(blocks)
     # The bias gates and the vc replica remember the last period, so the first
     # period after the operating point, or after a jump of 50 ps in offset, is
     # up to 0.03 fC away from its steady state, and the second within 0.003 fC.

@@ -66,7 +66,7 @@ class PumpFigures:
 
 def leak_deck(corner, workdir):
     header = spice.header_for(corner, workdir)
-    cells = "\n".join(f".include {path}" for path in spice.cell_files(["bias_gen", "charge_pump"]))
+    cells = charge.cell_includes(["bias_gen", "charge_pump"])
     copies, prints = [], []
     for code in trim_pins.CODES:
         loads = "\n".join(f"Xload_{name}_{code} {name}_{code} {name}_{code} 0 0 sky130_fd_pr__nfet_01v8 "

@@ -14,7 +14,11 @@ The pump is built from 1 µA units of equal gate area, N 0.975 by 2.3 µm and P 
 |---|---|---|---|
 | 0 | 0 0 0 | 7 | 0.4375 |
 | 1 | 0 0 1 | 8 | 0.5 |
+| 2 | 0 1 0 | 9 | 0.5625 |
 | 3 | 0 1 1 | 10 | 0.625 |
+| 4 | 1 0 0 | 11 | 0.6875 |
+| 5 | 1 0 1 | 12 | 0.75 |
+| 6 | 1 1 0 | 13 | 0.8125 |
 | 7 | 1 1 1 | 14 | 0.875 |
 
 Each code adds one unit, so adjacent codes are at most 8/7 = 1.143 apart. A unit has a quarter of the width of the 4 µA unit of the first cut at the same length, so its overdrive, its channel charge per microampere and the balance of the turn-off charges carry over. A longer unit at the same width would have put four times the gate area on each microampere and four times the edge charge with it.
@@ -33,15 +37,72 @@ R1 is a 1.41 µm res_high_po strip of 77 µm. C1 is twenty 30 by 30 µm MIM unit
 | C1 (pF) | 36.39 | 40.83 | 32.18 |
 | C2, with R1's own capacitance and wiring (pF) | 1.93 | 2.16 | 1.70 |
 
-CHARGE_SECTION
+## Net charge against offset
 
-GAIN_SECTION
+The charge bench drives ref and fb at 50 MHz through 1 kΩ and a kit inverter each, with fb offset from ref by -400 to +400 ps in steps of 50 ps, and by ±25 ps. vc starts at 0.64 of vdd, and the bench integrates the current into loop_filter over the reference period centred on each ref edge. `make pump-charge` runs every code at the typical corner (713 CPU s) and `make pump-charge-corners` codes 0, 3 and 7 at slow and fast (562 CPU s). Positive offsets mean fb lags ref, so the charge rises with offset, and a negative zero crossing means that up delivers more charge than down at zero offset.
+
+| Corner | Trim code | zero crossing (ps) | slope within ±200 ps (fC/ns) | slope beyond ±200 ps (fC/ns) | DC current at 0.64 of vdd (µA) | up and dn width at zero offset (ps) |
+|---|---|---|---|---|---|---|
+| typical | 0 | -20.0 | 8.20 | 7.18 | 7.24 | 205, 223 |
+| typical | 1 | -18.0 | 9.32 | 8.17 | 8.25 | 205, 223 |
+| typical | 2 | -14.3 | 10.40 | 9.12 | 9.25 | 206, 223 |
+| typical | 3 | -12.4 | 11.50 | 10.11 | 10.25 | 206, 223 |
+| typical | 4 | -5.9 | 12.68 | 11.09 | 11.30 | 206, 223 |
+| typical | 5 | -4.4 | 13.76 | 12.08 | 12.32 | 206, 223 |
+| typical | 6 | -1.8 | 14.82 | 13.05 | 13.34 | 206, 223 |
+| typical | 7 | -0.3 | 15.89 | 14.06 | 14.39 | 206, 223 |
+| slow | 0 | -42.6 | 8.41 | 7.20 | 7.25 | 266, 294 |
+| slow | 3 | -31.6 | 11.77 | 10.11 | 10.24 | 267, 294 |
+| slow | 7 | -19.2 | 16.30 | 13.91 | 14.37 | 267, 294 |
+| fast | 0 | -12.2 | 8.18 | 7.24 | 7.30 | 163, 171 |
+| fast | 3 | -6.9 | 11.50 | 10.24 | 10.34 | 164, 171 |
+| fast | 7 | 3.1 | 15.86 | 14.28 | 14.51 | 164, 171 |
+
+Every zero crossing lies within 43 ps, against 75 ps. At zero offset up delivers more charge than down by 0.2 fC at code 0 and almost nothing at code 7 at typical, and by 0.41 and 0.35 fC at slow. That excess changes little with the code while the slope doubles, so the crossing in picoseconds is largest at the low codes and the slow corner (-42.6 ps at code 0). The loop at the slow corner needs code 4 or 5 (see below), where the crossing is about -27 ps. Beyond ±200 ps the slope follows the DC current within 2.3 % at typical and fast and within 3.2 % at slow. The slope near zero offset is given in the next section, from runs that count each offset's steady state.
+
+## Pump gain for the model
+
+`benches/pump/gain.py` holds the function that the model calls:
+
+```
+pump_figures(workdir, corner=None, jobs=1) -> PumpFigures
+```
+
+It runs at the corner named by `SIGNOFF_CORNER` unless one is given, with the header of `spice.header_for` (signoff's own `$SIGNOFF_HEADER` when signoff runs it) and signoff's `$SIGNOFF_NETLIST` in place of the cell files when that is set. ib_pump comes from bias_gen with its other outputs loaded, so the figures carry the corner's pump current. For each code the pfd and pump run at fb offsets of -50, 0 and +50 ps, two reference periods each with the second counted, and the function returns the least-squares slope of net charge against offset (`icp`, in A, which is C per second of offset), the offset at which the charge crosses zero (`offset_s`, in s, positive when fb lags ref) and the current into vc at 0.64 of vdd with both switches off (`leak_a`, in A), each as a list over codes 0 to 7, with `ib_pump_a`. It raises an error when a run fails, when the charge falls with offset, or when the zero crossing lies outside ±50 ps. All eight codes take about 5 CPU minutes a corner (880 s for the three corners of `make pump-gain`, which also writes `build/pump/gain/pump_CORNER.json`).
+
+| Trim code | slope, typical (µA) | slow | fast | zero crossing, typical (ps) | slow | fast |
+|---|---|---|---|---|---|---|
+| 0 | 9.31 | 7.57 | 11.62 | -20.5 | -45.0 | -10.5 |
+| 1 | 10.55 | 8.56 | 13.21 | -18.3 | -42.5 | -8.7 |
+| 2 | 11.79 | 9.57 | 14.74 | -14.4 | -37.6 | -5.8 |
+| 3 | 12.99 | 10.53 | 16.27 | -12.5 | -35.7 | -3.9 |
+| 4 | 14.34 | 11.68 | 17.87 | -5.6 | -27.9 | 1.9 |
+| 5 | 15.48 | 12.67 | 19.32 | -3.9 | -26.5 | 3.6 |
+| 6 | 16.60 | 13.68 | 20.65 | -1.2 | -23.6 | 5.9 |
+| 7 | 17.66 | 14.66 | 21.96 | 0.4 | -22.3 | 7.6 |
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| ib_pump from bias_gen (µA) | 16.04 | 12.81 | 20.01 |
+| largest ratio of adjacent codes | 1.133 | 1.131 | 1.137 |
+| code 7 over code 0 | 1.896 | 1.937 | 1.889 |
+| slope of code 0 over (7/16) ib_pump | 1.327 | 1.350 | 1.328 |
+| slope of code 7 over (14/16) ib_pump | 1.258 | 1.308 | 1.254 |
+| leakage at 0.64 of vdd (nA) | -0.007 | 0.024 | -0.007 |
+
+The slope is 1.25 to 1.35 times the DC current, and more so at the low codes. Within ±50 ps of zero both pulses are short, and their widths and edge charge change with offset, so the charge does not follow the DC current times the offset there. Far from zero it does, as the charge table above shows. The trim rule must therefore aim at these slopes rather than at (7 + k)/16 of ib_pump. Adjacent codes are at most 1.137 apart at every corner. At the first cut's measured Kvco, a 2 MHz loop needs a slope of about 11.6 µA at typical, 12.3 µA at slow and 12.0 µA at fast, which fall between codes 1 and 2, 4 and 5, and 0 and 1.
 
 ## Currents and leakage
 
 The currents bench (`make pump-currents`) sweeps vc over the outer window (0.50 to 0.78 of vdd) in 15 steps with the switches held, at every code.
 
-CURRENTS_TABLE
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| up and down current at 0.64 of vdd, code 0 (µA) | 7.24, 7.24 | 7.27, 7.22 | 7.31, 7.29 |
+| up and down current at 0.64 of vdd, code 3 (µA) | 10.24, 10.25 | 10.28, 10.19 | 10.34, 10.34 |
+| up and down current at 0.64 of vdd, code 7 (µA) | 14.38, 14.40 | 14.43, 14.32 | 14.52, 14.51 |
+| worst up and down difference over the window, any code (%) | 2.53 | 2.59 | 2.67 |
+| leakage with both switches off, worst over the window, any code (nA) | 1.13 | 4.56 | 0.15 |
 
 The DC current is 2.4 to 4.3 % above (7 + k)/16 of 16 µA, mostly from the wide up-reference mirror and the down sources' higher drain voltage, and the ratio of code 7 to code 0 is 1.986 at typical. The leakage is worst at the top of the window, where the off up source is near threshold in reverse, and stays below 4.6 nA at 125 °C against the 10 nA budget.
 
@@ -49,12 +110,26 @@ The DC current is 2.4 to 4.3 % above (7 + k)/16 of 16 µA, mostly from the wide 
 
 The tail bench (`make pump-tail`) lets ref or fb set its flip-flop and hold clear it 1 ns later, so each source switches alone through the real pfd. It reports the charge that reaches vc after the switch gate crosses half of vdd, and the charge of the whole pulse beyond its flat current times its gate width (edge charge, both edges together).
 
-TAIL_TABLE
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| turn-off charge, up and down, code 0 (fC) | 9.2, -8.5 | 9.8, -10.3 | 8.6, -7.6 |
+| turn-off charge, up and down, code 3 (fC) | 12.6, -12.0 | 13.5, -14.2 | 11.8, -10.7 |
+| turn-off charge, up and down, code 7 (fC) | 17.2, -16.6 | 18.6, -19.5 | 16.1, -14.9 |
+| turn-off charge, up plus down, code 0 (fC) | 0.67 | -0.48 | 1.08 |
+| turn-off charge, up plus down, code 3 (fC) | 0.62 | -0.68 | 1.10 |
+| turn-off charge, up plus down, code 7 (fC) | 0.60 | -0.94 | 1.14 |
+| edge charge, up plus down, code 0 (fC) | 0.10 | 0.31 | 0.01 |
+| edge charge, up plus down, code 3 (fC) | -0.02 | 0.30 | -0.03 |
+| edge charge, up plus down, code 7 (fC) | -0.23 | 0.73 | -0.29 |
 
-The turn-off charges of up and down differ by at most 1.14 fC, at the fast corner, against the plan's 1 fC. The edge charges, which set the balance of a whole pulse, differ by at most 0.73 fC. Both runs switch one side alone, which lets the vc replica drift and holds the pulse current 5 to 15 % below its DC value, so the zero crossing of the charge bench is the better measure of balance.
+The turn-off charges of up and down differ by at most 1.14 fC, at the fast corner, against the plan's 1 fC. The edge charges, which set the balance of a whole pulse, differ by at most 0.73 fC. Both runs switch one side alone, which lets the vc replica drift and holds the pulse current 5 to 13 % below its DC value, so the zero crossing of the charge bench is the better measure of balance.
+
+## Not run
+
+No mismatch samples of the pump were run, so the up and down difference above is systematic only. The charge sweeps at slow and fast and the tail bench cover codes 0, 3 and 7, and the gain runs every code at every corner. The currents bench was not run with bias_gen's corner currents, which the gain runs include. None of the benches was run at the crossings of the specification's ranges (slow and cold, fast and hot at low supply).
 
 ## Simulation notes
 
-The charge bench runs all its offsets in one deck, one reference period each, after one period that settles at the first offset. The bias gates and the vc replica remember the last period with a time constant of about 6 ns, so a jump of 50 ps in offset moves the charge of the next period by up to 0.03 fC. With the offsets in rising order, 25 or 50 ps apart, each period stays within about 0.01 fC of its steady state, which moves the zero crossing by about 1 ps.
+The charge bench runs all its offsets in one deck, one reference period each, after two periods that settle at the first offset. The bias gates and the vc replica remember the last period. The first period after the operating point, or after a jump of 50 ps in offset, lies up to 0.03 fC from its steady state, and the second within 0.003 fC. With the offsets in rising order, 25 or 50 ps apart, each period of the sweep lies within about 0.01 fC of its steady state, which moves the zero crossing by about 1 ps. The gain runs count the second of two periods at each offset, and at the typical corner their slopes lie 1.8 to 2.8 % below the slopes within ±50 ps of the sweep, which has one period an offset.
 
-A breakpoint source sets a time point every 5 ps from 0.3 ns before the first edge of each period to 1.3 ns after the last, and elsewhere the step is at most 50 ps. At code 3 and the typical corner, this gives the slope within ±50 ps of a fixed 1 ps step within 0.2 %, and the charge at ±400 ps of a fixed 2 ps step within 0.001 fC, at a fifth of the CPU time of the 2 ps step. A step limit of 10 ps through the whole period moved the slope by 1 %, and larger limits without the breakpoints lost whole pulses.
+A breakpoint source sets a time point every 5 ps from 0.3 ns before the first edge of each period to 1.3 ns after the last, and elsewhere the step is at most 50 ps. At code 3 and the typical corner, this gives the slope within ±50 ps of a fixed 1 ps step within 0.2 %, and the charge at ±400 ps of a fixed 2 ps step within 0.001 fC, at a fifth of the CPU time of the 2 ps step. A fixed step of 5 ps through the whole period moved single charges by up to 0.02 fC, and larger steps without the breakpoints lost whole pulses.
