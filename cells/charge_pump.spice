@@ -3,10 +3,10 @@
 .subckt charge_pump up upb dn dnb vc ib_pump trim0 trim1 trim2 vdd vss
 
 * Current units are 1 uA, so code k turns on 7 + k of the 16 units that
-* ib_pump feeds. The N unit is 0.975/2.3 and the P unit 1.5/1.5, a quarter of
-* the width of the earlier 4 uA units at the same length. Both have the same
-* gate area and about the same overdrive, which keeps their channel charge and
-* turn-off tails equal, and the gate area per microampere is unchanged.
+* ib_pump feeds. The N unit is 0.975/2.3 and the P unit 1.5/1.5. Both have the
+* same gate area and about the same overdrive, which keeps their channel charge
+* and turn-off tails equal. Longer units at this width would have four times
+* the gate area per microampere, and four times the edge charge.
 
 * The references carry a fixed 16 uA while the output switches carry the
 * trimmed current. Their replica switches therefore narrow as the code rises,
@@ -14,7 +14,7 @@
 
 * down reference
 XMD ib_pump ib_pump sd vss sky130_fd_pr__nfet_01v8 w=0.975 l=2.3 mult=16 m=16 ad=0.2828 as=0.2828 pd=2.53 ps=2.53 $ sixteen N units take the 16 uA input
-XMDS sd vdd vss vss sky130_fd_pr__nfet_01v8 w=2.23 l=0.15 ad=0.6467 as=0.6467 pd=5.04 ps=5.04 $ replica of the closed down switch, 16/14 of it less the fit residue
+XMDS sd vdd vss vss sky130_fd_pr__nfet_01v8 w=2.23 l=0.15 ad=0.6467 as=0.6467 pd=5.04 ps=5.04 $ fixed part of the switch replica, 1.12 of the output switch
 XMDS0 sd trim0_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.266 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lengthened to 0.12 of the switch, on while trim0 is low
 XMDS1 sd trim1_n vss vss sky130_fd_pr__nfet_01v8 w=0.49 l=0.15 ad=0.1421 as=0.1421 pd=1.56 ps=1.56 $ 0.24 of the switch, on while trim1 is low
 XMDS2 sd trim2_n vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.15 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 $ 0.56 of the switch, on while trim2 is low
@@ -27,7 +27,7 @@ XMNBS0 sb trim0_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.266 ad=0.1218 as=0.
 XMNBS1 sb trim1_n vss vss sky130_fd_pr__nfet_01v8 w=0.49 l=0.15 ad=0.1421 as=0.1421 pd=1.56 ps=1.56 $ same as XMDS1
 XMNBS2 sb trim2_n vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.15 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 $ same as XMDS2
 XMPD vbp vbp spd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1.5 mult=16 m=16 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ sixteen P units
-XMPDS spd vss vdd vdd sky130_fd_pr__pfet_01v8 w=6.7 l=0.15 ad=1.943 as=1.943 pd=13.98 ps=13.98 $ replica of the closed up switch, scaled as XMDS
+XMPDS spd vss vdd vdd sky130_fd_pr__pfet_01v8 w=6.7 l=0.15 ad=1.943 as=1.943 pd=13.98 ps=13.98 $ fixed part of the switch replica, 1.12 of the output switch
 XMPDS0 spd trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.71 l=0.15 ad=0.2059 as=0.2059 pd=2.0 ps=2.0 $ 0.12 of the switch, on while trim0 is low
 XMPDS1 spd trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.46 l=0.15 ad=0.4234 as=0.4234 pd=3.5 ps=3.5 $ 0.24 of the switch, on while trim1 is low
 XMPDS2 spd trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.37 l=0.15 ad=0.9773 as=0.9773 pd=7.32 ps=7.32 $ 0.56 of the switch, on while trim2 is low

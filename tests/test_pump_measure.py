@@ -225,3 +225,14 @@ def test_cells_from_signoff_netlist(monkeypatch, tmp_path):
     netlist = tmp_path / "netlist.spice"
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     assert charge.cell_includes(["pfd", "charge_pump"]) == f".include {netlist.resolve()}"
+
+
+def test_sweep_counts_last_period_of_each_offset(monkeypatch, tmp_path):
+    # periods 2 to 7: two for each of three offsets, charges 2, 3, ... fC
+    log = "\n".join(f"q{i} = {i}e-15\ndn{i} = 2e-10\nup{i} = 2e-10" for i in range(2, 8))
+    monkeypatch.setattr(charge.spice, "run", lambda deck, workdir: log)
+    rows = charge.sweep("typical", 1, [-50, 0, 50], tmp_path, repeat=2)
+    assert [row["offset_ps"] for row in rows] == [-50, 0, 50]
+    assert [row["qnet"] for row in rows] == [pytest.approx(3e-15), pytest.approx(5e-15), pytest.approx(7e-15)]
+    single = charge.sweep("typical", 1, [-50, 0, 50, 100, 150, 200], tmp_path)
+    assert [row["qnet"] for row in single] == [pytest.approx(k * 1e-15) for k in range(2, 8)]
