@@ -5,8 +5,9 @@
 * Current units are 1 uA, so code k turns on 7 + k of the 16 units that
 * ib_pump feeds. The N unit is 0.975/2.3 and the P unit 1.5/1.5. Both have the
 * same gate area and about the same overdrive, which keeps their channel charge
-* and turn-off tails equal. Longer units at this width would have four times
-* the gate area per microampere, and four times the edge charge.
+* and turn-off tails equal. A unit made longer instead of narrower (N 3.9/9.2)
+* would have four times the gate area per microampere, and four times the edge
+* charge.
 
 * The references carry a fixed 16 uA while the output switches carry the
 * trimmed current. Their replica switches therefore narrow as the code rises,
