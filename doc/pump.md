@@ -68,7 +68,7 @@ Every zero crossing lies within 43 ps, against 75 ps. At zero offset up delivers
 pump_figures(workdir, corner=None, jobs=1) -> PumpFigures
 ```
 
-It runs at the corner named by `SIGNOFF_CORNER` unless one is given, with the header of `spice.header_for` (signoff's own `$SIGNOFF_HEADER` when signoff runs it) and signoff's `$SIGNOFF_NETLIST` in place of the cell files when that is set. ib_pump comes from bias_gen with its other outputs loaded, so the figures carry the corner's pump current. For each code the pfd and pump run at fb offsets of -50, 0 and +50 ps, two reference periods each with the second counted, and the function returns the least-squares slope of net charge against offset (`icp`, in A, which is C per second of offset), the offset at which the charge crosses zero (`offset_s`, in s, positive when fb lags ref) and the current into vc at 0.64 of vdd with both switches off (`leak_a`, in A), each as a list over codes 0 to 7, with `ib_pump_a`. It raises an error when a run fails, when the charge falls with offset, or when the zero crossing lies outside ±50 ps. All eight codes take 880 CPU s for the three corners of `make pump-gain` (405 s of them at slow, the longest), which also writes `build/pump/gain/pump_CORNER.json`. A run with signoff's variables set by hand (header, netlist of the four cells, slow corner) gave the same figures to the last digit.
+It runs at the corner named by `SIGNOFF_CORNER` unless one is given, with the header of `spice.header_for` (signoff's own `$SIGNOFF_HEADER` when signoff runs it) and signoff's `$SIGNOFF_NETLIST` in place of the cell files when that is set. ib_pump comes from bias_gen with its other outputs loaded, so the figures carry the corner's pump current. For each code the pfd and pump run at fb offsets of -50, 0 and +50 ps, two reference periods each with the second counted, and the function returns the least-squares slope of net charge against offset (`icp`, in A, which is C per second of offset), the offset at which the charge crosses zero (`offset_s`, in s, positive when fb lags ref) and the current into vc at 0.64 of vdd with both switches off (`leak_a`, in A), each as a list over codes 0 to 7, with `ib_pump_a`. It raises an error when a run fails, when the charge falls with offset, or when the zero crossing lies outside ±50 ps. All eight codes take 880 CPU s for the three corners of `make pump-gain`, which also writes `build/pump/gain/pump_CORNER.json`. A run at the slow corner alone with signoff's variables set by hand (header, and a netlist of the four cells) took 405 CPU s and gave the same figures to the last digit.
 
 | Trim code | slope, typical (µA) | slow | fast | zero crossing, typical (ps) | slow | fast |
 |---|---|---|---|---|---|---|
