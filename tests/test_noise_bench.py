@@ -1,0 +1,254 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches.noise import control, isf, netlist, rawfile, ring  # noqa: E402
+from benches.noise.run_noise import CONTROL_GROUPS, group_spectra, loop_figures  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+CELLS = ROOT / "cells"
+PERIOD = 1 / 600e6
+
+
+# netlists
+
+def test_ring_cell_reads_with_its_ports_and_inner_nodes():
+    sub = netlist.read_subcircuit(CELLS / "ring_inner.spice", "ring_inner")
+    assert sub.ports[:3] == ["vc_ring", "vmid", "ib_ring"] and sub.ports[-2:] == ["vdd", "vss"]
+    assert {"n1", "n2", "n4", "pmaster", "nmaster", "vp1", "vn1", "out_b"} <= set(sub.internal_nodes())
+    fet = sub.element("XN1s")
+    assert fet.terminals() == {"d": "vn1", "g": "nmaster", "s": "vss", "b": "vss"}
+    assert fet.params["w"] == "10"
+
+
+def test_probed_copy_brings_inner_nodes_out_after_the_ports():
+    sub = netlist.read_subcircuit(CELLS / "ring_inner.spice", "ring_inner")
+    text = sub.probed("ring_probe", ["pmaster", "n1"])
+    head = text.splitlines()[0].split()
+    assert head[:2] == [".subckt", "ring_probe"] and head[-2:] == ["pmaster", "n1"]
+    assert text.rstrip().endswith(".ends ring_probe")
+    with pytest.raises(ValueError):
+        sub.probed("ring_probe", ["vdd"])
+
+
+def test_probed_copy_keeps_subcircuit_parameters():
+    sub = netlist.read_subcircuit(CELLS / "met3_line.spice", "met3_line")
+    head = sub.probed("line_probe", ["n5"]).splitlines()[0]
+    assert head.endswith("n5 length=1000 width=1")
+
+
+def test_missing_subcircuit_or_file_fails(tmp_path):
+    with pytest.raises(ValueError):
+        netlist.read_subcircuit(CELLS / "ring_inner.spice", "ring_outer")
+    with pytest.raises(FileNotFoundError):
+        netlist.read_subcircuit(tmp_path / "none.spice", "ring_inner")
+    bad = tmp_path / "bad.spice"
+    bad.write_text(".subckt odd a b\nQ1 a b 0 npn\n.ends odd\n")
+    with pytest.raises(ValueError):
+        netlist.read_subcircuit(bad, "odd")
+
+
+def test_ring_is_followed_round_from_its_output():
+    sub = netlist.read_subcircuit(CELLS / "ring_inner.spice", "ring_inner")
+    assert ring.stage_chain(sub) == ["out", "n1", "n2", "tap", "n4"]
+    assert ring.merged_nodes(sub, ["out", "out_b", "n1"]) == {"out": "out", "out_b": "out", "n1": "n1"}
+
+
+def test_a_ring_that_does_not_close_fails(tmp_path):
+    path = tmp_path / "open.spice"
+    path.write_text(".subckt open in out vdd vss\n"
+                    "XN1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=1\n"
+                    "XN2 out mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=1\n"
+                    ".ends open\n")
+    with pytest.raises(ValueError):
+        ring.stage_chain(netlist.read_subcircuit(path, "open"), start="in")
+
+
+def test_code_levels_follow_the_ring_cell_rule():
+    levels = ring.code_levels(5, 512 + 3, 1.8)
+    assert [levels[f"band{k}"] for k in range(3)] == [1.8, 0.0, 1.8]
+    assert [levels[f"fine{k}"] for k in range(3)] == [1.8, 1.8, 0.0]
+    assert [levels[f"seg{k}"] for k in range(1, 8)] == [1.8] * 4 + [0.0] * 3
+
+
+# raw files
+
+def test_raw_file_gives_each_element_its_total_and_flicker():
+    vectors = rawfile.read_raw(CASES / "noise_contributions_raw.txt")
+    assert np.allclose(vectors["frequency"], [1e3, 1e4, 1e5])
+    devices = rawfile.device_spectra(vectors)
+    assert set(devices) == {"xarray.xring2.xmref", "xfilter.xr1.x0.rbody", "rload"}
+    total, flicker = devices["xarray.xring2.xmref"]
+    assert np.allclose(flicker, [4e-20, 4e-21, 4e-22])
+    assert np.allclose(total - flicker, 1e-22)
+    assert np.all(devices["rload"][1] == 0)
+
+
+@pytest.mark.parametrize("name", ["noise_contributions_garbled_raw.txt", "noise_contributions_short_raw.txt",
+                                  "no_such_raw.txt"])
+def test_garbled_short_or_missing_raw_file_fails(name):
+    with pytest.raises(ValueError):
+        rawfile.read_raw(CASES / name)
+
+
+def test_flicker_without_a_total_fails():
+    with pytest.raises(ValueError):
+        rawfile.device_spectra({"onoise.m.xm1.msky130_fd_pr__nfet_01v8.1overf": np.ones(3)})
+    with pytest.raises(ValueError):
+        rawfile.device_spectra({"onoise.q.xq1.base": np.ones(3)})
+
+
+def test_gain_table_reads_and_a_ragged_one_fails():
+    gain = control.read_gain(CASES / "noise_gain.dat", [1e3, 1e4, 1e5])
+    assert gain[2] == pytest.approx(2.0e9 - 2.0e8j)
+    with pytest.raises(RuntimeError):
+        control.read_gain(CASES / "noise_gain_ragged.dat", [1e3, 1e4, 1e5])
+    with pytest.raises(RuntimeError):
+        control.read_gain(CASES / "noise_gain.dat", [1e3, 1e4, 2e5])
+
+
+# kicks
+
+def kicked_edges(kicks, shifts, stop, jitter=0.0, seed=3):
+    """Rising edges every PERIOD, each moved by the shifts of the kicks before it."""
+    edges = np.arange(0, stop, PERIOD) + 0.3 * PERIOD
+    for kick, shift in zip(kicks, shifts):
+        edges[edges > kick.time] += shift
+    return edges + np.random.default_rng(seed).normal(0, jitter, edges.size)
+
+
+def test_lasting_shifts_come_back_with_their_signs():
+    kicks, stop = isf.schedule(["a", "b"], 3, 2, PERIOD, 30 * PERIOD, 1e-16)
+    shifts = [2e-12, -1e-12, 0.5e-12, -3e-12, 4e-12, 0.0]
+    edges = kicked_edges(kicks, shifts, stop + 3 * PERIOD, jitter=5e-15)
+    period, found, residual = isf.lasting_shifts(edges, kicks, 20 * PERIOD)
+    assert period == pytest.approx(PERIOD, rel=1e-6)
+    assert np.allclose(found, shifts, atol=2e-14)
+    assert residual < 1e-14
+
+
+def test_a_delay_is_a_negative_sensitivity_and_the_phase_is_read_from_the_edges():
+    kicks, stop = isf.schedule(["a"], 4, 2, PERIOD, 30 * PERIOD, 1e-16)
+    shifts = [1e-12, -1e-12, 2e-12, -2e-12]
+    period, results, _ = isf.analyse(kicked_edges(kicks, shifts, stop + 3 * PERIOD), kicks, 20 * PERIOD)
+    assert [r.sensitivity < 0 for r in results] == [True, False, True, False]
+    assert results[0].sensitivity == pytest.approx(-2 * np.pi * 1e-12 / (PERIOD * 1e-16), rel=1e-6)
+    # each cycle's edge sits 0.3 of a period in, moved by the shifts of the kicks before
+    moved = np.concatenate(([0.0], np.cumsum(shifts)[:-1])) / PERIOD
+    assert [r.phase for r in results] == pytest.approx(np.array([0.7, 0.95, 0.2, 0.45]) - moved, abs=1e-9)
+
+
+def test_kicks_too_close_for_a_settled_edge_fail():
+    kicks = [isf.Kick("a", 30.2 * PERIOD, 1e-16), isf.Kick("a", 30.9 * PERIOD, 1e-16)]
+    edges = kicked_edges(kicks, [1e-12, 1e-12], 40 * PERIOD)
+    with pytest.raises(ValueError):
+        isf.lasting_shifts(edges, kicks, 20 * PERIOD)
+    with pytest.raises(ValueError):
+        isf.lasting_shifts(edges, kicks[::-1], 20 * PERIOD)
+
+
+def test_recovery_time_of_a_slow_node():
+    tau = 3 * PERIOD
+    kick = isf.Kick("m", 30.5 * PERIOD, 1e-15, tail_edges=3)
+    edges = np.arange(60) * PERIOD
+    after = edges > kick.time
+    edges[after] += 20e-12 * (1 - np.exp(-(edges[after] - kick.time) / tau))
+    found = isf.recovery_time(edges[edges > 30 * PERIOD], kick, PERIOD, 20e-12, 31 * PERIOD)
+    assert found == pytest.approx(tau, rel=0.02)
+
+
+# pulse widths and grouping
+
+def test_pulse_widths_are_read_for_each_output():
+    t = np.arange(0, 40e-9, 2e-12)
+
+    def pulse(start, width):
+        return np.interp(t, [0, start, start + 20e-12, start + width, start + width + 20e-12, 1],
+                         [0, 0, 1.8, 1.8, 0, 0])
+    data = {"time": t, "v(up)": pulse(25e-9, 200e-12), "v(dn)": pulse(25.01e-9, 260e-12)}
+    widths = control.pulse_widths(data, 0.9, after=15e-9)
+    assert widths["up"] == pytest.approx(200e-12, abs=1e-13)
+    assert widths["dn"] == pytest.approx(260e-12, abs=1e-13)
+    data["v(up)"], data["v(dn)"] = data["v(dn)"], data["v(up)"]
+    swapped = control.pulse_widths(data, 0.9, after=15e-9)
+    assert swapped["up"] == pytest.approx(260e-12, abs=1e-13)
+    with pytest.raises(RuntimeError):
+        control.pulse_widths(data, 0.9, after=30e-9)
+
+
+def test_control_devices_fall_into_their_groups():
+    one = np.ones(3)
+    devices = {
+        "xbias.xmm": (one, 0 * one), "xarray.xring2.xmf3": (2 * one, one),
+        "xarray.xring1.xmb": (3 * one, one), "xarray.xring1.xmb2": (4 * one, one),
+        "xarray.xfollow3.xrf.x0.rbody": (5 * one, 0 * one), "xarray.xring4.xp1s": (6 * one, one),
+        "xpump_load": (7 * one, one),
+    }
+    groups, left_out = group_spectra(devices, CONTROL_GROUPS, skip=[r"^xarray\.xring\d+\.xp1s$"])
+    assert groups["bias_gen_ring"][0] == 1 and groups["fine_dac"][0] == 2
+    assert groups["vtoi"][0] == 3 and groups["band_bank"][0] == 4 and groups["follower"][0] == 5
+    assert groups["other"][0] == 7
+    named, _ = group_spectra({"xpump_load": (one, one), "rin": (one, one)}, CONTROL_GROUPS, rest="control_other")
+    assert list(named) == ["control_other"]
+    silent, _ = group_spectra({"xbias.xmm": (0 * one, 0 * one)}, CONTROL_GROUPS)
+    assert silent == {}
+    assert list(left_out) == ["xarray.xring4.xp1s"]
+
+
+def test_array_weights_follow_the_last_stage_drive(tmp_path):
+    from benches.noise.cells import CellLibrary
+    array = control.ProbedArray(tmp_path, ["pmaster"], CellLibrary(tmp_path))
+    assert [r.name for r in array.rings] == ["Xring1", "Xring2", "Xring3", "Xring4"]
+    assert array.weights == pytest.approx([1 / 6, 1 / 3, 1 / 3, 1 / 6])
+    assert array.ring_nodes[0]["pmaster"] == "xring1_pmaster"
+    assert array.top("xring1_pmaster") == "a_xring1_pmaster" and array.top("vc") == "vc"
+
+
+def test_a_ring_with_nothing_on_its_output_fails(tmp_path):
+    path = tmp_path / "idle.spice"
+    path.write_text(".subckt idle out vdd vss\nXN1 vdd out vss vss sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends idle\n")
+    sub = netlist.read_subcircuit(path, "idle")
+    ring_line = netlist.Element("Xring1", ["o", "vdd", "0"], "idle")
+    with pytest.raises(ValueError):
+        control.drive_weights([ring_line], {"idle": sub})
+
+
+def test_loop_figures_of_a_first_order_loop():
+    offset = 10 ** np.linspace(3, 8, 51)
+    bandwidth, peaking, margin = loop_figures(offset, 1.7e6 / (1j * offset))
+    assert bandwidth == pytest.approx(1.7e6, rel=0.01)
+    assert peaking == pytest.approx(0.0, abs=0.01)
+    assert margin == pytest.approx(90.0, abs=0.5)
+    # a type-II loop with its zero a decade below crossover
+    s = 1j * offset / 1e6
+    bandwidth, peaking, margin = loop_figures(offset, (1 + 10 * s) / (10 * s ** 2))
+    assert margin == pytest.approx(np.degrees(np.arctan(10 * 1.005)), abs=1.0)
+    assert peaking > 0
+    with pytest.raises(RuntimeError):
+        loop_figures(offset, np.full(offset.size, 0.5 + 0j))
+
+
+def test_kick_sources_carry_each_kick_charge_on_its_own_node():
+    kicks = [isf.Kick("n1", 1e-9, 1e-16), isf.Kick("vp1", 2e-9, 3e-16), isf.Kick("n1", 3e-9, 2e-16)]
+    lines = isf.sources(kicks, lambda node: "ring_" + node, 16e-12)
+    assert [line.split()[2] for line in lines] == ["ring_n1", "ring_vp1"]
+    values = [float(v) for v in lines[0].split("PWL(")[1].rstrip(")").split()]
+    t, i = np.array(values[0::2]), np.array(values[1::2])
+    assert np.trapezoid(i, t) == pytest.approx(3e-16, rel=1e-6)
+    assert np.all(np.diff(t) > 0)
+
+
+def test_white_current_for_the_check_has_its_density():
+    from benches.noise.isf_check import white_current
+    times, values = white_current(PERIOD, 2000, 1e-22, seed=1, quiet_cycles=20)
+    step = times[1] - times[0]
+    assert np.all(values[times < 20 * PERIOD] == 0)
+    loud = values[times >= 20 * PERIOD]
+    assert loud.var() == pytest.approx(1e-22 / (2 * step), rel=0.03)
+    again = white_current(PERIOD, 2000, 1e-22, seed=1, quiet_cycles=20)[1]
+    assert np.array_equal(values, again)
