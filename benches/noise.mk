@@ -4,7 +4,7 @@ ROOT ?= .
 NOISE_WORK ?= $(ROOT)/build/noise
 NOISE_BENCH = $(ROOT)/benches/noise
 
-.PHONY: noise noise-typical noise-slow noise-fast noise-plots noise-check noise-test
+.PHONY: noise noise-typical noise-slow noise-fast noise-summary noise-plots noise-check noise-test
 
 noise: noise-typical noise-slow noise-fast noise-plots
 
@@ -12,6 +12,12 @@ noise: noise-typical noise-slow noise-fast noise-plots
 noise-typical noise-slow noise-fast: noise-%:
 	mkdir -p $(NOISE_WORK)
 	python3 $(NOISE_BENCH)/run_noise.py --corner $* --workdir $(NOISE_WORK)/$*
+
+# closed loop and summary again from the saved spectra, without simulating
+noise-summary:
+	for corner in typical slow fast; do \
+		python3 $(NOISE_BENCH)/run_noise.py --corner $$corner --workdir $(NOISE_WORK)/$$corner --summary || exit 1; \
+	done
 
 noise-plots:
 	for corner in typical slow fast; do \

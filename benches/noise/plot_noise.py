@@ -47,7 +47,7 @@ def plot(workdir, out):
         ax.axvspan(noise.JITTER_LOW_HZ, noise.JITTER_HIGH_HZ, color="0.9", zorder=0)
     axes[0].set_ylabel("dBc/Hz")
     axes[0].set_ylim(-160, -20)
-    axes[1].legend(fontsize=7, loc="lower left")
+    axes[1].legend(fontsize=7, loc="upper right")
     fig.suptitle(f"Phase noise by source, {spectra.corner}, 600 MHz (estimate, schematic)", fontsize=10)
     fig.tight_layout()
     fig.savefig(out, dpi=70)

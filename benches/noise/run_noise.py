@@ -108,6 +108,12 @@ def loop_figures(offset, gain):
     return bandwidth, float(20 * np.log10(closed[peak])), margin
 
 
+def pump_step_gain(spectra, impedance, code, n=12, f_ref=F_REF):
+    """Open-loop gain at one of the plan's pump steps, with half a reference period of delay."""
+    delay = np.exp(-1j * np.pi * spectra.offset_hz / f_ref)
+    return LoopParams().icp[code] / (2 * np.pi) * impedance * spectra.vc_to_phase / n * delay
+
+
 def standin_loop_gain(spectra, impedance, n=12, f_ref=F_REF, target_bandwidth=2.0e6):
     """Open-loop gain of the loop, standing in until the phase-domain model's own is given.
 
@@ -116,12 +122,10 @@ def standin_loop_gain(spectra, impedance, n=12, f_ref=F_REF, target_bandwidth=2.
     the trim code whose closed-loop bandwidth lands nearest TARGET_BANDWIDTH,
     as the trim rule intends.
     """
-    f = spectra.offset_hz
-    delay = np.exp(-1j * 2 * np.pi * f / (2 * f_ref))
     best = None
-    for code, icp in enumerate(LoopParams().icp):
-        gain = icp / (2 * np.pi) * impedance * spectra.vc_to_phase / n * delay
-        figures = loop_figures(f, gain)
+    for code in range(len(LoopParams().icp)):
+        gain = pump_step_gain(spectra, impedance, code, n, f_ref)
+        figures = loop_figures(spectra.offset_hz, gain)
         if best is None or abs(figures[0] - target_bandwidth) < abs(best[2][0] - target_bandwidth):
             best = (code, gain, figures)
     return best
@@ -282,6 +286,13 @@ def closed_loop_summary(spectra, impedance, workdir):
     lines.append(f"stand-in loop: trim code {code} of the plan's pump steps, bandwidth {bandwidth / 1e6:.2f} MHz, "
                  f"peaking {peaking:.1f} dB, phase margin {margin:.0f} deg; "
                  f"Kvco {spectra.info['kvco_hz_per_v'] / 1e6:.0f} MHz/V")
+    sweep = []
+    for step in range(len(LoopParams().icp)):
+        other = pump_step_gain(spectra, impedance, step)
+        width = loop_figures(spectra.offset_hz, other)[0]
+        total = noise.report(spectra, other)["jitter_s"]["total"]
+        sweep.append(f"{step}: {width / 1e6:.2f} MHz {total * 1e12:.1f} ps")
+    lines.append("stand-in loop at each pump step: " + ", ".join(sweep))
     lines.append("cpu s: " + ", ".join(f"{k} {v:.0f}" for k, v in spectra.info["cpu_s"].items())
                  + f"; total {sum(spectra.info['cpu_s'].values()):.0f}")
     lines.append(f"jitter_rms_ps = {result['jitter_s']['total'] * 1e12:.3f}")

@@ -1,0 +1,219 @@
+# Phase noise and jitter
+
+ngspice has no periodic noise analysis, and its devices make no noise in a
+transient, so the clock's jitter cannot be simulated directly. We estimate
+it instead from two things ngspice does give: how much the ring's phase
+moves for a small charge put on each node at each point of the cycle (its
+impulse sensitivity function, ISF), taken from kicks in a noiseless
+transient, and how much noise each device makes at its bias, taken from
+.noise. The edge spread of a noiseless run is numerical and is never quoted
+as random jitter. Every figure in this note is such an estimate, made on the
+schematic (hand-written SPICE with junction areas and estimated wire loads),
+and says which run made it.
+
+The estimate splits the noise by where it enters the loop. The rings' own
+devices move the phase directly. The control path (bias_gen, the tap_mid
+ladder, the followers and ring filters, and each ring's V-to-I, band bank,
+fine DAC and mirrors) moves the rings' current and so their frequency. The
+pump and R1 put a noise voltage on vc. Each source's open-loop phase noise
+then goes through the loop's error function, and the closed-loop total is
+integrated from 10 kHz to 25 MHz for the rms jitter at 600 MHz.
+
+## The rings
+
+One inner ring is simulated on its own, loaded as in the in-phase array: half
+of each neighbouring met3 line, its clock buffer into 100 fF and its
+divider tap. Its DC inputs come from an operating point of the control-path
+deck below (bias_gen's current into ring 2, tap_mid and the follower's
+offset), and vc_ring is tuned in the band whose middle-tap frequency is
+nearest 600 MHz until the ring runs within 0.05 % of it.
+
+The bench reads the ring cell's netlist at run time. It follows the ring from
+`out` through each FET's gate to its drain, and takes as the ring core every
+node reached from those stage outputs through FET channels short of the
+supplies. That brings in the starved stages' virtual supply nodes (vp1 to
+vp5b, vn1 to vn5b) however little they swing. Nodes tied by less than 10 Ω
+count as one (out and out_b through the strap). The gates of ring-core FETs
+that lie outside the core are the master nodes (pmaster and nmaster).
+
+Every ring-core node gets 24 kicks of 0.1 fC, a triangle of a hundredth of a
+period, one every two cycles at phases rising through the cycle, all in one
+transient at 200 steps a cycle. A least-squares fit of every rising edge of
+`out` against one period and the accumulated shift of each kick gives each
+kick's lasting shift, and with it h(x), the phase moved per coulomb (rad/C)
+at the kick's phase x. At the default tolerances the step pattern moved the
+edges by 50 fs or more between kicks, so these runs use `reltol=1e-4` and
+`trtol=1`, which leave 4 to 8 fs of residual. The master nodes are slow (a
+pole near 40 MHz at pmaster and 60 MHz at nmaster), so they get two 2 fC
+kicks each, 14 cycles apart, and the fit also gives the time constant of the
+approach to the lasting shift.
+
+Each ring-core FET is then copied 64 times, once for each phase point of one
+cycle of the tuned run, with its four terminals held at the ring's voltages
+at that phase. Its drain current passes through a 0 V source read by a
+current-controlled voltage source, and all copies feed one noise output, so
+ngspice's noise contribution of each copy is that copy's own short-circuit
+drain noise. These decks use the default sparse solver, because KLU breaks
+.noise.
+
+For a device whose noise current i flows from drain to source, the phase
+moves by h_d(x) - h_s(x) per coulomb, with h = 0 at the supplies. Its white
+part (total less flicker) gives the phase PSD <(h_d - h_s)^2 S(x)> / (2πf)^2,
+which is the Γrms route, and its flicker part <(h_d - h_s) sqrt(S_flicker(x, f))>^2 / (2πf)^2,
+which is the route through the ISF's mean, because only the mean of the
+sensitivity turns slow noise into phase. Summing every device gives one
+ring's free-running phase noise.
+
+The rings of the array are tied at their outputs, and the array's phase is a
+weighted mean of theirs, each ring weighing in with the channel width that
+drives its output. The end cells drive with one unit and the inner ones with
+two, so the weights are 1/6, 1/3, 1/3 and 1/6. Independent noise in the four
+rings then reaches the array with the sum of the squared weights, 0.278 of
+one ring's (-5.6 dB), where four equal rings would give 0.25. The end rings
+are taken to have the inner ring's ISF and device noise.
+
+## Control path, pump and loop filter
+
+The control-path deck holds bias_gen, window_comparator, the followers and
+the four ring cells wired as in ring_array and sdo_clock, with vc from an
+ideal source at the tuned voltage and every ring's `out` held low so the
+rings stand still at their bias. Each ring's master nodes are held to AC
+ground by a 1 F capacitor through a 0 V source, so that source carries the
+node's short-circuit noise current. A current-controlled current source
+weighs it with the node's sensitivity from the kicks (rad/s per ampere) and
+the ring's weight, and a capacitor with a noiseless 1 S conductance gives it
+the node's own pole. The sum is the array's frequency, so .noise gives each
+device's frequency noise, and an AC analysis from vc gives vc_to_phase (the
+oscillator's gain with the followers, ring filters, V-to-I and masters).
+The ring-core devices, which also sit in this deck, carry under 1 % of its
+output and are left out there.
+
+The pump deck holds charge_pump with both switches closed, fed by bias_gen,
+with vc held by an ideal source whose current is the output. The switches
+are closed only for the PFD's reset pulse each reference period, measured on
+pfd, charge_pump and loop_filter with aligned ref and fb edges (209 and
+222 ps for up and dn at typical). The noise current is therefore folded
+through the Fourier coefficients of that gate, d sinc(k d) for duty d, which
+keeps d times white noise and d squared times noise slower than the
+reference. The pump's noise goes to vc through the filter's impedance, which
+an AC current into the loop_filter deck gives. R1's noise on vc comes from
+.noise of loop_filter with the pump's output open. The kit's resistors carry
+thermal noise only.
+
+## Closed loop and jitter
+
+`model.noise.closed_loop` takes the loop's open-loop gain G on the offset
+grid and multiplies every source's open-loop phase PSD by |1/(1 + G)|^2. Every
+source enters after the pump's output, so this one function serves them all,
+a vc source first going through vc_to_phase. The integral of each
+power-law segment is exact, and the rms jitter is sqrt(∫ S_phi df) / (2π f0).
+
+Until the phase-domain model's own gain is used, the bench builds a stand-in
+G = Icp/(2π) Zf H_vc / N, with the filter impedance and vc_to_phase it
+measured, N = 12, half a reference period of sampling delay and the pump
+slope of the plan's pump step whose closed-loop bandwidth lands nearest
+2 MHz, as the trim rule intends. With the measured vc_to_phase, which lags
+by 11° at 1 MHz and 17° at 1.6 MHz, that stand-in has 42 to 49° of phase
+margin and 2 to 3 dB of peaking.
+
+## Checks of the method
+
+These come from `make noise-check` on the typical run below.
+
+| Check | Result |
+|---|---|
+| DC current into vn4, n4, vn3, pmaster, nmaster, sized for 0.5 % of frequency, against the ISF mean | measured shift 0.939 to 1.027 of the predicted one |
+| seeded white current into n4 (PWL, 6.4 pA/√Hz), period jitter over 295 periods against the ISF rms | 4.344 ps against 4.000 ps predicted (1.086, with about 4 % statistical spread) |
+| kicks into ring 1 and ring 2 of the running array (n1 and vn4, 6 phases each), share of one ring's ISF | ring 1: 0.13 to 0.18, ring 2: 0.33 to 0.35, read alike on all four outputs; drive weights 0.167 and 0.333 |
+| oscillator gain from the control-path deck at 1 kHz against the tuning curve of the array | 432 MHz/V against 434 MHz/V over the inner window (loop bench, 50 steps a cycle) and 415 MHz/V locally |
+
+The white-noise check reads 9 % high, a little over twice its statistical
+spread. Part of that is likely the ISF's sharp peaks, which 24 phases with
+linear interpolation between them read low, so the rings' thermal noise may
+be underestimated by up to about 0.7 dB.
+
+The array ran at 580 MHz at the tuned vc, where one ring alone ran at
+600.5 MHz, because the end cells are slower. The kicks in the array settle
+within three edges on every output, so the rings stay in step well beyond
+25 MHz and the weighted mean holds over the whole jitter band.
+
+## Results
+
+From `make noise-typical`, `make noise-slow` and `make noise-fast`, on the
+schematic, with the stand-in loop. Phase noise is single-sideband at
+600 MHz. "Reference chain" is the ring's V-to-I and reference, its mirrors,
+band bank and fine DAC, and bias_gen's path to the rings.
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| band, control voltage (V) | 4, 1.143 | 6, 1.116 | 2, 1.189 |
+| Kvco from the control-path deck (MHz/V) | 432 | 306 | 493 |
+| rings, open loop, 100 kHz (dBc/Hz) | -69.7 | -70.8 | -68.2 |
+| rings, open loop, 1 MHz (dBc/Hz): thermal, flicker, total | -94.6, -99.8, -93.5 | -96.6, -100.5, -95.1 | -91.2, -99.7, -90.6 |
+| reference chain, open loop, 100 kHz and 1 MHz (dBc/Hz) | -60.1, -85.4 | -62.6, -88.5 | -58.0, -83.6 |
+| control-path noise referred to vc, 100 kHz and 1 MHz (nV/√Hz) | 337, 182 | 345, 180 | 378, 192 |
+| stand-in loop: pump step, bandwidth (MHz), peaking (dB), phase margin | 2, 1.94, 2.1, 47° | 5, 2.06, 2.8, 42° | 2, 1.95, 2.3, 49° |
+| closed loop, 100 kHz and 1 MHz (dBc/Hz) | -88.1, -83.2 | -89.4, -85.8 | -88.0, -81.6 |
+| jitter, rings alone (ps) | 12.9 | 10.9 | 17.4 |
+| jitter, reference chain alone (ps) | 31.3 | 22.3 | 37.2 |
+| jitter, followers, ring filters and tap_mid (ps) | 5.0 | 4.4 | 4.8 |
+| jitter, pump, R1 and bias_gen's pump path (ps) | 3.1 | 2.7 | 2.9 |
+| **jitter, total, 10 kHz to 25 MHz (ps rms)** | **34.4** | **25.4** | **41.5** |
+| CPU time of the run (s) | 317 | 310 | 374 |
+
+The sources are independent, so the totals are the root sum of squares of
+the rows. The worst corner is fast, at 41.5 ps against 12, and the row is
+not met. At the plan's highest pump step the stand-in loop reaches 2.8 to
+2.9 MHz and the total falls to 27.8 ps at typical and 33.5 ps at fast, still
+far over. The failure note "Jitter estimate misses 12 ps" has the cause and
+what would fix it. In short, the rings' frequency follows their reference
+current, which is mirrored up from bias_gen's 10 µA through devices near weak
+inversion and reaches the rings unfiltered, and the rings' own thermal noise
+is 5 dB above the plan's budget, most of it from stage 4's starving NMOS.
+
+For R7, the flicker of the starving and switching devices reaches the array
+at -99.8 dBc/Hz at 1 MHz and -71.3 dBc/Hz at 100 kHz at typical, and it is
+the larger part of the rings' noise below about 300 kHz.
+
+![Phase noise by source at typical](plots/phase_noise_typical.png)
+![Phase noise by source at slow](plots/phase_noise_slow.png)
+![Phase noise by source at fast](plots/phase_noise_fast.png)
+
+The plots are written by `make noise-plots` from the three runs above.
+
+## What the estimate leaves out
+
+- The PFD, ref_buffer and dividers (in-band noise multiplied by N), the
+  clock buffers (a white floor after the ring) and the supplies.
+- The met3 lines' resistors, and any correlation between bias_gen's noise
+  through the pump and through the rings, which are summed as independent.
+- The end rings' own ISF and device noise (the inner ring's stand in), and
+  any mismatch between rings.
+- The master nodes' frequency response beyond one pole each.
+- The pump bench runs at pump trim code 1 of the present two-bit cell, and
+  the stand-in loop takes its pump slope from the plan's steps. The pump's
+  share is under 2 ps either way.
+- Layout: everything is schematic.
+
+## Running it
+
+| Target | What it does |
+|---|---|
+| `make noise-typical` (`-slow`, `-fast`) | the whole estimate at one corner, about 5 to 6 CPU minutes, into `build/noise/CORNER/noise_spectra.json` |
+| `make noise-summary` | the closed loop and summary again from the saved spectra |
+| `make noise-plots` | `doc/plots/phase_noise_CORNER.png` from the saved spectra |
+| `make noise-check` | the checks above, at typical, about 22 CPU minutes |
+| `make noise-test` | the tests of the combination and the bench's parsing |
+
+The model bench calls the measurement and the closed loop directly:
+
+| Function | Returns |
+|---|---|
+| `benches.noise.run_noise.measure(corner, workdir, band=None, vc=None, trim_code=1)` | a `model.noise.NoiseSpectra` with each source's open-loop PSD on a grid of 1 kHz to 100 MHz (kind `phase` in rad²/Hz, kind `vc` in V²/Hz), vc_to_phase and the run's details, and the filter impedance |
+| `model.noise.open_loop_dbc(spectra, vc_to_phase=None)` | each source's open-loop phase noise in dBc/Hz |
+| `model.noise.closed_loop(spectra, loop_gain, vc_to_phase=None)` | each source's closed-loop phase PSD and the total, for an open-loop gain on the same grid |
+| `model.noise.report(spectra, loop_gain, vc_to_phase=None)` | the above with each source's rms jitter over 10 kHz to 25 MHz and its phase noise at 100 kHz and 1 MHz |
+
+Under signoff, `measure` takes its corner header from `$SIGNOFF_HEADER` and
+its cells from `$SIGNOFF_NETLIST`, and reads the ring cell's node names from
+that netlist, so it runs unchanged on a redrawn or extracted ring cell.
