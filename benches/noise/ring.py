@@ -134,8 +134,8 @@ class RingBench:
             return node
         return PREFIX + node
 
-    # At the default tolerances the step pattern moved the edges by 50 fs or more
-    # between kicks, against a few fs at these.
+    # At the default tolerances the step pattern moves the edges by tens of fs
+    # between kicks, as much as a small kick does, and by a few fs at these.
     def deck(self, title, band, vc_ring, body, control, fine=MID_CODE, options="reltol=1e-4 trtol=1"):
         vdd = self.vdd
         levels = code_levels(band, fine, vdd)

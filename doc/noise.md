@@ -26,7 +26,7 @@ of each neighbouring met3 line, its clock buffer into 100 fF and its
 divider tap. Its DC inputs come from an operating point of the control-path
 deck below (bias_gen's current into ring 2, tap_mid and the follower's
 offset), and vc_ring is tuned in the band whose middle-tap frequency is
-nearest 600 MHz until the ring runs within 0.05 % of it.
+nearest 600 MHz until the ring runs at 600 MHz within about 0.1 %.
 
 The bench reads the ring cell's netlist at run time. It follows the ring from
 `out` through each FET's gate to its drain, and takes as the ring core every
@@ -41,9 +41,10 @@ period, one every two cycles at phases rising through the cycle, all in one
 transient at 200 steps a cycle. A least-squares fit of every rising edge of
 `out` against one period and the accumulated shift of each kick gives each
 kick's lasting shift, and with it h(x), the phase moved per coulomb (rad/C)
-at the kick's phase x. At the default tolerances the step pattern moved the
-edges by 50 fs or more between kicks, so these runs use `reltol=1e-4` and
-`trtol=1`, which leave 4 to 8 fs of residual. The master nodes are slow (a
+at the kick's phase x. At the simulator's default tolerances the step
+pattern moved the edges by tens of femtoseconds between kicks, as much as a
+small kick's own shift, so these runs use `reltol=1e-4` and `trtol=1`, which
+leave 4 to 8 fs of residual in the fit. The master nodes are slow (a
 pole near 40 MHz at pmaster and 60 MHz at nmaster), so they get two 2 fC
 kicks each, 14 cycles apart, and the fit also gives the time constant of the
 approach to the lasting shift.
