@@ -167,3 +167,75 @@ def mean_power(t, current, vdd, t_start, t_stop):
     if average < 0:
         raise ValueError(f"mean supply current {average:.6e} A flows into the supply")
     return vdd * average
+
+
+def cycle_offsets(t, ref, fb, level, ref_period):
+    """fb minus ref at each reference edge whose fb edge falls inside the run, and those ref edges.
+
+    An offset of more than a quarter reference period means the loop has
+    slipped a cycle or the edges are paired wrongly, and is an error.
+    """
+    t = np.asarray(t, dtype=float)
+    ref_edges = crossings(t, ref, level)
+    ref_edges = ref_edges[ref_edges <= t[-1] - ref_period / 2]
+    fb_edges = crossings(t, fb, level)
+    if ref_edges.size < 2:
+        raise ValueError(f"{ref_edges.size} reference edges, offsets need two or more")
+    offsets, at = edge_offsets(ref_edges, fb_edges)
+    if np.any(np.abs(offsets) > ref_period / 4):
+        raise ValueError("an fb edge lies more than a quarter reference period from its ref edge")
+    return offsets, at
+
+
+def settling_time(times, offsets, within_ps=10.0, final_cycles=10):
+    """First reference edge after which every offset stays within WITHIN_PS of the mean of the last cycles.
+
+    A run whose last FINAL_CYCLES offsets still spread over more than
+    WITHIN_PS has not settled, and is an error.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    times = np.asarray(times, dtype=float)
+    if offsets.shape != times.shape:
+        raise ValueError(f"times and offsets differ in shape: {times.shape} and {offsets.shape}")
+    if offsets.size < 2 * final_cycles:
+        raise ValueError(f"{offsets.size} offsets, settling needs at least {2 * final_cycles}")
+    last = offsets[-final_cycles:]
+    if np.ptp(last) * 1e12 > within_ps:
+        raise ValueError(f"the offset still moves by {np.ptp(last) * 1e12:.1f} ps over the last {final_cycles} "
+                         f"cycles, more than {within_ps} ps")
+    final = np.mean(last)
+    outside = np.flatnonzero(np.abs(offsets - final) * 1e12 > within_ps)
+    return times[outside[-1] + 1] if outside.size else times[0]
+
+
+def in_lock_checks(t, ref, fb, vc, rings, level, ratio, ref_period, cycles=10):
+    """Count and correction over the first CYCLES reference cycles of a run started in lock with a phase step.
+
+    Every reference cycle must hold exactly one fb edge and each ring RATIO
+    cycles within one. The correction has the right sign when vc moves the
+    way the first offset asks (fb late, so vc rises) and the offset shrinks.
+    """
+    t = np.asarray(t, dtype=float)
+    ref_edges = crossings(t, ref, level)
+    if ref_edges.size < cycles + 1:
+        raise ValueError(f"{ref_edges.size} reference edges, the check needs {cycles + 1}")
+    window = ref_edges[:cycles + 1]
+    fb_edges = crossings(t, fb, level)
+    fb_count = int(np.count_nonzero((fb_edges >= window[0] - ref_period / 2)
+                                    & (fb_edges < window[-1] - ref_period / 2)))
+    ring_counts = {}
+    for name, wave in rings.items():
+        ring_edges = crossings(t, wave, level)
+        ring_counts[name] = int(np.count_nonzero((ring_edges >= window[0]) & (ring_edges < window[-1])))
+    if not ring_counts:
+        raise ValueError("no ring waveforms")
+    offsets, _ = edge_offsets(window, fb_edges)
+    if offsets[0] == 0:
+        raise ValueError("the run starts with no phase step")
+    step_sign = np.sign(offsets[0])
+    vc_change = float(np.interp(window[-1], t, vc) - np.interp(window[0], t, vc))
+    count_ok = fb_count == cycles and all(abs(n - ratio * cycles) <= 1 for n in ring_counts.values())
+    sign_ok = np.sign(vc_change) == step_sign and abs(offsets[-1]) < abs(offsets[0])
+    return {"fb_count": fb_count, "ring_counts": ring_counts, "vc_change_mv": vc_change * 1e3,
+            "first_offset_ps": offsets[0] * 1e12, "last_offset_ps": offsets[-1] * 1e12,
+            "count_ok": int(count_ok), "sign_ok": int(sign_ok)}

@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
-"""Closed loop on transistors at one corner: tuning curve, preset, lock run."""
+"""Closed loop on transistors at one corner: tuning, pump trim, settling, lock run."""
 import argparse
 import concurrent.futures
 import json
+import math
 import os
+import re
 import sys
-import time
+from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +15,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import edges  # noqa: E402
 import spice  # noqa: E402
+import step_response  # noqa: E402
+# stand-in for model/trim.py until the logic's table lands
+import trim_standin as trim  # noqa: E402
 
 LEAF_CELLS = [
     "bias_gen", "ref_buffer", "pfd", "charge_pump", "loop_filter", "window_comparator",
@@ -26,16 +31,42 @@ RATIO = 12
 F_TARGET = F_REF * RATIO
 MID_CODE = 512
 WINDOW_SHARES = [0.50, 0.56, 0.64, 0.72, 0.78]
+TAP_LO, TAP_MID, TAP_HI = 0.56, 0.64, 0.72
+COUNT_CYCLES = 512
+
+# Every run here rests on small frequency changes, so the time step is held
+# to a hundredth of a ring cycle. At 50 steps the array's local gain read
+# 347 or 507 MHz/V for a 6 % change of step, against about 415 converged.
+STEPS_PER_CYCLE = 100
 TUNE_STOP_NS = 40
 TUNE_CYCLES = 10
-STEPS_PER_CYCLE = 50
+GAIN_STOP_NS = 150
+GAIN_CYCLES = 60
+GAIN_SPAN_V = 3e-3
+
 PHASE_ERROR_NS = 1.0
+PRERUN_NS = 40
 LOCK_WINDOW_CYCLES = 20
-WORKERS = 3
+SETTLE_WITHIN_PS = 10.0
+SETTLE_MARGIN = 1.25
+BEHAVIOURAL_CYCLES = 160
+IN_LOCK_CYCLES = 10
+
+# Longest lock run, in reference cycles from the first edge, that the CI run
+# takes on transistors as a whole. Past it the two-run fallback serves. The
+# count comes from the CPU time of lock runs on this project's machines
+# (loop design note, run times), so that tuning and lock stay within 30
+# minutes a corner.
+WHOLE_RUN_MAX_CYCLES = 90
+
+WORKERS = 2
 
 RING_NODES = ["n1", "n2", "n4"]
 SUPPLIES = ["vdd", "vdd_ring1", "vdd_ring2", "vdd_ring3", "vdd_ring4"]
+SUPPLY_SOURCES = ["vsupply", "vsupply_ring1", "vsupply_ring2", "vsupply_ring3", "vsupply_ring4"]
 
+
+# pins and codes
 
 def code_levels(band, fine, vdd):
     """Pin levels for a band and a ten-bit fine code (seven binary bits, seven segments)."""
@@ -50,6 +81,60 @@ def code_pins():
             + [f"seg{k}" for k in range(1, 8)])
 
 
+def subckt_ports(path, name):
+    """Ports of subcircuit NAME in a SPICE file, continuation lines joined."""
+    lines = Path(path).read_text().splitlines()
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == name:
+            ports = fields[2:]
+            for more in lines[index + 1:]:
+                if not more.startswith("+"):
+                    break
+                ports += more[1:].split()
+            return [port for port in ports if "=" not in port]
+    raise ValueError(f"{path}: no subcircuit {name}")
+
+
+def trim_pins(ports):
+    pins = sorted((port for port in ports if re.fullmatch(r"trim\d", port)), key=lambda p: int(p[4:]))
+    if [int(pin[4:]) for pin in pins] != list(range(len(pins))) or len(pins) not in (2, 3):
+        raise ValueError(f"trim pins {pins} are neither trim0 to trim1 nor trim0 to trim2")
+    return pins
+
+
+def pump_share(code, bits):
+    """Pump current as a share of 16 uA: (7 + k)/16 for three bits, (3 + k)/4 for the older two."""
+    if not 0 <= code < 2 ** bits:
+        raise ValueError(f"trim code {code} does not fit {bits} bits")
+    return (7 + code) / 16 if bits == 3 else (3 + code) / 4
+
+
+def pin_code(code, bits):
+    """The code to drive on BITS trim pins for the rule's three-bit CODE.
+
+    With two pins (the pump before its three-bit trim) the code of the nearest
+    current ratio is taken. That case goes once the three-bit pump lands.
+    """
+    if bits == 3:
+        return code
+    wanted = pump_share(code, 3)
+    return min(range(4), key=lambda k: abs(math.log(pump_share(k, 2) / wanted)))
+
+
+def trim_levels(code, pins, vdd):
+    return {pin: vdd * ((code >> k) & 1) for k, pin in enumerate(pins)}
+
+
+def feedback_counts(f_lo, f_hi, cycles=COUNT_CYCLES):
+    """Whole fb cycles counted over CYCLES reference cycles at tap_lo and tap_hi, and their difference."""
+    count_lo = math.floor(cycles * f_lo / (RATIO * F_REF))
+    count_hi = math.floor(cycles * f_hi / (RATIO * F_REF))
+    return count_lo, count_hi, count_hi - count_lo
+
+
+# tuning
+
 def preset_voltage(curve, vdd, target=F_TARGET):
     """Control voltage for the target frequency, from (share of vdd, frequency) points."""
     shares, freqs = (np.array(x, dtype=float) for x in zip(*sorted(curve)))
@@ -61,8 +146,51 @@ def preset_voltage(curve, vdd, target=F_TARGET):
     return float(np.interp(target, freqs, shares * vdd))
 
 
-def sources(levels):
-    return "\n".join(f"V{name} {name} 0 {value}" for name, value in levels.items())
+def local_gain(low, high):
+    """Frequency slope between two array points, in Hz/V of vc and of ring 2's control voltage."""
+    if high.vc <= low.vc:
+        raise ValueError("the points must be in rising vc")
+    if high.frequency <= low.frequency:
+        raise ValueError(f"frequency falls from {low.frequency:.6e} to {high.frequency:.6e} Hz as vc rises")
+    rise = high.frequency - low.frequency
+    return rise / (high.vc - low.vc), rise / (high.vc_ring - low.vc_ring)
+
+
+@dataclass
+class ArrayPoint:
+    band: int
+    vc: float
+    fine: int
+    steps: float
+    frequency: float
+    vc_ring: float
+    points_per_cycle: float
+    drift: float
+    cpu_s: float
+
+
+@dataclass
+class Tuning:
+    band: int
+    band_freq: list
+    curve: list
+    vc_preset: float
+    source: str = "tuning runs"
+    points: list = field(default_factory=list)
+    cpu_s: float = 0.0
+
+    def tap_frequencies(self):
+        curve = dict(self.curve)
+        return curve[TAP_LO], curve[TAP_HI]
+
+    @classmethod
+    def from_params(cls, params):
+        """Band and window curve from the block measurements of the model's LoopParams."""
+        mids = [float(np.interp(TAP_MID * params.vdd, params.vc_grid, freqs)) for freqs in params.band_freq]
+        band = int(np.argmin([abs(f - F_TARGET) for f in mids]))
+        curve = [(share, float(np.interp(share * params.vdd, params.vc_grid, params.band_freq[band])))
+                 for share in WINDOW_SHARES]
+        return cls(band, mids, curve, preset_voltage(curve, params.vdd), source=f"LoopParams ({params.source})")
 
 
 def ring_ic(prefix, vdd):
@@ -74,6 +202,18 @@ def ring_ic(prefix, vdd):
         values.append(f"v({prefix}tap{ring})=0")
         values.append(f"v({prefix}out{ring})={vdd}")
     return ".ic " + " ".join(values)
+
+
+def sources(levels):
+    return "\n".join(f"V{name} {name} 0 {value}" for name, value in levels.items())
+
+
+def run_timed(deck, rundir):
+    """One ngspice run and its CPU seconds. Runs in a worker process, so the children's times are its own."""
+    before = os.times()
+    spice.run(deck, rundir, timeout=None)
+    after = os.times()
+    return after.children_user + after.children_system - before.children_user - before.children_system
 
 
 class Bench:
@@ -90,6 +230,8 @@ class Bench:
             self.netlist = self.workdir / "cells.spice"
             self.netlist.write_text("".join(p.read_text() for p in spice.cell_files(LEAF_CELLS)))
         self.includes = [self.header, self.netlist] + spice.cell_files(LEVELS)
+        self.ports = subckt_ports(spice.ROOT / "cells" / "sdo_clock.spice", "sdo_clock")
+        self.trim_pins = trim_pins(self.ports)
 
     def deck(self, title, body, control):
         lines = [f"* {title}"]
@@ -98,22 +240,30 @@ class Bench:
                   control, ".endc", ".end", ""]
         return "\n".join(lines)
 
-    def step(self):
-        return 1.0 / F_TARGET / STEPS_PER_CYCLE
+    @staticmethod
+    def tran(stop_ns, steps=STEPS_PER_CYCLE):
+        step = 1.0 / F_TARGET / steps
+        return f"tran {step:.5g} {stop_ns}n 0 {step:.5g}"
 
-    # tuning
+    def run_all(self, jobs):
+        """Run (deck, folder) pairs, WORKERS at a time; their CPU seconds in order."""
+        if not jobs:
+            return []
+        with concurrent.futures.ProcessPoolExecutor(min(WORKERS, len(jobs))) as pool:
+            return list(pool.map(run_timed, *zip(*jobs)))
 
-    def tune_point(self, band, share, fine=MID_CODE):
+    # array alone
+
+    def array_job(self, band, vc, fine=MID_CODE, steps=STEPS_PER_CYCLE, stop_ns=TUNE_STOP_NS, name=None):
         vdd = self.vdd
-        name = f"tune_b{band}_{int(round(share * 100))}"
+        name = name or f"array_b{band}_{vc * 1e3:.1f}mV_{steps:g}"
         if fine != MID_CODE:
             name += f"_f{fine}"
-        levels = code_levels(band, fine, vdd)
         body = "\n".join([
             f"Vsupply vdd 0 {vdd}",
             *(f"Vsupply_ring{k} vdd_ring{k} 0 {vdd}" for k in range(1, 5)),
-            f"Vvc vc 0 {share * vdd}",
-            sources(levels),
+            f"Vvc vc 0 {vc:.6f}",
+            sources(code_levels(band, fine, vdd)),
             "Xbias ib_pump ib_ring1 ib_ring2 ib_ring3 ib_ring4 ib_foll1 ib_foll2 ib_foll3 ib_foll4"
             " ib_comp vdd 0 bias_gen",
             "Cload_pump ib_pump 0 1p",
@@ -129,55 +279,79 @@ class Bench:
             ring_ic("xarray.", vdd),
         ])
         control = "\n".join([
-            f"tran {self.step():.4g} {TUNE_STOP_NS}n",
-            "wrdata tune.dat v(clk_out1) v(clk_out2) v(clk_out3) v(clk_out4)",
+            self.tran(stop_ns, steps),
+            "wrdata array.dat v(clk_out1) v(clk_out2) v(clk_out3) v(clk_out4) v(xarray.vc_ring2)",
         ])
-        rundir = self.workdir / name
-        spice.run(self.deck(name, body, control), rundir)
-        data = edges.read_wrdata(rundir / "tune.dat")
+        return self.deck(name, body, control), self.workdir / name
+
+    def array_point(self, rundir, band, vc, fine, steps, cycles, cpu_s):
+        data = edges.read_wrdata(Path(rundir) / "array.dat")
+        t = data["time"]
+        half = self.vdd / 2
+        rising = edges.crossings(t, data["v(clk_out1)"], half)
         # the lowest bands at the slow corner give fewer cycles in the same run
-        rising = edges.crossings(data["time"], data["v(clk_out1)"], vdd / 2).size
-        cycles = min(TUNE_CYCLES, rising - 3)
+        cycles = min(cycles, rising.size - 3)
         if cycles < 4:
-            raise RuntimeError(f"{name}: only {rising} rising edges in {TUNE_STOP_NS} ns")
-        freqs = [edges.mean_frequency(data["time"], data[f"v(clk_out{k})"], vdd / 2, cycles)
-                 for k in range(1, 5)]
+            raise RuntimeError(f"{rundir.name}: only {rising.size} rising edges")
+        freqs = [edges.mean_frequency(t, data[f"v(clk_out{k})"], half, cycles) for k in range(1, 5)]
         if max(freqs) / min(freqs) - 1 > 1e-3:
-            raise RuntimeError(f"{name}: rings not in step, {freqs}")
-        return float(np.mean(freqs))
+            raise RuntimeError(f"{rundir.name}: rings not in step, {freqs}")
+        start, stop = rising[-1 - cycles], rising[-1]
+        inside = (t >= start) & (t <= stop)
+        half_way = rising[-1 - cycles // 2]
+        drift = (cycles // 2 / (stop - half_way)) / ((cycles - cycles // 2) / (half_way - start)) - 1
+        return ArrayPoint(band=band, vc=vc, fine=fine, steps=steps, frequency=float(np.mean(freqs)),
+                          vc_ring=float(np.mean(data["v(xarray.vc_ring2)"][inside])),
+                          points_per_cycle=float(np.count_nonzero(inside) / cycles),
+                          drift=float(drift), cpu_s=cpu_s)
+
+    def array_points(self, specs):
+        """Array runs for (band, vc, fine, steps, stop_ns, cycles) specs, WORKERS at a time."""
+        jobs = [self.array_job(band, vc, fine, steps, stop_ns) for band, vc, fine, steps, stop_ns, _ in specs]
+        cpu = self.run_all(jobs)
+        return [self.array_point(rundir, band, vc, fine, steps, cycles, seconds)
+                for (_, rundir), (band, vc, fine, steps, _, cycles), seconds in zip(jobs, specs, cpu)]
+
+    def tune_point(self, band, share, fine=MID_CODE):
+        point, = self.array_points([(band, share * self.vdd, fine, STEPS_PER_CYCLE, TUNE_STOP_NS, TUNE_CYCLES)])
+        return point.frequency
 
     def tuning(self):
         """Every band at the middle tap, then the chosen band over the window."""
-        with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-            mids = list(pool.map(lambda b: self.tune_point(b, 0.64), range(8)))
-            band = int(np.argmin([abs(f - F_TARGET) for f in mids]))
-            shares = [s for s in WINDOW_SHARES if s != 0.64]
-            others = list(pool.map(lambda s: self.tune_point(band, s), shares))
-        curve = sorted(zip(shares + [0.64], others + [mids[band]]))
-        return band, mids, curve
+        vdd = self.vdd
+        mids = self.array_points([(band, TAP_MID * vdd, MID_CODE, STEPS_PER_CYCLE, TUNE_STOP_NS, TUNE_CYCLES)
+                                  for band in range(8)])
+        band = int(np.argmin([abs(p.frequency - F_TARGET) for p in mids]))
+        shares = [s for s in WINDOW_SHARES if s != TAP_MID]
+        others = self.array_points([(band, s * vdd, MID_CODE, STEPS_PER_CYCLE, TUNE_STOP_NS, TUNE_CYCLES)
+                                    for s in shares])
+        curve = sorted(zip(shares + [TAP_MID], [p.frequency for p in others + [mids[band]]]))
+        points = mids + others
+        return Tuning(band, [p.frequency for p in mids], curve, preset_voltage(curve, vdd),
+                      points=points, cpu_s=sum(p.cpu_s for p in points))
 
-    # lock
+    def gain_pair(self, band, vc, steps=STEPS_PER_CYCLE, span=GAIN_SPAN_V):
+        """The array at vc - span/2 and vc + span/2, in long runs for the local gain."""
+        return self.array_points([(band, vc + side * span / 2, MID_CODE, steps, GAIN_STOP_NS, GAIN_CYCLES)
+                                  for side in (-1, 1)])
 
-    def loop_body(self, band, vc_preset, ref_first_ns, hold_release_ns, ref_on):
+    # whole loop
+
+    def loop_body(self, band, vc_start, trim_code, ref_first_ns, hold_release_ns, ref_on):
         vdd = self.vdd
         levels = code_levels(band, MID_CODE, vdd)
-        levels.update({"ratio0": 0, "ratio1": vdd, "trim0": vdd, "trim1": 0,
-                       "sel_lo": 0, "sel_mid": 0, "sel_hi": 0})
+        levels.update({"ratio0": 0, "ratio1": vdd, "sel_lo": 0, "sel_mid": 0, "sel_hi": 0})
+        levels.update(trim_levels(pin_code(trim_code, len(self.trim_pins)), self.trim_pins, vdd))
         period_ns = 1e9 / F_REF
-        if ref_on:
-            ref = (f"Vref ref_source 0 PULSE(0 {vdd} {ref_first_ns - 0.05:.4f}n 100p 100p "
-                   f"{period_ns / 2 - 0.1:.4f}n {period_ns}n)")
-        else:
-            ref = (f"Vref ref_source 0 PULSE(0 {vdd} {ref_first_ns - 0.05:.4f}n 100p 100p "
-                   f"{period_ns / 2 - 0.1:.4f}n {10 * period_ns}n 1)")
+        count = "" if ref_on else " 1"
+        repeat = period_ns if ref_on else 10 * period_ns
+        ref = (f"Vref ref_source 0 PULSE(0 {vdd} {ref_first_ns - 0.05:.4f}n 100p 100p "
+               f"{period_ns / 2 - 0.1:.4f}n {repeat}n{count})")
         if hold_release_ns is None:
             hold = f"Vhold pfd_hold 0 {vdd}"
         else:
-            hold = f"Vhold pfd_hold 0 PWL(0 {vdd} {hold_release_ns}n {vdd} {hold_release_ns + 0.1}n 0)"
-        pins = ("ref_clk clk_out1 clk_out2 clk_out3 clk_out4 fb win0 win1 win2 win3 win4 "
-                + " ".join(code_pins())
-                + " ratio0 ratio1 trim0 trim1 sel_lo sel_mid sel_hi pfd_hold"
-                  " vdd vdd_ring1 vdd_ring2 vdd_ring3 vdd_ring4 0")
+            hold = f"Vhold pfd_hold 0 PWL(0 {vdd} {hold_release_ns:.4f}n {vdd} {hold_release_ns + 0.1:.4f}n 0)"
+        pins = " ".join("0" if port == "vss" else port for port in self.ports)
         return "\n".join([
             f"Vsupply vdd 0 {vdd}",
             *(f"Vsupply_ring{k} vdd_ring{k} 0 {vdd}" for k in range(1, 5)),
@@ -188,98 +362,288 @@ class Bench:
             f"Xdut {pins} sdo_clock",
             *(f"Cload{k} clk_out{k} 0 100f" for k in range(1, 5)),
             ring_ic("xdut.xarray.", vdd),
-            f".ic v(xdut.vc)={vc_preset:.5f} v(xdut.xfilter.nz)={vc_preset:.5f}",
+            f".ic v(xdut.vc)={vc_start:.6f} v(xdut.xfilter.nz)={vc_start:.6f}",
         ])
 
-    def first_feedback_edge(self, band, vc_preset):
-        """Pre-run with the PFD held: the first fb edge after 10 ns and the ref buffer's delay."""
-        body = self.loop_body(band, vc_preset, ref_first_ns=2.0, hold_release_ns=None, ref_on=False)
+    def prerun(self, band, vc_start, trim_code):
+        """The deck with the PFD held: first fb edge after 10 ns, ref buffer and feedback path delays, frequency."""
+        body = self.loop_body(band, vc_start, trim_code, ref_first_ns=2.0, hold_release_ns=None, ref_on=False)
         control = "\n".join([
-            f"tran {self.step():.4g} 40n",
-            "wrdata prerun.dat v(ref_clk) v(xdut.ref) v(fb)",
+            self.tran(PRERUN_NS),
+            "wrdata prerun.dat v(ref_clk) v(xdut.ref) v(fb) v(xdut.tap_out2) v(clk_out2)",
         ])
         rundir = self.workdir / "prerun"
-        spice.run(self.deck("loop prerun", body, control), rundir)
+        cpu_s, = self.run_all([(self.deck("loop prerun", body, control), rundir)])
         data = edges.read_wrdata(rundir / "prerun.dat")
-        t = data["time"]
-        half = self.vdd / 2
-        ref_in = edges.crossings(t, data["v(ref_clk)"], half)
-        ref_pfd = edges.crossings(t, data["v(xdut.ref)"], half)
-        fb = edges.crossings(t, data["v(fb)"], half)
-        if len(ref_in) < 1 or len(ref_pfd) < 1:
-            raise RuntimeError("prerun: no reference edge reached the PFD")
-        fb = fb[fb > 10e-9]
-        if len(fb) < 1:
-            raise RuntimeError("prerun: no feedback edge after 10 ns")
-        return fb[0] * 1e9, (ref_pfd[0] - ref_in[0]) * 1e9
+        return prerun_figures(data, self.vdd, cpu_s)
 
-    def lock_run(self, band, vc_preset, stop_ns):
-        fb_first_ns, buffer_ns = self.first_feedback_edge(band, vc_preset)
-        ref_first_ns = fb_first_ns - PHASE_ERROR_NS - buffer_ns
-        release_ns = fb_first_ns - 5.0
-        body = self.loop_body(band, vc_preset, ref_first_ns, release_ns, ref_on=True)
+    def lock_job(self, name, band, vc_start, trim_code, pre, stop_ns):
+        ref_first_ns = pre["fb_first_ns"] - PHASE_ERROR_NS - pre["ref_buffer_ns"]
+        release_ns = pre["fb_first_ns"] - 5.0
+        body = self.loop_body(band, vc_start, trim_code, ref_first_ns, release_ns, ref_on=True)
         saved = "v(xdut.ref) v(fb) v(xdut.vc) " + " ".join(f"v(clk_out{k})" for k in range(1, 5))
-        currents = " ".join(f"i(vsupply{suffix})" for suffix in ["", "_ring1", "_ring2", "_ring3", "_ring4"])
+        currents = " ".join(f"i({source})" for source in SUPPLY_SOURCES)
         control = "\n".join([
             f"save {saved} {currents}",
-            f"tran {self.step():.4g} {stop_ns}n",
-            f"wrdata lock.dat {saved} {currents}",
+            self.tran(f"{stop_ns:.3f}"),
+            f"wrdata {name}.dat {saved} {currents}",
         ])
-        rundir = self.workdir / "lock"
-        before = os.times()
-        wall = time.time()
-        spice.run(self.deck("loop lock", body, control), rundir)
-        data = edges.read_wrdata(rundir / "lock.dat")
-        t = data["time"]
-        rings = {f"clk_out{k}": data[f"v(clk_out{k})"] for k in range(1, 5)}
-        figures = edges.lock_figures(t, data["v(xdut.ref)"], data["v(fb)"], rings, self.vdd / 2,
-                                     F_TARGET, 1 / F_REF, window_cycles=LOCK_WINDOW_CYCLES)
-        power = 0.0
-        if figures["locked"]:
-            for suffix in ["", "_ring1", "_ring2", "_ring3", "_ring4"]:
-                power += edges.mean_power(t, data[f"i(vsupply{suffix})"], self.vdd,
-                                          figures["window_start"], figures["window_stop"])
-        figures["power_w"] = power
-        figures["fb_first_ns"] = fb_first_ns
-        figures["ref_buffer_ns"] = buffer_ns
-        figures["wall_s"] = time.time() - wall
-        after = os.times()
-        figures["cpu_s"] = (after.children_user + after.children_system
-                            - before.children_user - before.children_system)
-        return figures, data
+        return self.deck(f"loop {name}", body, control), self.workdir / name
+
+    def lock_run(self, name, band, vc_start, trim_code, pre, cycles):
+        """The whole deck from a 1 ns phase error for CYCLES reference cycles after the first ref edge."""
+        stop_ns = pre["fb_first_ns"] - PHASE_ERROR_NS + (cycles + 0.6) * 1e9 / F_REF
+        job = self.lock_job(name, band, vc_start, trim_code, pre, stop_ns)
+        cpu_s, = self.run_all([job])
+        data = edges.read_wrdata(job[1] / f"{name}.dat")
+        return data, cpu_s
+
+    def power(self, data, start, stop):
+        return sum(edges.mean_power(data["time"], data[f"i({source})"], self.vdd, start, stop)
+                   for source in SUPPLY_SOURCES)
+
+
+def prerun_figures(data, vdd, cpu_s=0.0):
+    t = data["time"]
+    half = vdd / 2
+    ref_in = edges.crossings(t, data["v(ref_clk)"], half)
+    ref_pfd = edges.crossings(t, data["v(xdut.ref)"], half)
+    fb = edges.crossings(t, data["v(fb)"], half)
+    taps = edges.crossings(t, data["v(xdut.tap_out2)"], half)
+    if ref_in.size < 1 or ref_pfd.size < 1:
+        raise RuntimeError("prerun: no reference edge reached the PFD")
+    fb = fb[fb > 10e-9]
+    if fb.size < 1:
+        raise RuntimeError("prerun: no feedback edge after 10 ns")
+    before = taps[taps < fb[0]]
+    if before.size < 1:
+        raise RuntimeError("prerun: no tap edge before the first feedback edge")
+    ring = edges.crossings(t, data["v(clk_out2)"], half)
+    ring = ring[ring > t[-1] / 2]
+    if ring.size < 6:
+        raise RuntimeError(f"prerun: {ring.size} ring edges in the second half")
+    return {"fb_first_ns": fb[0] * 1e9, "ref_buffer_ns": (ref_pfd[0] - ref_in[0]) * 1e9,
+            "feedback_delay_ns": (fb[0] - before[-1]) * 1e9,
+            "frequency": (ring.size - 1) / (ring[-1] - ring[0]), "cpu_s": cpu_s}
+
+
+# lock, fallback and the figures
+
+def lock_cycles(settle_cycles, margin=SETTLE_MARGIN, window=LOCK_WINDOW_CYCLES):
+    """Reference cycles of a lock run: the settling with its margin, then the lock window."""
+    if settle_cycles < 0:
+        raise ValueError("negative settling")
+    return math.ceil(settle_cycles * margin) + window + 1
+
+
+def choose_mode(cycles, requested="auto", limit=WHOLE_RUN_MAX_CYCLES):
+    if requested not in ("auto", "whole", "fallback", "both"):
+        raise ValueError(f"unknown mode {requested!r}")
+    if requested != "auto":
+        return requested
+    return "whole" if cycles <= limit else "fallback"
+
+
+# the transistor stage
+
+def transistor_stage(bench, tuning, params=None, mode="auto", log=print):
+    """Trim, settling and lock on transistors after the tuning (or the model's block stage).
+
+    PARAMS is the model's LoopParams where the model bench runs first. It
+    feeds the model comparison, which is left out without it.
+    """
+    vdd = bench.vdd
+    band = tuning.band
+    figures = {"band": band, "tuning_source": tuning.source}
+
+    # local gain and the preset
+    low, high = bench.gain_pair(band, tuning.vc_preset)
+    gain, gain_ring = local_gain(low, high)
+    f_mid = (low.frequency + high.frequency) / 2
+    vc_mid = (low.vc + high.vc) / 2
+    vc_start = vc_mid + (F_TARGET - f_mid) / gain
+    vc_ring_start = (low.vc_ring + high.vc_ring) / 2 + (F_TARGET - f_mid) / gain_ring
+    figures.update({"gain_mhz_per_v": gain / 1e6, "gain_ring_mhz_per_v": gain_ring / 1e6,
+                    "vc_start": vc_start, "gain_cpu_s": low.cpu_s + high.cpu_s})
+    log(f"local gain at {vc_mid:.4f} V: {gain / 1e6:.1f} MHz/V ({gain_ring / 1e6:.1f} MHz/V at the ring), "
+        f"start vc {vc_start:.5f} V")
+
+    # pump trim by the logic's rule
+    f_lo, f_hi = tuning.tap_frequencies()
+    count_lo, count_hi, delta = feedback_counts(f_lo, f_hi)
+    code = trim.trim_code(delta)
+    driven = pin_code(code, len(bench.trim_pins))
+    share = pump_share(driven, len(bench.trim_pins))
+    figures.update({"delta": delta, "trim_code": code, "trim_pins": len(bench.trim_pins), "trim_driven": driven,
+                    "pump_share": share})
+    log(f"trim: counts {count_lo} and {count_hi} over {COUNT_CYCLES} cycles, delta {delta}, code {code}; "
+        f"{len(bench.trim_pins)} trim pins driven with {driven}, {share:.3f} of 16 uA")
+
+    # transistor deck with the PFD held
+    pre = bench.prerun(band, vc_start, code)
+    figures.update({f"prerun_{key}": value for key, value in pre.items()})
+    log(f"prerun: first fb edge {pre['fb_first_ns']:.3f} ns, ref buffer {pre['ref_buffer_ns'] * 1e3:.1f} ps, "
+        f"tap to fb {pre['feedback_delay_ns'] * 1e3:.1f} ps, ring {pre['frequency'] / 1e6:.3f} MHz")
+
+    # settling with the behavioural oscillator and dividers
+    import loop_behavioural  # imports this module, so it comes in here
+    fit = loop_behavioural.Fit(f_center=F_TARGET, kvco=gain_ring, vc_center=vc_ring_start,
+                               delay_cycles=pre["feedback_delay_ns"] * 1e-9 * F_TARGET)
+    behavioural = loop_behavioural.settle(bench, fit, vc_start, code, pre["ref_buffer_ns"])
+    figures.update({f"behavioural_{key}": value for key, value in behavioural.items()})
+    cycles = lock_cycles(behavioural["settle_cycles"])
+    if mode == "settling":
+        figures["lock_cycles"] = cycles
+        return figures
+    chosen = choose_mode(cycles, mode)
+    figures.update({"lock_cycles": cycles, "mode": chosen})
+    log(f"behavioural run: settled to within {SETTLE_WITHIN_PS:.0f} ps after {behavioural['settle_cycles']:.1f} "
+        f"cycles, locked {behavioural['locked']}, offset {behavioural['mean_offset_ps']:.1f} ps, "
+        f"cpu {behavioural['cpu_s']:.0f} s")
+    log(f"lock run length {cycles} reference cycles; mode {chosen}")
+
+    context = {"band": band, "vc_start": vc_start, "code": code, "pre": pre, "behavioural": behavioural}
+    if chosen == "fallback":
+        result = fallback_runs(bench, context)
+    else:
+        result = whole_run(bench, context, cycles)
+        if chosen == "both":
+            result["fallback"] = fallback_runs(bench, context, log)
+    figures.update(result)
+
+    figures["cpu_s"] = (tuning.cpu_s + figures["gain_cpu_s"] + pre["cpu_s"] + behavioural["cpu_s"]
+                        + figures["lock_cpu_s"] + figures.get("fallback", {}).get("lock_cpu_s", 0.0))
+    figures["model_error_pct"] = float("nan")
+    if params is not None:
+        response = np.asarray(figures["offsets_ps"]) * 1e-12 - figures["baseline_ps"] * 1e-12
+        model_offsets = step_response.model_response(params, code, response[0], response.size,
+                                                     freq_error=pre["frequency"] / F_TARGET - 1)
+        figures["model_error_pct"] = step_response.model_error_pct(response, model_offsets)
+    return figures
+
+
+def whole_run(bench, context, cycles):
+    """The whole transistor deck from the preset with a 1 ns phase error, for CYCLES reference cycles."""
+    vdd = bench.vdd
+    data, cpu_s = bench.lock_run("lock", context["band"], context["vc_start"], context["code"], context["pre"],
+                                 cycles)
+    t = data["time"]
+    rings = {f"clk_out{k}": data[f"v(clk_out{k})"] for k in range(1, 5)}
+    result = edges.lock_figures(t, data["v(xdut.ref)"], data["v(fb)"], rings, vdd / 2, F_TARGET, 1 / F_REF,
+                                window_cycles=LOCK_WINDOW_CYCLES)
+    result.update({"lock_cpu_s": cpu_s, "run": "whole transistor run"})
+    result["power_w"] = (bench.power(data, result["window_start"], result["window_stop"])
+                         if result["locked"] else float("nan"))
+    offsets, _ = edges.cycle_offsets(t, data["v(xdut.ref)"], data["v(fb)"], vdd / 2, 1 / F_REF)
+    result["offsets_ps"] = (offsets * 1e12).tolist()
+    result["baseline_ps"] = result["mean_offset_ps"]
+    result["figure_runs"] = {
+        "locked": "whole transistor run",
+        "static_phase_error_ps": "whole transistor run",
+        "power_mw": "whole transistor run, over the lock window",
+        "model_error_pct": "whole transistor run, against the model from the same start"}
+    return result
+
+
+def fallback_runs(bench, context, log=print):
+    """The settling run's figures with the transistor cycles started in lock."""
+    vdd = bench.vdd
+    behavioural = context["behavioural"]
+    data, cpu_s = bench.lock_run("in_lock", context["band"], context["vc_start"], context["code"], context["pre"],
+                                 IN_LOCK_CYCLES)
+    t = data["time"]
+    rings = {f"clk_out{k}": data[f"v(clk_out{k})"] for k in range(1, 5)}
+    checks = edges.in_lock_checks(t, data["v(xdut.ref)"], data["v(fb)"], data["v(xdut.vc)"], rings,
+                                  vdd / 2, RATIO, 1 / F_REF, cycles=IN_LOCK_CYCLES)
+    offsets, ref_edges = edges.cycle_offsets(t, data["v(xdut.ref)"], data["v(fb)"], vdd / 2, 1 / F_REF)
+    result = {"lock_cpu_s": cpu_s, "run": "behavioural settling run and transistor cycles started in lock"}
+    result.update({f"in_lock_{key}": value for key, value in checks.items()})
+    result["locked"] = int(behavioural["locked"] and checks["count_ok"] and checks["sign_ok"])
+    result["static_phase_error_ps"] = behavioural["static_phase_error_ps"]
+    result["power_w"] = bench.power(data, ref_edges[0], ref_edges[IN_LOCK_CYCLES])
+    result["offsets_ps"] = (offsets[:IN_LOCK_CYCLES + 1] * 1e12).tolist()
+    result["baseline_ps"] = behavioural["mean_offset_ps"]
+    result["figure_runs"] = {
+        "locked": "behavioural settling run, with the count and the sign of the correction from the transistor "
+                  "cycles started in lock",
+        "static_phase_error_ps": "behavioural settling run (transistor pump path, fitted oscillator and dividers)",
+        "power_mw": f"transistor cycles started in lock, over {IN_LOCK_CYCLES} reference cycles",
+        "model_error_pct": "transistor cycles started in lock, with a 1 ns phase step at their start"}
+    log(f"cycles started in lock: {checks['fb_count']} fb edges, ring cycles {checks['ring_counts']}, "
+        f"vc moved {checks['vc_change_mv']:+.2f} mV, offset {checks['first_offset_ps']:.0f} to "
+        f"{checks['last_offset_ps']:.0f} ps, cpu {cpu_s:.0f} s")
+    return result
+
+
+def print_figures(figures, log=print):
+    """The figures that signoff reads, each after the run it comes from."""
+    runs = figures["figure_runs"]
+    for name in ("locked", "static_phase_error_ps", "power_mw", "model_error_pct"):
+        log(f"{name} comes from the {runs[name]}")
+    log(f"locked = {int(figures['locked'])}")
+    if figures["locked"]:
+        log(f"static_phase_error_ps = {figures['static_phase_error_ps']:.2f}")
+        log(f"power_mw = {figures['power_w'] * 1e3:.3f}")
+    else:
+        log("not locked, so static phase error and power are not given")
+    if np.isfinite(figures["model_error_pct"]):
+        log(f"model_error_pct = {figures['model_error_pct']:.2f}")
+    else:
+        log("model_error_pct is not given: the model's block stage and step response are not in this run")
+
+
+def to_json(value):
+    if isinstance(value, dict):
+        return {str(k): to_json(v) for k, v in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [to_json(v) for v in value]
+    if isinstance(value, (np.integer, np.floating)):
+        value = value.item()
+    if isinstance(value, float) and not math.isfinite(value):
+        return None
+    return value
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
     parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--stop-ns", type=float, default=2400.0)
+    parser.add_argument("--mode", choices=["auto", "whole", "fallback", "both"], default="auto",
+                        help="whole transistor run, two-run fallback, both (figures from the whole run), "
+                             "or by the settling length")
+    parser.add_argument("--tuning", help="tuning.json of an earlier run at this corner, in place of the tuning runs")
+    parser.add_argument("--workers", type=int, default=2, help="ngspice runs at once in the tuning")
     args = parser.parse_args()
-    workdir = args.workdir or f"build/loop/{args.corner}"
-    bench = Bench(args.corner, workdir)
+    global WORKERS
+    WORKERS = args.workers
+    bench = Bench(args.corner, args.workdir or f"build/loop/{args.corner}")
 
-    band, mids, curve = bench.tuning()
-    print(f"tuning at {args.corner}: band {band}; middle-tap frequency by band (MHz): "
-          + " ".join(f"{f / 1e6:.1f}" for f in mids))
-    print("tuning curve: " + ", ".join(f"{s:.2f} vdd {f / 1e6:.1f} MHz" for s, f in curve))
-    vc_preset = preset_voltage(curve, bench.vdd)
-    print(f"preset vc {vc_preset:.4f} V")
-
-    figures, _ = bench.lock_run(band, vc_preset, args.stop_ns)
-    print(f"lock run: first fb edge {figures['fb_first_ns']:.3f} ns, ref buffer {figures['ref_buffer_ns']*1e3:.1f} ps, "
-          f"window {figures['window_start']*1e9:.1f} to {figures['window_stop']*1e9:.1f} ns, "
-          f"offset spread {figures['offset_spread_ps']:.2f} ps, worst ring {figures['worst_ring']} "
-          f"{figures['worst_period_error']*100:.4f} %, ngspice wall {figures['wall_s']:.0f} s, cpu {figures['cpu_s']:.0f} s")
-    summary = {"corner": args.corner, "vdd": bench.vdd, "band": band, "band_mhz": [f / 1e6 for f in mids],
-               "curve": [[s, f / 1e6] for s, f in curve], "vc_preset": vc_preset,
-               "figures": {k: (v if isinstance(v, str) else float(v)) for k, v in figures.items()}}
-    (bench.workdir / "summary.json").write_text(json.dumps(summary, indent=1))
-    print(f"locked = {int(figures['locked'])}")
-    if figures["locked"]:
-        print(f"static_phase_error_ps = {figures['static_phase_error_ps']:.2f}")
-        print(f"power_mw = {figures['power_w'] * 1e3:.3f}")
+    if args.tuning:
+        saved = json.loads(Path(args.tuning).read_text())
+        tuning = Tuning(saved["band"], saved["band_freq"], [tuple(p) for p in saved["curve"]], saved["vc_preset"],
+                        source=f"tuning runs of {args.tuning}", cpu_s=saved["cpu_s"])
     else:
-        print("not locked: static phase error and power are not given")
+        tuning = bench.tuning()
+        (bench.workdir / "tuning.json").write_text(json.dumps(to_json(asdict(tuning)), indent=1))
+    print(f"tuning at {args.corner} ({tuning.source}, {STEPS_PER_CYCLE} steps a ring cycle, "
+          f"cpu {tuning.cpu_s:.0f} s): band {tuning.band}; middle-tap frequency by band (MHz): "
+          + " ".join(f"{f / 1e6:.1f}" for f in tuning.band_freq))
+    print("tuning curve: " + ", ".join(f"{s:.2f} vdd {f / 1e6:.2f} MHz" for s, f in tuning.curve))
+    print(f"preset vc {tuning.vc_preset:.4f} V")
+
+    figures = transistor_stage(bench, tuning, mode=args.mode)
+    summary = {"corner": args.corner, "vdd": bench.vdd, "band": tuning.band,
+               "band_mhz": [f / 1e6 for f in tuning.band_freq],
+               "curve": [[s, f / 1e6] for s, f in tuning.curve], "vc_preset": tuning.vc_preset,
+               "figures": to_json(figures)}
+    (bench.workdir / "summary.json").write_text(json.dumps(summary, indent=1))
+    print(f"{figures['run']}: cpu {figures['lock_cpu_s']:.0f} s for the lock run, {figures['cpu_s']:.0f} s "
+          f"for the whole bench")
+    if figures["mode"] in ("whole", "both"):
+        print(f"lock window {figures['window_start'] * 1e9:.1f} to {figures['window_stop'] * 1e9:.1f} ns, "
+              f"offset spread {figures['offset_spread_ps']:.2f} ps, worst ring {figures['worst_ring']} "
+              f"{figures['worst_period_error'] * 100:.4f} %")
+    print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Loop with the behavioural oscillator and dividers around the transistor pump path."""
+"""Settling run: behavioural oscillator and dividers around the transistor pump path and followers."""
 import argparse
 import os
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -12,94 +13,130 @@ import edges  # noqa: E402
 import loop  # noqa: E402
 import spice  # noqa: E402
 
-PUMP_PATH = ["bias_gen", "ref_buffer", "pfd", "charge_pump", "loop_filter"]
+PUMP_PATH = ["bias_gen", "ref_buffer", "pfd", "charge_pump", "loop_filter", "window_comparator", "vc_preset",
+             "vc_follower"]
 BEHAVIOURAL = [spice.ROOT / "cells/behavioural/vco_behavioural.spice",
                spice.ROOT / "cells/behavioural/divider_behavioural.spice"]
+BIAS_OUTPUTS = ["ib_pump", "ib_ring1", "ib_ring2", "ib_ring3", "ib_ring4", "ib_foll1", "ib_foll2", "ib_foll3",
+                "ib_foll4", "ib_comp"]
+
+# The ring's V-to-I gate on each follower's filter, as in the follower's own bench.
+RING_GATE_F = 50e-15
+
+# The PFD and pump pulses set the step here, and they are as step-sensitive as
+# the ring: over 30 cycles at typical, steps of 50 and 100 ps moved the offset
+# by up to 20 and 30 ps against 16.7 ps. So the run keeps the ring's step.
+MAX_STEP_PS = 1e12 / loop.F_TARGET / loop.STEPS_PER_CYCLE
+
+
+@dataclass
+class Fit:
+    """Line of the array's frequency against ring 2's control voltage, and the dividers' delay."""
+    f_center: float
+    kvco: float
+    vc_center: float
+    delay_cycles: float
 
 
 def fit_line(curve, vdd):
     """Frequency and gain at the middle of the inner window, from the tuning curve."""
     shares, freqs = (np.array(x) for x in zip(*curve))
     volts = shares * vdd
-    inner = (shares >= 0.56) & (shares <= 0.72)
+    inner = (shares >= loop.TAP_LO) & (shares <= loop.TAP_HI)
     slope, offset = np.polyfit(volts[inner], freqs[inner], 1)
-    vc_center = 0.64 * vdd
+    vc_center = loop.TAP_MID * vdd
     return slope * vc_center + offset, slope, vc_center
 
 
-def run(bench, f_center, kvco, vc_center, vc_preset, stop_ns, delay_cycles=0.0):
+def body(bench, fit, vc_start, trim_code, ref_first_ns, phase_start):
     vdd = bench.vdd
-    ratio = loop.RATIO
     period_ns = 1e9 / loop.F_REF
-    # fb falls at the start and first rises when the phase reaches zero, half a
-    # feedback period later; ref leads that edge by the phase error
-    phase_start = -ratio / 2
-    fb_first_ns = ratio / 2 / loop.F_TARGET * 1e9
-    ref_first_ns = fb_first_ns - loop.PHASE_ERROR_NS
-    body = "\n".join([
+    pump_ports = loop.subckt_ports(spice.ROOT / "cells" / "charge_pump.spice", "charge_pump")
+    pins = loop.trim_pins(pump_ports)
+    levels = loop.trim_levels(loop.pin_code(trim_code, len(pins)), pins, vdd)
+    pump = " ".join({"vss": "0"}.get(port, port) for port in pump_ports)
+    lines = [
         f"Vsupply vdd 0 {vdd}",
-        f"Vref ref_source 0 PULSE(0 {vdd} {ref_first_ns - 0.05:.4f}n 100p 100p {period_ns / 2 - 0.1:.4f}n {period_ns}n)",
+        f"Vref ref_source 0 PULSE(0 {vdd} {ref_first_ns - 0.05:.4f}n 100p 100p {period_ns / 2 - 0.1:.4f}n "
+        f"{period_ns}n)",
         "Rref_source ref_source ref_clk 1k",
-        "Xbias ib_pump ib_ring1 ib_ring2 ib_ring3 ib_ring4 ib_foll1 ib_foll2 ib_foll3 ib_foll4 ib_comp vdd 0 bias_gen",
+        loop.sources(levels),
+        "Xbias " + " ".join(BIAS_OUTPUTS) + " vdd 0 bias_gen",
         *(f"Xload_{name} {name} {name} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1"
-          for name in ["ib_ring1", "ib_ring2", "ib_ring3", "ib_ring4", "ib_foll1", "ib_foll2", "ib_foll3",
-                       "ib_foll4", "ib_comp"]),
+          for name in ["ib_ring1", "ib_ring2", "ib_ring3", "ib_ring4"]),
         "Xref ref_clk ref vdd 0 ref_buffer",
         "Xpfd ref fb 0 up upb dn dnb vdd 0 pfd",
-        "Xpump up upb dn dnb vc ib_pump trim0 0 vdd 0 charge_pump",
-        f"Vtrim0 trim0 0 {vdd}",
+        f"Xpump {pump} charge_pump",
         "Xfilter vc 0 loop_filter",
+        "Xwindow vc ib_comp win0 win1 win2 win3 win4 tap_lo tap_mid tap_hi vdd 0 window_comparator",
+        "Xpreset vc tap_lo tap_mid tap_hi 0 0 0 vdd 0 vc_preset",
+        *(f"Xfollow{k} vc vc_ring{k} ib_foll{k} vdd 0 vc_follower" for k in range(1, 5)),
+        *(f"Cring{k} vc_ring{k} 0 {RING_GATE_F * 1e15:g}f" for k in range(1, 5)),
+        *(f"Cw_vc_ring{k} vc_ring{k} 0 10f" for k in range(1, 5)),
+        f"Xvco vc_ring2 phase 0 vco_behavioural f_center={fit.f_center:.7g} kvco={fit.kvco:.6g} "
+        f"vc_center={fit.vc_center:.6f}",
+        f"Xdivider phase fb vdd 0 divider_behavioural ratio={loop.RATIO} delay_cycles={fit.delay_cycles:.5f}",
         "Cw_vc vc 0 300f",
-        f"Xvco vc phase clk vdd 0 vco_behavioural f_center={f_center:.6g} kvco={kvco:.6g} vc_center={vc_center:.5f}",
-        f"Xdivider phase fb vdd 0 divider_behavioural ratio={ratio} delay_cycles={delay_cycles:.4f}",
-        "Cw_fb fb 0 20f",
-        f".ic v(vc)={vc_preset:.5f} v(xfilter.nz)={vc_preset:.5f} v(phase)={phase_start:.6f}",
-    ])
+        "Cw_fb fb 0 10f",
+        "Cw_ref ref 0 5f",
+        f".ic v(vc)={vc_start:.6f} v(xfilter.nz)={vc_start:.6f} v(phase)={phase_start:.6f}",
+    ]
+    return "\n".join(lines)
+
+
+def settle(bench, fit, vc_start, trim_code, ref_buffer_ns, cycles=loop.BEHAVIOURAL_CYCLES, name="behavioural",
+           max_step_ps=MAX_STEP_PS):
+    """Behavioural loop from a 1 ns phase error for CYCLES reference cycles: lock figures and settling."""
+    vdd = bench.vdd
+    # fb starts low, four and a half ring cycles before its first rising edge
+    lead = 4.5
+    phase_start = fit.delay_cycles - loop.RATIO / 2 + (loop.RATIO / 2 - lead)
+    fb_first_ns = lead / loop.F_TARGET * 1e9
+    ref_first_ns = fb_first_ns - loop.PHASE_ERROR_NS - ref_buffer_ns
+    stop_ns = fb_first_ns - loop.PHASE_ERROR_NS + (cycles + 0.6) * 1e9 / loop.F_REF
+
     control = "\n".join([
-        f"tran {bench.step():.4g} {stop_ns}n",
-        "wrdata behavioural.dat v(ref) v(fb) v(clk) v(vc)",
+        f"tran {max_step_ps:.4g}p {stop_ns:.3f}n 0 {max_step_ps:.4g}p",
+        f"wrdata {name}.dat v(ref) v(fb) v(vc) v(phase) v(vc_ring2)",
     ])
-    rundir = bench.workdir / "behavioural"
-    deck = ["* loop with behavioural oscillator"]
-    deck += [f".include {bench.header}"]
-    deck += [f".include {path}" for path in spice.cell_files(PUMP_PATH) + BEHAVIOURAL]
-    deck += [body, ".options method=trap", ".control", "set wr_singlescale", "set wr_vecnames", control,
-             ".endc", ".end", ""]
-    spice.run("\n".join(deck), rundir)
-    data = edges.read_wrdata(rundir / "behavioural.dat")
-    figures = edges.lock_figures(data["time"], data["v(ref)"], data["v(fb)"], {"vco": data["v(clk)"]},
-                                 vdd / 2, loop.F_TARGET, 1 / loop.F_REF,
-                                 window_cycles=loop.LOCK_WINDOW_CYCLES)
-    return figures, data
+    deck = [f"* {name}: loop with behavioural oscillator and dividers"]
+    deck += [f".include {bench.header}", f".include {bench.netlist}"]
+    deck += [f".include {path}" for path in BEHAVIOURAL]
+    deck += [body(bench, fit, vc_start, trim_code, ref_first_ns, phase_start), ".options method=trap klu",
+             ".control", "set wr_singlescale", "set wr_vecnames", control, ".endc", ".end", ""]
+    rundir = bench.workdir / name
+    cpu_s, = bench.run_all([("\n".join(deck), rundir)])
+    data = edges.read_wrdata(rundir / f"{name}.dat")
+    return figures(data, vdd) | {"cpu_s": cpu_s}
 
 
-def settling_time(data, vdd, within_ps=10.0):
-    """Time after which the PFD offset stays within a band of its final value."""
-    ref = edges.crossings(data["time"], data["v(ref)"], vdd / 2)
-    fb = edges.crossings(data["time"], data["v(fb)"], vdd / 2)
-    offsets, times = edges.edge_offsets(ref[:-1], fb)
-    final = np.mean(offsets[-10:])
-    outside = np.nonzero(np.abs(offsets - final) * 1e12 > within_ps)[0]
-    return times[outside[-1] + 1] if len(outside) else times[0]
+def figures(data, vdd):
+    t = data["time"]
+    ring = {"vco": vdd / 2 * (1 + np.sin(2 * np.pi * data["v(phase)"]))}
+    lock = edges.lock_figures(t, data["v(ref)"], data["v(fb)"], ring, vdd / 2, loop.F_TARGET, 1 / loop.F_REF,
+                              window_cycles=loop.LOCK_WINDOW_CYCLES)
+    offsets, times = edges.cycle_offsets(t, data["v(ref)"], data["v(fb)"], vdd / 2, 1 / loop.F_REF)
+    settle_time = edges.settling_time(times, offsets, within_ps=loop.SETTLE_WITHIN_PS)
+    return {"locked": lock["locked"], "static_phase_error_ps": lock["static_phase_error_ps"],
+            "mean_offset_ps": lock["mean_offset_ps"], "offset_spread_ps": lock["offset_spread_ps"],
+            "first_offset_ps": offsets[0] * 1e12, "settle_cycles": (settle_time - times[0]) * loop.F_REF,
+            "offsets_ps": (offsets * 1e12).tolist()}
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
     parser.add_argument("--workdir", default=None)
-    parser.add_argument("--stop-ns", type=float, default=2000.0)
     args = parser.parse_args()
     bench = loop.Bench(args.corner, args.workdir or f"build/loop_behavioural/{args.corner}")
-    band, _, curve = bench.tuning()
-    f_center, kvco, vc_center = fit_line(curve, bench.vdd)
-    vc_preset = vc_center + (loop.F_TARGET - f_center) / kvco
-    print(f"fitted at {args.corner}: band {band}, {f_center / 1e6:.1f} MHz at {vc_center:.3f} V, "
-          f"Kvco {kvco / 1e6:.0f} MHz/V, preset {vc_preset:.4f} V")
-    figures, data = run(bench, f_center, kvco, vc_center, vc_preset, args.stop_ns)
-    print(f"settled to within 10 ps at {settling_time(data, bench.vdd) * 1e9:.0f} ns; "
-          f"offset spread {figures['offset_spread_ps']:.2f} ps over the last {loop.LOCK_WINDOW_CYCLES} cycles")
-    print(f"locked = {int(figures['locked'])}")
-    print(f"static_phase_error_ps = {figures['static_phase_error_ps']:.2f}")
+    tuning = bench.tuning()
+    print(f"tuning at {args.corner}: band {tuning.band}, preset {tuning.vc_preset:.4f} V")
+    result = loop.transistor_stage(bench, tuning, mode="settling")
+    print(f"settled to within {loop.SETTLE_WITHIN_PS:.0f} ps after {result['behavioural_settle_cycles']:.1f} "
+          f"reference cycles; offset spread {result['behavioural_offset_spread_ps']:.2f} ps over the last "
+          f"{loop.LOCK_WINDOW_CYCLES}")
+    print(f"behavioural locked {int(result['behavioural_locked'])}, static phase error "
+          f"{result['behavioural_static_phase_error_ps']:.2f} ps")
 
 
 if __name__ == "__main__":

@@ -7,8 +7,9 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.edges import (crossings, edge_offsets, lock_figures, mean_frequency,  # noqa: E402
-                           mean_power, periods, read_wrdata)
+from benches.edges import (crossings, cycle_offsets, edge_offsets, in_lock_checks,  # noqa: E402
+                           lock_figures, mean_frequency, mean_power, periods, read_wrdata,
+                           settling_time)
 
 CASES = ROOT / "tests" / "cases"
 VDD = 1.8
@@ -287,3 +288,106 @@ def test_real_file_lock(pulses_run):
 def test_real_file_power(pulses_run, start, stop, milliwatts):
     power = mean_power(pulses_run["time"], pulses_run["i(vmeas)"], VDD, start, stop)
     assert power * 1e3 == pytest.approx(milliwatts, rel=1e-6)
+
+
+# offsets by cycle and settling
+
+def decaying_run(step=1e-9, final=-25e-12, tau_cycles=15.0, stop=3.0e-6):
+    count = len(np.arange(1e-9, stop + REF_PERIOD, REF_PERIOD))
+    shift = final + (step - final) * np.exp(-np.arange(count) / tau_cycles)
+    return loop_run(stop=stop, fb_shift=shift), shift
+
+
+def test_cycle_offsets_follow_the_step():
+    (t, ref, fb, _), shift = decaying_run(stop=405e-9)
+    offsets, at = cycle_offsets(t, ref, fb, LEVEL, REF_PERIOD)
+    np.testing.assert_allclose(offsets, shift[:offsets.size], rtol=0, atol=1e-15)
+    # the edge at 401 ns has its fb edge after the run
+    assert offsets.size == 20
+    assert at[0] == pytest.approx(1e-9, abs=1e-15)
+
+
+def test_cycle_offsets_of_a_slipped_cycle_fail():
+    t, ref, fb, _ = loop_run(stop=205e-9, fb_shift=6e-9)
+    with pytest.raises(ValueError, match="quarter"):
+        cycle_offsets(t, ref, fb, LEVEL, REF_PERIOD)
+
+
+def test_cycle_offsets_need_two_edges():
+    t, ref, fb, _ = loop_run(stop=15e-9)
+    with pytest.raises(ValueError):
+        cycle_offsets(t, ref, fb, LEVEL, REF_PERIOD)
+
+
+@pytest.mark.parametrize("step, within_12, within_25", [(1e-9, 67, 56), (-0.9e-9, 65, 54)])
+def test_settling_time_of_a_decay_in_both_directions(step, within_12, within_25):
+    (t, ref, fb, _), _ = decaying_run(step=step, final=0.0)
+    offsets, at = cycle_offsets(t, ref, fb, LEVEL, REF_PERIOD)
+    # 1000 ps decays to 12 ps after ln(1000 / 12) * 15 = 66.3 cycles, so from edge 67 on
+    assert settling_time(at, offsets, within_ps=12) == pytest.approx(at[within_12], abs=1e-15)
+    assert settling_time(at, offsets, within_ps=25) == pytest.approx(at[within_25], abs=1e-15)
+
+
+def test_settling_time_of_a_slow_creep_fails():
+    (t, ref, fb, _), _ = decaying_run(tau_cycles=80.0)
+    offsets, at = cycle_offsets(t, ref, fb, LEVEL, REF_PERIOD)
+    with pytest.raises(ValueError, match="still moves"):
+        settling_time(at, offsets)
+
+
+def test_settling_time_rejects_short_or_ragged_input():
+    with pytest.raises(ValueError):
+        settling_time(np.arange(10.0), np.zeros(10))
+    with pytest.raises(ValueError):
+        settling_time(np.arange(30.0), np.zeros(29))
+
+
+# cycles started in lock
+
+def in_lock_run(step=1e-9, drop_fb=None, ring_error=0.0, vc_slope=1.0):
+    stop = 212e-9
+    count = len(np.arange(1e-9, stop + REF_PERIOD, REF_PERIOD))
+    shift = step * np.exp(-np.arange(count) / 8.0)
+    t, ref, fb, rings = loop_run(stop=stop, fb_shift=shift, ring_errors=(0, 0, ring_error, 0))
+    if drop_fb is not None:
+        edge = 1e-9 + drop_fb * REF_PERIOD + shift[drop_fb]
+        fb = np.where(np.abs(t - edge - 5e-9) < 5.2e-9, 0.0, fb)
+    vc = 1.2 + vc_slope * np.sign(step) * 1e-3 * t / stop
+    return t, ref, fb, vc, rings
+
+
+def in_lock(t, ref, fb, vc, rings):
+    return in_lock_checks(t, ref, fb, vc, rings, LEVEL, 12, REF_PERIOD, cycles=10)
+
+
+@pytest.mark.parametrize("step", [1e-9, -0.9e-9])
+def test_in_lock_right_count_and_sign_both_ways(step):
+    checks = in_lock(*in_lock_run(step=step))
+    assert checks["fb_count"] == 10
+    assert all(count in (119, 120, 121) for count in checks["ring_counts"].values())
+    assert checks["count_ok"] == 1 and checks["sign_ok"] == 1
+    assert checks["first_offset_ps"] == pytest.approx(step * 1e12, rel=1e-6)
+
+
+def test_in_lock_missing_fb_edge_fails_the_count():
+    checks = in_lock(*in_lock_run(drop_fb=4))
+    assert checks["fb_count"] == 9
+    assert checks["count_ok"] == 0
+
+
+def test_in_lock_ring_off_by_a_cycle_fails_the_count():
+    checks = in_lock(*in_lock_run(ring_error=-0.02))
+    assert checks["ring_counts"]["clk3"] >= 122
+    assert checks["count_ok"] == 0
+
+
+def test_in_lock_vc_moving_the_wrong_way_fails_the_sign():
+    checks = in_lock(*in_lock_run(vc_slope=-1.0))
+    assert checks["count_ok"] == 1 and checks["sign_ok"] == 0
+
+
+def test_in_lock_needs_enough_reference_cycles():
+    t, ref, fb, vc, rings = in_lock_run()
+    keep = t < 150e-9
+    with pytest.raises(ValueError):
+        in_lock(t[keep], ref[keep], fb[keep], vc[keep], {k: v[keep] for k, v in rings.items()})

@@ -1,12 +1,19 @@
+import math
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 import loop  # noqa: E402
 import loop_behavioural  # noqa: E402
+import loop_convergence  # noqa: E402
 import spice  # noqa: E402
+import trim_standin  # noqa: E402
+from model.params import LoopParams  # noqa: E402
 
 
 # codes to pin levels
@@ -116,3 +123,245 @@ def test_header_path_is_absolute_for_a_relative_folder(tmp_path, monkeypatch):
     (tmp_path / "run").mkdir()
     header = spice.header_for("typical", "run")
     assert header.is_absolute() and header.exists()
+
+
+# pump trim by the rule's interface
+
+
+def test_stand_in_table_rises_and_codes_fall_with_delta():
+    table = trim_standin.load_table()
+    assert len(table) == 7 and table == sorted(table)
+    codes = [trim_standin.trim_code(delta) for delta in range(40, 200)]
+    assert codes[0] == 7 and codes[-1] == 0
+    assert all(later <= earlier for earlier, later in zip(codes, codes[1:]))
+
+
+@pytest.mark.parametrize("kvco_mhz, share", [(415, 0.625), (434, 0.5625), (310, 0.8125), (500, 0.5)])
+def test_stand_in_lands_near_the_target_gain(kvco_mhz, share):
+    # delta for an inner-window gain at nominal supply, 512 cycles, N = 12
+    delta = round(512 * kvco_mhz * 1e6 * 0.16 * 1.8 / 600e6)
+    code = trim_standin.trim_code(delta)
+    assert (7 + code) / 16 == pytest.approx(share)
+    assert (7 + code) / 16 * kvco_mhz == pytest.approx(250, rel=0.08)
+
+
+def test_stand_in_rejects_a_falling_count():
+    with pytest.raises(ValueError):
+        trim_standin.trim_code(0)
+    with pytest.raises(ValueError):
+        trim_standin.trim_code(-12)
+
+
+def test_counts_over_512_reference_cycles():
+    # typical tuning at 100 steps: 515.83 MHz at tap_lo and 641.24 MHz at tap_hi
+    assert loop.feedback_counts(515.83e6, 641.24e6) == (440, 547, 107)
+    assert loop.feedback_counts(600e6, 600e6) == (512, 512, 0)
+
+
+@pytest.mark.parametrize("code, bits, share", [(0, 3, 7 / 16), (7, 3, 14 / 16), (2, 3, 9 / 16),
+                                               (0, 2, 0.75), (3, 2, 1.5)])
+def test_pump_share_of_each_width(code, bits, share):
+    assert loop.pump_share(code, bits) == pytest.approx(share)
+
+
+def test_pump_share_rejects_a_code_too_wide():
+    with pytest.raises(ValueError):
+        loop.pump_share(4, 2)
+    with pytest.raises(ValueError):
+        loop.pump_share(8, 3)
+
+
+@pytest.mark.parametrize("code, driven", [(0, 0), (2, 0), (5, 0), (6, 0), (7, 1)])
+def test_two_pin_pump_takes_the_nearest_current(code, driven):
+    assert loop.pin_code(code, 2) == driven
+    assert loop.pin_code(code, 3) == code
+
+
+def test_trim_levels_least_significant_first():
+    levels = loop.trim_levels(6, ["trim0", "trim1", "trim2"], 1.8)
+    assert levels == {"trim0": 0, "trim1": 1.8, "trim2": 1.8}
+
+
+def test_ports_of_the_top_level_hold_the_trim_pins():
+    ports = loop.subckt_ports(spice.ROOT / "cells" / "sdo_clock.spice", "sdo_clock")
+    assert ports[0] == "ref_clk" and ports[-1] == "vss"
+    assert loop.trim_pins(ports) in (["trim0", "trim1"], ["trim0", "trim1", "trim2"])
+
+
+def test_three_trim_pins_across_a_continuation(tmp_path):
+    path = tmp_path / "top.spice"
+    path.write_text("* top\n.subckt top a trim0\n+ trim2 trim1 vdd vss w=1\nX1 a b c\n.ends top\n")
+    ports = loop.subckt_ports(path, "top")
+    assert ports == ["a", "trim0", "trim2", "trim1", "vdd", "vss"]
+    assert loop.trim_pins(ports) == ["trim0", "trim1", "trim2"]
+
+
+def test_missing_subckt_and_gap_in_trim_pins_fail(tmp_path):
+    path = tmp_path / "top.spice"
+    path.write_text(".subckt other a b\n.ends other\n")
+    with pytest.raises(ValueError):
+        loop.subckt_ports(path, "top")
+    with pytest.raises(ValueError):
+        loop.trim_pins(["trim0", "trim2", "vdd"])
+
+
+# local gain and run length
+
+def point(vc, frequency, vc_ring=None, steps=100):
+    return loop.ArrayPoint(band=4, vc=vc, fine=512, steps=steps, frequency=frequency,
+                           vc_ring=vc - 0.004 if vc_ring is None else vc_ring,
+                           points_per_cycle=103.0, drift=1e-5, cpu_s=10.0)
+
+
+def test_local_gain_from_a_pair():
+    low, high = point(1.1934, 599.38e6), point(1.1964, 600.62e6, vc_ring=1.1964 - 0.004 + 0.0001)
+    gain, gain_ring = loop.local_gain(low, high)
+    assert gain == pytest.approx(413.3e6, rel=1e-3)
+    assert gain_ring == pytest.approx(1.24e6 / 0.0031, rel=1e-6)
+
+
+def test_local_gain_needs_rising_points():
+    low, high = point(1.1934, 599.38e6), point(1.1964, 600.62e6)
+    with pytest.raises(ValueError):
+        loop.local_gain(high, low)
+    with pytest.raises(ValueError):
+        loop.local_gain(point(1.1934, 600.62e6), point(1.1964, 599.38e6))
+
+
+def test_lock_run_length_from_settling():
+    assert loop.lock_cycles(100) == 125 + 20 + 1
+    assert loop.lock_cycles(0) == 21
+    assert loop.lock_cycles(61.2) == 77 + 21
+    with pytest.raises(ValueError):
+        loop.lock_cycles(-1)
+
+
+@pytest.mark.parametrize("cycles, mode", [(89, "whole"), (90, "whole"), (91, "fallback")])
+def test_mode_by_length(cycles, mode):
+    assert loop.choose_mode(cycles, limit=90) == mode
+    assert loop.choose_mode(cycles, "whole", limit=90) == "whole"
+    assert loop.choose_mode(cycles, "fallback", limit=90) == "fallback"
+
+
+def test_unknown_mode_fails():
+    with pytest.raises(ValueError):
+        loop.choose_mode(10, "quick")
+
+
+def test_tuning_from_loop_params_takes_the_band_nearest_600():
+    params = LoopParams()
+    tuning = loop.Tuning.from_params(params)
+    # the plan's band 5 sits at 600 MHz on the middle tap
+    assert tuning.band == 5
+    assert tuning.vc_preset == pytest.approx(0.64 * 1.8, abs=1e-6)
+    lo, hi = tuning.tap_frequencies()
+    assert lo < 600e6 < hi
+
+
+# prerun
+
+def prerun_data(fb_first=12.5e-9, tap_delay=0.54e-9, buffer=0.5e-9, ring=601e6):
+    t = np.arange(0, 40e-9, 5e-12)
+
+    def square(first, period, width):
+        phase = ((t - first) % period) < width
+        return np.where(t >= first, phase * 1.8, 0.0)
+    return {"time": t, "v(ref_clk)": square(2e-9, 1e-6, 10e-9), "v(xdut.ref)": square(2e-9 + buffer, 1e-6, 10e-9),
+            "v(fb)": square(fb_first, 20e-9, 10e-9),
+            "v(xdut.tap_out2)": square(fb_first - tap_delay - 2 / ring, 1 / ring, 0.5 / ring),
+            "v(clk_out2)": square(0.3e-9, 1 / ring, 0.5 / ring)}
+
+
+def test_prerun_figures_known_answer():
+    figures = loop.prerun_figures(prerun_data(), 1.8)
+    assert figures["fb_first_ns"] == pytest.approx(12.5, abs=0.01)
+    assert figures["ref_buffer_ns"] == pytest.approx(0.5, abs=0.01)
+    assert figures["feedback_delay_ns"] == pytest.approx(0.54, abs=0.01)
+    assert figures["frequency"] == pytest.approx(601e6, rel=1e-3)
+
+
+def test_prerun_without_feedback_edge_fails():
+    data = prerun_data()
+    data["v(fb)"] = np.zeros_like(data["time"])
+    with pytest.raises(RuntimeError):
+        loop.prerun_figures(data, 1.8)
+
+
+# figures and their runs
+
+def test_printed_figures_name_their_runs():
+    lines = []
+    figures = {"locked": 1, "static_phase_error_ps": 24.5, "power_w": 5.71e-3, "model_error_pct": float("nan"),
+               "figure_runs": {name: f"run {name}" for name in
+                               ("locked", "static_phase_error_ps", "power_mw", "model_error_pct")}}
+    loop.print_figures(figures, lines.append)
+    assert "locked = 1" in lines
+    assert "static_phase_error_ps = 24.50" in lines
+    assert "power_mw = 5.710" in lines
+    assert not any(line.startswith("model_error_pct =") for line in lines)
+    assert any("run locked" in line for line in lines)
+
+
+def test_unlocked_run_prints_no_error_or_power():
+    lines = []
+    figures = {"locked": 0, "static_phase_error_ps": 24.5, "power_w": float("nan"), "model_error_pct": 7.0,
+               "figure_runs": {name: "run" for name in
+                               ("locked", "static_phase_error_ps", "power_mw", "model_error_pct")}}
+    loop.print_figures(figures, lines.append)
+    assert "locked = 0" in lines
+    assert not any(line.startswith(("static_phase_error_ps =", "power_mw =")) for line in lines)
+    assert "model_error_pct = 7.00" in lines
+
+
+# behavioural settling run
+
+def behavioural_data(step=1e-9, tau_cycles=15.0, final=-25e-12, cycles=160, f_ring=600e6):
+    t = np.arange(0, (cycles + 1) * 20e-9, 20e-12)
+    ref_edges = 5e-9 + 20e-9 * np.arange(cycles + 1)
+    offsets = final + (step - final) * np.exp(-np.arange(cycles + 1) / tau_cycles)
+
+    def pulses(edges_at):
+        wave = np.zeros_like(t)
+        for edge in edges_at:
+            wave += np.interp(t, [edge - 50e-12, edge + 50e-12, edge + 10e-9, edge + 10.1e-9], [0, 1.8, 1.8, 0],
+                              left=0, right=0)
+        return wave
+    return {"time": t, "v(ref)": pulses(ref_edges), "v(fb)": pulses(ref_edges + offsets),
+            "v(phase)": (t - 5e-9) * f_ring, "v(vc)": np.full_like(t, 1.2)}, offsets
+
+
+def test_behavioural_figures_known_settling():
+    data, offsets = behavioural_data()
+    figures = loop_behavioural.figures(data, 1.8)
+    # 975 ps above the final value decays below 10 ps after ln(97.5) * 15 = 68.7 cycles
+    assert figures["settle_cycles"] == pytest.approx(math.ceil(math.log(97.5) * 15), abs=1)
+    assert figures["locked"] == 1
+    assert figures["mean_offset_ps"] == pytest.approx(-25, abs=0.5)
+    assert figures["first_offset_ps"] == pytest.approx(1000, abs=0.5)
+
+
+def test_behavioural_ring_off_frequency_is_not_locked():
+    data, _ = behavioural_data(f_ring=601.2e6)
+    assert loop_behavioural.figures(data, 1.8)["locked"] == 0
+
+
+def test_behavioural_run_that_has_not_settled_fails():
+    data, _ = behavioural_data(tau_cycles=80.0)
+    with pytest.raises(ValueError):
+        loop_behavioural.figures(data, 1.8)
+
+
+# convergence table
+
+def test_convergence_table_rows():
+    pairs = [(point(1.1934, 598.1e6, steps=50), point(1.1964, 599.2e6, steps=50)),
+             (point(1.1934, 599.38e6), point(1.1964, 600.62e6))]
+    text = loop_convergence.table(pairs)
+    rows = text.splitlines()[2:]
+    assert "| 50 |" in rows[0] and "| 367 |" in rows[0]
+    assert "| 100 |" in rows[1] and "| 413 |" in rows[1]
+
+
+def test_convergence_pair_of_two_steps_fails():
+    with pytest.raises(ValueError):
+        loop_convergence.table([(point(1.1934, 599.38e6, steps=50), point(1.1964, 600.62e6))])
