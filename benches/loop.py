@@ -511,6 +511,12 @@ def transistor_stage(bench, tuning, params=None, mode="auto", log=print):
             result["fallback"] = fallback_runs(bench, context, log)
     figures.update(result)
 
+    # how well the settling run follows the transistor loop, as a check of the fallback
+    if figures["mode"] != "fallback" and np.isfinite(figures["baseline_ps"]):
+        figures["behavioural_error_pct"] = behavioural_agreement(figures["offsets_ps"], figures["baseline_ps"],
+                                                                 behavioural["offsets_ps"],
+                                                                 behavioural["mean_offset_ps"])
+
     figures["cpu_s"] = (tuning.cpu_s + figures["gain_cpu_s"] + pre["cpu_s"] + behavioural["cpu_s"]
                         + figures["lock_cpu_s"] + figures.get("fallback", {}).get("lock_cpu_s", 0.0))
     figures["model_error_pct"] = float("nan")
@@ -520,6 +526,13 @@ def transistor_stage(bench, tuning, params=None, mode="auto", log=print):
                                                      freq_error=pre["frequency"] / F_TARGET - 1)
         figures["model_error_pct"] = step_response.model_error_pct(response, model_offsets)
     return figures
+
+
+def behavioural_agreement(offsets_ps, baseline_ps, behavioural_ps, behavioural_baseline_ps):
+    """The step-response comparison of the whole transistor run with the settling run, over their common cycles."""
+    count = min(len(offsets_ps), len(behavioural_ps))
+    return step_response.model_error_pct(np.asarray(offsets_ps[:count]) - baseline_ps,
+                                         np.asarray(behavioural_ps[:count]) - behavioural_baseline_ps)
 
 
 def whole_run(bench, context, cycles):

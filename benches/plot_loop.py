@@ -8,9 +8,12 @@ from pathlib import Path
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import edges  # noqa: E402
+
+F_REF = 50e6
 
 
 def tuning_plot(summary, out):
@@ -24,29 +27,34 @@ def tuning_plot(summary, out):
     axis.axvline(summary["vc_preset"] / summary["vdd"], color="tab:red", lw=0.8, ls=":")
     axis.set_xlabel("vc (share of vdd)")
     axis.set_ylabel("array frequency (MHz)")
-    axis.set_title(f"Ring array tuning, {summary['corner']} corner, schematic", fontsize=9)
+    axis.set_title(f"Ring array tuning, {summary['corner']} corner, schematic, 100 steps a cycle", fontsize=9)
     axis.legend(fontsize=8)
     fig.tight_layout()
     fig.savefig(out)
 
 
 def lock_plot(summary, data, out):
+    figures = summary["figures"]
     t = data["time"]
     half = summary["vdd"] / 2
-    ref = edges.crossings(t, data["v(xdut.ref)"], half)
-    fb = edges.crossings(t, data["v(fb)"], half)
-    offsets, times = edges.edge_offsets(ref[ref < t[-1] - 10e-9], fb)
-    fig, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4), dpi=100, sharex=True)
-    top.plot(t * 1e6, data["v(xdut.vc)"], lw=0.8)
+    offsets, at = edges.cycle_offsets(t, data["v(xdut.ref)"], data["v(fb)"], half, 1 / F_REF)
+    first = at[0]
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.2), dpi=100, sharex=True)
+    top.plot((t - first) * F_REF, data["v(xdut.vc)"], lw=0.8)
     top.set_ylabel("vc (V)")
-    bottom.plot(times * 1e6, offsets * 1e12, ".-", ms=3, lw=0.8)
+    behavioural = figures.get("behavioural_offsets_ps")
+    if behavioural:
+        bottom.plot(np.arange(len(behavioural)), behavioural, "-", color="tab:orange", lw=0.9,
+                    label="behavioural oscillator and dividers")
+    bottom.plot((at - first) * F_REF, offsets * 1e12, ".", ms=3, color="tab:blue", label="whole transistor deck")
     bottom.set_ylabel("fb - ref at PFD (ps)")
-    bottom.set_xlabel("time (µs)")
-    start = summary["figures"]["window_start"] * 1e6
-    for axis in (top, bottom):
-        axis.axvspan(start, summary["figures"]["window_stop"] * 1e6, color="tab:green", alpha=0.15)
-    top.set_title(f"Transistor loop from a 1 ns phase error, {summary['corner']} corner, schematic",
-                  fontsize=9)
+    bottom.set_xlabel("reference cycles from the 1 ns step")
+    bottom.legend(fontsize=7)
+    if figures.get("window_start") is not None:
+        for axis in (top, bottom):
+            axis.axvspan((figures["window_start"] - first) * F_REF, (figures["window_stop"] - first) * F_REF,
+                         color="tab:green", alpha=0.15)
+    top.set_title(f"Loop from a 1 ns phase error, {summary['corner']} corner, schematic", fontsize=9)
     fig.tight_layout()
     fig.savefig(out)
 
@@ -62,7 +70,8 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     corner = summary["corner"]
     tuning_plot(summary, out / f"tuning_{corner}.png")
-    lock_plot(summary, edges.read_wrdata(rundir / "lock" / "lock.dat"), out / f"lock_{corner}.png")
+    name = "lock" if (rundir / "lock" / "lock.dat").is_file() else "in_lock"
+    lock_plot(summary, edges.read_wrdata(rundir / name / f"{name}.dat"), out / f"lock_{corner}.png")
 
 
 if __name__ == "__main__":

@@ -365,3 +365,11 @@ def test_convergence_table_rows():
 def test_convergence_pair_of_two_steps_fails():
     with pytest.raises(ValueError):
         loop_convergence.table([(point(1.1934, 599.38e6, steps=50), point(1.1964, 600.62e6))])
+
+
+def test_behavioural_agreement_over_the_common_cycles():
+    transistor = [1000.0, 600.0, 200.0, -100.0, -40.0, -20.0]
+    behavioural = [990.0, 560.0, 180.0, -90.0]
+    # transistor settles at -20 ps and the settling run at -30 ps; cycle 1 differs by 30 ps of 1020
+    error = loop.behavioural_agreement(transistor, -20.0, behavioural, -30.0)
+    assert error == pytest.approx(30 / 1020 * 100, rel=1e-9)
