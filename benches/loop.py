@@ -485,6 +485,13 @@ def transistor_stage(bench, tuning, params=None, mode="auto", log=print):
     log(f"prerun: first fb edge {pre['fb_first_ns']:.3f} ns, ref buffer {pre['ref_buffer_ns'] * 1e3:.1f} ps, "
         f"tap to fb {pre['feedback_delay_ns'] * 1e3:.1f} ps, ring {pre['frequency'] / 1e6:.3f} MHz")
 
+    # The whole deck runs about 0.1 % faster than the array bench at the same vc
+    # (typical, 40 ns with the PFD held), so the lock runs start from the deck's
+    # own 600 MHz point and the step they see is a phase step alone.
+    vc_deck = vc_start - (pre["frequency"] - F_TARGET) / gain
+    figures["vc_deck"] = vc_deck
+    log(f"deck start vc {vc_deck:.5f} V")
+
     # settling with the behavioural oscillator and dividers
     import loop_behavioural  # imports this module, so it comes in here
     fit = loop_behavioural.Fit(f_center=F_TARGET, kvco=gain_ring, vc_center=vc_ring_start,
@@ -502,7 +509,7 @@ def transistor_stage(bench, tuning, params=None, mode="auto", log=print):
         f"cpu {behavioural['cpu_s']:.0f} s")
     log(f"lock run length {cycles} reference cycles; mode {chosen}")
 
-    context = {"band": band, "vc_start": vc_start, "code": code, "pre": pre, "behavioural": behavioural}
+    context = {"band": band, "vc_start": vc_deck, "code": code, "pre": pre, "behavioural": behavioural}
     if chosen == "fallback":
         result = fallback_runs(bench, context)
     else:
@@ -522,8 +529,7 @@ def transistor_stage(bench, tuning, params=None, mode="auto", log=print):
     figures["model_error_pct"] = float("nan")
     if params is not None:
         response = np.asarray(figures["offsets_ps"]) * 1e-12 - figures["baseline_ps"] * 1e-12
-        model_offsets = step_response.model_response(params, code, response[0], response.size,
-                                                     freq_error=pre["frequency"] / F_TARGET - 1)
+        model_offsets = step_response.model_response(params, code, response[0], response.size, freq_error=0.0)
         figures["model_error_pct"] = step_response.model_error_pct(response, model_offsets)
     return figures
 

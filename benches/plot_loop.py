@@ -40,8 +40,12 @@ def lock_plot(summary, data, out):
     offsets, at = edges.cycle_offsets(t, data["v(xdut.ref)"], data["v(fb)"], half, 1 / F_REF)
     first = at[0]
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.2), dpi=100, sharex=True)
-    top.plot((t - first) * F_REF, data["v(xdut.vc)"], lw=0.8)
+    vc = data["v(xdut.vc)"]
+    top.plot((t - first) * F_REF, vc, lw=0.5, color="tab:gray", alpha=0.5, label="vc")
+    means = [np.mean(vc[(t >= start) & (t < stop)]) for start, stop in zip(at[:-1], at[1:])]
+    top.plot((at[:-1] - first) * F_REF + 0.5, means, lw=1.0, color="tab:blue", label="mean over each cycle")
     top.set_ylabel("vc (V)")
+    top.legend(fontsize=7)
     behavioural = figures.get("behavioural_offsets_ps")
     if behavioural:
         bottom.plot(np.arange(len(behavioural)), behavioural, "-", color="tab:orange", lw=0.9,
