@@ -35,8 +35,8 @@ TAP_LO, TAP_MID, TAP_HI = 0.56, 0.64, 0.72
 COUNT_CYCLES = 512
 
 # Every run here rests on small frequency changes, so the time step is held
-# to a hundredth of a ring cycle. At 50 steps the array's local gain read
-# 347 or 507 MHz/V for a 6 % change of step, against about 415 converged.
+# to a hundredth of a ring cycle. At 50 and 47 steps the array's local gain
+# read 345 and 428 MHz/V at typical, against 411 to 421 from 100 to 200.
 STEPS_PER_CYCLE = 100
 TUNE_STOP_NS = 40
 TUNE_CYCLES = 10
@@ -54,15 +54,13 @@ IN_LOCK_CYCLES = 10
 
 # Longest lock run, in reference cycles from the first edge, that the CI run
 # takes on transistors as a whole. Past it the two-run fallback serves. The
-# count comes from the CPU time of lock runs on this project's machines
-# (loop design note, run times), so that tuning and lock stay within 30
-# minutes a corner.
-WHOLE_RUN_MAX_CYCLES = 90
+# whole deck took 22.4 s of CPU a reference cycle at typical, so 80 cycles
+# keep the whole transistor run within 30 minutes.
+WHOLE_RUN_MAX_CYCLES = 80
 
 WORKERS = 2
 
 RING_NODES = ["n1", "n2", "n4"]
-SUPPLIES = ["vdd", "vdd_ring1", "vdd_ring2", "vdd_ring3", "vdd_ring4"]
 SUPPLY_SOURCES = ["vsupply", "vsupply_ring1", "vsupply_ring2", "vsupply_ring3", "vsupply_ring4"]
 
 

@@ -373,3 +373,51 @@ def test_behavioural_agreement_over_the_common_cycles():
     # transistor settles at -20 ps and the settling run at -30 ps; cycle 1 differs by 30 ps of 1020
     error = loop.behavioural_agreement(transistor, -20.0, behavioural, -30.0)
     assert error == pytest.approx(30 / 1020 * 100, rel=1e-9)
+
+
+# array runs
+
+def write_array_run(path, freqs, stop=100e-9, chirp=0.0):
+    t = np.arange(0, stop, 5e-12)
+    columns = [t]
+    for f in freqs:
+        phase = f * t * (1 + chirp * t / stop)
+        columns.append(np.where((phase % 1) < 0.5, 1.8, 0.0))
+    columns.append(1.19 + 0.001 * (t > 50e-9))
+    names = ["time"] + [f"v(clk_out{k})" for k in range(1, 5)] + ["v(xarray.vc_ring2)"]
+    path.mkdir(parents=True, exist_ok=True)
+    np.savetxt(path / "array.dat", np.column_stack(columns), header=" ".join(names), comments="")
+
+
+@pytest.fixture
+def bare_bench():
+    bench = loop.Bench.__new__(loop.Bench)
+    bench.vdd = 1.8
+    return bench
+
+
+def test_array_point_known_frequency(tmp_path, bare_bench):
+    write_array_run(tmp_path / "run", [600.3e6] * 4)
+    point = bare_bench.array_point(tmp_path / "run", 4, 1.193, 512, 100, 30, 12.0)
+    assert point.frequency == pytest.approx(600.3e6, rel=2e-5)
+    assert abs(point.drift) < 1e-3
+    assert point.points_per_cycle == pytest.approx(1 / 600.3e6 / 5e-12, rel=0.02)
+    # the last 30 cycles lie after 50 ns, where ring 2's control voltage is 1.191 V
+    assert point.vc_ring == pytest.approx(1.191, abs=1e-6)
+
+
+def test_array_point_sees_a_drifting_ring(tmp_path, bare_bench):
+    write_array_run(tmp_path / "run", [600e6] * 4, chirp=0.02)
+    point = bare_bench.array_point(tmp_path / "run", 4, 1.193, 512, 100, 30, 12.0)
+    assert point.drift > 0.005
+
+
+def test_array_point_with_rings_out_of_step_fails(tmp_path, bare_bench):
+    write_array_run(tmp_path / "run", [600e6, 600e6, 601.2e6, 600e6])
+    with pytest.raises(RuntimeError, match="not in step"):
+        bare_bench.array_point(tmp_path / "run", 4, 1.193, 512, 100, 30, 12.0)
+
+
+def test_array_point_without_its_file_fails(tmp_path, bare_bench):
+    with pytest.raises(ValueError):
+        bare_bench.array_point(tmp_path / "absent", 4, 1.193, 512, 100, 30, 12.0)

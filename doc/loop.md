@@ -40,7 +40,7 @@ settle within the lock window).
    cycles after which the offset stays within 10 ps of its final value.
 6. Lock run length. The whole transistor run lasts 1.25 times that settling,
    then the 20-cycle lock window and one cycle more.
-7. Whole run or fallback. If that length is at most 72 reference cycles, the
+7. Whole run or fallback. If that length is at most 80 reference cycles, the
    whole transistor deck runs for it. Otherwise the specification's two-run
    fallback serves: the settling run of step 5 and ten reference cycles of
    the whole transistor deck started in lock, at the start voltage of step 2
@@ -48,8 +48,8 @@ settle within the lock window).
    cycles must hold exactly one fb edge each and 12 ring cycles within one,
    and vc and the offset must move to remove the step.
 
-The limit of 72 cycles comes from the CPU time of the lock runs below
-(about 25 s a reference cycle), so that the whole transistor run of a corner
+The limit of 80 cycles comes from the CPU time of the whole run at typical
+(22.4 s a reference cycle), so that the whole transistor run of a corner
 stays within 30 minutes. `make loop` follows this rule, `make loop-whole`
 runs the whole transistor deck at any length and then the fallback's ten
 cycles as well, and `make loop-fallback` runs the fallback alone.
@@ -74,7 +74,39 @@ frequency error at the start (`benches/step_response.py`).
 bench can run its block stage first and go on to the transistor stage.
 Without one the bench prints no model_error_pct.
 
-RESULTS
+## Results
+
+All figures are from the schematic, made by `make loop-whole` (the
+`--mode both` run of `benches/loop.py`) on the netlists of this branch, with
+the tuning of `make loop-convergence` at the same corner. The pump ran at
+0.75 of 16 µA at every corner (see Trim pins). The slow and fast runs started
+from the deck's own 600 MHz point. The typical run came first, from the start
+voltage of the array bench's gain pair, at which the whole deck ran 0.12 %
+fast, so its step was 1 ns with that frequency error on top.
+
+RESULT_TABLE
+
+The whole transistor runs lock at every corner. At 100 steps a ring cycle
+the offset settles without the resting steps of the 50-step runs, and the
+slow corner, which missed lock by 26 ps before, now moves by SLOW_SPREAD ps
+over its lock window.
+
+The settling run follows the whole transistor run closely enough to set the
+run's length, but it is not a model of the transistor loop to 20 %. Its
+largest difference from the whole run, cycle by cycle as a share of the step,
+is AGREEMENT. At typical, where the whole deck started 0.12 % fast and the
+settling run did not, the transistor offset undershoots to -426 ps against
+-219 ps. The model comparison must therefore take the start frequency error
+into account or start from the deck's own 600 MHz point, as the bench now
+does.
+
+## Run time
+
+CPU seconds of each stage, one ngspice thread, on this project's machine
+with other jobs running beside it.
+
+CPU_TABLE
+
 
 ## Trim pins
 
