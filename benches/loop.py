@@ -54,9 +54,9 @@ IN_LOCK_CYCLES = 10
 
 # Longest lock run, in reference cycles from the first edge, that the CI run
 # takes on transistors as a whole. Past it the two-run fallback serves. The
-# whole deck took 22.4 s of CPU a reference cycle at typical, so 80 cycles
-# keep the whole transistor run within 30 minutes.
-WHOLE_RUN_MAX_CYCLES = 80
+# whole deck took up to 25.6 s of CPU a reference cycle (fast corner), so 70
+# cycles keep the whole transistor run within 30 minutes.
+WHOLE_RUN_MAX_CYCLES = 70
 
 WORKERS = 2
 
