@@ -25,10 +25,14 @@ settle within the lock window).
    (count = floor(512 f / (12 · 50 MHz))), and the trim code is
    `trim_code(count_hi - count_lo)` from the logic's table. The code drives
    the top level's trim pins as the pump has them (see below).
-4. Prerun. The whole deck runs 40 ns with the PFD held. It gives the time of
-   the first fb edge, the ref_buffer delay and the delay from ring 2's tap to
-   fb, which place the reference edges of the next runs and fit the
-   behavioural divider.
+4. Prerun. The whole deck runs 40 ns from the start voltage with the PFD
+   held. It gives the time of the first fb edge, the ref_buffer delay and the
+   delay from ring 2's tap to fb, which place the reference edges of the next
+   runs and fit the behavioural divider. It also gives the deck's own
+   frequency over its last 20 ns. The whole deck runs 0.1 to 0.2 % faster
+   than the array bench at the same vc, so the transistor runs start from
+   the voltage that corrects this with the local gain, and the step they see
+   is a phase step alone.
 5. Settling run (`benches/loop_behavioural.py`). The oscillator and dividers
    are replaced by their behavioural models, fitted at this corner: the
    oscillator is a phase integrator whose frequency is a line through
@@ -40,17 +44,18 @@ settle within the lock window).
    cycles after which the offset stays within 10 ps of its final value.
 6. Lock run length. The whole transistor run lasts 1.25 times that settling,
    then the 20-cycle lock window and one cycle more.
-7. Whole run or fallback. If that length is at most 80 reference cycles, the
+7. Whole run or fallback. If that length is at most 70 reference cycles, the
    whole transistor deck runs for it. Otherwise the specification's two-run
    fallback serves: the settling run of step 5 and ten reference cycles of
-   the whole transistor deck started in lock, at the start voltage of step 2
-   with the filter at rest and the same 1 ns step at its start. Those ten
+   the whole transistor deck started in lock, at the deck's own 600 MHz
+   point with the filter at rest and the same 1 ns step at its start. Those ten
    cycles must hold exactly one fb edge each and 12 ring cycles within one,
    and vc and the offset must move to remove the step.
 
-The limit of 80 cycles comes from the CPU time of the whole run at typical
-(22.4 s a reference cycle), so that the whole transistor run of a corner
-stays within 30 minutes. `make loop` follows this rule, `make loop-whole`
+The limit of 70 cycles comes from the CPU time of the whole runs below (up
+to 25.5 s a reference cycle, at fast), so that the whole transistor run of a
+corner stays within 30 minutes. Every corner settles too slowly for that at
+the pump current of this branch, so CI runs the fallback at all three. `make loop` follows this rule, `make loop-whole`
 runs the whole transistor deck at any length and then the fallback's ten
 cycles as well, and `make loop-fallback` runs the fallback alone.
 
@@ -69,43 +74,88 @@ static phase error or power when the loop has not locked.
 The model's response comes from `phase_step_response(params, trim_code,
 step_s, cycles, freq_error)` in the model package, called with the model's
 LoopParams of the same corner, the trim code, the measured step and the
-frequency error at the start (`benches/step_response.py`).
+frequency error at the start, which is zero now that the runs start from
+the deck's own 600 MHz point (`benches/step_response.py`).
 `transistor_stage()` in `benches/loop.py` takes a LoopParams, so the model
 bench can run its block stage first and go on to the transistor stage.
 Without one the bench prints no model_error_pct.
 
 ## Results
 
-All figures are from the schematic, made by `make loop-whole` (the
-`--mode both` run of `benches/loop.py`) on the netlists of this branch, with
-the tuning of `make loop-convergence` at the same corner. The pump ran at
-0.75 of 16 µA at every corner (see Trim pins). The slow and fast runs started
-from the deck's own 600 MHz point. The typical run came first, from the start
-voltage of the array bench's gain pair, at which the whole deck ran 0.12 %
-fast, so its step was 1 ns with that frequency error on top.
+All figures are from the schematic, made by the `--mode both` run of
+`benches/loop.py` (what `make loop-whole` runs) on the netlists of this
+branch, with the tuning of `make loop-convergence` at the same corner
+(`--tuning`). The pump ran at 0.75 of 16 µA at every corner (see Trim pins).
+The slow and fast runs started from the deck's own 600 MHz point. The
+typical run came first, from the 600 MHz point of the array bench, where the
+whole deck ran 0.12 % fast, so its step was 1 ns with that frequency error
+on top.
 
-RESULT_TABLE
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| band, local gain near 600 MHz (MHz/V) | 4, 410.9 | 7, 325.3 | 2, 475.9 |
+| fb counts at tap_lo and tap_hi, delta | 440, 547, 107 | 472, 548, 76 | 424, 555, 131 |
+| trim code of the rule, pump current driven (of 16 µA) | 2, 0.75 | 6, 0.75 | 1, 0.75 |
+| whole deck at the array bench's 600 MHz point, prerun (MHz) | 600.747 | 600.708 | 601.061 |
+| settling run, cycles to within 10 ps | 88 | 111 | 67 |
+| whole run length (reference cycles) | 131 | 160 | 105 |
+| locked, whole run | 1 | 1 | 1 |
+| offset spread over the last 20 cycles (ps) | 1.86 | 0.17 | 3.25 |
+| worst ring period error over the same cycles (ppm) | 4.3 | 0.5 | 8.5 |
+| static phase error, whole run (ps) | 31.3 | 65.9 | 11.4 |
+| power in lock, whole run (mW) | 5.677 | 5.013 | 6.569 |
+| settling run against the whole run, largest difference (% of the step) | 22.1 | 9.6 | 10.0 |
+
+Every static phase error has fb ahead of ref. The fallback's figures from
+the same runs:
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| ten cycles started in lock: fb edges, ring cycles of each ring | 10, 121 | 10, 121 | 10, 121 |
+| ten cycles: vc change (mV), offset at the first and last edge (ps) | +3.77, 998 to -117 | +7.61, 1014 to 303 | +3.53, 1021 to -117 |
+| locked, settling run with the ten cycles | 1 | 1 | 1 |
+| static phase error, settling run (ps) | 33.3 | 69.0 | 15.3 |
+| power over the ten cycles (mW) | 5.712 | 5.037 | 6.605 |
 
 The whole transistor runs lock at every corner. At 100 steps a ring cycle
 the offset settles without the resting steps of the 50-step runs, and the
-slow corner, which missed lock by 26 ps before, now moves by SLOW_SPREAD ps
-over its lock window.
+slow corner, which missed lock by 26 ps before, now moves by 0.17 ps over its
+lock window. Its static phase error is the largest of the three, 66 ps
+against the specification's 150.
 
 The settling run follows the whole transistor run closely enough to set the
-run's length, but it is not a model of the transistor loop to 20 %. Its
-largest difference from the whole run, cycle by cycle as a share of the step,
-is AGREEMENT. At typical, where the whole deck started 0.12 % fast and the
-settling run did not, the transistor offset undershoots to -426 ps against
--219 ps. The model comparison must therefore take the start frequency error
-into account or start from the deck's own 600 MHz point, as the bench now
-does.
+run's length and to stand in for its static phase error (within 4 ps), but
+it is not a model of the transistor loop to 20 % in every case. Its largest
+difference from the whole run is 10 % at slow and fast and 22 % at typical.
+At typical the whole deck started 0.12 % fast and the settling run did not,
+and the transistor offset undershot to -432 ps against -219 ps. At slow and
+fast, both started at 600 MHz, the transistor loop still undershoots more
+(-342 against -260 ps at slow, -281 against -200 ps at fast), and it comes
+within 10 ps of its final offset after about as many cycles (87, 112 and 60
+against 87, 110 and 67). The deeper undershoot points to more phase lag
+between vc and the ring frequency on transistors than the followers and ring
+filters give, and the model comparison will meet the same difference.
 
 ## Run time
 
 CPU seconds of each stage, one ngspice thread, on this project's machine
 with other jobs running beside it.
 
-CPU_TABLE
+| Stage | typical | slow | fast |
+|---|---|---|---|
+| tuning, twelve 40 ns array runs | 342 | 320 | 406 |
+| local gain, two 150 ns array runs | 197 | 176 | 195 |
+| prerun, 40 ns of the whole deck | 62 | 53 | 59 |
+| settling run, 160 reference cycles | 930 | 895 | 936 |
+| whole transistor lock run | 2936 (131 cycles) | 3769 (160 cycles) | 2692 (105 cycles) |
+| ten transistor cycles started in lock | 249 | 249 | 257 |
+| bench with the whole run | 4467 | 5213 | 4288 |
+| bench with the fallback | 1780 | 1693 | 1853 |
+
+The whole run costs 22.3, 23.5 and 25.5 s a reference cycle. With the
+fallback the bench still takes about 30 minutes a corner, most of it the
+settling run and the tuning. The tuning's band scan can come from the
+model's block stage once that runs first, which saves about 4 of them.
 
 
 ## Trim pins

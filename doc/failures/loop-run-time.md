@@ -13,21 +13,20 @@ stopped at 2 µs and later 2.4 µs.
 The lock runs were not converged in time at 50 steps (failure note: slow
 corner does not settle within the lock window), and every run of the loop
 bench now takes 100 steps a ring cycle. That costs about 1.8 times the CPU
-of 50 steps for the array alone (convergence tables in that note), and the
-whole deck took 2936 s for a lock run of 131 reference cycles at typical,
-22.4 s a reference cycle. The loop also settles more slowly with the pump at
-0.75 of 16 µA than with the first run's 16 µA: 88 reference cycles to within
-10 ps at typical. So the whole transistor run of a corner passes 30 minutes
-of CPU.
+of 50 steps for the array alone (convergence tables in that note). The whole
+deck took 22.3, 23.5 and 25.5 s of CPU a reference cycle at typical, slow
+and fast. With the pump at 0.75 of 16 µA the loop needs 67 to 111 reference
+cycles to come within 10 ps, so the whole transistor runs took 131, 160 and
+105 cycles, 49, 63 and 45 minutes.
 
 ## Fix
 
-The lock run's length now comes from each corner's settling, measured in a
+The lock run's length comes from each corner's settling, measured in a
 settling run with the behavioural oscillator and dividers, and a corner
-whose run would pass 80 reference cycles (30 minutes at 22.4 s a cycle) uses
+whose run would pass 70 reference cycles (30 minutes at 25.5 s a cycle) uses
 the specification's two-run fallback in CI. The whole transistor run stays a
 make target (`make loop-whole`), and its results are kept in the loop design
-note. The settling run itself is not cheap. With the pump path, followers
-and comparators on transistors at 100 steps a ring cycle it took 930 s for
-160 reference cycles at typical, so the fallback of a corner comes to about
-30 minutes of CPU with the tuning.
+note. The fallback is not cheap either. The settling run, with the pump
+path, followers and comparators on transistors at 100 steps a ring cycle,
+takes 895 to 936 s for 160 reference cycles, and with the tuning the bench
+comes to 28 to 31 minutes of CPU a corner.
