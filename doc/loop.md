@@ -48,16 +48,18 @@ settle within the lock window).
    whole transistor deck runs for it. Otherwise the specification's two-run
    fallback serves: the settling run of step 5 and ten reference cycles of
    the whole transistor deck started in lock, at the deck's own 600 MHz
-   point with the filter at rest and the same 1 ns step at its start. Those ten
-   cycles must hold exactly one fb edge each and 12 ring cycles within one,
-   and vc and the offset must move to remove the step.
+   point with the filter at rest and the same 1 ns step at its start. Those
+   ten cycles must hold exactly ten fb edges and 120 cycles of each ring
+   within one, and vc and the offset must move to remove the step.
 
 The limit of 70 cycles comes from the CPU time of the whole runs below (up
 to 25.5 s a reference cycle, at fast), so that the whole transistor run of a
 corner stays within 30 minutes. Every corner settles too slowly for that at
-the pump current of this branch, so CI runs the fallback at all three. `make loop` follows this rule, `make loop-whole`
-runs the whole transistor deck at any length and then the fallback's ten
-cycles as well, and `make loop-fallback` runs the fallback alone.
+the pump current of this branch, so CI runs the fallback at all three.
+`make loop` follows this rule, `make loop-whole` runs the whole transistor
+deck at any length and then the fallback's ten cycles as well, and
+`make loop-fallback` runs the fallback alone. `make loop-convergence` runs
+the time-step tables of the slow-corner failure note.
 
 ## Figures
 
@@ -136,6 +138,10 @@ against 87, 110 and 67). The deeper undershoot points to more phase lag
 between vc and the ring frequency on transistors than the followers and ring
 filters give, and the model comparison will meet the same difference.
 
+`benches/loop.py --corner slow` in its default mode (what `make loop` and
+CI run), given the same tuning file, chose the fallback and printed locked = 1, static_phase_error_ps = 68.95 and
+power_mw = 5.037, each after the name of its run, in 1818 s of CPU.
+
 ## Run time
 
 CPU seconds of each stage, one ngspice thread, on this project's machine
@@ -168,3 +174,19 @@ drives the two-bit code of the nearest current, so every corner below ran at
 of thresholds is a stand-in (`benches/trim_standin.py`) with the interface of
 the logic's own (`load_table()`, `trim_code(delta)`). It aims at 250 MHz/V
 times the pump current in units of 16 µA over the inner window.
+
+## Not run or not met yet
+
+- No model_error_pct has been measured. The model's `phase_step_response`
+  and its block stage are not on this branch, so the bench prints that the
+  figure is not given, and the comparison is tested only against made-up
+  responses (`tests/test_step_response.py`).
+- The pump is still two-bit here, so no corner ran at the current that the
+  rule asks for (0.56, 0.81 and 0.5 of 16 µA at typical, slow and fast), and
+  the trim table is the stand-in. Settling, run length and static phase
+  error will move when both land.
+- Every figure is from the schematic. The extracted ring cell is not drawn.
+- The convergence tables were made before the fine DAC's rework and must be
+  run again after it.
+- The whole transistor runs take 45 to 63 minutes a corner and run as a make
+  target only. The fallback takes 28 to 31 minutes of CPU a corner in CI.
