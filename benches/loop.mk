@@ -4,7 +4,7 @@ ROOT ?= .
 LOOP_WORK ?= $(ROOT)/build
 LOOP_CORNERS = typical slow fast
 
-.PHONY: loop-convergence loop-convergence-corners loop-whole loop-whole-corners loop-fallback loop-plots loop-test
+.PHONY: loop-convergence loop-convergence-corners loop-vc-step loop-whole loop-whole-corners loop-fallback loop-plots loop-test
 
 # array frequency and local gain near 600 MHz at 47, 50, 100, 106 and 200 steps a ring cycle
 loop-convergence:
@@ -14,6 +14,12 @@ loop-convergence-corners:
 	for corner in $(LOOP_CORNERS); do \
 		$(MAKE) --no-print-directory loop-convergence CORNER=$$corner || exit 1; \
 	done
+
+# ring 2's frequency after a 3 mV step of vc (BAND and VC near the 600 MHz point)
+VC ?= 1.19296
+loop-vc-step:
+	python3 $(ROOT)/benches/loop_convergence.py --corner $(CORNER) --band $(BAND) --vc $(VC) --vc-step \
+		--workdir $(LOOP_WORK)/loop_vcstep/$(CORNER)
 
 # whole transistor run at any length, then the fallback's cycles started in lock as well
 loop-whole:

@@ -421,3 +421,20 @@ def test_array_point_with_rings_out_of_step_fails(tmp_path, bare_bench):
 def test_array_point_without_its_file_fails(tmp_path, bare_bench):
     with pytest.raises(ValueError):
         bare_bench.array_point(tmp_path / "absent", 4, 1.193, 512, 100, 30, 12.0)
+
+
+def test_window_frequencies_follow_a_stepped_clock():
+    t = np.arange(0, 400e-9, 5e-12)
+    # 600 MHz, then 601.2 MHz from 150 ns on
+    phase = 600e6 * t + 1.2e6 * np.clip(t - 150e-9, 0, None)
+    wave = np.where((phase % 1) < 0.5, 1.8, 0.0)
+    before, after = loop_convergence.window_frequencies(t, wave, 0.9, [(100e-9, 150e-9), (200e-9, 400e-9)])
+    assert before == pytest.approx(600e6, rel=1e-5)
+    assert after == pytest.approx(601.2e6, rel=1e-5)
+
+
+def test_window_frequencies_of_an_empty_window_fail():
+    t = np.arange(0, 100e-9, 5e-12)
+    wave = np.where((600e6 * t % 1) < 0.5, 1.8, 0.0)
+    with pytest.raises(ValueError):
+        loop_convergence.window_frequencies(t, wave, 0.9, [(150e-9, 200e-9)])

@@ -138,6 +138,28 @@ against 87, 110 and 67). The deeper undershoot points to more phase lag
 between vc and the ring frequency on transistors than the followers and ring
 filters give, and the model comparison will meet the same difference.
 
+A 3 mV step of vc on the array alone shows that lag (`make loop-vc-step`,
+typical, band 4, from 1.19296 V, 100 steps a cycle, schematic):
+
+| Window after the step (ns) | Ring 2 frequency (MHz) |
+|---|---|
+| -50 to 0 | 599.991 |
+| 0 to 10 | 600.023 |
+| 10 to 20 | 600.386 |
+| 20 to 35 | 600.838 |
+| 35 to 50 | 601.049 |
+| 50 to 100 | 601.143 |
+| 100 to 150 | 601.211 |
+| 150 to 200 | 601.247 |
+| 200 to 250 | 601.264 |
+
+The ring answers vc with a lag of about 20 to 25 ns, well beyond the 8 ns of
+the followers and ring filters (19 MHz on their own bench), and about a tenth
+of the change arrives with a time constant of 100 ns or more. At a loop
+bandwidth of 2 to 2.5 MHz the lag alone costs about 15 to 20° of phase. The
+model's oscillator needs both parts to agree with the transistor loop, and
+the phase margin row must count them.
+
 `benches/loop.py --corner slow` in its default mode (what `make loop` and
 CI run), given the same tuning file, chose the fallback and printed locked = 1, static_phase_error_ps = 68.95 and
 power_mw = 5.037, each after the name of its run, in 1818 s of CPU.
