@@ -88,10 +88,7 @@ All figures are from the schematic, made by the `--mode both` run of
 `benches/loop.py` (what `make loop-whole` runs) on the netlists of this
 branch, with the tuning of `make loop-convergence` at the same corner
 (`--tuning`). The pump ran at 0.75 of 16 µA at every corner (see Trim pins).
-The slow and fast runs started from the deck's own 600 MHz point. The
-typical run came first, from the 600 MHz point of the array bench, where the
-whole deck ran 0.12 % fast, so its step was 1 ns with that frequency error
-on top.
+Every run started from the deck's own 600 MHz point.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
@@ -102,11 +99,11 @@ on top.
 | settling run, cycles to within 10 ps | 88 | 111 | 67 |
 | whole run length (reference cycles) | 131 | 160 | 105 |
 | locked, whole run | 1 | 1 | 1 |
-| offset spread over the last 20 cycles (ps) | 1.86 | 0.17 | 3.25 |
-| worst ring period error over the same cycles (ppm) | 4.3 | 0.5 | 8.5 |
-| static phase error, whole run (ps) | 31.3 | 65.9 | 11.4 |
+| offset spread over the last 20 cycles (ps) | 6.62 | 0.17 | 3.25 |
+| worst ring period error over the same cycles (ppm) | 15.4 | 0.5 | 8.5 |
+| static phase error, whole run (ps) | 28.6 | 65.9 | 11.4 |
 | power in lock, whole run (mW) | 5.677 | 5.013 | 6.569 |
-| settling run against the whole run, largest difference (% of the step) | 22.1 | 9.6 | 10.0 |
+| settling run against the whole run, largest difference (% of the step) | 9.2 | 9.6 | 10.0 |
 
 Every static phase error has fb ahead of ref. The fallback's figures from
 the same runs:
@@ -114,10 +111,10 @@ the same runs:
 | Figure | typical | slow | fast |
 |---|---|---|---|
 | ten cycles started in lock: fb edges, ring cycles of each ring | 10, 121 | 10, 121 | 10, 121 |
-| ten cycles: vc change (mV), offset at the first and last edge (ps) | +3.77, 998 to -117 | +7.61, 1014 to 303 | +3.53, 1021 to -117 |
+| ten cycles: vc change (mV), offset at the first and last edge (ps) | +5.39, 1014 to 49 | +7.61, 1014 to 303 | +3.53, 1021 to -117 |
 | locked, settling run with the ten cycles | 1 | 1 | 1 |
 | static phase error, settling run (ps) | 33.3 | 69.0 | 15.3 |
-| power over the ten cycles (mW) | 5.712 | 5.037 | 6.605 |
+| power over the ten cycles (mW) | 5.709 | 5.037 | 6.605 |
 
 The whole transistor runs lock at every corner. At 100 steps a ring cycle
 the offset settles without the resting steps of the 50-step runs, and the
@@ -127,14 +124,15 @@ against the specification's 150.
 
 The settling run follows the whole transistor run closely enough to set the
 run's length and to stand in for its static phase error (within 4 ps), but
-it is not a model of the transistor loop to 20 % in every case. Its largest
-difference from the whole run is 10 % at slow and fast and 22 % at typical.
-At typical the whole deck started 0.12 % fast and the settling run did not,
-and the transistor offset undershot to -432 ps against -219 ps. At slow and
-fast, both started at 600 MHz, the transistor loop still undershoots more
-(-342 against -260 ps at slow, -281 against -200 ps at fast), and it comes
-within 10 ps of its final offset after about as many cycles (87, 112 and 60
-against 87, 110 and 67). The deeper undershoot points to more phase lag
+its largest difference from the whole run, 9 to 10 % of the step, is half
+the margin that the model is allowed. A first typical run, which started
+from the array bench's 600 MHz point where the whole deck ran 0.12 % fast,
+differed by 22 % and undershot to -432 ps, so the start frequency matters as
+much as the loop. From the deck's own 600 MHz point the transistor loop still
+undershoots more than the settling run (-302 against -219 ps at typical, -342
+against -260 ps at slow, -281 against -200 ps at fast), and it comes within
+10 ps of its final offset after 72, 112 and 60 cycles against 88, 110 and
+67. The deeper undershoot points to more phase lag
 between vc and the ring frequency on transistors than the followers and ring
 filters give, and the model comparison will meet the same difference.
 
@@ -172,15 +170,15 @@ with other jobs running beside it.
 | Stage | typical | slow | fast |
 |---|---|---|---|
 | tuning, twelve 40 ns array runs | 342 | 320 | 406 |
-| local gain, two 150 ns array runs | 197 | 176 | 195 |
-| prerun, 40 ns of the whole deck | 62 | 53 | 59 |
-| settling run, 160 reference cycles | 930 | 895 | 936 |
-| whole transistor lock run | 2936 (131 cycles) | 3769 (160 cycles) | 2692 (105 cycles) |
-| ten transistor cycles started in lock | 249 | 249 | 257 |
-| bench with the whole run | 4467 | 5213 | 4288 |
-| bench with the fallback | 1780 | 1693 | 1853 |
+| local gain, two 150 ns array runs | 184 | 176 | 195 |
+| prerun, 40 ns of the whole deck | 52 | 53 | 59 |
+| settling run, 160 reference cycles | 998 | 895 | 936 |
+| whole transistor lock run | 3109 (131 cycles) | 3769 (160 cycles) | 2692 (105 cycles) |
+| ten transistor cycles started in lock | 290 | 249 | 257 |
+| bench with the whole run | 4685 | 5213 | 4288 |
+| bench with the fallback | 1866 | 1693 | 1853 |
 
-The whole run costs 22.3, 23.5 and 25.5 s a reference cycle. With the
+The whole run costs 23.6, 23.5 and 25.5 s a reference cycle. With the
 fallback the bench still takes about 30 minutes a corner, most of it the
 settling run and the tuning. The tuning's band scan can come from the
 model's block stage once that runs first, which saves about 4 of them.

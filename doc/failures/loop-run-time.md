@@ -14,10 +14,10 @@ The lock runs were not converged in time at 50 steps (failure note: slow
 corner does not settle within the lock window), and every run of the loop
 bench now takes 100 steps a ring cycle. That costs about 1.8 times the CPU
 of 50 steps for the array alone (convergence tables in that note). The whole
-deck took 22.3, 23.5 and 25.5 s of CPU a reference cycle at typical, slow
+deck took 23.6, 23.5 and 25.5 s of CPU a reference cycle at typical, slow
 and fast. With the pump at 0.75 of 16 µA the loop needs 67 to 111 reference
 cycles to come within 10 ps, so the whole transistor runs took 131, 160 and
-105 cycles, 49, 63 and 45 minutes.
+105 cycles, 52, 63 and 45 minutes.
 
 ## Fix
 
