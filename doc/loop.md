@@ -123,7 +123,7 @@ lock window. Its static phase error is the largest of the three, 66 ps
 against the specification's 150.
 
 The settling run follows the whole transistor run closely enough to set the
-run's length and to stand in for its static phase error (within 4 ps), but
+run's length and to stand in for its static phase error (within 5 ps), but
 its largest difference from the whole run, 9 to 10 % of the step, is half
 the margin that the model is allowed. A first typical run, which started
 from the array bench's 600 MHz point where the whole deck ran 0.12 % fast,
