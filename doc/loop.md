@@ -1,0 +1,211 @@
+# Closed loop on transistors
+
+The loop bench (`benches/loop.py`) closes the whole PLL on the schematic at
+one corner: bias_gen, ref_buffer, pfd, charge_pump, loop_filter, the window
+comparators, the preset gates, the four-ring array with its followers, lines,
+buffers and taps, and the dividers, all as transistors. It starts from preset
+codes and a preset control voltage with the reference edge 1 ns ahead of the
+feedback edge at the PFD, and runs until the offset has settled. Every run in
+it takes at least 100 time steps a ring cycle (16.7 ps), because the array's
+gain near 600 MHz is not converged at 50 (failure note: slow corner does not
+settle within the lock window).
+
+## How a run goes
+
+1. Tuning. The array alone (ideal vc source, bias_gen, window ladder for the
+   middle tap, 100 fF on each output) runs 40 ns in each band at the middle
+   tap, and the band nearest 600 MHz runs at the other four window points.
+   Each frequency is the mean of the four rings over the last 10 cycles.
+2. Local gain. Two 150 ns runs of the chosen band 3 mV apart around the
+   600 MHz point of the tuning curve give the local gain (last 60 cycles) and
+   the start voltage for exactly 600 MHz. The same pair gives the gain against
+   ring 2's own control voltage, for the behavioural oscillator.
+3. Pump trim. The logic counts fb over 512 reference cycles with vc at tap_lo
+   and tap_hi. The bench takes those counts from the tuning curve
+   (count = floor(512 f / (12 · 50 MHz))), and the trim code is
+   `trim_code(count_hi - count_lo)` from the logic's table. The code drives
+   the top level's trim pins as the pump has them (see below).
+4. Prerun. The whole deck runs 40 ns from the start voltage with the PFD
+   held. It gives the time of the first fb edge, the ref_buffer delay and the
+   delay from ring 2's tap to fb, which place the reference edges of the next
+   runs and fit the behavioural divider. It also gives the deck's own
+   frequency over its last 20 ns. The whole deck runs 0.1 to 0.2 % faster
+   than the array bench at the same vc, so the transistor runs start from
+   the voltage that corrects this with the local gain, and the step they see
+   is a phase step alone.
+5. Settling run (`benches/loop_behavioural.py`). The oscillator and dividers
+   are replaced by their behavioural models, fitted at this corner: the
+   oscillator is a phase integrator whose frequency is a line through
+   600 MHz at the start voltage of step 2 with its local gain, read on ring
+   2's control voltage, and the divider rises when that phase passes a
+   multiple of 12 plus the tap-to-fb delay of step 4. Everything else on vc is
+   transistors, the four followers with their ring filters included. It runs
+   160 reference cycles from the same 1 ns step and gives the number of
+   cycles after which the offset stays within 10 ps of its final value.
+6. Lock run length. The whole transistor run lasts 1.25 times that settling,
+   then the 20-cycle lock window and one cycle more.
+7. Whole run or fallback. If that length is at most 70 reference cycles, the
+   whole transistor deck runs for it. Otherwise the specification's two-run
+   fallback serves: the settling run of step 5 and ten reference cycles of
+   the whole transistor deck started in lock, at the deck's own 600 MHz
+   point with the filter at rest and the same 1 ns step at its start. Those
+   ten cycles must hold exactly ten fb edges and 120 cycles of each ring
+   within one, and vc and the offset must move to remove the step.
+
+The limit of 70 cycles comes from the CPU time of the whole runs below (up
+to 25.5 s a reference cycle, at fast), so that the whole transistor run of a
+corner stays within 30 minutes. Every corner settles too slowly for that at
+the pump current of this branch, so CI runs the fallback at all three.
+`make loop` follows this rule, `make loop-whole` runs the whole transistor
+deck at any length and then the fallback's ten cycles as well, and
+`make loop-fallback` runs the fallback alone. `make loop-convergence` runs
+the time-step tables of the slow-corner failure note.
+
+## Figures
+
+| Figure | Whole run | Fallback |
+|---|---|---|
+| locked | 1 when the offset moves by less than 20 ps over the last 20 reference cycles and every ring's mean period is within 0.1 % of 1/600 MHz | the settling run's lock, and the count and correction of the ten transistor cycles |
+| static_phase_error_ps | size of the mean offset over the lock window | the same, from the settling run |
+| power_mw | mean power of all five supplies over the lock window | mean power over the ten transistor cycles |
+| model_error_pct | largest difference of the offset from the model's, cycle by cycle, as a share of the step, each taken from its own final value | the same over the ten transistor cycles |
+
+The bench prints the run of each figure before the figures. It prints no
+static phase error or power when the loop has not locked.
+
+The model's response comes from `phase_step_response(params, trim_code,
+step_s, cycles, freq_error)` in the model package, called with the model's
+LoopParams of the same corner, the trim code, the measured step and the
+frequency error at the start, which is zero now that the runs start from
+the deck's own 600 MHz point (`benches/step_response.py`).
+`transistor_stage()` in `benches/loop.py` takes a LoopParams, so the model
+bench can run its block stage first and go on to the transistor stage.
+Without one the bench prints no model_error_pct.
+
+## Results
+
+All figures are from the schematic, made by the `--mode both` run of
+`benches/loop.py` (what `make loop-whole` runs) on the netlists of this
+branch, with the tuning of `make loop-convergence` at the same corner
+(`--tuning`). The pump ran at 0.75 of 16 µA at every corner (see Trim pins).
+Every run started from the deck's own 600 MHz point.
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| band, local gain near 600 MHz (MHz/V) | 4, 410.9 | 7, 325.3 | 2, 475.9 |
+| fb counts at tap_lo and tap_hi, delta | 440, 547, 107 | 472, 548, 76 | 424, 555, 131 |
+| trim code of the rule, pump current driven (of 16 µA) | 2, 0.75 | 6, 0.75 | 1, 0.75 |
+| whole deck at the array bench's 600 MHz point, prerun (MHz) | 600.747 | 600.708 | 601.061 |
+| settling run, cycles to within 10 ps | 88 | 111 | 67 |
+| whole run length (reference cycles) | 131 | 160 | 105 |
+| locked, whole run | 1 | 1 | 1 |
+| offset spread over the last 20 cycles (ps) | 6.62 | 0.17 | 3.25 |
+| worst ring period error over the same cycles (ppm) | 15.4 | 0.5 | 8.5 |
+| static phase error, whole run (ps) | 28.6 | 65.9 | 11.4 |
+| power in lock, whole run (mW) | 5.677 | 5.013 | 6.569 |
+| settling run against the whole run, largest difference (% of the step) | 9.2 | 9.6 | 10.0 |
+
+Every static phase error has fb ahead of ref. The fallback's figures from
+the same runs:
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| ten cycles started in lock: fb edges, ring cycles of each ring | 10, 121 | 10, 121 | 10, 121 |
+| ten cycles: vc change (mV), offset at the first and last edge (ps) | +5.39, 1014 to 49 | +7.61, 1014 to 303 | +3.53, 1021 to -117 |
+| locked, settling run with the ten cycles | 1 | 1 | 1 |
+| static phase error, settling run (ps) | 33.3 | 69.0 | 15.3 |
+| power over the ten cycles (mW) | 5.709 | 5.037 | 6.605 |
+
+The whole transistor runs lock at every corner. At 100 steps a ring cycle
+the offset settles without the resting steps of the 50-step runs, and the
+slow corner, which missed lock by 26 ps before, now moves by 0.17 ps over its
+lock window. Its static phase error is the largest of the three, 66 ps
+against the specification's 150.
+
+The settling run follows the whole transistor run closely enough to set the
+run's length and to stand in for its static phase error (within 5 ps), but
+its largest difference from the whole run, 9 to 10 % of the step, is half
+the margin that the model is allowed. A first typical run, which started
+from the array bench's 600 MHz point where the whole deck ran 0.12 % fast,
+differed by 22 % and undershot to -432 ps, so the start frequency matters as
+much as the loop. From the deck's own 600 MHz point the transistor loop still
+undershoots more than the settling run (-302 against -219 ps at typical, -342
+against -260 ps at slow, -281 against -200 ps at fast), and it comes within
+10 ps of its final offset after 72, 112 and 60 cycles against 88, 110 and
+67. The deeper undershoot points to more phase lag
+between vc and the ring frequency on transistors than the followers and ring
+filters give, and the model comparison will meet the same difference.
+
+A 3 mV step of vc on the array alone shows that lag (`make loop-vc-step`,
+typical, band 4, from 1.19296 V, 100 steps a cycle, schematic):
+
+| Window after the step (ns) | Ring 2 frequency (MHz) |
+|---|---|
+| -50 to 0 | 599.991 |
+| 0 to 10 | 600.023 |
+| 10 to 20 | 600.386 |
+| 20 to 35 | 600.838 |
+| 35 to 50 | 601.049 |
+| 50 to 100 | 601.143 |
+| 100 to 150 | 601.211 |
+| 150 to 200 | 601.247 |
+| 200 to 250 | 601.264 |
+
+The ring answers vc with a lag of about 20 to 25 ns, well beyond the 8 ns of
+the followers and ring filters (19 MHz on their own bench), and about a tenth
+of the change arrives with a time constant of 100 ns or more. At a loop
+bandwidth of 2 to 2.5 MHz the lag alone costs about 15 to 20° of phase. The
+model's oscillator needs both parts to agree with the transistor loop, and
+the phase margin row must count them.
+
+`benches/loop.py --corner slow` in its default mode (what `make loop` and
+CI run), given the same tuning file, chose the fallback and printed locked = 1, static_phase_error_ps = 68.95 and
+power_mw = 5.037, each after the name of its run, in 1818 s of CPU.
+
+## Run time
+
+CPU seconds of each stage, one ngspice thread, on this project's machine
+with other jobs running beside it.
+
+| Stage | typical | slow | fast |
+|---|---|---|---|
+| tuning, twelve 40 ns array runs | 342 | 320 | 406 |
+| local gain, two 150 ns array runs | 184 | 176 | 195 |
+| prerun, 40 ns of the whole deck | 52 | 53 | 59 |
+| settling run, 160 reference cycles | 998 | 895 | 936 |
+| whole transistor lock run | 3109 (131 cycles) | 3769 (160 cycles) | 2692 (105 cycles) |
+| ten transistor cycles started in lock | 290 | 249 | 257 |
+| bench with the whole run | 4685 | 5213 | 4288 |
+| bench with the fallback | 1866 | 1693 | 1853 |
+
+The whole run costs 23.6, 23.5 and 25.5 s a reference cycle. With the
+fallback the bench still takes about 30 minutes a corner, most of it the
+settling run and the tuning. The tuning's band scan can come from the
+model's block stage once that runs first, which saves about 4 of them.
+
+
+## Trim pins
+
+The rule gives a three-bit code, for a pump whose code k gives (7 + k)/16 of
+16 µA. The bench reads the trim pins from the top level's subcircuit. With
+two pins (the pump on this branch, 0.75, 1.0, 1.25 and 1.5 of 16 µA) it
+drives the two-bit code of the nearest current, so every corner below ran at
+0.75 of 16 µA, where the rule asks for less at typical and fast. The code comes from
+the logic's own table, `rtl/trim_table.mem`, through `model/trim.py`, so the
+bench sets exactly the trim that the logic would set for the gain it measures.
+
+## Not run or not met yet
+
+- No model_error_pct has been measured. The model's `phase_step_response`
+  and its block stage are not on this branch, so the bench prints that the
+  figure is not given, and the comparison is tested only against made-up
+  responses (`tests/test_step_response.py`).
+- The pump is still two-bit here, so no corner ran at the current that the
+  rule asks for (0.56, 0.81 and 0.5 of 16 µA at typical, slow and fast), and
+  the trim table is the stand-in. Settling, run length and static phase
+  error will move when both land.
+- Every figure is from the schematic. The extracted ring cell is not drawn.
+- The convergence tables were made before the fine DAC's rework and must be
+  run again after it.
+- The whole transistor runs take 45 to 63 minutes a corner and run as a make
+  target only. The fallback takes 28 to 31 minutes of CPU a corner in CI.
