@@ -31,6 +31,8 @@ def _plan_fine():
 class LoopParams:
     corner: str = "typical"
     source: str = "plan"
+    # what a field came from, where a stand-in took the place of its own bench
+    sources: dict = field(default_factory=dict)
     vdd: float = 1.8
     temp: float = 27.0
     f_ref: float = 50e6
@@ -55,11 +57,20 @@ class LoopParams:
     icp: list = field(default_factory=lambda: [(7 + k) / 16 * 16e-6 * 1.2 for k in range(8)])
     pump_offset_s: float = 0.0
     pump_leak_a: float = 0.0
+    # charge against offset: the slope far out as a share of icp, and the width of the
+    # region about zero offset where it is icp (a tanh shape)
+    pump_far_share: float = 1 / 1.2
+    pump_knee_s: float = 100e-12
+    # peak current at the reference frequency in lock, as a share of icp; None until measured
+    pump_ripple_share: float = None
 
     # filter and the poles after it
     r1: float = 18e3
     c1: float = 36e-12
+    # every shunt capacitance on vc, C2 and the load of the blocks and wire on vc
     c2: float = 1.9e-12
+    # the part of c2 that is not the filter's own C2
+    vc_load_f: float = 0.0
     follower_pole_hz: float = 40e6
     ring_filter_pole_hz: float = 20e6
 

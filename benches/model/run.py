@@ -1,0 +1,205 @@
+#!/usr/bin/env python3
+"""Model bench: block benches at one corner, then the phase-domain model."""
+import argparse
+import json
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+import loop_params  # noqa: E402
+
+from model import modes, spur  # noqa: E402
+
+OPERATING_POINT = 2
+PUMP_HIGH = 1.2
+
+
+def loop_cases(params, mode):
+    """The 600 MHz loop at the middle tap, at both inner-window edges, and with the pump 20 % high."""
+    shares = params.window_shares
+    cases = []
+    for name, share, pump in (("middle tap", shares[modes.TAP_MID], 1.0),
+                              ("tap_lo edge", shares[modes.TAP_LO], 1.0),
+                              ("tap_hi edge", shares[modes.TAP_HI], 1.0),
+                              ("pump 20 % high", shares[modes.TAP_MID], PUMP_HIGH)):
+        vc = params.vc_of_share(share)
+        loop = modes.loop_for(params, mode.band, mode.fine, vc, mode.ratio, mode.trim, pump=pump)
+        cases.append({"case": name, "vc": vc, "pump": pump, "kvco_mhz_per_v": loop.kvco / 1e6,
+                      "loop_bw_mhz": loop.bandwidth_hz() / 1e6, "phase_margin_deg": loop.phase_margin_deg(),
+                      "crossover_mhz": loop.crossover_hz() / 1e6, "peaking_db": loop.peaking_db()})
+    return cases
+
+
+def reference_spur(params, mode):
+    loop = modes.loop_for(params, mode.band, mode.fine, mode.vc, mode.ratio, mode.trim)
+    if params.pump_ripple_share is None:
+        raise ValueError("no measured pump ripple")
+    return spur.ref_spur_dbc(loop, params.pump_ripple_share * loop.icp)
+
+
+def jitter(params, mode):
+    """Integrated jitter from the noise model, or None where it is not on this branch."""
+    try:
+        from model import noise
+    except ImportError:
+        return None
+    loop = modes.loop_for(params, mode.band, mode.fine, mode.vc, mode.ratio, mode.trim)
+    return noise.jitter_rms_ps(params, loop)
+
+
+def closed_loop(params_json, workdir):
+    """Cold start, both ramps and relock with the logic in Icarus around the reference-cycle loop.
+
+    Returns None where the logic's closed loop is not on this branch. A figure that
+    a scenario cannot give (a ramp whose cold start does not lock) is None.
+    """
+    try:
+        from model import closed_loop as runner
+    except ImportError:
+        return None
+    folder = Path(workdir) / "closed_loop"
+    runs = {}
+    for name, scenario, options in (("cold_start", "cold_start", {}),
+                                    ("ramp_up", "ramp", {"direction": "up"}),
+                                    ("ramp_down", "ramp", {"direction": "down"}),
+                                    ("relock", "relock", {})):
+        runs[name] = runner.run(scenario, params_json, folder / f"{name}.json", folder, options)
+    ramps = [runs["ramp_up"], runs["ramp_down"]]
+    unlocks = [r["ramp_unlocks"] for r in ramps]
+    peaks = [r["peak_error_ps"] for r in ramps]
+    summary = {
+        "calibrated_points": runs["cold_start"]["calibrated_points"],
+        "ramp_unlocks": None if None in unlocks else sum(unlocks),
+        "ramp_peak_error_ps": None if None in peaks else max(peaks),
+        "relock_us": runs["relock"]["relock_us"],
+        "ramps": [{key: r.get(key) for key in ("direction", "band_planned", "residual_planned", "ramp_unlocks",
+                                               "peak_error_ps", "cal_fail", "lock_at_end", "fine_first",
+                                               "fine_last", "cpu_s")} for r in ramps],
+        "relock_changes": [{key: c.get(key) for key in ("from", "to", "relock_us", "peak_error_ps")}
+                           for c in runs["relock"].get("changes", [])],
+        "cpu_s": sum(r.get("cpu_s_total", 0.0) for r in runs.values()),
+    }
+    return summary
+
+
+def evaluate(params, workdir, trim_code=None):
+    """Every model figure of one corner's parameters."""
+    rule_name = "given"
+    if trim_code is None:
+        trim_code, rule_name = modes.trim_rule()
+    table = modes.mode_table(params, trim_code)
+    mode = table[OPERATING_POINT]
+    results = {"corner": params.corner, "trim_rule": rule_name, "modes": [m.as_dict() for m in table],
+               "cases": loop_cases(params, mode), "ref_spur_dbc": reference_spur(params, mode),
+               "jitter_rms_ps": jitter(params, mode),
+               "closed_loop": closed_loop(Path(workdir) / "loop_params.json", workdir)}
+    return results
+
+
+def print_figures(results, params, report):
+    print(f"# trim rule: {results['trim_rule']}")
+    for case in results["cases"]:
+        print(f"# 600 MHz loop, {case['case']}: vc {case['vc']:.4f} V, Kvco {case['kvco_mhz_per_v']:.1f} MHz/V, "
+              f"crossover {case['crossover_mhz']:.3f} MHz, peaking {case['peaking_db']:.2f} dB")
+        print(f"loop_bw_mhz = {case['loop_bw_mhz']:.4f}")
+        print(f"phase_margin_deg = {case['phase_margin_deg']:.3f}")
+    print(f"ref_spur_dbc = {results['ref_spur_dbc']:.2f}")
+    if results["jitter_rms_ps"] is None:
+        print("# jitter: the noise model is not on this branch, so jitter_rms_ps is not given")
+    else:
+        print(f"jitter_rms_ps = {results['jitter_rms_ps']:.3f}")
+    if results["closed_loop"] is None:
+        print("# cold start, ramp and relock: the logic's closed loop is not on this branch, so "
+              "calibrated_points, ramp_unlocks, ramp_peak_error_ps and relock_us are not given")
+    else:
+        loop = results["closed_loop"]
+        for ramp in loop["ramps"]:
+            print(f"# ramp {ramp['direction']} from band {ramp['band_planned']}, residual "
+                  f"{ramp['residual_planned'] * 100:+.2f} %: unlocks {ramp['ramp_unlocks']}, peak "
+                  f"{ramp['peak_error_ps']} ps, fine {ramp['fine_first']} to {ramp['fine_last']}, "
+                  f"cal_fail {ramp['cal_fail']}")
+        for change in loop["relock_changes"]:
+            print(f"# relock {change['from']} to {change['to']}: {change['relock_us']:.3f} us")
+        for name in ("calibrated_points", "ramp_unlocks", "ramp_peak_error_ps", "relock_us"):
+            if loop[name] is None:
+                print(f"# {name} is not given: a scenario did not reach lock before it")
+            else:
+                print(f"{name} = {loop[name]:.6g}")
+
+    for m in results["modes"]:
+        k = m["point"]
+        print(f"op{k}_band = {m['band']}")
+        print(f"op{k}_fine = {m['fine']}")
+        print(f"op{k}_delta = {m['delta']}")
+        print(f"op{k}_trim = {m['trim']}")
+        print(f"op{k}_kvco_mhz_per_v = {m['kvco'] / 1e6:.2f}")
+        print(f"op{k}_bandwidth_mhz = {m['bandwidth_hz'] / 1e6:.4f}")
+        print(f"op{k}_phase_margin_deg = {m['phase_margin_deg']:.3f}")
+
+    print(f"block_r1_kohm = {params.r1 / 1e3:.3f}")
+    print(f"block_c1_pf = {params.c1 * 1e12:.3f}")
+    print(f"block_c2_pf = {(params.c2 - params.vc_load_f) * 1e12:.4f}")
+    print(f"block_vc_load_pf = {params.vc_load_f * 1e12:.4f}")
+    print(f"block_follower_pole_mhz = {params.follower_pole_hz / 1e6:.2f}")
+    print(f"block_ring_filter_pole_mhz = {params.ring_filter_pole_hz / 1e6:.2f}")
+    print(f"block_feedback_delay_ps = {params.feedback_delay_s * 1e12:.1f}")
+    print(f"block_ref_buffer_delay_ps = {params.ref_buffer_delay_s * 1e12:.1f}")
+    pump = report["pump"]
+    print(f"block_pump_slope_fc_per_ns = {pump['slope'] * 1e6:.3f}")
+    print(f"block_pump_far_share = {pump['far_share']:.4f}")
+    print(f"block_pump_knee_ps = {pump['knee_s'] * 1e12:.1f}")
+    print(f"block_pump_zero_crossing_ps = {pump['zero_crossing_s'] * 1e12:.2f}")
+    print(f"block_pump_ripple_na = {pump['ripple_a'] * 1e9:.3f}")
+    tuning = report["tuning"]
+    print(f"block_measured_band = {tuning['measured_band']}")
+    for band, f in enumerate(tuning["middles"]):
+        print(f"block_band{band}_middle_mhz = {f / 1e6:.3f}")
+    print(f"block_drift_cold = {params.drift_cold[0]:.4f}")
+    print(f"block_drift_hot = {params.drift_hot[0]:.4f}")
+    for name, text in params.sources.items():
+        print(f"# stand-in for {name}: {text}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
+    parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--workers", type=int, default=loop_params.WORKERS, choices=(1, 2, 3))
+    parser.add_argument("--blocks", help="skip the block benches and take their figures from this blocks.json")
+    args = parser.parse_args(argv)
+    workdir = Path(args.workdir or f"build/model/{args.corner}")
+    workdir.mkdir(parents=True, exist_ok=True)
+
+    before = os.times()
+    if args.blocks:
+        report = json.loads(Path(args.blocks).read_text())
+        params = loop_params.assemble(args.corner, report)
+        params.to_json(workdir / "loop_params.json")
+    else:
+        params, report = loop_params.measure(args.corner, workdir, args.workers)
+        (workdir / "blocks.json").write_text(json.dumps(report, indent=1, default=_plain))
+    after = os.times()
+    cpu = after.children_user + after.children_system - before.children_user - before.children_system
+
+    results = evaluate(params, workdir)
+    results["ngspice_cpu_s"] = cpu
+    (workdir / "results.json").write_text(json.dumps(results, indent=1, default=_plain))
+    print_figures(results, params, report)
+    print(f"# ngspice CPU time of the block benches: {cpu:.0f} s")
+    return 0
+
+
+def _plain(value):
+    if isinstance(value, complex):
+        return [value.real, value.imag]
+    if isinstance(value, np.generic):
+        return value.item()
+    raise TypeError(f"{type(value)} is not JSON")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,166 @@
+"""Operating points: band, fine code and pump trim as calibration sets them, and the loop at each."""
+from dataclasses import asdict, dataclass
+
+import numpy as np
+
+from .loop import Loop
+from .params import MID_CODE, LoopParams
+
+CALIBRATION_CYCLES = 512
+TARGET_BANDWIDTH_HZ = 2.0e6
+TAP_LO, TAP_MID, TAP_HI = 1, 2, 3
+
+
+@dataclass
+class Mode:
+    point: int
+    ratio: int
+    target_hz: float
+    band: int
+    fine: int
+    delta: int
+    trim: int
+    vc: float
+    kvco: float
+    bandwidth_hz: float
+    phase_margin_deg: float
+
+    def as_dict(self):
+        return asdict(self)
+
+
+def band_gain(params, band, vc):
+    """Slope of a band's tuning curve at vc (Hz/V), fine at mid-code, from a cubic fit."""
+    grid = np.asarray(params.vc_grid, dtype=float)
+    freqs = np.asarray(params.band_freq[band], dtype=float)
+    if grid.size < 2 or grid.size != freqs.size:
+        raise ValueError(f"band {band}: tuning curve has {freqs.size} points on a grid of {grid.size}")
+    degree = min(3, grid.size - 1)
+    centre = grid.mean()
+    fit = np.polyfit(grid - centre, freqs, degree)
+    return float(np.polyval(np.polyder(fit), vc - centre))
+
+
+def gain(params, band, fine, vc):
+    """Oscillator gain at a band, fine code and vc (Hz/V)."""
+    return band_gain(params, band, vc) * params.fine_rel[band][fine]
+
+
+def count(params, band, fine, vc, ratio, cycles=CALIBRATION_CYCLES):
+    """Feedback edges that the logic counts over `cycles` reference cycles."""
+    return int(np.floor(cycles * params.frequency(band, fine, vc) / (ratio * params.f_ref)))
+
+
+def gain_delta(params, band, ratio, fine=MID_CODE):
+    """count_hi - count_lo with vc forced to tap_hi and to tap_lo."""
+    lo = params.vc_of_share(params.window_shares[TAP_LO])
+    hi = params.vc_of_share(params.window_shares[TAP_HI])
+    return count(params, band, fine, hi, ratio) - count(params, band, fine, lo, ratio)
+
+
+def vc_for(params, band, fine, target):
+    """Control voltage at which a band and fine code give the target, on its tuning curve."""
+    grid = np.asarray(params.vc_grid, dtype=float)
+    freqs = np.array([params.frequency(band, fine, v) for v in grid])
+    if np.any(np.diff(freqs) <= 0):
+        raise ValueError(f"band {band}: tuning curve does not rise with vc")
+    if not freqs[0] <= target <= freqs[-1]:
+        raise ValueError(f"band {band} does not reach {target / 1e6:.1f} MHz over the window")
+    return float(np.interp(target, freqs, grid))
+
+
+def fine_for(params, band, target, vc):
+    """Fine code that brings the band nearest the target at vc, or None outside the range."""
+    rel = np.asarray(params.fine_rel[band], dtype=float)
+    ratio = target / params.frequency(band, MID_CODE, vc)
+    if not rel[0] <= ratio <= rel[-1]:
+        return None
+    return int(np.argmin(np.abs(rel - ratio)))
+
+
+def choose_band(params, target):
+    """Band whose fine code for the target at the middle tap lies nearest mid-code."""
+    mid = params.vc_of_share(params.window_shares[TAP_MID])
+    best = None
+    for band in range(len(params.band_freq)):
+        fine = fine_for(params, band, target, mid)
+        if fine is None:
+            continue
+        distance = abs(fine - MID_CODE)
+        if best is None or distance < best[2]:
+            best = (band, fine, distance)
+    if best is None:
+        raise ValueError(f"no band reaches {target / 1e6:.1f} MHz with the fine range at the middle tap")
+    return best[0], best[1]
+
+
+def loop_for(params, band, fine, vc, ratio, trim, pump=1.0):
+    return Loop(icp=params.icp[trim] * pump, kvco=gain(params, band, fine, vc), ratio=ratio,
+                r1=params.r1, c1=params.c1, c2=params.c2,
+                follower_pole_hz=params.follower_pole_hz, ring_filter_pole_hz=params.ring_filter_pole_hz,
+                f_ref=params.f_ref, feedback_delay_s=params.feedback_delay_s,
+                pump_far_share=params.pump_far_share, pump_knee_s=params.pump_knee_s)
+
+
+def calibrate(params, point, trim_code):
+    """Band, centred fine code and trim for one operating point, with its loop at the middle tap."""
+    ratio = params.ratios[point]
+    target = ratio * params.f_ref
+    band, fine = choose_band(params, target)
+    delta = gain_delta(params, band, ratio)
+    trim = int(trim_code(delta))
+    vc = params.vc_of_share(params.window_shares[TAP_MID])
+    loop = loop_for(params, band, fine, vc, ratio, trim)
+    return Mode(point=point, ratio=ratio, target_hz=target, band=band, fine=fine, delta=delta, trim=trim,
+                vc=vc, kvco=loop.kvco, bandwidth_hz=loop.bandwidth_hz(), phase_margin_deg=loop.phase_margin_deg())
+
+
+def mode_table(params, trim_code):
+    return [calibrate(params, point, trim_code) for point in range(len(params.ratios))]
+
+
+# trim rule
+
+def planned_trim_table(params=None, target_hz=TARGET_BANDWIDTH_HZ, ratio=12):
+    """Delta at which each trim code gives the target bandwidth, from the plan's loop.
+
+    Stands in for the logic's own table. The tuning curve is taken as straight over
+    the inner window, so delta follows the gain directly.
+    """
+    params = params or LoopParams()
+    span = params.vc_of_share(params.window_shares[TAP_HI]) - params.vc_of_share(params.window_shares[TAP_LO])
+    deltas = []
+    for trim in range(len(params.icp)):
+        def bandwidth(kvco):
+            return Loop(icp=params.icp[trim], kvco=kvco, ratio=ratio, r1=params.r1, c1=params.c1,
+                        c2=params.c2, follower_pole_hz=params.follower_pole_hz,
+                        ring_filter_pole_hz=params.ring_filter_pole_hz, f_ref=params.f_ref,
+                        feedback_delay_s=params.feedback_delay_s).bandwidth_hz()
+        low, high = 10e6, 5e9
+        for _ in range(60):
+            middle = np.sqrt(low * high)
+            low, high = (middle, high) if bandwidth(middle) < target_hz else (low, middle)
+        kvco = np.sqrt(low * high)
+        deltas.append(CALIBRATION_CYCLES * kvco * span / (ratio * params.f_ref))
+    return deltas
+
+
+def nearest_trim_rule(deltas):
+    """Trim code whose aimed delta is nearest on a log scale."""
+    aimed = np.log(np.asarray(deltas, dtype=float))
+
+    def trim_code(delta):
+        if delta <= 0:
+            raise ValueError(f"gain measurement gave delta {delta}")
+        return int(np.argmin(np.abs(aimed - np.log(delta))))
+    return trim_code
+
+
+def trim_rule():
+    """The logic's trim rule where its table exists, else the planned stand-in, and which one."""
+    try:
+        from . import trim
+        trim.load_table()
+        return trim.trim_code, "logic table"
+    except (ImportError, FileNotFoundError, OSError):
+        return nearest_trim_rule(planned_trim_table()), "planned stand-in"

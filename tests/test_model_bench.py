@@ -1,0 +1,274 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches" / "model"))
+import loop_params  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+# header at another temperature
+
+def test_temperature_line_is_replaced():
+    text = "* typical\n.include models.spice\n.temp 27\n.param vdd=1.8\n"
+    out = loop_params.header_at(text, -40)
+    assert ".temp 27" not in out
+    assert out.count(".temp") == 1
+    assert out.strip().endswith(".temp -40")
+    assert ".param vdd=1.8" in out
+
+
+def test_temperature_in_an_option_line_is_removed():
+    text = ".options temp=125 reltol=1e-4\n.option TEMP = 125\n"
+    out = loop_params.header_at(text, 27)
+    assert "125" not in out
+    assert "reltol=1e-4" in out
+    assert out.strip().endswith(".temp 27")
+
+
+def test_header_without_temperature_gets_one():
+    assert loop_params.header_at(".param vdd=1.71\n", 125).strip().splitlines()[-1] == ".temp 125"
+
+
+# netlist ports
+
+NETLIST = """* two cells
+.subckt charge_pump up upb dn dnb vc ib_pump trim0
++ trim1 trim2 vdd vss
+M1 a b c d nmos
+.ends charge_pump
+.subckt other a b params: w=1
+.ends other
+"""
+
+
+def test_ports_follow_continuation_lines():
+    assert loop_params.subckt_ports(NETLIST, "charge_pump") == [
+        "up", "upb", "dn", "dnb", "vc", "ib_pump", "trim0", "trim1", "trim2", "vdd", "vss"]
+
+
+def test_missing_subcircuit_fails():
+    with pytest.raises(ValueError):
+        loop_params.subckt_ports(NETLIST, "charge")
+
+
+def test_instance_names_every_port_in_order():
+    line = loop_params.instance("Xp", "other", ["a", "b"], {"b": "net2", "a": 0})
+    assert line == "Xp 0 net2 other"
+    with pytest.raises(ValueError):
+        loop_params.instance("Xp", "other", ["a", "b"], {"a": 0})
+
+
+@pytest.mark.parametrize("ports, count", [(["trim1", "x", "trim0"], 2), (["trim0", "trim2", "trim1"], 3)])
+def test_trim_pins_in_bit_order(ports, count):
+    pins = loop_params.trim_pins(ports)
+    assert pins == [f"trim{k}" for k in range(count)]
+
+
+@pytest.mark.parametrize("ports", [["trim0", "trim2"], ["vc", "vdd"]])
+def test_trim_pins_with_a_gap_or_none_fail(ports):
+    with pytest.raises(ValueError):
+        loop_params.trim_pins(ports)
+
+
+def test_top_level_wire_load_on_vc_is_found():
+    assert loop_params.vc_wire_load().endswith("f")
+
+
+# pump charge against offset
+
+def synthetic_charge(offsets, icp=19.3e-6, share=0.83, knee=110e-12, crossing=-20e-12):
+    x = np.asarray(offsets) - crossing
+    return icp * (share * x + (1 - share) * knee * np.tanh(x / knee))
+
+
+OFFSETS = np.array([-1000, -300, -50, 50, 300, 1000]) * 1e-12
+
+
+def test_charge_shape_recovers_a_known_pump():
+    charges = synthetic_charge(OFFSETS)
+    shape = loop_params.charge_shape(OFFSETS, charges)
+    secant = (charges[3] - charges[2]) / 100e-12
+    assert shape["icp"] == pytest.approx(secant, rel=1e-12)
+    assert shape["icp"] == pytest.approx(19.3e-6, rel=0.03)
+    assert shape["far_share"] == pytest.approx(0.83, abs=0.02)
+    assert shape["knee_s"] == pytest.approx(110e-12, rel=0.15)
+    # linear between -50 and +50 ps, so the crossing is read within a picosecond
+    assert shape["zero_crossing_s"] == pytest.approx(-20e-12, abs=1e-12)
+
+
+def test_charge_shape_does_not_depend_on_order():
+    charges = synthetic_charge(OFFSETS)
+    order = [5, 0, 3, 1, 4, 2]
+    a = loop_params.charge_shape(OFFSETS, charges)
+    b = loop_params.charge_shape(OFFSETS[order], charges[order])
+    assert a == pytest.approx(b)
+
+
+def test_twice_the_pump_reads_twice_the_slope():
+    a = loop_params.charge_shape(OFFSETS, synthetic_charge(OFFSETS))
+    b = loop_params.charge_shape(OFFSETS, synthetic_charge(OFFSETS, icp=38.6e-6))
+    assert b["icp"] == pytest.approx(2 * a["icp"], rel=1e-9)
+
+
+def test_charge_with_the_wrong_sign_fails():
+    with pytest.raises(ValueError):
+        loop_params.charge_shape(OFFSETS, -synthetic_charge(OFFSETS))
+
+
+def test_charge_on_one_side_only_fails():
+    offsets = np.array([50, 100, 300, 1000]) * 1e-12
+    with pytest.raises(ValueError):
+        loop_params.charge_shape(offsets, synthetic_charge(offsets, crossing=0))
+
+
+def test_ripple_is_interpolated_at_the_crossing():
+    ripple = loop_params.ripple_at([-50e-12, 50e-12, 300e-12], [-1e-7 + 1e-8j, 1e-7, 5e-7], 0.0)
+    assert ripple == pytest.approx(0.5e-8j)
+    with pytest.raises(ValueError):
+        loop_params.ripple_at([-50e-12, 50e-12], [0, 1], 80e-12)
+
+
+# vc node
+
+def test_half_power_of_one_pole():
+    f = np.logspace(4, 9, 201)
+    response = np.abs(1 / (1 + 1j * f / 20e6))
+    assert loop_params.half_power(f, response) == pytest.approx(20e6, rel=0.01)
+    with pytest.raises(ValueError):
+        loop_params.half_power(f, np.ones_like(f))
+
+
+def test_vc_node_figures_from_known_parts():
+    f = np.logspace(4, 9, 201)
+    w = 2 * np.pi * f
+    r1, c1, c2, load = 18e3, 36.4e-12, 1.93e-12, 0.45e-12
+    filter_y = 1j * w * c2 + 1 / (r1 + 1 / (1j * w * c1))
+    load_y = 1j * w * load + 1e-9
+    follower = np.abs(1 / (1 + 1j * f / 110e6))
+    ring = follower * np.abs(1 / (1 + 1j * f / 22e6))
+    data = {"filter_re": filter_y.real, "filter_im": filter_y.imag, "load_re": load_y.real,
+            "load_im": load_y.imag, "follower": follower, "ring": ring}
+    out = loop_params.vc_node_figures(f, data)
+    assert out["r1"] == pytest.approx(r1, rel=1e-3)
+    assert out["c1"] == pytest.approx(c1, rel=1e-3)
+    assert out["c2"] == pytest.approx(c2, rel=1e-3)
+    assert out["vc_load_f"] == pytest.approx(load, rel=1e-6)
+    assert out["follower_pole_hz"] == pytest.approx(110e6, rel=0.01)
+    assert out["ring_filter_pole_hz"] == pytest.approx(22e6, rel=0.01)
+
+
+def test_inductive_load_on_vc_fails():
+    f = np.logspace(4, 9, 201)
+    w = 2 * np.pi * f
+    filter_y = 1j * w * 2e-12 + 1 / (18e3 + 1 / (1j * w * 36e-12))
+    data = {"filter_re": filter_y.real, "filter_im": filter_y.imag, "load_re": np.zeros_like(f),
+            "load_im": -w * 1e-12, "follower": np.abs(1 / (1 + 1j * f / 1e8)),
+            "ring": np.abs(1 / (1 + 1j * f / 1e8)) * np.abs(1 / (1 + 1j * f / 2e7))}
+    with pytest.raises(ValueError):
+        loop_params.vc_node_figures(f, data)
+
+
+def test_garbled_ac_table_fails():
+    with pytest.raises(ValueError):
+        loop_params.bias_measure.read_table(CASES / "bias_table_ragged.txt")
+    with pytest.raises(ValueError):
+        loop_params.bias_measure.read_table(CASES / "no_such_table.txt")
+
+
+# the bench's summary of the logic's scenarios
+
+def fake_runner(monkeypatch, outcomes):
+    import types
+    calls = []
+
+    def run(scenario, params_json, out_json, workdir, options=None):
+        calls.append((scenario, options))
+        key = scenario + ("_" + options["direction"] if options else "")
+        return outcomes[key]
+    module = types.ModuleType("model.closed_loop")
+    module.run = run
+    monkeypatch.setitem(sys.modules, "model.closed_loop", module)
+    import model
+    monkeypatch.setattr(model, "closed_loop", module, raising=False)
+    return calls
+
+
+def ramp(direction, unlocks, peak):
+    return {"direction": direction, "band_planned": 4, "residual_planned": 0.01, "ramp_unlocks": unlocks,
+            "peak_error_ps": peak, "cal_fail": False, "lock_at_end": True, "fine_first": 500,
+            "fine_last": 520, "cpu_s": 1.0, "cpu_s_total": 1.0}
+
+
+@pytest.mark.parametrize("up, down", [((0, 80.0), (1, 130.0)), ((1, 130.0), (0, 80.0))])
+def test_closed_loop_summary_takes_the_worst_ramp_either_way(monkeypatch, tmp_path, up, down):
+    import run as bench_run
+    calls = fake_runner(monkeypatch, {
+        "cold_start": {"calibrated_points": 3},
+        "ramp_up": ramp("up", *up), "ramp_down": ramp("down", *down),
+        "relock": {"relock_us": 2.5, "changes": [{"from": 0, "to": 1, "relock_us": 2.5, "peak_error_ps": 900}]}})
+    summary = bench_run.closed_loop(tmp_path / "loop_params.json", tmp_path)
+    assert summary["calibrated_points"] == 3
+    assert summary["ramp_unlocks"] == 1
+    assert summary["ramp_peak_error_ps"] == 130.0
+    assert summary["relock_us"] == 2.5
+    assert [c[0] for c in calls] == ["cold_start", "ramp", "ramp", "relock"]
+
+
+def test_ramp_that_never_locked_gives_no_figure(monkeypatch, tmp_path):
+    import run as bench_run
+    fake_runner(monkeypatch, {
+        "cold_start": {"calibrated_points": 2},
+        "ramp_up": ramp("up", None, None), "ramp_down": ramp("down", 0, 50.0),
+        "relock": {"relock_us": 1.0, "changes": []}})
+    summary = bench_run.closed_loop(tmp_path / "loop_params.json", tmp_path)
+    assert summary["ramp_unlocks"] is None and summary["ramp_peak_error_ps"] is None
+
+
+def test_scenario_failure_is_not_swallowed(monkeypatch, tmp_path):
+    import types
+    import run as bench_run
+
+    def run(*args, **kwargs):
+        raise RuntimeError("simulation failed")
+    module = types.ModuleType("model.closed_loop")
+    module.run = run
+    monkeypatch.setitem(sys.modules, "model.closed_loop", module)
+    import model
+    monkeypatch.setattr(model, "closed_loop", module, raising=False)
+    with pytest.raises(RuntimeError):
+        bench_run.closed_loop(tmp_path / "loop_params.json", tmp_path)
+
+
+def block_report():
+    return {
+        "tuning": {"vc_grid": [0.9, 1.0, 1.15, 1.3, 1.4], "band_freq": [[5e8, 5.4e8, 6e8, 6.5e8, 6.8e8]] * 8},
+        "fine": {"fine_rel": [[1.0] * 1024] * 8},
+        "fine_steps": {"dac_tau_s": 0.0, "fine_jump_s": {}},
+        "drift": {"drift_cold": [0.9] * 8, "drift_hot": [1.1] * 8},
+        "pump": {"icp": [1e-5 * (7 + k) / 16 for k in range(8)], "zero_crossing_s": -4e-12, "far_share": 0.83,
+                 "knee_s": 90e-12, "ripple_share": 0.005},
+        "vc_node": {"r1": 18e3, "c1": 36e-12, "c2": 1.9e-12, "vc_load_f": 0.5e-12, "follower_pole_hz": 1e8,
+                    "ring_filter_pole_hz": 2e7},
+        "delays": {"feedback_delay_s": 550e-12, "ref_buffer_delay_s": 549e-12},
+    }
+
+
+def test_assembled_parameters_carry_the_load_in_c2_and_name_the_stand_ins():
+    params = loop_params.assemble("slow", block_report())
+    assert params.c2 == pytest.approx(2.4e-12)
+    assert params.vc_load_f == pytest.approx(0.5e-12)
+    assert params.vdd == pytest.approx(1.71) and params.temp == 125
+    assert params.pump_offset_s == pytest.approx(-4e-12)
+    assert "fine_rel" in params.sources
+
+
+def test_report_missing_a_block_fails():
+    report = block_report()
+    del report["vc_node"]
+    with pytest.raises(KeyError):
+        loop_params.assemble("typical", report)
