@@ -102,17 +102,22 @@ def loop_for(params, band, fine, vc, ratio, trim, pump=1.0):
                 pump_far_share=params.pump_far_share, pump_knee_s=params.pump_knee_s)
 
 
-def calibrate(params, point, trim_code):
-    """Band, centred fine code and trim for one operating point, with its loop at the middle tap."""
+def mode_at(params, point, band, fine, trim):
+    """One operating point with given codes, its loop at the middle tap."""
     ratio = params.ratios[point]
-    target = ratio * params.f_ref
-    band, fine = choose_band(params, target)
-    delta = gain_delta(params, band, ratio)
-    trim = int(trim_code(delta))
     vc = params.vc_of_share(params.window_shares[TAP_MID])
     loop = loop_for(params, band, fine, vc, ratio, trim)
-    return Mode(point=point, ratio=ratio, target_hz=target, band=band, fine=fine, delta=delta, trim=trim,
-                vc=vc, kvco=loop.kvco, bandwidth_hz=loop.bandwidth_hz(), phase_margin_deg=loop.phase_margin_deg())
+    return Mode(point=point, ratio=ratio, target_hz=ratio * params.f_ref, band=band, fine=fine,
+                delta=gain_delta(params, band, ratio), trim=trim, vc=vc, kvco=loop.kvco,
+                bandwidth_hz=loop.bandwidth_hz(), phase_margin_deg=loop.phase_margin_deg())
+
+
+def calibrate(params, point, trim_code):
+    """Band, centred fine code and trim for one operating point, as calibration would set them."""
+    ratio = params.ratios[point]
+    band, fine = choose_band(params, ratio * params.f_ref)
+    trim = int(trim_code(gain_delta(params, band, ratio)))
+    return mode_at(params, point, band, fine, trim)
 
 
 def mode_table(params, trim_code):

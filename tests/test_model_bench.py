@@ -207,8 +207,10 @@ def ramp(direction, unlocks, peak):
 @pytest.mark.parametrize("up, down", [((0, 80.0), (1, 130.0)), ((1, 130.0), (0, 80.0))])
 def test_closed_loop_summary_takes_the_worst_ramp_either_way(monkeypatch, tmp_path, up, down):
     import run as bench_run
+    codes = [{"band": 1, "fine": 463, "trim": 2}, {"band": 2, "fine": 640, "trim": 3}, {"band": 4, "fine": 593, "trim": 2}]
     calls = fake_runner(monkeypatch, {
-        "cold_start": {"calibrated_points": 3},
+        "cold_start": {"calibrated_points": 3, "runs": [{"locked": True, "stored": codes},
+                                                        {"locked": False, "stored": None}]},
         "ramp_up": ramp("up", *up), "ramp_down": ramp("down", *down),
         "relock": {"relock_us": 2.5, "changes": [{"from": 0, "to": 1, "relock_us": 2.5, "peak_error_ps": 900}]}})
     summary = bench_run.closed_loop(tmp_path / "loop_params.json", tmp_path)
@@ -216,6 +218,7 @@ def test_closed_loop_summary_takes_the_worst_ramp_either_way(monkeypatch, tmp_pa
     assert summary["ramp_unlocks"] == 1
     assert summary["ramp_peak_error_ps"] == 130.0
     assert summary["relock_us"] == 2.5
+    assert summary["stored"] == codes
     assert [c[0] for c in calls] == ["cold_start", "ramp", "ramp", "relock"]
 
 
@@ -272,3 +275,32 @@ def test_report_missing_a_block_fails():
     del report["vc_node"]
     with pytest.raises(KeyError):
         loop_params.assemble("typical", report)
+
+
+# datasheet
+
+def test_datasheet_marks_a_miss_on_either_side():
+    import datasheet
+    row = {"min": 1.5, "max": 2.5, "unit": "MHz"}
+    assert datasheet.cell(2.531, "{:.3f}", row) == "**2.531** (misses)"
+    assert datasheet.cell(1.499, "{:.3f}", row) == "**1.499** (misses)"
+    assert datasheet.cell(2.0, "{:.3f}", row) == "2.000"
+    assert datasheet.cell(None, "{:.3f}", row) == "not given"
+    assert datasheet.limit_text({"max": 4, "unit": "us"}) == "≤ 4 µs"
+
+
+def test_datasheet_names_the_corner_end_of_the_drift():
+    import datasheet
+    from model.params import LoopParams
+    params = LoopParams(temp=125.0, drift_cold=[0.7] * 8, drift_hot=[1.0] * 8)
+    assert datasheet.drift_text(params) == "-30.0, corner"
+
+
+def test_stand_ins_drop_the_pump_once_its_bench_gives_every_code():
+    report = block_report()
+    assert "icp" in loop_params.stand_ins(report)
+    report["pump"]["icp_source"] = "pump bench"
+    report["pump"]["leak_a"] = [1e-10, -3e-9, 2e-9]
+    names = loop_params.stand_ins(report)
+    assert "icp" not in names and "pump_leak_a" not in names and "fine_rel" in names
+    assert loop_params.assemble("typical", report).pump_leak_a == pytest.approx(-3e-9)

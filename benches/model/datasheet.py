@@ -30,14 +30,22 @@ def limits():
     return {row["name"]: row for row in rows}
 
 
+UNITS = {"deg": "°", "us": "µs"}
+
+
 def limit_text(row):
     parts = []
     if "min" in row:
         parts.append(f"≥ {row['min']:g}")
     if "max" in row:
         parts.append(f"≤ {row['max']:g}")
-    text = " and ".join(parts) + (f" {row['unit']}" if "unit" in row else "")
+    unit = UNITS.get(row.get("unit", ""), row.get("unit", ""))
+    text = " and ".join(parts) + (f" {unit}" if unit else "")
     return text + (" (stretch)" if row.get("stretch") else "")
+
+
+def misses(row, value):
+    return value is not None and ("min" in row and value < row["min"] or "max" in row and value > row["max"])
 
 
 def figure(results, name):
@@ -50,8 +58,18 @@ def figure(results, name):
     return None if loop is None else loop.get(name)
 
 
-def cell(value, form):
-    return "not given" if value is None else form.format(value)
+def cell(value, form, row=None):
+    if value is None:
+        return "not given"
+    text = form.format(value)
+    return f"**{text}** (misses)" if row is not None and misses(row, value) else text
+
+
+def drift_text(params):
+    ends = []
+    for temp, share in ((-40.0, params.drift_cold[0]), (125.0, params.drift_hot[0])):
+        ends.append("corner" if temp == params.temp else f"{(share - 1) * 100:+.1f}")
+    return ", ".join(ends)
 
 
 def write(results_dir, out):
@@ -80,22 +98,39 @@ def write(results_dir, out):
     lines += ["", "## Loop figures", "",
               "| Figure | Limit | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
     for row_name, name, text, form in MODEL_ROWS:
-        values = [cell(figure(runs[c][0], name), form) for c in CORNERS]
+        values = [cell(figure(runs[c][0], name), form, rows[row_name]) for c in CORNERS]
         lines.append(f"| {text} | {limit_text(rows[row_name])} | " + " | ".join(values) + " |")
 
-    lines += ["", "The bandwidth and margin rows hold in every case below, which the model bench also prints "
-              "under the same names.", "",
+    lines += ["", "The model bench prints the bandwidth and margin of each case below under the same names, so "
+              "each case is held to the same rows.", "",
               "| Case at 600 MHz | " + " | ".join(f"{c} bandwidth (MHz), margin (°)" for c in CORNERS) + " |",
               "|---|" + "---|" * len(CORNERS)]
     for k, case in enumerate(runs["typical"][0]["cases"]):
-        values = [f"{runs[c][0]['cases'][k]['loop_bw_mhz']:.3f}, {runs[c][0]['cases'][k]['phase_margin_deg']:.1f}"
-                  for c in CORNERS]
+        values = [cell(runs[c][0]["cases"][k]["loop_bw_mhz"], "{:.3f}", rows["loop_bandwidth"]) + ", "
+                  + cell(runs[c][0]["cases"][k]["phase_margin_deg"], "{:.1f}", rows["phase_margin"]) for c in CORNERS]
         lines.append(f"| {case['case']} | " + " | ".join(values) + " |")
 
+    if all(runs[c][0].get("closed_loop") for c in CORNERS):
+        lines += ["", "The ramps start in lock at one end of the temperature range, from the band residual that "
+                  "the logic's scenario takes as the worst for that direction, and relock covers the six changes "
+                  "of operating point.", "",
+                  "| Corner | Ramp | Start band, residual (%) | Losses of lock | Peak error (ps) | Fine code, start to end "
+                  "| cal_fail |", "|---|---|---|---|---|---|---|"]
+        for corner in CORNERS:
+            for ramp in runs[corner][0]["closed_loop"]["ramps"]:
+                lines.append(f"| {corner} | {ramp['direction']} | {ramp['band_planned']}, "
+                             f"{ramp['residual_planned'] * 100:+.2f} | {ramp['ramp_unlocks']} | "
+                             f"{ramp['peak_error_ps']:.1f} | {ramp['fine_first']} to {ramp['fine_last']} | "
+                             f"{'yes' if ramp['cal_fail'] else 'no'} |")
+
+    rule = {"logic table": "the logic's table", "planned stand-in": "a table aimed at 2.0 MHz with the plan's "
+            "pump and filter, standing in for the logic's own"}.get(runs["typical"][0]["trim_rule"],
+                                                                    runs["typical"][0]["trim_rule"])
     lines += ["", "## Mode table", "",
-              "Band and fine code from the band search and fine centring, trim from the gain count delta "
-              f"(trim rule: {runs['typical'][0]['trim_rule']}), with the oscillator gain and loop at the "
-              "middle tap.", "",
+              "Each operating point takes the band whose fine code for its frequency at the middle tap lies "
+              "nearest mid-code, and that fine code. The trim code comes from the gain count delta (feedback "
+              f"edges over 512 reference cycles at tap_hi less those at tap_lo) by {rule}. Gain and loop are "
+              "those at the middle tap with these codes.", "",
               "| Corner | Point | Output (MHz) | Band | Fine | Delta | Trim | Kvco (MHz/V) | Bandwidth (MHz) | "
               "Margin (°) |", "|---|---|---|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
@@ -121,8 +156,7 @@ def write(results_dir, out):
         ("ref_buffer delay (ps)", lambda p, b: f"{p.ref_buffer_delay_s * 1e12:.0f}"),
         ("Band holding 600 MHz, its frequency at the middle tap (MHz)",
          lambda p, b: f"{b['tuning']['measured_band']}, {b['tuning']['middles'][b['tuning']['measured_band']] / 1e6:.1f}"),
-        ("Band drift to -40 °C and to 125 °C (%)",
-         lambda p, b: f"{(p.drift_cold[0] - 1) * 100:+.1f}, {(p.drift_hot[0] - 1) * 100:+.1f}"),
+        ("Band drift to -40 °C and to 125 °C (%)", lambda p, b: drift_text(p)),
     ]
     for text, value in block_rows:
         lines.append(f"| {text} | " + " | ".join(value(runs[c][1], runs[c][2]) for c in CORNERS) + " |")

@@ -308,12 +308,25 @@ def ripple_at(offsets, ripples, crossing):
     raise ValueError("zero crossing lies outside the measured offsets")
 
 
+def pump_bench_slopes(blocks, pool):
+    """The pump bench's slope near zero offset for every trim code, or None where it is not in the tree.
+
+    It takes one slot of the pool and runs its own decks one at a time there, so
+    that the pool's limit on ngspice runs holds.
+    """
+    try:
+        import gain as pump_gain
+    except ImportError:
+        return None
+    return pump_gain.pump_figures(blocks.workdir / "pump_bench", blocks.corner, 1)
+
+
 def pump(blocks, pool):
     """Pump charge slope for every trim code, its shape, zero crossing and lock ripple.
 
-    Stand-in for the pump bench's slope per code: the slope is measured with
-    bias_gen feeding the pump at one code and scaled to the others by the trim's
-    (7 + k)/16 of ib_pump.
+    The slope per code is the pump bench's where it is in the tree. Otherwise it
+    stands in: the slope measured here at one code, with bias_gen feeding the
+    pump, scaled to the others by the trim's (7 + k)/16 of ib_pump.
     """
     pins = trim_pins(blocks.ports("charge_pump"))
     if len(pins) == 3:
@@ -323,17 +336,25 @@ def pump(blocks, pool):
         code, share = 1, 1.0
     else:
         raise ValueError(f"charge_pump has {len(pins)} trim pins")
+    bench = pool.submit(pump_bench_slopes, blocks, pool)
     runs = list(pool.map(lambda x: pump_run(blocks, x, pins, code), PUMP_OFFSETS_PS))
     offsets = [r["offset_s"] for r in runs]
     shape = charge_shape(offsets, [r["charge_c"] for r in runs])
     ripple = abs(ripple_at(offsets, [r["ripple"] for r in runs], shape["zero_crossing_s"]))
     result = dict(shape)
     result["slope"] = result.pop("icp")
-    per_unit = result["slope"] / share
-    result.update({"icp": [per_unit * (7 + k) / 16 for k in range(8)], "measured_code": code,
-                   "measured_share": share, "trim_bits": len(pins), "ripple_a": ripple,
+    result.update({"measured_code": code, "measured_share": share, "trim_bits": len(pins), "ripple_a": ripple,
                    "ripple_share": ripple / result["slope"],
                    "charges": {f"{r['offset_s'] * 1e12:+.0f}": r["charge_c"] for r in runs}})
+    figures = bench.result()
+    if figures is None:
+        result["icp"] = [result["slope"] / share * (7 + k) / 16 for k in range(8)]
+        result["icp_source"] = "scaled"
+    else:
+        result["icp"] = [float(i) for i in figures.icp]
+        result["icp_source"] = "pump bench"
+        result["leak_a"] = [float(i) for i in figures.leak_a]
+        result["bench_offset_s"] = [float(x) for x in figures.offset_s]
     return result
 
 
@@ -526,5 +547,15 @@ def assemble(corner, report):
         ring_filter_pole_hz=report["vc_node"]["ring_filter_pole_hz"],
         feedback_delay_s=report["delays"]["feedback_delay_s"],
         ref_buffer_delay_s=report["delays"]["ref_buffer_delay_s"],
-        sources=dict(STAND_INS))
+        sources=stand_ins(report))
+    if report["pump"].get("leak_a"):
+        params.pump_leak_a = max(report["pump"]["leak_a"], key=abs)
     return params
+
+
+def stand_ins(report):
+    """The stand-ins that this report's parameters rest on."""
+    names = dict(STAND_INS)
+    if report["pump"].get("icp_source") == "pump bench":
+        del names["icp"], names["pump_leak_a"]
+    return names

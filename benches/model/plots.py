@@ -18,6 +18,7 @@ from model.loop import continuous_step, phase_step  # noqa: E402
 from model.params import LoopParams  # noqa: E402
 
 CORNERS = ("typical", "slow", "fast")
+COLOURS = {"typical": "C0", "slow": "C1", "fast": "C2"}
 OPERATING_POINT = 2
 
 
@@ -34,9 +35,11 @@ def loop_plot(loops, out):
     f = np.logspace(4, np.log10(25e6), 400)
     figure, (gain, phase) = plt.subplots(2, 1, figsize=(7, 6), sharex=True)
     for corner, loop in loops.items():
-        gain.semilogx(f, 20 * np.log10(np.abs(loop.open_loop(f))), label=f"{corner} open loop")
-        gain.semilogx(f, 20 * np.log10(np.abs(loop.closed_loop(f))), "--", label=f"{corner} closed loop")
-        phase.semilogx(f, loop.open_loop_phase_deg(f), label=corner)
+        colour = COLOURS[corner]
+        gain.semilogx(f, 20 * np.log10(np.abs(loop.open_loop(f))), color=colour, label=f"{corner} open loop")
+        gain.semilogx(f, 20 * np.log10(np.abs(loop.closed_loop(f))), "--", color=colour,
+                      label=f"{corner} closed loop")
+        phase.semilogx(f, loop.open_loop_phase_deg(f), color=colour, label=corner)
     gain.axhline(-3, color="grey", lw=0.5)
     gain.set_ylabel("gain (dB)")
     gain.set_ylim(-40, 60)
@@ -55,8 +58,10 @@ def step_plot(loops, out):
     figure, axis = plt.subplots(figsize=(7, 4))
     for corner, loop in loops.items():
         times, offsets = phase_step(loop, 1e-9, 150)
-        axis.plot(times * 1e6, offsets * 1e12, ".-", ms=3, label=f"{corner}, reference cycles")
-        axis.plot(times * 1e6, continuous_step(loop, 1e-9, times) * 1e12, ":", label=f"{corner}, continuous")
+        colour = COLOURS[corner]
+        axis.plot(times * 1e6, offsets * 1e12, ".-", ms=3, color=colour, label=f"{corner}, reference cycles")
+        axis.plot(times * 1e6, continuous_step(loop, 1e-9, times) * 1e12, ":", color=colour,
+                  label=f"{corner}, continuous")
     axis.axhline(0, color="grey", lw=0.5)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("feedback minus reference edge (ps)")

@@ -71,8 +71,10 @@ def closed_loop(params_json, workdir):
     ramps = [runs["ramp_up"], runs["ramp_down"]]
     unlocks = [r["ramp_unlocks"] for r in ramps]
     peaks = [r["peak_error_ps"] for r in ramps]
+    stored = [r.get("stored") for r in runs["cold_start"].get("runs", []) if r.get("locked")]
     summary = {
         "calibrated_points": runs["cold_start"]["calibrated_points"],
+        "stored": stored[-1] if stored else None,
         "ramp_unlocks": None if None in unlocks else sum(unlocks),
         "ramp_peak_error_ps": None if None in peaks else max(peaks),
         "relock_us": runs["relock"]["relock_us"],
@@ -87,21 +89,31 @@ def closed_loop(params_json, workdir):
 
 
 def evaluate(params, workdir, trim_code=None):
-    """Every model figure of one corner's parameters."""
+    """Every model figure of one corner's parameters.
+
+    The mode table takes the codes that the logic stored in its cold start where
+    its closed loop ran, and the model's own calibration otherwise.
+    """
     rule_name = "given"
     if trim_code is None:
         trim_code, rule_name = modes.trim_rule()
-    table = modes.mode_table(params, trim_code)
+    loop = closed_loop(Path(workdir) / "loop_params.json", workdir)
+    if loop is not None and loop.get("stored"):
+        table = [modes.mode_at(params, point, code["band"], code["fine"], code["trim"])
+                 for point, code in enumerate(loop["stored"])]
+        codes_from = "logic cold start"
+    else:
+        table = modes.mode_table(params, trim_code)
+        codes_from = "model calibration"
     mode = table[OPERATING_POINT]
-    results = {"corner": params.corner, "trim_rule": rule_name, "modes": [m.as_dict() for m in table],
-               "cases": loop_cases(params, mode), "ref_spur_dbc": reference_spur(params, mode),
-               "jitter_rms_ps": jitter(params, mode),
-               "closed_loop": closed_loop(Path(workdir) / "loop_params.json", workdir)}
-    return results
+    return {"corner": params.corner, "trim_rule": rule_name, "codes_from": codes_from,
+            "modes": [m.as_dict() for m in table], "cases": loop_cases(params, mode),
+            "ref_spur_dbc": reference_spur(params, mode), "jitter_rms_ps": jitter(params, mode),
+            "closed_loop": loop}
 
 
 def print_figures(results, params, report):
-    print(f"# trim rule: {results['trim_rule']}")
+    print(f"# trim rule: {results['trim_rule']}; codes from the {results['codes_from']}")
     for case in results["cases"]:
         print(f"# 600 MHz loop, {case['case']}: vc {case['vc']:.4f} V, Kvco {case['kvco_mhz_per_v']:.1f} MHz/V, "
               f"crossover {case['crossover_mhz']:.3f} MHz, peaking {case['peaking_db']:.2f} dB")
