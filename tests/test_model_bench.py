@@ -304,3 +304,13 @@ def test_stand_ins_drop_the_pump_once_its_bench_gives_every_code():
     names = loop_params.stand_ins(report)
     assert "icp" not in names and "pump_leak_a" not in names and "fine_rel" in names
     assert loop_params.assemble("typical", report).pump_leak_a == pytest.approx(-3e-9)
+
+
+def test_breakpoint_grid_covers_each_pulse_whichever_edge_comes_first():
+    for offset in (-1e-9, 1e-9):
+        text = loop_params.grid_pwl([5e-9, 25e-9], offset)
+        times = np.array([float(t) for t in text.split()[0::2]])
+        inside = times[(times > 20e-9)]
+        assert inside[0] == pytest.approx(25e-9 + min(0, offset) - 0.3e-9)
+        assert inside[-1] == pytest.approx(25e-9 + max(0, offset) + 1.3e-9 - 5e-12, abs=1e-15)
+        assert np.allclose(np.diff(inside), 5e-12)

@@ -33,7 +33,12 @@ MID_SHARE = 0.64
 STEPS_PER_CYCLE = 100
 TEMPERATURE_ENDS = (-40.0, 125.0)
 PUMP_OFFSETS_PS = (-1000, -300, -50, 50, 300, 1000)
-PUMP_STEP = 2e-12
+# Time points every 5 ps from 0.3 ns before each pair of edges to 1.3 ns after it, and
+# at most 50 ps apart elsewhere. The pump bench found the slope near zero offset within
+# 0.2 % of a fixed 1 ps step that way, at a fifth of the CPU time of a 2 ps step.
+PUMP_STEP = 5e-12
+PUMP_QUIET_STEP = 50e-12
+PUMP_FINE_WINDOW = (-0.3e-9, 1.3e-9)
 PUMP_PERIOD = 1 / F_REF
 PUMP_FIRST_EDGE = 5e-9
 # vc of the load and follower AC run, clear of the comparators' trip points
@@ -206,6 +211,18 @@ def ring_fine_steps(blocks, pool):
 
 # pump (stand-in for the pump bench's slope per trim code)
 
+def grid_pwl(edges, offset_s):
+    """A source that toggles every PUMP_STEP about each pair of ref and fb edges, for its breakpoints."""
+    points, level = ["0 0"], 0
+    for edge in edges:
+        start = edge + min(0.0, offset_s) + PUMP_FINE_WINDOW[0]
+        end = edge + max(0.0, offset_s) + PUMP_FINE_WINDOW[1]
+        for n in range(int(round((end - start) / PUMP_STEP))):
+            level = 1 - level
+            points.append(f"{start + n * PUMP_STEP:.6e} {level}")
+    return " ".join(points)
+
+
 def pump_deck(blocks, offset_ps, pins, code):
     vdd = blocks.vdd
     half = PUMP_PERIOD / 2 - 50e-12
@@ -223,6 +240,8 @@ def pump_deck(blocks, offset_ps, pins, code):
         "* reference and feedback, each through 1 kohm into a driving inverter",
         f"Vref refsrc 0 pulse({vdd} 0 {PUMP_FIRST_EDGE} 50p 50p {half} {PUMP_PERIOD})",
         f"Vfb fbsrc 0 pulse({vdd} 0 {fb_edge} 50p 50p {half} {PUMP_PERIOD})",
+        f"Vgrid grid 0 pwl({grid_pwl([PUMP_FIRST_EDGE, middle], offset_ps * 1e-12)})",
+        "Rgrid grid 0 1meg",
         "Rref refsrc refin 1k",
         "Rfb fbsrc fbin 1k",
         "XDRN ref refin 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
@@ -239,7 +258,7 @@ def pump_deck(blocks, offset_ps, pins, code):
     ])
     start, stop = middle - PUMP_PERIOD / 2, middle + PUMP_PERIOD / 2
     control = "\n".join([
-        f"tran {PUMP_STEP} {stop} 0 {PUMP_STEP}",
+        f"tran {PUMP_STEP} {stop} 0 {PUMP_QUIET_STEP}",
         f"meas tran qnet integ i(vmeter) from={start} to={stop}",
         "wrdata charge.dat i(vmeter)",
     ])
