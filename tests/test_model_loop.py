@@ -216,3 +216,32 @@ def test_higher_trim_code_corrects_faster():
     low = phase_step_response(params, 0, 1e-9, 8)
     high = phase_step_response(params, 7, 1e-9, 8)
     assert np.all(high[1:] < low[1:])
+
+
+# against the logic's reference-cycle plant
+
+def plant_step(params, band, fine, trim, vc, step, cycles):
+    from model.plant import TAP_NONE, Plant
+    plant = Plant(params, vc=vc)
+    plant.set_codes(band, fine, 2, trim, TAP_NONE, False)
+    # the divider takes a new ratio at its terminal count, so start it on 12
+    plant.divide = 12
+    f0 = params.frequency(band, fine, vc)
+    period = 1 / params.f_ref
+    # first feedback edge at the PFD step_s after the first reference edge
+    plant.phase = 12 - f0 * (period + params.ref_buffer_delay_s + step - params.feedback_delay_s)
+    for k in range(cycles + 1):
+        plant.advance((k + 1.5) * period)
+    return np.array(plant.errors)[:cycles]
+
+
+@pytest.mark.parametrize("step", [1e-9, -0.6e-9])
+def test_phase_step_agrees_with_the_logic_plant(step):
+    from model import modes
+    from model.params import MID_CODE, LoopParams
+    params = replace(LoopParams(), pump_far_share=1.0, pump_offset_s=0.0, pump_leak_a=0.0, c2=2.4e-12)
+    band, fine, trim = 5, MID_CODE, 4
+    vc = modes.vc_for(params, band, fine, 600e6)
+    expected = plant_step(params, band, fine, trim, vc, step, 40)
+    _, offsets = phase_step(modes.loop_for(params, band, fine, vc, 12, trim), step, 40)
+    assert np.max(np.abs(offsets - expected)) < 0.1e-12

@@ -60,8 +60,10 @@ The pump turns on at the first of the two edges and off at the second, and
 the feedback edge reaches the PFD after the feedback path's delay. The pump's
 charge against offset is `icp_far·w + (icp - icp_far)·knee·tanh(w/knee)` for
 a pulse of width w, because the pump delivers about a fifth more charge per
-nanosecond near zero offset than far from it. A test compares the result with
-a 1 ps fixed-step run of the same loop (within 2 ps over 12 cycles).
+nanosecond near zero offset than far from it. Tests compare the result with
+a 1 ps fixed-step run of the same loop (within 2 ps over 12 cycles) and with
+the logic's reference-cycle plant (`model/plant.py`), which takes the pump as
+linear (within 0.1 ps over 40 cycles with a linear pump).
 
 The loop bench calls `model.loop.phase_step_response(params, trim_code,
 step_s, cycles, freq_error)`, which builds the loop that the transistor bench
