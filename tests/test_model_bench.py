@@ -312,5 +312,5 @@ def test_breakpoint_grid_covers_each_pulse_whichever_edge_comes_first():
         times = np.array([float(t) for t in text.split()[0::2]])
         inside = times[(times > 20e-9)]
         assert inside[0] == pytest.approx(25e-9 + min(0, offset) - 0.3e-9)
-        assert inside[-1] == pytest.approx(25e-9 + max(0, offset) + 1.3e-9 - 5e-12, abs=1e-15)
+        assert inside[-1] == pytest.approx(25e-9 + max(0, offset) + 2.5e-9 - 5e-12, abs=1e-15)
         assert np.allclose(np.diff(inside), 5e-12)

@@ -33,12 +33,13 @@ MID_SHARE = 0.64
 STEPS_PER_CYCLE = 100
 TEMPERATURE_ENDS = (-40.0, 125.0)
 PUMP_OFFSETS_PS = (-1000, -300, -50, 50, 300, 1000)
-# Time points every 5 ps from 0.3 ns before each pair of edges to 1.3 ns after it, and
-# at most 50 ps apart elsewhere. The pump bench found the slope near zero offset within
-# 0.2 % of a fixed 1 ps step that way, at a fifth of the CPU time of a 2 ps step.
+# Time points every 5 ps from 0.3 ns before each pair of edges to 2.5 ns after it, and
+# at most 50 ps apart elsewhere, for a fraction of the CPU time of a fixed step. At the
+# slow corner the slope within 50 ps of zero offset came out 0.6 % under a fixed 1 ps
+# step this way, and 1.6 % under it with the fine window ending 1.3 ns after the edges.
 PUMP_STEP = 5e-12
 PUMP_QUIET_STEP = 50e-12
-PUMP_FINE_WINDOW = (-0.3e-9, 1.3e-9)
+PUMP_FINE_WINDOW = (-0.3e-9, 2.5e-9)
 PUMP_PERIOD = 1 / F_REF
 PUMP_FIRST_EDGE = 5e-9
 # vc of the load and follower AC run, clear of the comparators' trip points

@@ -180,7 +180,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
     parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--workers", type=int, default=loop_params.WORKERS, choices=(1, 2, 3))
+    parser.add_argument("--workers", type=int, choices=(1, 2, 3),
+                        default=int(os.environ.get("MODEL_WORKERS", loop_params.WORKERS)),
+                        help="ngspice runs at once (default 3, or $MODEL_WORKERS)")
     parser.add_argument("--blocks", help="skip the block benches and take their figures from this blocks.json")
     args = parser.parse_args(argv)
     workdir = Path(args.workdir or f"build/model/{args.corner}")
