@@ -52,8 +52,10 @@ def figure(results, name):
     """A model figure of one corner, or None where the run gave none."""
     if name in ("loop_bw_mhz", "phase_margin_deg"):
         return results["cases"][0][name]
-    if name in ("ref_spur_dbc", "jitter_rms_ps"):
+    if name == "ref_spur_dbc":
         return results.get(name)
+    if name == "jitter_rms_ps":
+        return None if results.get("noise") is None else results["noise"]["jitter_rms_ps"]
     loop = results.get("closed_loop")
     return None if loop is None else loop.get(name)
 

@@ -93,6 +93,28 @@ def shaping_plot(loop, corner, out):
     plt.close(figure)
 
 
+def phase_noise_plot(results_dir, corner, loop, out):
+    """Closed-loop phase noise by source with the model's loop, from the noise benches' spectra."""
+    from model import noise
+    saved = Path(results_dir) / corner / "noise" / "noise_spectra.json"
+    spectra = noise.NoiseSpectra.from_json(saved)
+    closed = noise.closed_loop(spectra, loop.open_loop(spectra.offset_hz))
+    keep = (spectra.offset_hz >= 1e4) & (spectra.offset_hz <= 25e6)
+    f = spectra.offset_hz[keep]
+    figure, axis = plt.subplots(figsize=(7, 4.5))
+    for name, psd in closed.items():
+        style = {"color": "black", "lw": 2} if name == "total" else {}
+        axis.semilogx(f, noise.dbc(psd[keep]), label=name.replace("_", " "), **style)
+    axis.set_xlabel("offset frequency (Hz)")
+    axis.set_ylabel("phase noise (dBc/Hz)")
+    axis.set_ylim(-160, -60)
+    axis.set_title(f"Closed-loop phase noise by source at 600 MHz, {corner} (estimate, model loop)")
+    axis.legend(fontsize=6, ncol=2)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--results", default="build/model")
@@ -104,7 +126,12 @@ def main(argv=None):
     loop_plot(loops, out / "model_loop.png")
     step_plot(loops, out / "model_step.png")
     shaping_plot(loops["typical"], "typical", out / "model_noise_shaping.png")
-    for name in ("model_loop.png", "model_step.png", "model_noise_shaping.png"):
+    names = ["model_loop.png", "model_step.png", "model_noise_shaping.png"]
+    for corner in CORNERS:
+        if (Path(args.results) / corner / "noise" / "noise_spectra.json").is_file():
+            phase_noise_plot(args.results, corner, loops[corner], out / f"model_phase_noise_{corner}.png")
+            names.append(f"model_phase_noise_{corner}.png")
+    for name in names:
         print(out / name)
 
 

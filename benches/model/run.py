@@ -41,14 +41,34 @@ def reference_spur(params, mode):
     return spur.ref_spur_dbc(loop, params.pump_ripple_share * loop.icp)
 
 
-def jitter(params, mode):
-    """Integrated jitter from the noise model, or None where it is not on this branch."""
+def jitter(params, mode, workdir, reuse=False):
+    """Closed-loop phase noise by source and the jitter, or None where the noise model is not in the tree.
+
+    The noise benches measure every source's open-loop spectrum with the ring in
+    the mode's band and the pump at its trim code, and the model's own loop gain
+    closes the loop. With reuse, a spectrum that an earlier run of the same corner
+    saved for the same band and trim is read back instead of measured again.
+    """
     try:
+        from benches.noise import run_noise
         from model import noise
     except ImportError:
         return None
+    folder = Path(workdir) / "noise"
+    saved = folder / "noise_spectra.json"
+    spectra = None
+    if reuse and saved.is_file():
+        spectra = noise.NoiseSpectra.from_json(saved)
+        if (spectra.info.get("band"), spectra.info.get("trim_code")) != (mode.band, mode.trim):
+            spectra = None
+    if spectra is None:
+        spectra, _ = run_noise.measure(params.corner, folder, band=mode.band, trim_code=mode.trim)
+        spectra.to_json(saved)
     loop = modes.loop_for(params, mode.band, mode.fine, mode.vc, mode.ratio, mode.trim)
-    return noise.jitter_rms_ps(params, loop)
+    result = noise.report(spectra, loop.open_loop(spectra.offset_hz))
+    return {"jitter_rms_ps": result["jitter_s"]["total"] * 1e12,
+            "by_source_ps": {name: value * 1e12 for name, value in result["jitter_s"].items()},
+            "dbc_at": result["dbc_at"], "cpu_s": sum(spectra.info.get("cpu_s", {}).values())}
 
 
 def closed_loop(params_json, workdir):
@@ -88,7 +108,7 @@ def closed_loop(params_json, workdir):
     return summary
 
 
-def evaluate(params, workdir, trim_code=None):
+def evaluate(params, workdir, trim_code=None, reuse_noise=False):
     """Every model figure of one corner's parameters.
 
     The mode table takes the codes that the logic stored in its cold start where
@@ -108,7 +128,7 @@ def evaluate(params, workdir, trim_code=None):
     mode = table[OPERATING_POINT]
     return {"corner": params.corner, "trim_rule": rule_name, "codes_from": codes_from,
             "modes": [m.as_dict() for m in table], "cases": loop_cases(params, mode),
-            "ref_spur_dbc": reference_spur(params, mode), "jitter_rms_ps": jitter(params, mode),
+            "ref_spur_dbc": reference_spur(params, mode), "noise": jitter(params, mode, workdir, reuse_noise),
             "closed_loop": loop}
 
 
@@ -120,12 +140,21 @@ def print_figures(results, params, report):
         print(f"loop_bw_mhz = {case['loop_bw_mhz']:.4f}")
         print(f"phase_margin_deg = {case['phase_margin_deg']:.3f}")
     print(f"ref_spur_dbc = {results['ref_spur_dbc']:.2f}")
-    if results["jitter_rms_ps"] is None:
-        print("# jitter: the noise model is not on this branch, so jitter_rms_ps is not given")
+    if results["noise"] is None:
+        print("# jitter: the noise model is not in the tree, so jitter_rms_ps is not given")
     else:
-        print(f"jitter_rms_ps = {results['jitter_rms_ps']:.3f}")
+        found = results["noise"]
+        for name, value in found["by_source_ps"].items():
+            if name != "total":
+                at = found["dbc_at"][name]
+                print(f"# jitter from {name}: {value:.3f} ps; {at['100000']:.1f} dBc/Hz at 100 kHz, "
+                      f"{at['1e+06']:.1f} at 1 MHz")
+        total = found["dbc_at"]["total"]
+        print(f"# closed-loop phase noise at 600 MHz: {total['100000']:.1f} dBc/Hz at 100 kHz, "
+              f"{total['1e+06']:.1f} at 1 MHz")
+        print(f"jitter_rms_ps = {found['jitter_rms_ps']:.3f}")
     if results["closed_loop"] is None:
-        print("# cold start, ramp and relock: the logic's closed loop is not on this branch, so "
+        print("# cold start, ramp and relock: the logic's closed loop is not in the tree, so "
               "calibrated_points, ramp_unlocks, ramp_peak_error_ps and relock_us are not given")
     else:
         loop = results["closed_loop"]
@@ -199,7 +228,7 @@ def main(argv=None):
     after = os.times()
     cpu = after.children_user + after.children_system - before.children_user - before.children_system
 
-    results = evaluate(params, workdir)
+    results = evaluate(params, workdir, reuse_noise=bool(args.blocks))
     results["ngspice_cpu_s"] = cpu
     (workdir / "results.json").write_text(json.dumps(results, indent=1, default=_plain))
     print_figures(results, params, report)
