@@ -125,14 +125,17 @@ def write(results_dir, out):
                              f"{ramp['peak_error_ps']:.1f} | {ramp['fine_first']} to {ramp['fine_last']} | "
                              f"{'yes' if ramp['cal_fail'] else 'no'} |")
 
-    rule = {"logic table": "the logic's table", "planned stand-in": "a table aimed at 2.0 MHz with the plan's "
+    rule = {"logic table": "the logic's table (rtl/trim_table.mem)", "planned stand-in": "a table aimed at 2.0 MHz with the plan's "
             "pump and filter, standing in for the logic's own"}.get(runs["typical"][0]["trim_rule"],
                                                                     runs["typical"][0]["trim_rule"])
+    codes = {"logic cold start": "Codes are those that the logic stored in its cold start at each corner, "
+             "in the reference-cycle loop with the RTL in Icarus.",
+             "model calibration": "Each operating point takes the band whose fine code for its frequency at "
+             "the middle tap lies nearest mid-code, and that fine code."}.get(runs["typical"][0].get("codes_from"), "")
     lines += ["", "## Mode table", "",
-              "Each operating point takes the band whose fine code for its frequency at the middle tap lies "
-              "nearest mid-code, and that fine code. The trim code comes from the gain count delta (feedback "
-              f"edges over 512 reference cycles at tap_hi less those at tap_lo) by {rule}. Gain and loop are "
-              "those at the middle tap with these codes.", "",
+              f"{codes} The trim code comes from the gain count delta (feedback edges over 512 reference "
+              f"cycles at tap_hi less those at tap_lo) by {rule}. Gain and loop are those at the middle tap "
+              "with these codes.", "",
               "| Corner | Point | Output (MHz) | Band | Fine | Delta | Trim | Kvco (MHz/V) | Bandwidth (MHz) | "
               "Margin (°) |", "|---|---|---|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
@@ -150,13 +153,13 @@ def write(results_dir, out):
         ("Other load on vc (pF)", lambda p, b: f"{p.vc_load_f * 1e12:.3f}"),
         ("Follower pole (MHz)", lambda p, b: f"{p.follower_pole_hz / 1e6:.1f}"),
         ("Ring filter pole (MHz)", lambda p, b: f"{p.ring_filter_pole_hz / 1e6:.1f}"),
-        ("Pump slope near zero offset, per 16 µA (fC/ns)",
-         lambda p, b: f"{b['pump']['slope'] / b['pump']['measured_share'] * 1e6:.2f}"),
+        ("Pump slope near zero offset, trim codes 0 and 7 (fC/ns)",
+         lambda p, b: f"{p.icp[0] * 1e6:.2f}, {p.icp[7] * 1e6:.2f}"),
         ("Pump slope far from zero, share", lambda p, b: f"{p.pump_far_share:.3f}"),
         ("Pump charge zero crossing (ps)", lambda p, b: f"{p.pump_offset_s * 1e12:.1f}"),
         ("Feedback path delay (ps)", lambda p, b: f"{p.feedback_delay_s * 1e12:.0f}"),
         ("ref_buffer delay (ps)", lambda p, b: f"{p.ref_buffer_delay_s * 1e12:.0f}"),
-        ("Band holding 600 MHz, its frequency at the middle tap (MHz)",
+        ("Band nearest 600 MHz at the middle tap, its frequency there (MHz)",
          lambda p, b: f"{b['tuning']['measured_band']}, {b['tuning']['middles'][b['tuning']['measured_band']] / 1e6:.1f}"),
         ("Band drift to -40 °C and to 125 °C (%)", lambda p, b: drift_text(p)),
     ]

@@ -36,7 +36,7 @@ PUMP_OFFSETS_PS = (-1000, -300, -50, 50, 300, 1000)
 # Time points every 5 ps from 0.3 ns before each pair of edges to 2.5 ns after it, and
 # at most 50 ps apart elsewhere, for a fraction of the CPU time of a fixed step. At the
 # slow corner the slope within 50 ps of zero offset came out 0.6 % under a fixed 1 ps
-# step this way, and 1.6 % under it with the fine window ending 1.3 ns after the edges.
+# step this way, and 1.5 % under it with the fine window ending 1.3 ns after the edges.
 PUMP_STEP = 5e-12
 PUMP_QUIET_STEP = 50e-12
 PUMP_FINE_WINDOW = (-0.3e-9, 2.5e-9)

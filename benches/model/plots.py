@@ -102,13 +102,14 @@ def phase_noise_plot(results_dir, corner, loop, out):
     keep = (spectra.offset_hz >= 1e4) & (spectra.offset_hz <= 25e6)
     f = spectra.offset_hz[keep]
     figure, axis = plt.subplots(figsize=(7, 4.5))
-    for name, psd in closed.items():
-        style = {"color": "black", "lw": 2} if name == "total" else {}
+    colours = plt.cm.tab20(np.linspace(0, 1, 20))
+    for k, (name, psd) in enumerate(closed.items()):
+        style = {"color": "black", "lw": 2} if name == "total" else {"color": colours[k % 20]}
         axis.semilogx(f, noise.dbc(psd[keep]), label=name.replace("_", " "), **style)
     axis.set_xlabel("offset frequency (Hz)")
     axis.set_ylabel("phase noise (dBc/Hz)")
     axis.set_ylim(-160, -60)
-    axis.set_title(f"Closed-loop phase noise by source at 600 MHz, {corner} (estimate, model loop)")
+    axis.set_title(f"Closed-loop phase noise by source, 600 MHz, {corner} (estimate)")
     axis.legend(fontsize=6, ncol=2)
     figure.tight_layout()
     figure.savefig(out, dpi=90)

@@ -15,50 +15,50 @@ The tile clock generator multiplies a 50 MHz reference by 8, 10 or 12 to give 40
 
 | Figure | Limit | typical | slow | fast |
 |---|---|---|---|---|
-| Closed-loop bandwidth, 600 MHz, lock at the middle tap | ≥ 1.5 and ≤ 2.5 MHz | 1.949 | 2.005 | 2.099 |
-| Phase margin, 600 MHz, lock at the middle tap | ≥ 45 ° | 54.5 | 51.8 | 54.4 |
-| Integrated jitter, 10 kHz to 25 MHz, 600 MHz | ≤ 12 ps | not given | not given | not given |
-| Reference spur | ≤ -35 dBc (stretch) | -78.8 | -83.6 | -74.8 |
+| Closed-loop bandwidth, 600 MHz, lock at the middle tap | ≥ 1.5 and ≤ 2.5 MHz | 1.876 | 2.135 | 1.963 |
+| Phase margin, 600 MHz, lock at the middle tap | ≥ 45 ° | 54.9 | 50.9 | 54.7 |
+| Integrated jitter, 10 kHz to 25 MHz, 600 MHz | ≤ 12 ps | **33.49** (misses) | **24.07** (misses) | **39.90** (misses) |
+| Reference spur | ≤ -35 dBc (stretch) | -82.0 | -85.8 | -78.1 |
 | Operating points calibrated from reset | ≥ 3 | 3 | 3 | 3 |
 | Losses of lock in a -40 to 125 °C ramp at 10 °C/ms | ≤ 0 | **1** (misses) | **1** (misses) | **1** (misses) |
-| Peak phase error in the same ramp | ≤ 120 ps | **22105.8** (misses) | **21284.3** (misses) | **21510.2** (misses) |
-| Worst relock to within 50 ps after an operating-point change | ≤ 4 µs | 1.59 | 2.89 | 1.59 |
+| Peak phase error in the same ramp | ≤ 120 ps | **21223.4** (misses) | **21207.6** (misses) | **21337.7** (misses) |
+| Worst relock to within 50 ps after an operating-point change | ≤ 4 µs | 2.29 | 2.67 | 1.73 |
 
 The model bench prints the bandwidth and margin of each case below under the same names, so each case is held to the same rows.
 
 | Case at 600 MHz | typical bandwidth (MHz), margin (°) | slow bandwidth (MHz), margin (°) | fast bandwidth (MHz), margin (°) |
 |---|---|---|---|
-| middle tap | 1.949, 54.5 | 2.005, 51.8 | 2.099, 54.4 |
-| tap_lo edge | 2.218, 53.2 | 2.292, 49.4 | 2.447, 53.6 |
-| tap_hi edge | 1.689, 55.5 | 1.740, 53.8 | 1.776, 54.8 |
-| pump 20 % high | 2.355, 52.5 | 2.368, 48.6 | **2.556** (misses), 53.2 |
+| middle tap | 1.876, 54.9 | 2.135, 50.9 | 1.963, 54.7 |
+| tap_lo edge | 2.162, 53.6 | 2.423, 48.2 | 2.322, 54.0 |
+| tap_hi edge | 1.612, 55.7 | 1.868, 53.0 | 1.685, 54.9 |
+| pump 20 % high | 2.272, 53.0 | **2.508** (misses), 47.4 | 2.393, 53.8 |
 
 The ramps start in lock at one end of the temperature range, from the band residual that the logic's scenario takes as the worst for that direction, and relock covers the six changes of operating point.
 
 | Corner | Ramp | Start band, residual (%) | Losses of lock | Peak error (ps) | Fine code, start to end | cal_fail |
 |---|---|---|---|---|---|---|
-| typical | up | 7, +1.56 | 0 | 121.0 | 480 to 58 | no |
-| typical | down | 2, -4.49 | 1 | 22105.8 | 631 to 1023 | yes |
-| slow | up | 7, +0.95 | 0 | 157.1 | 493 to 59 | no |
-| slow | down | 6, -1.00 | 1 | 21284.3 | 546 to 1023 | yes |
-| fast | up | 3, +5.01 | 0 | 86.3 | 416 to 145 | no |
-| fast | down | 0, -11.58 | 1 | 21510.2 | 831 to 1023 | yes |
+| typical | up | 7, +1.62 | 0 | 99.1 | 618 to 127 | yes |
+| typical | down | 2, -4.69 | 1 | 21223.4 | 636 to 1023 | yes |
+| slow | up | 7, +0.98 | 0 | 147.4 | 492 to 53 | no |
+| slow | down | 6, -1.03 | 1 | 21207.6 | 547 to 1023 | yes |
+| fast | up | 3, +5.25 | 0 | 84.2 | 412 to 149 | no |
+| fast | down | 0, -12.64 | 1 | 21337.7 | 864 to 1023 | yes |
 
 ## Mode table
 
-Each operating point takes the band whose fine code for its frequency at the middle tap lies nearest mid-code, and that fine code. The trim code comes from the gain count delta (feedback edges over 512 reference cycles at tap_hi less those at tap_lo) by the logic's table. Gain and loop are those at the middle tap with these codes.
+Codes are those that the logic stored in its cold start at each corner, in the reference-cycle loop with the RTL in Icarus. The trim code comes from the gain count delta (feedback edges over 512 reference cycles at tap_hi less those at tap_lo) by the logic's table (rtl/trim_table.mem). Gain and loop are those at the middle tap with these codes.
 
 | Corner | Point | Output (MHz) | Band | Fine | Delta | Trim | Kvco (MHz/V) | Bandwidth (MHz) | Margin (°) |
 |---|---|---|---|---|---|---|---|---|---|
-| typical | 0 | 400 | 1 | 463 | 113 | 2 | 298.7 | 1.933 | 54.6 |
-| typical | 1 | 500 | 2 | 640 | 105 | 3 | 376.3 | 2.177 | 53.4 |
-| typical | 2 | 600 | 4 | 593 | 107 | 2 | 451.6 | 1.949 | 54.5 |
-| slow | 0 | 400 | 1 | 563 | 75 | 7 | 218.4 | 2.161 | 50.5 |
-| slow | 1 | 500 | 4 | 443 | 79 | 6 | 271.4 | 2.005 | 51.8 |
-| slow | 2 | 600 | 7 | 508 | 76 | 6 | 325.6 | 2.005 | 51.8 |
-| fast | 0 | 400 | 0 | 658 | 127 | 1 | 350.6 | 2.099 | 54.4 |
-| fast | 1 | 500 | 1 | 588 | 131 | 1 | 438.3 | 2.099 | 54.4 |
-| fast | 2 | 600 | 2 | 605 | 131 | 1 | 525.9 | 2.099 | 54.4 |
+| typical | 0 | 400 | 1 | 575 | 108 | 2 | 302.1 | 2.127 | 53.7 |
+| typical | 1 | 500 | 3 | 460 | 114 | 1 | 374.6 | 1.876 | 54.9 |
+| typical | 2 | 600 | 5 | 484 | 112 | 1 | 449.5 | 1.876 | 54.9 |
+| slow | 0 | 400 | 1 | 634 | 74 | 6 | 222.3 | 2.135 | 50.9 |
+| slow | 1 | 500 | 4 | 496 | 78 | 5 | 276.1 | 1.973 | 52.2 |
+| slow | 2 | 600 | 7 | 573 | 76 | 6 | 333.3 | 2.135 | 50.9 |
+| fast | 0 | 400 | 0 | 865 | 115 | 1 | 342.9 | 2.279 | 54.1 |
+| fast | 1 | 500 | 1 | 726 | 122 | 1 | 428.6 | 2.279 | 54.1 |
+| fast | 2 | 600 | 3 | 422 | 139 | 0 | 509.6 | 1.963 | 54.7 |
 
 ## Block parameters
 
@@ -67,16 +67,16 @@ Each operating point takes the band whose fine code for its frequency at the mid
 | R1 (kΩ) | 18.01 | 21.58 | 15.04 |
 | C1 (pF) | 36.39 | 40.83 | 32.18 |
 | C2 (pF) | 1.925 | 2.159 | 1.704 |
-| Other load on vc (pF) | 0.476 | 0.480 | 0.473 |
+| Other load on vc (pF) | 0.462 | 0.464 | 0.460 |
 | Follower pole (MHz) | 106.4 | 67.4 | 160.0 |
 | Ring filter pole (MHz) | 22.9 | 17.9 | 29.4 |
-| Pump slope near zero offset, per 16 µA (fC/ns) | 19.36 | 16.14 | 23.96 |
-| Pump slope far from zero, share | 0.835 | 0.796 | 0.846 |
-| Pump charge zero crossing (ps) | -4.2 | -30.4 | 7.5 |
+| Pump slope near zero offset, trim codes 0 and 7 (fC/ns) | 9.31, 17.66 | 7.57, 14.66 | 11.62, 21.96 |
+| Pump slope far from zero, share | 0.799 | 0.785 | 0.812 |
+| Pump charge zero crossing (ps) | 1.7 | -15.9 | 6.8 |
 | Feedback path delay (ps) | 550 | 723 | 433 |
 | ref_buffer delay (ps) | 549 | 715 | 415 |
-| Band holding 600 MHz, its frequency at the middle tap (MHz) | 4, 582.5 | 7, 601.2 | 2, 580.3 |
-| Band drift to -40 °C and to 125 °C (%) | -17.1, +24.6 | -30.1, corner | corner, +39.2 |
+| Band nearest 600 MHz at the middle tap, its frequency there (MHz) | 5, 608.4 | 7, 586.5 | 3, 628.1 |
+| Band drift to -40 °C and to 125 °C (%) | -15.5, +21.5 | -30.0, corner | corner, +36.2 |
 
 ## Parameters not yet measured by their own benches
 
@@ -88,7 +88,3 @@ These parameters come from stand-ins, and the figures that rest on them are prov
 | fine_rel | plan DAC law, current to the 0.45 power over 420 fixed units |
 | drift | one band at the middle tap at the temperature ends, taken for every band |
 | fine_jump_s | none; no phase jump of a code change is applied |
-| icp | slope near zero at one trim code with bias_gen feeding the pump, scaled by (7 + k)/16 |
-| pump_leak_a | none; the charge runs include the leakage in the zero crossing |
-
-Not given yet, because the part of the model that computes them is not in this run: integrated jitter, 10 kHz to 25 MHz, 600 MHz.

@@ -75,7 +75,7 @@ step, and can start the oscillator off frequency by `freq_error`.
 ![Phase step at the three corners](plots/model_step.png)
 
 In the first few cycles the reference-cycle response runs ahead of the
-continuous-time loop with half a period of delay, by up to 78, 105 and 81 ps
+continuous-time loop with half a period of delay, by up to 97, 114 and 86 ps
 of the 1 ns step at typical, slow and fast. The continuous form spreads each
 pulse's charge over a period, while the filter's R1·C2 time constant (about
 40 ns) and the two poles after it are not much slower than the period. The
@@ -107,68 +107,107 @@ that the loop bench can run it before its transistor deck.
 | tuning of every band | array tuning runs of the loop bench, 100 steps a ring cycle | band nearest 600 MHz at the five window shares, every band at the middle tap |
 | fine code law | plan value | frequency as the 0.45 power of the current, 420 fixed units under 1024 |
 | drift | array tuning run at -40 and 125 °C | band nearest 600 MHz at the middle tap, the same share for every band |
-| icp per trim code, pump shape, zero crossing | pfd, charge_pump and loop_filter with bias_gen feeding the pump | net charge over a period at fb offsets of ±50, ±300 and ±1000 ps; slope from ±50 ps, shape fitted to all six |
+| icp per trim code | the pump bench (`benches/pump/gain.py`), bias_gen feeding the pump | net charge against fb offset within ±50 ps of zero, every code |
+| pump shape, zero crossing | pfd, charge_pump and loop_filter with bias_gen feeding the pump, trim code 7 | net charge over a period at fb offsets of ±50, ±300 and ±1000 ps; shape fitted to all six |
 | ripple current | same runs | fundamental of the pump current at ±50 ps, interpolated to the zero crossing |
 | R1, C1, C2 | AC admittance of loop_filter | fitted (worst relative error 1e-8) |
 | load on vc | AC admittance of bias_gen, window_comparator, vc_preset, pfd, charge_pump (held) and ring_array, with the top level's wire load | mean capacitance from 0.3 to 3 MHz, vc at 0.62 of vdd |
 | follower and ring-filter poles | same AC run | half-power frequency of ring 2's follower output, and of vc_ring2 over it |
 | feedback path and ref_buffer delays | the divider bench's decks | rising edges at half vdd, 600 MHz ring, ratio 6 |
+| noise of every source | the noise benches (`benches/noise/run_noise.py`) in the mode's band and at its trim code | open-loop spectra, closed here with the model's loop gain |
 
 Some rows stand in for benches that other parts of the project bring, each
 behind one function of `benches/model/loop_params.py` that will call the real
-bench. The tuning of bands other than the one holding 600 MHz is scaled from
+bench. The tuning of bands other than the one nearest 600 MHz is scaled from
 that band's curve, because bands multiply the V-to-I current and so share its
 shape. The fine law is the plan's, and no phase jump of a fine code change is
-applied yet. The slope per trim code is the slope at one code scaled by the
-three-bit trim's (7 + k)/16, and with the first cut's two-bit pump that code
-is the one at 16 µA. Where the pump bench's slope for every code
-(`benches/pump/gain.py`) is in the tree, it takes over. Every LoopParams
+applied yet. Where the pump bench is not in the tree, the slope per trim code
+is the slope at one code scaled by the trim's (7 + k)/16. Every LoopParams
 names its stand-ins in `sources`.
 
+The pump charge runs set a time point every 5 ps from 0.3 ns before each
+pair of edges to 2.5 ns after it, and allow 50 ps elsewhere. At the slow
+corner the slope within 50 ps of zero offset then reads 0.6 % under a fixed
+1 ps step (1.5 % under it with the fine window ending at 1.3 ns), at a
+tenth of the CPU time.
+
 The trim code comes from the gain count delta through the logic's table
-(`model/trim.py`, which reads `rtl/trim_table.mem`). That table is still the
-one generated from the plan's LoopParams.
+(`model/trim.py`, which reads `rtl/trim_table.mem`). The table is generated
+by `model/make_trim_table.py` from the measured typical LoopParams of the run
+below, aiming at 2.0 MHz.
+
+## Phase noise and jitter
+
+The noise benches measure the open-loop spectrum of every source at the
+corner, with the ring in the band of the 600 MHz mode and the pump at its
+trim code, and `model.noise.report` closes the loop with the model's own
+open-loop gain G. Every figure is an estimate, because ngspice has no
+periodic noise analysis and its devices make no noise in a transient. The
+noise note (Phase noise and jitter) describes the method.
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| closed-loop phase noise at 100 kHz, 1 MHz (dBc/Hz) | -87.9, -83.8 | -89.2, -86.9 | -88.1, -82.1 |
+| jitter from the V-to-I and reference (ps) | 23.3 | 15.8 | 24.1 |
+| jitter from bias_gen's path to the rings (ps) | 16.8 | 12.2 | 16.4 |
+| jitter from the rings' own thermal noise (ps) | 10.0 | 8.0 | 13.6 |
+| jitter_rms_ps, all sources, 10 kHz to 25 MHz | 33.5 | 24.1 | 39.9 |
+
+![Phase noise by source at typical](plots/model_phase_noise_typical.png)
+![Phase noise by source at slow](plots/model_phase_noise_slow.png)
+![Phase noise by source at fast](plots/model_phase_noise_fast.png)
+
+The jitter row (12 ps) is missed by a factor of two to three at every corner.
+The ring's reference chain dominates, as the noise note found with its own
+stand-in loop, and the model's loop at 1.9 to 2.1 MHz changes little.
 
 ## Results
 
 From the model bench's runs on the schematic at each corner
-(`benches/model/run.py`, one ngspice run at a time), evaluated again from
-their block figures by `run.py --blocks` after the last change to the model
-code. The block benches are those of this commit and took 714, 625 and 706 s
-of ngspice CPU at typical, slow and fast, and the logic's four scenarios
-about 165 s of CPU at each corner.
+(`benches/model/run.py`, one ngspice run at a time). The typical run's block
+figures made the trim table, and its model stage was then evaluated again
+with that table by `run.py --blocks`. The block benches took 909, 915 and
+952 s of ngspice CPU at typical, slow and fast, the noise benches 263, 278
+and 397 s, and the logic's four scenarios 139, 176 and 190 s of CPU.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| band for 600 MHz, fine code, trim code (logic cold start) | 4, 593, 2 | 7, 508, 6 | 2, 605, 1 |
-| Kvco at the middle tap (MHz/V) | 452 | 326 | 526 |
-| icp at that trim code (µA) | 10.9 | 13.1 | 12.0 |
-| loop_bw_mhz, lock at the middle tap | 1.949 | 2.005 | 2.099 |
-| loop_bw_mhz, lock at tap_lo | 2.218 | 2.292 | 2.447 |
-| loop_bw_mhz, lock at tap_hi | 1.689 | 1.740 | 1.776 |
-| loop_bw_mhz, pump 20 % high | 2.355 | 2.368 | 2.556 |
-| phase_margin_deg, middle tap, tap_lo, tap_hi, pump high | 54.5, 53.2, 55.5, 52.5 | 51.8, 49.4, 53.8, 48.6 | 54.4, 53.6, 54.8, 53.2 |
-| 1 ns step: within 50 ps, within 10 ps (µs) | 1.22, 1.94 | 1.26, 2.40 | 1.06, 1.46 |
-| ref_spur_dbc | -78.8 | -83.6 | -74.8 |
+| band for 600 MHz, fine code, trim code (logic cold start) | 5, 484, 1 | 7, 573, 6 | 3, 422, 0 |
+| Kvco at the middle tap (MHz/V) | 450 | 333 | 510 |
+| icp at that trim code (µA) | 10.6 | 13.7 | 11.6 |
+| loop_bw_mhz, lock at the middle tap | 1.876 | 2.135 | 1.963 |
+| loop_bw_mhz, lock at tap_lo | 2.162 | 2.423 | 2.322 |
+| loop_bw_mhz, lock at tap_hi | 1.612 | 1.868 | 1.685 |
+| loop_bw_mhz, pump 20 % high | 2.272 | 2.508 | 2.393 |
+| phase_margin_deg, middle tap, tap_lo, tap_hi, pump high | 54.9, 53.6, 55.7, 53.0 | 50.9, 48.2, 53.0, 47.4 | 54.7, 54.0, 54.9, 53.8 |
+| 1 ns step: within 50 ps, within 10 ps (µs) | 1.26, 1.94 | 1.20, 2.36 | 1.12, 1.46 |
+| ref_spur_dbc | -82.0 | -85.8 | -78.1 |
+| jitter_rms_ps | 33.5 | 24.1 | 39.9 |
 | calibrated_points | 3 | 3 | 3 |
 | ramp_unlocks, up and down | 0, 1 | 0, 1 | 0, 1 |
-| peak error of the ramp up (ps); the ramp down loses lock | 121.0 | 157.1 | 86.3 |
-| ramp_peak_error_ps as printed, the worse of the two | 22106 | 21284 | 21510 |
-| relock_us, worst of the six changes | 1.59 | 2.89 | 1.59 |
+| peak error of the ramp up (ps); the ramp down loses lock | 99.1 | 147.4 | 84.2 |
+| ramp_peak_error_ps as printed, the worse of the two | 21223 | 21208 | 21338 |
+| relock_us, worst of the six changes | 2.29 | 2.67 | 1.73 |
 
-Every bandwidth and margin lies inside its row except the fast corner with
-the pump 20 % high, 2.56 MHz against 2.5. The trim steps by up to 8/7, so the
+Every bandwidth and margin lies inside its row except the slow corner with
+the pump 20 % high, 2.508 MHz against 2.5. The trim steps by up to 8/7, so the
 middle-tap bandwidth lands anywhere from 1.87 to 2.14 MHz, and on top of that
 the gain at the lock point moves by +13 to +16 % and -12 to -15 % across the
-inner window. A table aimed at about 1.94 MHz, the geometric middle of the
-row, leaves only a few percent at either end but fits all four cases.
+inner window. The fine code found by centring also moves the gain away from
+the one that the delta count saw at mid-code, by -4 to +3 % at 600 MHz in
+these runs and by +16 % at 400 MHz at fast (fine code 865). With a
+2.0 MHz aim the four cases need the whole row, so a table aimed at about
+1.94 MHz, the geometric middle of the row, leaves a few percent at either
+end.
 
-Cold start calibrates all three points and relock stays within 2.9 µs at
+Cold start calibrates all three points and relock stays within 2.7 µs at
 every corner. The ramps fail. Downwards from 125 °C the fine code runs to 1023
-and the logic raises cal_fail, and upwards the peak error is 121 and 157 ps
-at typical and slow. Both come from the ring's drift over temperature at fixed
-codes, 50, 43 and 39 % end to end at typical, slow and fast against the plan's
-14 % (failure note: band drift over temperature far beyond the plan).
+and the logic raises cal_fail, and upwards the peak error is 147 ps at slow.
+Both come from the ring's drift over temperature at fixed codes, 44, 43 and
+36 % end to end at typical, slow and fast against the plan's 14 % (failure
+note: band drift over temperature far beyond the plan). At typical the ramp
+upwards keeps lock with a peak of 99 ps, but it ends with cal_fail raised and
+the fine code held at 127 since about 90 °C.
 
 ## Mode table
 
@@ -178,24 +217,22 @@ oscillator gain and the loop at the middle tap. Delta is the gain count
 
 | Corner | Output (MHz) | Band | Fine | Delta | Trim | Kvco (MHz/V) | Bandwidth (MHz) | Margin (°) |
 |---|---|---|---|---|---|---|---|---|
-| typical | 400 | 1 | 463 | 113 | 2 | 298.7 | 1.933 | 54.6 |
-| typical | 500 | 2 | 640 | 105 | 3 | 376.3 | 2.177 | 53.4 |
-| typical | 600 | 4 | 593 | 107 | 2 | 451.6 | 1.949 | 54.5 |
-| slow | 400 | 1 | 563 | 75 | 7 | 218.4 | 2.161 | 50.5 |
-| slow | 500 | 4 | 443 | 79 | 6 | 271.4 | 2.005 | 51.8 |
-| slow | 600 | 7 | 508 | 76 | 6 | 325.6 | 2.005 | 51.8 |
-| fast | 400 | 0 | 658 | 127 | 1 | 350.6 | 2.099 | 54.4 |
-| fast | 500 | 1 | 588 | 131 | 1 | 438.3 | 2.099 | 54.4 |
-| fast | 600 | 2 | 605 | 131 | 1 | 525.9 | 2.099 | 54.4 |
+| typical | 400 | 1 | 575 | 108 | 2 | 302.1 | 2.127 | 53.7 |
+| typical | 500 | 3 | 460 | 114 | 1 | 374.6 | 1.876 | 54.9 |
+| typical | 600 | 5 | 484 | 112 | 1 | 449.5 | 1.876 | 54.9 |
+| slow | 400 | 1 | 634 | 74 | 6 | 222.3 | 2.135 | 50.9 |
+| slow | 500 | 4 | 496 | 78 | 5 | 276.1 | 1.973 | 52.2 |
+| slow | 600 | 7 | 573 | 76 | 6 | 333.3 | 2.135 | 50.9 |
+| fast | 400 | 0 | 865 | 115 | 1 | 342.9 | 2.279 | 54.1 |
+| fast | 500 | 1 | 726 | 122 | 1 | 428.6 | 2.279 | 54.1 |
+| fast | 600 | 3 | 422 | 139 | 0 | 509.6 | 1.963 | 54.7 |
 
 ## Not run yet
 
-Jitter needs the noise model (`model/noise.py`), which is not in the tree, so
-the bench prints why jitter_rms_ps is missing and that row stays open. The
-phase-noise plot by source waits for the same model, and the noise-shaping
-plot above is what it will multiply. The ramps use the plan's fine law
-without mismatch and no phase jump of a code change, because the ring bench's
-worst step under mismatch and its measured jump are not in the tree.
+The ramps use the plan's fine law without mismatch and no phase jump of a
+code change, because the ring bench's fine law, its worst step under
+mismatch and its measured jump are not in the tree. The tuning of every band
+but one and the drift of every band but one are scaled, as above.
 
 ## Running
 

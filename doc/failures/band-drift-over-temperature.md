@@ -3,23 +3,22 @@
 The plan allows a band to drift by ±7 % over -40 to 125 °C at fixed codes,
 with ±10 % as the bound, so that a ramp that starts at either end sees at
 most 20 % in one direction. The model bench measures the array at fixed
-codes (band holding 600 MHz, fine at mid-code, vc at the middle tap) at the
+codes (band nearest 600 MHz, fine at mid-code, vc at the middle tap) at the
 corner's temperature and at the two ends, in the loop bench's tuning run at
 100 steps a ring cycle with the corner's process and supply.
 
 | Corner | Band | At the corner (MHz) | At -40 °C | At 125 °C |
 |---|---|---|---|---|
-| typical (tt, 1.8 V, 27 °C) | 4 | 582.5 | 482.8 (-17.1 %) | 725.6 (+24.6 %) |
-| slow (ss, 1.71 V, 125 °C) | 7 | 601.2 | 420.3 (-30.1 %) | |
-| fast (ff, 1.89 V, -40 °C) | 2 | 580.3 | | 807.5 (+39.2 %) |
+| typical (tt, 1.8 V, 27 °C) | 5 | 608.4 | 514.0 (-15.5 %) | 739.3 (+21.5 %) |
+| slow (ss, 1.71 V, 125 °C) | 7 | 586.5 | 410.6 (-30.0 %) | |
+| fast (ff, 1.89 V, -40 °C) | 3 | 628.1 | | 855.4 (+36.2 %) |
 
-The ring runs faster when hot. End to end the band moves by a factor of 1.50
-at typical, 1.43 at slow and 1.39 at fast, against the 1.2 that the fine
+The ring runs faster when hot. End to end the band moves by a factor of 1.44
+at typical, 1.43 at slow and 1.36 at fast, against the 1.2 that the fine
 range (at least 21 % each side of mid-code) and the inner window were sized
-for. With these figures the model's ramp from 125 °C down runs the fine code
-to 1023 and raises cal_fail at every corner, and the ramp from -40 °C up
-holds lock only by ending near fine code 58 at typical and slow, where the
-steps are largest, with a peak error of 121 and 157 ps against 120.
+for. The first runs, before the clock buffer's first stage changed, gave 1.50
+at typical in band 4. With these figures the model's ramp from 125 °C down
+runs the fine code to 1023 and raises cal_fail at every corner.
 
 bias_gen is not the cause. Its supply current moves from 133.4 to 127.2 µA
 from -40 to 125 °C at typical, and every output is a share of it. The drift
@@ -30,4 +29,4 @@ pin down.
 Fix: not made here. The ring's drift at fixed codes has to come down to the
 plan's ±7 % (a V-to-I or band-bank current with the opposite temperature
 slope), or the fine range and the tracking have to grow to cover a factor of
-1.5. Until then the ramp rows of the model cannot pass, whatever the loop.
+1.45. Until then the ramp rows of the model cannot pass, whatever the loop.
