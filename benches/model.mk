@@ -4,24 +4,31 @@ ROOT ?= .
 MODEL_WORK ?= $(ROOT)/build/model
 MODEL_WORKERS ?= 3
 MODEL_CORNERS = typical slow fast
+MODEL_RESULTS = $(foreach c,$(MODEL_CORNERS),$(MODEL_WORK)/$(c)/results.json)
+MODEL_RUN = python3 $(ROOT)/benches/model/run.py --workers $(MODEL_WORKERS)
 
 .PHONY: model model-corners model-plots datasheet model-test
 
-# one corner (CORNER=typical, slow or fast)
-model: $(MODEL_WORK)/$(CORNER)/results.json
+# one corner (CORNER=typical, slow or fast), run again every time
+model:
+	mkdir -p $(MODEL_WORK)/$(CORNER)
+	$(MODEL_RUN) --corner $(CORNER) --workdir $(MODEL_WORK)/$(CORNER)
 
-model-corners: $(foreach c,$(MODEL_CORNERS),$(MODEL_WORK)/$(c)/results.json)
+model-corners:
+	for corner in $(MODEL_CORNERS); do \
+		mkdir -p $(MODEL_WORK)/$$corner; \
+		$(MODEL_RUN) --corner $$corner --workdir $(MODEL_WORK)/$$corner || exit 1; \
+	done
 
+# plots and datasheet from the corners' results, running only the corners that have none
 $(MODEL_WORK)/%/results.json:
 	mkdir -p $(MODEL_WORK)/$*
-	python3 $(ROOT)/benches/model/run.py --corner $* --workers $(MODEL_WORKERS) \
-		--workdir $(MODEL_WORK)/$* > $(MODEL_WORK)/$*.log 2>&1 || { cat $(MODEL_WORK)/$*.log; exit 1; }
-	cat $(MODEL_WORK)/$*.log
+	$(MODEL_RUN) --corner $* --workdir $(MODEL_WORK)/$*
 
-model-plots: model-corners
+model-plots: $(MODEL_RESULTS)
 	python3 $(ROOT)/benches/model/plots.py --results $(MODEL_WORK) --out $(ROOT)/doc/plots
 
-datasheet: model-corners
+datasheet: $(MODEL_RESULTS)
 	python3 $(ROOT)/benches/model/datasheet.py --results $(MODEL_WORK) --out $(ROOT)/doc/datasheet.md
 
 model-test:

@@ -239,10 +239,14 @@ but one and the drift of every band but one are scaled, as above.
 | Target | Runs |
 |---|---|
 | `make model CORNER=typical` | the model bench at one corner, results in `build/model/CORNER` |
-| `make model-corners` | the three corners |
-| `make model-plots` | the plots above, from the three corners' results |
-| `make datasheet` | `doc/datasheet.md` from the three corners' results |
+| `make model-corners` | the three corners, one after another |
+| `make model-plots` | the plots above, from the three corners' results (a corner without results is run first) |
+| `make datasheet` | `doc/datasheet.md` from the same results |
 | `make model-test` | the model's and the bench's own tests |
 
 `benches/model/run.py --blocks build/model/CORNER/blocks.json` evaluates the
-model again from a run's block figures without ngspice.
+model again from a run's block figures, without the block benches and, where
+band and trim are unchanged, without the noise benches. `MODEL_WORKERS` sets
+the ngspice runs at once (3 by default). A corner takes about 22 CPU minutes:
+15 for the block benches, 4 to 7 for the noise benches and 2 to 3 for the
+logic's scenarios.
