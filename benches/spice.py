@@ -2,7 +2,8 @@
 
 Under signoff a bench takes the header that signoff wrote ($SIGNOFF_HEADER).
 Outside it (make targets, development) the header is written here from the
-corners of signoff/sdo_clock.limits.toml, in the same form.
+corners of signoff/sdo_clock.limits.toml, in the same form, or for one of the
+crossings below.
 """
 import os
 import subprocess
@@ -33,6 +34,17 @@ RESCAP = {"typ": "typical", "high": "high", "low": "low"}
 PARAM_FILE = {"typ": "nom", "high": "high", "low": "low"}
 
 
+# Crossings of the specification's ranges, run once outside signoff. Each
+# takes res, cap and the met3 figures from the locked corner named under
+# passives, because sky130 moves res and cap together and the lines follow.
+CROSSINGS = {
+    "slow_cold": {"process": "ss", "vdd": 1.71, "temp": -40, "passives": "slow"},
+    "fast_hot_low": {"process": "ff", "vdd": 1.71, "temp": 125, "passives": "fast"},
+    "fast_passives_high": {"process": "ff", "vdd": 1.89, "temp": -40, "passives": "slow"},
+    "slow_passives_low": {"process": "ss", "vdd": 1.71, "temp": 125, "passives": "fast"},
+}
+
+
 def corners():
     """The corners of the locked limits, by name."""
     with open(LIMITS, "rb") as handle:
@@ -41,15 +53,28 @@ def corners():
 
 
 def corner_settings(name):
-    """Process, supply, temperature and parameters of one corner."""
+    """Process, supply, temperature and parameters of one corner or crossing."""
     table = corners()
-    if name not in table:
-        raise KeyError(f"no corner {name!r} in {LIMITS.name}")
-    corner = dict(table[name])
+    if name in table and name in CROSSINGS:
+        raise ValueError(f"crossing {name!r} shadows a locked corner")
+    if name in table:
+        corner = dict(table[name])
+    elif name in CROSSINGS:
+        corner = crossing_settings(name, table)
+    else:
+        raise KeyError(f"no corner {name!r} in {LIMITS.name} and no crossing of that name")
     corner.setdefault("res", "typ")
     corner.setdefault("cap", "typ")
     corner.setdefault("params", {})
     return corner
+
+
+def crossing_settings(name, table):
+    crossing = CROSSINGS[name]
+    passives = table[crossing["passives"]]
+    return {"name": name, "process": crossing["process"], "vdd": crossing["vdd"],
+            "temp": crossing["temp"], "res": passives.get("res", "typ"),
+            "cap": passives.get("cap", "typ"), "params": dict(passives.get("params", {}))}
 
 
 def write_header(name, path, seed=1):

@@ -3,6 +3,7 @@
 Prints one line a figure, `bias.NAME = VALUE`, and `bias.failures` last.
 """
 import argparse
+import math
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -24,13 +25,16 @@ NOMINAL_UA = {name: (16.0 if name == "pump" else 10.0) for name in OUTPUTS}
 THRESHOLDS = [0.50, 0.56, 0.64, 0.72, 0.78]
 PRESET_CASES = [("lo", 0.56, 0.78), ("mid", 0.64, 0.50), ("mid", 0.64, 0.78), ("hi", 0.72, 0.50)]
 OFFSET_SAMPLES = 40
+# the logic holds each preset for 560 reference cycles
+PRESET_WAIT_US = 11.2
 WORKERS = 2
 
 
 class Bench:
     def __init__(self, corner, workdir):
         self.corner = corner
-        self.workdir = Path(workdir) / corner
+        # absolute, because each deck runs in its own folder
+        self.workdir = Path(workdir).resolve() / corner
         self.vdd = float(spice.corner_settings(corner)["vdd"])
 
     def header(self, run_dir, mismatch_seed=None):
@@ -239,10 +243,15 @@ def bench_vc_preset(bench, figures):
         for after in (2e-6, 5e-6, 10e-6):
             error = 1e3 * (measure.value_at(t, waves["v(vc)"], tsel + after) - target)
             figures[f"preset_{tag}_error_{after * 1e6:.0f}us_mv"] = error
-        settle = measure.settling_time(t, waves["v(vc)"], target, 5e-3, tsel)
+        try:
+            settle = measure.settling_time(t, waves["v(vc)"], target, 5e-3, tsel)
+        except ValueError:
+            # still moving at the end of the run, so printed as inf and failed below
+            settle = math.inf
         figures[f"preset_{tag}_settle_us"] = 1e6 * settle
         worst = max(worst, settle)
     figures["preset_settle_worst_us"] = 1e6 * worst
+    fail(figures, "preset_settle_worst_us", figures["preset_settle_worst_us"] < PRESET_WAIT_US)
 
     run = bench.simulate("preset_leak.cir", "preset_leak", ["bias_gen", "window_comparator", "vc_preset"],
                          {"vlow": 0.50 * vdd, "vhigh": 0.78 * vdd})
@@ -256,13 +265,17 @@ BENCHES = {"bias_gen": bench_bias_gen, "vc_follower": bench_vc_follower,
 
 
 def main(argv=None):
+    global WORKERS
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("block", choices=BLOCKS + ["all"])
-    parser.add_argument("--corner", default="typical", choices=CORNERS + ["all"])
+    parser.add_argument("--corner", default="typical", choices=CORNERS + list(spice.CROSSINGS) + ["all"])
     parser.add_argument("--workdir", default="build/bias")
     parser.add_argument("--samples", type=int, default=OFFSET_SAMPLES,
                         help="mismatch samples of the follower offset, 0 to skip")
+    parser.add_argument("--jobs", type=int, default=WORKERS, choices=(1, 2),
+                        help="ngspice runs at once")
     args = parser.parse_args(argv)
+    WORKERS = args.jobs
     blocks = BLOCKS if args.block == "all" else [args.block]
     corners = CORNERS if args.corner == "all" else [args.corner]
 

@@ -21,6 +21,8 @@ DIVIDERS = ["divider_tap", "div2_tspc", "div456"]
 PINS = {4: (0, 0), 5: (1, 0), 6: (0, 1)}
 RING_600 = 600e6
 REF = 50e6
+# 1.3 times the top band at typical, where band search runs the counters
+COUNT_MHZ = 1040
 
 
 class Bench:
@@ -178,7 +180,11 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--only", nargs="+", choices=["path", "division", "change", "startup"],
                         help="run these groups only")
+    parser.add_argument("--top-mhz", type=float, default=COUNT_MHZ,
+                        help="ring frequency of the counting check, 1.3 times the top band")
     args = parser.parse_args(argv)
+    top = args.top_mhz * 1e6
+    tag = f"{args.top_mhz:.0f}"
 
     bench = Bench(args.corner, args.workdir)
     figures = {}
@@ -186,9 +192,9 @@ def main(argv=None):
         "path": [lambda: check_path(bench, figures),
                  lambda: check_ref(bench, figures)],
         "division": [lambda: check_feedback(bench, 250e6, 6, figures, "250"),
-                     lambda: check_feedback(bench, 1.04e9, 6, figures, "1040"),
-                     lambda: check_feedback(bench, 1.04e9, 5, figures, "1040"),
-                     lambda: check_feedback(bench, 1.04e9, 4, figures, "1040"),
+                     lambda: check_feedback(bench, top, 6, figures, tag),
+                     lambda: check_feedback(bench, top, 5, figures, tag),
+                     lambda: check_feedback(bench, top, 4, figures, tag),
                      lambda: check_div456(bench, 4, 200e6, figures),
                      lambda: check_div456(bench, 5, 250e6, figures),
                      lambda: check_div456(bench, 6, 300e6, figures)],
