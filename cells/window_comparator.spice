@@ -5,17 +5,18 @@
 XMT tail bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA, one fifth of ib_comp
 XM1 dm vc tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ small gate for a light vc node, about 4 mV offset sigma
 XM2 out tap tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matched to M1
-XM3 dm dm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load, VSG near 1.1 V at -40 C leaves the pair room at 0.78 vdd
-XM4 out dm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to M3
+XM3 dm dm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low threshold, so the pair keeps its drain room at 0.78 vdd at ss and -40 C
+XM4 out dm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to M3
 
 * hysteresis
 * While win is high, MH adds a small share of the mirror current to out, which moves
-* the falling trip point below the tap by about 10 mV.
-XMH hyst dm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ narrowest the kit allows, long for about 10 mV
+* the falling trip point below the tap by about 10 mV. Its length is set from the bench
+* (6 to 15 mV over corners and crossings), not from its drawn ratio to M3.
+XMH hyst dm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.85 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same kind as M3, narrowest the kit allows
 XMS out drive hyst vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, on while drive is low
 
 * gain stage and output
-XMP drive out vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short for a low threshold, beats the sink when out sits near the tail
+XMP drive out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same kind as M3, so its trip level on out matches the mirror and the trip sits on the tap
 XMN drive bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA sink
 XIP win drive vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output inverter into a synchroniser flop
 XIN win drive vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ output inverter

@@ -28,7 +28,7 @@ The two counter flops and the ratio flops are TSPC. Their outputs dip at a clock
 
 ## ref_buffer
 
-Four inverters, the middle two with 0.535 µm channels. We trimmed that length to match the feedback path at the typical corner. Both paths are chains of static and dynamic gates of the same kit devices, so they follow each other over the corners.
+An input inverter, four delay inverters and an output inverter. Each delay inverter has two short devices in series on each side (w=0.84, l=0.15), so the buffer is built like the TSPC and C2MOS flops of the feedback path and follows them in supply and temperature. Long-channel delay inverters, the first cut, drifted from the feedback path by -72 and +42 ps at the crossings of ss, -40 °C and ff, 125 °C, both at 1.71 V. The stacked stages hold the difference within -15.5 to +18.6 ps over the corners and crossings.
 
 ## Bench
 
@@ -55,19 +55,19 @@ Four inverters, the middle two with 0.535 µm channels. We trimmed that length t
 
 ## Results
 
-From `python3 benches/div/run_div.py --corner NAME` at each corner. Every division, ratio change and start-up check passed at all three corners (`div.failures = 0`).
+From `python3 benches/div/run_div.py --corner NAME` at each corner. Every division, ratio change and start-up check passed at all three corners (`div.failures = 0`). The ref_buffer rows are from `run_div.py --only path` after the stacked delay stages went in; the dividers did not change. `--top-mhz` sets the ring frequency of the counting check (1040 MHz unless given), which the crossings run sets to 1.3 times the top band that it measures.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
 | div2_tspc clk to out, ps | 251.6 | 329.4 | 197.5 |
 | div456 clk to fb, ps | 298.6 | 393.3 | 235.0 |
 | Feedback path, ps | 550.2 | 722.7 | 432.5 |
-| ref_buffer ref_clk to ref, ps | 548.9 | 715.3 | 415.4 |
-| ref less feedback, ps | -1.4 | -7.4 | -17.2 |
+| ref_buffer ref_clk to ref, ps | 555.3 | 714.7 | 436.0 |
+| ref less feedback, ps | 5.1 | -8.0 | 3.5 |
 | Start-up, worst clocks for ratios 4, 5, 6 | 6, 8, 6 | 8, 8, 6 | 6, 6, 6 |
 | div2_tspc power at a 600 MHz ring, µW | 58.0 | 53.5 | 63.1 |
 | div456 power at ratio 6, µW | 33.6 | 31.7 | 36.1 |
-| ref_buffer power at 50 MHz, µW | 6.4 | 6.0 | 7.0 |
+| ref_buffer power at 50 MHz, µW | 8.9 | 8.2 | 9.7 |
 | Tap output rise, 10 to 90 %, ps | 205 | 234 | 187 |
 
 The ratio changes gave 5 5 6 6, 6 6 4 4 and 4 4 4 6 6 at every corner, both 1 ns after an fb edge and half a clock before the load. The tap output rises in about 200 ps rather than 100 ps because the top level puts a 20 fF wire on it, and the divider works with that edge.
