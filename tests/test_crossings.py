@@ -1,0 +1,240 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "benches" / "bias"))
+import crossings  # noqa: E402
+import run_bias  # noqa: E402
+import spice  # noqa: E402
+
+
+# crossing corners
+
+def test_slow_cold_header(tmp_path):
+    text = spice.write_header("slow_cold", tmp_path / "h.spice").read_text()
+    assert "corners/ss.spice" in text and "corners/ff.spice" not in text
+    assert "res_high__cap_high.spice" in text
+    assert ".temp -40" in text and ".param vdd=1.71" in text
+    assert ".param met3_rsh=0.056" in text
+
+
+def test_fast_hot_low_supply_has_low_passives(tmp_path):
+    text = spice.write_header("fast_hot_low", tmp_path / "h.spice").read_text()
+    assert "corners/ff.spice" in text
+    assert "res_low__cap_low.spice" in text
+    assert ".temp 125" in text and ".param vdd=1.71" in text
+    assert ".param met3_rsh=0.038" in text
+
+
+def test_passives_cross_the_transistors():
+    fast_high = spice.corner_settings("fast_passives_high")
+    slow_low = spice.corner_settings("slow_passives_low")
+    assert (fast_high["process"], fast_high["res"], fast_high["cap"]) == ("ff", "high", "high")
+    assert (slow_low["process"], slow_low["res"], slow_low["cap"]) == ("ss", "low", "low")
+    assert fast_high["params"] == spice.corner_settings("slow")["params"]
+    assert slow_low["params"] == spice.corner_settings("fast")["params"]
+
+
+def test_every_crossing_lies_inside_the_ranges():
+    for name in spice.CROSSINGS:
+        corner = spice.corner_settings(name)
+        assert 1.71 <= corner["vdd"] <= 1.89
+        assert -40 <= corner["temp"] <= 125
+        assert corner["res"] == corner["cap"]
+
+
+def test_crossings_leave_the_locked_corners_alone():
+    assert set(spice.CROSSINGS).isdisjoint(spice.corners())
+    assert spice.corner_settings("slow")["temp"] == 125
+    assert spice.corner_settings("fast")["vdd"] == 1.89
+
+
+def test_unknown_crossing_fails():
+    with pytest.raises(KeyError):
+        spice.corner_settings("nokit_cold")
+
+
+def test_bias_bench_folder_is_absolute(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    bench = run_bias.Bench("slow_cold", "relative")
+    assert bench.workdir.is_absolute()
+    assert bench.vdd == pytest.approx(1.71)
+
+
+# verdicts
+
+def test_bounds_in_both_directions():
+    assert crossings.judge("min", 40.0, 41.0) == "pass"
+    assert crossings.judge("min", 40.0, 39.0) == "miss"
+    assert crossings.judge("max", 11.2, 9.9) == "pass"
+    assert crossings.judge("max", 11.2, 12.0) == "miss"
+    assert crossings.judge("absmax", 30.0, -31.0) == "miss"
+    assert crossings.judge("absmax", 30.0, -29.0) == "pass"
+    assert crossings.judge("range", (9.6, 22.4), 16.0) == "pass"
+    assert crossings.judge("range", (9.6, 22.4), 4.8) == "miss"
+
+
+def test_span_in_either_order():
+    assert crossings.judge("span", None, 18.0, [21.6, 15.0, 18.0]) == "pass"
+    assert crossings.judge("span", None, 18.0, [15.0, 21.6]) == "pass"
+    assert crossings.judge("span", None, 22.0, [15.0, 21.6]) == "outside"
+    assert crossings.judge("span", None, 14.0, [21.6, 15.0]) == "outside"
+
+
+def test_missing_values_are_misses():
+    assert crossings.judge("max", 80.0, None) == "miss"
+    assert crossings.judge("max", 11.2, math.inf) == "miss"
+    assert crossings.judge("min", 0.9, math.nan) == "miss"
+    assert crossings.judge("finite", None, -1) == "miss"
+
+
+def test_span_without_corners_and_unknown_kind_fail():
+    with pytest.raises(ValueError):
+        crossings.judge("span", None, 1.0, [])
+    with pytest.raises(ValueError):
+        crossings.judge("most", 1.0, 1.0)
+
+
+# bench output
+
+BIAS_TEXT = """bias.bias_gen.ib_pump_ua[slow_cold] = 13.9534
+bias.vc_follower.gain_hi[slow_cold] = 0.818108
+bias.vc_preset.preset_settle_worst_us[slow_cold] = inf
+bias.vc_follower.gain_hi[typical] = 0.97
+bias.failures = 2
+"""
+
+
+def test_bias_lines_of_one_corner():
+    figures, failures = crossings.parse_bias(BIAS_TEXT, "slow_cold")
+    assert failures == 2
+    assert figures[("vc_follower", "gain_hi")] == pytest.approx(0.818108)
+    assert figures[("vc_preset", "preset_settle_worst_us")] == math.inf
+    assert len(figures) == 3
+
+
+def test_bias_output_cut_short_fails():
+    with pytest.raises(ValueError):
+        crossings.parse_bias(BIAS_TEXT.replace("bias.failures = 2\n", ""), "slow_cold")
+    with pytest.raises(ValueError):
+        crossings.parse_bias("bias.failures = 0\n", "slow_cold")
+
+
+def test_pump_words_must_all_be_there():
+    text = "pump.zero_crossing_ps -4.1\npump.charge_slope_fc_per_ns 17.730\n"
+    assert crossings.parse_words(text, "pump", ["zero_crossing_ps"]) == {"zero_crossing_ps": -4.1}
+    with pytest.raises(ValueError):
+        crossings.parse_words(text, "pump", ["zero_crossing_ps", "charge_slope_near_fc_per_ns"])
+    with pytest.raises(ValueError):
+        crossings.parse_words("pump.zero_crossing_ps nan-ish\n", "pump", ["zero_crossing_ps"])
+
+
+def test_comparator_worst_in_either_order():
+    figures = {f"tap{k}_error_mv": 0.1 for k in range(5)}
+    figures.update({f"hysteresis{k}_mv": 10.0 for k in range(5)})
+    figures.update({f"trip{k}_rise_mv": 0.5 for k in range(5)})
+    figures["trip4_rise_mv"] = 13.75
+    figures["trip0_rise_mv"] = -2.0
+    figures["hysteresis4_mv"] = 19.2
+    figures["hysteresis0_mv"] = 6.3
+    summary = crossings.comparator_summary(figures)
+    assert summary["trip_rise_worst_mv"] == 13.75
+    assert (summary["hysteresis_min_mv"], summary["hysteresis_max_mv"]) == (6.3, 19.2)
+    figures["trip4_rise_mv"], figures["trip0_rise_mv"] = -2.0, 13.75
+    assert crossings.comparator_summary(figures)["trip_rise_worst_mv"] == 13.75
+    figures["trip1_rise_mv"] = -14.0
+    assert crossings.comparator_summary(figures)["trip_rise_worst_mv"] == -14.0
+
+
+def divider_text(count=6, change=1, startup=6):
+    lines = ["div2_ratio_1500 = 2", f"div456_ratio6_750 = {count}", "div456_ratio5_750 = 5",
+             "div456_ratio4_750 = 4", "delay_feedback_ps = 722.7", "delay_mismatch_ps = -7.4"]
+    lines += [f"change_{a}to{b}_{p}_ok = {change}" for a, b in ((5, 6), (6, 4), (4, 6))
+              for p in ("lock", "late")]
+    lines += [f"startup_ratio{r}_clocks = {startup}" for r in (4, 5, 6)]
+    lines += ["failures = 0"]
+    return "\n".join("div." + line for line in lines) + "\n"
+
+
+def test_divider_summary_when_all_hold():
+    summary = crossings.divider_summary(crossings.parse_div(divider_text()), "1500")
+    assert summary["count_ok"] == 1 and summary["changes_ok"] == 1
+    assert summary["startup_worst_clocks"] == 6
+    assert summary["delay_mismatch_ps"] == pytest.approx(-7.4)
+
+
+def test_divider_summary_catches_a_wrong_count_change_or_start():
+    assert crossings.divider_summary(crossings.parse_div(divider_text(count=0)), "1500")["count_ok"] == 0
+    assert crossings.divider_summary(crossings.parse_div(divider_text(change=0)), "1500")["changes_ok"] == 0
+    summary = crossings.divider_summary(crossings.parse_div(divider_text(startup=-1)), "1500")
+    assert summary["startup_worst_clocks"] == math.inf
+
+
+def test_divider_summary_at_another_frequency_fails():
+    with pytest.raises(ValueError):
+        crossings.divider_summary(crossings.parse_div(divider_text()), "1040")
+    with pytest.raises(ValueError):
+        crossings.parse_div(divider_text().replace("div.failures = 0\n", ""))
+
+
+# array run
+
+def square(t, period, delay, vdd, edge):
+    """Trapezoid clock with linear edges of `edge` seconds from 0 to vdd."""
+    phase = np.mod(t - delay, period)
+    half = period / 2
+    rising = np.clip(phase / edge, 0, 1)
+    falling = np.clip((phase - half) / edge, 0, 1)
+    return vdd * (rising - falling)
+
+
+def test_array_figures_known_clock():
+    vdd = 1.8
+    t = np.arange(0, 30e-9, 1e-12)
+    out = square(t, 1e-9, 0.0, vdd, 125e-12)
+    waves = {"time": t, "v(xarray.out2)": out, "v(clk_out2)": square(t, 1e-9, 40e-12, vdd, 50e-12),
+             "v(tap_out2)": square(t, 1e-9, 0.3e-9, vdd, 250e-12)}
+    figures = crossings.array_figures(waves, vdd)
+    assert figures["frequency_mhz"] == pytest.approx(1000.0, rel=1e-3)
+    assert figures["out_rise_ps"] == pytest.approx(100.0, abs=2)
+    assert figures["out_fall_ps"] == pytest.approx(100.0, abs=2)
+    assert figures["tap_rise_ps"] == pytest.approx(200.0, abs=2)
+    # 50 % points: input at 62.5 ps, output at 40 + 25 ps
+    assert figures["delay_array_ps"] == pytest.approx(2.5, abs=1)
+
+
+def test_array_figures_take_the_slower_buffer_edge():
+    vdd = 1.8
+    t = np.arange(0, 30e-9, 1e-12)
+    out = square(t, 1e-9, 0.0, vdd, 100e-12)
+    late_fall = square(t, 1e-9, 30e-12, vdd, 100e-12) * (np.mod(t, 1e-9) < 0.5e-9) \
+        + square(t, 1e-9, 70e-12, vdd, 100e-12) * (np.mod(t, 1e-9) >= 0.5e-9)
+    waves = {"time": t, "v(xarray.out2)": out, "v(clk_out2)": late_fall,
+             "v(tap_out2)": square(t, 1e-9, 0.3e-9, vdd, 100e-12)}
+    assert crossings.array_figures(waves, vdd)["delay_array_ps"] == pytest.approx(70.0, abs=2)
+
+
+def test_array_figures_without_edges_fail():
+    t = np.arange(0, 30e-9, 1e-12)
+    flat = np.zeros_like(t)
+    waves = {"time": t, "v(xarray.out2)": flat, "v(clk_out2)": flat, "v(tap_out2)": flat}
+    with pytest.raises(ValueError):
+        crossings.array_figures(waves, 1.8)
+
+
+def test_band_nearest_600_mhz_from_above_and_below(monkeypatch, tmp_path):
+    for table, expected in (({7: 800, 6: 700, 5: 620, 4: 560}, 5), ({7: 800, 6: 700, 5: 640, 4: 590}, 4)):
+        monkeypatch.setattr(crossings, "run_array",
+                            lambda corner, work, band, share, t=table: {"frequency_mhz": t[band]})
+        assert crossings.near_target("typical", tmp_path)["band"] == expected
+
+
+def test_band_search_ends_at_band_zero(monkeypatch, tmp_path):
+    monkeypatch.setattr(crossings, "run_array",
+                        lambda corner, work, band, share: {"frequency_mhz": 900 + band})
+    assert crossings.near_target("typical", tmp_path)["band"] == 0
