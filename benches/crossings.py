@@ -225,8 +225,11 @@ def array_deck(corner, workdir, band, share, fine=512):
     return "\n".join(lines) + "\n", vdd
 
 
-def edge_time(t, v, low, high, rising=True):
-    """Mean 10-90 % (or 90-10 %) time of the full edges of v."""
+def edge_time(t, v, rising=True):
+    """Mean 10-90 % (or 90-10 %) time of the last full edges of v, taken on its own swing."""
+    # a starved ring output does not reach either rail at low supply
+    bottom, top = np.min(v[t > t[-1] / 2]), np.max(v[t > t[-1] / 2])
+    low, high = bottom + 0.1 * (top - bottom), bottom + 0.9 * (top - bottom)
     first = edges.crossings(t, v, low if rising else high, rising)
     second = edges.crossings(t, v, high if rising else low, rising)
     times = []
@@ -259,9 +262,9 @@ def array_figures(waves, vdd):
     if len(delays) < 4:
         raise ValueError("too few buffer edges")
     return {"frequency_mhz": frequency / 1e6,
-            "out_rise_ps": 1e12 * edge_time(t, out, 0.1 * vdd, 0.9 * vdd, True),
-            "out_fall_ps": 1e12 * edge_time(t, out, 0.1 * vdd, 0.9 * vdd, False),
-            "tap_rise_ps": 1e12 * edge_time(t, waves["v(tap_out2)"], 0.1 * vdd, 0.9 * vdd, True),
+            "out_rise_ps": 1e12 * edge_time(t, out, True),
+            "out_fall_ps": 1e12 * edge_time(t, out, False),
+            "tap_rise_ps": 1e12 * edge_time(t, waves["v(tap_out2)"], True),
             "delay_array_ps": 1e12 * float(np.max(delays))}
 
 

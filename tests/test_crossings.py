@@ -219,6 +219,13 @@ def test_array_figures_take_the_slower_buffer_edge():
     assert crossings.array_figures(waves, vdd)["delay_array_ps"] == pytest.approx(70.0, abs=2)
 
 
+def test_edges_on_a_swing_short_of_the_rails():
+    t = np.arange(0, 30e-9, 1e-12)
+    out = 0.2 + square(t, 1e-9, 0.0, 1.4, 125e-12)
+    assert crossings.edge_time(t, out, True) == pytest.approx(100e-12, abs=2e-12)
+    assert crossings.edge_time(t, out, False) == pytest.approx(100e-12, abs=2e-12)
+
+
 def test_array_figures_without_edges_fail():
     t = np.arange(0, 30e-9, 1e-12)
     flat = np.zeros_like(t)
