@@ -3,16 +3,21 @@
 import argparse
 import json
 import math
+import os
 import re
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE / "pump"))
 import edges  # noqa: E402
+import gain  # noqa: E402
 import spice  # noqa: E402
 
 PYTHON = sys.executable
@@ -27,6 +32,19 @@ ARRAY_GUESS_HZ = 1.2e9
 ARRAY_STOP_NS = 40
 TARGET_HZ = 600e6
 ARRAY_CYCLES = 10
+PARTS = ["bias", "ring", "div", "path", "pump", "filter"]
+# the locked corners run only what the span rows are judged against
+SPAN_PARTS = ["bias", "pump", "filter"]
+
+# Top band (band 7, vc at 0.78 of vdd, fine 512) of the array schematic at
+# each crossing, measured by the ring part below before the pump's trim went
+# to three bits. The ring cells have not changed since. The dividers count at
+# 1.3 times it when the ring part is left out, because the ring cell is
+# changing and is not run at the crossings for now.
+TOP_BAND_MHZ = {"slow_cold": 499.2, "fast_hot_low": 1030.0, "fast_passives_high": 846.1,
+                "slow_passives_low": 783.8}
+# trim codes adjacent in pump current differ by at most this ratio
+TRIM_STEP = 8 / 7
 
 
 # targets
@@ -66,8 +84,13 @@ TARGETS = [
     ("clock_buffer", "ring_edge_ps", "info", None, "ring output, slower of 10-90 % rise and fall"),
     ("clock_buffer", "delay_ps", "max", 80.0, "plan"),
     ("clock_buffer", "delay_top_ps", "info", None, "at the top band"),
-    ("pfd_path", "zero_crossing_ps", "absmax", 75.0, "review R8"),
-    ("pfd_path", "charge_slope_fc_per_ns", "span", None, "inside the locked corners"),
+    ("charge_pump", "ib_pump_ua", "info", None, "from bias_gen"),
+    ("charge_pump", "zero_crossing_worst_ps", "absmax", 75.0, "review R8, worst code"),
+    ("charge_pump", "icp_code0_ua", "span", None, "inside the locked corners"),
+    ("charge_pump", "icp_code7_ua", "span", None, "inside the locked corners"),
+    ("charge_pump", "step_ratio_max", "max", TRIM_STEP, "trim steps of at most 8/7"),
+    ("charge_pump", "code7_over_code0", "info", None, ""),
+    ("charge_pump", "leak_worst_na", "absmax", 10.0, "budget"),
     ("loop_filter", "r1_kohm", "span", None, "inside the locked corners"),
     ("loop_filter", "c1_pf", "span", None, "inside the locked corners"),
     ("loop_filter", "c2_pf", "span", None, "inside the locked corners"),
@@ -177,6 +200,27 @@ def divider_summary(figures, tag):
 
 def tag_half(tag):
     return f"{float(tag) / 2:.0f}"
+
+
+def pump_summary(figures):
+    """Worst zero crossing, trim steps and leakage over the eight codes of one pump_figures run."""
+    icp = list(figures.icp)
+    if len(icp) != 8 or len(figures.offset_s) != 8 or len(figures.leak_a) != 8:
+        raise ValueError("pump figures need all eight trim codes")
+    if min(icp) <= 0:
+        raise ValueError("pump slope not positive")
+    steps = [high / low for low, high in zip(icp, icp[1:])]
+    if min(steps) <= 1:
+        raise ValueError("pump slope does not rise with the trim code")
+    summary = {"ib_pump_ua": 1e6 * figures.ib_pump_a,
+               "zero_crossing_worst_ps": 1e12 * max(figures.offset_s, key=abs),
+               "icp_code0_ua": 1e6 * icp[0], "icp_code7_ua": 1e6 * icp[7],
+               "step_ratio_max": max(steps), "code7_over_code0": icp[7] / icp[0],
+               "leak_worst_na": 1e9 * max(figures.leak_a, key=abs)}
+    for code in range(8):
+        summary[f"icp{code}_ua"] = 1e6 * icp[code]
+        summary[f"offset{code}_ps"] = 1e12 * figures.offset_s[code]
+    return summary
 
 
 # ring array at the top band
@@ -301,11 +345,12 @@ def run_script(command, log):
     return proc.stdout, proc.returncode
 
 
-def run_corner(corner, workdir, samples):
-    work = Path(workdir).resolve() / corner
-    work.mkdir(parents=True, exist_ok=True)
-    result = {}
+PART_BLOCKS = {"bias": ["bias_gen", "vc_follower", "window_comparator", "vc_preset"],
+               "ring": ["ring_array", "clock_buffer"], "div": ["dividers"], "path": ["dividers"],
+               "pump": ["charge_pump"], "filter": ["loop_filter"]}
 
+
+def part_bias(corner, work, samples, result):
     text, _ = run_script([PYTHON, str(HERE / "bias/run_bias.py"), "all", "--corner", corner,
                           "--jobs", "1", "--samples", str(samples), "--workdir", str(work / "bias")],
                          work / "bias.log")
@@ -314,61 +359,106 @@ def run_corner(corner, workdir, samples):
         result.setdefault(block, {})[name] = value
     result["window_comparator"].update(comparator_summary(result["window_comparator"]))
 
+
+def part_ring(corner, work, samples, result):
     array = run_array(corner, work)
     result["ring_array"] = {"top_band_mhz": array["frequency_mhz"],
                             "out_rise_ps": array["out_rise_ps"], "out_fall_ps": array["out_fall_ps"],
                             "tap_rise_ps": array["tap_rise_ps"]}
-    count_mhz = math.ceil(COUNT_MARGIN * array["frequency_mhz"] / 10) * 10
-    text, _ = run_script([PYTHON, str(HERE / "div/run_div.py"), "--corner", corner, "--jobs", "1",
-                          "--top-mhz", str(count_mhz), "--workdir", str(work / "div")],
-                         work / "div.log")
-    div = parse_div(text)
-    result["dividers"] = divider_summary(div, f"{count_mhz:.0f}")
-    result["dividers"]["count_mhz"] = count_mhz
     near = near_target(corner, work)
     result["clock_buffer"] = {"band": near["band"], "ring_mhz": near["frequency_mhz"],
                               "ring_edge_ps": max(near["out_rise_ps"], near["out_fall_ps"]),
                               "delay_ps": near["delay_array_ps"], "delay_top_ps": array["delay_array_ps"]}
 
-    text, _ = run_script([PYTHON, str(HERE / "pump/charge.py"), "--corner", corner, "--jobs", "1",
-                          "--out", str(work / "pump")], work / "charge.log")
-    result["pfd_path"] = parse_words(text, "pump", ["zero_crossing_ps", "charge_slope_fc_per_ns",
-                                                    "charge_slope_near_fc_per_ns"])
+
+def part_div(corner, work, samples, result):
+    top = result["ring_array"]["top_band_mhz"] if "ring_array" in result else TOP_BAND_MHZ[corner]
+    count_mhz = math.ceil(COUNT_MARGIN * top / 10) * 10
+    text, _ = run_script([PYTHON, str(HERE / "div/run_div.py"), "--corner", corner, "--jobs", "1",
+                          "--top-mhz", str(count_mhz), "--workdir", str(work / "div")],
+                         work / "div.log")
+    result["dividers"] = divider_summary(parse_div(text), f"{count_mhz:.0f}")
+    result["dividers"]["count_mhz"] = count_mhz
+
+
+def part_path(corner, work, samples, result):
+    text, _ = run_script([PYTHON, str(HERE / "div/run_div.py"), "--corner", corner, "--jobs", "1",
+                          "--only", "path", "--workdir", str(work / "div")], work / "path.log")
+    figures = parse_div(text)
+    result.setdefault("dividers", {}).update({name: figures[name]
+                                              for name in ("delay_feedback_ps", "delay_mismatch_ps")})
+
+
+def part_pump(corner, work, samples, result):
+    result["charge_pump"] = pump_summary(gain.pump_figures(work / "pump_gain", corner=corner, jobs=1))
+
+
+def part_filter(corner, work, samples, result):
     text, _ = run_script([PYTHON, str(HERE / "pump/admittance.py"), "--corner", corner,
                           "--out", str(work / "pump")], work / "filter.log")
     result["loop_filter"] = parse_words(text, "filter", ["r1_kohm", "c1_pf", "c2_pf", "fit_error_pct"])
+
+
+PART_RUNS = {"bias": part_bias, "ring": part_ring, "div": part_div, "path": part_path, "pump": part_pump,
+             "filter": part_filter}
+
+
+def run_corner(corner, workdir, samples, parts):
+    """Figures of the chosen parts at one corner. A part that fails is kept under failed, with its error."""
+    work = Path(workdir).resolve() / corner
+    work.mkdir(parents=True, exist_ok=True)
+    result = {"failed": {}}
+    for part in PARTS:
+        if part not in parts:
+            continue
+        try:
+            PART_RUNS[part](corner, work, samples, result)
+        except (RuntimeError, ValueError, KeyError, OSError) as error:
+            result["failed"][part] = f"{type(error).__name__}: {error}"[:500]
+            print(f"crossings: {corner} {part} failed: {error}", file=sys.stderr, flush=True)
     return result
 
 
+def failed_part(results, corner, block):
+    failed = results.get(corner, {}).get("failed", {})
+    return next((part for part, blocks in PART_BLOCKS.items() if block in blocks and part in failed), None)
+
+
 def table(results):
-    """Markdown table a block: figure, target, each crossing, and the verdicts."""
-    lines = []
+    """Markdown table a block (figure, target, each crossing, the verdicts) and the count of misses."""
+    lines, misses = [], 0
     blocks = list(dict.fromkeys(row[0] for row in TARGETS))
     for block in blocks:
         lines += [f"### {block}", "",
-                  "| Figure | Target | " + " | ".join(CROSSINGS) + " | Locked corners |",
+                  "| Figure | Target | " + " | ".join(CROSSINGS) + " | " + ", ".join(LOCKED) + " |",
                   "|---" * (len(CROSSINGS) + 3) + "|"]
         for name, figure, kind, bound, source in ((r[0], r[1], r[2], r[3], r[4]) for r in TARGETS
                                                   if r[0] == block):
-            span = [results.get(c, {}).get(block, {}).get(figure) for c in LOCKED]
-            span = [v for v in span if v is not None]
+            locked_values = [results.get(c, {}).get(block, {}).get(figure) for c in LOCKED]
+            span = [v for v in locked_values if v is not None]
             cells = []
             for corner in CROSSINGS:
                 value = results.get(corner, {}).get(block, {}).get(figure)
                 if value is None:
-                    cells.append("not run")
+                    failed = failed_part(results, corner, block)
+                    if failed and kind != "info":
+                        misses += 1
+                        cells.append(f"{failed} bench failed, miss")
+                    else:
+                        cells.append(f"{failed} bench failed" if failed else "not run")
                     continue
                 if kind == "span" and len(span) < 2:
                     cells.append(f"{value:.4g} not judged")
                     continue
                 verdict = judge(kind, bound, value, span if kind == "span" else None)
+                misses += verdict == "miss"
                 mark = "" if verdict in ("pass", "info") else f" {verdict}"
                 cells.append(f"{value:.4g}{mark}")
-            locked = ", ".join(f"{v:.4g}" for v in span) if span else ""
+            locked = ", ".join("not run" if v is None else f"{v:.4g}" for v in locked_values) if span else ""
             lines.append(f"| {figure} | {target_text(kind, bound, source)} | " + " | ".join(cells)
                          + f" | {locked} |")
         lines.append("")
-    return "\n".join(lines)
+    return "\n".join(lines), misses
 
 
 def target_text(kind, bound, source):
@@ -378,30 +468,89 @@ def target_text(kind, bound, source):
     return f"{text} ({source})" if source else text
 
 
+# figures printed for signoff's rows at a crossing, by printed name
+ROW_FIGURES = {
+    "follower_gain_hi": ("vc_follower", "gain_hi"),
+    "comparator_trip_worst_mv": ("window_comparator", "trip_rise_worst_mv"),
+    "comparator_hysteresis_min_mv": ("window_comparator", "hysteresis_min_mv"),
+    "preset_settle_us": ("vc_preset", "preset_settle_worst_us"),
+    "ref_less_feedback_ps": ("dividers", "delay_mismatch_ps"),
+}
+ROW_PARTS = ["bias", "path"]
+
+
+def row_lines(result):
+    """`name = value` lines of ROW_FIGURES, failing on a missing figure."""
+    lines = []
+    for printed, (block, figure) in ROW_FIGURES.items():
+        value = result.get(block, {}).get(figure)
+        if value is None or not math.isfinite(value):
+            raise ValueError(f"no finite {block} {figure}: {result.get('failed', {})}")
+        lines.append(f"{printed} = {value:.6g}")
+    return lines
+
+
+def signoff_rows():
+    """Run the row parts at signoff's corner, in its run folder, and print their figures."""
+    corner = os.environ.get("SIGNOFF_CORNER")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not corner or not folder:
+        raise SystemExit("--signoff needs SIGNOFF_CORNER and SIGNOFF_DIR")
+    result = run_corner(corner, folder, 0, ROW_PARTS)
+    print("\n".join(row_lines(result)))
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", nargs="+", default=CROSSINGS,
                         choices=CROSSINGS + LOCKED)
+    parser.add_argument("--parts", nargs="+", default=["bias", "div", "pump", "filter"], choices=PARTS)
     parser.add_argument("--workdir", default="build/crossings")
     parser.add_argument("--samples", type=int, default=40, help="follower offset samples")
+    parser.add_argument("--jobs", type=int, default=1, choices=(1, 2), help="corners at once")
+    parser.add_argument("--signoff", action="store_true", help="the row figures at signoff's corner")
     args = parser.parse_args(argv)
+    if args.signoff:
+        return signoff_rows()
+    if "div" in args.parts and "ring" not in args.parts:
+        unknown = [c for c in args.corner if c in CROSSINGS and c not in TOP_BAND_MHZ]
+        if unknown:
+            raise SystemExit(f"no stored top band for {unknown}: add the ring part")
     workdir = Path(args.workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
     store = workdir / "results.json"
     results = json.loads(store.read_text()) if store.exists() else {}
-    for corner in args.corner:
-        results[corner] = run_corner(corner, workdir, args.samples)
-        store.write_text(json.dumps(results, indent=1, sort_keys=True))
-        print(f"crossings: {corner} done", flush=True)
+    lock = threading.Lock()
+
+    # each corner runs its benches one at a time, so jobs is the count of ngspice runs at once
+    def one(corner):
+        parts = args.parts if corner in CROSSINGS else [p for p in args.parts if p in SPAN_PARTS]
+        figures = run_corner(corner, workdir, args.samples, parts)
+        with lock:
+            stored = results.setdefault(corner, {})
+            # a part run again drops its old figures and its old failure
+            failed = {part: error for part, error in stored.get("failed", {}).items() if part not in parts}
+            failed.update(figures.pop("failed"))
+            for part in parts:
+                for block in PART_BLOCKS[part]:
+                    stored.pop(block, None)
+            stored.update(figures)
+            stored["failed"] = failed
+            store.write_text(json.dumps(results, indent=1, sort_keys=True))
+            print(f"crossings: {corner} done", flush=True)
+
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        list(pool.map(one, args.corner))
 
     missing = [c for c in LOCKED if c not in results]
     if missing:
         print(f"crossings: locked corners {missing} not run, so span rows are not judged", flush=True)
         for corner in missing:
             results.setdefault(corner, {})
-    text = table(results)
+    text, misses = table(results)
     (workdir / "table.md").write_text(text)
     print(text)
-    misses = text.count(" miss")
     print(f"crossings.misses = {misses}")
     return 1 if misses else 0
 

@@ -66,6 +66,11 @@ def corner_settings(name):
     corner.setdefault("res", "typ")
     corner.setdefault("cap", "typ")
     corner.setdefault("params", {})
+    # A row's at = {vdd, temp} reaches a bench only through signoff's variables.
+    if os.environ.get("SIGNOFF_CORNER") == name:
+        for key, variable in (("vdd", "SIGNOFF_VDD"), ("temp", "SIGNOFF_TEMP")):
+            if os.environ.get(variable):
+                corner[key] = float(os.environ[variable])
     return corner
 
 

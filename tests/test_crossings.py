@@ -245,3 +245,163 @@ def test_band_search_ends_at_band_zero(monkeypatch, tmp_path):
     monkeypatch.setattr(crossings, "run_array",
                         lambda corner, work, band, share: {"frequency_mhz": 900 + band})
     assert crossings.near_target("typical", tmp_path)["band"] == 0
+
+
+# pump at a crossing
+
+def pump(icp_ua, offsets_ps=None, leak_na=None):
+    return crossings.gain.PumpFigures(
+        corner="slow_cold", ib_pump_a=14e-6, icp=[x * 1e-6 for x in icp_ua],
+        offset_s=[x * 1e-12 for x in (offsets_ps or [-10.0] * 8)],
+        leak_a=[x * 1e-9 for x in (leak_na or [0.5] * 8)])
+
+
+def test_pump_summary_of_even_steps():
+    summary = crossings.pump_summary(pump([7.0 + k for k in range(8)]))
+    assert summary["icp_code0_ua"] == pytest.approx(7.0)
+    assert summary["icp_code7_ua"] == pytest.approx(14.0)
+    assert summary["step_ratio_max"] == pytest.approx(8 / 7)
+    assert summary["code7_over_code0"] == pytest.approx(2.0)
+    assert summary["ib_pump_ua"] == pytest.approx(14.0)
+    assert summary["icp5_ua"] == pytest.approx(12.0)
+
+
+def test_pump_summary_worst_in_either_order():
+    offsets = [-10.0, 20.0, -61.0, 5.0, 0.0, 30.0, 2.0, 1.0]
+    leak = [0.1, -4.0, 0.2, 3.0, 0.0, 0.0, 0.0, 0.0]
+    first = crossings.pump_summary(pump([7.0 + k for k in range(8)], offsets, leak))
+    second = crossings.pump_summary(pump([7.0 + k for k in range(8)], offsets[::-1], leak[::-1]))
+    for summary in (first, second):
+        assert summary["zero_crossing_worst_ps"] == pytest.approx(-61.0)
+        assert summary["leak_worst_na"] == pytest.approx(-4.0)
+    assert first["offset2_ps"] == pytest.approx(-61.0)
+    assert second["offset5_ps"] == pytest.approx(-61.0)
+
+
+def test_pump_summary_largest_step_anywhere():
+    low = [7.0, 9.0, 10.0, 11.0, 12.0, 13.0, 14.0, 15.0]
+    high = [7.0, 8.0, 9.0, 10.0, 11.0, 12.0, 13.0, 16.0]
+    assert crossings.pump_summary(pump(low))["step_ratio_max"] == pytest.approx(9 / 7)
+    assert crossings.pump_summary(pump(high))["step_ratio_max"] == pytest.approx(16 / 13)
+
+
+def test_pump_summary_short_or_falling_fails():
+    with pytest.raises(ValueError):
+        crossings.pump_summary(pump([7.0 + k for k in range(7)]))
+    with pytest.raises(ValueError):
+        crossings.pump_summary(pump([14.0 - k for k in range(8)]))
+    with pytest.raises(ValueError):
+        crossings.pump_summary(pump([-1.0] + [7.0 + k for k in range(7)]))
+
+
+# parts and table
+
+def test_failed_part_is_kept_and_counted(monkeypatch, tmp_path):
+    def broken(corner, work, samples, result):
+        raise RuntimeError("ngspice failed")
+
+    def filter_part(corner, work, samples, result):
+        result["loop_filter"] = {"r1_kohm": 18.0, "c1_pf": 36.0, "c2_pf": 1.9}
+
+    monkeypatch.setitem(crossings.PART_RUNS, "pump", broken)
+    monkeypatch.setitem(crossings.PART_RUNS, "filter", filter_part)
+    result = crossings.run_corner("slow_cold", tmp_path, 0, ["pump", "filter"])
+    assert "ngspice failed" in result["failed"]["pump"]
+    assert result["loop_filter"]["r1_kohm"] == 18.0
+
+    locked = {c: {"loop_filter": {"r1_kohm": r, "c1_pf": 36.0, "c2_pf": 1.9}}
+              for c, r in (("typical", 18.0), ("slow", 21.6), ("fast", 15.0))}
+    text, misses = crossings.table({"slow_cold": result, **locked})
+    row = next(line for line in text.splitlines() if line.startswith("| zero_crossing_worst_ps"))
+    assert "pump bench failed, miss" in row
+    assert "not run" in row
+    # five judged pump rows fail at slow_cold; ring rows not run are no misses
+    assert misses == 5
+
+
+def test_table_counts_a_miss_and_an_outside_span():
+    results = {c: {"loop_filter": {"r1_kohm": r}} for c, r in (("typical", 18.0), ("slow", 21.6), ("fast", 15.0))}
+    results["slow_cold"] = {"loop_filter": {"r1_kohm": 25.0}, "dividers": {"delay_mismatch_ps": -31.0}}
+    text, misses = crossings.table(results)
+    assert misses == 1
+    assert "25 outside" in text and "-31 miss" in text
+
+
+def test_locked_corners_run_only_the_span_parts(monkeypatch, tmp_path):
+    asked = {}
+
+    def record(corner, workdir, samples, parts):
+        asked[corner] = list(parts)
+        return {"failed": {}}
+
+    monkeypatch.setattr(crossings, "run_corner", record)
+    crossings.main(["--corner", "slow_cold", "typical", "--parts", "bias", "div", "pump",
+                    "--workdir", str(tmp_path), "--jobs", "2"])
+    assert asked == {"slow_cold": ["bias", "div", "pump"], "typical": ["bias", "pump"]}
+
+
+def test_dividers_without_ring_need_a_stored_top_band(monkeypatch, tmp_path):
+    monkeypatch.delitem(crossings.TOP_BAND_MHZ, "slow_cold")
+    with pytest.raises(SystemExit):
+        crossings.main(["--corner", "slow_cold", "--parts", "div", "--workdir", str(tmp_path)])
+
+
+# rows under signoff
+
+def row_result():
+    return {"vc_follower": {"gain_hi": 0.977},
+            "window_comparator": {"trip_rise_worst_mv": -1.3, "hysteresis_min_mv": 6.3},
+            "vc_preset": {"preset_settle_worst_us": 9.3},
+            "dividers": {"delay_mismatch_ps": -15.5}, "failed": {}}
+
+
+def test_row_lines_name_every_figure():
+    lines = crossings.row_lines(row_result())
+    assert "follower_gain_hi = 0.977" in lines
+    assert "ref_less_feedback_ps = -15.5" in lines
+    assert len(lines) == len(crossings.ROW_FIGURES)
+
+
+def test_row_lines_missing_or_unsettled_fail():
+    result = row_result()
+    del result["dividers"]
+    result["failed"]["path"] = "RuntimeError: ngspice failed"
+    with pytest.raises(ValueError, match="ngspice failed"):
+        crossings.row_lines(result)
+    result = row_result()
+    result["vc_preset"]["preset_settle_worst_us"] = math.inf
+    with pytest.raises(ValueError):
+        crossings.row_lines(result)
+
+
+def test_signoff_rows_need_its_variables(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", "/tmp")
+    with pytest.raises(SystemExit):
+        crossings.main(["--signoff"])
+
+
+def test_row_supply_and_temperature_reach_the_benches(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "fast")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.71")
+    monkeypatch.setenv("SIGNOFF_TEMP", "125")
+    fast = spice.corner_settings("fast")
+    assert (fast["vdd"], fast["temp"], fast["process"], fast["res"]) == (1.71, 125.0, "ff", "low")
+    # another corner of the same run keeps its own figures
+    assert spice.corner_settings("slow")["vdd"] == pytest.approx(1.71)
+    assert spice.corner_settings("slow")["temp"] == 125
+    monkeypatch.setenv("SIGNOFF_CORNER", "typical")
+    assert spice.corner_settings("fast")["vdd"] == pytest.approx(1.89)
+
+
+PATH_TEXT = "div.delay_feedback_ps = 503.8\ndiv.delay_ref_ps = 522.4\ndiv.delay_mismatch_ps = 18.6\ndiv.failures = 0\n"
+
+
+def test_path_part_keeps_the_two_delays(monkeypatch, tmp_path):
+    monkeypatch.setattr(crossings, "run_script", lambda command, log: (PATH_TEXT, 0))
+    result = {}
+    crossings.part_path("fast_hot_low", tmp_path, 0, result)
+    assert result["dividers"] == {"delay_feedback_ps": 503.8, "delay_mismatch_ps": 18.6}
+    monkeypatch.setattr(crossings, "run_script", lambda command, log: (PATH_TEXT.replace("div.failures = 0\n", ""), 0))
+    with pytest.raises(ValueError):
+        crossings.part_path("fast_hot_low", tmp_path, 0, {})

@@ -55,7 +55,7 @@ An input inverter, four delay inverters and an output inverter. Each delay inver
 
 ## Results
 
-From `python3 benches/div/run_div.py --corner NAME` at each corner. Every division, ratio change and start-up check passed at all three corners (`div.failures = 0`). The ref_buffer rows are from `run_div.py --only path` after the stacked delay stages went in; the dividers did not change. `--top-mhz` sets the ring frequency of the counting check (1040 MHz unless given), which the crossings run sets to 1.3 times the top band that it measures.
+From `python3 benches/div/run_div.py --corner NAME` at each corner. Every division, ratio change and start-up check passed at all three corners (`div.failures = 0`). The ref_buffer rows are from `run_div.py --only path` after the stacked delay stages went in; the dividers did not change. `--top-mhz` sets the ring frequency of the counting check (1040 MHz unless given), which the crossings run sets to 1.3 times the top band at each crossing.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
