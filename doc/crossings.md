@@ -114,7 +114,7 @@ The pump figures come from `pump_figures` (fb offsets of -50, 0 and +50 ps, ever
 | slope at slow_cold (µA) | 8.24 | 9.08 | 9.93 | 10.77 | 11.68 | 12.50 | 13.30 | 14.49 |
 | zero crossing at slow_cold (ps) | 0.6 | 15.3 | 27.9 | 38.6 | 48.6 | beyond 50 | beyond 50 | 75.2 |
 
-The code 7 slope is the sweep's slope within ±50 ps, which counts one period an offset and reads a few percent above the gain runs. The trimmed up units carry about half their share at slow_cold, so up delivers 31 % less current than down at code 7. The failure note "Pump's trimmed up units nearly off at slow and cold" gives the cause and a fix. Every other crossing passes, and the pump's slopes at fast_hot_low and slow_passives_low lie inside the locked span.
+The code 7 slope is the sweep's slope within ±50 ps, which counts one period an offset and reads a few percent above the gain runs. The trimmed up units carry about half their share at slow_cold, so up delivers 31 % less current than down at code 7. The failure note "Pump's trimmed up units nearly off at slow and cold" gives the cause and a fix. A transmission gate in place of each PMOS pass device, tried on a copy of the cell, moved the code 7 crossing at slow_cold to +36.6 ps. Every other crossing passes, and the pump's slopes at fast_hot_low and slow_passives_low lie inside the locked span.
 
 ### loop_filter
 
