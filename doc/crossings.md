@@ -99,15 +99,15 @@ The locked corners do not run this part. Their figures are in the dividers note.
 
 | Figure | Target | slow_cold | fast_hot_low | fast_passives_high | slow_passives_low | typical, slow, fast | Verdict |
 |---|---|---|---|---|---|---|---|
-| ib_pump from bias_gen (µA) | none | 13.95 | 16.58 | 14.99 | 17.11 | 16.04, 12.81, 20.01 | |
+| ib_pump from bias_gen (µA) | none | bench failed, 13.98 | 16.58 | 14.99 | 17.11 | 16.04, 12.81, 20.01 | |
 | zero crossing, worst code (ps) | within ±75 | bench failed, 75.2 at code 7 | -31.0 | -12.7 | -42.4 | -20.5, -45.0, -10.5 | miss at slow_cold |
 | slope, code 0 (µA) | locked span | bench failed, 8.24 | 9.99 | 8.76 | 9.94 | 9.31, 7.57, 11.62 | miss at slow_cold (bench) |
 | slope, code 7 (µA) | locked span | bench failed | 18.15 | 16.65 | 19.06 | 17.66, 14.66, 21.96 | miss at slow_cold (bench) |
 | largest ratio of adjacent codes | at most 8/7 | bench failed, 1.102 over codes 0 to 6 | 1.129 | 1.137 | 1.133 | 1.134, 1.131, 1.137 | miss at slow_cold (bench) |
 | code 7 over code 0 | none | bench failed | 1.818 | 1.900 | 1.918 | 1.896, 1.937, 1.889 | |
-| leakage at 0.64 vdd, worst code (nA) | within ±10 | bench failed | 0.024 | -0.007 | 0.024 | -0.007, 0.024, -0.007 | miss at slow_cold (bench) |
+| leakage at 0.64 vdd, worst code (nA) | within ±10 | bench failed, -0.007 | 0.024 | -0.007 | 0.024 | -0.007, 0.024, -0.007 | miss at slow_cold (bench) |
 
-The pump figures come from `pump_figures` (fb offsets of -50, 0 and +50 ps, every code). At slow_cold it stopped at code 5, whose charge was still negative at +50 ps, so the whole part counts as failed. The values after "bench failed" come from the same part's runs for codes 0 to 6 and from a full charge sweep at code 7 (`benches/pump/charge.py --corner slow_cold --trim 7 --bias bias_gen`):
+The pump figures come from `pump_figures` (fb offsets of -50, 0 and +50 ps, every code). At slow_cold it stopped at code 5, whose charge was still negative at +50 ps, so the whole part counts as failed. The values after "bench failed" come from the same part's runs (its leakage deck and codes 0 to 6) and from a full charge sweep at code 7 (`benches/pump/charge.py --corner slow_cold --trim 7 --bias bias_gen`):
 
 | Trim code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
