@@ -229,6 +229,6 @@ A row on the pump's balance at slow_cold (the model bench's `block_pump_zero_cro
 - The ring array and the clock buffer, because the ring cell is being changed. `make crossings-ring` runs both with the dividers' counting check once the cell settles. The top bands that the dividers use now came from the ring part of `benches/crossings.py` in the first crossings runs (the table under Running). Those same runs showed a top band of only 499 MHz at slow_cold (band 7, vc at 0.78 of vdd, fine code 512), which is below 600 MHz. They were run at 50 steps a cycle, which is enough for a free-running frequency but not for gain, so this is a pointer for the ring's own bench at slow_cold and not a result.
 - The clock buffer delay therefore has no crossing figure. The failure note "Clock buffer delay four times the plan's figure" covers it at typical and slow_cold from the first runs.
 - The loop and the model, which are not block benches.
-- The pump's currents, tail charge and full charge sweeps, except the two slow_cold runs named above. The pump part covers every code with the slope and zero crossing near zero offset only.
+- The pump's currents, tail charge and full charge sweeps, except the slow_cold runs of the pump's failure note. The pump part covers every code with the slope and zero crossing near zero offset only.
 - The dividers' power and the reference buffer's power, which the divider bench prints but which are not judged here.
 - No crossing was run with mismatch except the follower's 40 offset samples.
