@@ -123,6 +123,17 @@ def cell_files(names):
     return [ROOT / "cells" / f"{name}.spice" for name in names]
 
 
+def cell_includes(names):
+    """Signoff's netlist when it runs us, else the named blocks' files."""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    if not given:
+        return cell_files(names)
+    netlist = Path(given).resolve()
+    if not netlist.is_file():
+        raise FileNotFoundError(f"SIGNOFF_NETLIST {netlist} is not a file")
+    return [netlist]
+
+
 def run(deck, workdir, timeout=3600):
     """Run one ngspice deck in batch mode on one thread; fail on any error."""
     workdir = Path(workdir)

@@ -405,3 +405,21 @@ def test_path_part_keeps_the_two_delays(monkeypatch, tmp_path):
     monkeypatch.setattr(crossings, "run_script", lambda command, log: (PATH_TEXT.replace("div.failures = 0\n", ""), 0))
     with pytest.raises(ValueError):
         crossings.part_path("fast_hot_low", tmp_path, 0, {})
+
+
+def test_cell_includes_take_signoffs_netlist(tmp_path, monkeypatch):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    assert spice.cell_includes(["bias_gen", "div456"]) == [netlist.resolve()]
+
+
+def test_cell_includes_fall_back_to_the_cells(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert [p.name for p in spice.cell_includes(["bias_gen", "div456"])] == ["bias_gen.spice", "div456.spice"]
+
+
+def test_cell_includes_fail_on_a_missing_netlist(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
+    with pytest.raises(FileNotFoundError):
+        spice.cell_includes(["bias_gen"])

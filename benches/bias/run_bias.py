@@ -55,7 +55,7 @@ class Bench:
         run_dir = self.workdir / name
         run_dir.mkdir(parents=True, exist_ok=True)
         lines = [f".include {self.header(run_dir, mismatch_seed)}"]
-        lines += [f".include {path}" for path in spice.cell_files(cells)]
+        lines += [f".include {path}" for path in spice.cell_includes(cells)]
         for file_name, text in extra:
             (run_dir / file_name).write_text(text)
             lines.append(f".include {file_name}")

@@ -37,7 +37,7 @@ class Bench:
         run_dir.mkdir(parents=True, exist_ok=True)
         header = spice.header_for(self.corner, run_dir)
         lines = [f".include {header}"]
-        lines += [f".include {path}" for path in spice.cell_files(cells)]
+        lines += [f".include {path}" for path in spice.cell_includes(cells)]
         lines += [f".param {key}={value}" for key, value in params.items()]
         lines += list(initial)
         (run_dir / "setup.spice").write_text("\n".join(lines) + "\n")

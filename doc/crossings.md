@@ -143,7 +143,7 @@ The charge pump's miss at slow_cold is in a block outside this group and is not 
 
 Only slow_cold and fast_hot_low can be rows, because a row can move a locked corner's supply and temperature (`at`) but not its passives. slow_cold is the slow corner at -40 °C, and fast_hot_low is the fast corner at 1.71 V and 125 °C. The passives crossings stay listed in this note.
 
-The rows worth keeping are those that guard a mend above. They need a bench that prints their figures, which `benches/crossings.py --signoff` does. It runs the bias part (without the offset samples) and the reference path part of the divider bench at `$SIGNOFF_CORNER` in `$SIGNOFF_DIR`, takes signoff's header, and prints `follower_gain_hi`, `comparator_trip_worst_mv`, `comparator_hysteresis_min_mv`, `preset_settle_us` and `ref_less_feedback_ps`. `benches/spice.py` takes the supply and temperature from `SIGNOFF_VDD` and `SIGNOFF_TEMP` at signoff's corner, so the benches' own levels follow a row's `at`. With those variables set by hand (slow at -40 °C, and fast at 1.71 V and 125 °C, each with the crossing's header), the mode printed the same figures as the crossings run, in about 90 CPU s a run. It includes the cells' schematics itself rather than `$SIGNOFF_NETLIST`, so these rows hold the schematic until the bench is taught the netlist.
+The rows worth keeping are those that guard a mend above. They need a bench that prints their figures, which `benches/crossings.py --signoff` does. It runs the bias part (without the offset samples) and the reference path part of the divider bench at `$SIGNOFF_CORNER` in `$SIGNOFF_DIR`, takes signoff's header, and prints `follower_gain_hi`, `comparator_trip_worst_mv`, `comparator_hysteresis_min_mv`, `preset_settle_us` and `ref_less_feedback_ps`. `benches/spice.py` takes the supply and temperature from `SIGNOFF_VDD` and `SIGNOFF_TEMP` at signoff's corner, so the benches' own levels follow a row's `at`. Under signoff the bias and divider benches include `$SIGNOFF_NETLIST` in place of the cell files. `signoff sim signoff/sdo_clock.toml crossing --corner slow --at temp=-40` printed the same figures as the crossings run (follower gain 0.980, worst trip 1.03 mV, smallest hysteresis 6.35 mV, preset settling 9.31 µs, reference less feedback -15.5 ps), in about 180 CPU s for its two runs.
 
 ```toml
 [[bench]]
