@@ -19,9 +19,9 @@ logic-synth:
 	mkdir -p $(LOGIC_WORK)
 	yosys -q -p "read_slang $(ROOT)/rtl/*.sv --top sdo_ctrl; synth -top sdo_ctrl; tee -o $(LOGIC_WORK)/synth_stat.txt stat"
 
-# the trim table from LoopParams (PARAMS=file.json for measured ones, plan values otherwise)
+# the trim table from the kept typical LoopParams fields (PARAMS=file.json for another set)
 logic-trim-table:
-	$(PYTHON) $(ROOT)/model/make_trim_table.py $(if $(PARAMS),--params $(PARAMS))
+	$(PYTHON) $(ROOT)/model/make_trim_table.py --params $(or $(PARAMS),$(ROOT)/model/trim_inputs.json)
 
 # the model's closed-loop scenarios at plan parameters, each with its CPU time
 logic-scenarios: $(DEPS)

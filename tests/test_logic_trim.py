@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.make_trim_table import bandwidth_hz, thresholds, write_table  # noqa: E402
+from model.make_trim_table import INPUTS_PATH, TARGET_HZ, bandwidth_hz, thresholds, write_table  # noqa: E402
 from model.params import LoopParams  # noqa: E402
 from model.trim import (TABLE_PATH, delta_of_gain, feedback_gain_of_delta, load_table,  # noqa: E402
                         trim_code)
@@ -92,7 +92,7 @@ def test_bandwidth_grows_with_pump_and_gain():
     assert bandwidth_hz(params, 8e-6, 25e6) < 0.65 * base
 
 
-def test_every_delta_in_range_lands_near_two_mhz():
+def test_every_delta_in_range_lands_near_the_target():
     params = LoopParams()
     table = thresholds(params)
     assert table[-1] == 0 and all(a > b for a, b in zip(table, table[1:]))
@@ -101,8 +101,14 @@ def test_every_delta_in_range_lands_near_two_mhz():
     for delta in range(table[6], table[0] + 1):
         code = trim_code(delta, table)
         bandwidth = bandwidth_hz(params, params.icp[code], feedback_gain_of_delta(params, delta))
-        worst = max(worst, abs(math.log(bandwidth / 2.0e6)))
+        worst = max(worst, abs(math.log(bandwidth / TARGET_HZ)))
     assert worst < math.log(1.08)
+
+
+def test_kept_inputs_give_the_committed_table():
+    params = LoopParams.from_json(INPUTS_PATH)
+    assert params.corner == "typical"
+    assert thresholds(params) == load_table()
 
 
 def test_table_round_trip(tmp_path):

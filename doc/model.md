@@ -134,7 +134,7 @@ tenth of the CPU time.
 The trim code comes from the gain count delta through the logic's table
 (`model/trim.py`, which reads `rtl/trim_table.mem`). The table is generated
 by `model/make_trim_table.py` from the measured typical LoopParams of the run
-below, aiming at 2.0 MHz.
+below (kept in `model/trim_inputs.json`), aiming at 1.94 MHz.
 
 ## Phase noise and jitter
 
@@ -196,9 +196,12 @@ the gain at the lock point moves by +13 to +16 % and -12 to -15 % across the
 inner window. The fine code found by centring also moves the gain away from
 the one that the delta count saw at mid-code, by -4 to +3 % at 600 MHz in
 these runs and by +16 % at 400 MHz at fast (fine code 865). With a
-2.0 MHz aim the four cases need the whole row, so a table aimed at about
-1.94 MHz, the geometric middle of the row, leaves a few percent at either
-end.
+2.0 MHz aim the four cases needed the whole row and the slow corner's pump
+case missed by 0.008 MHz, so the table is now aimed at 1.94 MHz, the
+geometric middle of the row. On the same typical, slow and fast parameters
+that moves the slow corner from trim code 6 to 5 and its four cases to 1.97,
+2.25, 1.72 and 2.34 MHz, and leaves typical and fast on their codes (an
+evaluation of the model alone, not a bench run).
 
 Cold start calibrates all three points and relock stays within 2.7 µs at
 every corner. The ramps fail. Downwards from 125 °C the fine code runs to 1023
