@@ -2,11 +2,15 @@
 """Closed loop on transistors at one corner: tuning, pump trim, settling, lock run."""
 import argparse
 import concurrent.futures
+import contextlib
+import heapq
+import itertools
 import json
 import math
 import os
 import re
 import sys
+import threading
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
@@ -31,6 +35,9 @@ RATIO = 12
 F_TARGET = F_REF * RATIO
 MID_CODE = 512
 WINDOW_SHARES = [0.50, 0.56, 0.64, 0.72, 0.78]
+BANDS = 8
+# the band search starts from bands 4 and 5, nearest 600 MHz at typical
+FIRST_BANDS = 4
 TAP_LO, TAP_MID, TAP_HI = 0.56, 0.64, 0.72
 COUNT_CYCLES = 512
 
@@ -52,6 +59,10 @@ SETTLE_MARGIN = 1.25
 BEHAVIOURAL_CYCLES = 160
 IN_LOCK_CYCLES = 10
 
+# The settling run lasts the model's settling times this margin, then the lock
+# window. A run that has not settled by then is run again for BEHAVIOURAL_CYCLES.
+SETTLE_RUN_MARGIN = 1.2
+
 # Longest lock run, in reference cycles from the first edge, that the CI run
 # takes on transistors as a whole. Past it the two-run fallback serves. The
 # whole deck took up to 25.6 s of CPU a reference cycle (fast corner), so 70
@@ -59,6 +70,9 @@ IN_LOCK_CYCLES = 10
 WHOLE_RUN_MAX_CYCLES = 70
 
 WORKERS = 2
+
+# ngspice runs wait for a slot by these priorities, lowest first
+CRITICAL, BLOCKS, SPECULATIVE = 0, 1, 2
 
 RING_NODES = ["n1", "n2", "n4"]
 SUPPLY_SOURCES = ["vsupply", "vsupply_ring1", "vsupply_ring2", "vsupply_ring3", "vsupply_ring4"]
@@ -191,6 +205,30 @@ class Tuning:
         return cls(band, mids, curve, preset_voltage(curve, params.vdd), source=f"LoopParams ({params.source})")
 
 
+def band_search(measure, target=F_TARGET, bands=BANDS, first=FIRST_BANDS):
+    """The band nearest TARGET at the middle tap, and the frequency of every band (NaN where not run).
+
+    MEASURE gives the frequencies of a list of bands. The frequency rises with
+    the band code, so the nearest band is one of the two about the target, and
+    pairs of adjacent bands are run from FIRST outward until those two are known.
+    """
+    freqs = {}
+    low = first
+    for _ in range(bands):
+        wanted = [b for b in (low, low + 1) if b not in freqs]
+        freqs.update(zip(wanted, measure(wanted)))
+        known = [freqs[b] for b in sorted(freqs)]
+        if sorted(freqs) != list(range(min(freqs), max(freqs) + 1)) or np.any(np.diff(known) <= 0):
+            raise ValueError(f"band frequencies do not rise with the band: {freqs}")
+        below = [b for b in freqs if freqs[b] <= target]
+        above = [b for b in freqs if freqs[b] >= target]
+        if (below or 0 in freqs) and (above or bands - 1 in freqs):
+            break
+        low = max(low - 2, 0) if not below else min(low + 2, bands - 2)
+    band = min(freqs, key=lambda b: abs(freqs[b] - target))
+    return band, [freqs.get(b, float("nan")) for b in range(bands)]
+
+
 def ring_ic(prefix, vdd):
     """Start every ring from the same pattern of rail levels, so the array starts in phase."""
     values = []
@@ -206,17 +244,39 @@ def sources(levels):
     return "\n".join(f"V{name} {name} 0 {value}" for name, value in levels.items())
 
 
-def run_timed(deck, rundir):
-    """One ngspice run and its CPU seconds. Runs in a worker process, so the children's times are its own."""
-    before = os.times()
-    spice.run(deck, rundir, timeout=None)
-    after = os.times()
-    return after.children_user + after.children_system - before.children_user - before.children_system
+class Slots:
+    """At most COUNT ngspice runs at once; a waiting run with a lower priority number starts first."""
+
+    def __init__(self, count):
+        if count < 1:
+            raise ValueError("at least one ngspice run must be allowed")
+        self.free = count
+        self.waiting = []
+        self.order = itertools.count()
+        self.changed = threading.Condition()
+
+    @contextlib.contextmanager
+    def hold(self, priority=CRITICAL):
+        with self.changed:
+            ticket = (priority, next(self.order))
+            heapq.heappush(self.waiting, ticket)
+            while not (self.free and self.waiting[0] == ticket):
+                self.changed.wait()
+            heapq.heappop(self.waiting)
+            self.free -= 1
+            self.changed.notify_all()
+        try:
+            yield
+        finally:
+            with self.changed:
+                self.free += 1
+                self.changed.notify_all()
 
 
 class Bench:
-    def __init__(self, corner, workdir):
+    def __init__(self, corner, workdir, workers=None):
         self.corner = corner
+        self.slots = Slots(workers or WORKERS)
         self.workdir = Path(workdir).resolve()
         self.workdir.mkdir(parents=True, exist_ok=True)
         self.vdd = float(spice.corner_settings(corner)["vdd"])
@@ -243,12 +303,17 @@ class Bench:
         step = 1.0 / F_TARGET / steps
         return f"tran {step:.5g} {stop_ns}n 0 {step:.5g}"
 
-    def run_all(self, jobs):
-        """Run (deck, folder) pairs, WORKERS at a time; their CPU seconds in order."""
+    def run_one(self, deck, rundir, priority=CRITICAL):
+        """One ngspice run when a slot is free; its CPU seconds."""
+        with self.slots.hold(priority):
+            return spice.run_counted(deck, rundir)[1]
+
+    def run_all(self, jobs, priority=CRITICAL):
+        """Run (deck, folder) pairs within the bench's slots; their CPU seconds in order."""
         if not jobs:
             return []
-        with concurrent.futures.ProcessPoolExecutor(min(WORKERS, len(jobs))) as pool:
-            return list(pool.map(run_timed, *zip(*jobs)))
+        with concurrent.futures.ThreadPoolExecutor(len(jobs)) as pool:
+            return list(pool.map(lambda job: self.run_one(*job, priority=priority), jobs))
 
     # array alone
 
@@ -315,17 +380,23 @@ class Bench:
         return point.frequency
 
     def tuning(self):
-        """Every band at the middle tap, then the chosen band over the window."""
+        """The band nearest 600 MHz at the middle tap, then that band over the window."""
         vdd = self.vdd
-        mids = self.array_points([(band, TAP_MID * vdd, MID_CODE, STEPS_PER_CYCLE, TUNE_STOP_NS, TUNE_CYCLES)
-                                  for band in range(8)])
-        band = int(np.argmin([abs(p.frequency - F_TARGET) for p in mids]))
+        found = {}
+
+        def middles(bands):
+            points = self.array_points([(band, TAP_MID * vdd, MID_CODE, STEPS_PER_CYCLE, TUNE_STOP_NS, TUNE_CYCLES)
+                                        for band in bands])
+            found.update(zip(bands, points))
+            return [p.frequency for p in points]
+
+        band, freqs = band_search(middles)
         shares = [s for s in WINDOW_SHARES if s != TAP_MID]
         others = self.array_points([(band, s * vdd, MID_CODE, STEPS_PER_CYCLE, TUNE_STOP_NS, TUNE_CYCLES)
                                     for s in shares])
-        curve = sorted(zip(shares + [TAP_MID], [p.frequency for p in others + [mids[band]]]))
-        points = mids + others
-        return Tuning(band, [p.frequency for p in mids], curve, preset_voltage(curve, vdd),
+        curve = sorted(zip(shares + [TAP_MID], [p.frequency for p in others] + [freqs[band]]))
+        points = [found[b] for b in sorted(found)] + others
+        return Tuning(band, freqs, curve, preset_voltage(curve, vdd),
                       points=points, cpu_s=sum(p.cpu_s for p in points))
 
     def gain_pair(self, band, vc, steps=STEPS_PER_CYCLE, span=GAIN_SPAN_V):
@@ -388,11 +459,11 @@ class Bench:
         ])
         return self.deck(f"loop {name}", body, control), self.workdir / name
 
-    def lock_run(self, name, band, vc_start, trim_code, pre, cycles):
+    def lock_run(self, name, band, vc_start, trim_code, pre, cycles, priority=CRITICAL):
         """The whole deck from a 1 ns phase error for CYCLES reference cycles after the first ref edge."""
         stop_ns = pre["fb_first_ns"] - PHASE_ERROR_NS + (cycles + 0.6) * 1e9 / F_REF
         job = self.lock_job(name, band, vc_start, trim_code, pre, stop_ns)
-        cpu_s, = self.run_all([job])
+        cpu_s = self.run_one(*job, priority=priority)
         data = edges.read_wrdata(job[1] / f"{name}.dat")
         return data, cpu_s
 
@@ -442,29 +513,109 @@ def choose_mode(cycles, requested="auto", limit=WHOLE_RUN_MAX_CYCLES):
     return "whole" if cycles <= limit else "fallback"
 
 
+# the model's own block stage
+
+def block_stage(bench, tuning, code, log=print):
+    """Pump charge at the trim code and the vc node's filter, load and poles, on the model bench's decks.
+
+    These are the parameters of the model's step response that the tuning, the
+    local gain and the prerun do not give.
+    """
+    sys.path.insert(0, str(Path(__file__).resolve().parent / "model"))
+    import loop_params  # imports this module, so it comes in here
+
+    class Blocks(loop_params.Blocks):
+        cpu_s = 0.0
+
+        def run(self, name, deck):
+            rundir = self.workdir / name
+            seconds = bench.run_one(deck, rundir, priority=BLOCKS)
+            Blocks.cpu_s += seconds
+            return rundir, (rundir / "ngspice.log").read_text(errors="replace")
+
+    blocks = Blocks(bench.corner, bench.workdir / "blocks")
+    pins = loop_params.trim_pins(blocks.ports("charge_pump"))
+    driven = pin_code(code, len(pins))
+    offsets_ps = loop_params.PUMP_OFFSETS_PS
+    with concurrent.futures.ThreadPoolExecutor(len(offsets_ps) + 2) as pool:
+        node = pool.submit(loop_params.vc_node, blocks, pool)
+        runs = list(pool.map(lambda x: loop_params.pump_run(blocks, x, pins, driven), offsets_ps))
+        figures = node.result()
+    shape = loop_params.charge_shape([r["offset_s"] for r in runs], [r["charge_c"] for r in runs])
+    figures.update({f"pump_{key}": value for key, value in shape.items()})
+    figures.update({"trim_driven": driven, "cpu_s": Blocks.cpu_s})
+    log(f"block stage: pump {shape['icp'] * 1e6:.2f} uA near zero offset at code {driven}, far share "
+        f"{shape['far_share']:.3f}, knee {shape['knee_s'] * 1e12:.0f} ps; R1 {figures['r1'] / 1e3:.2f} kohm, "
+        f"C1 {figures['c1'] * 1e12:.2f} pF, C2 {figures['c2'] * 1e12:.3f} pF with {figures['vc_load_f'] * 1e12:.3f} "
+        f"pF more on vc; poles {figures['follower_pole_hz'] / 1e6:.1f} and "
+        f"{figures['ring_filter_pole_hz'] / 1e6:.1f} MHz; cpu {Blocks.cpu_s:.0f} s")
+    return figures
+
+
+def stage_params(bench, tuning, blocks, pre):
+    """The model's LoopParams from the loop bench's own measurements at this corner."""
+    from model.params import BANDS, LoopParams
+    shares = [s for s, _ in tuning.curve]
+    if sorted(shares) != list(WINDOW_SHARES):
+        raise ValueError(f"tuning curve at {shares}, not the window points")
+    curve = np.array([f for _, f in sorted(tuning.curve)])
+    shape = curve / dict(tuning.curve)[TAP_MID]
+    code = blocks["trim_driven"]
+    icp = [blocks["pump_icp"] * (7 + k) / (7 + code) for k in range(BANDS)]
+    return LoopParams(
+        corner=bench.corner, source=f"loop bench's block stage at {bench.corner}", vdd=bench.vdd, f_ref=F_REF,
+        vc_grid=[s * bench.vdd for s in WINDOW_SHARES],
+        band_freq=[(f * shape).tolist() for f in tuning.band_freq],
+        icp=icp, pump_offset_s=blocks["pump_zero_crossing_s"], pump_far_share=blocks["pump_far_share"],
+        pump_knee_s=blocks["pump_knee_s"], r1=blocks["r1"], c1=blocks["c1"], c2=blocks["c2"] + blocks["vc_load_f"],
+        vc_load_f=blocks["vc_load_f"], follower_pole_hz=blocks["follower_pole_hz"],
+        ring_filter_pole_hz=blocks["ring_filter_pole_hz"], feedback_delay_s=pre["feedback_delay_ns"] * 1e-9,
+        ref_buffer_delay_s=pre["ref_buffer_ns"] * 1e-9,
+        sources={"band_freq": "the loop bench's tuning, other bands scaled by the shape of the chosen one",
+                 "icp": f"measured at code {code} alone, the other codes scaled by (7 + k)/16"})
+
+
+def model_settle_cycles(params, code, point, cycles=BEHAVIOURAL_CYCLES):
+    """Reference cycles after which the model's offset stays within SETTLE_WITHIN_PS of its end, from the step."""
+    offsets = step_response.model_response(params, code, PHASE_ERROR_NS * 1e-9, cycles, **point)
+    times = np.arange(cycles) / F_REF
+    return (edges.settling_time(times, offsets, within_ps=SETTLE_WITHIN_PS) - times[0]) * F_REF
+
+
+def settling_run_cycles(model_cycles, margin=SETTLE_RUN_MARGIN, window=LOCK_WINDOW_CYCLES,
+                        longest=BEHAVIOURAL_CYCLES):
+    """Length of the settling run: the model's settling with its margin, then the lock window."""
+    if not model_cycles >= 0:
+        raise ValueError(f"model settling of {model_cycles} cycles")
+    return min(longest, math.ceil(model_cycles * margin) + window + 1)
+
+
+def settled_within(behavioural, cycles, window=LOCK_WINDOW_CYCLES):
+    """Whether a settling run of CYCLES reference cycles settled with the whole lock window after it."""
+    return bool(behavioural["locked"]) and behavioural["settle_cycles"] + window <= cycles
+
+
+def compare_with_model(params, code, point, offsets_ps, baseline_ps):
+    """The model's response from the transistor run's own first offset, and the largest difference in % of it."""
+    response = (np.asarray(offsets_ps, dtype=float) - baseline_ps) * 1e-12
+    model = step_response.model_response(params, code, response[0], response.size, freq_error=0.0, **point)
+    return step_response.model_error_pct(response, model), (model * 1e12).tolist()
+
+
 # the transistor stage
 
 def transistor_stage(bench, tuning, params=None, mode="auto", log=print):
-    """Trim, settling and lock on transistors after the tuning (or the model's block stage).
+    """Trim, settling and lock on transistors after the tuning, with the model's comparison.
 
-    PARAMS is the model's LoopParams where the model bench runs first. It
-    feeds the model comparison, which is left out without it.
+    PARAMS is the model's LoopParams where the model bench has measured the
+    blocks already; otherwise the bench's own block stage gives them. The
+    transistor cycles started in lock need no settling, so they run beside the
+    settling run and are left unused where the whole run is chosen.
     """
+    import loop_behavioural  # imports this module, so it comes in here
     vdd = bench.vdd
     band = tuning.band
     figures = {"band": band, "tuning_source": tuning.source}
-
-    # local gain and the preset
-    low, high = bench.gain_pair(band, tuning.vc_preset)
-    gain, gain_ring = local_gain(low, high)
-    f_mid = (low.frequency + high.frequency) / 2
-    vc_mid = (low.vc + high.vc) / 2
-    vc_start = vc_mid + (F_TARGET - f_mid) / gain
-    vc_ring_start = (low.vc_ring + high.vc_ring) / 2 + (F_TARGET - f_mid) / gain_ring
-    figures.update({"gain_mhz_per_v": gain / 1e6, "gain_ring_mhz_per_v": gain_ring / 1e6,
-                    "vc_start": vc_start, "gain_cpu_s": low.cpu_s + high.cpu_s})
-    log(f"local gain at {vc_mid:.4f} V: {gain / 1e6:.1f} MHz/V ({gain_ring / 1e6:.1f} MHz/V at the ring), "
-        f"start vc {vc_start:.5f} V")
 
     # pump trim by the logic's rule
     f_lo, f_hi = tuning.tap_frequencies()
@@ -477,43 +628,88 @@ def transistor_stage(bench, tuning, params=None, mode="auto", log=print):
     log(f"trim: counts {count_lo} and {count_hi} over {COUNT_CYCLES} cycles, delta {delta}, code {code}; "
         f"{len(bench.trim_pins)} trim pins driven with {driven}, {share:.3f} of 16 uA")
 
-    # transistor deck with the PFD held
-    pre = bench.prerun(band, vc_start, code)
-    figures.update({f"prerun_{key}": value for key, value in pre.items()})
-    log(f"prerun: first fb edge {pre['fb_first_ns']:.3f} ns, ref buffer {pre['ref_buffer_ns'] * 1e3:.1f} ps, "
-        f"tap to fb {pre['feedback_delay_ns'] * 1e3:.1f} ps, ring {pre['frequency'] / 1e6:.3f} MHz")
+    with concurrent.futures.ThreadPoolExecutor(2) as side:
+        blocks = None if params is not None else side.submit(block_stage, bench, tuning, code, log)
 
-    # The whole deck runs about 0.1 % faster than the array bench at the same vc
-    # (typical, 40 ns with the PFD held), so the lock runs start from the deck's
-    # own 600 MHz point and the step they see is a phase step alone.
-    vc_deck = vc_start - (pre["frequency"] - F_TARGET) / gain
-    figures["vc_deck"] = vc_deck
-    log(f"deck start vc {vc_deck:.5f} V")
+        # local gain and the preset
+        low, high = bench.gain_pair(band, tuning.vc_preset)
+        gain, gain_ring = local_gain(low, high)
+        f_mid = (low.frequency + high.frequency) / 2
+        vc_mid = (low.vc + high.vc) / 2
+        vc_start = vc_mid + (F_TARGET - f_mid) / gain
+        vc_ring_start = (low.vc_ring + high.vc_ring) / 2 + (F_TARGET - f_mid) / gain_ring
+        figures.update({"gain_mhz_per_v": gain / 1e6, "gain_ring_mhz_per_v": gain_ring / 1e6,
+                        "vc_start": vc_start, "gain_cpu_s": low.cpu_s + high.cpu_s})
+        log(f"local gain at {vc_mid:.4f} V: {gain / 1e6:.1f} MHz/V ({gain_ring / 1e6:.1f} MHz/V at the ring), "
+            f"start vc {vc_start:.5f} V")
 
-    # settling with the behavioural oscillator and dividers
-    import loop_behavioural  # imports this module, so it comes in here
-    fit = loop_behavioural.Fit(f_center=F_TARGET, kvco=gain_ring, vc_center=vc_ring_start,
-                               delay_cycles=pre["feedback_delay_ns"] * 1e-9 * F_TARGET)
-    behavioural = loop_behavioural.settle(bench, fit, vc_start, code, pre["ref_buffer_ns"])
-    figures.update({f"behavioural_{key}": value for key, value in behavioural.items()})
-    cycles = lock_cycles(behavioural["settle_cycles"])
-    if mode == "settling":
+        # transistor deck with the PFD held
+        pre = bench.prerun(band, vc_start, code)
+        figures.update({f"prerun_{key}": value for key, value in pre.items()})
+        log(f"prerun: first fb edge {pre['fb_first_ns']:.3f} ns, ref buffer {pre['ref_buffer_ns'] * 1e3:.1f} ps, "
+            f"tap to fb {pre['feedback_delay_ns'] * 1e3:.1f} ps, ring {pre['frequency'] / 1e6:.3f} MHz")
+
+        # The whole deck runs about 0.1 % faster than the array bench at the same vc
+        # (typical, 40 ns with the PFD held), so the lock runs start from the deck's
+        # own 600 MHz point and the step they see is a phase step alone.
+        vc_deck = vc_start - (pre["frequency"] - F_TARGET) / gain
+        figures["vc_deck"] = vc_deck
+        log(f"deck start vc {vc_deck:.5f} V")
+        context = {"band": band, "vc_start": vc_deck, "code": code, "pre": pre}
+        in_lock = None
+        if mode in ("auto", "fallback", "both"):
+            in_lock = side.submit(bench.lock_run, "in_lock", band, vc_deck, code, pre, IN_LOCK_CYCLES,
+                                  SPECULATIVE)
+
+        # the model at this corner, and the settling run's length from it
+        if blocks is not None:
+            figures["blocks"] = blocks.result()
+            params = stage_params(bench, tuning, figures["blocks"], pre)
+        point = {"band": band, "fine": MID_CODE, "vc": vc_start, "kvco": gain}
+        figures["model_settle_cycles"] = model_settle_cycles(params, code, point)
+        run_cycles = settling_run_cycles(figures["model_settle_cycles"])
+        log(f"model ({params.source}): settles to within {SETTLE_WITHIN_PS:.0f} ps after "
+            f"{figures['model_settle_cycles']:.0f} cycles, so the settling run lasts {run_cycles}")
+
+        # settling with the behavioural oscillator and dividers
+        fit = loop_behavioural.Fit(f_center=F_TARGET, kvco=gain_ring, vc_center=vc_ring_start,
+                                   delay_cycles=pre["feedback_delay_ns"] * 1e-9 * F_TARGET)
+        behavioural = loop_behavioural.settle(bench, fit, vc_start, code, pre["ref_buffer_ns"], cycles=run_cycles,
+                                              allow_unsettled=True)
+        behavioural["run_cycles"] = run_cycles
+        if not settled_within(behavioural, run_cycles) and run_cycles < BEHAVIOURAL_CYCLES:
+            log(f"settling run of {run_cycles} cycles did not settle with the lock window after it, "
+                f"so it runs again for {BEHAVIOURAL_CYCLES}")
+            longer = loop_behavioural.settle(bench, fit, vc_start, code, pre["ref_buffer_ns"],
+                                             name="behavioural_long")
+            longer["cpu_s"] += behavioural["cpu_s"]
+            behavioural = longer | {"run_cycles": BEHAVIOURAL_CYCLES}
+        figures.update({f"behavioural_{key}": value for key, value in behavioural.items()})
+        log(f"behavioural run: settled to within {SETTLE_WITHIN_PS:.0f} ps after "
+            f"{behavioural['settle_cycles']:.1f} cycles, locked {behavioural['locked']}, offset "
+            f"{behavioural['mean_offset_ps']:.1f} ps, cpu {behavioural['cpu_s']:.0f} s")
+        cycles = lock_cycles(behavioural["settle_cycles"])
         figures["lock_cycles"] = cycles
-        return figures
-    chosen = choose_mode(cycles, mode)
-    figures.update({"lock_cycles": cycles, "mode": chosen})
-    log(f"behavioural run: settled to within {SETTLE_WITHIN_PS:.0f} ps after {behavioural['settle_cycles']:.1f} "
-        f"cycles, locked {behavioural['locked']}, offset {behavioural['mean_offset_ps']:.1f} ps, "
-        f"cpu {behavioural['cpu_s']:.0f} s")
-    log(f"lock run length {cycles} reference cycles; mode {chosen}")
+        if mode == "settling":
+            if in_lock is not None:
+                in_lock.cancel()
+            return figures
+        chosen = choose_mode(cycles, mode)
+        figures["mode"] = chosen
+        log(f"lock run length {cycles} reference cycles; mode {chosen}")
 
-    context = {"band": band, "vc_start": vc_deck, "code": code, "pre": pre, "behavioural": behavioural}
-    if chosen == "fallback":
-        result = fallback_runs(bench, context)
-    else:
-        result = whole_run(bench, context, cycles)
-        if chosen == "both":
-            result["fallback"] = fallback_runs(bench, context, log)
+        context["behavioural"] = behavioural
+        if chosen == "fallback":
+            result = fallback_runs(bench, context, *in_lock.result(), log)
+        else:
+            result = whole_run(bench, context, cycles)
+            if chosen == "both":
+                result["fallback"] = fallback_runs(bench, context, *in_lock.result(), log)
+            elif in_lock is not None:
+                unused = in_lock.result()[1]
+                result["unused_in_lock_cpu_s"] = unused
+                log(f"the transistor cycles started in lock ({unused:.0f} s) are not used, "
+                    "because the whole run serves")
     figures.update(result)
 
     # how well the settling run follows the transistor loop, as a check of the fallback
@@ -522,13 +718,12 @@ def transistor_stage(bench, tuning, params=None, mode="auto", log=print):
                                                                  behavioural["offsets_ps"],
                                                                  behavioural["mean_offset_ps"])
 
+    figures["model_source"] = params.source
+    figures["model_error_pct"], figures["model_offsets_ps"] = compare_with_model(
+        params, code, point, figures["offsets_ps"], figures["baseline_ps"])
     figures["cpu_s"] = (tuning.cpu_s + figures["gain_cpu_s"] + pre["cpu_s"] + behavioural["cpu_s"]
-                        + figures["lock_cpu_s"] + figures.get("fallback", {}).get("lock_cpu_s", 0.0))
-    figures["model_error_pct"] = float("nan")
-    if params is not None:
-        response = np.asarray(figures["offsets_ps"]) * 1e-12 - figures["baseline_ps"] * 1e-12
-        model_offsets = step_response.model_response(params, code, response[0], response.size, freq_error=0.0)
-        figures["model_error_pct"] = step_response.model_error_pct(response, model_offsets)
+                        + figures["lock_cpu_s"] + figures.get("fallback", {}).get("lock_cpu_s", 0.0)
+                        + figures.get("unused_in_lock_cpu_s", 0.0) + figures.get("blocks", {}).get("cpu_s", 0.0))
     return figures
 
 
@@ -558,16 +753,15 @@ def whole_run(bench, context, cycles):
         "locked": "whole transistor run",
         "static_phase_error_ps": "whole transistor run",
         "power_mw": "whole transistor run, over the lock window",
-        "model_error_pct": "whole transistor run, against the model from the same start"}
+        "model_error_pct": "whole transistor run, against the model from the same 1 ns phase step, each from its "
+                           "own final offset"}
     return result
 
 
-def fallback_runs(bench, context, log=print):
+def fallback_runs(bench, context, data, cpu_s, log=print):
     """The settling run's figures with the transistor cycles started in lock."""
     vdd = bench.vdd
     behavioural = context["behavioural"]
-    data, cpu_s = bench.lock_run("in_lock", context["band"], context["vc_start"], context["code"], context["pre"],
-                                 IN_LOCK_CYCLES)
     t = data["time"]
     rings = {f"clk_out{k}": data[f"v(clk_out{k})"] for k in range(1, 5)}
     checks = edges.in_lock_checks(t, data["v(xdut.ref)"], data["v(fb)"], data["v(xdut.vc)"], rings,
@@ -585,7 +779,9 @@ def fallback_runs(bench, context, log=print):
                   "cycles started in lock",
         "static_phase_error_ps": "behavioural settling run (transistor pump path, fitted oscillator and dividers)",
         "power_mw": f"transistor cycles started in lock, over {IN_LOCK_CYCLES} reference cycles",
-        "model_error_pct": "transistor cycles started in lock, with a 1 ns phase step at their start"}
+        "model_error_pct": f"{IN_LOCK_CYCLES} transistor cycles started in lock with a 1 ns phase step at their "
+                           "start, against the model from the same step, the final offset taken from the "
+                           "settling run"}
     log(f"cycles started in lock: {checks['fb_count']} fb edges, ring cycles {checks['ring_counts']}, "
         f"vc moved {checks['vc_change_mv']:+.2f} mV, offset {checks['first_offset_ps']:.0f} to "
         f"{checks['last_offset_ps']:.0f} ps, cpu {cpu_s:.0f} s")
@@ -597,6 +793,8 @@ def print_figures(figures, log=print):
     runs = figures["figure_runs"]
     for name in ("locked", "static_phase_error_ps", "power_mw", "model_error_pct"):
         log(f"{name} comes from the {runs[name]}")
+    if "model_source" in figures:
+        log(f"the model's parameters come from the {figures['model_source']}")
     log(f"locked = {int(figures['locked'])}")
     if figures["locked"]:
         log(f"static_phase_error_ps = {figures['static_phase_error_ps']:.2f}")
@@ -606,7 +804,7 @@ def print_figures(figures, log=print):
     if np.isfinite(figures["model_error_pct"]):
         log(f"model_error_pct = {figures['model_error_pct']:.2f}")
     else:
-        log("model_error_pct is not given: the model's block stage and step response are not in this run")
+        log("model_error_pct is not given: the model's response or the transistor run's offsets are not finite")
 
 
 def to_json(value):
@@ -629,28 +827,28 @@ def main():
                         help="whole transistor run, two-run fallback, both (figures from the whole run), "
                              "or by the settling length")
     parser.add_argument("--tuning", help="tuning.json of an earlier run at this corner, in place of the tuning runs")
-    parser.add_argument("--workers", type=int, default=2, help="ngspice runs at once in the tuning")
+    parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs at once")
     args = parser.parse_args()
-    global WORKERS
-    WORKERS = args.workers
-    bench = Bench(args.corner, args.workdir or f"build/loop/{args.corner}")
+    sys.stdout.reconfigure(line_buffering=True)
+    bench = Bench(args.corner, args.workdir or f"build/loop/{args.corner}", workers=args.workers)
 
     if args.tuning:
         saved = json.loads(Path(args.tuning).read_text())
-        tuning = Tuning(saved["band"], saved["band_freq"], [tuple(p) for p in saved["curve"]], saved["vc_preset"],
+        band_freq = [float("nan") if f is None else f for f in saved["band_freq"]]
+        tuning = Tuning(saved["band"], band_freq, [tuple(p) for p in saved["curve"]], saved["vc_preset"],
                         source=f"tuning runs of {args.tuning}", cpu_s=saved["cpu_s"])
     else:
         tuning = bench.tuning()
         (bench.workdir / "tuning.json").write_text(json.dumps(to_json(asdict(tuning)), indent=1))
     print(f"tuning at {args.corner} ({tuning.source}, {STEPS_PER_CYCLE} steps a ring cycle, "
           f"cpu {tuning.cpu_s:.0f} s): band {tuning.band}; middle-tap frequency by band (MHz): "
-          + " ".join(f"{f / 1e6:.1f}" for f in tuning.band_freq))
+          + " ".join(f"{f / 1e6:.1f}" if np.isfinite(f) else "not-run" for f in tuning.band_freq))
     print("tuning curve: " + ", ".join(f"{s:.2f} vdd {f / 1e6:.2f} MHz" for s, f in tuning.curve))
     print(f"preset vc {tuning.vc_preset:.4f} V")
 
     figures = transistor_stage(bench, tuning, mode=args.mode)
     summary = {"corner": args.corner, "vdd": bench.vdd, "band": tuning.band,
-               "band_mhz": [f / 1e6 for f in tuning.band_freq],
+               "band_mhz": to_json([f / 1e6 for f in tuning.band_freq]),
                "curve": [[s, f / 1e6] for s, f in tuning.curve], "vc_preset": tuning.vc_preset,
                "figures": to_json(figures)}
     (bench.workdir / "summary.json").write_text(json.dumps(summary, indent=1))

@@ -85,8 +85,12 @@ def body(bench, fit, vc_start, trim_code, ref_first_ns, phase_start):
 
 
 def settle(bench, fit, vc_start, trim_code, ref_buffer_ns, cycles=loop.BEHAVIOURAL_CYCLES, name="behavioural",
-           max_step_ps=MAX_STEP_PS):
-    """Behavioural loop from a 1 ns phase error for CYCLES reference cycles: lock figures and settling."""
+           max_step_ps=MAX_STEP_PS, allow_unsettled=False):
+    """Behavioural loop from a 1 ns phase error for CYCLES reference cycles: lock figures and settling.
+
+    With ALLOW_UNSETTLED a run whose offset still moves at its end comes back
+    unlocked, with no settling, where it would fail otherwise.
+    """
     vdd = bench.vdd
     # fb starts low, four and a half ring cycles before its first rising edge
     lead = 4.5
@@ -105,21 +109,26 @@ def settle(bench, fit, vc_start, trim_code, ref_buffer_ns, cycles=loop.BEHAVIOUR
     deck += [body(bench, fit, vc_start, trim_code, ref_first_ns, phase_start), ".options method=trap klu",
              ".control", "set wr_singlescale", "set wr_vecnames", control, ".endc", ".end", ""]
     rundir = bench.workdir / name
-    cpu_s, = bench.run_all([("\n".join(deck), rundir)])
+    cpu_s = bench.run_one("\n".join(deck), rundir)
     data = edges.read_wrdata(rundir / f"{name}.dat")
-    return figures(data, vdd) | {"cpu_s": cpu_s}
+    return figures(data, vdd, allow_unsettled) | {"cpu_s": cpu_s}
 
 
-def figures(data, vdd):
+def figures(data, vdd, allow_unsettled=False):
     t = data["time"]
     ring = {"vco": vdd / 2 * (1 + np.sin(2 * np.pi * data["v(phase)"]))}
     lock = edges.lock_figures(t, data["v(ref)"], data["v(fb)"], ring, vdd / 2, loop.F_TARGET, 1 / loop.F_REF,
                               window_cycles=loop.LOCK_WINDOW_CYCLES)
     offsets, times = edges.cycle_offsets(t, data["v(ref)"], data["v(fb)"], vdd / 2, 1 / loop.F_REF)
-    settle_time = edges.settling_time(times, offsets, within_ps=loop.SETTLE_WITHIN_PS)
+    try:
+        settle_cycles = (edges.settling_time(times, offsets, within_ps=loop.SETTLE_WITHIN_PS) - times[0]) * loop.F_REF
+    except ValueError:
+        if not allow_unsettled:
+            raise
+        lock["locked"], settle_cycles = 0, float("nan")
     return {"locked": lock["locked"], "static_phase_error_ps": lock["static_phase_error_ps"],
             "mean_offset_ps": lock["mean_offset_ps"], "offset_spread_ps": lock["offset_spread_ps"],
-            "first_offset_ps": offsets[0] * 1e12, "settle_cycles": (settle_time - times[0]) * loop.F_REF,
+            "first_offset_ps": offsets[0] * 1e12, "settle_cycles": settle_cycles,
             "offsets_ps": (offsets * 1e12).tolist()}
 
 

@@ -93,8 +93,17 @@ def cell_files(names):
     return [ROOT / "cells" / f"{name}.spice" for name in names]
 
 
-def run(deck, workdir, timeout=3600):
+def run(deck, workdir):
     """Run one ngspice deck in batch mode on one thread; fail on any error."""
+    return run_counted(deck, workdir)[0]
+
+
+def run_counted(deck, workdir):
+    """As run(), and the CPU seconds of that ngspice process alone.
+
+    There is no time-out here. Every deck bounds its own run by its stop time,
+    and signoff's limit per bench is the outer bound.
+    """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     deck_path = workdir / "deck.spice" if isinstance(deck, str) else Path(deck)
@@ -103,12 +112,17 @@ def run(deck, workdir, timeout=3600):
     (workdir / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     log = workdir / "ngspice.log"
     with open(log, "w") as out:
-        proc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir,
-                              stdout=out, stderr=subprocess.STDOUT, timeout=timeout)
+        proc = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=workdir,
+                                stdout=out, stderr=subprocess.STDOUT)
+        # wait4 gives this child's own usage, which stays right when other
+        # threads of the bench run ngspice at the same time
+        _, status, usage = os.wait4(proc.pid, 0)
+        proc.returncode = os.waitstatus_to_exitcode(status)
+    cpu_s = usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines()
            if line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line.lower()
            or "failed" in line.lower() and "meas" in line.lower()]
     if proc.returncode != 0 or bad:
         raise RuntimeError(f"ngspice failed in {workdir} (exit {proc.returncode}): {bad[:3]}")
-    return text
+    return text, cpu_s

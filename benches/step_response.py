@@ -22,17 +22,19 @@ def model_error_pct(measured, model):
     return float(np.max(np.abs(measured - model)) / abs(step) * 100)
 
 
-def model_response(params, trim_code, step_s, cycles, freq_error=0.0):
+def model_response(params, trim_code, step_s, cycles, freq_error=0.0, **point):
     """The model's offsets after a phase step, one a reference cycle from the step.
 
     Calls model/loop.py's phase_step_response. The model's function must take
     the LoopParams, the trim code, the step in seconds (fb late is positive),
     the cycle count and the oscillator's frequency error at the start as a
-    share, and return fb minus ref at each reference edge in seconds.
+    share, and return fb minus ref at each reference edge in seconds. POINT
+    (band, fine, vc, kvco) pins the operating point where the caller knows it.
     """
     from model import loop as model_loop
     response = np.asarray(model_loop.phase_step_response(params, trim_code=trim_code, step_s=step_s,
-                                                         cycles=cycles, freq_error=freq_error), dtype=float)
+                                                         cycles=cycles, freq_error=freq_error, **point),
+                          dtype=float)
     if response.shape != (cycles,):
         raise ValueError(f"the model gave {response.shape} offsets for {cycles} cycles")
     return response

@@ -283,12 +283,14 @@ def continuous_step(loop, step_s, times, pade_order=6):
 
 
 def phase_step_response(params, trim_code, step_s, cycles, freq_error=0.0, point=2, band=None,
-                        fine=None, vc=None):
+                        fine=None, vc=None, kvco=None):
     """Offsets at each reference edge after a phase step, for the loop that LoopParams describes.
 
     By default the loop is the one the transistor loop bench runs: the band nearest
     the operating point's frequency at the middle tap, fine at mid-code, and vc
-    where that band gives the frequency. The first offset is the step.
+    where that band gives the frequency. The first offset is the step. A kvco
+    given (Hz/V) replaces the tuning curve's slope, where the gain has been
+    measured at the operating point itself.
     """
     from . import modes
     from .params import MID_CODE
@@ -302,4 +304,6 @@ def phase_step_response(params, trim_code, step_s, cycles, freq_error=0.0, point
     if vc is None:
         vc = modes.vc_for(params, band, fine, target)
     loop = modes.loop_for(params, band, fine, vc, ratio, trim_code)
+    if kvco is not None:
+        loop = replace(loop, kvco=kvco)
     return phase_step(loop, step_s, cycles, freq_error=freq_error)[1]

@@ -1,5 +1,6 @@
 import math
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -12,6 +13,7 @@ import loop  # noqa: E402
 import loop_behavioural  # noqa: E402
 import loop_convergence  # noqa: E402
 import spice  # noqa: E402
+import step_response  # noqa: E402
 from model.params import LoopParams  # noqa: E402
 
 
@@ -276,9 +278,11 @@ def test_prerun_without_feedback_edge_fails():
 def test_printed_figures_name_their_runs():
     lines = []
     figures = {"locked": 1, "static_phase_error_ps": 24.5, "power_w": 5.71e-3, "model_error_pct": float("nan"),
+               "model_source": "block stage at typical",
                "figure_runs": {name: f"run {name}" for name in
                                ("locked", "static_phase_error_ps", "power_mw", "model_error_pct")}}
     loop.print_figures(figures, lines.append)
+    assert any(line.endswith("come from the block stage at typical") for line in lines)
     assert "locked = 1" in lines
     assert "static_phase_error_ps = 24.50" in lines
     assert "power_mw = 5.710" in lines
@@ -333,6 +337,15 @@ def test_behavioural_run_that_has_not_settled_fails():
     data, _ = behavioural_data(tau_cycles=80.0)
     with pytest.raises(ValueError):
         loop_behavioural.figures(data, 1.8)
+
+
+def test_short_settling_run_that_has_not_settled_comes_back_unlocked():
+    data, _ = behavioural_data(tau_cycles=30.0, cycles=100)
+    figures = loop_behavioural.figures(data, 1.8, allow_unsettled=True)
+    assert figures["locked"] == 0 and math.isnan(figures["settle_cycles"])
+    assert not loop.settled_within(figures, 100)
+    settled = loop_behavioural.figures(behavioural_data(tau_cycles=15.0, cycles=100)[0], 1.8, allow_unsettled=True)
+    assert loop.settled_within(settled, 100)
 
 
 # convergence table
@@ -422,3 +435,191 @@ def test_window_frequencies_of_an_empty_window_fail():
     wave = np.where((600e6 * t % 1) < 0.5, 1.8, 0.0)
     with pytest.raises(ValueError):
         loop_convergence.window_frequencies(t, wave, 0.9, [(150e-9, 200e-9)])
+
+
+# run slots
+
+def test_slots_start_the_lowest_priority_number_first():
+    slots = loop.Slots(1)
+    started = []
+    gate = threading.Event()
+
+    def job(name, priority):
+        with slots.hold(priority):
+            started.append(name)
+
+    with slots.hold():
+        threads = [threading.Thread(target=job, args=(name, priority))
+                   for name, priority in (("speculative", loop.SPECULATIVE), ("blocks", loop.BLOCKS),
+                                          ("critical", loop.CRITICAL))]
+        for thread in threads:
+            thread.start()
+        while len(slots.waiting) < 3:
+            gate.wait(0.01)
+    for thread in threads:
+        thread.join()
+    assert started == ["critical", "blocks", "speculative"]
+
+
+def test_slots_never_run_more_than_their_count():
+    slots = loop.Slots(2)
+    running, peak, lock = [0], [0], threading.Lock()
+
+    def job():
+        with slots.hold():
+            with lock:
+                running[0] += 1
+                peak[0] = max(peak[0], running[0])
+            threading.Event().wait(0.02)
+            with lock:
+                running[0] -= 1
+
+    threads = [threading.Thread(target=job) for _ in range(6)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert peak[0] == 2
+
+
+def test_slots_need_one_or_more():
+    with pytest.raises(ValueError):
+        loop.Slots(0)
+
+
+# settling run length
+
+def test_settling_run_length_from_the_model():
+    assert loop.settling_run_cycles(60, margin=1.5) == 90 + 20 + 1
+    assert loop.settling_run_cycles(60.2, margin=1.5) == 91 + 21
+    assert loop.settling_run_cycles(95, margin=1.2) == 114 + 21
+    assert loop.settling_run_cycles(200) == loop.BEHAVIOURAL_CYCLES
+    for bad in (-1, float("nan")):
+        with pytest.raises(ValueError):
+            loop.settling_run_cycles(bad)
+
+
+@pytest.mark.parametrize("settle, locked, cycles, ok", [
+    (80, 1, 100, True), (81, 1, 100, False), (50, 0, 100, False), (float("nan"), 0, 100, False)])
+def test_settled_with_the_lock_window_after_it(settle, locked, cycles, ok):
+    assert loop.settled_within({"locked": locked, "settle_cycles": settle}, cycles) is ok
+
+
+def test_model_settling_of_a_known_decay(monkeypatch):
+    # 1 ns falling by e every 10 cycles comes within 10 ps after 10 ln 100 = 46.05 cycles
+    def decay(params, code, step_s, cycles, **point):
+        return step_s * np.exp(-np.arange(cycles) / 10)
+    monkeypatch.setattr(loop.step_response, "model_response", decay)
+    assert loop.model_settle_cycles(None, 3, {}) == pytest.approx(47, abs=1e-9)
+
+
+# comparison with the model
+
+PLAN_POINT = {"band": 5, "fine": 512, "vc": 0.64 * 1.8, "kvco": 430e6}
+
+
+def plan_response(cycles=11, step_s=1e-9, **change):
+    return step_response.model_response(LoopParams(), 3, step_s, cycles, **(PLAN_POINT | change))
+
+
+def test_model_against_itself_agrees():
+    offsets = plan_response() * 1e12 - 30.0
+    error, model = loop.compare_with_model(LoopParams(), 3, PLAN_POINT, offsets, -30.0)
+    assert error == pytest.approx(0, abs=1e-3)
+    assert model[0] == pytest.approx(1000.0)
+
+
+def test_model_comparison_sees_a_swapped_baseline():
+    # A settled offset of -30 ps taken as +30 ps leaves a step of 940 ps. The
+    # model with a linear pump scales with the step, so cycle n differs by
+    # 0.06 r(n) - 60 ps, to within the small effect of where in the cycle
+    # the pump pulse falls.
+    linear = LoopParams(pump_far_share=1.0)
+    response = step_response.model_response(linear, 3, 1e-9, 11, **PLAN_POINT) * 1e12
+    error, _ = loop.compare_with_model(linear, 3, PLAN_POINT, response - 30.0, 30.0)
+    assert error == pytest.approx(np.max(np.abs(0.06 * response - 60)) / 940 * 100, rel=0.01)
+    assert error > 4
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_model_comparison_sees_half_and_double_the_gain(order):
+    gains = (215e6, 860e6)[::1 if order == 0 else -1]
+    measured = plan_response(cycles=40, kvco=gains[0]) * 1e12
+    error, _ = loop.compare_with_model(LoopParams(), 3, PLAN_POINT | {"kvco": gains[1]}, measured, 0.0)
+    assert error > 20
+
+
+def test_model_comparison_with_a_garbled_run_fails():
+    offsets = plan_response() * 1e12
+    offsets[4] = np.nan
+    with pytest.raises(ValueError):
+        loop.compare_with_model(LoopParams(), 3, PLAN_POINT, offsets, 0.0)
+
+
+def stage_inputs():
+    curve = [(0.50, 500e6), (0.56, 540e6), (0.64, 580e6), (0.72, 620e6), (0.78, 650e6)]
+    tuning = loop.Tuning(4, [400e6, 450e6, 500e6, 540e6, 580e6, 640e6, 700e6, 760e6], curve, 1.224)
+    blocks = {"trim_driven": 2, "pump_icp": 9e-6, "pump_zero_crossing_s": -4e-12, "pump_far_share": 0.8,
+              "pump_knee_s": 120e-12, "r1": 20e3, "c1": 40e-12, "c2": 2e-12, "vc_load_f": 0.5e-12,
+              "follower_pole_hz": 30e6, "ring_filter_pole_hz": 19e6}
+    pre = {"feedback_delay_ns": 0.55, "ref_buffer_ns": 0.549}
+    return tuning, blocks, pre
+
+
+def test_stage_params_take_the_bench_measurements(bare_bench):
+    bare_bench.corner = "typical"
+    tuning, blocks, pre = stage_inputs()
+    params = loop.stage_params(bare_bench, tuning, blocks, pre)
+    assert params.icp[2] == pytest.approx(9e-6)
+    assert params.icp[7] == pytest.approx(9e-6 * 14 / 9)
+    assert params.c2 == pytest.approx(2.5e-12)
+    assert params.feedback_delay_s == pytest.approx(0.55e-9)
+    assert params.band_freq[4] == pytest.approx([500e6, 540e6, 580e6, 620e6, 650e6])
+    assert params.band_freq[0][2] == pytest.approx(400e6)
+    assert params.frequency(4, 512, 0.64 * 1.8) == pytest.approx(580e6)
+
+
+def test_stage_params_need_the_whole_window(bare_bench):
+    bare_bench.corner = "typical"
+    tuning, blocks, pre = stage_inputs()
+    tuning.curve = tuning.curve[1:]
+    with pytest.raises(ValueError):
+        loop.stage_params(bare_bench, tuning, blocks, pre)
+
+
+
+# band search
+
+MIDDLES = [304.6e6, 391.5e6, 456.9e6, 513.1e6, 563.2e6, 608.4e6, 649.5e6, 687.3e6]
+
+
+def searched(middles, target=600e6):
+    runs = []
+
+    def measure(bands):
+        runs.append(list(bands))
+        return [middles[b] for b in bands]
+    band, freqs = loop.band_search(measure, target)
+    return band, freqs, runs
+
+
+@pytest.mark.parametrize("target, band, rounds", [
+    (600e6, 5, 1), (570e6, 4, 1), (660e6, 6, 2), (700e6, 7, 2), (500e6, 3, 2), (420e6, 1, 3), (200e6, 0, 3)])
+def test_band_search_finds_the_band_of_a_full_scan(target, band, rounds):
+    found, freqs, runs = searched(MIDDLES, target)
+    assert found == band == int(np.argmin([abs(f - target) for f in MIDDLES]))
+    assert len(runs) == rounds
+    for b, f in enumerate(freqs):
+        assert f == MIDDLES[b] or (np.isnan(f) and all(b not in r for r in runs))
+
+
+def test_band_search_takes_the_nearer_of_the_two_about_the_target():
+    assert searched(MIDDLES, 585.0e6)[0] == 4
+    assert searched(MIDDLES, 586.0e6)[0] == 5
+
+
+def test_band_search_with_falling_bands_fails():
+    with pytest.raises(ValueError):
+        searched(MIDDLES[::-1])
+    with pytest.raises(ValueError):
+        searched(MIDDLES[:4] + [700e6] + MIDDLES[5:], 650e6)

@@ -13,9 +13,13 @@ settle within the lock window).
 ## How a run goes
 
 1. Tuning. The array alone (ideal vc source, bias_gen, window ladder for the
-   middle tap, 100 fF on each output) runs 40 ns in each band at the middle
-   tap, and the band nearest 600 MHz runs at the other four window points.
-   Each frequency is the mean of the four rings over the last 10 cycles.
+   middle tap, 100 fF on each output) runs 40 ns at the middle tap in bands
+   4 and 5, then in the next two bands up or down until two adjacent bands lie
+   either side of 600 MHz. A band's frequency rises with its code, so the
+   band nearest 600 MHz is one of those two and the others need no run (the
+   bench stops if the measured bands do not rise). That band then runs at
+   the other four window points. Each frequency is the mean of the four
+   rings over the last 10 cycles.
 2. Local gain. Two 150 ns runs of the chosen band 3 mV apart around the
    600 MHz point of the tuning curve give the local gain (last 60 cycles) and
    the start voltage for exactly 600 MHz. The same pair gives the gain against
@@ -23,9 +27,13 @@ settle within the lock window).
 3. Pump trim. The logic counts fb over 512 reference cycles with vc at tap_lo
    and tap_hi. The bench takes those counts from the tuning curve
    (count = floor(512 f / (12 · 50 MHz))), and the trim code is
-   `trim_code(count_hi - count_lo)` from the logic's table. The code drives
-   the top level's trim pins as the pump has them (see below).
-4. Prerun. The whole deck runs 40 ns from the start voltage with the PFD
+   `trim_code(count_hi - count_lo)` from the logic's table.
+4. Block stage. Beside the local gain runs, the model bench's own decks
+   measure what the model's step response still needs: the pump's net charge
+   at fb offsets of ±50, ±300 and ±1000 ps at the trim code (its slope near
+   zero offset, far share and knee), and one AC run of the vc node (R1, C1,
+   C2, the other load on vc, the follower and ring-filter poles).
+5. Prerun. The whole deck runs 40 ns from the start voltage with the PFD
    held. It gives the time of the first fb edge, the ref_buffer delay and the
    delay from ring 2's tap to fb, which place the reference edges of the next
    runs and fit the behavioural divider. It also gives the deck's own
@@ -33,29 +41,44 @@ settle within the lock window).
    than the array bench at the same vc, so the transistor runs start from
    the voltage that corrects this with the local gain, and the step they see
    is a phase step alone.
-5. Settling run (`benches/loop_behavioural.py`). The oscillator and dividers
+6. Settling run (`benches/loop_behavioural.py`). The oscillator and dividers
    are replaced by their behavioural models, fitted at this corner: the
    oscillator is a phase integrator whose frequency is a line through
    600 MHz at the start voltage of step 2 with its local gain, read on ring
    2's control voltage, and the divider rises when that phase passes a
-   multiple of 12 plus the tap-to-fb delay of step 4. Everything else on vc is
-   transistors, the four followers with their ring filters included. It runs
-   160 reference cycles from the same 1 ns step and gives the number of
-   cycles after which the offset stays within 10 ps of its final value.
-6. Lock run length. The whole transistor run lasts 1.25 times that settling,
+   multiple of 12 plus the tap-to-fb delay of step 5. Everything else on vc is
+   transistors, the four followers with their ring filters included. It
+   starts from the same 1 ns step and gives the number of cycles after which
+   the offset stays within 10 ps of its final value. Its length comes from
+   the model (below).
+7. Lock run length. The whole transistor run lasts 1.25 times that settling,
    then the 20-cycle lock window and one cycle more.
-7. Whole run or fallback. If that length is at most 70 reference cycles, the
+8. Whole run or fallback. If that length is at most 70 reference cycles, the
    whole transistor deck runs for it. Otherwise the specification's two-run
-   fallback serves: the settling run of step 5 and ten reference cycles of
+   fallback serves: the settling run of step 6 and ten reference cycles of
    the whole transistor deck started in lock, at the deck's own 600 MHz
    point with the filter at rest and the same 1 ns step at its start. Those
    ten cycles must hold exactly ten fb edges and 120 cycles of each ring
    within one, and vc and the offset must move to remove the step.
 
+The ten cycles started in lock need only the prerun and the trim code, so
+they start beside the settling run instead of after it. Where the whole run
+is chosen they are not used, and the bench prints that. The runs wait for
+one of the bench's ngspice slots (2 by default, `--workers`), the settling
+run first, the block stage next and the ten cycles last.
+
+The settling run lasts as long as the model needs to settle to within
+10 ps, times 1.2, then the lock window and one cycle, and 160 reference
+cycles at most. A run that has not settled with the whole lock window after
+it runs again for 160 cycles. This costs nothing in accuracy because the
+model and the settling run share their pump, filter and poles, and in the
+first typical run below the model followed the settling run within 1.3 % of
+the step over its first 30 cycles.
+
 The limit of 70 cycles comes from the CPU time of the whole runs below (up
 to 25.5 s a reference cycle, at fast), so that the whole transistor run of a
 corner stays within 30 minutes. Every corner settles too slowly for that at
-the pump current of this branch, so CI runs the fallback at all three.
+the pump currents of the trim rule, so CI runs the fallback at all three.
 `make loop` follows this rule, `make loop-whole` runs the whole transistor
 deck at any length and then the fallback's ten cycles as well, and
 `make loop-fallback` runs the fallback alone. `make loop-convergence` runs

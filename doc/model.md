@@ -66,11 +66,15 @@ the logic's reference-cycle plant (`model/plant.py`), which takes the pump as
 linear (within 0.1 ps over 40 cycles with a linear pump).
 
 The loop bench calls `model.loop.phase_step_response(params, trim_code,
-step_s, cycles, freq_error)`, which builds the loop that the transistor bench
-runs: the band nearest 600 MHz at the middle tap, fine at mid-code, vc where
-that band gives 600 MHz, and the trim code given. It returns the offset
-(feedback edge less reference edge) at each reference edge, starting at the
-step, and can start the oscillator off frequency by `freq_error`.
+step_s, cycles, freq_error, band, fine, vc, kvco)`. By default it builds the
+loop that the transistor bench runs: the band nearest 600 MHz at the middle
+tap, fine at mid-code, vc where that band gives 600 MHz, and the trim code
+given. The loop bench passes its own band and start voltage, and the local
+gain that its two 150 ns array runs measured there in place of the tuning
+curve's slope, which a cubic through five 40 ns points gives less exactly.
+The function returns the offset (feedback edge less reference edge) at each
+reference edge, starting at the step, and can start the oscillator off
+frequency by `freq_error`.
 
 ![Phase step at the three corners](plots/model_step.png)
 
@@ -99,8 +103,11 @@ deviation over the reference frequency (`model.spur.ref_spur_dbc`).
 The model bench measures every parameter at the corner it runs at, through
 `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` under signoff. `loop_params.measure()`
 is the block stage on its own: it runs the benches below, at most three
-ngspice runs at once, and returns the `LoopParams` and the raw figures, so
-that the loop bench can run it before its transistor deck.
+ngspice runs at once, and returns the `LoopParams` and the raw figures.
+Benches share no results, so the loop bench runs a lean block stage of its
+own on the same decks: the pump charge runs at its trim code alone and the
+vc node's AC run. It takes the band's tuning, the local gain and both delays
+from its own runs (see the loop note, How a run goes).
 
 | Parameter | Bench | How it is measured |
 |---|---|---|
