@@ -303,9 +303,11 @@ class Bench:
         step = 1.0 / F_TARGET / steps
         return f"tran {step:.5g} {stop_ns}n 0 {step:.5g}"
 
-    def run_one(self, deck, rundir, priority=CRITICAL):
-        """One ngspice run when a slot is free; its CPU seconds."""
+    def run_one(self, deck, rundir, priority=CRITICAL, started=None):
+        """One ngspice run when a slot is free; its CPU seconds. STARTED, an event, is set once it has a slot."""
         with self.slots.hold(priority):
+            if started is not None:
+                started.set()
             return spice.run_counted(deck, rundir)[1]
 
     def run_all(self, jobs, priority=CRITICAL):
@@ -656,26 +658,36 @@ def transistor_stage(bench, tuning, params=None, mode="auto", log=print):
         figures["vc_deck"] = vc_deck
         log(f"deck start vc {vc_deck:.5f} V")
         context = {"band": band, "vc_start": vc_deck, "code": code, "pre": pre}
+
+        # The cycles started in lock wait until the settling run holds its slot,
+        # so that they never take the one that it needs.
+        settling_started = threading.Event()
         in_lock = None
         if mode in ("auto", "fallback", "both"):
-            in_lock = side.submit(bench.lock_run, "in_lock", band, vc_deck, code, pre, IN_LOCK_CYCLES,
-                                  SPECULATIVE)
+            def cycles_in_lock():
+                settling_started.wait()
+                return bench.lock_run("in_lock", band, vc_deck, code, pre, IN_LOCK_CYCLES, SPECULATIVE)
+            in_lock = side.submit(cycles_in_lock)
 
-        # the model at this corner, and the settling run's length from it
-        if blocks is not None:
-            figures["blocks"] = blocks.result()
-            params = stage_params(bench, tuning, figures["blocks"], pre)
-        point = {"band": band, "fine": MID_CODE, "vc": vc_start, "kvco": gain}
-        figures["model_settle_cycles"] = model_settle_cycles(params, code, point)
-        run_cycles = settling_run_cycles(figures["model_settle_cycles"])
-        log(f"model ({params.source}): settles to within {SETTLE_WITHIN_PS:.0f} ps after "
-            f"{figures['model_settle_cycles']:.0f} cycles, so the settling run lasts {run_cycles}")
+        try:
+            # the model at this corner, and the settling run's length from it
+            if blocks is not None:
+                figures["blocks"] = blocks.result()
+                params = stage_params(bench, tuning, figures["blocks"], pre)
+            point = {"band": band, "fine": MID_CODE, "vc": vc_start, "kvco": gain}
+            figures["model_settle_cycles"] = model_settle_cycles(params, code, point)
+            run_cycles = settling_run_cycles(figures["model_settle_cycles"])
+            log(f"model ({params.source}): settles to within {SETTLE_WITHIN_PS:.0f} ps after "
+                f"{figures['model_settle_cycles']:.0f} cycles, so the settling run lasts {run_cycles}")
 
-        # settling with the behavioural oscillator and dividers
-        fit = loop_behavioural.Fit(f_center=F_TARGET, kvco=gain_ring, vc_center=vc_ring_start,
-                                   delay_cycles=pre["feedback_delay_ns"] * 1e-9 * F_TARGET)
-        behavioural = loop_behavioural.settle(bench, fit, vc_start, code, pre["ref_buffer_ns"], cycles=run_cycles,
-                                              allow_unsettled=True)
+            # settling with the behavioural oscillator and dividers
+            fit = loop_behavioural.Fit(f_center=F_TARGET, kvco=gain_ring, vc_center=vc_ring_start,
+                                       delay_cycles=pre["feedback_delay_ns"] * 1e-9 * F_TARGET)
+            behavioural = loop_behavioural.settle(bench, fit, vc_start, code, pre["ref_buffer_ns"],
+                                                  cycles=run_cycles, allow_unsettled=True,
+                                                  started=settling_started)
+        finally:
+            settling_started.set()
         behavioural["run_cycles"] = run_cycles
         if not settled_within(behavioural, run_cycles) and run_cycles < BEHAVIOURAL_CYCLES:
             log(f"settling run of {run_cycles} cycles did not settle with the lock window after it, "
@@ -721,6 +733,10 @@ def transistor_stage(bench, tuning, params=None, mode="auto", log=print):
     figures["model_source"] = params.source
     figures["model_error_pct"], figures["model_offsets_ps"] = compare_with_model(
         params, code, point, figures["offsets_ps"], figures["baseline_ps"])
+    figures["model_settling_error_pct"], _ = compare_with_model(params, code, point, behavioural["offsets_ps"],
+                                                                behavioural["mean_offset_ps"])
+    log(f"model against the settling run: largest difference {figures['model_settling_error_pct']:.2f} % of the "
+        f"step over its {len(behavioural['offsets_ps'])} cycles")
     figures["cpu_s"] = (tuning.cpu_s + figures["gain_cpu_s"] + pre["cpu_s"] + behavioural["cpu_s"]
                         + figures["lock_cpu_s"] + figures.get("fallback", {}).get("lock_cpu_s", 0.0)
                         + figures.get("unused_in_lock_cpu_s", 0.0) + figures.get("blocks", {}).get("cpu_s", 0.0))

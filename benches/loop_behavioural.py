@@ -85,11 +85,12 @@ def body(bench, fit, vc_start, trim_code, ref_first_ns, phase_start):
 
 
 def settle(bench, fit, vc_start, trim_code, ref_buffer_ns, cycles=loop.BEHAVIOURAL_CYCLES, name="behavioural",
-           max_step_ps=MAX_STEP_PS, allow_unsettled=False):
+           max_step_ps=MAX_STEP_PS, allow_unsettled=False, started=None):
     """Behavioural loop from a 1 ns phase error for CYCLES reference cycles: lock figures and settling.
 
     With ALLOW_UNSETTLED a run whose offset still moves at its end comes back
-    unlocked, with no settling, where it would fail otherwise.
+    unlocked, with no settling, where it would fail otherwise. STARTED, an
+    event, is set once the run has an ngspice slot.
     """
     vdd = bench.vdd
     # fb starts low, four and a half ring cycles before its first rising edge
@@ -109,7 +110,7 @@ def settle(bench, fit, vc_start, trim_code, ref_buffer_ns, cycles=loop.BEHAVIOUR
     deck += [body(bench, fit, vc_start, trim_code, ref_first_ns, phase_start), ".options method=trap klu",
              ".control", "set wr_singlescale", "set wr_vecnames", control, ".endc", ".end", ""]
     rundir = bench.workdir / name
-    cpu_s = bench.run_one("\n".join(deck), rundir)
+    cpu_s = bench.run_one("\n".join(deck), rundir, started=started)
     data = edges.read_wrdata(rundir / f"{name}.dat")
     return figures(data, vdd, allow_unsettled) | {"cpu_s": cpu_s}
 

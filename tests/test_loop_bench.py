@@ -623,3 +623,33 @@ def test_band_search_with_falling_bands_fails():
         searched(MIDDLES[::-1])
     with pytest.raises(ValueError):
         searched(MIDDLES[:4] + [700e6] + MIDDLES[5:], 650e6)
+
+
+# ngspice runs
+
+def test_run_counted_gives_the_log_and_the_run_cpu(tmp_path):
+    deck = "* divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 3k\n.control\nop\nprint v(b)\n.endc\n.end\n"
+    text, cpu_s = spice.run_counted(deck, tmp_path / "run")
+    assert "v(b) = 7.500000e-01" in text
+    assert 0 <= cpu_s < 60
+
+
+def test_run_counted_fails_on_a_broken_deck(tmp_path):
+    deck = "* broken\nV1 a 0 1\nR1 a b 1k\n.control\ntran 1n 10n\nmeas tran x find v(nothere) at=5n\n.endc\n.end\n"
+    with pytest.raises(RuntimeError):
+        spice.run_counted(deck, tmp_path / "run")
+
+
+def test_run_one_sets_started_once_it_holds_a_slot(monkeypatch):
+    order = []
+    monkeypatch.setattr(loop.spice, "run_counted", lambda deck, rundir: (order.append(deck), ("", 1.5))[1])
+    bench = loop.Bench.__new__(loop.Bench)
+    bench.slots = loop.Slots(1)
+    started = threading.Event()
+    with bench.slots.hold():
+        settling = threading.Thread(target=bench.run_one, args=("settling", None), kwargs={"started": started})
+        settling.start()
+        assert not started.wait(0.05)
+    settling.join()
+    assert started.is_set() and order == ["settling"]
+    assert bench.run_one("again", None, loop.SPECULATIVE) == 1.5

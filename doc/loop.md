@@ -70,10 +70,9 @@ run first, the block stage next and the ten cycles last.
 The settling run lasts as long as the model needs to settle to within
 10 ps, times 1.2, then the lock window and one cycle, and 160 reference
 cycles at most. A run that has not settled with the whole lock window after
-it runs again for 160 cycles. This costs nothing in accuracy because the
-model and the settling run share their pump, filter and poles, and in the
-first typical run below the model followed the settling run within 1.3 % of
-the step over its first 30 cycles.
+it runs again for 160 cycles. The model predicts the settling run well,
+because both have the same pump, filter and poles and take the ring as a
+line with no lag of its own (see Model comparison).
 
 The limit of 70 cycles comes from the CPU time of the whole runs below (up
 to 25.5 s a reference cycle, at fast), so that the whole transistor run of a
@@ -91,19 +90,49 @@ the time-step tables of the slow-corner failure note.
 | locked | 1 when the offset moves by less than 20 ps over the last 20 reference cycles and every ring's mean period is within 0.1 % of 1/600 MHz | the settling run's lock, and the count and correction of the ten transistor cycles |
 | static_phase_error_ps | size of the mean offset over the lock window | the same, from the settling run |
 | power_mw | mean power of all five supplies over the lock window | mean power over the ten transistor cycles |
-| model_error_pct | largest difference of the offset from the model's, cycle by cycle, as a share of the step, each taken from its own final value | the same over the ten transistor cycles |
+| model_error_pct | largest difference of the offset from the model's, cycle by cycle, as a share of the step, each taken from its own final value | the same over the ten transistor cycles and the first offset, the final offset taken from the settling run |
 
-The bench prints the run of each figure before the figures. It prints no
-static phase error or power when the loop has not locked.
+The bench prints the run of each figure before the figures, and where the
+model's parameters come from. It prints no static phase error or power when
+the loop has not locked.
 
-The model's response comes from `phase_step_response(params, trim_code,
-step_s, cycles, freq_error)` in the model package, called with the model's
-LoopParams of the same corner, the trim code, the measured step and the
-frequency error at the start, which is zero now that the runs start from
-the deck's own 600 MHz point (`benches/step_response.py`).
-`transistor_stage()` in `benches/loop.py` takes a LoopParams, so the model
-bench can run its block stage first and go on to the transistor stage.
-Without one the bench prints no model_error_pct.
+The model's response comes from `phase_step_response` in the model package
+(`benches/step_response.py` calls it), given the transistor run's own first
+offset as the step and no frequency error, since the runs start from the
+deck's own 600 MHz point. Its LoopParams holds the block stage's pump and
+vc node figures, the tuning, and the prerun's feedback and ref_buffer
+delays, and its oscillator gain is the local gain of step 2. Where the model
+bench hands `transistor_stage()` its own LoopParams, those serve instead of
+the block stage.
+
+### Model comparison
+
+| Figure | typical |
+|---|---|
+| pump slope near zero offset at the trim code (µA), code | 10.55, 1 |
+| pump far share, knee (ps) | 0.772, 75 |
+| R1 (kΩ), C1 (pF), C2 (pF), other load on vc (pF) | 18.01, 36.39, 1.925, 0.462 |
+| follower and ring-filter poles (MHz) | 106.4, 22.9 |
+| local gain (MHz/V), feedback delay (ps) | 470.5, 539.9 |
+| model_error_pct over the ten cycles started in lock | 8.11 |
+
+All from `signoff sim signoff/sdo_clock.toml loop --corner typical` on the
+schematic. The model lies within 20 % of the step. Its largest differences
+fall at cycles 4 to 7, where the transistor loop lags the model by about
+80 ps, having moved 15 ps in its first cycle against the model's 29 ps. The
+sign and the sampling agree (both offsets are fb less ref at the PFD's
+inputs, and both start from the same first offset). The lag is the ring's
+own answer to vc, which the array's 3 mV vc step below shows at 20 to 25 ns
+against the 8 ns of the two poles. Evaluating the model again on the same
+run's offsets with one more pole standing for that lag shows its size. A
+pole at 8 MHz brings the difference down to 1.4 % of the step, and one at
+20 MHz to 5.7 %. No block bench measures that pole yet, so the model leaves
+it out.
+
+The bench also prints how far the model lies from the settling run over all
+of that run's cycles. On the files of the typical run above it is 0.87 % of
+the step over 134 cycles, and the model settles to within 10 ps after 93
+cycles against the settling run's 89.
 
 ## Results
 
@@ -187,8 +216,10 @@ power_mw = 5.037, each after the name of its run, in 1818 s of CPU.
 
 ## Run time
 
-CPU seconds of each stage, one ngspice thread, on this project's machine
-with other jobs running beside it.
+CPU seconds of each stage of the `--mode both` runs under Results, one
+ngspice thread, on this project's machine with other jobs running beside it.
+They ran every stage one after another, with all eight bands in the tuning
+and a settling run of 160 cycles.
 
 | Stage | typical | slow | fast |
 |---|---|---|---|
@@ -201,34 +232,34 @@ with other jobs running beside it.
 | bench with the whole run | 4685 | 5213 | 4288 |
 | bench with the fallback | 1866 | 1693 | 1853 |
 
-The whole run costs 23.6, 23.5 and 25.5 s a reference cycle. With the
-fallback the bench still takes about 30 minutes a corner, most of it the
-settling run and the tuning. The tuning's band scan can come from the
-model's block stage once that runs first, which saves about 4 of them.
-
+The whole run costs 23.6, 23.5 and 25.5 s a reference cycle. The fallback
+now runs its stages side by side, searches the bands instead of scanning
+them and takes the settling run's length from the model. The failure note
+(Loop transient slower than planned) gives the CPU of each stage before and
+after that at typical, 1807 and 1544 s, with 31.5 and 21.5 minutes of wall
+time.
 
 ## Trim pins
 
 The rule gives a three-bit code, for a pump whose code k gives (7 + k)/16 of
-16 µA. The bench reads the trim pins from the top level's subcircuit. With
-two pins (the pump on this branch, 0.75, 1.0, 1.25 and 1.5 of 16 µA) it
-drives the two-bit code of the nearest current, so every corner below ran at
-0.75 of 16 µA, where the rule asks for less at typical and fast. The code comes from
-the logic's own table, `rtl/trim_table.mem`, through `model/trim.py`, so the
-bench sets exactly the trim that the logic would set for the gain it measures.
+16 µA. The bench reads the trim pins from the top level's subcircuit and
+drives the code on them. The runs under Results were made with an earlier
+two-pin pump (0.75, 1.0, 1.25 and 1.5 of 16 µA), where the bench drives the
+two-bit code of the nearest current, so every corner there ran at 0.75 of
+16 µA. The code comes from the logic's own table, `rtl/trim_table.mem`,
+through `model/trim.py`, so the bench sets exactly the trim that the logic
+would set for the gain it measures.
 
 ## Not run or not met yet
 
-- No model_error_pct has been measured. The model's `phase_step_response`
-  and its block stage are not on this branch, so the bench prints that the
-  figure is not given, and the comparison is tested only against made-up
-  responses (`tests/test_step_response.py`).
-- The pump is still two-bit here, so no corner ran at the current that the
-  rule asks for (0.56, 0.81 and 0.5 of 16 µA at typical, slow and fast), and
-  the trim table is the stand-in. Settling, run length and static phase
-  error will move when both land.
+- model_error_pct comes from the fallback's ten transistor cycles. No whole
+  transistor run has been compared with the model, which would show the
+  ring's lag over the whole undershoot and not only its first ten cycles.
+- The tables under Results come from the two-pin pump at 0.75 of 16 µA.
+  Only the runs under Model comparison ran at the rule's three-bit codes,
+  and the whole transistor runs have not been repeated at them.
 - Every figure is from the schematic. The extracted ring cell is not drawn.
 - The convergence tables were made before the fine DAC's rework and must be
   run again after it.
 - The whole transistor runs take 45 to 63 minutes a corner and run as a make
-  target only. The fallback takes 28 to 31 minutes of CPU a corner in CI.
+  target only.
