@@ -155,7 +155,8 @@ class ArrayBench(loop_bench.Bench):
     """The loop bench's tuning run of the array, at 100 steps a ring cycle."""
 
     def __init__(self, blocks, name, temp=None):
-        super().__init__(blocks.corner, blocks.workdir / name)
+        # measure()'s pool bounds the runs at once, so the array bench takes as many slots as it
+        super().__init__(blocks.corner, blocks.workdir / name, workers=WORKERS)
         self.blocks = blocks
         if temp is not None:
             self.includes[0] = blocks.header_at(temp)

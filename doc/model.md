@@ -107,7 +107,7 @@ ngspice runs at once, and returns the `LoopParams` and the raw figures.
 Benches share no results, so the loop bench runs a lean block stage of its
 own on the same decks: the pump charge runs at its trim code alone and the
 vc node's AC run. It takes the band's tuning, the local gain and both delays
-from its own runs (see the loop note, How a run goes).
+from its own runs (see Closed loop on transistors, How a run goes).
 
 | Parameter | Bench | How it is measured |
 |---|---|---|
