@@ -107,32 +107,39 @@ the block stage.
 
 ### Model comparison
 
-| Figure | typical |
-|---|---|
-| pump slope near zero offset at the trim code (µA), code | 10.55, 1 |
-| pump far share, knee (ps) | 0.772, 75 |
-| R1 (kΩ), C1 (pF), C2 (pF), other load on vc (pF) | 18.01, 36.39, 1.925, 0.462 |
-| follower and ring-filter poles (MHz) | 106.4, 22.9 |
-| local gain (MHz/V), feedback delay (ps) | 470.5, 539.9 |
-| model_error_pct over the ten cycles started in lock | 8.11 |
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| band, trim code | 5, 1 | 7, 6 | 3, 0 |
+| pump slope near zero offset at that code (µA) | 10.55 | 13.47 | 11.61 |
+| pump far share, knee (ps) | 0.772, 75 | 0.775, 90 | 0.775, 69 |
+| R1 (kΩ), C1 (pF), C2 (pF) | 18.01, 36.39, 1.925 | 21.58, 40.83, 2.159 | 15.04, 32.18, 1.704 |
+| other load on vc (pF) | 0.462 | 0.464 | 0.460 |
+| follower and ring-filter poles (MHz) | 106.4, 22.9 | 67.4, 17.9 | 160.0, 29.4 |
+| local gain (MHz/V), feedback delay (ps) | 470.5, 539.9 | 311.3, 706.6 | 547.3, 419.7 |
+| settling to within 10 ps, model and settling run (cycles) | 93, 89 | 108, 106 | 71, 69 |
+| model against the settling run, over all its cycles (% of the step) | 0.87 | 1.92 | 0.74 |
+| model_error_pct, ten transistor cycles started in lock | 8.11 | 8.56 | 7.32 |
 
-All from `signoff sim signoff/sdo_clock.toml loop --corner typical` on the
-schematic. The model lies within 20 % of the step. Its largest differences
-fall at cycles 4 to 7, where the transistor loop lags the model by about
-80 ps, having moved 15 ps in its first cycle against the model's 29 ps. The
-sign and the sampling agree (both offsets are fb less ref at the PFD's
-inputs, and both start from the same first offset). The lag is the ring's
-own answer to vc, which the array's 3 mV vc step below shows at 20 to 25 ns
-against the 8 ns of the two poles. Evaluating the model again on the same
-run's offsets with one more pole standing for that lag shows its size. A
-pole at 8 MHz brings the difference down to 1.4 % of the step, and one at
-20 MHz to 5.7 %. No block bench measures that pole yet, so the model leaves
-it out.
+All from the schematic. The typical column comes from `signoff sim
+signoff/sdo_clock.toml loop --corner typical`, the slow and fast columns
+from `benches/loop.py --corner slow` and `--corner fast` on the same
+netlists. The bench printed the last row, and the row above it was
+evaluated on each run's files with the bench's own comparison. Every corner
+chose the fallback and locked, its ten cycles holding 10 fb edges and 121
+cycles of each ring.
 
-The bench also prints how far the model lies from the settling run over all
-of that run's cycles. On the files of the typical run above it is 0.87 % of
-the step over 134 cycles, and the model settles to within 10 ps after 93
-cycles against the settling run's 89.
+The model lies within 20 % of the step at every corner. Its largest
+differences fall at cycles 4 to 7, where the transistor loop lags the model
+by about 80 ps. At typical it moved 15 ps in its first cycle against the
+model's 29 ps. The sign and the sampling agree (both offsets are fb less ref
+at the PFD's inputs, and both start from the same first offset). The lag is
+the ring's own answer to vc, which the array's 3 mV vc step below shows at
+20 to 25 ns against the 8 ns of the two poles. Evaluating the model again on
+the typical run's offsets with one more pole standing for that lag shows its
+size. A pole at 8 MHz brings the difference down to 1.4 % of the step, and
+one at 20 MHz to 5.7 %. No block bench measures that pole yet, so the model
+leaves it out. The settling run takes the ring as a line with no lag of its
+own, like the model, and the two agree within 2 % of the step.
 
 ## Results
 
