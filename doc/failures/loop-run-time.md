@@ -77,7 +77,10 @@ typical`.
 The settling run is now the bench's critical path, about 70 % of its
 wall time. The same bench took 1717 s of CPU at slow (settling run of 151
 cycles, 927 s) and 1502 s at fast (107 cycles, 611 s), against 1693 and
-1853 s with every stage one after another and the two-pin pump. Both runs chose the fallback (136 and 133 cycles for a whole run)
+1853 s with every stage one after another and the two-pin pump. CPU time
+moves with the load on the machine. A second typical run of the same bench,
+with a model bench and other jobs beside it, gave the same figures in 1792 s
+of CPU (settling run 911 s for the same 133 cycles) and 25.6 minutes. Both runs chose the fallback (136 and 133 cycles for a whole run)
 and gave the same count and correction in the ten cycles. The settling
 run's static phase error reads 34.5 ps after 133 cycles against 32.2 ps
 after 160, because its mean offset is taken 27 cycles earlier on the same
