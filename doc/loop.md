@@ -13,9 +13,13 @@ settle within the lock window).
 ## How a run goes
 
 1. Tuning. The array alone (ideal vc source, bias_gen, window ladder for the
-   middle tap, 100 fF on each output) runs 40 ns in each band at the middle
-   tap, and the band nearest 600 MHz runs at the other four window points.
-   Each frequency is the mean of the four rings over the last 10 cycles.
+   middle tap, 100 fF on each output) runs 40 ns at the middle tap in bands
+   4 and 5, then in the next two bands up or down until two adjacent bands lie
+   either side of 600 MHz. A band's frequency rises with its code, so the
+   band nearest 600 MHz is one of those two and the others need no run (the
+   bench stops if the measured bands do not rise). That band then runs at
+   the other four window points. Each frequency is the mean of the four
+   rings over the last 10 cycles.
 2. Local gain. Two 150 ns runs of the chosen band 3 mV apart around the
    600 MHz point of the tuning curve give the local gain (last 60 cycles) and
    the start voltage for exactly 600 MHz. The same pair gives the gain against
@@ -23,9 +27,13 @@ settle within the lock window).
 3. Pump trim. The logic counts fb over 512 reference cycles with vc at tap_lo
    and tap_hi. The bench takes those counts from the tuning curve
    (count = floor(512 f / (12 · 50 MHz))), and the trim code is
-   `trim_code(count_hi - count_lo)` from the logic's table. The code drives
-   the top level's trim pins as the pump has them (see below).
-4. Prerun. The whole deck runs 40 ns from the start voltage with the PFD
+   `trim_code(count_hi - count_lo)` from the logic's table.
+4. Block stage. Beside the local gain runs, the model bench's own decks
+   measure what the model's step response still needs: the pump's net charge
+   at fb offsets of ±50, ±300 and ±1000 ps at the trim code (its slope near
+   zero offset, far share and knee), and one AC run of the vc node (R1, C1,
+   C2, the other load on vc, the follower and ring-filter poles).
+5. Prerun. The whole deck runs 40 ns from the start voltage with the PFD
    held. It gives the time of the first fb edge, the ref_buffer delay and the
    delay from ring 2's tap to fb, which place the reference edges of the next
    runs and fit the behavioural divider. It also gives the deck's own
@@ -33,29 +41,43 @@ settle within the lock window).
    than the array bench at the same vc, so the transistor runs start from
    the voltage that corrects this with the local gain, and the step they see
    is a phase step alone.
-5. Settling run (`benches/loop_behavioural.py`). The oscillator and dividers
+6. Settling run (`benches/loop_behavioural.py`). The oscillator and dividers
    are replaced by their behavioural models, fitted at this corner: the
    oscillator is a phase integrator whose frequency is a line through
    600 MHz at the start voltage of step 2 with its local gain, read on ring
    2's control voltage, and the divider rises when that phase passes a
-   multiple of 12 plus the tap-to-fb delay of step 4. Everything else on vc is
-   transistors, the four followers with their ring filters included. It runs
-   160 reference cycles from the same 1 ns step and gives the number of
-   cycles after which the offset stays within 10 ps of its final value.
-6. Lock run length. The whole transistor run lasts 1.25 times that settling,
+   multiple of 12 plus the tap-to-fb delay of step 5. Everything else on vc is
+   transistors, the four followers with their ring filters included. It
+   starts from the same 1 ns step and gives the number of cycles after which
+   the offset stays within 10 ps of its final value. Its length comes from
+   the model (below).
+7. Lock run length. The whole transistor run lasts 1.25 times that settling,
    then the 20-cycle lock window and one cycle more.
-7. Whole run or fallback. If that length is at most 70 reference cycles, the
+8. Whole run or fallback. If that length is at most 70 reference cycles, the
    whole transistor deck runs for it. Otherwise the specification's two-run
-   fallback serves: the settling run of step 5 and ten reference cycles of
+   fallback serves: the settling run of step 6 and ten reference cycles of
    the whole transistor deck started in lock, at the deck's own 600 MHz
    point with the filter at rest and the same 1 ns step at its start. Those
    ten cycles must hold exactly ten fb edges and 120 cycles of each ring
    within one, and vc and the offset must move to remove the step.
 
+The ten cycles started in lock need only the prerun and the trim code, so
+they start beside the settling run instead of after it. Where the whole run
+is chosen they are not used, and the bench prints that. The runs wait for
+one of the bench's ngspice slots (2 by default, `--workers`), the settling
+run first, the block stage next and the ten cycles last.
+
+The settling run lasts as long as the model needs to settle to within
+10 ps, times 1.2, then the lock window and one cycle, and 160 reference
+cycles at most. A run that has not settled with the whole lock window after
+it runs again for 160 cycles. The model predicts the settling run well,
+because both have the same pump, filter and poles and take the ring as a
+line with no lag of its own (see Model comparison).
+
 The limit of 70 cycles comes from the CPU time of the whole runs below (up
 to 25.5 s a reference cycle, at fast), so that the whole transistor run of a
 corner stays within 30 minutes. Every corner settles too slowly for that at
-the pump current of this branch, so CI runs the fallback at all three.
+the pump currents of the trim rule, so CI runs the fallback at all three.
 `make loop` follows this rule, `make loop-whole` runs the whole transistor
 deck at any length and then the fallback's ten cycles as well, and
 `make loop-fallback` runs the fallback alone. `make loop-convergence` runs
@@ -68,19 +90,56 @@ the time-step tables of the slow-corner failure note.
 | locked | 1 when the offset moves by less than 20 ps over the last 20 reference cycles and every ring's mean period is within 0.1 % of 1/600 MHz | the settling run's lock, and the count and correction of the ten transistor cycles |
 | static_phase_error_ps | size of the mean offset over the lock window | the same, from the settling run |
 | power_mw | mean power of all five supplies over the lock window | mean power over the ten transistor cycles |
-| model_error_pct | largest difference of the offset from the model's, cycle by cycle, as a share of the step, each taken from its own final value | the same over the ten transistor cycles |
+| model_error_pct | largest difference of the offset from the model's, cycle by cycle, as a share of the step, each taken from its own final value | the same over the ten transistor cycles and the first offset, the final offset taken from the settling run |
 
-The bench prints the run of each figure before the figures. It prints no
-static phase error or power when the loop has not locked.
+The bench prints the run of each figure before the figures, and where the
+model's parameters come from. It prints no static phase error or power when
+the loop has not locked.
 
-The model's response comes from `phase_step_response(params, trim_code,
-step_s, cycles, freq_error)` in the model package, called with the model's
-LoopParams of the same corner, the trim code, the measured step and the
-frequency error at the start, which is zero now that the runs start from
-the deck's own 600 MHz point (`benches/step_response.py`).
-`transistor_stage()` in `benches/loop.py` takes a LoopParams, so the model
-bench can run its block stage first and go on to the transistor stage.
-Without one the bench prints no model_error_pct.
+The model's response comes from `phase_step_response` in the model package
+(`benches/step_response.py` calls it), given the transistor run's own first
+offset as the step and no frequency error, since the runs start from the
+deck's own 600 MHz point. Its LoopParams holds the block stage's pump and
+vc node figures, the tuning, and the prerun's feedback and ref_buffer
+delays, and its oscillator gain is the local gain of step 2. Where the model
+bench hands `transistor_stage()` its own LoopParams, those serve instead of
+the block stage.
+
+### Model comparison
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| band, trim code | 5, 1 | 7, 6 | 3, 0 |
+| pump slope near zero offset at that code (µA) | 10.55 | 13.47 | 11.61 |
+| pump far share, knee (ps) | 0.772, 75 | 0.775, 90 | 0.775, 69 |
+| R1 (kΩ), C1 (pF), C2 (pF) | 18.01, 36.39, 1.925 | 21.58, 40.83, 2.159 | 15.04, 32.18, 1.704 |
+| other load on vc (pF) | 0.462 | 0.464 | 0.460 |
+| follower and ring-filter poles (MHz) | 106.4, 22.9 | 67.4, 17.9 | 160.0, 29.4 |
+| local gain (MHz/V), feedback delay (ps) | 470.5, 539.9 | 311.3, 706.6 | 547.3, 419.7 |
+| settling to within 10 ps, model and settling run (cycles) | 93, 89 | 108, 106 | 71, 69 |
+| model against the settling run, over all its cycles (% of the step) | 0.87 | 1.92 | 0.74 |
+| model_error_pct, ten transistor cycles started in lock | 8.11 | 8.56 | 7.32 |
+
+All from the schematic. The typical column comes from `signoff sim
+signoff/sdo_clock.toml loop --corner typical`, the slow and fast columns
+from `benches/loop.py --corner slow` and `--corner fast` on the same
+netlists. The bench printed the last row, and the row above it was
+evaluated on each run's files with the bench's own comparison. Every corner
+chose the fallback and locked, its ten cycles holding 10 fb edges and 121
+cycles of each ring.
+
+The model lies within 20 % of the step at every corner. Its largest
+differences fall at cycles 4 to 7, where the transistor loop lags the model
+by about 80 ps. At typical it moved 15 ps in its first cycle against the
+model's 29 ps. The sign and the sampling agree (both offsets are fb less ref
+at the PFD's inputs, and both start from the same first offset). The lag is
+the ring's own answer to vc, which the array's 3 mV vc step below shows at
+20 to 25 ns against the 8 ns of the two poles. Evaluating the model again on
+the typical run's offsets with one more pole standing for that lag shows its
+size. A pole at 8 MHz brings the difference down to 1.4 % of the step, and
+one at 20 MHz to 5.7 %. No block bench measures that pole yet, so the model
+leaves it out. The settling run takes the ring as a line with no lag of its
+own, like the model, and the two agree within 2 % of the step.
 
 ## Results
 
@@ -164,8 +223,10 @@ power_mw = 5.037, each after the name of its run, in 1818 s of CPU.
 
 ## Run time
 
-CPU seconds of each stage, one ngspice thread, on this project's machine
-with other jobs running beside it.
+CPU seconds of each stage of the `--mode both` runs under Results, one
+ngspice thread, on this project's machine with other jobs running beside it.
+They ran every stage one after another, with all eight bands in the tuning
+and a settling run of 160 cycles.
 
 | Stage | typical | slow | fast |
 |---|---|---|---|
@@ -178,34 +239,34 @@ with other jobs running beside it.
 | bench with the whole run | 4685 | 5213 | 4288 |
 | bench with the fallback | 1866 | 1693 | 1853 |
 
-The whole run costs 23.6, 23.5 and 25.5 s a reference cycle. With the
-fallback the bench still takes about 30 minutes a corner, most of it the
-settling run and the tuning. The tuning's band scan can come from the
-model's block stage once that runs first, which saves about 4 of them.
-
+The whole run costs 23.6, 23.5 and 25.5 s a reference cycle. The fallback
+now runs its stages side by side, searches the bands instead of scanning
+them and takes the settling run's length from the model. The failure note
+(Loop transient slower than planned) gives the CPU of each stage before and
+after that at typical, 1807 and 1544 s, with 31.5 and 21.5 minutes of wall
+time.
 
 ## Trim pins
 
 The rule gives a three-bit code, for a pump whose code k gives (7 + k)/16 of
-16 µA. The bench reads the trim pins from the top level's subcircuit. With
-two pins (the pump on this branch, 0.75, 1.0, 1.25 and 1.5 of 16 µA) it
-drives the two-bit code of the nearest current, so every corner below ran at
-0.75 of 16 µA, where the rule asks for less at typical and fast. The code comes from
-the logic's own table, `rtl/trim_table.mem`, through `model/trim.py`, so the
-bench sets exactly the trim that the logic would set for the gain it measures.
+16 µA. The bench reads the trim pins from the top level's subcircuit and
+drives the code on them. The runs under Results were made with an earlier
+two-pin pump (0.75, 1.0, 1.25 and 1.5 of 16 µA), where the bench drives the
+two-bit code of the nearest current, so every corner there ran at 0.75 of
+16 µA. The code comes from the logic's own table, `rtl/trim_table.mem`,
+through `model/trim.py`, so the bench sets exactly the trim that the logic
+would set for the gain it measures.
 
 ## Not run or not met yet
 
-- No model_error_pct has been measured. The model's `phase_step_response`
-  and its block stage are not on this branch, so the bench prints that the
-  figure is not given, and the comparison is tested only against made-up
-  responses (`tests/test_step_response.py`).
-- The pump is still two-bit here, so no corner ran at the current that the
-  rule asks for (0.56, 0.81 and 0.5 of 16 µA at typical, slow and fast), and
-  the trim table is the stand-in. Settling, run length and static phase
-  error will move when both land.
+- model_error_pct comes from the fallback's ten transistor cycles. No whole
+  transistor run has been compared with the model, which would show the
+  ring's lag over the whole undershoot and not only its first ten cycles.
+- The tables under Results come from the two-pin pump at 0.75 of 16 µA.
+  Only the runs under Model comparison ran at the rule's three-bit codes,
+  and the whole transistor runs have not been repeated at them.
 - Every figure is from the schematic. The extracted ring cell is not drawn.
 - The convergence tables were made before the fine DAC's rework and must be
   run again after it.
 - The whole transistor runs take 45 to 63 minutes a corner and run as a make
-  target only. The fallback takes 28 to 31 minutes of CPU a corner in CI.
+  target only.
