@@ -36,7 +36,7 @@ The ring cell is changing, so the ring part is left out for now (`make crossings
 
 ## Results
 
-Every figure below comes from the schematic, in one run of `make crossings` on this branch (52.9 min on two cores, 5,690 CPU s). Each block table gives the figure at the four crossings and, for comparison, at the three locked corners of the same run. A value passes unless it is marked. A span row is marked "outside" where it leaves the span of the locked corners, which is worth knowing but is not a miss. The run counted five misses, all of them the pump rows at slow_cold, where the pump bench stopped (see charge_pump).
+Every figure below comes from the schematic, in one run of `make crossings` on this branch (52.9 min on two cores, 5,690 CPU s). Each block table gives the figure at the four crossings and, for comparison, at the three locked corners of the same run. A value passes unless it is marked. A span row is marked "outside" where it leaves the span of the locked corners, which is worth knowing but is not a miss. The run counted five misses, all of them the pump rows at slow_cold, where the pump bench stopped. The pump rows were run again after the pump's mend and now count one miss (see charge_pump).
 
 ### bias_gen
 
@@ -99,22 +99,17 @@ The locked corners do not run this part. Their figures are in the dividers note.
 
 | Figure | Target | slow_cold | fast_hot_low | fast_passives_high | slow_passives_low | typical, slow, fast | Verdict |
 |---|---|---|---|---|---|---|---|
-| ib_pump from bias_gen (µA) | none | bench failed, 13.98 | 16.58 | 14.99 | 17.11 | 16.04, 12.81, 20.01 | |
-| zero crossing, worst code (ps) | within ±75 | bench failed, 75.2 at code 7 | -31.0 | -12.7 | -42.4 | -20.5, -45.0, -10.5 | miss at slow_cold |
-| slope, code 0 (µA) | locked span | bench failed, 8.24 | 9.99 | 8.76 | 9.94 | 9.31, 7.57, 11.62 | miss at slow_cold (bench) |
-| slope, code 7 (µA) | locked span | bench failed | 18.15 | 16.65 | 19.06 | 17.66, 14.66, 21.96 | miss at slow_cold (bench) |
-| largest ratio of adjacent codes | at most 8/7 | bench failed, 1.102 over codes 0 to 6 | 1.129 | 1.137 | 1.133 | 1.134, 1.131, 1.137 | miss at slow_cold (bench) |
-| code 7 over code 0 | none | bench failed | 1.818 | 1.900 | 1.918 | 1.896, 1.937, 1.889 | |
-| leakage at 0.64 vdd, worst code (nA) | within ±10 | bench failed, -0.007 | 0.024 | -0.007 | 0.024 | -0.007, 0.024, -0.007 | miss at slow_cold (bench) |
+| ib_pump from bias_gen (µA) | none | 13.98 | 16.58 | 14.99 | 17.11 | 16.04, 12.81, 20.01 | |
+| zero crossing, worst code (ps) | within ±75 | 37.4 | -31.0 | -12.7 | -42.5 | -20.5, -45.0, -10.5 | pass |
+| slope, code 0 (µA) | locked span | 8.24 | 9.99 | 8.76 | 9.94 | 9.31, 7.57, 11.62 | pass |
+| slope, code 7 (µA) | locked span | 16.49 | 18.49 | 16.70 | 19.17 | 17.87, 14.84, 22.14 | pass |
+| largest ratio of adjacent codes | at most 8/7 | 1.145 | 1.134 | 1.136 | 1.137 | 1.136, 1.135, 1.136 | miss at slow_cold |
+| code 7 over code 0 | none | 2.002 | 1.851 | 1.906 | 1.929 | 1.919, 1.960, 1.905 | |
+| leakage at 0.64 vdd, worst code (nA) | within ±10 | -0.007 | 0.024 | -0.007 | 0.024 | -0.007, 0.024, -0.007 | pass |
 
-The pump figures come from `pump_figures` (fb offsets of -50, 0 and +50 ps, every code). At slow_cold it stopped at code 5, whose charge was still negative at +50 ps, so the whole part counts as failed. The values after "bench failed" come from the same part's runs (its leakage deck and codes 0 to 6) and from a full charge sweep at code 7 (`benches/pump/charge.py --corner slow_cold --trim 7 --bias bias_gen`):
+The pump figures come from `pump_figures` (fb offsets of -50, 0 and +50 ps, every code), run with the mended cell by `python3 benches/pump/gain.py --corner NAME` at each of the seven corners, so they replace the pump rows of the run above. In that run the bench stopped at slow_cold at code 5, whose charge was still negative at +50 ps. The trimmed up units carried about half their share there, and a full charge sweep at code 7 crossed zero at +75.2 ps. The failure note "Pump's trimmed up units nearly off at slow and cold" gives the cause and the mend, a transmission gate for each trimmed up gate, with the figures before and after.
 
-| Trim code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
-|---|---|---|---|---|---|---|---|---|
-| slope at slow_cold (µA) | 8.24 | 9.08 | 9.93 | 10.77 | 11.68 | 12.50 | 13.30 | 14.49 |
-| zero crossing at slow_cold (ps) | 0.6 | 15.3 | 27.9 | 38.6 | 48.6 | beyond 50 | beyond 50 | 75.2 |
-
-The code 7 slope is the sweep's slope within ±50 ps, which counts one period an offset and reads a few percent above the gain runs. The trimmed up units carry about half their share at slow_cold, so up delivers 31 % less current than down at code 7. The failure note "Pump's trimmed up units nearly off at slow and cold" gives the cause and a fix. A transmission gate in place of each PMOS pass device, tried on a copy of the cell, moved the code 7 crossing at slow_cold to +36.6 ps. Every other crossing passes, and the pump's slopes at fast_hot_low and slow_passives_low lie inside the locked span.
+With the mend every zero crossing lies within ±42.5 ps. At slow_cold the crossing is positive and grows with the code, because up still delivers 2.8 % less than down at 0.64 of vdd there. The one miss is the step from code 0 to code 1 at slow_cold, 1.145 against 8/7 = 1.143. The slope near zero offset at slow_cold is 1.35 times the DC current at every code, so its steps keep the full unit ratio, while at the other corners it is a larger multiple at the low codes than at the high ones, which narrows their steps. The mend raised the code 7 slope at the locked corners and the other crossings by 0.3 to 1.9 %.
 
 ### loop_filter
 
@@ -137,7 +132,7 @@ No block of this group missed a target at the crossings on the merged branch, so
 | vc_preset | 12.0 µs to settle, slow_cold | low-threshold transmission gates | Preset gates nearly off at tap_lo, slow and cold |
 | ref_buffer | -72.3 ps at slow_cold and +42.3 ps at fast_hot_low against the feedback path | delay stages of stacked short devices | Reference buffer drifts from the feedback path over temperature |
 
-The charge pump's miss at slow_cold is in a block outside this group and is not mended here.
+The charge pump's miss at slow_cold is in a block outside this group and was mended with the pump (see charge_pump).
 
 ## Rows to keep
 
@@ -214,7 +209,7 @@ reason = "the reference buffer and the feedback path part most where low supply 
 about = "ref_clk to ref less ring tap to fb delay, ff, 1.71 V, 125 C"
 ```
 
-A row on the pump's balance at slow_cold (the model bench's `block_pump_zero_crossing_ps`, within ±75 ps, slow at -40 °C) should come with the pump's mend, since it would fail today. The cases below stay listed only:
+A row on the pump's balance at slow_cold (the model bench's `block_pump_zero_crossing_ps`, within ±75 ps, slow at -40 °C) can come now that the pump is mended. The cases below stay listed only:
 
 | Case | Figure | Why only listed |
 |---|---|---|
