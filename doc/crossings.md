@@ -109,7 +109,7 @@ The locked corners do not run this part. Their figures are in the dividers note.
 
 The pump figures come from `pump_figures` (fb offsets of -50, 0 and +50 ps, every code), run with the mended cell by `python3 benches/pump/gain.py --corner NAME` at each of the seven corners, so they replace the pump rows of the run above. In that run the bench stopped at slow_cold at code 5, whose charge was still negative at +50 ps. The trimmed up units carried about half their share there, and a full charge sweep at code 7 crossed zero at +75.2 ps. The failure note "Pump's trimmed up units nearly off at slow and cold" gives the cause and the mend, a transmission gate for each trimmed up gate, with the figures before and after.
 
-With the mend every zero crossing lies within ±42.5 ps. At slow_cold the crossing is positive and grows with the code, because up still delivers 2.8 % less than down at 0.64 of vdd there. The one miss is the step from code 0 to code 1 at slow_cold, 1.145 against 8/7 = 1.143. The slope near zero offset at slow_cold is 1.35 times the DC current at every code, so its steps keep the full unit ratio, while at the other corners it is a larger multiple at the low codes than at the high ones, which narrows their steps. The mend raised the code 7 slope at the locked corners and the other crossings by 0.3 to 1.9 %.
+With the mend the zero crossings at the four crossings lie within ±42.5 ps. At slow_cold the crossing is positive and grows with the code, because up still delivers 2.8 % less than down at 0.64 of vdd there. The one miss is the step from code 0 to code 1 at slow_cold, 1.145 against 8/7 = 1.143. The slope near zero offset at slow_cold is 1.35 times the DC current at every code, so its steps keep the full unit ratio, while at the other corners it is a larger multiple at the low codes than at the high ones, which narrows their steps. The mend raised the code 7 slope at the locked corners and the other crossings by 0.3 to 1.9 %.
 
 ### loop_filter
 
