@@ -106,8 +106,9 @@ the case today, and where one is not built yet, says so.
        of mid-code. Built in the ring cells (fixed share of 420 units under
        1024 units of DAC). The array at typical, band 4, middle tap, gives
        -29.8 % and +21.7 % about mid-code.
-     - Ring bench fine range at every corner (``make ring``), the model
-       ramps started from the worst band residual in both directions.
+     - ``make fine-range`` at typical, and the model ramps started from
+       the worst band residual in both directions. The ring bench's fine
+       range at every corner and band is built but not landed.
    * - S2
      - The gain measurement forces vc to the inner-window taps, but the
        preset reached only the middle tap, so Kvco reads zero and pump trim
@@ -126,8 +127,9 @@ the case today, and where one is not built yet, says so.
      - The three upper bits are seven equal thermometer segments of the
        same unit devices, so mid-code swaps one segment for 127 units.
        Built in the ring cells.
-     - Ring bench ``fine_step`` over every code change of every band. The
-       worst step under mismatch in the model's ramp is not built yet.
+     - Not landed yet: the ring bench's ``fine_step`` over every code
+       change of every band. The worst step under mismatch in the model's
+       ramp is not built yet.
    * - S4
      - After an op_sel change the counter finishes its old cycle, the clock
        runs up to 4 % fast while the loop settles, and lock stays high.
@@ -164,17 +166,18 @@ the case today, and where one is not built yet, says so.
      - misses ramp_phase_error
      - Every unit steered between the summing node and a dump node held
        at its voltage, with a stiff DAC reference.
-     - Ring bench phase jump at 63 to 64, 127 to 128 and 511 to 512 on
-       transistors (``make ring-jump``). Carrying it into the model's
-       ramp is not built yet.
+     - Not landed yet: the steered DAC and the ring bench's phase jumps
+       at 63 to 64, 127 to 128 and 511 to 512 are built, but that cell's
+       reference settles in 16 µs and lengthens every transient bench.
+       The landed cell still switches each unit at its drain.
    * - T4
      - A clean fine step of 0.075 % already peaks near 100 ps in the
        loop, against 120 ps for the whole ramp.
      - misses ramp_phase_error
      - Fine step below about 0.084 % where the DAC current is low, or
        the DAC current filtered with about 0.5 µs.
-     - Ring bench fine_step over every code change of every band; the
-       model ramps.
+     - The model ramps. The DAC filter of about 0.5 µs and the ring
+       bench's fine_step are built with the steered DAC and not landed.
    * - T5
      - The trimmed loop settles more slowly, so the whole transistor run
        takes 26 to 33 minutes a corner.
