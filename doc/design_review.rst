@@ -76,7 +76,7 @@ the case today, and where one is not built yet, says so.
        master five times that. Built in ring_inner and ring_end.
      - Model bench ``jitter`` at every corner from the noise benches with
        flicker. It misses (failure notes "Jitter estimate misses 12 ps" and
-       "Jitter attempts").
+       "Three attempts on the jitter row").
    * - R8
      - Source-switched pump turn-off tails put 3 fC down and 8 to 14 fC up,
        so the loop settles 290 to 470 ps off.
