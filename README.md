@@ -80,8 +80,12 @@ The steered fine DAC (review case T3) and the ring bench are built on their
 own line of work but not landed. That ring cell met all four ring rows at
 typical and slow, but its reference nodes take 16 µs to settle, longer than
 the sequencer's 11.2 µs, and the slow settling makes its transient benches two
-to three times longer, which would put CI past its 45 minutes. The landed cell
-still switches each fine DAC unit at its drain.
+to three times longer, which would put CI past its 45 minutes. Its ring bench
+run once with the ring's internal wire loads tripled (`make ring-loads3` on
+that line of work, typical) failed: band 7 at tap_hi gave 494 MHz against
+620, and bands 0 to 3 fell into a 16 to 90 MHz full-swing mode whose cause is
+not found yet. The landed cell still switches each fine DAC unit at its drain
+(failure note "Steered-DAC ring cell settles too slowly to land").
 
 ![Tuning of the ring array at typical](doc/plots/tuning_typical.png)
 ![Lock transient at typical](doc/plots/lock_typical.png)

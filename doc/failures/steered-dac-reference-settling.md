@@ -15,7 +15,10 @@ masters: the ring bench took 12 to 17 CPU minutes a corner and a noise run 15
 to 18, two to three times the landed cell's, which would take CI past its
 45 minutes once the ring bench and its planted fault are added. At the fast
 corner the ring bench's dc sweep over every code needed gmin stepping at each
-point and stalled.
+point and stalled. Run once with the ring's internal wire loads tripled
+(typical), band 7 at tap_hi gave 494 MHz against 620, and bands 0 to 3 ran
+rail to rail at 16 to 90 MHz, a mode whose cause is not found yet, so the cell
+also has no extraction margin.
 
 Fix, not built yet: a start-up path that precharges the DAC reference and the
 master gates (or masters run in strong inversion at several times the
