@@ -48,7 +48,12 @@ def fit_line(curve, vdd):
     return slope * vc_center + offset, slope, vc_center
 
 
-def body(bench, fit, vc_start, trim_code, ref_first_ns, phase_start):
+def hold_source(vdd, release_ns):
+    """pfd_hold high from the start and released with a 100 ps edge, as the logic does after a preset."""
+    return f"Vhold pfd_hold 0 PWL(0 {vdd} {release_ns:.4f}n {vdd} {release_ns + 0.1:.4f}n 0)"
+
+
+def body(bench, fit, vc_start, trim_code, ref_first_ns, phase_start, hold_release_ns):
     vdd = bench.vdd
     period_ns = 1e9 / loop.F_REF
     pump_ports = loop.subckt_ports(spice.ROOT / "cells" / "charge_pump.spice", "charge_pump")
@@ -65,7 +70,8 @@ def body(bench, fit, vc_start, trim_code, ref_first_ns, phase_start):
         *(f"Xload_{name} {name} {name} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1"
           for name in ["ib_ring1", "ib_ring2", "ib_ring3", "ib_ring4"]),
         "Xref ref_clk ref vdd 0 ref_buffer",
-        "Xpfd ref fb 0 up upb dn dnb vdd 0 pfd",
+        hold_source(vdd, hold_release_ns),
+        "Xpfd ref fb pfd_hold up upb dn dnb vdd 0 pfd",
         f"Xpump {pump} charge_pump",
         "Xfilter vc 0 loop_filter",
         "Xwindow vc ib_comp win0 win1 win2 win3 win4 tap_lo tap_mid tap_hi vdd 0 window_comparator",
@@ -98,6 +104,10 @@ def settle(bench, fit, vc_start, trim_code, ref_buffer_ns, cycles=loop.BEHAVIOUR
     phase_start = fit.delay_cycles - loop.RATIO / 2 + (loop.RATIO / 2 - lead)
     fb_first_ns = lead / loop.F_TARGET * 1e9
     ref_first_ns = fb_first_ns - loop.PHASE_ERROR_NS - ref_buffer_ns
+    # The PFD's latches come out of the operating point in either state, and a
+    # latch left set takes the first edge as its own, which slips a cycle. Hold
+    # it until 5 ns before the first fb edge, as the transistor runs do.
+    hold_release_ns = fb_first_ns - 5.0
     stop_ns = fb_first_ns - loop.PHASE_ERROR_NS + (cycles + 0.6) * 1e9 / loop.F_REF
 
     control = "\n".join([
@@ -107,7 +117,8 @@ def settle(bench, fit, vc_start, trim_code, ref_buffer_ns, cycles=loop.BEHAVIOUR
     deck = [f"* {name}: loop with behavioural oscillator and dividers"]
     deck += [f".include {bench.header}", f".include {bench.netlist}"]
     deck += [f".include {path}" for path in BEHAVIOURAL]
-    deck += [body(bench, fit, vc_start, trim_code, ref_first_ns, phase_start), ".options method=trap klu",
+    deck += [body(bench, fit, vc_start, trim_code, ref_first_ns, phase_start, hold_release_ns),
+             ".options method=trap klu",
              ".control", "set wr_singlescale", "set wr_vecnames", control, ".endc", ".end", ""]
     rundir = bench.workdir / name
     cpu_s = bench.run_one("\n".join(deck), rundir, started=started)

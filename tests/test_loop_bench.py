@@ -653,3 +653,13 @@ def test_run_one_sets_started_once_it_holds_a_slot(monkeypatch):
     settling.join()
     assert started.is_set() and order == ["settling"]
     assert bench.run_one("again", None, loop.SPECULATIVE) == 1.5
+
+
+def test_settling_deck_holds_the_pfd_until_its_release():
+    source = loop_behavioural.hold_source(1.8, 2.5)
+    name, pos, neg, shape = source.split(maxsplit=3)
+    assert (name, pos, neg) == ("Vhold", "pfd_hold", "0")
+    values = [float(v.rstrip("n")) for v in shape[len("PWL("):-1].split()]
+    times, levels = values[0::2], values[1::2]
+    assert levels == [1.8, 1.8, 0.0]
+    assert times[1] == 2.5 and abs(times[2] - times[1] - 0.1) < 1e-9
