@@ -219,7 +219,7 @@ def test_closed_loop_summary_takes_the_worst_ramp_either_way(monkeypatch, tmp_pa
     assert summary["ramp_peak_error_ps"] == 130.0
     assert summary["relock_us"] == 2.5
     assert summary["stored"] == codes
-    assert [c[0] for c in calls] == ["cold_start", "ramp", "ramp", "relock"]
+    assert sorted(c[0] for c in calls) == ["cold_start", "ramp", "ramp", "relock"]
 
 
 def test_ramp_that_never_locked_gives_no_figure(monkeypatch, tmp_path):
@@ -314,3 +314,17 @@ def test_breakpoint_grid_covers_each_pulse_whichever_edge_comes_first():
         assert inside[0] == pytest.approx(25e-9 + min(0, offset) - 0.3e-9)
         assert inside[-1] == pytest.approx(25e-9 + max(0, offset) + 2.5e-9 - 5e-12, abs=1e-15)
         assert np.allclose(np.diff(inside), 5e-12)
+
+
+def test_beside_takes_the_cold_start_and_comes_back(monkeypatch, tmp_path):
+    import run as bench_run
+    codes = [{"band": 1, "fine": 463, "trim": 2}, {"band": 2, "fine": 640, "trim": 3}, {"band": 4, "fine": 593, "trim": 2}]
+    fake_runner(monkeypatch, {
+        "cold_start": {"calibrated_points": 3, "runs": [{"locked": True, "stored": codes}]},
+        "ramp_up": ramp("up", 0, 80.0), "ramp_down": ramp("down", 0, 90.0),
+        "relock": {"relock_us": 2.0, "changes": []}})
+    seen = []
+    summary = bench_run.closed_loop(tmp_path / "loop_params.json", tmp_path,
+                                    beside=lambda cold: seen.append(bench_run.stored_codes(cold)) or "noise")
+    assert seen == [codes]
+    assert summary["beside"] == "noise"

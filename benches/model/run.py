@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: block benches at one corner, then the phase-domain model."""
 import argparse
+import concurrent.futures
 import json
 import os
 import sys
@@ -71,30 +72,49 @@ def jitter(params, mode, workdir, reuse=False):
             "dbc_at": result["dbc_at"], "cpu_s": sum(spectra.info.get("cpu_s", {}).values())}
 
 
-def closed_loop(params_json, workdir):
+SCENARIOS = (("cold_start", "cold_start", {}),
+             ("ramp_up", "ramp", {"direction": "up"}),
+             ("ramp_down", "ramp", {"direction": "down"}),
+             ("relock", "relock", {}))
+
+
+def closed_loop(params_json, workdir, beside=None):
     """Cold start, both ramps and relock with the logic in Icarus around the reference-cycle loop.
 
-    Returns None where the logic's closed loop is not on this branch. A figure that
-    a scenario cannot give (a ramp whose cold start does not lock) is None.
+    The four scenarios run at once, each in a folder of its own. BESIDE, where
+    given, is called with the cold start's results while the others go on, and
+    its value is returned under "beside". Returns None where the logic's closed
+    loop is not on this branch. A figure that a scenario cannot give (a ramp
+    whose cold start does not lock) is None.
     """
     try:
         from model import closed_loop as runner
     except ImportError:
         return None
     folder = Path(workdir) / "closed_loop"
-    runs = {}
-    for name, scenario, options in (("cold_start", "cold_start", {}),
-                                    ("ramp_up", "ramp", {"direction": "up"}),
-                                    ("ramp_down", "ramp", {"direction": "down"}),
-                                    ("relock", "relock", {})):
-        runs[name] = runner.run(scenario, params_json, folder / f"{name}.json", folder, options)
+    with concurrent.futures.ThreadPoolExecutor(len(SCENARIOS)) as pool:
+        futures = {name: pool.submit(runner.run, scenario, params_json, folder / name / f"{name}.json",
+                                     folder / name, options)
+                   for name, scenario, options in SCENARIOS}
+        extra = beside(futures["cold_start"].result()) if beside else None
+        runs = {name: future.result() for name, future in futures.items()}
+    summary = closed_loop_summary(runs)
+    summary["beside"] = extra
+    return summary
+
+
+def stored_codes(cold_start):
+    stored = [r.get("stored") for r in cold_start.get("runs", []) if r.get("locked")]
+    return stored[-1] if stored else None
+
+
+def closed_loop_summary(runs):
     ramps = [runs["ramp_up"], runs["ramp_down"]]
     unlocks = [r["ramp_unlocks"] for r in ramps]
     peaks = [r["peak_error_ps"] for r in ramps]
-    stored = [r.get("stored") for r in runs["cold_start"].get("runs", []) if r.get("locked")]
-    summary = {
+    return {
         "calibrated_points": runs["cold_start"]["calibrated_points"],
-        "stored": stored[-1] if stored else None,
+        "stored": stored_codes(runs["cold_start"]),
         "ramp_unlocks": None if None in unlocks else sum(unlocks),
         "ramp_peak_error_ps": None if None in peaks else max(peaks),
         "relock_us": runs["relock"]["relock_us"],
@@ -105,30 +125,36 @@ def closed_loop(params_json, workdir):
                            for c in runs["relock"].get("changes", [])],
         "cpu_s": sum(r.get("cpu_s_total", 0.0) for r in runs.values()),
     }
-    return summary
 
 
 def evaluate(params, workdir, trim_code=None, reuse_noise=False):
     """Every model figure of one corner's parameters.
 
     The mode table takes the codes that the logic stored in its cold start where
-    its closed loop ran, and the model's own calibration otherwise.
+    its closed loop ran, and the model's own calibration otherwise. The noise
+    benches, which need those codes, run beside the ramps and relock.
     """
     rule_name = "given"
     if trim_code is None:
         trim_code, rule_name = modes.trim_rule()
-    loop = closed_loop(Path(workdir) / "loop_params.json", workdir)
-    if loop is not None and loop.get("stored"):
-        table = [modes.mode_at(params, point, code["band"], code["fine"], code["trim"])
-                 for point, code in enumerate(loop["stored"])]
-        codes_from = "logic cold start"
-    else:
-        table = modes.mode_table(params, trim_code)
-        codes_from = "model calibration"
+
+    def mode_table(stored):
+        if stored:
+            return [modes.mode_at(params, point, code["band"], code["fine"], code["trim"])
+                    for point, code in enumerate(stored)], "logic cold start"
+        return modes.mode_table(params, trim_code), "model calibration"
+
+    def noise_of(cold_start):
+        table, _ = mode_table(stored_codes(cold_start))
+        return jitter(params, table[OPERATING_POINT], workdir, reuse_noise)
+
+    loop = closed_loop(Path(workdir) / "loop_params.json", workdir, beside=noise_of)
+    table, codes_from = mode_table(loop["stored"] if loop else None)
     mode = table[OPERATING_POINT]
+    noise_figures = loop.pop("beside") if loop else jitter(params, mode, workdir, reuse_noise)
     return {"corner": params.corner, "trim_rule": rule_name, "codes_from": codes_from,
             "modes": [m.as_dict() for m in table], "cases": loop_cases(params, mode),
-            "ref_spur_dbc": reference_spur(params, mode), "noise": jitter(params, mode, workdir, reuse_noise),
+            "ref_spur_dbc": reference_spur(params, mode), "noise": noise_figures,
             "closed_loop": loop}
 
 
