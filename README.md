@@ -34,38 +34,37 @@ the rest.
 | Row (limit) | typical | slow | fast | Source | Run |
 |---|---|---|---|---|---|
 | lock on transistors (locked = 1) | 1 | 1 | 1 | schematic | loop |
-| static phase error (≤ 150 ps) | 34.5 | 42.3 | 23.2 | schematic, settling run | loop |
-| power in lock at 600 MHz (≤ 24 mW) | 5.76 | 5.20 | 6.59 | schematic, ten cycles in lock | loop |
-| model_agreement (≤ 20 % of the step) | 8.11 | 8.56 | 7.32 | model against the ten transistor cycles | loop |
-| loop bandwidth, middle tap (1.5 to 2.5 MHz) | 1.876 | 2.135 | 1.963 | model | model |
-| loop bandwidth, pump 20 % high | 2.272 | 2.508 | 2.393 | model | model |
-| phase margin, worst case (≥ 45°) | 53.0 | 47.4 | 53.8 | model | model |
-| jitter, 10 kHz to 25 MHz (≤ 12 ps) | **33.5** | **24.1** | **39.9** | model with the noise benches | model |
-| reference spur (≤ -35 dBc, stretch) | -82.0 | -85.8 | -78.1 | model | model |
-| operating points calibrated from reset (≥ 3) | 3 | 3 | 3 | model with the RTL | model |
-| ramp -40 to 125 °C, losses of lock (0) | **1** | **1** | **1** | model with the RTL | model |
-| relock after an operating-point change (≤ 4 µs) | 2.29 | 2.67 | 1.73 | model with the RTL | model |
-| skew, one ring's supply 10 % low (≤ 70 ps) | 4.91 | 4.20 | 2.50 | schematic | array |
-| skew under mismatch, worst of 20 samples (≤ 30 ps) | 7.23 | | | schematic | array |
-| logic bench failures (0), no-band case flagged (1), unknown outputs at reset (0) | 0, 1, 0 | | | RTL in Icarus around the model | logic |
+| static phase error (≤ 150 ps) | 37.4 | 52.7 | 24.9 | schematic, settling run | loop |
+| power in lock at 600 MHz (≤ 24 mW) | 5.83 | 5.25 | 6.69 | schematic, ten cycles in lock | loop |
+| model_agreement (≤ 20 % of the step) | 8.87 | 8.98 | 8.28 | model against the ten transistor cycles | loop |
+| loop bandwidth, middle tap (1.5 to 2.5 MHz) | 1.849 | 2.119 | 1.931 | model | CI |
+| loop bandwidth, lowest and highest of the four cases | 1.597, 2.240 | 1.858, 2.491 | 1.674, 2.352 | model | CI |
+| phase margin, worst case (≥ 45°) | 53.2 | 47.7 | 53.9 | model | CI |
+| jitter, 10 kHz to 25 MHz (≤ 12 ps) | **33.7** | **24.6** | **41.7** | model with the noise benches | CI |
+| reference spur (≤ -35 dBc, stretch) | -81.9 | -85.2 | -78.2 | model | CI |
+| operating points calibrated from reset (≥ 3) | 3 | 3 | 3 | model with the RTL | CI |
+| ramp -40 to 125 °C, losses of lock (0) | **1** | **1** | **1** | model with the RTL | CI |
+| relock after an operating-point change (≤ 4 µs) | 2.29 | 2.65 | 1.73 | model with the RTL | CI |
+| skew, one ring's supply 10 % low (≤ 70 ps) | 4.92 | 4.20 | 2.51 | schematic | CI |
+| skew under mismatch, worst of 20 samples (≤ 30 ps) | 7.10 | | | schematic | CI |
+| logic bench failures (0), no-band case flagged (1), unknown outputs at reset (0) | 0, 1, 0 | | | RTL in Icarus around the model | CI |
+| crossing rows (follower gain, comparator trip and hysteresis, preset settling, reference path) | | met at slow, -40 °C | met at fast, 1.71 V, 125 °C | schematic | CI |
 | band rows and fine_step | not landed | | | | ring |
 
 Bold figures miss their row. The runs:
 
-- loop: `benches/loop.py` in the fallback mode at every corner (the settling
-  run with the behavioural oscillator and dividers, and ten transistor
-  cycles started in lock), typical through `signoff sim signoff/sdo_clock.toml
-  loop --corner typical`, slow and fast through `make loop CORNER=...`, with
-  the pump before its trim-gate mend and the trim table aimed at 2.0 MHz.
-- model: `make model CORNER=...` (`benches/model/run.py`) with the pump before
-  its trim-gate mend and the trim table aimed at 2.0 MHz. The slow corner's
-  pump case missed by 0.008 MHz there, so the table is now aimed at 1.94 MHz,
-  which on the same parameters gives 1.97, 2.25, 1.72 and 2.34 MHz for that
-  corner's four cases (an evaluation of the model alone, `doc/model.md`).
-- array: `make array-droop` (the droop ring at an end, the worse of the two)
-  and `make array-mismatch` (seeds 1 to 20 at typical).
-- logic: `signoff sim signoff/sdo_clock.toml logic`, with the present trim
-  table.
+- CI: `.ci/run` in a clean clone of the commit before the settling run's
+  PFD hold (below), `signoff run signoff/sdo_clock.toml`. Those two later
+  changes touch only the loop bench's settling run and the order in which
+  the model bench runs its scenarios, and `signoff sim ... model --corner
+  typical` after them gave the same typical figures to the last digit.
+- loop: in that CI run the settling run at typical and slow slipped a cycle
+  from the PFD's start state (failure note "Settling run slipped a cycle at
+  typical"). The fast column is from that CI run. The typical and slow
+  columns are from `signoff sim signoff/sdo_clock.toml loop --corner
+  typical` (and `slow`) after the fix. Every corner takes the two-run
+  fallback: static phase error from the settling run, power and the model
+  comparison from ten transistor cycles started in lock.
 - ring: the ring bench and the steered fine DAC are not landed (below).
 
 The jitter row is missed by far. Its largest sources are the ring's V-to-I

@@ -3,7 +3,7 @@
 These attempts were run on the ring cell with the steered fine DAC, which is
 built on the `jitter` and `ring` branches and not landed, and the make targets
 and `benches/noise/attempts.py` named below live on the `jitter` branch. The
-landed ring cell estimates 24 to 40 ps at the three corners (model bench,
+landed ring cell estimates 24.6 to 41.7 ps at the three corners (model bench,
 failure note "Jitter estimate misses 12 ps"), with the same leading sources:
 the V-to-I stage and reference chain, the mirror masters and bias_gen's ring
 output.
