@@ -27,7 +27,7 @@ CROSSINGS = list(spice.CROSSINGS)
 TOP_BAND = 7
 TOP_SHARE = 0.78
 COUNT_MARGIN = 1.3
-ARRAY_STEPS_PER_CYCLE = 50
+ARRAY_STEPS_PER_CYCLE = 100
 ARRAY_GUESS_HZ = 1.2e9
 ARRAY_STOP_NS = 40
 TARGET_HZ = 600e6
@@ -38,7 +38,7 @@ SPAN_PARTS = ["bias", "pump", "filter"]
 
 # Top band (band 7, vc at 0.78 of vdd, fine 512) of the array schematic at
 # each crossing, measured by the ring part below before the pump's trim went
-# to three bits. The ring cells have not changed since. The dividers count at
+# to three bits, then at 50 steps a ring cycle (the part now takes 100). The ring cells have not changed since. The dividers count at
 # 1.3 times it when the ring part is left out, because the ring cell is
 # changing and is not run at the crossings for now.
 TOP_BAND_MHZ = {"slow_cold": 499.2, "fast_hot_low": 1030.0, "fast_passives_high": 846.1,

@@ -25,7 +25,7 @@ The crossings are defined once, in `benches/spice.py`, which writes a corner hea
 
 The locked corners run only the parts that the span rows are judged against. A span row has no limit of its own, and its figure must lie between the values at the locked corners, because the loop and the model were analysed over that span. Results go to `build/crossings/results.json` and `build/crossings/table.md`. The run exits non-zero when any figure misses its target, and a part whose bench fails counts as a miss on every judged row of its blocks.
 
-The ring cell is changing, so the ring part is left out for now (`make crossings-ring` runs it with the dividers once the cell settles). The dividers then count at 1.3 times the top band stored in `benches/crossings.py`, which the ring part measured at each crossing in the first crossings runs on this branch, before the pump's three-bit trim was merged. The ring cells have not changed since. The figures are from the schematic, at band 7, vc at 0.78 of vdd and fine code 512, over 40 ns at 50 steps a cycle.
+The ring cell is changing, so the ring part is left out for now (`make crossings-ring` runs it with the dividers once the cell settles). The dividers then count at 1.3 times the top band stored in `benches/crossings.py`, which the ring part measured at each crossing in the first crossings runs on this branch, before the pump's three-bit trim was merged. The ring cells have not changed since. The figures are from the schematic, at band 7, vc at 0.78 of vdd and fine code 512, over 40 ns at 50 steps a cycle. The ring part now runs at 100 steps a cycle, like every other tuning run, and the stored figures stay from the 50-step runs until `make crossings-ring` runs again.
 
 | Crossing | Top band (MHz) | Counting check (MHz) |
 |---|---|---|
