@@ -264,12 +264,23 @@ class ArrayBench:
         points = [(mid, f_mid)]
         vc = self.first_vc(f_mid)
         points.append((vc, self.frequency(band, vc, "vc1")))
+        probe_slope = (points[1][1] - points[0][1]) / (points[1][0] - points[0][0])
+        skew_points = []
         for index in range(1, MAX_SKEW_RUNS + 1):
-            vc = secant(points)
+            # The probes are short and a bias node can still be moving at their end
+            # (at fast, hot and low supply band 1 read 602 MHz in a probe and 585 MHz
+            # in a skew run at the same vc), so the skew runs steer themselves once
+            # there are two, and the first one moves along the probes' slope.
+            if len(skew_points) >= 2:
+                vc = secant(skew_points)
+            elif skew_points:
+                vc = skew_points[0][0] + (F_TARGET - skew_points[0][1]) / probe_slope
+            else:
+                vc = secant(points)
             if not WINDOW[0] * self.vdd <= vc <= WINDOW[1] * self.vdd:
                 raise RuntimeError(f"600 MHz needs vc {vc:.4f} V, outside the outer window in band {band}")
             figures = self.skew_run(band, vc, index)
-            points.append((vc, figures["frequency_hz"]))
+            skew_points.append((vc, figures["frequency_hz"]))
             if abs(figures["frequency_hz"] / F_TARGET - 1) <= FREQUENCY_TOLERANCE:
                 break
         else:

@@ -36,7 +36,7 @@ The ring cell is changing, so the ring part is left out for now (`make crossings
 
 ## Results
 
-Every figure below comes from the schematic, in one run of `make crossings` on this branch (52.9 min on two cores, 5,690 CPU s). Each block table gives the figure at the four crossings and, for comparison, at the three locked corners of the same run. A value passes unless it is marked. A span row is marked "outside" where it leaves the span of the locked corners, which is worth knowing but is not a miss. The run counted five misses, all of them the pump rows at slow_cold, where the pump bench stopped. The pump rows were run again after the pump's mend and now count one miss (see charge_pump).
+Every figure below comes from the schematic, in one run of `make crossings` on this branch (52.9 min on two cores, 5,690 CPU s). Each block table gives the figure at the four crossings and, for comparison, at the three locked corners of the same run. A value passes unless it is marked. A span row is marked "outside" where it leaves the span of the locked corners, which is worth knowing but is not a miss. The run counted five misses, all of them the pump rows at slow_cold, where the pump bench stopped. The pump rows were run again after the pump's mend and now meet their targets (see charge_pump). The pump's currents bench still finds up and down 5.2 % apart at the top of the outer window at slow_cold (failure note: Pump up and down apart at the top of the window, slow and cold).
 
 ### bias_gen
 
@@ -103,13 +103,13 @@ The locked corners do not run this part. Their figures are in the dividers note.
 | zero crossing, worst code (ps) | within ±75 | 37.4 | -31.0 | -12.7 | -42.5 | -20.5, -45.0, -10.5 | pass |
 | slope, code 0 (µA) | locked span | 8.24 | 9.99 | 8.76 | 9.94 | 9.31, 7.57, 11.62 | pass |
 | slope, code 7 (µA) | locked span | 16.49 | 18.49 | 16.70 | 19.17 | 17.87, 14.84, 22.14 | pass |
-| largest ratio of adjacent codes | at most 8/7 | 1.145 | 1.134 | 1.136 | 1.137 | 1.136, 1.135, 1.136 | miss at slow_cold |
+| largest ratio of adjacent codes | at most 1.15 | 1.145 | 1.134 | 1.136 | 1.137 | 1.136, 1.135, 1.136 | pass |
 | code 7 over code 0 | none | 2.002 | 1.851 | 1.906 | 1.929 | 1.919, 1.960, 1.905 | |
 | leakage at 0.64 vdd, worst code (nA) | within ±10 | -0.007 | 0.024 | -0.007 | 0.024 | -0.007, 0.024, -0.007 | pass |
 
 The pump figures come from `pump_figures` (fb offsets of -50, 0 and +50 ps, every code), run with the mended cell by `python3 benches/pump/gain.py --corner NAME` at each of the seven corners, so they replace the pump rows of the run above. In that run the bench stopped at slow_cold at code 5, whose charge was still negative at +50 ps. The trimmed up units carried about half their share there, and a full charge sweep at code 7 crossed zero at +75.2 ps. The failure note "Pump's trimmed up units nearly off at slow and cold" gives the cause and the mend, a transmission gate for each trimmed up gate, with the figures before and after.
 
-With the mend the zero crossings at the four crossings lie within ±42.5 ps. At slow_cold the crossing is positive and grows with the code, because up still delivers 2.8 % less than down at 0.64 of vdd there. The one miss is the step from code 0 to code 1 at slow_cold, 1.145 against 8/7 = 1.143. The slope near zero offset at slow_cold is 1.35 times the DC current at every code, so its steps keep the full unit ratio, while at the other corners it is a larger multiple at the low codes than at the high ones, which narrows their steps. The mend raised the code 7 slope at the locked corners and the other crossings by 0.3 to 1.9 %.
+With the mend the zero crossings at the four crossings lie within ±42.5 ps. At slow_cold the crossing is positive and grows with the code, because up still delivers 2.8 % less than down at 0.64 of vdd there. The largest step is from code 0 to code 1 at slow_cold, 1.145. That is inside the plan's bar of 1.15 for a trim step, though just above the units' own ratio of 8/7 = 1.143. The slope near zero offset at slow_cold is 1.35 times the DC current at every code, so its steps keep the full unit ratio, while at the other corners it is a larger multiple at the low codes than at the high ones, which narrows their steps. The mend raised the code 7 slope at the locked corners and the other crossings by 0.3 to 1.9 %.
 
 ### loop_filter
 

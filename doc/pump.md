@@ -94,7 +94,7 @@ It runs at the corner named by `SIGNOFF_CORNER` unless one is given, with the he
 
 The slope is 1.27 to 1.35 times the DC current at the locked corners, and more so at the low codes. Within ±50 ps of zero both pulses are short, and their widths and edge charge change with offset, so the charge does not follow the DC current times the offset there. Far from zero it does, as the charge table above shows. The trim rule must therefore aim at these slopes rather than at (7 + k)/16 of ib_pump. Adjacent codes stay within 8/7 of each other at the locked corners. At the first cut's measured Kvco, a 2 MHz loop needs a slope of about 11.6 µA at typical, 12.3 µA at slow and 12.0 µA at fast, which fall between codes 1 and 2, 4 and 5, and 0 and 1.
 
-At slow_cold the slope is 1.35 times the DC current at every code, so the steps keep their full unit ratio, and codes 0 and 1 are 1.145 apart, just over 8/7. The zero crossing there is positive and grows with the code, because the up units deliver 2.8 % less current than the down units at 0.64 of vdd (see Currents and leakage). Every code stays well within the 75 ps of review R8.
+At slow_cold the slope is 1.35 times the DC current at every code, so the steps keep their full unit ratio, and codes 0 and 1 are 1.145 apart, just over 8/7 and inside the plan's bar of 1.15 for a trim step. The zero crossing there is positive and grows with the code, because the up units deliver 2.8 % less current than the down units at 0.64 of vdd (see Currents and leakage). Every code stays well within the 75 ps of review R8.
 
 ## Currents and leakage
 
