@@ -4,7 +4,7 @@ ROOT ?= .
 LOOP_WORK ?= $(ROOT)/build
 LOOP_CORNERS = typical slow fast
 
-.PHONY: loop-convergence loop-convergence-corners loop-vc-step loop-whole loop-whole-corners loop-fallback loop-plots loop-test
+.PHONY: loop-convergence loop-convergence-corners loop-tuning-deck loop-vc-step loop-whole loop-whole-corners loop-fallback loop-plots loop-test
 
 # array frequency and local gain near 600 MHz at 47, 50, 100, 106 and 200 steps a ring cycle
 loop-convergence:
@@ -14,6 +14,10 @@ loop-convergence-corners:
 	for corner in $(LOOP_CORNERS); do \
 		$(MAKE) --no-print-directory loop-convergence CORNER=$$corner || exit 1; \
 	done
+
+# one inner ring against the four-ring array: frequency at four points, local gain at two
+loop-tuning-deck:
+	python3 $(ROOT)/benches/tuning_deck.py --corner $(CORNER) --workdir $(LOOP_WORK)/tuning_deck/$(CORNER)
 
 # ring 2's frequency after a 3 mV step of vc (BAND and VC near the 600 MHz point)
 VC ?= 1.19296
@@ -40,4 +44,5 @@ loop-plots:
 	python3 $(ROOT)/benches/plot_loop.py $(RUN) --out $(ROOT)/doc/plots
 
 loop-test:
-	python3 -m pytest -q $(ROOT)/tests/test_loop_bench.py $(ROOT)/tests/test_edges.py $(ROOT)/tests/test_step_response.py
+	python3 -m pytest -q $(ROOT)/tests/test_loop_bench.py $(ROOT)/tests/test_edges.py $(ROOT)/tests/test_step_response.py \
+		$(ROOT)/tests/test_tuning_deck.py

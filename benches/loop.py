@@ -19,6 +19,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import edges  # noqa: E402
+import half_array  # noqa: E402
 import spice  # noqa: E402
 import step_response  # noqa: E402
 from model import trim  # noqa: E402
@@ -50,6 +51,9 @@ TUNE_CYCLES = 10
 GAIN_STOP_NS = 150
 GAIN_CYCLES = 60
 GAIN_SPAN_V = 3e-3
+# Tuning and local gain run on half of the in-phase array, which is symmetric
+# about its middle (loop design note, Tuning deck).
+TUNING_DECK = "half"
 
 PHASE_ERROR_NS = 1.0
 PRERUN_NS = 40
@@ -370,15 +374,38 @@ class Bench:
                           points_per_cycle=float(np.count_nonzero(inside) / cycles),
                           drift=float(drift), cpu_s=cpu_s)
 
-    def array_points(self, specs):
-        """Array runs for (band, vc, fine, steps, stop_ns, cycles) specs, WORKERS at a time."""
-        jobs = [self.array_job(band, vc, fine, steps, stop_ns) for band, vc, fine, steps, stop_ns, _ in specs]
+    def half_job(self, band, vc, fine=MID_CODE, steps=STEPS_PER_CYCLE, stop_ns=TUNE_STOP_NS, name=None):
+        name = name or f"half_b{band}_{vc * 1e3:.1f}mV_{steps:g}"
+        if fine != MID_CODE:
+            name += f"_f{fine}"
+        control = "\n".join([
+            self.tran(stop_ns, steps),
+            "wrdata half.dat " + " ".join(half_array.SAVED),
+        ])
+        body = half_array.body(self.vdd, vc, code_levels(band, fine, self.vdd))
+        return self.deck(name, body, control), self.workdir / name
+
+    def half_point(self, rundir, band, vc, fine, steps, cycles, cpu_s):
+        found = half_array.point(edges.read_wrdata(Path(rundir) / "half.dat"), self.vdd, cycles)
+        return ArrayPoint(band=band, vc=vc, fine=fine, steps=steps, cpu_s=cpu_s, **found)
+
+    def array_points(self, specs, deck="array"):
+        """Runs for (band, vc, fine, steps, stop_ns, cycles) specs, within the bench's slots.
+
+        DECK is "array" for the four coupled rings or "half" for rings 1 and 2 alone.
+        """
+        job, reader = {"array": (self.array_job, self.array_point),
+                       "half": (self.half_job, self.half_point)}[deck]
+        jobs = [job(band, vc, fine, steps, stop_ns) for band, vc, fine, steps, stop_ns, _ in specs]
         cpu = self.run_all(jobs)
-        return [self.array_point(rundir, band, vc, fine, steps, cycles, seconds)
+        return [reader(rundir, band, vc, fine, steps, cycles, seconds)
                 for (_, rundir), (band, vc, fine, steps, _, cycles), seconds in zip(jobs, specs, cpu)]
 
+    def tuning_points(self, specs):
+        return self.array_points(specs, TUNING_DECK)
+
     def tune_point(self, band, share, fine=MID_CODE):
-        point, = self.array_points([(band, share * self.vdd, fine, STEPS_PER_CYCLE, TUNE_STOP_NS, TUNE_CYCLES)])
+        point, = self.tuning_points([(band, share * self.vdd, fine, STEPS_PER_CYCLE, TUNE_STOP_NS, TUNE_CYCLES)])
         return point.frequency
 
     def tuning(self):
@@ -387,23 +414,23 @@ class Bench:
         found = {}
 
         def middles(bands):
-            points = self.array_points([(band, TAP_MID * vdd, MID_CODE, STEPS_PER_CYCLE, TUNE_STOP_NS, TUNE_CYCLES)
-                                        for band in bands])
+            points = self.tuning_points([(band, TAP_MID * vdd, MID_CODE, STEPS_PER_CYCLE, TUNE_STOP_NS, TUNE_CYCLES)
+                                         for band in bands])
             found.update(zip(bands, points))
             return [p.frequency for p in points]
 
         band, freqs = band_search(middles)
         shares = [s for s in WINDOW_SHARES if s != TAP_MID]
-        others = self.array_points([(band, s * vdd, MID_CODE, STEPS_PER_CYCLE, TUNE_STOP_NS, TUNE_CYCLES)
-                                    for s in shares])
+        others = self.tuning_points([(band, s * vdd, MID_CODE, STEPS_PER_CYCLE, TUNE_STOP_NS, TUNE_CYCLES)
+                                     for s in shares])
         curve = sorted(zip(shares + [TAP_MID], [p.frequency for p in others] + [freqs[band]]))
         points = [found[b] for b in sorted(found)] + others
         return Tuning(band, freqs, curve, preset_voltage(curve, vdd),
                       points=points, cpu_s=sum(p.cpu_s for p in points))
 
     def gain_pair(self, band, vc, steps=STEPS_PER_CYCLE, span=GAIN_SPAN_V):
-        """The array at vc - span/2 and vc + span/2, in long runs for the local gain."""
-        return self.array_points([(band, vc + side * span / 2, MID_CODE, steps, GAIN_STOP_NS, GAIN_CYCLES)
+        """The tuning deck at vc - span/2 and vc + span/2, in long runs for the local gain."""
+        return self.tuning_points([(band, vc + side * span / 2, MID_CODE, steps, GAIN_STOP_NS, GAIN_CYCLES)
                                   for side in (-1, 1)])
 
     # whole loop

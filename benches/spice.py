@@ -7,6 +7,8 @@ crossings below.
 """
 import os
 import subprocess
+import threading
+import time
 import tomllib
 from pathlib import Path
 
@@ -134,6 +136,31 @@ def cell_includes(names):
     return [netlist]
 
 
+# every ngspice run of this process: (folder, CPU seconds, start, stop), for the benches' stage tables
+LEDGER = []
+_LEDGER_LOCK = threading.Lock()
+
+
+def ledger_stages(under, depth=1):
+    """CPU seconds and span of the ledger's runs below UNDER, by their first DEPTH folder names.
+
+    Returns {stage: (cpu_s, start, stop)}, the times from time.monotonic().
+    """
+    under = Path(under).resolve()
+    stages = {}
+    with _LEDGER_LOCK:
+        entries = list(LEDGER)
+    for folder, cpu_s, start, stop in entries:
+        try:
+            parts = Path(folder).resolve().relative_to(under).parts
+        except ValueError:
+            continue
+        name = "/".join(parts[:depth]) or "."
+        cpu, first, last = stages.get(name, (0.0, start, stop))
+        stages[name] = (cpu + cpu_s, min(first, start), max(last, stop))
+    return stages
+
+
 def run(deck, workdir):
     """Run one ngspice deck in batch mode on one thread; fail on any error."""
     return run_counted(deck, workdir)[0]
@@ -152,6 +179,7 @@ def run_counted(deck, workdir):
         deck_path.write_text(deck)
     (workdir / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     log = workdir / "ngspice.log"
+    started = time.monotonic()
     with open(log, "w") as out:
         proc = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=workdir,
                                 stdout=out, stderr=subprocess.STDOUT)
@@ -160,6 +188,8 @@ def run_counted(deck, workdir):
         _, status, usage = os.wait4(proc.pid, 0)
         proc.returncode = os.waitstatus_to_exitcode(status)
     cpu_s = usage.ru_utime + usage.ru_stime
+    with _LEDGER_LOCK:
+        LEDGER.append((workdir, cpu_s, started, time.monotonic()))
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines()
            if line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line.lower()

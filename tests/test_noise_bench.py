@@ -252,3 +252,23 @@ def test_white_current_for_the_check_has_its_density():
     assert loud.var() == pytest.approx(1e-22 / (2 * step), rel=0.03)
     again = white_current(PERIOD, 2000, 1e-22, seed=1, quiet_cycles=20)[1]
     assert np.array_equal(values, again)
+
+
+# CPU of each stage
+
+def test_runs_are_put_in_their_stages():
+    from benches.noise import run_noise
+    assert run_noise.stage_of(["control", "environment"]) == "environment"
+    assert run_noise.stage_of(["control", "control_noise"]) == "control_noise"
+    assert run_noise.stage_of(["ring", "tune_b5_1.0597_s100"]) == "tuning"
+    assert run_noise.stage_of(["ring", "kicks"]) == "kicks"
+    assert run_noise.stage_of(["ring", "device_noise"]) == "device_noise"
+    assert run_noise.stage_of(["pump", "pump_noise"]) == run_noise.stage_of(["filter", "filter_noise"])
+
+
+def test_a_run_outside_the_stages_fails():
+    from benches.noise import run_noise
+    with pytest.raises(ValueError, match="no noise stage"):
+        run_noise.stage_of(["elsewhere", "x"])
+    with pytest.raises(ValueError):
+        run_noise.stage_of([])

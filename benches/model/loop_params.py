@@ -152,7 +152,7 @@ def bias_line(taken):
 # ring: tuning, fine DAC, drift (stand-ins until the ring bench's measurements land)
 
 class ArrayBench(loop_bench.Bench):
-    """The loop bench's tuning run of the array, at 100 steps a ring cycle."""
+    """The loop bench's tuning runs (one inner ring of the in-phase array), at 100 steps a ring cycle."""
 
     def __init__(self, blocks, name, temp=None):
         # measure()'s pool bounds the runs at once, so the array bench takes as many slots as it
@@ -330,24 +330,50 @@ def ripple_at(offsets, ripples, crossing):
 
 
 def pump_bench_slopes(blocks, pool):
-    """The pump bench's slope near zero offset for every trim code, or None where it is not in the tree.
+    """Start the pump bench's runs in the pool and return a call that waits for its figures.
 
-    It takes one slot of the pool and runs its own decks one at a time there, so
-    that the pool's limit on ngspice runs holds.
+    The call gives the slope near zero offset, zero crossing and leakage of
+    every trim code, or None where the pump bench is not in the tree. These are
+    the pump bench's own decks (pump_figures), its leakage run and one charge run
+    for each code, each a task of the pool so that they run side by side.
     """
     try:
+        import charge as pump_charge
         import gain as pump_gain
+        import trim_pins as pump_trim
     except ImportError:
-        return None
-    return pump_gain.pump_figures(blocks.workdir / "pump_bench", blocks.corner, 1)
+        return lambda: None
+    corner = blocks.corner
+    workdir = blocks.workdir / "pump_bench"
+
+    def leak():
+        folder = workdir / f"leak_{corner}"
+        folder.mkdir(parents=True, exist_ok=True)
+        return pump_gain.parse_leak(spice.run(pump_gain.leak_deck(corner, folder), folder))
+
+    def near(code):
+        rows = pump_charge.sweep(corner, code, pump_gain.NEAR_OFFSETS_PS, workdir / f"near_{corner}_t{code}",
+                                 bias="bias_gen", repeat=pump_gain.REPEAT)
+        return pump_gain.near_figures([r["offset_ps"] for r in rows], [r["qnet"] for r in rows])
+
+    leaked = pool.submit(leak)
+    codes = [pool.submit(near, code) for code in pump_trim.CODES]
+
+    def figures():
+        found = [code.result() for code in codes]
+        leak_a, ib = leaked.result()
+        return pump_gain.PumpFigures(corner=corner, ib_pump_a=ib[0], icp=[slope for slope, _ in found],
+                                     offset_s=[zero for _, zero in found], leak_a=leak_a)
+    return figures
 
 
-def pump(blocks, pool):
+def pump(blocks, pool, bench=None):
     """Pump charge slope for every trim code, its shape, zero crossing and lock ripple.
 
     The slope per code is the pump bench's where it is in the tree. Otherwise it
     stands in: the slope measured here at one code, with bias_gen feeding the
-    pump, scaled to the others by the trim's (7 + k)/16 of ib_pump.
+    pump, scaled to the others by the trim's (7 + k)/16 of ib_pump. BENCH is what
+    pump_bench_slopes returned where the caller has started the pump bench already.
     """
     pins = trim_pins(blocks.ports("charge_pump"))
     if len(pins) == 3:
@@ -357,7 +383,7 @@ def pump(blocks, pool):
         code, share = 1, 1.0
     else:
         raise ValueError(f"charge_pump has {len(pins)} trim pins")
-    bench = pool.submit(pump_bench_slopes, blocks, pool)
+    bench = bench or pump_bench_slopes(blocks, pool)
     runs = list(pool.map(lambda x: pump_run(blocks, x, pins, code), PUMP_OFFSETS_PS))
     offsets = [r["offset_s"] for r in runs]
     shape = charge_shape(offsets, [r["charge_c"] for r in runs])
@@ -367,7 +393,7 @@ def pump(blocks, pool):
     result.update({"measured_code": code, "measured_share": share, "trim_bits": len(pins), "ripple_a": ripple,
                    "ripple_share": ripple / result["slope"],
                    "charges": {f"{r['offset_s'] * 1e12:+.0f}": r["charge_c"] for r in runs}})
-    figures = bench.result()
+    figures = bench()
     if figures is None:
         result["icp"] = [result["slope"] / share * (7 + k) / 16 for k in range(8)]
         result["icp_source"] = "scaled"
@@ -509,8 +535,8 @@ def delays(blocks, pool):
 # all blocks
 
 STAND_INS = {
-    "band_freq": "loop bench tuning runs of the array at 100 steps a cycle; one band over the window, "
-                 "the others at the middle tap scaled by its shape",
+    "band_freq": "loop bench tuning runs of one inner ring of the array at 100 steps a cycle; one band over the "
+                 "window, the others at the middle tap scaled by its shape",
     "fine_rel": "plan DAC law, current to the 0.45 power over 420 fixed units",
     "drift": "one band at the middle tap at the temperature ends, taken for every band",
     "fine_jump_s": "none; no phase jump of a code change is applied",
@@ -529,8 +555,10 @@ def measure(corner, workdir, workers=WORKERS):
     report = {}
     with concurrent.futures.ThreadPoolExecutor(workers) as pool, \
             concurrent.futures.ThreadPoolExecutor(8) as measurements:
+        # the pump bench's nine long runs first, so that the pool ends evenly
+        pump_bench = pump_bench_slopes(blocks, pool)
         tuning = measurements.submit(ring_tuning, blocks, pool)
-        pumped = measurements.submit(pump, blocks, pool)
+        pumped = measurements.submit(pump, blocks, pool, pump_bench)
         node = measurements.submit(vc_node, blocks, pool)
         delayed = measurements.submit(delays, blocks, pool)
         fine = measurements.submit(ring_fine, blocks, pool)

@@ -5,6 +5,7 @@ import concurrent.futures
 import json
 import os
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -42,13 +43,14 @@ def reference_spur(params, mode):
     return spur.ref_spur_dbc(loop, params.pump_ripple_share * loop.icp)
 
 
-def jitter(params, mode, workdir, reuse=False):
+def jitter(params, mode, workdir, reuse=False, workers=1):
     """Closed-loop phase noise by source and the jitter, or None where the noise model is not in the tree.
 
     The noise benches measure every source's open-loop spectrum with the ring in
     the mode's band and the pump at its trim code, and the model's own loop gain
     closes the loop. With reuse, a spectrum that an earlier run of the same corner
     saved for the same band and trim is read back instead of measured again.
+    WORKERS bounds the noise benches' ngspice runs at once.
     """
     try:
         from benches.noise import run_noise
@@ -63,7 +65,7 @@ def jitter(params, mode, workdir, reuse=False):
         if (spectra.info.get("band"), spectra.info.get("trim_code")) != (mode.band, mode.trim):
             spectra = None
     if spectra is None:
-        spectra, _ = run_noise.measure(params.corner, folder, band=mode.band, trim_code=mode.trim)
+        spectra, _ = run_noise.measure(params.corner, folder, band=mode.band, trim_code=mode.trim, workers=workers)
         spectra.to_json(saved)
     loop = modes.loop_for(params, mode.band, mode.fine, mode.vc, mode.ratio, mode.trim)
     result = noise.report(spectra, loop.open_loop(spectra.offset_hz))
@@ -127,7 +129,7 @@ def closed_loop_summary(runs):
     }
 
 
-def evaluate(params, workdir, trim_code=None, reuse_noise=False):
+def evaluate(params, workdir, trim_code=None, reuse_noise=False, workers=1):
     """Every model figure of one corner's parameters.
 
     The mode table takes the codes that the logic stored in its cold start where
@@ -146,12 +148,12 @@ def evaluate(params, workdir, trim_code=None, reuse_noise=False):
 
     def noise_of(cold_start):
         table, _ = mode_table(stored_codes(cold_start))
-        return jitter(params, table[OPERATING_POINT], workdir, reuse_noise)
+        return jitter(params, table[OPERATING_POINT], workdir, reuse_noise, workers)
 
     loop = closed_loop(Path(workdir) / "loop_params.json", workdir, beside=noise_of)
     table, codes_from = mode_table(loop["stored"] if loop else None)
     mode = table[OPERATING_POINT]
-    noise_figures = loop.pop("beside") if loop else jitter(params, mode, workdir, reuse_noise)
+    noise_figures = loop.pop("beside") if loop else jitter(params, mode, workdir, reuse_noise, workers)
     return {"corner": params.corner, "trim_rule": rule_name, "codes_from": codes_from,
             "modes": [m.as_dict() for m in table], "cases": loop_cases(params, mode),
             "ref_spur_dbc": reference_spur(params, mode), "noise": noise_figures,
@@ -243,6 +245,7 @@ def main(argv=None):
     workdir = Path(args.workdir or f"build/model/{args.corner}")
     workdir.mkdir(parents=True, exist_ok=True)
 
+    started = time.monotonic()
     before = os.times()
     if args.blocks:
         report = json.loads(Path(args.blocks).read_text())
@@ -254,12 +257,35 @@ def main(argv=None):
     after = os.times()
     cpu = after.children_user + after.children_system - before.children_user - before.children_system
 
-    results = evaluate(params, workdir, reuse_noise=bool(args.blocks))
+    results = evaluate(params, workdir, reuse_noise=bool(args.blocks), workers=args.workers)
     results["ngspice_cpu_s"] = cpu
+    results["stages"] = stage_cpu(workdir, started)
     (workdir / "results.json").write_text(json.dumps(results, indent=1, default=_plain))
     print_figures(results, params, report)
     print(f"# ngspice CPU time of the block benches: {cpu:.0f} s")
+    for stage, found in results["stages"].items():
+        print(f"# stage {stage}: cpu {found['cpu_s']:.0f} s, from {found['from_s']:.0f} to {found['to_s']:.0f} s")
     return 0
+
+
+def stage_cpu(workdir, started):
+    """CPU seconds and the span in seconds from the bench's start of each stage's ngspice runs.
+
+    The noise benches import the same helper module by its package name, so
+    both copies of its ledger are read.
+    """
+    stages = {}
+    for name in ("spice", "benches.spice"):
+        module = sys.modules.get(name)
+        if module is None:
+            continue
+        for stage, (cpu, first, last) in module.ledger_stages(workdir, depth=2).items():
+            top = stage.split("/")[0]
+            key = stage if top == "noise" else top
+            old = stages.get(key, (0.0, first, last))
+            stages[key] = (old[0] + cpu, min(old[1], first), max(old[2], last))
+    return {key: {"cpu_s": cpu, "from_s": first - started, "to_s": last - started}
+            for key, (cpu, first, last) in sorted(stages.items(), key=lambda item: item[1][1])}
 
 
 def _plain(value):

@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 """Phase-noise sources of the clock generator at one corner, measured on the blocks' netlists."""
 import argparse
+import concurrent.futures
 import json
 import os
 import re
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -72,20 +74,28 @@ def group_spectra(devices, groups, skip=(), rest="other"):
     return {name: psd for name, psd in sums.items() if np.any(psd > 0)}, left_out
 
 
-def cpu_seconds():
-    times = os.times()
-    return times.children_user + times.children_system
+STAGES = ("environment", "tuning", "operating_point", "device_noise", "kicks", "control_noise",
+          "pump_and_filter")
 
 
-class Clock:
-    def __init__(self):
-        self.marks = {}
-        self.last = cpu_seconds()
+def stage_of(parts):
+    """The stage of a run from its folder's path below the noise bench's folder."""
+    top, name = (tuple(parts) + ("", ""))[:2]
+    if top == "control":
+        return "environment" if name == "environment" else "control_noise"
+    if top == "ring":
+        return name if name in ("operating_point", "device_noise", "kicks") else "tuning"
+    if top in ("pump", "filter"):
+        return "pump_and_filter"
+    raise ValueError(f"no noise stage runs in {'/'.join(parts)}")
 
-    def mark(self, name):
-        now = cpu_seconds()
-        self.marks[name] = self.marks.get(name, 0.0) + now - self.last
-        self.last = now
+
+def stage_cpu(workdir):
+    """ngspice CPU seconds of each stage of the runs below WORKDIR."""
+    found = dict.fromkeys(STAGES, 0.0)
+    for name, (cpu_s, _, _) in spice.ledger_stages(workdir, depth=2).items():
+        found[stage_of(name.split("/"))] += cpu_s
+    return found
 
 
 def loop_figures(offset, gain):
@@ -132,7 +142,7 @@ def standin_loop_gain(spectra, impedance, n=12, f_ref=F_REF, target_bandwidth=2.
 
 
 def measure(corner, workdir, band=None, vc=None, trim_code=1, f_target=600e6, steps=200, kicks=24,
-            log=print):
+            log=print, workers=1):
     """Open-loop noise of every source at CORNER, as model.noise.NoiseSpectra, and the details.
 
     BAND and VC (the control voltage at the followers' inputs) default to the band
@@ -141,7 +151,12 @@ def measure(corner, workdir, band=None, vc=None, trim_code=1, f_target=600e6, st
     """
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
-    clock = Clock()
+    slots = threading.BoundedSemaphore(workers)
+
+    def held(task, *args, **kwargs):
+        with slots:
+            return task(*args, **kwargs)
+
     header = spice.header_for(corner, workdir)
     library = CellLibrary(workdir)
     vdd = float(spice.corner_settings(corner)["vdd"])
@@ -150,26 +165,52 @@ def measure(corner, workdir, band=None, vc=None, trim_code=1, f_target=600e6, st
     # DC conditions of an inner ring in the array
     first = ControlBench(corner, workdir / "control", [], band or 0, header=header, library=library)
     env = first.environment(vc if vc is not None else 0.64 * vdd)
-    clock.mark("environment")
 
     # one inner ring at the target frequency
     bench = RingBench(corner, workdir / "ring", env, steps=steps, kicks=kicks, header=header, library=library)
     band, vc_ring, history = bench.find_operating_point(
         f_target, band, None if vc is None else vc - env.follower_offset)
-    clock.mark("tuning")
-    freq, data = bench.tune(band, vc_ring, steps=steps, period_guess=1 / f_target, save_all=True,
-                            name="operating_point")
-    core = bench.core(data)
-    clock.mark("operating_point")
-    log(f"{corner}: band {band}, vc_ring {vc_ring:.4f} V, one ring at {freq / 1e6:.2f} MHz; "
-        f"kicked nodes {' '.join(core.kicked)}; master nodes {' '.join(core.masters)}")
+    vc_array = vc_ring + env.follower_offset
+    pump = PumpBench(corner, workdir / "pump", trim_code, header=header, library=library)
+    pump_grid = offset_grid(*PUMP_GRID)
 
-    noise_phase, _, device_noise = bench.device_noise(core, vc_ring, frequencies=offsets)
-    clock.mark("device_noise")
-    period, results, residual = bench.kick_run(core, band, vc_ring)
-    clock.mark("kicks")
-    log(f"{corner}: kicks read at {steps} steps a cycle, period {period * 1e12:.2f} ps, "
-        f"edge residual {residual * 1e15:.1f} fs")
+    def pump_path():
+        return pump.pulse_width(vc_array), pump.noise(vc_array, pump_grid)
+
+    def kicks_and_control(core):
+        period, results, residual = bench.kick_run(core, band, vc_ring)
+        log(f"{corner}: kicks read at {steps} steps a cycle, period {period * 1e12:.2f} ps, "
+            f"edge residual {residual * 1e15:.1f} fs")
+        sensitivities = {}
+        for node in core.masters:
+            found = [r for r in results if r.node == node]
+            gain = float(np.mean([r.sensitivity for r in found]))
+            taus = [r.tau_s for r in found if r.tau_s > 0]
+            if not taus:
+                raise RuntimeError(f"no recovery time read for master node {node}")
+            sensitivities[node] = (gain, 1 / (2 * np.pi * float(np.mean(taus))))
+        # control path of the whole array
+        control = ControlBench(corner, workdir / "control", core.masters, band, header=header, library=library)
+        return period, results, residual, control, control.noise(vc_array, sensitivities, offsets)
+
+    # The pump, the filter, the device noise and the kicks with the control path
+    # after them need only the operating point, so they run side by side within
+    # WORKERS runs at once, the kicks first because the control path waits on them.
+    with concurrent.futures.ThreadPoolExecutor(4) as pool:
+        operating = pool.submit(held, bench.tune, band, vc_ring, steps=steps, period_guess=1 / f_target,
+                                save_all=True, name="operating_point")
+        pumped = pool.submit(held, pump_path)
+        filtered = pool.submit(held, filter_noise, corner, workdir / "filter", vc_array, offsets, header, library)
+        freq, data = operating.result()
+        core = bench.core(data)
+        log(f"{corner}: band {band}, vc_ring {vc_ring:.4f} V, one ring at {freq / 1e6:.2f} MHz; "
+            f"kicked nodes {' '.join(core.kicked)}; master nodes {' '.join(core.masters)}")
+        kicked = pool.submit(held, kicks_and_control, core)
+        device = pool.submit(held, bench.device_noise, core, vc_ring, frequencies=offsets)
+        noise_phase, _, device_noise = device.result()
+        period, results, residual, control, (control_devices, vc_equivalent, gain) = kicked.result()
+        widths, pump_devices = pumped.result()
+        filter_devices, impedance = filtered.result()
 
     # impulse sensitivity of each node
     isf_by_node = {}
@@ -179,14 +220,6 @@ def measure(corner, workdir, band=None, vc=None, trim_code=1, f_target=600e6, st
     for node, target in core.merged.items():
         if node != target:
             isf_by_node[node] = isf_by_node[target]
-    sensitivities = {}
-    for node in core.masters:
-        found = [r for r in results if r.node == node]
-        gain = float(np.mean([r.sensitivity for r in found]))
-        taus = [r.tau_s for r in found if r.tau_s > 0]
-        if not taus:
-            raise RuntimeError(f"no recovery time read for master node {node}")
-        sensitivities[node] = (gain, 1 / (2 * np.pi * float(np.mean(taus))))
 
     devices = {}
     for device in core.devices:
@@ -196,27 +229,17 @@ def measure(corner, workdir, band=None, vc=None, trim_code=1, f_target=600e6, st
                                 "flicker": device_noise[device.name]["flicker"]}
     thermal, flicker, by_device = noise.ring_phase_psd(offsets, isf_by_node, devices)
 
-    # control path of the whole array
-    vc_array = vc_ring + env.follower_offset
-    control = ControlBench(corner, workdir / "control", core.masters, band, header=header, library=library)
-    weights = control.array.weights
     # independent noise in every ring, each weighted by its share of the array's phase
+    weights = control.array.weights
     share = float(np.sum(np.square(weights)))
-    control_devices, vc_equivalent, gain = control.noise(vc_array, sensitivities, offsets)
     ring_core = [rf"^xarray\.xring\d+\.{d.name.lower()}$" for d in core.devices]
-    control_groups, held = group_spectra(control_devices, CONTROL_GROUPS, skip=ring_core, rest="control_other")
+    control_groups, held_noise = group_spectra(control_devices, CONTROL_GROUPS, skip=ring_core, rest="control_other")
     vc_to_phase = gain / (1j * 2 * np.pi * offsets)
-    clock.mark("control_noise")
 
     # pump, gated by the PFD's reset pulse, and the filter
-    pump = PumpBench(corner, workdir / "pump", trim_code, header=header, library=library)
-    widths = pump.pulse_width(vc_array)
     duty = float(np.mean(list(widths.values()))) * F_REF
-    pump_grid = offset_grid(*PUMP_GRID)
-    pump_groups, _ = group_spectra(pump.noise(vc_array, pump_grid), PUMP_GROUPS, rest="pump_other")
-    filter_devices, impedance = filter_noise(corner, workdir / "filter", vc_array, offsets, header, library)
+    pump_groups, _ = group_spectra(pump_devices, PUMP_GROUPS, rest="pump_other")
     filter_groups, _ = group_spectra(filter_devices, FILTER_GROUPS, rest="filter_other")
-    clock.mark("pump_and_filter")
 
     sources = {"ring_thermal": ("phase", thermal * share), "ring_flicker": ("phase", flicker * share)}
     for name, psd in control_groups.items():
@@ -227,7 +250,7 @@ def measure(corner, workdir, band=None, vc=None, trim_code=1, f_target=600e6, st
     for name, psd in filter_groups.items():
         sources[name] = ("vc", psd)
 
-    held_share = float(np.max(sum(held.values()) / sum(control_devices[p][0] for p in control_devices)))
+    held_share = float(np.max(sum(held_noise.values()) / sum(control_devices[p][0] for p in control_devices)))
     kvco = gain[0].real / (2 * np.pi)
     info = {
         "band": band, "vc": vc_array, "vc_ring": vc_ring, "ring_frequency_hz": freq,
@@ -246,7 +269,7 @@ def measure(corner, workdir, band=None, vc=None, trim_code=1, f_target=600e6, st
                              for f in noise.REPORT_OFFSETS_HZ},
         "pulse_width_s": widths, "duty": duty, "trim_code": trim_code,
         "environment": env.__dict__, "held_share": held_share, "tuning": history,
-        "cpu_s": clock.marks,
+        "cpu_s": stage_cpu(workdir),
     }
     info["filter_impedance"] = [impedance.real.tolist(), impedance.imag.tolist()]
     spectra = noise.NoiseSpectra(corner, offsets, f_target, sources, vc_to_phase, info)
@@ -308,6 +331,7 @@ def main():
     parser.add_argument("--trim", type=int, default=1)
     parser.add_argument("--steps", type=int, default=200)
     parser.add_argument("--kicks", type=int, default=24)
+    parser.add_argument("--workers", type=int, default=1, choices=(1, 2, 3), help="ngspice runs at once")
     parser.add_argument("--summary", action="store_true",
                         help="only the closed loop and summary, from the workdir's noise_spectra.json")
     args = parser.parse_args()
@@ -318,7 +342,7 @@ def main():
         impedance = np.array(re_part) + 1j * np.array(im_part)
     else:
         spectra, impedance = measure(args.corner, workdir, args.band, args.vc, args.trim, steps=args.steps,
-                                     kicks=args.kicks)
+                                     kicks=args.kicks, workers=args.workers)
         spectra.to_json(workdir / "noise_spectra.json")
     print("\n".join(closed_loop_summary(spectra, impedance, workdir)))
 
