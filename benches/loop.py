@@ -678,7 +678,7 @@ def transistor_stage(bench, tuning, params=None, mode="auto", log=print):
         log(f"prerun: first fb edge {pre['fb_first_ns']:.3f} ns, ref buffer {pre['ref_buffer_ns'] * 1e3:.1f} ps, "
             f"tap to fb {pre['feedback_delay_ns'] * 1e3:.1f} ps, ring {pre['frequency'] / 1e6:.3f} MHz")
 
-        # The whole deck runs about 0.1 % faster than the array bench at the same vc
+        # The whole deck ran about 0.1 % faster than the array alone at the same vc
         # (typical, 40 ns with the PFD held), so the lock runs start from the deck's
         # own 600 MHz point and the step they see is a phase step alone.
         vc_deck = vc_start - (pre["frequency"] - F_TARGET) / gain

@@ -191,7 +191,7 @@ def measure(corner, workdir, band=None, vc=None, trim_code=1, f_target=600e6, st
             sensitivities[node] = (gain, 1 / (2 * np.pi * float(np.mean(taus))))
         # control path of the whole array
         control = ControlBench(corner, workdir / "control", core.masters, band, header=header, library=library)
-        return period, results, residual, control, control.noise(vc_array, sensitivities, offsets)
+        return period, results, residual, sensitivities, control, control.noise(vc_array, sensitivities, offsets)
 
     # The pump, the filter, the device noise and the kicks with the control path
     # after them need only the operating point, so they run side by side within
@@ -208,7 +208,7 @@ def measure(corner, workdir, band=None, vc=None, trim_code=1, f_target=600e6, st
         kicked = pool.submit(held, kicks_and_control, core)
         device = pool.submit(held, bench.device_noise, core, vc_ring, frequencies=offsets)
         noise_phase, _, device_noise = device.result()
-        period, results, residual, control, (control_devices, vc_equivalent, gain) = kicked.result()
+        period, results, residual, sensitivities, control, (control_devices, vc_equivalent, gain) = kicked.result()
         widths, pump_devices = pumped.result()
         filter_devices, impedance = filtered.result()
 

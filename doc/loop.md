@@ -12,18 +12,19 @@ settle within the lock window).
 
 ## How a run goes
 
-1. Tuning. The array alone (ideal vc source, bias_gen, window ladder for the
-   middle tap, 100 fF on each output) runs 40 ns at the middle tap in bands
-   4 and 5, then in the next two bands up or down until two adjacent bands lie
-   either side of 600 MHz. A band's frequency rises with its code, so the
-   band nearest 600 MHz is one of those two and the others need no run (the
-   bench stops if the measured bands do not rise). That band then runs at
-   the other four window points. Each frequency is the mean of the four
-   rings over the last 10 cycles.
-2. Local gain. Two 150 ns runs of the chosen band 3 mV apart around the
-   600 MHz point of the tuning curve give the local gain (last 60 cycles) and
-   the start voltage for exactly 600 MHz. The same pair gives the gain against
-   ring 2's own control voltage, for the behavioural oscillator.
+1. Tuning. Half of the array (see Tuning deck below, with an ideal vc
+   source, bias_gen, window ladder for the middle tap, 100 fF on each output)
+   runs 40 ns at the middle tap in bands 4 and 5, then in the next two bands
+   up or down until two adjacent bands lie either side of 600 MHz. A band's
+   frequency rises with its code, so the band nearest 600 MHz is one of those
+   two and the others need no run (the bench stops if the measured bands do
+   not rise). That band then runs at the other four window points. Each
+   frequency is the mean of rings 1 and 2 over the last 10 cycles.
+2. Local gain. Two 150 ns runs of the same deck in the chosen band, 3 mV
+   apart around the 600 MHz point of the tuning curve, give the local gain
+   (last 60 cycles) and the start voltage for exactly 600 MHz. The same pair
+   gives the gain against ring 2's own control voltage, for the behavioural
+   oscillator.
 3. Pump trim. The logic counts fb over 512 reference cycles with vc at tap_lo
    and tap_hi. The bench takes those counts from the tuning curve
    (count = floor(512 f / (12 · 50 MHz))), and the trim code is
@@ -37,10 +38,10 @@ settle within the lock window).
    held. It gives the time of the first fb edge, the ref_buffer delay and the
    delay from ring 2's tap to fb, which place the reference edges of the next
    runs and fit the behavioural divider. It also gives the deck's own
-   frequency over its last 20 ns. The whole deck runs 0.1 to 0.2 % faster
-   than the array bench at the same vc, so the transistor runs start from
-   the voltage that corrects this with the local gain, and the step they see
-   is a phase step alone.
+   frequency over its last 20 ns. The whole deck ran 0.1 to 0.2 % faster
+   than the array alone at the same vc, so the transistor runs start from
+   the voltage that corrects the difference from the tuning deck with the
+   local gain, and the step they see is a phase step alone.
 6. Settling run (`benches/loop_behavioural.py`). The oscillator and dividers
    are replaced by their behavioural models, fitted at this corner: the
    oscillator is a phase integrator whose frequency is a line through
@@ -82,6 +83,37 @@ the pump currents of the trim rule, so CI runs the fallback at all three.
 deck at any length and then the fallback's ten cycles as well, and
 `make loop-fallback` runs the fallback alone. `make loop-convergence` runs
 the time-step tables of the slow-corner failure note.
+
+### Tuning deck
+
+The array started in phase with no mismatch is symmetric about the middle
+of line 23 (rings 1 and 4, rings 2 and 3, lines 12 and 34), so no current
+flows there. The tuning and local gain runs therefore simulate ring 1
+(`ring_end`) and ring 2 (`ring_inner`) with their followers, clock buffers
+into 100 fF and divider taps, the whole line 12 and 500 µm of line 23 open at
+its far end. bias_gen feeds both rings, and its outputs for rings 3 and 4 go
+into diodes. The deck is `benches/half_array.py`, which both the loop bench
+and the model bench take through `Bench.tuning_points()`. The array stays
+where it is the subject (array bench, `make loop-convergence`).
+
+`make loop-tuning-deck CORNER=typical` runs both decks at the same points,
+100 steps a ring cycle, and fails if the half deck is more than 0.3 % off in
+frequency or 3 % in local gain. At typical on the schematic:
+
+| Point | Array | Half deck | Difference |
+|---|---|---|---|
+| band 5, vc 0.900 V, 40 ns | 482.730 MHz | 483.089 MHz | +0.074 % |
+| band 5, vc 1.152 V, 40 ns | 610.831 MHz | 611.186 MHz | +0.058 % |
+| band 5, vc 1.404 V, 40 ns | 712.009 MHz | 712.358 MHz | +0.049 % |
+| band 4, vc 1.152 V, 40 ns | 565.553 MHz | 565.907 MHz | +0.063 % |
+| band 5 about 1.134 V, local gain from two 150 ns runs | 463.1 MHz/V | 459.2 MHz/V | -0.84 % |
+| band 4 about 1.296 V, local gain from two 150 ns runs | 361.6 MHz/V | 369.8 MHz/V | +2.24 % |
+
+The half deck took 405 s of CPU for these points against 706 s for the
+array. Its frequency lies about 0.06 % above the array's at every point.
+The cause was not looked into. One candidate is the middle tap, which
+carries the kick of two rings here instead of four. This was checked at
+typical only.
 
 ## Figures
 

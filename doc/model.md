@@ -103,7 +103,10 @@ deviation over the reference frequency (`model.spur.ref_spur_dbc`).
 The model bench measures every parameter at the corner it runs at, through
 `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` under signoff. `loop_params.measure()`
 is the block stage on its own: it runs the benches below, at most three
-ngspice runs at once, and returns the `LoopParams` and the raw figures.
+ngspice runs at once, and returns the `LoopParams` and the raw figures. The
+pump bench's nine runs (leakage and one charge run for each trim code) go
+into the pool first, because they are the longest, and every other run
+follows in the same pool.
 Benches share no results, so the loop bench runs a lean block stage of its
 own on the same decks: the pump charge runs at its trim code alone and the
 vc node's AC run. It takes the band's tuning, the local gain and both delays
@@ -111,9 +114,9 @@ from its own runs (see Closed loop on transistors, How a run goes).
 
 | Parameter | Bench | How it is measured |
 |---|---|---|
-| tuning of every band | array tuning runs of the loop bench, 100 steps a ring cycle | band nearest 600 MHz at the five window shares, every band at the middle tap |
+| tuning of every band | tuning runs of the loop bench on half of the array, 100 steps a ring cycle | band nearest 600 MHz at the five window shares, every band at the middle tap |
 | fine code law | plan value | frequency as the 0.45 power of the current, 420 fixed units under 1024 |
-| drift | array tuning run at -40 and 125 °C | band nearest 600 MHz at the middle tap, the same share for every band |
+| drift | the same tuning run at -40 and 125 °C | band nearest 600 MHz at the middle tap, the same share for every band |
 | icp per trim code | the pump bench (`benches/pump/gain.py`), bias_gen feeding the pump | net charge against fb offset within ±50 ps of zero, every code |
 | pump shape, zero crossing | pfd, charge_pump and loop_filter with bias_gen feeding the pump, trim code 7 | net charge over a period at fb offsets of ±50, ±300 and ±1000 ps; shape fitted to all six |
 | ripple current | same runs | fundamental of the pump current at ±50 ps, interpolated to the zero crossing |

@@ -206,11 +206,17 @@ The plots are written by `make noise-plots` from the three runs above.
 | `make noise-check` | the checks above, at typical, about 22 CPU minutes |
 | `make noise-test` | the tests of the combination and the bench's parsing |
 
+Once the ring's operating point is known, the kick run with the control-path
+run after it, the device noise, the pump runs and the filter run need
+nothing from each other. With `--workers 2` or 3 (the model bench passes its
+own, 3 by default) they run side by side, the kicks first because they are
+the longest. The run's details give the ngspice CPU of each stage.
+
 The model bench calls the measurement and the closed loop directly:
 
 | Function | Returns |
 |---|---|
-| `benches.noise.run_noise.measure(corner, workdir, band=None, vc=None, trim_code=1)` | a `model.noise.NoiseSpectra` with each source's open-loop PSD on a grid of 1 kHz to 100 MHz (kind `phase` in rad²/Hz, kind `vc` in V²/Hz), vc_to_phase and the run's details, and the filter impedance |
+| `benches.noise.run_noise.measure(corner, workdir, band=None, vc=None, trim_code=1, workers=1)` | a `model.noise.NoiseSpectra` with each source's open-loop PSD on a grid of 1 kHz to 100 MHz (kind `phase` in rad²/Hz, kind `vc` in V²/Hz), vc_to_phase and the run's details, and the filter impedance |
 | `model.noise.open_loop_dbc(spectra, vc_to_phase=None)` | each source's open-loop phase noise in dBc/Hz |
 | `model.noise.closed_loop(spectra, loop_gain, vc_to_phase=None)` | each source's closed-loop phase PSD and the total, for an open-loop gain on the same grid |
 | `model.noise.report(spectra, loop_gain, vc_to_phase=None)` | the above with each source's rms jitter over 10 kHz to 25 MHz and its phase noise at 100 kHz and 1 MHz |
