@@ -7,7 +7,7 @@ MODEL_CORNERS = typical slow fast
 MODEL_RESULTS = $(foreach c,$(MODEL_CORNERS),$(MODEL_WORK)/$(c)/results.json)
 MODEL_RUN = python3 $(ROOT)/benches/model/run.py --workers $(MODEL_WORKERS)
 
-.PHONY: model model-corners model-plots datasheet model-test
+.PHONY: model model-corners model-plots datasheet model-pump-grid model-test
 
 # one corner (CORNER=typical, slow or fast), run again every time
 model:
@@ -30,6 +30,10 @@ model-plots: $(MODEL_RESULTS)
 
 datasheet: $(MODEL_RESULTS)
 	python3 $(ROOT)/benches/model/datasheet.py --results $(MODEL_WORK) --out $(ROOT)/doc/datasheet.md
+
+# pump charge figures with and without fine time points round the first, unmeasured pair of edges
+model-pump-grid:
+	python3 $(ROOT)/benches/model/pump_grid.py --corner $(CORNER) --workdir $(MODEL_WORK)/pump_grid/$(CORNER)
 
 model-test:
 	python3 -m pytest -q $(ROOT)/tests/test_model_loop.py $(ROOT)/tests/test_model_modes.py \

@@ -328,3 +328,22 @@ def test_beside_takes_the_cold_start_and_comes_back(monkeypatch, tmp_path):
                                     beside=lambda cold: seen.append(bench_run.stored_codes(cold)) or "noise")
     assert seen == [codes]
     assert summary["beside"] == "noise"
+
+
+def test_pump_grid_covers_both_pairs_of_edges_unless_told_not_to(monkeypatch):
+    blocks = loop_params.Blocks.__new__(loop_params.Blocks)
+    blocks.vdd, blocks.header, blocks.netlist, blocks.levels = 1.8, Path("h.spice"), Path("c.spice"), []
+    monkeypatch.setattr(blocks.__class__, "ports", lambda self, cell: ["up", "upb", "dn", "dnb", "vc", "ib_pump",
+                                                                      "trim0", "trim1", "trim2", "vdd", "vss"],
+                        raising=False)
+
+    def grid_times(text):
+        line = next(row for row in text.splitlines() if row.startswith("Vgrid"))
+        values = line[line.index("pwl(") + 4:line.rindex(")")].split()
+        return [float(t) for t in values[2::2]]
+
+    lean = grid_times(loop_params.pump_deck(blocks, 50, ["trim0", "trim1", "trim2"], 7, settle_grid=False))
+    both = grid_times(loop_params.pump_deck(blocks, 50, ["trim0", "trim1", "trim2"], 7))
+    middle = loop_params.PUMP_FIRST_EDGE + loop_params.PUMP_PERIOD
+    assert min(lean) >= middle - 0.31e-9 and max(lean) <= middle + 2.6e-9
+    assert min(both) < loop_params.PUMP_FIRST_EDGE and len(both) == 2 * len(lean)

@@ -37,6 +37,8 @@ PUMP_OFFSETS_PS = (-1000, -300, -50, 50, 300, 1000)
 # at most 50 ps apart elsewhere, for a fraction of the CPU time of a fixed step. At the
 # slow corner the slope within 50 ps of zero offset came out 0.6 % under a fixed 1 ps
 # step this way, and 1.5 % under it with the fine window ending 1.3 ns after the edges.
+# The first, unmeasured pair needs the fine points too: without them the slope read
+# 4 % low at typical, because the pump's bias remembers that first period.
 PUMP_STEP = 5e-12
 PUMP_QUIET_STEP = 50e-12
 PUMP_FINE_WINDOW = (-0.3e-9, 2.5e-9)
@@ -225,7 +227,7 @@ def grid_pwl(edges, offset_s):
     return " ".join(points)
 
 
-def pump_deck(blocks, offset_ps, pins, code):
+def pump_deck(blocks, offset_ps, pins, code, settle_grid=True):
     vdd = blocks.vdd
     half = PUMP_PERIOD / 2 - 50e-12
     fb_edge = PUMP_FIRST_EDGE + offset_ps * 1e-12
@@ -242,7 +244,7 @@ def pump_deck(blocks, offset_ps, pins, code):
         "* reference and feedback, each through 1 kohm into a driving inverter",
         f"Vref refsrc 0 pulse({vdd} 0 {PUMP_FIRST_EDGE} 50p 50p {half} {PUMP_PERIOD})",
         f"Vfb fbsrc 0 pulse({vdd} 0 {fb_edge} 50p 50p {half} {PUMP_PERIOD})",
-        f"Vgrid grid 0 pwl({grid_pwl([PUMP_FIRST_EDGE, middle], offset_ps * 1e-12)})",
+        f"Vgrid grid 0 pwl({grid_pwl(([PUMP_FIRST_EDGE] if settle_grid else []) + [middle], offset_ps * 1e-12)})",
         "Rgrid grid 0 1meg",
         "Rref refsrc refin 1k",
         "Rfb fbsrc fbin 1k",
@@ -267,8 +269,9 @@ def pump_deck(blocks, offset_ps, pins, code):
     return deck(blocks, f"pump charge at {offset_ps} ps", body, control, solver="")
 
 
-def pump_run(blocks, offset_ps, pins, code):
-    rundir, log = blocks.run(f"pump/{offset_ps:+d}ps", pump_deck(blocks, offset_ps, pins, code))
+def pump_run(blocks, offset_ps, pins, code, settle_grid=True):
+    folder = "pump" if settle_grid else "pump_lean_grid"
+    rundir, log = blocks.run(f"{folder}/{offset_ps:+d}ps", pump_deck(blocks, offset_ps, pins, code, settle_grid))
     match = re.search(r"^qnet\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
     if not match:
         raise RuntimeError(f"{rundir}: no qnet in the ngspice log")

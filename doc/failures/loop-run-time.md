@@ -94,3 +94,77 @@ do. Over 30 cycles at typical it cost 131 s of CPU against 195 s at the
 fixed 16.7 ps, but the offset drifted away from the fixed-step run by
 0.07 ps a cycle, 2.0 ps after 30 cycles and about 10 ps over a whole run,
 so the settling run keeps its fixed step.
+
+## CI over 45 minutes
+
+A whole CI run on a clean clone took 3322 s, over the 2700 s allowed: 2308 s
+for the specification check and 978 s for the faults. signoff runs the
+benches and corners side by side on eight cores, so both the total CPU and
+the longest chain of each bench count. The model bench weighs most, because
+the pump-bias-doubled fault runs it again at three corners after the
+specification check. Its chain then sets the length of the faults phase.
+
+The model bench prints the ngspice CPU of each stage and its span from the
+bench's start (`# stage` lines), and the noise benches give the CPU of each
+of their stages in their details. Figures below are from `signoff sim
+signoff/sdo_clock.toml model --corner typical` on the schematic, before and
+after the changes, with other jobs on the machine. The pump bench's runs are
+the same decks in both, and their 469 and 385 s show how far the load moves
+the CPU of a stage.
+
+| Model bench stage at typical | CPU before (s) | span before (s) | CPU after (s) | span after (s) |
+|---|---|---|---|---|
+| tuning, 12 runs | 477 | 0 to 283 | 226 | 105 to 279 |
+| drift, 2 runs at -40 and 125 °C | 84 | 283 to 329 | 37 | 279 to 297 |
+| pump bench, leakage and 8 trim codes | 469 | 122 to 604 | 385 | 0 to 150 |
+| pump shape, 6 runs | 134 | 122 to 194 | 127 | 176 to 236 |
+| divider delays, 2 runs | 53 | 80 to 127 | 53 | 223 to 271 |
+| vc node AC | 5 | 190 to 196 | 5 | 234 to 239 |
+| block benches in all | 1222 | 0 to 604 | 832 | 0 to 297 |
+| noise benches | 380 | 619 to 1046 | 371 | 314 to 674 |
+| logic's four scenarios (Icarus, not ngspice) | 200 | | 195 | |
+| wall time of `signoff sim` | 17.5 min | | 11.3 min | |
+
+### Fixes
+
+- The tuning and drift runs of the model bench, and the tuning and local
+  gain runs of the loop bench, run on half of the array (loop design note,
+  Tuning deck). It gave the array's frequency within 0.074 % and its local
+  gain within 2.3 % at typical, at 57 % of the array's CPU.
+- The pump bench's nine runs went one after another in one slot of the
+  model bench's pool, 482 s of its 604 s block stage. Each is now a task of
+  the pool, queued first because they are the longest.
+- In the noise benches the kick run with the control-path run after it, the
+  device noise, the pump runs and the filter run start side by side once the
+  ring's operating point is known. The kick run alone still takes about
+  290 s, so the noise chain fell only from 427 to 360 s.
+
+Every transient whose result rests on a small frequency change still takes
+100 steps a ring cycle or more, and no run was shortened.
+
+The model's figures moved with the tuning deck's frequency, which lies about
+0.06 % above the array's. At typical, before and after:
+
+| Figure | before | after |
+|---|---|---|
+| loop_bw_mhz, four cases | 1.5967 to 2.2395 | 1.5948 to 2.2374 |
+| phase_margin_deg, four cases | 53.178 to 55.795 | 53.189 to 55.799 |
+| jitter_rms_ps | 33.677 | 33.696 |
+| ref_spur_dbc | -81.9 | -81.9 |
+| calibrated_points | 3 | 3 |
+| ramp_unlocks | 1 | 1 |
+| ramp_peak_error_ps | 21216 | 21228 |
+| relock_us | 2.2906 | 2.3106 |
+| operating points: band, fine code, trim code | 1, 565, 2; 3, 451, 1; 5, 476, 1 | 1, 563, 2; 3, 450, 1; 5, 474, 1 |
+| Kvco at op2 (MHz/V) | 443.48 | 443.07 |
+
+The fine codes are two steps lower because the tuning reads 0.06 % higher.
+The missed rows (jitter, ramps) are missed as before and for the same
+reasons.
+
+We also tried the pump shape runs without the 5 ps time points round their
+first pair of edges, whose period is not measured (`make model-pump-grid
+CORNER=typical`, code 7). It cut their CPU from 129 to 79 s, but the slope
+near zero offset read 4.0 % lower (17.195 against 17.909 µA), the knee 18 %
+lower and the ripple 4 % lower, because the pump's bias carries the first
+period into the second. The runs keep their fine points on both pairs.
