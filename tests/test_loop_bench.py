@@ -663,3 +663,23 @@ def test_settling_deck_holds_the_pfd_until_its_release():
     times, levels = values[0::2], values[1::2]
     assert levels == [1.8, 1.8, 0.0]
     assert times[1] == 2.5 and abs(times[2] - times[1] - 0.1) < 1e-9
+
+
+# CPU ledger of the ngspice runs
+
+def test_ledger_sums_each_stage_and_keeps_its_span(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "LEDGER", [
+        (tmp_path / "ring" / "b4", 10.0, 100.0, 110.0),
+        (tmp_path / "ring" / "b5", 12.5, 105.0, 120.0),
+        (tmp_path / "noise" / "ring" / "kicks", 300.0, 130.0, 430.0),
+        (tmp_path.parent / "elsewhere", 99.0, 0.0, 1.0),
+    ])
+    stages = spice.ledger_stages(tmp_path)
+    assert stages == {"ring": (22.5, 100.0, 120.0), "noise": (300.0, 130.0, 430.0)}
+    assert spice.ledger_stages(tmp_path, depth=2)["noise/ring"] == (300.0, 130.0, 430.0)
+    assert set(spice.ledger_stages(tmp_path, depth=2)) == {"ring/b4", "ring/b5", "noise/ring"}
+
+
+def test_ledger_of_an_empty_folder_is_empty(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "LEDGER", [(tmp_path.parent / "other", 5.0, 0.0, 1.0)])
+    assert spice.ledger_stages(tmp_path) == {}

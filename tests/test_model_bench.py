@@ -347,3 +347,18 @@ def test_pump_grid_covers_both_pairs_of_edges_unless_told_not_to(monkeypatch):
     middle = loop_params.PUMP_FIRST_EDGE + loop_params.PUMP_PERIOD
     assert min(lean) >= middle - 0.31e-9 and max(lean) <= middle + 2.6e-9
     assert min(both) < loop_params.PUMP_FIRST_EDGE and len(both) == 2 * len(lean)
+
+
+def test_stages_merge_both_ledgers_and_keep_the_noise_stages_apart(tmp_path, monkeypatch):
+    import run as bench_run
+    import spice
+    from benches import spice as package_spice
+    monkeypatch.setattr(spice, "LEDGER", [(tmp_path / "ring" / "a", 20.0, 101.0, 121.0),
+                                          (tmp_path / "pump_bench" / "t0", 50.0, 100.0, 150.0)])
+    monkeypatch.setattr(package_spice, "LEDGER", [(tmp_path / "noise" / "ring" / "kicks", 290.0, 200.0, 490.0),
+                                                  (tmp_path / "noise" / "pump" / "pulse", 5.0, 210.0, 215.0),
+                                                  (tmp_path / "ring" / "b", 10.0, 130.0, 140.0)])
+    stages = bench_run.stage_cpu(tmp_path, 100.0)
+    assert list(stages) == ["pump_bench", "ring", "noise/ring", "noise/pump"]
+    assert stages["ring"] == {"cpu_s": 30.0, "from_s": 1.0, "to_s": 40.0}
+    assert stages["noise/ring"]["cpu_s"] == 290.0 and stages["noise/ring"]["to_s"] == 390.0

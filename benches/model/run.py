@@ -275,10 +275,8 @@ def stage_cpu(workdir, started):
     both copies of its ledger are read.
     """
     stages = {}
-    for name in ("spice", "benches.spice"):
-        module = sys.modules.get(name)
-        if module is None:
-            continue
+    modules = {id(m): m for m in (sys.modules.get("spice"), sys.modules.get("benches.spice")) if m is not None}
+    for module in modules.values():
         for stage, (cpu, first, last) in module.ledger_stages(workdir, depth=2).items():
             top = stage.split("/")[0]
             key = stage if top == "noise" else top

@@ -260,6 +260,9 @@ but one and the drift of every band but one are scaled, as above.
 `benches/model/run.py --blocks build/model/CORNER/blocks.json` evaluates the
 model again from a run's block figures, without the block benches and, where
 band and trim are unchanged, without the noise benches. `MODEL_WORKERS` sets
-the ngspice runs at once (3 by default). A corner takes about 22 CPU minutes:
-15 for the block benches, 4 to 7 for the noise benches and 2 to 3 for the
-logic's scenarios.
+the ngspice runs at once (3 by default), for the block benches and the noise
+benches alike. At typical the bench took 832 s of ngspice CPU for the block
+benches, 371 s for the noise benches and 195 s for the logic's scenarios, and
+11.3 minutes of wall time through `signoff sim` (failure note: Loop transient
+slower than planned, CI over 45 minutes). Each run prints the CPU of every
+stage as `# stage` lines.
