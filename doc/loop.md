@@ -110,10 +110,17 @@ frequency or 3 % in local gain. At typical on the schematic:
 | band 4 about 1.296 V, local gain from two 150 ns runs | 361.6 MHz/V | 369.8 MHz/V | +2.24 % |
 
 The half deck took 405 s of CPU for these points against 706 s for the
-array. Its frequency lies about 0.06 % above the array's at every point.
-The cause was not looked into. One candidate is the middle tap, which
-carries the kick of two rings here instead of four. This was checked at
-typical only.
+array. The same make target at slow and fast, at points about each corner's
+600 MHz band (`--point` and `--gain`), gave:
+
+| Corner | Frequency, four points of 40 ns | Local gain | CPU, array and half deck (s) |
+|---|---|---|---|
+| slow | +0.037 to +0.072 % (bands 7 and 6) | 297.0 and 295.5 MHz/V, -0.50 % (band 7 about 1.180 V) | 435, 229 |
+| fast | +0.032 to +0.076 % (bands 3 and 4) | 601.4 and 590.4 MHz/V, -1.82 % (band 3 about 1.172 V) | 399, 205 |
+
+The half deck's frequency lies 0.03 to 0.08 % above the array's at every
+point. The cause was not looked into. One candidate is the middle tap,
+which carries the kick of two rings here instead of four.
 
 ## Figures
 
@@ -276,7 +283,8 @@ now runs its stages side by side, searches the bands instead of scanning
 them and takes the settling run's length from the model. The failure note
 (Loop transient slower than planned) gives the CPU of each stage before and
 after that at typical, 1807 and 1544 s, with 31.5 and 21.5 minutes of wall
-time.
+time. Since then the tuning and local gain run on half of the array (Tuning
+deck above), at about two thirds of their CPU.
 
 ## Trim pins
 

@@ -129,8 +129,9 @@ the CPU of a stage.
 
 - The tuning and drift runs of the model bench, and the tuning and local
   gain runs of the loop bench, run on half of the array (loop design note,
-  Tuning deck). It gave the array's frequency within 0.074 % and its local
-  gain within 2.3 % at typical, at 57 % of the array's CPU.
+  Tuning deck). It gave the array's frequency within 0.08 % and its local
+  gain within 2.3 % at typical, slow and fast, at 51 to 57 % of the array's
+  CPU.
 - The pump bench's nine runs went one after another in one slot of the
   model bench's pool, 482 s of its 604 s block stage. Each is now a task of
   the pool, queued first because they are the longest.
@@ -138,6 +139,29 @@ the CPU of a stage.
   device noise, the pump runs and the filter run start side by side once the
   ring's operating point is known. The kick run alone still takes about
   290 s, so the noise chain fell only from 427 to 360 s.
+
+The loop bench at typical, before from the table above (the bench after
+its fallback changes) and after from `signoff sim signoff/sdo_clock.toml loop
+--corner typical` with the half-array deck. The machine was busier for the
+second run: the settling run, the same deck for the same 133 cycles, took
+1239 s against 753 and 911 s in the two earlier runs.
+
+| Loop bench stage at typical | CPU before (s) | CPU after (s) |
+|---|---|---|
+| tuning, 6 runs of 40 ns | 185 (array) | 117 (half deck) |
+| local gain, two 150 ns runs | 198 (array) | 133 (half deck) |
+| block stage for the model | 120 | 133 |
+| prerun, 40 ns of the whole deck | 55 | 63 |
+| settling run, 133 cycles | 753 | 1239 |
+| ten transistor cycles started in lock | 234 | 308 |
+| bench in all | 1544 | 1994 |
+| wall time of `signoff sim` | 21.5 min | 26.0 min |
+
+Its figures at typical came out as in CI's last run (README): locked 1,
+static phase error 37.38 ps (37.4), power 5.827 mW (5.83) and
+model_error_pct 9.03 % (8.87). The half deck gave 611.19 MHz at the middle
+tap of band 5, a local gain of 465.4 MHz/V and trim code 1, and the whole
+deck ran at 600.330 MHz from the start voltage.
 
 Every transient whose result rests on a small frequency change still takes
 100 steps a ring cycle or more, and no run was shortened.
