@@ -192,3 +192,18 @@ CORNER=typical`, code 7). It cut their CPU from 129 to 79 s, but the slope
 near zero offset read 4.0 % lower (17.195 against 17.909 µA), the knee 18 %
 lower and the ripple 4 % lower, because the pump's bias carries the first
 period into the second. The runs keep their fine points on both pairs.
+
+### What is left
+
+At typical the model bench now takes about 1400 s of CPU (832 ngspice for
+the blocks, 371 for the noise, 195 for the logic's scenarios) against 1800,
+and its chain fell from about 1050 to 680 s of wall time. The loop bench
+saves about 130 s of CPU a corner and as much of its chain before the
+settling run. Neither CI time was measured, because only single benches at
+one corner were run. The largest parts still in the model bench are the pump
+bench's nine runs (385 to 469 s a corner), whose decks belong to the pump
+bench, and the noise benches' kick run (about 290 s in one run, most of the
+noise chain). The loop bench's chain is its settling run, 753 to 1239 s of
+CPU for 133 cycles depending on the load. The array bench is unchanged: its
+20 mismatch samples take four runs each, three of them tuning runs of the
+whole array, which mismatch keeps from moving to the half deck.
