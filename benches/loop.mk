@@ -15,7 +15,7 @@ loop-convergence-corners:
 		$(MAKE) --no-print-directory loop-convergence CORNER=$$corner || exit 1; \
 	done
 
-# one inner ring against the four-ring array: frequency at four points, local gain at two
+# half of the array against the whole array: frequency at four points, local gain at two
 loop-tuning-deck:
 	python3 $(ROOT)/benches/tuning_deck.py --corner $(CORNER) --workdir $(LOOP_WORK)/tuning_deck/$(CORNER)
 

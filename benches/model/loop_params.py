@@ -154,7 +154,7 @@ def bias_line(taken):
 # ring: tuning, fine DAC, drift (stand-ins until the ring bench's measurements land)
 
 class ArrayBench(loop_bench.Bench):
-    """The loop bench's tuning runs (one inner ring of the in-phase array), at 100 steps a ring cycle."""
+    """The loop bench's tuning runs on half of the in-phase array, at 100 steps a ring cycle."""
 
     def __init__(self, blocks, name, temp=None):
         # measure()'s pool bounds the runs at once, so the array bench takes as many slots as it
@@ -538,8 +538,8 @@ def delays(blocks, pool):
 # all blocks
 
 STAND_INS = {
-    "band_freq": "loop bench tuning runs of one inner ring of the array at 100 steps a cycle; one band over the "
-                 "window, the others at the middle tap scaled by its shape",
+    "band_freq": "loop bench tuning runs on half of the array at 100 steps a cycle; one band over the window, "
+                 "the others at the middle tap scaled by its shape",
     "fine_rel": "plan DAC law, current to the 0.45 power over 420 fixed units",
     "drift": "one band at the middle tap at the temperature ends, taken for every band",
     "fine_jump_s": "none; no phase jump of a code change is applied",
