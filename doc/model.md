@@ -103,7 +103,10 @@ deviation over the reference frequency (`model.spur.ref_spur_dbc`).
 The model bench measures every parameter at the corner it runs at, through
 `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` under signoff. `loop_params.measure()`
 is the block stage on its own: it runs the benches below, at most three
-ngspice runs at once, and returns the `LoopParams` and the raw figures.
+ngspice runs at once, and returns the `LoopParams` and the raw figures. The
+pump bench's nine runs (leakage and one charge run for each trim code) go
+into the pool first, because they are the longest, and every other run
+follows in the same pool.
 Benches share no results, so the loop bench runs a lean block stage of its
 own on the same decks: the pump charge runs at its trim code alone and the
 vc node's AC run. It takes the band's tuning, the local gain and both delays
@@ -111,9 +114,9 @@ from its own runs (see Closed loop on transistors, How a run goes).
 
 | Parameter | Bench | How it is measured |
 |---|---|---|
-| tuning of every band | array tuning runs of the loop bench, 100 steps a ring cycle | band nearest 600 MHz at the five window shares, every band at the middle tap |
+| tuning of every band | tuning runs of the loop bench on half of the array, 100 steps a ring cycle | band nearest 600 MHz at the five window shares, every band at the middle tap |
 | fine code law | plan value | frequency as the 0.45 power of the current, 420 fixed units under 1024 |
-| drift | array tuning run at -40 and 125 °C | band nearest 600 MHz at the middle tap, the same share for every band |
+| drift | the same tuning run at -40 and 125 °C | band nearest 600 MHz at the middle tap, the same share for every band |
 | icp per trim code | the pump bench (`benches/pump/gain.py`), bias_gen feeding the pump | net charge against fb offset within ±50 ps of zero, every code |
 | pump shape, zero crossing | pfd, charge_pump and loop_filter with bias_gen feeding the pump, trim code 7 | net charge over a period at fb offsets of ±50, ±300 and ±1000 ps; shape fitted to all six |
 | ripple current | same runs | fundamental of the pump current at ±50 ps, interpolated to the zero crossing |
@@ -257,6 +260,9 @@ but one and the drift of every band but one are scaled, as above.
 `benches/model/run.py --blocks build/model/CORNER/blocks.json` evaluates the
 model again from a run's block figures, without the block benches and, where
 band and trim are unchanged, without the noise benches. `MODEL_WORKERS` sets
-the ngspice runs at once (3 by default). A corner takes about 22 CPU minutes:
-15 for the block benches, 4 to 7 for the noise benches and 2 to 3 for the
-logic's scenarios.
+the ngspice runs at once (3 by default), for the block benches and the noise
+benches alike. At typical the bench took 832 s of ngspice CPU for the block
+benches, 371 s for the noise benches and 195 s for the logic's scenarios, and
+11.3 minutes of wall time through `signoff sim` (failure note: Loop transient
+slower than planned, CI over 45 minutes). Each run prints the CPU of every
+stage as `# stage` lines.
