@@ -10,11 +10,13 @@ HERE = Path(__file__).resolve().parent
 
 inner = (HERE / "ring_inner.spice").read_text()
 strap = "Rstrap out_b out 0.5\n"
-if strap not in inner or inner.count("ring_inner") != 3:
-    raise SystemExit("ring_inner.spice no longer has the expected strap or name")
+subcircuits = [line.split()[1] for line in inner.splitlines() if line.startswith(".subckt")]
+if strap not in inner or subcircuits != ["ring_inner_steer", "ring_inner"]:
+    raise SystemExit("ring_inner.spice no longer has the expected strap or subcircuits")
 
 end = inner.replace(strap, "")
 end = end.replace("* strap between the two last-stage outputs\n", "* no strap, so the second last-stage inverter drives only its own wire\n")
+# the steering subcircuit is renamed too, so both cells can share one netlist
 end = end.replace("ring_inner", "ring_end")
 end = end.replace("* ring_end: starved five-stage ring cell, last stage strapped",
                   "* ring_end: starved five-stage ring cell, last stage unstrapped\n"

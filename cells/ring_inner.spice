@@ -1,4 +1,23 @@
 * ring_inner: starved five-stage ring cell, last stage strapped
+
+* one DAC unit's steering pair and its make-before-break gates
+.subckt ring_inner_steer code drain fold dump vdd vss wsw=0.42
+* Each gate line rises through a strong device and falls through a long weak
+* one, so on every code edge the switch that turns on conducts before the
+* other lets go, and the unit drain is never left open.
+XAp c1 code vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XAn c1 code vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XBp gfold c1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XBn gfold c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCp gdump code vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XCn gdump code vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSf fold gfold drain vss sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 ad={wsw*0.29} as={wsw*0.29} pd={2*(wsw+0.29)} ps={2*(wsw+0.29)}
+XSd dump gdump drain vss sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 ad={wsw*0.29} as={wsw*0.29} pd={2*(wsw+0.29)} ps={2*(wsw+0.29)}
+Cw1 gfold vss 1f
+Cw2 gdump vss 1f
+Cw3 c1 vss 0.5f
+.ends ring_inner_steer
+
 .subckt ring_inner vc_ring vmid ib_ring band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5 fine6
 + seg1 seg2 seg3 seg4 seg5 seg6 seg7 out tap vdd vss
 
@@ -17,46 +36,77 @@ XMb fold vmid sb vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 m=2 mult=2 ad=5.8 as=5.8
 * degeneration sets Kvco from a res_high_po ratio with bias_gen
 XRdeg sa sb vss sky130_fd_pr__res_high_po_0p69 l=10
 
-* PMOS reference for the folding source and the DAC
+* PMOS reference for the folding source
 XMrn pref ib_ring vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=128 mult=128 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMrp pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=128 mult=128 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* PMOS reference of the DAC, a copy of the one above
+* The DAC units hang on their own gate line, so what their switching couples
+* into it never reaches the folding source.
+XMrnd prefd ib_ring vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=128 mult=128 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrpd prefd prefd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=128 mult=128 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * folding source, tail plus a fixed share of 420 units
 * The ring frequency goes as the 0.45 power of its current, so the fixed
 * share is held to 420 units for at least 21 % of fine range each side of
-* mid-code (1024 units of DAC on top of it).
-XMfold fold pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=1444 mult=1444 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* mid-code (1024 units of DAC on top of it). The dump follower's replica
+* diode brings 32 of those units into fold, so this source gives the rest.
+XMfold fold pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=1412 mult=1412 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * fine DAC, seven binary bits and seven equal segments of 128 units
 * PMOS units with NMOS switches, because the fold node sits near 0.7 V
-XMf0 df0 pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSf0 fold fine0 df0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMf1 df1 pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSf1 fold fine1 df1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMf2 df2 pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSf2 fold fine2 df2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMf3 df3 pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSf3 fold fine3 df3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMf4 df4 pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSf4 fold fine4 df4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMf5 df5 pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=32 mult=32 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSf5 fold fine5 df5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMf6 df6 pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=64 mult=64 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSf6 fold fine6 df6 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XMs1 ds1 pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=128 mult=128 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSs1 fold seg1 ds1 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
-XMs2 ds2 pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=128 mult=128 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSs2 fold seg2 ds2 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
-XMs3 ds3 pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=128 mult=128 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSs3 fold seg3 ds3 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
-XMs4 ds4 pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=128 mult=128 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSs4 fold seg4 ds4 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
-XMs5 ds5 pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=128 mult=128 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSs5 fold seg5 ds5 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
-XMs6 ds6 pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=128 mult=128 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSs6 fold seg6 ds6 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
-XMs7 ds7 pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=128 mult=128 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSs7 fold seg7 ds7 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
+* Every unit is steered between fold and the dump node, which is held at
+* fold's voltage, so no unit drain swings when its code changes.
+XMf0 df0 prefd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSf0 fine0 df0 fold dump vdd vss ring_inner_steer wsw=0.42
+XMf1 df1 prefd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSf1 fine1 df1 fold dump vdd vss ring_inner_steer wsw=0.42
+XMf2 df2 prefd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSf2 fine2 df2 fold dump vdd vss ring_inner_steer wsw=0.42
+XMf3 df3 prefd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSf3 fine3 df3 fold dump vdd vss ring_inner_steer wsw=0.42
+XMf4 df4 prefd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSf4 fine4 df4 fold dump vdd vss ring_inner_steer wsw=0.84
+XMf5 df5 prefd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=32 mult=32 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSf5 fine5 df5 fold dump vdd vss ring_inner_steer wsw=0.84
+XMf6 df6 prefd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=64 mult=64 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSf6 fine6 df6 fold dump vdd vss ring_inner_steer wsw=1.68
+XMs1 ds1 prefd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=128 mult=128 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSs1 seg1 ds1 fold dump vdd vss ring_inner_steer wsw=3.36
+XMs2 ds2 prefd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=128 mult=128 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSs2 seg2 ds2 fold dump vdd vss ring_inner_steer wsw=3.36
+XMs3 ds3 prefd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=128 mult=128 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSs3 seg3 ds3 fold dump vdd vss ring_inner_steer wsw=3.36
+XMs4 ds4 prefd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=128 mult=128 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSs4 seg4 ds4 fold dump vdd vss ring_inner_steer wsw=3.36
+XMs5 ds5 prefd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=128 mult=128 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSs5 seg5 ds5 fold dump vdd vss ring_inner_steer wsw=3.36
+XMs6 ds6 prefd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=128 mult=128 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSs6 seg6 ds6 fold dump vdd vss ring_inner_steer wsw=3.36
+XMs7 ds7 prefd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=128 mult=128 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSs7 seg7 ds7 fold dump vdd vss ring_inner_steer wsw=3.36
+
+* dump node, a flipped voltage follower
+* M1 runs at four times the replica's current in four times its width, so
+* dump sits at fold's voltage whatever current the off units steer into it.
+* 128 units for M1 and 48 for the level shift
+XMy y pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=176 mult=176 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* low threshold, so the replica's gate stays clear of vdd with fold at 0.9 V
+XM1 y vin dump vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* short and wide, so its gate moves little from 10 to 90 uA
+XM2 dump g vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=5 mult=5 ad=2.9 as=2.9 pd=20.6 ps=20.6
+* level shift of about 0.75 V, so M1 keeps its drain room with fold at the top
+XRls y g vss sky130_fd_pr__res_high_po_0p35 l=200
+XMls g ib_ring vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=48 mult=48 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* XCc carries y to M2's gate past the shift resistor, and XCy sets the
+* dominant pole: Q of 1.0 at most with every unit on dump, at every corner.
+XCc y g sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCy y vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+
+* follower gate, fold plus the Vgs of a replica of M1
+* its 32 units of bias flow into fold, and XMfold gives 32 fewer
+XMr vin pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=32 mult=32 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM1r vin vin fold vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * summing diode, V-to-I plus DAC
 * 12 bank units, so the top band still reaches 620 MHz at the slow corner
@@ -119,4 +169,6 @@ Cw5 out vss 6f
 Cw5b out_b vss 2f
 Cwb pmaster vss 20f
 Cwn nmaster vss 20f
+Cwd dump vss 10f
+Cwp prefd vss 10f
 .ends ring_inner
