@@ -1,0 +1,23 @@
+# Ring bench at one corner, its phase jumps, supply-ramp settling and tripled wire loads
+
+ROOT ?= .
+PYTHON ?= python3
+RING_WORK ?= $(ROOT)/build/ring
+
+.PHONY: ring ring-jumps ring-settling ring-loads3 ring-test
+
+ring:
+	$(PYTHON) $(ROOT)/benches/ring/run.py --corner $(CORNER) --workdir $(RING_WORK)/$(CORNER)
+
+ring-jumps:
+	$(PYTHON) $(ROOT)/benches/ring/jumps.py --corner $(CORNER) --workdir $(RING_WORK)/jumps_$(CORNER)
+
+ring-settling:
+	$(PYTHON) $(ROOT)/benches/ring/settling.py --corner $(CORNER) --workdir $(RING_WORK)/settling_$(CORNER)
+
+# the ring cell's own wire loads tripled, as a margin for extraction
+ring-loads3:
+	$(PYTHON) $(ROOT)/benches/ring/run.py --corner typical --load-factor 3 --workdir $(RING_WORK)/typical_loads3
+
+ring-test:
+	$(PYTHON) -m pytest -q $(ROOT)/tests/test_ring_measure.py $(ROOT)/tests/test_ring_bench.py

@@ -1,0 +1,303 @@
+"""Measurements of the ring bench: sweeps, frequencies, band figures, fine steps and phase jumps."""
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+
+import edges
+
+
+def read_sweep(path):
+    """Columns of a wrdata file of a dc sweep (wr_singlescale, wr_vecnames), by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    rows = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(rows) < 2:
+        raise ValueError(f"{path}: no data")
+    names = rows[0]
+    if names[0] != "v-sweep":
+        raise ValueError(f"{path}: header starts with {names[0]!r}, not v-sweep")
+    values = []
+    for number, fields in enumerate(rows[1:], start=2):
+        if len(fields) != len(names):
+            raise ValueError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+        try:
+            values.append([float(field) for field in fields])
+        except ValueError:
+            raise ValueError(f"{path}:{number}: not a number in {' '.join(fields)!r}") from None
+    table = np.array(values)
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: non-finite value")
+    return {name: table[:, column] for column, name in enumerate(names)}
+
+
+def sweep_table(data, probe, bands, codes):
+    """A nested dc sweep (code inner, band outer) as an array [band, code]."""
+    if probe not in data:
+        raise ValueError(f"sweep has no column {probe}")
+    values = np.asarray(data[probe], dtype=float)
+    if values.size != bands * codes:
+        raise ValueError(f"sweep has {values.size} points, {bands} x {codes} expected")
+    return values.reshape(bands, codes)
+
+
+def read_printed_value(path, name):
+    """One value that ngspice's print wrote to a file (name = value)."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", re.I)
+    for line in path.read_text(errors="replace").splitlines():
+        match = pattern.match(line)
+        if match:
+            try:
+                return float(match.group(1))
+            except ValueError:
+                raise ValueError(f"{path}: {name} is not a number: {match.group(1)!r}") from None
+    raise ValueError(f"{path}: no value of {name}")
+
+
+def settled_frequency(t, v, level, cycles, drift_limit=1e-3):
+    """Frequency over the last `cycles` rising-edge periods, after a check that they are steady.
+
+    The frequency is the slope of a straight line through the edge times, which
+    averages out the simulator's jitter of each edge better than the first and
+    last edges alone would.
+    """
+    rising = edges.crossings(t, v, level)
+    if rising.size < cycles + 1:
+        raise ValueError(f"{rising.size} rising edges, {cycles + 1} needed")
+    window = rising[-cycles - 1:]
+    last = np.diff(window)
+    # first and second half of the window agree once the start-up has gone
+    half = cycles // 2
+    drift = abs(last[:half].mean() / last[half:].mean() - 1)
+    if drift > drift_limit:
+        raise ValueError(f"period still moving by {drift * 100:.3f} % across the window")
+    period = np.polyfit(np.arange(window.size), window, 1)[0]
+    return 1 / period
+
+
+def band_figures(spans):
+    """Band coverage and overlap from each band's (low, high) frequency over the window.
+
+    Returns the lowest frequency of the lowest band, the highest of the highest band,
+    and the smallest overlap of two adjacent bands as a share of the narrower span (%).
+    A gap between bands gives a negative overlap.
+    """
+    spans = np.asarray(spans, dtype=float)
+    if spans.ndim != 2 or spans.shape[1] != 2 or spans.shape[0] < 2:
+        raise ValueError(f"need (low, high) for two bands or more, got shape {spans.shape}")
+    if not np.all(np.isfinite(spans)):
+        raise ValueError("band span is not finite")
+    low, high = spans[:, 0], spans[:, 1]
+    if np.any(high <= low):
+        raise ValueError("a band does not rise over the window")
+    if np.any(np.diff(low) <= 0) or np.any(np.diff(high) <= 0):
+        raise ValueError("bands do not rise with the band code")
+    width = high - low
+    overlap = (high[:-1] - low[1:]) / np.minimum(width[:-1], width[1:])
+    return low[0], high[-1], 100 * overlap.min(), int(np.argmin(overlap))
+
+
+def fine_steps(freqs):
+    """Each code change's frequency step as a share of the frequency before it (signed)."""
+    freqs = np.asarray(freqs, dtype=float)
+    if freqs.ndim != 1 or freqs.size < 2:
+        raise ValueError("need the frequency at two codes or more")
+    if not np.all(np.isfinite(freqs)) or np.any(freqs <= 0):
+        raise ValueError("frequency table holds a non-positive or non-finite value")
+    return freqs[1:] / freqs[:-1] - 1
+
+
+def worst_step(freqs):
+    """Largest step by size (%) and the code it starts from; a falling step counts by its size."""
+    steps = fine_steps(freqs)
+    code = int(np.argmax(np.abs(steps)))
+    return 100 * abs(steps[code]), code
+
+
+class Conversion:
+    """The ring's frequency against its current, interpolated in log-log through transient points.
+
+    Points whose currents lie within `merge` of each other are averaged first.
+    The interpolation is shape-preserving (monotone cubic), so a step between two
+    currents takes the local slope, and it never extrapolates past `margin`.
+    """
+
+    def __init__(self, currents, freqs, merge=0.01, margin=0.02, minimum=5):
+        currents = np.asarray(currents, dtype=float)
+        freqs = np.asarray(freqs, dtype=float)
+        if currents.shape != freqs.shape or currents.ndim != 1:
+            raise ValueError("currents and frequencies differ in shape")
+        if not (np.all(np.isfinite(currents)) and np.all(np.isfinite(freqs))):
+            raise ValueError("current or frequency not finite")
+        if np.any(currents <= 0) or np.any(freqs <= 0):
+            raise ValueError("current or frequency not positive")
+        order = np.argsort(currents)
+        x, y = np.log(currents[order]), np.log(freqs[order])
+        groups = [[0]]
+        for k in range(1, x.size):
+            if x[k] - x[groups[-1][0]] < merge:
+                groups[-1].append(k)
+            else:
+                groups.append([k])
+        self.x = np.array([x[g].mean() for g in groups])
+        self.y = np.array([y[g].mean() for g in groups])
+        if self.x.size < minimum:
+            raise ValueError(f"{self.x.size} distinct currents, {minimum} needed")
+        if np.any(np.diff(self.y) <= 0):
+            raise ValueError("frequency does not rise with current")
+        self.spline = PchipInterpolator(self.x, self.y)
+        self.low = np.exp(self.x[0]) * (1 - margin)
+        self.high = np.exp(self.x[-1]) * (1 + margin)
+
+    def _check(self, current):
+        current = np.asarray(current, dtype=float)
+        if np.any(current < self.low) or np.any(current > self.high):
+            raise ValueError(f"current outside the converted range {self.low:.4g} to {self.high:.4g} A")
+        return current
+
+    def __call__(self, current):
+        return np.exp(self.spline(np.log(self._check(current)), extrapolate=True))
+
+    def exponent(self, current):
+        """d ln f / d ln I."""
+        return self.spline.derivative()(np.log(self._check(current)), extrapolate=True)
+
+    def leave_one_out(self):
+        """Largest error (share) in predicting each inner point from the others."""
+        worst = 0.0
+        for k in range(1, self.x.size - 1):
+            keep = np.arange(self.x.size) != k
+            spline = PchipInterpolator(self.x[keep], self.y[keep])
+            worst = max(worst, abs(np.exp(spline(self.x[k]) - self.y[k]) - 1))
+        return worst
+
+
+def anchored(values, anchors, anchor_values, degree=2, tolerance=1e-4):
+    """Values of a sweep carried onto reference runs at a few of its points.
+
+    The ratio of reference to sweep at the anchors is fitted as a polynomial in
+    the sweep index and applied to every point. Each anchor must be predicted
+    from the others to within `tolerance`, or the ratio is not smooth enough.
+    """
+    values = np.asarray(values, dtype=float)
+    anchors = np.asarray(anchors, dtype=int)
+    ratio = np.asarray(anchor_values, dtype=float) / values[anchors]
+    if anchors.size < degree + 3:
+        raise ValueError(f"{anchors.size} anchors cannot check a degree-{degree} ratio")
+    if not np.all(np.isfinite(ratio)) or np.any(ratio <= 0):
+        raise ValueError("anchor ratio not positive and finite")
+    scale = max(anchors.max(), 1)
+    for k in range(anchors.size):
+        keep = np.arange(anchors.size) != k
+        coef = np.polyfit(anchors[keep] / scale, ratio[keep], degree)
+        miss = abs(np.polyval(coef, anchors[k] / scale) / ratio[k] - 1)
+        if miss > tolerance:
+            raise ValueError(f"anchor {anchors[k]} missed by {miss:.2e}: the ratio is not smooth")
+    coef = np.polyfit(anchors / scale, ratio, degree)
+    return values * np.polyval(coef, np.arange(values.size) / scale)
+
+
+def step_outliers(currents, span=8, share=0.25):
+    """Codes whose step departs by more than `share` from the median of its neighbours' steps."""
+    currents = np.asarray(currents, dtype=float)
+    steps = currents[1:] / currents[:-1] - 1
+    odd = []
+    for code in range(steps.size):
+        near = np.concatenate((steps[max(0, code - span):code], steps[code + 1:code + 1 + span]))
+        typical = np.median(near)
+        if abs(steps[code] - typical) > share * abs(typical):
+            odd.append(code)
+    return odd
+
+
+def band_tables(reference, coarse, codes, reference_band, degree=3, tolerance=2e-4):
+    """Ring current at every code of every band.
+
+    The code only moves the DAC, which every band copies through its own share of
+    the bank, so each band's current is a smooth function of the reference band's
+    current at the same code. That function is fitted on the coarse codes and
+    applied to the reference band's full sweep.
+    """
+    reference = np.asarray(reference, dtype=float)
+    coarse = np.asarray(coarse, dtype=float)
+    codes = list(codes)
+    if coarse.ndim != 2 or coarse.shape[1] != len(codes):
+        raise ValueError(f"coarse grid has shape {coarse.shape}, {len(codes)} codes expected")
+    if max(codes) >= reference.size or len(codes) < degree + 3:
+        raise ValueError("coarse codes do not fit the reference sweep")
+    if not np.all(np.isfinite(reference)) or np.any(reference <= 0):
+        raise ValueError("reference sweep holds a non-positive or non-finite current")
+    at_codes = reference[codes]
+    if np.max(np.abs(coarse[reference_band] / at_codes - 1)) > tolerance:
+        raise ValueError("the reference band's coarse grid disagrees with its own sweep")
+    tables = []
+    for band, currents in enumerate(coarse):
+        coef = np.polyfit(at_codes, currents, degree)
+        misfit = np.max(np.abs(np.polyval(coef, at_codes) / currents - 1))
+        if misfit > tolerance:
+            raise ValueError(f"band {band}: current is not a smooth function of the reference ({misfit:.2e})")
+        tables.append(np.polyval(coef, reference))
+    return np.array(tables)
+
+
+class GuessFromCurrent:
+    """A frequency a little above the ring's own at a given current.
+
+    Fitted to the ring bench at the typical corner (13 to 120 uA, within
+    0.5 %); the other corners and extra wire loads only scale it. It sets
+    time steps and run lengths, never a figure. A guess below the ring's own
+    frequency costs a rerun, one far above it costs steps.
+    """
+
+    SPEED = {"typical": 1.0, "slow": 1.0, "fast": 1.15}
+    COEFFICIENTS = (0.0736, -0.4498, 1.4738, -2.1526)
+
+    def __init__(self, corner, margin=1.05):
+        self.scale = self.SPEED.get(corner, 1.25) * margin
+
+    def __call__(self, current, load_factor=1.0):
+        x = np.log(current / 10e-6)
+        load = 1.0 if load_factor <= 1 else load_factor ** -0.3
+        return 1e9 * np.exp(np.polyval(self.COEFFICIENTS, x)) * self.scale * load
+
+
+def child_cpu_seconds():
+    times = os.times()
+    return times.children_user + times.children_system
+
+
+def phase_advance(base, changed, t_change, settle_after=20e-9):
+    """Extra phase advance after a code change, net of the same run without it.
+
+    base and changed are the rising edges of two runs that are identical up to
+    t_change. Their difference after the change is a straight line, the new
+    steady frequency, plus the advance that the change left behind. Returns
+    the advance at t_change in seconds (positive when the changed run is
+    ahead), the relative frequency step, and the rms misfit of the line.
+    """
+    base = np.asarray(base, dtype=float)
+    changed = np.asarray(changed, dtype=float)
+    count = min(base.size, changed.size)
+    if count < 20:
+        raise ValueError(f"{count} edges, 20 needed")
+    base, changed = base[:count], changed[:count]
+    before = base < t_change
+    if before.sum() < 5:
+        raise ValueError("fewer than 5 edges before the change")
+    if np.max(np.abs(base[before] - changed[before])) > 1e-13:
+        raise ValueError("the two runs differ before the change")
+    after = base > t_change + settle_after
+    if after.sum() < 10:
+        raise ValueError(f"{after.sum()} edges after the settling time, 10 needed")
+    lead = base[after] - changed[after]
+    slope, advance = np.polyfit(base[after] - t_change, lead, 1)
+    misfit = lead - (slope * (base[after] - t_change) + advance)
+    # the changed run gains slope seconds a second, so its frequency is 1/(1-slope) of the other's
+    return {"advance_s": float(advance), "step": float(1 / (1 - slope) - 1),
+            "misfit_s": float(np.sqrt(np.mean(misfit ** 2)))}

@@ -1,0 +1,176 @@
+#!/usr/bin/env python3
+"""Ring bench: band coverage, band overlap and fine step of one inner ring at one corner."""
+import argparse
+import concurrent.futures
+import json
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+
+import ringbench  # noqa: E402
+import ringmeasure  # noqa: E402
+
+WORKERS = int(os.environ.get("RING_WORKERS", "3"))
+BANDS = ringbench.BANDS
+TOP = BANDS - 1
+MID = ringbench.TAP_MID
+MID_CODE = ringbench.MID_CODE
+STEP_CODES = [0, 128, 384, 640, 896, 1023]
+ANCHOR_CODES = [0, 127, 256, 383, 512, 640, 767, 896, 1023]
+REFERENCE_BAND = TOP
+
+# transients, as (band, share of vdd, fine code)
+# The band rows take their own states. The rest span every current that the
+# figures convert, and the two code changes confirm the conversion.
+LOW_STATE = (0, ringbench.TAP_LO, MID_CODE)
+HIGH_STATE = (TOP, ringbench.TAP_HI, MID_CODE)
+PAIRS = [((0, MID, 0), (0, MID, 1)), ((3, MID, 511), (3, MID, 512))]
+# The ring's frequency bends most at low current, so the states are closest
+# there, and one lies below the lowest current of a figure, so that no figure
+# rests on the end slope of the conversion. The bands overlap least at the bottom, so the edges of bands 0 and 1
+# that meet there are run as they are.
+STATES = [(0, ringbench.TAP_LO, 0), (0, MID, 0), (0, MID, 1), (0, MID, 256), LOW_STATE, (0, ringbench.TAP_HI, MID_CODE),
+          (1, ringbench.TAP_LO, MID_CODE), (1, MID, MID_CODE), (3, MID, 511), (3, MID, 512),
+          (5, MID, MID_CODE), HIGH_STATE, (TOP, MID, 1023)]
+EDGE_SHARES = (ringbench.TAP_LO, ringbench.TAP_HI)
+
+# The conversion must reproduce each confirming code change's transient step
+# to within this share of the step, or the bench fails.
+CONFIRM_TOLERANCE = 0.10
+PAIR_CYCLES = 16
+CYCLES = 12
+# The masters settle in about 12 ring cycles after start-up.
+SETTLE_CYCLES = 12
+
+
+class Bench(ringbench.RingBench):
+
+    def code_sweep(self):
+        """Ring current at every code of the reference band, middle tap.
+
+        The sweep runs outside the kit's HSPICE mode, about a tenth of the time,
+        and is carried onto operating points in that mode at ANCHOR_CODES.
+        """
+        plain = self.grid([(REFERENCE_BAND, MID)], list(range(ringbench.CODES)), name="dc_codes", plain=True)[0]
+        kit = self.operating_points([(REFERENCE_BAND, code, MID) for code in ANCHOR_CODES], name="op_anchors")
+        currents = ringmeasure.anchored(plain, ANCHOR_CODES, kit)
+        # A sweep point can settle off its true value after a gmin-stepping
+        # restart, so any step that stands out is redone as an operating point.
+        # A real odd step (a wrong bit weight) stays.
+        odd = sorted({c for code in ringmeasure.step_outliers(currents) for c in (code, code + 1)})
+        if odd:
+            currents[odd] = self.operating_points([(REFERENCE_BAND, c, MID) for c in odd], name="op_codes")
+        return currents, odd
+
+    def band_points(self):
+        """Ring current on a coarse code grid of every band (middle tap), and at the window's edges."""
+        points = [(band, code, MID) for band in range(BANDS) for code in STEP_CODES]
+        points += [(band, MID_CODE, share) for band in range(BANDS) for share in EDGE_SHARES]
+        values = np.array(self.operating_points(points, name="op_bands"))
+        coarse = values[:BANDS * len(STEP_CODES)].reshape(BANDS, len(STEP_CODES))
+        edges = values[BANDS * len(STEP_CODES):].reshape(BANDS, 2)
+        return coarse, edges
+
+    def state_currents(self):
+        points = [(band, code, share) for band, share, code in STATES]
+        return dict(zip(STATES, self.operating_points(points, name="op_states")))
+
+
+def confirm_pairs(fit, currents, measured, pairs=PAIRS):
+    """Each pair's transient step against the step the conversion gives from its currents."""
+    rows = []
+    for first, second in pairs:
+        measured_step = measured[second] / measured[first] - 1
+        if measured_step == 0:
+            raise ValueError(f"no frequency step from {first} to {second}")
+        predicted_step = float(fit(currents[second]) / fit(currents[first]) - 1)
+        rows.append((first, second, measured_step, predicted_step, abs(predicted_step / measured_step - 1)))
+    return rows
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
+    parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--load-factor", type=float, default=1.0,
+                        help="scale of the ring cell's own wire loads")
+    args = parser.parse_args()
+    workdir = Path(args.workdir or f"build/ring/{args.corner}")
+    started = time.time()
+    bench = Bench(args.corner, workdir, load_factor=args.load_factor)
+    currents = bench.state_currents()
+    guess = ringmeasure.GuessFromCurrent(bench.corner)
+
+    def transient(state):
+        band, share, code = state
+        cycles = PAIR_CYCLES if any(state in pair for pair in PAIRS) else CYCLES
+        f_guess = guess(currents[state], args.load_factor)
+        return bench.frequency(band, code, share, f_guess=f_guess, cycles=cycles, settle_ns=1e9 * SETTLE_CYCLES / f_guess,
+                               name=f"tran_b{band}_{int(round(share * 100))}_f{code}")
+
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        codes_job = pool.submit(bench.code_sweep)
+        bands_job = pool.submit(bench.band_points)
+        tran_jobs = {state: pool.submit(transient, state) for state in STATES}
+        (reference, odd_codes), (coarse, edges) = codes_job.result(), bands_job.result()
+        measured = {state: job.result() for state, job in tran_jobs.items()}
+
+    fit = ringmeasure.Conversion([currents[s] for s in STATES], [measured[s] for s in STATES])
+
+    # band rows, with every edge that has a transient of its own taken from it
+    spans = fit(edges)
+    for band in range(BANDS):
+        for side, share in enumerate(EDGE_SHARES):
+            if (band, share, MID_CODE) in measured:
+                spans[band, side] = measured[(band, share, MID_CODE)]
+    band_low, band_high, overlap, overlap_at = ringmeasure.band_figures(spans)
+
+    # fine steps at the middle tap, every code of every band
+    tables = ringmeasure.band_tables(reference, coarse, STEP_CODES, REFERENCE_BAND)
+    worst = (0.0, 0, 0)
+    for band in range(BANDS):
+        step, code = ringmeasure.worst_step(fit(tables[band]))
+        if step > worst[0]:
+            worst = (step, band, code)
+
+    confirm = confirm_pairs(fit, currents, measured)
+    cpu_s = ringmeasure.child_cpu_seconds()
+    summary = {
+        "corner": args.corner, "load_factor": args.load_factor, "vdd": bench.vdd,
+        "band_spans_mhz": (spans / 1e6).tolist(),
+        "worst_step": {"pct": worst[0], "band": worst[1], "code": worst[2]},
+        "conversion": [[list(s), currents[s], measured[s]] for s in STATES],
+        "conversion_leave_one_out_pct": 100 * fit.leave_one_out(),
+        "confirm": [[list(a), list(b), m, p, e] for a, b, m, p, e in confirm],
+        "recomputed_codes": odd_codes, "wall_s": time.time() - started, "cpu_s": cpu_s,
+    }
+    (workdir / "summary.json").write_text(json.dumps(summary, indent=1))
+
+    for band in range(BANDS):
+        print(f"band {band}: {spans[band, 0] / 1e6:.1f} to {spans[band, 1] / 1e6:.1f} MHz")
+    print(f"conversion: {len(STATES)} transients, worst leave-one-out error {fit.leave_one_out() * 100:.2f} %")
+    for first, second, m, p, e in confirm:
+        print(f"confirming {first} to {second}: transient step {m * 100:.4f} %, "
+              f"converted {p * 100:.4f} %, off by {e * 100:.1f} % of the step")
+    print(f"worst fine step in band {worst[1]} from code {worst[2]}")
+    print(f"smallest overlap between bands {overlap_at} and {overlap_at + 1}")
+    print(f"redone as operating points: {len(odd_codes)} codes of the sweep")
+    print(f"ngspice cpu {cpu_s:.0f} s, wall {summary['wall_s']:.0f} s")
+    bad = [row for row in confirm if row[4] > CONFIRM_TOLERANCE]
+    if bad:
+        print(f"conversion not confirmed within {CONFIRM_TOLERANCE * 100:.0f} % of the step", file=sys.stderr)
+        sys.exit(1)
+    print(f"band_low_mhz = {band_low / 1e6:.2f}")
+    print(f"band_high_mhz = {band_high / 1e6:.2f}")
+    print(f"band_overlap_pct = {overlap:.2f}")
+    print(f"fine_step_pct = {worst[0]:.4f}")
+
+
+if __name__ == "__main__":
+    main()

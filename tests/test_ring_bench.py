@@ -1,0 +1,160 @@
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "benches" / "ring"))
+import ringbench  # noqa: E402
+import ringmeasure  # noqa: E402
+import run as ringrun  # noqa: E402
+import settling  # noqa: E402
+
+
+# code pins
+
+def test_mid_code_is_four_segments_and_no_binary_bit():
+    levels = ringbench.code_levels(band=5, fine=512, vdd=1.8)
+    assert [levels[f"seg{k}"] for k in range(1, 8)] == [1.8] * 4 + [0] * 3
+    assert all(levels[f"fine{k}"] == 0 for k in range(7))
+    assert (levels["band0"], levels["band1"], levels["band2"]) == (1.8, 0, 1.8)
+
+
+def test_code_below_a_segment_holds_every_binary_bit():
+    levels = ringbench.code_levels(band=0, fine=383, vdd=1.8)
+    assert [levels[f"seg{k}"] for k in range(1, 8)] == [1.8] * 2 + [0] * 5
+    assert all(levels[f"fine{k}"] == 1.8 for k in range(7))
+
+
+def test_codes_out_of_range_fail():
+    with pytest.raises(ValueError):
+        ringbench.code_levels(band=8, fine=0, vdd=1.8)
+    with pytest.raises(ValueError):
+        ringbench.code_levels(band=0, fine=1024, vdd=1.8)
+
+
+def evaluate(expression, index):
+    """A staircase expression of v(...) evaluated in Python."""
+    text = re.sub(r"v\([a-z_]+\)", str(index), expression)
+    text = text.replace("u(", "step(")
+    return eval(text, {"step": lambda x: 1.0 if x > 0 else 0.0})
+
+
+def test_staircase_takes_each_value_at_its_index():
+    values = [0.9, 1.008, 1.152, 1.152, 1.296]
+    expression = ringbench.staircase("v(select)", values)
+    assert [evaluate(expression, k) for k in range(5)] == pytest.approx(values)
+
+
+def test_code_expression_of_a_full_sweep_is_the_index():
+    assert ringbench.code_expression(range(1024)) == "(v(code_index))"
+    expression = ringbench.code_expression([0, 64, 1023])
+    assert [evaluate(expression, k) for k in range(3)] == pytest.approx([0, 64, 1023])
+
+
+# wire loads
+
+CELL = """.subckt other a b
+C1 a b 2f
+.ends other
+.subckt ring_inner a b vss
+XM1 a b vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
+Cw1 a vss 2f
+Cw2 b vss 0.5p
+.ends ring_inner
+"""
+
+
+def test_wire_loads_of_the_ring_alone_are_scaled():
+    text = ringbench.scale_wire_loads(CELL, "ring_inner", 3)
+    assert "C1 a b 2f" in text
+    assert "Cw1 a vss 6e-15" in text
+    assert "Cw2 b vss 1.5e-12" in text
+    assert "w=1 l=1" in text
+
+
+def test_a_cell_without_wire_loads_fails():
+    with pytest.raises(ValueError):
+        ringbench.scale_wire_loads(CELL, "missing", 3)
+
+
+def test_spice_numbers_and_garbage():
+    assert ringbench.spice_number("2f") == pytest.approx(2e-15)
+    assert ringbench.spice_number("1.5meg") == pytest.approx(1.5e6)
+    assert ringbench.spice_number("3") == 3
+    with pytest.raises(ValueError):
+        ringbench.spice_number("two")
+
+
+# confirming pairs
+
+class Proportional:
+    def __init__(self, exponent):
+        self.exponent = exponent
+
+    def __call__(self, current):
+        return 1e9 * (current / 100e-6) ** self.exponent
+
+
+def test_confirm_pairs_compare_the_converted_step_with_the_transient():
+    first, second = (0, 0.64, 0), (0, 0.64, 1)
+    currents = {first: 10e-6, second: 10.02e-6}
+    measured = {first: 1e8, second: 1e8 * 1.002 ** 0.5}
+    rows = ringrun.confirm_pairs(Proportional(0.5), currents, measured, [(first, second)])
+    assert rows[0][4] == pytest.approx(0, abs=1e-3)
+    # an exponent twice the ring's own is off by the whole step
+    rows = ringrun.confirm_pairs(Proportional(1.0), currents, measured, [(first, second)])
+    assert rows[0][4] == pytest.approx(1.0, rel=1e-2)
+
+
+def test_confirm_pairs_refuse_a_pair_without_a_step():
+    first, second = (0, 0.64, 0), (0, 0.64, 1)
+    with pytest.raises(ValueError):
+        ringrun.confirm_pairs(Proportional(0.5), {first: 1e-5, second: 1.1e-5},
+                              {first: 1e8, second: 1e8}, [(first, second)])
+
+
+# settling after the supply ramp
+
+def ramp_edges(f_final, settle_s, stop=4e-6):
+    """Edges of a clock 1 % fast until settle_s, then exactly f_final."""
+    edges, t = [], 1e-6
+    while t < stop:
+        edges.append(t)
+        t += 1 / (f_final * (1.01 if t < settle_s else 1.0))
+    return np.array(edges)
+
+
+def test_settling_time_of_a_known_clock():
+    settled, final = settling.settling_time(ramp_edges(300e6, 2.5e-6))
+    assert final == pytest.approx(300e6, rel=1e-6)
+    assert settled == pytest.approx(2.5e-6, abs=40e-9)
+
+
+def test_settling_time_refuses_an_unsettled_run():
+    edges, t = [], 1e-6
+    while t < 4e-6:
+        edges.append(t)
+        t += 1 / (300e6 * (1.01 if t > 3.8e-6 else 1.0))
+    with pytest.raises(ValueError, match="not settled"):
+        settling.settling_time(np.array(edges))
+
+
+def test_settling_time_refuses_a_short_run():
+    with pytest.raises(ValueError):
+        settling.settling_time(ramp_edges(300e6, 0)[:10])
+
+
+# the two ring cells in one netlist
+
+def test_ring_end_is_made_from_ring_inner_with_its_own_names(tmp_path):
+    inner = (ROOT / "cells" / "ring_inner.spice").read_text()
+    end = (ROOT / "cells" / "ring_end.spice").read_text()
+    names = [line.split()[1] for text in (inner, end) for line in text.splitlines() if line.startswith(".subckt")]
+    assert sorted(names) == ["ring_end", "ring_end_steer", "ring_inner", "ring_inner_steer"]
+    assert "ring_inner " not in end and "ring_inner\n" not in end and "ring_inner_steer" not in end
+    assert "Rstrap" in inner and "Rstrap" not in end
