@@ -31,13 +31,12 @@ REFERENCE_BAND = TOP
 LOW_STATE = (0, ringbench.TAP_LO, MID_CODE)
 HIGH_STATE = (TOP, ringbench.TAP_HI, MID_CODE)
 PAIRS = [((0, MID, 0), (0, MID, 1)), ((3, MID, 511), (3, MID, 512))]
-# The ring's frequency bends most at low current, so the states are closest
-# there, and one lies below the lowest current of a figure, so that no figure
-# rests on the end slope of the conversion. The bands overlap least at the bottom, so the edges of bands 0 and 1
-# that meet there are run as they are.
-STATES = [(0, ringbench.TAP_LO, 0), (0, MID, 0), (0, MID, 1), (0, MID, 256), LOW_STATE, (0, ringbench.TAP_HI, MID_CODE),
-          (1, ringbench.TAP_LO, MID_CODE), (1, MID, MID_CODE), (3, MID, 511), (3, MID, 512),
-          (5, MID, MID_CODE), HIGH_STATE, (TOP, MID, 1023)]
+# The ring's frequency bends most at low current, so one state lies below
+# the lowest current of a figure, so that no figure rests on the end slope of
+# the conversion. The bands overlap least at the bottom, so the edges of bands
+# 0 and 1 that meet there are run as they are.
+STATES = [(0, ringbench.TAP_LO, 0), (0, MID, 0), (0, MID, 1), LOW_STATE, (0, ringbench.TAP_HI, MID_CODE),
+          (1, ringbench.TAP_LO, MID_CODE), (3, MID, 511), (3, MID, 512), HIGH_STATE, (TOP, MID, 1023)]
 EDGE_SHARES = (ringbench.TAP_LO, ringbench.TAP_HI)
 
 # The conversion must reproduce each confirming code change's transient step
@@ -59,7 +58,7 @@ class Bench(ringbench.RingBench):
         """
         plain = self.grid([(REFERENCE_BAND, MID)], list(range(ringbench.CODES)), name="dc_codes", plain=True)[0]
         kit = self.operating_points([(REFERENCE_BAND, code, MID) for code in ANCHOR_CODES], name="op_anchors")
-        currents = ringmeasure.anchored(plain, ANCHOR_CODES, kit)
+        currents = ringmeasure.anchored(plain, ANCHOR_CODES, kit, degree=3)
         # A sweep point can settle off its true value after a gmin-stepping
         # restart, so any step that stands out is redone as an operating point.
         # A real odd step (a wrong bit weight) stays.
@@ -132,12 +131,18 @@ def main():
     band_low, band_high, overlap, overlap_at = ringmeasure.band_figures(spans)
 
     # fine steps at the middle tap, every code of every band
+    # A confirming pair's own transient step counts too, because the
+    # conversion is good to a few percent of a step at the lowest currents.
     tables = ringmeasure.band_tables(reference, coarse, STEP_CODES, REFERENCE_BAND)
     worst = (0.0, 0, 0)
     for band in range(BANDS):
         step, code = ringmeasure.worst_step(fit(tables[band]))
         if step > worst[0]:
             worst = (step, band, code)
+    for first, second in PAIRS:
+        step = 100 * abs(measured[second] / measured[first] - 1)
+        if step > worst[0]:
+            worst = (step, first[0], first[2])
 
     confirm = confirm_pairs(fit, currents, measured)
     cpu_s = ringmeasure.child_cpu_seconds()
