@@ -4,8 +4,10 @@
 .subckt ring_inner_steer code drain fold dump vdd vss wsw=0.42
 * Each gate line rises through a strong device and falls through a long weak
 * one, so on every code edge the switch that turns on conducts before the
-* other lets go, and the unit drain is never left open.
-XAp c1 code vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* other lets go, and the unit drain is never left open. Both lines fall
+* through one weak stage, so a unit that leaves fold lingers as long as one
+* that arrives, and their overlaps cancel.
+XAp c1 code vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XAn c1 code vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XBp gfold c1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XBn gfold c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -30,12 +30,14 @@ REFERENCE_BAND = TOP
 # figures convert, and the two code changes confirm the conversion.
 LOW_STATE = (0, ringbench.TAP_LO, MID_CODE)
 HIGH_STATE = (TOP, ringbench.TAP_HI, MID_CODE)
+BOTTOM_SHARE = 0.60
 PAIRS = [((0, MID, 0), (0, MID, 1)), ((3, MID, 511), (3, MID, 512))]
 # The ring's frequency bends most at low current, so one state lies below
 # the lowest current of a figure, so that no figure rests on the end slope of
-# the conversion. The bands overlap least at the bottom, so the edges of bands
+# the conversion. At tap_lo and code 0 the ring no longer swings rail to rail
+# at the slow corner, so that state sits at 0.60 of vdd. The bands overlap least at the bottom, so the edges of bands
 # 0 and 1 that meet there are run as they are.
-STATES = [(0, ringbench.TAP_LO, 0), (0, MID, 0), (0, MID, 1), LOW_STATE, (0, ringbench.TAP_HI, MID_CODE),
+STATES = [(0, BOTTOM_SHARE, 0), (0, MID, 0), (0, MID, 1), LOW_STATE, (0, ringbench.TAP_HI, MID_CODE),
           (1, ringbench.TAP_LO, MID_CODE), (3, MID, 511), (3, MID, 512), HIGH_STATE, (TOP, MID, 1023)]
 EDGE_SHARES = (ringbench.TAP_LO, ringbench.TAP_HI)
 
