@@ -4,7 +4,7 @@ ROOT ?= .
 PYTHON ?= python3
 RING_WORK ?= $(ROOT)/build/ring
 
-.PHONY: ring ring-jumps ring-settling ring-loads3 ring-test
+.PHONY: ring ring-jumps ring-settling ring-loads3 ring-test ring-tuning
 
 ring:
 	$(PYTHON) $(ROOT)/benches/ring/run.py --corner $(CORNER) --workdir $(RING_WORK)/$(CORNER)
@@ -21,3 +21,10 @@ ring-loads3:
 
 ring-test:
 	$(PYTHON) -m pytest -q $(ROOT)/tests/test_ring_measure.py $(ROOT)/tests/test_ring_bench.py
+
+# mid-code tuning of this cell and of the cell before the steered DAC (REVISION)
+REVISION ?= 3f9b107
+ring-tuning:
+	$(PYTHON) $(ROOT)/benches/ring/tuning.py --corner $(CORNER) --workdir $(RING_WORK)/tuning_here_$(CORNER)
+	$(PYTHON) $(ROOT)/benches/ring/tuning.py --corner $(CORNER) --revision $(REVISION) \
+		--workdir $(RING_WORK)/tuning_$(REVISION)_$(CORNER)
