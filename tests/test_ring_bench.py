@@ -1,5 +1,3 @@
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,7 +8,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "benches" / "ring"))
 import ringbench  # noqa: E402
-import ringmeasure  # noqa: E402
 import run as ringrun  # noqa: E402
 import settling  # noqa: E402
 
@@ -35,25 +32,6 @@ def test_codes_out_of_range_fail():
         ringbench.code_levels(band=8, fine=0, vdd=1.8)
     with pytest.raises(ValueError):
         ringbench.code_levels(band=0, fine=1024, vdd=1.8)
-
-
-def evaluate(expression, index):
-    """A staircase expression of v(...) evaluated in Python."""
-    text = re.sub(r"v\([a-z_]+\)", str(index), expression)
-    text = text.replace("u(", "step(")
-    return eval(text, {"step": lambda x: 1.0 if x > 0 else 0.0})
-
-
-def test_staircase_takes_each_value_at_its_index():
-    values = [0.9, 1.008, 1.152, 1.152, 1.296]
-    expression = ringbench.staircase("v(select)", values)
-    assert [evaluate(expression, k) for k in range(5)] == pytest.approx(values)
-
-
-def test_code_expression_of_a_full_sweep_is_the_index():
-    assert ringbench.code_expression(range(1024)) == "(v(code_index))"
-    expression = ringbench.code_expression([0, 64, 1023])
-    assert [evaluate(expression, k) for k in range(3)] == pytest.approx([0, 64, 1023])
 
 
 # wire loads

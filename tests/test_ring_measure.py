@@ -86,43 +86,6 @@ def test_band_figures_refuse_a_falling_band_and_garbage():
         ringmeasure.band_figures([300, 400])
 
 
-# fine steps
-
-def test_worst_step_finds_a_known_step():
-    freqs = 600e6 * np.ones(10)
-    freqs[6:] *= 1.002
-    step, code = ringmeasure.worst_step(freqs)
-    assert step == pytest.approx(0.2, rel=1e-9)
-    assert code == 5
-
-
-def test_worst_step_takes_the_larger_in_either_order():
-    base = 600e6 * np.cumprod(np.full(20, 1.0005))
-    first = base.copy()
-    first[5:] *= 1.001
-    first[12:] *= 1.003
-    second = base.copy()
-    second[5:] *= 1.003
-    second[12:] *= 1.001
-    assert ringmeasure.worst_step(first)[1] == 11
-    assert ringmeasure.worst_step(second)[1] == 4
-
-
-def test_a_falling_step_counts_by_its_size():
-    freqs = 600e6 * np.ones(6)
-    freqs[3:] *= 0.997
-    step, code = ringmeasure.worst_step(freqs)
-    assert step == pytest.approx(0.3, rel=1e-9)
-    assert code == 2
-
-
-def test_fine_steps_refuse_a_bad_table():
-    with pytest.raises(ValueError):
-        ringmeasure.fine_steps([600e6])
-    with pytest.raises(ValueError):
-        ringmeasure.fine_steps([600e6, 0.0, 601e6])
-
-
 # conversion from current to frequency
 
 def test_conversion_follows_a_power_law():
@@ -153,57 +116,108 @@ def test_conversion_refuses_few_points_and_a_falling_curve():
         ringmeasure.Conversion(currents, 1e9 * (100e-6 / currents))
 
 
-# band tables from the reference sweep
+# fine steps from carry pairs
 
-def test_band_tables_carry_the_reference_into_each_band():
-    reference = 50e-6 + 40e-9 * np.arange(1024)
-    codes = list(range(0, 1024, 64)) + [1023]
+def ideal_dac(weights=None, unit=78e-9, base=40e-6, bend=0.02):
+    """Ring current at every code of a DAC with the given element weights, through a gentle bend."""
+    weights = weights or {**{f"fine{k}": 1 << k for k in range(7)}, **{f"seg{k}": 128 for k in range(1, 8)}}
+    codes = np.arange(1024)
+    units = np.zeros(1024)
+    for k in range(7):
+        units += ((codes % 128) >> k & 1) * weights[f"fine{k}"]
+    for k in range(1, 8):
+        units += (codes // 128 >= k) * weights[f"seg{k}"]
+    dac = base + unit * units
+    return dac * (1 + bend * dac / 120e-6)
+
+
+COARSE = [0, 128, 256, 512, 768, 896]
+
+
+def test_carry_codes_of_binary_changes_and_segments():
+    assert ringmeasure.carry_code(0) == 0
+    assert ringmeasure.carry_code(5) == 1
+    assert ringmeasure.carry_code(63) == 63
+    assert ringmeasure.carry_code(130) == 0
+    assert ringmeasure.carry_code(127) == 127
+    assert ringmeasure.carry_code(511) == 511
+    assert len(ringmeasure.carry_codes()) == 27
+
+
+def test_code_steps_reproduce_every_step_of_a_bent_dac():
+    currents = ideal_dac()
+    pairs = {code: currents[code] for code in ringmeasure.carry_codes()}
+    smooth, steps = ringmeasure.code_steps(pairs, COARSE, currents[COARSE])
+    assert steps == pytest.approx(np.diff(currents), rel=2e-3)
+    assert smooth == pytest.approx(currents, rel=1e-3)
+
+
+def test_code_steps_keep_a_doubled_bit_and_its_sign():
+    weights = {**{f"fine{k}": 1 << k for k in range(7)}, **{f"seg{k}": 128 for k in range(1, 8)}}
+    weights["fine6"] = 128
+    currents = ideal_dac(weights)
+    pairs = {code: currents[code] for code in ringmeasure.carry_codes()}
+    _, steps = ringmeasure.code_steps(pairs, COARSE, currents[COARSE])
+    # 127 to 128 now takes 191 units off and puts 128 on
+    assert steps[127] == pytest.approx(currents[128] - currents[127], rel=2e-3)
+    assert steps[127] < 0
+    assert steps[63] == pytest.approx(65 * steps[0], rel=5e-2)
+
+
+def test_code_steps_refuse_a_missing_pair_and_garbage():
+    currents = ideal_dac()
+    pairs = {code: currents[code] for code in ringmeasure.carry_codes()}
+    del pairs[64]
+    with pytest.raises(ValueError, match="no current"):
+        ringmeasure.code_steps(pairs, COARSE, currents[COARSE])
+    pairs = {code: currents[code] for code in ringmeasure.carry_codes()}
+    bad = currents[COARSE].copy()
+    bad[2] = np.nan
+    with pytest.raises(ValueError):
+        ringmeasure.code_steps(pairs, COARSE, bad)
+
+
+def test_band_steps_carry_the_reference_into_each_band():
+    reference = ideal_dac()
+    steps = np.diff(reference)
     maps = [(4e-6, 0.3), (2e-6, 0.6), (0.0, 1.0)]
-    coarse = np.array([offset + gain * reference[codes] for offset, gain in maps])
-    tables = ringmeasure.band_tables(reference, coarse, codes, reference_band=2)
-    expected = 2e-6 + 0.6 * reference
-    assert tables[1] == pytest.approx(expected, rel=1e-9)
+    coarse = np.array([offset + gain * reference[COARSE] for offset, gain in maps])
+    smooth, band = ringmeasure.band_steps(reference, steps, coarse, COARSE, reference_band=2)
+    assert smooth[1] == pytest.approx(2e-6 + 0.6 * reference, rel=1e-9)
+    assert band[0] == pytest.approx(0.3 * steps, rel=1e-9)
 
 
-def test_band_tables_refuse_a_point_off_the_curve():
-    reference = 50e-6 + 40e-9 * np.arange(1024)
-    codes = list(range(0, 1024, 64)) + [1023]
-    coarse = np.array([0.5 * reference[codes], reference[codes]])
-    coarse[0, 5] *= 1.003
+def test_band_steps_refuse_a_point_off_the_curve():
+    reference = ideal_dac()
+    coarse = np.array([0.5 * reference[COARSE], reference[COARSE]])
+    coarse[0, 3] *= 1.003
     with pytest.raises(ValueError, match="smooth"):
-        ringmeasure.band_tables(reference, coarse, codes, reference_band=1)
+        ringmeasure.band_steps(reference, np.diff(reference), coarse, COARSE, reference_band=1)
 
 
-def test_step_outliers_find_an_odd_code():
-    currents = 50e-6 + 40e-9 * np.arange(200)
-    currents[100:] += 80e-9
-    assert ringmeasure.step_outliers(currents) == [99]
+def test_worst_converted_step_by_size_in_either_order():
+    currents = np.linspace(20e-6, 40e-6, 50)
+    steps = np.full(49, 1e-9)
+    steps[10], steps[30] = 40e-9, -60e-9
+    step, code = ringmeasure.worst_converted_step(Proportional(1.0), currents, steps)
+    assert code == 30
+    assert step == pytest.approx(100 * 60e-9 / currents[30], rel=1e-6)
+    steps[10], steps[30] = -60e-9, 40e-9
+    assert ringmeasure.worst_converted_step(Proportional(1.0), currents, steps)[1] == 10
+    # a square-root ring halves every step
+    assert ringmeasure.worst_converted_step(Proportional(0.5), currents, steps)[0] == pytest.approx(
+        50 * 60e-9 / currents[10], rel=1e-3)
+
+
+class Proportional:
+    def __init__(self, exponent):
+        self.exponent = exponent
+
+    def __call__(self, current):
+        return 1e9 * (np.asarray(current) / 100e-6) ** self.exponent
 
 
 # files
-
-def test_read_sweep_and_its_failures(tmp_path):
-    good = tmp_path / "good.dat"
-    good.write_text(" v-sweep i(vhold)\n 0 1e-5\n 1 1.1e-5\n")
-    assert ringmeasure.read_sweep(good)["i(vhold)"] == pytest.approx([1e-5, 1.1e-5])
-    for name, text in [("ragged", " v-sweep i(vhold)\n 0 1e-5\n 1\n"),
-                       ("word", " v-sweep i(vhold)\n 0 nothing\n"),
-                       ("header", " time i(vhold)\n 0 1e-5\n"),
-                       ("empty", "")]:
-        path = tmp_path / f"{name}.dat"
-        path.write_text(text)
-        with pytest.raises(ValueError):
-            ringmeasure.read_sweep(path)
-    with pytest.raises(ValueError):
-        ringmeasure.read_sweep(tmp_path / "missing.dat")
-
-
-def test_sweep_table_refuses_a_short_sweep():
-    with pytest.raises(ValueError):
-        ringmeasure.sweep_table({"i(vhold)": np.zeros(15)}, "i(vhold)", 2, 8)
-    with pytest.raises(ValueError):
-        ringmeasure.sweep_table({"v(x)": np.zeros(16)}, "i(vhold)", 2, 8)
-
 
 def test_read_printed_value_and_its_failures(tmp_path):
     good = tmp_path / "p.txt"
@@ -215,25 +229,6 @@ def test_read_printed_value_and_its_failures(tmp_path):
         ringmeasure.read_printed_value(bad, "i(vhold)")
     with pytest.raises(ValueError):
         ringmeasure.read_printed_value(good, "v(out)")
-
-
-# anchoring a fast sweep on reference points
-
-def test_anchored_carries_a_smooth_ratio():
-    plain = 50e-6 * (1 + np.arange(1024) / 1023)
-    ratio = 0.987 + 2e-3 * (np.arange(1024) / 1023) ** 2
-    anchors = [0, 127, 256, 383, 512, 640, 767, 896, 1023]
-    out = ringmeasure.anchored(plain, anchors, (plain * ratio)[anchors])
-    assert out == pytest.approx(plain * ratio, rel=1e-9)
-
-
-def test_anchored_refuses_an_anchor_off_the_ratio():
-    plain = 50e-6 * (1 + np.arange(1024) / 1023)
-    anchors = [0, 127, 256, 383, 512, 640, 767, 896, 1023]
-    reference = plain[anchors] * 0.99
-    reference[4] *= 1.0005
-    with pytest.raises(ValueError, match="not smooth"):
-        ringmeasure.anchored(plain, anchors, reference)
 
 
 # phase advance after a code change

@@ -1,7 +1,6 @@
 """Decks and ngspice runs of one inner ring loaded as in the in-phase array."""
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -33,7 +32,6 @@ PROBE = "i(vhold)"
 # the kit's HSPICE mode ngspice solves every dc point from scratch, and its first
 # plain Newton attempt never converges on this bench, so it is skipped.
 DC_OPTIONS = ".options klu reltol=1e-5 vntol=1e-9 abstol=1e-14 noopiter"
-PLAIN_OPTIONS = ".options klu reltol=1e-5 vntol=1e-9 abstol=1e-14"
 HOLD = "Vhold xring.n1 0 0"
 
 
@@ -50,23 +48,6 @@ def code_levels(band, fine, vdd):
     levels.update({f"fine{k}": vdd * (((fine % 128) >> k) & 1) for k in range(7)})
     levels.update({f"seg{k}": vdd * (k <= fine // 128) for k in range(1, 8)})
     return levels
-
-
-def code_expression(codes):
-    """The code as a function of the sweep index: the index itself for a full sweep."""
-    if list(codes) == list(range(len(codes))):
-        return "(v(code_index))"
-    return staircase("v(code_index)", codes)
-
-
-def staircase(index, values):
-    """A B-source expression that takes values[k] when index is k."""
-    terms = [f"{values[0]:.12g}"]
-    for k in range(1, len(values)):
-        step = values[k] - values[k - 1]
-        if step:
-            terms.append(f"{step:+.12g}*u({index}-{k - 0.5})")
-    return "(" + "".join(terms) + ")"
 
 
 def scale_wire_loads(netlist_text, cell, factor):
@@ -98,30 +79,6 @@ def spice_number(text):
     if not match:
         raise ValueError(f"not a SPICE number: {text!r}")
     return float(match.group(1)) * SUFFIX.get(match.group(2) or "", 1.0)
-
-
-def run_plain(deck, workdir, timeout=3600):
-    """Run a deck without the kit's HSPICE compatibility mode, for fast dc sweeps.
-
-    In that mode ngspice solves every dc point from scratch, which costs 0.2 to
-    3 s a point on this bench. Without it a sweep point starts from the last
-    one, but the kit's devices then carry a little different current away from
-    27 C (1.3 % at 125 C), so callers map such currents onto the kit's own mode.
-    """
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / "deck.spice").write_text(deck)
-    (workdir / ".spiceinit").write_text("set num_threads=1\n")
-    log = workdir / "ngspice.log"
-    with open(log, "w") as out:
-        proc = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=workdir, stdout=out,
-                              stderr=subprocess.STDOUT, timeout=timeout)
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines()
-           if line.lower().startswith(("error", "fatal")) or "simulation interrupted" in line.lower()]
-    if proc.returncode != 0 or bad:
-        raise RuntimeError(f"ngspice failed in {workdir} (exit {proc.returncode}): {bad[:3]}")
-    return text
 
 
 class RingBench:
@@ -203,13 +160,9 @@ class RingBench:
             ".control", "set wr_singlescale", "set wr_vecnames", control, ".endc", ".end", ""]
         return "\n".join(lines)
 
-    def run(self, name, stimulus, control, plain=False, **kwargs):
+    def run(self, name, stimulus, control, **kwargs):
         rundir = self.workdir / name
-        deck = self.deck(name, stimulus, control, **kwargs)
-        if plain:
-            run_plain(deck, rundir)
-        else:
-            spice.run(deck, rundir)
+        spice.run(self.deck(name, stimulus, control, **kwargs), rundir)
         return rundir
 
     def ring_ic(self):
@@ -218,37 +171,7 @@ class RingBench:
 
     # operating points
 
-    def grid(self, selections, codes, name, plain=False):
-        """Ring current at every (band, share) selection and fine code, one dc sweep.
-
-        Returns an array [selection, code]. The sweep runs codes inside selections,
-        and every pin is a function of the two sweep indices.
-        """
-        vdd = self.vdd
-        bands = [band for band, _ in selections]
-        shares = [share for _, share in selections]
-        stimulus = ["Vcode_index code_index 0 0", "Vselect select 0 0", HOLD,
-                    f"Bcode code 0 V={code_expression(codes)}",
-                    f"Bband band 0 V={staircase('v(select)', bands)}",
-                    f"Bvc vc 0 V={staircase('v(select)', [vdd * s for s in shares])}"]
-        code = "floor(v(code)+0.5)"
-        band = "floor(v(band)+0.5)"
-        for k in range(3):
-            stimulus.append(f"Bband{k} band{k} 0 V={vdd}*(floor({band}/{2 ** k})-2*floor({band}/{2 ** (k + 1)}))")
-        for k in range(7):
-            stimulus.append(f"Bfine{k} fine{k} 0 V={vdd}*(floor({code}/{2 ** k})-2*floor({code}/{2 ** (k + 1)}))")
-        for k in range(1, 8):
-            stimulus.append(f"Bseg{k} seg{k} 0 V={vdd}*u({code}-{128 * k - 0.5})")
-        control = "\n".join([
-            f"dc Vcode_index 0 {len(codes) - 1} 1 Vselect 0 {len(selections) - 1} 1",
-            f"wrdata grid.dat {PROBE}",
-        ])
-        rundir = self.run(name, "\n".join(stimulus), control, options=PLAIN_OPTIONS if plain else DC_OPTIONS,
-                          divider=False, plain=plain)
-        data = ringmeasure.read_sweep(rundir / "grid.dat")
-        return ringmeasure.sweep_table(data, PROBE, len(selections), len(codes))
-
-    def operating_points(self, points, name="op_points", plain=False):
+    def operating_points(self, points, name="op_points"):
         """Ring current at each (band, fine, share) point, one op each."""
         vdd = self.vdd
         stimulus = [f"Vvc vc 0 {points[0][2] * vdd}", HOLD]
@@ -260,8 +183,7 @@ class RingBench:
                 control.append(f"alter V{pin} dc = {level}")
             control.append("op")
             control.append(f"print {PROBE} > point{index}.txt")
-        rundir = self.run(name, "\n".join(stimulus), "\n".join(control), options=DC_OPTIONS,
-                          divider=False, plain=plain)
+        rundir = self.run(name, "\n".join(stimulus), "\n".join(control), options=DC_OPTIONS, divider=False)
         return [ringmeasure.read_printed_value(rundir / f"point{index}.txt", PROBE)
                 for index in range(len(points))]
 

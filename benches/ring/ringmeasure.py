@@ -9,41 +9,6 @@ from scipy.interpolate import PchipInterpolator
 import edges
 
 
-def read_sweep(path):
-    """Columns of a wrdata file of a dc sweep (wr_singlescale, wr_vecnames), by name."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: no such file")
-    rows = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if len(rows) < 2:
-        raise ValueError(f"{path}: no data")
-    names = rows[0]
-    if names[0] != "v-sweep":
-        raise ValueError(f"{path}: header starts with {names[0]!r}, not v-sweep")
-    values = []
-    for number, fields in enumerate(rows[1:], start=2):
-        if len(fields) != len(names):
-            raise ValueError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
-        try:
-            values.append([float(field) for field in fields])
-        except ValueError:
-            raise ValueError(f"{path}:{number}: not a number in {' '.join(fields)!r}") from None
-    table = np.array(values)
-    if not np.all(np.isfinite(table)):
-        raise ValueError(f"{path}: non-finite value")
-    return {name: table[:, column] for column, name in enumerate(names)}
-
-
-def sweep_table(data, probe, bands, codes):
-    """A nested dc sweep (code inner, band outer) as an array [band, code]."""
-    if probe not in data:
-        raise ValueError(f"sweep has no column {probe}")
-    values = np.asarray(data[probe], dtype=float)
-    if values.size != bands * codes:
-        raise ValueError(f"sweep has {values.size} points, {bands} x {codes} expected")
-    return values.reshape(bands, codes)
-
-
 def read_printed_value(path, name):
     """One value that ngspice's print wrote to a file (name = value)."""
     path = Path(path)
@@ -101,23 +66,6 @@ def band_figures(spans):
     width = high - low
     overlap = (high[:-1] - low[1:]) / np.minimum(width[:-1], width[1:])
     return low[0], high[-1], 100 * overlap.min(), int(np.argmin(overlap))
-
-
-def fine_steps(freqs):
-    """Each code change's frequency step as a share of the frequency before it (signed)."""
-    freqs = np.asarray(freqs, dtype=float)
-    if freqs.ndim != 1 or freqs.size < 2:
-        raise ValueError("need the frequency at two codes or more")
-    if not np.all(np.isfinite(freqs)) or np.any(freqs <= 0):
-        raise ValueError("frequency table holds a non-positive or non-finite value")
-    return freqs[1:] / freqs[:-1] - 1
-
-
-def worst_step(freqs):
-    """Largest step by size (%) and the code it starts from; a falling step counts by its size."""
-    steps = fine_steps(freqs)
-    code = int(np.argmax(np.abs(steps)))
-    return 100 * abs(steps[code]), code
 
 
 class Conversion:
@@ -178,72 +126,102 @@ class Conversion:
         return worst
 
 
-def anchored(values, anchors, anchor_values, degree=2, tolerance=1e-4):
-    """Values of a sweep carried onto reference runs at a few of its points.
+def carry_code(code, binary_bits=7):
+    """The lowest code whose change to the next one switches the same DAC elements as code does.
 
-    The ratio of reference to sweep at the anchors is fitted as a polynomial in
-    the sweep index and applied to every point. Each anchor must be predicted
-    from the others to within `tolerance`, or the ratio is not smooth enough.
+    A change within the binary bits turns on the lowest bit that is off and
+    turns off every bit below it, so it is alike for every code with the same
+    lowest zero bit. A change into a segment is its own kind.
     """
-    values = np.asarray(values, dtype=float)
-    anchors = np.asarray(anchors, dtype=int)
-    ratio = np.asarray(anchor_values, dtype=float) / values[anchors]
-    if anchors.size < degree + 3:
-        raise ValueError(f"{anchors.size} anchors cannot check a degree-{degree} ratio")
-    if not np.all(np.isfinite(ratio)) or np.any(ratio <= 0):
-        raise ValueError("anchor ratio not positive and finite")
-    scale = max(anchors.max(), 1)
-    for k in range(anchors.size):
-        keep = np.arange(anchors.size) != k
-        coef = np.polyfit(anchors[keep] / scale, ratio[keep], degree)
-        miss = abs(np.polyval(coef, anchors[k] / scale) / ratio[k] - 1)
-        if miss > tolerance:
-            raise ValueError(f"anchor {anchors[k]} missed by {miss:.2e}: the ratio is not smooth")
-    coef = np.polyfit(anchors / scale, ratio, degree)
-    return values * np.polyval(coef, np.arange(values.size) / scale)
+    span = 1 << binary_bits
+    low = code % span
+    if low == span - 1:
+        return code
+    bit = 0
+    while (low >> bit) & 1:
+        bit += 1
+    return (1 << bit) - 1
 
 
-def step_outliers(currents, span=8, share=0.25):
-    """Codes whose step departs by more than `share` from the median of its neighbours' steps."""
-    currents = np.asarray(currents, dtype=float)
-    steps = currents[1:] / currents[:-1] - 1
-    odd = []
-    for code in range(steps.size):
-        near = np.concatenate((steps[max(0, code - span):code], steps[code + 1:code + 1 + span]))
-        typical = np.median(near)
-        if abs(steps[code] - typical) > share * abs(typical):
-            odd.append(code)
-    return odd
+def carry_codes(codes=1024, binary_bits=7):
+    """Every code that a carry pair needs, with the code after it."""
+    firsts = sorted({carry_code(code, binary_bits) for code in range(codes - 1)})
+    return sorted(set(firsts) | {first + 1 for first in firsts})
 
 
-def band_tables(reference, coarse, codes, reference_band, degree=3, tolerance=2e-4):
-    """Ring current at every code of every band.
+def code_steps(pair_currents, coarse_codes, coarse_currents, codes=1024, binary_bits=7, degree=3, tolerance=2e-3):
+    """Smooth current and the step to the next code, at every code of one band.
 
-    The code only moves the DAC, which every band copies through its own share of
-    the bank, so each band's current is a smooth function of the reference band's
-    current at the same code. That function is fitted on the coarse codes and
-    applied to the reference band's full sweep.
+    The steered DAC's elements carry their currents whatever the others do, so
+    the step from a code is the step of its carry pair (carry_code), scaled by
+    the local slope of the current against the code, which takes the fold
+    mirror's small bend. The smooth current is a fit through the coarse codes.
+    pair_currents maps every code of carry_codes() to its current.
     """
-    reference = np.asarray(reference, dtype=float)
+    coarse_codes = np.asarray(coarse_codes, dtype=float)
+    coarse_currents = np.asarray(coarse_currents, dtype=float)
+    if coarse_codes.size < degree + 2 or coarse_codes.shape != coarse_currents.shape:
+        raise ValueError("too few coarse codes, or codes and currents differ in shape")
+    values = np.array(list(pair_currents.values()) + list(coarse_currents), dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise ValueError("a current is not positive and finite")
+    missing = [code for code in carry_codes(codes, binary_bits) if code not in pair_currents]
+    if missing:
+        raise ValueError(f"no current at codes {missing[:5]}")
+    scale = codes - 1
+    coef = np.polyfit(coarse_codes / scale, coarse_currents, degree)
+    misfit = np.max(np.abs(np.polyval(coef, coarse_codes / scale) / coarse_currents - 1))
+    if misfit > tolerance:
+        raise ValueError(f"current is not a smooth function of the code ({misfit:.2e})")
+    index = np.arange(codes)
+    smooth = np.polyval(coef, index / scale)
+    slope = np.polyval(np.polyder(coef), index / scale)
+    if np.any(slope <= 0):
+        raise ValueError("current does not rise with the code")
+    steps = np.empty(codes - 1)
+    for code in range(codes - 1):
+        first = carry_code(code, binary_bits)
+        steps[code] = (pair_currents[first + 1] - pair_currents[first]) * slope[code] / slope[first]
+    return smooth, steps
+
+
+def band_steps(reference_smooth, reference_steps, coarse, codes, reference_band, degree=3, tolerance=2e-4):
+    """Smooth current and step at every code of every band, from the reference band's.
+
+    The code only moves the DAC, which every band copies through its own share
+    of the bank, so each band's current is a smooth function of the reference
+    band's current at the same code. That function is fitted on the coarse
+    codes, and a step scales by its slope.
+    """
+    reference_smooth = np.asarray(reference_smooth, dtype=float)
     coarse = np.asarray(coarse, dtype=float)
     codes = list(codes)
-    if coarse.ndim != 2 or coarse.shape[1] != len(codes):
-        raise ValueError(f"coarse grid has shape {coarse.shape}, {len(codes)} codes expected")
-    if max(codes) >= reference.size or len(codes) < degree + 3:
-        raise ValueError("coarse codes do not fit the reference sweep")
-    if not np.all(np.isfinite(reference)) or np.any(reference <= 0):
-        raise ValueError("reference sweep holds a non-positive or non-finite current")
-    at_codes = reference[codes]
-    if np.max(np.abs(coarse[reference_band] / at_codes - 1)) > tolerance:
-        raise ValueError("the reference band's coarse grid disagrees with its own sweep")
-    tables = []
+    if coarse.ndim != 2 or coarse.shape[1] != len(codes) or len(codes) < degree + 2:
+        raise ValueError(f"coarse grid has shape {coarse.shape}, {len(codes)} codes, degree {degree}")
+    at_codes = reference_smooth[codes]
+    if np.max(np.abs(coarse[reference_band] / at_codes - 1)) > 10 * tolerance:
+        raise ValueError("the reference band's coarse grid disagrees with its smooth current")
+    smooth, steps = [], []
     for band, currents in enumerate(coarse):
         coef = np.polyfit(at_codes, currents, degree)
         misfit = np.max(np.abs(np.polyval(coef, at_codes) / currents - 1))
         if misfit > tolerance:
             raise ValueError(f"band {band}: current is not a smooth function of the reference ({misfit:.2e})")
-        tables.append(np.polyval(coef, reference))
-    return np.array(tables)
+        smooth.append(np.polyval(coef, reference_smooth))
+        steps.append(np.polyval(np.polyder(coef), reference_smooth[:-1]) * np.asarray(reference_steps))
+    return np.array(smooth), np.array(steps)
+
+
+def worst_converted_step(fit, smooth, steps):
+    """Largest frequency step by size (%) and the code it starts from, for one band."""
+    smooth = np.asarray(smooth, dtype=float)
+    steps = np.asarray(steps, dtype=float)
+    if smooth.size != steps.size + 1:
+        raise ValueError("need one step fewer than codes")
+    base = smooth[:-1]
+    relative = fit(base + steps) / fit(base) - 1
+    code = int(np.argmax(np.abs(relative)))
+    return 100 * abs(relative[code]), code
 
 
 class GuessFromCurrent:

@@ -21,8 +21,8 @@ BANDS = ringbench.BANDS
 TOP = BANDS - 1
 MID = ringbench.TAP_MID
 MID_CODE = ringbench.MID_CODE
-STEP_CODES = [0, 128, 384, 640, 896, 1023]
-ANCHOR_CODES = [0, 127, 256, 383, 512, 640, 767, 896, 1023]
+# codes with every binary bit off, so a wrong binary weight cannot bend the smooth fit
+STEP_CODES = [0, 128, 256, 512, 768, 896]
 REFERENCE_BAND = TOP
 
 # transients, as (band, share of vdd, fine code)
@@ -52,22 +52,11 @@ SETTLE_CYCLES = 12
 
 class Bench(ringbench.RingBench):
 
-    def code_sweep(self):
-        """Ring current at every code of the reference band, middle tap.
-
-        The sweep runs outside the kit's HSPICE mode, about a tenth of the time,
-        and is carried onto operating points in that mode at ANCHOR_CODES.
-        """
-        plain = self.grid([(REFERENCE_BAND, MID)], list(range(ringbench.CODES)), name="dc_codes", plain=True)[0]
-        kit = self.operating_points([(REFERENCE_BAND, code, MID) for code in ANCHOR_CODES], name="op_anchors")
-        currents = ringmeasure.anchored(plain, ANCHOR_CODES, kit, degree=3)
-        # A sweep point can settle off its true value after a gmin-stepping
-        # restart, so any step that stands out is redone as an operating point.
-        # A real odd step (a wrong bit weight) stays.
-        odd = sorted({c for code in ringmeasure.step_outliers(currents) for c in (code, code + 1)})
-        if odd:
-            currents[odd] = self.operating_points([(REFERENCE_BAND, c, MID) for c in odd], name="op_codes")
-        return currents, odd
+    def carry_pairs(self):
+        """Ring current at every code of a carry pair in the reference band, middle tap."""
+        codes = ringmeasure.carry_codes()
+        return dict(zip(codes, self.operating_points([(REFERENCE_BAND, code, MID) for code in codes],
+                                                     name="op_carries")))
 
     def band_points(self):
         """Ring current on a coarse code grid of every band (middle tap), and at the window's edges."""
@@ -116,10 +105,10 @@ def main():
                                name=f"tran_b{band}_{int(round(share * 100))}_f{code}")
 
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        codes_job = pool.submit(bench.code_sweep)
+        pairs_job = pool.submit(bench.carry_pairs)
         bands_job = pool.submit(bench.band_points)
         tran_jobs = {state: pool.submit(transient, state) for state in STATES}
-        (reference, odd_codes), (coarse, edges) = codes_job.result(), bands_job.result()
+        pair_currents, (coarse, edges) = pairs_job.result(), bands_job.result()
         measured = {state: job.result() for state, job in tran_jobs.items()}
 
     fit = ringmeasure.Conversion([currents[s] for s in STATES], [measured[s] for s in STATES])
@@ -135,10 +124,11 @@ def main():
     # fine steps at the middle tap, every code of every band
     # A confirming pair's own transient step counts too, because the
     # conversion is good to a few percent of a step at the lowest currents.
-    tables = ringmeasure.band_tables(reference, coarse, STEP_CODES, REFERENCE_BAND)
+    reference, reference_steps = ringmeasure.code_steps(pair_currents, STEP_CODES, coarse[REFERENCE_BAND])
+    smooth, steps = ringmeasure.band_steps(reference, reference_steps, coarse, STEP_CODES, REFERENCE_BAND)
     worst = (0.0, 0, 0)
     for band in range(BANDS):
-        step, code = ringmeasure.worst_step(fit(tables[band]))
+        step, code = ringmeasure.worst_converted_step(fit, smooth[band], steps[band])
         if step > worst[0]:
             worst = (step, band, code)
     for first, second in PAIRS:
@@ -155,7 +145,7 @@ def main():
         "conversion": [[list(s), currents[s], measured[s]] for s in STATES],
         "conversion_leave_one_out_pct": 100 * fit.leave_one_out(),
         "confirm": [[list(a), list(b), m, p, e] for a, b, m, p, e in confirm],
-        "recomputed_codes": odd_codes, "wall_s": time.time() - started, "cpu_s": cpu_s,
+        "carry_pairs": {str(code): current for code, current in pair_currents.items()}, "wall_s": time.time() - started, "cpu_s": cpu_s,
     }
     (workdir / "summary.json").write_text(json.dumps(summary, indent=1))
 
@@ -167,7 +157,6 @@ def main():
               f"converted {p * 100:.4f} %, off by {e * 100:.1f} % of the step")
     print(f"worst fine step in band {worst[1]} from code {worst[2]}")
     print(f"smallest overlap between bands {overlap_at} and {overlap_at + 1}")
-    print(f"redone as operating points: {len(odd_codes)} codes of the sweep")
     print(f"ngspice cpu {cpu_s:.0f} s, wall {summary['wall_s']:.0f} s")
     bad = [row for row in confirm if row[4] > CONFIRM_TOLERANCE]
     if bad:

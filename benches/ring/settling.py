@@ -52,7 +52,10 @@ def run(corner, workdir, band=0, code=ringbench.MID_CODE, share=ringbench.TAP_MI
     current = bench.operating_points([(band, code, share)], name="op_settling")[0]
     f_guess = ringmeasure.GuessFromCurrent(corner)(current)
     supply = f"Vsupply vdd 0 PWL(0 0 {RAMP_S:g} {vdd})"
-    stimulus = [f"Bvc vc 0 V={share}*v(vdd)"]
+    # A noiseless ring can sit on its balanced point for microseconds, so a
+    # 4 fC kick into stage 1 at the end of the ramp stands in for the noise
+    # that starts a real one.
+    stimulus = [f"Bvc vc 0 V={share}*v(vdd)", f"Ikick 0 xring.n1 PULSE(0 20u {RAMP_S:g} 10p 10p 200p 1)"]
     for pin, level in ringbench.code_levels(band, code, vdd).items():
         bit = 1 if level > 0 else 0
         stimulus += [f"B{pin} {pin}_source 0 V={bit}*v(vdd)", f"R{pin} {pin}_source {pin} {ringbench.CODE_SOURCE_OHM:g}"]
