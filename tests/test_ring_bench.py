@@ -127,6 +127,25 @@ def test_settling_time_refuses_a_short_run():
         settling.settling_time(ramp_edges(300e6, 0)[:10])
 
 
+def test_current_settling_time_of_a_known_exponential():
+    t = np.linspace(0, 12e-6, 12001)
+    current = 20e-6 * (1 - np.exp(-np.clip(t - 1e-6, 0, None) / 0.5e-6))
+    settled, level = settling.current_settling_time(t, current)
+    # within 0.1 % after ln(1000) time constants
+    assert settled == pytest.approx(1e-6 + 0.5e-6 * np.log(1000), abs=5e-9)
+    assert level == pytest.approx(20e-6, rel=1e-6)
+
+
+def test_current_settling_time_refuses_a_drifting_end_and_garbage():
+    t = np.linspace(0, 12e-6, 12001)
+    with pytest.raises(ValueError, match="not settled"):
+        settling.current_settling_time(t, 20e-6 * (1 + 0.1 * t / 12e-6))
+    with pytest.raises(ValueError):
+        settling.current_settling_time(t[:5], t[:5])
+    with pytest.raises(ValueError):
+        settling.current_settling_time(t, np.full(t.size, np.nan))
+
+
 # the two ring cells in one netlist
 
 def test_ring_end_is_made_from_ring_inner_with_its_own_names(tmp_path):

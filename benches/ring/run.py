@@ -38,7 +38,8 @@ PAIRS = [((0, MID, 0), (0, MID, 1)), ((3, MID, 511), (3, MID, 512))]
 # at the slow corner, so that state sits at 0.60 of vdd. The bands overlap least at the bottom, so the edges of bands
 # 0 and 1 that meet there are run as they are.
 STATES = [(0, BOTTOM_SHARE, 0), (0, MID, 0), (0, MID, 1), LOW_STATE, (0, ringbench.TAP_HI, MID_CODE),
-          (1, ringbench.TAP_LO, MID_CODE), (3, MID, 511), (3, MID, 512), HIGH_STATE, (TOP, MID, 1023)]
+          (1, ringbench.TAP_LO, MID_CODE), (2, MID, MID_CODE), (3, MID, 511), (3, MID, 512),
+          (5, MID, MID_CODE), HIGH_STATE, (TOP, MID, 1023)]
 EDGE_SHARES = (ringbench.TAP_LO, ringbench.TAP_HI)
 
 # The conversion must reproduce each confirming code change's transient step

@@ -16,7 +16,7 @@ import ringbench  # noqa: E402
 import ringmeasure  # noqa: E402
 
 RAMP_S = 1e-6
-STOP_S = 4e-6
+STOP_S = 7e-6
 TOLERANCE = 1e-3
 # cycles averaged for each frequency sample, against the simulator's edge jitter
 AVERAGE = 8
@@ -44,6 +44,48 @@ def settling_time(rising, tolerance=TOLERANCE, average=AVERAGE, final_s=FINAL_S)
     last_off = np.flatnonzero(off)
     settled_at = rising[0] if last_off.size == 0 else rising[(last_off[-1] + 1) * average]
     return float(settled_at), float(f_final)
+
+
+def current_settling_time(t, current, tolerance=TOLERANCE, final_s=FINAL_S):
+    """Time after which a current stays within tolerance of its mean over the last final_s."""
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if t.size < 10 or t.shape != current.shape or not np.all(np.isfinite(current)):
+        raise ValueError("too few or unusable samples")
+    final = t >= t[-1] - final_s
+    if final.sum() < 5:
+        raise ValueError("too few samples in the final window")
+    level = current[final].mean()
+    if level == 0:
+        raise ValueError("the current is zero at the end of the run")
+    off = np.abs(current / level - 1) > tolerance
+    if off[final].any():
+        raise ValueError("the current is not settled at the end of the run")
+    last_off = np.flatnonzero(off)
+    return float(t[0] if last_off.size == 0 else t[last_off[-1] + 1]), float(level)
+
+
+def held_run(corner, workdir, band=0, code=ringbench.MID_CODE, share=ringbench.TAP_MID, stop_s=12e-6):
+    """Settling of the ring's master current after the supply ramp, with stage 1 held low.
+
+    No ring cycle has to be resolved here, so the run is cheap at every corner.
+    The ring's own frequency follows its masters within some 15 cycles.
+    """
+    bench = ringbench.RingBench(corner, workdir)
+    vdd = bench.vdd
+    stimulus = [f"Bvc vc 0 V={share}*v(vdd)", ringbench.HOLD]
+    for pin, level in ringbench.code_levels(band, code, vdd).items():
+        bit = 1 if level > 0 else 0
+        stimulus += [f"B{pin} {pin}_source 0 V={bit}*v(vdd)", f"R{pin} {pin}_source {pin} {ringbench.CODE_SOURCE_OHM:g}"]
+    control = "\n".join([f"tran 1n {stop_s:g} 0 1n uic", f"wrdata held.dat {ringbench.PROBE}"])
+    rundir = bench.run("held", "\n".join(stimulus), control, supply=f"Vsupply vdd 0 PWL(0 0 {RAMP_S:g} {vdd})",
+                       divider=False)
+    table = np.loadtxt(rundir / "held.dat", skiprows=1)
+    if table.ndim != 2 or table.shape[1] != 2:
+        raise RuntimeError(f"unexpected table of shape {table.shape} in {rundir / 'held.dat'}")
+    settled_at, level = current_settling_time(table[:, 0], table[:, 1])
+    return {"corner": corner, "band": band, "code": code, "share": share, "settled_s": settled_at,
+            "after_ramp_s": settled_at - RAMP_S, "current_a": level, "cpu_s": ringmeasure.child_cpu_seconds()}
 
 
 def run(corner, workdir, band=0, code=ringbench.MID_CODE, share=ringbench.TAP_MID):
@@ -80,8 +122,15 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--workdir", default=None)
+    parser.add_argument("--held", action="store_true", help="the master current with the ring held, not its frequency")
     args = parser.parse_args()
-    workdir = Path(args.workdir or f"build/ring/settling_{args.corner}")
+    workdir = Path(args.workdir or f"build/ring/settling{'_held' if args.held else ''}_{args.corner}")
+    if args.held:
+        result = held_run(args.corner, workdir)
+        (workdir / "settling.json").write_text(json.dumps(result, indent=1))
+        print(f"{args.corner}: master current within {TOLERANCE * 100:.1f} % of {result['current_a'] * 1e6:.3f} uA "
+              f"{result['settled_s'] * 1e6:.2f} us after the ramp's start, ngspice cpu {result['cpu_s']:.0f} s")
+        return
     result = run(args.corner, workdir)
     (workdir / "settling.json").write_text(json.dumps(result, indent=1))
     print(f"{args.corner}: within {TOLERANCE * 100:.1f} % of {result['f_final_hz'] / 1e6:.2f} MHz "
