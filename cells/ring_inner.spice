@@ -125,6 +125,20 @@ XSb1 pmaster band1 db1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd
 XMb2 db2 fold vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSb2 pmaster band2 db2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
+* band 0 lift, a sixth of a unit on at band 0 only
+* Band 0 to band 1 is the bank's largest step, and the ring's frequency rises
+* faster than its current down there, so without it the two bands barely
+* overlap over the inner window. Long rather than narrow, to copy fold alike.
+XMz dz fold vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSz pmaster nz dz vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* band code zero, a NOR of the three band pins
+XNzp1 nz1 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XNzp2 nz2 band1 nz1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XNzp3 nz band2 nz2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XNzn1 nz band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNzn2 nz band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNzn3 nz band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * ring masters, five times a starving device in area at its W/L
 XMpm pmaster pmaster vdd vdd sky130_fd_pr__pfet_01v8 w=44.7 l=1.12 ad=13 as=13 pd=90 ps=90
 XMpn nmaster pmaster vdd vdd sky130_fd_pr__pfet_01v8 w=44.7 l=1.12 ad=13 as=13 pd=90 ps=90
