@@ -125,24 +125,32 @@ def main():
     # fine steps at the middle tap, every code of every band
     # A confirming pair's own transient step counts too, because the
     # conversion is good to a few percent of a step at the lowest currents.
-    reference, reference_steps = ringmeasure.code_steps(pair_currents, STEP_CODES, coarse[REFERENCE_BAND])
-    smooth, steps = ringmeasure.band_steps(reference, reference_steps, coarse, STEP_CODES, REFERENCE_BAND)
-    worst = (0.0, 0, 0)
-    for band in range(BANDS):
-        step, code = ringmeasure.worst_converted_step(fit, smooth[band], steps[band])
-        if step > worst[0]:
-            worst = (step, band, code)
-    for first, second in PAIRS:
-        step = 100 * abs(measured[second] / measured[first] - 1)
-        if step > worst[0]:
-            worst = (step, first[0], first[2])
+    # Where the DAC's current bends away from a smooth curve (its switches
+    # starve at ss and -40 C) the carry pairs no longer stand for every code,
+    # so the fine step is left unmeasured and its row fails, and the band rows
+    # are still printed.
+    try:
+        reference, reference_steps = ringmeasure.code_steps(pair_currents, STEP_CODES, coarse[REFERENCE_BAND])
+        smooth, steps = ringmeasure.band_steps(reference, reference_steps, coarse, STEP_CODES, REFERENCE_BAND)
+    except ValueError as error:
+        worst, unmeasured = None, str(error)
+    else:
+        worst = (0.0, 0, 0)
+        for band in range(BANDS):
+            step, code = ringmeasure.worst_converted_step(fit, smooth[band], steps[band])
+            if step > worst[0]:
+                worst = (step, band, code)
+        for first, second in PAIRS:
+            step = 100 * abs(measured[second] / measured[first] - 1)
+            if step > worst[0]:
+                worst = (step, first[0], first[2])
 
     confirm = confirm_pairs(fit, currents, measured)
     cpu_s = ringmeasure.child_cpu_seconds()
     summary = {
         "corner": args.corner, "load_factor": args.load_factor, "vdd": bench.vdd,
         "band_spans_mhz": (spans / 1e6).tolist(),
-        "worst_step": {"pct": worst[0], "band": worst[1], "code": worst[2]},
+        "worst_step": {"pct": worst[0], "band": worst[1], "code": worst[2]} if worst else unmeasured,
         "conversion": [[list(s), currents[s], measured[s]] for s in STATES],
         "conversion_leave_one_out_pct": 100 * fit.leave_one_out(),
         "confirm": [[list(a), list(b), m, p, e] for a, b, m, p, e in confirm],
@@ -156,7 +164,10 @@ def main():
     for first, second, m, p, e in confirm:
         print(f"confirming {first} to {second}: transient step {m * 100:.4f} %, "
               f"converted {p * 100:.4f} %, off by {e * 100:.1f} % of the step")
-    print(f"worst fine step in band {worst[1]} from code {worst[2]}")
+    if worst:
+        print(f"worst fine step in band {worst[1]} from code {worst[2]}")
+    else:
+        print(f"fine step not measured: {unmeasured}", file=sys.stderr)
     print(f"smallest overlap between bands {overlap_at} and {overlap_at + 1}")
     print(f"ngspice cpu {cpu_s:.0f} s, wall {summary['wall_s']:.0f} s")
     bad = [row for row in confirm if row[4] > CONFIRM_TOLERANCE]
@@ -166,7 +177,8 @@ def main():
     print(f"band_low_mhz = {band_low / 1e6:.2f}")
     print(f"band_high_mhz = {band_high / 1e6:.2f}")
     print(f"band_overlap_pct = {overlap:.2f}")
-    print(f"fine_step_pct = {worst[0]:.4f}")
+    if worst:
+        print(f"fine_step_pct = {worst[0]:.4f}")
 
 
 if __name__ == "__main__":
