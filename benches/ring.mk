@@ -4,7 +4,7 @@ ROOT ?= .
 PYTHON ?= python3
 RING_WORK ?= $(ROOT)/build/ring
 
-.PHONY: ring ring-jumps ring-settling ring-loads3 ring-test ring-tuning
+.PHONY: ring ring-jumps ring-settling ring-settling-held ring-loads3 ring-test ring-tuning
 
 ring:
 	$(PYTHON) $(ROOT)/benches/ring/run.py --corner $(CORNER) --workdir $(RING_WORK)/$(CORNER)
@@ -28,3 +28,8 @@ ring-tuning:
 	$(PYTHON) $(ROOT)/benches/ring/tuning.py --corner $(CORNER) --workdir $(RING_WORK)/tuning_here_$(CORNER)
 	$(PYTHON) $(ROOT)/benches/ring/tuning.py --corner $(CORNER) --revision $(REVISION) \
 		--workdir $(RING_WORK)/tuning_$(REVISION)_$(CORNER)
+
+# the master current after the supply ramp with the ring held, this cell and REVISION's
+ring-settling-held:
+	$(PYTHON) $(ROOT)/benches/ring/settling.py --corner $(CORNER) --held
+	$(PYTHON) $(ROOT)/benches/ring/settling.py --corner $(CORNER) --held --revision $(REVISION)

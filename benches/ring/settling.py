@@ -14,6 +14,7 @@ sys.path.insert(0, str(HERE.parent))
 import edges  # noqa: E402
 import ringbench  # noqa: E402
 import ringmeasure  # noqa: E402
+import tuning  # noqa: E402
 
 RAMP_S = 1e-6
 STOP_S = 7e-6
@@ -65,13 +66,15 @@ def current_settling_time(t, current, tolerance=TOLERANCE, final_s=FINAL_S):
     return float(t[0] if last_off.size == 0 else t[last_off[-1] + 1]), float(level)
 
 
-def held_run(corner, workdir, band=0, code=ringbench.MID_CODE, share=ringbench.TAP_MID, stop_s=12e-6):
+def held_run(corner, workdir, band=0, code=ringbench.MID_CODE, share=ringbench.TAP_MID, stop_s=12e-6, revision=None):
     """Settling of the ring's master current after the supply ramp, with stage 1 held low.
 
     No ring cycle has to be resolved here, so the run is cheap at every corner.
     The ring's own frequency follows its masters within some 15 cycles.
+    revision takes ring_inner from that git revision.
     """
-    bench = ringbench.RingBench(corner, workdir)
+    tuning.Bench.revision = revision
+    bench = tuning.Bench(corner, workdir)
     vdd = bench.vdd
     stimulus = [f"Bvc vc 0 V={share}*v(vdd)", ringbench.HOLD]
     for pin, level in ringbench.code_levels(band, code, vdd).items():
@@ -101,7 +104,8 @@ def run(corner, workdir, band=0, code=ringbench.MID_CODE, share=ringbench.TAP_MI
     for pin, level in ringbench.code_levels(band, code, vdd).items():
         bit = 1 if level > 0 else 0
         stimulus += [f"B{pin} {pin}_source 0 V={bit}*v(vdd)", f"R{pin} {pin}_source {pin} {ringbench.CODE_SOURCE_OHM:g}"]
-    step = 1 / (f_guess * 100)
+    # the ring overshoots its final frequency by some 7 % as the bias arrives
+    step = 1 / (1.2 * f_guess * 100)
     control = "\n".join(["save v(out)", f"tran {step:.5g} {STOP_S:g} 0 {step:.5g} uic",
                          "wrdata settling.dat v(out)"])
     rundir = bench.run("settling", "\n".join(stimulus), control, supply=supply)
@@ -123,10 +127,12 @@ def main():
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--workdir", default=None)
     parser.add_argument("--held", action="store_true", help="the master current with the ring held, not its frequency")
+    parser.add_argument("--revision", default=None, help="with --held, git revision to take cells/ring_inner.spice from")
     args = parser.parse_args()
-    workdir = Path(args.workdir or f"build/ring/settling{'_held' if args.held else ''}_{args.corner}")
+    suffix = ("_held" if args.held else "") + (f"_{args.revision}" if args.revision else "")
+    workdir = Path(args.workdir or f"build/ring/settling{suffix}_{args.corner}")
     if args.held:
-        result = held_run(args.corner, workdir)
+        result = held_run(args.corner, workdir, revision=args.revision)
         (workdir / "settling.json").write_text(json.dumps(result, indent=1))
         print(f"{args.corner}: master current within {TOLERANCE * 100:.1f} % of {result['current_a'] * 1e6:.3f} uA "
               f"{result['settled_s'] * 1e6:.2f} us after the ramp's start, ngspice cpu {result['cpu_s']:.0f} s")

@@ -76,8 +76,6 @@ typical, 100 steps a ring cycle, last 16 cycles, schematic:
 
 The ring current at these points is 0.03 % lower than the first cut's.
 
-RESULTS
-
 ## Ring bench
 
 `benches/ring/run.py` is the `ring` bench of the signoff configuration, run
@@ -124,6 +122,69 @@ segment against 127 binary units). The conversion must reproduce each pair's
 transient step to within 10 % of the step, or the bench fails. The fine-step
 figure is the largest of the converted steps and the two transient steps.
 
+## Results
+
+Ring bench under `signoff sim signoff/sdo_clock.toml ring --corner ...`,
+schematic (the cell is not drawn yet), 100 steps a ring cycle:
+
+| corner | band_low (MHz) | band_high (MHz) | band_overlap (%) | fine_step (%) | ngspice CPU (s) |
+|---|---|---|---|---|---|
+| typical (tt, 1.8 V, 27 °C) | 267.13 | 781.69 | 6.83, bands 0 and 1 | 0.1929 | 401 |
+| slow (ss, 1.71 V, 125 °C) | 248.07 | 649.72 | 0.69, bands 0 and 1 | 0.1766 | 540 |
+| fast (ff, 1.89 V, -40 °C) | 313.49 | 991.44 | 10.41, bands 0 and 1 | 0.1971 | 530 |
+
+| corner | band 0 over the inner window (MHz) | band 1 (MHz) | band 7 (MHz) |
+|---|---|---|---|
+| typical | 267.1 to 367.4 | 360.6 to 460.5 | 640.1 to 781.7 |
+| slow | 248.1 to 348.5 | 348.0 to 432.2 | 562.7 to 649.7 |
+| fast | 313.5 to 437.4 | 424.5 to 559.5 | 795.4 to 991.4 |
+
+The band overlap misses its 10 % at typical and slow, between bands 0 and 1,
+with the band bank of the first cut (failure note "Bands 0 and 1 barely
+overlap over the inner window"). The largest fine step is always the change
+from code 0 to 1 in band 0 at the middle tap, where the ring current is
+lowest. At typical and fast its figure is that pair's own transient step,
+because the conversion reads it 2.6 % and 6.9 % low there. The two confirming
+pairs agree with the conversion to within 2.6 and 1.7 % of their steps at
+typical, 1.1 and 1.2 % at slow, and 6.9 and 9.9 % at fast, against the bench's
+10 %.
+
+The CPU figures were measured with six or seven ngspice processes at once on
+the machine's eight cores (three of the bench's, the rest other work). One
+of the bench's transient decks took 25.7 s of CPU alone and 42 to 73 s beside
+other runs, so the figures are high by a factor that depends on the load. The
+bench is not shown to stay within 5 CPU minutes a corner. The twelve
+transients take about three quarters of its CPU.
+
+## Settling after power-up
+
+The supply ramps from 0 to vdd in 1 µs with every pin following it (codes
+and vc as shares of vdd, band 0, mid-code, middle tap), and the time is taken
+from the start of the ramp.
+
+| corner | master current within 0.1 %, steered (µs) | first cut (µs) |
+|---|---|---|
+| typical | 4.85 | 6.40 |
+| slow | 5.31 | 7.11 |
+| fast | 4.31 | not run |
+
+These are `make ring-settling-held CORNER=...` runs, with stage 1 held low so
+that no ring cycle needs resolving, on the schematic. The ring frequency
+follows its masters within about 15 cycles. Most of the time goes to bias_gen,
+whose ib_ring reaches its level only about 2.5 µs into the run, and to the
+PMOS reference gates, which 10 µA must then pull down through some 1700
+units. The first cut's pref carried the DAC's 1024 units as well, so it took
+longer. Both figures sit well inside the 11.2 µs that the sequencer waits, but
+not within 3 µs.
+
+One full run of the ringing cell at typical (`make ring-settling`, 7 µs, a
+4 fC kick into stage 1 at the end of the ramp) gave the ring frequency within
+0.1 % of its final 322.8 MHz at 4.60 µs. Without the kick a noiseless ring
+sits on its balanced point until about 4 µs. In that run 23 cycles around
+4.4 µs, where the ring overshoots its final frequency by 7 %, had 97 to 99
+steps instead of 100; the time step now has room for that overshoot, and the
+run has not been repeated.
+
 ## Code changes (review case T3)
 
 `make ring-jumps CORNER=typical` runs the ring of the ring bench at band 4
@@ -137,4 +198,17 @@ change is the extra advance beyond the new steady frequency.
 `fine_jumps(corner, workdir, changes=((63, 64), (127, 128), (511, 512)))`,
 a dict keyed "63-64" with the advance in seconds under `advance_s`.
 
-JUMPS
+| code change | steady step | extra advance, steered (ps) | first steering gates (ps) |
+|---|---|---|---|
+| 63 to 64 | 0.090 % | -3.9 | 55.6 |
+| 127 to 128 | 0.078 % | 1.8 | 78.9 |
+| 511 to 512 | 0.045 % | 5.3 | 47.6 |
+
+Typical, schematic, `benches/ring/jumps.py --corner typical` (the run of
+`make ring-jumps`, with four runs at once). The line through the lead misses
+its points by 0.3 ps rms or less. The unsteered cell advanced by 1.59 ns at
+63 to 64 (review case T3, array at band 4). The middle column came from the
+steering gates first taken over, whose leaving units lingered on fold longer
+than arriving units were missing (failure note "Steered DAC: units that leave
+fold linger longer than units that arrive"). The phase jumps were not run at
+slow or fast.
