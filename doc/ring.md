@@ -156,6 +156,35 @@ other runs, so the figures are high by a factor that depends on the load. The
 bench is not shown to stay within 5 CPU minutes a corner. The twelve
 transients take about three quarters of its CPU.
 
+## Crossings and tripled wire loads
+
+Run once each outside CI, schematic, 100 steps a ring cycle.
+
+At ss, 1.71 V and -40 °C (`signoff sim signoff/sdo_clock.toml ring --corner
+slow --at temp=-40`), band 7 at tap_hi reaches 477.1 MHz and band 0 at
+tap_lo starts at 122.5 MHz. That confirms the earlier 50-step finding of 499
+MHz for the top band, below 620 (failure note "Ring too slow and its DAC
+compressed at ss, 1.71 V and -40 °C"). The bench printed no row figures
+there, because the fine step cannot be measured on the compressed DAC and the
+conversion missed the code change 0 to 1 by 63 % of its step.
+
+At ff, 1.71 V and 125 °C (`signoff sim signoff/sdo_clock.toml ring --corner
+fast --at vdd=1.71 --at temp=125`), band 7 at tap_hi reaches 1004.5 MHz and
+band 0 at tap_lo runs at 360.7 MHz. The bench stopped at its lowest state,
+band 0 at code 0 and 0.60 of vdd, whose output never fell below vdd/2
+(failure note "Ring output stops short of ground at its lowest currents when
+hot"). From the rising edges of the transients that did run, band 0 ends at
+522.2 MHz at tap_hi and band 1 starts at 524.4 MHz at tap_lo, so bands 0 and 1
+do not overlap there.
+
+With every capacitor inside the ring cell tripled (`make ring-loads3`,
+typical), the ring runs at 0.64 of its frequency: band_low 118.17 MHz,
+band_high 499.76 MHz, band_overlap 7.83 % (bands 0 and 1), fine_step
+0.1872 %. band_high then misses its 620 MHz, so the cell has no margin for
+wire loads three times the estimates. Every band still oscillates rail to
+rail at its window's edges, and both confirming pairs agree with the
+conversion to within 1.5 % of their steps.
+
 ## Settling after power-up
 
 The supply ramps from 0 to vdd in 1 µs with every pin following it (codes
@@ -212,3 +241,17 @@ steering gates first taken over, whose leaving units lingered on fold longer
 than arriving units were missing (failure note "Steered DAC: units that leave
 fold linger longer than units that arrive"). The phase jumps were not run at
 slow or fast.
+
+## Not run
+
+- The phase jumps at slow and fast, and any run of the ring under the kit's
+  mismatch (the worst fine step under mismatch is still open).
+- The planted fault at slow and fast: it was run at typical on a patched copy
+  (fine_step 11.07 %, from code 63 in band 0), and signoff reruns it at every
+  corner.
+- The ringing settling run at slow and fast, where the held runs stand in.
+- The tripled wire loads at slow and fast.
+- The array, loop, model and noise benches with the steered cell. Its tuning
+  is within 0.03 % of the first cut's at typical, but its noise has not been
+  estimated.
+- Any extracted figure: the cell is not drawn.

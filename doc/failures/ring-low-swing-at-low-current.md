@@ -9,12 +9,11 @@ period still drifted by 0.2 % over the last cycles of a 100-step run. A
 swing that never falls below vdd/2 leaves the clock buffer and the divider
 tap without a clock.
 
-Seen in the ring bench's transients (states below its figures at slow, and at
-the fast crossing), schematic. The last stage's pull-down is starved in
-proportion to its pull-up, but at these currents the NMOS starving devices
-leave too little overdrive when hot, so the falling edge stalls. The loop can
-reach these codes in band 0, because the fine code runs to 0 at either end of
-a ramp.
+Seen in the ring bench's transients (a state below its figures at slow, and
+at the fast crossing), schematic. The cause is not established yet. The low
+level rises as the current falls and only when hot, which points at the
+balance of the stages' pull-up and pull-down at low overdrive. The loop can
+reach these codes in band 0, because the fine code can run to 0 in a ramp.
 
 Not fixed here. The ring bench takes its lowest conversion state at 0.60 of
 vdd so that the locked corners run, and the fast crossing's band 0 and 1
