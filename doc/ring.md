@@ -181,9 +181,8 @@ With every capacitor inside the ring cell tripled (`make ring-loads3`,
 typical), the ring runs at 0.64 of its frequency: band_low 118.17 MHz,
 band_high 499.76 MHz, band_overlap 7.83 % (bands 0 and 1), fine_step
 0.1872 %. band_high then misses its 620 MHz, so the cell has no margin for
-wire loads three times the estimates. Every band still oscillates rail to
-rail at its window's edges, and both confirming pairs agree with the
-conversion to within 1.5 % of their steps.
+wire loads three times the estimates. Both confirming pairs agree with the
+conversion to within 1.5 % of their steps there.
 
 ## Settling after power-up
 
