@@ -61,18 +61,20 @@ rest of the bias in a few hundred nanoseconds.
 
 The steering leaves the ring's tuning where the loop, model and trim table
 were closed on it. Frequency at mid-code and the middle tap (0.64 of vdd),
-typical, 100 steps a ring cycle, last 16 cycles, schematic:
+typical, 100 steps a ring cycle, last 16 cycles, schematic, from `make
+ring-tuning` (the same bench decks, with ring_inner from the commit before
+the steered DAC for the first cut):
 
 | band | first cut (MHz) | steered (MHz) | change |
 |---|---|---|---|
-| 0 | 322.92 | 322.85 | -0.020 % |
-| 1 | 415.31 | 415.22 | -0.022 % |
-| 2 | 483.54 | 483.44 | -0.019 % |
-| 3 | 541.00 | 540.89 | -0.021 % |
-| 4 | 591.61 | 591.50 | -0.018 % |
+| 0 | 322.91 | 322.81 | -0.028 % |
+| 1 | 415.29 | 415.22 | -0.018 % |
+| 2 | 483.53 | 483.43 | -0.022 % |
+| 3 | 541.01 | 540.90 | -0.019 % |
+| 4 | 591.64 | 591.52 | -0.020 % |
 | 5 | 636.98 | 636.85 | -0.021 % |
-| 6 | 678.20 | 678.07 | -0.019 % |
-| 7 | 716.07 | 715.95 | -0.017 % |
+| 6 | 678.18 | 678.06 | -0.018 % |
+| 7 | 716.07 | 715.94 | -0.018 % |
 
 The ring current at these points is 0.03 % lower than the first cut's.
 
