@@ -234,8 +234,8 @@ a dict keyed "63-64" with the advance in seconds under `advance_s`.
 | 127 to 128 | 0.078 % | 1.8 | 78.9 |
 | 511 to 512 | 0.045 % | 5.3 | 47.6 |
 
-Typical, schematic, `benches/ring/jumps.py --corner typical` (the run of
-`make ring-jumps`, with four runs at once). The line through the lead misses
+Typical, schematic, `benches/ring/jumps.py --corner typical` as `make
+ring-jumps` runs it (303 s of ngspice CPU). The line through the lead misses
 its points by 0.3 ps rms or less. The unsteered cell advanced by 1.59 ns at
 63 to 64 (review case T3, array at band 4). The middle column came from the
 steering gates first taken over, whose leaving units lingered on fold longer
