@@ -4,7 +4,7 @@ ROOT ?= .
 PYTHON ?= python3
 RING_WORK ?= $(ROOT)/build/ring
 
-.PHONY: ring ring-jumps ring-settling ring-settling-held ring-loads3 ring-test ring-tuning
+.PHONY: ring ring-jumps ring-settling ring-settling-held ring-loads3 ring-test ring-tuning ring-follower
 
 ring:
 	$(PYTHON) $(ROOT)/benches/ring/run.py --corner $(CORNER) --workdir $(RING_WORK)/$(CORNER)
@@ -33,3 +33,7 @@ ring-tuning:
 ring-settling-held:
 	$(PYTHON) $(ROOT)/benches/ring/settling.py --corner $(CORNER) --held
 	$(PYTHON) $(ROOT)/benches/ring/settling.py --corner $(CORNER) --held --revision $(REVISION)
+
+# dump follower: offset from fold and peaking
+ring-follower:
+	$(PYTHON) $(ROOT)/benches/ring/follower.py --corner $(CORNER) --workdir $(RING_WORK)/follower_$(CORNER)

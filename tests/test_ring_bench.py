@@ -9,6 +9,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "benches" / "ring"))
 import ringbench  # noqa: E402
 import run as ringrun  # noqa: E402
+import follower  # noqa: E402
 import settling  # noqa: E402
 
 
@@ -155,3 +156,23 @@ def test_ring_end_is_made_from_ring_inner_with_its_own_names(tmp_path):
     assert sorted(names) == ["ring_end", "ring_end_steer", "ring_inner", "ring_inner_steer"]
     assert "ring_inner " not in end and "ring_inner\n" not in end and "ring_inner_steer" not in end
     assert "Rstrap" in inner and "Rstrap" not in end
+
+
+# follower peaking
+
+def test_peaking_of_a_second_order_response():
+    freq = np.logspace(4, 10, 2000)
+    s = 2j * np.pi * freq
+    w0 = 2 * np.pi * 50e6
+    for q, expected in ((1.0, 1 / np.sqrt(0.75)), (2.0, 2 / np.sqrt(1 - 1 / 16))):
+        gain = 0.87 * w0 ** 2 / (s ** 2 + s * w0 / q + w0 ** 2)
+        peak, where = follower.peaking(freq, gain)
+        assert peak == pytest.approx(expected, rel=1e-3)
+        assert where == pytest.approx(50e6 * np.sqrt(1 - 1 / (2 * q * q)), rel=2e-2)
+
+
+def test_peaking_refuses_garbage():
+    with pytest.raises(ValueError):
+        follower.peaking(np.arange(5), np.ones(5))
+    with pytest.raises(ValueError):
+        follower.peaking(np.arange(20), np.full(20, np.nan))

@@ -43,19 +43,30 @@ drain through a 0.75 V level shift (a res_high_po with 3.75 µA), so that M1
 keeps its drain room with fold near the top of its range. M1's gate comes
 from a replica diode M1r stacked on fold and biased by 32 units of pref.
 M1r runs at a quarter of M1's current in a quarter of its width, so dump
-equals fold plus the two gate-source voltages' difference, within 5 mV at
-every code, band and corner (operating points at 0.50, 0.64 and 0.78 of vdd).
+follows fold to within the small difference of the two gate-source voltages.
 M1r's 32 units flow into fold, so the folding source has 32 units fewer
 (1412) and fold's current is what it was. A 4 pF MIM from M1's drain to vss
-is the follower's dominant pole. With every unit on dump, its response from
-M1's gate to dump peaks at 1.15 (typical), 1.18 (slow) and 1.12 (fast)
-times its low-frequency value, a Q of about 1.
+is the follower's dominant pole, and 0.2 pF across the shift resistor keeps
+its pole out of the loop.
+
+`make ring-follower CORNER=...` gives dump less fold at six operating points
+(codes 0, 512 and 1023, bands 0 to 7, 0.50 to 0.78 of vdd) and the peaking of
+dump against M1's gate, schematic:
+
+| corner | dump less fold (mV) | peaking, every unit on dump |
+|---|---|---|
+| typical | -3.4 to +2.2 | 1.149 (band 0), 1.159 (band 3) |
+| slow | SLOWOFF | SLOWPEAK |
+| fast | FASTOFF | FASTPEAK |
+
+A peak of 1.155 is a Q of 1.
 
 **DAC reference.** The DAC units hang on their own PMOS reference, prefd, a
 copy of the pref leg (128 NMOS units of ib_ring into a 128-unit PMOS diode),
 so what is left of their switching never reaches the gate of the folding
-source. Neither reference carries a large capacitor, so both settle with the
-rest of the bias in a few hundred nanoseconds.
+source. Neither reference carries a capacitor of its own. After power-up
+each is pulled down from vdd by its own 10 µA, which takes about 1.5 µs
+(see Settling after power-up).
 
 ## Tuning against the first cut
 
