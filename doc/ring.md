@@ -56,10 +56,10 @@ dump against M1's gate, schematic:
 | corner | dump less fold (mV) | peaking, every unit on dump |
 |---|---|---|
 | typical | -3.4 to +2.2 | 1.149 (band 0), 1.159 (band 3) |
-| slow | SLOWOFF | SLOWPEAK |
-| fast | FASTOFF | FASTPEAK |
+| slow | -4.5 to +1.8 | 1.168 (band 0), 1.181 (band 3) |
+| fast | -2.5 to +2.7 | 1.124 (band 0), 1.130 (band 3) |
 
-A peak of 1.155 is a Q of 1.
+A peak of 1.155 is a Q of 1, and 1.181 a Q of about 1.03.
 
 **DAC reference.** The DAC units hang on their own PMOS reference, prefd, a
 copy of the pref leg (128 NMOS units of ib_ring into a 128-unit PMOS diode),
@@ -254,13 +254,17 @@ than arriving units were missing (failure note "Steered DAC: units that leave
 fold linger longer than units that arrive"). The phase jumps were not run at
 slow or fast.
 
+## Planted fault
+
+`tests/faults/fine-msb-doubled.patch` gives fine6 128 units instead of 64 in
+both cells. On a patched copy the ring bench gave fine_step 11.07 % at
+typical, 10.60 % at slow and 10.75 % at fast, with every band row as on the
+clean cell, so only the fine_step row fails.
+
 ## Not run
 
 - The phase jumps at slow and fast, and any run of the ring under the kit's
   mismatch (the worst fine step under mismatch is still open).
-- The planted fault at slow and fast: it was run at typical on a patched copy
-  (fine_step 11.07 %, from code 63 in band 0), and signoff reruns it at every
-  corner.
 - The ringing settling run at slow and fast, where the held runs stand in.
 - The tripled wire loads at slow and fast.
 - The array, loop, model and noise benches with the steered cell. Its tuning
