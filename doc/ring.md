@@ -123,8 +123,9 @@ currents into frequencies through transient runs:
    cycles measured (16 for the two pairs below). Their currents and
    frequencies give the conversion, a monotone cubic in log-log.
 
-Taken on a dc sweep of all 1024 codes (typical and slow, before the fast
-corner's sweep stalled in gmin stepping at every point), the carry pairs give
+On the dc sweeps of all 1024 codes that an earlier version of this bench ran
+at typical and slow (the fast corner's sweep needed gmin stepping at every
+point and was given up), the carry pairs give
 every step of the sweep to within 2.5 % of that step, and its largest relative
 step to within 0.01 %.
 
@@ -150,7 +151,7 @@ schematic (the cell is not drawn yet), 100 steps a ring cycle:
 |---|---|---|---|
 | typical | 267.1 to 367.4 | 360.6 to 460.5 | 640.1 to 781.7 |
 | slow | 248.1 to 348.5 | 348.0 to 432.2 | 562.7 to 649.7 |
-| fast | 313.5 to 437.4 | 424.5 to 559.5 | 795.4 to 991.4 |
+| fast | 313.5 to 437.4 | 424.5 to 559.6 | 795.4 to 991.4 |
 
 The band overlap misses its 10 % at typical and slow, between bands 0 and 1,
 with the band bank of the first cut (failure note "Bands 0 and 1 barely
@@ -166,8 +167,7 @@ The CPU figures were measured with six or seven ngspice processes at once on
 the machine's eight cores (three of the bench's, the rest other work). One
 of the bench's transient decks took 25.7 s of CPU alone and 42 to 73 s beside
 other runs, so the figures are high by a factor that depends on the load. The
-bench is not shown to stay within 5 CPU minutes a corner. The twelve
-transients take about three quarters of its CPU.
+bench is not shown to stay within 5 CPU minutes a corner.
 
 ## Crossings and tripled wire loads
 
@@ -213,7 +213,7 @@ These are `make ring-settling-held CORNER=...` runs, with stage 1 held low so
 that no ring cycle needs resolving, on the schematic. The ring frequency
 follows its masters within about 15 cycles. Most of the time goes to bias_gen,
 whose ib_ring reaches its level only about 2.5 µs into the run, and to the
-PMOS reference gates, which 10 µA must then pull down through some 1700
+PMOS reference gates, which ib_ring's 10 µA must then pull down across some 1700
 units. The first cut's pref carried the DAC's 1024 units as well, so it took
 longer. Both figures sit well inside the 11.2 µs that the sequencer waits, but
 not within 3 µs.
