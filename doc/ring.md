@@ -43,40 +43,51 @@ drain through a 0.75 V level shift (a res_high_po with 3.75 µA), so that M1
 keeps its drain room with fold near the top of its range. M1's gate comes
 from a replica diode M1r stacked on fold and biased by 32 units of pref.
 M1r runs at a quarter of M1's current in a quarter of its width, so dump
-equals fold plus the two gate-source voltages' difference, within 5 mV at
-every code, band and corner (operating points at 0.50, 0.64 and 0.78 of vdd).
+follows fold to within the small difference of the two gate-source voltages.
 M1r's 32 units flow into fold, so the folding source has 32 units fewer
 (1412) and fold's current is what it was. A 4 pF MIM from M1's drain to vss
-is the follower's dominant pole. With every unit on dump, its response from
-M1's gate to dump peaks at 1.15 (typical), 1.18 (slow) and 1.12 (fast)
-times its low-frequency value, a Q of about 1.
+is the follower's dominant pole, and 0.2 pF across the shift resistor keeps
+its pole out of the loop.
+
+`make ring-follower CORNER=...` gives dump less fold at six operating points
+(codes 0, 512 and 1023, bands 0 to 7, 0.50 to 0.78 of vdd) and the peaking of
+dump against M1's gate, schematic:
+
+| corner | dump less fold (mV) | peaking, every unit on dump |
+|---|---|---|
+| typical | -3.4 to +2.2 | 1.149 (band 0), 1.159 (band 3) |
+| slow | -4.5 to +1.8 | 1.168 (band 0), 1.181 (band 3) |
+| fast | -2.5 to +2.7 | 1.124 (band 0), 1.130 (band 3) |
+
+A peak of 1.155 is a Q of 1, and 1.181 a Q of about 1.03.
 
 **DAC reference.** The DAC units hang on their own PMOS reference, prefd, a
 copy of the pref leg (128 NMOS units of ib_ring into a 128-unit PMOS diode),
 so what is left of their switching never reaches the gate of the folding
-source. Neither reference carries a large capacitor, so both settle with the
-rest of the bias in a few hundred nanoseconds.
+source. Neither reference carries a capacitor of its own. After power-up
+each is pulled down from vdd by its own 10 µA, which takes about 1.5 µs
+(see Settling after power-up).
 
 ## Tuning against the first cut
 
 The steering leaves the ring's tuning where the loop, model and trim table
 were closed on it. Frequency at mid-code and the middle tap (0.64 of vdd),
-typical, 100 steps a ring cycle, last 16 cycles, schematic:
+typical, 100 steps a ring cycle, last 16 cycles, schematic, from `make
+ring-tuning` (the same bench decks, with ring_inner from the commit before
+the steered DAC for the first cut):
 
 | band | first cut (MHz) | steered (MHz) | change |
 |---|---|---|---|
-| 0 | 322.92 | 322.85 | -0.020 % |
-| 1 | 415.31 | 415.22 | -0.022 % |
-| 2 | 483.54 | 483.44 | -0.019 % |
-| 3 | 541.00 | 540.89 | -0.021 % |
-| 4 | 591.61 | 591.50 | -0.018 % |
+| 0 | 322.91 | 322.81 | -0.028 % |
+| 1 | 415.29 | 415.22 | -0.018 % |
+| 2 | 483.53 | 483.43 | -0.022 % |
+| 3 | 541.01 | 540.90 | -0.019 % |
+| 4 | 591.64 | 591.52 | -0.020 % |
 | 5 | 636.98 | 636.85 | -0.021 % |
-| 6 | 678.20 | 678.07 | -0.019 % |
-| 7 | 716.07 | 715.95 | -0.017 % |
+| 6 | 678.18 | 678.06 | -0.018 % |
+| 7 | 716.07 | 715.94 | -0.018 % |
 
 The ring current at these points is 0.03 % lower than the first cut's.
-
-RESULTS
 
 ## Ring bench
 
@@ -112,8 +123,9 @@ currents into frequencies through transient runs:
    cycles measured (16 for the two pairs below). Their currents and
    frequencies give the conversion, a monotone cubic in log-log.
 
-Taken on a dc sweep of all 1024 codes (typical and slow, before the fast
-corner's sweep stalled in gmin stepping at every point), the carry pairs give
+On the dc sweeps of all 1024 codes that an earlier version of this bench ran
+at typical and slow (the fast corner's sweep needed gmin stepping at every
+point and was given up), the carry pairs give
 every step of the sweep to within 2.5 % of that step, and its largest relative
 step to within 0.01 %.
 
@@ -123,6 +135,96 @@ conversion: 0 to 1 in band 0 (the largest step) and 511 to 512 in band 3 (a
 segment against 127 binary units). The conversion must reproduce each pair's
 transient step to within 10 % of the step, or the bench fails. The fine-step
 figure is the largest of the converted steps and the two transient steps.
+
+## Results
+
+Ring bench under `signoff sim signoff/sdo_clock.toml ring --corner ...`,
+schematic (the cell is not drawn yet), 100 steps a ring cycle:
+
+| corner | band_low (MHz) | band_high (MHz) | band_overlap (%) | fine_step (%) | ngspice CPU (s) |
+|---|---|---|---|---|---|
+| typical (tt, 1.8 V, 27 °C) | 267.13 | 781.69 | 6.83, bands 0 and 1 | 0.1929 | 401 |
+| slow (ss, 1.71 V, 125 °C) | 248.07 | 649.72 | 0.69, bands 0 and 1 | 0.1766 | 540 |
+| fast (ff, 1.89 V, -40 °C) | 313.49 | 991.44 | 10.41, bands 0 and 1 | 0.1971 | 530 |
+
+| corner | band 0 over the inner window (MHz) | band 1 (MHz) | band 7 (MHz) |
+|---|---|---|---|
+| typical | 267.1 to 367.4 | 360.6 to 460.5 | 640.1 to 781.7 |
+| slow | 248.1 to 348.5 | 348.0 to 432.2 | 562.7 to 649.7 |
+| fast | 313.5 to 437.4 | 424.5 to 559.6 | 795.4 to 991.4 |
+
+The band overlap misses its 10 % at typical and slow, between bands 0 and 1,
+with the band bank of the first cut (failure note "Bands 0 and 1 barely
+overlap over the inner window"). The largest fine step is always the change
+from code 0 to 1 in band 0 at the middle tap, where the ring current is
+lowest. At typical and fast its figure is that pair's own transient step,
+because the conversion reads it 2.6 % and 6.9 % low there. The two confirming
+pairs agree with the conversion to within 2.6 and 1.7 % of their steps at
+typical, 1.1 and 1.2 % at slow, and 6.9 and 9.9 % at fast, against the bench's
+10 %.
+
+The CPU figures were measured with six or seven ngspice processes at once on
+the machine's eight cores (three of the bench's, the rest other work). One
+of the bench's transient decks took 25.7 s of CPU alone and 42 to 73 s beside
+other runs, so the figures are high by a factor that depends on the load. The
+bench is not shown to stay within 5 CPU minutes a corner.
+
+## Crossings and tripled wire loads
+
+Run once each outside CI, schematic, 100 steps a ring cycle.
+
+At ss, 1.71 V and -40 °C (`signoff sim signoff/sdo_clock.toml ring --corner
+slow --at temp=-40`), band 7 at tap_hi reaches 477.1 MHz and band 0 at
+tap_lo starts at 122.5 MHz. That confirms the earlier 50-step finding of 499
+MHz for the top band, below 620 (failure note "Ring too slow and its DAC
+compressed at ss, 1.71 V and -40 °C"). The bench printed no row figures
+there, because the fine step cannot be measured on the compressed DAC and the
+conversion missed the code change 0 to 1 by 63 % of its step.
+
+At ff, 1.71 V and 125 °C (`signoff sim signoff/sdo_clock.toml ring --corner
+fast --at vdd=1.71 --at temp=125`), band 7 at tap_hi reaches 1004.5 MHz and
+band 0 at tap_lo runs at 360.7 MHz. The bench stopped at its lowest state,
+band 0 at code 0 and 0.60 of vdd, whose output never fell below vdd/2
+(failure note "Ring output stops short of ground at its lowest currents when
+hot"). From the rising edges of the transients that did run, band 0 ends at
+522.2 MHz at tap_hi and band 1 starts at 524.4 MHz at tap_lo, so bands 0 and 1
+do not overlap there.
+
+With every capacitor inside the ring cell tripled (`make ring-loads3`,
+typical), the ring runs at 0.64 of its frequency: band_low 118.17 MHz,
+band_high 499.76 MHz, band_overlap 7.83 % (bands 0 and 1), fine_step
+0.1872 %. band_high then misses its 620 MHz, so the cell has no margin for
+wire loads three times the estimates. Both confirming pairs agree with the
+conversion to within 1.5 % of their steps there.
+
+## Settling after power-up
+
+The supply ramps from 0 to vdd in 1 µs with every pin following it (codes
+and vc as shares of vdd, band 0, mid-code, middle tap), and the time is taken
+from the start of the ramp.
+
+| corner | master current within 0.1 %, steered (µs) | first cut (µs) |
+|---|---|---|
+| typical | 4.85 | 6.40 |
+| slow | 5.31 | 7.11 |
+| fast | 4.31 | not run |
+
+These are `make ring-settling-held CORNER=...` runs, with stage 1 held low so
+that no ring cycle needs resolving, on the schematic. The ring frequency
+follows its masters within about 15 cycles. Most of the time goes to bias_gen,
+whose ib_ring reaches its level only about 2.5 µs into the run, and to the
+PMOS reference gates, which ib_ring's 10 µA must then pull down across some 1700
+units. The first cut's pref carried the DAC's 1024 units as well, so it took
+longer. Both figures sit well inside the 11.2 µs that the sequencer waits, but
+not within 3 µs.
+
+One full run of the ringing cell at typical (`make ring-settling`, 7 µs, a
+4 fC kick into stage 1 at the end of the ramp) gave the ring frequency within
+0.1 % of its final 322.8 MHz at 4.60 µs. Without the kick a noiseless ring
+sits on its balanced point until about 4 µs. In that run 23 cycles around
+4.4 µs, where the ring overshoots its final frequency by 7 %, had 97 to 99
+steps instead of 100; the time step now has room for that overshoot, and the
+run has not been repeated.
 
 ## Code changes (review case T3)
 
@@ -137,4 +239,35 @@ change is the extra advance beyond the new steady frequency.
 `fine_jumps(corner, workdir, changes=((63, 64), (127, 128), (511, 512)))`,
 a dict keyed "63-64" with the advance in seconds under `advance_s`.
 
-JUMPS
+| code change | steady step | extra advance, steered (ps) | first steering gates (ps) |
+|---|---|---|---|
+| 63 to 64 | 0.090 % | -3.9 | 55.6 |
+| 127 to 128 | 0.078 % | 1.8 | 78.9 |
+| 511 to 512 | 0.045 % | 5.3 | 47.6 |
+
+Typical, schematic, `benches/ring/jumps.py --corner typical` as `make
+ring-jumps` runs it (303 s of ngspice CPU). The line through the lead misses
+its points by 0.3 ps rms or less. The unsteered cell advanced by 1.59 ns at
+63 to 64 (review case T3, array at band 4). The middle column came from the
+steering gates first taken over, whose leaving units lingered on fold longer
+than arriving units were missing (failure note "Steered DAC: units that leave
+fold linger longer than units that arrive"). The phase jumps were not run at
+slow or fast.
+
+## Planted fault
+
+`tests/faults/fine-msb-doubled.patch` gives fine6 128 units instead of 64 in
+both cells. On a patched copy the ring bench gave fine_step 11.07 % at
+typical, 10.60 % at slow and 10.75 % at fast, with every band row as on the
+clean cell, so only the fine_step row fails.
+
+## Not run
+
+- The phase jumps at slow and fast, and any run of the ring under the kit's
+  mismatch (the worst fine step under mismatch is still open).
+- The ringing settling run at slow and fast, where the held runs stand in.
+- The tripled wire loads at slow and fast.
+- The array, loop, model and noise benches with the steered cell. Its tuning
+  is within 0.03 % of the first cut's at typical, but its noise has not been
+  estimated.
+- Any extracted figure: the cell is not drawn.
