@@ -1,23 +1,16 @@
 * ring_inner: starved five-stage ring cell, last stage strapped
 
-* one DAC unit's steering pair and its make-before-break gates
+* one DAC unit's steering pair
 .subckt ring_inner_steer code drain fold dump vdd vss wsw=0.42
-* Each gate line rises through a strong device and falls through a long weak
-* one, so on every code edge the switch that turns on conducts before the
-* other lets go, and the unit drain is never left open. Both lines fall
-* through one weak stage, so a unit that leaves fold lingers as long as one
-* that arrives, and their overlaps cancel.
-XAp c1 code vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XAn c1 code vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XBp gfold c1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XBn gfold c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XCp gdump code vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XCn gdump code vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSf fold gfold drain vss sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 ad={wsw*0.29} as={wsw*0.29} pd={2*(wsw+0.29)} ps={2*(wsw+0.29)}
+* The fold switch takes the code pin itself and the dump switch its inverse,
+* so the two change within one small inverter's delay. A unit drain left open
+* or shared for that long moves by about a millivolt, because a unit carries
+* only 78 nA, so no make-before-break shaping is needed.
+XIp gdump code vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIn gdump code vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSf fold code drain vss sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 ad={wsw*0.29} as={wsw*0.29} pd={2*(wsw+0.29)} ps={2*(wsw+0.29)}
 XSd dump gdump drain vss sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 ad={wsw*0.29} as={wsw*0.29} pd={2*(wsw+0.29)} ps={2*(wsw+0.29)}
-Cw1 gfold vss 1f
-Cw2 gdump vss 1f
-Cw3 c1 vss 0.5f
+Cw1 gdump vss 1f
 .ends ring_inner_steer
 
 .subckt ring_inner vc_ring vmid ib_ring band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5 fine6

@@ -23,16 +23,19 @@ and the dump node is held at fold's voltage. No unit drain swings by more
 than the few millivolts between the two nodes, whatever the code does. The
 sizes of every unit and switch are those of the first cut.
 
-**Steering gates.** Each unit has its own pair of gate lines, made in the
-cell from its code pin (subcircuit `ring_inner_steer`, renamed
-`ring_end_steer` in the end cell so both can share one netlist). Both lines
-rise through a strong device and fall through a long, weak one, so the switch
-that turns on always conducts before the other lets go (make before break).
-During that overlap a unit splits its current between fold and dump, so the
-overlap must last as long for a unit leaving fold as for one arriving, or the
-difference lands in fold as extra charge. Both lines therefore fall through
-exactly one weak stage (failure note "Steered DAC: units that leave fold
-linger longer than units that arrive").
+**Steering gates.** The fold switch of each unit takes its code pin
+directly, and the dump switch takes the pin through one small inverter
+(subcircuit `ring_inner_steer`, renamed `ring_end_steer` in the end cell so
+both can share one netlist). The two switches change within that inverter's
+delay, and a unit of 78 nA moves its own drain by about a millivolt in that
+time, so the cell needs no make-before-break shaping. A shaped version (both
+gate lines rising through a strong device and falling through one long weak
+one) gave smaller phase jumps, 5 ps against about 27 ps (see Code changes),
+but it has twice the devices: 112 against 56 for the fourteen elements, which
+the drawn cell must place, and the array's runs cost 1.45 times as much CPU
+with it (201 against 139 s for the same droop run at typical). The failure
+note "Steered DAC: units that leave fold linger longer than units that arrive"
+records how the shaped gates had to be balanced.
 
 **Dump follower.** The dump node takes anything from 0 to 1023 units (0 to
 80 µA), so it is held by a flipped voltage follower. M1 (low threshold, four
@@ -68,6 +71,14 @@ source. Neither reference carries a capacitor of its own. After power-up
 each is pulled down from vdd by its own 10 µA, which takes about 1.5 µs
 (see Settling after power-up).
 
+**Band 0 lift.** A sixth of a bank unit (one long device, w=2 l=12) is on at
+band 0 only, through a switch driven by a NOR of the band pins. The bank's
+step from band 0 to band 1 is its largest (2 to 3 units), and the ring's
+frequency rises faster than its current down there, so without the lift the
+two bands overlapped by only 6.83 % at typical and 0.69 % at slow (failure
+note "Bands 0 and 1 barely overlap over the inner window"). Bands 1 to 7 are
+unchanged.
+
 ## Tuning against the first cut
 
 The steering leaves the ring's tuning where the loop, model and trim table
@@ -87,7 +98,9 @@ the steered DAC for the first cut):
 | 6 | 678.18 | 678.06 | -0.018 % |
 | 7 | 716.07 | 715.94 | -0.018 % |
 
-The ring current at these points is 0.03 % lower than the first cut's.
+The ring current at these points is 0.03 % lower than the first cut's. These
+runs were made before the band 0 lift, which raises band 0 by about 8 % and
+leaves the other bands as they are.
 
 ## Ring bench
 
@@ -143,19 +156,25 @@ schematic (the cell is not drawn yet), 100 steps a ring cycle:
 
 | corner | band_low (MHz) | band_high (MHz) | band_overlap (%) | fine_step (%) | ngspice CPU (s) |
 |---|---|---|---|---|---|
-| typical (tt, 1.8 V, 27 °C) | 267.13 | 781.69 | 6.83, bands 0 and 1 | 0.1929 | 401 |
-| slow (ss, 1.71 V, 125 °C) | 248.07 | 649.72 | 0.69, bands 0 and 1 | 0.1766 | 540 |
-| fast (ff, 1.89 V, -40 °C) | 313.49 | 991.44 | 10.41, bands 0 and 1 | 0.1971 | 530 |
+| typical (tt, 1.8 V, 27 °C) | 289.04 | 781.69 | 27.81, bands 0 and 1 | 0.1906 | 258 |
+| slow (ss, 1.71 V, 125 °C) | 269.64 | 649.72 | 24.90, bands 0 and 1 | 0.1809 | 323 |
+| fast (ff, 1.89 V, -40 °C) | 340.20 | 991.44 | 32.51, bands 0 and 1 | 0.1786 | 316 |
 
-| corner | band 0 over the inner window (MHz) | band 1 (MHz) | band 7 (MHz) |
-|---|---|---|---|
-| typical | 267.1 to 367.4 | 360.6 to 460.5 | 640.1 to 781.7 |
-| slow | 248.1 to 348.5 | 348.0 to 432.2 | 562.7 to 649.7 |
-| fast | 313.5 to 437.4 | 424.5 to 559.6 | 795.4 to 991.4 |
+These are the final cell's figures, with the simple steering gates and the
+band 0 lift. The CPU is the user time of the whole `signoff sim` call with
+the three corners run side by side beside other work. Band 0 and band 1 over
+the inner window, from transients of the final cell at mid-code:
 
-The band overlap misses its 10 % at typical and slow, between bands 0 and 1,
-with the band bank of the first cut (failure note "Bands 0 and 1 barely
-overlap over the inner window"). The largest fine step is always the change
+| corner | band 0 (MHz) | band 1 (MHz) |
+|---|---|---|
+| typical | 289.0 to 388.1 | 360.6 to 460.8 |
+| slow | 269.6 to 368.9 | 347.9 to 433.5 |
+| fast | 340.2 to 465.1 | 424.5 to 559.9 |
+
+Before the lift, with the shaped steering gates, the bench gave band_low
+267.13, 248.07 and 313.49 MHz and band_overlap 6.83, 0.69 and 10.41 % at
+typical, slow and fast (bands 0 and 1), band_high and the band 7 span as
+now, and fine_step 0.1929, 0.1766 and 0.1971 %. The largest fine step is always the change
 from code 0 to 1 in band 0 at the middle tap, where the ring current is
 lowest. At typical and fast its figure is that pair's own transient step,
 because the conversion reads it 2.6 % and 6.9 % low there. The two confirming
@@ -171,7 +190,8 @@ bench is not shown to stay within 5 CPU minutes a corner.
 
 ## Crossings and tripled wire loads
 
-Run once each outside CI, schematic, 100 steps a ring cycle.
+Run once each outside CI, schematic, 100 steps a ring cycle, on the cell with
+the shaped steering gates and before the band 0 lift.
 
 At ss, 1.71 V and -40 °C (`signoff sim signoff/sdo_clock.toml ring --corner
 slow --at temp=-40`), band 7 at tap_hi reaches 477.1 MHz and band 0 at
@@ -198,6 +218,9 @@ wire loads three times the estimates. Both confirming pairs agree with the
 conversion to within 1.5 % of their steps there.
 
 ## Settling after power-up
+
+These runs were made on the cell with the shaped steering gates and before
+the band 0 lift.
 
 The supply ramps from 0 to vdd in 1 µs with every pin following it (codes
 and vc as shares of vdd, band 0, mid-code, middle tap), and the time is taken
@@ -239,16 +262,20 @@ change is the extra advance beyond the new steady frequency.
 `fine_jumps(corner, workdir, changes=((63, 64), (127, 128), (511, 512)))`,
 a dict keyed "63-64" with the advance in seconds under `advance_s`.
 
-| code change | steady step | extra advance, steered (ps) | first steering gates (ps) |
-|---|---|---|---|
-| 63 to 64 | 0.090 % | -3.9 | 55.6 |
-| 127 to 128 | 0.078 % | 1.8 | 78.9 |
-| 511 to 512 | 0.045 % | 5.3 | 47.6 |
+| code change | steady step | extra advance, final cell (ps) | shaped gates, balanced (ps) | shaped gates, first (ps) |
+|---|---|---|---|---|
+| 63 to 64 | 0.091 % | -26.4 | -3.9 | 55.6 |
+| 127 to 128 | 0.078 % | -27.7 | 1.8 | 78.9 |
+| 511 to 512 | 0.041 % | -15.3 | 5.3 | 47.6 |
 
 Typical, schematic, `benches/ring/jumps.py --corner typical` as `make
-ring-jumps` runs it (303 s of ngspice CPU). The line through the lead misses
+ring-jumps` runs it (250 s of ngspice CPU for the final cell). The final
+cell's jumps are retards of 15 to 28 ps, most likely the charge of the fold
+switches, whose gates now follow the code pins' own edges (the leaving
+switches are twice as wide in all as the arriving ones in each of these
+changes); this cause was not isolated by a run. The line through the lead misses
 its points by 0.3 ps rms or less. The unsteered cell advanced by 1.59 ns at
-63 to 64 (review case T3, array at band 4). The middle column came from the
+63 to 64 (review case T3, array at band 4). The last column came from the
 steering gates first taken over, whose leaving units lingered on fold longer
 than arriving units were missing (failure note "Steered DAC: units that leave
 fold linger longer than units that arrive"). The phase jumps were not run at
@@ -257,16 +284,18 @@ slow or fast.
 ## Planted fault
 
 `tests/faults/fine-msb-doubled.patch` gives fine6 128 units instead of 64 in
-both cells. On a patched copy the ring bench gave fine_step 11.07 % at
-typical, 10.60 % at slow and 10.75 % at fast, with every band row as on the
-clean cell, so only the fine_step row fails.
+both cells. On a patched copy of the cell with the shaped gates and before
+the band 0 lift, the ring bench gave fine_step 11.07 % at typical, 10.60 % at
+slow and 10.75 % at fast, with every band row as on the clean cell, so only
+the fine_step row failed. On the final cell the fault runs in CI.
 
 ## Not run
 
 - The phase jumps at slow and fast, and any run of the ring under the kit's
   mismatch (the worst fine step under mismatch is still open).
 - The ringing settling run at slow and fast, where the held runs stand in.
-- The tripled wire loads at slow and fast.
+- The tripled wire loads at slow and fast, and the crossings, settling and
+  tripled loads again on the final cell.
 - The array, loop, model and noise benches with the steered cell. Its tuning
   is within 0.03 % of the first cut's at typical, but its noise has not been
   estimated.

@@ -15,7 +15,8 @@ faster than linearly with its current down there (a local exponent of about
 factor of 1.38 (typical) and 1.40 (slow), so the two bands just meet. The steered DAC leaves this unchanged: the first
 cut's bands are within 0.03 % of these.
 
-Not fixed here, because the band bank and the fine range were left as the
-loop, model and trim table were closed on them. A fix is a bank whose
-bottom step is smaller (for example 2.5 units for band 0, by a half-size
-always-on unit), with the model's band table rerun.
+Fix: a sixth of a bank unit (w=2 l=12) is switched on at band 0 only, through
+a NOR of the band pins, so band 0 sits about 8 % higher and bands 1 to 7 are
+unchanged. The ring bench now gives 27.81, 24.90 and 32.51 % between bands 0
+and 1 at typical, slow and fast, and band_low 289.04, 269.64 and 340.20 MHz
+against at most 380 (`signoff sim signoff/sdo_clock.toml ring`, schematic).

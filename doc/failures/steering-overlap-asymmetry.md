@@ -18,3 +18,7 @@ units leaving fold kept part of their current there for longer than the 64 or
 Fix: the first inverter of each steering cell is strong both ways, so both
 gate lines fall through exactly one weak stage. The same runs now give -3.9,
 1.8 and 5.3 ps.
+
+The shaped gates were later replaced by the plainest pair, the code pin on the
+fold switch and one inverter on the dump switch, for half the devices. Those
+jumps are -26.4, -27.7 and -15.3 ps (ring document, Code changes).
