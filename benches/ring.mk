@@ -1,0 +1,39 @@
+# Ring bench at one corner, its phase jumps, supply-ramp settling and tripled wire loads
+
+ROOT ?= .
+PYTHON ?= python3
+RING_WORK ?= $(ROOT)/build/ring
+
+.PHONY: ring ring-jumps ring-settling ring-settling-held ring-loads3 ring-test ring-tuning ring-follower
+
+ring:
+	$(PYTHON) $(ROOT)/benches/ring/run.py --corner $(CORNER) --workdir $(RING_WORK)/$(CORNER)
+
+ring-jumps:
+	$(PYTHON) $(ROOT)/benches/ring/jumps.py --corner $(CORNER) --workdir $(RING_WORK)/jumps_$(CORNER)
+
+ring-settling:
+	$(PYTHON) $(ROOT)/benches/ring/settling.py --corner $(CORNER) --workdir $(RING_WORK)/settling_$(CORNER)
+
+# the ring cell's own wire loads tripled, as a margin for extraction
+ring-loads3:
+	$(PYTHON) $(ROOT)/benches/ring/run.py --corner typical --load-factor 3 --workdir $(RING_WORK)/typical_loads3
+
+ring-test:
+	$(PYTHON) -m pytest -q $(ROOT)/tests/test_ring_measure.py $(ROOT)/tests/test_ring_bench.py
+
+# mid-code tuning of this cell and of the cell before the steered DAC (REVISION)
+REVISION ?= 3f9b107
+ring-tuning:
+	$(PYTHON) $(ROOT)/benches/ring/tuning.py --corner $(CORNER) --workdir $(RING_WORK)/tuning_here_$(CORNER)
+	$(PYTHON) $(ROOT)/benches/ring/tuning.py --corner $(CORNER) --revision $(REVISION) \
+		--workdir $(RING_WORK)/tuning_$(REVISION)_$(CORNER)
+
+# the master current after the supply ramp with the ring held, this cell and REVISION's
+ring-settling-held:
+	$(PYTHON) $(ROOT)/benches/ring/settling.py --corner $(CORNER) --held
+	$(PYTHON) $(ROOT)/benches/ring/settling.py --corner $(CORNER) --held --revision $(REVISION)
+
+# dump follower: offset from fold and peaking
+ring-follower:
+	$(PYTHON) $(ROOT)/benches/ring/follower.py --corner $(CORNER) --workdir $(RING_WORK)/follower_$(CORNER)

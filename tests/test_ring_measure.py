@@ -1,0 +1,279 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "benches" / "ring"))
+import ringmeasure  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def square(f, stop, step=1e-12, start_period=None, settle=0.0):
+    t = np.arange(0, stop, step)
+    if start_period is None:
+        phase = f * t
+    else:
+        # period that relaxes from start_period to 1/f with a 5 ns time constant
+        freq = f + (1 / start_period - f) * np.exp(-t / 5e-9)
+        phase = np.cumsum(freq) * step
+    return t, np.where(np.sin(2 * np.pi * phase + 0.3) > 0, 1.8, 0.0)
+
+
+# settled frequency
+
+def test_settled_frequency_of_a_clean_clock():
+    t, v = square(600e6, 40e-9)
+    assert ringmeasure.settled_frequency(t, v, 0.9, 16) == pytest.approx(600e6, rel=1e-4)
+
+
+def test_settled_frequency_tells_half_from_double():
+    t, v = square(300e6, 80e-9)
+    assert ringmeasure.settled_frequency(t, v, 0.9, 16) == pytest.approx(300e6, rel=1e-4)
+
+
+def test_settled_frequency_refuses_a_drifting_clock():
+    t, v = square(600e6, 40e-9, start_period=1 / 900e6)
+    with pytest.raises(ValueError, match="still moving"):
+        ringmeasure.settled_frequency(t, v, 0.9, 16)
+
+
+def test_settled_frequency_needs_enough_edges():
+    t, v = square(600e6, 10e-9)
+    with pytest.raises(ValueError, match="rising edges"):
+        ringmeasure.settled_frequency(t, v, 0.9, 16)
+
+
+# band figures
+
+SPANS = [(300, 400), (380, 500), (470, 600)]
+
+
+def test_band_figures_of_known_spans():
+    low, high, overlap, at = ringmeasure.band_figures(SPANS)
+    assert (low, high) == (300, 600)
+    # overlaps 20 of 100 and 30 of 120
+    assert overlap == pytest.approx(20.0)
+    assert at == 0
+
+
+def test_band_figures_pick_the_smaller_overlap_in_either_place():
+    spans = [(300, 400), (370, 500), (490, 600)]
+    _, _, overlap, at = ringmeasure.band_figures(spans)
+    assert overlap == pytest.approx(10 / 110 * 100)
+    assert at == 1
+
+
+def test_band_gap_is_a_negative_overlap():
+    _, _, overlap, _ = ringmeasure.band_figures([(300, 400), (410, 510)])
+    assert overlap == pytest.approx(-10.0)
+
+
+def test_band_figures_refuse_bands_out_of_order():
+    with pytest.raises(ValueError):
+        ringmeasure.band_figures([(380, 500), (300, 400)])
+
+
+def test_band_figures_refuse_a_falling_band_and_garbage():
+    with pytest.raises(ValueError):
+        ringmeasure.band_figures([(400, 300), (500, 600)])
+    with pytest.raises(ValueError):
+        ringmeasure.band_figures([(300, np.nan), (380, 500)])
+    with pytest.raises(ValueError):
+        ringmeasure.band_figures([300, 400])
+
+
+# conversion from current to frequency
+
+def test_conversion_follows_a_power_law():
+    currents = np.geomspace(10e-6, 200e-6, 7)
+    conversion = ringmeasure.Conversion(currents, 1e9 * (currents / 100e-6) ** 0.8)
+    assert conversion(50e-6) == pytest.approx(1e9 * 0.5 ** 0.8, rel=1e-3)
+    assert conversion.exponent(50e-6) == pytest.approx(0.8, rel=1e-2)
+
+
+def test_conversion_merges_a_pair_of_close_points():
+    currents = np.array([10e-6, 10.02e-6, 20e-6, 40e-6, 80e-6, 160e-6])
+    conversion = ringmeasure.Conversion(currents, 1e9 * currents / 100e-6)
+    assert conversion.x.size == 5
+
+
+def test_conversion_refuses_to_extrapolate():
+    currents = np.geomspace(10e-6, 200e-6, 6)
+    conversion = ringmeasure.Conversion(currents, 1e9 * currents / 100e-6)
+    with pytest.raises(ValueError, match="outside"):
+        conversion(5e-6)
+
+
+def test_conversion_refuses_few_points_and_a_falling_curve():
+    with pytest.raises(ValueError, match="distinct"):
+        ringmeasure.Conversion([10e-6, 20e-6, 40e-6], [1e8, 2e8, 4e8])
+    currents = np.geomspace(10e-6, 200e-6, 6)
+    with pytest.raises(ValueError, match="rise"):
+        ringmeasure.Conversion(currents, 1e9 * (100e-6 / currents))
+
+
+# fine steps from carry pairs
+
+def ideal_dac(weights=None, unit=78e-9, base=40e-6, bend=0.02):
+    """Ring current at every code of a DAC with the given element weights, through a gentle bend."""
+    weights = weights or {**{f"fine{k}": 1 << k for k in range(7)}, **{f"seg{k}": 128 for k in range(1, 8)}}
+    codes = np.arange(1024)
+    units = np.zeros(1024)
+    for k in range(7):
+        units += ((codes % 128) >> k & 1) * weights[f"fine{k}"]
+    for k in range(1, 8):
+        units += (codes // 128 >= k) * weights[f"seg{k}"]
+    dac = base + unit * units
+    return dac * (1 + bend * dac / 120e-6)
+
+
+COARSE = [0, 128, 256, 512, 768, 896]
+
+
+def test_carry_codes_of_binary_changes_and_segments():
+    assert ringmeasure.carry_code(0) == 0
+    assert ringmeasure.carry_code(5) == 1
+    assert ringmeasure.carry_code(63) == 63
+    assert ringmeasure.carry_code(130) == 0
+    assert ringmeasure.carry_code(127) == 127
+    assert ringmeasure.carry_code(511) == 511
+    assert len(ringmeasure.carry_codes()) == 27
+
+
+def test_code_steps_reproduce_every_step_of_a_bent_dac():
+    currents = ideal_dac()
+    pairs = {code: currents[code] for code in ringmeasure.carry_codes()}
+    smooth, steps = ringmeasure.code_steps(pairs, COARSE, currents[COARSE])
+    assert steps == pytest.approx(np.diff(currents), rel=2e-3)
+    assert smooth == pytest.approx(currents, rel=1e-3)
+
+
+def test_code_steps_keep_a_doubled_bit_and_its_sign():
+    weights = {**{f"fine{k}": 1 << k for k in range(7)}, **{f"seg{k}": 128 for k in range(1, 8)}}
+    weights["fine6"] = 128
+    currents = ideal_dac(weights)
+    pairs = {code: currents[code] for code in ringmeasure.carry_codes()}
+    _, steps = ringmeasure.code_steps(pairs, COARSE, currents[COARSE])
+    # 127 to 128 now takes 191 units off and puts 128 on
+    assert steps[127] == pytest.approx(currents[128] - currents[127], rel=2e-3)
+    assert steps[127] < 0
+    assert steps[63] == pytest.approx(65 * steps[0], rel=5e-2)
+
+
+def test_code_steps_refuse_a_missing_pair_and_garbage():
+    currents = ideal_dac()
+    pairs = {code: currents[code] for code in ringmeasure.carry_codes()}
+    del pairs[64]
+    with pytest.raises(ValueError, match="no current"):
+        ringmeasure.code_steps(pairs, COARSE, currents[COARSE])
+    pairs = {code: currents[code] for code in ringmeasure.carry_codes()}
+    bad = currents[COARSE].copy()
+    bad[2] = np.nan
+    with pytest.raises(ValueError):
+        ringmeasure.code_steps(pairs, COARSE, bad)
+
+
+def test_band_steps_carry_the_reference_into_each_band():
+    reference = ideal_dac()
+    steps = np.diff(reference)
+    maps = [(4e-6, 0.3), (2e-6, 0.6), (0.0, 1.0)]
+    coarse = np.array([offset + gain * reference[COARSE] for offset, gain in maps])
+    smooth, band = ringmeasure.band_steps(reference, steps, coarse, COARSE, reference_band=2)
+    assert smooth[1] == pytest.approx(2e-6 + 0.6 * reference, rel=1e-9)
+    assert band[0] == pytest.approx(0.3 * steps, rel=1e-9)
+
+
+def test_band_steps_refuse_a_point_off_the_curve():
+    reference = ideal_dac()
+    coarse = np.array([0.5 * reference[COARSE], reference[COARSE]])
+    coarse[0, 3] *= 1.003
+    with pytest.raises(ValueError, match="smooth"):
+        ringmeasure.band_steps(reference, np.diff(reference), coarse, COARSE, reference_band=1)
+
+
+def test_worst_converted_step_by_size_in_either_order():
+    currents = np.linspace(20e-6, 40e-6, 50)
+    steps = np.full(49, 1e-9)
+    steps[10], steps[30] = 40e-9, -60e-9
+    step, code = ringmeasure.worst_converted_step(Proportional(1.0), currents, steps)
+    assert code == 30
+    assert step == pytest.approx(100 * 60e-9 / currents[30], rel=1e-6)
+    steps[10], steps[30] = -60e-9, 40e-9
+    assert ringmeasure.worst_converted_step(Proportional(1.0), currents, steps)[1] == 10
+    # a square-root ring halves every step
+    assert ringmeasure.worst_converted_step(Proportional(0.5), currents, steps)[0] == pytest.approx(
+        50 * 60e-9 / currents[10], rel=1e-3)
+
+
+class Proportional:
+    def __init__(self, exponent):
+        self.exponent = exponent
+
+    def __call__(self, current):
+        return 1e9 * (np.asarray(current) / 100e-6) ** self.exponent
+
+
+# files
+
+def test_read_printed_value_and_its_failures(tmp_path):
+    good = tmp_path / "p.txt"
+    good.write_text("i(vhold) = 2.345000e-05\n")
+    assert ringmeasure.read_printed_value(good, "i(vhold)") == pytest.approx(2.345e-5)
+    bad = tmp_path / "q.txt"
+    bad.write_text("i(vhold) = nan-ish\n")
+    with pytest.raises(ValueError):
+        ringmeasure.read_printed_value(bad, "i(vhold)")
+    with pytest.raises(ValueError):
+        ringmeasure.read_printed_value(good, "v(out)")
+
+
+# phase advance after a code change
+
+def edge_train(f0, t_change, step, advance, stop=200e-9):
+    """Rising edges of a clock that steps by `step` at t_change and jumps ahead by `advance`."""
+    period0, period1 = 1 / f0, 1 / (f0 * (1 + step))
+    edges, t = [], 0.3e-9
+    while t < stop:
+        edges.append(t)
+        t += period0 if t < t_change else period1
+    edges = np.array(edges)
+    edges[edges > t_change] -= advance
+    return edges
+
+
+def test_phase_advance_of_a_known_jump_and_step():
+    base = edge_train(600e6, 40e-9, 0.0, 0.0)
+    changed = edge_train(600e6, 40e-9, 8e-4, 25e-12)
+    result = ringmeasure.phase_advance(base, changed, 40e-9)
+    assert result["step"] == pytest.approx(8e-4, rel=1e-3)
+    assert result["advance_s"] == pytest.approx(25e-12, abs=1.5e-12)
+
+
+def test_phase_advance_keeps_its_sign():
+    base = edge_train(600e6, 40e-9, 0.0, 0.0)
+    late = edge_train(600e6, 40e-9, -4e-4, -60e-12)
+    result = ringmeasure.phase_advance(base, late, 40e-9)
+    assert result["advance_s"] == pytest.approx(-60e-12, abs=1.5e-12)
+    assert result["step"] == pytest.approx(-4e-4, rel=1e-3)
+
+
+def test_phase_advance_of_a_clean_step_is_zero():
+    base = edge_train(600e6, 40e-9, 0.0, 0.0)
+    changed = edge_train(600e6, 40e-9, 1e-3, 0.0)
+    assert ringmeasure.phase_advance(base, changed, 40e-9)["advance_s"] == pytest.approx(0, abs=1.5e-12)
+
+
+def test_phase_advance_refuses_runs_that_differ_before_the_change():
+    base = edge_train(600e6, 40e-9, 0.0, 0.0)
+    with pytest.raises(ValueError, match="before the change"):
+        ringmeasure.phase_advance(base, base * 1.001, 40e-9)
+
+
+def test_phase_advance_refuses_a_short_run():
+    base = edge_train(600e6, 40e-9, 0.0, 0.0, stop=55e-9)
+    with pytest.raises(ValueError):
+        ringmeasure.phase_advance(base, base, 40e-9)

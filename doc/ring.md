@@ -1,0 +1,302 @@
+# Ring cell and ring bench
+
+The ring cell (`cells/ring_inner.spice`, and `cells/ring_end.spice` made from
+it by `cells/make_ring_end.py`) is a current-starved five-stage ring. A
+V-to-I pair against the middle tap and a fine DAC sum their currents in the
+fold node, an NMOS diode. The band bank copies that current into the ring
+masters, and the masters starve every stage. This document covers the fine
+DAC as it is now steered, the ring bench that measures the band and fine-step
+rows, and the code-change runs of review case T3.
+
+## Steered fine DAC
+
+The DAC has seven binary bits (1 to 64 units) and seven segments of 128
+units, each unit a PMOS of 78 nA. In the first cut every unit had one NMOS
+switch to fold, so an off unit's drain rose to vdd, and the next code change
+pulled that drain down to fold (about 0.8 V) in a few hundred picoseconds.
+That charge went into fold and, through the unit's gate-drain capacitance,
+into the PMOS reference of the folding source, and the code change 63 to 64
+advanced the ring's edges by 1.59 ns (review case T3).
+
+Now every unit is steered between fold and a dump node by two NMOS switches,
+and the dump node is held at fold's voltage. No unit drain swings by more
+than the few millivolts between the two nodes, whatever the code does. The
+sizes of every unit and switch are those of the first cut.
+
+**Steering gates.** The fold switch of each unit takes its code pin
+directly, and the dump switch takes the pin through one small inverter
+(subcircuit `ring_inner_steer`, renamed `ring_end_steer` in the end cell so
+both can share one netlist). The two switches change within that inverter's
+delay, and a unit of 78 nA moves its own drain by about a millivolt in that
+time, so the cell needs no make-before-break shaping. A shaped version (both
+gate lines rising through a strong device and falling through one long weak
+one) gave smaller phase jumps, 5 ps against about 27 ps (see Code changes),
+but it has twice the devices: 112 against 56 for the fourteen elements, which
+the drawn cell must place, and the array's runs cost 1.45 times as much CPU
+with it (201 against 139 s for the same droop run at typical). The failure
+note "Steered DAC: units that leave fold linger longer than units that arrive"
+records how the shaped gates had to be balanced.
+
+**Dump follower.** The dump node takes anything from 0 to 1023 units (0 to
+80 µA), so it is held by a flipped voltage follower. M1 (low threshold, four
+times the replica) has its source on dump and carries a fixed 10 µA from a
+PMOS on pref, so dump sits one M1 gate-source voltage below M1's gate. M2, a
+short wide NMOS, sinks M1's current plus the dump current, driven from M1's
+drain through a 0.75 V level shift (a res_high_po with 3.75 µA), so that M1
+keeps its drain room with fold near the top of its range. M1's gate comes
+from a replica diode M1r stacked on fold and biased by 32 units of pref.
+M1r runs at a quarter of M1's current in a quarter of its width, so dump
+follows fold to within the small difference of the two gate-source voltages.
+M1r's 32 units flow into fold, so the folding source has 32 units fewer
+(1412) and fold's current is what it was. A 4 pF MIM from M1's drain to vss
+is the follower's dominant pole, and 0.2 pF across the shift resistor keeps
+its pole out of the loop.
+
+`make ring-follower CORNER=...` gives dump less fold at six operating points
+(codes 0, 512 and 1023, bands 0 to 7, 0.50 to 0.78 of vdd) and the peaking of
+dump against M1's gate, schematic:
+
+| corner | dump less fold (mV) | peaking, every unit on dump |
+|---|---|---|
+| typical | -3.4 to +2.2 | 1.149 (band 0), 1.159 (band 3) |
+| slow | -4.5 to +1.8 | 1.168 (band 0), 1.181 (band 3) |
+| fast | -2.5 to +2.7 | 1.124 (band 0), 1.130 (band 3) |
+
+A peak of 1.155 is a Q of 1, and 1.181 a Q of about 1.03.
+
+**DAC reference.** The DAC units hang on their own PMOS reference, prefd, a
+copy of the pref leg (128 NMOS units of ib_ring into a 128-unit PMOS diode),
+so what is left of their switching never reaches the gate of the folding
+source. Neither reference carries a capacitor of its own. After power-up
+each is pulled down from vdd by its own 10 µA, which takes about 1.5 µs
+(see Settling after power-up).
+
+**Band 0 lift.** A sixth of a bank unit (one long device, w=2 l=12) is on at
+band 0 only, through a switch driven by a NOR of the band pins. The bank's
+step from band 0 to band 1 is its largest (2 to 3 units), and the ring's
+frequency rises faster than its current down there, so without the lift the
+two bands overlapped by only 6.83 % at typical and 0.69 % at slow (failure
+note "Bands 0 and 1 barely overlap over the inner window"). Bands 1 to 7 are
+unchanged.
+
+## Tuning against the first cut
+
+The steering leaves the ring's tuning where the loop, model and trim table
+were closed on it. Frequency at mid-code and the middle tap (0.64 of vdd),
+typical, 100 steps a ring cycle, last 16 cycles, schematic, from `make
+ring-tuning` (the same bench decks, with ring_inner from the commit before
+the steered DAC for the first cut):
+
+| band | first cut (MHz) | steered (MHz) | change |
+|---|---|---|---|
+| 0 | 322.91 | 322.81 | -0.028 % |
+| 1 | 415.29 | 415.22 | -0.018 % |
+| 2 | 483.53 | 483.43 | -0.022 % |
+| 3 | 541.01 | 540.90 | -0.019 % |
+| 4 | 591.64 | 591.52 | -0.020 % |
+| 5 | 636.98 | 636.85 | -0.021 % |
+| 6 | 678.18 | 678.06 | -0.018 % |
+| 7 | 716.07 | 715.94 | -0.018 % |
+
+The ring current at these points is 0.03 % lower than the first cut's. These
+runs were made before the band 0 lift, which raises band 0 by about 8 % and
+leaves the other bands as they are.
+
+## Ring bench
+
+`benches/ring/run.py` is the `ring` bench of the signoff configuration, run
+at each corner (`make ring CORNER=...` outside signoff). One inner ring is
+loaded as in the in-phase array: its output drives half a met3 line on each
+side, because the middle of each line carries no current when the rings run
+in phase, plus its clock buffer into 100 fF and its divider tap into
+div2_tspc. vc reaches the ring through a real vc_follower, the middle tap
+comes from the window comparator's ladder, and bias_gen gives ib_ring.
+
+The control window of every band row is the inner window, from tap_lo (0.56
+of vdd) to tap_hi (0.72 of vdd), at mid-code. Fine steps are taken at the
+middle tap.
+
+The bench measures the ring's current at each operating point (stage 1's
+output held low, so its starving PMOS gives the master current) and turns
+currents into frequencies through transient runs:
+
+1. Operating points at the 27 codes of the carry pairs in band 7. A change
+   from code c to c + 1 turns on the lowest binary bit that is off and turns
+   off every bit below it, or moves from 127 binary units to a segment. Every
+   change of one kind switches the same elements, and a steered element
+   carries its current whatever the others do, so one pair of each kind (0 to
+   1, 1 to 2, 3 to 4 and so on to 63 to 64, and each of the seven segment
+   changes 127 to 128 up to 895 to 896) gives the step of every code, scaled
+   by the local slope of the current against the code.
+2. Operating points at six codes with every binary bit off (0, 128, 256, 512,
+   768, 896) in every band, and at both window edges in every band. The
+   smooth current against the code is a cubic through the six codes, and each
+   band's current is a cubic of band 7's at the same code.
+3. Twelve transients at 100 steps a ring cycle: 12 cycles of settling, then 12
+   cycles measured (16 for the two pairs below). Their currents and
+   frequencies give the conversion, a monotone cubic in log-log.
+
+On the dc sweeps of all 1024 codes that an earlier version of this bench ran
+at typical and slow (the fast corner's sweep needed gmin stepping at every
+point and was given up), the carry pairs give
+every step of the sweep to within 2.5 % of that step, and its largest relative
+step to within 0.01 %.
+
+The ends of the two outer bands and the edges of bands 0 and 1, where bands
+overlap least, are transients of their own. Two code changes confirm the
+conversion: 0 to 1 in band 0 (the largest step) and 511 to 512 in band 3 (a
+segment against 127 binary units). The conversion must reproduce each pair's
+transient step to within 10 % of the step, or the bench fails. The fine-step
+figure is the largest of the converted steps and the two transient steps.
+
+## Results
+
+Ring bench under `signoff sim signoff/sdo_clock.toml ring --corner ...`,
+schematic (the cell is not drawn yet), 100 steps a ring cycle:
+
+| corner | band_low (MHz) | band_high (MHz) | band_overlap (%) | fine_step (%) | ngspice CPU (s) |
+|---|---|---|---|---|---|
+| typical (tt, 1.8 V, 27 °C) | 289.04 | 781.69 | 27.81, bands 0 and 1 | 0.1906 | 258 |
+| slow (ss, 1.71 V, 125 °C) | 269.64 | 649.72 | 24.90, bands 0 and 1 | 0.1809 | 323 |
+| fast (ff, 1.89 V, -40 °C) | 340.20 | 991.44 | 32.51, bands 0 and 1 | 0.1786 | 316 |
+
+These are the final cell's figures, with the simple steering gates and the
+band 0 lift. The CPU is the user time of the whole `signoff sim` call with
+the three corners run side by side beside other work. Band 0 and band 1 over
+the inner window, from transients of the final cell at mid-code:
+
+| corner | band 0 (MHz) | band 1 (MHz) |
+|---|---|---|
+| typical | 289.0 to 388.1 | 360.6 to 460.8 |
+| slow | 269.6 to 368.9 | 347.9 to 433.5 |
+| fast | 340.2 to 465.1 | 424.5 to 559.9 |
+
+Before the lift, with the shaped steering gates, the bench gave band_low
+267.13, 248.07 and 313.49 MHz and band_overlap 6.83, 0.69 and 10.41 % at
+typical, slow and fast (bands 0 and 1), band_high and the band 7 span as
+now, and fine_step 0.1929, 0.1766 and 0.1971 %. The largest fine step is always the change
+from code 0 to 1 in band 0 at the middle tap, where the ring current is
+lowest. At typical and fast its figure is that pair's own transient step,
+because the conversion reads it 2.6 % and 6.9 % low there. The two confirming
+pairs agree with the conversion to within 2.6 and 1.7 % of their steps at
+typical, 1.1 and 1.2 % at slow, and 6.9 and 9.9 % at fast, against the bench's
+10 %.
+
+The CPU figures were measured with six or seven ngspice processes at once on
+the machine's eight cores (three of the bench's, the rest other work). One
+of the bench's transient decks took 25.7 s of CPU alone and 42 to 73 s beside
+other runs, so the figures are high by a factor that depends on the load. The
+bench is not shown to stay within 5 CPU minutes a corner.
+
+## Crossings and tripled wire loads
+
+Run once each outside CI, schematic, 100 steps a ring cycle, on the cell with
+the shaped steering gates and before the band 0 lift.
+
+At ss, 1.71 V and -40 °C (`signoff sim signoff/sdo_clock.toml ring --corner
+slow --at temp=-40`), band 7 at tap_hi reaches 477.1 MHz and band 0 at
+tap_lo starts at 122.5 MHz. That confirms the earlier 50-step finding of 499
+MHz for the top band, below 620 (failure note "Ring too slow and its DAC
+compressed at ss, 1.71 V and -40 °C"). The bench printed no row figures
+there, because the fine step cannot be measured on the compressed DAC and the
+conversion missed the code change 0 to 1 by 63 % of its step.
+
+At ff, 1.71 V and 125 °C (`signoff sim signoff/sdo_clock.toml ring --corner
+fast --at vdd=1.71 --at temp=125`), band 7 at tap_hi reaches 1004.5 MHz and
+band 0 at tap_lo runs at 360.7 MHz. The bench stopped at its lowest state,
+band 0 at code 0 and 0.60 of vdd, whose output never fell below vdd/2
+(failure note "Ring output stops short of ground at its lowest currents when
+hot"). From the rising edges of the transients that did run, band 0 ends at
+522.2 MHz at tap_hi and band 1 starts at 524.4 MHz at tap_lo, so bands 0 and 1
+do not overlap there.
+
+With every capacitor inside the ring cell tripled (`make ring-loads3`,
+typical), the ring runs at 0.64 of its frequency: band_low 118.17 MHz,
+band_high 499.76 MHz, band_overlap 7.83 % (bands 0 and 1), fine_step
+0.1872 %. band_high then misses its 620 MHz, so the cell has no margin for
+wire loads three times the estimates. Both confirming pairs agree with the
+conversion to within 1.5 % of their steps there.
+
+## Settling after power-up
+
+These runs were made on the cell with the shaped steering gates and before
+the band 0 lift.
+
+The supply ramps from 0 to vdd in 1 µs with every pin following it (codes
+and vc as shares of vdd, band 0, mid-code, middle tap), and the time is taken
+from the start of the ramp.
+
+| corner | master current within 0.1 %, steered (µs) | first cut (µs) |
+|---|---|---|
+| typical | 4.85 | 6.40 |
+| slow | 5.31 | 7.11 |
+| fast | 4.31 | not run |
+
+These are `make ring-settling-held CORNER=...` runs, with stage 1 held low so
+that no ring cycle needs resolving, on the schematic. The ring frequency
+follows its masters within about 15 cycles. Most of the time goes to bias_gen,
+whose ib_ring reaches its level only about 2.5 µs into the run, and to the
+PMOS reference gates, which ib_ring's 10 µA must then pull down across some 1700
+units. The first cut's pref carried the DAC's 1024 units as well, so it took
+longer. Both figures sit well inside the 11.2 µs that the sequencer waits, but
+not within 3 µs.
+
+One full run of the ringing cell at typical (`make ring-settling`, 7 µs, a
+4 fC kick into stage 1 at the end of the ramp) gave the ring frequency within
+0.1 % of its final 322.8 MHz at 4.60 µs. Without the kick a noiseless ring
+sits on its balanced point until about 4 µs. In that run 23 cycles around
+4.4 µs, where the ring overshoots its final frequency by 7 %, had 97 to 99
+steps instead of 100; the time step now has room for that overshoot, and the
+run has not been repeated.
+
+## Code changes (review case T3)
+
+`make ring-jumps CORNER=typical` runs the ring of the ring bench at band 4
+and the middle tap (about 590 MHz) through the code changes 63 to 64, 127 to
+128 and 511 to 512. Every code pin is driven through 1 kΩ with 100 ps edges.
+Each change runs twice from the same code, with and without the change at
+40 ns, to 160 ns, at 100 steps a ring cycle. The changed run's lead over the
+other is a straight line from 20 ns after the change, and its value at the
+change is the extra advance beyond the new steady frequency.
+`benches/ring/jumps.py` gives it to the model as
+`fine_jumps(corner, workdir, changes=((63, 64), (127, 128), (511, 512)))`,
+a dict keyed "63-64" with the advance in seconds under `advance_s`.
+
+| code change | steady step | extra advance, final cell (ps) | shaped gates, balanced (ps) | shaped gates, first (ps) |
+|---|---|---|---|---|
+| 63 to 64 | 0.091 % | -26.4 | -3.9 | 55.6 |
+| 127 to 128 | 0.078 % | -27.7 | 1.8 | 78.9 |
+| 511 to 512 | 0.041 % | -15.3 | 5.3 | 47.6 |
+
+Typical, schematic, `benches/ring/jumps.py --corner typical` as `make
+ring-jumps` runs it (250 s of ngspice CPU for the final cell). The final
+cell's jumps are retards of 15 to 28 ps, most likely the charge of the fold
+switches, whose gates now follow the code pins' own edges (the leaving
+switches are twice as wide in all as the arriving ones in each of these
+changes); this cause was not isolated by a run. The line through the lead misses
+its points by 0.3 ps rms or less. The unsteered cell advanced by 1.59 ns at
+63 to 64 (review case T3, array at band 4). The last column came from the
+steering gates first taken over, whose leaving units lingered on fold longer
+than arriving units were missing (failure note "Steered DAC: units that leave
+fold linger longer than units that arrive"). The phase jumps were not run at
+slow or fast.
+
+## Planted fault
+
+`tests/faults/fine-msb-doubled.patch` gives fine6 128 units instead of 64 in
+both cells. On a patched copy of the cell with the shaped gates and before
+the band 0 lift, the ring bench gave fine_step 11.07 % at typical, 10.60 % at
+slow and 10.75 % at fast, with every band row as on the clean cell, so only
+the fine_step row failed. On the final cell the fault runs in CI.
+
+## Not run
+
+- The phase jumps at slow and fast, and any run of the ring under the kit's
+  mismatch (the worst fine step under mismatch is still open).
+- The ringing settling run at slow and fast, where the held runs stand in.
+- The tripled wire loads at slow and fast, and the crossings, settling and
+  tripled loads again on the final cell.
+- The array, loop, model and noise benches with the steered cell. Its tuning
+  is within 0.03 % of the first cut's at typical, but its noise has not been
+  estimated.
+- Any extracted figure: the cell is not drawn.
