@@ -1,3 +1,4 @@
+import importlib.util
 import sys
 from pathlib import Path
 
@@ -6,6 +7,16 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches" / "model"))
+
+
+def model_run():
+    """The model bench's run.py, by path, since the ring bench's script has the same name."""
+    if "model_bench_run" not in sys.modules:
+        spec = importlib.util.spec_from_file_location("model_bench_run", ROOT / "benches" / "model" / "run.py")
+        module = importlib.util.module_from_spec(spec)
+        sys.modules["model_bench_run"] = module
+        spec.loader.exec_module(module)
+    return sys.modules["model_bench_run"]
 import loop_params  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -206,7 +217,7 @@ def ramp(direction, unlocks, peak):
 
 @pytest.mark.parametrize("up, down", [((0, 80.0), (1, 130.0)), ((1, 130.0), (0, 80.0))])
 def test_closed_loop_summary_takes_the_worst_ramp_either_way(monkeypatch, tmp_path, up, down):
-    import run as bench_run
+    bench_run = model_run()
     codes = [{"band": 1, "fine": 463, "trim": 2}, {"band": 2, "fine": 640, "trim": 3}, {"band": 4, "fine": 593, "trim": 2}]
     calls = fake_runner(monkeypatch, {
         "cold_start": {"calibrated_points": 3, "runs": [{"locked": True, "stored": codes},
@@ -223,7 +234,7 @@ def test_closed_loop_summary_takes_the_worst_ramp_either_way(monkeypatch, tmp_pa
 
 
 def test_ramp_that_never_locked_gives_no_figure(monkeypatch, tmp_path):
-    import run as bench_run
+    bench_run = model_run()
     fake_runner(monkeypatch, {
         "cold_start": {"calibrated_points": 2},
         "ramp_up": ramp("up", None, None), "ramp_down": ramp("down", 0, 50.0),
@@ -234,7 +245,7 @@ def test_ramp_that_never_locked_gives_no_figure(monkeypatch, tmp_path):
 
 def test_scenario_failure_is_not_swallowed(monkeypatch, tmp_path):
     import types
-    import run as bench_run
+    bench_run = model_run()
 
     def run(*args, **kwargs):
         raise RuntimeError("simulation failed")
@@ -317,7 +328,7 @@ def test_breakpoint_grid_covers_each_pulse_whichever_edge_comes_first():
 
 
 def test_beside_takes_the_cold_start_and_comes_back(monkeypatch, tmp_path):
-    import run as bench_run
+    bench_run = model_run()
     codes = [{"band": 1, "fine": 463, "trim": 2}, {"band": 2, "fine": 640, "trim": 3}, {"band": 4, "fine": 593, "trim": 2}]
     fake_runner(monkeypatch, {
         "cold_start": {"calibrated_points": 3, "runs": [{"locked": True, "stored": codes}]},
@@ -350,7 +361,7 @@ def test_pump_grid_covers_both_pairs_of_edges_unless_told_not_to(monkeypatch):
 
 
 def test_stages_merge_both_ledgers_and_keep_the_noise_stages_apart(tmp_path, monkeypatch):
-    import run as bench_run
+    bench_run = model_run()
     import spice
     from benches import spice as package_spice
     monkeypatch.setattr(spice, "LEDGER", [(tmp_path / "ring" / "a", 20.0, 101.0, 121.0),

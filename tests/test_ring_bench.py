@@ -1,3 +1,4 @@
+import importlib.util
 import sys
 from pathlib import Path
 
@@ -8,7 +9,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "benches" / "ring"))
 import ringbench  # noqa: E402
-import run as ringrun  # noqa: E402
+# loaded under its own name, since the model bench's script is also run.py
+_spec = importlib.util.spec_from_file_location("ring_run", ROOT / "benches" / "ring" / "run.py")
+ringrun = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(ringrun)
 import follower  # noqa: E402
 import settling  # noqa: E402
 

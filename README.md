@@ -49,7 +49,10 @@ the rest.
 | skew under mismatch, worst of 20 samples (≤ 30 ps) | 7.10 | | | schematic | CI |
 | logic bench failures (0), no-band case flagged (1), unknown outputs at reset (0) | 0, 1, 0 | | | RTL in Icarus around the model | CI |
 | crossing rows (follower gain, comparator trip and hysteresis, preset settling, reference path) | | met at slow, -40 °C | met at fast, 1.71 V, 125 °C | schematic | CI |
-| band rows and fine_step | not landed | | | | ring |
+| lowest band at tap_lo (≤ 380 MHz) | 289.04 | 269.64 | 340.20 | schematic | ring |
+| highest band at tap_hi (≥ 620 MHz) | 781.69 | 649.72 | 991.44 | schematic | ring |
+| band overlap, inner window (≥ 10 %) | 27.81 | 24.90 | 32.51 | schematic | ring |
+| largest fine step (≤ 0.2 %) | 0.1906 | 0.1809 | 0.1786 | schematic | ring |
 
 Bold figures miss their row. The runs:
 
@@ -65,7 +68,8 @@ Bold figures miss their row. The runs:
   typical` (and `slow`) after the fix. Every corner takes the two-run
   fallback: static phase error from the settling run, power and the model
   comparison from ten transistor cycles started in lock.
-- ring: the ring bench and the steered fine DAC are not landed (below).
+- ring: `signoff sim signoff/sdo_clock.toml ring --corner ...` on the final
+  ring cell (`doc/ring.md`).
 
 The jitter row is missed by far. Its largest sources are the ring's V-to-I
 stage and reference chain, the mirror masters and bias_gen's ring output
@@ -75,16 +79,17 @@ lose lock because a band drifts 36 to 44 % from -40 to 125 °C against the
 plan's 14 % (failure note "Band drift over temperature far beyond the
 plan"). Both rows stand in `signoff/pending` with these figures.
 
-The steered fine DAC (review case T3) and the ring bench are built on their
-own line of work but not landed. That ring cell met all four ring rows at
-typical and slow, but its reference nodes take 16 µs to settle, longer than
-the sequencer's 11.2 µs, and the slow settling makes its transient benches two
-to three times longer, which would put CI past its 45 minutes. Its ring bench
-run once with the ring's internal wire loads tripled (`make ring-loads3` on
-that line of work, typical) failed: band 7 at tap_hi gave 494 MHz against
-620, and bands 0 to 3 fell into a 16 to 90 MHz full-swing mode whose cause is
-not found yet. The landed cell still switches each fine DAC unit at its drain
-(failure note "Steered-DAC ring cell settles too slowly to land").
+Every fine DAC unit is now steered between the summing node and a dump node
+held at its voltage (review case T3), so the code changes 63 to 64, 127 to
+128 and 511 to 512 move the ring's edges by -26.4, -27.7 and -15.3 ps at
+typical, where the unsteered cell advanced them by 1.59 ns (`make ring-jumps`,
+schematic). The ring's tuning stayed within 0.03 % of the unsteered cell's. A
+sixth of a bank unit, on at band 0 only, brought the overlap of bands 0 and 1
+from 6.83 and 0.69 % to 27.81 and 24.90 % at typical and slow. With the
+ring's internal wire loads tripled (`make ring-loads3`, typical) the top band
+reaches only 499.8 MHz, so the band plan has no margin for extraction yet,
+and at ss, 1.71 V and -40 °C the ring reaches only 477 MHz, so 500 and
+600 MHz cannot lock there. Both stand in `signoff/pending`.
 
 ![Tuning of the ring array at typical](doc/plots/tuning_typical.png)
 ![Lock transient at typical](doc/plots/lock_typical.png)

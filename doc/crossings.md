@@ -121,6 +121,21 @@ With the mend the zero crossings at the four crossings lie within ±42.5 ps. At 
 
 The MIM capacitors follow the passives alone. R1 moves with temperature too, so the crossings at -40 °C lie between the locked corners' values.
 
+### Ring array
+
+The array bench's droop run (ring 1 at the line's end 10 % low) ran once at two crossings with the landed ring cell, outside `make crossings`, by `benches/array/run_array.py --corner NAME --droop-ring 1` with the skew run lengthened to 100 ns and, at slow_cold, the band search started at band 7 with 40 ns probes. Both changes are made from the command line for these runs only.
+
+| Figure | Target | fast_hot_low | slow_cold |
+|---|---|---|---|
+| band and vc for 600 MHz | inside the outer window | band 1, 0.655 of vdd | none: band 7 gives 402.3 MHz at 0.64 and 476.3 MHz at 0.78 of vdd |
+| skew_ps, drooped end ring | at most 70 | 35.96 | not run |
+| falling-edge skew (ps) | none | 113.4 | not run |
+| ring-node skew (ps) | none | 4.16 | not run |
+
+At slow_cold the array cannot reach 500 or 600 MHz in any band, so the PLL cannot lock at those operating points there. The ring slows as it cools (failure note: Band drift over temperature far beyond the plan), and the locked slow corner pairs slow devices with heat, where the ring is faster. This miss stays listed under corner-crossings.
+
+At fast_hot_low a 20 ns probe at band 1 read 602.0 MHz where the 100 ns skew runs at the same vc read 585 MHz, and a 50 ns skew run had not settled (the period of clk_out1 moved by 0.2 % within its last cycles). The bench now steers its skew runs by their own frequencies once it has them. The skew of 35.96 ps comes from clk_out1's buffer on the drooped supply (26 ps early against the mean), since the ring nodes agree within 4.2 ps.
+
 ## Mends
 
 No block of this group missed a target at the crossings on the merged branch, so nothing was mended in this run. The mends below were made earlier on this branch, at the first runs of the crossings, and this run confirms them at all four crossings. The locked-corner figures of the same run agree with the bias note and the pump note within the last digit given there, so the mends moved nothing at the locked corners.
