@@ -166,18 +166,21 @@ the case today, and where one is not built yet, says so.
      - misses ramp_phase_error
      - Every unit steered between the summing node and a dump node held
        at its voltage, with a stiff DAC reference.
-     - Not landed yet: the steered DAC and the ring bench's phase jumps
-       at 63 to 64, 127 to 128 and 511 to 512 are built, but that cell's
-       reference settles in 16 µs and lengthens every transient bench.
-       The landed cell still switches each unit at its drain.
+     - ``make ring-jumps`` (typical): the steered cell retards the edges
+       by 26.4, 27.7 and 15.3 ps at 63 to 64, 127 to 128 and 511 to 512.
+       The DAC has its own reference, and the dump node is held by a
+       flipped voltage follower (``make ring-follower``). The model's
+       ramps do not take the jumps yet (pending row).
    * - T4
      - A clean fine step of 0.075 % already peaks near 100 ps in the
        loop, against 120 ps for the whole ramp.
      - misses ramp_phase_error
      - Fine step below about 0.084 % where the DAC current is low, or
        the DAC current filtered with about 0.5 µs.
-     - The model ramps. The DAC filter of about 0.5 µs and the ring
-       bench's fine_step are built with the steered DAC and not landed.
+     - The ring bench's fine_step (largest step over every code of
+       every band) and the model ramps. Not met: the largest step is
+       0.19 % (band 0, code 0 to 1) and 0.091 % at 63 to 64 in band 4,
+       and no DAC filter is built (pending row).
    * - T5
      - The trimmed loop settles more slowly, so the whole transistor run
        takes 26 to 33 minutes a corner.

@@ -33,43 +33,43 @@ the rest.
 
 | Row (limit) | typical | slow | fast | Source | Run |
 |---|---|---|---|---|---|
-| lock on transistors (locked = 1) | 1 | 1 | 1 | schematic | loop |
-| static phase error (≤ 150 ps) | 37.4 | 52.7 | 24.9 | schematic, settling run | loop |
-| power in lock at 600 MHz (≤ 24 mW) | 5.83 | 5.25 | 6.69 | schematic, ten cycles in lock | loop |
-| model_agreement (≤ 20 % of the step) | 8.87 | 8.98 | 8.28 | model against the ten transistor cycles | loop |
-| loop bandwidth, middle tap (1.5 to 2.5 MHz) | 1.849 | 2.119 | 1.931 | model | CI |
-| loop bandwidth, lowest and highest of the four cases | 1.597, 2.240 | 1.858, 2.491 | 1.674, 2.352 | model | CI |
-| phase margin, worst case (≥ 45°) | 53.2 | 47.7 | 53.9 | model | CI |
-| jitter, 10 kHz to 25 MHz (≤ 12 ps) | **33.7** | **24.6** | **41.7** | model with the noise benches | CI |
-| reference spur (≤ -35 dBc, stretch) | -81.9 | -85.2 | -78.2 | model | CI |
-| operating points calibrated from reset (≥ 3) | 3 | 3 | 3 | model with the RTL | CI |
-| ramp -40 to 125 °C, losses of lock (0) | **1** | **1** | **1** | model with the RTL | CI |
-| relock after an operating-point change (≤ 4 µs) | 2.29 | 2.65 | 1.73 | model with the RTL | CI |
-| skew, one ring's supply 10 % low (≤ 70 ps) | 4.92 | 4.20 | 2.51 | schematic | CI |
-| skew under mismatch, worst of 20 samples (≤ 30 ps) | 7.10 | | | schematic | CI |
-| logic bench failures (0), no-band case flagged (1), unknown outputs at reset (0) | 0, 1, 0 | | | RTL in Icarus around the model | CI |
-| crossing rows (follower gain, comparator trip and hysteresis, preset settling, reference path) | | met at slow, -40 °C | met at fast, 1.71 V, 125 °C | schematic | CI |
 | lowest band at tap_lo (≤ 380 MHz) | 289.04 | 269.64 | 340.20 | schematic | ring |
 | highest band at tap_hi (≥ 620 MHz) | 781.69 | 649.72 | 991.44 | schematic | ring |
 | band overlap, inner window (≥ 10 %) | 27.81 | 24.90 | 32.51 | schematic | ring |
 | largest fine step (≤ 0.2 %) | 0.1906 | 0.1809 | 0.1786 | schematic | ring |
+| skew, one ring's supply 10 % low, end and inner ring (≤ 70 ps) | 4.88, 4.15 | 4.20, 3.29 | 2.51, 2.11 | schematic | array |
+| skew under mismatch, worst of 20 samples (≤ 30 ps) | 6.79 | | | schematic | array |
+| lock on transistors (locked = 1) | 1 | 1 | 1 | schematic | loop |
+| static phase error (≤ 150 ps) | 37.4 | 49.8 | 24.8 | schematic, settling run | loop |
+| power in lock at 600 MHz (≤ 24 mW) | 6.31 | 5.63 | 7.31 | schematic, ten cycles in lock | loop |
+| model_agreement (≤ 20 % of the step) | 8.68 | 9.48 | 7.83 | model against the ten transistor cycles | loop |
+| loop bandwidth, middle tap (1.5 to 2.5 MHz) | 1.848 | 2.117 | 1.930 | model | model |
+| loop bandwidth, lowest and highest of the four cases | 1.596, 2.239 | 1.856, 2.488 | 1.674, 2.351 | model | model |
+| phase margin, worst case (≥ 45°) | 53.2 | 47.7 | 53.9 | model | model |
+| jitter, 10 kHz to 25 MHz (≤ 12 ps) | **34.0** | **23.9** | **37.5** | model with the noise benches | model |
+| reference spur (≤ -35 dBc, stretch) | -81.9 | -85.2 | -78.2 | model | model |
+| operating points calibrated from reset (≥ 3) | 3 | 3 | 3 | model with the RTL | model |
+| ramp -40 to 125 °C, losses of lock (0) | **1** | **1** | **1** | model with the RTL | model |
+| relock after an operating-point change (≤ 4 µs) | 2.29 | 2.63 | 1.71 | model with the RTL | model |
+| logic bench failures (0), no-band case flagged (1), unknown outputs at reset (0) | 0, 1, 0 | | | RTL in Icarus around the model | logic |
+| crossing rows (follower gain, comparator trip and hysteresis, preset settling, reference path) | | met at slow, -40 °C | met at fast, 1.71 V, 125 °C | schematic | crossing |
 
-Bold figures miss their row. The runs:
+Bold figures miss their row. Every figure of the table is from one CI run, `.ci/run` in a
+clean clone of commit 7e83d40 with an empty HOME, which exited 0 with
+`SIGNOFF OPEN` after 3991 s. The Run column names the bench of
+`signoff/sdo_clock.toml` that printed the figure. Every corner of the loop
+bench took the two-run fallback: static phase error from the settling run,
+power and the model comparison from ten transistor cycles started in lock.
+The ring bench's band rows use the inner window (tap_lo to tap_hi) at
+mid-code (`doc/ring.md`).
 
-- CI: `.ci/run` in a clean clone of the commit before the settling run's
-  PFD hold (below), `signoff run signoff/sdo_clock.toml`. Those two later
-  changes touch only the loop bench's settling run and the order in which
-  the model bench runs its scenarios, and `signoff sim ... model --corner
-  typical` after them gave the same typical figures to the last digit.
-- loop: in that CI run the settling run at typical and slow slipped a cycle
-  from the PFD's start state (failure note "Settling run slipped a cycle at
-  typical"). The fast column is from that CI run. The typical and slow
-  columns are from `signoff sim signoff/sdo_clock.toml loop --corner
-  typical` (and `slow`) after the fix. Every corner takes the two-run
-  fallback: static phase error from the settling run, power and the model
-  comparison from ten transistor cycles started in lock.
-- ring: `signoff sim signoff/sdo_clock.toml ring --corner ...` on the final
-  ring cell (`doc/ring.md`).
+CI took 66.5 minutes, over the 45 minutes it must stay within: the
+specification check 2061 s, the planted faults 1897 s. The faults take so
+long because, in this run, signoff ran two corners of each fault at once and
+started the third when one had ended, so the model bench ran twice in a row
+for pump-bias-doubled (from the start and end times of its run folders). The steered ring cell
+has more than twice the devices of the unsteered one, and the array's runs
+cost about 1.6 times as much CPU with it.
 
 The jitter row is missed by far. Its largest sources are the ring's V-to-I
 stage and reference chain, the mirror masters and bias_gen's ring output
@@ -97,14 +97,17 @@ and at ss, 1.71 V and -40 °C the ring reaches only 477 MHz, so 500 and
 
 The tuning and lock plots are drawn by `benches/plot_loop.py` from the loop
 runs, and the phase noise plot by `benches/model/plots.py` from the model
-bench at typical.
+bench at typical. All three come from runs of the ring cell before its fine
+DAC was steered, whose tuning is within 0.03 % of the steered cell's; they
+have not been drawn again.
 
 ## Benches
 
 | Bench | What it runs | Note |
 |---|---|---|
-| loop | tuning of the array, local gain, pump trim by the logic's table, a block stage for the model, then the whole transistor deck or the two-run fallback; prints locked, static_phase_error_ps, power_mw and model_error_pct | `doc/loop.md` |
-| model | block benches at the corner (ring tuning and drift, pump slope per trim code, filter and poles, delays, noise), then the phase-domain model and the RTL in its reference-cycle loop | `doc/model.md`, `doc/noise.md` |
+| ring | one inner ring loaded by its two half-lines as in the in-phase array: ring current at operating points over codes, bands and the window, turned into frequency by transients at 100 steps a ring cycle; prints band_low_mhz, band_high_mhz, band_overlap_pct and fine_step_pct | `doc/ring.md` |
+| loop | tuning and local gain on half of the in-phase array, pump trim by the logic's table, a block stage for the model, then the whole transistor deck or the two-run fallback; prints locked, static_phase_error_ps, power_mw and model_error_pct | `doc/loop.md` |
+| model | block benches at the corner (ring tuning and drift on half of the in-phase array, pump slope per trim code, filter and poles, delays, noise), then the phase-domain model and the RTL in its reference-cycle loop | `doc/model.md`, `doc/noise.md` |
 | array | the four rings with lines, followers and buffers at 600 MHz, one ring's supply 10 % low or under mismatch | `doc/array.md` |
 | logic | sdo_ctrl in Icarus under cocotb, closed around the model's plant | `doc/logic.md` |
 | crossing | bias and divider benches at slow and cold, and at fast and hot at low supply | `doc/crossings.md` |

@@ -236,7 +236,7 @@ A row on the pump's balance at slow_cold (the model bench's `block_pump_zero_cro
 
 ## Not run
 
-- The ring array and the clock buffer, because the ring cell is being changed. `make crossings-ring` runs both with the dividers' counting check once the cell settles. The top bands that the dividers use now came from the ring part of `benches/crossings.py` in the first crossings runs (the table under Running). Those same runs showed a top band of only 499 MHz at slow_cold (band 7, vc at 0.78 of vdd, fine code 512), which is below 600 MHz. They were run at 50 steps a cycle, which is enough for a free-running frequency but not for gain, so this is a pointer for the ring's own bench at slow_cold and not a result.
+- `make crossings-ring` (the ring part with the dividers' counting check) on the final ring cell. The ring bench ran at slow, 1.71 V, -40 °C and at fast, 1.71 V, 125 °C on the steered cell before its band 0 lift (ring document, Crossings and tripled wire loads), and the array's droop run at fast_hot_low and slow_cold on the landed cell before the steering (Ring array above). Both found the top band below 500 MHz at slow_cold. The top bands that the dividers use are still those of the first 50-step crossings runs.
 - The clock buffer delay therefore has no crossing figure. The failure note "Clock buffer delay four times the plan's figure" covers it at typical and slow_cold from the first runs.
 - The loop and the model, which are not block benches.
 - The pump's currents, tail charge and full charge sweeps, except the slow_cold runs of the pump's failure note. The pump part covers every code with the slope and zero crossing near zero offset only.
