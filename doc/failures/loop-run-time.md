@@ -207,3 +207,38 @@ noise chain). The loop bench's chain is its settling run, 753 to 1239 s of
 CPU for 133 cycles depending on the load. The array bench is unchanged: its
 20 mismatch samples take four runs each, three of them tuning runs of the
 whole array, which mismatch keeps from moving to the half deck.
+
+## CI with the steered ring cell
+
+The first whole CI run after the ring bench, its planted fault and the
+steered ring cell landed took 3991 s on a clean clone (commit 7e83d40): tests
+26 s, the specification check 2061 s and the planted faults 1897 s. The
+start and end times of the run folders under `build/signoff/sdo_clock` show
+where the time went.
+
+| Phase | What ran, in order | Wall time |
+|---|---|---|
+| specification | eight jobs at once, in the order of the rows: the ring bench at three corners and the array's droop runs first, then the 20 mismatch samples, then the loop and model benches at three corners, then logic and crossing | 2061 s |
+| faults | band-search-farthest (70 s); fine-msb-doubled, two corners at once, then the third (149 to 206 s each); pump-bias-doubled, two corners of the model bench at once (949 and 1006 s), then the third (943 s) | 1897 s |
+
+The loop benches started 8 minutes into the run, after the ring and array
+jobs had taken the eight slots, and each took 1366 to 1570 s. The model
+benches took 1109 to 1278 s beside them. The array's mismatch samples took
+124 to 216 s each, about 1.6 times what they took before the fine DAC was
+steered: the steering pairs and the dump follower bring the ring cell from
+72 to about 140 devices, and the array's droop run at typical took 139 s of
+CPU against 89 s with the unsteered cell (`benches/array/run_array.py
+--corner typical --droop-ring 1`, the same band and vc).
+
+The faults phase is set by the model bench's wall time, twice over, since
+only two of its three corners ran at once. The specification phase is set by
+the total CPU on eight cores more than by the loop bench's chain.
+
+What would bring CI under 45 minutes, not done yet:
+
+- the model bench's wall time, which counts twice in the faults phase: its
+  noise kick run and the pump bench's runs, with more of them side by side;
+- the array's mismatch samples, 20 jobs of three tuning runs and a skew run
+  on the whole array each;
+- the ring cell's simulation cost, which every ring, array, loop and model
+  run now pays.
