@@ -86,6 +86,8 @@ SUPPLY_SOURCES = ["vsupply", "vsupply_ring1", "vsupply_ring2", "vsupply_ring3", 
 
 def code_levels(band, fine, vdd):
     """Pin levels for a band and a ten-bit fine code (seven binary bits, seven segments)."""
+    if not 0 <= band < BANDS or not 0 <= fine < 1024:
+        raise ValueError(f"band {band} or fine code {fine} out of range")
     levels = {f"band{k}": vdd * ((band >> k) & 1) for k in range(3)}
     levels.update({f"fine{k}": vdd * (((fine % 128) >> k) & 1) for k in range(7)})
     levels.update({f"seg{k}": vdd * (k <= fine // 128) for k in range(1, 8)})

@@ -6,6 +6,7 @@ corners of signoff/sdo_clock.limits.toml, in the same form, or for one of the
 crossings below.
 """
 import os
+import re
 import subprocess
 import threading
 import time
@@ -134,6 +135,17 @@ def cell_includes(names):
     if not netlist.is_file():
         raise FileNotFoundError(f"SIGNOFF_NETLIST {netlist} is not a file")
     return [netlist]
+
+
+def with_mismatch(text, seed, source):
+    """Corner header text with the kit's mismatch switched on and its own seed."""
+    if ".param MC_MM_SWITCH=0" not in text:
+        raise RuntimeError(f"{source}: no mismatch switch to turn on")
+    text = text.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
+    text, count = re.subn(r"^\.option seed=\d+", f".option seed={seed}", text, flags=re.M)
+    if count != 1:
+        raise RuntimeError(f"{source}: no seed line")
+    return text
 
 
 # every ngspice run of this process: (folder, CPU seconds, start, stop), for the benches' stage tables

@@ -101,13 +101,7 @@ def secant(points, target=F_TARGET):
 
 def mismatch_header(header, seed, workdir):
     """A copy of a corner header with the kit's mismatch switched on and its own seed."""
-    text = Path(header).read_text()
-    if ".param MC_MM_SWITCH=0" not in text:
-        raise RuntimeError(f"{header}: no mismatch switch to turn on")
-    text = text.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
-    text, count = re.subn(r"^\.option seed=\d+", f".option seed={seed}", text, flags=re.M)
-    if count != 1:
-        raise RuntimeError(f"{header}: no seed line")
+    text = spice.with_mismatch(Path(header).read_text(), seed, header)
     path = Path(workdir) / f"header_mismatch_{seed}.spice"
     path.write_text(text)
     return path

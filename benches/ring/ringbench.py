@@ -11,6 +11,7 @@ sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(HERE))
 
 import edges  # noqa: E402
+from loop import code_levels, code_pins  # noqa: E402
 import spice  # noqa: E402
 import ringmeasure  # noqa: E402
 
@@ -33,21 +34,6 @@ PROBE = "i(vhold)"
 # plain Newton attempt never converges on this bench, so it is skipped.
 DC_OPTIONS = ".options klu reltol=1e-5 vntol=1e-9 abstol=1e-14 noopiter"
 HOLD = "Vhold xring.n1 0 0"
-
-
-def code_pins():
-    return ([f"band{k}" for k in range(3)] + [f"fine{k}" for k in range(7)]
-            + [f"seg{k}" for k in range(1, 8)])
-
-
-def code_levels(band, fine, vdd):
-    """Pin levels for a band and a ten-bit fine code (seven binary bits, seven segments)."""
-    if not 0 <= band < BANDS or not 0 <= fine < CODES:
-        raise ValueError(f"band {band} or fine code {fine} out of range")
-    levels = {f"band{k}": vdd * ((band >> k) & 1) for k in range(3)}
-    levels.update({f"fine{k}": vdd * (((fine % 128) >> k) & 1) for k in range(7)})
-    levels.update({f"seg{k}": vdd * (k <= fine // 128) for k in range(1, 8)})
-    return levels
 
 
 def scale_wire_loads(netlist_text, cell, factor):
@@ -106,13 +92,7 @@ class RingBench:
             text = re.sub(r"^\.temp .*$", f".temp {temp}", text, flags=re.M)
             name += f"_t{temp:g}"
         if seed is not None:
-            # the kit's mismatch switch, with a seed of its own
-            if ".param MC_MM_SWITCH=0" not in text:
-                raise RuntimeError(f"{header}: no mismatch switch to turn on")
-            text = text.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
-            if not re.search(r"^\.option seed=\d+", text, flags=re.M):
-                raise RuntimeError(f"{header}: no seed line to replace")
-            text = re.sub(r"^\.option seed=\d+", f".option seed={seed}", text, flags=re.M)
+            text = spice.with_mismatch(text, seed, header)
             name += f"_mm{seed}"
         path = self.workdir / f"{name}.spice"
         path.write_text(text)
@@ -169,6 +149,17 @@ class RingBench:
         vdd = self.vdd
         return (f".ic v(xring.n1)=0 v(xring.n2)={vdd} v(xring.n4)={vdd} v(tap)=0 v(out)={vdd}")
 
+    def out_transient(self, name, stimulus, step, stop, file):
+        """A transient at a fixed step saving only out: its folder, its waveform and out's rising edges."""
+        control = "\n".join([
+            "save v(out)",
+            f"tran {step:.5g} {stop:.6g} 0 {step:.5g}",
+            f"wrdata {file} v(out)",
+        ])
+        rundir = self.run(name, "\n".join(stimulus), control)
+        data = edges.read_wrdata(rundir / file)
+        return rundir, data, edges.crossings(data["time"], data["v(out)"], self.vdd / 2)
+
     # operating points
 
     def operating_points(self, points, name="op_points"):
@@ -206,14 +197,8 @@ class RingBench:
         stimulus.append(self.ring_ic())
         step = 1 / (f_guess * steps_per_cycle)
         stop = settle_ns * 1e-9 + 1.15 * (cycles + 2) / f_guess
-        control = "\n".join([
-            "save v(out)",
-            f"tran {step:.5g} {stop:.5g} 0 {step:.5g}",
-            "wrdata tran.dat v(out)",
-        ])
-        rundir = self.run(name, "\n".join(stimulus), control)
-        data = edges.read_wrdata(rundir / "tran.dat")
-        rising = edges.crossings(data["time"], data["v(out)"], vdd / 2)
+        # the stop time as the deck has always printed it, to five digits
+        rundir, data, rising = self.out_transient(name, stimulus, step, float(f"{stop:.5g}"), "tran.dat")
         window = rising[rising >= settle_ns * 1e-9]
         if rising.size < 3:
             raise RuntimeError(f"{name}: ring does not oscillate ({rising.size} rising edges)")
@@ -251,14 +236,7 @@ class RingBench:
             stimulus.append(f"R{pin} {pin}_source {pin} {CODE_SOURCE_OHM:g}")
         stimulus.append(self.ring_ic())
         step = 1 / (f_guess * steps_per_cycle)
-        control = "\n".join([
-            "save v(out)",
-            f"tran {step:.5g} {t_stop:.6g} 0 {step:.5g}",
-            "wrdata edges.dat v(out)",
-        ])
-        rundir = self.run(name, "\n".join(stimulus), control)
-        data = edges.read_wrdata(rundir / "edges.dat")
-        rising = edges.crossings(data["time"], data["v(out)"], vdd / 2)
+        rundir, data, rising = self.out_transient(name, stimulus, step, t_stop, "edges.dat")
         (rundir / "edges.dat").unlink()
         np.savetxt(rundir / "rising.txt", rising)
         periods = np.diff(rising)
