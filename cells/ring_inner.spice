@@ -94,7 +94,7 @@ XM2 dump g vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=5 mult=5 ad=2.9 as=2.9 p
 XRls y g vss sky130_fd_pr__res_high_po_0p35 l=200
 XMls g ib_ring vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=48 mult=48 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * XCc carries y to M2's gate past the shift resistor, and XCy sets the
-* dominant pole: Q of 1.0 at most with every unit on dump, at every corner.
+* dominant pole: a peaking of 1.18 at most with every unit on dump (Q about 1.03).
 XCc y g sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCy y vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
