@@ -15,6 +15,6 @@ the first of them moves along the probes' slope. The same crossing then
 reached 600.01 MHz with a 100 ns skew run and gave a skew of 35.96 ps
 (`benches/array/run_array.py --corner fast_hot_low --droop-ring 1`, skew
 run lengthened to 100 ns from the command line, schematic). At the locked
-corners the first skew run lands within 0.5 %, so their runs are unchanged.
+corners every droop run and mismatch sample of the CI run of commit 7e83d40 landed within 0.5 % with its first skew run, so their runs are unchanged.
 The 50 ns skew run stays the bench's length, so this crossing needs the
 longer run and is not a row.
