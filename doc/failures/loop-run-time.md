@@ -242,3 +242,10 @@ What would bring CI under 45 minutes, not done yet:
   on the whole array each;
 - the ring cell's simulation cost, which every ring, array, loop and model
   run now pays.
+
+A second CI run, on commit e66e7fa in a clone beside the shared folder, ran
+about 1.5 times slower throughout: ring benches 222 to 280 s, loop benches
+2211 to 2606 s, and the model bench's block stage 14 minutes. The model bench
+then passed its 30-minute limit at every corner, and the specification check
+ended in ERROR after 3292 s. The model bench's limit is now 50 minutes, like
+the loop bench's. That run did not reach its faults phase before this note.
