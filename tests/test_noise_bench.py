@@ -272,3 +272,33 @@ def test_a_run_outside_the_stages_fails():
         run_noise.stage_of(["elsewhere", "x"])
     with pytest.raises(ValueError):
         run_noise.stage_of([])
+
+
+def test_kicks_share_out_with_each_node_in_one_transient():
+    from types import SimpleNamespace
+    from benches.noise.ring import RingBench
+    bench = RingBench.__new__(RingBench)
+    seen = []
+
+    def transient(name, period, band, vc_ring, nodes, masters):
+        seen.append((name, list(nodes), list(masters)))
+        return period * (1 + len(seen) * 1e-6), [name], float(len(nodes))
+    bench.kick_transient = transient
+    core = SimpleNamespace(kicked=["out", "n1", "n2", "tap", "n4", "vp1", "vn1"], masters=["pmaster", "nmaster"],
+                           period=1e-9)
+    period, results, residual = bench.kick_run(core, 5, 1.0, groups=3)
+    assert [nodes for _, nodes, _ in seen] == [["out", "n1", "n2"], ["tap", "n4", "vp1"], ["vn1"]]
+    assert [masters for _, _, masters in seen] == [[], [], ["pmaster", "nmaster"]]
+    assert results == ["kicks_1", "kicks_2", "kicks_3"]
+    assert residual == 3.0
+    assert abs(period - 1e-9) < 1e-14
+
+    seen.clear()
+    bench.kick_run(core, 5, 1.0)
+    assert seen == [("kicks", core.kicked, core.masters)]
+
+
+def test_split_kick_runs_count_as_kicks():
+    from benches.noise import run_noise
+    assert run_noise.stage_of(["ring", "kicks_3"]) == "kicks"
+    assert run_noise.stage_of(["ring", "kickstart"]) == "tuning"

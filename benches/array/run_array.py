@@ -29,10 +29,14 @@ FREQUENCY_TOLERANCE = 0.005
 DROOP = 0.10
 MID_CODE = 512
 BANDS = 8
-FIRST_BAND = 4
+# The band plan puts 600 MHz in band 5 at typical (this bench's middle taps in the
+# CI run of commit 7e83d40: 565.6 and 609.8 MHz in bands 4 and 5), where the twenty mismatch samples run; the search moves on
+# from there at the other corners.
+FIRST_BAND = 5
 MID_SHARE = 0.64
 WINDOW = (0.50, 0.78)
 STEPS_PER_CYCLE = 100
+NICENESS = 10
 
 # tuning runs
 PROBE_NS = 20
@@ -297,6 +301,9 @@ def main():
                         help="only the frequency change with every ring's supply 10 %% low")
     args = parser.parse_args()
     workdir = args.workdir or f"build/array/{args.corner}_droop{args.droop_ring}"
+    # The loop bench's settling run is the spec check's longest chain; this bench
+    # and its ngspice runs yield to it where the cores are short.
+    os.nice(NICENESS)
     bench = ArrayBench(args.corner, workdir, args.droop_ring, args.seed, args.steps)
     if args.ring_shift:
         shift = bench.ring_shift()

@@ -170,16 +170,26 @@ class ArrayBench(loop_bench.Bench):
         return self.tune_point(band, share, fine)
 
 
-def ring_tuning(blocks, pool):
+def middle_runs(blocks, pool):
+    """The tuning's runs of every band at the middle tap, handed to the pool, and their bench."""
+    bench = ArrayBench(blocks, "ring")
+    return bench, [pool.submit(bench.frequency, band, MID_SHARE) for band in range(BANDS)]
+
+
+def ring_tuning(blocks, pool, middle=None, on_band=None):
     """Tuning of every band on the window grid.
 
     Stand-in: the band nearest 600 MHz is measured at every share and the others
     at the middle tap only, their curves scaled from the measured one. Bands
     multiply the V-to-I current, so the shape of a curve is common to all bands.
+    MIDDLE holds middle_runs() already started; ON_BAND, where given, is called
+    with the band as soon as it is known.
     """
-    bench = ArrayBench(blocks, "ring")
-    middles = list(pool.map(lambda band: bench.frequency(band, MID_SHARE), range(BANDS)))
+    bench, runs = middle or middle_runs(blocks, pool)
+    middles = [run.result() for run in runs]
     band = int(np.argmin([abs(f - TARGET_HZ) for f in middles]))
+    if on_band is not None:
+        on_band(band)
     shares = [s for s in WINDOW_SHARES if s != MID_SHARE]
     found = dict(zip(shares, pool.map(lambda s: bench.frequency(band, s), shares)))
     found[MID_SHARE] = middles[band]
@@ -548,19 +558,22 @@ STAND_INS = {
 }
 
 
-def measure(corner, workdir, workers=WORKERS):
+def measure(corner, workdir, workers=WORKERS, on_band=None):
     """Run every block bench of the corner and fill a LoopParams. Returns it and the raw figures.
 
     Each measurement runs in a thread of its own and hands its ngspice runs to one
-    pool of `workers` threads, so that no more than that many run at once.
+    pool of `workers` threads, so that no more than that many run at once. ON_BAND
+    is called with the band nearest 600 MHz once the tuning runs have found it.
     """
     blocks = Blocks(corner, workdir)
     report = {}
     with concurrent.futures.ThreadPoolExecutor(workers) as pool, \
             concurrent.futures.ThreadPoolExecutor(8) as measurements:
-        # the pump bench's nine long runs first, so that the pool ends evenly
+        # The middle-tap runs of the tuning go first, because the noise benches
+        # wait for the band that they give. The pump bench's nine long runs follow.
+        middle = middle_runs(blocks, pool)
         pump_bench = pump_bench_slopes(blocks, pool)
-        tuning = measurements.submit(ring_tuning, blocks, pool)
+        tuning = measurements.submit(ring_tuning, blocks, pool, middle, on_band)
         pumped = measurements.submit(pump, blocks, pool, pump_bench)
         node = measurements.submit(vc_node, blocks, pool)
         delayed = measurements.submit(delays, blocks, pool)

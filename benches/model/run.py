@@ -18,6 +18,10 @@ from model import modes, spur  # noqa: E402
 
 OPERATING_POINT = 2
 PUMP_HIGH = 1.2
+# ngspice runs at once of the noise benches' ring part, beside the block benches' own;
+# the kicks share out over as many transients
+RING_NOISE_WORKERS = 4
+NICENESS = 10
 
 
 def loop_cases(params, mode):
@@ -43,20 +47,67 @@ def reference_spur(params, mode):
     return spur.ref_spur_dbc(loop, params.pump_ripple_share * loop.icp)
 
 
-def jitter(params, mode, workdir, reuse=False, workers=1):
+def noise_modules():
+    """The noise benches and the model's noise part, or None where they are not in the tree."""
+    try:
+        from benches.noise import run_noise
+        from model import noise
+    except ImportError:
+        return None
+    return run_noise, noise
+
+
+class RingNoise:
+    """The ring's part of the noise benches, started beside the block benches.
+
+    It needs no trim code, only the band. The tuning runs give the band whose
+    middle-tap frequency on the array is nearest 600 MHz long before the logic's
+    cold start gives the mode's, so the ring part starts in that band. Where the
+    two differ, it runs again in the mode's band. It has WORKERS runs of its own.
+    """
+
+    def __init__(self, corner, workdir, workers):
+        self.corner = corner
+        self.folder = Path(workdir) / "noise"
+        self.workers = workers
+        self.pool = concurrent.futures.ThreadPoolExecutor(1)
+        self.future = None
+
+    def start(self, band):
+        modules = noise_modules()
+        if modules is not None and self.future is None:
+            self.future = self.pool.submit(modules[0].measure_ring, self.corner, self.folder, band=band,
+                                           workers=self.workers)
+
+    def for_band(self, band):
+        if self.future is None:
+            self.start(band)
+        ring = self.future.result()
+        if ring["band"] != band:
+            print(f"# noise: the ring part ran in band {ring['band']} and the mode is in band {band}, "
+                  "so it runs again in that band")
+            run_noise, _ = noise_modules()
+            ring = run_noise.measure_ring(self.corner, self.folder, band=band, workers=self.workers)
+        return ring
+
+    def close(self):
+        self.pool.shutdown(wait=True)
+
+
+def jitter(params, mode, workdir, reuse=False, workers=1, ring_noise=None):
     """Closed-loop phase noise by source and the jitter, or None where the noise model is not in the tree.
 
     The noise benches measure every source's open-loop spectrum with the ring in
     the mode's band and the pump at its trim code, and the model's own loop gain
     closes the loop. With reuse, a spectrum that an earlier run of the same corner
     saved for the same band and trim is read back instead of measured again.
-    WORKERS bounds the noise benches' ngspice runs at once.
+    RING_NOISE, where given, holds the ring part already started; WORKERS bounds
+    the noise benches' ngspice runs at once.
     """
-    try:
-        from benches.noise import run_noise
-        from model import noise
-    except ImportError:
+    modules = noise_modules()
+    if modules is None:
         return None
+    run_noise, noise = modules
     folder = Path(workdir) / "noise"
     saved = folder / "noise_spectra.json"
     spectra = None
@@ -65,7 +116,11 @@ def jitter(params, mode, workdir, reuse=False, workers=1):
         if (spectra.info.get("band"), spectra.info.get("trim_code")) != (mode.band, mode.trim):
             spectra = None
     if spectra is None:
-        spectra, _ = run_noise.measure(params.corner, folder, band=mode.band, trim_code=mode.trim, workers=workers)
+        if ring_noise is not None:
+            ring = ring_noise.for_band(mode.band)
+        else:
+            ring = run_noise.measure_ring(params.corner, folder, band=mode.band, workers=workers)
+        spectra, _ = run_noise.finish(ring, mode.trim, workers)
         spectra.to_json(saved)
     loop = modes.loop_for(params, mode.band, mode.fine, mode.vc, mode.ratio, mode.trim)
     result = noise.report(spectra, loop.open_loop(spectra.offset_hz))
@@ -129,7 +184,7 @@ def closed_loop_summary(runs):
     }
 
 
-def evaluate(params, workdir, trim_code=None, reuse_noise=False, workers=1):
+def evaluate(params, workdir, trim_code=None, reuse_noise=False, workers=1, ring_noise=None):
     """Every model figure of one corner's parameters.
 
     The mode table takes the codes that the logic stored in its cold start where
@@ -148,12 +203,12 @@ def evaluate(params, workdir, trim_code=None, reuse_noise=False, workers=1):
 
     def noise_of(cold_start):
         table, _ = mode_table(stored_codes(cold_start))
-        return jitter(params, table[OPERATING_POINT], workdir, reuse_noise, workers)
+        return jitter(params, table[OPERATING_POINT], workdir, reuse_noise, workers, ring_noise)
 
     loop = closed_loop(Path(workdir) / "loop_params.json", workdir, beside=noise_of)
     table, codes_from = mode_table(loop["stored"] if loop else None)
     mode = table[OPERATING_POINT]
-    noise_figures = loop.pop("beside") if loop else jitter(params, mode, workdir, reuse_noise, workers)
+    noise_figures = loop.pop("beside") if loop else jitter(params, mode, workdir, reuse_noise, workers, ring_noise)
     return {"corner": params.corner, "trim_rule": rule_name, "codes_from": codes_from,
             "modes": [m.as_dict() for m in table], "cases": loop_cases(params, mode),
             "ref_spur_dbc": reference_spur(params, mode), "noise": noise_figures,
@@ -245,21 +300,26 @@ def main(argv=None):
     workdir = Path(args.workdir or f"build/model/{args.corner}")
     workdir.mkdir(parents=True, exist_ok=True)
 
+    # The loop bench's settling run is the spec check's longest chain; this bench
+    # and its ngspice runs yield to it where the cores are short.
+    os.nice(NICENESS)
     started = time.monotonic()
-    before = os.times()
+    reuse_noise = bool(args.blocks) and (workdir / "noise" / "noise_spectra.json").is_file()
+    ring_noise = None if reuse_noise else RingNoise(args.corner, workdir, RING_NOISE_WORKERS)
     if args.blocks:
         report = json.loads(Path(args.blocks).read_text())
         params = loop_params.assemble(args.corner, report)
         params.to_json(workdir / "loop_params.json")
     else:
-        params, report = loop_params.measure(args.corner, workdir, args.workers)
+        params, report = loop_params.measure(args.corner, workdir, args.workers,
+                                             on_band=ring_noise.start if ring_noise else None)
         (workdir / "blocks.json").write_text(json.dumps(report, indent=1, default=_plain))
-    after = os.times()
-    cpu = after.children_user + after.children_system - before.children_user - before.children_system
-
-    results = evaluate(params, workdir, reuse_noise=bool(args.blocks), workers=args.workers)
-    results["ngspice_cpu_s"] = cpu
+    results = evaluate(params, workdir, reuse_noise=reuse_noise, workers=args.workers, ring_noise=ring_noise)
+    if ring_noise is not None:
+        ring_noise.close()
     results["stages"] = stage_cpu(workdir, started)
+    cpu = sum(found["cpu_s"] for stage, found in results["stages"].items() if not stage.startswith("noise"))
+    results["ngspice_cpu_s"] = cpu
     (workdir / "results.json").write_text(json.dumps(results, indent=1, default=_plain))
     print_figures(results, params, report)
     print(f"# ngspice CPU time of the block benches: {cpu:.0f} s")

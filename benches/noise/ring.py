@@ -136,6 +136,8 @@ class RingBench:
 
     # At the default tolerances the step pattern moves the edges by tens of fs
     # between kicks, as much as a small kick does, and by a few fs at these.
+    # KLU took a fifth off the kick run and moved its edges by under 1 fs
+    # (typical, first 250 ns).
     def deck(self, title, band, vc_ring, body, control, fine=MID_CODE, options="reltol=1e-4 trtol=1"):
         vdd = self.vdd
         levels = code_levels(band, fine, vdd)
@@ -159,7 +161,7 @@ class RingBench:
             "Cw_tap_out tap_out 0 2f",
             body,
             ".ic " + " ".join(start),
-            f".options method=trap {options}",
+            f".options method=trap klu {options}",
             ".control", "set wr_singlescale", "set wr_vecnames", control, ".endc", ".end", "",
         ]
         return "\n".join(lines)
@@ -353,23 +355,44 @@ class RingBench:
 
     # kicks
 
-    def kick_run(self, core, band, vc_ring):
-        """Charge kicks on every kicked node, then on the master nodes, in one transient."""
-        period = core.period
+    def kick_run(self, core, band, vc_ring, groups=1, pool=None):
+        """Charge kicks on every kicked node, then on the master nodes.
+
+        With GROUPS above one the kicked nodes are shared out over that many
+        transients, so that they can run side by side in POOL. Every node's kicks
+        stay in one transient. The master nodes come last in the last transient,
+        after a long run of edges as in a single transient, because alone after
+        the lead-in their gains read 1 and 3 % off the single run's (typical).
+        Returns the mean of the transients' periods, every kick's result and the
+        worst residual.
+        """
+        nodes = list(core.kicked)
+        size = -(-len(nodes) // groups)
+        parts = [(nodes[k:k + size], []) for k in range(0, len(nodes), size)]
+        parts[-1] = (parts[-1][0], list(core.masters))
+        names = ["kicks"] if len(parts) == 1 else [f"kicks_{k + 1}" for k in range(len(parts))]
+
+        def run(index):
+            return self.kick_transient(names[index], core.period, band, vc_ring, *parts[index])
+        found = list(pool.map(run, range(len(parts)))) if pool else [run(k) for k in range(len(parts))]
+        return (float(np.mean([period for period, _, _ in found])), [r for _, part, _ in found for r in part],
+                max(residual for _, _, residual in found))
+
+    def kick_transient(self, name, period, band, vc_ring, nodes, masters):
+        """Kicks on NODES and then on the master nodes MASTERS in one transient."""
         start = self.lead_cycles * period
-        kicks, end = isf.schedule(core.kicked, self.kicks, self.slot_cycles, period, start, self.kick_charge)
-        masters, end = isf.schedule(core.masters, self.master_kicks, self.master_slot_cycles, period,
-                                    end, self.master_charge)
-        for kick in masters:
+        kicks, end = isf.schedule(nodes, self.kicks, self.slot_cycles, period, start, self.kick_charge)
+        slow, end = isf.schedule(masters, self.master_kicks, self.master_slot_cycles, period,
+                                 end, self.master_charge)
+        for kick in slow:
             kick.settle_edges = 1
             kick.tail_edges = 3
-        kicks += masters
+        kicks += slow
         stop = end + 2 * period
         sources = isf.sources(kicks, self.top, period / 100)
         step = period / self.steps
         control = f"tran {step:.4e} {stop:.4e} 0 {step:.4e}\nwrdata kicks.dat v(out)"
-        rundir, _ = self.run("kicks", self.deck("ring kicks", band, vc_ring, "\n".join(sources), control))
+        rundir, _ = self.run(name, self.deck(f"ring {name}", band, vc_ring, "\n".join(sources), control))
         data = edges.read_wrdata(rundir / "kicks.dat")
         rising = edges.crossings(data["time"], data["v(out)"], self.vdd / 2)
-        measured, results, residual = isf.analyse(rising, kicks, skip_before=(self.lead_cycles - 8) * period)
-        return measured, results, residual
+        return isf.analyse(rising, kicks, skip_before=(self.lead_cycles - 8) * period)

@@ -6,7 +6,6 @@ import json
 import os
 import re
 import sys
-import threading
 from pathlib import Path
 
 import numpy as np
@@ -84,7 +83,9 @@ def stage_of(parts):
     if top == "control":
         return "environment" if name == "environment" else "control_noise"
     if top == "ring":
-        return name if name in ("operating_point", "device_noise", "kicks") else "tuning"
+        if name == "kicks" or name.startswith("kicks_"):
+            return "kicks"
+        return name if name in ("operating_point", "device_noise") else "tuning"
     if top in ("pump", "filter"):
         return "pump_and_filter"
     raise ValueError(f"no noise stage runs in {'/'.join(parts)}")
@@ -143,20 +144,24 @@ def standin_loop_gain(spectra, impedance, n=12, f_ref=F_REF, target_bandwidth=2.
 
 def measure(corner, workdir, band=None, vc=None, trim_code=1, f_target=600e6, steps=200, kicks=24,
             log=print, workers=1):
-    """Open-loop noise of every source at CORNER, as model.noise.NoiseSpectra, and the details.
+    """Open-loop noise of every source at CORNER, as model.noise.NoiseSpectra, and the filter's impedance.
 
     BAND and VC (the control voltage at the followers' inputs) default to the band
     whose middle-tap frequency is nearest F_TARGET and the vc that tunes one inner
     ring to it.
     """
+    ring = measure_ring(corner, workdir, band, vc, f_target, steps, kicks, log, workers)
+    return finish(ring, trim_code, workers)
+
+
+def measure_ring(corner, workdir, band=None, vc=None, f_target=600e6, steps=200, kicks=24, log=print, workers=1):
+    """The ring's part of the noise, which needs no trim code: one inner ring at F_TARGET, its
+    device noise, the kicks and the control path of the whole array.
+
+    Returns a dict that finish() completes with the pump and the filter.
+    """
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
-    slots = threading.BoundedSemaphore(workers)
-
-    def held(task, *args, **kwargs):
-        with slots:
-            return task(*args, **kwargs)
-
     header = spice.header_for(corner, workdir)
     library = CellLibrary(workdir)
     vdd = float(spice.corner_settings(corner)["vdd"])
@@ -171,14 +176,10 @@ def measure(corner, workdir, band=None, vc=None, trim_code=1, f_target=600e6, st
     band, vc_ring, history = bench.find_operating_point(
         f_target, band, None if vc is None else vc - env.follower_offset)
     vc_array = vc_ring + env.follower_offset
-    pump = PumpBench(corner, workdir / "pump", trim_code, header=header, library=library)
-    pump_grid = offset_grid(*PUMP_GRID)
 
-    def pump_path():
-        return pump.pulse_width(vc_array), pump.noise(vc_array, pump_grid)
-
-    def kicks_and_control(core):
-        period, results, residual = bench.kick_run(core, band, vc_ring)
+    def kicks_and_control(core, runs):
+        # the kicked nodes in as many transients as there are workers
+        period, results, residual = bench.kick_run(core, band, vc_ring, groups=workers, pool=runs)
         log(f"{corner}: kicks read at {steps} steps a cycle, period {period * 1e12:.2f} ps, "
             f"edge residual {residual * 1e15:.1f} fs")
         sensitivities = {}
@@ -191,24 +192,41 @@ def measure(corner, workdir, band=None, vc=None, trim_code=1, f_target=600e6, st
             sensitivities[node] = (gain, 1 / (2 * np.pi * float(np.mean(taus))))
         # control path of the whole array
         control = ControlBench(corner, workdir / "control", core.masters, band, header=header, library=library)
-        return period, results, residual, sensitivities, control, control.noise(vc_array, sensitivities, offsets)
+        path = runs.submit(control.noise, vc_array, sensitivities, offsets).result()
+        return period, results, residual, sensitivities, control, path
 
-    # The pump, the filter, the device noise and the kicks with the control path
-    # after them need only the operating point, so they run side by side within
-    # WORKERS runs at once, the kicks first because the control path waits on them.
-    with concurrent.futures.ThreadPoolExecutor(4) as pool:
-        operating = pool.submit(held, bench.tune, band, vc_ring, steps=steps, period_guess=1 / f_target,
-                                save_all=True, name="operating_point")
-        pumped = pool.submit(held, pump_path)
-        filtered = pool.submit(held, filter_noise, corner, workdir / "filter", vc_array, offsets, header, library)
-        freq, data = operating.result()
-        core = bench.core(data)
-        log(f"{corner}: band {band}, vc_ring {vc_ring:.4f} V, one ring at {freq / 1e6:.2f} MHz; "
-            f"kicked nodes {' '.join(core.kicked)}; master nodes {' '.join(core.masters)}")
-        kicked = pool.submit(held, kicks_and_control, core)
-        device = pool.submit(held, bench.device_noise, core, vc_ring, frequencies=offsets)
+    # The device noise and the kicks with the control path after them need only
+    # the operating point, so they run side by side within WORKERS runs at once.
+    freq, data = bench.tune(band, vc_ring, steps=steps, period_guess=1 / f_target, save_all=True,
+                            name="operating_point")
+    core = bench.core(data)
+    log(f"{corner}: band {band}, vc_ring {vc_ring:.4f} V, one ring at {freq / 1e6:.2f} MHz; "
+        f"kicked nodes {' '.join(core.kicked)}; master nodes {' '.join(core.masters)}")
+    with concurrent.futures.ThreadPoolExecutor(workers) as runs, concurrent.futures.ThreadPoolExecutor(1) as side:
+        kicked = side.submit(kicks_and_control, core, runs)
+        device = runs.submit(bench.device_noise, core, vc_ring, frequencies=offsets)
         noise_phase, _, device_noise = device.result()
         period, results, residual, sensitivities, control, (control_devices, vc_equivalent, gain) = kicked.result()
+    return {"corner": corner, "workdir": workdir, "header": header, "library": library, "offsets": offsets,
+            "f_target": f_target, "steps": steps, "kicks": kicks, "env": env, "bench": bench, "band": band,
+            "vc_ring": vc_ring, "vc_array": vc_array, "history": history, "freq": freq, "core": core,
+            "noise_phase": noise_phase, "device_noise": device_noise, "period": period, "results": results,
+            "residual": residual, "sensitivities": sensitivities, "control": control,
+            "control_devices": control_devices, "vc_equivalent": vc_equivalent, "gain": gain}
+
+
+def finish(ring, trim_code, workers=1):
+    """The pump at TRIM_CODE and the filter at the ring part's control voltage, and every source's
+    open-loop spectrum as model.noise.NoiseSpectra, with the filter's impedance."""
+    corner, workdir, offsets = ring["corner"], ring["workdir"], ring["offsets"]
+    header, library, vc_array = ring["header"], ring["library"], ring["vc_array"]
+    core, bench, control = ring["core"], ring["bench"], ring["control"]
+    results, gain = ring["results"], ring["gain"]
+    pump = PumpBench(corner, workdir / "pump", trim_code, header=header, library=library)
+    pump_grid = offset_grid(*PUMP_GRID)
+    with concurrent.futures.ThreadPoolExecutor(min(2, workers)) as pool:
+        pumped = pool.submit(lambda: (pump.pulse_width(vc_array), pump.noise(vc_array, pump_grid)))
+        filtered = pool.submit(filter_noise, corner, workdir / "filter", vc_array, offsets, header, library)
         widths, pump_devices = pumped.result()
         filter_devices, impedance = filtered.result()
 
@@ -224,15 +242,16 @@ def measure(corner, workdir, band=None, vc=None, trim_code=1, f_target=600e6, st
     devices = {}
     for device in core.devices:
         term = device.terminals()
-        devices[device.name] = {"drain": term["d"], "source": term["s"], "phase": noise_phase,
-                                "total": device_noise[device.name]["total"],
-                                "flicker": device_noise[device.name]["flicker"]}
+        devices[device.name] = {"drain": term["d"], "source": term["s"], "phase": ring["noise_phase"],
+                                "total": ring["device_noise"][device.name]["total"],
+                                "flicker": ring["device_noise"][device.name]["flicker"]}
     thermal, flicker, by_device = noise.ring_phase_psd(offsets, isf_by_node, devices)
 
     # independent noise in every ring, each weighted by its share of the array's phase
     weights = control.array.weights
     share = float(np.sum(np.square(weights)))
     ring_core = [rf"^xarray\.xring\d+\.{d.name.lower()}$" for d in core.devices]
+    control_devices = ring["control_devices"]
     control_groups, held_noise = group_spectra(control_devices, CONTROL_GROUPS, skip=ring_core, rest="control_other")
     vc_to_phase = gain / (1j * 2 * np.pi * offsets)
 
@@ -253,26 +272,26 @@ def measure(corner, workdir, band=None, vc=None, trim_code=1, f_target=600e6, st
     held_share = float(np.max(sum(held_noise.values()) / sum(control_devices[p][0] for p in control_devices)))
     kvco = gain[0].real / (2 * np.pi)
     info = {
-        "band": band, "vc": vc_array, "vc_ring": vc_ring, "ring_frequency_hz": freq,
+        "band": ring["band"], "vc": vc_array, "vc_ring": ring["vc_ring"], "ring_frequency_hz": ring["freq"],
         "ring_weights": weights, "ring_noise_share": share,
-        "ring_cell": bench.cell, "steps_per_cycle": steps, "kicks_per_node": kicks,
-        "kick_charge_c": bench.kick_charge, "edge_residual_s": residual, "period_s": period,
+        "ring_cell": bench.cell, "steps_per_cycle": ring["steps"], "kicks_per_node": ring["kicks"],
+        "kick_charge_c": bench.kick_charge, "edge_residual_s": ring["residual"], "period_s": ring["period"],
         "kicked_nodes": core.kicked, "merged_nodes": {k: v for k, v in core.merged.items() if k != v},
-        "master_nodes": {n: {"rad_per_s_per_a": g, "pole_hz": p} for n, (g, p) in sensitivities.items()},
+        "master_nodes": {n: {"rad_per_s_per_a": g, "pole_hz": p} for n, (g, p) in ring["sensitivities"].items()},
         "isf": {n: {"phase": p.tolist(), "h_rad_per_c": h.tolist(),
                     "rms": float(np.sqrt(np.mean(h ** 2))), "mean": float(np.mean(h))}
                 for n, (p, h) in isf_by_node.items()},
         "ring_devices_dbc_1mhz": {d: float(noise.dbc(np.interp(1e6, offsets, psd * share)))
                                   for d, psd in by_device.items()},
         "kvco_hz_per_v": kvco,
-        "vc_equivalent_nv": {f"{f:g}": float(np.sqrt(np.interp(f, offsets, vc_equivalent)) * 1e9)
+        "vc_equivalent_nv": {f"{f:g}": float(np.sqrt(np.interp(f, offsets, ring["vc_equivalent"])) * 1e9)
                              for f in noise.REPORT_OFFSETS_HZ},
         "pulse_width_s": widths, "duty": duty, "trim_code": trim_code,
-        "environment": env.__dict__, "held_share": held_share, "tuning": history,
+        "environment": ring["env"].__dict__, "held_share": held_share, "tuning": ring["history"],
         "cpu_s": stage_cpu(workdir),
     }
     info["filter_impedance"] = [impedance.real.tolist(), impedance.imag.tolist()]
-    spectra = noise.NoiseSpectra(corner, offsets, f_target, sources, vc_to_phase, info)
+    spectra = noise.NoiseSpectra(corner, offsets, ring["f_target"], sources, vc_to_phase, info)
     return spectra, impedance
 
 
@@ -331,7 +350,8 @@ def main():
     parser.add_argument("--trim", type=int, default=1)
     parser.add_argument("--steps", type=int, default=200)
     parser.add_argument("--kicks", type=int, default=24)
-    parser.add_argument("--workers", type=int, default=1, choices=(1, 2, 3), help="ngspice runs at once")
+    parser.add_argument("--workers", type=int, default=1, choices=(1, 2, 3, 4),
+                        help="ngspice runs at once, and the transients that the kicks share out over")
     parser.add_argument("--summary", action="store_true",
                         help="only the closed loop and summary, from the workdir's noise_spectra.json")
     args = parser.parse_args()

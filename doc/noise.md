@@ -38,16 +38,22 @@ that lie outside the core are the master nodes (pmaster and nmaster).
 
 Every ring-core node gets 24 kicks of 0.1 fC, a triangle of a hundredth of a
 period, one every two cycles at phases rising through the cycle, all in one
-transient at 200 steps a cycle. A least-squares fit of every rising edge of
+transient at 200 steps a cycle. With more than one worker the nodes are
+shared out over as many transients, each node's kicks staying in one of
+them, and the transients run side by side. A least-squares fit of every rising edge of
 `out` against one period and the accumulated shift of each kick gives each
 kick's lasting shift, and with it h(x), the phase moved per coulomb (rad/C)
 at the kick's phase x. At the simulator's default tolerances the step
 pattern moved the edges by tens of femtoseconds between kicks, as much as a
 small kick's own shift, so these runs use `reltol=1e-4` and `trtol=1`, which
-leave 4 to 8 fs of residual in the fit. The master nodes are slow (a
-pole near 40 MHz at pmaster and 60 MHz at nmaster), so they get two 2 fC
-kicks each, 14 cycles apart, and the fit also gives the time constant of the
-approach to the lasting shift.
+leave 4 to 8 fs of residual in the fit. The transients use KLU, which took
+a fifth off the kick run's CPU and moved its edges by under 1 fs over the
+first 250 ns at typical. The master nodes are slow (a pole near 40 MHz at
+pmaster and 60 MHz at nmaster), so they get two 2 fC kicks each, 14 cycles
+apart, and the fit also gives the time constant of the approach to the
+lasting shift. They come last in the last transient. In a transient of
+their own, right after the lead-in, their gains read 1 and 3 % off those of
+the single transient at typical, which moved the jitter estimate by 2 %.
 
 Each ring-core FET is then copied 64 times, once for each phase point of one
 cycle of the tuned run, with its four terminals held at the ring's voltages
@@ -206,17 +212,22 @@ The plots are written by `make noise-plots` from the three runs above.
 | `make noise-check` | the checks above, at typical, about 22 CPU minutes |
 | `make noise-test` | the tests of the combination and the bench's parsing |
 
-Once the ring's operating point is known, the kick run with the control-path
-run after it, the device noise, the pump runs and the filter run need
-nothing from each other. With `--workers 2` or 3 (the model bench passes its
-own, 3 by default) they run side by side, the kicks first because they are
-the longest. The run's details give the ngspice CPU of each stage.
+Once the ring's operating point is known, the kick runs with the
+control-path run after them and the device noise need nothing from each
+other, and with `--workers 2` to 4 they run side by side. The pump and
+filter runs need the trim code, so they come last. The model bench starts
+the ring's part as soon as its tuning runs give the band, beside its block
+benches, with four workers of its own, and adds the pump and filter once the
+logic's cold start has given the trim code. The run's details give the
+ngspice CPU of each stage.
 
 The model bench calls the measurement and the closed loop directly:
 
 | Function | Returns |
 |---|---|
 | `benches.noise.run_noise.measure(corner, workdir, band=None, vc=None, trim_code=1, workers=1)` | a `model.noise.NoiseSpectra` with each source's open-loop PSD on a grid of 1 kHz to 100 MHz (kind `phase` in rad²/Hz, kind `vc` in V²/Hz), vc_to_phase and the run's details, and the filter impedance |
+| `benches.noise.run_noise.measure_ring(corner, workdir, band=None, vc=None, workers=1)` | the ring's part alone (operating point, device noise, kicks, control path), which needs no trim code |
+| `benches.noise.run_noise.finish(ring, trim_code, workers=1)` | the pump and filter runs at the trim code, and the same as `measure` |
 | `model.noise.open_loop_dbc(spectra, vc_to_phase=None)` | each source's open-loop phase noise in dBc/Hz |
 | `model.noise.closed_loop(spectra, loop_gain, vc_to_phase=None)` | each source's closed-loop phase PSD and the total, for an open-loop gain on the same grid |
 | `model.noise.report(spectra, loop_gain, vc_to_phase=None)` | the above with each source's rms jitter over 10 kHz to 25 MHz and its phase noise at 100 kHz and 1 MHz |
