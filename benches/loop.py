@@ -875,6 +875,8 @@ def main():
     parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs at once")
     args = parser.parse_args()
     sys.stdout.reconfigure(line_buffering=True)
+    # the settling run and the cycles in lock are CI's longest chain
+    spice.FREE_RUNS = args.workers
     bench = Bench(args.corner, args.workdir or f"build/loop/{args.corner}", workers=args.workers)
 
     if args.tuning:

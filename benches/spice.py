@@ -173,6 +173,50 @@ def ledger_stages(under, depth=1):
     return stages
 
 
+# A run beyond the first of this process waits while every core is busy. CI
+# runs eight benches at once, each with runs side by side, and with twenty-odd
+# runs on the eight cores the loop bench's settling runs took 18 to 36 % more
+# CPU than with fifteen.
+GATE_POLL_S = 1.0
+# runs of this process that start whatever the load; a bench on CI's longest chain raises it
+FREE_RUNS = 1
+
+
+def runnable_tasks(text=None):
+    """Tasks that the kernel counts as runnable now, this one included, from /proc/loadavg."""
+    text = Path("/proc/loadavg").read_text() if text is None else text
+    fields = text.split()
+    if len(fields) < 4 or not re.fullmatch(r"\d+/\d+", fields[3]):
+        raise RuntimeError(f"unreadable load line: {text!r}")
+    return int(fields[3].split("/")[0])
+
+
+def own_ngspice_runs(pid=None, proc=Path("/proc")):
+    """ngspice processes whose parent is PID (this process by default)."""
+    pid = os.getpid() if pid is None else pid
+    count = 0
+    for entry in proc.iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            stat = (entry / "stat").read_text()
+        except OSError:
+            continue
+        # the command name sits in parentheses and may hold spaces
+        name = stat[stat.index("(") + 1:stat.rindex(")")]
+        parent = int(stat[stat.rindex(")") + 2:].split()[1])
+        count += name == "ngspice" and parent == pid
+    return count
+
+
+def wait_for_core(cores=None, free=None):
+    """Return once this process runs fewer than FREE ngspice runs, or a core is idle."""
+    cores = cores or os.cpu_count()
+    free = FREE_RUNS if free is None else free
+    while own_ngspice_runs() >= free and runnable_tasks() > cores:
+        time.sleep(GATE_POLL_S)
+
+
 def run(deck, workdir):
     """Run one ngspice deck in batch mode on one thread; fail on any error."""
     return run_counted(deck, workdir)[0]
@@ -191,6 +235,7 @@ def run_counted(deck, workdir):
         deck_path.write_text(deck)
     (workdir / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     log = workdir / "ngspice.log"
+    wait_for_core()
     started = time.monotonic()
     with open(log, "w") as out:
         proc = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=workdir,

@@ -36,7 +36,6 @@ FIRST_BAND = 5
 MID_SHARE = 0.64
 WINDOW = (0.50, 0.78)
 STEPS_PER_CYCLE = 100
-NICENESS = 10
 
 # tuning runs
 PROBE_NS = 20
@@ -301,9 +300,6 @@ def main():
                         help="only the frequency change with every ring's supply 10 %% low")
     args = parser.parse_args()
     workdir = args.workdir or f"build/array/{args.corner}_droop{args.droop_ring}"
-    # The loop bench's settling run is the spec check's longest chain; this bench
-    # and its ngspice runs yield to it where the cores are short.
-    os.nice(NICENESS)
     bench = ArrayBench(args.corner, workdir, args.droop_ring, args.seed, args.steps)
     if args.ring_shift:
         shift = bench.ring_shift()

@@ -21,7 +21,6 @@ PUMP_HIGH = 1.2
 # ngspice runs at once of the noise benches' ring part, beside the block benches' own;
 # the kicks share out over as many transients
 RING_NOISE_WORKERS = 4
-NICENESS = 10
 
 
 def loop_cases(params, mode):
@@ -300,9 +299,6 @@ def main(argv=None):
     workdir = Path(args.workdir or f"build/model/{args.corner}")
     workdir.mkdir(parents=True, exist_ok=True)
 
-    # The loop bench's settling run is the spec check's longest chain; this bench
-    # and its ngspice runs yield to it where the cores are short.
-    os.nice(NICENESS)
     started = time.monotonic()
     reuse_noise = bool(args.blocks) and (workdir / "noise" / "noise_spectra.json").is_file()
     ring_noise = None if reuse_noise else RingNoise(args.corner, workdir, RING_NOISE_WORKERS)

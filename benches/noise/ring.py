@@ -361,8 +361,7 @@ class RingBench:
         With GROUPS above one the kicked nodes are shared out over that many
         transients, so that they can run side by side in POOL. Every node's kicks
         stay in one transient. The master nodes come last in the last transient,
-        after a long run of edges as in a single transient, because alone after
-        the lead-in their gains read 1 and 3 % off the single run's (typical).
+        after a long run of edges, as in a single transient.
         Returns the mean of the transients' periods, every kick's result and the
         worst residual.
         """

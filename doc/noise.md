@@ -51,9 +51,12 @@ a fifth off the kick run's CPU and moved its edges by under 1 fs over the
 first 250 ns at typical. The master nodes are slow (a pole near 40 MHz at
 pmaster and 60 MHz at nmaster), so they get two 2 fC kicks each, 14 cycles
 apart, and the fit also gives the time constant of the approach to the
-lasting shift. They come last in the last transient. In a transient of
-their own, right after the lead-in, their gains read 1 and 3 % off those of
-the single transient at typical, which moved the jitter estimate by 2 %.
+lasting shift. They come last in the last transient. With KLU and the
+kicks shared out over four transients, the master nodes' gains read 1 and
+3 % higher than in the single transient on the default solver, whether they
+had a transient of their own or came last, and the jitter estimate at
+typical moved from 34.02 to 33.35 ps (`signoff sim signoff/sdo_clock.toml
+model --corner typical`, schematic).
 
 Each ring-core FET is then copied 64 times, once for each phase point of one
 cycle of the tuned run, with its four terminals held at the ring's voltages

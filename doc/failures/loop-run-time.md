@@ -249,3 +249,51 @@ about 1.5 times slower throughout: ring benches 222 to 280 s, loop benches
 then passed its 30-minute limit at every corner, and the specification check
 ended in ERROR after 3292 s. The model bench's limit is now 50 minutes, like
 the loop bench's. That run did not reach its faults phase before this note.
+
+## Noise beside the blocks, and the bench that yielded too far
+
+The model bench's noise benches used to wait for all of its block benches,
+and their kick run then took about 470 s alone, so the bench's wall time was
+about 1200 s under CI's load and the pump-bias-doubled fault paid it twice.
+Three changes went in (commit 3a86b53):
+
+- The ring's part of the noise benches (operating point, device noise,
+  kicks, control path) needs the band but not the trim code, so it starts as
+  soon as the tuning's middle-tap runs give the band, beside the block
+  benches. The pump and filter runs follow the logic's cold start.
+- The kick transients use KLU, which took a fifth off their CPU and moved
+  the edges by under 1 fs, and the kicked nodes are shared out over four
+  transients that run side by side, each node's kicks in one of them.
+- The array bench's band search starts at band 5, where 600 MHz lies at
+  typical, which saves one of the four runs of every mismatch sample.
+
+At typical on a quiet machine (`signoff sim signoff/sdo_clock.toml model
+--corner typical`) the bench's wall time fell from 682 to 398 s. Its figures
+stayed the same except the jitter estimate, 33.35 against 34.02 ps: the
+control-path sources moved by up to 4 ps because the master nodes' gains
+read 1 and 3 % differently, and the ISF means of a few nodes moved at the
+femtosecond level. The gains read the same whether the master kicks had a
+transient of their own or came last in the last one, where they now are.
+
+The same commit also lowered the priority of the model and array benches
+(nice 10), so that the loop bench's settling runs would keep their cores.
+Its CI run failed. Two of the array's mismatch samples started just as the
+loop benches did, got almost no CPU beside them and passed the array bench's
+10 minutes, and the specification check ended in ERROR after 2378 s. The
+priority bought nothing either, because on this machine a run's CPU time
+grows with the number of runs beside it. With twenty-odd runs on the eight
+cores the loop's settling runs took 805, 1200 and 991 s of CPU at fast, slow
+and typical against 664, 882 and 838 s with fifteen (commit 7e83d40), and the
+model bench's noise runs 758 to 844 s against 456 to 585 s. The faults took
+1210 s against 1897 s, the lone third corner of the model bench 442 s.
+
+### Fix
+
+No bench lowers its priority any more. Each bench process starts its first
+ngspice run at once, and any further run only while a core is idle, from
+the count of runnable tasks in `/proc/loadavg` (`benches/spice.py`). The
+loop bench, whose settling run and cycles in lock are the longest chain,
+starts both at once. Where the machine is full the benches thus run about
+one process each, and where it empties, as in the faults' last corner, the
+model bench takes the idle cores. The figures do not depend on this order,
+because the kicks' sharing out is fixed.
