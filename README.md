@@ -46,7 +46,7 @@ the rest.
 | loop bandwidth, middle tap (1.5 to 2.5 MHz) | 1.848 | 2.117 | 1.930 | model | model |
 | loop bandwidth, lowest and highest of the four cases | 1.596, 2.239 | 1.856, 2.488 | 1.674, 2.351 | model | model |
 | phase margin, worst case (≥ 45°) | 53.2 | 47.7 | 53.9 | model | model |
-| jitter, 10 kHz to 25 MHz (≤ 12 ps) | **34.0** | **23.9** | **37.5** | model with the noise benches | model |
+| jitter, 10 kHz to 25 MHz (≤ 12 ps) | **33.4** | **24.1** | **36.9** | model with the noise benches | model |
 | reference spur (≤ -35 dBc, stretch) | -81.9 | -85.2 | -78.2 | model | model |
 | operating points calibrated from reset (≥ 3) | 3 | 3 | 3 | model with the RTL | model |
 | ramp -40 to 125 °C, losses of lock (0) | **1** | **1** | **1** | model with the RTL | model |
@@ -55,21 +55,21 @@ the rest.
 | crossing rows (follower gain, comparator trip and hysteresis, preset settling, reference path) | | met at slow, -40 °C | met at fast, 1.71 V, 125 °C | schematic | crossing |
 
 Bold figures miss their row. Every figure of the table is from one CI run, `.ci/run` in a
-clean clone of commit 7e83d40 with an empty HOME, which exited 0 with
-`SIGNOFF OPEN` after 3991 s. The Run column names the bench of
+clean clone of commit 240b0c6 with an empty HOME, which exited 0 with
+`SIGNOFF OPEN` after 3605 s. The Run column names the bench of
 `signoff/sdo_clock.toml` that printed the figure. Every corner of the loop
 bench took the two-run fallback: static phase error from the settling run,
 power and the model comparison from ten transistor cycles started in lock.
 The ring bench's band rows use the inner window (tap_lo to tap_hi) at
 mid-code (`doc/ring.md`).
 
-CI took 66.5 minutes, over the 45 minutes it must stay within: the
-specification check 2061 s, the planted faults 1897 s. The faults take so
-long because, in this run, signoff ran two corners of each fault at once and
-started the third when one had ended, so the model bench ran twice in a row
-for pump-bias-doubled (from the start and end times of its run folders). The steered ring cell
-has more than twice the devices of the unsteered one, and the array's runs
-cost about 1.6 times as much CPU with it.
+CI took 60 minutes, over the 45 minutes it must stay within: tests 30 s,
+the specification check 2709 s and the planted faults 798 s. The
+specification check is bound by the CPU of its simulations, about 15,000 to
+17,600 s on eight cores depending on the machine's load, and three recorded
+attempts to shorten CI have not brought it under 45 minutes (failure note
+"Loop transient slower than planned", section "Three attempts at CI within
+45 minutes").
 
 The jitter row is missed by far. Its largest sources are the ring's V-to-I
 stage and reference chain, the mirror masters and bias_gen's ring output

@@ -260,9 +260,10 @@ but one and the drift of every band but one are scaled, as above.
 `benches/model/run.py --blocks build/model/CORNER/blocks.json` evaluates the
 model again from a run's block figures, without the block benches and, where
 band and trim are unchanged, without the noise benches. `MODEL_WORKERS` sets
-the ngspice runs at once (3 by default), for the block benches and the noise
-benches alike. At typical the bench took 832 s of ngspice CPU for the block
-benches, 371 s for the noise benches and 195 s for the logic's scenarios, and
-11.3 minutes of wall time through `signoff sim` (failure note: Loop transient
-slower than planned, CI over 45 minutes). Each run prints the CPU of every
-stage as `# stage` lines.
+the block benches' ngspice runs at once (3 by default). The noise benches'
+ring part starts as soon as the tuning's middle-tap runs give the band, with
+up to four runs of its own, and its pump and filter runs follow the logic's
+cold start. Beyond its first run the bench starts one only while a core is
+idle. On a quiet machine the bench took 6.6 minutes at typical through
+`signoff sim` (failure note: Loop transient slower than planned, Noise beside
+the blocks). Each run prints the CPU of every stage as `# stage` lines.

@@ -297,7 +297,7 @@ the fine_step row failed. On the final cell the fault runs in CI.
 - The tripled wire loads at slow and fast, and the crossings, settling and
   tripled loads again on the final cell.
 - Nothing else outside CI. The array, loop and model benches (noise
-  included) ran on the final cell in the CI run that the README names, where
+  included) ran on the final cell in the CI run of commit 7e83d40, where
   the jitter estimate came to 34.0, 23.9 and 37.5 ps at typical, slow and
   fast, against 33.7, 24.6 and 41.7 ps on the unsteered cell.
 - Any extracted figure: the cell is not drawn.

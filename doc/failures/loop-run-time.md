@@ -297,3 +297,51 @@ starts both at once. Where the machine is full the benches thus run about
 one process each, and where it empties, as in the faults' last corner, the
 model bench takes the idle cores. The figures do not depend on this order,
 because the kicks' sharing out is fixed.
+
+The CI run of commit 240b0c6 with this gate, in a clean clone with an empty
+HOME, exited 0 with `SIGNOFF OPEN` after 3605 s: tests 30 s, the
+specification check 2709 s and the faults 798 s. The faults fell to less
+than half, because the model bench now took 492 and 562 s for the two
+corners run at once and 303 s for the third. The specification check grew
+instead. Its benches took about 17,600 s of CPU in all (loop 2169 to 2247 s
+a corner, model 1621 to 1901 s of ngspice and about 200 s of Icarus a
+corner, array 3553 s for its 26 jobs, ring 314 to 411 s a corner), where the
+run of commit 7e83d40 took about 14,900 s for the same decks. The loop's
+settling runs alone took 991 to 1162 s against 664 to 882 s. Magic runs
+for the ring cell's layout, one at a time, shared the machine with it, which
+accounts for one core at most, not for the rest.
+
+## Three attempts at CI within 45 minutes
+
+CI must stay under 45 minutes on eight cores. Three recorded attempts have
+not brought it there:
+
+| Attempt | What changed | CI run | Whole run | Specification | Faults |
+|---|---|---|---|---|---|
+| 1 | The loop bench's stages side by side, the settling run's length from the model, tuning from bands 4 and 5 outward, the block stage in the shadow of the gain runs (section "Fallback on the critical path") | commit 74aae91 | 3322 s | 2308 s | 978 s |
+| 2 | Tuning and drift on half of the array, the pump bench's runs in the model bench's pool, the noise stages side by side (section "CI over 45 minutes"); the steered ring cell then doubled the ring's devices | commit 7e83d40 | 3991 s | 2061 s | 1897 s |
+| 3 | The noise benches' ring part beside the block benches, KLU kicks in four transients, the array's band search from band 5, extra runs only on idle cores (this section) | commit 240b0c6 | 3605 s | 2709 s | 798 s |
+
+The specification check is bound by the CPU of its simulations, not by any
+one chain: about 15,000 to 17,600 s of CPU on eight cores, more than 31
+minutes even with every core busy from start to end. Its largest parts are
+required by the specification itself: the loop bench's settling run of 107
+to 151 reference cycles at 100 steps a ring cycle and its ten transistor
+cycles in lock at three corners, the array's twenty mismatch samples, and
+the model bench's block benches and kick runs at three corners. The faults
+add at least two model benches one after the other, since signoff runs two
+corners of a fault at once. Between runs the same deck has taken up to 1.5
+times the CPU (the loop's settling run at typical, 133 cycles each time, took 753,
+838, 911, 991, 1154 and 1239 s of CPU in six runs), so a run that fits on a quiet machine can still
+miss.
+
+What would still cut it, and why it has not been done:
+
+- A smaller phase step at the start of the settling run would shorten the
+  slow tail that sets its length, but the run would then show less of the
+  loop's acquisition than the 1 ns step that the model comparison uses.
+- Fewer kicks a node (24 now, 20 is the least the plan allows) would save
+  about 70 s of CPU a model run and move the jitter estimate again.
+- The array's mismatch samples could skip their second tuning probe, but at
+  typical the probe and the skew run already read 0.27 % apart against a
+  0.5 % window, and a sample that misses costs a second 50 ns run.
