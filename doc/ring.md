@@ -278,8 +278,18 @@ its points by 0.3 ps rms or less. The unsteered cell advanced by 1.59 ns at
 63 to 64 (review case T3, array at band 4). The last column came from the
 steering gates first taken over, whose leaving units lingered on fold longer
 than arriving units were missing (failure note "Steered DAC: units that leave
-fold linger longer than units that arrive"). The phase jumps were not run at
-slow or fast.
+fold linger longer than units that arrive").
+
+The final cell at the other corners, from `make ring-jumps CORNER=slow` and
+`CORNER=fast` on the schematic (commit f1e0c6f, 187 and 277 s of ngspice CPU):
+
+| code change | slow: steady step, extra advance | fast: steady step, extra advance |
+|---|---|---|
+| 63 to 64 | 0.0717 %, -24.5 ps | 0.1059 %, -27.5 ps |
+| 127 to 128 | 0.0644 %, -26.0 ps | 0.0839 %, -26.7 ps |
+| 511 to 512 | 0.0369 %, -14.9 ps | 0.0489 %, -14.4 ps |
+
+The line through the lead misses its points by 0.8 ps rms or less.
 
 ## Planted fault
 
@@ -291,7 +301,7 @@ the fine_step row failed. On the final cell the fault runs in CI.
 
 ## Not run
 
-- The phase jumps at slow and fast, and any run of the ring under the kit's
+- Any run of the ring under the kit's
   mismatch (the worst fine step under mismatch is still open).
 - The ringing settling run at slow and fast, where the held runs stand in.
 - The tripled wire loads at slow and fast, and the crossings, settling and
