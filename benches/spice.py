@@ -213,7 +213,8 @@ def wait_for_core(cores=None, free=None):
     """Return once this process runs fewer than FREE ngspice runs, or a core is idle."""
     cores = cores or os.cpu_count()
     free = FREE_RUNS if free is None else free
-    while own_ngspice_runs() >= free and runnable_tasks() > cores:
+    # the load line first, since counting the own runs reads every process's stat
+    while runnable_tasks() > cores and own_ngspice_runs() >= free:
         time.sleep(GATE_POLL_S)
 
 

@@ -29,9 +29,9 @@ FREQUENCY_TOLERANCE = 0.005
 DROOP = 0.10
 MID_CODE = 512
 BANDS = 8
-# The band plan puts 600 MHz in band 5 at typical (this bench's middle taps in the
-# CI run of commit 7e83d40: 565.6 and 609.8 MHz in bands 4 and 5), where the twenty mismatch samples run; the search moves on
-# from there at the other corners.
+# The band plan puts 600 MHz in band 5 at typical (this bench's middle taps in
+# the CI run of commit 7e83d40: 565.6 and 609.8 MHz in bands 4 and 5), where the
+# twenty mismatch samples run; the search moves on from there at the other corners.
 FIRST_BAND = 5
 MID_SHARE = 0.64
 WINDOW = (0.50, 0.78)

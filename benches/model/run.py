@@ -116,10 +116,10 @@ def jitter(params, mode, workdir, reuse=False, workers=1, ring_noise=None):
             spectra = None
     if spectra is None:
         if ring_noise is not None:
-            ring = ring_noise.for_band(mode.band)
+            spectra, _ = run_noise.finish(ring_noise.for_band(mode.band), mode.trim, workers)
         else:
-            ring = run_noise.measure_ring(params.corner, folder, band=mode.band, workers=workers)
-        spectra, _ = run_noise.finish(ring, mode.trim, workers)
+            spectra, _ = run_noise.measure(params.corner, folder, band=mode.band, trim_code=mode.trim,
+                                           workers=workers)
         spectra.to_json(saved)
     loop = modes.loop_for(params, mode.band, mode.fine, mode.vc, mode.ratio, mode.trim)
     result = noise.report(spectra, loop.open_loop(spectra.offset_hz))
