@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL_FILES = sorted((ROOT / "rtl").glob("*.sv"))
 HARNESS_FILE = ROOT / "benches" / "logic" / "sdo_harness.sv"
 TRIM_TABLE = ROOT / "rtl" / "trim_table.mem"
+TRIM_INPUTS = ROOT / "model" / "trim_inputs.json"
 SPEC_VARIABLE = "SDO_CLOSED_LOOP_SPEC"
 
 ENTRIES = 128
@@ -48,6 +49,7 @@ class Status:
         self.pfd_hold = (word >> 25) & 1
         self.lock = (word >> 26) & 1
         self.cal_fail = (word >> 27) & 1
+        self.fine_fast = (word >> 28) & 1
         segments = bin(self.seg).count("1")
         self.thermometer = self.seg == (1 << segments) - 1
         self.fine = segments * 128 + self.fine_bits
@@ -89,7 +91,7 @@ class PlantSource:
 
     def apply(self, status):
         self.plant.set_codes(status.band, status.fine, status.ratio, status.trim, status.tap,
-                             bool(status.pfd_hold))
+                             bool(status.pfd_hold), bool(status.fine_fast))
 
     def step(self):
         self.cycle += 1
@@ -338,6 +340,11 @@ def worst_residual(params, point, temp, direction):
     return scaled, chosen, freqs[chosen] * scale / aim - 1.0
 
 
+def segment_boundaries(low, high):
+    """Segment boundaries (codes 128k) that fine codes from low to high step across."""
+    return high // 128 - low // 128
+
+
 def phase_summary(plant, since, until=None):
     times, errors = plant.error_times, plant.errors
     values = [errors[i] for i in range(len(errors)) if times[i] >= since and (until is None or times[i] < until)]
@@ -400,6 +407,47 @@ async def scenario_cold_start(dut, params, ops=(0, 1, 2), temp=None, max_cycles=
     return {"scenario": "cold_start", "calibrated_points": calibrated, "runs": results}
 
 
+def with_worst_step(params, step=None):
+    """Parameters whose fine step at every segment boundary (code 128k - 1 to 128k) is the worst step.
+
+    Mismatch between a segment and the 127 binary units it replaces makes the
+    largest step there. The codes above each boundary are scaled so that the
+    rest of the law keeps its own steps.
+    """
+    step = params.fine_step_worst if step is None else step
+    curves = []
+    for rel in params.fine_rel:
+        shaped = [rel[0]]
+        for code in range(1, len(rel)):
+            ratio = 1.0 + step if code % 128 == 0 else rel[code] / rel[code - 1]
+            shaped.append(shaped[-1] * ratio)
+        middle = shaped[MID_CODE]
+        curves.append([value / middle for value in shaped])
+    return replace(params, fine_rel=curves)
+
+
+# The landed cell's band nearest 600 MHz at typical, fine 512 and the middle tap
+# (model bench tuning runs, failure note "Band drift over temperature far
+# beyond the plan"): 514.0 and 739.3 MHz at -40 and 125 C against 608.4 MHz.
+LANDED_DRIFT = (514.0 / 608.4, 739.3 / 608.4)
+
+
+def drift_from_factor(params, factor):
+    """Parameters whose every band moves by factor from -40 to 125 C, faster hot, split as the landed cell.
+
+    The split between the two ends is the landed cell's, at the corner's
+    temperature, on a logarithmic scale.
+    """
+    cold, hot = LANDED_DRIFT
+    landed = math.log(hot / cold)
+    share = math.log(factor) / landed
+    sources = dict(params.sources)
+    sources["drift"] = (f"one end-to-end factor of {factor:g} for every band, split between -40 and 125 C as "
+                        "the landed cell's band 5 at typical")
+    return replace(params, drift_cold=[cold ** share] * len(params.band_freq),
+                   drift_hot=[hot ** share] * len(params.band_freq), sources=sources)
+
+
 def every_step(params, step=None, jump_s=None):
     """Parameters with every fine step set to step (relative) and every code change jumping by jump_s."""
     if step is not None:
@@ -411,13 +459,17 @@ def every_step(params, step=None, jump_s=None):
 
 
 async def scenario_ramp(dut, params, direction="up", op=2, residual="worst", rate_c_per_ms=10.0,
-                        every_fine_step=None, every_fine_jump_s=None, settle_cycles=1000, max_cycles=40000):
+                        worst_step=True, every_fine_step=None, every_fine_jump_s=None, settle_cycles=1000,
+                        max_cycles=40000):
     """Temperature ramp over -40 to 125 C from lock, started from the worst band residual.
 
+    worst_step puts params.fine_step_worst at every segment boundary.
     every_fine_step and every_fine_jump_s put one step size (relative) and one
-    phase jump (s) on every fine code, such as the worst step under mismatch.
+    phase jump (s) on every fine code instead.
     """
     start, end = (RAMP_LOW_C, RAMP_HIGH_C) if direction == "up" else (RAMP_HIGH_C, RAMP_LOW_C)
+    if worst_step and every_fine_step is None:
+        params = with_worst_step(params)
     params = every_step(params, every_fine_step, every_fine_jump_s)
     chosen = None
     start_residual = None
@@ -470,6 +522,7 @@ async def scenario_ramp(dut, params, direction="up", op=2, residual="worst", rat
         "fine_last": fine_codes[-1],
         "fine_min": min(fine_codes),
         "fine_max": max(fine_codes),
+        "worst_steps_crossed": segment_boundaries(min(fine_codes), max(fine_codes)) if worst_step else None,
         "cpu_s": time.process_time() - started,
         "select_errors": harness.select_errors(),
         "trace": trace,
@@ -478,9 +531,11 @@ async def scenario_ramp(dut, params, direction="up", op=2, residual="worst", rat
 
 
 async def scenario_relock(dut, params, temp=None, first_op=0, changes=OP_CHANGES, observe_cycles=600,
-                          within_ps=50.0, excursion=None, excursion_rate_c_per_ms=10.0,
+                          within_ps=50.0, excursion=None, excursion_rate_c_per_ms=10.0, worst_step=True,
                           max_cycles=40000, settle_cycles=1000):
     """The six operating-point changes from stored codes, each timed to within 50 ps of its settled error."""
+    if worst_step:
+        params = with_worst_step(params)
     harness, source, cold = await _cold_start(dut, params, first_op, temp, max_cycles, settle_cycles)
     result = {"scenario": "relock", "cold_start": cold, "changes": []}
     if not cold["locked"]:
@@ -548,7 +603,7 @@ def _cocotb_entry():
     @cocotb.test()
     async def closed_loop_scenario(dut):
         spec = json.loads(Path(os.environ[SPEC_VARIABLE]).read_text())
-        params = LoopParams.from_json(spec["params"])
+        params = LoopParams.from_json(spec["params"], complete=True)
         started = time.process_time()
         result = await SCENARIOS[spec["scenario"]](dut, params, **spec.get("options", {}))
         result["cpu_s_total"] = time.process_time() - started
@@ -625,12 +680,27 @@ def run(scenario, params_json, out_json, workdir, options=None):
     return json.loads(out_json.read_text())
 
 
+def plan_params(drift_factor=None, inputs=TRIM_INPUTS):
+    """Plan values with the code-change jumps kept in trim_inputs.json and, where given, a drift factor."""
+    kept = json.loads(Path(inputs).read_text())
+    if not kept.get("fine_jump_s"):
+        raise ValueError(f"{inputs} holds no fine_jump_s")
+    sources = {"fine_jump_s": kept.get("sources", {}).get("fine_jump_s", f"fine_jump_s of {inputs}")}
+    params = replace(LoopParams(), fine_jump_s=dict(kept["fine_jump_s"]), sources=sources)
+    if drift_factor is not None:
+        params = drift_from_factor(params, drift_factor)
+    params.check_fine_path()
+    return params
+
+
 def main():
     import argparse
 
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("scenario", choices=sorted(SCENARIOS))
-    parser.add_argument("--params", help="LoopParams JSON (default: plan values)")
+    parser.add_argument("--params", help="LoopParams JSON (default: plan values with the kept code-change jumps)")
+    parser.add_argument("--drift-factor", type=float,
+                        help="with plan values: every band moves by this factor from -40 to 125 C")
     parser.add_argument("--options", default="{}", help="scenario keyword arguments as JSON")
     parser.add_argument("--workdir", default=str(ROOT / "build" / "closed_loop"))
     parser.add_argument("--out", help="results JSON (default: WORKDIR/SCENARIO.json)")
@@ -640,7 +710,9 @@ def main():
     params_json = args.params
     if params_json is None:
         params_json = workdir / "plan_params.json"
-        LoopParams().to_json(params_json)
+        plan_params(args.drift_factor).to_json(params_json)
+    elif args.drift_factor is not None:
+        parser.error("--drift-factor goes with plan values only")
     out = args.out or workdir / f"{args.scenario}.json"
     started = time.time()
     result = run(args.scenario, params_json, out, workdir, json.loads(args.options))

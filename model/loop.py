@@ -6,6 +6,9 @@ import numpy as np
 from scipy import signal
 from scipy.optimize import brentq
 
+from .params import MID_CODE, TAP_MID
+from .tuning import gain, vc_for
+
 TWO_PI = 2 * np.pi
 HALF_POWER = 1 / np.sqrt(2)
 
@@ -135,6 +138,15 @@ class Loop:
     def oscillator_to_output(self, f):
         """Output phase per unit of free-running oscillator phase."""
         return self.error(f)
+
+
+def loop_for(params, band, fine, vc, ratio, trim, pump=1.0):
+    """The Loop of one operating point of LoopParams, at a band, fine code, vc, ratio and trim code."""
+    return Loop(icp=params.icp[trim] * pump, kvco=gain(params, band, fine, vc), ratio=ratio,
+                r1=params.r1, c1=params.c1, c2=params.c2,
+                follower_pole_hz=params.follower_pole_hz, ring_filter_pole_hz=params.ring_filter_pole_hz,
+                f_ref=params.f_ref, feedback_delay_s=params.feedback_delay_s,
+                pump_far_share=params.pump_far_share, pump_knee_s=params.pump_knee_s)
 
 
 # phase-step response, one reference cycle at a time
@@ -292,18 +304,15 @@ def phase_step_response(params, trim_code, step_s, cycles, freq_error=0.0, point
     given (Hz/V) replaces the tuning curve's slope, where the gain has been
     measured at the operating point itself.
     """
-    from . import modes
-    from .params import MID_CODE
-
     ratio = params.ratios[point]
     target = ratio * params.f_ref
     fine = MID_CODE if fine is None else fine
     if band is None:
-        mid = params.vc_of_share(params.window_shares[modes.TAP_MID])
+        mid = params.vc_of_share(params.window_shares[TAP_MID])
         band = int(np.argmin([abs(params.frequency(b, fine, mid) - target) for b in range(len(params.band_freq))]))
     if vc is None:
-        vc = modes.vc_for(params, band, fine, target)
-    loop = modes.loop_for(params, band, fine, vc, ratio, trim_code)
+        vc = vc_for(params, band, fine, target)
+    loop = loop_for(params, band, fine, vc, ratio, trim_code)
     if kvco is not None:
         loop = replace(loop, kvco=kvco)
     return phase_step(loop, step_s, cycles, freq_error=freq_error)[1]

@@ -21,7 +21,7 @@ TARGET_HZ = 1.94e6
 
 # the fields the table rests on, kept beside it so that it can be made again
 INPUT_FIELDS = ("corner", "source", "vdd", "f_ref", "ratios", "window_shares", "fine_jump_s", "icp", "r1", "c1",
-                "c2", "follower_pole_hz", "ring_filter_pole_hz")
+                "c2", "follower_pole_hz", "ring_filter_pole_hz", "sources")
 INPUTS_PATH = Path(__file__).resolve().parent / "trim_inputs.json"
 
 

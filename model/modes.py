@@ -3,12 +3,12 @@ from dataclasses import asdict, dataclass
 
 import numpy as np
 
-from .loop import Loop
-from .params import MID_CODE, LoopParams
+from .loop import Loop, loop_for  # noqa: F401 (callers take loop_for from here too)
+from .params import MID_CODE, TAP_HI, TAP_LO, TAP_MID, LoopParams
+from .tuning import band_gain, gain, vc_for  # noqa: F401 (as loop_for)
 
 CALIBRATION_CYCLES = 512
 TARGET_BANDWIDTH_HZ = 2.0e6
-TAP_LO, TAP_MID, TAP_HI = 1, 2, 3
 
 
 @dataclass
@@ -29,23 +29,6 @@ class Mode:
         return asdict(self)
 
 
-def band_gain(params, band, vc):
-    """Slope of a band's tuning curve at vc (Hz/V), fine at mid-code, from a cubic fit."""
-    grid = np.asarray(params.vc_grid, dtype=float)
-    freqs = np.asarray(params.band_freq[band], dtype=float)
-    if grid.size < 2 or grid.size != freqs.size:
-        raise ValueError(f"band {band}: tuning curve has {freqs.size} points on a grid of {grid.size}")
-    degree = min(3, grid.size - 1)
-    centre = grid.mean()
-    fit = np.polyfit(grid - centre, freqs, degree)
-    return float(np.polyval(np.polyder(fit), vc - centre))
-
-
-def gain(params, band, fine, vc):
-    """Oscillator gain at a band, fine code and vc (Hz/V)."""
-    return band_gain(params, band, vc) * params.fine_rel[band][fine]
-
-
 def count(params, band, fine, vc, ratio, cycles=CALIBRATION_CYCLES):
     """Feedback edges that the logic counts over `cycles` reference cycles."""
     return int(np.floor(cycles * params.frequency(band, fine, vc) / (ratio * params.f_ref)))
@@ -56,17 +39,6 @@ def gain_delta(params, band, ratio, fine=MID_CODE):
     lo = params.vc_of_share(params.window_shares[TAP_LO])
     hi = params.vc_of_share(params.window_shares[TAP_HI])
     return count(params, band, fine, hi, ratio) - count(params, band, fine, lo, ratio)
-
-
-def vc_for(params, band, fine, target):
-    """Control voltage at which a band and fine code give the target, on its tuning curve."""
-    grid = np.asarray(params.vc_grid, dtype=float)
-    freqs = np.array([params.frequency(band, fine, v) for v in grid])
-    if np.any(np.diff(freqs) <= 0):
-        raise ValueError(f"band {band}: tuning curve does not rise with vc")
-    if not freqs[0] <= target <= freqs[-1]:
-        raise ValueError(f"band {band} does not reach {target / 1e6:.1f} MHz over the window")
-    return float(np.interp(target, freqs, grid))
 
 
 def fine_for(params, band, target, vc):
@@ -92,14 +64,6 @@ def choose_band(params, target):
     if best is None:
         raise ValueError(f"no band reaches {target / 1e6:.1f} MHz with the fine range at the middle tap")
     return best[0], best[1]
-
-
-def loop_for(params, band, fine, vc, ratio, trim, pump=1.0):
-    return Loop(icp=params.icp[trim] * pump, kvco=gain(params, band, fine, vc), ratio=ratio,
-                r1=params.r1, c1=params.c1, c2=params.c2,
-                follower_pole_hz=params.follower_pole_hz, ring_filter_pole_hz=params.ring_filter_pole_hz,
-                f_ref=params.f_ref, feedback_delay_s=params.feedback_delay_s,
-                pump_far_share=params.pump_far_share, pump_knee_s=params.pump_knee_s)
 
 
 def mode_at(params, point, band, fine, trim):

@@ -1,6 +1,7 @@
 """Parameters of the loop at one corner, as the block benches measure them."""
 import json
-from dataclasses import asdict, dataclass, field
+import math
+from dataclasses import asdict, dataclass, field, fields
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +11,7 @@ RATIOS = (8, 10, 12)
 MID_CODE = 512
 FINE_CODES = 1024
 BANDS = 8
+TAP_NONE, TAP_LO, TAP_MID, TAP_HI = 0, 1, 2, 3
 
 
 def _plan_curves():
@@ -45,10 +47,17 @@ class LoopParams:
     band_freq: list = field(default_factory=lambda: _plan_curves()[1])
     # frequency at each fine code as a share of that at mid-code, by band
     fine_rel: list = field(default_factory=_plan_fine)
-    # DAC current filter time constant (s), 0 where the DAC feeds the ring directly
+    # fine filter: time constant of the fine DAC's current into the ring (s), and
+    # that of the filter with its resistor shorted while fine_fast is high
+    tau_fine: float = 0.7e-6
+    tau_fine_fast: float = 20e-9
+    # The model bench's former name for tau_fine, which it still fills with 0
+    # (not measured); a value above 0 is taken as tau_fine.
     dac_tau_s: float = 0.0
     # extra phase advance of the ring after a fine code change (s of ring time), by code pair
     fine_jump_s: dict = field(default_factory=dict)
+    # largest single fine step under mismatch, relative, at a segment boundary
+    fine_step_worst: float = 0.00165
     # band frequency at -40 and 125 C as a share of that at the corner's temperature
     drift_cold: list = field(default_factory=lambda: [1.07] * BANDS)
     drift_hot: list = field(default_factory=lambda: [0.93] * BANDS)
@@ -81,6 +90,34 @@ class LoopParams:
     # preset: source resistance of the ladder tap and its transmission gate (ohm)
     preset_r_ohm: float = 28e3
 
+    def __post_init__(self):
+        if self.dac_tau_s:
+            self.tau_fine = self.dac_tau_s
+
+    def check_fine_path(self):
+        """Raise ValueError unless the fine filter, jump and drift fields are usable."""
+        for name in ("tau_fine", "tau_fine_fast", "fine_step_worst"):
+            number = getattr(self, name)
+            if isinstance(number, bool) or not isinstance(number, (int, float)) or not math.isfinite(number) \
+                    or number <= 0:
+                raise ValueError(f"LoopParams.{name} must be a positive number, not {number!r}")
+        if self.tau_fine_fast >= self.tau_fine:
+            raise ValueError(f"tau_fine_fast {self.tau_fine_fast} s is not below tau_fine {self.tau_fine} s")
+        if not isinstance(self.fine_jump_s, dict):
+            raise ValueError(f"LoopParams.fine_jump_s must map 'a-b' to seconds, not {self.fine_jump_s!r}")
+        for key, jump in self.fine_jump_s.items():
+            codes = str(key).split("-")
+            if len(codes) != 2 or not all(c.isdigit() for c in codes) or not isinstance(jump, (int, float)) \
+                    or not math.isfinite(jump):
+                raise ValueError(f"LoopParams.fine_jump_s entry {key!r}: {jump!r} is not 'a-b': seconds")
+        bands = len(self.band_freq)
+        for name in ("drift_cold", "drift_hot"):
+            table = getattr(self, name)
+            if not isinstance(table, (list, tuple)) or len(table) != bands \
+                    or not all(isinstance(x, (int, float)) and math.isfinite(x) and x > 0 for x in table):
+                raise ValueError(f"LoopParams.{name} must hold one positive share for each of {bands} bands, "
+                                 f"not {table!r}")
+
     def vc_of_share(self, share):
         return share * self.vdd
 
@@ -99,8 +136,13 @@ class LoopParams:
         Path(path).write_text(json.dumps(asdict(self), indent=1))
 
     @classmethod
-    def from_json(cls, path):
+    def from_json(cls, path, complete=False):
+        """LoopParams from a JSON file; complete=True raises ValueError for any field the file lacks."""
         data = json.loads(Path(path).read_text())
+        if complete:
+            missing = [f.name for f in fields(cls) if f.name not in data]
+            if missing:
+                raise ValueError(f"{path} lacks LoopParams fields {', '.join(missing)}")
         data["ratios"] = tuple(data["ratios"])
         data["window_shares"] = tuple(data["window_shares"])
         data["fine_jump_s"] = {str(k): v for k, v in data["fine_jump_s"].items()}

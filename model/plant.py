@@ -2,9 +2,7 @@
 import math
 from array import array
 
-from .params import MID_CODE
-
-TAP_NONE, TAP_LO, TAP_MID, TAP_HI = 0, 1, 2, 3
+from .params import MID_CODE, TAP_HI, TAP_LO, TAP_MID, TAP_NONE
 
 # Relinearise the oscillator, at the start of a cycle, after this much movement
 # of vc_ring or temperature, so that the frequency stays continuous to about
@@ -60,15 +58,24 @@ def fine_jump(params, old, new):
 
 
 class Plant:
-    """PFD, pump, filter, follower and ring filter, array, dividers, preset and comparators.
+    """PFD, pump, filter, follower and ring filter, array, fine filter, dividers, preset and comparators.
 
     Time is in seconds from the start of the simulation, and reference edges
     reach the PFD at k/f_ref + ref_buffer_delay_s for k = 1, 2, ...  Codes are
     applied by set_codes() at the present time and hold until the next call.
+
+    The fine DAC's current reaches the ring through a first-order lag, of
+    tau_fine, or tau_fine_fast while fine_fast is high. The lag's state is
+    self.dac, the fine path's share of frequency still to come: the array
+    runs at frequency(band, fine, vr, temp) * (1 + dac), and dac decays to 0.
+    A code change keeps the frequency continuous, and its phase jump enters
+    as a kick of the same lag, so the ring gains the jump's phase over the
+    lag's time constant.
     """
 
     def __init__(self, params, temp=None, vc=None, phase=0.0):
         p = params
+        p.check_fine_path()
         self.params = p
         self.period = 1.0 / p.f_ref
         self.ratios = list(p.ratios)
@@ -79,7 +86,8 @@ class Plant:
         self.tau = p.r1 * p.c1 * p.c2 / self.ctot
         self.tau_follower = 1.0 / (2 * math.pi * p.follower_pole_hz)
         self.tau_ring = 1.0 / (2 * math.pi * p.ring_filter_pole_hz)
-        self.tau_dac = p.dac_tau_s
+        self.fast = True
+        self.tau_dac = p.tau_fine_fast
         tau, tau_f, tau_r = self.tau, self.tau_follower, self.tau_ring
         if abs(tau_r - tau_f) < 1e-3 * tau_f or min(abs(tau - tau_f), abs(tau - tau_r)) < 1e-3 * tau:
             # equal time constants: move the ring filter by 0.2 % rather than carry t exp(-t/tau)
@@ -141,21 +149,24 @@ class Plant:
         self.temp, self.temp_time, self.temp_rate = temp, self.t, rate
         self._linear_key = None
 
-    def set_codes(self, band, fine, ratio, trim, tap, hold):
+    def set_codes(self, band, fine, ratio, trim, tap, hold, fast=False):
+        """Apply the logic's codes now; fast is fine_fast, which shorts the fine filter's resistor."""
+        p = self.params
         old_fine = self.fine
-        if fine != old_fine:
-            self.phase += fine_jump(self.params, old_fine, fine) * self.frequency_now()
+        self.fast = bool(fast)
+        self.tau_dac = p.tau_fine_fast if self.fast else p.tau_fine
         if band != self.band or fine != old_fine:
-            if fine != old_fine and self.tau_dac > 0:
-                # the DAC current settles through its RC: the fine step starts from nothing
-                f, temp = self.params.frequency, self.temperature()
-                ratio_now = f(band, old_fine, self.vr, temp) / f(band, fine, self.vr, temp)
+            if fine != old_fine:
+                # the fine path's new share arrives through the lag, with the code change's kick
+                temp = self.temperature()
+                ratio_now = p.frequency(band, old_fine, self.vr, temp) / p.frequency(band, fine, self.vr, temp)
                 self.dac = (1.0 + self.dac) * ratio_now - 1.0
+                self.dac += fine_jump(p, old_fine, fine) / self.tau_dac
             self.band, self.fine = band, fine
             self._linear_key = None
             self._linearise()
         self.ratio, self.trim = ratio, trim
-        self.icp = self.params.icp[trim]
+        self.icp = p.icp[trim]
         self.tap = tap
         if hold and not self.hold:
             self.up = self.dn = False
@@ -213,7 +224,7 @@ class Plant:
         base = self.f_lin - self.k_v * self.v_lin + self.k_t * (self.temperature() - self.temp_lin)
         cycles = base * t + self.k_v * integral(*vr_form, t) + 0.5 * self.k_t * self.temp_rate * t * t
         rate = base + self.k_v * value(*vr_form, t) + self.k_t * self.temp_rate * t
-        if self.dac != 0.0 and self.tau_dac > 0:
+        if self.dac != 0.0:
             decay = math.exp(-t / self.tau_dac)
             cycles += self.f_lin * self.dac * self.tau_dac * (1.0 - decay)
             rate += self.f_lin * self.dac * decay
@@ -368,8 +379,7 @@ class Plant:
         self.vz = value(*vz_form, t)
         self.vf = value(*vf_form, t)
         self.vr = value(*vr_form, t)
-        if self.tau_dac > 0:
-            self.dac *= math.exp(-t / self.tau_dac)
+        self.dac *= math.exp(-t / self.tau_dac)
         self.t += t
 
     # one reference cycle
@@ -434,15 +444,15 @@ class Plant:
         return (self.t, self.vc, self.vz, self.vf, self.vr, self.dac, self.phase, self.divide,
                 self.up, self.dn, self.up_time, self.dn_time, self.next_ref, tuple(self.fb_pending),
                 self.win, self.temp, self.temp_time, self.temp_rate, self.band, self.fine, self.ratio,
-                self.trim, self.icp, self.tap, self.hold, self._linear_key, self.v_lin, self.temp_lin,
-                self.f_lin, self.k_v, self.k_t, len(self.fb_edges), len(self.errors))
+                self.trim, self.icp, self.tap, self.hold, self.fast, self.tau_dac, self._linear_key,
+                self.v_lin, self.temp_lin, self.f_lin, self.k_v, self.k_t, len(self.fb_edges), len(self.errors))
 
     def restore(self, snap):
         (self.t, self.vc, self.vz, self.vf, self.vr, self.dac, self.phase, self.divide,
          self.up, self.dn, self.up_time, self.dn_time, self.next_ref, pending,
          self.win, self.temp, self.temp_time, self.temp_rate, self.band, self.fine, self.ratio,
-         self.trim, self.icp, self.tap, self.hold, self._linear_key, self.v_lin, self.temp_lin,
-         self.f_lin, self.k_v, self.k_t, edges, errors) = snap
+         self.trim, self.icp, self.tap, self.hold, self.fast, self.tau_dac, self._linear_key,
+         self.v_lin, self.temp_lin, self.f_lin, self.k_v, self.k_t, edges, errors) = snap
         self.fb_pending = list(pending)
         del self.fb_edges[edges:]
         del self.error_times[errors:]

@@ -1,7 +1,9 @@
 // Control logic of the tile clock generator. After reset the sequencer
 // calibrates all three operating points; the logic then runs the point on
 // op_sel from its stored codes, watches lock, and tracks drift with the fine
-// code. Everything runs on ref_clk except the feedback edge counter.
+// code, and it holds fine_fast high for FAST_CYCLES cycles whenever it loads
+// a point's codes or steps the band. Everything runs on ref_clk except the
+// feedback edge counter.
 module sdo_ctrl #(
     parameter TRIM_TABLE             = "rtl/trim_table.mem",
     parameter int PRESET_CYCLES      = 560,
@@ -11,7 +13,8 @@ module sdo_ctrl #(
     parameter int BAND_LIMIT         = 17,
     parameter int RELOCK_CYCLES      = 180,
     parameter int OUT_CYCLES         = 16,
-    parameter int TRACK_STEP_CYCLES  = 100
+    parameter int TRACK_STEP_CYCLES  = 100,
+    parameter int FAST_CYCLES        = 15
 ) (
     input  logic       ref_clk,
     input  logic       rst_n,
@@ -21,6 +24,7 @@ module sdo_ctrl #(
     output logic [2:0] band,
     output logic [6:0] fine,
     output logic [7:1] seg,
+    output logic       fine_fast,
     output logic [1:0] ratio,
     output logic [2:0] trim,
     output logic       sel_lo,
@@ -161,10 +165,12 @@ module sdo_ctrl #(
     );
 
     // codes to the analog blocks
+    logic [2:0] band_next;
     logic [9:0] fine_next;
     logic [6:0] fine_bits;
     logic [7:1] seg_bits;
 
+    assign band_next = run ? stored_band : seq_band;
     assign fine_next = run ? stored_fine : seq_fine;
 
     sdo_fine_decode u_decode (.code(fine_next), .fine(fine_bits), .seg(seg_bits));
@@ -179,13 +185,45 @@ module sdo_ctrl #(
             lock     <= 1'b0;
             cal_fail <= 1'b0;
         end else begin
-            band     <= run ? stored_band : seq_band;
+            band     <= band_next;
             fine     <= fine_bits;
             seg      <= seg_bits;
             ratio    <= run ? active : seq_point;
             trim     <= run ? stored_trim : seq_trim;
             lock     <= lock_next && !restart;
             cal_fail <= cal_fail || seq_fail || out_of_range;
+        end
+    end
+
+    // Fine filter bypass. A load is a change of the point whose codes the
+    // outputs carry (each calibration point, the entry to RUN, every op_sel
+    // change) or of the band, seen as the outputs take it. Fine steps alone,
+    // from centring or tracking, never raise fine_fast. Reset counts as the
+    // load of point 0's start codes.
+    localparam int FAST_BITS = $clog2(FAST_CYCLES);
+
+    logic [2:0]           source_now;
+    logic [2:0]           source_last;
+    logic                 load;
+    logic [FAST_BITS-1:0] fast_left;
+
+    assign source_now = {run, run ? active : seq_point};
+    assign load       = (source_now != source_last) || (band_next != band);
+
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
+            source_last <= 3'b000;
+            fine_fast   <= 1'b1;
+            fast_left   <= FAST_BITS'(FAST_CYCLES - 1);
+        end else begin
+            source_last <= source_now;
+            if (load) begin
+                fine_fast <= 1'b1;
+                fast_left <= FAST_BITS'(FAST_CYCLES - 1);
+            end else if (fast_left != '0)
+                fast_left <= fast_left - 1'b1;
+            else
+                fine_fast <= 1'b0;
         end
     end
 

@@ -1,3 +1,4 @@
+import json
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -38,7 +39,7 @@ def test_free_running_fb_period_is_ratio_over_frequency():
     params = LoopParams()
     plant = Plant(params, vc=1.10)
     for ratio, divide in enumerate(params.ratios):
-        plant.set_codes(3, 700, ratio, 3, TAP_NONE, True)
+        plant.set_codes(3, 700, ratio, 3, TAP_NONE, True, fast=True)
         start = len(plant.fb_edges)
         run(plant, 200)
         edges = np.array(plant.fb_edges[start + 2:])
@@ -175,27 +176,143 @@ def test_fine_jump_lookup():
     assert fine_jump(params, 63, 65) == 0.0
 
 
-def test_fine_step_moves_frequency_and_phase():
-    params = replace(LoopParams(), fine_jump_s={"511-512": 10e-12})
+def held_plant(params, fine=600):
+    """Open loop at a fixed vc, fine settled at the given code."""
     plant = Plant(params, vc=MID)
-    plant.set_codes(5, 511, 2, 3, TAP_NONE, True)
-    before_f, before_phase = plant.frequency_now(), plant.phase
-    plant.set_codes(5, 512, 2, 3, TAP_NONE, True)
-    assert plant.frequency_now() / before_f == pytest.approx(params.fine_rel[5][512] / params.fine_rel[5][511])
-    assert plant.phase - before_phase == pytest.approx(10e-12 * before_f)
+    plant.set_codes(5, fine, 2, 3, TAP_NONE, True, fast=True)
+    run(plant, 50)
+    plant.set_codes(5, fine, 2, 3, TAP_NONE, True)
+    return plant
 
 
-def test_dac_filter_delays_the_fine_step():
-    params = replace(LoopParams(), dac_tau_s=0.5e-6)
-    plant = Plant(params, vc=MID)
-    plant.set_codes(5, 600, 2, 3, TAP_NONE, True)
-    run(plant, 1000)
-    before = plant.frequency_now()
-    plant.set_codes(5, 601, 2, 3, TAP_NONE, True)
-    assert plant.frequency_now() == pytest.approx(before, rel=1e-12)
-    run(plant, 25)
-    step = params.fine_rel[5][601] / params.fine_rel[5][600] - 1
-    assert plant.frequency_now() / before - 1 == pytest.approx(step * (1 - np.exp(-1.0)), rel=0.02)
+def ring_cycles_after(plant, times):
+    """Ring cycles from now to each of the given times ahead, read from the fb edges (ratio 12)."""
+    start, phase, count = plant.t, plant.phase, len(plant.fb_edges)
+    run(plant, int(max(times) / PERIOD) + 3)
+    edges = np.array(plant.fb_edges[count:]) - plant.params.feedback_delay_s - start
+    cycles = 12 * np.arange(1, len(edges) + 1) - phase
+    return np.interp(times, edges, cycles)
+
+
+def fine_step_answer(f_old, f_new, tau, t):
+    """Ring cycles over t after a step from f_old to f_new through a first-order lag."""
+    return f_new * t + (f_old - f_new) * tau * (1 - np.exp(-t / tau))
+
+
+@pytest.mark.parametrize("tau", [0.7e-6, 1.4e-6])
+def test_fine_step_arrives_through_the_lag(tau):
+    params = replace(LoopParams(), tau_fine=tau)
+    plant = held_plant(params)
+    f_old = plant.frequency_now()
+    plant.set_codes(5, 620, 2, 3, TAP_NONE, True)
+    f_new = params.frequency(5, 620, MID)
+    # continuous at the change, then the exponential answer
+    assert plant.frequency_now() == pytest.approx(f_old, rel=1e-12)
+    run(plant, round(tau / PERIOD))
+    assert (plant.frequency_now() - f_new) / (f_old - f_new) == pytest.approx(np.exp(-1.0), rel=1e-3)
+
+    plant = held_plant(params)
+    plant.set_codes(5, 620, 2, 3, TAP_NONE, True)
+    times = np.array([0.2, 0.7, 1.5, 3.0]) * 1e-6
+    cycles = ring_cycles_after(plant, times)
+    expected = fine_step_answer(f_old, f_new, tau, times)
+    # the lag holds back several ring cycles: 0.05 of one catches a factor of 2 in tau
+    assert cycles == pytest.approx(expected, abs=0.05)
+    assert abs(fine_step_answer(f_old, f_new, 2 * tau, times[-1]) - expected[-1]) > 1
+
+
+def test_fine_fast_bypasses_the_lag():
+    params = LoopParams()
+    plant = held_plant(params)
+    f_old = plant.frequency_now()
+    plant.set_codes(5, 620, 2, 3, TAP_NONE, True, fast=True)
+    f_new = params.frequency(5, 620, MID)
+    run(plant, 1)
+    share = (plant.frequency_now() - f_new) / (f_old - f_new)
+    assert share == pytest.approx(np.exp(-PERIOD / params.tau_fine_fast), rel=1e-3)
+
+    # fine_fast falls early: what is left goes on with tau_fine
+    plant = held_plant(params)
+    plant.set_codes(5, 620, 2, 3, TAP_NONE, True, fast=True)
+    plant.advance(plant.t + 20e-9)
+    plant.set_codes(5, 620, 2, 3, TAP_NONE, True)
+    left = (plant.frequency_now() - f_new) / (f_old - f_new)
+    assert left == pytest.approx(np.exp(-1.0), rel=1e-3)
+    run(plant, 35)
+    assert (plant.frequency_now() - f_new) / (f_old - f_new) == pytest.approx(left * np.exp(-1.0), rel=1e-2)
+
+
+@pytest.mark.parametrize("fast", [False, True])
+def test_code_change_jump_is_a_kick_through_the_lag(fast):
+    jump = -26e-12
+    params = replace(LoopParams(), fine_jump_s={"600-601": jump})
+    plain, kicked = held_plant(LoopParams()), held_plant(params)
+    plain.set_codes(5, 601, 2, 3, TAP_NONE, True, fast=fast)
+    kicked.set_codes(5, 601, 2, 3, TAP_NONE, True, fast=fast)
+    # nothing at the moment of the change
+    assert kicked.phase == plain.phase
+    tau = params.tau_fine_fast if fast else params.tau_fine
+    start, count = plain.t, len(plain.fb_edges)
+    run(plain, round(10 * tau / PERIOD) + 2)
+    run(kicked, round(10 * tau / PERIOD) + 2)
+    plain_edges = np.array(plain.fb_edges[count:])
+    kicked_edges = np.array(kicked.fb_edges[count:])
+    # each edge moves by the share of the jump that the lag has let through
+    since = plain_edges - params.feedback_delay_s - start
+    expected = jump * (1 - np.exp(-since / tau))
+    assert plain_edges - kicked_edges == pytest.approx(expected, rel=1e-3, abs=0.01e-12)
+    assert plain_edges[-1] - kicked_edges[-1] == pytest.approx(jump, rel=1e-3)
+
+
+def test_former_field_name_sets_the_lag():
+    assert LoopParams(dac_tau_s=1.2e-6).tau_fine == 1.2e-6
+    assert LoopParams(dac_tau_s=0.0).tau_fine == 0.7e-6
+
+
+# garbled fine path fields
+
+@pytest.mark.parametrize("change, message", [
+    ({"tau_fine": -0.7e-6}, "tau_fine must be a positive"),
+    ({"tau_fine": "0.7u"}, "tau_fine must be a positive"),
+    ({"tau_fine_fast": None}, "tau_fine_fast must be a positive"),
+    ({"tau_fine_fast": 1e-6}, "not below tau_fine"),
+    ({"fine_step_worst": float("nan")}, "fine_step_worst"),
+    ({"fine_jump_s": {"63to64": 1e-12}}, "fine_jump_s entry"),
+    ({"fine_jump_s": {"63-64": "fast"}}, "fine_jump_s entry"),
+    ({"drift_hot": [1.2] * 7}, "drift_hot must hold one positive share for each of 8"),
+    ({"drift_cold": [0.85] * 7 + [-1.0]}, "drift_cold"),
+])
+def test_garbled_fine_path_field_fails(change, message):
+    with pytest.raises(ValueError, match=message):
+        Plant(replace(LoopParams(), **change), vc=MID)
+
+
+def test_missing_field_fails_a_complete_load(tmp_path):
+    path = tmp_path / "params.json"
+    LoopParams().to_json(path)
+    assert LoopParams.from_json(path, complete=True) == LoopParams()
+    data = json.loads(path.read_text())
+    del data["tau_fine"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError, match="lacks LoopParams fields tau_fine"):
+        LoopParams.from_json(path, complete=True)
+
+
+# drift by band
+
+def test_each_band_drifts_by_its_own_share():
+    params = replace(LoopParams(), drift_cold=[0.80 + 0.01 * b for b in range(8)],
+                     drift_hot=[1.30 - 0.02 * b for b in range(8)])
+    for band in (2, 6):
+        f = params.frequency(band, MID_CODE, MID)
+        assert params.frequency(band, MID_CODE, MID, 125.0) / f == pytest.approx(1.30 - 0.02 * band)
+        assert params.frequency(band, MID_CODE, MID, -40.0) / f == pytest.approx(0.80 + 0.01 * band)
+    # the plant follows the band it runs in
+    plant = Plant(params, vc=MID, temp=125.0)
+    plant.set_codes(6, MID_CODE, 2, 3, TAP_NONE, True)
+    run(plant, 100)
+    edges = np.array(plant.fb_edges[-11:])
+    assert 12 / np.diff(edges).mean() == pytest.approx(params.frequency(6, MID_CODE, MID) * 1.18, rel=1e-6)
 
 
 def test_snapshot_restore_repeats_the_edges():

@@ -6,18 +6,20 @@ from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge, Timer
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from model import closed_loop as loop
 from model.params import LoopParams
 
 FIGURES = Path(os.environ.get("SDO_LOGIC_FIGURES", "logic_figures.json"))
 PERIOD_PS = 20000
-OUTPUTS = ("band", "fine", "seg", "ratio", "trim", "sel_lo", "sel_mid", "sel_hi", "pfd_hold", "lock", "cal_fail")
+OUTPUTS = ("band", "fine", "seg", "fine_fast", "ratio", "trim", "sel_lo", "sel_mid", "sel_hi", "pfd_hold", "lock", "cal_fail")
 INNER = 0b00111    # vc between the middle tap and tap_hi
 ABOVE_INNER = 0b01111
 BELOW_INNER = 0b00001
 LOCK_LIMIT_CYCLES = 40000
+FAST_CYCLES = 15
 
 
 def record(name, value):
@@ -270,6 +272,93 @@ async def vc_above_inner_window_keeps_lock(dut):
 async def vc_below_inner_window_keeps_lock(dut):
     """vc held between the outer threshold and tap_lo: lock stays, fine steps down."""
     await hold_outside_inner(dut, BELOW_INNER, -1)
+
+
+# fine filter bypass
+
+async def count_fast_pulses(dut, pulses):
+    """Each fine_fast pulse as its rise (sim ps) and the falling ref_clk edges it stays high for."""
+    while True:
+        await RisingEdge(dut.fine_fast)
+        rise = round(get_sim_time("ps"))
+        cycles = 0
+        while True:
+            await FallingEdge(dut.ref_clk)
+            if not int(dut.fine_fast.value):
+                break
+            cycles += 1
+        pulses.append((rise, cycles))
+
+
+@cocotb.test()
+async def fine_fast_at_loads_and_band_steps_only(dut):
+    """fine_fast for 15 cycles at every point load and band step, low through centring and tracking steps."""
+    params = plan()
+    before = int(dut.select_errors.value)
+    source = loop.PlantSource(params)
+    harness = loop.Harness(dut, source, PERIOD_PS)
+    await harness.start(op_sel=0)
+    release_ps = harness.now_ps
+    offset_ps = harness.sim_ps - harness.now_ps
+    pulses = []
+    counter = cocotb.start_soon(count_fast_pulses(dut, pulses))
+
+    locked = await harness.run(LOCK_LIMIT_CYCLES, until=lambda s: s.lock)
+    assert locked, "no lock from reset"
+    for _, new in loop.OP_CHANGES:
+        dut.op_sel.value = new
+        await harness.run(400)
+    run_ps = harness.now_ps
+    for level in (ABOVE_INNER, BELOW_INNER):
+        harness.win_override = level
+        await harness.run(1200)
+    harness.win_override = None
+    await harness.run(100)
+    counter.cancel()
+
+    # rises and falls as the plant saw them, and the loads: every change of band or point
+    words = [(at, loop.Status(word)) for at, word in harness.changes]
+    rises, falls, loads, fine_only = [], [], [], []
+    for (_, last), (at, now) in zip(words, words[1:]):
+        if now.fine_fast and not last.fine_fast:
+            rises.append(at)
+        if last.fine_fast and not now.fine_fast:
+            falls.append(at)
+        if (now.band, now.ratio) != (last.band, last.ratio):
+            loads.append(at)
+        elif now.fine != last.fine:
+            fine_only.append((at, last, now))
+    # reset holds fine_fast high, and it falls 15 cycles after the synchronised release
+    reset_cycles = (falls[0] - release_ps) / PERIOD_PS
+    assert FAST_CYCLES <= reset_cycles <= FAST_CYCLES + 3, f"reset pulse ends {reset_cycles} cycles after release"
+
+    missing = sorted(set(loads) - set(rises))
+    extra = sorted(set(rises) - set(loads))
+    assert not missing, f"loads or band steps without fine_fast at {[m / 1e6 for m in missing]} us"
+    assert not extra, f"fine_fast without a load or band step at {[e / 1e6 for e in extra]} us"
+    pairs = list(zip(words, words[1:]))
+    band_steps = sum(1 for (_, a), (_, b) in pairs if a.band != b.band)
+    point_loads = sum(1 for (_, a), (_, b) in pairs if a.ratio != b.ratio)
+    # two calibration points, the entry to RUN and six op_sel changes; at least two band steps a point
+    assert point_loads == 9 and band_steps >= 6, f"{point_loads} point loads, {band_steps} band steps"
+
+    # every pulse counted on the falling edges: exactly 15 cycles
+    assert len(pulses) == len(rises), f"{len(pulses)} pulses counted, {len(rises)} rises seen"
+    lengths = sorted({cycles for _, cycles in pulses})
+    assert lengths == [FAST_CYCLES], f"fine_fast pulses of {lengths} cycles"
+    # a rise on a rising edge reaches the plant at the next falling edge
+    lags = [at - (rise - offset_ps) for (rise, _), at in zip(pulses, rises)]
+    assert all(0 < lag < PERIOD_PS for lag in lags), f"counted pulses start away from the code changes: {lags}"
+
+    # centring and tracking steps: fine_fast low before and after each
+    tracking = [(at, a, b) for at, a, b in fine_only if at > run_ps]
+    ups = sum(1 for _, a, b in tracking if b.fine > a.fine)
+    downs = sum(1 for _, a, b in tracking if b.fine < a.fine)
+    assert ups >= 5 and downs >= 5, f"tracking steps {ups} up, {downs} down"
+    high = [at / 1e6 for at, a, b in fine_only if a.fine_fast or b.fine_fast]
+    assert not high, f"fine_fast high at fine steps at {high} us"
+    assert all(s.lock for at, s in words if at > run_ps), "lock dropped during tracking"
+    check_select_rule(dut, before)
 
 
 # calibration failures

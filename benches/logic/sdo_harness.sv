@@ -16,6 +16,7 @@ module sdo_harness #(
     logic [2:0] band;
     logic [6:0] fine;
     logic [7:1] seg;
+    logic       fine_fast;
     logic [1:0] ratio;
     logic [2:0] trim;
     logic       sel_lo;
@@ -26,25 +27,26 @@ module sdo_harness #(
     logic       cal_fail;
 
     sdo_ctrl #(.TRIM_TABLE(TRIM_TABLE)) u_ctrl (
-        .ref_clk  (ref_clk),
-        .rst_n    (rst_n),
-        .op_sel   (op_sel),
-        .fb       (fb),
-        .win      (win),
-        .band     (band),
-        .fine     (fine),
-        .seg      (seg),
-        .ratio    (ratio),
-        .trim     (trim),
-        .sel_lo   (sel_lo),
-        .sel_mid  (sel_mid),
-        .sel_hi   (sel_hi),
-        .pfd_hold (pfd_hold),
-        .lock     (lock),
-        .cal_fail (cal_fail)
+        .ref_clk   (ref_clk),
+        .rst_n     (rst_n),
+        .op_sel    (op_sel),
+        .fb        (fb),
+        .win       (win),
+        .band      (band),
+        .fine      (fine),
+        .seg       (seg),
+        .fine_fast (fine_fast),
+        .ratio     (ratio),
+        .trim      (trim),
+        .sel_lo    (sel_lo),
+        .sel_mid   (sel_mid),
+        .sel_hi    (sel_hi),
+        .pfd_hold  (pfd_hold),
+        .lock      (lock),
+        .cal_fail  (cal_fail)
     );
 
-    wire [27:0] status = {cal_fail, lock, pfd_hold, sel_hi, sel_mid, sel_lo, trim, ratio, seg, fine, band};
+    wire [28:0] status = {fine_fast, cal_fail, lock, pfd_hold, sel_hi, sel_mid, sel_lo, trim, ratio, seg, fine, band};
 
     // Each plan holds a count, the fb high time and entries of a delay after the
     // previous entry, a kind (1: fb rises, 2: win changes) and a value. A new
