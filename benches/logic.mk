@@ -23,11 +23,18 @@ logic-synth:
 logic-trim-table:
 	$(PYTHON) $(ROOT)/model/make_trim_table.py --params $(or $(PARAMS),$(ROOT)/model/trim_inputs.json)
 
-# the model's closed-loop scenarios at plan parameters, each with its CPU time
+# the model's closed-loop scenarios at plan parameters with the kept code-change jumps, relock and
+# both ramps at each drift factor from -40 to 125 C (1.15 planned, 1.44 the landed cell), each with its CPU time
+DRIFT_FACTORS ?= 1.15 1.44
+SCENARIO = $(PYTHON) $(ROOT)/model/closed_loop.py
+
 logic-scenarios: $(DEPS)
-	$(PYTHON) $(ROOT)/model/closed_loop.py cold_start --workdir $(SCENARIO_WORK)
-	$(PYTHON) $(ROOT)/model/closed_loop.py relock --workdir $(SCENARIO_WORK)
-	$(PYTHON) $(ROOT)/model/closed_loop.py ramp --options '{"direction": "up"}' \
-		--workdir $(SCENARIO_WORK) --out $(SCENARIO_WORK)/ramp_up.json
-	$(PYTHON) $(ROOT)/model/closed_loop.py ramp --options '{"direction": "down"}' \
-		--workdir $(SCENARIO_WORK) --out $(SCENARIO_WORK)/ramp_down.json
+	$(SCENARIO) cold_start --workdir $(SCENARIO_WORK)/plan
+	for factor in $(DRIFT_FACTORS); do \
+		work=$(SCENARIO_WORK)/drift_$$factor; \
+		$(SCENARIO) relock --drift-factor $$factor --workdir $$work || exit 1; \
+		for direction in up down; do \
+			$(SCENARIO) ramp --drift-factor $$factor --options "{\"direction\": \"$$direction\"}" \
+				--workdir $$work --out $$work/ramp_$$direction.json || exit 1; \
+		done; \
+	done

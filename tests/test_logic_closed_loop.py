@@ -25,6 +25,10 @@ def test_status_fields():
     assert status.tap == loop.TAP_MID and status.pfd_hold and not status.lock and status.cal_fail
 
 
+def test_fine_fast_bit():
+    assert loop.Status(1 << 28).fine_fast and not loop.Status((1 << 28) - 1).fine_fast
+
+
 def test_broken_thermometer_is_seen():
     assert not loop.Status(0b0000101 << 10).thermometer
 
@@ -153,3 +157,53 @@ def test_every_step_sets_each_fine_step_and_jump():
     assert fine_jump(params, 700, 701) == 3e-12
     assert fine_jump(params, 511, 510) == -3e-12
     assert loop.every_step(LoopParams()).fine_rel == LoopParams().fine_rel
+
+
+# worst step, drift and the kept jumps
+
+def test_worst_step_sits_at_every_segment_boundary():
+    params = loop.with_worst_step(LoopParams(), 0.00165)
+    plan = LoopParams().fine_rel[3]
+    rel = params.fine_rel[3]
+    assert rel[MID_CODE] == 1.0
+    for boundary in range(128, 1024, 128):
+        assert rel[boundary] / rel[boundary - 1] == pytest.approx(1.00165, rel=1e-12)
+    # the other steps keep the law's own
+    for code in (1, 300, 600, 1000):
+        assert rel[code] / rel[code - 1] == pytest.approx(plan[code] / plan[code - 1], rel=1e-12)
+    assert loop.with_worst_step(LoopParams()).fine_rel == params.fine_rel
+
+
+def test_segment_boundaries_crossed():
+    assert loop.segment_boundaries(500, 520) == 1
+    assert loop.segment_boundaries(385, 510) == 0
+    assert loop.segment_boundaries(127, 641) == 5
+
+
+@pytest.mark.parametrize("factor", [1.15, 1.44])
+def test_drift_factor_sets_every_band_and_says_so(factor):
+    params = loop.drift_from_factor(LoopParams(), factor)
+    mid = 0.64 * params.vdd
+    for band in range(8):
+        ratio = params.frequency(band, MID_CODE, mid, 125.0) / params.frequency(band, MID_CODE, mid, -40.0)
+        assert ratio == pytest.approx(factor, rel=1e-12)
+        # faster hot, as the landed cell
+        assert params.frequency(band, MID_CODE, mid, 125.0) > params.frequency(band, MID_CODE, mid)
+    assert f"factor of {factor:g} for every band" in params.sources["drift"]
+
+
+def test_landed_split_gives_the_measured_ends():
+    params = loop.drift_from_factor(LoopParams(), 739.3 / 514.0)
+    assert params.drift_cold[5] == pytest.approx(514.0 / 608.4)
+    assert params.drift_hot[5] == pytest.approx(739.3 / 608.4)
+
+
+def test_plan_params_take_the_kept_jumps(tmp_path):
+    params = loop.plan_params(1.15)
+    kept = json.loads(loop.TRIM_INPUTS.read_text())["fine_jump_s"]
+    assert params.fine_jump_s == kept and kept["63-64"] < 0
+    assert "ring-jumps" in params.sources["fine_jump_s"] and "drift" in params.sources
+    empty = tmp_path / "inputs.json"
+    empty.write_text(json.dumps({"fine_jump_s": {}}))
+    with pytest.raises(ValueError, match="no fine_jump_s"):
+        loop.plan_params(inputs=empty)

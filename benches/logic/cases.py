@@ -10,7 +10,7 @@ from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from model import closed_loop as loop
-from model.params import LoopParams
+from model.params import MID_CODE, LoopParams
 
 FIGURES = Path(os.environ.get("SDO_LOGIC_FIGURES", "logic_figures.json"))
 PERIOD_PS = 20000
@@ -293,7 +293,11 @@ async def count_fast_pulses(dut, pulses):
 @cocotb.test()
 async def fine_fast_at_loads_and_band_steps_only(dut):
     """fine_fast for 15 cycles at every point load and band step, low through centring and tracking steps."""
+    # band 4 exactly at 500 MHz, so that point 2 starts in point 1's band: a load with no band step
     params = plan()
+    mid = params.window_shares[2] * params.vdd
+    scale = 500e6 / params.frequency(4, MID_CODE, mid)
+    params = replace(params, band_freq=[[f * scale for f in curve] for curve in params.band_freq])
     before = int(dut.select_errors.value)
     source = loop.PlantSource(params)
     harness = loop.Harness(dut, source, PERIOD_PS)
@@ -339,8 +343,10 @@ async def fine_fast_at_loads_and_band_steps_only(dut):
     pairs = list(zip(words, words[1:]))
     band_steps = sum(1 for (_, a), (_, b) in pairs if a.band != b.band)
     point_loads = sum(1 for (_, a), (_, b) in pairs if a.ratio != b.ratio)
+    same_band = sum(1 for (_, a), (_, b) in pairs if a.ratio != b.ratio and a.band == b.band)
     # two calibration points, the entry to RUN and six op_sel changes; at least two band steps a point
     assert point_loads == 9 and band_steps >= 6, f"{point_loads} point loads, {band_steps} band steps"
+    assert same_band >= 1, "no point load without a band step, so the case would miss one"
 
     # every pulse counted on the falling edges: exactly 15 cycles
     assert len(pulses) == len(rises), f"{len(pulses)} pulses counted, {len(rises)} rises seen"

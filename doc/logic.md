@@ -23,6 +23,7 @@ synthesises with Yosys (`read_slang`, then `synth`), which
 | win[4:0] | in | window comparators, winK high when vc is above 0.50, 0.56, 0.64, 0.72, 0.78 of vdd |
 | band[2:0] | out | band of the ring cells |
 | fine[6:0], seg[7:1] | out | ten-bit fine code c: fine = c mod 128, and the lowest c div 128 segments on |
+| fine_fast | out | shorts the ring cells' fine filter resistor; high for 15 cycles from every load and band step |
 | ratio[1:0] | out | 00, 01, 10 divide by 4, 5, 6 after the divide-by-2 |
 | trim[2:0] | out | pump trim code k, (7 + k)/16 of ib_pump |
 | sel_lo, sel_mid, sel_hi | out | vc_preset selects, at most one high |
@@ -31,8 +32,8 @@ synthesises with Yosys (`read_slang`, then `synth`), which
 | cal_fail | out | calibration failed or the fine range ran out; stays high until reset |
 
 Every output comes straight from a flop. During reset the outputs read band 4,
-fine code 512, ratio 0, trim 3, no select, pfd_hold high, lock and cal_fail
-low.
+fine code 512, ratio 0, trim 3, no select, pfd_hold and fine_fast high, lock
+and cal_fail low.
 
 ## Counting fb
 
@@ -157,6 +158,20 @@ step is applied to the stored fine codes of all three points, because the
 drift is common to every band. A stored code that would pass 0 or 1023 stays
 where it is and raises cal_fail; the band never changes in RUN.
 
+## Fine filter bypass
+
+The ring cells pass the fine DAC's current through an RC of at least 0.7 µs,
+so that a tracking step reaches the ring slowly. fine_fast shorts that
+resistor. The logic raises it for 15 reference cycles (0.3 µs) whenever it
+loads an operating point's codes or steps the band, so that relock and band
+search do not wait for the filter. A load is any change of the point whose
+codes the outputs carry: each calibration point as the sequencer starts it,
+the entry to RUN with the point on op_sel, and every op_sel change in RUN.
+Fine steps alone, in centring or in drift tracking, never raise it. fine_fast
+rises on the same edge as the new codes, and a load within the 15 cycles
+starts them again. Reset holds fine_fast high, and it falls 15 cycles after
+the synchronised release, as for the load of point 0's start codes.
+
 ## Preset and PFD hold
 
 A select rises one cycle after pfd_hold and falls one cycle before it, and a
@@ -179,8 +194,10 @@ selects are high, and each case of the logic bench checks that count.
 | cycle, total, window_count, good, timer | 6, 9, 9, 3, 8 | sdo_lock_detect | lock windows and relock timer |
 | outside, spacing, tracking | 5, 7, 1 | sdo_drift_track | time out of the inner window, step spacing |
 | active, op_last | 2, 2 | sdo_ctrl | the running point and op_sel filter |
+| source_last, fast_left, fine_fast | 3, 4, 1 | sdo_ctrl | the point on the outputs, and the fine_fast pulse |
 
-Yosys maps the whole logic to about 1,400 cells, 265 of them flip-flops.
+Yosys maps the whole logic to about 1,450 cells, 271 of them flip-flops
+(`make logic-synth`).
 
 ## Timing exceptions for the flow
 
@@ -256,6 +273,7 @@ prints `failures`, `no_band_flagged`, `unknown_outputs` and `cases`.
 | op_change_during_calibration | op_sel moves twice during calibration; all points still calibrate and the last op_sel locks |
 | op_changes_clear_and_restore_lock | all six changes: lock low within 0.1 µs, back within 4 µs |
 | vc_above_inner_window_keeps_lock, vc_below_... | comparators held between the inner and outer thresholds for 2,000 cycles: lock stays, fine steps one way at least 100 cycles apart, and all stored codes follow |
+| fine_fast_at_loads_and_band_steps_only | reset, calibration, lock, the six op_sel changes and tracking both ways: fine_fast rises exactly where the band or point changes and nowhere else, every pulse lasts 15 falling ref_clk edges, and it stays low across every centring and tracking step |
 | no_band_fits_raises_cal_fail | every band at half its frequency: cal_fail rises |
 | fine_runs_out_in_a_ramp | a 30 % drift at 50 °C/ms: cal_fail rises, the band never moves |
 

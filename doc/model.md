@@ -98,6 +98,112 @@ the follower and ring filter and modulates the oscillator, and each sideband
 of the narrowband FM lies β/2 below the carrier, β being the peak frequency
 deviation over the reference frequency (`model.spur.ref_spur_dbc`).
 
+## Fine path of the reference-cycle plant
+
+The logic's closed loop (`model/plant.py`, described in the logic note under
+The closed loop with the model) carries the ring cell's fine filter. The
+fine DAC's current reaches the ring through a first-order lag of time
+constant `tau_fine`, and while the logic holds fine_fast high the lag runs
+with `tau_fine_fast`, the filter with its resistor shorted. Band and the
+fixed currents are not filtered. The plant keeps the lag's state as the fine
+path's share of frequency still to come, so the array runs at
+
+    f(t) = F(band, fine, vc_ring, T) · (1 + d(t)),   d' = -d / tau
+
+where F is `LoopParams.frequency()` and tau is the time constant in force.
+A code change from a to b leaves f continuous: d becomes
+(1 + d)·F(a)/F(b) - 1, and then decays. The lag acts on the fine path's share
+of frequency rather than on its current, which is the same to first order
+for a step of a few codes. A large code change, such as an op_sel change,
+comes under fine_fast and settles within its 15 cycles either way. When
+fine_fast falls, what is left of d goes on with `tau_fine`.
+
+The phase jump of a code change, `fine_jump_s` (seconds of ring time, by code
+pair, looked up as in `model.plant.fine_jump`), enters as a charge kick of
+the same lag. At the code change the plant adds J/tau to d, so the ring gains
+J·f of phase, shared out as J·(1 - exp(-t/tau)) rather than at once, and the
+edges move by J in all once the lag has settled. The jumps were measured on
+the unfiltered steered cell (ring note, Code changes), so this takes the
+kick to pass through the filter like the rest of the fine current.
+
+The drift over temperature is a table by band, `drift_cold` and `drift_hot`,
+each band's frequency at -40 and 125 °C as a share of that at the corner's
+temperature. Between the corner's temperature and each end the share moves
+linearly. Where a bench gives one figure for every band, the same share
+stands in each band's place and `sources["drift"]` says so. For plan values
+the scenarios take one end-to-end factor for every band
+(`model.closed_loop.drift_from_factor`), split between the two ends as the
+landed cell's band 5 at typical, 514.0 and 739.3 MHz at -40 and 125 °C
+against 608.4 MHz (failure note "Band drift over temperature far beyond the
+plan"), and faster hot as that cell is.
+
+The worst fine step under mismatch, `fine_step_worst` (0.165 % until a
+fixed-seed ring run measures it), replaces the step at every segment
+boundary, code 128k - 1 to 128k, where a segment meets the 127 binary units
+it stands for (`model.closed_loop.with_worst_step`). Relock and both ramps
+take it, and each ramp reports how many boundaries it crossed.
+
+| Field | Default | Meaning |
+|---|---|---|
+| tau_fine | 0.7 µs | fine filter time constant, the plan's least until the block bench measures it |
+| tau_fine_fast | 20 ns | the same filter with its resistor shorted by fine_fast |
+| fine_jump_s | none | extra ring phase of a code change, by code pair |
+| fine_step_worst | 0.165 % | largest fine step under mismatch, at each segment boundary |
+| drift_cold, drift_hot | 1.07, 0.93 | each band's share at -40 and 125 °C |
+
+`LoopParams.check_fine_path()`, which the plant calls, fails on a time
+constant that is not a positive number, a shorted filter no faster than the
+open one, a jump entry that is not `"a-b": seconds` and a drift table without
+one positive share for every band. The closed loop reads its parameters with
+`LoopParams.from_json(path, complete=True)`, which fails on any missing
+field.
+
+### Scenarios at plan values
+
+`make logic-scenarios` runs cold start at plan values, then relock and both
+ramps at drift factors of 1.15 (the second cut's target) and 1.44 (the
+landed cell), with the filter, fine_fast, the worst step and the code-change
+jumps measured at typical (63 to 64, 127 to 128 and 511 to 512: -26.4, -27.7
+and -15.3 ps, kept in `model/trim_inputs.json`). The figures below come from
+the model around the RTL in Icarus, each run by `model/closed_loop.py` with
+the arguments of that target, at the plan's 27 °C.
+
+| Run | Start | ramp_unlocks | Peak error (ps) | Fine codes | cal_fail | CPU (s) |
+|---|---|---|---|---|---|---|
+| ramp up, ×1.15 | band 6, +4.9 % | 0 | 105.9 | 419 to 280, 1 boundary | no | 73.4 |
+| ramp down, ×1.15 | band 4, -5.0 % | 0 | 97.8 | 639 to 834, 2 boundaries | no | 65.4 |
+| ramp up, ×1.44 | band 7, +4.9 % | 0 | 107.2 | 419 to 0 at 112 °C | yes | 79.0 |
+| ramp down, ×1.44 | band 3, -5.0 % | 1 | 22008 | 639 to 1023 at 40 °C, lock lost at -3 °C | yes | 84.5 |
+
+With the planned drift both ramps hold lock and stay within the 120 ps row,
+and each peak sits where the ramp crosses a segment boundary with the worst
+step (105.9 ps at 384 to 383, against 36 to 48 ps for the steps around it).
+With the landed cell's drift the fine range runs out in both directions, as
+in the failure note, and the ramp downwards then loses lock. The ramp's
+tracking spends its steps in bursts: vc first takes up about 7 % of drift in
+the inner window, and then the logic steps fine every 2 µs until vc is back
+at the middle tap.
+
+| Run | relock_us, worst of six | CPU (s) |
+|---|---|---|
+| relock, with fine_fast | 2.15 (2 to 1) | 3.4 |
+| relock, the filter never shorted (tau_fine_fast 0.699 µs) | 4.57 (2 to 1) | 4.2 |
+| cold start at op_sel 0, 1, 2 | 3 points calibrated, lock 290.6 µs after reset | 9.7 |
+
+Relock runs at 27 °C, so both drift factors give the same 2.15 µs. Without
+the bypass the six changes take 3.8 to 4.6 µs to come within 50 ps, as
+design review case U6 found; fine_fast brings them to 1.75 to 2.15 µs.
+
+The four scenarios that the model bench runs take about 150 s of CPU at
+plan values, against the 60 s aimed at, and the two ramps take 139 s of it.
+A ramp is 825,000 reference cycles at about 85 µs each. The plant alone, in
+lock with the temperature moving, takes 41 µs a cycle in Python (an ad-hoc
+timing of 100,000 cycles outside the simulator, not a committed bench), so
+the rest, about 44 µs, is Icarus with the RTL, the harness and the fb edges
+it plays. The interpreted RTL is
+therefore half of the cost at most, and a compiled RTL alone could not bring
+the four under 60 s.
+
 ## Parameters from the block benches
 
 The model bench measures every parameter at the corner it runs at, through
@@ -242,9 +348,12 @@ oscillator gain and the loop at the middle tap. Delta is the gain count
 
 ## Not run yet
 
-The ramps use the plan's fine law without mismatch and no phase jump of a
-code change, because the ring bench's fine law, its worst step under
-mismatch and its measured jump are not in the tree. The tuning of every band
+The model bench's own ramps use the plan's fine law with the planned worst
+step at each segment boundary, a fine filter of the plan's 0.7 µs and no
+phase jump of a code change, because the ring bench's fine law, its worst
+step under mismatch, its filter's time constant and its jumps do not reach
+the bench's LoopParams yet. The scenarios at plan values above take the
+jumps measured at typical. The tuning of every band
 but one and the drift of every band but one are scaled, as above.
 
 ## Running
