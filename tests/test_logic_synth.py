@@ -26,7 +26,7 @@ def test_rtl_synthesises_in_yosys(tmp_path):
     assert not re.search(r"^ERROR", log, re.MULTILINE), log[-3000:]
     assert "Build succeeded: 0 errors" in log
     text = netlist.read_text()
-    ports = ["ref_clk", "rst_n", "op_sel", "fb", "win", "band", "fine", "seg", "ratio", "trim",
+    ports = ["ref_clk", "rst_n", "op_sel", "fb", "win", "band", "fine", "seg", "fine_fast", "ratio", "trim",
              "sel_lo", "sel_mid", "sel_hi", "pfd_hold", "lock", "cal_fail"]
     header = text[text.index("module sdo_ctrl"):text.index(";")]
     for port in ports:

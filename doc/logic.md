@@ -142,7 +142,7 @@ first feedback cycle after a change is at the old ratio.
 |---|---|---|
 | op_sel change to lock low | 4 | 80 ns |
 | op_sel change to lock high again | 186 | 3.72 µs |
-| reset to lock at any op_sel, plan values | 14,468 | 289.4 µs |
+| reset to lock at any op_sel, plan values | 14,532 | 290.6 µs |
 
 The last two rows come from the closed-loop model with plan values (`make
 logic-scenarios`, relock and cold_start), the first from the same runs and the
@@ -214,8 +214,8 @@ through cocotb. `model/plant.py` is the loop advanced in reference cycles: the
 PFD with its edges in time order, the pump as its charge slope per trim code
 with offset and leakage, the R1-C1-C2 filter solved exactly over each stretch
 of constant current, the follower and ring-filter poles, the array's frequency
-from LoopParams.frequency() with the DAC's RC and the phase jump of a fine code
-change, the dividers, the preset through the tap's source resistance and the
+from LoopParams.frequency() with the fine filter, fine_fast and the phase jump
+of a fine code change (model note, Fine path of the reference-cycle plant), the dividers, the preset through the tap's source resistance and the
 window comparators with hysteresis. It gives the fb edges, the comparator
 levels and the phase error at the PFD each cycle. Its phase-step response
 follows the linear loop with the sampling delay to within 20 ps of a 1 ns step
@@ -235,28 +235,26 @@ runs one scenario and returns its results, which it also writes to out_json.
 | Scenario | What it does | Results |
 |---|---|---|
 | cold_start | reset, calibration and lock at each op_sel in turn (ops, temp) | calibrated_points, and for each run the lock time, stored codes, nearest bands |
-| ramp | calibration and lock at one end of -40 to 125 °C, then a ramp at 10 °C/ms to the other end, started from the worst band residual (direction, op, residual, every_fine_step, every_fine_jump_s) | ramp_unlocks, peak_error_ps, fine codes, a trace every 10 µs |
-| relock | the six op_sel changes from stored codes, each observed for 12 µs (temp, excursion) | relock_us, the worst time to within 50 ps of the settled error, and each change's lock timing |
+| ramp | calibration and lock at one end of -40 to 125 °C, then a ramp at 10 °C/ms to the other end, started from the worst band residual (direction, op, residual, worst_step, every_fine_step, every_fine_jump_s) | ramp_unlocks, peak_error_ps, fine codes, segment boundaries crossed, a trace every 10 µs |
+| relock | the six op_sel changes from stored codes, each observed for 12 µs (temp, excursion, worst_step) | relock_us, the worst time to within 50 ps of the settled error, and each change's lock timing |
+
+Both ramp and relock put the worst fine step under mismatch,
+`fine_step_worst`, at every segment boundary unless worst_step is false.
+`model/closed_loop.py` run on its own takes plan values with the code-change
+jumps kept in `model/trim_inputs.json`, and `--drift-factor X` gives every
+band a drift of X from -40 to 125 °C.
 
 The worst band residual scales every band so that the target lies between two
 bands, 1.5 counts nearer the one against the drift: the slower band for a ramp
 upwards, the faster one downwards.
 
-| Run, plan values, typical | Result | CPU |
-|---|---|---|
-| cold_start at op_sel 0, 1, 2 | 3 points calibrated, lock 289.4 µs after reset | 12 s |
-| relock, six changes | worst 2.03 µs (2 to 0) to within 50 ps | 6 s |
-| ramp upwards from band 4, residual -5.0 % | no loss of lock, peak error 54.4 ps, fine 636 to 834 | 79 s |
-| ramp downwards from band 6, residual +4.9 % | no loss of lock, peak error 82.9 ps, fine 419 to 277 | 74 s |
-| ramp upwards as above, every fine step 0.075 % | no loss of lock, peak error 96.4 ps, fine 587 to 689 | 66 s |
-
-These come from the model around the RTL at plan values (LoopParams defaults,
-no pump offset, leakage, DAC RC or fine jump), run by `make logic-scenarios`
-(the last row with the option every_fine_step) on a machine shared with other
-simulations. The 96.4 ps of the last row agrees with the 98 ps that a clean
-0.075 % step gives in the linear loop. A ramp covers 825,000 reference cycles
-at about 90 µs each: about 25 µs in the plant, 22 µs in Icarus for the RTL,
-and the rest in the harness and in Icarus playing the fb edges.
+`make logic-scenarios` runs cold start, then relock and both ramps at drift
+factors of 1.15 and 1.44. Its figures are in the model note (Fine path of
+the reference-cycle plant, Scenarios at plan values). In short, at plan
+values with the fine filter and fine_fast, relock takes 2.15 µs at worst
+(4.57 µs with the filter never shorted), the ramps at ×1.15 keep lock with
+peaks of 105.9 and 97.8 ps, and at ×1.44 the fine range runs out both ways
+and the ramp downwards loses lock.
 
 ## The logic bench
 
@@ -277,13 +275,16 @@ prints `failures`, `no_band_flagged`, `unknown_outputs` and `cases`.
 | no_band_fits_raises_cal_fail | every band at half its frequency: cal_fail rises |
 | fine_runs_out_in_a_ramp | a 30 % drift at 50 °C/ms: cal_fail rises, the band never moves |
 
-All twelve cases pass (about 40 s of CPU). The planted fault
-`tests/faults/band-search-farthest.patch`, a band search that keeps the
-farthest band it counted, fails eight of them.
+All thirteen cases pass (45 s of CPU, `make logic` on this branch). The
+planted fault `tests/faults/band-search-farthest.patch`, a band search that
+keeps the farthest band it counted, fails nine of them (run on a patched copy). Copies of the
+RTL with fine_fast also raised by fine steps, with a pulse of 16 cycles, and
+with loads taken from band steps alone each failed the fine_fast case.
 
 ## Not covered yet
 
 The logic has not been through the OpenROAD flow, so its slack at the
 corners is not known. No gate-level simulation was run. The scenarios above use
-plan values only; the model's own parameters from the block benches, the
-measured fine jump and the worst step under mismatch come with the model.
+plan values with the jumps measured at typical; the worst step under mismatch
+is the plan's 0.165 % until a fixed-seed ring run measures it, and the fine
+filter's time constant the plan's 0.7 µs until the block bench measures it.

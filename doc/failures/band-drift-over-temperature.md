@@ -30,3 +30,14 @@ Fix: not made here. The ring's drift at fixed codes has to come down to the
 plan's ±7 % (a V-to-I or band-bank current with the opposite temperature
 slope), or the fine range and the tracking have to grow to cover a factor of
 1.45. Until then the ramp rows of the model cannot pass, whatever the loop.
+
+## With the fine filter and fine_fast
+
+The logic's scenarios at plan values with the fine filter (0.7 µs),
+fine_fast, the worst fine step at each segment boundary and the code-change
+jumps measured at typical (`make logic-scenarios`, model around the RTL)
+were run with every band drifting by the second cut's 1.15 and by the landed
+cell's 1.44 from -40 to 125 °C. At ×1.15 both ramps keep lock with peaks of
+105.9 and 97.8 ps. At ×1.44 the fine code runs to 0 at 112 °C on the way up
+and to 1023 at 40 °C on the way down, and the ramp downwards loses lock at
+-3 °C. The filter does not change the finding: the drift has to come down.
