@@ -165,8 +165,10 @@ ramps at drift factors of 1.15 (the second cut's target) and 1.44 (the
 landed cell), with the filter, fine_fast, the worst step and the code-change
 jumps measured at typical (63 to 64, 127 to 128 and 511 to 512: -26.4, -27.7
 and -15.3 ps, kept in `model/trim_inputs.json`). The figures below come from
-the model around the RTL in Icarus, each run by `model/closed_loop.py` with
-the arguments of that target, at the plan's 27 °C.
+the model around the RTL in Icarus at the plan's 27 °C, first from separate
+runs of `model/closed_loop.py` with the target's arguments (the CPU column)
+and then again from `make logic-scenarios`, which gave the same figures. The
+CPU moves with the machine's load: the ramps took 57 to 84 s over the two.
 
 | Run | Start | ramp_unlocks | Peak error (ps) | Fine codes | cal_fail | CPU (s) |
 |---|---|---|---|---|---|---|
