@@ -29,7 +29,7 @@ loop: $(DEPS)
 
 # behavioural oscillator and dividers around the transistor pump path
 loop-behavioural: $(DEPS)
-	$(PYTHON) benches/loop_behavioural.py --corner $(CORNER) --workdir build/loop_behavioural/$(CORNER)
+	$(PYTHON) benches/loop.py --corner $(CORNER) --mode settling --workdir build/loop_behavioural/$(CORNER)
 
 # fine DAC range of the array in one band (BAND=4 holds 600 MHz at typical)
 BAND ?= 4

@@ -8,7 +8,6 @@ import itertools
 import json
 import math
 import os
-import re
 import sys
 import threading
 from dataclasses import asdict, dataclass, field
@@ -20,6 +19,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import edges  # noqa: E402
 import half_array  # noqa: E402
+import loop_behavioural  # noqa: E402
+from loop_common import (BEHAVIOURAL_CYCLES, F_REF, F_TARGET, LOCK_WINDOW_CYCLES, PHASE_ERROR_NS,  # noqa: E402
+                         RATIO, SETTLE_WITHIN_PS, STEPS_PER_CYCLE, TAP_HI, TAP_LO, TAP_MID, pin_code, pump_share,
+                         sources, subckt_ports, trim_levels, trim_pins)
 import spice  # noqa: E402
 import step_response  # noqa: E402
 from model import trim  # noqa: E402
@@ -31,21 +34,13 @@ LEAF_CELLS = [
 ]
 LEVELS = ["ring_array", "sdo_clock"]
 
-F_REF = 50e6
-RATIO = 12
-F_TARGET = F_REF * RATIO
 MID_CODE = 512
 WINDOW_SHARES = [0.50, 0.56, 0.64, 0.72, 0.78]
 BANDS = 8
 # the band search starts from bands 4 and 5, nearest 600 MHz at typical
 FIRST_BANDS = 4
-TAP_LO, TAP_MID, TAP_HI = 0.56, 0.64, 0.72
 COUNT_CYCLES = 512
 
-# Every run here rests on small frequency changes, so the time step is held
-# to a hundredth of a ring cycle. At 50 and 47 steps the array's local gain
-# read 345 and 428 MHz/V at typical, against 411 to 421 from 100 to 200.
-STEPS_PER_CYCLE = 100
 TUNE_STOP_NS = 40
 TUNE_CYCLES = 10
 GAIN_STOP_NS = 150
@@ -55,12 +50,8 @@ GAIN_SPAN_V = 3e-3
 # about its middle (loop design note, Tuning deck).
 TUNING_DECK = "half"
 
-PHASE_ERROR_NS = 1.0
 PRERUN_NS = 40
-LOCK_WINDOW_CYCLES = 20
-SETTLE_WITHIN_PS = 10.0
 SETTLE_MARGIN = 1.25
-BEHAVIOURAL_CYCLES = 160
 IN_LOCK_CYCLES = 10
 
 # The settling run lasts the model's settling times this margin, then the lock
@@ -97,51 +88,6 @@ def code_levels(band, fine, vdd):
 def code_pins():
     return ([f"band{k}" for k in range(3)] + [f"fine{k}" for k in range(7)]
             + [f"seg{k}" for k in range(1, 8)])
-
-
-def subckt_ports(path, name):
-    """Ports of subcircuit NAME in a SPICE file, continuation lines joined."""
-    lines = Path(path).read_text().splitlines()
-    for index, line in enumerate(lines):
-        fields = line.split()
-        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == name:
-            ports = fields[2:]
-            for more in lines[index + 1:]:
-                if not more.startswith("+"):
-                    break
-                ports += more[1:].split()
-            return [port for port in ports if "=" not in port]
-    raise ValueError(f"{path}: no subcircuit {name}")
-
-
-def trim_pins(ports):
-    pins = sorted((port for port in ports if re.fullmatch(r"trim\d", port)), key=lambda p: int(p[4:]))
-    if [int(pin[4:]) for pin in pins] != list(range(len(pins))) or len(pins) not in (2, 3):
-        raise ValueError(f"trim pins {pins} are neither trim0 to trim1 nor trim0 to trim2")
-    return pins
-
-
-def pump_share(code, bits):
-    """Pump current as a share of 16 uA: (7 + k)/16 for three bits, (3 + k)/4 for the older two."""
-    if not 0 <= code < 2 ** bits:
-        raise ValueError(f"trim code {code} does not fit {bits} bits")
-    return (7 + code) / 16 if bits == 3 else (3 + code) / 4
-
-
-def pin_code(code, bits):
-    """The code to drive on BITS trim pins for the rule's three-bit CODE.
-
-    With two pins (the pump before its three-bit trim) the code of the nearest
-    current ratio is taken. That case goes once the three-bit pump lands.
-    """
-    if bits == 3:
-        return code
-    wanted = pump_share(code, 3)
-    return min(range(4), key=lambda k: abs(math.log(pump_share(k, 2) / wanted)))
-
-
-def trim_levels(code, pins, vdd):
-    return {pin: vdd * ((code >> k) & 1) for k, pin in enumerate(pins)}
 
 
 def feedback_counts(f_lo, f_hi, cycles=COUNT_CYCLES):
@@ -244,10 +190,6 @@ def ring_ic(prefix, vdd):
         values.append(f"v({prefix}tap{ring})=0")
         values.append(f"v({prefix}out{ring})={vdd}")
     return ".ic " + " ".join(values)
-
-
-def sources(levels):
-    return "\n".join(f"V{name} {name} 0 {value}" for name, value in levels.items())
 
 
 class Slots:
@@ -643,7 +585,6 @@ def transistor_stage(bench, tuning, params=None, mode="auto", log=print):
     transistor cycles started in lock need no settling, so they run beside the
     settling run and are left unused where the whole run is chosen.
     """
-    import loop_behavioural  # imports this module, so it comes in here
     vdd = bench.vdd
     band = tuning.band
     figures = {"band": band, "tuning_source": tuning.source}
@@ -868,9 +809,9 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
     parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--mode", choices=["auto", "whole", "fallback", "both"], default="auto",
+    parser.add_argument("--mode", choices=["auto", "whole", "fallback", "both", "settling"], default="auto",
                         help="whole transistor run, two-run fallback, both (figures from the whole run), "
-                             "or by the settling length")
+                             "by the settling length, or the settling run alone")
     parser.add_argument("--tuning", help="tuning.json of an earlier run at this corner, in place of the tuning runs")
     parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs at once")
     args = parser.parse_args()
@@ -894,6 +835,13 @@ def main():
     print(f"preset vc {tuning.vc_preset:.4f} V")
 
     figures = transistor_stage(bench, tuning, mode=args.mode)
+    if args.mode == "settling":
+        print(f"settled to within {SETTLE_WITHIN_PS:.0f} ps after {figures['behavioural_settle_cycles']:.1f} "
+              f"reference cycles; offset spread {figures['behavioural_offset_spread_ps']:.2f} ps over the last "
+              f"{LOCK_WINDOW_CYCLES}")
+        print(f"behavioural locked {int(figures['behavioural_locked'])}, static phase error "
+              f"{figures['behavioural_static_phase_error_ps']:.2f} ps")
+        return
     summary = {"corner": args.corner, "vdd": bench.vdd, "band": tuning.band,
                "band_mhz": to_json([f / 1e6 for f in tuning.band_freq]),
                "curve": [[s, f / 1e6] for s, f in tuning.curve], "vc_preset": tuning.vc_preset,

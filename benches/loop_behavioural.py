@@ -1,7 +1,4 @@
-#!/usr/bin/env python3
 """Settling run: behavioural oscillator and dividers around the transistor pump path and followers."""
-import argparse
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -10,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import edges  # noqa: E402
-import loop  # noqa: E402
+import loop_common as common  # noqa: E402
 import spice  # noqa: E402
 
 PUMP_PATH = ["bias_gen", "ref_buffer", "pfd", "charge_pump", "loop_filter", "window_comparator", "vc_preset",
@@ -26,7 +23,7 @@ RING_GATE_F = 50e-15
 # The PFD and pump pulses set the step here, and they are as step-sensitive as
 # the ring: over 30 cycles at typical, steps of 50 and 100 ps moved the offset
 # by up to 20 and 30 ps against 16.7 ps. So the run keeps the ring's step.
-MAX_STEP_PS = 1e12 / loop.F_TARGET / loop.STEPS_PER_CYCLE
+MAX_STEP_PS = 1e12 / common.F_TARGET / common.STEPS_PER_CYCLE
 
 
 @dataclass
@@ -42,9 +39,9 @@ def fit_line(curve, vdd):
     """Frequency and gain at the middle of the inner window, from the tuning curve."""
     shares, freqs = (np.array(x) for x in zip(*curve))
     volts = shares * vdd
-    inner = (shares >= loop.TAP_LO) & (shares <= loop.TAP_HI)
+    inner = (shares >= common.TAP_LO) & (shares <= common.TAP_HI)
     slope, offset = np.polyfit(volts[inner], freqs[inner], 1)
-    vc_center = loop.TAP_MID * vdd
+    vc_center = common.TAP_MID * vdd
     return slope * vc_center + offset, slope, vc_center
 
 
@@ -55,17 +52,17 @@ def hold_source(vdd, release_ns):
 
 def body(bench, fit, vc_start, trim_code, ref_first_ns, phase_start, hold_release_ns):
     vdd = bench.vdd
-    period_ns = 1e9 / loop.F_REF
-    pump_ports = loop.subckt_ports(spice.ROOT / "cells" / "charge_pump.spice", "charge_pump")
-    pins = loop.trim_pins(pump_ports)
-    levels = loop.trim_levels(loop.pin_code(trim_code, len(pins)), pins, vdd)
+    period_ns = 1e9 / common.F_REF
+    pump_ports = common.subckt_ports(spice.ROOT / "cells" / "charge_pump.spice", "charge_pump")
+    pins = common.trim_pins(pump_ports)
+    levels = common.trim_levels(common.pin_code(trim_code, len(pins)), pins, vdd)
     pump = " ".join({"vss": "0"}.get(port, port) for port in pump_ports)
     lines = [
         f"Vsupply vdd 0 {vdd}",
         f"Vref ref_source 0 PULSE(0 {vdd} {ref_first_ns - 0.05:.4f}n 100p 100p {period_ns / 2 - 0.1:.4f}n "
         f"{period_ns}n)",
         "Rref_source ref_source ref_clk 1k",
-        loop.sources(levels),
+        common.sources(levels),
         "Xbias " + " ".join(BIAS_OUTPUTS) + " vdd 0 bias_gen",
         *(f"Xload_{name} {name} {name} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1"
           for name in ["ib_ring1", "ib_ring2", "ib_ring3", "ib_ring4"]),
@@ -81,7 +78,7 @@ def body(bench, fit, vc_start, trim_code, ref_first_ns, phase_start, hold_releas
         *(f"Cw_vc_ring{k} vc_ring{k} 0 10f" for k in range(1, 5)),
         f"Xvco vc_ring2 phase 0 vco_behavioural f_center={fit.f_center:.7g} kvco={fit.kvco:.6g} "
         f"vc_center={fit.vc_center:.6f}",
-        f"Xdivider phase fb vdd 0 divider_behavioural ratio={loop.RATIO} delay_cycles={fit.delay_cycles:.5f}",
+        f"Xdivider phase fb vdd 0 divider_behavioural ratio={common.RATIO} delay_cycles={fit.delay_cycles:.5f}",
         "Cw_vc vc 0 300f",
         "Cw_fb fb 0 10f",
         "Cw_ref ref 0 5f",
@@ -90,7 +87,7 @@ def body(bench, fit, vc_start, trim_code, ref_first_ns, phase_start, hold_releas
     return "\n".join(lines)
 
 
-def settle(bench, fit, vc_start, trim_code, ref_buffer_ns, cycles=loop.BEHAVIOURAL_CYCLES, name="behavioural",
+def settle(bench, fit, vc_start, trim_code, ref_buffer_ns, cycles=common.BEHAVIOURAL_CYCLES, name="behavioural",
            max_step_ps=MAX_STEP_PS, allow_unsettled=False, started=None):
     """Behavioural loop from a 1 ns phase error for CYCLES reference cycles: lock figures and settling.
 
@@ -101,14 +98,14 @@ def settle(bench, fit, vc_start, trim_code, ref_buffer_ns, cycles=loop.BEHAVIOUR
     vdd = bench.vdd
     # fb starts low, four and a half ring cycles before its first rising edge
     lead = 4.5
-    phase_start = fit.delay_cycles - loop.RATIO / 2 + (loop.RATIO / 2 - lead)
-    fb_first_ns = lead / loop.F_TARGET * 1e9
-    ref_first_ns = fb_first_ns - loop.PHASE_ERROR_NS - ref_buffer_ns
+    phase_start = fit.delay_cycles - common.RATIO / 2 + (common.RATIO / 2 - lead)
+    fb_first_ns = lead / common.F_TARGET * 1e9
+    ref_first_ns = fb_first_ns - common.PHASE_ERROR_NS - ref_buffer_ns
     # The PFD's latches come out of the operating point in either state, and a
     # latch left set takes the first edge as its own, which slips a cycle. Hold
     # it until 5 ns before the first fb edge, as the transistor runs do.
     hold_release_ns = fb_first_ns - 5.0
-    stop_ns = fb_first_ns - loop.PHASE_ERROR_NS + (cycles + 0.6) * 1e9 / loop.F_REF
+    stop_ns = fb_first_ns - common.PHASE_ERROR_NS + (cycles + 0.6) * 1e9 / common.F_REF
 
     control = "\n".join([
         f"tran {max_step_ps:.4g}p {stop_ns:.3f}n 0 {max_step_ps:.4g}p",
@@ -129,11 +126,11 @@ def settle(bench, fit, vc_start, trim_code, ref_buffer_ns, cycles=loop.BEHAVIOUR
 def figures(data, vdd, allow_unsettled=False):
     t = data["time"]
     ring = {"vco": vdd / 2 * (1 + np.sin(2 * np.pi * data["v(phase)"]))}
-    lock = edges.lock_figures(t, data["v(ref)"], data["v(fb)"], ring, vdd / 2, loop.F_TARGET, 1 / loop.F_REF,
-                              window_cycles=loop.LOCK_WINDOW_CYCLES)
-    offsets, times = edges.cycle_offsets(t, data["v(ref)"], data["v(fb)"], vdd / 2, 1 / loop.F_REF)
+    lock = edges.lock_figures(t, data["v(ref)"], data["v(fb)"], ring, vdd / 2, common.F_TARGET, 1 / common.F_REF,
+                              window_cycles=common.LOCK_WINDOW_CYCLES)
+    offsets, times = edges.cycle_offsets(t, data["v(ref)"], data["v(fb)"], vdd / 2, 1 / common.F_REF)
     try:
-        settle_cycles = (edges.settling_time(times, offsets, within_ps=loop.SETTLE_WITHIN_PS) - times[0]) * loop.F_REF
+        settle_cycles = (edges.settling_time(times, offsets, within_ps=common.SETTLE_WITHIN_PS) - times[0]) * common.F_REF
     except ValueError:
         if not allow_unsettled:
             raise
@@ -142,23 +139,3 @@ def figures(data, vdd, allow_unsettled=False):
             "mean_offset_ps": lock["mean_offset_ps"], "offset_spread_ps": lock["offset_spread_ps"],
             "first_offset_ps": offsets[0] * 1e12, "settle_cycles": settle_cycles,
             "offsets_ps": (offsets * 1e12).tolist()}
-
-
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
-    parser.add_argument("--workdir", default=None)
-    args = parser.parse_args()
-    bench = loop.Bench(args.corner, args.workdir or f"build/loop_behavioural/{args.corner}")
-    tuning = bench.tuning()
-    print(f"tuning at {args.corner}: band {tuning.band}, preset {tuning.vc_preset:.4f} V")
-    result = loop.transistor_stage(bench, tuning, mode="settling")
-    print(f"settled to within {loop.SETTLE_WITHIN_PS:.0f} ps after {result['behavioural_settle_cycles']:.1f} "
-          f"reference cycles; offset spread {result['behavioural_offset_spread_ps']:.2f} ps over the last "
-          f"{loop.LOCK_WINDOW_CYCLES}")
-    print(f"behavioural locked {int(result['behavioural_locked'])}, static phase error "
-          f"{result['behavioural_static_phase_error_ps']:.2f} ps")
-
-
-if __name__ == "__main__":
-    main()

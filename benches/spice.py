@@ -13,6 +13,8 @@ import time
 import tomllib
 from pathlib import Path
 
+import cpu_ledger
+
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "sdo_clock.limits.toml"
 COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
@@ -171,6 +173,16 @@ def ledger_stages(under, depth=1):
         cpu, first, last = stages.get(name, (0.0, start, stop))
         stages[name] = (cpu + cpu_s, min(first, start), max(last, stop))
     return stages
+
+
+def ledger_cpu():
+    with _LEDGER_LOCK:
+        return [cpu_s for _, cpu_s, _, _ in LEDGER]
+
+
+# Every bench script imports this module, so each records its CPU at its exit
+# where CI names a CPU ledger.
+cpu_ledger.start(ngspice=ledger_cpu)
 
 
 # A run beyond the first of this process waits while every core is busy. CI

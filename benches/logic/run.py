@@ -10,8 +10,12 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path[:0] = [str(ROOT), str(HERE)]
+sys.path.append(str(HERE.parent))
 
+import cpu_ledger  # noqa: E402
 from model import closed_loop as loop  # noqa: E402
+
+cpu_ledger.start()
 
 # cases that fail today and stay in as listed misses (name: reason)
 LISTED_MISSES = {}

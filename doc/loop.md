@@ -42,7 +42,7 @@ settle within the lock window).
    than the array alone at the same vc, so the transistor runs start from
    the voltage that corrects the difference from the tuning deck with the
    local gain, and the step they see is a phase step alone.
-6. Settling run (`benches/loop_behavioural.py`). The oscillator and dividers
+6. Settling run (`benches/loop_behavioural.py`, `make loop-behavioural` alone). The oscillator and dividers
    are replaced by their behavioural models, fitted at this corner: the
    oscillator is a phase integrator whose frequency is a line through
    600 MHz at the start voltage of step 2 with its local gain, read on ring
