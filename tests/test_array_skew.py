@@ -371,3 +371,63 @@ def test_ignored_initial_conditions_are_found():
            "Warning : IC on non-existent node - xarray.tap3, ignored\n")
     assert run_array.ignored_initial_conditions(log) == ["xarray.xring2.n1", "xarray.tap3"]
     assert run_array.ignored_initial_conditions("Initial Transient Solution\n") == []
+
+
+class FakeArray(run_array.ArrayBench):
+    """The bench's band and vc steering around a linear array, with no ngspice."""
+
+    def __init__(self, droop_ring, vc_600, band_600=5, corner="typical", search=False):
+        self.corner, self.droop_ring, self.search = corner, droop_ring, search
+        self.vdd = 1.8
+        self.runs = []
+        self.vc_600, self.band_600 = vc_600, band_600
+
+    def array_hz(self, band, vc):
+        return run_array.F_TARGET * (1 + 0.1 * (band - self.band_600) + 0.75 * (vc - self.vc_600))
+
+    def frequency(self, band, vc, name):
+        self.runs.append({"name": name})
+        return self.array_hz(band, vc)
+
+    def skew_run(self, band, vc):
+        index = 1 + sum(run["name"].startswith("skew") for run in self.runs)
+        self.runs.append({"name": f"skew{index}"})
+        return {"frequency_hz": self.array_hz(band, vc)}
+
+
+def test_mismatch_sample_at_the_nominal_point_takes_one_run():
+    band, vc = run_array.NOMINAL_POINT["typical"]
+    bench = FakeArray(0, vc_600=vc + 0.002, band_600=band)
+    figures = bench.measure()
+    assert [run["name"] for run in bench.runs] == ["skew1"]
+    assert figures["band"] == band and figures["vc"] == vc and figures["band_mhz"] == {}
+
+
+def test_sample_off_the_tolerance_steers_by_the_guessed_gain():
+    band, vc = run_array.NOMINAL_POINT["typical"]
+    bench = FakeArray(0, vc_600=vc + 0.012, band_600=band)
+    figures = bench.measure()
+    assert [run["name"] for run in bench.runs] == ["skew1", "skew2"]
+    assert figures["vc"] > vc
+    assert abs(figures["frequency_hz"] / run_array.F_TARGET - 1) <= run_array.FREQUENCY_TOLERANCE
+
+
+def test_sample_far_from_the_nominal_point_searches():
+    band, vc = run_array.NOMINAL_POINT["typical"]
+    bench = FakeArray(0, vc_600=vc, band_600=band - 1)
+    figures = bench.measure()
+    names = [run["name"] for run in bench.runs]
+    assert names[0] == "skew1" and "vc1" in names and names[-1].startswith("skew")
+    assert figures["band"] == band - 1
+    assert abs(figures["frequency_hz"] / run_array.F_TARGET - 1) <= run_array.FREQUENCY_TOLERANCE
+
+
+@pytest.mark.parametrize("droop_ring, corner, search", [(1, "typical", False), (0, "slow", False),
+                                                        (0, "typical", True)])
+def test_droop_runs_other_corners_and_searches_skip_the_nominal_point(droop_ring, corner, search):
+    band, vc = run_array.NOMINAL_POINT["typical"]
+    bench = FakeArray(droop_ring, vc_600=vc, band_600=band, corner=corner, search=search)
+    if corner != "typical":
+        bench.vdd = 1.71
+    bench.measure()
+    assert bench.runs[0]["name"] == f"band{run_array.FIRST_BAND}"

@@ -51,6 +51,15 @@ MAX_SKEW_RUNS = 3
 DROOP_RUN_NS = 50
 MISMATCH_RUN_NS = 50
 
+# Band and vc at which the array without mismatch runs at 600 MHz, where a
+# mismatch sample takes its skew run with no tuning runs (600.17 MHz in a skew
+# run of `run_array.py --corner typical`, the point from `--search`). A sample
+# that lands outside the tolerance steers its vc by the guessed gain, and one
+# more than NOMINAL_REACH away, as after a change of the ring, searches as the
+# droop runs do.
+NOMINAL_POINT = {"typical": (5, 1.1289)}
+NOMINAL_REACH = 0.03
+
 # Ring nodes from input to output; out drives n1 again.
 RING_NODES = ["n1", "n2", "tap", "n4", "out"]
 # Stage shifts of rings 1 to 4 for the droop runs, in tenths of a period. Neighbours
@@ -111,12 +120,13 @@ def mismatch_header(header, seed, workdir):
 
 
 class ArrayBench:
-    def __init__(self, corner, workdir, droop_ring=0, seed=None, steps=STEPS_PER_CYCLE):
+    def __init__(self, corner, workdir, droop_ring=0, seed=None, steps=STEPS_PER_CYCLE, search=False):
         if droop_ring not in range(5):
             raise ValueError(f"droop ring {droop_ring} is not 0 to 4")
         self.corner = corner
         self.droop_ring = droop_ring
         self.steps = steps
+        self.search = search
         self.workdir = Path(workdir).resolve()
         self.workdir.mkdir(parents=True, exist_ok=True)
         self.vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corner_settings(corner)["vdd"])
@@ -224,9 +234,10 @@ class ArrayBench:
 
     # skew
 
-    def skew_run(self, band, vc, index):
+    def skew_run(self, band, vc):
         shifts = IN_PHASE if self.droop_ring == 0 else OUT_OF_PHASE
         stop = MISMATCH_RUN_NS if self.droop_ring == 0 else DROOP_RUN_NS
+        index = 1 + sum(run["name"].startswith("skew") for run in self.runs)
         t, waves, levels = self.simulate(f"skew{index}", band, vc, shifts, stop)
         clocks = {out: waves[out] for out in OUTPUTS}
         rings = {out: waves[out] for out in RING_OUTPUTS}
@@ -254,7 +265,21 @@ class ArrayBench:
         return {"band": band, "vc": vc, "nominal_hz": nominal, "lowered_hz": lowered,
                 "shift": lowered / nominal - 1}
 
+    def nominal_point(self):
+        """Band and vc of the nominal array at 600 MHz, for a mismatch sample at nominal supply."""
+        nominal_vdd = float(spice.corner_settings(self.corner)["vdd"])
+        if self.search or self.droop_ring != 0 or self.corner not in NOMINAL_POINT or self.vdd != nominal_vdd:
+            return None
+        return NOMINAL_POINT[self.corner]
+
     def measure(self):
+        nominal = self.nominal_point()
+        if nominal is not None:
+            band, vc = nominal
+            figures = self.skew_run(band, vc)
+            if abs(figures["frequency_hz"] / F_TARGET - 1) <= NOMINAL_REACH:
+                slope = GAIN_GUESS_PER_V * F_TARGET
+                return self.steer(band, [(vc, figures["frequency_hz"])], figures, slope, {})
         band, measured = self.choose_band()
         f_mid = measured[band]
         mid = MID_SHARE * self.vdd
@@ -262,27 +287,31 @@ class ArrayBench:
         vc = self.first_vc(f_mid)
         points.append((vc, self.frequency(band, vc, "vc1")))
         probe_slope = (points[1][1] - points[0][1]) / (points[1][0] - points[0][0])
-        skew_points = []
-        for index in range(1, MAX_SKEW_RUNS + 1):
-            # The probes are short and a bias node can still be moving at their end
-            # (at fast, hot and low supply band 1 read 602 MHz in a probe and 585 MHz
-            # in a skew run at the same vc), so the skew runs steer themselves once
-            # there are two, and the first one moves along the probes' slope.
+        vc = secant(points)
+        if not WINDOW[0] * self.vdd <= vc <= WINDOW[1] * self.vdd:
+            raise RuntimeError(f"600 MHz needs vc {vc:.4f} V, outside the outer window in band {band}")
+        figures = self.skew_run(band, vc)
+        return self.steer(band, [(vc, figures["frequency_hz"])], figures, probe_slope, measured)
+
+    def steer(self, band, skew_points, figures, slope, measured):
+        """Skew runs until one lies within the tolerance of 600 MHz, from the first one's point."""
+        # The probes are short and a bias node can still be moving at their end
+        # (at fast, hot and low supply band 1 read 602 MHz in a probe and 585 MHz
+        # in a skew run at the same vc), so the skew runs steer themselves once
+        # there are two, and the second one moves along SLOPE.
+        while abs(figures["frequency_hz"] / F_TARGET - 1) > FREQUENCY_TOLERANCE:
+            if len(skew_points) >= MAX_SKEW_RUNS:
+                raise RuntimeError(f"no skew run within {FREQUENCY_TOLERANCE:.1%} of 600 MHz "
+                                   f"after {MAX_SKEW_RUNS} runs")
             if len(skew_points) >= 2:
                 vc = secant(skew_points)
-            elif skew_points:
-                vc = skew_points[0][0] + (F_TARGET - skew_points[0][1]) / probe_slope
             else:
-                vc = secant(points)
+                vc = skew_points[0][0] + (F_TARGET - skew_points[0][1]) / slope
             if not WINDOW[0] * self.vdd <= vc <= WINDOW[1] * self.vdd:
                 raise RuntimeError(f"600 MHz needs vc {vc:.4f} V, outside the outer window in band {band}")
-            figures = self.skew_run(band, vc, index)
+            figures = self.skew_run(band, vc)
             skew_points.append((vc, figures["frequency_hz"]))
-            if abs(figures["frequency_hz"] / F_TARGET - 1) <= FREQUENCY_TOLERANCE:
-                break
-        else:
-            raise RuntimeError(f"no skew run within {FREQUENCY_TOLERANCE:.1%} of 600 MHz "
-                               f"after {MAX_SKEW_RUNS} runs")
+        vc = skew_points[-1][0]
         figures.update({"band": band, "vc": vc, "vc_share": vc / self.vdd,
                         "band_mhz": {b: f / 1e6 for b, f in measured.items()}})
         return figures
@@ -296,11 +325,13 @@ def main():
                         help="mismatch sample seed, for runs outside signoff")
     parser.add_argument("--steps", type=int, default=STEPS_PER_CYCLE)
     parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--search", action="store_true",
+                        help="find band and vc by tuning runs even where the nominal point is known")
     parser.add_argument("--ring-shift", action="store_true",
                         help="only the frequency change with every ring's supply 10 %% low")
     args = parser.parse_args()
     workdir = args.workdir or f"build/array/{args.corner}_droop{args.droop_ring}"
-    bench = ArrayBench(args.corner, workdir, args.droop_ring, args.seed, args.steps)
+    bench = ArrayBench(args.corner, workdir, args.droop_ring, args.seed, args.steps, args.search)
     if args.ring_shift:
         shift = bench.ring_shift()
         print(f"array at {args.corner}, band {shift['band']}, vc {shift['vc']:.4f} V: "
@@ -314,8 +345,11 @@ def main():
           + (f", mismatch seed {args.seed}" if args.seed is not None else "")
           + f": band {figures['band']}, vc {figures['vc']:.4f} V ({figures['vc_share']:.3f} vdd), "
           f"{figures['frequency_hz'] / 1e6:.2f} MHz")
-    print("mid-tap frequency of the bands tried (MHz): "
-          + ", ".join(f"band {b} {f:.1f}" for b, f in figures["band_mhz"].items()))
+    if figures["band_mhz"]:
+        print("mid-tap frequency of the bands tried (MHz): "
+              + ", ".join(f"band {b} {f:.1f}" for b, f in figures["band_mhz"].items()))
+    else:
+        print("no tuning runs: the skew run started at the nominal array's 600 MHz point")
     print("output offsets from the mean edge (ps): "
           + ", ".join(f"{name} {value:+.2f}" for name, value in figures["offsets_ps"].items()))
     print(f"earliest {figures['earliest']}, latest {figures['latest']}, mean skew {figures['mean_skew_ps']:.2f} ps, "

@@ -144,7 +144,14 @@ make logic                  # the logic bench
 
 `.ci/run` does what CI does: builds the generated netlists, runs the tests,
 then `signoff run` on every configuration in `signoff/`, printing each step's
-time.
+time. Every bench run under it, the planted faults' runs included, appends
+its simulation CPU to `build/cpu_ledger.jsonl`, and at its end `.ci/run`
+prints each bench's CPU by corner or sample, the planted faults apart, their
+total and the whole run's CPU from the shell. It fails if signoff ran benches
+and the ledger is missing or unreadable. The budget is 12,000 s of simulation
+CPU and 40 minutes on eight cores for the whole of CI, so that it ends within
+its two hours on two cores, and each bench's `minutes` is at least twice its
+slowest corner's time on one core of its own.
 
 ## Layout of the repository
 
