@@ -37,8 +37,8 @@ LEVELS = ["ring_array", "sdo_clock"]
 MID_CODE = 512
 WINDOW_SHARES = [0.50, 0.56, 0.64, 0.72, 0.78]
 BANDS = 8
-# the band search starts from bands 4 and 5, nearest 600 MHz at typical
-FIRST_BANDS = 4
+# the band search starts from band 5, nearest 600 MHz at typical
+FIRST_BAND = 5
 COUNT_CYCLES = 512
 
 TUNE_STOP_NS = 40
@@ -157,18 +157,18 @@ class Tuning:
         return cls(band, mids, curve, preset_voltage(curve, params.vdd), source=f"LoopParams ({params.source})")
 
 
-def band_search(measure, target=F_TARGET, bands=BANDS, first=FIRST_BANDS):
+def band_search(measure, target=F_TARGET, bands=BANDS, first=FIRST_BAND):
     """The band nearest TARGET at the middle tap, and the frequency of every band (NaN where not run).
 
     MEASURE gives the frequencies of a list of bands. The frequency rises with
-    the band code, so the nearest band is one of the two about the target, and
-    pairs of adjacent bands are run from FIRST outward until those two are known.
+    the band code, so a band above the target leaves every higher band farther
+    from it, and a band below it every lower one. Bands run one at a time from
+    FIRST towards the target until two measured bands lie about it.
     """
     freqs = {}
-    low = first
+    band = first
     for _ in range(bands):
-        wanted = [b for b in (low, low + 1) if b not in freqs]
-        freqs.update(zip(wanted, measure(wanted)))
+        freqs.update(zip([band], measure([band])))
         known = [freqs[b] for b in sorted(freqs)]
         if sorted(freqs) != list(range(min(freqs), max(freqs) + 1)) or np.any(np.diff(known) <= 0):
             raise ValueError(f"band frequencies do not rise with the band: {freqs}")
@@ -176,7 +176,7 @@ def band_search(measure, target=F_TARGET, bands=BANDS, first=FIRST_BANDS):
         above = [b for b in freqs if freqs[b] >= target]
         if (below or 0 in freqs) and (above or bands - 1 in freqs):
             break
-        low = max(low - 2, 0) if not below else min(low + 2, bands - 2)
+        band = min(freqs) - 1 if above else max(freqs) + 1
     band = min(freqs, key=lambda b: abs(freqs[b] - target))
     return band, [freqs.get(b, float("nan")) for b in range(bands)]
 

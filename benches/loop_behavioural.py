@@ -20,10 +20,25 @@ BIAS_OUTPUTS = ["ib_pump", "ib_ring1", "ib_ring2", "ib_ring3", "ib_ring4", "ib_f
 # The ring's V-to-I gate on each follower's filter, as in the follower's own bench.
 RING_GATE_F = 50e-15
 
-# The PFD and pump pulses set the step here, and they are as step-sensitive as
-# the ring: over 30 cycles at typical, steps of 50 and 100 ps moved the offset
-# by up to 20 and 30 ps against 16.7 ps. So the run keeps the ring's step.
+# The reference buffer, PFD and pump set the step here, and they are as
+# step-sensitive as the ring: over 30 cycles at typical, steps of 50 and 100 ps
+# moved the offset by up to 20 and 30 ps against 16.7 ps. The divider's edge
+# needs no fine step, because the phase integrator places it exactly (its fb
+# edges fell within 0.04 ps of the fixed-step run's at 100 ps steps).
 MAX_STEP_PS = 1e12 / common.F_TARGET / common.STEPS_PER_CYCLE
+
+# ngspice keeps one largest step for a whole run, so the step is held fine by a
+# guard node instead: its charge swings with GUARD_PERIOD_PS only in windows
+# about the reference source's rising and falling edges, which hold the pump's
+# and the fb edges, and its truncation error keeps the step within 13 to 17 ps
+# there. The falling edges count, because the buffer's stacked inverters keep
+# their inner nodes from one edge to the next. The window source's corners are
+# breakpoints, which cut the step as a window opens. Without them a 100 ps step
+# samples the guard's swing as a slow one and runs through the window.
+COARSE_STEP_PS = 100
+GUARD_PERIOD_PS = 80
+GUARD_WINDOWS_NS = ((-0.3, 3.0), (9.8, 12.2))
+GUARD_RAMP_NS = 0.1
 
 
 @dataclass
@@ -87,13 +102,32 @@ def body(bench, fit, vc_start, trim_code, ref_first_ns, phase_start, hold_releas
     return "\n".join(lines)
 
 
+def guard(edge_ns, cycles, windows=GUARD_WINDOWS_NS, period_ps=GUARD_PERIOD_PS, ramp_ns=GUARD_RAMP_NS):
+    """The guard node and its capacitor, fine-stepping WINDOWS about the reference edges from EDGE_NS."""
+    points = []
+    period_ns = 1e9 / common.F_REF
+    for cycle in range(cycles + 2):
+        for start, stop in windows:
+            start_ns, stop_ns = edge_ns + cycle * period_ns + start, edge_ns + cycle * period_ns + stop
+            points += [(start_ns - ramp_ns, 0), (start_ns, 1), (stop_ns, 1), (stop_ns + ramp_ns, 0)]
+    times = [t for t, _ in points]
+    if times[0] <= 0 or any(b <= a for a, b in zip(times, times[1:])):
+        raise ValueError(f"guard windows {windows} overlap or start before the run")
+    pairs = [f"{t:.4f}n {level}" for t, level in points]
+    rows = [" ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)]
+    return "\n".join(["Vguard_window guard_window 0 PWL(0 0", *(f"+ {row}" for row in rows), "+ )",
+                      f"Bguard step_guard 0 V = 2 + sin(6.283185307 * time / {period_ps:g}e-12) * v(guard_window)",
+                      "Cguard step_guard 0 1p"])
+
+
 def settle(bench, fit, vc_start, trim_code, ref_buffer_ns, cycles=common.BEHAVIOURAL_CYCLES, name="behavioural",
-           max_step_ps=MAX_STEP_PS, allow_unsettled=False, started=None):
+           fixed_step_ps=None, allow_unsettled=False, started=None):
     """Behavioural loop from a 1 ns phase error for CYCLES reference cycles: lock figures and settling.
 
-    With ALLOW_UNSETTLED a run whose offset still moves at its end comes back
-    unlocked, with no settling, where it would fail otherwise. STARTED, an
-    event, is set once the run has an ngspice slot.
+    The step is held fine about the reference edges only, or at FIXED_STEP_PS
+    throughout where given. With ALLOW_UNSETTLED a run whose offset still
+    moves at its end comes back unlocked, with no settling, where it would fail
+    otherwise. STARTED, an event, is set once the run has an ngspice slot.
     """
     vdd = bench.vdd
     # fb starts low, four and a half ring cycles before its first rising edge
@@ -107,14 +141,19 @@ def settle(bench, fit, vc_start, trim_code, ref_buffer_ns, cycles=common.BEHAVIO
     hold_release_ns = fb_first_ns - 5.0
     stop_ns = fb_first_ns - common.PHASE_ERROR_NS + (cycles + 0.6) * 1e9 / common.F_REF
 
+    if fixed_step_ps is None:
+        step_control = guard(ref_first_ns - 0.05, cycles)
+        largest_ps = COARSE_STEP_PS
+    else:
+        step_control, largest_ps = "", fixed_step_ps
     control = "\n".join([
-        f"tran {max_step_ps:.4g}p {stop_ns:.3f}n 0 {max_step_ps:.4g}p",
+        f"tran {MAX_STEP_PS:.4g}p {stop_ns:.3f}n 0 {largest_ps:.4g}p",
         f"wrdata {name}.dat v(ref) v(fb) v(vc) v(phase) v(vc_ring2)",
     ])
     deck = [f"* {name}: loop with behavioural oscillator and dividers"]
     deck += [f".include {bench.header}", f".include {bench.netlist}"]
     deck += [f".include {path}" for path in BEHAVIOURAL]
-    deck += [body(bench, fit, vc_start, trim_code, ref_first_ns, phase_start, hold_release_ns),
+    deck += [body(bench, fit, vc_start, trim_code, ref_first_ns, phase_start, hold_release_ns), step_control,
              ".options method=trap klu",
              ".control", "set wr_singlescale", "set wr_vecnames", control, ".endc", ".end", ""]
     rundir = bench.workdir / name

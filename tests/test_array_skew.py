@@ -397,19 +397,20 @@ class FakeArray(run_array.ArrayBench):
 
 def test_mismatch_sample_at_the_nominal_point_takes_one_run():
     band, vc = run_array.NOMINAL_POINT["typical"]
-    bench = FakeArray(0, vc_600=vc + 0.002, band_600=band)
+    bench = FakeArray(0, vc_600=vc + 0.016, band_600=band)
     figures = bench.measure()
     assert [run["name"] for run in bench.runs] == ["skew1"]
+    assert figures["frequency_hz"] < run_array.F_TARGET * (1 - run_array.FREQUENCY_TOLERANCE)
     assert figures["band"] == band and figures["vc"] == vc and figures["band_mhz"] == {}
 
 
 def test_sample_off_the_tolerance_steers_by_the_guessed_gain():
     band, vc = run_array.NOMINAL_POINT["typical"]
-    bench = FakeArray(0, vc_600=vc + 0.012, band_600=band)
+    bench = FakeArray(0, vc_600=vc + 0.03, band_600=band)
     figures = bench.measure()
     assert [run["name"] for run in bench.runs] == ["skew1", "skew2"]
     assert figures["vc"] > vc
-    assert abs(figures["frequency_hz"] / run_array.F_TARGET - 1) <= run_array.FREQUENCY_TOLERANCE
+    assert abs(figures["frequency_hz"] / run_array.F_TARGET - 1) <= run_array.MISMATCH_TOLERANCE
 
 
 def test_sample_far_from_the_nominal_point_searches():

@@ -604,11 +604,11 @@ def searched(middles, target=600e6):
 
 
 @pytest.mark.parametrize("target, band, rounds", [
-    (600e6, 5, 1), (570e6, 4, 1), (660e6, 6, 2), (700e6, 7, 2), (500e6, 3, 2), (420e6, 1, 3), (200e6, 0, 3)])
+    (600e6, 5, 2), (570e6, 4, 2), (660e6, 6, 3), (700e6, 7, 3), (500e6, 3, 4), (420e6, 1, 5), (200e6, 0, 6)])
 def test_band_search_finds_the_band_of_a_full_scan(target, band, rounds):
     found, freqs, runs = searched(MIDDLES, target)
     assert found == band == int(np.argmin([abs(f - target) for f in MIDDLES]))
-    assert len(runs) == rounds
+    assert len(runs) == rounds and all(len(r) == 1 for r in runs)
     for b, f in enumerate(freqs):
         assert f == MIDDLES[b] or (np.isnan(f) and all(b not in r for r in runs))
 
@@ -621,6 +621,13 @@ def test_band_search_takes_the_nearer_of_the_two_about_the_target():
 def test_band_search_with_falling_bands_fails():
     with pytest.raises(ValueError):
         searched(MIDDLES[::-1])
+    with pytest.raises(ValueError):
+        searched(MIDDLES[:6] + [600e6] + MIDDLES[7:], 650e6)
+
+
+@pytest.mark.xfail(reason="the search runs one band at a time from band 5 towards the target, so a band that falls "
+                          "out of order behind it (band 4 here) is never run and never seen", strict=True)
+def test_band_search_sees_a_falling_band_off_its_path():
     with pytest.raises(ValueError):
         searched(MIDDLES[:4] + [700e6] + MIDDLES[5:], 650e6)
 
@@ -683,3 +690,28 @@ def test_ledger_sums_each_stage_and_keeps_its_span(tmp_path, monkeypatch):
 def test_ledger_of_an_empty_folder_is_empty(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "LEDGER", [(tmp_path.parent / "other", 5.0, 0.0, 1.0)])
     assert spice.ledger_stages(tmp_path) == {}
+
+
+def guard_windows(text):
+    """(open, close) times in ns of the guard's windows, from its PWL source."""
+    source = text.split("PWL(0 0", 1)[1].split(")", 1)[0].replace("+", " ").split()
+    points = [(float(t.rstrip("n")), float(level)) for t, level in zip(source[::2], source[1::2])]
+    opens = [t for (t, level), (_, before) in zip(points[1:], points) if level == 1 and before == 0]
+    closes = [t for (t, level), (_, after) in zip(points, points[1:]) if level == 1 and after == 0]
+    return list(zip(opens, closes))
+
+
+def test_guard_windows_follow_the_reference_edges():
+    text = loop_behavioural.guard(5.0, 2)
+    windows = guard_windows(text)
+    assert len(windows) == 2 * 4
+    assert windows[0] == pytest.approx((4.7, 8.0))
+    assert windows[1] == pytest.approx((14.8, 17.2))
+    assert windows[2] == pytest.approx((24.7, 28.0))
+    assert "sin(6.283185307 * time / 80e-12)" in text and "v(guard_window)" in text
+
+
+@pytest.mark.parametrize("windows, edge", [(((-0.3, 3.0), (2.0, 12.2)), 5.0), (((-0.3, 3.0),), 0.2)])
+def test_guard_windows_that_overlap_or_start_before_the_run_fail(windows, edge):
+    with pytest.raises(ValueError):
+        loop_behavioural.guard(edge, 3, windows=windows)

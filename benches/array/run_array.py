@@ -51,13 +51,16 @@ MAX_SKEW_RUNS = 3
 DROOP_RUN_NS = 50
 MISMATCH_RUN_NS = 50
 
-# Band and vc at which the array without mismatch runs at 600 MHz, where a
-# mismatch sample takes its skew run with no tuning runs (600.17 MHz in a skew
-# run of `run_array.py --corner typical`, the point from `--search`). A sample
-# that lands outside the tolerance steers its vc by the guessed gain, and one
-# more than NOMINAL_REACH away, as after a change of the ring, searches as the
-# droop runs do.
+# Band and vc at which the array without mismatch runs at 600 MHz (600.17 MHz
+# in a skew run of `run_array.py --corner typical`, the point from `--search`).
+# A mismatch sample takes its skew run there with no tuning runs. Mismatch
+# moves the array by up to 0.9 % at that vc, and in three samples at typical
+# the skew at 594.6 to 604.4 MHz came within 0.05 ps of the skew steered to
+# 600 MHz, so a sample accepts MISMATCH_TOLERANCE. One beyond it steers its vc
+# by the guessed gain, and one more than NOMINAL_REACH away, as after a change
+# of the ring, searches as the droop runs do.
 NOMINAL_POINT = {"typical": (5, 1.1289)}
+MISMATCH_TOLERANCE = 0.015
 NOMINAL_REACH = 0.03
 
 # Ring nodes from input to output; out drives n1 again.
@@ -279,7 +282,7 @@ class ArrayBench:
             figures = self.skew_run(band, vc)
             if abs(figures["frequency_hz"] / F_TARGET - 1) <= NOMINAL_REACH:
                 slope = GAIN_GUESS_PER_V * F_TARGET
-                return self.steer(band, [(vc, figures["frequency_hz"])], figures, slope, {})
+                return self.steer(band, [(vc, figures["frequency_hz"])], figures, slope, {}, MISMATCH_TOLERANCE)
         band, measured = self.choose_band()
         f_mid = measured[band]
         mid = MID_SHARE * self.vdd
@@ -293,15 +296,15 @@ class ArrayBench:
         figures = self.skew_run(band, vc)
         return self.steer(band, [(vc, figures["frequency_hz"])], figures, probe_slope, measured)
 
-    def steer(self, band, skew_points, figures, slope, measured):
-        """Skew runs until one lies within the tolerance of 600 MHz, from the first one's point."""
+    def steer(self, band, skew_points, figures, slope, measured, tolerance=FREQUENCY_TOLERANCE):
+        """Skew runs until one lies within TOLERANCE of 600 MHz, from the first one's point."""
         # The probes are short and a bias node can still be moving at their end
         # (at fast, hot and low supply band 1 read 602 MHz in a probe and 585 MHz
         # in a skew run at the same vc), so the skew runs steer themselves once
         # there are two, and the second one moves along SLOPE.
-        while abs(figures["frequency_hz"] / F_TARGET - 1) > FREQUENCY_TOLERANCE:
+        while abs(figures["frequency_hz"] / F_TARGET - 1) > tolerance:
             if len(skew_points) >= MAX_SKEW_RUNS:
-                raise RuntimeError(f"no skew run within {FREQUENCY_TOLERANCE:.1%} of 600 MHz "
+                raise RuntimeError(f"no skew run within {tolerance:.1%} of 600 MHz "
                                    f"after {MAX_SKEW_RUNS} runs")
             if len(skew_points) >= 2:
                 vc = secant(skew_points)

@@ -82,6 +82,17 @@ there.
 Because a drooped ring slows the whole array (see below), the band is chosen
 with the droop present and can differ from the band of the nominal array.
 
+A mismatch sample at typical skips steps 1 and 2. Its skew run starts at the
+point where the array without mismatch runs at 600 MHz (band 5, vc 1.1289 V,
+600.17 MHz in one skew run, schematic), and it is taken if it lies within
+1.5 % of 600 MHz. Mismatch moves the array by up to 0.9 % at that vc, and in
+samples 1 to 3 the skew at 604.0, 604.4 and 594.6 MHz (3.60, 2.66 and
+4.45 ps) came within 0.05 ps of the skew of the same sample steered to within
+0.5 % (3.65, 2.69 and 4.40 ps). A sample beyond 1.5 % steers its vc by the
+guessed gain, and one beyond 3 %, as after a change of the ring, goes through
+steps 1 to 3 as above. `--search` takes steps 1 to 3 for any run, which is
+how the nominal point was found.
+
 ### Start and length
 
 The droop runs start the rings out of phase, at stage shifts of 0, 5, 2 and
