@@ -71,8 +71,13 @@ def start(bench=None, ngspice=lambda: ()):
     pid = os.getpid()
 
     def record():
-        if os.getpid() == pid:
+        if os.getpid() != pid:
+            return
+        # a message, not a traceback, since the bench's own output is judged
+        try:
             append(path, entry(bench, ngspice()))
+        except (OSError, ValueError) as problem:
+            print(f"cpu ledger: no entry written for this run ({problem})", file=sys.stderr)
 
     atexit.register(record)
     return True

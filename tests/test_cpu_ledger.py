@@ -179,3 +179,14 @@ def test_bench_records_once_at_exit_even_when_it_fails(tmp_path, ending):
     assert len(entries) == 1
     assert entries[0]["bench"] == "crossing" and entries[0]["point"] == "slow_temp_-40"
     assert 0.5 <= entries[0]["simulation_s"] < 5.0
+
+
+def test_bench_outside_a_signoff_folder_says_so_and_keeps_its_exit_code(tmp_path):
+    ledger = tmp_path / "ledger.jsonl"
+    environ = {k: v for k, v in os.environ.items() if k != cpu_ledger.OWNER}
+    environ |= {cpu_ledger.VARIABLE: str(ledger), "SIGNOFF_DIR": str(tmp_path / "elsewhere")}
+    code = f"import sys; sys.path.insert(0, {str(BENCHES)!r}); import cpu_ledger; cpu_ledger.start()"
+    done = subprocess.run([sys.executable, "-c", code], env=environ, capture_output=True, text=True)
+    assert done.returncode == 0
+    assert "no entry written" in done.stderr and "Traceback" not in done.stderr
+    assert not ledger.exists()

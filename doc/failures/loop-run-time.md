@@ -345,3 +345,69 @@ What would still cut it, and why it has not been done:
 - The array's mismatch samples could skip their second tuning probe, but at
   typical the probe and the skew run already read 0.27 % apart against a
   0.5 % window, and a sample that misses costs a second 50 ns run.
+
+## Settling run on the pump's edges
+
+The loop bench took 1612 s of CPU at typical, 809 s of it in the settling
+run, which held a fixed 16.7 ps step through all of its 133 reference
+cycles. An earlier attempt at a coarser step (above, with the fallback)
+drifted by 0.07 ps a cycle, and it was not clear where the error arose.
+Runs of the same settling deck over 30 cycles at other step controls,
+compared cycle by cycle with the fixed-step run, showed it:
+
+- The feedback edge is not step-sensitive. The behavioural divider takes its
+  edge from the phase integrator, and at 100 ps steps the fb edges fell
+  within 0.04 ps of the fixed-step run's, the phase within 2e-7 of a cycle.
+- The reference buffer is. Its first edge moved by 8 ps when the step near
+  it grew to 50 ps, and a buffer whose falling edge ran at coarse steps
+  placed its next rising edge 7 ps late, since its stacked inverters carry
+  their inner nodes from one edge to the next.
+
+### Fix
+
+The settling run now holds its step within 13 to 17 ps only in windows
+about each rising and falling edge of the reference source (0.3 ns before
+to 3.0 ns after the rising edge, 9.8 to 12.2 ns after it for the falling
+edges of ref and fb), and lets it grow to 100 ps between them. ngspice keeps
+one largest step a run, so a guard node whose charge swings with an 80 ps
+period inside the windows holds the step there by its truncation error, and
+the corners of the window source cut the step as a window opens.
+Breakpoints every few picoseconds, as in the earlier attempt, would have
+cut the integration order at every point. The band search also runs one
+band at a time from band 5 towards 600 MHz, since a band above the target
+leaves every higher band farther away. At typical it still takes bands 5
+and 4, at slow and fast one or two runs fewer than the pairs did.
+
+The same settling deck over 133 cycles at typical gave offsets within
+1.58 ps of the fixed-step run's in every cycle on 83,215 time points
+against 162,332. Wider guard periods (100 ps) or a coarser step between
+windows (200 ps) saved another 12 % of the points but let the offsets drift
+2.2 and 2.9 ps apart within 30 cycles, and were not taken.
+
+CPU seconds of each stage from `python3 benches/loop.py --corner typical`
+(the bench that `signoff sim signoff/sdo_clock.toml loop --corner typical`
+runs), two ngspice runs at once, schematic, before (commit 9080640) and
+after. The machine carried four to six other ngspice runs in both, more in
+the second: the ten transistor cycles, the same deck in both, took 21 %
+more CPU there.
+
+| Loop bench stage at typical | CPU before (s) | CPU after (s) |
+|---|---|---|
+| tuning, 6 runs of 40 ns on the half deck | 154 | 124 |
+| local gain, two 150 ns runs | 156 | 154 |
+| block stage for the model | 109 | 114 |
+| prerun, 40 ns of the whole deck | 66 | 78 |
+| settling run, 133 cycles | 809 | 572 |
+| ten transistor cycles started in lock | 318 | 386 |
+| bench in all | 1612 | 1428 |
+| wall time | 17.9 min | 14.1 min |
+
+Both runs took the fallback and gave locked 1, power 6.307 mW and
+model_error_pct 8.68 and 8.67 %. The static phase error read 37.39 ps
+before and 36.78 ps after, the settling 90.0 cycles in both, and the model
+against the settling run 1.94 and 2.02 % of the step. Scaled by that 21 % to the load of the first run, the
+settling run would take about 470 s and the bench about 1260 s, an estimate. The settling run is no
+longer the longest stage by far, and what is left is required as it stands:
+the ten transistor cycles at 100 steps a ring cycle, the two long gain runs
+and the six tuning runs. The bench is thus still above the 1,000 s a corner
+it aims at.
