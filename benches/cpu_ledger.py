@@ -155,6 +155,8 @@ def report(entries, whole_run=None, folders=(), out=print):
         out(f"no ledger entry for {bench} at {point} ({phase}): the bench did not reach its end")
     if whole_run is not None:
         out(f"CPU of the whole CI run, from the shell's children: {whole_run:.0f} s")
+        if whole_run > 0:
+            out(f"the bench runs' simulation and own CPU are {100 * (total + own_total) / whole_run:.0f} % of it")
     return total
 
 

@@ -69,6 +69,7 @@ def test_report_sums_phases_apart():
     assert "simulation CPU of the specification: 500 s" in printed
     assert "simulation CPU of the fault band-search-farthest: 70 s" in printed
     assert "CPU of the whole CI run, from the shell's children: 900 s" in printed
+    assert "the bench runs' simulation and own CPU are 64 % of it" in printed
     # the specification's rows come ahead of the fault's
     rows = [text for text in printed if text.startswith("| ") and "Phase" not in text]
     assert rows[-1].startswith("| fault band-search-farthest | logic |")

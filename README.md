@@ -115,7 +115,8 @@ have not been drawn again.
 The block benches have make targets of their own (`make pump-gain`, `make
 bias`, `make div`, `make noise`, `make array-sweep`, `make crossings` and
 others in `benches/*.mk`), and the notes give their figures. The loop runs
-take about 1500 to 1800 CPU seconds a corner. The whole transistor run of the
+took 1428 and 1152 CPU seconds at typical and slow on a shared machine, 572
+and 487 s of it in the settling run. The whole transistor run of the
 loop is slower than 30 minutes at every corner, so CI takes the fallback and
 `make loop-whole CORNER=...` keeps the whole run, whose figures are in
 `doc/loop.md`.
@@ -137,7 +138,7 @@ signoff, these commands install the Python packages they need first:
 
 ```
 make test                   # the project's own tests (the test command)
-make loop CORNER=typical    # the loop bench at one corner, about 20 minutes on two cores
+make loop CORNER=typical    # the loop bench at one corner, about 14 minutes on two cores
 make model CORNER=typical   # the block benches and the model at one corner
 make logic                  # the logic bench
 ```

@@ -411,3 +411,48 @@ longer the longest stage by far, and what is left is required as it stands:
 the ten transistor cycles at 100 steps a ring cycle, the two long gain runs
 and the six tuning runs. The bench is thus still above the 1,000 s a corner
 it aims at.
+
+## Mismatch samples at the nominal point
+
+Each of the array bench's twenty mismatch samples found its own band and vc
+with two 20 ns tuning runs before its 50 ns skew run, three runs where the
+skew run alone gives the row. A sample now takes its skew run at the point
+where the array without mismatch runs at 600 MHz (band 5, vc 1.1289 V) and
+accepts it within 1.5 % of 600 MHz (design note Ring array and output skew,
+section Operating point).
+From `python3 benches/array/run_array.py --corner typical --seed N`, before
+with `--search`, which takes the old path, and after without it:
+
+| Sample at typical | runs before | CPU before (s) | skew before (ps) | runs after | CPU after (s) | frequency after (MHz) | skew after (ps) |
+|---|---|---|---|---|---|---|---|
+| 1 | 3 | 120 | 3.65 | 1 | 49 | 604.01 | 3.60 |
+| 2 | 3 | 109 | 2.72 | 1 | 56 | 604.35 | 2.66 |
+| 3 | 3 | 89 | 4.37 | 1 | 60 | 594.63 | 4.45 |
+
+Over twenty samples this saves about 1,000 s of CPU. The droop runs keep
+their search, since a drooped ring moves the array's band.
+
+## Bench time limits at half speed
+
+CI must also finish on a machine of two cores, where a bench may run at
+half the speed it has here. Each bench's `minutes` in
+`signoff/sdo_clock.toml` is therefore at least twice the time it takes at
+its slowest corner on one core of its own, taken as its processes' whole
+CPU there (the user and system time of the bench, its simulators
+included).
+
+| Bench | Slowest figure (CPU s) | Run it comes from | Twice that (min) | minutes |
+|---|---|---|---|---|
+| loop | 1436 at typical (1152 at slow) | `python3 benches/loop.py`, this section | 47.9 | 55 |
+| model | about 2100 a corner (1621 to 1901 of ngspice, about 200 of Icarus) | CI run of commit 240b0c6 | 70 | 70 |
+| array | 179 for one job (fast, droop ring 1, five runs; slow, droop ring 2, took 136) | `python3 benches/array/run_array.py` | 6.0 | 10 |
+| ring | 411 at the slowest corner | CI run of commit 240b0c6 | 13.7 | 15 |
+| crossing | about 180 at slow, -40 °C | `signoff sim ... crossing --corner slow --at temp=-40` (design note Corner crossings) | 6 | 10 |
+| logic | 31 | `python3 benches/logic/run.py` | 1.0 | 10 |
+
+The model bench's limit rises from 50 to 70 minutes, and the loop bench's
+from 50 to 55. Both figures came from a machine shared with other runs, so
+they are high rather than low. An array job that needs every one of its
+search and skew runs (four probes, one more tuning run and three skew runs)
+would take about 300 s, still within 10 minutes at half speed. Once the
+model bench's own cuts land, its limit can come down with its time.
