@@ -126,11 +126,15 @@ def shell_times(text):
 
 
 def run_folders(build):
-    """Bench run folders that signoff made under BUILD (build/signoff), as (phase, bench, point)."""
+    """Bench run folders that signoff run made under BUILD (build/signoff), as (phase, bench, point).
+
+    The folders of `signoff sim` (CONFIG.sim.BENCH) are left out.
+    """
     build = Path(build)
     if not build.is_dir():
         return set()
-    places = (run_place(folder.relative_to(build)) for folder in build.rglob("spec/*/*") if folder.is_dir())
+    folders = [folder.relative_to(build) for folder in build.rglob("spec/*/*") if folder.is_dir()]
+    places = (run_place(folder) for folder in folders if ".sim." not in folder.parts[0])
     return {(phase, bench, point) for bench, point, phase in places}
 
 

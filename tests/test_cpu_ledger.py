@@ -125,6 +125,13 @@ def test_missing_ledger_fails_after_bench_runs(tmp_path):
     assert run_main(tmp_path / "none.jsonl", "--build", tmp_path / "empty").returncode == 0
 
 
+def test_signoff_sim_folders_are_not_bench_runs_of_ci(tmp_path):
+    build = tmp_path / "signoff"
+    (build / "sdo_clock.sim.logic" / "spec" / "logic" / "typical").mkdir(parents=True)
+    assert cpu_ledger.run_folders(build) == set()
+    assert run_main(tmp_path / "none.jsonl", "--build", build).returncode == 0
+
+
 def test_garbled_or_empty_ledger_fails(tmp_path):
     build = tmp_path / "signoff"
     make_run_folder(build, "spec", "loop", "typical")
