@@ -1,7 +1,4 @@
-#!/usr/bin/env python3
 """Settling run: behavioural oscillator and dividers around the transistor pump path and followers."""
-import argparse
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -10,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import edges  # noqa: E402
-import loop  # noqa: E402
+import loop_common as common  # noqa: E402
 import spice  # noqa: E402
 
 PUMP_PATH = ["bias_gen", "ref_buffer", "pfd", "charge_pump", "loop_filter", "window_comparator", "vc_preset",
@@ -23,10 +20,25 @@ BIAS_OUTPUTS = ["ib_pump", "ib_ring1", "ib_ring2", "ib_ring3", "ib_ring4", "ib_f
 # The ring's V-to-I gate on each follower's filter, as in the follower's own bench.
 RING_GATE_F = 50e-15
 
-# The PFD and pump pulses set the step here, and they are as step-sensitive as
-# the ring: over 30 cycles at typical, steps of 50 and 100 ps moved the offset
-# by up to 20 and 30 ps against 16.7 ps. So the run keeps the ring's step.
-MAX_STEP_PS = 1e12 / loop.F_TARGET / loop.STEPS_PER_CYCLE
+# The reference buffer, PFD and pump set the step here, and they are as
+# step-sensitive as the ring: over 30 cycles at typical, steps of 50 and 100 ps
+# moved the offset by up to 20 and 30 ps against 16.7 ps. The divider's edge
+# needs no fine step, because the phase integrator places it exactly (its fb
+# edges fell within 0.04 ps of the fixed-step run's at 100 ps steps).
+MAX_STEP_PS = 1e12 / common.F_TARGET / common.STEPS_PER_CYCLE
+
+# ngspice keeps one largest step for a whole run, so the step is held fine by a
+# guard node instead: its charge swings with GUARD_PERIOD_PS only in windows
+# about the reference source's rising and falling edges, which hold the pump's
+# and the fb edges, and its truncation error keeps the step within 13 to 17 ps
+# there. The falling edges count, because the buffer's stacked inverters keep
+# their inner nodes from one edge to the next. The window source's corners are
+# breakpoints, which cut the step as a window opens. Without them a 100 ps step
+# samples the guard's swing as a slow one and runs through the window.
+COARSE_STEP_PS = 100
+GUARD_PERIOD_PS = 80
+GUARD_WINDOWS_NS = ((-0.3, 3.0), (9.8, 12.2))
+GUARD_RAMP_NS = 0.1
 
 
 @dataclass
@@ -42,9 +54,9 @@ def fit_line(curve, vdd):
     """Frequency and gain at the middle of the inner window, from the tuning curve."""
     shares, freqs = (np.array(x) for x in zip(*curve))
     volts = shares * vdd
-    inner = (shares >= loop.TAP_LO) & (shares <= loop.TAP_HI)
+    inner = (shares >= common.TAP_LO) & (shares <= common.TAP_HI)
     slope, offset = np.polyfit(volts[inner], freqs[inner], 1)
-    vc_center = loop.TAP_MID * vdd
+    vc_center = common.TAP_MID * vdd
     return slope * vc_center + offset, slope, vc_center
 
 
@@ -55,17 +67,17 @@ def hold_source(vdd, release_ns):
 
 def body(bench, fit, vc_start, trim_code, ref_first_ns, phase_start, hold_release_ns):
     vdd = bench.vdd
-    period_ns = 1e9 / loop.F_REF
-    pump_ports = loop.subckt_ports(spice.ROOT / "cells" / "charge_pump.spice", "charge_pump")
-    pins = loop.trim_pins(pump_ports)
-    levels = loop.trim_levels(loop.pin_code(trim_code, len(pins)), pins, vdd)
+    period_ns = 1e9 / common.F_REF
+    pump_ports = common.subckt_ports(spice.ROOT / "cells" / "charge_pump.spice", "charge_pump")
+    pins = common.trim_pins(pump_ports)
+    levels = common.trim_levels(common.pin_code(trim_code, len(pins)), pins, vdd)
     pump = " ".join({"vss": "0"}.get(port, port) for port in pump_ports)
     lines = [
         f"Vsupply vdd 0 {vdd}",
         f"Vref ref_source 0 PULSE(0 {vdd} {ref_first_ns - 0.05:.4f}n 100p 100p {period_ns / 2 - 0.1:.4f}n "
         f"{period_ns}n)",
         "Rref_source ref_source ref_clk 1k",
-        loop.sources(levels),
+        common.sources(levels),
         "Xbias " + " ".join(BIAS_OUTPUTS) + " vdd 0 bias_gen",
         *(f"Xload_{name} {name} {name} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1"
           for name in ["ib_ring1", "ib_ring2", "ib_ring3", "ib_ring4"]),
@@ -81,7 +93,7 @@ def body(bench, fit, vc_start, trim_code, ref_first_ns, phase_start, hold_releas
         *(f"Cw_vc_ring{k} vc_ring{k} 0 10f" for k in range(1, 5)),
         f"Xvco vc_ring2 phase 0 vco_behavioural f_center={fit.f_center:.7g} kvco={fit.kvco:.6g} "
         f"vc_center={fit.vc_center:.6f}",
-        f"Xdivider phase fb vdd 0 divider_behavioural ratio={loop.RATIO} delay_cycles={fit.delay_cycles:.5f}",
+        f"Xdivider phase fb vdd 0 divider_behavioural ratio={common.RATIO} delay_cycles={fit.delay_cycles:.5f}",
         "Cw_vc vc 0 300f",
         "Cw_fb fb 0 10f",
         "Cw_ref ref 0 5f",
@@ -90,34 +102,58 @@ def body(bench, fit, vc_start, trim_code, ref_first_ns, phase_start, hold_releas
     return "\n".join(lines)
 
 
-def settle(bench, fit, vc_start, trim_code, ref_buffer_ns, cycles=loop.BEHAVIOURAL_CYCLES, name="behavioural",
-           max_step_ps=MAX_STEP_PS, allow_unsettled=False, started=None):
+def guard(edge_ns, cycles, windows=GUARD_WINDOWS_NS, period_ps=GUARD_PERIOD_PS, ramp_ns=GUARD_RAMP_NS):
+    """The guard node and its capacitor, fine-stepping WINDOWS about the reference edges from EDGE_NS."""
+    points = []
+    period_ns = 1e9 / common.F_REF
+    for cycle in range(cycles + 2):
+        for start, stop in windows:
+            start_ns, stop_ns = edge_ns + cycle * period_ns + start, edge_ns + cycle * period_ns + stop
+            points += [(start_ns - ramp_ns, 0), (start_ns, 1), (stop_ns, 1), (stop_ns + ramp_ns, 0)]
+    times = [t for t, _ in points]
+    if times[0] <= 0 or any(b <= a for a, b in zip(times, times[1:])):
+        raise ValueError(f"guard windows {windows} overlap or start before the run")
+    pairs = [f"{t:.4f}n {level}" for t, level in points]
+    rows = [" ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)]
+    return "\n".join(["Vguard_window guard_window 0 PWL(0 0", *(f"+ {row}" for row in rows), "+ )",
+                      f"Bguard step_guard 0 V = 2 + sin(6.283185307 * time / {period_ps:g}e-12) * v(guard_window)",
+                      "Cguard step_guard 0 1p"])
+
+
+def settle(bench, fit, vc_start, trim_code, ref_buffer_ns, cycles=common.BEHAVIOURAL_CYCLES, name="behavioural",
+           fixed_step_ps=None, allow_unsettled=False, started=None):
     """Behavioural loop from a 1 ns phase error for CYCLES reference cycles: lock figures and settling.
 
-    With ALLOW_UNSETTLED a run whose offset still moves at its end comes back
-    unlocked, with no settling, where it would fail otherwise. STARTED, an
-    event, is set once the run has an ngspice slot.
+    The step is held fine about the reference edges only, or at FIXED_STEP_PS
+    throughout where given. With ALLOW_UNSETTLED a run whose offset still
+    moves at its end comes back unlocked, with no settling, where it would fail
+    otherwise. STARTED, an event, is set once the run has an ngspice slot.
     """
     vdd = bench.vdd
     # fb starts low, four and a half ring cycles before its first rising edge
     lead = 4.5
-    phase_start = fit.delay_cycles - loop.RATIO / 2 + (loop.RATIO / 2 - lead)
-    fb_first_ns = lead / loop.F_TARGET * 1e9
-    ref_first_ns = fb_first_ns - loop.PHASE_ERROR_NS - ref_buffer_ns
+    phase_start = fit.delay_cycles - common.RATIO / 2 + (common.RATIO / 2 - lead)
+    fb_first_ns = lead / common.F_TARGET * 1e9
+    ref_first_ns = fb_first_ns - common.PHASE_ERROR_NS - ref_buffer_ns
     # The PFD's latches come out of the operating point in either state, and a
     # latch left set takes the first edge as its own, which slips a cycle. Hold
     # it until 5 ns before the first fb edge, as the transistor runs do.
     hold_release_ns = fb_first_ns - 5.0
-    stop_ns = fb_first_ns - loop.PHASE_ERROR_NS + (cycles + 0.6) * 1e9 / loop.F_REF
+    stop_ns = fb_first_ns - common.PHASE_ERROR_NS + (cycles + 0.6) * 1e9 / common.F_REF
 
+    if fixed_step_ps is None:
+        step_control = guard(ref_first_ns - 0.05, cycles)
+        largest_ps = COARSE_STEP_PS
+    else:
+        step_control, largest_ps = "", fixed_step_ps
     control = "\n".join([
-        f"tran {max_step_ps:.4g}p {stop_ns:.3f}n 0 {max_step_ps:.4g}p",
+        f"tran {MAX_STEP_PS:.4g}p {stop_ns:.3f}n 0 {largest_ps:.4g}p",
         f"wrdata {name}.dat v(ref) v(fb) v(vc) v(phase) v(vc_ring2)",
     ])
     deck = [f"* {name}: loop with behavioural oscillator and dividers"]
     deck += [f".include {bench.header}", f".include {bench.netlist}"]
     deck += [f".include {path}" for path in BEHAVIOURAL]
-    deck += [body(bench, fit, vc_start, trim_code, ref_first_ns, phase_start, hold_release_ns),
+    deck += [body(bench, fit, vc_start, trim_code, ref_first_ns, phase_start, hold_release_ns), step_control,
              ".options method=trap klu",
              ".control", "set wr_singlescale", "set wr_vecnames", control, ".endc", ".end", ""]
     rundir = bench.workdir / name
@@ -129,11 +165,11 @@ def settle(bench, fit, vc_start, trim_code, ref_buffer_ns, cycles=loop.BEHAVIOUR
 def figures(data, vdd, allow_unsettled=False):
     t = data["time"]
     ring = {"vco": vdd / 2 * (1 + np.sin(2 * np.pi * data["v(phase)"]))}
-    lock = edges.lock_figures(t, data["v(ref)"], data["v(fb)"], ring, vdd / 2, loop.F_TARGET, 1 / loop.F_REF,
-                              window_cycles=loop.LOCK_WINDOW_CYCLES)
-    offsets, times = edges.cycle_offsets(t, data["v(ref)"], data["v(fb)"], vdd / 2, 1 / loop.F_REF)
+    lock = edges.lock_figures(t, data["v(ref)"], data["v(fb)"], ring, vdd / 2, common.F_TARGET, 1 / common.F_REF,
+                              window_cycles=common.LOCK_WINDOW_CYCLES)
+    offsets, times = edges.cycle_offsets(t, data["v(ref)"], data["v(fb)"], vdd / 2, 1 / common.F_REF)
     try:
-        settle_cycles = (edges.settling_time(times, offsets, within_ps=loop.SETTLE_WITHIN_PS) - times[0]) * loop.F_REF
+        settle_cycles = (edges.settling_time(times, offsets, within_ps=common.SETTLE_WITHIN_PS) - times[0]) * common.F_REF
     except ValueError:
         if not allow_unsettled:
             raise
@@ -142,23 +178,3 @@ def figures(data, vdd, allow_unsettled=False):
             "mean_offset_ps": lock["mean_offset_ps"], "offset_spread_ps": lock["offset_spread_ps"],
             "first_offset_ps": offsets[0] * 1e12, "settle_cycles": settle_cycles,
             "offsets_ps": (offsets * 1e12).tolist()}
-
-
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
-    parser.add_argument("--workdir", default=None)
-    args = parser.parse_args()
-    bench = loop.Bench(args.corner, args.workdir or f"build/loop_behavioural/{args.corner}")
-    tuning = bench.tuning()
-    print(f"tuning at {args.corner}: band {tuning.band}, preset {tuning.vc_preset:.4f} V")
-    result = loop.transistor_stage(bench, tuning, mode="settling")
-    print(f"settled to within {loop.SETTLE_WITHIN_PS:.0f} ps after {result['behavioural_settle_cycles']:.1f} "
-          f"reference cycles; offset spread {result['behavioural_offset_spread_ps']:.2f} ps over the last "
-          f"{loop.LOCK_WINDOW_CYCLES}")
-    print(f"behavioural locked {int(result['behavioural_locked'])}, static phase error "
-          f"{result['behavioural_static_phase_error_ps']:.2f} ps")
-
-
-if __name__ == "__main__":
-    main()

@@ -345,3 +345,114 @@ What would still cut it, and why it has not been done:
 - The array's mismatch samples could skip their second tuning probe, but at
   typical the probe and the skew run already read 0.27 % apart against a
   0.5 % window, and a sample that misses costs a second 50 ns run.
+
+## Settling run on the pump's edges
+
+The loop bench took 1612 s of CPU at typical, 809 s of it in the settling
+run, which held a fixed 16.7 ps step through all of its 133 reference
+cycles. An earlier attempt at a coarser step (above, with the fallback)
+drifted by 0.07 ps a cycle, and it was not clear where the error arose.
+Runs of the same settling deck over 30 cycles at other step controls,
+compared cycle by cycle with the fixed-step run, showed it:
+
+- The feedback edge is not step-sensitive. The behavioural divider takes its
+  edge from the phase integrator, and at 100 ps steps the fb edges fell
+  within 0.04 ps of the fixed-step run's, the phase within 2e-7 of a cycle.
+- The reference buffer is. Its first edge moved by 8 ps when the step near
+  it grew to 50 ps, and a buffer whose falling edge ran at coarse steps
+  placed its next rising edge 7 ps late, since its stacked inverters carry
+  their inner nodes from one edge to the next.
+
+### Fix
+
+The settling run now holds its step within 13 to 17 ps only in windows
+about each rising and falling edge of the reference source (0.3 ns before
+to 3.0 ns after the rising edge, 9.8 to 12.2 ns after it for the falling
+edges of ref and fb), and lets it grow to 100 ps between them. ngspice keeps
+one largest step a run, so a guard node whose charge swings with an 80 ps
+period inside the windows holds the step there by its truncation error, and
+the corners of the window source cut the step as a window opens.
+Breakpoints every few picoseconds, as in the earlier attempt, would have
+cut the integration order at every point. The band search also runs one
+band at a time from band 5 towards 600 MHz, since a band above the target
+leaves every higher band farther away. At typical it still takes bands 5
+and 4, at slow and fast one or two runs fewer than the pairs did.
+
+The same settling deck over 133 cycles at typical gave offsets within
+1.58 ps of the fixed-step run's in every cycle on 83,215 time points
+against 162,332. Wider guard periods (100 ps) or a coarser step between
+windows (200 ps) saved another 12 % of the points but let the offsets drift
+2.2 and 2.9 ps apart within 30 cycles, and were not taken.
+
+CPU seconds of each stage from `python3 benches/loop.py --corner typical`
+(the bench that `signoff sim signoff/sdo_clock.toml loop --corner typical`
+runs), two ngspice runs at once, schematic, before (commit 9080640) and
+after. The machine carried four to six other ngspice runs in both, more in
+the second: the ten transistor cycles, the same deck in both, took 21 %
+more CPU there.
+
+| Loop bench stage at typical | CPU before (s) | CPU after (s) |
+|---|---|---|
+| tuning, 6 runs of 40 ns on the half deck | 154 | 124 |
+| local gain, two 150 ns runs | 156 | 154 |
+| block stage for the model | 109 | 114 |
+| prerun, 40 ns of the whole deck | 66 | 78 |
+| settling run, 133 cycles | 809 | 572 |
+| ten transistor cycles started in lock | 318 | 386 |
+| bench in all | 1612 | 1428 |
+| wall time | 17.9 min | 14.1 min |
+
+Both runs took the fallback and gave locked 1, power 6.307 mW and
+model_error_pct 8.68 and 8.67 %. The static phase error read 37.39 ps
+before and 36.78 ps after, the settling 90.0 cycles in both, and the model
+against the settling run 1.94 and 2.02 % of the step. Scaled by that 21 % to the load of the first run, the
+settling run would take about 470 s and the bench about 1260 s, an estimate. The settling run is no
+longer the longest stage by far, and what is left is required as it stands:
+the ten transistor cycles at 100 steps a ring cycle, the two long gain runs
+and the six tuning runs. The bench is thus still above the 1,000 s a corner
+it aims at.
+
+## Mismatch samples at the nominal point
+
+Each of the array bench's twenty mismatch samples found its own band and vc
+with two 20 ns tuning runs before its 50 ns skew run, three runs where the
+skew run alone gives the row. A sample now takes its skew run at the point
+where the array without mismatch runs at 600 MHz (band 5, vc 1.1289 V) and
+accepts it within 1.5 % of 600 MHz (design note Ring array and output skew,
+section Operating point).
+From `python3 benches/array/run_array.py --corner typical --seed N`, before
+with `--search`, which takes the old path, and after without it:
+
+| Sample at typical | runs before | CPU before (s) | skew before (ps) | runs after | CPU after (s) | frequency after (MHz) | skew after (ps) |
+|---|---|---|---|---|---|---|---|
+| 1 | 3 | 120 | 3.65 | 1 | 49 | 604.01 | 3.60 |
+| 2 | 3 | 109 | 2.72 | 1 | 56 | 604.35 | 2.66 |
+| 3 | 3 | 89 | 4.37 | 1 | 60 | 594.63 | 4.45 |
+
+Over twenty samples this saves about 1,000 s of CPU. The droop runs keep
+their search, since a drooped ring moves the array's band.
+
+## Bench time limits at half speed
+
+CI must also finish on a machine of two cores, where a bench may run at
+half the speed it has here. Each bench's `minutes` in
+`signoff/sdo_clock.toml` is therefore at least twice the time it takes at
+its slowest corner on one core of its own, taken as its processes' whole
+CPU there (the user and system time of the bench, its simulators
+included).
+
+| Bench | Slowest figure (CPU s) | Run it comes from | Twice that (min) | minutes |
+|---|---|---|---|---|
+| loop | 1436 at typical (1152 at slow) | `python3 benches/loop.py`, this section | 47.9 | 55 |
+| model | about 2100 a corner (1621 to 1901 of ngspice, about 200 of Icarus) | CI run of commit 240b0c6 | 70 | 70 |
+| array | 179 for one job (fast, droop ring 1, five runs; slow, droop ring 2, took 136) | `python3 benches/array/run_array.py` | 6.0 | 10 |
+| ring | 411 at the slowest corner | CI run of commit 240b0c6 | 13.7 | 15 |
+| crossing | about 180 at slow, -40 °C | `signoff sim ... crossing --corner slow --at temp=-40` (design note Corner crossings) | 6 | 10 |
+| logic | 31 | `python3 benches/logic/run.py` | 1.0 | 10 |
+
+The model bench's limit rises from 50 to 70 minutes, and the loop bench's
+from 50 to 55. Both figures came from a machine shared with other runs, so
+they are high rather than low. An array job that needs every one of its
+search and skew runs (four probes, one more tuning run and three skew runs)
+would take about 300 s, still within 10 minutes at half speed. Once the
+model bench's own cuts land, its limit can come down with its time.
