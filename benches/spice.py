@@ -5,6 +5,7 @@ Outside it (make targets, development) the header is written here from the
 corners of signoff/sdo_clock.limits.toml, in the same form, or for one of the
 crossings below.
 """
+import contextlib
 import os
 import re
 import subprocess
@@ -180,6 +181,8 @@ def ledger_stages(under, depth=1):
 GATE_POLL_S = 1.0
 # runs of this process that start whatever the load; a bench on CI's longest chain raises it
 FREE_RUNS = 1
+# A bench whose pools together must stay within a number of runs sets a semaphore here.
+SLOTS = None
 
 
 def runnable_tasks(text=None):
@@ -236,15 +239,16 @@ def run_counted(deck, workdir):
         deck_path.write_text(deck)
     (workdir / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     log = workdir / "ngspice.log"
-    wait_for_core()
-    started = time.monotonic()
-    with open(log, "w") as out:
-        proc = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=workdir,
-                                stdout=out, stderr=subprocess.STDOUT)
-        # wait4 gives this child's own usage, which stays right when other
-        # threads of the bench run ngspice at the same time
-        _, status, usage = os.wait4(proc.pid, 0)
-        proc.returncode = os.waitstatus_to_exitcode(status)
+    with SLOTS or contextlib.nullcontext():
+        wait_for_core()
+        started = time.monotonic()
+        with open(log, "w") as out:
+            proc = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=workdir,
+                                    stdout=out, stderr=subprocess.STDOUT)
+            # wait4 gives this child's own usage, which stays right when other
+            # threads of the bench run ngspice at the same time
+            _, status, usage = os.wait4(proc.pid, 0)
+            proc.returncode = os.waitstatus_to_exitcode(status)
     cpu_s = usage.ru_utime + usage.ru_stime
     with _LEDGER_LOCK:
         LEDGER.append((workdir, cpu_s, started, time.monotonic()))

@@ -373,3 +373,136 @@ def test_stages_merge_both_ledgers_and_keep_the_noise_stages_apart(tmp_path, mon
     assert list(stages) == ["pump_bench", "ring", "noise/ring", "noise/pump"]
     assert stages["ring"] == {"cpu_s": 30.0, "from_s": 1.0, "to_s": 40.0}
     assert stages["noise/ring"]["cpu_s"] == 290.0 and stages["noise/ring"]["to_s"] == 390.0
+
+
+# band search, band fill and pump codes
+
+def bands_at(first, ratio):
+    return {band: first * ratio ** band for band in range(8)}
+
+
+def search(freqs, targets):
+    found, wanted, rounds = {}, [4, 5], 0
+    while wanted:
+        found.update({band: freqs[band] for band in wanted})
+        wanted = loop_params.unbracketed(found, targets)
+        rounds += 1
+    return found, rounds
+
+
+def test_band_search_runs_only_the_bands_about_each_output():
+    freqs = bands_at(330e6, 1.13)
+    found, rounds = search(freqs, [400e6, 500e6, 600e6])
+    assert sorted(found) == [1, 2, 3, 4, 5]
+    assert rounds == 4
+    for target in (400e6, 500e6, 600e6):
+        nearest = min(range(8), key=lambda b: abs(freqs[b] - target))
+        assert nearest in found
+
+
+def test_band_search_with_uneven_band_steps_runs_no_band_beyond_a_bracket():
+    freqs = {0: 150e6, 1: 250e6, 2: 380e6, 3: 520e6, 4: 580e6, 5: 590e6, 6: 650e6, 7: 700e6}
+    found, _ = search(freqs, [400e6, 500e6, 600e6])
+    assert sorted(found) == [2, 3, 4, 5, 6]
+    assert loop_params.bracketed(found, 600e6) and not loop_params.bracketed({4: 580e6, 5: 590e6}, 600e6)
+
+
+def test_a_target_beyond_the_last_band_needs_only_that_band():
+    freqs = bands_at(200e6, 1.13)
+    found, _ = search(freqs, [600e6])
+    assert 7 in found and 0 not in found
+
+
+def test_band_search_refuses_bands_out_of_order():
+    with pytest.raises(ValueError, match="rise"):
+        loop_params.unbracketed({4: 600e6, 5: 540e6}, [600e6])
+    with pytest.raises(ValueError, match="start"):
+        loop_params.unbracketed({}, [600e6])
+
+
+def test_bands_not_run_step_from_their_measured_neighbours():
+    freqs = bands_at(330e6, 1.13)
+    filled = loop_params.fill_bands({b: freqs[b] for b in (1, 2, 4, 5)})
+    assert filled == pytest.approx([freqs[b] for b in range(8)], rel=1e-9)
+    assert filled[1] == freqs[1]
+
+
+def test_unmeasured_pump_codes_scale_from_the_nearest_measured_one():
+    slopes = loop_params.scaled_slopes({2: 9.0e-6, 6: 13.0e-6})
+    assert slopes[2] == 9.0e-6 and slopes[6] == 13.0e-6
+    assert slopes[0] == pytest.approx(9.0e-6 * 7 / 9)
+    assert slopes[7] == pytest.approx(13.0e-6 * 14 / 13)
+    # code 4 lies two from both and takes the lower one
+    assert slopes[4] == pytest.approx(9.0e-6 * 11 / 9)
+    with pytest.raises(ValueError):
+        loop_params.scaled_slopes({})
+
+
+def test_pump_codes_cover_the_table_about_each_delta(monkeypatch):
+    from model import modes
+    vc_grid = [s * 1.8 for s in loop_params.WINDOW_SHARES]
+    middles = bands_at(330e6, 1.13)
+    band_freq = [[f * (1 + 0.5 * (v - 0.64 * 1.8)) for v in vc_grid] for f in middles.values()]
+    tuning = {"vc_grid": vc_grid, "band_freq": band_freq}
+    seen = []
+
+    def rule(delta):
+        seen.append(delta)
+        return 0 if delta < 100 else 1
+    monkeypatch.setattr(modes, "trim_rule", lambda: (rule, "test"))
+    codes = loop_params.trim_codes_in_use("typical", tuning)
+    params = loop_params.LoopParams(vc_grid=vc_grid, band_freq=band_freq)
+    deltas = [modes.gain_delta(params, modes.choose_band(params, r * 50e6)[0], r) for r in (8, 10, 12)]
+    assert min(seen) <= min(deltas) * 0.95 + 1 and max(seen) >= max(deltas) * 1.05 - 1
+    assert codes == sorted({0 if d < 100 else 1 for d in seen})
+
+
+# fine filter
+
+def settling(tau, start=2e-6, end=2.5e-6, step_at=0.2e-6, stop=12.2e-6):
+    time = np.linspace(0, stop, 4001)
+    value = np.where(time < step_at, start, end + (start - end) * np.exp(-(time - step_at) / tau))
+    return time, value, step_at
+
+
+@pytest.mark.parametrize("start, end", [(2e-6, 2.5e-6), (2.5e-6, 2e-6)])
+def test_filter_time_constant_of_a_known_settling_either_way(start, end):
+    for tau in (0.35e-6, 0.7e-6, 1.4e-6):
+        assert loop_params.step_time_constant(*settling(tau, start, end)) == pytest.approx(tau, rel=1e-3)
+
+
+def test_filter_that_has_not_settled_or_never_steps_fails():
+    with pytest.raises(ValueError, match="settled"):
+        loop_params.step_time_constant(*settling(5e-6))
+    with pytest.raises(ValueError, match="no step"):
+        loop_params.step_time_constant(*settling(0.7e-6, end=2e-6))
+    time, value, at = settling(0.7e-6)
+    with pytest.raises(ValueError):
+        loop_params.step_time_constant(time[time < at], value[time < at], at)
+
+
+def test_filter_is_not_run_on_a_cell_without_fine_fast_and_its_deck_holds_the_ring(tmp_path):
+    class Pool:
+        def submit(self, *args):
+            raise AssertionError("no run without a fine filter")
+
+    class Blocks:
+        vdd = 1.8
+
+        def ports(self, cell):
+            return ports
+
+        header = tmp_path / "header.spice"
+        netlist = tmp_path / "cells.spice"
+        levels = []
+    ports = (["vc_ring", "vmid", "ib_ring"] + [f"band{k}" for k in range(3)] + [f"fine{k}" for k in range(7)]
+             + [f"seg{k}" for k in range(1, 8)] + ["out", "tap", "vdd", "vss"])
+    assert loop_params.ring_fine_filter(Blocks(), Pool()) is None
+    assert loop_params.ring_fine_steps(Blocks(), Pool())["dac_tau_s"] == 0.0
+    ports = ports[:-4] + ["fine_fast"] + ports[-4:]
+    text = loop_params.fine_filter_deck(Blocks(), ports)
+    xring = next(line for line in text.splitlines() if line.startswith("Xring"))
+    assert xring.split()[1:-1] == [{"vss": "0", "ib_ring": "ib_ring2", "fine_fast": "0"}.get(p, p) for p in ports]
+    assert "Vstop out 0 0" in text and "wrdata filter.dat i(vstop)" in text
+    # mid-code less one segment to mid-code plus a segment: seg4 rises, seg5 stays low
+    assert "Vseg4 seg4_source 0 PWL(0 0.0" in text and "Vseg5 seg5_source 0 PWL(0 0.0 2e-07 0.0 2.001e-07 0.0)" in text

@@ -22,7 +22,8 @@ import loop as loop_bench  # noqa: E402
 import measure as bias_measure  # noqa: E402
 import run_div  # noqa: E402
 import spice  # noqa: E402
-from model.params import BANDS, MID_CODE, WINDOW_SHARES, LoopParams  # noqa: E402
+from model.params import BANDS, MID_CODE, RATIOS, WINDOW_SHARES, LoopParams  # noqa: E402
+from model import modes  # noqa: E402
 from model.spur import fundamental  # noqa: E402
 
 WORKERS = 3
@@ -170,34 +171,92 @@ class ArrayBench(loop_bench.Bench):
         return self.tune_point(band, share, fine)
 
 
-def middle_runs(blocks, pool):
-    """The tuning's runs of every band at the middle tap, handed to the pool, and their bench."""
-    bench = ArrayBench(blocks, "ring")
-    return bench, [pool.submit(bench.frequency, band, MID_SHARE) for band in range(BANDS)]
+FIRST_BANDS = (4, 5)
 
 
-def ring_tuning(blocks, pool, middle=None, on_band=None):
+def bracketed(found, target, bands=BANDS):
+    """Whether the band order already decides the band for TARGET: it lies between two measured adjacent
+    bands, or below band 0 or above the last band with that band measured."""
+    if target <= found.get(0, -np.inf) or target >= found.get(bands - 1, np.inf):
+        return True
+    below = [b for b in found if found[b] <= target]
+    above = [b for b in found if found[b] >= target]
+    return bool(below and above) and max(below) + 1 >= min(above)
+
+
+def unbracketed(found, targets, bands=BANDS):
+    """Bands to run next: one band on from the measured ones towards each target not yet bracketed.
+
+    FOUND maps each measured band to its frequency at the middle tap, which
+    must rise with the band.
+    """
+    measured = sorted(found)
+    if not measured:
+        raise ValueError("the band search needs a measured band to start from")
+    if np.any(np.diff([found[b] for b in measured]) <= 0):
+        raise ValueError(f"band frequencies do not rise with the band: {found}")
+    wanted = set()
+    for target in targets:
+        if not bracketed(found, target, bands):
+            below = [b for b in measured if found[b] <= target]
+            wanted.add(max(below) + 1 if below else min(measured) - 1)
+    return sorted(wanted)
+
+
+def fill_bands(found, bands=BANDS):
+    """Every band's middle-tap frequency: measured, or for a band not run, stepped from the nearest measured pair."""
+    measured = sorted(found)
+    filled = []
+    for band in range(bands):
+        if band in found:
+            filled.append(float(found[band]))
+            continue
+        lower = [b for b in measured if b < band]
+        upper = [b for b in measured if b > band]
+        if lower and upper:
+            low, high = lower[-1], upper[0]
+        elif lower:
+            low, high = lower[-2], lower[-1]
+        else:
+            low, high = upper[0], upper[1]
+        step = np.log(found[high] / found[low]) / (high - low)
+        filled.append(float(found[low] * np.exp(step * (band - low))))
+    return filled
+
+
+def ring_tuning(blocks, pool, on_band=None):
     """Tuning of every band on the window grid.
 
-    Stand-in: the band nearest 600 MHz is measured at every share and the others
-    at the middle tap only, their curves scaled from the measured one. Bands
-    multiply the V-to-I current, so the shape of a curve is common to all bands.
-    MIDDLE holds middle_runs() already started; ON_BAND, where given, is called
-    with the band as soon as it is known.
+    Stand-in: the band nearest 600 MHz is measured at every share, the bands
+    about each output at the middle tap only, and their curves scaled from the
+    measured one. Bands multiply the V-to-I current, so the shape of a curve is
+    common to all bands. Bands 4 and 5 run first, then one band further at a
+    time towards each output frequency until the band order decides every
+    output's band. The bands beyond those are not run and step from their
+    measured neighbours. ON_BAND, where given, is called with the band nearest
+    600 MHz as soon as it is known, and that band's other shares start then.
     """
-    bench, runs = middle or middle_runs(blocks, pool)
-    middles = [run.result() for run in runs]
-    band = int(np.argmin([abs(f - TARGET_HZ) for f in middles]))
-    if on_band is not None:
-        on_band(band)
+    bench = ArrayBench(blocks, "ring")
+    targets = [ratio * F_REF for ratio in RATIOS]
     shares = [s for s in WINDOW_SHARES if s != MID_SHARE]
-    found = dict(zip(shares, pool.map(lambda s: bench.frequency(band, s), shares)))
-    found[MID_SHARE] = middles[band]
-    curve = np.array([found[s] for s in WINDOW_SHARES])
+    found, band, others = {}, None, None
+    wanted = list(FIRST_BANDS)
+    while wanted:
+        found.update(zip(wanted, pool.map(lambda b: bench.frequency(b, MID_SHARE), wanted)))
+        wanted = unbracketed(found, targets)
+        if band is None and (bracketed(found, TARGET_HZ) or not wanted):
+            band = min(found, key=lambda b: abs(found[b] - TARGET_HZ))
+            if on_band is not None:
+                on_band(band)
+            others = [pool.submit(bench.frequency, band, s) for s in shares]
+    middles = fill_bands(found)
+    curve = dict(zip(shares, [run.result() for run in others]))
+    curve[MID_SHARE] = middles[band]
+    curve = np.array([curve[s] for s in WINDOW_SHARES])
     shape = curve / middles[band]
     return {"vc_grid": [s * blocks.vdd for s in WINDOW_SHARES],
             "band_freq": [(m * shape).tolist() for m in middles],
-            "measured_band": band, "middles": middles, "curve": curve.tolist()}
+            "measured_band": band, "middles": middles, "bands_run": sorted(found), "curve": curve.tolist()}
 
 
 def ring_fine(blocks, pool):
@@ -219,8 +278,93 @@ def ring_drift(blocks, pool, band, reference):
 
 
 def ring_fine_steps(blocks, pool):
-    """Worst fine step under mismatch and the phase jump of a code change. Stand-in: none measured."""
-    return {"fine_jump_s": {}, "dac_tau_s": 0.0}
+    """Worst fine step under mismatch, the phase jump of a code change and the fine filter's time constant.
+
+    Stand-in for the first two: none measured. The time constant is measured
+    where the ring cell has a fine filter (its fine_fast port), and is 0 otherwise.
+    """
+    tau = ring_fine_filter(blocks, pool)
+    return {"fine_jump_s": {}, "dac_tau_s": 0.0 if tau is None else tau, "fine_filter_measured": tau is not None}
+
+
+# fine filter: the last stage's current after a fine code step, ring held
+
+FINE_FILTER_CELL = "ring_inner"
+FINE_FILTER_CODES = (448, 576)
+FINE_FILTER_STEP_AT = 0.2e-6
+FINE_FILTER_STOP = 12.2e-6
+FINE_FILTER_MAX_STEP = 5e-9
+FINE_FILTER_SHARE = 0.64
+
+
+def fine_filter_deck(blocks, ports):
+    """One ring cell with its output held low, so that its last stage's starving current flows into the hold.
+
+    Every code pin steps from the first code to the second through 1 kohm,
+    fine_fast stays low and the filter's resistor stays in.
+    """
+    vdd = blocks.vdd
+    before, after = (loop_bench.code_levels(4, code, vdd) for code in FINE_FILTER_CODES)
+    nets = {port: port for port in ports}
+    nets.update({"vss": 0, "ib_ring": "ib_ring2", "fine_fast": 0})
+    at = FINE_FILTER_STEP_AT
+    pins = []
+    for pin in loop_bench.code_pins():
+        pins.append(f"V{pin} {pin}_source 0 PWL(0 {before[pin]} {at:.6g} {before[pin]} {at + 100e-12:.6g} {after[pin]})")
+        pins.append(f"R{pin} {pin}_source {pin} 1k")
+    body = "\n".join([
+        f"Vsupply vdd 0 {vdd}",
+        bias_line({"ib_ring2"}),
+        f"Vvc vc_ring 0 {FINE_FILTER_SHARE * vdd}",
+        f"Vmid vmid 0 {FINE_FILTER_SHARE * vdd}",
+        *pins,
+        instance("Xring", FINE_FILTER_CELL, ports, nets),
+        "Ctap tap 0 2f",
+        "Vstop out 0 0",
+    ])
+    control = "\n".join([
+        f"tran {FINE_FILTER_MAX_STEP / 10:.3e} {FINE_FILTER_STOP:.4e} 0 {FINE_FILTER_MAX_STEP:.3e}",
+        "wrdata filter.dat i(vstop)",
+    ])
+    return deck(blocks, "fine filter step", body, control)
+
+
+def step_time_constant(time, value, step_at, low=0.1, high=0.7):
+    """Time constant of a first-order settling after STEP_AT, from where it has LOW to HIGH of the way still to go.
+
+    The start is the value just before the step and the end the mean of the
+    last 5 % of the run. A response that has not settled by then, or has no
+    step, fails.
+    """
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    before = value[time < step_at]
+    tail = value[time >= time[-1] - 0.05 * (time[-1] - step_at)]
+    if before.size == 0 or tail.size < 2:
+        raise ValueError("the run does not reach from before the step to its end")
+    start, end = before[-1], float(np.mean(tail))
+    span = end - start
+    if abs(span) < 1e-3 * max(abs(start), abs(end), 1e-30):
+        raise ValueError("no step in the response")
+    if np.ptp(tail) > 0.005 * abs(span):
+        raise ValueError("the response has not settled by the end of the run")
+    remaining = (end - value) / span
+    use = (time > step_at) & (remaining > low) & (remaining < high)
+    if np.count_nonzero(use) < 3:
+        raise ValueError("too few points on the settling")
+    slope = np.polyfit(time[use] - step_at, np.log(remaining[use]), 1)[0]
+    if slope >= 0:
+        raise ValueError("the response moves away from its end")
+    return float(-1 / slope)
+
+
+def ring_fine_filter(blocks, pool):
+    """The fine filter's time constant (s), or None where the ring cell has no fine filter."""
+    ports = blocks.ports(FINE_FILTER_CELL)
+    if "fine_fast" not in ports:
+        return None
+    rundir, _ = pool.submit(blocks.run, "fine_filter", fine_filter_deck(blocks, ports)).result()
+    data = edges.read_wrdata(rundir / "filter.dat")
+    return step_time_constant(data["time"], data["i(vstop)"], FINE_FILTER_STEP_AT)
 
 
 # pump (stand-in for the pump bench's slope per trim code)
@@ -342,18 +486,19 @@ def ripple_at(offsets, ripples, crossing):
     raise ValueError("zero crossing lies outside the measured offsets")
 
 
-def pump_bench_slopes(blocks, pool):
+def pump_bench_slopes(blocks, pool, codes):
     """Start the pump bench's runs in the pool and return a call that waits for its figures.
 
-    The call gives the slope near zero offset, zero crossing and leakage of
-    every trim code, or None where the pump bench is not in the tree. These are
-    the pump bench's own decks (pump_figures), its leakage run and one charge run
-    for each code, each a task of the pool so that they run side by side.
+    CODES is a call that gives the trim codes to run, and may wait for them.
+    The call returned gives the slope near zero offset and zero crossing of
+    those codes, by code, and the leakage of every code, or None where the pump
+    bench is not in the tree. These are the pump bench's own decks
+    (pump_figures), its leakage run and one charge run for each code, each a
+    task of the pool so that they run side by side.
     """
     try:
         import charge as pump_charge
         import gain as pump_gain
-        import trim_pins as pump_trim
     except ImportError:
         return lambda: None
     corner = blocks.corner
@@ -370,23 +515,35 @@ def pump_bench_slopes(blocks, pool):
         return pump_gain.near_figures([r["offset_ps"] for r in rows], [r["qnet"] for r in rows])
 
     leaked = pool.submit(leak)
-    codes = [pool.submit(near, code) for code in pump_trim.CODES]
 
     def figures():
-        found = [code.result() for code in codes]
+        runs = {code: pool.submit(near, code) for code in sorted(set(codes()))}
+        found = {code: run.result() for code, run in runs.items()}
         leak_a, ib = leaked.result()
-        return pump_gain.PumpFigures(corner=corner, ib_pump_a=ib[0], icp=[slope for slope, _ in found],
-                                     offset_s=[zero for _, zero in found], leak_a=leak_a)
+        return {"ib_pump_a": ib[0], "icp": {code: slope for code, (slope, _) in found.items()},
+                "offset_s": {code: zero for code, (_, zero) in found.items()}, "leak_a": leak_a}
     return figures
 
 
-def pump(blocks, pool, bench=None):
+def scaled_slopes(measured, codes=8):
+    """Slope of every trim code: measured, or scaled from the nearest measured code by (7 + k)/16 of ib_pump."""
+    if not measured:
+        raise ValueError("no trim code measured")
+    slopes = []
+    for code in range(codes):
+        nearest = min(measured, key=lambda m: (abs(m - code), m))
+        slopes.append(float(measured[nearest]) * (7 + code) / (7 + nearest))
+    return slopes
+
+
+def pump(blocks, pool, codes=None):
     """Pump charge slope for every trim code, its shape, zero crossing and lock ripple.
 
-    The slope per code is the pump bench's where it is in the tree. Otherwise it
-    stands in: the slope measured here at one code, with bias_gen feeding the
-    pump, scaled to the others by the trim's (7 + k)/16 of ib_pump. BENCH is what
-    pump_bench_slopes returned where the caller has started the pump bench already.
+    The slope per code is the pump bench's at the codes that CODES gives (every
+    code by default), and the codes between scaled by the trim's (7 + k)/16 of
+    ib_pump from the nearest one run. Where the pump bench is not in the tree,
+    the slope measured here at one code, with bias_gen feeding the pump, stands
+    in for it in the same way.
     """
     pins = trim_pins(blocks.ports("charge_pump"))
     if len(pins) == 3:
@@ -396,8 +553,10 @@ def pump(blocks, pool, bench=None):
         code, share = 1, 1.0
     else:
         raise ValueError(f"charge_pump has {len(pins)} trim pins")
-    bench = bench or pump_bench_slopes(blocks, pool)
-    runs = list(pool.map(lambda x: pump_run(blocks, x, pins, code), PUMP_OFFSETS_PS))
+    shape_runs = [pool.submit(pump_run, blocks, x, pins, code) for x in PUMP_OFFSETS_PS]
+    bench = pump_bench_slopes(blocks, pool, codes or (lambda: range(8)))
+    figures = bench()
+    runs = [run.result() for run in shape_runs]
     offsets = [r["offset_s"] for r in runs]
     shape = charge_shape(offsets, [r["charge_c"] for r in runs])
     ripple = abs(ripple_at(offsets, [r["ripple"] for r in runs], shape["zero_crossing_s"]))
@@ -406,16 +565,39 @@ def pump(blocks, pool, bench=None):
     result.update({"measured_code": code, "measured_share": share, "trim_bits": len(pins), "ripple_a": ripple,
                    "ripple_share": ripple / result["slope"],
                    "charges": {f"{r['offset_s'] * 1e12:+.0f}": r["charge_c"] for r in runs}})
-    figures = bench()
     if figures is None:
-        result["icp"] = [result["slope"] / share * (7 + k) / 16 for k in range(8)]
+        result["icp"] = scaled_slopes({code: result["slope"] / share * (7 + code) / 16})
         result["icp_source"] = "scaled"
+        result["icp_codes"] = []
     else:
-        result["icp"] = [float(i) for i in figures.icp]
-        result["icp_source"] = "pump bench"
-        result["leak_a"] = [float(i) for i in figures.leak_a]
-        result["bench_offset_s"] = [float(x) for x in figures.offset_s]
+        result["icp"] = scaled_slopes(figures["icp"])
+        result["icp_codes"] = sorted(figures["icp"])
+        result["icp_source"] = "pump bench" if len(figures["icp"]) == len(result["icp"]) else "pump bench, scaled"
+        result["leak_a"] = [float(i) for i in figures["leak_a"]]
+        result["bench_offset_s"] = {str(k): float(x) for k, x in figures["offset_s"].items()}
     return result
+
+
+TRIM_MARGIN = 0.05
+
+
+def trim_codes_in_use(corner, tuning, margin=TRIM_MARGIN):
+    """Trim codes that the logic's table gives the three outputs on this tuning, with the delta MARGIN either way.
+
+    The logic counts the gain delta itself in its cold start, a count or two
+    from the one on the tuning curve, so every code for a delta within the
+    margin is run.
+    """
+    params = LoopParams(corner=corner, vdd=spice.corner_settings(corner)["vdd"], f_ref=F_REF,
+                        vc_grid=tuning["vc_grid"], band_freq=tuning["band_freq"])
+    rule, _ = modes.trim_rule()
+    codes = set()
+    for ratio in params.ratios:
+        band, _ = modes.choose_band(params, ratio * params.f_ref)
+        delta = modes.gain_delta(params, band, ratio)
+        low, high = int(np.floor(delta * (1 - margin))), int(np.ceil(delta * (1 + margin)))
+        codes |= {int(rule(d)) for d in range(max(low, 1), high + 1)}
+    return sorted(codes)
 
 
 # vc node: filter, load on vc, follower and ring filter
@@ -570,11 +752,9 @@ def measure(corner, workdir, workers=WORKERS, on_band=None):
     with concurrent.futures.ThreadPoolExecutor(workers) as pool, \
             concurrent.futures.ThreadPoolExecutor(8) as measurements:
         # The middle-tap runs of the tuning go first, because the noise benches
-        # wait for the band that they give. The pump bench's nine long runs follow.
-        middle = middle_runs(blocks, pool)
-        pump_bench = pump_bench_slopes(blocks, pool)
-        tuning = measurements.submit(ring_tuning, blocks, pool, middle, on_band)
-        pumped = measurements.submit(pump, blocks, pool, pump_bench)
+        # wait for the band that they give, and the pump bench waits for the codes.
+        tuning = measurements.submit(ring_tuning, blocks, pool, on_band)
+        pumped = measurements.submit(pump, blocks, pool, lambda: trim_codes_in_use(corner, tuning.result()))
         node = measurements.submit(vc_node, blocks, pool)
         delayed = measurements.submit(delays, blocks, pool)
         fine = measurements.submit(ring_fine, blocks, pool)
@@ -615,12 +795,24 @@ def assemble(corner, report):
         sources=stand_ins(report))
     if report["pump"].get("leak_a"):
         params.pump_leak_a = max(report["pump"]["leak_a"], key=abs)
+    # the plant reads the fine filter as tau_fine where its LoopParams has that field
+    if report["fine_steps"].get("fine_filter_measured") and hasattr(params, "tau_fine"):
+        params.tau_fine = report["fine_steps"]["dac_tau_s"]
     return params
 
 
 def stand_ins(report):
     """The stand-ins that this report's parameters rest on."""
     names = dict(STAND_INS)
-    if report["pump"].get("icp_source") == "pump bench":
+    source = report["pump"].get("icp_source")
+    if source in ("pump bench", "pump bench, scaled"):
         del names["icp"], names["pump_leak_a"]
+    if source == "pump bench, scaled":
+        codes = ", ".join(str(c) for c in report["pump"]["icp_codes"])
+        names["icp"] = (f"the pump bench at trim codes {codes}, which the logic's table gives on this tuning; "
+                        "the other codes scaled from the nearest by (7 + k)/16")
+    run = report["tuning"].get("bands_run")
+    if run is not None and len(run) < BANDS:
+        names["band_freq"] += (f"; bands {', '.join(str(b) for b in run)} run, the others stepped from their "
+                               "measured neighbours")
     return names

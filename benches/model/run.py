@@ -5,6 +5,7 @@ import concurrent.futures
 import json
 import os
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -18,9 +19,6 @@ from model import modes, spur  # noqa: E402
 
 OPERATING_POINT = 2
 PUMP_HIGH = 1.2
-# ngspice runs at once of the noise benches' ring part, beside the block benches' own;
-# the kicks share out over as many transients
-RING_NOISE_WORKERS = 4
 
 
 def loop_cases(params, mode):
@@ -62,7 +60,8 @@ class RingNoise:
     It needs no trim code, only the band. The tuning runs give the band whose
     middle-tap frequency on the array is nearest 600 MHz long before the logic's
     cold start gives the mode's, so the ring part starts in that band. Where the
-    two differ, it runs again in the mode's band. It has WORKERS runs of its own.
+    two differ, it runs again in the mode's band. Its kicks share out over
+    WORKERS transients, and its runs take slots of the bench's bound.
     """
 
     def __init__(self, corner, workdir, workers):
@@ -125,7 +124,49 @@ def jitter(params, mode, workdir, reuse=False, workers=1, ring_noise=None):
     result = noise.report(spectra, loop.open_loop(spectra.offset_hz))
     return {"jitter_rms_ps": result["jitter_s"]["total"] * 1e12,
             "by_source_ps": {name: value * 1e12 for name, value in result["jitter_s"].items()},
-            "dbc_at": result["dbc_at"], "cpu_s": sum(spectra.info.get("cpu_s", {}).values())}
+            "dbc_at": result["dbc_at"], "budget": budget_lines(result["jitter_s"]),
+            "ring_open_dbc": ring_open_loop_dbc(spectra.offset_hz, noise.open_loop(spectra)),
+            "cpu_s": sum(spectra.info.get("cpu_s", {}).values())}
+
+
+# the plan's jitter budget lines (ps) and the noise benches' sources that fall in each
+BUDGET_LINES = (
+    ("rings' own devices", 6.0, ("ring_thermal", "ring_flicker")),
+    ("ring control path", 7.0, ("vtoi", "fine_dac", "band_bank", "mirrors", "bias_gen_ring", "control_other")),
+    ("vc-referred", 4.0, ("follower", "tap_mid")),
+    ("pump and R1", 2.5, ("pump", "bias_gen_pump", "filter", "pump_other", "filter_other")),
+    ("PFD, ref_buffer, dividers and buffers", 3.0, ()),
+)
+RING_SOURCES = BUDGET_LINES[0][2]
+
+
+def budget_lines(jitter_s):
+    """Jitter (ps) of each budget line, the root sum of squares of its sources; None where none is measured.
+
+    A source that falls in no line is an error, so that no measured noise is left out.
+    """
+    placed = {name for _, _, names in BUDGET_LINES for name in names}
+    stray = sorted(set(jitter_s) - placed - {"total"})
+    if stray:
+        raise ValueError(f"noise sources in no budget line: {stray}")
+    lines = []
+    for label, budget, names in BUDGET_LINES:
+        found = [jitter_s[name] for name in names if name in jitter_s]
+        value = float(np.sqrt(np.sum(np.square(found)))) * 1e12 if found else None
+        lines.append({"line": label, "budget_ps": budget, "jitter_ps": value,
+                      "sources": [name for name in names if name in jitter_s]})
+    return lines
+
+
+def ring_open_loop_dbc(offset_hz, open_psd):
+    """Free-running phase noise of the rings' own devices (dBc/Hz) at the report offsets."""
+    missing = [name for name in RING_SOURCES if name not in open_psd]
+    if missing:
+        raise ValueError(f"no ring source {missing} in the noise spectra")
+    psd = np.sum([open_psd[name] for name in RING_SOURCES], axis=0)
+    offset_hz = np.asarray(offset_hz, dtype=float)
+    return {f"{f:g}": float(10 * np.log10(np.exp(np.interp(np.log(f), np.log(offset_hz), np.log(psd))) / 2))
+            for f in (100e3, 1e6)}
 
 
 SCENARIOS = (("cold_start", "cold_start", {}),
@@ -231,6 +272,12 @@ def print_figures(results, params, report):
                 at = found["dbc_at"][name]
                 print(f"# jitter from {name}: {value:.3f} ps; {at['100000']:.1f} dBc/Hz at 100 kHz, "
                       f"{at['1e+06']:.1f} at 1 MHz")
+        for line in found["budget"]:
+            value = "not measured by the noise benches" if line["jitter_ps"] is None else f"{line['jitter_ps']:.3f} ps"
+            print(f"# jitter budget line, {line['line']}: {value} against {line['budget_ps']:g} ps")
+        ring = found["ring_open_dbc"]
+        print(f"# rings' own phase noise, loop open: {ring['100000']:.1f} dBc/Hz at 100 kHz, "
+              f"{ring['1e+06']:.1f} at 1 MHz")
         total = found["dbc_at"]["total"]
         print(f"# closed-loop phase noise at 600 MHz: {total['100000']:.1f} dBc/Hz at 100 kHz, "
               f"{total['1e+06']:.1f} at 1 MHz")
@@ -299,9 +346,10 @@ def main(argv=None):
     workdir = Path(args.workdir or f"build/model/{args.corner}")
     workdir.mkdir(parents=True, exist_ok=True)
 
+    bound_runs(args.workers)
     started = time.monotonic()
     reuse_noise = bool(args.blocks) and (workdir / "noise" / "noise_spectra.json").is_file()
-    ring_noise = None if reuse_noise else RingNoise(args.corner, workdir, RING_NOISE_WORKERS)
+    ring_noise = None if reuse_noise else RingNoise(args.corner, workdir, args.workers)
     if args.blocks:
         report = json.loads(Path(args.blocks).read_text())
         params = loop_params.assemble(args.corner, report)
@@ -322,6 +370,18 @@ def main(argv=None):
     for stage, found in results["stages"].items():
         print(f"# stage {stage}: cpu {found['cpu_s']:.0f} s, from {found['from_s']:.0f} to {found['to_s']:.0f} s")
     return 0
+
+
+def bound_runs(workers):
+    """At most WORKERS ngspice runs at once over every pool of the bench.
+
+    The noise benches import the helper module by its package name, so both
+    copies share one semaphore.
+    """
+    from benches import spice as package_spice
+    slots = threading.BoundedSemaphore(workers)
+    for module in (loop_params.spice, package_spice):
+        module.SLOTS = slots
 
 
 def stage_cpu(workdir, started):

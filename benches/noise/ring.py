@@ -73,6 +73,40 @@ def merged_nodes(sub, nodes):
     return mapping
 
 
+def element_signature(sub, rename):
+    """The subcircuit's elements as a sorted list of kind, nodes, model and parameters, without their names."""
+    items = []
+    for element in sub.elements:
+        nodes = [rename(node) for node in element.nodes]
+        if element.name[0] in "rRcC" and len(nodes) == 2:
+            nodes.sort()
+        items.append((element.name[0].lower(), tuple(nodes), element.model, tuple(sorted(element.params.items()))))
+    return sorted(items)
+
+
+def mirrored_nodes(sub, merged):
+    """Map of each node of MERGED's targets to the first one that it mirrors, or to itself.
+
+    Node b mirrors node a where swapping the two, with every merge of MERGED
+    applied, leaves the subcircuit as it was: the circuit is then the same seen
+    from either, so both swing alike and a kick on one shifts the phase as much
+    as on the other. Only a swap of the two alone counts.
+    """
+    targets = list(dict.fromkeys(merged.values()))
+
+    def renamer(swap):
+        return lambda node: swap.get(merged.get(node, node), merged.get(node, node))
+    base = element_signature(sub, renamer({}))
+    mapping = {node: node for node in targets}
+    for i, a in enumerate(targets):
+        if mapping[a] != a:
+            continue
+        for b in targets[i + 1:]:
+            if mapping[b] == b and element_signature(sub, renamer({a: b, b: a})) == base:
+                mapping[b] = a
+    return mapping
+
+
 @dataclass
 class Environment:
     """DC conditions of one ring in the array: its reference current, tap_mid and follower offset."""
@@ -276,6 +310,9 @@ class RingBench:
             if gate not in nodes and gate in self.internal and gate not in masters:
                 masters.append(gate)
         merged = merged_nodes(self.sub, nodes)
+        # a node that mirrors another takes that node's kicks
+        mirrors = mirrored_nodes(self.sub, merged)
+        merged = {node: mirrors[target] for node, target in merged.items()}
         kicked = [n for n in nodes if merged[n] == n]
         # one cycle of every node, from the last full cycle of the run
         cycle = (t >= rising[-2] - period * 0.02) & (t <= rising[-1] + period * 0.02)

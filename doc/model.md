@@ -104,9 +104,8 @@ The model bench measures every parameter at the corner it runs at, through
 `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` under signoff. `loop_params.measure()`
 is the block stage on its own: it runs the benches below, at most three
 ngspice runs at once, and returns the `LoopParams` and the raw figures. The
-pump bench's nine runs (leakage and one charge run for each trim code) go
-into the pool first, because they are the longest, and every other run
-follows in the same pool.
+tuning's middle-tap runs go first, because the noise benches wait for the
+band and the pump bench for the trim codes that the tuning gives.
 Benches share no results, so the loop bench runs a lean block stage of its
 own on the same decks: the pump charge runs at its trim code alone and the
 vc node's AC run. It takes the band's tuning, the local gain and both delays
@@ -114,23 +113,29 @@ from its own runs (see Closed loop on transistors, How a run goes).
 
 | Parameter | Bench | How it is measured |
 |---|---|---|
-| tuning of every band | tuning runs of the loop bench on half of the array, 100 steps a ring cycle | band nearest 600 MHz at the five window shares, every band at the middle tap |
+| tuning of every band | tuning runs of the loop bench on half of the array, 100 steps a ring cycle | band nearest 600 MHz at the five window shares; at the middle tap bands 4 and 5, then the bands about each of 400, 500 and 600 MHz until each lies between two measured bands |
 | fine code law | plan value | frequency as the 0.45 power of the current, 420 fixed units under 1024 |
 | drift | the same tuning run at -40 and 125 °C | band nearest 600 MHz at the middle tap, the same share for every band |
-| icp per trim code | the pump bench (`benches/pump/gain.py`), bias_gen feeding the pump | net charge against fb offset within ±50 ps of zero, every code |
+| icp per trim code | the pump bench (`benches/pump/gain.py`), bias_gen feeding the pump | net charge against fb offset within ±50 ps of zero, at every code that the logic's table gives the three outputs for a gain delta within 5 % of the tuning's; leakage at every code |
 | pump shape, zero crossing | pfd, charge_pump and loop_filter with bias_gen feeding the pump, trim code 7 | net charge over a period at fb offsets of ±50, ±300 and ±1000 ps; shape fitted to all six |
 | ripple current | same runs | fundamental of the pump current at ±50 ps, interpolated to the zero crossing |
 | R1, C1, C2 | AC admittance of loop_filter | fitted (worst relative error 1e-8) |
 | load on vc | AC admittance of bias_gen, window_comparator, vc_preset, pfd, charge_pump (held) and ring_array, with the top level's wire load | mean capacitance from 0.3 to 3 MHz, vc at 0.62 of vdd |
 | follower and ring-filter poles | same AC run | half-power frequency of ring 2's follower output, and of vc_ring2 over it |
 | feedback path and ref_buffer delays | the divider bench's decks | rising edges at half vdd, 600 MHz ring, ratio 6 |
+| fine filter time constant | one ring_inner with its output held low and fine_fast low, bias_gen feeding it | the last stage's starving current after a fine code step from 448 to 576, fitted from 70 % to 10 % of the way still to go; run only where the cell has a fine_fast port, 0 otherwise |
 | noise of every source | the noise benches (`benches/noise/run_noise.py`) in the mode's band and at its trim code | open-loop spectra, closed here with the model's loop gain |
 
 Some rows stand in for benches that other parts of the project bring, each
 behind one function of `benches/model/loop_params.py` that will call the real
 bench. The tuning of bands other than the one nearest 600 MHz is scaled from
 that band's curve, because bands multiply the V-to-I current and so share its
-shape. The fine law is the plan's, and no phase jump of a fine code change is
+shape. A band frequency rises with its code, so once an output frequency lies
+between two measured adjacent bands, its band is one of those two whatever
+the others read, and the bands beyond are not run. Their middle-tap
+frequencies step from the nearest two measured bands by the ratio between
+those. A trim code that no output can reach on this tuning is not run either;
+its slope is scaled from the nearest code run by the trim's (7 + k)/16. The fine law is the plan's, and no phase jump of a fine code change is
 applied yet. Where the pump bench is not in the tree, the slope per trim code
 is the slope at one code scaled by the trim's (7 + k)/16. Every LoopParams
 names its stand-ins in `sources`.
@@ -166,6 +171,20 @@ noise note (Phase noise and jitter) describes the method.
 ![Phase noise by source at typical](plots/model_phase_noise_typical.png)
 ![Phase noise by source at slow](plots/model_phase_noise_slow.png)
 ![Phase noise by source at fast](plots/model_phase_noise_fast.png)
+
+The bench prints the jitter of each of the plan's budget lines as comment
+lines at every corner, each the root sum of squares of the sources in it,
+and the rings' own phase noise with the loop open at 100 kHz and 1 MHz, the
+figure that the plan holds at -101 dBc/Hz at 1 MHz. A source that falls in
+no line stops the bench.
+
+| Budget line | Plan (ps) | Noise benches' sources |
+|---|---|---|
+| rings' own devices | 6 | rings, thermal and flicker |
+| ring control path | 7 | V-to-I and reference, fine DAC, band bank, ring mirrors, bias_gen's ring path, the rest of the control bench |
+| vc-referred | 4 | followers and ring filters, tap_mid ladder |
+| pump and R1 | 2.5 | pump, bias_gen's pump path, loop filter, the rest of the pump and filter benches |
+| PFD, ref_buffer, dividers and buffers | 3 | none measured yet |
 
 The jitter row (12 ps) is missed by a factor of two to three at every corner.
 The ring's reference chain dominates, as the noise note found with its own

@@ -33,8 +33,14 @@ The bench reads the ring cell's netlist at run time. It follows the ring from
 node reached from those stage outputs through FET channels short of the
 supplies. That brings in the starved stages' virtual supply nodes (vp1 to
 vp5b, vn1 to vn5b) however little they swing. Nodes tied by less than 10 Ω
-count as one (out and out_b through the strap). The gates of ring-core FETs
-that lie outside the core are the master nodes (pmaster and nmaster).
+count as one (out and out_b through the strap). A node that mirrors another
+also counts as one with it: where swapping the two alone leaves the cell's
+netlist as it was, with those ties applied, both swing alike and the bench
+kicks only the first. In the inner cell that takes vp5b and vn5b onto vp5a
+and vn5a, the two halves of the last stage, whose ISFs read 0.7 and 6 % apart
+in rms when both were kicked, within the fit's residual for nodes that small.
+The gates of ring-core FETs that lie outside the core are the master nodes
+(pmaster and nmaster).
 
 Every ring-core node gets 24 kicks of 0.1 fC, a triangle of a hundredth of a
 period, one every two cycles at phases rising through the cycle, all in one
@@ -220,8 +226,9 @@ control-path run after them and the device noise need nothing from each
 other, and with `--workers 2` to 4 they run side by side. The pump and
 filter runs need the trim code, so they come last. The model bench starts
 the ring's part as soon as its tuning runs give the band, beside its block
-benches, with four workers of its own, and adds the pump and filter once the
-logic's cold start has given the trim code. The run's details give the
+benches, with its kicks in as many transients as the bench has ngspice runs
+at once, and adds the pump and filter once the logic's cold start has given
+the trim code. Its runs count against the same bound as the block benches'. The run's details give the
 ngspice CPU of each stage.
 
 The model bench calls the measurement and the closed loop directly:
