@@ -506,3 +506,32 @@ def test_filter_is_not_run_on_a_cell_without_fine_fast_and_its_deck_holds_the_ri
     assert "Vstop out 0 0" in text and "wrdata filter.dat i(vstop)" in text
     # mid-code less one segment to mid-code plus a segment: seg4 rises, seg5 stays low
     assert "Vseg4 seg4_source 0 PWL(0 0.0" in text and "Vseg5 seg5_source 0 PWL(0 0.0 2e-07 0.0 2.001e-07 0.0)" in text
+
+
+# jitter by budget line
+
+def test_budget_lines_add_their_sources_in_power_and_leave_none_out():
+    run = model_run()
+    jitter = {"ring_thermal": 3e-12, "ring_flicker": 4e-12, "vtoi": 6e-12, "mirrors": 8e-12, "follower": 1e-12,
+              "pump": 2e-12, "filter": 2e-12, "total": 14e-12}
+    lines = {line["line"]: line for line in run.budget_lines(jitter)}
+    assert lines["rings' own devices"]["jitter_ps"] == pytest.approx(5.0)
+    assert lines["ring control path"]["jitter_ps"] == pytest.approx(10.0)
+    assert lines["vc-referred"]["jitter_ps"] == pytest.approx(1.0)
+    assert lines["pump and R1"]["jitter_ps"] == pytest.approx(np.sqrt(8.0))
+    assert lines["PFD, ref_buffer, dividers and buffers"]["jitter_ps"] is None
+    assert lines["ring control path"]["budget_ps"] == 7.0
+    with pytest.raises(ValueError, match="no budget line"):
+        run.budget_lines(dict(jitter, buffers=1e-12))
+
+
+def test_rings_own_phase_noise_sums_both_ring_sources_loop_open():
+    run = model_run()
+    offset = np.logspace(3, 8, 51)
+    thermal = 2e-10 * (1e6 / offset) ** 2
+    flicker = 2e-10 * (1e6 / offset) ** 3
+    found = run.ring_open_loop_dbc(offset, {"ring_thermal": thermal, "ring_flicker": flicker, "vtoi": thermal * 1e3})
+    assert found["1e+06"] == pytest.approx(10 * np.log10(4e-10 / 2), abs=1e-6)
+    assert found["100000"] == pytest.approx(10 * np.log10((2e-8 + 2e-7) / 2), abs=1e-6)
+    with pytest.raises(ValueError, match="ring source"):
+        run.ring_open_loop_dbc(offset, {"ring_thermal": thermal})

@@ -302,3 +302,38 @@ def test_split_kick_runs_count_as_kicks():
     from benches.noise import run_noise
     assert run_noise.stage_of(["ring", "kicks_3"]) == "kicks"
     assert run_noise.stage_of(["ring", "kickstart"]) == "tuning"
+
+
+def mirrored_cell(tmp_path, wire_b="2f"):
+    text = f"""
+.subckt half a b vdd vss
+XP1 n1 a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XN1 n1 a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XPa out n1 vpa vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15
+XPas vpa pm vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5
+XPb out_b n1 vpb vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15
+XPbs vpb pm vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5
+Rstrap out out_b 1
+Cwa vpa vss 2f
+Cwb vss vpb {wire_b}
+.ends half
+"""
+    path = tmp_path / "half.spice"
+    path.write_text(text)
+    return netlist.read_subcircuit(path, "half")
+
+
+def test_the_two_halves_of_a_stage_mirror_each_other(tmp_path):
+    sub = mirrored_cell(tmp_path)
+    merged = ring.merged_nodes(sub, ["out", "out_b", "vpa", "vpb", "n1"])
+    assert merged["out_b"] == "out"
+    mirrors = ring.mirrored_nodes(sub, merged)
+    assert mirrors["vpb"] == "vpa" and mirrors["vpa"] == "vpa"
+    assert mirrors["out"] == "out" and mirrors["n1"] == "n1"
+
+
+def test_halves_with_unequal_wire_loads_are_kicked_apart(tmp_path):
+    sub = mirrored_cell(tmp_path, wire_b="3f")
+    merged = ring.merged_nodes(sub, ["out", "out_b", "vpa", "vpb", "n1"])
+    mirrors = ring.mirrored_nodes(sub, merged)
+    assert mirrors["vpb"] == "vpb"
