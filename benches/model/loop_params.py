@@ -225,38 +225,48 @@ def fill_bands(found, bands=BANDS):
 
 
 def ring_tuning(blocks, pool, on_band=None):
-    """Tuning of every band on the window grid.
+    """Tuning of every band on the window grid, and the drift at the temperature ends.
 
     Stand-in: the band nearest 600 MHz is measured at every share, the bands
     about each output at the middle tap only, and their curves scaled from the
     measured one. Bands multiply the V-to-I current, so the shape of a curve is
     common to all bands. Bands 4 and 5 run first, then one band further at a
     time towards each output frequency until the band order decides every
-    output's band. The bands beyond those are not run and step from their
-    measured neighbours. ON_BAND, where given, is called with the band nearest
-    600 MHz as soon as it is known, and that band's other shares start then.
+    output's band, at the corner's temperature and, for the 600 MHz point
+    that the ramps start at either end, at -40 and 125 C by the measured
+    drift. The bands beyond those are not run and step from their measured
+    neighbours. ON_BAND, where given, is called with the band nearest 600 MHz
+    as soon as it is known, and that band's other shares and drift runs start
+    then.
     """
     bench = ArrayBench(blocks, "ring")
     targets = [ratio * F_REF for ratio in RATIOS]
     shares = [s for s in WINDOW_SHARES if s != MID_SHARE]
-    found, band, others = {}, None, None
+    found, band, others, drift = {}, None, None, None
     wanted = list(FIRST_BANDS)
-    while wanted:
-        found.update(zip(wanted, pool.map(lambda b: bench.frequency(b, MID_SHARE), wanted)))
-        wanted = unbracketed(found, targets)
-        if band is None and (bracketed(found, TARGET_HZ) or not wanted):
-            band = min(found, key=lambda b: abs(found[b] - TARGET_HZ))
-            if on_band is not None:
-                on_band(band)
-            others = [pool.submit(bench.frequency, band, s) for s in shares]
+    with concurrent.futures.ThreadPoolExecutor(1) as side:
+        while wanted:
+            found.update(zip(wanted, pool.map(lambda b: bench.frequency(b, MID_SHARE), wanted)))
+            wanted = unbracketed(found, targets)
+            if band is None and (bracketed(found, TARGET_HZ) or not wanted):
+                band = min(found, key=lambda b: abs(found[b] - TARGET_HZ))
+                if on_band is not None:
+                    on_band(band)
+                others = [pool.submit(bench.frequency, band, s) for s in shares]
+                drift = side.submit(ring_drift, blocks, pool, band, found[band])
+            if not wanted:
+                ends = drift.result()
+                wanted = unbracketed(found, targets + [TARGET_HZ / ends["drift_cold"][band],
+                                                       TARGET_HZ / ends["drift_hot"][band]])
     middles = fill_bands(found)
     curve = dict(zip(shares, [run.result() for run in others]))
     curve[MID_SHARE] = middles[band]
     curve = np.array([curve[s] for s in WINDOW_SHARES])
     shape = curve / middles[band]
-    return {"vc_grid": [s * blocks.vdd for s in WINDOW_SHARES],
-            "band_freq": [(m * shape).tolist() for m in middles],
-            "measured_band": band, "middles": middles, "bands_run": sorted(found), "curve": curve.tolist()}
+    tuning = {"vc_grid": [s * blocks.vdd for s in WINDOW_SHARES],
+              "band_freq": [(m * shape).tolist() for m in middles],
+              "measured_band": band, "middles": middles, "bands_run": sorted(found), "curve": curve.tolist()}
+    return tuning, drift.result()
 
 
 def ring_fine(blocks, pool):
@@ -754,18 +764,15 @@ def measure(corner, workdir, workers=WORKERS, on_band=None):
         # The middle-tap runs of the tuning go first, because the noise benches
         # wait for the band that they give, and the pump bench waits for the codes.
         tuning = measurements.submit(ring_tuning, blocks, pool, on_band)
-        pumped = measurements.submit(pump, blocks, pool, lambda: trim_codes_in_use(corner, tuning.result()))
+        pumped = measurements.submit(pump, blocks, pool, lambda: trim_codes_in_use(corner, tuning.result()[0]))
         node = measurements.submit(vc_node, blocks, pool)
         delayed = measurements.submit(delays, blocks, pool)
         fine = measurements.submit(ring_fine, blocks, pool)
         steps = measurements.submit(ring_fine_steps, blocks, pool)
-        report["tuning"] = tuning.result()
-        band = report["tuning"]["measured_band"]
-        drift = measurements.submit(ring_drift, blocks, pool, band, report["tuning"]["middles"][band])
+        report["tuning"], report["drift"] = tuning.result()
         report["pump"] = pumped.result()
         report["vc_node"] = node.result()
         report["delays"] = delayed.result()
-        report["drift"] = drift.result()
         report["fine"] = {"fine_rel": fine.result()}
         report["fine_steps"] = steps.result()
 

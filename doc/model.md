@@ -263,7 +263,11 @@ oscillator gain and the loop at the middle tap. Delta is the gain count
 
 The ramps use the plan's fine law without mismatch and no phase jump of a
 code change, because the ring bench's fine law, its worst step under
-mismatch and its measured jump are not in the tree. The tuning of every band
+mismatch and its measured jump are not in the tree. The jumps cost six ring
+transients of 160 ns (187 to 277 s of CPU a corner in the ring bench), most
+of what the model bench may spend, so the model bench does not run them. The
+fine filter's bench has only been run on the present cell, which has no
+filter: the code step there settles within 50 ns and the fit refuses it. The tuning of every band
 but one and the drift of every band but one are scaled, as above.
 
 ## Running
@@ -278,11 +282,12 @@ but one and the drift of every band but one are scaled, as above.
 
 `benches/model/run.py --blocks build/model/CORNER/blocks.json` evaluates the
 model again from a run's block figures, without the block benches and, where
-band and trim are unchanged, without the noise benches. `MODEL_WORKERS` sets
-the block benches' ngspice runs at once (3 by default). The noise benches'
-ring part starts as soon as the tuning's middle-tap runs give the band, with
-up to four runs of its own, and its pump and filter runs follow the logic's
-cold start. Beyond its first run the bench starts one only while a core is
+band and trim are unchanged, without the noise benches. `MODEL_WORKERS` or
+`--workers` sets the bench's ngspice runs at once (3 by default), the noise
+benches' included, and the kick transients that the noise benches share
+their kicks over. The noise benches' ring part starts as soon as the
+tuning's middle-tap runs give the band nearest 600 MHz, and its pump and
+filter runs follow the logic's cold start. Beyond its first run the bench starts one only while a core is
 idle. On a quiet machine the bench took 6.6 minutes at typical through
 `signoff sim` (failure note: Loop transient slower than planned, Noise beside
 the blocks). Each run prints the CPU of every stage as `# stage` lines.
