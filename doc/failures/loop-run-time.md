@@ -345,3 +345,75 @@ What would still cut it, and why it has not been done:
 - The array's mismatch samples could skip their second tuning probe, but at
   typical the probe and the skew run already read 0.27 % apart against a
   0.5 % window, and a sample that misses costs a second 50 ns run.
+
+## Model bench within a few minutes
+
+CI must fit all its simulations into 12,000 s of CPU. The model bench runs
+at typical, slow and fast, and the pump-bias-doubled fault runs it again at
+every corner, so it runs six times. At about 1,500 s of CPU a corner it alone
+took about 9,000 s. The aim was about 300 s a corner, with every figure
+measured as before.
+
+Both runs below are `python3 benches/model/run.py --corner typical --workers
+2` on the schematic, with other helpers' jobs on the machine. The run before
+is commit 9080640 with one change, so that it kept to two ngspice runs at
+once: one bound over all of the bench's pools. Without it the noise benches'
+ring part started up to four runs of its own beside the block benches' two.
+The run after is commit bb783be.
+
+| Stage at typical | CPU before (s) | CPU after (s) |
+|---|---|---|
+| tuning, middle tap and window of the 600 MHz band | 302 (12 runs) | 213 (11 runs) |
+| drift, -40 and 125 °C | 53 | 38 |
+| pump bench, leakage and charge runs | 297 (8 codes) | 87 (codes 1 and 2) |
+| pump shape, 6 runs | 88 | 76 |
+| divider delays, vc node AC | 43 | 35 |
+| noise, ring part without the kicks | 78 | 66 |
+| noise, kicks | 437 (4 transients, 17 nodes) | 390 (2 transients, 15 nodes) |
+| noise, control path, pump and filter | 42 | 41 |
+| ngspice in all | 1340 | 946 |
+| logic's four scenarios (Icarus) | 164 | 157 |
+| bench in all | 1504 | 1103 |
+| wall time | 12.8 min | 9.1 min |
+
+Every figure that the bench prints came out the same, except
+jitter_rms_ps, 33.326 against 33.350 ps, and band 0's middle-tap frequency,
+which is no longer run and which no figure uses. The cuts:
+
+- The tuning runs bands 4 and 5, then one band further at a time towards
+  each output until each lies between two measured bands, and for the
+  600 MHz point also at -40 and 125 °C by the measured drift, since the
+  ramps start there. At typical the cold end needs bands 6 and 7 (600 MHz at
+  0.845 of the corner's frequency lies above band 7), so only band 0 is
+  saved. Bands not run step from their measured neighbours.
+- The pump bench runs only the trim codes that the logic's table gives the
+  three outputs for a gain delta within 5 % of the tuning's, two of eight at
+  typical, and scales the others by (7 + k)/16. Its leakage run still covers
+  every code.
+- The noise benches kick a node once where another mirrors it in the cell's
+  netlist (vp5b and vn5b on vp5a and vn5a), and share the kicks over as many
+  transients as the bench's bound, two, which saves two lead-ins of 30
+  cycles.
+
+The CPU of the same decks moves with the load: the kicks, the same 15 nodes
+in two transients, took 352 s in an earlier run of the same kick code.
+
+We also ran one of the baseline's four kick transients (five nodes) again at
+100 steps a cycle. It took 87 s against about 120 s by its share of the
+cycles, but the nodes' ISF rms moved by up to 4.2 % and single kicks by up
+to 2.4 times their node's rms, so the kicks stay at 200 steps a cycle. A 50 %
+saving is not on offer there anyway, because the kicks' breakpoints set much
+of the step pattern.
+
+### What is left
+
+The bench still takes about 1,100 s a corner, nearly four times the aim.
+Its largest parts are the kick transients (350 to 390 s), the tuning and
+drift runs of the half array (about 250 s), the logic's scenarios in
+interpreted Icarus (150 to 160 s) and the pump runs (about 160 s). The
+kicks, tuning and drift all simulate the ring cell, about 60 % of the
+bench, so the ring cell with fewer devices would cut most. The scenarios
+belong to the logic's closed loop, which this bench calls and does not own.
+Fewer kicks a node (20 is the least the plan allows) or shorter lead-ins
+would save up to a fifth of the kicks and move the jitter estimate, and were
+not tried.
