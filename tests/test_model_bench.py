@@ -535,3 +535,11 @@ def test_rings_own_phase_noise_sums_both_ring_sources_loop_open():
     assert found["100000"] == pytest.approx(10 * np.log10((2e-8 + 2e-7) / 2), abs=1e-6)
     with pytest.raises(ValueError, match="ring source"):
         run.ring_open_loop_dbc(offset, {"ring_thermal": thermal})
+
+
+def test_a_mode_on_a_trim_code_the_pump_bench_did_not_run_is_named():
+    run = model_run()
+    modes_found = [{"point": 0, "trim": 2}, {"point": 1, "trim": 1}, {"point": 2, "trim": 3}]
+    assert [m["point"] for m in run.unmeasured_trims(modes_found, [1, 2])] == [2]
+    assert run.unmeasured_trims(modes_found, [1, 2, 3]) == []
+    assert run.unmeasured_trims(modes_found, None) == []

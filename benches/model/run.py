@@ -332,6 +332,15 @@ def print_figures(results, params, report):
     print(f"block_drift_hot = {params.drift_hot[0]:.4f}")
     for name, text in params.sources.items():
         print(f"# stand-in for {name}: {text}")
+    for m in unmeasured_trims(results["modes"], pump.get("icp_codes")):
+        print(f"# op{m['point']} takes trim code {m['trim']}, which the pump bench did not run; its slope is scaled")
+
+
+def unmeasured_trims(modes_found, codes_run):
+    """The modes whose trim code the pump bench did not run; none where it ran every code or is not in the tree."""
+    if not codes_run:
+        return []
+    return [m for m in modes_found if m["trim"] not in codes_run]
 
 
 def main(argv=None):
