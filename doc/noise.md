@@ -37,7 +37,7 @@ count as one (out and out_b through the strap). A node that mirrors another
 also counts as one with it: where swapping the two alone leaves the cell's
 netlist as it was, with those ties applied, both swing alike and the bench
 kicks only the first. In the inner cell that takes vp5b and vn5b onto vp5a
-and vn5a, the two halves of the last stage, whose ISFs read 0.7 and 6 % apart
+and vn5a, the two halves of the last stage, whose ISFs read 0.7 and 7 % apart
 in rms when both were kicked, within the fit's residual for nodes that small.
 The gates of ring-core FETs that lie outside the core are the master nodes
 (pmaster and nmaster).
