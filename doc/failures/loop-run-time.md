@@ -398,6 +398,13 @@ which is no longer run and which no figure uses. The cuts:
 The CPU of the same decks moves with the load: the kicks, the same 15 nodes
 in two transients, took 352 s in an earlier run of the same kick code.
 
+The same commit at slow and fast (`--corner slow` and `--corner fast`, two
+runs at once, no run before the cuts at these corners) took 1063 and 1117 s
+in all: 517 and 441 s of ngspice for the block benches, 418 and 523 s for
+the noise benches and 128 and 153 s for the logic's scenarios, in 8.2 and 9.2
+minutes. Slow ran bands 1 to 7 and trim codes 5, 6 and 7, fast bands 0 to 5
+and codes 0 and 1.
+
 We also ran one of the baseline's four kick transients (five nodes) again at
 100 steps a cycle. It took 87 s against about 120 s by its share of the
 cycles, but the nodes' ISF rms moved by up to 4.2 % and single kicks by up
@@ -407,7 +414,8 @@ of the step pattern.
 
 ### What is left
 
-The bench still takes about 1,100 s a corner, nearly four times the aim.
+The bench still takes 1,060 to 1,120 s a corner, nearly four times the aim,
+so its six runs in CI come to about 6,600 s of the 12,000.
 Its largest parts are the kick transients (350 to 390 s), the tuning and
 drift runs of the half array (about 250 s), the logic's scenarios in
 interpreted Icarus (150 to 160 s) and the pump runs (about 160 s). The
