@@ -398,8 +398,9 @@ which is no longer run and which no figure uses. The cuts:
 The CPU of the same decks moves with the load: the kicks, the same 15 nodes
 in two transients, took 352 s in an earlier run of the same kick code.
 
-The same commit at slow and fast (`--corner slow` and `--corner fast`, two
-runs at once, no run before the cuts at these corners) took 1063 and 1117 s
+The same cuts at slow (commit bb783be) and fast (commit fd0ee11, which only
+adds a printed comment), each with `--workers 2` and with no run before the
+cuts at these corners, took 1063 and 1117 s
 in all: 517 and 441 s of ngspice for the block benches, 418 and 523 s for
 the noise benches and 128 and 153 s for the logic's scenarios, in 8.2 and 9.2
 minutes. Slow ran bands 1 to 7 and trim codes 5, 6 and 7, fast bands 0 to 5
