@@ -84,19 +84,20 @@ SUPPLY_SOURCES = ["vsupply", "vsupply_ring1", "vsupply_ring2", "vsupply_ring3", 
 
 # pins and codes
 
-def code_levels(band, fine, vdd):
-    """Pin levels for a band and a ten-bit fine code (seven binary bits, seven segments)."""
-    if not 0 <= band < BANDS or not 0 <= fine < 1024:
-        raise ValueError(f"band {band} or fine code {fine} out of range")
+def code_levels(band, fine, vdd, fine_fast=0):
+    """Pin levels for a band, a ten-bit fine code (seven binary bits, seven segments) and fine_fast."""
+    if not 0 <= band < BANDS or not 0 <= fine < 1024 or fine_fast not in (0, 1):
+        raise ValueError(f"band {band}, fine code {fine} or fine_fast {fine_fast} out of range")
     levels = {f"band{k}": vdd * ((band >> k) & 1) for k in range(3)}
     levels.update({f"fine{k}": vdd * (((fine % 128) >> k) & 1) for k in range(7)})
     levels.update({f"seg{k}": vdd * (k <= fine // 128) for k in range(1, 8)})
+    levels["fine_fast"] = vdd * fine_fast
     return levels
 
 
 def code_pins():
     return ([f"band{k}" for k in range(3)] + [f"fine{k}" for k in range(7)]
-            + [f"seg{k}" for k in range(1, 8)])
+            + [f"seg{k}" for k in range(1, 8)] + ["fine_fast"])
 
 
 def subckt_ports(path, name):

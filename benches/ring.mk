@@ -7,7 +7,7 @@ RING_WORK ?= $(ROOT)/build/ring
 .PHONY: ring ring-jumps ring-settling ring-settling-held ring-loads3 ring-test ring-tuning ring-follower
 
 ring:
-	$(PYTHON) $(ROOT)/benches/ring/run.py --corner $(CORNER) --workdir $(RING_WORK)/$(CORNER)
+	$(AT)$(PYTHON) $(ROOT)/benches/ring/run.py --corner $(CORNER) --workdir $(RING_WORK)/$(CORNER)$(if $(TEMP),_t$(TEMP))
 
 ring-jumps:
 	$(PYTHON) $(ROOT)/benches/ring/jumps.py --corner $(CORNER) --workdir $(RING_WORK)/jumps_$(CORNER)
@@ -16,8 +16,13 @@ ring-settling:
 	$(PYTHON) $(ROOT)/benches/ring/settling.py --corner $(CORNER) --workdir $(RING_WORK)/settling_$(CORNER)
 
 # the ring cell's own wire loads tripled, as a margin for extraction
+# TEMP moves the corner to a crossing, as signoff's `at` does: CORNER=slow TEMP=-40 is slow-cold.
+TEMP ?=
+LOADS3_CORNER = $(or $(CORNER),typical)
+AT = $(if $(TEMP),SIGNOFF_CORNER=$(CORNER) SIGNOFF_TEMP=$(TEMP) )
 ring-loads3:
-	$(PYTHON) $(ROOT)/benches/ring/run.py --corner typical --load-factor 3 --workdir $(RING_WORK)/typical_loads3
+	$(AT)$(PYTHON) $(ROOT)/benches/ring/run.py --corner $(LOADS3_CORNER) --load-factor 3 \
+		--workdir $(RING_WORK)/$(LOADS3_CORNER)$(if $(TEMP),_t$(TEMP))_loads3
 
 ring-test:
 	$(PYTHON) -m pytest -q $(ROOT)/tests/test_ring_measure.py $(ROOT)/tests/test_ring_bench.py

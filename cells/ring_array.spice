@@ -1,6 +1,6 @@
 * ring_array: four coupled rings with their followers, lines, buffers and taps
 .subckt ring_array vc tap_mid ib_ring1 ib_ring2 ib_ring3 ib_ring4 ib_foll1 ib_foll2 ib_foll3 ib_foll4
-+ band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5 fine6 seg1 seg2 seg3 seg4 seg5 seg6 seg7
++ band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5 fine6 seg1 seg2 seg3 seg4 seg5 seg6 seg7 fine_fast
 + clk_out1 clk_out2 clk_out3 clk_out4 tap_out2 vdd vdd_ring1 vdd_ring2 vdd_ring3 vdd_ring4 vss
 
 * control voltage to each ring
@@ -11,13 +11,13 @@ Xfollow4 vc vc_ring4 ib_foll4 vdd vss vc_follower
 
 * rings, ends unstrapped and inner cells strapped
 Xring1 vc_ring1 tap_mid ib_ring1 band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5 fine6
-+ seg1 seg2 seg3 seg4 seg5 seg6 seg7 out1 tap1 vdd_ring1 vss ring_end
++ seg1 seg2 seg3 seg4 seg5 seg6 seg7 fine_fast out1 tap1 vdd_ring1 vss ring_end
 Xring2 vc_ring2 tap_mid ib_ring2 band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5 fine6
-+ seg1 seg2 seg3 seg4 seg5 seg6 seg7 out2 tap2 vdd_ring2 vss ring_inner
++ seg1 seg2 seg3 seg4 seg5 seg6 seg7 fine_fast out2 tap2 vdd_ring2 vss ring_inner
 Xring3 vc_ring3 tap_mid ib_ring3 band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5 fine6
-+ seg1 seg2 seg3 seg4 seg5 seg6 seg7 out3 tap3 vdd_ring3 vss ring_inner
++ seg1 seg2 seg3 seg4 seg5 seg6 seg7 fine_fast out3 tap3 vdd_ring3 vss ring_inner
 Xring4 vc_ring4 tap_mid ib_ring4 band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5 fine6
-+ seg1 seg2 seg3 seg4 seg5 seg6 seg7 out4 tap4 vdd_ring4 vss ring_end
++ seg1 seg2 seg3 seg4 seg5 seg6 seg7 fine_fast out4 tap4 vdd_ring4 vss ring_end
 
 * equal met3 lines between neighbours
 Xline12 out1 out2 vss met3_line

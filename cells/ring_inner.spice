@@ -14,7 +14,7 @@ Cw1 gdump vss 1f
 .ends ring_inner_steer
 
 .subckt ring_inner vc_ring vmid ib_ring band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5 fine6
-+ seg1 seg2 seg3 seg4 seg5 seg6 seg7 out tap vdd vss
++ seg1 seg2 seg3 seg4 seg5 seg6 seg7 fine_fast out tap vdd vss
 
 * reference leg, 10 uA from bias_gen
 * m scales a kit device and mult only its mismatch, so multiples carry both
@@ -41,56 +41,61 @@ XMrp pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=128 mult=128 ad=0.58 as
 XMrnd prefd ib_ring vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=128 mult=128 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMrpd prefd prefd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=128 mult=128 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* folding source, tail plus a fixed share of 420 units
+* folding source, the tail's 1024 units
+XMfold fold pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=1024 mult=1024 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* fixed share of 420 units, with the DAC through the fine mirrors
 * The ring frequency goes as the 0.45 power of its current, so the fixed
 * share is held to 420 units for at least 21 % of fine range each side of
 * mid-code (1024 units of DAC on top of it). The dump follower's replica
-* diode brings 32 of those units into fold, so this source gives the rest.
-XMfold fold pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=1412 mult=1412 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* diode brings 32 of those units into fine, so this source gives the rest.
+* The share keeps the fine node in the range fold had, so the DAC's steps
+* stay as smooth against the code as they were.
+XMfx fine pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=388 mult=388 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * fine DAC, seven binary bits and seven equal segments of 128 units
-* PMOS units with NMOS switches, because the fold node sits near 0.7 V
-* Every unit is steered between fold and the dump node, which is held at
-* fold's voltage, so no unit drain swings when its code changes.
+* PMOS units with NMOS switches, because the fine node sits near 0.7 V
+* Every unit is steered between fine and the dump node, which is held at
+* fine's voltage, so no unit drain swings when its code changes.
 XMf0 df0 prefd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSf0 fine0 df0 fold dump vdd vss ring_inner_steer wsw=0.42
+XSf0 fine0 df0 fine dump vdd vss ring_inner_steer wsw=0.42
 XMf1 df1 prefd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSf1 fine1 df1 fold dump vdd vss ring_inner_steer wsw=0.42
+XSf1 fine1 df1 fine dump vdd vss ring_inner_steer wsw=0.42
 XMf2 df2 prefd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSf2 fine2 df2 fold dump vdd vss ring_inner_steer wsw=0.42
+XSf2 fine2 df2 fine dump vdd vss ring_inner_steer wsw=0.42
 XMf3 df3 prefd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSf3 fine3 df3 fold dump vdd vss ring_inner_steer wsw=0.42
+XSf3 fine3 df3 fine dump vdd vss ring_inner_steer wsw=0.42
 XMf4 df4 prefd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSf4 fine4 df4 fold dump vdd vss ring_inner_steer wsw=0.84
+XSf4 fine4 df4 fine dump vdd vss ring_inner_steer wsw=0.84
 XMf5 df5 prefd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=32 mult=32 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSf5 fine5 df5 fold dump vdd vss ring_inner_steer wsw=0.84
+XSf5 fine5 df5 fine dump vdd vss ring_inner_steer wsw=0.84
 XMf6 df6 prefd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=64 mult=64 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSf6 fine6 df6 fold dump vdd vss ring_inner_steer wsw=1.68
+XSf6 fine6 df6 fine dump vdd vss ring_inner_steer wsw=1.68
 XMs1 ds1 prefd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=128 mult=128 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSs1 seg1 ds1 fold dump vdd vss ring_inner_steer wsw=3.36
+XSs1 seg1 ds1 fine dump vdd vss ring_inner_steer wsw=3.36
 XMs2 ds2 prefd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=128 mult=128 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSs2 seg2 ds2 fold dump vdd vss ring_inner_steer wsw=3.36
+XSs2 seg2 ds2 fine dump vdd vss ring_inner_steer wsw=3.36
 XMs3 ds3 prefd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=128 mult=128 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSs3 seg3 ds3 fold dump vdd vss ring_inner_steer wsw=3.36
+XSs3 seg3 ds3 fine dump vdd vss ring_inner_steer wsw=3.36
 XMs4 ds4 prefd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=128 mult=128 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSs4 seg4 ds4 fold dump vdd vss ring_inner_steer wsw=3.36
+XSs4 seg4 ds4 fine dump vdd vss ring_inner_steer wsw=3.36
 XMs5 ds5 prefd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=128 mult=128 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSs5 seg5 ds5 fold dump vdd vss ring_inner_steer wsw=3.36
+XSs5 seg5 ds5 fine dump vdd vss ring_inner_steer wsw=3.36
 XMs6 ds6 prefd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=128 mult=128 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSs6 seg6 ds6 fold dump vdd vss ring_inner_steer wsw=3.36
+XSs6 seg6 ds6 fine dump vdd vss ring_inner_steer wsw=3.36
 XMs7 ds7 prefd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=128 mult=128 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSs7 seg7 ds7 fold dump vdd vss ring_inner_steer wsw=3.36
+XSs7 seg7 ds7 fine dump vdd vss ring_inner_steer wsw=3.36
 
 * dump node, a flipped voltage follower
 * M1 runs at four times the replica's current in four times its width, so
-* dump sits at fold's voltage whatever current the off units steer into it.
+* dump sits at fine's voltage whatever current the off units steer into it.
 * 128 units for M1 and 48 for the level shift
 XMy y pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=176 mult=176 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* low threshold, so the replica's gate stays clear of vdd with fold at 0.9 V
+* low threshold, so the replica's gate stays clear of vdd with fine at 0.9 V
 XM1 y vin dump vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * short and wide, so its gate moves little from 10 to 90 uA
 XM2 dump g vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=5 mult=5 ad=2.9 as=2.9 pd=20.6 ps=20.6
-* level shift of about 0.75 V, so M1 keeps its drain room with fold at the top
+* level shift of about 0.75 V, so M1 keeps its drain room with fine at the top
 XRls y g vss sky130_fd_pr__res_high_po_0p35 l=200
 XMls g ib_ring vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=48 mult=48 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * XCc carries y to M2's gate past the shift resistor, and XCy sets the
@@ -98,12 +103,28 @@ XMls g ib_ring vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=48 mult=48 ad=0.29 as=0
 XCc y g sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCy y vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
-* follower gate, fold plus the Vgs of a replica of M1
-* its 32 units of bias flow into fold, and XMfold gives 32 fewer
+* follower gate, fine plus the Vgs of a replica of M1
+* its 32 units of bias reach fold through the fine mirrors, and XMfx gives 32 fewer
 XMr vin pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=32 mult=32 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM1r vin vin fold vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1r vin vin fine vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* summing diode, V-to-I plus DAC
+* fine current into fold, filtered
+* The fine current is static in lock, so its last gate line sits behind XRff
+* and XCff. The filter carries no DC, so the fine step is what it was.
+* Band changes copy fold, after the filter, so they land at once.
+XMfd fine fine vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=12 mult=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMfo fpd fine vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 m=12 mult=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMfp fpd fpd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 m=64 mult=64 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* about 120 kohm against XCff and the 6 pF of XMfq's gates, about 0.8 us
+XRff fpd fgate vss sky130_fd_pr__res_high_po_0p35 l=120
+XCff fgate vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XMfq fold fgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 m=64 mult=64 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* fine_fast high shorts XRff, so a new operating point or band lands at once
+XFsp fgate fast_b fpd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XFip fast_b fine_fast vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XFin fast_b fine_fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* summing diode, V-to-I, fixed share and the filtered fine current
 * 12 bank units, so the top band still reaches 620 MHz at the slow corner
 XMsum fold fold vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=12 mult=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -180,4 +201,6 @@ Cwb pmaster vss 20f
 Cwn nmaster vss 20f
 Cwd dump vss 10f
 Cwp prefd vss 10f
+Cwf fine vss 10f
+Cwg fgate vss 5f
 .ends ring_inner

@@ -1,7 +1,7 @@
 * sdo_clock: tile clock generator, top level
 .subckt sdo_clock ref_clk clk_out1 clk_out2 clk_out3 clk_out4 fb win0 win1 win2 win3 win4
 + band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5 fine6 seg1 seg2 seg3 seg4 seg5 seg6 seg7
-+ ratio0 ratio1 trim0 trim1 trim2 sel_lo sel_mid sel_hi pfd_hold
++ ratio0 ratio1 trim0 trim1 trim2 sel_lo sel_mid sel_hi pfd_hold fine_fast
 + vdd vdd_ring1 vdd_ring2 vdd_ring3 vdd_ring4 vss
 
 * bias
@@ -19,7 +19,7 @@ Xpreset vc tap_lo tap_mid tap_hi sel_lo sel_mid sel_hi vdd vss vc_preset
 
 * oscillator
 Xarray vc tap_mid ib_ring1 ib_ring2 ib_ring3 ib_ring4 ib_foll1 ib_foll2 ib_foll3 ib_foll4
-+ band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5 fine6 seg1 seg2 seg3 seg4 seg5 seg6 seg7
++ band0 band1 band2 fine0 fine1 fine2 fine3 fine4 fine5 fine6 seg1 seg2 seg3 seg4 seg5 seg6 seg7 fine_fast
 + clk_out1 clk_out2 clk_out3 clk_out4 tap_out2 vdd vdd_ring1 vdd_ring2 vdd_ring3 vdd_ring4 vss ring_array
 
 * feedback divider from ring 2

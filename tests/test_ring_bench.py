@@ -37,6 +37,23 @@ def test_codes_out_of_range_fail():
         ringbench.code_levels(band=8, fine=0, vdd=1.8)
     with pytest.raises(ValueError):
         ringbench.code_levels(band=0, fine=1024, vdd=1.8)
+    with pytest.raises(ValueError):
+        ringbench.code_levels(band=0, fine=0, vdd=1.8, fine_fast=2)
+
+
+def test_fine_fast_is_low_unless_asked_and_follows_seg7():
+    assert ringbench.code_levels(band=3, fine=100, vdd=1.8)["fine_fast"] == 0
+    assert ringbench.code_levels(band=3, fine=100, vdd=1.8, fine_fast=1)["fine_fast"] == 1.8
+    assert list(ringbench.code_levels(band=3, fine=100, vdd=1.8)) == ringbench.code_pins()
+    assert ringbench.code_pins()[-2:] == ["seg7", "fine_fast"]
+
+
+def test_ring_cells_take_the_code_pins_in_order():
+    from loop import subckt_ports
+    for cell in ("ring_inner", "ring_end"):
+        ports = subckt_ports(ROOT / "cells" / f"{cell}.spice", cell)
+        start = ports.index("band0")
+        assert ports[start:start + len(ringbench.code_pins())] == ringbench.code_pins()
 
 
 # wire loads

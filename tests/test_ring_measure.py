@@ -277,3 +277,30 @@ def test_phase_advance_refuses_a_short_run():
     base = edge_train(600e6, 40e-9, 0.0, 0.0, stop=55e-9)
     with pytest.raises(ValueError):
         ringmeasure.phase_advance(base, base, 40e-9)
+
+
+# drift at fixed codes
+
+def test_nearest_band_to_600_mhz():
+    assert ringmeasure.nearest_band([300e6, 420e6, 590e6, 640e6, 780e6]) == 2
+    assert ringmeasure.nearest_band([300e6, 420e6, 611e6, 595e6, 780e6]) == 3
+
+
+def test_nearest_band_refuses_garbage():
+    for bad in ([], [300e6, np.nan], [300e6, -1.0], [[300e6, 600e6]]):
+        with pytest.raises(ValueError):
+            ringmeasure.nearest_band(bad)
+
+
+def test_drift_ratio_is_the_larger_over_the_smaller_in_either_order():
+    assert ringmeasure.drift_ratio(500e6, 575e6) == pytest.approx(1.15)
+    assert ringmeasure.drift_ratio(575e6, 500e6) == pytest.approx(1.15)
+    assert ringmeasure.drift_ratio(600e6, 600e6) == 1.0
+
+
+def test_drift_ratio_refuses_garbage():
+    for cold, hot in ((0.0, 600e6), (600e6, np.inf), (np.nan, 600e6), (-600e6, 600e6)):
+        with pytest.raises(ValueError):
+            ringmeasure.drift_ratio(cold, hot)
+    with pytest.raises((ValueError, TypeError)):
+        ringmeasure.drift_ratio("fast", 600e6)

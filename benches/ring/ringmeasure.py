@@ -245,6 +245,22 @@ class GuessFromCurrent:
         return 1e9 * np.exp(np.polyval(self.COEFFICIENTS, x)) * self.scale * load
 
 
+def nearest_band(frequencies, target=600e6):
+    """Index of the band whose frequency lies nearest the target."""
+    values = np.asarray(frequencies, dtype=float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise ValueError(f"band frequencies must be positive and finite: {frequencies!r}")
+    return int(np.argmin(np.abs(values - target)))
+
+
+def drift_ratio(cold, hot):
+    """Drift of a band at fixed codes: the larger of its two end frequencies over the smaller."""
+    values = np.array([cold, hot], dtype=float)
+    if values.shape != (2,) or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise ValueError(f"drift needs two positive frequencies, not {cold!r} and {hot!r}")
+    return float(values.max() / values.min())
+
+
 def child_cpu_seconds():
     times = os.times()
     return times.children_user + times.children_system

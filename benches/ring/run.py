@@ -49,6 +49,9 @@ PAIR_CYCLES = 16
 CYCLES = 12
 # The masters settle in about 12 ring cycles after start-up.
 SETTLE_CYCLES = 12
+# drift at fixed codes, band nearest 600 MHz, mid-code and the middle tap
+DRIFT_TEMPS = (-40.0, 125.0)
+DRIFT_TARGET = 600e6
 
 
 class Bench(ringbench.RingBench):
@@ -71,6 +74,21 @@ class Bench(ringbench.RingBench):
     def state_currents(self):
         points = [(band, code, share) for band, share, code in STATES]
         return dict(zip(STATES, self.operating_points(points, name="op_states")))
+
+
+def drift(corner, workdir, band, load_factor=1.0, temps=DRIFT_TEMPS):
+    """Frequency of one band at mid-code and the middle tap at each temperature, the corner's process and supply."""
+    guess = ringmeasure.GuessFromCurrent(corner)
+
+    def run(temp):
+        bench = Bench(corner, Path(workdir) / f"drift_t{temp:g}", temp=temp, load_factor=load_factor)
+        current = bench.operating_points([(band, MID_CODE, MID)], name="op_drift")[0]
+        f_guess = guess(current, load_factor)
+        return bench.frequency(band, MID_CODE, MID, f_guess=f_guess, cycles=CYCLES,
+                               settle_ns=1e9 * SETTLE_CYCLES / f_guess, name=f"tran_b{band}")
+
+    with concurrent.futures.ThreadPoolExecutor(min(WORKERS, len(temps))) as pool:
+        return dict(zip(temps, pool.map(run, temps)))
 
 
 def confirm_pairs(fit, currents, measured, pairs=PAIRS):
@@ -145,6 +163,11 @@ def main():
             if step > worst[0]:
                 worst = (step, first[0], first[2])
 
+    mid_frequencies = fit(coarse[:, STEP_CODES.index(MID_CODE)])
+    drift_band = ringmeasure.nearest_band(mid_frequencies, DRIFT_TARGET)
+    drift_frequencies = drift(args.corner, workdir, drift_band, args.load_factor)
+    ratio = ringmeasure.drift_ratio(drift_frequencies[DRIFT_TEMPS[0]], drift_frequencies[DRIFT_TEMPS[1]])
+
     confirm = confirm_pairs(fit, currents, measured)
     cpu_s = ringmeasure.child_cpu_seconds()
     summary = {
@@ -154,7 +177,10 @@ def main():
         "conversion": [[list(s), currents[s], measured[s]] for s in STATES],
         "conversion_leave_one_out_pct": 100 * fit.leave_one_out(),
         "confirm": [[list(a), list(b), m, p, e] for a, b, m, p, e in confirm],
-        "carry_pairs": {str(code): current for code, current in pair_currents.items()}, "wall_s": time.time() - started, "cpu_s": cpu_s,
+        "carry_pairs": {str(code): current for code, current in pair_currents.items()},
+        "drift": {"band": drift_band, "frequencies_hz": {f"{k:g}": v for k, v in drift_frequencies.items()},
+                  "ratio": ratio},
+        "wall_s": time.time() - started, "cpu_s": cpu_s,
     }
     (workdir / "summary.json").write_text(json.dumps(summary, indent=1))
 
@@ -169,6 +195,8 @@ def main():
     else:
         print(f"fine step not measured: {unmeasured}", file=sys.stderr)
     print(f"smallest overlap between bands {overlap_at} and {overlap_at + 1}")
+    print(f"drift of band {drift_band}: " + ", ".join(f"{f / 1e6:.2f} MHz at {temp:g} C"
+                                                    for temp, f in drift_frequencies.items()))
     print(f"ngspice cpu {cpu_s:.0f} s, wall {summary['wall_s']:.0f} s")
     bad = [row for row in confirm if row[4] > CONFIRM_TOLERANCE]
     if bad:
@@ -179,6 +207,7 @@ def main():
     print(f"band_overlap_pct = {overlap:.2f}")
     if worst:
         print(f"fine_step_pct = {worst[0]:.4f}")
+    print(f"drift_ratio = {ratio:.4f}")
 
 
 if __name__ == "__main__":
