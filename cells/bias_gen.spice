@@ -48,9 +48,9 @@ XMO9 ib_comp vg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=5 mult=5 ad=2.32 as=2.
 * The ring's delay goes as C(V_T + V_ov)/I, so its current must fall as V_T
 * falls. MR1 sits about 0.2 V below threshold, where its V_GS falls faster
 * with heat than in strong inversion, and MR2 holds that V_GS across RR.
-XMR1 rd1 rg vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=100 mult=100 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ W/L of 1000 at 2 uA, about 0.2 V below threshold
+XMR1 rd1 rg vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=80 mult=80 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ W/L of 800 at 2 uA, about 0.2 V below threshold
 XMR2 rd2 rd1 rg vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ follower, forces MR1's V_GS on RR
-XRR rg vss vss sky130_fd_pr__res_high_po_0p35 l=191 $ about 190 kohm, 0.38 V gives 2 uA
+XRR rg vss vss sky130_fd_pr__res_high_po_0p35 l=195 $ about 195 kohm, 0.39 V gives 2 uA
 XMR3 rd2 rd2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 uA unit, as the outputs
 XMR4 rd1 rd2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copies MR2's current into MR1
 XCR rd1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ dominant pole of the loop

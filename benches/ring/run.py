@@ -52,6 +52,8 @@ SETTLE_CYCLES = 12
 # drift at fixed codes, band nearest 600 MHz, mid-code and the middle tap
 DRIFT_TEMPS = (-40.0, 125.0)
 DRIFT_TARGET = 600e6
+# Away from the corner's own temperature the masters take longer to settle.
+DRIFT_SETTLE_CYCLES = 40
 
 
 class Bench(ringbench.RingBench):
@@ -85,7 +87,7 @@ def drift(corner, workdir, band, load_factor=1.0, temps=DRIFT_TEMPS):
         current = bench.operating_points([(band, MID_CODE, MID)], name="op_drift")[0]
         f_guess = guess(current, load_factor)
         return bench.frequency(band, MID_CODE, MID, f_guess=f_guess, cycles=CYCLES,
-                               settle_ns=1e9 * SETTLE_CYCLES / f_guess, name=f"tran_b{band}")
+                               settle_ns=1e9 * DRIFT_SETTLE_CYCLES / f_guess, name=f"tran_b{band}")
 
     with concurrent.futures.ThreadPoolExecutor(min(WORKERS, len(temps))) as pool:
         return dict(zip(temps, pool.map(run, temps)))

@@ -2,11 +2,54 @@
 
 The ring cell (`cells/ring_inner.spice`, and `cells/ring_end.spice` made from
 it by `cells/make_ring_end.py`) is a current-starved five-stage ring. A
-V-to-I pair against the middle tap and a fine DAC sum their currents in the
+V-to-I pair against the middle tap and the filtered fine current sum in the
 fold node, an NMOS diode. The band bank copies that current into the ring
-masters, and the masters starve every stage. This document covers the fine
-DAC as it is now steered, the ring bench that measures the band and fine-step
-rows, and the code-change runs of review case T3.
+masters, and the masters starve every stage. The cell's reference current,
+ib_ring, comes from bias_gen's ring reference, which follows the threshold
+(see the bias note), so the ring's frequency at fixed codes holds over
+temperature. This document covers the second cut (temperature, fine filter
+and fine_fast), the fine DAC as it is steered, the ring bench that measures
+the band, fine-step and drift rows, and the code-change runs of review
+case T3.
+
+## Second cut
+
+**Temperature.** A starved stage's delay goes as C(V_T + V_ov)/I, so at a
+fixed current the ring runs faster when hot. Every current in the cell is a
+share of ib_ring, and at the middle tap the V-to-I's two halves balance, so
+at fixed codes the ring's current is ib_ring times a fixed ratio. ib_ring
+now comes from a V_GS over res_high_po reference whose V_GS device sits
+about 0.2 V below threshold, and falls from 1.27 to 0.57 of its 27 °C value
+from -40 to 125 °C at typical. The ring's masters and stage sizes are those
+of the first cut. Masters of the starving devices' own length, which give
+equal P and N starving currents, let the ring fall into a small-swing mode
+at low current (failure note "Equal starving currents let the ring run in a
+small-swing mode"), so they are not in this cut.
+
+**Fine filter.** The DAC units steer into their own node, fine, an NMOS
+diode (XMfd), rather than into fold. XMfo copies that current into a PMOS
+diode (XMfp), and XMfq copies it into fold from a gate line behind XRff
+(res_high_po, about 120 kΩ) and XCff (1 pF of MIM to vdd), with XMfq's own
+6 pF of gate, about 0.8 µs by estimate. The gate line carries no DC, so the
+fine step is what it was. The fixed share of 420 units now comes into fine
+as well (XMfx, 388 units, and the dump follower's replica with 32), and the
+folding source XMfold is the tail's 1024 units. Band changes and the V-to-I
+reach fold after the filter, so they land at once (failure note "Fine DAC
+steps lose their smoothness through the fine mirrors" gives why the fixed
+share moved).
+
+**fine_fast.** A new cell port, right after seg7, drives a PMOS switch
+across XRff through one inverter. While it is high the filter's corner is
+set by the switch's few kilohms, so a new operating point or band search
+does not wait for the filter.
+
+| Port | Direction | Description |
+|---|---|---|
+| fine_fast | in | High shorts the fine filter's resistor, low in lock |
+
+ring_array and sdo_clock carry fine_fast too (after pfd_hold in sdo_clock's
+list). The benches drive it from `code_levels` in `benches/loop.py`, low by
+default.
 
 ## Steered fine DAC
 
@@ -148,6 +191,14 @@ conversion: 0 to 1 in band 0 (the largest step) and 511 to 512 in band 3 (a
 segment against 127 binary units). The conversion must reproduce each pair's
 transient step to within 10 % of the step, or the bench fails. The fine-step
 figure is the largest of the converted steps and the two transient steps.
+
+**Drift.** The bench takes the band whose conversion puts it nearest 600
+MHz at mid-code and the middle tap, and runs it twice more at the corner's
+process and supply, once at -40 °C and once at 125 °C: 40 ring cycles of
+settling, then 12 measured, at 100 steps a ring cycle. `drift_ratio` is the
+larger of the two frequencies over the smaller, so it is at least 1 and does
+not say which end is faster (the summary gives both). The project row
+`ring_drift` holds it to 1.15 at every corner.
 
 ## Results
 
