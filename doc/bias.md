@@ -10,15 +10,15 @@ All outputs are 2 µA units of one PMOS (w=8, l=2). The pump output has eight un
 
 ### Ring reference
 
-The four ring outputs (ib_ring1 to ib_ring4) come from a reference of their own, because a starved stage's delay goes as C(V_T + V_ov)/I and the ring's current must fall as the threshold falls. MR2 holds the gate-source voltage of MR1 across RR (res_high_po, about 190 kΩ), and a PMOS mirror copies MR2's current into MR1's drain. MR1 (W/L of 1000) runs at 2 µA about 0.2 V below its threshold, where its V_GS falls faster with heat than a strong-inversion device's would. A 1.8 pF MIM capacitor on MR1's drain is the loop's dominant pole. Each output is five 2 µA units, 10 µA at 27 °C.
+The four ring outputs (ib_ring1 to ib_ring4) come from a reference of their own, because a starved stage's delay goes as C(V_T + V_ov)/I and the ring's current must fall as the threshold falls. MR2 holds the gate-source voltage of MR1 across RR (res_high_po, about 195 kΩ), and a PMOS mirror copies MR2's current into MR1's drain. MR1 (W/L of 800) runs at 2 µA about 0.2 V below its threshold, where its V_GS falls faster with heat than a strong-inversion device's would. A 1.8 pF MIM capacitor on MR1's drain is the loop's dominant pole. Each output is five 2 µA units, 10 µA at 27 °C.
 
 | ib_ring1 (µA), schematic | -40 °C | 27 °C | 125 °C |
 |---|---|---|---|
-| typical (tt, 1.8 V) | 12.59 | 9.88 | 5.60 |
-| slow (ss, 1.71 V) | 11.14 | 9.27 | 5.38 |
-| fast (ff, 1.89 V) | 13.90 | 10.86 | 6.02 |
+| typical (tt, 1.8 V) | 12.50 | 9.90 | 5.79 |
+| slow (ss, 1.71 V) | 10.95 | 9.28 | 5.55 |
+| fast (ff, 1.89 V) | 13.81 | 10.89 | 6.25 |
 
-These are operating points of bias_gen alone into the ring's receiving diode (w=1, l=2, m=128), with the corner's process, supply and passives and the temperature moved. Their ratios to 27 °C, 1.27 and 0.57 at typical, are those that held the ring within a few percent from -40 to 125 °C in the plan's check with ideal copies.
+These are operating points of bias_gen alone into the ring's receiving diode (w=1, l=2, m=128), with the corner's process, supply and passives and the temperature moved. Their ratios to 27 °C, 1.26 and 0.59 at typical, are those that held the ring within a few percent from -40 to 125 °C in the plan's check with ideal copies. With the real ring they hold a band to a factor of 1.15 or 1.16 (ring note, Results).
 
 The reference has its own start-up, like the OTA's: a weak, always-on pull-up on rkick, held low by a sense diode that takes a copy of the reference current, and MK3, which pulls the mirror gate down from the zero-current state. Its noise reaches all four rings alike, so the output gates sit behind RF (about 100 kΩ) and CF (5 pF to vdd), 0.5 µs. A pair of low-threshold PMOS diodes across RF charge CF at start-up until it comes within a threshold of the mirror gate, and RF does the rest. They carry no current once settled.
 

@@ -19,7 +19,7 @@ fixed current the ring runs faster when hot. Every current in the cell is a
 share of ib_ring, and at the middle tap the V-to-I's two halves balance, so
 at fixed codes the ring's current is ib_ring times a fixed ratio. ib_ring
 now comes from a V_GS over res_high_po reference whose V_GS device sits
-about 0.2 V below threshold, and falls from 1.27 to 0.57 of its 27 °C value
+about 0.2 V below threshold, and falls from 1.26 to 0.59 of its 27 °C value
 from -40 to 125 °C at typical. The ring's masters and stage sizes are those
 of the first cut. Masters of the starving devices' own length, which give
 equal P and N starving currents, let the ring fall into a small-swing mode
@@ -202,17 +202,45 @@ not say which end is faster (the summary gives both). The project row
 
 ## Results
 
-Ring bench under `signoff sim signoff/sdo_clock.toml ring --corner ...`,
-schematic (the cell is not drawn yet), 100 steps a ring cycle:
+Ring bench, `python3 benches/ring/run.py --corner ...` (the crossings with
+`SIGNOFF_CORNER` and `SIGNOFF_TEMP` set, as `signoff sim ... --at temp=...`
+passes them), on the second cut at commit 6e4b42f, schematic (the cell is not
+drawn yet), 100 steps a ring cycle, three runs at a time beside other work:
 
-| corner | band_low (MHz) | band_high (MHz) | band_overlap (%) | fine_step (%) | ngspice CPU (s) |
-|---|---|---|---|---|---|
-| typical (tt, 1.8 V, 27 °C) | 289.04 | 781.69 | 27.81, bands 0 and 1 | 0.1906 | 258 |
-| slow (ss, 1.71 V, 125 °C) | 269.64 | 649.72 | 24.90, bands 0 and 1 | 0.1809 | 323 |
-| fast (ff, 1.89 V, -40 °C) | 340.20 | 991.44 | 32.51, bands 0 and 1 | 0.1786 | 316 |
+| corner | band_low (MHz) | band_high (MHz) | band_overlap (%) | fine_step (%) | drift_ratio | ngspice CPU (s) |
+|---|---|---|---|---|---|---|
+| typical (tt, 1.8 V, 27 °C) | 283.40 | 776.09 | 29.21, bands 0 and 1 | 0.1863 | 1.1472, band 4 | 275 |
+| slow (ss, 1.71 V, 125 °C) | no figures | | | | 1.1190, band 7 | |
+| fast (ff, 1.89 V, -40 °C) | 367.94 | 1024.63 | 27.16, bands 0 and 1 | 0.1744 | 1.1607, band 2 | 342 |
+| slow-cold (ss, 1.71 V, -40 °C) | 157.15 | 537.97 | 26.01, bands 0 and 1 | not measured | 1.1190, band 7 | 421 |
+| fast-hot (ff, 1.89 V, 125 °C) | no figures | | | | | |
 
-These are the final cell's figures, with the simple steering gates and the
-band 0 lift. The CPU is the user time of the whole `signoff sim` call with
+At slow and at fast-hot the bench stops at its lowest state (band 0, fine 0, 0.60 of vdd),
+whose output swings between 0.89 and 1.59 V without crossing mid-supply
+(failure note "Lowest ring state stops oscillating at the slow corner with
+the tracking reference"). At fast-hot band 0 at tap_lo does not oscillate
+either, and band 7 at tap_hi runs at 1007.8 MHz (a separate run of the
+bench's decks). The slow corner's drift figure comes from the bench's own drift
+runs made alone (`drift()` of `benches/ring/run.py`, band 7, the band the
+bench picks there): 481.32 MHz at -40 °C and 538.60 MHz at 125 °C. Band 6
+gives 1.156 there, so the drift grows toward the lower bands. At typical the
+ring is faster hot (540.59 and 620.15 MHz in band 4), and at fast it is
+slower hot (616.86 and 531.43 MHz in band 2), so a steeper reference helps
+one and hurts the other. A W/L of 1000 for MR1 gave 1.124 at typical and
+1.201 at fast.
+
+At slow-cold the top band reaches 538 MHz against 620, and the fine step is
+not measured, because the DAC's switches starve there as in the first cut
+(failure note "Ring too slow and its DAC compressed at ss, 1.71 V and
+-40 °C"; the code change 511 to 512 steps by 0.78 %).
+
+### First cut
+
+The first cut's final cell, with the simple steering gates and the band 0
+lift, gave band_low 289.04, 269.64 and 340.20 MHz, band_high 781.69, 649.72
+and 991.44 MHz, band_overlap 27.81, 24.90 and 32.51 % (bands 0 and 1) and
+fine_step 0.1906, 0.1809 and 0.1786 % at typical, slow and fast, with 258,
+323 and 316 s of ngspice CPU. The CPU is the user time of the whole `signoff sim` call with
 the three corners run side by side beside other work. Band 0 and band 1 over
 the inner window, from transients of the final cell at mid-code:
 
