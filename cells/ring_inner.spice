@@ -120,9 +120,9 @@ XRff fpd fgate vss sky130_fd_pr__res_high_po_0p35 l=120
 XCff fgate vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XMfq fold fgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 m=64 mult=64 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * fine_fast high shorts XRff, so a new operating point or band lands at once
-XFsp fgate fast_b fpd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XFip fast_b fine_fast vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XFin fast_b fine_fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Low threshold, because both ends sit near 0.9 V, where a standard PMOS or
+* NMOS switch barely conducts at the slow corner.
+XFs fgate fine_fast fpd vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * summing diode, V-to-I, fixed share and the filtered fine current
 * 12 bank units, so the top band still reaches 620 MHz at the slow corner

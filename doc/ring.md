@@ -38,10 +38,16 @@ reach fold after the filter, so they land at once (failure note "Fine DAC
 steps lose their smoothness through the fine mirrors" gives why the fixed
 share moved).
 
-**fine_fast.** A new cell port, right after seg7, drives a PMOS switch
-across XRff through one inverter. While it is high the filter's corner is
-set by the switch's few kilohms, so a new operating point or band search
-does not wait for the filter.
+**fine_fast.** A new cell port, right after seg7, drives the gate of a
+low-threshold NMOS switch across XRff. Both ends of the switch sit near
+0.9 V, where a standard PMOS switch with its gate at ground barely
+conducts: the first version, a PMOS through an inverter, left the filter as
+slow with fine_fast high as with it low. With the ring held (stage 1's
+output low, band 4, middle tap) and the fine code stepped from 448 to 576,
+the ring current (56.65 to 62.67 µA) reaches 63 % of its step 782 ns after
+the change with fine_fast low and 32 ns after it with fine_fast high, and
+99.9 % at 4.97 and 0.55 µs (typical, schematic, a 6 µs transient at a 2 ns
+step, `build`-only script, not part of a bench).
 
 | Port | Direction | Description |
 |---|---|---|
