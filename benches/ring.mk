@@ -4,7 +4,7 @@ ROOT ?= .
 PYTHON ?= python3
 RING_WORK ?= $(ROOT)/build/ring
 
-.PHONY: ring ring-jumps ring-settling ring-settling-held ring-loads3 ring-test ring-tuning ring-follower
+.PHONY: ring ring-jumps ring-settling ring-settling-held ring-loads3 ring-test ring-tuning ring-follower ring-filter
 
 ring:
 	$(AT)$(PYTHON) $(ROOT)/benches/ring/run.py --corner $(CORNER) --workdir $(RING_WORK)/$(CORNER)$(if $(TEMP),_t$(TEMP))
@@ -42,3 +42,7 @@ ring-settling-held:
 # dump follower: offset from fold and peaking
 ring-follower:
 	$(PYTHON) $(ROOT)/benches/ring/follower.py --corner $(CORNER) --workdir $(RING_WORK)/follower_$(CORNER)
+
+# fine filter: ring current after a fine code step, fine_fast low and high
+ring-filter:
+	$(PYTHON) $(ROOT)/benches/ring/filter.py --corner $(CORNER) --workdir $(RING_WORK)/filter_$(CORNER)

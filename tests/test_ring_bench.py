@@ -197,3 +197,31 @@ def test_peaking_refuses_garbage():
         follower.peaking(np.arange(5), np.ones(5))
     with pytest.raises(ValueError):
         follower.peaking(np.arange(20), np.full(20, np.nan))
+
+
+# fine filter settling
+
+def test_step_times_of_a_known_exponential():
+    import filter as fine_filter
+    t = np.arange(0, 12e-6, 2e-9)
+    tau = 0.8e-6
+    current = np.where(t < 100e-9, 50e-6, 50e-6 + 6e-6 * (1 - np.exp(-(t - 100e-9) / tau)))
+    t63, t999 = fine_filter.step_times(t, current, 100e-9)
+    assert t63 == pytest.approx(tau, rel=0.01)
+    assert t999 == pytest.approx(tau * np.log(1000), rel=0.01)
+    falling = 2 * 50e-6 - current
+    assert fine_filter.step_times(t, falling, 100e-9)[0] == pytest.approx(tau, rel=0.01)
+
+
+def test_step_times_refuse_an_unsettled_or_flat_run_and_garbage():
+    import filter as fine_filter
+    t = np.arange(0, 1e-6, 2e-9)
+    ramp = np.where(t < 100e-9, 0.0, t)
+    with pytest.raises(ValueError):
+        fine_filter.step_times(t, np.sin(t * 1e8), 100e-9)
+    with pytest.raises(ValueError):
+        fine_filter.step_times(t, np.ones_like(t), 100e-9)
+    with pytest.raises(ValueError):
+        fine_filter.step_times(t, ramp[:-1], 100e-9)
+    with pytest.raises(ValueError):
+        fine_filter.step_times(t, np.full_like(t, np.nan), 100e-9)
