@@ -240,6 +240,24 @@ not measured, because the DAC's switches starve there as in the first cut
 (failure note "Ring too slow and its DAC compressed at ss, 1.71 V and
 -40 °C"; the code change 511 to 512 steps by 0.78 %).
 
+**Gain and power.** Local Kvco near 600 MHz at mid-code and the middle tap,
+from two transients of the ring bench's decks with vc 3 mV apart, 30 cycles
+of settling and 40 measured at 100 steps a ring cycle (a script under
+`build`, not committed):
+
+| corner | band | frequency (MHz) | Kvco (MHz/V) | Kvco/f (per volt) |
+|---|---|---|---|---|
+| typical | 4 | 586.1 | 431.0 | 0.735 |
+| slow | 7 | 538.6 | 445.8 | 0.828 |
+| fast | 2 | 616.9 | 552.0 | 0.895 |
+
+Kvco is still that of the first cut, not the plan's 300 MHz/V at typical. A
+degeneration 1.44 times larger would bring it there, but it narrows each
+band about its middle, and at fast band 0 at tap_lo would rise above 380 MHz
+(367.9 MHz now). The ring cell alone draws 724 µA from its supply at typical
+in band 4 at 586.2 MHz (1.30 mW a ring, 5.2 mW for four), from a transient
+of the same deck with the ring on a supply of its own.
+
 ### First cut
 
 The first cut's final cell, with the simple steering gates and the band 0
@@ -376,6 +394,24 @@ The final cell at the other corners, from `make ring-jumps CORNER=slow` and
 
 The line through the lead misses its points by 0.8 ps rms or less.
 
+### With the fine filter
+
+`make ring-jumps CORNER=typical` on the second cut (commit 671beb2, whose
+fine filter is this cell's, fine_fast low), 175 s of ngspice CPU:
+
+| code change | extra advance (ps) | line misfit (ps) |
+|---|---|---|
+| 63 to 64 | -1.31 | 0.61 |
+| 127 to 128 | -1.27 | 0.46 |
+| 511 to 512 | -0.65 | 0.23 |
+
+The filter holds the fine current's change back for about 0.8 µs, so the
+120 ns after each change show almost none of the new frequency (the
+bench's "frequency step" reads 0.001 to 0.002 %), and what the bench reports
+is the jump at the change itself, down from 15 to 28 ps to about 1 ps. The
+run without the steering pairs and the dump follower was not made, so the
+cell keeps them.
+
 ## Planted fault
 
 `tests/faults/fine-msb-doubled.patch` gives fine6 128 units instead of 64 in
@@ -386,13 +422,14 @@ the fine_step row failed. On the final cell the fault runs in CI.
 
 ## Not run
 
-- Any run of the ring under the kit's
-  mismatch (the worst fine step under mismatch is still open).
-- The ringing settling run at slow and fast, where the held runs stand in.
-- The tripled wire loads at slow and fast, and the crossings, settling and
-  tripled loads again on the final cell.
-- Nothing else outside CI. The array, loop and model benches (noise
-  included) ran on the final cell in the CI run of commit 7e83d40, where
-  the jitter estimate came to 34.0, 23.9 and 37.5 ps at typical, slow and
-  fast, against 33.7, 24.6 and 41.7 ps on the unsteered cell.
+- Any run of the ring under the kit's mismatch (the worst fine step under
+  mismatch, and its peak through the filter in the loop, are still open).
+- The code-change jumps without the steering pairs and the dump follower,
+  and at slow and fast with the filter.
+- Settling after power-up of the second cut: bias_gen's ring reference and
+  both filters are new, and neither the held nor the ringing settling run
+  was repeated. bias_gen's ring outputs print their own start-up time in the
+  bias bench (`ring_startup_us`), which was not run here.
+- The array, loop, model, noise and bias benches on the second cut; the
+  lead runs them after the merge.
 - Any extracted figure: the cell is not drawn.
