@@ -2,11 +2,60 @@
 
 The ring cell (`cells/ring_inner.spice`, and `cells/ring_end.spice` made from
 it by `cells/make_ring_end.py`) is a current-starved five-stage ring. A
-V-to-I pair against the middle tap and a fine DAC sum their currents in the
+V-to-I pair against the middle tap and the filtered fine current sum in the
 fold node, an NMOS diode. The band bank copies that current into the ring
-masters, and the masters starve every stage. This document covers the fine
-DAC as it is now steered, the ring bench that measures the band and fine-step
-rows, and the code-change runs of review case T3.
+masters, and the masters starve every stage. The cell's reference current,
+ib_ring, comes from bias_gen's ring reference, which follows the threshold
+(see the bias note), so the ring's frequency at fixed codes holds over
+temperature. This document covers the second cut (temperature, fine filter
+and fine_fast), the fine DAC as it is steered, the ring bench that measures
+the band, fine-step and drift rows, and the code-change runs of review
+case T3.
+
+## Second cut
+
+**Temperature.** A starved stage's delay goes as C(V_T + V_ov)/I, so at a
+fixed current the ring runs faster when hot. Every current in the cell is a
+share of ib_ring, and at the middle tap the V-to-I's two halves balance, so
+at fixed codes the ring's current is ib_ring times a fixed ratio. ib_ring
+now comes from a V_GS over res_high_po reference whose V_GS device sits
+about 0.2 V below threshold, and falls from 1.26 to 0.59 of its 27 °C value
+from -40 to 125 °C at typical. The ring's masters and stage sizes are those
+of the first cut. Masters of the starving devices' own length, which give
+equal P and N starving currents, let the ring fall into a small-swing mode
+at low current (failure note "Equal starving currents let the ring run in a
+small-swing mode"), so they are not in this cut.
+
+**Fine filter.** The DAC units steer into their own node, fine, an NMOS
+diode (XMfd), rather than into fold. XMfo copies that current into a PMOS
+diode (XMfp), and XMfq copies it into fold from a gate line behind XRff
+(res_high_po, about 120 kΩ) and XCff (1 pF of MIM to vdd), with XMfq's own
+6 pF of gate, about 0.8 µs by estimate. The gate line carries no DC, so the
+fine step is what it was. The fixed share of 420 units now comes into fine
+as well (XMfx, 388 units, and the dump follower's replica with 32), and the
+folding source XMfold is the tail's 1024 units. Band changes and the V-to-I
+reach fold after the filter, so they land at once (failure note "Fine DAC
+steps lose their smoothness through the fine mirrors" gives why the fixed
+share moved).
+
+**fine_fast.** A new cell port, right after seg7, drives the gate of a
+low-threshold NMOS switch across XRff. Both ends of the switch sit near
+0.9 V, where a standard PMOS switch with its gate at ground barely
+conducts: the first version, a PMOS through an inverter, left the filter as
+slow with fine_fast high as with it low. With the ring held (stage 1's
+output low, band 4, middle tap) and the fine code stepped from 448 to 576,
+the ring current (56.65 to 62.67 µA) reaches 63 % of its step 782 ns after
+the change with fine_fast low and 32 ns after it with fine_fast high, and
+99.9 % at 4.97 and 0.55 µs (typical, schematic, a 6 µs transient at a 2 ns
+step, `build`-only script, not part of a bench).
+
+| Port | Direction | Description |
+|---|---|---|
+| fine_fast | in | High shorts the fine filter's resistor, low in lock |
+
+ring_array and sdo_clock carry fine_fast too (after pfd_hold in sdo_clock's
+list). The benches drive it from `code_levels` in `benches/loop.py`, low by
+default.
 
 ## Steered fine DAC
 
@@ -149,19 +198,73 @@ segment against 127 binary units). The conversion must reproduce each pair's
 transient step to within 10 % of the step, or the bench fails. The fine-step
 figure is the largest of the converted steps and the two transient steps.
 
+**Drift.** The bench takes the band whose conversion puts it nearest 600
+MHz at mid-code and the middle tap, and runs it twice more at the corner's
+process and supply, once at -40 °C and once at 125 °C: 40 ring cycles of
+settling, then 12 measured, at 100 steps a ring cycle. `drift_ratio` is the
+larger of the two frequencies over the smaller, so it is at least 1 and does
+not say which end is faster (the summary gives both). The project row
+`ring_drift` holds it to 1.15 at every corner.
+
 ## Results
 
-Ring bench under `signoff sim signoff/sdo_clock.toml ring --corner ...`,
-schematic (the cell is not drawn yet), 100 steps a ring cycle:
+Ring bench, `python3 benches/ring/run.py --corner ...` (the crossings with
+`SIGNOFF_CORNER` and `SIGNOFF_TEMP` set, as `signoff sim ... --at temp=...`
+passes them), on the second cut at commit 6e4b42f, schematic (the cell is not
+drawn yet), 100 steps a ring cycle, three runs at a time beside other work:
 
-| corner | band_low (MHz) | band_high (MHz) | band_overlap (%) | fine_step (%) | ngspice CPU (s) |
-|---|---|---|---|---|---|
-| typical (tt, 1.8 V, 27 °C) | 289.04 | 781.69 | 27.81, bands 0 and 1 | 0.1906 | 258 |
-| slow (ss, 1.71 V, 125 °C) | 269.64 | 649.72 | 24.90, bands 0 and 1 | 0.1809 | 323 |
-| fast (ff, 1.89 V, -40 °C) | 340.20 | 991.44 | 32.51, bands 0 and 1 | 0.1786 | 316 |
+| corner | band_low (MHz) | band_high (MHz) | band_overlap (%) | fine_step (%) | drift_ratio | ngspice CPU (s) |
+|---|---|---|---|---|---|---|
+| typical (tt, 1.8 V, 27 °C) | 283.40 | 776.09 | 29.21, bands 0 and 1 | 0.1863 | 1.1472, band 4 | 275 |
+| slow (ss, 1.71 V, 125 °C) | no figures | | | | 1.1190, band 7 | |
+| fast (ff, 1.89 V, -40 °C) | 367.94 | 1024.63 | 27.16, bands 0 and 1 | 0.1744 | 1.1607, band 2 | 342 |
+| slow-cold (ss, 1.71 V, -40 °C) | 157.15 | 537.97 | 26.01, bands 0 and 1 | not measured | 1.1190, band 7 | 421 |
+| fast-hot (ff, 1.89 V, 125 °C) | no figures | | | | | |
 
-These are the final cell's figures, with the simple steering gates and the
-band 0 lift. The CPU is the user time of the whole `signoff sim` call with
+At slow and at fast-hot the bench stops at its lowest state (band 0, fine 0, 0.60 of vdd),
+whose output swings between 0.89 and 1.59 V without crossing mid-supply
+(failure note "Lowest ring state stops oscillating at the slow corner with
+the tracking reference"). At fast-hot band 0 at tap_lo does not oscillate
+either, and band 7 at tap_hi runs at 1007.8 MHz (a separate run of the
+bench's decks). The slow corner's drift figure comes from the bench's own drift
+runs made alone (`drift()` of `benches/ring/run.py`, band 7, the band the
+bench picks there): 481.32 MHz at -40 °C and 538.60 MHz at 125 °C. Band 6
+gives 1.156 there, so the drift grows toward the lower bands. At typical the
+ring is faster hot (540.59 and 620.15 MHz in band 4), and at fast it is
+slower hot (616.86 and 531.43 MHz in band 2), so a steeper reference helps
+one and hurts the other. A W/L of 1000 for MR1 gave 1.124 at typical and
+1.201 at fast.
+
+At slow-cold the top band reaches 538 MHz against 620, and the fine step is
+not measured, because the DAC's switches starve there as in the first cut
+(failure note "Ring too slow and its DAC compressed at ss, 1.71 V and
+-40 °C"; the code change 511 to 512 steps by 0.78 %).
+
+**Gain and power.** Local Kvco near 600 MHz at mid-code and the middle tap,
+from two transients of the ring bench's decks with vc 3 mV apart, 30 cycles
+of settling and 40 measured at 100 steps a ring cycle (a script under
+`build`, not committed):
+
+| corner | band | frequency (MHz) | Kvco (MHz/V) | Kvco/f (per volt) |
+|---|---|---|---|---|
+| typical | 4 | 586.1 | 431.0 | 0.735 |
+| slow | 7 | 538.6 | 445.8 | 0.828 |
+| fast | 2 | 616.9 | 552.0 | 0.895 |
+
+Kvco is still that of the first cut, not the plan's 300 MHz/V at typical. A
+degeneration 1.44 times larger would bring it there, but it narrows each
+band about its middle, and at fast band 0 at tap_lo would rise above 380 MHz
+(367.9 MHz now). The ring cell alone draws 724 µA from its supply at typical
+in band 4 at 586.2 MHz (1.30 mW a ring, 5.2 mW for four), from a transient
+of the same deck with the ring on a supply of its own.
+
+### First cut
+
+The first cut's final cell, with the simple steering gates and the band 0
+lift, gave band_low 289.04, 269.64 and 340.20 MHz, band_high 781.69, 649.72
+and 991.44 MHz, band_overlap 27.81, 24.90 and 32.51 % (bands 0 and 1) and
+fine_step 0.1906, 0.1809 and 0.1786 % at typical, slow and fast, with 258,
+323 and 316 s of ngspice CPU. The CPU is the user time of the whole `signoff sim` call with
 the three corners run side by side beside other work. Band 0 and band 1 over
 the inner window, from transients of the final cell at mid-code:
 
@@ -291,6 +394,24 @@ The final cell at the other corners, from `make ring-jumps CORNER=slow` and
 
 The line through the lead misses its points by 0.8 ps rms or less.
 
+### With the fine filter
+
+`make ring-jumps CORNER=typical` on the second cut (commit 671beb2, whose
+fine filter is this cell's, fine_fast low), 175 s of ngspice CPU:
+
+| code change | extra advance (ps) | line misfit (ps) |
+|---|---|---|
+| 63 to 64 | -1.31 | 0.61 |
+| 127 to 128 | -1.27 | 0.46 |
+| 511 to 512 | -0.65 | 0.23 |
+
+The filter holds the fine current's change back for about 0.8 µs, so the
+120 ns after each change show almost none of the new frequency (the
+bench's "frequency step" reads 0.001 to 0.002 %), and what the bench reports
+is the jump at the change itself, down from 15 to 28 ps to about 1 ps. The
+run without the steering pairs and the dump follower was not made, so the
+cell keeps them.
+
 ## Planted fault
 
 `tests/faults/fine-msb-doubled.patch` gives fine6 128 units instead of 64 in
@@ -301,13 +422,14 @@ the fine_step row failed. On the final cell the fault runs in CI.
 
 ## Not run
 
-- Any run of the ring under the kit's
-  mismatch (the worst fine step under mismatch is still open).
-- The ringing settling run at slow and fast, where the held runs stand in.
-- The tripled wire loads at slow and fast, and the crossings, settling and
-  tripled loads again on the final cell.
-- Nothing else outside CI. The array, loop and model benches (noise
-  included) ran on the final cell in the CI run of commit 7e83d40, where
-  the jitter estimate came to 34.0, 23.9 and 37.5 ps at typical, slow and
-  fast, against 33.7, 24.6 and 41.7 ps on the unsteered cell.
+- Any run of the ring under the kit's mismatch (the worst fine step under
+  mismatch, and its peak through the filter in the loop, are still open).
+- The code-change jumps without the steering pairs and the dump follower,
+  and at slow and fast with the filter.
+- Settling after power-up of the second cut: bias_gen's ring reference and
+  both filters are new, and neither the held nor the ringing settling run
+  was repeated. bias_gen's ring outputs print their own start-up time in the
+  bias bench (`ring_startup_us`), which was not run here.
+- The array, loop, model, noise and bias benches on the second cut; the
+  lead runs them after the merge.
 - Any extracted figure: the cell is not drawn.
