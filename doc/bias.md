@@ -22,7 +22,7 @@ These are operating points of bias_gen alone into the ring's receiving diode (w=
 
 The reference has its own start-up, like the OTA's: a weak, always-on pull-up on rkick, held low by a sense diode that takes a copy of the reference current, and MK3, which pulls the mirror gate down from the zero-current state. Its noise reaches all four rings alike, so the output gates sit behind RF (about 100 kΩ) and CF (5 pF to vdd), 0.5 µs. A pair of low-threshold PMOS diodes across RF charge CF at start-up until it comes within a threshold of the mirror gate, and RF does the rest. They carry no current once settled.
 
-The bias bench checks the ring outputs' spread among themselves apart from the other ten-µA outputs, and prints the ring outputs' own start-up time (`ring_startup_us`).
+The bias bench checks the ring outputs' spread among themselves apart from the other ten-µA outputs, and prints the ring outputs' own start-up time (`ring_startup_us`); it was not run on this version. In a transient of bias_gen alone (1 µs supply ramp from 0, ring outputs into the ring's receiving diode, a 20 µs run at a 5 ns step, schematic, a script under `build`), ib_ring1 comes within 0.1 % of its final value 9.72 µs into the run at typical and 11.19 µs at ss, 1.71 V and -40 °C. The reference's own loop is up in about 4 µs, and the rest is the tail of RF and CF after the charge path lets go. That leaves no room within the sequencer's 11.2 µs for the ring cell's own fine filter, so the start-up is a miss to be fixed (a smaller CF or a charge path that lets go later).
 
 | Figure | typical | slow | fast |
 |---|---|---|---|

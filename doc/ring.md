@@ -30,7 +30,7 @@ small-swing mode"), so they are not in this cut.
 diode (XMfd), rather than into fold. XMfo copies that current into a PMOS
 diode (XMfp), and XMfq copies it into fold from a gate line behind XRff
 (res_high_po, about 120 kΩ) and XCff (1 pF of MIM to vdd), with XMfq's own
-6 pF of gate, about 0.8 µs by estimate. The gate line carries no DC, so the
+6 pF of gate, 0.78 µs as measured below. The gate line carries no DC, so the
 fine step is what it was. The fixed share of 420 units now comes into fine
 as well (XMfx, 388 units, and the dump follower's replica with 32), and the
 folding source XMfold is the tail's 1024 units. Band changes and the V-to-I
@@ -42,12 +42,14 @@ share moved).
 low-threshold NMOS switch across XRff. Both ends of the switch sit near
 0.9 V, where a standard PMOS switch with its gate at ground barely
 conducts: the first version, a PMOS through an inverter, left the filter as
-slow with fine_fast high as with it low. With the ring held (stage 1's
-output low, band 4, middle tap) and the fine code stepped from 448 to 576,
-the ring current (56.65 to 62.67 µA) reaches 63 % of its step 782 ns after
-the change with fine_fast low and 32 ns after it with fine_fast high, and
-99.9 % at 4.97 and 0.55 µs (typical, schematic, a 6 µs transient at a 2 ns
-step, `build`-only script, not part of a bench).
+slow with fine_fast high as with it low (failure note "fine_fast's first
+switch did not conduct").
+
+`make ring-filter CORNER=typical` holds the ring (stage 1's output low,
+band 4, middle tap) and steps the fine code from 448 to 576. The ring
+current (56.65 to 62.67 µA) reaches 63 % of its step 782 ns after the
+change with fine_fast low and 32 ns after it with fine_fast high, and
+99.9 % at 5.22 and 0.55 µs (typical, schematic, 10 µs at a 2 ns step).
 
 | Port | Direction | Description |
 |---|---|---|
