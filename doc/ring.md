@@ -295,8 +295,24 @@ bench is not shown to stay within 5 CPU minutes a corner.
 
 ## Crossings and tripled wire loads
 
-Run once each outside CI, schematic, 100 steps a ring cycle, on the cell with
-the shaped steering gates and before the band 0 lift.
+On the second cut (commit 671beb2, whose ring and bias are this cell's but
+for fine_fast's switch, off in every run), `make ring-loads3 CORNER=slow`
+and `make ring-loads3 CORNER=slow TEMP=-40` (every capacitor inside the ring
+cell tripled, schematic, 100 steps a ring cycle):
+
+| run | band_low (MHz) | band_high (MHz) | band_overlap (%) | fine_step (%) | drift_ratio | ngspice CPU (s) |
+|---|---|---|---|---|---|---|
+| slow, loads tripled | 86.84 | 358.60 | 45.58 | 0.1721 | 1.0233 | 434 |
+| slow-cold, loads tripled | 89.65 | 363.59 | 26.33 | not measured | 1.0233 | 386 |
+
+The top band reaches 359 and 364 MHz against 620, so the cell has no margin
+for wire loads three times the estimates. With the heavier loads the ring's
+lowest state does swing at slow, and the drift falls to 1.023, because the
+loads' C·vdd/I outweighs the threshold's share of each stage's delay.
+
+The first cut's runs below were made once each outside CI, schematic, 100
+steps a ring cycle, on the cell with the shaped steering gates and before
+the band 0 lift.
 
 At ss, 1.71 V and -40 °C (`signoff sim signoff/sdo_clock.toml ring --corner
 slow --at temp=-40`), band 7 at tap_hi reaches 477.1 MHz and band 0 at
@@ -417,10 +433,13 @@ cell keeps them.
 ## Planted fault
 
 `tests/faults/fine-msb-doubled.patch` gives fine6 128 units instead of 64 in
-both cells. On a patched copy of the cell with the shaped gates and before
-the band 0 lift, the ring bench gave fine_step 11.07 % at typical, 10.60 % at
-slow and 10.75 % at fast, with every band row as on the clean cell, so only
-the fine_step row failed. On the final cell the fault runs in CI.
+both cells. It was made again on the second cut and checked with `git apply
+--check`. On a patched copy of commit e206043 the ring bench at typical gave
+fine_step 10.5159 %, with band_low 283.40 MHz, band_high 776.09 MHz,
+band_overlap 29.22 % and drift_ratio 1.1472 as on the clean cell, so only
+the fine_step row fails. `tests/faults/pump-bias-doubled.patch` was made
+again because bias_gen's outputs moved, and was checked with `git apply
+--check` only.
 
 ## Not run
 
