@@ -212,8 +212,9 @@ not say which end is faster (the summary gives both). The project row
 
 Ring bench, `python3 benches/ring/run.py --corner ...` (the crossings with
 `SIGNOFF_CORNER` and `SIGNOFF_TEMP` set, as `signoff sim ... --at temp=...`
-passes them), on the second cut at commit 6e4b42f, schematic (the cell is not
-drawn yet), 100 steps a ring cycle, three runs at a time beside other work:
+passes them), on the second cut at commit 6e4b42f, whose ring and bias are
+this cell's but for fine_fast's switch (off in every run), schematic (the
+cell is not drawn yet), 100 steps a ring cycle, three runs at a time beside other work:
 
 | corner | band_low (MHz) | band_high (MHz) | band_overlap (%) | fine_step (%) | drift_ratio | ngspice CPU (s) |
 |---|---|---|---|---|---|---|
@@ -295,8 +296,7 @@ bench is not shown to stay within 5 CPU minutes a corner.
 
 ## Crossings and tripled wire loads
 
-On the second cut (commit 671beb2, whose ring and bias are this cell's but
-for fine_fast's switch, off in every run), `make ring-loads3 CORNER=slow`
+On the second cut (commit 79029be, this cell), `make ring-loads3 CORNER=slow`
 and `make ring-loads3 CORNER=slow TEMP=-40` (every capacitor inside the ring
 cell tripled, schematic, 100 steps a ring cycle):
 
@@ -434,8 +434,8 @@ cell keeps them.
 
 `tests/faults/fine-msb-doubled.patch` gives fine6 128 units instead of 64 in
 both cells. It was made again on the second cut and checked with `git apply
---check`. On a patched copy of commit e206043 the ring bench at typical gave
-fine_step 10.5159 %, with band_low 283.40 MHz, band_high 776.09 MHz,
+--check`. On a patched copy of commit c439314 the ring bench at typical gave
+fine_step 10.5159 %, with band_low 283.41 MHz, band_high 776.09 MHz,
 band_overlap 29.22 % and drift_ratio 1.1472 as on the clean cell, so only
 the fine_step row fails. `tests/faults/pump-bias-doubled.patch` was made
 again because bias_gen's outputs moved, and was checked with `git apply
