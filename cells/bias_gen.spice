@@ -58,7 +58,7 @@ XCR rd1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ dominant pole of the loop
 * ring reference start-up
 XMK1 rkick vss rkmid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-up, as the OTA's start-up
 XMK0 rkmid vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ second half
-XMK2 rkick rsense vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds rkick low once the reference runs
+XMK2 rkick rsense vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1.5 times the sense diode, so the kick holds until two thirds of the pull-up current
 XMK3 rd2 rkick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the mirror gate down from the zero state
 XMK4 rsense rd2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 uA copy for the sense diode
 XMK5 rsense rsense vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sense diode
@@ -66,9 +66,10 @@ XMK5 rsense rsense vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.
 * ring gate line, filtered
 * The reference's noise reaches all four rings alike, so the outputs' gates
 * sit behind RF and CF. At start-up CF is pulled down through MF1 until it
-* comes within a threshold of rd2, and RF does the rest.
+* comes within a threshold of rd2, and RF does the rest. A 5 pF CF left
+* ib_ring 11.2 us from settled at ss and -40 C, so CF is 2.5 pF.
 XRF rd2 rgf vss sky130_fd_pr__res_high_po_0p35 l=100 $ about 100 kohm
-XCF rgf vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, 0.5 us with RF
+XCF rgf vdd sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pF, with the output gates 0.55 us with RF
 XMF1 rd2 rd2 rgf vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ charge path, off once settled
 XMF2 rgf rgf rd2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the same, for a step the other way
 XMO1 ib_ring1 rgf vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=5 mult=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA at 27 C

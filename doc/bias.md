@@ -20,9 +20,15 @@ The four ring outputs (ib_ring1 to ib_ring4) come from a reference of their own,
 
 These are operating points of bias_gen alone into the ring's receiving diode (w=1, l=2, m=128), with the corner's process, supply and passives and the temperature moved. Their ratios to 27 °C, 1.26 and 0.59 at typical, are those that held the ring within a few percent from -40 to 125 °C in the plan's check with ideal copies. With the real ring they hold a band to a factor of 1.15 or 1.16 (ring note, Results).
 
-The reference has its own start-up, like the OTA's: a weak, always-on pull-up on rkick, held low by a sense diode that takes a copy of the reference current, and MK3, which pulls the mirror gate down from the zero-current state. Its noise reaches all four rings alike, so the output gates sit behind RF (about 100 kΩ) and CF (5 pF to vdd), 0.5 µs. A pair of low-threshold PMOS diodes across RF charge CF at start-up until it comes within a threshold of the mirror gate, and RF does the rest. They carry no current once settled.
+The reference has its own start-up, like the OTA's: a weak, always-on pull-up on rkick, held low by a sense diode that takes a copy of the reference current, and MK3, which pulls the mirror gate down from the zero-current state. Its noise reaches all four rings alike, so the output gates sit behind RF (about 100 kΩ) and CF (2.5 pF to vdd), about 0.55 µs with the gates. A pair of low-threshold PMOS diodes across RF charge CF at start-up until it comes within a threshold of the mirror gate, and RF does the rest. They carry no current once settled.
 
-The bias bench checks the ring outputs' spread among themselves apart from the other ten-µA outputs, and prints the ring outputs' own start-up time (`ring_startup_us`); it was not run on this version. In a transient of bias_gen alone (1 µs supply ramp from 0, ring outputs into the ring's receiving diode, a 20 µs run at a 5 ns step, schematic, a script under `build`), ib_ring1 comes within 0.1 % of its final value 9.72 µs into the run at typical and 11.19 µs at ss, 1.71 V and -40 °C. The reference's own loop is up in about 4 µs, and the rest is the tail of RF and CF after the charge path lets go. That leaves no room within the sequencer's 11.2 µs for the ring cell's own fine filter, so the start-up is a miss to be fixed (a smaller CF or a charge path that lets go later).
+The bias bench checks the ring outputs' spread among themselves apart from the other ten-µA outputs, and prints the ring outputs' own start-up time (`ring_startup_us`); it was not run on this version. In a transient of bias_gen alone (1 µs supply ramp from 0, ring outputs into the ring's receiving diode, a 20 µs run at a 5 ns step, schematic, a script under `build`), ib_ring1 comes within 0.1 % of its final value at these times after the start of the ramp:
+
+| typical | slow (125 °C) | slow-cold (-40 °C) | fast (-40 °C) | fast-hot (125 °C) |
+|---|---|---|---|---|
+| 6.43 µs | 8.96 µs | 8.26 µs | 8.09 µs | 4.85 µs |
+
+The first version took 9.72 µs at typical and 11.19 µs at slow-cold, with CF at 5 pF and a sense sink (MK2) four times the sense diode, which let the kick go at about a tenth of the final current and left the loop to climb alone. MK2 is now 1.5 times the diode, and rkick ends below 0.07 V at every corner, so the kick adds nothing in the steady state. A 0.9 pF loop capacitor (XCR) let the loop oscillate at typical, so it stays at 1.8 pF, with a margin of about two. These times leave little of the sequencer's 11.2 µs for the ring cell's own fine filter (0.78 µs), which was not run from power-up.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
