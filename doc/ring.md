@@ -218,11 +218,15 @@ cell is not drawn yet), 100 steps a ring cycle, three runs at a time beside othe
 
 | corner | band_low (MHz) | band_high (MHz) | band_overlap (%) | fine_step (%) | drift_ratio | ngspice CPU (s) |
 |---|---|---|---|---|---|---|
-| typical (tt, 1.8 V, 27 °C) | 283.40 | 776.09 | 29.21, bands 0 and 1 | 0.1863 | 1.1472, band 4 | 275 |
+| typical (tt, 1.8 V, 27 °C) | 283.41 | 776.09 | 29.22, bands 0 and 1 | 0.1886 | 1.1472, band 4 | 288 |
 | slow (ss, 1.71 V, 125 °C) | no figures | | | | 1.1190, band 7 | |
 | fast (ff, 1.89 V, -40 °C) | 367.94 | 1024.63 | 27.16, bands 0 and 1 | 0.1744 | 1.1607, band 2 | 342 |
 | slow-cold (ss, 1.71 V, -40 °C) | 157.15 | 537.97 | 26.01, bands 0 and 1 | not measured | 1.1190, band 7 | 421 |
 | fast-hot (ff, 1.89 V, 125 °C) | no figures | | | | | |
+
+The typical row was run again on the final commit (b3eb7a3), whose bias_gen
+start-up and filter capacitor leave every operating point as it was: the
+fine step's confirming transient read 0.1886 % against 0.1863 % before.
 
 At slow and at fast-hot the bench stops at its lowest state (band 0, fine 0, 0.60 of vdd),
 whose output swings between 0.89 and 1.59 V without crossing mid-supply
