@@ -30,7 +30,7 @@ small-swing mode"), so they are not in this cut.
 diode (XMfd), rather than into fold. XMfo copies that current into a PMOS
 diode (XMfp), and XMfq copies it into fold from a gate line behind XRff
 (res_high_po, about 120 kΩ) and XCff (1 pF of MIM to vdd), with XMfq's own
-6 pF of gate, about 0.8 µs by estimate. The gate line carries no DC, so the
+6 pF of gate, 0.78 µs as measured below. The gate line carries no DC, so the
 fine step is what it was. The fixed share of 420 units now comes into fine
 as well (XMfx, 388 units, and the dump follower's replica with 32), and the
 folding source XMfold is the tail's 1024 units. Band changes and the V-to-I
@@ -42,12 +42,14 @@ share moved).
 low-threshold NMOS switch across XRff. Both ends of the switch sit near
 0.9 V, where a standard PMOS switch with its gate at ground barely
 conducts: the first version, a PMOS through an inverter, left the filter as
-slow with fine_fast high as with it low. With the ring held (stage 1's
-output low, band 4, middle tap) and the fine code stepped from 448 to 576,
-the ring current (56.65 to 62.67 µA) reaches 63 % of its step 782 ns after
-the change with fine_fast low and 32 ns after it with fine_fast high, and
-99.9 % at 4.97 and 0.55 µs (typical, schematic, a 6 µs transient at a 2 ns
-step, `build`-only script, not part of a bench).
+slow with fine_fast high as with it low (failure note "fine_fast's first
+switch did not conduct").
+
+`make ring-filter CORNER=typical` holds the ring (stage 1's output low,
+band 4, middle tap) and steps the fine code from 448 to 576. The ring
+current (56.65 to 62.67 µA) reaches 63 % of its step 782 ns after the
+change with fine_fast low and 32 ns after it with fine_fast high, and
+99.9 % at 5.22 and 0.55 µs (typical, schematic, 10 µs at a 2 ns step).
 
 | Port | Direction | Description |
 |---|---|---|
@@ -210,16 +212,21 @@ not say which end is faster (the summary gives both). The project row
 
 Ring bench, `python3 benches/ring/run.py --corner ...` (the crossings with
 `SIGNOFF_CORNER` and `SIGNOFF_TEMP` set, as `signoff sim ... --at temp=...`
-passes them), on the second cut at commit 6e4b42f, schematic (the cell is not
-drawn yet), 100 steps a ring cycle, three runs at a time beside other work:
+passes them), on the second cut at commit 6e4b42f, whose ring and bias are
+this cell's but for fine_fast's switch (off in every run), schematic (the
+cell is not drawn yet), 100 steps a ring cycle, three runs at a time beside other work:
 
 | corner | band_low (MHz) | band_high (MHz) | band_overlap (%) | fine_step (%) | drift_ratio | ngspice CPU (s) |
 |---|---|---|---|---|---|---|
-| typical (tt, 1.8 V, 27 °C) | 283.40 | 776.09 | 29.21, bands 0 and 1 | 0.1863 | 1.1472, band 4 | 275 |
+| typical (tt, 1.8 V, 27 °C) | 283.41 | 776.09 | 29.22, bands 0 and 1 | 0.1886 | 1.1472, band 4 | 288 |
 | slow (ss, 1.71 V, 125 °C) | no figures | | | | 1.1190, band 7 | |
 | fast (ff, 1.89 V, -40 °C) | 367.94 | 1024.63 | 27.16, bands 0 and 1 | 0.1744 | 1.1607, band 2 | 342 |
 | slow-cold (ss, 1.71 V, -40 °C) | 157.15 | 537.97 | 26.01, bands 0 and 1 | not measured | 1.1190, band 7 | 421 |
 | fast-hot (ff, 1.89 V, 125 °C) | no figures | | | | | |
+
+The typical row was run again on the final commit (b3eb7a3), whose bias_gen
+start-up and filter capacitor leave every operating point as it was: the
+fine step's confirming transient read 0.1886 % against 0.1863 % before.
 
 At slow and at fast-hot the bench stops at its lowest state (band 0, fine 0, 0.60 of vdd),
 whose output swings between 0.89 and 1.59 V without crossing mid-supply
@@ -293,8 +300,23 @@ bench is not shown to stay within 5 CPU minutes a corner.
 
 ## Crossings and tripled wire loads
 
-Run once each outside CI, schematic, 100 steps a ring cycle, on the cell with
-the shaped steering gates and before the band 0 lift.
+On the second cut (commit 79029be, this cell), `make ring-loads3 CORNER=slow`
+and `make ring-loads3 CORNER=slow TEMP=-40` (every capacitor inside the ring
+cell tripled, schematic, 100 steps a ring cycle):
+
+| run | band_low (MHz) | band_high (MHz) | band_overlap (%) | fine_step (%) | drift_ratio | ngspice CPU (s) |
+|---|---|---|---|---|---|---|
+| slow, loads tripled | 86.84 | 358.60 | 45.58 | 0.1721 | 1.0233 | 434 |
+| slow-cold, loads tripled | 89.65 | 363.59 | 26.33 | not measured | 1.0233 | 386 |
+
+The top band reaches 359 and 364 MHz against 620, so the cell has no margin
+for wire loads three times the estimates. With the heavier loads the ring's
+lowest state does swing at slow, and the drift falls to 1.023, because the
+loads' C·vdd/I outweighs the threshold's share of each stage's delay.
+
+The first cut's runs below were made once each outside CI, schematic, 100
+steps a ring cycle, on the cell with the shaped steering gates and before
+the band 0 lift.
 
 At ss, 1.71 V and -40 °C (`signoff sim signoff/sdo_clock.toml ring --corner
 slow --at temp=-40`), band 7 at tap_hi reaches 477.1 MHz and band 0 at
@@ -415,10 +437,13 @@ cell keeps them.
 ## Planted fault
 
 `tests/faults/fine-msb-doubled.patch` gives fine6 128 units instead of 64 in
-both cells. On a patched copy of the cell with the shaped gates and before
-the band 0 lift, the ring bench gave fine_step 11.07 % at typical, 10.60 % at
-slow and 10.75 % at fast, with every band row as on the clean cell, so only
-the fine_step row failed. On the final cell the fault runs in CI.
+both cells. It was made again on the second cut and checked with `git apply
+--check`. On a patched copy of commit c439314 the ring bench at typical gave
+fine_step 10.5159 %, with band_low 283.41 MHz, band_high 776.09 MHz,
+band_overlap 29.22 % and drift_ratio 1.1472 as on the clean cell, so only
+the fine_step row fails. `tests/faults/pump-bias-doubled.patch` was made
+again because bias_gen's outputs moved, and was checked with `git apply
+--check` only.
 
 ## Not run
 
