@@ -12,6 +12,8 @@ from pathlib import Path
 VARIABLE = "SDO_CPU_LEDGER"
 # the process that records; the benches' own Python children find it set and leave the count to it
 OWNER = "SDO_CPU_LEDGER_OWNER"
+# all of CI's simulations, so that it fits two hours on a machine of two cores
+BUDGET_S = 12000
 FIELDS = {"bench": str, "point": str, "corner": str, "phase": str, "simulation_s": float, "own_s": float,
           "ngspice_s": float, "ngspice_runs": int}
 
@@ -154,6 +156,8 @@ def report(entries, whole_run=None, folders=(), out=print):
         out(f"simulation CPU of the {phase}: {phases[phase]:.0f} s")
     total = sum(phases.values())
     out(f"simulation CPU of every bench run: {total:.0f} s, and the benches' own Python {own_total:.0f} s")
+    verdict = "within" if total <= BUDGET_S else f"over by {total - BUDGET_S:.0f} s"
+    out(f"budget of {BUDGET_S} s of simulation CPU: {verdict}")
     missing = sorted(set(folders) - {key for key in table})
     for phase, bench, point in missing:
         out(f"no ledger entry for {bench} at {point} ({phase}): the bench did not reach its end")

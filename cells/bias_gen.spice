@@ -29,60 +29,26 @@ XMA4 vg vd1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=
 XMA5 vt vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the beta multiplier unit, about 3.5 uA
 
 * master branch
-* The output gates and XCG put about 8 pF on vg, which is the loop's dominant pole. Both tie vg
-* to vdd, which keeps the mirrors quiet on supply steps. XCG stands in for the ring outputs'
-* gates, which moved to the ring reference.
-XCG vg vdd sky130_fd_pr__cap_mim_m3_1 w=39 l=39 $ about 3 pF, the gates of twenty output units
+* The output gates put about 8 pF on vg, which is the loop's dominant pole, so vg needs no
+* capacitor of its own. They also tie vg to vdd, which keeps the mirrors quiet on supply steps.
 XMM vr vg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=5 mult=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ five 2 uA units, same as the outputs
 XRSET vr vss vss sky130_fd_pr__res_high_po_0p69 l=190 $ 90 kohm, 0.9 V over it gives 10 uA
 
 * outputs, 2 uA units
 XMO0 ib_pump vg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 16 uA
+XMO1 ib_ring1 vg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=5 mult=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA
+XMO2 ib_ring2 vg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=5 mult=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA
+XMO3 ib_ring3 vg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=5 mult=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA
+XMO4 ib_ring4 vg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=5 mult=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA
 XMO5 ib_foll1 vg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=5 mult=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA
 XMO6 ib_foll2 vg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=5 mult=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA
 XMO7 ib_foll3 vg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=5 mult=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA
 XMO8 ib_foll4 vg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=5 mult=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA
 XMO9 ib_comp vg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=5 mult=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA
 
-* ring reference, V_GS of a weak-inversion device over res_high_po
-* The ring's delay goes as C(V_T + V_ov)/I, so its current must fall as V_T
-* falls. MR1 sits about 0.2 V below threshold, where its V_GS falls faster
-* with heat than in strong inversion, and MR2 holds that V_GS across RR.
-XMR1 rd1 rg vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=80 mult=80 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ W/L of 800 at 2 uA, about 0.2 V below threshold
-XMR2 rd2 rd1 rg vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ follower, forces MR1's V_GS on RR
-XRR rg vss vss sky130_fd_pr__res_high_po_0p35 l=195 $ about 195 kohm, 0.39 V gives 2 uA
-XMR3 rd2 rd2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 uA unit, as the outputs
-XMR4 rd1 rd2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copies MR2's current into MR1
-XCR rd1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ dominant pole of the loop
-
-* ring reference start-up
-XMK1 rkick vss rkmid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-up, as the OTA's start-up
-XMK0 rkmid vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ second half
-XMK2 rkick rsense vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1.5 times the sense diode, so the kick holds until two thirds of the pull-up current
-XMK3 rd2 rkick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the mirror gate down from the zero state
-XMK4 rsense rd2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 uA copy for the sense diode
-XMK5 rsense rsense vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sense diode
-
-* ring gate line, filtered
-* The reference's noise reaches all four rings alike, so the outputs' gates
-* sit behind RF and CF. At start-up CF is pulled down through MF1 until it
-* comes within a threshold of rd2, and RF does the rest. A 5 pF CF left
-* ib_ring 11.2 us from settled at ss and -40 C, so CF is 2.5 pF.
-XRF rd2 rgf vss sky130_fd_pr__res_high_po_0p35 l=100 $ about 100 kohm
-XCF rgf vdd sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pF, with the output gates 0.55 us with RF
-XMF1 rd2 rd2 rgf vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ charge path, off once settled
-XMF2 rgf rgf rd2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the same, for a step the other way
-XMO1 ib_ring1 rgf vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=5 mult=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA at 27 C
-XMO2 ib_ring2 rgf vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=5 mult=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA at 27 C
-XMO3 ib_ring3 rgf vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=5 mult=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA at 27 C
-XMO4 ib_ring4 rgf vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=5 mult=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA at 27 C
-
 * wire loads
 CW1 vg vss 30f
 CW2 vr vss 10f
 CW3 vbn vss 5f
 CW4 vbx vss 5f
-CW5 rd1 vss 5f
-CW6 rd2 vss 10f
-CW7 rgf vss 20f
 .ends bias_gen

@@ -75,6 +75,15 @@ def test_report_sums_phases_apart():
     assert rows[-1].startswith("| fault band-search-farthest | logic |")
 
 
+def test_report_judges_the_budget_both_ways():
+    within, over = [], []
+    cpu_ledger.report([line(simulation_s=cpu_ledger.BUDGET_S)], out=within.append)
+    cpu_ledger.report([line(simulation_s=cpu_ledger.BUDGET_S - 1.0), line(point="slow", simulation_s=501.0)],
+                      out=over.append)
+    assert "budget of 12000 s of simulation CPU: within" in within
+    assert "budget of 12000 s of simulation CPU: over by 500 s" in over
+
+
 def test_report_names_runs_without_entry():
     printed = []
     cpu_ledger.report([line()], folders={("specification", "loop", "typical"), ("specification", "array", "slow")},

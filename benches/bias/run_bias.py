@@ -108,15 +108,10 @@ def bench_bias_gen(bench, figures):
     figures["loop_phase_margin_deg"] = measure.value_at(response["frequency"], response["loop_phase"], crossover)
     fail(figures, "loop_phase_margin_deg", figures["loop_phase_margin_deg"] > 45)
 
-    # The ring outputs come from their own reference, which follows the threshold.
-    tens = np.array([currents[name] for name in OUTPUTS if name != "pump" and not name.startswith("ring")])
-    rings = np.array([currents[name] for name in OUTPUTS if name.startswith("ring")])
+    tens = np.array([currents[name] for name in OUTPUTS if name != "pump"])
     figures["ten_spread_pct"] = 100 * np.ptp(tens) / tens.mean()
-    figures["ring_spread_pct"] = 100 * np.ptp(rings) / rings.mean()
     figures["pump_ratio"] = currents["pump"] / tens.mean()
-    figures["ring_startup_us"] = 1e6 * measure.crossing(t, waves["v.xring1.vmeter#branch"], 0.9 * rings[0] * 1e-6, 1)
     fail(figures, "ten_spread_pct", figures["ten_spread_pct"] < 1.0)
-    fail(figures, "ring_spread_pct", figures["ring_spread_pct"] < 1.0)
     fail(figures, "pump_ratio", abs(figures["pump_ratio"] - 1.6) < 0.02)
     fail(figures, "startup_us", figures["startup_us"] < 5)
     fail(figures, "power_uw", figures["power_uw"] < 500)

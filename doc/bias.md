@@ -6,29 +6,7 @@ This note covers bias_gen, vc_follower, window_comparator and vc_preset. Ports a
 
 A res_high_po divider sets vref at half of vdd. A five-transistor OTA drives the gate line of the PMOS mirror so that the master PMOS forces vref across RSET (res_high_po, 90 kΩ). The master current is therefore vdd/(2·RSET), and any current times a res_high_po resistance follows vdd alone. The OTA tail comes from a beta multiplier. Its start-up pulls the multiplier's PMOS gate down while its NMOS gate is low, and a weak always-on pull-up makes the zero-current state unstable at every corner.
 
-All outputs are 2 µA units of one PMOS (w=8, l=2). The pump output has eight units and the others five. The output gates and a 3 pF MIM capacitor, about 8 pF on the regulated gate line, set the loop's dominant pole. The capacitor stands in for the gates of the four ring outputs, which now hang on the ring reference below.
-
-### Ring reference
-
-The four ring outputs (ib_ring1 to ib_ring4) come from a reference of their own, because a starved stage's delay goes as C(V_T + V_ov)/I and the ring's current must fall as the threshold falls. MR2 holds the gate-source voltage of MR1 across RR (res_high_po, about 195 kΩ), and a PMOS mirror copies MR2's current into MR1's drain. MR1 (W/L of 800) runs at 2 µA about 0.2 V below its threshold, where its V_GS falls faster with heat than a strong-inversion device's would. A 1.8 pF MIM capacitor on MR1's drain is the loop's dominant pole. Each output is five 2 µA units, 10 µA at 27 °C.
-
-| ib_ring1 (µA), schematic | -40 °C | 27 °C | 125 °C |
-|---|---|---|---|
-| typical (tt, 1.8 V) | 12.50 | 9.90 | 5.79 |
-| slow (ss, 1.71 V) | 10.95 | 9.28 | 5.55 |
-| fast (ff, 1.89 V) | 13.81 | 10.89 | 6.25 |
-
-These are operating points of bias_gen alone into the ring's receiving diode (w=1, l=2, m=128), with the corner's process, supply and passives and the temperature moved. Their ratios to 27 °C, 1.26 and 0.59 at typical, are those that held the ring within a few percent from -40 to 125 °C in the plan's check with ideal copies. With the real ring they hold a band to a factor of 1.15 or 1.16 (ring note, Results).
-
-The reference has its own start-up, like the OTA's: a weak, always-on pull-up on rkick, held low by a sense diode that takes a copy of the reference current, and MK3, which pulls the mirror gate down from the zero-current state. Its noise reaches all four rings alike, so the output gates sit behind RF (about 100 kΩ) and CF (2.5 pF to vdd), about 0.55 µs with the gates. A pair of low-threshold PMOS diodes across RF charge CF at start-up until it comes within a threshold of the mirror gate, and RF does the rest. They carry no current once settled.
-
-The bias bench checks the ring outputs' spread among themselves apart from the other ten-µA outputs, and prints the ring outputs' own start-up time (`ring_startup_us`); it was not run on this version. In a transient of bias_gen alone (1 µs supply ramp from 0, ring outputs into the ring's receiving diode, a 20 µs run at a 5 ns step, schematic, a script under `build`), ib_ring1 comes within 0.1 % of its final value at these times after the start of the ramp:
-
-| typical | slow (125 °C) | slow-cold (-40 °C) | fast (-40 °C) | fast-hot (125 °C) |
-|---|---|---|---|---|
-| 6.43 µs | 8.96 µs | 8.26 µs | 8.09 µs | 4.85 µs |
-
-The first version took 9.72 µs at typical and 11.19 µs at slow-cold, with CF at 5 pF and a sense sink (MK2) four times the sense diode, which let the kick go at about a tenth of the final current and left the loop to climb alone. MK2 is now 1.5 times the diode, and rkick ends below 0.07 V at every corner, so the kick adds nothing in the steady state. A 0.9 pF loop capacitor (XCR) let the loop oscillate at typical, so it stays at 1.8 pF, with a margin of about two. These times leave little of the sequencer's 11.2 µs for the ring cell's own fine filter (0.78 µs), which was not run from power-up.
+All outputs are 2 µA units of one PMOS (w=8, l=2). The pump output has eight units and the others five. The output gates, about 8 pF on the regulated gate line, set the loop's dominant pole.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|

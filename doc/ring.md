@@ -5,26 +5,29 @@ it by `cells/make_ring_end.py`) is a current-starved five-stage ring. A
 V-to-I pair against the middle tap and the filtered fine current sum in the
 fold node, an NMOS diode. The band bank copies that current into the ring
 masters, and the masters starve every stage. The cell's reference current,
-ib_ring, comes from bias_gen's ring reference, which follows the threshold
-(see the bias note), so the ring's frequency at fixed codes holds over
-temperature. This document covers the second cut (temperature, fine filter
-and fine_fast), the fine DAC as it is steered, the ring bench that measures
-the band, fine-step and drift rows, and the code-change runs of review
-case T3.
+ib_ring, comes from bias_gen. This document covers the second cut (fine
+filter and fine_fast, and the temperature work that is not in the cell
+yet), the fine DAC as it is steered, the ring bench that measures the band,
+fine-step and drift rows, and the code-change runs of review case T3.
 
 ## Second cut
 
 **Temperature.** A starved stage's delay goes as C(V_T + V_ov)/I, so at a
 fixed current the ring runs faster when hot. Every current in the cell is a
 share of ib_ring, and at the middle tap the V-to-I's two halves balance, so
-at fixed codes the ring's current is ib_ring times a fixed ratio. ib_ring
-now comes from a V_GS over res_high_po reference whose V_GS device sits
-about 0.2 V below threshold, and falls from 1.26 to 0.59 of its 27 °C value
-from -40 to 125 °C at typical. The ring's masters and stage sizes are those
-of the first cut. Masters of the starving devices' own length, which give
-equal P and N starving currents, let the ring fall into a small-swing mode
-at low current (failure note "Equal starving currents let the ring run in a
-small-swing mode"), so they are not in this cut.
+at fixed codes the ring's current is ib_ring times a fixed ratio. A
+reference that follows V_GS over res_high_po, with its V_GS device about
+0.2 V below threshold, brought a band's drift from 1.45 to 1.12 to 1.16
+over -40 to 125 °C, but it also brought the slow corner's lowest current
+to where the ring stops swinging, so the landed bias_gen still feeds the
+rings from its vdd-share reference (failure note "Lowest ring state stops
+oscillating at the slow corner with the tracking reference", which keeps
+the reference's netlist and the three attempts on the drift row). Masters
+of the starving devices' own length, which give equal P and N starving
+currents, let the ring fall into a small-swing mode at low current (failure
+note "Equal starving currents let the ring run in a small-swing mode"). The
+next cut needs a stage that swings rail to rail at its lowest current
+before the tracking reference can go in.
 
 **Fine filter.** The DAC units steer into their own node, fine, an NMOS
 diode (XMfd), rather than into fold. XMfo copies that current into a PMOS
