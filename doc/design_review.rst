@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading the
 requirements and the plan only and working concrete cases through it. The
 faults below each came with a failing case, and the plan was changed for each.
-A second reading of the plan added S1 to S4, and a review of the first
-transistor loop added T1 to T5. The last column says which test or run covers
+A second reading of the plan added S1 to S4, a review of the first
+transistor loop added T1 to T5, and a review after the logic, model and
+corners added U1 to U9. The last column says which test or run covers
 the case today, and where one is not built yet, says so.
 
 .. list-table::
@@ -169,8 +170,11 @@ the case today, and where one is not built yet, says so.
      - ``make ring-jumps`` (typical): the steered cell retards the edges
        by 26.4, 27.7 and 15.3 ps at 63 to 64, 127 to 128 and 511 to 512.
        The DAC has its own reference, and the dump node is held by a
-       flipped voltage follower (``make ring-follower``). The model's
-       ramps do not take the jumps yet (pending row).
+       flipped voltage follower (``make ring-follower``). Behind the
+       fine filter the jumps are -1.31, -1.27 and -0.65 ps. The model's
+       plant applies a jump as a kick through the filter (``make
+       logic-scenarios``, typical jumps); the model bench does not measure
+       them at its corner (pending row).
    * - T4
      - A clean fine step of 0.075 % already peaks near 100 ps in the
        loop, against 120 ps for the whole ramp.
@@ -179,8 +183,12 @@ the case today, and where one is not built yet, says so.
        the DAC current filtered with about 0.5 µs.
      - The ring bench's fine_step (largest step over every code of
        every band) and the model ramps. Not met: the largest step is
-       0.19 % (band 0, code 0 to 1) and 0.091 % at 63 to 64 in band 4,
-       and no DAC filter is built (pending row).
+       0.19 % (band 0, code 0 to 1) and 0.091 % at 63 to 64 in band 4.
+       The fine current now reaches the ring through 0.78 µs (``make
+       ring-filter``), and the model's ramp at a drift of 1.15 peaks at
+       106 ps with a worst step of 0.165 % at every segment boundary
+       (``make logic-scenarios``); the ramps still lose lock on the landed
+       cell's drift (pending rows).
    * - T5
      - The trimmed loop settles more slowly, so the whole transistor run
        takes 26 to 33 minutes a corner.
@@ -191,3 +199,93 @@ the case today, and where one is not built yet, says so.
      - The loop bench chooses its mode from the settling run; ``make
        loop-whole`` keeps the whole runs; ``.ci/run`` prints each step's
        time.
+   * - U1
+     - The ring's drift at fixed codes is its delay, not its current: 536.0,
+       636.3 and 775.0 MHz at -40, 27 and 125 °C (×1.446) with the masters'
+       currents within 1.2 %, 92 % of it left with every starving current
+       held.
+     - misses ramp_unlocks and ramp_phase_error
+     - A ring current that falls as the threshold falls (V_GS of a
+       weak-inversion device over res_high_po in bias_gen), equal P and N
+       starving currents, rail-to-rail swings.
+     - Project row ``ring_drift`` (ring bench, every corner), on the pending
+       list: the landed cell drifts by 1.45. The threshold-following
+       reference reached 1.12 to 1.16 but stopped the slow corner's lowest
+       state, and its three attempts are in the failure note "Lowest ring
+       state stops oscillating at the slow corner with the tracking
+       reference". Model ramps in both directions (pending).
+   * - U2
+     - The ring's reference chain and masters set the jitter (34.4, 25.4
+       and 41.5 ps), with mirrors near weak inversion and bias_gen's ring
+       path common to all four rings.
+     - misses jitter
+     - Jitter budget by source; every mirror of the current path in strong
+       inversion; the fine current and the rings' reference filtered.
+     - Model bench's jitter by budget line and the rings' own phase noise,
+       printed at every corner. The jitter row stays on the pending list.
+       Only the fine current is filtered so far; the mirrors and the rings'
+       reference are not changed yet.
+   * - U3
+     - At ss, 1.71 V, -40 °C the top band reaches 477.1 MHz, and with the
+       internal wire loads tripled 499.8 MHz at typical.
+     - misses band_high at the slow-cold crossing
+     - Threshold-following current; band rows at both extreme crossings;
+       tripled loads at slow and slow-cold.
+     - Project rows ``band_low_slow_cold``, ``band_high_slow_cold``,
+       ``band_overlap_slow_cold`` and the three ``_fast_hot`` rows (ring
+       bench through ``at``), on the pending list where missed; ``make
+       ring-loads3 CORNER=... TEMP=...``.
+   * - U4
+     - CI takes twice its budget: about 24,500 s of simulation CPU with the
+       faults, over three hours on two cores.
+     - CI time-out risk
+     - At most 12,000 s of simulation CPU and 40 minutes on eight cores;
+       each bench's limit holds at half speed.
+     - ``.ci/run`` prints each bench's simulation CPU by corner, the faults
+       apart, the total against 12,000 s and the whole run's CPU; each
+       bench's limit is twice its slowest corner's CPU. Not met yet: the
+       pending row ``ci-cpu-budget`` gives the figure.
+   * - U5
+     - The masters have other channel lengths than the devices they feed,
+       so the starving current moves by 17.9 % over temperature on the P
+       side alone.
+     - moves drift and mismatch
+     - Masters of the starving devices' length.
+     - Not built. Masters of the starving devices' length let the ring fall
+       into a small-swing mode (failure note "Equal starving currents let
+       the ring run in a small-swing mode").
+   * - U6
+     - With band and fine current behind one 0.5 µs RC, relock takes 4.3 to
+       5.8 µs with cycle slips.
+     - misses relock
+     - Only the fine current is filtered (at least 0.7 µs), and the logic
+       shorts the filter's resistor for 15 reference cycles (fine_fast) at
+       every point load and band step.
+     - ``make ring-filter`` (0.78 µs, 32 ns with fine_fast high); logic
+       bench case ``fine_fast_at_loads_and_band_steps_only``; the model's
+       relock with the filter and fine_fast (``relock`` row) and ``make
+       logic-scenarios``.
+   * - U7
+     - Ring current alone cannot buy the rings' share of the jitter: the
+       array needs -101 dBc/Hz at 1 MHz, and fast measures -90.6.
+     - misses jitter
+     - Starving current in proportion to each stage's load, starving
+       devices at a larger overdrive and four times the area.
+     - Not built. The model bench prints the rings' own phase noise at
+       100 kHz and 1 MHz at every corner.
+   * - U8
+     - The vc-referred and pump budgets hold only below about 345 MHz/V at
+       typical; the landed ring has 432.
+     - misses jitter by about 25 % in those lines
+     - Kvco back to about 300 MHz/V at typical.
+     - Not built: Kvco is 431 MHz/V at typical. The model bench prints
+       Kvco and the jitter by source at every corner.
+   * - U9
+     - At ff, 1.89 V, 125 °C, band 0, fine 0 and 0.60 of vdd the ring's
+       output wanders between 1.02 and 1.77 V, so the ring bench gives no
+       figure.
+     - no clean oscillation at the fast-hot crossing
+     - Every stage swings rail to rail at its lowest current.
+     - Project rows ``band_*_fast_hot`` on the ring bench, whose lowest
+       state must oscillate; on the pending list, because the landed cell
+       does not swing there.
