@@ -279,96 +279,154 @@ class Plant:
 
     # fast path with no tap selected: vc = a + s t + b exp(-t/tau), and its two lags
 
-    def _free_stretch(self, current, span, delay):
-        """Move the state over up to span with constant current into vc.
+    def _advance_free(self, t_end):
+        """Run to t_end with no tap selected, one stretch of constant pump current at a time.
 
-        Returns the time of a terminal count inside the stretch, or None. The
-        stretch ends early where that count's edge reaches the PFD, delay
-        later, so that the PFD sees its edges in order.
+        Each stretch ends at the next reference or fb edge at the PFD, or
+        early where a terminal count's edge reaches the PFD, so that the PFD
+        sees its edges in order. The state is held in locals over the cycle.
         """
-        tau, tau_f, tau_r = self.tau, self.tau_follower, self.tau_ring
-        gain_f, gain_fr, gain_r = self.gain_f, self.gain_fr, self.gain_r
         p = self.params
         exp = math.exp
+        tau, tau_f, tau_r = self.tau, self.tau_follower, self.tau_ring
+        gain_f, gain_fr, gain_r = self.gain_f, self.gain_fr, self.gain_r
+        c1, c2, ctot, share = p.c1, p.c2, self.ctot, self.share
+        period, ref_delay, delay = self.period, p.ref_buffer_delay_s, p.feedback_delay_s
+        leak, icp, offset_step = p.pump_leak_a, self.icp, self.icp * p.pump_offset_s / c2
+        k_v, f_lin, v_lin, k_t = self.k_v, self.f_lin, self.v_lin, self.k_t
+        temp0, temp_time, temp_rate, temp_lin = self.temp, self.temp_time, self.temp_rate, self.temp_lin
+        half_drift = 0.5 * (k_t * temp_rate)
+        drift = k_t * temp_rate
+        tau_dac = self.tau_dac
+        ratio, ratios = self.ratio, self.ratios
+        hold = self.hold
+        pending, fb_edges = self.fb_pending, self.fb_edges
+        error_times, errors = self.error_times, self.errors
 
-        vc, vz, vf, vr = self.vc, self.vz, self.vf, self.vr
-        d0 = vc - vz
-        d_end = current * tau / p.c2
-        slope = current / self.ctot
-        a = (p.c1 * vz + p.c2 * vc) / self.ctot + self.share * d_end
-        b = self.share * (d0 - d_end)
-        f0 = a - slope * tau_f
-        cf = vf - f0 - b * gain_f
-        r0 = f0 - slope * tau_r
-        cr = vr - r0 - b * gain_fr - cf * gain_r
-        bt, ct, rt = b * gain_fr * tau, cf * gain_r * tau_f, cr * tau_r
-        bv, cv = b * gain_fr, cf * gain_r
+        t, vc, vz, vf, vr = self.t, self.vc, self.vz, self.vf, self.vr
+        dac, phase, divide = self.dac, self.phase, self.divide
+        up, dn, up_time, dn_time = self.up, self.dn, self.up_time, self.dn_time
+        next_ref = self.next_ref
 
-        k_v, f_lin = self.k_v, self.f_lin
-        drift = self.k_t * self.temp_rate
-        temp = self.temp + self.temp_rate * (self.t - self.temp_time)
-        base = f_lin - k_v * self.v_lin + self.k_t * (temp - self.temp_lin)
-        dac, tau_dac = self.dac, self.tau_dac
-        dac_area = f_lin * dac * tau_dac
+        while True:
+            ref_time = next_ref * period + ref_delay
+            fb_time = pending[0] if pending else t_end
+            event = min(ref_time, fb_time, t_end)
+            current = -leak
+            if up and not dn:
+                current += icp
+            elif dn and not up:
+                current -= icp
+            span = event - t
 
-        full = span
+            # filter, follower and ring filter over the stretch
+            d0 = vc - vz
+            d_end = current * tau / c2
+            slope = current / ctot
+            half_slope = 0.5 * slope
+            a = (c1 * vz + c2 * vc) / ctot + share * d_end
+            b = share * (d0 - d_end)
+            bf = b * gain_f
+            f0 = a - slope * tau_f
+            cf = vf - f0 - bf
+            r0 = f0 - slope * tau_r
+            bv, cv = b * gain_fr, cf * gain_r
+            cr = vr - r0 - bv - cv
+            bt, ct, rt = bv * tau, cv * tau_f, cr * tau_r
 
-        def advanced(t):
-            x0, x1, x2 = exp(-t / tau), exp(-t / tau_f), exp(-t / tau_r)
-            done = base * t + 0.5 * drift * t * t + k_v * (
-                r0 * t + 0.5 * slope * t * t + bt * (1.0 - x0) + ct * (1.0 - x1) + rt * (1.0 - x2))
+            # ring cycles advanced over the stretch
+            temp = temp0 + temp_rate * (t - temp_time)
+            base = f_lin - k_v * v_lin + k_t * (temp - temp_lin)
+            dac_area = f_lin * dac * tau_dac
+            x0, x1, x2 = exp(-span / tau), exp(-span / tau_f), exp(-span / tau_r)
+            total = base * span + half_drift * span * span + k_v * (
+                r0 * span + half_slope * span * span + bt * (1.0 - x0) + ct * (1.0 - x1) + rt * (1.0 - x2))
             if dac != 0.0:
-                done += dac_area * (1.0 - exp(-t / tau_dac))
-            return done, x0, x1, x2
+                total += dac_area * (1.0 - exp(-span / tau_dac))
+            e0, e1, e2 = x0, x1, x2
+            end = span
 
-        total, e0, e1, e2 = advanced(span)
+            # a terminal count: cycles advanced = need, by Newton within [0, span]
+            crossing = None
+            need = divide - phase
+            if total >= need:
+                low, high = 0.0, span
+                u = span * need / total
+                for _ in range(40):
+                    x0, x1, x2 = exp(-u / tau), exp(-u / tau_f), exp(-u / tau_r)
+                    done = base * u + half_drift * u * u + k_v * (
+                        r0 * u + half_slope * u * u + bt * (1.0 - x0) + ct * (1.0 - x1) + rt * (1.0 - x2))
+                    rate = base + drift * u + k_v * (r0 + slope * u + bv * x0 + cv * x1 + cr * x2)
+                    if dac != 0.0:
+                        done += dac_area * (1.0 - exp(-u / tau_dac))
+                        rate += f_lin * dac * exp(-u / tau_dac)
+                    miss = done - need
+                    if abs(miss) < 1e-9:
+                        break
+                    if miss > 0:
+                        high = u
+                    else:
+                        low = u
+                    u -= miss / rate
+                    if not low < u < high:
+                        u = 0.5 * (low + high)
+                crossing = t + u
+                # stop where that edge reaches the PFD, so that edges keep their order
+                if u + delay < span:
+                    end = u + delay
+                    e0, e1, e2 = exp(-end / tau), exp(-end / tau_f), exp(-end / tau_r)
+                    total = base * end + half_drift * end * end + k_v * (
+                        r0 * end + half_slope * end * end + bt * (1.0 - e0) + ct * (1.0 - e1) + rt * (1.0 - e2))
+                    if dac != 0.0:
+                        total += dac_area * (1.0 - exp(-end / tau_dac))
+                # a new ratio takes effect at the terminal count
+                phase -= divide
+                if ratio < len(ratios):
+                    divide = ratios[ratio]
+            phase += total
 
-        # a terminal count: advanced(t) = need, by Newton within [0, span]
-        crossing = None
-        need = self.divide - self.phase
-        if total >= need:
-            low, high = 0.0, span
-            t = span * need / total
-            for _ in range(40):
-                done, x0, x1, x2 = advanced(t)
-                rate = base + drift * t + k_v * (r0 + slope * t + bv * x0 + cv * x1 + cr * x2)
-                if dac != 0.0:
-                    rate += f_lin * dac * exp(-t / tau_dac)
-                miss = done - need
-                if abs(miss) < 1e-9:
-                    break
-                if miss > 0:
-                    high = t
-                else:
-                    low = t
-                t -= miss / rate
-                if not low < t < high:
-                    t = 0.5 * (low + high)
-            crossing = self.t + t
-            # stop where that edge reaches the PFD, so that edges keep their order
-            if t + delay < span:
-                span = t + delay
-                total, e0, e1, e2 = advanced(span)
-            # a new ratio takes effect at the terminal count
-            self.phase -= self.divide
-            if self.ratio < len(self.ratios):
-                self.divide = self.ratios[self.ratio]
-        self.phase += total
+            # state at the end of the stretch
+            d = d_end + (d0 - d_end) * e0
+            vc = a - share * d_end + slope * end + share * d
+            vz = vc - d
+            vf = f0 + slope * end + bf * e0 + cf * e1
+            vr = r0 + slope * end + bv * e0 + cv * e1 + cr * e2
+            if dac != 0.0:
+                dac = dac * exp(-end / tau_dac)
+                if abs(dac) < 1e-12:
+                    dac = 0.0
+            moved = crossing + delay if crossing is not None and end < span else t + end
+            if moved != t + span:
+                # stopped at the new edge's arrival at the PFD
+                event = fb_time = moved
+            if crossing is not None:
+                edge = crossing + delay
+                pending.append(edge)
+                fb_edges.append(edge)
+            t = event
+            if event >= t_end:
+                break
 
-        d = d_end + (d0 - d_end) * e0
-        self.vc = a - self.share * d_end + slope * span + self.share * d
-        self.vz = self.vc - d
-        self.vf = f0 + slope * span + b * gain_f * e0 + cf * e1
-        self.vr = r0 + slope * span + bv * e0 + cv * e1 + cr * e2
-        if dac != 0.0:
-            self.dac = dac * exp(-span / tau_dac)
-            if abs(self.dac) < 1e-12:
-                self.dac = 0.0
-        if crossing is not None and span < full:
-            self.t = crossing + delay
-        else:
-            self.t += span
-        return crossing
+            # the PFD
+            if event == fb_time and pending:
+                pending.pop(0)
+                if not hold and not dn:
+                    dn, dn_time = True, event
+            else:
+                next_ref += 1
+                if not hold and not up:
+                    up, up_time = True, event
+            if not hold and up and dn:
+                error_times.append(up_time)
+                errors.append(dn_time - up_time)
+                up = dn = False
+                # offset charge at reset, as if fb were pump_offset_s later
+                vc += offset_step
+
+        self.t, self.vc, self.vz, self.vf, self.vr = t, vc, vz, vf, vr
+        self.dac, self.phase, self.divide = dac, phase, divide
+        self.up, self.dn, self.up_time, self.dn_time = up, dn, up_time, dn_time
+        self.next_ref = next_ref
 
     # general path, used while a tap is selected
 
@@ -390,6 +448,10 @@ class Plant:
         if t_end <= self.t:
             return self.win
         self._linearise()
+        if self.tap == TAP_NONE:
+            self._advance_free(t_end)
+            self.win = self._compare(self.win)
+            return self.win
         while True:
             ref_time = self.next_ref * self.period + p.ref_buffer_delay_s
             fb_time = self.fb_pending[0] if self.fb_pending else t_end
@@ -400,26 +462,19 @@ class Plant:
             elif self.dn and not self.up:
                 current -= self.icp
             span = event - self.t
-            if self.tap == TAP_NONE:
-                start = self.t
-                crossing = self._free_stretch(current, span, p.feedback_delay_s)
-                if self.t != start + span:
-                    # stopped at the new edge's arrival at the PFD
-                    event = fb_time = self.t
+            crossing = None
+            forms = self._stretch(current)
+            need = self.divide - self.phase
+            if self._phase_terms(forms[3], span)[0] >= need:
+                # terminal count: split the stretch there and go round again
+                self._tap_move(forms, self._crossing(forms[3], need, span))
+                self.phase = 0.0
+                if self.ratio < len(self.ratios):
+                    self.divide = self.ratios[self.ratio]
+                crossing = self.t
+                event = None
             else:
-                crossing = None
-                forms = self._stretch(current)
-                need = self.divide - self.phase
-                if self._phase_terms(forms[3], span)[0] >= need:
-                    # terminal count: split the stretch there and go round again
-                    self._tap_move(forms, self._crossing(forms[3], need, span))
-                    self.phase = 0.0
-                    if self.ratio < len(self.ratios):
-                        self.divide = self.ratios[self.ratio]
-                    crossing = self.t
-                    event = None
-                else:
-                    self._tap_move(forms, span)
+                self._tap_move(forms, span)
             if crossing is not None:
                 edge = crossing + p.feedback_delay_s
                 self.fb_pending.append(edge)
