@@ -26,11 +26,19 @@ def lag(a0, a1, terms, y0, tau):
 
 
 def value(a0, a1, terms, t):
-    return a0 + a1 * t + sum(b * math.exp(-t / s) for b, s in terms)
+    exp = math.exp
+    rest = 0
+    for b, s in terms:
+        rest += b * exp(-t / s)
+    return a0 + a1 * t + rest
 
 
 def integral(a0, a1, terms, t):
-    return a0 * t + 0.5 * a1 * t * t + sum(b * s * (1.0 - math.exp(-t / s)) for b, s in terms)
+    exp = math.exp
+    rest = 0
+    for b, s in terms:
+        rest += b * s * (1.0 - exp(-t / s))
+    return a0 * t + 0.5 * a1 * t * t + rest
 
 
 def fine_jump(params, old, new):
@@ -221,9 +229,17 @@ class Plant:
 
     def _phase_terms(self, vr_form, t):
         """Ring cycles advanced in t, and the frequency at t."""
-        base = self.f_lin - self.k_v * self.v_lin + self.k_t * (self.temperature() - self.temp_lin)
-        cycles = base * t + self.k_v * integral(*vr_form, t) + 0.5 * self.k_t * self.temp_rate * t * t
-        rate = base + self.k_v * value(*vr_form, t) + self.k_t * self.temp_rate * t
+        exp = math.exp
+        temp = self.temp + self.temp_rate * (self.t - self.temp_time)
+        base = self.f_lin - self.k_v * self.v_lin + self.k_t * (temp - self.temp_lin)
+        a0, a1, terms = vr_form
+        grown = now = 0
+        for b, s in terms:
+            decay = exp(-t / s)
+            grown += b * s * (1.0 - decay)
+            now += b * decay
+        cycles = base * t + self.k_v * (a0 * t + 0.5 * a1 * t * t + grown) + 0.5 * self.k_t * self.temp_rate * t * t
+        rate = base + self.k_v * (a0 + a1 * t + now) + self.k_t * self.temp_rate * t
         if self.dac != 0.0:
             decay = math.exp(-t / self.tau_dac)
             cycles += self.f_lin * self.dac * self.tau_dac * (1.0 - decay)
