@@ -15,6 +15,8 @@ HARNESS_FILE = ROOT / "benches" / "logic" / "sdo_harness.sv"
 TRIM_TABLE = ROOT / "rtl" / "trim_table.mem"
 TRIM_INPUTS = ROOT / "model" / "trim_inputs.json"
 SPEC_VARIABLE = "SDO_CLOSED_LOOP_SPEC"
+# NumPy's BLAS threads in the simulator only spin: the plant is scalar Python.
+SIMULATOR_ENV = {"OPENBLAS_NUM_THREADS": "1", "OMP_NUM_THREADS": "1"}
 
 ENTRIES = 128
 FIRST_BATCH = 8
@@ -25,6 +27,8 @@ RAMP_LOW_C, RAMP_HIGH_C = -40.0, 125.0
 OP_CHANGES = ((0, 1), (1, 2), (2, 0), (0, 2), (2, 1), (1, 0))
 
 if __package__ in (None, ""):
+    # Run as a script, this process only waits for the simulator, and idle BLAS threads would spin.
+    os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
     sys.path.insert(0, str(ROOT))
     from model.params import MID_CODE, LoopParams
     from model.plant import TAP_HI, TAP_LO, TAP_MID, TAP_NONE, Plant
@@ -670,7 +674,8 @@ def run(scenario, params_json, out_json, workdir, options=None):
         raise RuntimeError(f"{SPEC_VARIABLE} is set in this process; run() sets it for the simulator itself")
     try:
         runner.test(test_module="model.closed_loop", hdl_toplevel="sdo_harness", build_dir=str(workdir / "sim"),
-                    test_dir=str(workdir), results_xml=str(results_xml), extra_env={SPEC_VARIABLE: str(spec_path)},
+                    test_dir=str(workdir), results_xml=str(results_xml),
+                    extra_env={**SIMULATOR_ENV, SPEC_VARIABLE: str(spec_path)},
                     log_file=str(workdir / f"{scenario}.log"), seed=1)
     except SystemExit as stop:
         raise RuntimeError(f"simulation of {scenario} failed ({stop.code}); see {workdir / (scenario + '.log')}")

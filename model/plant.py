@@ -103,6 +103,8 @@ class Plant:
         self.gain_f = tau / (tau - tau_f)
         self.gain_fr = self.gain_f * tau / (tau - tau_r)
         self.gain_r = tau_f / (tau_f - tau_r)
+        self._free_constants = (tau, tau_f, tau_r, self.gain_f, self.gain_fr, self.gain_r, p.c1, p.c2, self.ctot,
+                                self.share, self.period, p.ref_buffer_delay_s, p.feedback_delay_s, p.pump_leak_a)
 
         # preset onto a tap: two-pole network of the tap resistance, C2, R1 and C1
         g_p, g_1 = 1.0 / p.preset_r_ohm, 1.0 / p.r1
@@ -304,11 +306,10 @@ class Plant:
         """
         p = self.params
         exp = math.exp
-        tau, tau_f, tau_r = self.tau, self.tau_follower, self.tau_ring
-        gain_f, gain_fr, gain_r = self.gain_f, self.gain_fr, self.gain_r
-        c1, c2, ctot, share = p.c1, p.c2, self.ctot, self.share
-        period, ref_delay, delay = self.period, p.ref_buffer_delay_s, p.feedback_delay_s
-        leak, icp, offset_step = p.pump_leak_a, self.icp, self.icp * p.pump_offset_s / c2
+        (tau, tau_f, tau_r, gain_f, gain_fr, gain_r, c1, c2, ctot, share, period, ref_delay, delay,
+         leak) = self._free_constants
+        icp = self.icp
+        offset_step = icp * p.pump_offset_s / c2
         k_v, f_lin, v_lin, k_t = self.k_v, self.f_lin, self.v_lin, self.k_t
         temp0, temp_time, temp_rate, temp_lin = self.temp, self.temp_time, self.temp_rate, self.temp_lin
         half_drift = 0.5 * (k_t * temp_rate)
@@ -327,7 +328,9 @@ class Plant:
         while True:
             ref_time = next_ref * period + ref_delay
             fb_time = pending[0] if pending else t_end
-            event = min(ref_time, fb_time, t_end)
+            event = ref_time if ref_time <= fb_time else fb_time
+            if t_end < event:
+                event = t_end
             current = -leak
             if up and not dn:
                 current += icp
@@ -353,7 +356,8 @@ class Plant:
             # ring cycles advanced over the stretch
             temp = temp0 + temp_rate * (t - temp_time)
             base = f_lin - k_v * v_lin + k_t * (temp - temp_lin)
-            dac_area = f_lin * dac * tau_dac
+            if dac != 0.0:
+                dac_area = f_lin * dac * tau_dac
             x0, x1, x2 = exp(-span / tau), exp(-span / tau_f), exp(-span / tau_r)
             total = base * span + half_drift * span * span + k_v * (
                 r0 * span + half_slope * span * span + bt * (1.0 - x0) + ct * (1.0 - x1) + rt * (1.0 - x2))

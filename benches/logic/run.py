@@ -41,7 +41,7 @@ def main():
     try:
         runner.test(test_module="cases", hdl_toplevel="sdo_harness", build_dir=str(workdir / "sim"),
                     test_dir=str(workdir), results_xml=str(results_xml), log_file=str(workdir / "cases.log"),
-                    seed=1)
+                    extra_env=loop.SIMULATOR_ENV, seed=1)
     except SystemExit as stop:
         print(f"logic bench: simulation failed ({stop.code}); see {workdir / 'cases.log'}")
         return 1
