@@ -203,28 +203,19 @@ class Plant:
                 + self.k_t * (self.temperature() - self.temp_lin))
         return base * (1.0 + dac)
 
-    # one stretch of constant pump current, from the present state
+    # one stretch of constant pump current onto a tap, from the present state
 
     def _stretch(self, current):
-        """Coefficients of vc, vz, vf, vr over a stretch with constant current into vc."""
-        if self.tap == TAP_NONE:
-            d0 = self.vc - self.vz
-            mean0 = (self.params.c1 * self.vz + self.params.c2 * self.vc) / self.ctot
-            d_end = current * self.tau / self.params.c2
-            slope = current / self.ctot
-            vc_form = (mean0 + self.share * d_end, slope, [(self.share * (d0 - d_end), self.tau)])
-            vz_form = (mean0 - (1 - self.share) * d_end, slope,
-                       [(-(1 - self.share) * (d0 - d_end), self.tau)])
-        else:
-            final = self.taps[self.tap] + current * self.params.preset_r_ohm
-            x0, z0 = self.vc - final, self.vz - final
-            (a, b), (c, d) = self.preset_vectors
-            det = a * d - b * c
-            w0 = (d * x0 - c * z0) / det
-            w1 = (-b * x0 + a * z0) / det
-            (r0, r1) = self.preset_rates
-            vc_form = (final, 0.0, [(a * w0, -1.0 / r0), (c * w1, -1.0 / r1)])
-            vz_form = (final, 0.0, [(b * w0, -1.0 / r0), (d * w1, -1.0 / r1)])
+        """Coefficients of vc, vz, vf, vr over a stretch with a tap selected and constant current into vc."""
+        final = self.taps[self.tap] + current * self.params.preset_r_ohm
+        x0, z0 = self.vc - final, self.vz - final
+        (a, b), (c, d) = self.preset_vectors
+        det = a * d - b * c
+        w0 = (d * x0 - c * z0) / det
+        w1 = (-b * x0 + a * z0) / det
+        (r0, r1) = self.preset_rates
+        vc_form = (final, 0.0, [(a * w0, -1.0 / r0), (c * w1, -1.0 / r1)])
+        vz_form = (final, 0.0, [(b * w0, -1.0 / r0), (d * w1, -1.0 / r1)])
         vf_form = lag(*vc_form, self.vf, self.tau_follower)
         vr_form = lag(*vf_form, self.vr, self.tau_ring)
         return vc_form, vz_form, vf_form, vr_form

@@ -323,3 +323,34 @@ def test_snapshot_restore_repeats_the_edges():
     plant.restore(snap)
     run(plant, 30)
     assert list(plant.fb_edges[-30:]) == first
+
+
+@pytest.mark.parametrize("pumping", ["up", "dn"])
+def test_free_stretch_matches_the_network_integrated(pumping):
+    from scipy.integrate import solve_ivp
+
+    params = LoopParams()
+    plant = Plant(params, vc=MID)
+    plant.set_codes(5, MID_CODE, 2, 3, TAP_NONE, False)
+    plant.vc, plant.vz, plant.vf, plant.vr = 1.16, 1.14, 1.15, 1.13
+    setattr(plant, pumping, True)
+    start = (plant.vc, plant.vz, plant.vf, plant.vr, plant.phase)
+    span = 5e-9
+    plant.advance(span)
+    assert len(plant.fb_edges) == 0
+
+    current = params.icp[3] if pumping == "up" else -params.icp[3]
+    temp = plant.temperature()
+
+    def slopes(_, state):
+        vc, vz, vf, vr, _phase = state
+        return [(current - (vc - vz) / params.r1) / params.c2, (vc - vz) / (params.r1 * params.c1),
+                (vc - vf) / plant.tau_follower, (vf - vr) / plant.tau_ring,
+                plant.f_lin + plant.k_v * (vr - plant.v_lin) + plant.k_t * (temp - plant.temp_lin)]
+
+    solved = solve_ivp(slopes, (0.0, span), start, method="DOP853", rtol=1e-12, atol=1e-15)
+    expected = solved.y[:, -1]
+    moved = [plant.vc, plant.vz, plant.vf, plant.vr]
+    assert moved == pytest.approx(expected[:4], abs=1e-9)
+    assert [m - s for m, s in zip(moved, start)] == pytest.approx(list(expected[:4] - start[:4]), rel=1e-6)
+    assert plant.phase == pytest.approx(expected[4], rel=1e-9)
