@@ -537,3 +537,102 @@ belong to the logic's closed loop, which this bench calls and does not own.
 Fewer kicks a node (20 is the least the plan allows) or shorter lead-ins
 would save up to a fifth of the kicks and move the jitter estimate, and were
 not tried.
+
+## Closed-loop scenarios within a minute
+
+The model bench runs the logic's four closed-loop scenarios (cold start,
+relock, the ramps up and down) at three corners, and the pump-bias-doubled
+fault runs them again, so CI runs them six times. At about 150 s of CPU a
+corner they took some 900 s of CI's 12,000. The aim was about 60 s a corner
+with every figure unchanged.
+
+### What changed
+
+- The plant's stretches with no tap selected, which are all but the preset
+  phases of calibration, now run in one loop that holds the state in local
+  variables for a whole reference cycle, with the PFD inline. The arithmetic
+  is the same, operation for operation and in the same order, so each fb
+  edge, phase error and comparator level is the same floating-point number
+  as before.
+- The preset path sums its exponential terms in plain loops and takes each
+  exponential once for the phase and the frequency.
+- The simulator, and `model/closed_loop.py` run as a script, start NumPy with
+  one BLAS thread. Idle BLAS threads spun in both processes, from 2.5 to 9 %
+  of all samples in `perf` runs of a short ramp.
+
+Every scenario's results file came out the same as before, in every field
+and to the last digit, apart from the CPU fields: the seven runs of `make
+logic-scenarios` in both pairs of runs below, and a ramp at 100 °C/ms. A
+replay of the plant's recorded calls from that ramp and from a relock gave
+the same edges, errors and states with the old and new plant.
+
+### Measurements
+
+CPU seconds of each scenario inside the simulator (`cpu_s_total`) from
+`make logic-scenarios`, before at commit 1c49818 and after at commits
+0001317 (first pair) and 492ca22 (second pair, whose plant differs only by
+a branch that was no longer used). The two runs of each pair ran at the same
+time, one core each, beside other helpers' ngspice jobs with a load average
+of 6 to 8 on eight cores, which inflates CPU times by up to a third from one
+run to the next.
+
+| Scenario | before, pair 1 | after, pair 1 | before, pair 2 | after, pair 2 |
+|---|---|---|---|---|
+| cold start, plan values | 9.4 | 5.4 | 10.2 | 6.6 |
+| relock, ×1.15 | 2.5 | 2.3 | 3.1 | 2.9 |
+| ramp up, ×1.15 | 57.5 | 60.2 | 78.2 | 67.5 |
+| ramp down, ×1.15 | 71.6 | 64.1 | 71.7 | 63.3 |
+| relock, ×1.44 | 4.3 | 2.9 | 3.6 | 2.8 |
+| ramp up, ×1.44 | 67.6 | 51.1 | 75.6 | 63.0 |
+| ramp down, ×1.44 | 68.9 | 57.0 | 80.5 | 57.1 |
+| the four at ×1.15 | 141.1 | 132.0 | 163.1 | 140.3 |
+| the four at ×1.44 | 150.1 | 116.5 | 169.9 | 129.5 |
+| all seven runs, user CPU with compiles and start-up | 302.6 | 256.9 | 343.2 | 278.6 |
+
+The four scenarios thus take about 115 to 140 s of CPU a corner instead of
+140 to 170 s, 15 to 20 % less, and not the 60 s aimed at.
+
+### Where the time goes now
+
+A ramp at 100 °C/ms (82,500 reference cycles after its cold start) run from
+copies of both commits with a timer around each plant step, one after the
+other, took 11.3 s of CPU before and 9.1 s after, of which the plant took
+5.6 and 3.8 s. Outside the simulator, the plant's recorded calls from that
+ramp took 49 µs a cycle before and 25 µs after (best of five replays). The
+rest, about 5.3 s or 46 µs for each of the run's 115,000 cycles, did not
+move. About 1 s of it is Python (the harness's batches and cocotb, from a
+cProfile run) and about 4 s, 35 µs a cycle, is Icarus.
+
+Icarus's share is set by the RTL. The harness with the RTL out of reset, a
+clock and nothing else took 2.9 s of CPU for 100,000 cycles with cocotb's
+clock and 2.85 s with a clock in Verilog. A Verilog bench that drives fb
+straight into the harness took 2.3 to 3.8 s for 100,000 cycles over ten
+runs of the same binary. `perf` puts most of vvp's time in its loads of
+signal values and the C++ type checks each load makes. At 20 to 30 µs a
+cycle the two ramps' 1,700,000 cycles alone come to 35 to 50 s of Icarus,
+and with the plant at 25 to 33 µs a cycle the four scenarios cannot come to
+60 s as long as the RTL is interpreted and the plant is stepped one cycle
+at a time in Python.
+
+### Tried and not taken
+
+- ref_clk from a Verilog process instead of cocotb's clock: no saving in the
+  clock-only run above.
+- The harness's check for a select without pfd_hold, once a cycle on the
+  falling edge, as a continuous wire or a wait on the fault: within the
+  noise of six runs, about 1 µs a cycle at best.
+- Merging the plant's stretches at the half-cycle sample, or closed forms
+  over a whole cycle, would change the rounding of every edge, and
+  `make logic-scenarios` prints the figures to the last digit.
+
+### What is left
+
+Verilator 5.046 is on this kind of machine according to its notes, and cocotb
+supports it. A compiled RTL would take most of Icarus's 35 µs a cycle, but
+its build costs CPU in each scenario's folder, its scheduling of edges that
+fall in the same picosecond may differ from Icarus's, and the logic bench's
+check for unknown outputs needs four-state values. It has not been tried.
+Running the four scenarios in one simulator would save their start-up,
+2 to 3 s each (the seven runs' user CPU lies 14 to 21 s above the sum of
+their `cpu_s_total`), but the model bench calls `model.closed_loop.run()` once
+for each scenario.
