@@ -196,15 +196,14 @@ Relock runs at 27 °C, so both drift factors give the same 2.15 µs. Without
 the bypass the six changes take 3.8 to 4.6 µs to come within 50 ps, as
 design review case U6 found; fine_fast brings them to 1.75 to 2.15 µs.
 
-The four scenarios that the model bench runs take about 150 s of CPU at
-plan values, against the 60 s aimed at, and the two ramps take 139 s of it.
-A ramp is 825,000 reference cycles at about 85 µs each. The plant alone, in
-lock with the temperature moving, takes 41 µs a cycle in Python (an ad-hoc
-timing of 100,000 cycles outside the simulator, not a committed bench), so
-the rest, about 44 µs, is Icarus with the RTL, the harness and the fb edges
-it plays. The interpreted RTL is
-therefore half of the cost at most, and a compiled RTL alone could not bring
-the four under 60 s.
+The four scenarios that the model bench runs took about 140 to 170 s of CPU
+at plan values, and 115 to 140 s since the plant steps its stretches with no
+tap selected in one loop over local variables, with the same arithmetic and
+so the same figures to the last digit (failure note "Loop transient slower
+than planned", section Closed-loop scenarios within a minute). That is still
+about twice the 60 s aimed at. A ramp is about 840,000 reference cycles, and
+each now takes about 25 to 33 µs in the plant and about 35 µs in Icarus with
+the RTL, which the harness changes we tried did not move.
 
 ## Parameters from the block benches
 
