@@ -4,7 +4,7 @@ ROOT ?= .
 NOISE_WORK ?= $(ROOT)/build/noise
 NOISE_BENCH = $(ROOT)/benches/noise
 
-.PHONY: noise noise-typical noise-slow noise-fast noise-summary noise-plots noise-check noise-test
+.PHONY: noise noise-typical noise-slow noise-fast noise-summary noise-plots noise-check noise-grid noise-test
 
 noise: noise-typical noise-slow noise-fast noise-plots
 
@@ -28,6 +28,11 @@ noise-plots:
 noise-check:
 	python3 $(NOISE_BENCH)/isf_check.py --corner typical --workdir $(NOISE_WORK)/typical
 	python3 $(NOISE_BENCH)/array_check.py --corner typical --workdir $(NOISE_WORK)/typical
+
+# the kicks of a model bench run again half a kick spacing on, and its jitter with each grid
+MODEL_DIR ?= $(ROOT)/build/model/typical
+noise-grid:
+	python3 $(NOISE_BENCH)/isf_grid.py --corner $(notdir $(MODEL_DIR)) --workdir $(MODEL_DIR)/noise --model $(MODEL_DIR)
 
 noise-test:
 	python3 -m pytest -q $(ROOT)/tests/test_noise_model.py $(ROOT)/tests/test_noise_bench.py

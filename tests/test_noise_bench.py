@@ -337,3 +337,63 @@ def test_halves_with_unequal_wire_loads_are_kicked_apart(tmp_path):
     merged = ring.merged_nodes(sub, ["out", "out_b", "vpa", "vpb", "n1"])
     mirrors = ring.mirrored_nodes(sub, merged)
     assert mirrors["vpb"] == "vpb"
+
+
+# ISF on a moved phase grid
+
+def test_isf_figures_of_a_sine_on_an_offset():
+    from benches.noise.isf_grid import isf_figures
+    phase = np.arange(48) / 48
+    mean, rms = isf_figures(phase, 2.0 + 3.0 * np.sin(2 * np.pi * phase))
+    assert mean == pytest.approx(2.0, rel=1e-3)
+    assert rms == pytest.approx(np.sqrt(4.0 + 4.5), rel=2e-3)
+    mean, rms = isf_figures(phase, -2.0 + 3.0 * np.sin(2 * np.pi * phase))
+    assert mean == pytest.approx(-2.0, rel=1e-3)
+
+
+def test_a_narrow_peak_reads_by_where_the_samples_fall():
+    from benches.noise.isf_grid import isf_figures, merged
+    peak = lambda x: np.maximum(0.0, 1 - np.abs(x - 0.5) / 0.04)  # noqa: E731
+    even = np.arange(12) / 12
+    odd = even + 0.5 / 12
+    _, on_peak = isf_figures(even, peak(even))
+    _, beside = isf_figures(odd, peak(odd))
+    _, both = isf_figures(*merged((even, peak(even)), (odd, peak(odd))))
+    exact = np.sqrt(2 * 0.04 / 3)
+    assert on_peak > exact > beside
+    assert abs(both / exact - 1) < abs(beside / exact - 1)
+
+
+def test_grids_compare_in_both_orders_against_the_reference_rms():
+    from benches.noise.isf_grid import compare
+    phase = np.arange(24) / 24
+    wave = np.sin(2 * np.pi * phase)
+    reference = {"a": (phase, wave), "b": (phase, 0.5 + wave)}
+    other = {"a": (phase, 1.1 * wave), "b": (phase, 0.6 + wave)}
+    rows = compare(reference, other)
+    assert rows["a"]["rms_pct"] == pytest.approx(10.0, rel=1e-6)
+    assert rows["a"]["mean_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert rows["b"]["mean_pct"] == pytest.approx(100 * 0.1 / np.sqrt(0.25 + 0.5), rel=1e-2)
+    back = compare(other, reference)
+    assert back["a"]["rms_pct"] == pytest.approx(100 * (1 / 1.1 - 1), rel=1e-6)
+    assert back["b"]["mean_pct"] < 0
+
+
+def test_a_missing_node_zero_reference_or_repeated_phase_fails():
+    from benches.noise.isf_grid import compare, isf_figures
+    phase = np.arange(8) / 8
+    with pytest.raises(ValueError):
+        compare({"a": (phase, np.sin(2 * np.pi * phase)), "b": (phase, phase)}, {"a": (phase, phase)})
+    with pytest.raises(ValueError):
+        compare({"a": (phase, np.zeros(8))}, {"a": (phase, phase)})
+    with pytest.raises(ValueError):
+        isf_figures([0.1, 0.1, 0.5], [1.0, 2.0, 3.0])
+
+
+def test_fewer_kicks_take_every_other_sample_from_each_start():
+    from benches.noise.isf_grid import subsets
+    phase = np.arange(6) / 6
+    grid = {"a": (phase, 10 * phase)}
+    first, second = subsets(grid, 2)
+    assert first["a"][0] == pytest.approx([0, 2 / 6, 4 / 6])
+    assert second["a"][1] == pytest.approx(10 * np.array([1, 3, 5]) / 6)

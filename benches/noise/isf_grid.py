@@ -1,0 +1,176 @@
+#!/usr/bin/env python3
+"""The kicks of a finished noise run again with their phases moved, and how far each node's ISF reads apart."""
+import argparse
+import concurrent.futures
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from benches import edges  # noqa: E402
+from benches.noise import rawfile  # noqa: E402
+from benches.noise.ring import NOISE_POINTS, Environment, RingBench  # noqa: E402
+from model import modes, noise  # noqa: E402
+from model.noise import periodic_resample  # noqa: E402
+from model.params import LoopParams  # noqa: E402
+
+OPERATING_POINT = 2
+GRID_POINTS = 512
+
+
+def isf_figures(phase, h, points=GRID_POINTS):
+    """Mean and rms of an ISF over the cycle, read between its samples as the noise model reads it."""
+    grid = np.arange(points) / points
+    curve = periodic_resample(np.asarray(phase, dtype=float), np.asarray(h, dtype=float), grid)
+    return float(np.mean(curve)), float(np.sqrt(np.mean(curve ** 2)))
+
+
+def merged(*grids):
+    """One ISF from several sample sets (phase, h) of the same node."""
+    phase = np.concatenate([np.asarray(p, dtype=float) for p, _ in grids])
+    h = np.concatenate([np.asarray(v, dtype=float) for _, v in grids])
+    order = np.argsort(phase % 1.0)
+    return phase[order] % 1.0, h[order]
+
+
+def compare(reference, other):
+    """Per node, the rms of OTHER against REFERENCE and its mean moved, both in % of the reference rms.
+
+    The mean goes against the rms because a node's mean can lie near zero, where
+    a share of itself says little. A node missing from OTHER is an error.
+    """
+    missing = sorted(set(reference) - set(other))
+    if missing:
+        raise ValueError(f"no ISF for {missing}")
+    rows = {}
+    for node, (phase, h) in reference.items():
+        mean, rms = isf_figures(phase, h)
+        if rms <= 0:
+            raise ValueError(f"{node}: the reference ISF is zero")
+        other_mean, other_rms = isf_figures(*other[node])
+        rows[node] = {"rms_pct": 100 * (other_rms / rms - 1), "mean_pct": 100 * (other_mean - mean) / rms}
+    return rows
+
+
+def subsets(grid, step):
+    """Every STEP-th sample of each node's ISF, once from each start: the grids of fewer kicks."""
+    return [{node: (phase[start::step], h[start::step]) for node, (phase, h) in grid.items()}
+            for start in range(step)]
+
+
+class RingJitter:
+    """The model bench's jitter again with the rings' ISFs swapped, from its saved spectra and device noise.
+
+    MODEL is the model bench's folder of one corner, with its noise folder,
+    loop_params.json and results.json.
+    """
+
+    def __init__(self, model, core):
+        model = Path(model)
+        self.spectra = noise.NoiseSpectra.from_json(model / "noise" / "noise_spectra.json")
+        params = LoopParams.from_json(model / "loop_params.json")
+        mode = json.loads((model / "results.json").read_text())["modes"][OPERATING_POINT]
+        loop = modes.loop_for(params, mode["band"], mode["fine"], mode["vc"], mode["ratio"], mode["trim"])
+        self.gain = loop.open_loop(self.spectra.offset_hz)
+        self.core = core
+        vectors = rawfile.read_raw(model / "noise" / "ring" / "device_noise" / "device_noise.raw")
+        found = rawfile.device_spectra(vectors)
+        phase = np.arange(NOISE_POINTS) / NOISE_POINTS
+        self.devices = {}
+        for device in core.devices:
+            stem = device.name[1:] if device.name[0] in "xX" else device.name
+            rows = [found[f"x{stem}_p{m:02d}".lower()] for m in range(NOISE_POINTS)]
+            terminals = device.terminals()
+            self.devices[device.name] = {"drain": terminals["d"], "source": terminals["s"], "phase": phase,
+                                         "total": np.array([total for total, _ in rows]),
+                                         "flicker": np.array([flicker for _, flicker in rows])}
+
+    def __call__(self, isf_by_node):
+        """Total, ring thermal and ring flicker jitter (ps) with these ISFs."""
+        full = dict(isf_by_node)
+        full.update({node: full[target] for node, target in self.core.merged.items() if node != target})
+        offsets = self.spectra.offset_hz
+        thermal, flicker, _ = noise.ring_phase_psd(offsets, full, self.devices)
+        share = self.spectra.info["ring_noise_share"]
+        sources = dict(self.spectra.sources)
+        sources["ring_thermal"] = ("phase", thermal * share)
+        sources["ring_flicker"] = ("phase", flicker * share)
+        swapped = noise.NoiseSpectra(self.spectra.corner, offsets, self.spectra.f_osc, sources,
+                                     self.spectra.vc_to_phase, self.spectra.info)
+        jitter = noise.report(swapped, self.gain)["jitter_s"]
+        return {name: jitter[name] * 1e12 for name in ("total", "ring_thermal", "ring_flicker")}
+
+
+def saved_isf(info, nodes):
+    return {node: (np.array(info["isf"][node]["phase"]), np.array(info["isf"][node]["h_rad_per_c"]))
+            for node in nodes}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="typical")
+    parser.add_argument("--workdir", required=True, help="the noise run's folder, with noise_spectra.json")
+    parser.add_argument("--shift", type=float, default=0.5, help="kick phases moved by this share of their spacing")
+    parser.add_argument("--workers", type=int, default=2, choices=(1, 2))
+    parser.add_argument("--reuse", action="store_true", help="take the moved kicks from an earlier isf_grid.json")
+    parser.add_argument("--model", help="the model bench's folder, for its jitter again with each grid")
+    args = parser.parse_args()
+    workdir = Path(args.workdir)
+    info = json.loads((workdir / "noise_spectra.json").read_text())["info"]
+    kicks = info["kicks_per_node"]
+    env = Environment(**info["environment"])
+
+    # the saved operating point, with the lead-in lengthened by the shift
+    bench = RingBench(args.corner, workdir / "isf_grid", env, steps=info["steps_per_cycle"], kicks=kicks)
+    bench.lead_cycles += args.shift / kicks
+    core = bench.core(edges.read_wrdata(workdir / "ring" / "operating_point" / "tune.dat"))
+    if core.kicked != info["kicked_nodes"]:
+        raise RuntimeError(f"the operating point gives kicked nodes {core.kicked}, the run {info['kicked_nodes']}")
+    if args.reuse:
+        earlier = json.loads((workdir / "isf_grid.json").read_text())
+        if earlier["shift"] != args.shift or earlier["kicks_per_node"] != kicks:
+            raise RuntimeError("the saved moved grid was run with another shift or kick count")
+        residual = earlier["edge_residual_s"]
+        moved = {node: (np.array(earlier["moved"][node]["phase"]), np.array(earlier["moved"][node]["h_rad_per_c"]))
+                 for node in core.kicked}
+    else:
+        with concurrent.futures.ThreadPoolExecutor(args.workers) as pool:
+            _, results, residual = bench.kick_run(core, info["band"], info["vc_ring"], groups=args.workers,
+                                                  pool=pool)
+        moved = {}
+        for node in core.kicked:
+            found = sorted((r.phase, r.sensitivity) for r in results if r.node == node)
+            moved[node] = (np.array([p for p, _ in found]), np.array([h for _, h in found]))
+
+    saved = saved_isf(info, core.kicked)
+    both = {node: merged(saved[node], moved[node]) for node in core.kicked}
+    report = {"shift": args.shift, "kicks_per_node": kicks, "edge_residual_s": residual,
+              "moved": {n: {"phase": p.tolist(), "h_rad_per_c": h.tolist()} for n, (p, h) in moved.items()},
+              "moved_against_saved": compare(saved, moved), "merged_against_saved": compare(saved, both),
+              "saved_against_merged": compare(both, saved)}
+    (workdir / "isf_grid.json").write_text(json.dumps(report, indent=1))
+    print(f"{'node':6s} {'moved rms %':>12s} {'moved mean %':>13s} {'merged rms %':>13s} {'merged mean %':>14s}")
+    for node in core.kicked:
+        a, b = report["moved_against_saved"][node], report["merged_against_saved"][node]
+        print(f"{node:6s} {a['rms_pct']:12.2f} {a['mean_pct']:13.2f} {b['rms_pct']:13.2f} {b['mean_pct']:14.2f}")
+    print(f"edge residual {residual * 1e15:.1f} fs")
+
+    if args.model:
+        jitter = RingJitter(args.model, core)
+        grids = {"saved": saved, "moved": moved, "merged": both}
+        grids.update({f"half of saved from {k}": grid for k, grid in enumerate(subsets(saved, 2))})
+        grids.update({f"half of moved from {k}": grid for k, grid in enumerate(subsets(moved, 2))})
+        report["jitter_ps"] = {name: jitter(grid) for name, grid in grids.items()}
+        (workdir / "isf_grid.json").write_text(json.dumps(report, indent=1))
+        for name, found in report["jitter_ps"].items():
+            print(f"jitter with the {name} ISF: total {found['total']:.3f} ps, rings' thermal "
+                  f"{found['ring_thermal']:.3f} ps, flicker {found['ring_flicker']:.3f} ps")
+
+
+if __name__ == "__main__":
+    main()

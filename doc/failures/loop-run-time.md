@@ -537,3 +537,111 @@ belong to the logic's closed loop, which this bench calls and does not own.
 Fewer kicks a node (20 is the least the plan allows) or shorter lead-ins
 would save up to a fifth of the kicks and move the jitter estimate, and were
 not tried.
+
+### Kicks and tuning runs, a second look
+
+The aim was the bench's ngspice part at about 600 s at typical. No cut met
+the conditions, so the bench is unchanged and still runs about 820 s of
+ngspice at typical. The baseline is `python3 benches/model/run.py --corner
+typical --workers 2 --workdir build/model/typical` at commit 1c49818 on the
+schematic, with other helpers' jobs on the machine.
+
+| Stage at typical, baseline run | CPU (s) |
+|---|---|
+| tuning, bands 1 to 7 at the middle tap and band 5 over the window (11 runs) | 185 |
+| drift, -40 and 125 °C | 30 |
+| pump bench, leakage and charge runs (codes 1 and 2) | 69 |
+| pump shape, 6 runs | 89 |
+| divider delays, vc node AC | 51 |
+| noise, ring part without the kicks (environment, 4 tuning runs, operating point, device noise, control path) | 78 |
+| noise, kicks (2 transients, 15 nodes and the master nodes) | 302 |
+| noise, pump and filter | 14 |
+| ngspice in all | 816 |
+| logic's four scenarios (Icarus) | 167 |
+| bench in all | 983 |
+| wall time | 8.3 min |
+
+jitter_rms_ps came out at 33.346 ps, with 10.020 ps from the rings' thermal
+noise and 5.797 ps from their flicker.
+
+To judge fewer kicks without a run for each choice, we ran the same 24
+kicks a node again on the baseline's saved operating point, with every kick
+moved by half the kick spacing (`python3 benches/noise/isf_grid.py --corner
+typical --workdir build/model/typical/noise --model build/model/typical`).
+Together with the baseline's kicks these give each node
+48 phases. Every other kick of either set gives the 12-kick grids, and the
+same script works out the bench's jitter again from the saved device noise
+and loop with each grid in place of the saved ISF. The rms and mean below
+read the ISF between its samples as the noise model does. With the saved
+ISF the script gives the bench's own 33.346, 10.020 and 5.797 ps. The mean moved is
+given as a share of the node's rms, since several nodes have a mean near
+zero.
+
+| ISF against the baseline's 24 kicks | node rms moved | node mean moved (of rms) | jitter_rms_ps | rings' thermal (ps) | rings' flicker (ps) |
+|---|---|---|---|---|---|
+| baseline, 24 kicks | | | 33.346 | 10.020 | 5.797 |
+| 24 kicks, moved half a spacing | -5.4 to +18.6 % | -4.3 to +22.0 % | 33.338 | 10.084 | 5.640 |
+| 48 kicks, both sets | -1.1 to +12.1 % | -2.2 to +11.0 % | 33.398 | 10.161 | 5.853 |
+| 12 kicks, four ways | -21 to +19 % | -10 to +42 % | 33.145 to 33.301 | 9.667 to 9.890 | 5.218 to 5.826 |
+
+The ISF's peaks are one to three of the 24 samples wide, so where the
+samples fall moves a node's rms by several per cent even at 24 kicks. The
+large moves are on the small nodes (vp2, vp5a, vn5a). On the nodes with
+the largest ISFs (n1, tap, n4, vn3, vn4) the moved grid reads within
+2 %, and the 48-kick rms lies 0.3 to 3.1 % above the baseline's.
+
+- Fewer kicks a node. Twelve kicks would take the kick transients from about
+  828 to 468 cycles, about 130 s at typical. jitter_rms_ps moves by at most
+  0.6 %, within the 2 %, and no other figure of the bench depends on the
+  kicks. We did not take it, because it weakens the rings' own noise figures:
+  their thermal jitter moves by up to 3.5 % and their flicker by up to 10 %,
+  where the 24-kick grid moved half a spacing moves them by 0.6 and 2.7 %.
+  The total hides this only because the rings are about an eighth of its
+  variance while the control path misses its budget by four times. Once that
+  is fixed, the rings' line (11.6 ps against 6 ps) carries the estimate.
+- Kicks placed by the waveform. We spread the kicks over the cycle by the
+  slope of each node's own voltage in the operating-point run, half of them
+  evenly, and took them from the 48 phases. At 16 kicks the worst node's
+  rms moved by 16 % against the baseline and 15 % against the 48 kicks,
+  where 16 even kicks (every third of the 48) moved it by 8 to 13 % and 9
+  to 18 %, and at 20 kicks by 14 and 14 %. A node's ISF peaks at
+  the stage that its devices feed, not where its own voltage moves fastest
+  (the supply nodes vp and vn barely swing), so this placement was dropped
+  without a bench run. Placing kicks where the ISF varies would need that
+  ISF first, from a coarse run of its own.
+- Shorter lead-ins. In the operating-point run, which starts from the same
+  initial condition, the rising edges of `out` lie 1.3 ps off their settled
+  line at edge 11, 100 fs at edge 16, 10 fs at edge 20 and at the 5 fs
+  floor from edge 22, where the fit starts. Starting the fit at edge 22 with
+  four edges before the first kick would save 8 of about 828 cycles, 1 %.
+  A lead-in that is not cut by whole cycles also moves every kick's phase,
+  and with it the ISF as the moved grid shows.
+- Shorter kick slots. Each kick takes two cycles because the first edge of
+  `out` after a kick is not yet settled. In kicks_1 of the baseline it read
+  1.5 and 4 % off the lasting shift for the two kicks 0.99 of a cycle
+  before it, and up to the whole shift for kicks just before it. A slot of
+  about 1.3 cycles would need the shift read from other edges too. We ran
+  the baseline's kicks on n1, vp2, vn5a and vn4 once more in one transient
+  with all five stage outputs saved (a one-off script, not kept) and read
+  every crossing of vdd/2 against the shifts fitted on the rising edges of
+  `out`. From one to two cycles after a kick, the rising edges of `out` sat
+  10 fs rms off that line, the floor of this reading, but the other nine
+  edge trains sat 15 to 80 fs rms off, up to 63 fs on average for the
+  falling edges of tap, and from half a cycle to a cycle after the kick 23
+  to 96 fs. Against
+  shifts of 100 fs to 3 ps that is far from 2 %, so the slots stay at two
+  cycles.
+- Fewer tuning runs. Every one of the 11 runs at typical sets a figure that
+  the bench prints. Bands 1 and 2 bracket 400 MHz, 2 and 3 500 MHz and
+  494 MHz (600 MHz at 125 °C), 4 and 5 600 MHz, and 6 and 7 the 710 MHz
+  that 600 MHz needs at -40 °C, and each band's middle frequency is printed
+  (block_bandN_middle_mhz). The four window runs give the op gains and
+  bandwidths. The noise benches' own tuning of one ring took four runs
+  (32 s); a better first gain might save two at typical but moves
+  vc_ring in its fourth digit, and with it the kicks' phases.
+
+The remaining ways to the aim lie outside this bench's files: a ring cell
+with fewer devices (the kicks, tuning and drift simulate it, about two
+thirds of the ngspice) and the logic's scenarios. Within it, a coarse kick run that finds each
+node's peaks, with the fine kicks placed there, might also take fewer kicks
+than today's 24 for a better ISF, but it was not tried.
