@@ -568,14 +568,13 @@ To judge fewer kicks without a run for each choice, we ran the same 24
 kicks a node again on the baseline's saved operating point, with every kick
 moved by half the kick spacing (`python3 benches/noise/isf_grid.py --corner
 typical --workdir build/model/typical/noise --model build/model/typical`).
-Together with the baseline's kicks these give each node
-48 phases. Every other kick of either set gives the 12-kick grids, and the
-same script works out the bench's jitter again from the saved device noise
-and loop with each grid in place of the saved ISF. The rms and mean below
-read the ISF between its samples as the noise model does. With the saved
-ISF the script gives the bench's own 33.346, 10.020 and 5.797 ps. The mean moved is
-given as a share of the node's rms, since several nodes have a mean near
-zero.
+Together with the baseline's kicks these give each node 48 phases. Every
+other kick of either set gives the 12-kick grids, and the same script works
+out the bench's jitter again from the saved device noise and loop with each
+grid in place of the saved ISF. With the saved ISF it gives the bench's own
+33.346, 10.020 and 5.797 ps. The rms and mean below read the ISF between its
+samples as the noise model does. The mean moved is given as a share of the
+node's rms, since several nodes have a mean near zero.
 
 | ISF against the baseline's 24 kicks | node rms moved | node mean moved (of rms) | jitter_rms_ps | rings' thermal (ps) | rings' flicker (ps) |
 |---|---|---|---|---|---|
@@ -587,27 +586,27 @@ zero.
 The ISF's peaks are one to three of the 24 samples wide, so where the
 samples fall moves a node's rms by several per cent even at 24 kicks. The
 large moves are on the small nodes (vp2, vp5a, vn5a). On the nodes with
-the largest ISFs (n1, tap, n4, vn3, vn4) the moved grid reads within
-2 %, and the 48-kick rms lies 0.3 to 3.1 % above the baseline's.
+the largest ISFs (n1, tap, n4, vn3, vn4) the moved grid reads within 2 %,
+and the 48-kick rms lies 0.3 to 3.1 % above the baseline's.
 
 - Fewer kicks a node. Twelve kicks would take the kick transients from about
   828 to 468 cycles, about 130 s at typical. jitter_rms_ps moves by at most
-  0.6 %, within the 2 %, and no other figure of the bench depends on the
-  kicks. We did not take it, because it weakens the rings' own noise figures:
+  0.6 %, within the 2 %, and none of the bench's other key figures depends
+  on the kicks. We did not take it, because it weakens the rings' own noise figures:
   their thermal jitter moves by up to 3.5 % and their flicker by up to 10 %,
   where the 24-kick grid moved half a spacing moves them by 0.6 and 2.7 %.
   The total hides this only because the rings are about an eighth of its
   variance while the control path misses its budget by four times. Once that
-  is fixed, the rings' line (11.6 ps against 6 ps) carries the estimate.
+  is fixed, the rings' line (11.6 ps against 6 ps) carries most of it.
 - Kicks placed by the waveform. We spread the kicks over the cycle by the
   slope of each node's own voltage in the operating-point run, half of them
-  evenly, and took them from the 48 phases. At 16 kicks the worst node's
-  rms moved by 16 % against the baseline and 15 % against the 48 kicks,
-  where 16 even kicks (every third of the 48) moved it by 8 to 13 % and 9
-  to 18 %, and at 20 kicks by 14 and 14 %. A node's ISF peaks at
-  the stage that its devices feed, not where its own voltage moves fastest
-  (the supply nodes vp and vn barely swing), so this placement was dropped
-  without a bench run. Placing kicks where the ISF varies would need that
+  evenly, and took them from the 48 phases (a one-off script, not kept).
+  At 16 kicks the worst node's rms moved by 16 % against the baseline and
+  15 % against the 48 kicks, where 16 even kicks (every third of the 48)
+  moved it by 8 to 13 % and 9 to 18 %, and at 20 kicks by 14 and 14 %. A
+  node's ISF does not peak where its own voltage moves fastest (the supply
+  nodes vp and vn barely swing), so this placement was dropped without a
+  bench run. Placing kicks where the ISF varies would need that
   ISF first, from a coarse run of its own.
 - Shorter lead-ins. In the operating-point run, which starts from the same
   initial condition, the rising edges of `out` lie 1.3 ps off their settled
