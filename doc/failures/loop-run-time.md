@@ -639,8 +639,12 @@ and the 48-kick rms lies 0.3 to 3.1 % above the baseline's.
   (32 s); a better first gain might save two at typical but moves
   vc_ring in its fourth digit, and with it the kicks' phases.
 
+We also tried a coarse grid of 8 or 12 even kicks with 4 to 12 more placed
+where the coarse ISF changes most, all taken from the 48 phases (a one-off
+script, not kept). The worst node's rms moved by 6 to 38 % against the 48
+kicks and the rings' flicker jitter by up to 20 %, so the kicks stay at 24
+a node, evenly spaced.
+
 The remaining ways to the aim lie outside this bench's files: a ring cell
 with fewer devices (the kicks, tuning and drift simulate it, about two
-thirds of the ngspice) and the logic's scenarios. Within it, a coarse kick run that finds each
-node's peaks, with the fine kicks placed there, might also take fewer kicks
-than today's 24 for a better ISF, but it was not tried.
+thirds of the ngspice) and the logic's scenarios.
