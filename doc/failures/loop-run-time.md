@@ -645,6 +645,6 @@ script, not kept). The worst node's rms moved by 6 to 38 % against the 48
 kicks and the rings' flicker jitter by up to 20 %, so the kicks stay at 24
 a node, evenly spaced.
 
-The remaining ways to the aim lie outside this bench's files: a ring cell
-with fewer devices (the kicks, tuning and drift simulate it, about two
-thirds of the ngspice) and the logic's scenarios.
+The remaining way to the aim lies outside this bench's files: a ring cell
+with fewer devices, since the kicks, tuning and drift simulate it, about two
+thirds of the ngspice.
