@@ -187,6 +187,25 @@ def test_band_steps_carry_the_reference_into_each_band():
     assert band[0] == pytest.approx(0.3 * steps, rel=1e-9)
 
 
+def test_band_steps_charge_the_reference_fit_once():
+    # a reference whose coarse grid sits 5e-4 off its own smooth current, with
+    # every other band an exact copy of it: only the copies are judged here
+    reference = ideal_dac()
+    measured = reference[COARSE] * (1 + 5e-4 * np.array([1, -1, 1, -1, 1, -1])[:len(COARSE)])
+    coarse = np.array([0.5 * measured, measured])
+    smooth, _ = ringmeasure.band_steps(reference, np.diff(reference), coarse, COARSE, reference_band=1)
+    assert smooth[0] == pytest.approx(0.5 * reference, rel=1e-9)
+    assert smooth[1] == pytest.approx(reference, rel=1e-9)
+
+
+def test_band_steps_refuse_a_reference_far_from_its_smooth_current():
+    reference = ideal_dac()
+    coarse = np.array([0.5 * reference[COARSE], reference[COARSE]])
+    coarse[:, 2] *= 1.003
+    with pytest.raises(ValueError, match="disagrees"):
+        ringmeasure.band_steps(reference, np.diff(reference), coarse, COARSE, reference_band=1)
+
+
 def test_band_steps_refuse_a_point_off_the_curve():
     reference = ideal_dac()
     coarse = np.array([0.5 * reference[COARSE], reference[COARSE]])

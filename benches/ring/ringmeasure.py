@@ -191,15 +191,17 @@ def band_steps(reference_smooth, reference_steps, coarse, codes, reference_band,
     The code only moves the DAC, which every band copies through its own share
     of the bank, so each band's current is a smooth function of the reference
     band's current at the same code. That function is fitted on the coarse
-    codes, and a step scales by its slope.
+    codes against the reference band's own measured currents there, so that
+    the reference's fit against the code (code_steps, with its own tolerance)
+    is not charged a second time, and a step scales by its slope.
     """
     reference_smooth = np.asarray(reference_smooth, dtype=float)
     coarse = np.asarray(coarse, dtype=float)
     codes = list(codes)
     if coarse.ndim != 2 or coarse.shape[1] != len(codes) or len(codes) < degree + 2:
         raise ValueError(f"coarse grid has shape {coarse.shape}, {len(codes)} codes, degree {degree}")
-    at_codes = reference_smooth[codes]
-    if np.max(np.abs(coarse[reference_band] / at_codes - 1)) > 10 * tolerance:
+    at_codes = coarse[reference_band]
+    if np.max(np.abs(at_codes / reference_smooth[codes] - 1)) > 10 * tolerance:
         raise ValueError("the reference band's coarse grid disagrees with its smooth current")
     smooth, steps = [], []
     for band, currents in enumerate(coarse):
