@@ -18,8 +18,10 @@ F_REF = 50e6
 
 def tuning_plot(summary, out):
     fig, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
-    for band, freq in enumerate(summary["band_mhz"]):
-        axis.plot([0.64], [freq], "o", color="tab:gray", ms=4, label="middle tap, bands 0 to 7" if band == 0 else None)
+    # the band search runs only the bands it needs, so the others have no frequency
+    measured = [(band, freq) for band, freq in enumerate(summary["band_mhz"]) if freq is not None]
+    for index, (band, freq) in enumerate(measured):
+        axis.plot([0.64], [freq], "o", color="tab:gray", ms=4, label="middle tap, bands run" if index == 0 else None)
         axis.annotate(str(band), (0.645, freq), fontsize=7)
     shares, freqs = zip(*summary["curve"])
     axis.plot(shares, freqs, "o-", color="tab:blue", label=f"band {summary['band']}")

@@ -33,73 +33,76 @@ the rest.
 
 | Row (limit) | typical | slow | fast | Source | Run |
 |---|---|---|---|---|---|
-| lowest band at tap_lo (≤ 380 MHz) | 289.04 | 269.64 | 340.20 | schematic | ring |
-| highest band at tap_hi (≥ 620 MHz) | 781.69 | 649.72 | 991.44 | schematic | ring |
-| band overlap, inner window (≥ 10 %) | 27.81 | 24.90 | 32.51 | schematic | ring |
-| largest fine step (≤ 0.2 %) | 0.1906 | 0.1809 | 0.1786 | schematic | ring |
-| skew, one ring's supply 10 % low, end and inner ring (≤ 70 ps) | 4.88, 4.15 | 4.20, 3.29 | 2.51, 2.11 | schematic | array |
-| skew under mismatch, worst of 20 samples (≤ 30 ps) | 6.79 | | | schematic | array |
+| lowest band at tap_lo (≤ 380 MHz) | 287.19 | 268.74 | 337.51 | schematic | ring |
+| highest band at tap_hi (≥ 620 MHz) | 779.98 | 649.27 | 988.58 | schematic | ring |
+| band overlap, inner window (≥ 10 %) | 28.36 | 25.25 | 33.20 | schematic | ring |
+| largest fine step (≤ 0.2 %) | 0.1877 | 0.1791 | 0.1892 | schematic | ring |
+| band drift, -40 to 125 °C at fixed codes (≤ 1.15, project row) | **1.522** | **1.449** | **1.402** | schematic | ring |
+| band rows at ss, 1.71 V, -40 °C and at ff, 1.89 V, 125 °C (project rows) | | **no figure** | **no figure** | schematic | ring |
+| skew, one ring's supply 10 % low, end and inner ring (≤ 70 ps) | 4.98, 4.19 | 4.24, 3.32 | 2.55, 2.13 | schematic | array |
+| skew under mismatch, worst of 20 samples (≤ 30 ps) | 8.37 | | | schematic | array |
 | lock on transistors (locked = 1) | 1 | 1 | 1 | schematic | loop |
-| static phase error (≤ 150 ps) | 37.4 | 49.8 | 24.8 | schematic, settling run | loop |
-| power in lock at 600 MHz (≤ 24 mW) | 6.31 | 5.63 | 7.31 | schematic, ten cycles in lock | loop |
-| model_agreement (≤ 20 % of the step) | 8.68 | 9.48 | 7.83 | model against the ten transistor cycles | loop |
-| loop bandwidth, middle tap (1.5 to 2.5 MHz) | 1.848 | 2.117 | 1.930 | model | model |
-| loop bandwidth, lowest and highest of the four cases | 1.596, 2.239 | 1.856, 2.488 | 1.674, 2.351 | model | model |
-| phase margin, worst case (≥ 45°) | 53.2 | 47.7 | 53.9 | model | model |
-| jitter, 10 kHz to 25 MHz (≤ 12 ps) | **33.4** | **24.1** | **36.9** | model with the noise benches | model |
-| reference spur (≤ -35 dBc, stretch) | -81.9 | -85.2 | -78.2 | model | model |
+| static phase error (≤ 150 ps) | 36.92 | 49.95 | 23.63 | schematic, settling run | loop |
+| power in lock at 600 MHz (≤ 24 mW) | 7.40 | | | schematic, ten cycles in lock | loop |
+| model_agreement (≤ 20 % of the step) | 8.23 | 8.75 | 7.62 | model against the ten transistor cycles | loop |
+| loop bandwidth, middle tap (1.5 to 2.5 MHz) | 1.862 | 1.976 | 1.947 | model | model |
+| loop bandwidth, lowest and highest of the four cases | 1.606, 2.254 | 1.725, 2.338 | 1.691, 2.372 | model | model |
+| phase margin, worst case (≥ 45°) | 53.1 | 49.1 | 53.8 | model | model |
+| jitter, 10 kHz to 25 MHz (≤ 12 ps) | **21.7** | **22.6** | **34.1** | model with the noise benches | model |
+| reference spur (≤ -35 dBc, stretch) | -81.8 | -85.9 | -78.1 | model | model |
 | operating points calibrated from reset (≥ 3) | 3 | 3 | 3 | model with the RTL | model |
 | ramp -40 to 125 °C, losses of lock (0) | **1** | **1** | **1** | model with the RTL | model |
-| relock after an operating-point change (≤ 4 µs) | 2.29 | 2.63 | 1.71 | model with the RTL | model |
+| relock after an operating-point change (≤ 4 µs) | 2.41 | 2.93 | 1.81 | model with the RTL | model |
 | logic bench failures (0), no-band case flagged (1), unknown outputs at reset (0) | 0, 1, 0 | | | RTL in Icarus around the model | logic |
 | crossing rows (follower gain, comparator trip and hysteresis, preset settling, reference path) | | met at slow, -40 °C | met at fast, 1.71 V, 125 °C | schematic | crossing |
 
-Bold figures miss their row. Every figure of the table is from one CI run, `.ci/run` in a
-clean clone of commit 240b0c6 with an empty HOME, which exited 0 with
-`SIGNOFF OPEN` after 3605 s. The Run column names the bench of
+Bold figures miss their row. Every figure of the table is from one CI run,
+`.ci/run` in a clean clone of commit 000a815 with an empty HOME, which exited
+0 with `SIGNOFF OPEN` after 3747 s (specification check 2166 s, planted
+faults 1543 s, all three caught). The Run column names the bench of
 `signoff/sdo_clock.toml` that printed the figure. Every corner of the loop
 bench took the two-run fallback: static phase error from the settling run,
 power and the model comparison from ten transistor cycles started in lock.
 The ring bench's band rows use the inner window (tap_lo to tap_hi) at
 mid-code (`doc/ring.md`).
 
-CI took 60 minutes, over the 45 minutes it must stay within: tests 30 s,
-the specification check 2709 s and the planted faults 798 s. The
-specification check is bound by the CPU of its simulations, about 15,000 to
-17,600 s on eight cores depending on the machine's load, and three recorded
-attempts to shorten CI have not brought it under 45 minutes (failure note
-"Loop transient slower than planned", section "Three attempts at CI within
-45 minutes").
+That CI run printed 21,568 s of simulation CPU against the budget of
+12,000 s: 14,985 s for the specification check (loop bench 1,799 to 1,901 s
+a corner, model bench 1,558 to 1,630 s, ring bench 317 to 613 s a run,
+array bench 2,304 s with its 20 mismatch samples) and 6,583 s for the
+planted faults, of which 5,049 s is the pump fault's three model runs. The
+machine ran about 13 processes on its eight cores for most of the run, and
+the same benches took a third less CPU on a quieter machine (failure note
+"Loop transient slower than planned"). CI took 62 minutes against its 40.
+The budget is not met and stands in `signoff/pending`.
 
-The jitter row is missed by far. Its largest sources are the ring's V-to-I
-stage and reference chain, the mirror masters and bias_gen's ring output
-(`doc/noise.md`), and three recorded design attempts reached 22.4 ps at
-typical at best (failure note "Three attempts on the jitter row"). The ramps
-lose lock because a band drifts 36 to 44 % from -40 to 125 °C against the
-plan's 14 % (failure note "Band drift over temperature far beyond the
-plan"). Both rows stand in `signoff/pending` with these figures.
-
-Every fine DAC unit is now steered between the summing node and a dump node
-held at its voltage (review case T3), so the code changes 63 to 64, 127 to
-128 and 511 to 512 move the ring's edges by -26.4, -27.7 and -15.3 ps at
-typical, where the unsteered cell advanced them by 1.59 ns (`make ring-jumps`,
-schematic). The ring's tuning stayed within 0.03 % of the unsteered cell's. A
-sixth of a bank unit, on at band 0 only, brought the overlap of bands 0 and 1
-from 6.83 and 0.69 % to 27.81 and 24.90 % at typical and slow. With the
-ring's internal wire loads tripled (`make ring-loads3`, typical) the top band
-reaches only 499.8 MHz, so the band plan has no margin for extraction yet,
-and at ss, 1.71 V and -40 °C the ring reaches only 477 MHz, so 500 and
-600 MHz cannot lock there. Both stand in `signoff/pending`.
+The ring cell's second cut brings the fine DAC's current to the ring through
+a gate-line filter of about 0.76 µs, which the logic's fine_fast shorts for
+15 reference cycles at every point load and band step (review case U6). The
+filter took the jitter estimate at typical from 33.4 to 21.7 ps, because the
+fine path carries the ring's whole current at the middle tap, and it took
+the edges' jump at a fine code change from 15 to 28 ps down to about 1 ps
+(`make ring-jumps`). The row is still missed; what is left is mostly the
+V-to-I, the mirrors and bias_gen's ring path (`doc/noise.md`). The ramps
+lose lock going down because a band drifts by a factor of 1.40 to 1.52
+from -40 to 125 °C against 1.15. A threshold-following ring reference
+brought that to 1.12 to 1.16, but with it the ring's lowest state stops
+swinging at the slow corner, and no stage of today's device count swings
+there and keeps the bands (failure notes "Lowest ring state stops
+oscillating at the slow corner with the tracking reference" and "No stage of
+today's device count swings at the lowest state and keeps the bands"). At
+ss, 1.71 V and -40 °C the ring still reaches only 482 MHz, and at ff,
+1.89 V and 125 °C its lowest state does not oscillate. Every missed row
+stands in `signoff/pending` with its figures.
 
 ![Tuning of the ring array at typical](doc/plots/tuning_typical.png)
 ![Lock transient at typical](doc/plots/lock_typical.png)
 ![Phase noise by source at typical](doc/plots/model_phase_noise_typical.png)
 
 The tuning and lock plots are drawn by `benches/plot_loop.py` from the loop
-runs, and the phase noise plot by `benches/model/plots.py` from the model
-bench at typical. All three come from runs of the ring cell before its fine
-DAC was steered, whose tuning is within 0.03 % of the steered cell's; they
-have not been drawn again.
+bench's run at typical in the CI run named above, and the phase noise plot by
+`benches/model/plots.py` from the model bench's runs of that CI run, all on
+the second cut.
 
 ## Benches
 

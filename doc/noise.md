@@ -197,6 +197,37 @@ the larger part of the rings' noise below about 300 kHz.
 
 The plots are written by `make noise-plots` from the three runs above.
 
+### With the fine filter
+
+The second cut brings the fine DAC and its fixed share to the ring through a
+mirror whose gate line sits behind about 0.76 µs (ring note, Second cut).
+The model bench at typical on those cells (`python3 benches/model/run.py
+--corner typical --workers 2`, schematic, run outside CI on the cells of
+commit 7d75211, the model's own loop at the logic's trim) gives the lines
+below, by the plan's budget lines.
+
+| Budget line | Sources | Jitter (ps) | Budget (ps) |
+|---|---|---|---|
+| rings' own devices | thermal 10.0, flicker 5.7 | 11.5 | 6 |
+| ring control path | mirrors 14.5, V-to-I 7.9, bias_gen's ring path 5.8, band bank 4.2, fine DAC 0.2 | 18.0 | 7 |
+| vc-referred | followers 1.5, tap_mid 1.3 | 2.0 | 4 |
+| pump and R1 | filter 2.8, pump 1.2 | 3.1 | 2.5 |
+| PFD, ref_buffer, dividers and buffers | not measured by the noise benches | | 3 |
+| **total** | | **21.7** | 12 |
+
+The same bench on the first cut gave 33.3 ps, so the filter took about
+25 ps in quadrature out of the ring control path: the DAC and its fixed
+share carry the ring's whole current at the middle tap, where the folding
+source and the V-to-I pair cancel, and their reference's noise now reaches
+the ring through the filter. In CI (commit 000a815) the estimate is 21.7,
+22.6 and 34.1 ps at typical, slow and fast. At fast the ring control path
+gives 30.3 ps, led by the V-to-I (21.7 ps) and bias_gen's ring path
+(14.8 ps). At typical the rings' own phase noise, loop open, is
+-70.0 dBc/Hz at 100 kHz and -93.9 dBc/Hz at 1 MHz, 7 dB above the array's
+-101 that the budget needs. What remains is the mirrors of the current path,
+which still run near weak inversion, the unfiltered ring reference, and the
+stages themselves.
+
 ## What the estimate leaves out
 
 - The PFD, ref_buffer and dividers (in-band noise multiplied by N), the

@@ -213,11 +213,38 @@ not say which end is faster (the summary gives both). The project row
 
 ## Results
 
+Ring bench in CI (`.ci/run` in a clean clone of commit 000a815, `signoff
+run`), schematic, 100 steps a ring cycle, on the landed cell: the fine filter
+and fine_fast, with bias_gen's vdd-share reference. The crossings run through
+the project's rows with `at`.
+
+| corner | band_low (MHz) | band_high (MHz) | band_overlap (%) | fine_step (%) | drift_ratio |
+|---|---|---|---|---|---|
+| typical (tt, 1.8 V, 27 °C) | 287.19 | 779.98 | 28.36 | 0.1877 | 1.5222, band 4 |
+| slow (ss, 1.71 V, 125 °C) | 268.74 | 649.27 | 25.25 | 0.1791 | 1.4491, band 7 |
+| fast (ff, 1.89 V, -40 °C) | 337.51 | 988.58 | 33.20 | 0.1892 | 1.4017, band 2 |
+| slow-cold (ss, 1.71 V, -40 °C) | no figure | | | | |
+| fast-hot (ff, 1.89 V, 125 °C) | no figure | | | | |
+
+At slow-cold the bench's conversion is not confirmed: the code change 0 to 1
+in band 0 converts 18.8 % off its own transient step, against the bench's
+10 %, because the DAC's switches starve there (failure note "Ring too slow
+and its DAC compressed at ss, 1.71 V and -40 °C"). Its bands span 130.3 to
+482.2 MHz, so the top band misses 620 MHz by far. At fast-hot the lowest
+state (band 0, fine 0, 0.60 of vdd) does not cross mid-supply and the bench
+stops (failure note "Ring output stops short of ground at its lowest
+currents when hot"). Each of these rows stands in `signoff/pending`.
+
+The drift of the landed cell is that of the first cut: the band nearest
+600 MHz runs 485.3 and 738.7 MHz at -40 and 125 °C at typical.
+
+### With the threshold-following reference (not landed)
+
 Ring bench, `python3 benches/ring/run.py --corner ...` (the crossings with
 `SIGNOFF_CORNER` and `SIGNOFF_TEMP` set, as `signoff sim ... --at temp=...`
-passes them), on the second cut at commit 6e4b42f, whose ring and bias are
-this cell's but for fine_fast's switch (off in every run), schematic (the
-cell is not drawn yet), 100 steps a ring cycle, three runs at a time beside other work:
+passes them), on commit 6e4b42f of the second cut's work, whose bias_gen
+carried the threshold-following reference and whose ring is this cell,
+schematic, 100 steps a ring cycle, three runs at a time beside other work:
 
 | corner | band_low (MHz) | band_high (MHz) | band_overlap (%) | fine_step (%) | drift_ratio | ngspice CPU (s) |
 |---|---|---|---|---|---|---|

@@ -747,3 +747,36 @@ Running the four scenarios in one simulator would save their start-up,
 2 to 3 s each (the seven runs' user CPU lies 14 to 21 s above the sum of
 their `cpu_s_total`), but the model bench calls `model.closed_loop.run()` once
 for each scenario.
+
+## CI of the second cut
+
+`.ci/run` in a clean clone of commit 000a815 (empty HOME, eight cores)
+exited 0 with `SIGNOFF OPEN` after 3747 s, and its ledger gave the
+simulation CPU below. The ring bench now also runs the two drift transients
+and the two crossings of the project's rows, and the array bench one run a
+mismatch sample.
+
+| Bench | Runs | Simulation CPU (s) |
+|---|---|---|
+| loop | 3 corners | 5,515 |
+| model | 3 corners | 4,785 |
+| array | 6 droop runs, 20 mismatch samples | 2,304 |
+| ring | 3 corners, 2 crossings | 2,148 |
+| crossing | 2 crossings | 197 |
+| logic | 1 | 36 |
+| specification check | | 14,985 |
+| pump-bias-doubled | model, 3 corners | 5,049 |
+| fine-msb-doubled | ring, 3 corners | 1,481 |
+| band-search-farthest | logic | 53 |
+| **all of CI** | | **21,568** |
+
+The budget is 12,000 s, so it is missed by 9,568 s. The same benches took
+about a third less CPU each on a quieter machine: the loop bench 1,195 s at
+typical and the model bench about 1,100 s with two runs at a time beside
+other work, against 1,815 and 1,597 s here, where signoff ran eight benches
+at once, each with its own runs beside it, and the load stayed near 13 on
+the eight cores. Even at the quieter figures CI would take about 15,000 s.
+What is left is what every bench pays for: the ring cell's 168 elements
+(the fourteen steering pairs alone are 70 of them), and the pump
+fault's three runs of the whole model bench, two thirds of whose ngspice is
+the ring in its tuning, drift and kick runs.
