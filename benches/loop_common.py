@@ -21,7 +21,12 @@ BEHAVIOURAL_CYCLES = 160
 
 def subckt_ports(path, name):
     """Ports of subcircuit NAME in a SPICE file, continuation lines joined."""
-    lines = Path(path).read_text().splitlines()
+    return subckt_ports_in_text(Path(path).read_text(), name, source=path)
+
+
+def subckt_ports_in_text(text, name, source="the netlist"):
+    """Ports of subcircuit NAME in netlist TEXT, continuation lines joined."""
+    lines = text.splitlines()
     for index, line in enumerate(lines):
         fields = line.split()
         if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == name:
@@ -31,7 +36,7 @@ def subckt_ports(path, name):
                     break
                 ports += more[1:].split()
             return [port for port in ports if "=" not in port]
-    raise ValueError(f"{path}: no subcircuit {name}")
+    raise ValueError(f"{source}: no subcircuit {name}")
 
 
 def trim_pins(ports):

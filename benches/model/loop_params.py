@@ -19,6 +19,7 @@ import admittance  # noqa: E402
 import counting  # noqa: E402
 import edges  # noqa: E402
 import loop as loop_bench  # noqa: E402
+from loop_common import subckt_ports_in_text as subckt_ports  # noqa: E402
 import measure as bias_measure  # noqa: E402
 import run_div  # noqa: E402
 import spice  # noqa: E402
@@ -97,21 +98,6 @@ def header_at(text, temp):
         cleaned.append(line)
     cleaned.append(f".temp {temp:g}")
     return "\n".join(cleaned) + "\n"
-
-
-def subckt_ports(text, cell):
-    """Port names of a subcircuit, continuation lines included."""
-    lines = text.splitlines()
-    for i, line in enumerate(lines):
-        fields = line.split()
-        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == cell:
-            ports = fields[2:]
-            for more in lines[i + 1:]:
-                if not more.startswith("+"):
-                    break
-                ports += more[1:].split()
-            return [p for p in ports if "=" not in p]
-    raise ValueError(f"no subcircuit {cell} in the netlist")
 
 
 def instance(name, cell, ports, nets):
