@@ -235,6 +235,15 @@ state (band 0, fine 0, 0.60 of vdd) does not cross mid-supply and the bench
 stops (failure note "Ring output stops short of ground at its lowest
 currents when hot"). Each of these rows stands in `signoff/pending`.
 
+The ring bench ran once more outside CI at the other crossings
+(`python3 benches/ring/run.py --corner NAME`, commit 3b20121, schematic).
+At ff, 1.89 V, -40 °C with high passives every row is met: band_low
+224.20 MHz, band_high 797.38 MHz, overlap 34.92 % and fine step 0.1809 %.
+At ff, 1.71 V, 125 °C the lowest state does not oscillate, as at fast-hot.
+At ss, 1.71 V, 125 °C with low passives one of the bench's band 7
+transients was still moving by 0.16 % in period across its window, and the
+bench stopped. These stand in the pending list's crossing row.
+
 The drift of the landed cell is that of the first cut: the band nearest
 600 MHz runs 485.3 and 738.7 MHz at -40 and 125 °C at typical.
 
