@@ -180,3 +180,27 @@ sequencer, and each moves operating points, so none is made here. With the
 power budget, the three records show the row out of reach for this ring at
 typical. On the merged cells the slow and fast corners give 58.8 ps each
 against 50.6 ps at typical (note "Phase noise and jitter", section Results).
+
+## Second cut
+
+The attempts above were made on copies of the first cut. The second cut's
+attempts are changes of `cells/ring_inner.spice`, each measured by the
+model bench (`python3 benches/model/run.py --corner ...`, schematic) at the
+corners where the row misses.
+
+| Attempt | typical (ps) | slow (ps) | fast (ps) | Run |
+|---|---|---|---|---|
+| before, the first cut as landed | 33.4 | 24.1 | 36.9 | CI of 240b0c6 |
+| 1. fine filter: the DAC and its fixed share reach fold through a gate line behind about 0.76 µs | 21.7 | 22.6 | 34.1 | CI of 000a815, landed |
+| 2. the ring reference's gate line filtered: XMta, XMtb, XMrn, XMrnd and XMls take their gate from ib_ring through a res_high_po of l=20 (about 20 kΩ) against their own gates, about 40 pF | 20.4 | not run | 30.6 | outside CI on a copy of 0f9eeeb, not landed |
+
+In attempt 2 the line for bias_gen's ring path fell from 14.8 to 6.1 ps at
+fast and from 5.8 to 1.9 ps at typical, and the V-to-I's line from 21.7 to
+20.6 ps at fast. The loop's bandwidth, margin, cold start and relock
+figures came out as before to their printed digit. It is not landed,
+because its ring, array and loop runs and its start-up after a supply ramp
+(about 0.8 µs on the gate line, against the sequencer's 11.2 µs wait) were
+not run. What is left at fast is the V-to-I pair and its degeneration
+(20.6 ps), the ring's mirrors (12.1 ps), its own thermal noise (13.7 ps) and
+the band bank (9.1 ps). The V-to-I's share grows with Kvco, which is still
+506 MHz/V at fast against the plan's 300 at typical (review case U8).
