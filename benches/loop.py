@@ -37,14 +37,17 @@ LEVELS = ["ring_array", "sdo_clock"]
 MID_CODE = 512
 WINDOW_SHARES = [0.50, 0.56, 0.64, 0.72, 0.78]
 BANDS = 8
-# the band search starts from band 5, nearest 600 MHz at typical
-FIRST_BAND = 5
+# The band search starts from the band nearest 600 MHz at the corner in the CI
+# run of commit 000a815, and moves on from there where the ring has changed.
+FIRST_BAND = {"typical": 5, "slow": 7, "fast": 3}
 COUNT_CYCLES = 512
 
 TUNE_STOP_NS = 40
 TUNE_CYCLES = 10
-GAIN_STOP_NS = 150
-GAIN_CYCLES = 60
+# Cut from the CI run of commit 000a815 at typical, 90 ns and 40 cycles read
+# the local gain 0.09 % low and the frequency 0.003 MHz high against 150 and 60.
+GAIN_STOP_NS = 90
+GAIN_CYCLES = 40
 GAIN_SPAN_V = 3e-3
 # Tuning and local gain run on half of the in-phase array, which is symmetric
 # about its middle (loop design note, Tuning deck).
@@ -158,7 +161,7 @@ class Tuning:
         return cls(band, mids, curve, preset_voltage(curve, params.vdd), source=f"LoopParams ({params.source})")
 
 
-def band_search(measure, target=F_TARGET, bands=BANDS, first=FIRST_BAND):
+def band_search(measure, target=F_TARGET, bands=BANDS, first=FIRST_BAND["typical"]):
     """The band nearest TARGET at the middle tap, and the frequency of every band (NaN where not run).
 
     MEASURE gives the frequencies of a list of bands. The frequency rises with
@@ -364,7 +367,7 @@ class Bench:
             found.update(zip(bands, points))
             return [p.frequency for p in points]
 
-        band, freqs = band_search(middles)
+        band, freqs = band_search(middles, first=FIRST_BAND.get(self.corner, FIRST_BAND["typical"]))
         shares = [s for s in WINDOW_SHARES if s != TAP_MID]
         others = self.tuning_points([(band, s * vdd, MID_CODE, STEPS_PER_CYCLE, TUNE_STOP_NS, TUNE_CYCLES)
                                      for s in shares])
@@ -556,6 +559,11 @@ def model_settle_cycles(params, code, point, cycles=BEHAVIOURAL_CYCLES):
     return (edges.settling_time(times, offsets, within_ps=SETTLE_WITHIN_PS) - times[0]) * F_REF
 
 
+def model_offsets_ps(params, code, point, cycles):
+    """The model's offsets in ps a cycle from the 1 ns phase step, which place the settling run's fine windows."""
+    return (step_response.model_response(params, code, PHASE_ERROR_NS * 1e-9, cycles, **point) * 1e12).tolist()
+
+
 def settling_run_cycles(model_cycles, margin=SETTLE_RUN_MARGIN, window=LOCK_WINDOW_CYCLES,
                         longest=BEHAVIOURAL_CYCLES):
     """Length of the settling run: the model's settling with its margin, then the lock window."""
@@ -654,9 +662,10 @@ def transistor_stage(bench, tuning, params=None, mode="auto", log=print):
             # settling with the behavioural oscillator and dividers
             fit = loop_behavioural.Fit(f_center=F_TARGET, kvco=gain_ring, vc_center=vc_ring_start,
                                        delay_cycles=pre["feedback_delay_ns"] * 1e-9 * F_TARGET)
+            expected_ps = model_offsets_ps(params, code, point, BEHAVIOURAL_CYCLES)
             behavioural = loop_behavioural.settle(bench, fit, vc_start, code, pre["ref_buffer_ns"],
                                                   cycles=run_cycles, allow_unsettled=True,
-                                                  started=settling_started)
+                                                  started=settling_started, expected_ps=expected_ps[:run_cycles])
         finally:
             settling_started.set()
         behavioural["run_cycles"] = run_cycles
@@ -664,12 +673,15 @@ def transistor_stage(bench, tuning, params=None, mode="auto", log=print):
             log(f"settling run of {run_cycles} cycles did not settle with the lock window after it, "
                 f"so it runs again for {BEHAVIOURAL_CYCLES}")
             longer = loop_behavioural.settle(bench, fit, vc_start, code, pre["ref_buffer_ns"],
-                                             name="behavioural_long")
+                                             name="behavioural_long", expected_ps=expected_ps)
             longer["cpu_s"] += behavioural["cpu_s"]
             behavioural = longer | {"run_cycles": BEHAVIOURAL_CYCLES}
         figures.update({f"behavioural_{key}": value for key, value in behavioural.items()})
-        log(f"behavioural run: settled to within {SETTLE_WITHIN_PS:.0f} ps after "
-            f"{behavioural['settle_cycles']:.1f} cycles, locked {behavioural['locked']}, offset "
+        if behavioural["strayed_cycles"]:
+            log(f"settling run: fb edges strayed from the model's in cycles {behavioural['strayed_cycles'][:10]}, "
+                "so it ran again with the fixed windows")
+        log(f"behavioural run ({behavioural['windows']} fine windows): settled to within {SETTLE_WITHIN_PS:.0f} ps "
+            f"after {behavioural['settle_cycles']:.1f} cycles, locked {behavioural['locked']}, offset "
             f"{behavioural['mean_offset_ps']:.1f} ps, cpu {behavioural['cpu_s']:.0f} s")
         cycles = lock_cycles(behavioural["settle_cycles"])
         figures["lock_cycles"] = cycles

@@ -34,11 +34,26 @@ MAX_STEP_PS = 1e12 / common.F_TARGET / common.STEPS_PER_CYCLE
 # there. The falling edges count, because the buffer's stacked inverters keep
 # their inner nodes from one edge to the next. The window source's corners are
 # breakpoints, which cut the step as a window opens. Without them a 100 ps step
-# samples the guard's swing as a slow one and runs through the window.
-COARSE_STEP_PS = 100
+# samples the guard's swing as a slow one and runs through the window. Between
+# the windows the pump is off and vc, the followers and the phase integrator
+# move slowly, so the step there may grow to COARSE_STEP_PS. Over the first 30
+# cycles at typical, 400 ps moved no offset by more than 0.2 ps against 100 ps.
+COARSE_STEP_PS = 400
 GUARD_PERIOD_PS = 80
 GUARD_WINDOWS_NS = ((-0.3, 3.0), (9.8, 12.2))
 GUARD_RAMP_NS = 0.1
+
+# With the model's offsets known, each cycle's windows hold only the ref and fb
+# edges expected at the PFD, widened by TRACK_MARGIN_NS for the model's error
+# (44 ps at the first edge, typical). The pump's pulse ends 0.6 ns after the
+# later rising edge, hence the longer rising tail. A run whose edges strayed
+# past the margin is run again with the fixed windows. Over the first 30 cycles
+# at typical these windows moved no offset by more than 0.22 ps against the
+# fixed ones, where a guard period of 100 ps moved them by 1.5 ps.
+TRACK_LEAD_NS = 0.1
+TRACK_MARGIN_NS = 0.12
+RISING_TAIL_NS = 0.8
+FALLING_TAIL_NS = 0.4
 
 
 @dataclass
@@ -102,11 +117,51 @@ def body(bench, fit, vc_start, trim_code, ref_first_ns, phase_start, hold_releas
     return "\n".join(lines)
 
 
-def guard(edge_ns, cycles, windows=GUARD_WINDOWS_NS, period_ps=GUARD_PERIOD_PS, ramp_ns=GUARD_RAMP_NS):
-    """The guard node and its capacitor, fine-stepping WINDOWS about the reference edges from EDGE_NS."""
+def tracking_windows(expected_ns, ref_delay_ns, margin_ns=TRACK_MARGIN_NS):
+    """Rising and falling windows of each cycle about the edges expected at the PFD, from the ref source's edge.
+
+    EXPECTED_NS holds fb minus ref at the PFD for each cycle, and REF_DELAY_NS
+    the ref source's edge to the PFD's ref input.
+    """
+    half_ns = 0.5e9 / common.F_REF
+    windows = []
+    for offset in expected_ns:
+        early = min(0.0, ref_delay_ns + offset - margin_ns) - TRACK_LEAD_NS
+        late = ref_delay_ns + max(0.0, offset + margin_ns)
+        windows.append(((early, late + RISING_TAIL_NS), (half_ns + early, half_ns + late + FALLING_TAIL_NS)))
+    return windows
+
+
+def strayed_cycles(data, vdd, expected_ns, margin_ns=TRACK_MARGIN_NS):
+    """Cycles whose rising or falling fb edge lies more than MARGIN_NS from its expected offset at the PFD."""
+    t = data["time"]
+    strayed = set()
+    for rising in (True, False):
+        ref = edges.crossings(t, data["v(ref)"], vdd / 2, rising=rising)
+        fb = edges.crossings(t, data["v(fb)"], vdd / 2, rising=rising)
+        ref = ref[ref <= t[-1] - 0.5 / common.F_REF]
+        offsets, _ = edges.edge_offsets(ref, fb)
+        count = min(offsets.size, len(expected_ns))
+        if count < len(expected_ns) - 1:
+            raise ValueError(f"{offsets.size} {'rising' if rising else 'falling'} ref edges for "
+                             f"{len(expected_ns)} expected offsets")
+        error = np.abs(offsets[:count] * 1e9 - np.asarray(expected_ns[:count]))
+        strayed.update(np.flatnonzero(error > margin_ns).tolist())
+    return sorted(strayed)
+
+
+def guard(edge_ns, cycles, windows=GUARD_WINDOWS_NS, period_ps=GUARD_PERIOD_PS, ramp_ns=GUARD_RAMP_NS,
+          per_cycle=None):
+    """The guard node and its capacitor, fine-stepping WINDOWS about the reference edges from EDGE_NS.
+
+    PER_CYCLE, where given, holds each cycle's own windows in place of
+    WINDOWS, its last entry serving the cycles after it.
+    """
     points = []
     period_ns = 1e9 / common.F_REF
     for cycle in range(cycles + 2):
+        if per_cycle is not None:
+            windows = per_cycle[min(cycle, len(per_cycle) - 1)]
         for start, stop in windows:
             start_ns, stop_ns = edge_ns + cycle * period_ns + start, edge_ns + cycle * period_ns + stop
             points += [(start_ns - ramp_ns, 0), (start_ns, 1), (stop_ns, 1), (stop_ns + ramp_ns, 0)]
@@ -121,13 +176,15 @@ def guard(edge_ns, cycles, windows=GUARD_WINDOWS_NS, period_ps=GUARD_PERIOD_PS, 
 
 
 def settle(bench, fit, vc_start, trim_code, ref_buffer_ns, cycles=common.BEHAVIOURAL_CYCLES, name="behavioural",
-           fixed_step_ps=None, allow_unsettled=False, started=None):
+           fixed_step_ps=None, allow_unsettled=False, started=None, expected_ps=None):
     """Behavioural loop from a 1 ns phase error for CYCLES reference cycles: lock figures and settling.
 
     The step is held fine about the reference edges only, or at FIXED_STEP_PS
-    throughout where given. With ALLOW_UNSETTLED a run whose offset still
-    moves at its end comes back unlocked, with no settling, where it would fail
-    otherwise. STARTED, an event, is set once the run has an ngspice slot.
+    throughout where given. EXPECTED_PS, the model's offsets a cycle from the
+    step, narrows the fine windows to the edges expected in each cycle. With
+    ALLOW_UNSETTLED a run whose offset still moves at its end comes back
+    unlocked, with no settling, where it would fail otherwise. STARTED, an
+    event, is set once the run has an ngspice slot.
     """
     vdd = bench.vdd
     # fb starts low, four and a half ring cycles before its first rising edge
@@ -140,26 +197,41 @@ def settle(bench, fit, vc_start, trim_code, ref_buffer_ns, cycles=common.BEHAVIO
     # it until 5 ns before the first fb edge, as the transistor runs do.
     hold_release_ns = fb_first_ns - 5.0
     stop_ns = fb_first_ns - common.PHASE_ERROR_NS + (cycles + 0.6) * 1e9 / common.F_REF
+    source_edge_ns = ref_first_ns - 0.05
+    tracking = expected_ps is not None and fixed_step_ps is None
+    expected_ns = None if expected_ps is None else [offset * 1e-3 for offset in expected_ps]
 
-    if fixed_step_ps is None:
-        step_control = guard(ref_first_ns - 0.05, cycles)
-        largest_ps = COARSE_STEP_PS
-    else:
-        step_control, largest_ps = "", fixed_step_ps
-    control = "\n".join([
-        f"tran {MAX_STEP_PS:.4g}p {stop_ns:.3f}n 0 {largest_ps:.4g}p",
-        f"wrdata {name}.dat v(ref) v(fb) v(vc) v(phase) v(vc_ring2)",
-    ])
-    deck = [f"* {name}: loop with behavioural oscillator and dividers"]
-    deck += [f".include {bench.header}", f".include {bench.netlist}"]
-    deck += [f".include {path}" for path in BEHAVIOURAL]
-    deck += [body(bench, fit, vc_start, trim_code, ref_first_ns, phase_start, hold_release_ns), step_control,
-             ".options method=trap klu",
-             ".control", "set wr_singlescale", "set wr_vecnames", control, ".endc", ".end", ""]
-    rundir = bench.workdir / name
-    cpu_s = bench.run_one("\n".join(deck), rundir, started=started)
-    data = edges.read_wrdata(rundir / f"{name}.dat")
-    return figures(data, vdd, allow_unsettled) | {"cpu_s": cpu_s}
+    def run(run_name, per_cycle, after=None):
+        if fixed_step_ps is None:
+            step_control = guard(source_edge_ns, cycles, per_cycle=per_cycle)
+            largest_ps = COARSE_STEP_PS
+        else:
+            step_control, largest_ps = "", fixed_step_ps
+        control = "\n".join([
+            f"tran {MAX_STEP_PS:.4g}p {stop_ns:.3f}n 0 {largest_ps:.4g}p",
+            f"wrdata {run_name}.dat v(ref) v(fb) v(vc) v(phase) v(vc_ring2)",
+        ])
+        deck = [f"* {run_name}: loop with behavioural oscillator and dividers"]
+        deck += [f".include {bench.header}", f".include {bench.netlist}"]
+        deck += [f".include {path}" for path in BEHAVIOURAL]
+        deck += [body(bench, fit, vc_start, trim_code, ref_first_ns, phase_start, hold_release_ns), step_control,
+                 ".options method=trap klu",
+                 ".control", "set wr_singlescale", "set wr_vecnames", control, ".endc", ".end", ""]
+        rundir = bench.workdir / run_name
+        cpu_s = bench.run_one("\n".join(deck), rundir, started=after)
+        return edges.read_wrdata(rundir / f"{run_name}.dat"), cpu_s
+
+    ref_delay_ns = ref_first_ns - source_edge_ns + ref_buffer_ns
+    windows = tracking_windows(expected_ns, ref_delay_ns) if tracking else None
+    data, cpu_s = run(name, windows, started)
+    strayed = strayed_cycles(data, vdd, expected_ns) if tracking else []
+    if strayed:
+        data, more = run(f"{name}_fixed", None)
+        cpu_s += more
+    result = figures(data, vdd, allow_unsettled)
+    result.update({"cpu_s": cpu_s, "windows": "tracking" if tracking and not strayed else "fixed",
+                   "strayed_cycles": strayed})
+    return result
 
 
 def figures(data, vdd, allow_unsettled=False):

@@ -142,7 +142,8 @@ def test_drifting_output_is_not_settled():
     waves = array(t, [0, 0, 0, 0])
     count = int(40e-9 / PERIOD) + 2
     first = 0.5e-9 + PERIOD * np.arange(count)
-    # 0.2 ps a cycle, so the mean offset moves by 2 ps over ten cycles, 1.5 ps against the mean edge
+    # 0.2 ps a cycle, so the means of the five earlier cycles and the ten of the window lie 7.5 cycles or
+    # 1.5 ps apart, 1.125 ps against the mean edge
     drifting = first + 0.2e-12 * np.arange(count)
     times, values = [-1.0], [0.0]
     for edge in drifting:
@@ -151,7 +152,7 @@ def test_drifting_output_is_not_settled():
     waves["clk_out4"] = np.interp(t, times, values)
     result = figures(t, waves)
     assert not result["settled"]
-    assert result["drift_ps"] == pytest.approx(1.5, abs=0.01)
+    assert result["drift_ps"] == pytest.approx(1.125, abs=0.01)
 
 
 def test_settled_offset_is_settled():
@@ -431,4 +432,4 @@ def test_droop_runs_other_corners_and_searches_skip_the_nominal_point(droop_ring
     if corner != "typical":
         bench.vdd = 1.71
     bench.measure()
-    assert bench.runs[0]["name"] == f"band{run_array.FIRST_BAND}"
+    assert bench.runs[0]["name"] == f"band{run_array.FIRST_BAND[corner]}"

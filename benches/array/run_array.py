@@ -29,10 +29,10 @@ FREQUENCY_TOLERANCE = 0.005
 DROOP = 0.10
 MID_CODE = 512
 BANDS = 8
-# The band plan puts 600 MHz in band 5 at typical (this bench's middle taps in
-# the CI run of commit 7e83d40: 565.6 and 609.8 MHz in bands 4 and 5), where the
-# twenty mismatch samples run; the search moves on from there at the other corners.
-FIRST_BAND = 5
+# The band search starts where the droop runs of the CI run of commit 000a815
+# found 600 MHz (bands 7, 5 or 6, and 3 at slow, typical and fast), and moves on
+# from there where the ring has changed.
+FIRST_BAND = {"typical": 5, "slow": 7, "fast": 3}
 MID_SHARE = 0.64
 WINDOW = (0.50, 0.78)
 STEPS_PER_CYCLE = 100
@@ -48,8 +48,12 @@ GAIN_GUESS_PER_V = 0.7
 MAX_SKEW_RUNS = 3
 
 # skew runs
-DROOP_RUN_NS = 50
-MISMATCH_RUN_NS = 50
+# The array's period settles about 17 ns after the start (bias and ring filter
+# nodes), longer than the skew does. Cut from the CI run of commit 000a815 at
+# these lengths, with skew.py's windows, every droop run and mismatch sample
+# kept its skew within 0.03 ps of the 50 ns run and settled.
+DROOP_RUN_NS = 42
+MISMATCH_RUN_NS = 40
 
 # Band and vc at which the array without mismatch runs at 600 MHz (600.17 MHz
 # in a skew run of `run_array.py --corner typical`, the point from `--search`).
@@ -220,7 +224,7 @@ class ArrayBench:
     def choose_band(self):
         vc = MID_SHARE * self.vdd
         measured = {}
-        band = FIRST_BAND
+        band = FIRST_BAND.get(self.corner, FIRST_BAND["typical"])
         for _ in range(MAX_PROBES):
             measured[band] = self.frequency(band, vc, f"band{band}")
             band = predicted_band(measured)

@@ -4,6 +4,7 @@ import numpy as np
 from edges import crossings
 
 WINDOW_CYCLES = 10
+EARLIER_CYCLES = 5
 SETTLE_TOLERANCE_PS = 1.0
 PERIOD_TOLERANCE = 1e-3
 
@@ -58,20 +59,21 @@ def cycle_table(edges, cycles):
     return names, np.column_stack(columns), period
 
 
-def skew_figures(edges, window=WINDOW_CYCLES, tolerance_ps=SETTLE_TOLERANCE_PS):
+def skew_figures(edges, window=WINDOW_CYCLES, tolerance_ps=SETTLE_TOLERANCE_PS, earlier=EARLIER_CYCLES):
     """Skew over the last `window` cycles, and whether the array has settled.
 
     Settled means every output's mean offset from the mean edge of its cycle
-    moved by at most `tolerance_ps` between the window and the `window` cycles
-    before it. The skew is the largest spread of one cycle's edges in the window.
+    moved by at most `tolerance_ps` between the `earlier` cycles before the
+    window and the window. The skew is the largest spread of one cycle's edges
+    in the window.
     """
-    names, table, period = cycle_table(edges, 2 * window)
+    names, table, period = cycle_table(edges, earlier + window)
     offsets = (table - table.mean(axis=1, keepdims=True)) * 1e12
-    earlier, last = offsets[:window], offsets[window:]
-    drift = np.abs(last.mean(axis=0) - earlier.mean(axis=0))
-    spread = (table.max(axis=1) - table.min(axis=1))[window:] * 1e12
+    before, last = offsets[:earlier], offsets[earlier:]
+    drift = np.abs(last.mean(axis=0) - before.mean(axis=0))
+    spread = (table.max(axis=1) - table.min(axis=1))[earlier:] * 1e12
     worst = int(np.argmax(spread))
-    row = table[window + worst]
+    row = table[earlier + worst]
     return {
         "skew_ps": float(spread[worst]),
         "mean_skew_ps": float(spread.mean()),
@@ -81,7 +83,7 @@ def skew_figures(edges, window=WINDOW_CYCLES, tolerance_ps=SETTLE_TOLERANCE_PS):
         "latest": names[int(np.argmax(row))],
         "offsets_ps": dict(zip(names, (float(x) for x in last.mean(axis=0)))),
         "frequency_hz": 1 / period,
-        "window_start": float(table[window, 0]),
+        "window_start": float(table[earlier, 0]),
         "window_stop": float(table[-1, 0]),
     }
 
