@@ -44,6 +44,13 @@ COUNT_CYCLES = 512
 
 TUNE_STOP_NS = 40
 TUNE_CYCLES = 10
+# A tuning run's step is set for the frequency it expects, so that a ring
+# cycle takes 100 steps or more. The middle tap of the band nearest 600 MHz
+# lies within 6 % of it, and over the window the frequency rose less than in
+# proportion to vc at every corner (754.7 against 628.7 MHz at 0.78 and 0.64
+# vdd, fast), so the points above the middle tap expect that with 5 % more.
+MID_TAP_HEADROOM = 1.1
+CURVE_HEADROOM = 1.05
 # Cut from the CI run of commit 000a815 at typical, 90 ns and 40 cycles read
 # the local gain 0.09 % low and the frequency 0.003 MHz high against 150 and 60.
 GAIN_STOP_NS = 90
@@ -159,6 +166,12 @@ class Tuning:
         curve = [(share, float(np.interp(share * params.vdd, params.vc_grid, params.band_freq[band])))
                  for share in WINDOW_SHARES]
         return cls(band, mids, curve, preset_voltage(curve, params.vdd), source=f"LoopParams ({params.source})")
+
+
+def curve_steps(f_middle, share):
+    """Steps a 600 MHz cycle for a tuning run at SHARE of vdd, from the band's middle-tap frequency."""
+    expected = f_middle * max(1.0, share / TAP_MID * CURVE_HEADROOM)
+    return math.ceil(STEPS_PER_CYCLE * max(1.0, expected / F_TARGET))
 
 
 def band_search(measure, target=F_TARGET, bands=BANDS, first=FIRST_BAND["typical"]):
@@ -360,17 +373,23 @@ class Bench:
         """The band nearest 600 MHz at the middle tap, then that band over the window."""
         vdd = self.vdd
         found = {}
+        mid_steps = math.ceil(STEPS_PER_CYCLE * MID_TAP_HEADROOM)
 
         def middles(bands):
-            points = self.tuning_points([(band, TAP_MID * vdd, MID_CODE, STEPS_PER_CYCLE, TUNE_STOP_NS, TUNE_CYCLES)
+            points = self.tuning_points([(band, TAP_MID * vdd, MID_CODE, mid_steps, TUNE_STOP_NS, TUNE_CYCLES)
                                          for band in bands])
             found.update(zip(bands, points))
             return [p.frequency for p in points]
 
         band, freqs = band_search(middles, first=FIRST_BAND.get(self.corner, FIRST_BAND["typical"]))
         shares = [s for s in WINDOW_SHARES if s != TAP_MID]
-        others = self.tuning_points([(band, s * vdd, MID_CODE, STEPS_PER_CYCLE, TUNE_STOP_NS, TUNE_CYCLES)
-                                     for s in shares])
+        others = self.tuning_points([(band, s * vdd, MID_CODE, curve_steps(freqs[band], s), TUNE_STOP_NS,
+                                      TUNE_CYCLES) for s in shares])
+        curve_points = [found[band]] + others
+        short = [p for p in curve_points if p.points_per_cycle < STEPS_PER_CYCLE]
+        if short:
+            raise RuntimeError("tuning runs below 100 steps a ring cycle: " + ", ".join(
+                f"{p.vc:.3f} V {p.frequency / 1e6:.1f} MHz {p.points_per_cycle:.1f}" for p in short))
         curve = sorted(zip(shares + [TAP_MID], [p.frequency for p in others] + [freqs[band]]))
         points = [found[b] for b in sorted(found)] + others
         return Tuning(band, freqs, curve, preset_voltage(curve, vdd),
@@ -841,7 +860,7 @@ def main():
     else:
         tuning = bench.tuning()
         (bench.workdir / "tuning.json").write_text(json.dumps(to_json(asdict(tuning)), indent=1))
-    print(f"tuning at {args.corner} ({tuning.source}, {STEPS_PER_CYCLE} steps a ring cycle, "
+    print(f"tuning at {args.corner} ({tuning.source}, {STEPS_PER_CYCLE} steps a ring cycle or more, "
           f"cpu {tuning.cpu_s:.0f} s): band {tuning.band}; middle-tap frequency by band (MHz): "
           + " ".join(f"{f / 1e6:.1f}" if np.isfinite(f) else "not-run" for f in tuning.band_freq))
     print("tuning curve: " + ", ".join(f"{s:.2f} vdd {f / 1e6:.2f} MHz" for s, f in tuning.curve))

@@ -715,3 +715,51 @@ def test_guard_windows_follow_the_reference_edges():
 def test_guard_windows_that_overlap_or_start_before_the_run_fail(windows, edge):
     with pytest.raises(ValueError):
         loop_behavioural.guard(edge, 3, windows=windows)
+
+
+# fine windows that follow the model's edges
+
+def test_tracking_windows_hold_both_edges_and_the_pump_pulse():
+    late, early = loop_behavioural.tracking_windows([1.0, -0.2], ref_delay_ns=0.6, margin_ns=0.1)
+    tail, fall_tail, lead = (loop_behavioural.RISING_TAIL_NS, loop_behavioural.FALLING_TAIL_NS,
+                             loop_behavioural.TRACK_LEAD_NS)
+    # fb 1 ns late: the window runs from before the ref source's edge to the late fb edge and its tail
+    assert late[0] == pytest.approx((-lead, 0.6 + 1.1 + tail))
+    assert late[1] == pytest.approx((10 - lead, 10 + 0.6 + 1.1 + fall_tail))
+    # fb 0.2 ns early, still after the source's edge: the ref edge at the PFD is the later one
+    assert early[0] == pytest.approx((-lead, 0.6 + tail))
+    far_early, = loop_behavioural.tracking_windows([-0.9], ref_delay_ns=0.6, margin_ns=0.1)
+    assert far_early[0][0] == pytest.approx(0.6 - 1.0 - lead)
+
+
+def test_guard_takes_each_cycles_own_windows_and_repeats_the_last():
+    per_cycle = [((-0.1, 3.0), (9.9, 12.0)), ((-0.1, 1.5), (9.9, 11.0))]
+    windows = guard_windows(loop_behavioural.guard(5.0, 2, per_cycle=per_cycle))
+    assert windows[:2] == [pytest.approx((4.9, 8.0)), pytest.approx((14.9, 17.0))]
+    # two cycles and the guard's two more
+    assert windows[2:] == [pytest.approx((24.9 + 20 * k + 10 * side, (26.5, 36.0)[side] + 20 * k))
+                           for k in range(3) for side in (0, 1)]
+
+
+def test_edges_near_the_model_do_not_stray_and_one_far_off_does():
+    data, offsets = behavioural_data(cycles=40)
+    expected = (offsets[:40] * 1e9).tolist()
+    assert loop_behavioural.strayed_cycles(data, 1.8, expected, margin_ns=0.1) == []
+    shifted = list(expected)
+    shifted[7] += 0.15
+    shifted[20] -= 0.15
+    assert loop_behavioural.strayed_cycles(data, 1.8, shifted, margin_ns=0.1) == [7, 20]
+
+
+def test_stray_check_of_a_short_run_fails():
+    data, offsets = behavioural_data(cycles=20)
+    with pytest.raises(ValueError, match="expected offsets"):
+        loop_behavioural.strayed_cycles(data, 1.8, (np.resize(offsets, 40) * 1e9).tolist())
+
+
+def test_tuning_steps_follow_the_expected_frequency():
+    # 628.7 MHz at the middle tap (fast): 0.78 vdd expects 804.6 MHz, so 135 steps of a 600 MHz cycle
+    assert loop.curve_steps(628.7e6, 0.78) == 135
+    assert loop.curve_steps(628.7e6, 0.56) == 105
+    assert loop.curve_steps(587.9e6, 0.50) == 100
+    assert loop.curve_steps(587.9e6, 0.72) > loop.curve_steps(587.9e6, 0.56)
