@@ -780,3 +780,92 @@ What is left is what every bench pays for: the ring cell's 168 elements
 (the fourteen steering pairs alone are 70 of them), and the pump
 fault's three runs of the whole model bench, two thirds of whose ngspice is
 the ring in its tuning, drift and kick runs.
+
+## Loop and array benches cut
+
+In the CI run of commit 000a815 the loop bench took 1,815, 1,901 and
+1,799 s of CPU at typical, slow and fast, and the array bench 2,304 s. The
+settling run was the loop bench's longest stage (771 s at typical, 5.8 s a
+reference cycle). ngspice's own figures (`.options acct` and `rusage`) over
+its first 20 cycles gave 12,436 accepted and 5,566 rejected time points at
+about 7 ms each, three quarters of it in device loading. Nothing outside the
+guard windows forced a step: between them ngspice ran at the 100 ps ceiling.
+But the windows covered 5.7 ns of every 20 ns cycle at 12 to 13 ps steps,
+sized for the 1 ns step at the start, and held 77 % of the points. At lock the
+pump's pulse ends 0.6 ns after the later of the ref and fb edges, so most of
+each window was quiet.
+
+### What changed
+
+- The settling run takes the model's offsets from the 1 ns step, which the
+  bench computes anyway for the run's length, and sizes each cycle's two
+  windows to the ref and fb edges expected at the PFD, 0.12 ns either side,
+  with 0.8 ns after the later rising edge and 0.4 ns after the later
+  falling edge. Afterwards every fb edge is checked against its expected
+  offset, and a run whose edges strayed past the margin runs again with the
+  fixed windows. Between the windows the step may grow to 400 ps.
+- The local gain runs last 90 ns and measure 40 cycles, in place of 150 ns
+  and 60.
+- The band search of the loop bench and of the array's droop runs starts at
+  the corner's own band (7, 5 and 3 at slow, typical and fast), which skips
+  one or two tuning runs at slow and fast and changes no band.
+- The array's skew runs last 42 ns (droop) and 40 ns (mismatch), in place of
+  50. The array's period settles about 17 ns after the start, so the settled
+  check now compares the ten cycles of the window with the five before them,
+  in place of ten.
+- Tuning runs above the middle tap had fallen below 100 steps a ring cycle
+  (85 at 0.78 vdd at typical, 80 at fast). Each tuning run now sets its step
+  from the frequency it expects, and the bench fails if a curve point still
+  falls short. This adds CPU back, about 10 % of the tuning at typical.
+
+### Settling run, step by step
+
+Runs of the settling deck from the CI run at typical over 30 cycles, each
+against the CI run's own offsets cycle by cycle (windows from the CI run's
+offsets shifted by 40 ps, as a model error would place them).
+
+| Step control | Time points | Largest offset change (ps) |
+|---|---|---|
+| fixed windows, 100 ps between (CI run, first 30 cycles) | 19,251 | reference |
+| tracking windows (1.2 and 0.6 ns tails), 100 ps between | 15,355 | 0.22 |
+| same, 400 ps between | 11,920 | 0.16 |
+| tracking windows (0.8 and 0.4 ns tails), 400 ps between (taken) | 10,481 | 0.21 |
+| same with a 100 ps guard period | 8,920 | 1.48 |
+
+An earlier note found 200 ps between the windows drifting by 2.9 ps within
+30 cycles. Here 400 ps with the narrower windows stayed within 0.2 ps of the
+CI run; over the whole 134 cycles the largest change was 0.51 ps (below),
+part of which is the changed gain.
+
+### Loop bench at typical
+
+Before: the CI run of commit 000a815 (`signoff run`, eight benches at once,
+load near 13). After: `make loop CORNER=typical` at commit fe71f7c, two
+ngspice runs at once beside other helpers' runs (load 6 to 8). Both took the
+fallback. The ten transistor cycles, the same deck in both, took 14 % less
+CPU in the second run, which is about the difference in load.
+
+| Stage at typical | CPU before (s) | CPU after (s) |
+|---|---|---|
+| tuning, 6 runs of 40 ns | 168 | 150 |
+| local gain | 208 | 104 |
+| block stage | 150 | 117 |
+| prerun | 93 | 85 |
+| settling run (time points) | 771 (83,215) | 318 (41,937) |
+| ten transistor cycles started in lock | 425 | 367 |
+| bench in all | 1,815 | 1,140 |
+
+| Figure at typical | Before | After |
+|---|---|---|
+| locked | 1 | 1 |
+| static_phase_error_ps | 36.92 | 36.84 |
+| power_mw | 7.403 | 7.403 |
+| model_error_pct | 8.23 | 8.00 |
+| settling (cycles) | 90.0 | 90.0 |
+| model against the settling run (% of the step) | 2.02 | 2.00 |
+| local gain (MHz/V) | 462.5 | 462.1 |
+| tuning curve | 480.29 to 710.78 MHz | the same five points |
+
+The tuning in this run still used the old step. The model error moved by
+0.23 points through the gain, whose 0.09 % change also changed the model's
+settling from 93 to 94 cycles and the run from 133 to 134.
