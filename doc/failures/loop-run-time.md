@@ -869,3 +869,24 @@ CPU in the second run, which is about the difference in load.
 The tuning in this run still used the old step. The model error moved by
 0.23 points through the gain, whose 0.09 % change also changed the model's
 settling from 93 to 94 cycles and the run from 133 to 134.
+
+### Array bench
+
+A run's skew settles within 2 ns of a mismatch sample's start and within 10
+to 15 ns of a droop run's out-of-phase start, but the array's period moves by
+0.6 % over the first 17 ns as the bias and ring filter nodes settle, and the
+skew table's period check needs it steady. The CI run's waveforms, cut at
+the new lengths and measured with the new windows, give the check of all 26
+skew runs without simulating them again (a transient up to a time does not
+depend on what follows it).
+
+| Skew runs of the CI run of commit 000a815 | Largest skew change (ps) | Largest skew before and after (ps) | Settled |
+|---|---|---|---|
+| 6 droop runs, cut from 50 to 42 ns | 0.003 | 4.978 and 4.978 | all |
+| 20 mismatch samples, cut from 50 to 40 ns | 0.026 | 8.368 and 8.376 | all |
+
+With the old windows of ten and ten cycles, 16 of the 20 mismatch samples
+failed the period check at 40 ns. Mismatch sample 1 at typical, run again with
+`python3 benches/array/run_array.py --corner typical --droop-ring 0 --seed 1`
+at commit fe71f7c, gave the same waveform as CI's sample 1 and a skew of
+4.00 ps (4.001 in CI), on 53 s of CPU against 69 s.
