@@ -890,3 +890,37 @@ failed the period check at 40 ns. Mismatch sample 1 at typical, run again with
 `python3 benches/array/run_array.py --corner typical --droop-ring 0 --seed 1`
 at commit fe71f7c, gave the same waveform as CI's sample 1 and a skew of
 4.00 ps (4.001 in CI), on 53 s of CPU against 69 s.
+
+### Loop bench at slow and fast
+
+`make loop CORNER=slow` and `make loop CORNER=fast` at commit 9d19b4c, with
+the tuning's new steps, against the same CI run. Both took the fallback and
+the tracking windows, and no edge strayed.
+
+| Corner | Bench CPU before and after (s) | Settling run CPU (time points) before and after | Ten cycles in lock (s) |
+|---|---|---|---|
+| slow | 1,901 and 1,071 | 859 (94,548) and 366 (50,874) | 394 and 315 |
+| fast | 1,799 and 1,022 | 617 (67,072) and 218 (31,882) | 439 and 318 |
+
+| Figure | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|
+| locked | 1 | 1 | 1 | 1 |
+| static_phase_error_ps | 49.95 | 49.95 | 23.63 | 23.83 |
+| power_mw | 6.476 | 6.476 | 8.733 | 8.733 |
+| model_error_pct | 8.75 | 8.46 | 7.62 | 8.06 |
+| settling (cycles) | 106.0 | 106.0 | 70.0 | 70.0 |
+| model against the settling run (% of the step) | 2.07 | 2.07 | 1.66 | 1.69 |
+| local gain (MHz/V) | 311.3 | 309.1 | 548.1 | 558.5 |
+| preset vc (V) | 1.1348 | 1.1342 | 1.1594 | 1.1590 |
+| band, trim code | 7, 6 | 7, 6 | 3, 0 | 3, 0 |
+
+The finer steps moved the tuning curve's upper points up by 0.03 to 0.1 %
+(fast: 628.70, 704.18 and 754.67 MHz at 0.64, 0.72 and 0.78 vdd became 628.96,
+704.79 and 755.43), which moved the preset by 0.4 to 0.6 mV. The band search
+took one tuning run at slow and two at fast, against three and four. The
+local gain changed by up to 1.9 % (fast). Cut to 90 ns, the CI run's own gain
+runs gave 548.8 MHz/V at fast (0.12 % from 150 ns) and 313.4 at slow (0.75 %),
+and at slow the 100 and 120 ns cuts read 1.5 % high, so the gain from a 3 mV
+span carries about 1 to 2 % of numerical spread, and a shift of the preset by
+half a millivolt moves it by that much. The model error follows the gain,
+within 0.45 points at the three corners.
