@@ -924,3 +924,32 @@ and at slow the 100 and 120 ns cuts read 1.5 % high, so the gain from a 3 mV
 span carries about 1 to 2 % of numerical spread, and a shift of the preset by
 half a millivolt moves it by that much. The model error follows the gain,
 within 0.45 points at the three corners.
+
+The fast droop run of ring 1, run again with `python3 benches/array/run_array.py
+--corner fast --droop-ring 1` at commit 9d19b4c, started its search at band 3
+and took three runs (band probe, vc probe, skew run) against five. It found
+the same band and vc (1.1803 V, 597.31 MHz) and a skew of 2.55 ps (2.549 in CI),
+on 89 s of CPU against 181 s.
+
+The tuning alone at typical with the new steps (`Bench.tuning()` of
+benches/loop.py at commit 9d19b4c, one run at a time) ran every curve point
+at 107 to 128 points a ring cycle, against 85 to 125 before. It moved the
+curve's points at 0.64, 0.72 and 0.78 vdd from 609.18, 670.18 and 710.78 MHz
+to 609.36, 670.52 and 711.24, the preset from 1.1331 to 1.1328 V and the trim
+count difference from 111 to 112, still trim code 1. It took 129 s of CPU,
+about as much as the old tuning's 150 s in the run above at higher load.
+
+### What is left
+
+At the load of the CI run (the ten cycles in lock took 16 to 38 % more CPU
+there) the loop bench would take about 1,300 to 1,400 s a corner, an
+estimate, and the array bench about 1,800 s (2,304 less about 290 s of
+mismatch runs, 60 s of droop runs and five band probes of about 30 s each).
+Both stay above their aims of 1,000 and 1,600 s. The ten transistor cycles
+in lock (315 to 367 s) are now the loop bench's longest stage. They run at
+the 16.7 ps ceiling throughout (13,619 points for 224 ns, nothing forces a
+finer step), so only a lighter deck cuts them. The settling run spends
+about 7 ms a point on the pump path's 1,598 equations; the window comparator
+and the preset switches, about 13 % of its devices, only load vc there, but
+taking them out would change the deck that the fallback calls transistors,
+and it was not tried.
