@@ -788,7 +788,7 @@ In the CI run of commit 000a815 the loop bench took 1,815, 1,901 and
 settling run was the loop bench's longest stage (771 s at typical, 5.8 s a
 reference cycle). ngspice's own figures (`.options acct` and `rusage`) over
 its first 20 cycles gave 12,436 accepted and 5,566 rejected time points at
-about 7 ms each, three quarters of it in device loading. Nothing outside the
+about 5 ms each, 70 % of it in loading the devices. Nothing outside the
 guard windows forced a step: between them ngspice ran at the 100 ps ceiling.
 But the windows covered 5.7 ns of every 20 ns cycle at 12 to 13 ps steps,
 sized for the 1 ns step at the start, and held 77 % of the points. At lock the
@@ -816,21 +816,23 @@ each window was quiet.
 - Tuning runs above the middle tap had fallen below 100 steps a ring cycle
   (85 at 0.78 vdd at typical, 80 at fast). Each tuning run now sets its step
   from the frequency it expects, and the bench fails if a curve point still
-  falls short. This adds CPU back, about 10 % of the tuning at typical.
+  falls short. At typical this adds about 12 % to the tuning's steps.
 
 ### Settling run, step by step
 
 Runs of the settling deck from the CI run at typical over 30 cycles, each
-against the CI run's own offsets cycle by cycle (windows from the CI run's
-offsets shifted by 40 ps, as a model error would place them).
+against the CI run's own offsets cycle by cycle. The windows were placed
+from the CI run's offsets, shifted by 40 ps as a model error would place
+them, except in the first row of tracking windows.
 
 | Step control | Time points | Largest offset change (ps) |
 |---|---|---|
 | fixed windows, 100 ps between (CI run, first 30 cycles) | 19,251 | reference |
-| tracking windows (1.2 and 0.6 ns tails), 100 ps between | 15,355 | 0.22 |
-| same, 400 ps between | 11,920 | 0.16 |
-| tracking windows (0.8 and 0.4 ns tails), 400 ps between (taken) | 10,481 | 0.21 |
-| same with a 100 ps guard period | 8,920 | 1.48 |
+| tracking, 0.15 ns margin, 1.2 and 0.6 ns tails, 100 ps between, no shift | 15,355 | 0.22 |
+| the same with 400 ps between and the shift | 11,920 | 0.16 |
+| tracking, 0.12 ns margin, 1.0 and 0.5 ns tails, 400 ps between | 11,159 | 0.22 |
+| tracking, 0.12 ns margin, 0.8 and 0.4 ns tails, 400 ps between (taken) | 10,481 | 0.21 |
+| tracking, 0.10 ns margin, 0.8 and 0.4 ns tails, 100 ps guard period | 8,920 | 1.48 |
 
 An earlier note found 200 ps between the windows drifting by 2.9 ps within
 30 cycles. Here 400 ps with the narrower windows stayed within 0.2 ps of the
