@@ -67,7 +67,8 @@ The bench finds its own band and vc at the corner with the droop or mismatch
 already in place, so the array runs at 600 MHz as the loop would hold it
 there.
 
-1. A 20 ns run at the middle tap in band 4 gives the array frequency from the
+1. A 20 ns run at the middle tap in the corner's usual band (7, 5 and 3 at
+   slow, typical and fast) gives the array frequency from the
    last 8 cycles of every output. The next band to try is the one predicted
    nearest 600 MHz, taking the band current as 2 + band units and the
    frequency as its 0.45 power. Bands are tried until the prediction points
@@ -101,8 +102,11 @@ ring node (a node that ngspice cannot find stops the run). The lines pull
 the four outputs together within the first cycle.
 The first rising edges at the clock outputs lie 6 to 207 ps apart, and no
 cycle after 10 ns is more than 0.2 ps above the settled skew. The mismatch
-samples start in phase, which is near their steady state. Both runs last
-50 ns.
+samples start in phase, which is near their steady state. The array's
+period still moves by about 0.6 % over the first 17 ns as the bias and ring
+filter nodes settle, so the droop runs last 42 ns and the mismatch samples
+40 ns, which leaves the two windows below after that (failure note: Loop
+transient slower than planned, section "Loop and array benches cut").
 
 ### Skew and settling
 
@@ -113,7 +117,7 @@ earliest of the four. `array.skew_ps` is the largest cycle skew over the last
 10 full cycles.
 
 The array counts as settled when every output's mean offset from the mean
-edge of its cycle moves by at most 1 ps between those 10 cycles and the 10
+edge of its cycle moves by at most 1 ps between those 10 cycles and the 5
 before them. A run that has not settled, or in which any output misses an
 edge, gives one more, lies more than a quarter period from clk_out1 or runs
 at a period more than 0.1 % from clk_out1's, prints no figure and exits with

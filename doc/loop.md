@@ -14,16 +14,19 @@ settle within the lock window).
 
 1. Tuning. Half of the array (see Tuning deck below, with an ideal vc
    source, bias_gen, window ladder for the middle tap, 100 fF on each output)
-   runs 40 ns at the middle tap in band 5, then one band at a time towards
+   runs 40 ns at the middle tap in the corner's usual band (7, 5 and 3 at
+   slow, typical and fast), then one band at a time towards
    600 MHz until two adjacent bands lie either side of it. A band's
    frequency rises with its code, so a band above 600 MHz leaves every higher
    band farther away and a band below it every lower one. The band nearest
    600 MHz is one of the last two, and the others need no run (the bench
    stops if the measured bands do not rise). That band then runs at the other four window points. Each
-   frequency is the mean of rings 1 and 2 over the last 10 cycles.
-2. Local gain. Two 150 ns runs of the same deck in the chosen band, 3 mV
+   frequency is the mean of rings 1 and 2 over the last 10 cycles. Each run
+   sets its step for the frequency it expects, so that a ring cycle takes
+   100 steps or more, and the bench stops if a curve point has fewer.
+2. Local gain. Two 90 ns runs of the same deck in the chosen band, 3 mV
    apart around the 600 MHz point of the tuning curve, give the local gain
-   (last 60 cycles) and the start voltage for exactly 600 MHz. The same pair
+   (last 40 cycles) and the start voltage for exactly 600 MHz. The same pair
    gives the gain against ring 2's own control voltage, for the behavioural
    oscillator.
 3. Pump trim. The logic counts fb over 512 reference cycles with vc at tap_lo
@@ -53,9 +56,11 @@ settle within the lock window).
    starts from the same 1 ns step and gives the number of cycles after which
    the offset stays within 10 ps of its final value. Its length comes from
    the model (below). The step is held within 17 ps only in windows about
-   the reference edges, which hold the pump's and fb's edges, and may grow to
-   100 ps between them (failure note: Loop transient slower than planned,
-   section "Settling run on the pump's edges").
+   the ref and fb edges that the model's response places in each cycle, and
+   may grow to 400 ps between them. A run whose fb edges strayed more than
+   0.12 ns from the model's runs again with wide fixed windows (failure note:
+   Loop transient slower than planned, sections "Settling run on the pump's
+   edges" and "Loop and array benches cut").
 7. Lock run length. The whole transistor run lasts 1.25 times that settling,
    then the 20-cycle lock window and one cycle more.
 8. Whole run or fallback. If that length is at most 70 reference cycles, the
