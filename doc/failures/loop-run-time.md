@@ -841,8 +841,9 @@ part of which is the changed gain.
 
 ### Loop bench at typical
 
-Before: the CI run of commit 000a815 (`signoff run`, eight benches at once,
-load near 13). After: `make loop CORNER=typical` at commit fe71f7c, two
+All figures here are from the schematic. Before: the CI run of commit
+000a815 (`signoff run`, eight benches at once, load near 13). After:
+`make loop CORNER=typical` at commit fe71f7c, two
 ngspice runs at once beside other helpers' runs (load 6 to 8). Both took the
 fallback. The ten transistor cycles, the same deck in both, took 14 % less
 CPU in the second run, which is about the difference in load.
