@@ -155,6 +155,26 @@ def test_drifting_output_is_not_settled():
     assert result["drift_ps"] == pytest.approx(1.125, abs=0.01)
 
 
+def drifting_figures(rate_ps):
+    t = grid(40e-9)
+    waves = array(t, [0, 0, 0, 0])
+    count = int(40e-9 / PERIOD) + 2
+    drifting = 0.5e-9 + PERIOD * np.arange(count) + rate_ps * 1e-12 * np.arange(count)
+    times, values = [-1.0], [0.0]
+    for edge in drifting:
+        times += [edge - RISE / 2, edge + RISE / 2, edge + PERIOD / 2 - RISE / 2, edge + PERIOD / 2 + RISE / 2]
+        values += [0.0, VDD, VDD, 0.0]
+    waves["clk_out4"] = np.interp(t, times, values)
+    return figures(t, waves)
+
+
+def test_settling_allows_the_same_drift_a_cycle_as_two_windows_of_ten():
+    # Ten and ten cycles allowed 1 ps between the means, 0.133 ps a cycle for one output of four.
+    # Five and ten lie 7.5 cycles apart, so 0.15 ps a cycle (0.84 ps) must fail and 0.12 (0.675 ps) pass.
+    assert not drifting_figures(0.15)["settled"]
+    assert drifting_figures(0.12)["settled"]
+
+
 def test_settled_offset_is_settled():
     t = grid(40e-9)
     result = figures(t, array(t, [0, 40e-12, 0, 0]))

@@ -64,20 +64,22 @@ def skew_figures(edges, window=WINDOW_CYCLES, tolerance_ps=SETTLE_TOLERANCE_PS, 
 
     Settled means every output's mean offset from the mean edge of its cycle
     moved by at most `tolerance_ps` between the `earlier` cycles before the
-    window and the window. The skew is the largest spread of one cycle's edges
-    in the window.
+    window and the window, scaled to the distance between their middles so
+    that the steady drift allowed a cycle does not depend on `earlier`. The
+    skew is the largest spread of one cycle's edges in the window.
     """
     names, table, period = cycle_table(edges, earlier + window)
     offsets = (table - table.mean(axis=1, keepdims=True)) * 1e12
     before, last = offsets[:earlier], offsets[earlier:]
     drift = np.abs(last.mean(axis=0) - before.mean(axis=0))
+    allowed_ps = tolerance_ps * (earlier + window) / (2 * window)
     spread = (table.max(axis=1) - table.min(axis=1))[earlier:] * 1e12
     worst = int(np.argmax(spread))
     row = table[earlier + worst]
     return {
         "skew_ps": float(spread[worst]),
         "mean_skew_ps": float(spread.mean()),
-        "settled": bool(np.all(drift <= tolerance_ps)),
+        "settled": bool(np.all(drift <= allowed_ps)),
         "drift_ps": float(drift.max()),
         "earliest": names[int(np.argmin(row))],
         "latest": names[int(np.argmax(row))],

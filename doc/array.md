@@ -117,8 +117,9 @@ earliest of the four. `array.skew_ps` is the largest cycle skew over the last
 10 full cycles.
 
 The array counts as settled when every output's mean offset from the mean
-edge of its cycle moves by at most 1 ps between those 10 cycles and the 5
-before them. A run that has not settled, or in which any output misses an
+edge of its cycle moves by at most 0.75 ps between those 10 cycles and the 5
+before them. That is the drift a cycle that 1 ps allowed between two windows
+of 10 cycles, since the middles of 5 and 10 cycles lie 7.5 cycles apart. A run that has not settled, or in which any output misses an
 edge, gives one more, lies more than a quarter period from clk_out1 or runs
 at a period more than 0.1 % from clk_out1's, prints no figure and exits with
 an error. The bench also prints the falling-edge skew and the skew of the four

@@ -812,7 +812,8 @@ each window was quiet.
 - The array's skew runs last 42 ns (droop) and 40 ns (mismatch), in place of
   50. The array's period settles about 17 ns after the start, so the settled
   check now compares the ten cycles of the window with the five before them,
-  in place of ten.
+  in place of ten, and allows 0.75 ps in place of 1 ps between their means,
+  which keeps the drift it allows a cycle.
 - Tuning runs above the middle tap had fallen below 100 steps a ring cycle
   (85 at 0.78 vdd at typical, 80 at fast). Each tuning run now sets its step
   from the frequency it expects, and the bench fails if a curve point still
