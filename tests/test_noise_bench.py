@@ -278,16 +278,17 @@ def test_kicks_share_out_with_each_node_in_one_transient():
     from types import SimpleNamespace
     from benches.noise.ring import RingBench
     bench = RingBench.__new__(RingBench)
+    bench.kicks, bench.slot_cycles = 24, 2
     seen = []
 
-    def transient(name, period, band, vc_ring, nodes, masters):
+    def transient(name, period, band, vc_ring, nodes, masters, counts=None):
         seen.append((name, list(nodes), list(masters)))
         return period * (1 + len(seen) * 1e-6), [name], float(len(nodes))
     bench.kick_transient = transient
     core = SimpleNamespace(kicked=["out", "n1", "n2", "tap", "n4", "vp1", "vn1"], masters=["pmaster", "nmaster"],
                            period=1e-9)
     period, results, residual = bench.kick_run(core, 5, 1.0, groups=3)
-    assert [nodes for _, nodes, _ in seen] == [["out", "n1", "n2"], ["tap", "n4", "vp1"], ["vn1"]]
+    assert [nodes for _, nodes, _ in seen] == [["out", "n1"], ["n2", "tap"], ["n4", "vp1", "vn1"]]
     assert [masters for _, _, masters in seen] == [[], [], ["pmaster", "nmaster"]]
     assert results == ["kicks_1", "kicks_2", "kicks_3"]
     assert residual == 3.0
@@ -296,6 +297,80 @@ def test_kicks_share_out_with_each_node_in_one_transient():
     seen.clear()
     bench.kick_run(core, 5, 1.0)
     assert seen == [("kicks", core.kicked, core.masters)]
+
+    # nodes with fewer kicks weigh less in the sharing out
+    seen.clear()
+    bench.kick_run(core, 5, 1.0, groups=2, counts={"out": 8, "n1": 8, "n2": 8})
+    assert [nodes for _, nodes, _ in seen] == [["out", "n1", "n2", "tap"], ["n4", "vp1", "vn1"]]
+
+
+def test_split_by_load_cuts_at_equal_load_and_never_beyond_the_groups():
+    loads = {"a": 49, "b": 49, "c": 17, "d": 17, "e": 49}
+    assert ring.split_by_load(loads, 2) == [["a", "b"], ["c", "d", "e"]]
+    assert ring.split_by_load(dict(reversed(loads.items())), 2) == [["e", "d", "c"], ["b", "a"]]
+    assert ring.split_by_load(loads, 1) == [list(loads)]
+    assert len(ring.split_by_load(loads, 9)) == 5
+    with pytest.raises(ValueError):
+        ring.split_by_load({}, 2)
+
+
+def test_schedule_takes_each_node_its_own_count():
+    kicks, end = isf.schedule(["a", "b"], {"a": 2, "b": 4}, 2, PERIOD, 10 * PERIOD, 1e-16)
+    assert [k.node for k in kicks] == ["a"] * 2 + ["b"] * 4
+    phases = [round(k.time / PERIOD, 6) % 1 for k in kicks]
+    assert phases == [0.0, 0.5, 0.0, 0.25, 0.5, 0.75]
+    # a spare cycle after each node
+    assert abs(end - (10 + 2 * 2 + 1 + 4 * 2 + 1) * PERIOD) < 1e-18
+    with pytest.raises(KeyError):
+        isf.schedule(["a", "c"], {"a": 2}, 2, PERIOD, 0.0, 1e-16)
+
+
+def noisy_core():
+    from types import SimpleNamespace
+
+    class Fet:
+        def __init__(self, name, d, s):
+            self.name, self.d, self.s = name, d, s
+
+        def terminals(self):
+            return {"d": self.d, "g": "x", "s": self.s, "b": "vss"}
+    devices = [Fet("XN1", "n1", "vn1"), Fet("XN1s", "vn1", "vss"), Fet("XP1s", "vp1", "vdd"), Fet("XP1", "n1b", "vp1")]
+    return SimpleNamespace(kicked=["n1", "vn1", "vp1"], merged={"n1b": "n1"}, devices=devices)
+
+
+def device_rows(total, flicker, offsets):
+    shape = np.ones((4, offsets.size))
+    return {"total": total * shape, "flicker": flicker * shape}
+
+
+def test_quiet_nodes_take_fewer_kicks():
+    offsets = ring.offset_grid()
+    core = noisy_core()
+    found = {"XN1": device_rows(4e-24, 8e-23, offsets), "XN1s": device_rows(4e-24, 8e-23, offsets),
+             "XP1s": device_rows(1e-26, 1e-25, offsets), "XP1": device_rows(2e-26, 1e-25, offsets)}
+    shares = ring.node_noise(core, found, offsets)
+    # n1 takes XN1 and, through the merge, XP1; vn1 takes XN1 and XN1s
+    assert shares["vn1"] == (1.0, 1.0)
+    assert abs(shares["n1"][0] - (4e-24 + 2e-26) / 8e-24) < 1e-9
+    assert abs(shares["vp1"][0] - 3e-26 / 8e-24) < 1e-9
+    assert ring.kick_counts(shares, 24) == {"n1": 24, "vn1": 24, "vp1": 8}
+    # both orders, and one share above the line keeps every kick
+    assert ring.kick_counts(dict(reversed(shares.items())), 24) == {"vp1": 8, "vn1": 24, "n1": 24}
+    assert ring.kick_counts({"a": (0.01, 0.03), "b": (0.03, 0.01), "c": (1.0, 1.0)}, 24) == {"a": 24, "b": 24, "c": 24}
+
+
+def test_missing_or_garbled_device_noise_fails():
+    offsets = ring.offset_grid()
+    core = noisy_core()
+    found = {name: device_rows(4e-24, 8e-23, offsets) for name in ("XN1", "XN1s", "XP1s")}
+    with pytest.raises(KeyError):
+        ring.node_noise(core, found, offsets)
+    found["XP1"] = device_rows(np.nan, 8e-23, offsets)
+    with pytest.raises(ValueError):
+        ring.node_noise(core, found, offsets)
+    zero = {name: device_rows(0.0, 0.0, offsets) for name in ("XN1", "XN1s", "XP1s", "XP1")}
+    with pytest.raises(ValueError):
+        ring.node_noise(core, zero, offsets)
 
 
 def test_split_kick_runs_count_as_kicks():

@@ -24,12 +24,16 @@ class KickResult:
 
 
 def schedule(nodes, count, slot_cycles, period, start, charge):
-    """Kicks for each node at `count` phases rising through the cycle, one a slot."""
+    """Kicks for each node at `count` phases rising through the cycle, one a slot.
+
+    COUNT is one number for every node or a map from each node to its own.
+    """
     kicks = []
     time = start
     for node in nodes:
-        for k in range(count):
-            kicks.append(Kick(node, time + k / count * period, charge))
+        found = count[node] if isinstance(count, dict) else count
+        for k in range(found):
+            kicks.append(Kick(node, time + k / found * period, charge))
             time += slot_cycles * period
         # a spare cycle, because the next node starts again at the beginning of a cycle
         time += period

@@ -141,7 +141,7 @@ def main():
     else:
         with concurrent.futures.ThreadPoolExecutor(args.workers) as pool:
             _, results, residual = bench.kick_run(core, info["band"], info["vc_ring"], groups=args.workers,
-                                                  pool=pool)
+                                                  pool=pool, counts=info.get("kick_counts"))
         moved = {}
         for node in core.kicked:
             found = sorted((r.phase, r.sensitivity) for r in results if r.node == node)

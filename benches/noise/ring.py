@@ -20,6 +20,11 @@ TUNE_CYCLES = 45
 TUNE_MEASURED = 15
 NOISE_POINTS = 64
 PREFIX = "ring_"
+# A node that carries under 2 % of the largest node's device noise takes a third
+# of the kicks. At typical that is vp1 to vp4, and their ISFs from every third of
+# 24 kicks moved the rings' thermal and flicker jitter by under 0.8 %.
+QUIET_SHARE = 0.02
+QUIET_KICKS = 8
 
 
 def offset_grid(start=1e3, stop=100e6, per_decade=10):
@@ -105,6 +110,57 @@ def mirrored_nodes(sub, merged):
             if mapping[b] == b and element_signature(sub, renamer({a: b, b: a})) == base:
                 mapping[b] = a
     return mapping
+
+
+def node_noise(core, device_noise, offsets, at=(1e6, 100e3)):
+    """Device noise current into each kicked node, as a share of the largest node's.
+
+    A device's drain noise flows in at its drain and out at its source, so it
+    counts at both. The total is read at the first offset of AT and the flicker
+    at the second, each the mean over the cycle's bias points. Returns
+    {node: (total share, flicker share)}.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    sums = {node: np.zeros(2) for node in core.kicked}
+    for device in core.devices:
+        if device.name not in device_noise:
+            raise KeyError(f"no device noise for {device.name}")
+        found = device_noise[device.name]
+        values = np.array([np.mean([np.interp(np.log(at[0]), np.log(offsets), row) for row in found["total"]]),
+                           np.mean([np.interp(np.log(at[1]), np.log(offsets), row) for row in found["flicker"]])])
+        if not np.all(np.isfinite(values)) or np.any(values < 0):
+            raise ValueError(f"{device.name}: device noise {values} is not a power")
+        terms = device.terminals()
+        for node in {core.merged.get(terms["d"], terms["d"]), core.merged.get(terms["s"], terms["s"])}:
+            if node in sums:
+                sums[node] += values
+    largest = np.max(list(sums.values()), axis=0)
+    if np.any(largest <= 0):
+        raise ValueError("no device noise on any kicked node")
+    return {node: tuple(float(v) for v in total / largest) for node, total in sums.items()}
+
+
+def kick_counts(shares, kicks, quiet_kicks=QUIET_KICKS, quiet_share=QUIET_SHARE):
+    """Kicks for each node: QUIET_KICKS where both its noise shares lie under QUIET_SHARE, KICKS otherwise."""
+    return {node: quiet_kicks if max(share) < quiet_share else kicks for node, share in shares.items()}
+
+
+def split_by_load(loads, groups):
+    """Nodes in order, cut into at most GROUPS runs of about equal load; LOADS maps each node to its load."""
+    nodes = list(loads)
+    if not nodes or groups < 1:
+        raise ValueError("nothing to split")
+    share = sum(loads.values()) / groups
+    parts, part, load = [], [], 0.0
+    for node in nodes:
+        if part and len(parts) < groups - 1 and load + loads[node] / 2 > share:
+            parts.append(part)
+            part, load = [], 0.0
+        part.append(node)
+        load += loads[node]
+    if part:
+        parts.append(part)
+    return parts
 
 
 @dataclass
@@ -392,32 +448,34 @@ class RingBench:
 
     # kicks
 
-    def kick_run(self, core, band, vc_ring, groups=1, pool=None):
+    def kick_run(self, core, band, vc_ring, groups=1, pool=None, counts=None):
         """Charge kicks on every kicked node, then on the master nodes.
 
+        COUNTS maps a node to its number of kicks, KICKS where it is not given.
         With GROUPS above one the kicked nodes are shared out over that many
-        transients, so that they can run side by side in POOL. Every node's kicks
-        stay in one transient. The master nodes come last in the last transient,
-        after a long run of edges, as in a single transient.
+        transients by their cycles, so that they can run side by side in POOL.
+        Every node's kicks stay in one transient. The master nodes come last in
+        the last transient, after a long run of edges, as in a single transient.
         Returns the mean of the transients' periods, every kick's result and the
         worst residual.
         """
-        nodes = list(core.kicked)
-        size = -(-len(nodes) // groups)
-        parts = [(nodes[k:k + size], []) for k in range(0, len(nodes), size)]
+        counts = {node: (counts or {}).get(node, self.kicks) for node in core.kicked}
+        loads = {node: count * self.slot_cycles + 1 for node, count in counts.items()}
+        parts = [(part, []) for part in split_by_load(loads, groups)]
         parts[-1] = (parts[-1][0], list(core.masters))
         names = ["kicks"] if len(parts) == 1 else [f"kicks_{k + 1}" for k in range(len(parts))]
 
         def run(index):
-            return self.kick_transient(names[index], core.period, band, vc_ring, *parts[index])
+            return self.kick_transient(names[index], core.period, band, vc_ring, *parts[index], counts=counts)
         found = list(pool.map(run, range(len(parts)))) if pool else [run(k) for k in range(len(parts))]
         return (float(np.mean([period for period, _, _ in found])), [r for _, part, _ in found for r in part],
                 max(residual for _, _, residual in found))
 
-    def kick_transient(self, name, period, band, vc_ring, nodes, masters):
+    def kick_transient(self, name, period, band, vc_ring, nodes, masters, counts=None):
         """Kicks on NODES and then on the master nodes MASTERS in one transient."""
         start = self.lead_cycles * period
-        kicks, end = isf.schedule(nodes, self.kicks, self.slot_cycles, period, start, self.kick_charge)
+        counts = {node: (counts or {}).get(node, self.kicks) for node in nodes}
+        kicks, end = isf.schedule(nodes, counts, self.slot_cycles, period, start, self.kick_charge)
         slow, end = isf.schedule(masters, self.master_kicks, self.master_slot_cycles, period,
                                  end, self.master_charge)
         for kick in slow:

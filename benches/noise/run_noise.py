@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from benches import spice  # noqa: E402
 from benches.noise.cells import CellLibrary  # noqa: E402
 from benches.noise.control import ControlBench, PumpBench, filter_noise  # noqa: E402
-from benches.noise.ring import RingBench, offset_grid  # noqa: E402
+from benches.noise.ring import RingBench, kick_counts, node_noise, offset_grid  # noqa: E402
 from model import noise  # noqa: E402
 from model.params import LoopParams  # noqa: E402
 
@@ -177,9 +177,10 @@ def measure_ring(corner, workdir, band=None, vc=None, f_target=600e6, steps=200,
         f_target, band, None if vc is None else vc - env.follower_offset)
     vc_array = vc_ring + env.follower_offset
 
-    def kicks_and_control(core, runs):
-        # the kicked nodes in as many transients as there are workers
-        period, results, residual = bench.kick_run(core, band, vc_ring, groups=workers, pool=runs)
+    def kicks_and_control(core, runs, device):
+        # fewer kicks on the quiet nodes, in as many transients as there are workers
+        counts = kick_counts(node_noise(core, device.result()[2], offsets), kicks)
+        period, results, residual = bench.kick_run(core, band, vc_ring, groups=workers, pool=runs, counts=counts)
         log(f"{corner}: kicks read at {steps} steps a cycle, period {period * 1e12:.2f} ps, "
             f"edge residual {residual * 1e15:.1f} fs")
         sensitivities = {}
@@ -193,25 +194,27 @@ def measure_ring(corner, workdir, band=None, vc=None, f_target=600e6, steps=200,
         # control path of the whole array
         control = ControlBench(corner, workdir / "control", core.masters, band, header=header, library=library)
         path = runs.submit(control.noise, vc_array, sensitivities, offsets).result()
-        return period, results, residual, sensitivities, control, path
+        return period, results, residual, sensitivities, control, path, counts
 
     # The device noise and the kicks with the control path after them need only
-    # the operating point, so they run side by side within WORKERS runs at once.
+    # the operating point. The kicks wait for the device noise, which sets how
+    # many each node takes, and the control path runs beside them.
     freq, data = bench.tune(band, vc_ring, steps=steps, period_guess=1 / f_target, save_all=True,
                             name="operating_point")
     core = bench.core(data)
     log(f"{corner}: band {band}, vc_ring {vc_ring:.4f} V, one ring at {freq / 1e6:.2f} MHz; "
         f"kicked nodes {' '.join(core.kicked)}; master nodes {' '.join(core.masters)}")
     with concurrent.futures.ThreadPoolExecutor(workers) as runs, concurrent.futures.ThreadPoolExecutor(1) as side:
-        kicked = side.submit(kicks_and_control, core, runs)
         device = runs.submit(bench.device_noise, core, vc_ring, frequencies=offsets)
+        kicked = side.submit(kicks_and_control, core, runs, device)
         noise_phase, _, device_noise = device.result()
-        period, results, residual, sensitivities, control, (control_devices, vc_equivalent, gain) = kicked.result()
+        (period, results, residual, sensitivities, control, (control_devices, vc_equivalent, gain),
+         counts) = kicked.result()
     return {"corner": corner, "workdir": workdir, "header": header, "library": library, "offsets": offsets,
             "f_target": f_target, "steps": steps, "kicks": kicks, "env": env, "bench": bench, "band": band,
             "vc_ring": vc_ring, "vc_array": vc_array, "history": history, "freq": freq, "core": core,
             "noise_phase": noise_phase, "device_noise": device_noise, "period": period, "results": results,
-            "residual": residual, "sensitivities": sensitivities, "control": control,
+            "residual": residual, "kick_counts": counts, "sensitivities": sensitivities, "control": control,
             "control_devices": control_devices, "vc_equivalent": vc_equivalent, "gain": gain}
 
 
@@ -274,7 +277,7 @@ def finish(ring, trim_code, workers=1):
     info = {
         "band": ring["band"], "vc": vc_array, "vc_ring": ring["vc_ring"], "ring_frequency_hz": ring["freq"],
         "ring_weights": weights, "ring_noise_share": share,
-        "ring_cell": bench.cell, "steps_per_cycle": ring["steps"], "kicks_per_node": ring["kicks"],
+        "ring_cell": bench.cell, "steps_per_cycle": ring["steps"], "kicks_per_node": ring["kicks"], "kick_counts": ring["kick_counts"],
         "kick_charge_c": bench.kick_charge, "edge_residual_s": ring["residual"], "period_s": ring["period"],
         "kicked_nodes": core.kicked, "merged_nodes": {k: v for k, v in core.merged.items() if k != v},
         "master_nodes": {n: {"rad_per_s_per_a": g, "pole_hz": p} for n, (g, p) in ring["sensitivities"].items()},
