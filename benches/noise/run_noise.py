@@ -23,6 +23,9 @@ from model.params import LoopParams  # noqa: E402
 
 F_REF = 50e6
 PUMP_GRID = (1e3, 1e10)
+# The kicks go into two transients whatever the number of workers, since the way
+# the nodes share out moves their phases and with them the jitter estimate.
+KICK_TRANSIENTS = 2
 
 # control-path devices by where they sit; the first match names the group
 CONTROL_GROUPS = [
@@ -178,9 +181,10 @@ def measure_ring(corner, workdir, band=None, vc=None, f_target=600e6, steps=200,
     vc_array = vc_ring + env.follower_offset
 
     def kicks_and_control(core, runs, device):
-        # fewer kicks on the quiet nodes, in as many transients as there are workers
+        # fewer kicks on the quiet nodes
         counts = kick_counts(node_noise(core, device.result()[2], offsets), kicks)
-        period, results, residual = bench.kick_run(core, band, vc_ring, groups=workers, pool=runs, counts=counts)
+        period, results, residual = bench.kick_run(core, band, vc_ring, groups=KICK_TRANSIENTS, pool=runs,
+                                                   counts=counts)
         log(f"{corner}: kicks read at {steps} steps a cycle, period {period * 1e12:.2f} ps, "
             f"edge residual {residual * 1e15:.1f} fs")
         sensitivities = {}
