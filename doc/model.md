@@ -392,8 +392,7 @@ but one and the drift of every band but one are scaled, as above.
 model again from a run's block figures, without the block benches and, where
 band and trim are unchanged, without the noise benches. `MODEL_WORKERS` or
 `--workers` sets the bench's ngspice runs at once (3 by default), the noise
-benches' included, and the kick transients that the noise benches share
-their kicks over. The noise benches' ring part starts as soon as the
+benches' included. The noise benches' ring part starts as soon as the
 tuning's middle-tap runs give the band nearest 600 MHz, and its pump and
 filter runs follow the logic's cold start. Beyond its first run the bench starts one only while a core is
 idle. On a quiet machine the bench took 6.6 minutes at typical through

@@ -43,10 +43,15 @@ The gates of ring-core FETs that lie outside the core are the master nodes
 (pmaster and nmaster).
 
 Every ring-core node gets 24 kicks of 0.1 fC, a triangle of a hundredth of a
-period, one every two cycles at phases rising through the cycle, all in one
-transient at 200 steps a cycle. With more than one worker the nodes are
-shared out over as many transients, each node's kicks staying in one of
-them, and the transients run side by side. A least-squares fit of every rising edge of
+period, one every two cycles at phases rising through the cycle, at 200
+steps a cycle. A node that carries under 2 % of the largest node's device
+noise current (the drain noise of every FET whose drain or source sits on
+it, total at 1 MHz and flicker at 100 kHz) gets 8 kicks instead, so the kicks
+wait for the device noise run. At typical that is vp1 to vp4, whose noise is
+under 1 % of vn5a's. The nodes are shared out over two transients by their
+cycles, each node's kicks staying in one of them, whatever the number of
+workers, because a node's place in its transient moves its kicks' phases
+(failure note: Loop transient slower than planned, Model bench cut). A least-squares fit of every rising edge of
 `out` against one period and the accumulated shift of each kick gives each
 kick's lasting shift, and with it h(x), the phase moved per coulomb (rad/C)
 at the kick's phase x. At the simulator's default tolerances the step
@@ -257,8 +262,7 @@ control-path run after them and the device noise need nothing from each
 other, and with `--workers 2` to 4 they run side by side. The pump and
 filter runs need the trim code, so they come last. The model bench starts
 the ring's part as soon as its tuning runs give the band, beside its block
-benches, with its kicks in as many transients as the bench has ngspice runs
-at once, and adds the pump and filter once the logic's cold start has given
+benches, with its kicks in two transients, and adds the pump and filter once the logic's cold start has given
 the trim code. Its runs count against the same bound as the block benches'. The run's details give the
 ngspice CPU of each stage.
 

@@ -780,3 +780,139 @@ What is left is what every bench pays for: the ring cell's 168 elements
 (the fourteen steering pairs alone are 70 of them), and the pump
 fault's three runs of the whole model bench, two thirds of whose ngspice is
 the ring in its tuning, drift and kick runs.
+
+## Model bench cut
+
+The aim was the model bench at about 450 s of simulation CPU a corner, with
+every figure it prints as before. It is not met. One cut went in, fewer kicks
+on the ring nodes that carry almost no device noise, and it saves about a
+sixth of the kick transients, some 6 % of the bench.
+
+### Where the time goes
+
+CI's ledger line for the model bench at typical (commit 000a815) gave
+1,597 s of simulation CPU and 743 s of ngspice. The ngspice figure counts
+only the block benches' runs, because the bench imports the ngspice helper
+under two module names and the ledger reads one of them. The rest is not the
+Python model. The run's own stage lines and results give 686 s of ngspice
+for the noise benches (521 s of it the kick transients) and 163 s for the
+logic's four closed-loop scenarios in Icarus (the ramps 75 and 77 s, cold
+start 8 s, relock 3 s). The bench's own Python took 32 s, which the ledger
+keeps apart from the simulation CPU.
+
+A cProfile of a ramp up at 100 °C/ms, run inside the simulator from CI's
+loop parameters at typical, took 19.9 s of CPU. The plant's steps took 13.2 s
+of it (7.2 s in the stretches with no tap selected, one call a reference
+cycle), the rest cocotb's scheduling and the waits on Icarus. The profiler
+inflates Python calls, and the earlier timing without it put the plant at
+about 40 % of a ramp (section Closed-loop scenarios within a minute).
+
+### Fewer kicks on quiet nodes
+
+A node's ISF counts in the jitter only through the device noise that flows
+into it. The kicks now wait for the device noise run (10 s), and a node that
+carries under 2 % of the largest node's noise current, both total at 1 MHz
+and flicker at 100 kHz, gets 8 kicks instead of 24. At typical those are vp1
+to vp4 (0.6 to 0.7 % of vn5a's). The next quietest, vp5a, carries 4.9 % and
+keeps its 24. The kicks go into two transients, shared out by their cycles,
+whatever the bench's worker count, since a node's place in its transient
+moves its kicks' phases. CI ran three transients with its three workers.
+
+The check, before the run: CI's own 24 kicks a node at typical, with every
+second, third or fourth kick of the quiet nodes alone kept, each way round,
+put into the bench's jitter again from CI's saved device noise and loop
+(`RingJitter` of `benches/noise/isf_grid.py`).
+
+| Kicks on vp1 to vp4 | jitter_rms_ps | rings' thermal | rings' flicker |
+|---|---|---|---|
+| 24 (CI) | 21.676 | 10.052 ps | 5.558 ps |
+| 12, two ways | +0.02 to +0.03 % | +0.04 to +0.06 % | +0.12 to +0.22 % |
+| 8, three ways | -0.02 to +0.16 % | -0.10 to +0.53 % | -0.03 to +0.75 % |
+| 6, four ways | +0.12 to +0.24 % | +0.47 to +0.81 % | +0.23 to +1.29 % |
+
+With vn2 (5.7 % of the noise) at 12 kicks the flicker moved by 4.6 to 5.5 %,
+so the line sits well below the first node that matters.
+
+### Before and after at typical
+
+Before is CI's run of commit 000a815 (`python3 benches/model/run.py` under
+`signoff`, three workers, eight benches at once and a load near 13). After
+is `python3 benches/model/run.py --corner typical --workers 2 --workdir
+build/model/typical` at commit e831d5f, schematic, with other helpers' jobs
+on the machine (load about 8). The CPU of the same decks moves with the load:
+the stages that did not change took 20 to 40 % less in the second run. The
+kick transients' length in ring cycles does not.
+
+| Stage at typical | CPU before (s) | CPU after (s) |
+|---|---|---|
+| tuning, 7 middle-tap and 4 window runs | 346 | 265 |
+| drift, -40 and 125 °C | 65 | 42 |
+| pump shape, 6 runs | 133 | 98 |
+| pump bench, leakage and codes 1 and 2 | 128 | 76 |
+| divider delays, vc node AC, fine filter | 72 | 56 |
+| noise, ring part without the kicks | 114 | 71 |
+| noise, kicks | 521 (883 cycles, 3 transients) | 350 (729 cycles, 2 transients) |
+| noise, control path, pump and filter | 51 | 46 |
+| ngspice in all | 1,429 | 1,004 |
+| logic's four scenarios (Icarus) | 163 | 155 |
+| bench in all | 1,592 | 1,159 |
+| wall time | 26.5 min | 10.7 min |
+
+The kicks in two transients of the old split would take 853 cycles, so the
+cut takes 15 % off them against two transients and 18 % against CI's three,
+about 60 to 90 s a corner at these loads.
+
+Every figure that the bench prints came out the same to its last digit (loop
+bandwidth and phase margin in all four cases, ref_spur_dbc, the ramps,
+relock, calibrated points, the three operating points, every block figure and
+band middle), except the jitter:
+
+| Figure | before | after |
+|---|---|---|
+| jitter_rms_ps | 21.676 | 21.716 (+0.18 %) |
+| rings' thermal | 10.052 | 9.979 (-0.73 %) |
+| rings' flicker | 5.558 | 5.957 (+7.2 %) |
+| control path and pump sources | | -0.1 to -0.4 % each |
+
+Most of the flicker's move is not the cut. With the after run's ISFs and
+CI's 24-kick ISFs for vp1 to vp4 in their place the rings' flicker reads
+5.925 ps, and with CI's ISFs and the after run's for vp1 to vp4 5.592 ps, so
+the fewer kicks move it by about 0.6 %. The rest comes from the other nodes'
+kicks landing at other phases: the first five nodes, which start the first
+transient in both runs, read the same ISF to 0.1 % in rms, while vn1, which
+now comes after vp1's shorter slot, starts 0.03 of a cycle later. The
+flicker rests on the ISF's mean, which the 24-kick grid reads to several per
+cent (section Kicks and tuning runs, a second look). The control-path sources
+moved with the master nodes' gains, which now come after eight nodes in the
+last transient instead of five.
+
+The pump-bias-doubled fault, applied to a copy of commit ff56e99 and run the
+same way at typical, gave loop_bw_mhz 3.5421, 3.9238, 3.1650 and 4.0611 in
+the four cases, above the 2.5 MHz limit, as in CI's fault run (3.5421 at the
+middle tap), in 594 s of ngspice and 145 s of scenarios.
+
+### Tried and not taken
+
+- Shorter tuning runs. The 40 ns half-array runs read their frequency over
+  the last ten cycles. Read from the same runs of CI at typical, ending at 30
+  ns instead moved the band middles by +0.01 to +0.43 % and at 35 ns by up
+  to +0.29 % (band 1), since the rings are still settling after 20 ns.
+  The fine codes move by two for 0.06 %.
+- Fewer tuning runs. At typical bands 1 to 7 each bracket an output or a
+  temperature end, or print a figure, and band 6 is the only one that sets
+  no band choice. Stepping it from bands 5 and 7 would read 647.4 against
+  650.3 MHz, and the ramp up crosses it.
+- Fewer pump offsets. Without the ±300 ps runs CI's charges at typical fit
+  a far share of 0.393 and a knee of 804 ps against 0.790 and 75 ps, and
+  without ±1000 ps 0.314 and 307 ps, alike at slow and fast.
+- One kick a master node instead of two. The two kicks in CI's run read the
+  gains 0.15 % (pmaster) and 2.4 % (nmaster) apart and the recovery times
+  6 and 3 % apart, for a saving of 28 cycles, 4 % of the kicks.
+
+### What is left
+
+The bench still takes about 1,000 s of ngspice and 155 s of Icarus a corner.
+Its largest parts are the kick transients, the tuning and drift runs and the
+noise benches' own tuning and operating point, all of them the ring cell, so
+the lighter ring cell would cut most of the rest. The scenarios would need a
+compiled RTL (Verilator 5.046 is on this machine, untried).
