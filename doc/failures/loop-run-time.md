@@ -891,6 +891,27 @@ same way at typical, gave loop_bw_mhz 3.5421, 3.9238, 3.1650 and 4.0611 in
 the four cases, above the 2.5 MHz limit, as in CI's fault run (3.5421 at the
 middle tap), in 594 s of ngspice and 145 s of scenarios.
 
+### Slow and fast
+
+The same command at slow and fast, one after the other, at commit ff56e99
+(the kicks in two transients at every worker count, which gives the same
+decks as e831d5f with two workers), against CI's runs of commit 000a815. Both
+corners kicked vp1 to vp4 eight times and every other node 24 times.
+
+| Corner | ngspice, blocks (s) | ngspice, noise (s) | of it kicks (s) | scenarios (s) | bench (s) | wall time |
+|---|---|---|---|---|---|---|
+| slow, before | 768 | 631 | 500 | 156 | 1,555 | 26.0 min |
+| slow, after | 589 | 476 | 373 | 149 | 1,214 | 10.3 min |
+| fast, before | 678 | 776 | 623 | 171 | 1,625 | 22.8 min |
+| fast, after | 428 | 403 | 304 | 104 | 935 | 7.8 min |
+
+At both corners every figure came out as in CI to its last digit, apart from
+the jitter. At slow jitter_rms_ps read 22.718 against 22.586 ps (+0.58 %),
+the rings' thermal +0.57 % and flicker +1.5 %, and every control-path and
+pump source +0.5 to +0.6 %. At fast jitter_rms_ps read 34.098 against 34.147
+ps (-0.14 %), the rings' thermal -0.34 % and flicker +7.2 %, and the other
+sources -0.5 to +0.5 % (bias_gen_pump 0.040 against 0.041 ps).
+
 ### Tried and not taken
 
 - Shorter tuning runs. The 40 ns half-array runs read their frequency over
