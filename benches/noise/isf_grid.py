@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from benches import edges  # noqa: E402
 from benches.noise import rawfile  # noqa: E402
 from benches.noise.ring import NOISE_POINTS, Environment, RingBench  # noqa: E402
+from benches.noise.run_noise import KICK_TRANSIENTS  # noqa: E402
 from model import modes, noise  # noqa: E402
 from model.noise import periodic_resample  # noqa: E402
 from model.params import LoopParams  # noqa: E402
@@ -140,7 +141,7 @@ def main():
                  for node in core.kicked}
     else:
         with concurrent.futures.ThreadPoolExecutor(args.workers) as pool:
-            _, results, residual = bench.kick_run(core, info["band"], info["vc_ring"], groups=args.workers,
+            _, results, residual = bench.kick_run(core, info["band"], info["vc_ring"], groups=KICK_TRANSIENTS,
                                                   pool=pool, counts=info.get("kick_counts"))
         moved = {}
         for node in core.kicked:

@@ -21,8 +21,8 @@ TUNE_MEASURED = 15
 NOISE_POINTS = 64
 PREFIX = "ring_"
 # A node that carries under 2 % of the largest node's device noise takes a third
-# of the kicks. At typical that is vp1 to vp4, and their ISFs from every third of
-# 24 kicks moved the rings' thermal and flicker jitter by under 0.8 %.
+# of the kicks. At every corner that is vp1 to vp4, and at typical their ISFs from
+# every third of 24 kicks moved the rings' thermal and flicker jitter by under 0.8 %.
 QUIET_SHARE = 0.02
 QUIET_KICKS = 8
 

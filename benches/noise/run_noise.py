@@ -281,7 +281,8 @@ def finish(ring, trim_code, workers=1):
     info = {
         "band": ring["band"], "vc": vc_array, "vc_ring": ring["vc_ring"], "ring_frequency_hz": ring["freq"],
         "ring_weights": weights, "ring_noise_share": share,
-        "ring_cell": bench.cell, "steps_per_cycle": ring["steps"], "kicks_per_node": ring["kicks"], "kick_counts": ring["kick_counts"],
+        "ring_cell": bench.cell, "steps_per_cycle": ring["steps"], "kicks_per_node": ring["kicks"],
+        "kick_counts": ring["kick_counts"],
         "kick_charge_c": bench.kick_charge, "edge_residual_s": ring["residual"], "period_s": ring["period"],
         "kicked_nodes": core.kicked, "merged_nodes": {k: v for k, v in core.merged.items() if k != v},
         "master_nodes": {n: {"rad_per_s_per_a": g, "pole_hz": p} for n, (g, p) in ring["sensitivities"].items()},

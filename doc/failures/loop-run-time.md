@@ -932,7 +932,8 @@ sources -0.5 to +0.5 % (bias_gen_pump 0.040 against 0.041 ps).
 
 ### What is left
 
-The bench still takes about 1,000 s of ngspice and 155 s of Icarus a corner.
+The bench still takes 830 to 1,070 s of ngspice and 105 to 155 s of Icarus
+a corner in these runs.
 Its largest parts are the kick transients, the tuning and drift runs and the
 noise benches' own tuning and operating point, all of them the ring cell, so
 the lighter ring cell would cut most of the rest. The scenarios would need a
