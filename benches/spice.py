@@ -9,6 +9,7 @@ import contextlib
 import os
 import re
 import subprocess
+import sys
 import threading
 import time
 import tomllib
@@ -177,8 +178,19 @@ def ledger_stages(under, depth=1):
 
 
 def ledger_cpu():
-    with _LEDGER_LOCK:
-        return [cpu_s for _, cpu_s, _, _ in LEDGER]
+    """CPU seconds of every counted run, in both copies of this module.
+
+    Some benches import it as `spice` and as `benches.spice`, and each copy
+    keeps its own ledger.
+    """
+    copies = {id(module): module for module in (sys.modules.get("spice"), sys.modules.get("benches.spice"))
+              if module is not None}
+    copies.setdefault(id(sys.modules[__name__]), sys.modules[__name__])
+    runs = []
+    for module in copies.values():
+        with module._LEDGER_LOCK:
+            runs += [cpu_s for _, cpu_s, _, _ in module.LEDGER]
+    return runs
 
 
 # Every bench script imports this module, so each records its CPU at its exit

@@ -207,3 +207,22 @@ def test_bench_outside_a_signoff_folder_says_so_and_keeps_its_exit_code(tmp_path
     assert done.returncode == 0
     assert "no entry written" in done.stderr and "Traceback" not in done.stderr
     assert not ledger.exists()
+
+
+# both copies of the ngspice helper
+
+def test_ngspice_cpu_counts_both_import_names():
+    script = f"""
+import sys
+sys.path.insert(0, {str(BENCHES)!r}); sys.path.insert(0, {str(BENCHES.parent)!r})
+import spice
+from benches import spice as package_spice
+assert spice is not package_spice
+spice.LEDGER.append(("a", 3.0, 0.0, 1.0))
+package_spice.LEDGER.append(("b", 5.0, 0.0, 1.0))
+print(sorted(spice.ledger_cpu()), sorted(package_spice.ledger_cpu()))
+"""
+    environment = {k: v for k, v in os.environ.items() if k != cpu_ledger.VARIABLE}
+    result = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, env=environment,
+                            check=True)
+    assert result.stdout.split() == ["[3.0,", "5.0]", "[3.0,", "5.0]"]
