@@ -225,3 +225,27 @@ def test_step_times_refuse_an_unsettled_or_flat_run_and_garbage():
         fine_filter.step_times(t, ramp[:-1], 100e-9)
     with pytest.raises(ValueError):
         fine_filter.step_times(t, np.full_like(t, np.nan), 100e-9)
+
+
+def test_excursion_of_a_step_that_overshoots_in_both_directions():
+    import filter as fine_filter
+    t = np.arange(0, 12e-6, 2e-9)
+    after = np.clip(t - 100e-9, 0, None)
+    bump = 3.0 * (after / 0.2e-6) * np.exp(1 - after / 0.2e-6)
+    rising = np.where(t < 100e-9, 50e-6, 50e-6 + 50e-9 * (1 + bump))
+    beyond, when = fine_filter.excursion(t, rising, 100e-9)
+    assert beyond == pytest.approx(3.0, rel=0.01)
+    assert when == pytest.approx(0.2e-6, abs=4e-9)
+    falling = 2 * 50e-6 - rising
+    assert fine_filter.excursion(t, falling, 100e-9)[0] == pytest.approx(3.0, rel=0.01)
+    plain = np.where(t < 100e-9, 50e-6, 50e-6 + 50e-9 * (1 - np.exp(-after / 0.8e-6)))
+    assert fine_filter.excursion(t, plain, 100e-9)[0] == 0.0
+
+
+def test_excursion_refuses_an_unsettled_or_flat_run():
+    import filter as fine_filter
+    t = np.arange(0, 1e-6, 2e-9)
+    with pytest.raises(ValueError):
+        fine_filter.excursion(t, np.ones_like(t), 100e-9)
+    with pytest.raises(ValueError):
+        fine_filter.excursion(t, t, 100e-9)

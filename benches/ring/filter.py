@@ -47,11 +47,23 @@ def step_times(t, current, t_change, shares=(0.632, 0.999)):
     return times
 
 
-def run(corner, workdir, fine_fast):
-    bench = ringbench.RingBench(corner, Path(workdir) / f"fine_fast{fine_fast}")
+def excursion(t, current, t_change):
+    """Largest share of its step by which the current passes its end value after t_change, and when."""
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    step_times(t, current, t_change)
+    before = t < t_change
+    start, end = current[before][-1], current[-1]
+    beyond = (current[~before] - end) / (end - start)
+    index = int(np.argmax(beyond))
+    return max(float(beyond[index]), 0.0), float(t[~before][index] - t_change)
+
+
+def run(corner, workdir, fine_fast, codes=CODES):
+    bench = ringbench.RingBench(corner, Path(workdir) / f"{codes[0]}_{codes[1]}_fine_fast{fine_fast}")
     vdd = bench.vdd
-    before = code_levels(BAND, CODES[0], vdd, fine_fast=fine_fast)
-    after = code_levels(BAND, CODES[1], vdd, fine_fast=fine_fast)
+    before = code_levels(BAND, codes[0], vdd, fine_fast=fine_fast)
+    after = code_levels(BAND, codes[1], vdd, fine_fast=fine_fast)
     stimulus = [f"Vvc vc 0 {ringbench.TAP_MID * vdd}", ringbench.HOLD]
     stimulus += [f"V{pin} {pin} 0 PWL(0 {before[pin]} {T_CHANGE:.4g} {before[pin]} "
                  f"{T_CHANGE + ringbench.CODE_EDGE_S:.4g} {after[pin]})" for pin in code_pins()]
@@ -59,19 +71,24 @@ def run(corner, workdir, fine_fast):
     rundir = bench.run("step", "\n".join(stimulus), control, divider=False)
     data = edges.read_wrdata(rundir / "current.dat")
     current = np.abs(data[ringbench.PROBE])
-    return current[0], current[-1], step_times(data["time"], current, T_CHANGE)
+    return (current[0], current[-1], step_times(data["time"], current, T_CHANGE),
+            excursion(data["time"], current, T_CHANGE))
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--workdir", default=None)
+    parser.add_argument("--codes", type=int, nargs=2, default=CODES, metavar=("FROM", "TO"))
+    parser.add_argument("--fine-fast", type=int, nargs="+", default=(0, 1), choices=(0, 1))
     args = parser.parse_args()
     workdir = Path(args.workdir or f"build/ring/filter_{args.corner}")
-    for fine_fast in (0, 1):
-        first, last, (t63, t999) = run(args.corner, workdir, fine_fast)
-        print(f"fine_fast {fine_fast}: {first * 1e6:.2f} to {last * 1e6:.2f} uA, "
-              f"63 % at {t63 * 1e9:.0f} ns, 99.9 % at {t999 * 1e9:.0f} ns")
+    for fine_fast in args.fine_fast:
+        first, last, (t63, t999), (beyond, t_beyond) = run(args.corner, workdir, fine_fast, tuple(args.codes))
+        print(f"codes {args.codes[0]} to {args.codes[1]}, fine_fast {fine_fast}: "
+              f"{first * 1e6:.4f} to {last * 1e6:.4f} uA, 63 % at {t63 * 1e9:.0f} ns, "
+              f"99.9 % at {t999 * 1e9:.0f} ns, largest excursion past the end {beyond:.1%} of the step "
+              f"at {t_beyond * 1e9:.0f} ns")
 
 
 if __name__ == "__main__":

@@ -469,9 +469,16 @@ fine filter is this cell's, fine_fast low), 175 s of ngspice CPU:
 The filter holds the fine current's change back for about 0.8 µs, so the
 120 ns after each change show almost none of the new frequency (the
 bench's "frequency step" reads 0.001 to 0.002 %), and what the bench reports
-is the jump at the change itself, down from 15 to 28 ps to about 1 ps. The
-run without the steering pairs and the dump follower was not made, so the
-cell keeps them.
+is the jump at the change itself, down from 15 to 28 ps to about 1 ps.
+
+The filter does not make the steering unnecessary. With one low-threshold
+switch a unit and no dump follower (102 elements instead of 168), the drain
+charge of the units that turn on still reaches fold in full, only spread
+over about 2 µs, and it advances the edges by about 0.9 to 1.6 ns, as in
+review case T3 (failure note "Unsteered fine DAC behind the fine filter
+still moves the edges by a nanosecond"). That cell would have cut the ring
+bench's ngspice CPU at typical from 279 to 228 s and the jumps run's from
+239 to 160 s.
 
 ## Planted fault
 
@@ -488,8 +495,7 @@ again because bias_gen's outputs moved, and was checked with `git apply
 
 - Any run of the ring under the kit's mismatch (the worst fine step under
   mismatch, and its peak through the filter in the loop, are still open).
-- The code-change jumps without the steering pairs and the dump follower,
-  and at slow and fast with the filter.
+- The code-change jumps at slow and fast with the filter.
 - Settling after power-up of the second cut: bias_gen's ring reference and
   both filters are new, and neither the held nor the ringing settling run
   was repeated. bias_gen's ring outputs print their own start-up time in the
