@@ -21,10 +21,15 @@ Cw1 gdump vss 1f
 * 128 DAC units in parallel, so one unit mirrors the 78 nA fine step
 XMref ib_ring ib_ring vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=128 mult=128 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* reference gate line, filtered
+* About 20 kohm against the 40 pF of the gates below, so the reference's own
+* noise above some 200 kHz stops here. XMref stays the diode on ib_ring.
+XRrf ib_ring iref_f vss sky130_fd_pr__res_high_po_0p35 l=20
+
 * V-to-I against the middle tap
 * split tails of 8 x Iref, so the pair stays linear over the outer window
-XMta sa ib_ring vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=1024 mult=1024 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMtb sb ib_ring vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=1024 mult=1024 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMta sa iref_f vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=1024 mult=1024 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtb sb iref_f vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=1024 mult=1024 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * wide pair, so 2/gm stays small against the degeneration
 XMa vdd vc_ring sa vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 m=2 mult=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
 XMb fold vmid sb vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 m=2 mult=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
@@ -32,13 +37,13 @@ XMb fold vmid sb vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 m=2 mult=2 ad=5.8 as=5.8
 XRdeg sa sb vss sky130_fd_pr__res_high_po_0p69 l=10
 
 * PMOS reference for the folding source
-XMrn pref ib_ring vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=128 mult=128 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrn pref iref_f vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=128 mult=128 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMrp pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=128 mult=128 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PMOS reference of the DAC, a copy of the one above
 * The DAC units hang on their own gate line, so what their switching couples
 * into it never reaches the folding source.
-XMrnd prefd ib_ring vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=128 mult=128 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrnd prefd iref_f vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=128 mult=128 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMrpd prefd prefd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=128 mult=128 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * folding source, the tail's 1024 units
@@ -97,7 +102,7 @@ XM1 y vin dump vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=4 mult=4 ad=1.16 as=1.1
 XM2 dump g vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=5 mult=5 ad=2.9 as=2.9 pd=20.6 ps=20.6
 * level shift of about 0.75 V, so M1 keeps its drain room with fine at the top
 XRls y g vss sky130_fd_pr__res_high_po_0p35 l=200
-XMls g ib_ring vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=48 mult=48 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMls g iref_f vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=48 mult=48 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * XCc carries y to M2's gate past the shift resistor, and XCy sets the
 * dominant pole: a peaking of 1.18 at most with every unit on dump (Q about 1.03).
 XCc y g sky130_fd_pr__cap_mim_m3_1 w=10 l=10

@@ -41,6 +41,19 @@ reach fold after the filter, so they land at once (failure note "Fine DAC
 steps lose their smoothness through the fine mirrors" gives why the fixed
 share moved).
 
+**Reference gate line.** XMta, XMtb, XMrn, XMrnd and the follower's level
+shift XMls take their gate from iref_f, which sits behind XRrf
+(res_high_po_0p35, l=20, about 20 kΩ) from ib_ring. Against those gates,
+about 40 pF, the line filters bias_gen's noise above some 200 kHz before it
+reaches the V-to-I tails and the two PMOS references. XMref stays the diode
+on ib_ring, so the line carries no DC and every operating point is as it
+was. The ring bench at typical gives the same rows to their printed digit
+(see Results), and the code-change jumps are those of the cell without it.
+The line adds about 0.5 µs to the start-up (see Settling after power-up).
+Its effect on the jitter row (20.4 ps at typical and 30.6 ps at fast from
+the model bench, against 21.7 and 34.1 ps) was measured on a copy of commit
+0f9eeeb and not repeated on this cell.
+
 **fine_fast.** A new cell port, right after seg7, drives the gate of a
 low-threshold NMOS switch across XRff. Both ends of the switch sit near
 0.9 V, where a standard PMOS switch with its gate at ground barely
@@ -235,6 +248,12 @@ state (band 0, fine 0, 0.60 of vdd) does not cross mid-supply and the bench
 stops (failure note "Ring output stops short of ground at its lowest
 currents when hot"). Each of these rows stands in `signoff/pending`.
 
+With the filtered reference gate line, `python3 benches/ring/run.py
+--corner typical` gives band_low 287.19 MHz, band_high 779.98 MHz,
+band_overlap 28.36 %, fine_step 0.1877 % and drift_ratio 1.5222, the CI row
+above to its last digit, with 299 s of ngspice CPU against 279 s for the cell
+before it, run the same way beside other work (schematic, not in CI).
+
 The ring bench ran once more outside CI at the other crossings
 (`python3 benches/ring/run.py --corner NAME`, commit 3b20121, schematic).
 At ff, 1.89 V, -40 °C with high passives every row is met: band_low
@@ -413,6 +432,24 @@ sits on its balanced point until about 4 µs. In that run 23 cycles around
 steps instead of 100; the time step now has room for that overshoot, and the
 run has not been repeated.
 
+### Second cut
+
+`python3 benches/ring/settling.py --corner NAME --held` on this cell, and
+with `--revision 4f3fb64` for the cell before the filtered reference gate
+line (schematic, the same ramp and codes as above, fine_fast low). The
+times come from the saved master current at both tolerances.
+
+| corner | within 1 %, gate line filtered (µs) | within 0.1 % (µs) | within 1 %, before (µs) | within 0.1 %, before (µs) |
+|---|---|---|---|---|
+| typical | 8.33 | 9.96 | 7.77 | 9.47 |
+| slow | 8.82 | 10.53 | 8.27 | 10.10 |
+| fast | 7.71 | 9.19 | 7.14 | 8.66 |
+
+Both cells are within 1 % before the sequencer's first wait of 11.2 µs
+ends, at every corner, with 2.4 µs to spare at slow. The second cut settles
+about 3 µs later than the shaped-gate cell of the table above. Which of its
+new nodes holds it back was not isolated.
+
 ## Code changes (review case T3)
 
 `make ring-jumps CORNER=typical` runs the ring of the ring bench at band 4
@@ -470,6 +507,10 @@ The filter holds the fine current's change back for about 0.8 µs, so the
 120 ns after each change show almost none of the new frequency (the
 bench's "frequency step" reads 0.001 to 0.002 %), and what the bench reports
 is the jump at the change itself, down from 15 to 28 ps to about 1 ps.
+With the filtered reference gate line the same run (`make ring-jumps
+CORNER=typical`, 260 s of ngspice CPU) gives -1.36, -1.20 and -0.58 ps, as
+the cell without it did on the same machine (-1.36, -1.20 and -0.59 ps, 239
+s).
 
 The filter does not make the steering unnecessary. With one low-threshold
 switch a unit and no dump follower (102 elements instead of 168), the drain
@@ -496,10 +537,8 @@ again because bias_gen's outputs moved, and was checked with `git apply
 - Any run of the ring under the kit's mismatch (the worst fine step under
   mismatch, and its peak through the filter in the loop, are still open).
 - The code-change jumps at slow and fast with the filter.
-- Settling after power-up of the second cut: bias_gen's ring reference and
-  both filters are new, and neither the held nor the ringing settling run
-  was repeated. bias_gen's ring outputs print their own start-up time in the
-  bias bench (`ring_startup_us`), which was not run here.
+- The ringing settling run (`make ring-settling`) of the second cut, and
+  the bias bench (`ring_startup_us`, bias_gen alone).
 - The array, loop, model, noise and bias benches on the second cut; the
   lead runs them after the merge.
 - Any extracted figure: the cell is not drawn.
