@@ -521,6 +521,16 @@ still moves the edges by a nanosecond"). That cell would have cut the ring
 bench's ngspice CPU at typical from 279 to 228 s and the jumps run's from
 239 to 160 s.
 
+Two lighter or different steering pairs were measured the same way and not
+landed. Without the inverter, with the code pin on an NMOS into fine and a
+low-threshold PMOS into dump (127 elements), the charge left 35 to 64 ps
+(failure note "Steering pair without its inverter leaves tens of
+picoseconds"). With both steering switches low-threshold the jumps stayed
+near -1.3 ps and the DAC no longer compressed at ss, 1.71 V and -40 °C, but
+the slow corner's confirming pair missed the bench's 10 % (failure note
+"Low-threshold steering switches: the slow corner's confirming pair
+misses").
+
 ## Planted fault
 
 `tests/faults/fine-msb-doubled.patch` gives fine6 128 units instead of 64 in
