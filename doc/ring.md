@@ -47,8 +47,8 @@ shift XMls take their gate from iref_f, which sits behind XRrf
 about 40 pF, the line filters bias_gen's noise above some 200 kHz before it
 reaches the V-to-I tails and the two PMOS references. XMref stays the diode
 on ib_ring, so the line carries no DC and every operating point is as it
-was. The ring bench at typical gives the same rows to their printed digit
-(see Results), and the code-change jumps are those of the cell without it.
+was. The ring bench gives the same rows to their printed digit at typical,
+slow and fast (see Results), and the code-change jumps are those of the cell without it.
 The line adds about 0.5 µs to the start-up (see Settling after power-up).
 Its effect on the jitter row (20.4 ps at typical and 30.6 ps at fast from
 the model bench, against 21.7 and 34.1 ps) was measured on a copy of commit
@@ -252,7 +252,10 @@ With the filtered reference gate line, `python3 benches/ring/run.py
 --corner typical` gives band_low 287.19 MHz, band_high 779.98 MHz,
 band_overlap 28.36 %, fine_step 0.1877 % and drift_ratio 1.5222, the CI row
 above to its last digit, with 299 s of ngspice CPU against 279 s for the cell
-before it, run the same way beside other work (schematic, not in CI).
+before it, run the same way beside other work (schematic, not in CI). At
+slow and fast it gives the CI rows above to their last digit as well: 268.74
+and 337.51 MHz, 649.27 and 988.58 MHz, 25.25 and 33.20 %, 0.1791 and
+0.1892 %, 1.4491 and 1.4017 (310 and 410 s of ngspice CPU).
 
 The ring bench ran once more outside CI at the other crossings
 (`python3 benches/ring/run.py --corner NAME`, commit 3b20121, schematic).
