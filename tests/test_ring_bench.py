@@ -249,3 +249,25 @@ def test_excursion_refuses_an_unsettled_or_flat_run():
         fine_filter.excursion(t, np.ones_like(t), 100e-9)
     with pytest.raises(ValueError):
         fine_filter.excursion(t, t, 100e-9)
+
+
+# drift runs only at a corner's own temperature
+
+@pytest.mark.parametrize("corner, environment, moved", [
+    ("slow", {"SIGNOFF_CORNER": "slow", "SIGNOFF_TEMP": "-40"}, True),
+    ("fast", {"SIGNOFF_CORNER": "fast", "SIGNOFF_TEMP": "125"}, True),
+    ("slow", {"SIGNOFF_CORNER": "slow", "SIGNOFF_TEMP": "125"}, False),
+    ("slow", {"SIGNOFF_CORNER": "slow"}, False),
+    ("slow", {}, False),
+])
+def test_temperature_moved_by_a_row(monkeypatch, corner, environment, moved):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    for name, value in environment.items():
+        monkeypatch.setenv(name, value)
+    assert ringrun.temperature_moved(corner) is moved
+
+
+def test_crossing_by_name_is_not_a_moved_corner(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    assert ringrun.temperature_moved("slow_cold") is False

@@ -93,6 +93,12 @@ def drift(corner, workdir, band, load_factor=1.0, temps=DRIFT_TEMPS):
         return dict(zip(temps, pool.map(run, temps)))
 
 
+def temperature_moved(corner):
+    """Whether a row's `at` moved this run off its locked corner's temperature."""
+    locked = ringbench.spice.corners().get(corner)
+    return locked is not None and ringbench.spice.corner_settings(corner)["temp"] != locked["temp"]
+
+
 def confirm_pairs(fit, currents, measured, pairs=PAIRS):
     """Each pair's transient step against the step the conversion gives from its currents."""
     rows = []
@@ -167,8 +173,13 @@ def main():
 
     mid_frequencies = fit(coarse[:, STEP_CODES.index(MID_CODE)])
     drift_band = ringmeasure.nearest_band(mid_frequencies, DRIFT_TARGET)
-    drift_frequencies = drift(args.corner, workdir, drift_band, args.load_factor)
-    ratio = ringmeasure.drift_ratio(drift_frequencies[DRIFT_TEMPS[0]], drift_frequencies[DRIFT_TEMPS[1]])
+    # The drift runs take the corner's process and supply at both ends of the
+    # range, so a run whose temperature a row moved would repeat the corner's.
+    if temperature_moved(args.corner):
+        drift_frequencies, ratio = {}, None
+    else:
+        drift_frequencies = drift(args.corner, workdir, drift_band, args.load_factor)
+        ratio = ringmeasure.drift_ratio(drift_frequencies[DRIFT_TEMPS[0]], drift_frequencies[DRIFT_TEMPS[1]])
 
     confirm = confirm_pairs(fit, currents, measured)
     cpu_s = ringmeasure.child_cpu_seconds()
@@ -197,8 +208,11 @@ def main():
     else:
         print(f"fine step not measured: {unmeasured}", file=sys.stderr)
     print(f"smallest overlap between bands {overlap_at} and {overlap_at + 1}")
-    print(f"drift of band {drift_band}: " + ", ".join(f"{f / 1e6:.2f} MHz at {temp:g} C"
-                                                    for temp, f in drift_frequencies.items()))
+    if ratio is None:
+        print(f"drift not run: the temperature was moved off the {args.corner} corner's, whose run gives it")
+    else:
+        print(f"drift of band {drift_band}: " + ", ".join(f"{f / 1e6:.2f} MHz at {temp:g} C"
+                                                        for temp, f in drift_frequencies.items()))
     print(f"ngspice cpu {cpu_s:.0f} s, wall {summary['wall_s']:.0f} s")
     bad = [row for row in confirm if row[4] > CONFIRM_TOLERANCE]
     if bad:
@@ -209,7 +223,8 @@ def main():
     print(f"band_overlap_pct = {overlap:.2f}")
     if worst:
         print(f"fine_step_pct = {worst[0]:.4f}")
-    print(f"drift_ratio = {ratio:.4f}")
+    if ratio is not None:
+        print(f"drift_ratio = {ratio:.4f}")
 
 
 if __name__ == "__main__":

@@ -222,7 +222,9 @@ process and supply, once at -40 °C and once at 125 °C: 40 ring cycles of
 settling, then 12 measured, at 100 steps a ring cycle. `drift_ratio` is the
 larger of the two frequencies over the smaller, so it is at least 1 and does
 not say which end is faster (the summary gives both). The project row
-`ring_drift` holds it to 1.15 at every corner.
+`ring_drift` holds it to 1.15 at every corner. A run whose temperature a
+row's `at` moved (the slow-cold and fast-hot band rows) skips the drift
+runs, because they would repeat those of its corner's own run.
 
 ## Results
 
