@@ -41,3 +41,24 @@ cell's 1.44 from -40 to 125 °C. At ×1.15 both ramps keep lock with peaks of
 105.9 and 97.8 ps. At ×1.44 the fine code runs to 0 at 112 °C on the way up
 and to 1023 at 40 °C on the way down, and the ramp downwards loses lock at
 -3 °C. The filter does not change the finding: the drift has to come down.
+
+## The ramp rows under the three drift attempts
+
+The ramp rows fail only through the drift, so the three recorded attempts on
+`ring_drift` (failure note "Lowest ring state stops oscillating at the slow
+corner with the tracking reference", section Three attempts on ring_drift)
+are also the ramp rows' attempts. Their measured drift was put into the same
+scenarios (`make logic-scenarios DRIFT_FACTORS="1.147 1.161 1.201"`, model
+around the RTL at plan values, run on commit 4f3fb64):
+
+| Drift (attempt and corner) | Ramp up: losses, peak (ps) | Ramp down: losses, peak (ps) | cal_fail |
+|---|---|---|---|
+| 1.147 (attempt 1, typical) | 0, 105.9 | 0, 98.0 | no |
+| 1.161 (attempt 1, fast) | 0, 105.8 | 0, 98.1 | no |
+| 1.201 (attempt 2, fast) | 0, 106.2 | 0, 98.7 | yes, fine reaches 1023 going down |
+
+Attempt 3 gave no drift figure, because the ring ran in a small-swing mode.
+With attempt 1's drift both ramps would hold, but that attempt stops the
+ring's lowest state at the slow corner, so it is not landed. The ramp rows
+stay unmet with the landed cell's figures until a stage that swings rail to
+rail at its lowest current lets the tracking reference in.
