@@ -56,13 +56,13 @@ def swing_figures(t, v, level, tail=SWING_TAIL):
             "every_cycle_crosses": bool(cycles > 0 and crossing >= cycles)}
 
 
-def frequency(bench, state, current):
+def frequency(bench, state, current, settle_cycles=None):
     """The ring bench's own transient for one state."""
     band, share, code = state
     f_guess = ringmeasure.GuessFromCurrent(bench.corner)(current)
     cycles = ring_run.CYCLES
     return bench.frequency(band, code, share, f_guess=f_guess, cycles=cycles,
-                           settle_ns=1e9 * ring_run.SETTLE_CYCLES / f_guess,
+                           settle_ns=1e9 * (settle_cycles or ring_run.SETTLE_CYCLES) / f_guess,
                            name=f"tran_b{band}_{int(round(share * 100))}_f{code}")
 
 
@@ -90,6 +90,8 @@ def main():
     parser.add_argument("--temp", type=float, help="move the corner to this temperature (a crossing)")
     parser.add_argument("--workdir", required=True)
     parser.add_argument("--workers", type=int, choices=(1, 2), default=int(os.environ.get("RING_WORKERS", "2")))
+    parser.add_argument("--settle-cycles", type=int,
+                        help="ring cycles before the window (default the ring bench's)")
     parser.add_argument("--state", action="append", type=parse_state, default=[],
                         help="band,share,code for a frequency run")
     parser.add_argument("--swing", action="append", type=parse_state, default=[],
@@ -104,7 +106,7 @@ def main():
     currents = bench.operating_points([(b, c, s) for b, s, c in every], name="op_states")
     swing_currents = currents[len(args.state):]
     with concurrent.futures.ThreadPoolExecutor(args.workers) as pool:
-        freq_jobs = [pool.submit(frequency, bench, state, current) for state, current in zip(args.state, currents)]
+        freq_jobs = [pool.submit(frequency, bench, state, current, args.settle_cycles) for state, current in zip(args.state, currents)]
         swing_jobs = [pool.submit(swing, bench, state) for state in args.swing]
         for state, current, job in zip(args.state, currents, freq_jobs):
             results["states"].append({"state": list(state), "current_a": current, "frequency_hz": job.result()})
