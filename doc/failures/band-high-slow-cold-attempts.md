@@ -85,7 +85,8 @@ Runs: `python3 benches/attempts/ring_states.py --corner slow --temp -40
    It opens a gap between bands 6 and 7 instead. Band 6 at tap_hi runs at
    447.07 MHz and band 7 at tap_lo at 511.51 MHz at slow-cold, and 739.83
    against 828.10 MHz at typical (`--state 6,0.72,512 --state 7,0.56,512`),
-   so band_overlap fails by 14 % and 12 %.
+   so the two bands leave gaps of 64.4 and 88.3 MHz and band_overlap turns
+   negative.
 3. Wider PMOS gain 6.8 % at the top and 11 % at the bottom, because the
    ring current rises at both ends, most likely because pmaster rises
    and the bank's drains see more voltage (not checked).
@@ -94,34 +95,74 @@ Runs: `python3 benches/attempts/ring_states.py --corner slow --temp -40
    would stop, and after 40 cycles band 0 runs at 375.88 MHz, 1 % inside
    its row.
 
-The changes, against `cells/ring_inner.spice` of 4f3fb64 (`git apply
---unidiff-zero`, then `python3 cells/make_ring_end.py`):
+The changes, against `cells/ring_inner.spice` of 4f3fb64 (each applies with `git apply
+--unidiff-zero`, then `python3 cells/make_ring_end.py`).
+
+Attempt 1, low-threshold switches:
 
 ```diff
-# attempt 1: low-threshold switches
+--- a/cells/ring_inner.spice
++++ b/cells/ring_inner.spice
 @@ -11,2 +11,2 @@
 -XSf fold code drain vss sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 ad={wsw*0.29} as={wsw*0.29} pd={2*(wsw+0.29)} ps={2*(wsw+0.29)}
 -XSd dump gdump drain vss sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 ad={wsw*0.29} as={wsw*0.29} pd={2*(wsw+0.29)} ps={2*(wsw+0.29)}
 +XSf fold code drain vss sky130_fd_pr__nfet_01v8_lvt w={wsw} l=0.15 ad={wsw*0.29} as={wsw*0.29} pd={2*(wsw+0.29)} ps={2*(wsw+0.29)}
 +XSd dump gdump drain vss sky130_fd_pr__nfet_01v8_lvt w={wsw} l=0.15 ad={wsw*0.29} as={wsw*0.29} pd={2*(wsw+0.29)} ps={2*(wsw+0.29)}
-# and the same _lvt model on XSb0, XSb1, XSb2 and XSz, sizes unchanged
+@@ -136 +136 @@
+-XSb0 pmaster band0 db0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
++XSb0 pmaster band0 db0 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+@@ -138 +138 @@
+-XSb1 pmaster band1 db1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
++XSb1 pmaster band1 db1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+@@ -140 +140 @@
+-XSb2 pmaster band2 db2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
++XSb2 pmaster band2 db2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
+@@ -147 +147 @@
+-XSz pmaster nz dz vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
++XSz pmaster nz dz vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+```
 
-# attempt 2: band 7 step, after XSb2
+Attempt 2, a larger band 7:
+
+```diff
+--- a/cells/ring_inner.spice
++++ b/cells/ring_inner.spice
 @@ -140,0 +141,5 @@
 +* band 7 only: seven more units behind a series stack of all three band pins
 +XMb3 db3 fold vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=7 mult=7 ad=0.58 as=0.58 pd=4.58 ps=4.58
 +XSb3a pmaster band2 dk1 vss sky130_fd_pr__nfet_01v8 w=21 l=0.15 ad=6.1 as=6.1 pd=42.6 ps=42.6
 +XSb3b dk1 band1 dk2 vss sky130_fd_pr__nfet_01v8 w=21 l=0.15 ad=6.1 as=6.1 pd=42.6 ps=42.6
 +XSb3c dk2 band0 db3 vss sky130_fd_pr__nfet_01v8 w=21 l=0.15 ad=6.1 as=6.1 pd=42.6 ps=42.6
+```
 
-# attempt 3: wider PMOS masters and starving devices
+Attempt 3, wider PMOS masters and starving devices:
+
+```diff
+--- a/cells/ring_inner.spice
++++ b/cells/ring_inner.spice
 @@ -157,2 +157,2 @@
 -XMpm pmaster pmaster vdd vdd sky130_fd_pr__pfet_01v8 w=44.7 l=1.12 ad=13 as=13 pd=90 ps=90
 -XMpn nmaster pmaster vdd vdd sky130_fd_pr__pfet_01v8 w=44.7 l=1.12 ad=13 as=13 pd=90 ps=90
 +XMpm pmaster pmaster vdd vdd sky130_fd_pr__pfet_01v8 w=89.4 l=1.12 ad=26 as=26 pd=180 ps=180
 +XMpn nmaster pmaster vdd vdd sky130_fd_pr__pfet_01v8 w=89.4 l=1.12 ad=26 as=26 pd=180 ps=180
-# and XP1s, XP2s, XP3s, XP4s, XP5as, XP5bs from w=20 to w=40 at l=0.5 (m kept),
-# ad=as=11.6 and pd=ps=80.6 in place of 5.8 and 40.6
+@@ -163 +163 @@
+-XP1s vp1 pmaster vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
++XP1s vp1 pmaster vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
+@@ -167 +167 @@
+-XP2s vp2 pmaster vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
++XP2s vp2 pmaster vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
+@@ -171 +171 @@
+-XP3s vp3 pmaster vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
++XP3s vp3 pmaster vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
+@@ -175 +175 @@
+-XP4s vp4 pmaster vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
++XP4s vp4 pmaster vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
+@@ -181 +181 @@
+-XP5as vp5a pmaster vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 m=4 mult=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
++XP5as vp5a pmaster vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 m=4 mult=4 ad=11.6 as=11.6 pd=80.6 ps=80.6
+@@ -185 +185 @@
+-XP5bs vp5b pmaster vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 m=4 mult=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
++XP5bs vp5b pmaster vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 m=4 mult=4 ad=11.6 as=11.6 pd=80.6 ps=80.6
 ```
 
 ## What a fix needs

@@ -66,28 +66,68 @@ Runs: `python3 benches/attempts/ring_states.py --corner fast --temp 125
    393.08 MHz (`--corner slow --temp -40 --state 7,0.72,512`), which widens
    the band_high miss at that crossing.
 
-The changes, against `cells/ring_inner.spice` of 4f3fb64 (`git apply
---unidiff-zero`, then `python3 cells/make_ring_end.py`):
+The changes, against `cells/ring_inner.spice` of 4f3fb64 (each applies with `git apply
+--unidiff-zero`, then `python3 cells/make_ring_end.py`).
+
+Attempt 1, N starving devices doubled:
 
 ```diff
-# attempt 1: N starving devices doubled
+--- a/cells/ring_inner.spice
++++ b/cells/ring_inner.spice
 @@ -166 +166 @@
 -XN1s vn1 nmaster vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 +XN1s vn1 nmaster vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-# and the same on XN2s, XN3s, XN4s, XN5as and XN5bs (m=4 kept on the last two)
+@@ -170 +170 @@
+-XN2s vn2 nmaster vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
++XN2s vn2 nmaster vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+@@ -174 +174 @@
+-XN3s vn3 nmaster vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
++XN3s vn3 nmaster vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+@@ -178 +178 @@
+-XN4s vn4 nmaster vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
++XN4s vn4 nmaster vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+@@ -184 +184 @@
+-XN5as vn5a nmaster vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=4 mult=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
++XN5as vn5a nmaster vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 m=4 mult=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
+@@ -188 +188 @@
+-XN5bs vn5b nmaster vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=4 mult=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
++XN5bs vn5b nmaster vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 m=4 mult=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
+```
 
-# attempt 2: floor share, after XSb2
+Attempt 2, a floor share:
+
+```diff
+--- a/cells/ring_inner.spice
++++ b/cells/ring_inner.spice
 @@ -141,0 +142,3 @@
 +* floor share, 64 reference units into the masters whatever the codes
 +XMfl pmaster ib_ring vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=64 mult=64 ad=0.29 as=0.29 pd=2.58 ps=2.58
 +
+```
 
-# attempt 3: N switching devices doubled
+Attempt 3, N switching devices doubled:
+
+```diff
+--- a/cells/ring_inner.spice
++++ b/cells/ring_inner.spice
 @@ -165 +165 @@
 -XN1 n1 out vn1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 +XN1 n1 out vn1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-# and the same on XN2, XN3 and XN4; XN5a and XN5b from w=3 (ad=as=0.87,
-# pd=ps=6.58) to w=6 (ad=as=1.74, pd=ps=12.6)
+@@ -169 +169 @@
+-XN2 n2 n1 vn2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
++XN2 n2 n1 vn2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+@@ -173 +173 @@
+-XN3 tap n2 vn3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
++XN3 tap n2 vn3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+@@ -177 +177 @@
+-XN4 n4 tap vn4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
++XN4 n4 tap vn4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+@@ -183 +183 @@
+-XN5a out n4 vn5a vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
++XN5a out n4 vn5a vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
+@@ -187 +187 @@
+-XN5b out_b n4 vn5b vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
++XN5b out_b n4 vn5b vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
 ```
 
 ## What a fix needs
