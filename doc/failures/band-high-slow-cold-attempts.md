@@ -56,10 +56,12 @@ U1 would bring it.
 
 A band covers 1.41 (band 0) and 1.37 (band 7) from tap_lo to tap_hi at
 slow-cold, but band 7 only 1.12 at fast-hot, where the ring's frequency bends
-over at high current. Eight bands that overlap by at least 10 % reach at
+over at high current. Eight bands that overlap by about 10 % of a band reach at
 most c × (c/1.1)^7 for a coverage c. That is 6.4 at c = 1.37, but at the
 plan's Kvco of about 300 MHz/V (review case U8, 0.7 of today's) c falls to
-about 1.28 and eight bands reach only about 3.7. A span of 5.21 at that Kvco
+about 1.28 and eight bands reach only about 3.7. The third jitter attempt
+on the second cut measured that fall: at 0.73 of today's Kvco band 0 covers
+1.24 at typical against 1.35 (note "Three attempts on the jitter row"). A span of 5.21 at that Kvco
 takes eleven bands.
 
 ## Attempts
@@ -87,9 +89,9 @@ Runs: `python3 benches/attempts/ring_states.py --corner slow --temp -40
    against 828.10 MHz at typical (`--state 6,0.72,512 --state 7,0.56,512`),
    so the two bands leave gaps of 64.4 and 88.3 MHz and band_overlap turns
    negative.
-3. Wider PMOS gain 6.8 % at the top and 11 % at the bottom, because the
-   ring current rises at both ends, most likely because pmaster rises
-   and the bank's drains see more voltage (not checked).
+3. Wider PMOS gain 6.8 % at the top and 11 % at the bottom. The ring
+   current rises at both ends, most likely because pmaster rises and the
+   bank's drains see more voltage (not checked).
    The doubled master gates settle more slowly: at fast the ring bench's 12
    cycles of settling leave the period moving by 0.245 %, so the bench
    would stop, and after 40 cycles band 0 runs at 375.88 MHz, 1 % inside

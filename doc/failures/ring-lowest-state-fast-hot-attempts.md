@@ -38,12 +38,12 @@ checkout cells/`, on commit e5cc864 (cells of 4f3fb64).
 
 ## Attempts
 
-| # | Change | lowest state at fast-hot: current, out, cycles crossing vdd/2 | band_low at fast (MHz, at most 380) |
-|---|---|---|---|
-| | landed cell | 17.98 µA, 1.022 to 1.767 V, 0 of 11 | 337.51 |
-| 1 | N starving devices twice as wide, so P and N currents are equal | 17.98 µA, 0.902 to 1.619 V, 30 of 30 at 628 MHz | 959.21, settled only after 40 cycles |
-| 2 | a floor share of 64 reference units (about 5 µA at ib_ring's 10 µA) sunk from pmaster at every code | 29.29 µA, 0.924 to 1.724 V, 19 of 19 at 391 MHz | 437.92 (34.64 µA) |
-| 3 | N switching devices twice as wide (1 to 2 µm, last stage 3 to 6 µm) | 17.98 µA, 0.887 to 1.801 V, 7 of 7 at 156 MHz | 201.05 |
+| # | Change | lowest state at fast-hot: current, out, cycles crossing vdd/2 | band_low at fast (MHz, at most 380) | Commit |
+|---|---|---|---|---|
+| | landed cell | 17.98 µA, 1.022 to 1.767 V, 0 of 11 | 337.51 | e5cc864, cells of 4f3fb64 |
+| 1 | N starving devices twice as wide, so P and N currents are equal | 17.98 µA, 0.902 to 1.619 V, 30 of 30 at 628 MHz | 959.21, settled only after 40 cycles | e5cc864, df5abfb |
+| 2 | a floor share of 64 reference units (about 5 µA at ib_ring's 10 µA) sunk from pmaster at every code | 29.29 µA, 0.924 to 1.724 V, 19 of 19 at 391 MHz | 437.92 (34.64 µA) | e5cc864 |
+| 3 | N switching devices twice as wide (1 to 2 µm, last stage 3 to 6 µm) | 17.98 µA, 0.887 to 1.801 V, 7 of 7 at 156 MHz | 201.05 | e5cc864 |
 
 Runs: `python3 benches/attempts/ring_states.py --corner fast --temp 125
 --workers 1 --swing 0,0.60,0 --workdir build/att/NAME_fasthot` and
