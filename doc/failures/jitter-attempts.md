@@ -193,6 +193,7 @@ corners where the row misses.
 | before, the first cut as landed | 33.4 | 24.1 | 36.9 | CI of 240b0c6 |
 | 1. fine filter: the DAC and its fixed share reach fold through a gate line behind about 0.76 µs | 21.7 | 22.6 | 34.1 | CI of 000a815, landed |
 | 2. the ring reference's gate line filtered: XMta, XMtb, XMrn, XMrnd and XMls take their gate from ib_ring through a res_high_po of l=20 (about 20 kΩ) against their own gates, about 40 pF | 20.4 | not run | 30.6 | outside CI on a copy of 0f9eeeb, not landed |
+| 3. attempt 2 with the degeneration XRdeg from l=10 to l=15, so that Kvco falls toward 300 MHz/V | 21.1 | 21.8 | 31.2 | outside CI on a copy of 4f3fb64, not landed |
 
 In attempt 2 the line for bias_gen's ring path fell from 14.8 to 6.1 ps at
 fast and from 5.8 to 1.9 ps at typical, and the V-to-I's line from 21.7 to
@@ -204,3 +205,80 @@ not run. What is left at fast is the V-to-I pair and its degeneration
 (20.6 ps), the ring's mirrors (12.1 ps), its own thermal noise (13.7 ps) and
 the band bank (9.1 ps). The V-to-I's share grows with Kvco, which is still
 506 MHz/V at fast against the plan's 300 at typical (review case U8).
+
+### Attempt 3, a larger degeneration
+
+Attempt 3 keeps attempt 2's filtered gate line and makes the degeneration
+half as long again, so that Kvco and with it the V-to-I's share fall. The change, against
+`cells/ring_inner.spice` of 4f3fb64, with `cells/ring_end.spice` written
+again by `python3 cells/make_ring_end.py` (`git apply --unidiff-zero`):
+
+```diff
+--- a/cells/ring_inner.spice
++++ b/cells/ring_inner.spice
+@@ -22,0 +23,2 @@
++* gate line of the tails and reference legs, filtered
++XRrf ib_ring iref_f vss sky130_fd_pr__res_high_po_0p35 l=20
+@@ -26,2 +28,2 @@
+-XMta sa ib_ring vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=1024 mult=1024 ad=0.29 as=0.29 pd=2.58 ps=2.58
+-XMtb sb ib_ring vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=1024 mult=1024 ad=0.29 as=0.29 pd=2.58 ps=2.58
++XMta sa iref_f vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=1024 mult=1024 ad=0.29 as=0.29 pd=2.58 ps=2.58
++XMtb sb iref_f vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=1024 mult=1024 ad=0.29 as=0.29 pd=2.58 ps=2.58
+@@ -32 +34 @@
+-XRdeg sa sb vss sky130_fd_pr__res_high_po_0p69 l=10
++XRdeg sa sb vss sky130_fd_pr__res_high_po_0p69 l=15
+@@ -35 +37 @@
+-XMrn pref ib_ring vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=128 mult=128 ad=0.29 as=0.29 pd=2.58 ps=2.58
++XMrn pref iref_f vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=128 mult=128 ad=0.29 as=0.29 pd=2.58 ps=2.58
+@@ -41 +43 @@
+-XMrnd prefd ib_ring vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=128 mult=128 ad=0.29 as=0.29 pd=2.58 ps=2.58
++XMrnd prefd iref_f vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=128 mult=128 ad=0.29 as=0.29 pd=2.58 ps=2.58
+@@ -100 +102 @@
+-XMls g ib_ring vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=48 mult=48 ad=0.29 as=0.29 pd=2.58 ps=2.58
++XMls g iref_f vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=48 mult=48 ad=0.29 as=0.29 pd=2.58 ps=2.58
+```
+
+The model bench ran on a copy of the tree at 4f3fb64 with that change, under
+`build/jitter3` (`python3 benches/model/run.py --corner fast --workers 1`,
+then `--corner typical --workers 1`, then `--corner slow --workers 2`, each
+with its own `--workdir`), schematic. The band figures come from the
+attempt script of the ring (`benches/attempts/ring_states.py --corner
+typical`, one inner ring, fine 512, the ring bench's own transients) on the
+copy and on the landed cells.
+
+| Figure | landed (jitter, bandwidth and margin from CI of 000a815; Kvco and trim from the mode table of the model note) | attempt 3 |
+|---|---|---|
+| jitter at typical, slow, fast (ps) | 21.7, 22.6, 34.1 | 21.1, 21.8, 31.2 |
+| Kvco at 600 MHz, typical, slow, fast (MHz/V) | 449.5, 333.3, 509.6 | 329.0, 245.2, 371.8 |
+| pump trim at 400, 500, 600 MHz, typical | 2, 1, 1 | 5, 4, 4 |
+| pump trim at 400, 500, 600 MHz, slow | 6, 5, 6 | 7, 7, 7 |
+| pump trim at 400, 500, 600 MHz, fast | 1, 1, 0 | 3, 4, 2 |
+| loop bandwidth at the middle tap, typical, slow, fast (MHz) | 1.862, 1.976, 1.947 | 1.871, 1.705, 1.806 |
+| lowest bandwidth of the four cases, typical, slow, fast (MHz) | 1.606, 1.725, 1.691 | 1.684, 1.541, 1.636 |
+| worst phase margin, typical, slow, fast (°) | 53.1, 49.1, 53.8 | 53.1, 51.7, 54.3 |
+| band 0 at typical, tap_lo to tap_hi (MHz) | 287.19 to 386.98 | 302.12 to 375.33 |
+| band 1 at typical (MHz) | 358.67 to 459.62 | 373.51 to 447.26 |
+| overlap of bands 0 and 1 at typical (%, at least 10) | 28.4 | 2.5 |
+| band 7 at typical (MHz) | 637.57 to 779.98 | 657.54 to 762.11 |
+
+Kvco at 600 MHz falls to 329 MHz/V at typical, 0.73 of before and near the
+plan's 300, but the jitter barely moves. At fast the V-to-I's line fell from
+20.6 to 11.7 ps and the band bank's from 9.1 to 5.7 ps against attempt 2,
+and the ring's masters rose from 12.1 to 23.3 ps. The noise bench took its
+ring in band 3 at fine 512 and vc_ring 1.066 V. We did not find why the
+masters' line doubled. At typical the masters give 14.4 ps, the rings' own thermal
+noise 10.1 ps and the V-to-I 8.3 ps. At slow the V-to-I leads with 15.5 ps,
+ahead of the rings' thermal noise (8.6 ps), the masters (6.1 ps) and the
+band bank (5.7 ps).
+
+The cost is in the bands and the trim. Each band covers less of the window
+(band 0 from 1.35 to 1.24 at typical), so bands 0 and 1 overlap by only 2.5 %
+against the row's 10 %, and the bank would have to be re-planned with closer
+steps. The pump trim takes up the lost gain: at typical the 600 MHz mode
+moves from code 1 to code 4 of 7. At slow every mode sits at the top code 7,
+and the middle tap's bandwidth still falls from 1.976 to 1.705 MHz, with
+the lowest of the four cases at 1.541 MHz against the row's 1.5. The slow
+corner's spread is what limits a lower Kvco, unless the trim gains a fourth
+bit. The relock and cold start came out within their rows (relock 2.35,
+2.97 and 1.79 µs at typical, slow and fast), and the ramp downwards loses
+lock as on the landed cell. Attempt 3 is not landed.
