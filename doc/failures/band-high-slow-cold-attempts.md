@@ -60,7 +60,7 @@ over at high current. Eight bands that overlap by about 10 % of a band reach at
 most c × (c/1.1)^7 for a coverage c. That is 6.4 at c = 1.37, but at the
 plan's Kvco of about 300 MHz/V (review case U8, 0.7 of today's) c falls to
 about 1.28 and eight bands reach only about 3.7. The third jitter attempt
-on the second cut measured that fall: at 0.73 of today's Kvco band 0 covers
+on the second cut measured that fall: at 0.74 of today's Kvco band 0 covers
 1.24 at typical against 1.35 (note "Three attempts on the jitter row"). A span of 5.21 at that Kvco
 takes eleven bands.
 

@@ -241,18 +241,21 @@ again by `python3 cells/make_ring_end.py` (`git apply --unidiff-zero`):
 The model bench ran on a copy of the tree at 4f3fb64 with that change, under
 `build/jitter3` (`python3 benches/model/run.py --corner fast --workers 1`,
 then `--corner typical --workers 1`, then `--corner slow --workers 2`, each
-with its own `--workdir`), schematic. The band figures come from the
+with its own `--workdir`), schematic. The landed column is the same bench on
+a copy of the tree at 4f3fb64 under `build/landed` (`--workers 2`). Its
+bandwidths and margins equal those of CI of 000a815 to the printed digit,
+and its jitter is within 0.1 ps of CI's. The band figures come from the
 attempt script of the ring (`benches/attempts/ring_states.py --corner
 typical`, one inner ring, fine 512, the ring bench's own transients) on the
 copy and on the landed cells.
 
-| Figure | landed (jitter, bandwidth and margin from CI of 000a815; Kvco and trim from the mode table of the model note) | attempt 3 |
+| Figure | landed cells of 4f3fb64 | attempt 3 |
 |---|---|---|
-| jitter at typical, slow, fast (ps) | 21.7, 22.6, 34.1 | 21.1, 21.8, 31.2 |
-| Kvco at 600 MHz, typical, slow, fast (MHz/V) | 449.5, 333.3, 509.6 | 329.0, 245.2, 371.8 |
+| jitter at typical, slow, fast (ps) | 21.7, 22.7, 34.0 | 21.1, 21.8, 31.2 |
+| Kvco at 600 MHz, typical, slow, fast (MHz/V) | 446.3, 330.4, 506.5 | 329.0, 245.2, 371.8 |
 | pump trim at 400, 500, 600 MHz, typical | 2, 1, 1 | 5, 4, 4 |
-| pump trim at 400, 500, 600 MHz, slow | 6, 5, 6 | 7, 7, 7 |
-| pump trim at 400, 500, 600 MHz, fast | 1, 1, 0 | 3, 4, 2 |
+| pump trim at 400, 500, 600 MHz, slow | 6, 5, 5 | 7, 7, 7 |
+| pump trim at 400, 500, 600 MHz, fast | 0, 0, 0 | 3, 4, 2 |
 | loop bandwidth at the middle tap, typical, slow, fast (MHz) | 1.862, 1.976, 1.947 | 1.871, 1.705, 1.806 |
 | lowest bandwidth of the four cases, typical, slow, fast (MHz) | 1.606, 1.725, 1.691 | 1.684, 1.541, 1.636 |
 | worst phase margin, typical, slow, fast (°) | 53.1, 49.1, 53.8 | 53.1, 51.7, 54.3 |
@@ -261,22 +264,25 @@ copy and on the landed cells.
 | overlap of bands 0 and 1 at typical (%, at least 10) | 28.4 | 2.5 |
 | band 7 at typical (MHz) | 637.57 to 779.98 | 657.54 to 762.11 |
 
-Kvco at 600 MHz falls to 329 MHz/V at typical, 0.73 of before and near the
+Kvco at 600 MHz falls to 329 MHz/V at typical, 0.74 of before and near the
 plan's 300, but the jitter barely moves. At fast the V-to-I's line fell from
 20.6 to 11.7 ps and the band bank's from 9.1 to 5.7 ps against attempt 2,
-and the ring's masters rose from 12.1 to 23.3 ps. The noise bench took its
-ring in band 3 at fine 512 and vc_ring 1.066 V. We did not find why the
-masters' line doubled. At typical the masters give 14.4 ps, the rings' own thermal
-noise 10.1 ps and the V-to-I 8.3 ps. At slow the V-to-I leads with 15.5 ps,
-ahead of the rings' thermal noise (8.6 ps), the masters (6.1 ps) and the
-band bank (5.7 ps).
+and the ring's masters rose from 12.1 to 23.3 ps (11.9 on the landed
+cells). The noise bench took its ring in band 3 at fine 512 and vc_ring
+1.066 V, against 1.103 V on the landed cells. We did not find why the
+masters' line doubled. At typical the masters give 14.4 ps, the rings'
+own thermal noise 10.1 ps and the V-to-I 8.3 ps. At slow the V-to-I leads with 15.5 ps
+(13.9 on the landed cells, where the loop was wider), ahead of the rings'
+thermal noise (8.6 ps), the masters (6.1 ps) and the band bank (5.7 ps).
 
 The cost is in the bands and the trim. Each band covers less of the window
 (band 0 from 1.35 to 1.24 at typical), so bands 0 and 1 overlap by only 2.5 %
 against the row's 10 %, and the bank would have to be re-planned with closer
 steps. The pump trim takes up the lost gain: at typical the 600 MHz mode
-moves from code 1 to code 4 of 7. At slow every mode sits at the top code 7,
-and the middle tap's bandwidth still falls from 1.976 to 1.705 MHz, with
+moves from code 1 to code 4 of 7, and at fast from the bottom code 0 to
+codes 2 to 4. At slow every mode sits at the top code 7 (5 and 6 on the
+landed cells), and the middle tap's bandwidth still falls from 1.976 to
+1.705 MHz, with
 the lowest of the four cases at 1.541 MHz against the row's 1.5. The slow
 corner's spread is what limits a lower Kvco, unless the trim gains a fourth
 bit. The relock and cold start came out within their rows (relock 2.35,
