@@ -192,16 +192,19 @@ corners where the row misses.
 |---|---|---|---|---|
 | before, the first cut as landed | 33.4 | 24.1 | 36.9 | CI of 240b0c6 |
 | 1. fine filter: the DAC and its fixed share reach fold through a gate line behind about 0.76 µs | 21.7 | 22.6 | 34.1 | CI of 000a815, landed |
-| 2. the ring reference's gate line filtered: XMta, XMtb, XMrn, XMrnd and XMls take their gate from ib_ring through a res_high_po of l=20 (about 20 kΩ) against their own gates, about 40 pF | 20.4 | not run | 30.6 | outside CI on a copy of 0f9eeeb, not landed |
+| 2. the ring reference's gate line filtered: XMta, XMtb, XMrn, XMrnd and XMls take their gate from ib_ring through a res_high_po of l=20 (about 20 kΩ) against their own gates, about 40 pF | 20.4 (20.3 landed) | not run | 30.6 | outside CI on a copy of 0f9eeeb; landed in 8c3464b, typical from `python3 benches/model/run.py --corner typical --workers 2` on commit 2956681 |
 | 3. attempt 2 with the degeneration XRdeg from l=10 to l=15, so that Kvco falls toward 300 MHz/V | 21.1 | 21.8 | 31.2 | outside CI on a copy of 4f3fb64, not landed |
 
 In attempt 2 the line for bias_gen's ring path fell from 14.8 to 6.1 ps at
 fast and from 5.8 to 1.9 ps at typical, and the V-to-I's line from 21.7 to
 20.6 ps at fast. The loop's bandwidth, margin, cold start and relock
-figures came out as before to their printed digit. It is not landed,
-because its ring, array and loop runs and its start-up after a supply ramp
-(about 0.8 µs on the gate line, against the sequencer's 11.2 µs wait) were
-not run. What is left at fast is the V-to-I pair and its degeneration
+figures came out as before to their printed digit. It was landed later
+(commit 8c3464b): the ring bench gave the same rows at typical, slow and
+fast, the master current came within 1 % of its end value 8.33, 8.82 and
+7.71 µs after the supply ramp at typical, slow and fast
+(`benches/ring/settling.py --held`), inside the sequencer's 11.2 µs wait,
+and the loop bench at typical locked with the same figures (static phase
+error 36.84 ps, model agreement 9.00 %). What is left at fast is the V-to-I pair and its degeneration
 (20.6 ps), the ring's mirrors (12.1 ps), its own thermal noise (13.7 ps) and
 the band bank (9.1 ps). The V-to-I's share grows with Kvco, which is still
 506 MHz/V at fast against the plan's 300 at typical (review case U8).
