@@ -222,9 +222,11 @@ the case today, and where one is not built yet, says so.
      - Jitter budget by source; every mirror of the current path in strong
        inversion; the fine current and the rings' reference filtered.
      - Model bench's jitter by budget line and the rings' own phase noise,
-       printed at every corner. The jitter row stays on the pending list.
-       Only the fine current is filtered so far; the mirrors and the rings'
-       reference are not changed yet.
+       printed at every corner. The fine current and the rings' reference
+       gate line are filtered; the mirrors are not in strong inversion yet.
+       The jitter row stays on the pending list after three recorded
+       attempts (failure note "Three attempts on the jitter row", section
+       Second cut).
    * - U3
      - At ss, 1.71 V, -40 °C the top band reaches 477.1 MHz, and with the
        internal wire loads tripled 499.8 MHz at typical.
@@ -234,7 +236,10 @@ the case today, and where one is not built yet, says so.
      - Project rows ``band_low_slow_cold``, ``band_high_slow_cold``,
        ``band_overlap_slow_cold`` and the three ``_fast_hot`` rows (ring
        bench through ``at``), on the pending list where missed; ``make
-       ring-loads3 CORNER=... TEMP=...``.
+       ring-loads3 CORNER=... TEMP=...``. Three attempts on the top band at
+       slow-cold are in the failure note "Top band short of 620 MHz at the
+       slow-cold crossing: three attempts", with the span the bands would
+       need.
    * - U4
      - CI takes twice its budget: about 24,500 s of simulation CPU with the
        faults, over three hours on two cores.
@@ -278,8 +283,10 @@ the case today, and where one is not built yet, says so.
        typical; the landed ring has 432.
      - misses jitter by about 25 % in those lines
      - Kvco back to about 300 MHz/V at typical.
-     - Not built: Kvco is 431 MHz/V at typical. The model bench prints
-       Kvco and the jitter by source at every corner.
+     - Not built: Kvco is 431 MHz/V at typical. A degeneration half as
+       long again brought it to 329 MHz/V but closed the overlap of bands 0
+       and 1 to 2.5 % (jitter attempt 3). The model bench prints Kvco and
+       the jitter by source at every corner.
    * - U9
      - At ff, 1.89 V, 125 °C, band 0, fine 0 and 0.60 of vdd the ring's
        output wanders between 1.02 and 1.77 V, so the ring bench gives no
@@ -288,4 +295,6 @@ the case today, and where one is not built yet, says so.
      - Every stage swings rail to rail at its lowest current.
      - Project rows ``band_*_fast_hot`` on the ring bench, whose lowest
        state must oscillate; on the pending list, because the landed cell
-       does not swing there.
+       does not swing there. Three attempts are in the failure note "Lowest
+       ring state short of mid-supply at the fast-hot crossing: three
+       attempts".
