@@ -38,17 +38,18 @@ the rest.
 | band overlap, inner window (≥ 10 %) | 28.36 | 25.25 | 33.20 | schematic | ring |
 | largest fine step (≤ 0.2 %) | 0.1877 | 0.1791 | 0.1892 | schematic | ring |
 | band drift, -40 to 125 °C at fixed codes (≤ 1.15, project row) | **1.522** | **1.449** | **1.402** | schematic | ring |
-| band rows at ss, 1.71 V, -40 °C and at ff, 1.89 V, 125 °C (project rows) | | **no figure** | **no figure** | schematic | ring |
+| band rows at ss, 1.71 V, -40 °C: lowest, highest (≥ 620 MHz), overlap (project rows) | | 130.26, **482.16**, 41.05 | | schematic | ring |
+| band rows at ff, 1.89 V, 125 °C (project rows) | | | **no figure** | schematic | ring |
 | skew, one ring's supply 10 % low, end and inner ring (≤ 70 ps) | 4.98, 4.19 | 4.24, 3.32 | 2.55, 2.13 | schematic | array |
-| skew under mismatch, worst of 20 samples (≤ 30 ps) | 8.37 | | | schematic | array |
+| skew under mismatch, worst of 20 samples (≤ 30 ps) | 9.49 | | | schematic | array |
 | lock on transistors (locked = 1) | 1 | 1 | 1 | schematic | loop |
-| static phase error (≤ 150 ps) | 36.92 | 49.95 | 23.63 | schematic, settling run | loop |
+| static phase error (≤ 150 ps) | 36.84 | 49.95 | 23.83 | schematic, settling run | loop |
 | power in lock at 600 MHz (≤ 24 mW) | 7.40 | | | schematic, ten cycles in lock | loop |
-| model_agreement (≤ 20 % of the step) | 8.23 | 8.75 | 7.62 | model against the ten transistor cycles | loop |
+| model_agreement (≤ 20 % of the step) | 9.00 | 9.05 | 9.42 | model against the ten transistor cycles | loop |
 | loop bandwidth, middle tap (1.5 to 2.5 MHz) | 1.862 | 1.976 | 1.947 | model | model |
 | loop bandwidth, lowest and highest of the four cases | 1.606, 2.254 | 1.725, 2.338 | 1.691, 2.372 | model | model |
 | phase margin, worst case (≥ 45°) | 53.1 | 49.1 | 53.8 | model | model |
-| jitter, 10 kHz to 25 MHz (≤ 12 ps) | **21.7** | **22.6** | **34.1** | model with the noise benches | model |
+| jitter, 10 kHz to 25 MHz (≤ 12 ps) | **20.3** | **19.9** | **30.7** | model with the noise benches | model |
 | reference spur (≤ -35 dBc, stretch) | -81.8 | -85.9 | -78.1 | model | model |
 | operating points calibrated from reset (≥ 3) | 3 | 3 | 3 | model with the RTL | model |
 | ramp -40 to 125 °C, losses of lock (0) | **1** | **1** | **1** | model with the RTL | model |
@@ -57,43 +58,56 @@ the rest.
 | crossing rows (follower gain, comparator trip and hysteresis, preset settling, reference path) | | met at slow, -40 °C | met at fast, 1.71 V, 125 °C | schematic | crossing |
 
 Bold figures miss their row. Every figure of the table is from one CI run,
-`.ci/run` in a clean clone of commit 000a815 with an empty HOME, which exited
-0 with `SIGNOFF OPEN` after 3747 s (specification check 2166 s, planted
-faults 1543 s, all three caught). The Run column names the bench of
+`.ci/run` in a clean clone of commit 4e5867c with an empty HOME, which exited
+0 with `SIGNOFF OPEN` after 2843 s (specification check 1710 s, planted
+faults 1100 s, all three caught). The Run column names the bench of
 `signoff/sdo_clock.toml` that printed the figure. Every corner of the loop
 bench took the two-run fallback: static phase error from the settling run,
 power and the model comparison from ten transistor cycles started in lock.
 The ring bench's band rows use the inner window (tap_lo to tap_hi) at
 mid-code (`doc/ring.md`).
 
-That CI run printed 21,568 s of simulation CPU against the budget of
-12,000 s: 14,985 s for the specification check (loop bench 1,799 to 1,901 s
-a corner, model bench 1,558 to 1,630 s, ring bench 317 to 613 s a run,
-array bench 2,304 s with its 20 mismatch samples) and 6,583 s for the
-planted faults, of which 5,049 s is the pump fault's three model runs. The
-machine ran about 13 processes on its eight cores for most of the run, and
-the same benches took a third less CPU on a quieter machine (failure note
-"Loop transient slower than planned"). CI took 62 minutes against its 40.
-The budget is not met and stands in `signoff/pending`.
+That CI run printed 17,403 s of simulation CPU against the budget of
+12,000 s. The specification check took 12,342 s: the model bench 1,409 to
+1,445 s a corner, the loop bench 1,331 to 1,370 s, the ring bench 329 to
+434 s a run over five runs, the array bench 1,842 s with its 20 mismatch
+samples, the crossing and logic benches 219 s. The planted faults took
+5,062 s, of which 3,860 s is the pump fault's three model runs. The run of
+000a815 before the cuts took 21,568 s and 62 minutes. The loop bench's
+settling run now steps finely only about the edges the model expects, the
+model bench kicks the quiet ring nodes a third as often, the array's runs
+are shorter, and the ring bench no longer repeats its drift runs at the
+crossings (failure note "Loop transient slower than planned"). The budget
+is still not met and stands in `signoff/pending`. A lighter ring cell was
+the largest cut left, and all three ways of dropping the fine DAC's
+steering moved the edges at a code change (failure notes "Unsteered fine
+DAC behind the fine filter still moves the edges by a nanosecond",
+"Steering pair without its inverter leaves tens of picoseconds" and
+"Low-threshold steering switches: the slow corner's confirming pair
+misses").
 
 The ring cell's second cut brings the fine DAC's current to the ring through
 a gate-line filter of about 0.76 µs, which the logic's fine_fast shorts for
-15 reference cycles at every point load and band step (review case U6). The
-filter took the jitter estimate at typical from 33.4 to 21.7 ps, because the
-fine path carries the ring's whole current at the middle tap, and it took
-the edges' jump at a fine code change from 15 to 28 ps down to about 1 ps
-(`make ring-jumps`). The row is still missed; what is left is mostly the
-V-to-I, the mirrors and bias_gen's ring path (`doc/noise.md`). The ramps
-lose lock going down because a band drifts by a factor of 1.40 to 1.52
-from -40 to 125 °C against 1.15. A threshold-following ring reference
+15 reference cycles at every point load and band step (review case U6), and
+its reference gate line now sits behind about 20 kΩ against 40 pF of gates.
+The two filters took the jitter estimate at typical from 33.4 to 20.3 ps,
+and the edges' jump at a fine code change from 15 to 28 ps down to about
+1 ps (`make ring-jumps`). The row is still missed; what is left is mostly
+the ring's mirrors, its own thermal noise and the V-to-I (`doc/noise.md`).
+The ramps lose lock going down because a band drifts by a factor of 1.40 to
+1.52 from -40 to 125 °C against 1.15. A threshold-following ring reference
 brought that to 1.12 to 1.16, but with it the ring's lowest state stops
 swinging at the slow corner, and no stage of today's device count swings
 there and keeps the bands (failure notes "Lowest ring state stops
 oscillating at the slow corner with the tracking reference" and "No stage of
 today's device count swings at the lowest state and keeps the bands"). At
-ss, 1.71 V and -40 °C the ring still reaches only 482 MHz, and at ff,
-1.89 V and 125 °C its lowest state does not oscillate. Every missed row
-stands in `signoff/pending` with its figures.
+ss, 1.71 V and -40 °C the ring reaches only 482 MHz, and at ff, 1.89 V and
+125 °C its lowest state does not oscillate. At fixed codes the ring runs
+3.2 times faster at the second point than at the first, so the bands would
+have to span 5.2 at one corner against today's 3.7 (failure note "Top band
+short of 620 MHz at the slow-cold crossing: three attempts"). Every missed
+row stands in `signoff/pending` with its figures and three recorded
+attempts.
 
 ![Tuning of the ring array at typical](doc/plots/tuning_typical.png)
 ![Lock transient at typical](doc/plots/lock_typical.png)

@@ -233,6 +233,31 @@ gives 30.3 ps, led by the V-to-I (21.7 ps) and bias_gen's ring path
 which still run near weak inversion, the unfiltered ring reference, and the
 stages themselves.
 
+### With the reference gate line filtered
+
+The ring's V-to-I tails and reference legs now take their gate from ib_ring
+through about 20 kΩ against their own 40 pF (ring note, Second cut). CI's
+model bench on commit 4e5867c (schematic) gives these lines, in ps:
+
+| Source | typical | slow | fast |
+|---|---|---|---|
+| rings' thermal noise | 10.0 | 8.2 | 13.7 |
+| rings' flicker noise | 5.8 | 5.8 | 5.3 |
+| mirrors of the current path | 14.8 | 7.7 | 12.1 |
+| V-to-I | 5.6 | 13.0 | 20.6 |
+| band bank | 3.9 | 4.8 | 9.2 |
+| bias_gen's ring path | 1.8 | 4.8 | 6.1 |
+| followers and tap_mid | 1.5 | 3.9 | 5.0 |
+| pump and filter | 2.9 | 2.5 | 2.8 |
+| **total** | **20.3** | **19.9** | **30.7** |
+
+The gate line took bias_gen's ring path from 5.8 to 1.8 ps and the V-to-I
+from 7.9 to 5.6 ps at typical. The mirrors, which still run near weak
+inversion, lead at typical, and the V-to-I leads at fast, where Kvco is
+507 MHz/V. The rings' own phase noise, loop open, is -70.0, -70.6 and
+-68.7 dBc/Hz at 100 kHz and -93.9, -95.3 and -91.4 dBc/Hz at 1 MHz at
+typical, slow and fast.
+
 ## What the estimate leaves out
 
 - The PFD, ref_buffer and dividers (in-band noise multiplied by N), the
