@@ -109,6 +109,14 @@ short of 620 MHz at the slow-cold crossing: three attempts"). Every missed
 row stands in `signoff/pending` with its figures and three recorded
 attempts.
 
+As a margin for extraction, the ring bench with the ring cell's own wire
+loads tripled (`make ring-loads3 CORNER=slow`, and with `TEMP=-40`, outside
+CI on commit 3524e66, schematic) gives a top band of 420.8 MHz at slow and
+320.7 MHz at ss, 1.71 V, -40 °C against 620, so the band plan has no room
+for the drawn cell yet (pending row `ring-extraction-margin`). The loop and
+the array met their rows at the two passives crossings outside CI (pending
+row `corner-crossings`).
+
 ![Tuning of the ring array at typical](doc/plots/tuning_typical.png)
 ![Lock transient at typical](doc/plots/lock_typical.png)
 ![Phase noise by source at typical](doc/plots/model_phase_noise_typical.png)
