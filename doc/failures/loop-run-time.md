@@ -1115,3 +1115,31 @@ Its largest parts are the kick transients, the tuning and drift runs and the
 noise benches' own tuning and operating point, all of them the ring cell, so
 the lighter ring cell would cut most of the rest. The scenarios would need a
 compiled RTL (Verilator 5.046 is on this machine, untried).
+
+## CI of the second cut's second round
+
+`.ci/run` on a clean clone of commit 4e5867c with an empty HOME exited 0
+with `SIGNOFF OPEN` after 2843 s, and printed 17,403 s of simulation CPU
+against 12,000 (21,568 s on commit 000a815). By bench, with the faults'
+reruns counted where they land:
+
+| Bench | Runs | Simulation CPU (s) | Share |
+|---|---|---|---|
+| model, three corners and the pump fault's three | 6 | 8,148 | 47 % |
+| loop | 3 | 4,060 | 23 % |
+| ring, five points and the fine-msb fault's three | 8 | 3,091 | 18 % |
+| array, six droop runs and 20 mismatch samples | 26 | 1,842 | 11 % |
+| crossing and logic, with the logic fault | 4 | 263 | 2 % |
+
+The model bench costs 1,271 to 1,445 s a run, 1,110 to 1,283 s of it
+ngspice. Its ring tuning (11 runs on half of the array), its drift runs and
+the noise benches' tuning and kicks simulate the ring cell and make up
+about 60 % of it, and the RTL scenarios in Icarus about 155 s. To reach
+the budget with a tenth in hand, the model bench would have to come to
+about 500 s a run, which takes the ring-side runs to about a third. The
+lighter ring cell that would have done most of that failed (three records,
+the README names them), so the next cut has to come from the bench's
+structure: the tuning on one ring with its half-lines instead of half of
+the array, where the two agree to the band choice, and the kicks and
+tuning of the noise benches taken from the same runs. None of these was
+tried in this round.
