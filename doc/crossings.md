@@ -234,12 +234,20 @@ A row on the pump's balance at slow_cold (the model bench's `block_pump_zero_cro
 | slow_passives_low | follower bandwidth at 0.50 vdd, 60.4 MHz against 40 | the lowest bandwidth, at a passives crossing |
 | fast_hot_low | ib_pump × R1, 1.6 % below the locked span | no limit of its own, and small against a trim step |
 
+## Loop, array and model at the passives crossings
+
+The loop bench and the array's droop run (ring 2) ran once at fast_passives_high and slow_passives_low on the second cut (commit 3524e66, schematic, outside CI): the loop locked at both (static phase error 31.97 and 38.41 ps, model agreement 7.12 and 9.50 %, power 7.76 and 7.19 mW) and the array's skew was 3.26 and 2.42 ps. The commands were `python3 benches/loop.py --corner NAME` and `python3 benches/array/run_array.py --corner NAME --droop-ring 2`.
+
+The model bench ran once at the same two crossings on commit 1312416 (`python3 benches/model/run.py --corner NAME --workers 2`, schematic and model): loop bandwidth 1.79 to 2.44 and 1.75 to 2.50 MHz over its four cases, phase margin at least 49.7° and 52.8°, three points calibrated, relock 2.61 and 1.65 µs, reference spur -85.8 and -76.8 dBc, and jitter 26.3 and 19.6 ps, which misses as at the corners. At slow_passives_low the downward ramp lost lock, as at the corners; at fast_passives_high both ramps held, with a peak of 111.7 ps.
+
 ## Not run
+
+- The loop, the array and the model at slow_cold and at the fast and hot
+  crossings, where the ring's top band stops at 482 MHz or its lowest state
+  does not oscillate (pending row `corner-crossings`).
 
 - `make crossings-ring` (the ring part with the dividers' counting check) on the final ring cell. The ring bench ran at slow, 1.71 V, -40 °C and at fast, 1.71 V, 125 °C on the steered cell before its band 0 lift (ring document, Crossings and tripled wire loads), and the array's droop run at fast_hot_low and slow_cold on the landed cell before the steering (Ring array above). Both found the top band below 500 MHz at slow_cold. The top bands that the dividers use are still those of the first 50-step crossings runs.
 - The clock buffer delay therefore has no crossing figure. The failure note "Clock buffer delay four times the plan's figure" covers it at typical and slow_cold from the first runs.
-- The model bench ran once at the same two passives crossings on commit 1312416 (`python3 benches/model/run.py --corner NAME --workers 2`, schematic and model): loop bandwidth 1.79 to 2.44 and 1.75 to 2.50 MHz over its four cases, phase margin at least 49.7° and 52.8°, three points calibrated, relock 2.61 and 1.65 µs, reference spur -85.8 and -76.8 dBc, and jitter 26.3 and 19.6 ps, which misses as at the corners. At slow_passives_low the downward ramp lost lock, as at the corners; at fast_passives_high both ramps held, with a peak of 111.7 ps.
-- The loop bench and the array's droop run (ring 2) ran once at fast_passives_high and slow_passives_low on the second cut (commit 3524e66, schematic, outside CI): the loop locked at both (static phase error 31.97 and 38.41 ps, model agreement 7.12 and 9.50 %, power 7.76 and 7.19 mW) and the array's skew was 3.26 and 2.42 ps. The commands were `python3 benches/loop.py --corner NAME` and `python3 benches/array/run_array.py --corner NAME --droop-ring 2`.
 - The pump's currents, tail charge and full charge sweeps, except the slow_cold runs of the pump's failure note. The pump part covers every code with the slope and zero crossing near zero offset only.
 - The dividers' power and the reference buffer's power, which the divider bench prints but which are not judged here.
 - No crossing was run with mismatch except the follower's 40 offset samples.
