@@ -245,7 +245,6 @@ The model bench ran once at the same two crossings on commit 1312416 (`python3 b
 - The loop, the array and the model at slow_cold and at the fast and hot
   crossings, where the ring's top band stops at 482 MHz or its lowest state
   does not oscillate (pending row `corner-crossings`).
-
 - `make crossings-ring` (the ring part with the dividers' counting check) on the final ring cell. The ring bench ran at slow, 1.71 V, -40 °C and at fast, 1.71 V, 125 °C on the steered cell before its band 0 lift (ring document, Crossings and tripled wire loads), and the array's droop run at fast_hot_low and slow_cold on the landed cell before the steering (Ring array above). Both found the top band below 500 MHz at slow_cold. The top bands that the dividers use are still those of the first 50-step crossings runs.
 - The clock buffer delay therefore has no crossing figure. The failure note "Clock buffer delay four times the plan's figure" covers it at typical and slow_cold from the first runs.
 - The pump's currents, tail charge and full charge sweeps, except the slow_cold runs of the pump's failure note. The pump part covers every code with the slope and zero crossing near zero offset only.
