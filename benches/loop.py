@@ -571,16 +571,15 @@ def stage_params(bench, tuning, blocks, pre):
                  "icp": f"measured at code {code} alone, the other codes scaled by (7 + k)/16"})
 
 
-def model_settle_cycles(params, code, point, cycles=BEHAVIOURAL_CYCLES):
-    """Reference cycles after which the model's offset stays within SETTLE_WITHIN_PS of its end, from the step."""
-    offsets = step_response.model_response(params, code, PHASE_ERROR_NS * 1e-9, cycles, **point)
-    times = np.arange(cycles) / F_REF
+def model_step_offsets(params, code, point, cycles=BEHAVIOURAL_CYCLES):
+    """The model's offsets in s a cycle from the 1 ns phase step."""
+    return step_response.model_response(params, code, PHASE_ERROR_NS * 1e-9, cycles, **point)
+
+
+def model_settle_cycles(offsets):
+    """Reference cycles after which the model's OFFSETS, one a cycle, stay within SETTLE_WITHIN_PS of their end."""
+    times = np.arange(len(offsets)) / F_REF
     return (edges.settling_time(times, offsets, within_ps=SETTLE_WITHIN_PS) - times[0]) * F_REF
-
-
-def model_offsets_ps(params, code, point, cycles):
-    """The model's offsets in ps a cycle from the 1 ns phase step, which place the settling run's fine windows."""
-    return (step_response.model_response(params, code, PHASE_ERROR_NS * 1e-9, cycles, **point) * 1e12).tolist()
 
 
 def settling_run_cycles(model_cycles, margin=SETTLE_RUN_MARGIN, window=LOCK_WINDOW_CYCLES,
@@ -673,7 +672,9 @@ def transistor_stage(bench, tuning, params=None, mode="auto", log=print):
                 figures["blocks"] = blocks.result()
                 params = stage_params(bench, tuning, figures["blocks"], pre)
             point = {"band": band, "fine": MID_CODE, "vc": vc_start, "kvco": gain}
-            figures["model_settle_cycles"] = model_settle_cycles(params, code, point)
+            # The same offsets place the settling run's fine windows.
+            offsets = model_step_offsets(params, code, point)
+            figures["model_settle_cycles"] = model_settle_cycles(offsets)
             run_cycles = settling_run_cycles(figures["model_settle_cycles"])
             log(f"model ({params.source}): settles to within {SETTLE_WITHIN_PS:.0f} ps after "
                 f"{figures['model_settle_cycles']:.0f} cycles, so the settling run lasts {run_cycles}")
@@ -681,7 +682,7 @@ def transistor_stage(bench, tuning, params=None, mode="auto", log=print):
             # settling with the behavioural oscillator and dividers
             fit = loop_behavioural.Fit(f_center=F_TARGET, kvco=gain_ring, vc_center=vc_ring_start,
                                        delay_cycles=pre["feedback_delay_ns"] * 1e-9 * F_TARGET)
-            expected_ps = model_offsets_ps(params, code, point, BEHAVIOURAL_CYCLES)
+            expected_ps = (np.asarray(offsets) * 1e12).tolist()
             behavioural = loop_behavioural.settle(bench, fit, vc_start, code, pre["ref_buffer_ns"],
                                                   cycles=run_cycles, allow_unsettled=True,
                                                   started=settling_started, expected_ps=expected_ps[:run_cycles])

@@ -510,7 +510,7 @@ def test_model_settling_of_a_known_decay(monkeypatch):
     def decay(params, code, step_s, cycles, **point):
         return step_s * np.exp(-np.arange(cycles) / 10)
     monkeypatch.setattr(loop.step_response, "model_response", decay)
-    assert loop.model_settle_cycles(None, 3, {}) == pytest.approx(47, abs=1e-9)
+    assert loop.model_settle_cycles(loop.model_step_offsets(None, 3, {})) == pytest.approx(47, abs=1e-9)
 
 
 # comparison with the model
