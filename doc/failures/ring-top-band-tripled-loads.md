@@ -12,10 +12,11 @@ a ring cycle, commit 3524e66, outside CI):
 | slow, loads tripled | 126.17 | 420.80 | 24.19 | 0.1744 |
 | ss, 1.71 V, -40 °C, loads tripled | 72.75 | 320.72 | 41.67 | 0.7702 |
 
-Cause: the top band already has only 5 % in hand at slow, and its stages'
-delay grows almost in proportion to the load, since the starving current
-and not the switching devices sets the edge. Tripling the estimated wire
-loads takes the top band down by a third. At the slow-cold crossing the
+Cause: the top band already has only 5 % in hand at slow. A starved stage's
+delay goes as its node capacitance over its starving current, and the runs
+show that tripling the estimated wire loads takes a third off the top band,
+so those loads are a large share of the nodes' capacitance. How much of it
+the drawn cell will add is not known until it is extracted. At the slow-cold crossing the
 plain cell already stops at 482 MHz (failure note "Top band short of
 620 MHz at the slow-cold crossing: three attempts").
 
