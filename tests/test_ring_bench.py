@@ -271,3 +271,83 @@ def test_temperature_moved_by_a_row(monkeypatch, corner, environment, moved):
 def test_crossing_by_name_is_not_a_moved_corner(monkeypatch):
     monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
     assert ringrun.temperature_moved("slow_cold") is False
+
+
+# grouped transients
+
+def test_groups_keep_every_item_once_in_order_and_even():
+    items = list("abcdefg")
+    costs = [30, 20, 20, 20, 20, 20, 30]
+    found = ringrun.groups(items, costs, size=3)
+    assert sorted(x for group in found for x in group) == items
+    assert all(len(group) <= 3 for group in found) and len(found) == 3
+    assert all(group == sorted(group) for group in found)
+    totals = [sum(costs[items.index(x)] for x in group) for group in found]
+    assert max(totals) - min(totals) <= 20
+    # the two long items go to different groups, whichever end of the list they sit at
+    assert not any({"a", "g"} <= set(group) for group in found)
+    found = ringrun.groups(items, costs[::-1], size=3)
+    assert not any({"a", "g"} <= set(group) for group in found)
+
+
+def test_groups_refuse_missing_costs():
+    with pytest.raises(ValueError):
+        ringrun.groups(list("abc"), [1, 2])
+    with pytest.raises(ValueError):
+        ringrun.groups([], [])
+
+
+# drift guess
+
+class Flat:
+    def __call__(self, current):
+        return 500e6
+
+
+class Narrow:
+    def __call__(self, current):
+        raise ValueError("current outside the converted range")
+
+
+def test_drift_guess_from_the_corner_conversion_moved_by_temperature():
+    hot = ringrun.drift_guess(Flat(), 60e-6, 125.0, 27.0, lambda current: 1e9)
+    cold = ringrun.drift_guess(Flat(), 60e-6, -40.0, 27.0, lambda current: 1e9)
+    assert hot == pytest.approx(1.05 * 500e6 * np.exp(0.0017 * 98), rel=1e-9)
+    assert cold == pytest.approx(1.05 * 500e6 * np.exp(-0.0017 * 67), rel=1e-9)
+    assert ringrun.drift_guess(Flat(), 60e-6, 27.0, 27.0, lambda current: 1e9) == pytest.approx(525e6)
+
+
+def test_drift_guess_outside_the_conversion_takes_the_fallback():
+    assert ringrun.drift_guess(Narrow(), 60e-6, 27.0, 27.0, lambda current: 630e6) == pytest.approx(630e6)
+    assert ringrun.drift_guess(Narrow(), 60e-6, 125.0, 27.0, lambda current: 630e6) > 630e6
+
+
+# judging a fixed-code transient
+
+def clock_data(f, stop, step):
+    t = np.arange(0, stop, step)
+    return {"time": t, "v(out)": np.where(np.sin(2 * np.pi * f * t + 0.3) > 0, 1.8, 0.0)}
+
+
+def bare_bench():
+    bench = ringbench.RingBench.__new__(ringbench.RingBench)
+    bench.vdd = 1.8
+    return bench
+
+
+def test_judge_reads_a_settled_run_and_asks_again_for_a_coarse_one():
+    bench = bare_bench()
+    f, rough = bench.judge("x", clock_data(300e6, 80e-9, 1 / 320e6 / 100), 1 / 320e6 / 100, 12, 20.0, 100)
+    assert f == pytest.approx(300e6, rel=1e-4)
+    # a step for 250 MHz holds fewer than 100 steps of a 300 MHz cycle
+    f, rough = bench.judge("x", clock_data(300e6, 80e-9, 1e-12), 1 / 250e6 / 100, 12, 20.0, 100)
+    assert f is None and rough == pytest.approx(300e6, rel=1e-2)
+    # too short for the window
+    f, rough = bench.judge("x", clock_data(300e6, 40e-9, 1 / 320e6 / 100), 1 / 320e6 / 100, 12, 20.0, 100)
+    assert f is None
+
+
+def test_judge_refuses_a_dead_ring():
+    data = {"time": np.linspace(0, 50e-9, 1000), "v(out)": np.full(1000, 1.8)}
+    with pytest.raises(RuntimeError, match="does not oscillate"):
+        bare_bench().judge("x", data, 1e-11, 12, 20.0, 100)

@@ -323,3 +323,36 @@ def test_drift_ratio_refuses_garbage():
             ringmeasure.drift_ratio(cold, hot)
     with pytest.raises((ValueError, TypeError)):
         ringmeasure.drift_ratio("fast", 600e6)
+
+
+# frequency read against the run length
+
+def test_frequency_by_stop_of_a_clean_clock():
+    t, v = square(600e6, 60e-9)
+    rows = ringmeasure.frequency_by_stop(t, v, 0.9, 12, [30e-9, 59e-9])
+    assert [stop for stop, _, _ in rows] == [30e-9, 59e-9]
+    for _, f, drift in rows:
+        assert f == pytest.approx(600e6, rel=1e-4)
+        assert drift < 1e-4
+
+
+def test_frequency_by_stop_sees_a_settling_clock_in_either_order():
+    # 900 MHz relaxing to 300 MHz with 5 ns, so a short run is still moving
+    t, v = square(300e6, 200e-9, start_period=1 / 900e6)
+    for stops in ([50e-9, 199e-9], [199e-9, 50e-9]):
+        rows = dict((stop, (f, drift)) for stop, f, drift in ringmeasure.frequency_by_stop(t, v, 0.9, 12, stops))
+        assert rows[50e-9][0] is None and rows[50e-9][1] > 1e-3
+        assert rows[199e-9][0] == pytest.approx(300e6, rel=1e-4)
+
+
+def test_frequency_by_stop_of_a_run_too_short():
+    t, v = square(300e6, 30e-9)
+    assert ringmeasure.frequency_by_stop(t, v, 0.9, 12, [29e-9]) == [(29e-9, None, None)]
+
+
+def test_frequency_by_stop_refuses_a_stop_past_the_run_and_garbage():
+    t, v = square(600e6, 40e-9)
+    with pytest.raises(ValueError, match="past"):
+        ringmeasure.frequency_by_stop(t, v, 0.9, 12, [50e-9])
+    with pytest.raises(ValueError):
+        ringmeasure.frequency_by_stop(t, v[:-1], 0.9, 12, [30e-9])

@@ -180,6 +180,38 @@ class RingBench:
 
     # transients
 
+    def fixed_stimulus(self, band, fine, share):
+        vdd = self.vdd
+        stimulus = [f"Vvc vc 0 {share * vdd}"]
+        stimulus += [f"V{pin} {pin} 0 {level}" for pin, level in code_levels(band, fine, vdd).items()]
+        stimulus.append(self.ring_ic())
+        return stimulus
+
+    @staticmethod
+    def timing(f_guess, cycles, settle_ns, steps_per_cycle):
+        """Time step and stop time of a fixed-code transient, the stop to five digits as the deck prints it."""
+        step = 1 / (f_guess * steps_per_cycle)
+        stop = settle_ns * 1e-9 + 1.15 * (cycles + 2) / f_guess
+        return step, float(f"{stop:.5g}")
+
+    def judge(self, name, data, step, cycles, settle_ns, steps_per_cycle):
+        """The frequency of one fixed-code transient, or None and a rough frequency to run it again from."""
+        rising = edges.crossings(data["time"], data["v(out)"], self.vdd / 2)
+        window = rising[rising >= settle_ns * 1e-9]
+        if rising.size < 3:
+            raise RuntimeError(f"{name}: ring does not oscillate ({rising.size} rising edges)")
+        # The first cycles can run fast or slow, so the run is judged by the
+        # faster of its whole run and its settled part.
+        rough = (rising.size - 1) / (rising[-1] - rising[0])
+        if window.size >= 3:
+            rough = max(rough, (window.size - 1) / (window[-1] - window[0]))
+        if window.size < cycles + 1 or rough * step * steps_per_cycle > 1:
+            return None, rough
+        f = ringmeasure.settled_frequency(data["time"], data["v(out)"], self.vdd / 2, cycles)
+        if f * step * steps_per_cycle > 1 + 1e-9:
+            raise RuntimeError(f"{name}: {1 / (f * step):.0f} steps a cycle, {steps_per_cycle} needed")
+        return f, rough
+
     def frequency(self, band, fine, share, f_guess, cycles=16, settle_ns=70.0, name=None,
                   steps_per_cycle=100, attempts=3):
         """Ring frequency from a transient at fixed codes, over the last `cycles` periods.
@@ -190,32 +222,49 @@ class RingBench:
         tens of nanoseconds after the ring starts, so the window begins after
         settle_ns.
         """
-        vdd = self.vdd
         name = name or f"freq_b{band}_f{fine}_{int(round(share * 100))}"
-        stimulus = [f"Vvc vc 0 {share * vdd}"]
-        stimulus += [f"V{pin} {pin} 0 {level}" for pin, level in code_levels(band, fine, vdd).items()]
-        stimulus.append(self.ring_ic())
-        step = 1 / (f_guess * steps_per_cycle)
-        stop = settle_ns * 1e-9 + 1.15 * (cycles + 2) / f_guess
-        # the stop time as the deck has always printed it, to five digits
-        rundir, data, rising = self.out_transient(name, stimulus, step, float(f"{stop:.5g}"), "tran.dat")
-        window = rising[rising >= settle_ns * 1e-9]
-        if rising.size < 3:
-            raise RuntimeError(f"{name}: ring does not oscillate ({rising.size} rising edges)")
-        # The first cycles can run fast or slow, so the run is judged by the
-        # faster of its whole run and its settled part.
-        rough = (rising.size - 1) / (rising[-1] - rising[0])
-        if window.size >= 3:
-            rough = max(rough, (window.size - 1) / (window[-1] - window[0]))
-        if window.size < cycles + 1 or rough * step * steps_per_cycle > 1:
-            if attempts <= 1:
-                raise RuntimeError(f"{name}: no window of {cycles} cycles at {steps_per_cycle} steps a cycle")
-            return self.frequency(band, fine, share, 1.05 * rough, cycles, settle_ns, name, steps_per_cycle,
-                                  attempts - 1)
-        f = ringmeasure.settled_frequency(data["time"], data["v(out)"], vdd / 2, cycles)
-        if f * step * steps_per_cycle > 1 + 1e-9:
-            raise RuntimeError(f"{name}: {1 / (f * step):.0f} steps a cycle, {steps_per_cycle} needed")
-        return f
+        step, stop = self.timing(f_guess, cycles, settle_ns, steps_per_cycle)
+        _, data, _ = self.out_transient(name, self.fixed_stimulus(band, fine, share), step, stop, "tran.dat")
+        f, rough = self.judge(name, data, step, cycles, settle_ns, steps_per_cycle)
+        if f is not None:
+            return f
+        if attempts <= 1:
+            raise RuntimeError(f"{name}: no window of {cycles} cycles at {steps_per_cycle} steps a cycle")
+        return self.frequency(band, fine, share, 1.05 * rough, cycles, settle_ns, name, steps_per_cycle,
+                              attempts - 1)
+
+    def frequencies(self, runs, name, steps_per_cycle=100, attempts=3):
+        """Ring frequency at several fixed-code states, one transient after another in one ngspice run.
+
+        runs holds (band, fine, share, f_guess, cycles, settle_ns, name) for
+        each state. Every transient alters the sources and starts again from
+        the ring's initial condition, so it reads as its own run would, and the
+        run saves the netlist expansion of all but the first. A state that its
+        transient cannot judge runs again alone, as frequency() would.
+        """
+        vdd = self.vdd
+        control = ["save v(out)"]
+        timings = []
+        for index, (band, fine, share, f_guess, cycles, settle_ns, _) in enumerate(runs):
+            step, stop = self.timing(f_guess, cycles, settle_ns, steps_per_cycle)
+            timings.append(step)
+            control.append(f"alter Vvc dc = {share * vdd}")
+            control += [f"alter V{pin} dc = {level}" for pin, level in code_levels(band, fine, vdd).items()]
+            control.append(f"tran {step:.5g} {stop:.6g} 0 {step:.5g}")
+            control.append(f"wrdata state{index}.dat v(out)")
+        first = runs[0]
+        rundir = self.run(name, "\n".join(self.fixed_stimulus(first[0], first[1], first[2])), "\n".join(control))
+        results = []
+        for index, ((band, fine, share, _, cycles, settle_ns, state_name), step) in enumerate(zip(runs, timings)):
+            data = edges.read_wrdata(rundir / f"state{index}.dat")
+            f, rough = self.judge(state_name, data, step, cycles, settle_ns, steps_per_cycle)
+            if f is None:
+                if attempts <= 1:
+                    raise RuntimeError(f"{state_name}: no window of {cycles} cycles at {steps_per_cycle} steps a cycle")
+                f = self.frequency(band, fine, share, 1.05 * rough, cycles, settle_ns, state_name, steps_per_cycle,
+                                   attempts - 1)
+            results.append(f)
+        return results
 
     # code changes
 

@@ -297,3 +297,30 @@ def phase_advance(base, changed, t_change, settle_after=20e-9):
     # the changed run gains slope seconds a second, so its frequency is 1/(1-slope) of the other's
     return {"advance_s": float(advance), "step": float(1 / (1 - slope) - 1),
             "misfit_s": float(np.sqrt(np.mean(misfit ** 2)))}
+
+
+def frequency_by_stop(t, v, level, cycles, stops, drift_limit=1e-3):
+    """The settled frequency that a run stopped at each of `stops` would read, from one longer run.
+
+    Each entry is (stop, frequency, drift), with frequency None where that run
+    would have too few edges or a window still moving by more than drift_limit.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.ndim != 1 or t.size < 2:
+        raise ValueError(f"time and waveform differ in shape or are empty: {t.shape} and {v.shape}")
+    rows = []
+    for stop in stops:
+        if stop > t[-1]:
+            raise ValueError(f"stop {stop:.4g} s lies past the run's end {t[-1]:.4g} s")
+        kept = t <= stop
+        rising = edges.crossings(t[kept], v[kept], level)
+        if rising.size < cycles + 1:
+            rows.append((stop, None, None))
+            continue
+        last = np.diff(rising[-cycles - 1:])
+        half = cycles // 2
+        drift = abs(last[:half].mean() / last[half:].mean() - 1)
+        frequency = settled_frequency(t[kept], v[kept], level, cycles, drift_limit) if drift <= drift_limit else None
+        rows.append((stop, frequency, drift))
+    return rows

@@ -45,15 +45,36 @@ EDGE_SHARES = (ringbench.TAP_LO, ringbench.TAP_HI)
 # The conversion must reproduce each confirming code change's transient step
 # to within this share of the step, or the bench fails.
 CONFIRM_TOLERANCE = 0.10
+# A pair's step is the difference of two reads, and a shorter window or
+# settling time moves it by 2 to 12 % at one corner or another, so the pairs
+# keep 16 cycles. The other states read within 0.013 % of their 12-cycle
+# windows from 8 at every corner (Loop transient slower than planned, section
+# Ring bench cut).
 PAIR_CYCLES = 16
-CYCLES = 12
-# The masters settle in about 12 ring cycles after start-up.
+CYCLES = 8
+# The masters settle in about 12 ring cycles after start-up. At the window's
+# edges a read after 8 is still moving.
 SETTLE_CYCLES = 12
+# Transients share an ngspice run in groups of about this many, which saves
+# the netlist expansion of all but one and keeps WORKERS runs side by side.
+GROUP = 3
 # drift at fixed codes, band nearest 600 MHz, mid-code and the middle tap
 DRIFT_TEMPS = (-40.0, 125.0)
 DRIFT_TARGET = 600e6
 # Away from the corner's own temperature the masters take longer to settle.
-DRIFT_SETTLE_CYCLES = 40
+# After 20 cycles an 8-cycle read lies within 0.014 % of one after 40 at -40
+# and 125 C (run-length study, typical).
+DRIFT_SETTLE_CYCLES = 20
+# At a fixed current the ring runs 0.13 to 0.21 % a kelvin faster when hot
+# (the corners' drift runs of 319cf76). The drift guess takes a figure near the
+# lower end, since its 5 % margin covers the rest either way.
+DRIFT_GUESS_PER_K = 0.0017
+GUESS_MARGIN = 1.05
+
+
+def edge_state(band, side):
+    """The transient state at one edge of a band's window, side 0 low and 1 high."""
+    return (band, EDGE_SHARES[side], MID_CODE)
 
 
 class Bench(ringbench.RingBench):
@@ -65,32 +86,65 @@ class Bench(ringbench.RingBench):
                                                      name="op_carries")))
 
     def band_points(self):
-        """Ring current on a coarse code grid of every band (middle tap), and at the window's edges."""
+        """Ring current on a coarse code grid of every band (middle tap), and at each window edge that no transient gives.
+
+        Returns the grid and {(band, side): current}.
+        """
         points = [(band, code, MID) for band in range(BANDS) for code in STEP_CODES]
-        points += [(band, MID_CODE, share) for band in range(BANDS) for share in EDGE_SHARES]
+        edges = [(band, side) for band in range(BANDS) for side in range(2) if edge_state(band, side) not in STATES]
+        points += [(band, MID_CODE, EDGE_SHARES[side]) for band, side in edges]
         values = np.array(self.operating_points(points, name="op_bands"))
         coarse = values[:BANDS * len(STEP_CODES)].reshape(BANDS, len(STEP_CODES))
-        edges = values[BANDS * len(STEP_CODES):].reshape(BANDS, 2)
-        return coarse, edges
+        return coarse, dict(zip(edges, values[BANDS * len(STEP_CODES):]))
 
     def state_currents(self):
         points = [(band, code, share) for band, share, code in STATES]
         return dict(zip(STATES, self.operating_points(points, name="op_states")))
 
 
-def drift(corner, workdir, band, load_factor=1.0, temps=DRIFT_TEMPS):
+def drift_guess(fit, current, temp, corner_temp, fallback):
+    """A frequency a little above the ring's at another temperature.
+
+    It is the corner's own conversion at that current, moved by the
+    temperature, or fallback(current) where the current lies outside the
+    conversion. Like GuessFromCurrent it sets time steps and run lengths only.
+    """
+    try:
+        base = float(fit(current))
+    except ValueError:
+        base = fallback(current) / GUESS_MARGIN
+    return GUESS_MARGIN * base * np.exp(DRIFT_GUESS_PER_K * (temp - corner_temp))
+
+
+def drift(corner, workdir, band, fit, load_factor=1.0, temps=DRIFT_TEMPS):
     """Frequency of one band at mid-code and the middle tap at each temperature, the corner's process and supply."""
-    guess = ringmeasure.GuessFromCurrent(corner)
+    guess = ringmeasure.GuessFromCurrent(corner, margin=GUESS_MARGIN)
+    corner_temp = float(ringbench.spice.corner_settings(corner)["temp"])
 
     def run(temp):
         bench = Bench(corner, Path(workdir) / f"drift_t{temp:g}", temp=temp, load_factor=load_factor)
         current = bench.operating_points([(band, MID_CODE, MID)], name="op_drift")[0]
-        f_guess = guess(current, load_factor)
+        f_guess = drift_guess(fit, current, temp, corner_temp, lambda i: guess(i, load_factor))
         return bench.frequency(band, MID_CODE, MID, f_guess=f_guess, cycles=CYCLES,
                                settle_ns=1e9 * DRIFT_SETTLE_CYCLES / f_guess, name=f"tran_b{band}")
 
     with concurrent.futures.ThreadPoolExecutor(min(WORKERS, len(temps))) as pool:
         return dict(zip(temps, pool.map(run, temps)))
+
+
+def groups(items, costs, size=GROUP):
+    """Items in groups of at most `size`, their summed costs as even as the longest first allows, each in its given order."""
+    if len(items) != len(costs) or not items:
+        raise ValueError("need one cost an item, and an item")
+    count = -(-len(items) // size)
+    bins = [[] for _ in range(count)]
+    totals = [0.0] * count
+    for index in sorted(range(len(items)), key=lambda k: -costs[k]):
+        open_bins = [b for b in range(count) if len(bins[b]) < size]
+        target = min(open_bins, key=lambda b: (totals[b], b))
+        bins[target].append(index)
+        totals[target] += costs[index]
+    return [[items[k] for k in sorted(members)] for members in bins]
 
 
 def temperature_moved(corner):
@@ -128,24 +182,30 @@ def main():
         band, share, code = state
         cycles = PAIR_CYCLES if any(state in pair for pair in PAIRS) else CYCLES
         f_guess = guess(currents[state], args.load_factor)
-        return bench.frequency(band, code, share, f_guess=f_guess, cycles=cycles, settle_ns=1e9 * SETTLE_CYCLES / f_guess,
-                               name=f"tran_b{band}_{int(round(share * 100))}_f{code}")
+        return (band, code, share, f_guess, cycles, SETTLE_CYCLES * 1e9 / f_guess,
+                f"tran_b{band}_{int(round(share * 100))}_f{code}")
+
+    runs = {state: transient(state) for state in STATES}
+    # every state settles alike, so a run's length follows its window
+    tran_groups = groups(STATES, [runs[state][4] for state in STATES])
+
+    def group_frequencies(group):
+        return bench.frequencies([runs[state] for state in group], name="trans_" + "_".join(
+            runs[state][6].removeprefix("tran_") for state in group))
 
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         pairs_job = pool.submit(bench.carry_pairs)
         bands_job = pool.submit(bench.band_points)
-        tran_jobs = {state: pool.submit(transient, state) for state in STATES}
+        tran_jobs = [(group, pool.submit(group_frequencies, group)) for group in tran_groups]
         pair_currents, (coarse, edges) = pairs_job.result(), bands_job.result()
-        measured = {state: job.result() for state, job in tran_jobs.items()}
+        measured = {state: f for group, job in tran_jobs for state, f in zip(group, job.result())}
+    measured = {state: measured[state] for state in STATES}
 
     fit = ringmeasure.Conversion([currents[s] for s in STATES], [measured[s] for s in STATES])
 
     # band rows, with every edge that has a transient of its own taken from it
-    spans = fit(edges)
-    for band in range(BANDS):
-        for side, share in enumerate(EDGE_SHARES):
-            if (band, share, MID_CODE) in measured:
-                spans[band, side] = measured[(band, share, MID_CODE)]
+    spans = np.array([[measured[edge_state(band, side)] if edge_state(band, side) in measured
+                       else float(fit(edges[(band, side)])) for side in range(2)] for band in range(BANDS)])
     band_low, band_high, overlap, overlap_at = ringmeasure.band_figures(spans)
 
     # fine steps at the middle tap, every code of every band
@@ -178,7 +238,7 @@ def main():
     if temperature_moved(args.corner):
         drift_frequencies, ratio = {}, None
     else:
-        drift_frequencies = drift(args.corner, workdir, drift_band, args.load_factor)
+        drift_frequencies = drift(args.corner, workdir, drift_band, fit, args.load_factor)
         ratio = ringmeasure.drift_ratio(drift_frequencies[DRIFT_TEMPS[0]], drift_frequencies[DRIFT_TEMPS[1]])
 
     confirm = confirm_pairs(fit, currents, measured)

@@ -1,0 +1,81 @@
+#!/usr/bin/env python3
+"""The ring bench's frequency read against its settling time, from one long transient a state."""
+import argparse
+import concurrent.futures
+import json
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+
+import ringbench  # noqa: E402
+import ringmeasure  # noqa: E402
+from run import Bench, CYCLES, PAIR_CYCLES  # noqa: E402
+
+MID = ringbench.TAP_MID
+# the lowest state, a pair's first state and the top band's edge, then the edges where bands 0 and 1 meet
+STATES = [(0, 0.60, 0), (0, MID, 0), (7, ringbench.TAP_HI, ringbench.MID_CODE)]
+EDGE_STATES = [(0, ringbench.TAP_LO, ringbench.MID_CODE), (0, ringbench.TAP_HI, ringbench.MID_CODE),
+               (1, ringbench.TAP_LO, ringbench.MID_CODE)]
+SETTLES = (4, 6, 8, 10, 12, 16, 20, 30, 40)
+
+
+def study(corner, workdir, state, cycles, settles=SETTLES, temp=None, steps_per_cycle=100):
+    """(settle cycles, frequency, drift, share off the longest read) for one state."""
+    band, share, code = state
+    bench = Bench(corner, Path(workdir) / (f"t{temp:g}" if temp is not None else "corner"), temp=temp)
+    current = bench.operating_points([(band, code, share)], name=f"op_b{band}_{int(round(share * 100))}_f{code}")[0]
+    f_guess = ringmeasure.GuessFromCurrent(corner)(current)
+
+    # Off the corner's temperature the guess can lie below the ring, so a short first run sets the step.
+    name = f"long_b{band}_{int(round(share * 100))}_f{code}"
+    if temp is not None:
+        f_ring = bench.frequency(band, code, share, f_guess=f_guess, cycles=cycles, settle_ns=1e9 * 12 / f_guess,
+                                 name=name + "_rough")
+        f_guess = max(f_guess, 1.05 * f_ring)
+    step = 1 / (f_guess * steps_per_cycle)
+    stimulus = [f"Vvc vc 0 {share * bench.vdd}"]
+    stimulus += [f"V{pin} {pin} 0 {level}" for pin, level in ringbench.code_levels(band, code, bench.vdd).items()]
+    stimulus.append(bench.ring_ic())
+    stops = [settle / f_guess + 1.15 * (cycles + 2) / f_guess for settle in settles]
+    _, data, _ = bench.out_transient(name, stimulus, step, float(f"{max(stops) + 1 / f_guess:.5g}"), "tran.dat")
+    rows = ringmeasure.frequency_by_stop(data["time"], data["v(out)"], bench.vdd / 2, cycles, stops)
+    final = rows[-1][1]
+    return [(settle, f, drift, None if f is None or final is None else f / final - 1)
+            for settle, (_, f, drift) in zip(settles, rows)]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="typical")
+    parser.add_argument("--workdir", default=None)
+    parser.add_argument("--drift", action="store_true", help="band 4 at -40 and 125 C instead of the corner's states")
+    parser.add_argument("--edges", action="store_true", help="the edges of bands 0 and 1 instead")
+    parser.add_argument("--cycles", type=int, default=None, help="window length instead of the bench's own")
+    parser.add_argument("--workers", type=int, default=2)
+    args = parser.parse_args()
+    workdir = Path(args.workdir or f"build/ring/run_length_{args.corner}")
+    if args.drift:
+        jobs = [((4, MID, ringbench.MID_CODE), CYCLES, temp) for temp in (-40.0, 125.0)]
+    else:
+        jobs = [(state, PAIR_CYCLES if state == (0, MID, 0) else CYCLES, None)
+                for state in (EDGE_STATES if args.edges else STATES)]
+    if args.cycles:
+        jobs = [(state, args.cycles, temp) for state, _, temp in jobs]
+    with concurrent.futures.ThreadPoolExecutor(args.workers) as pool:
+        results = list(pool.map(lambda job: study(args.corner, workdir, job[0], job[1], temp=job[2]), jobs))
+    table = {}
+    for (state, cycles, temp), rows in zip(jobs, results):
+        label = f"{state} {cycles} cycles" + (f" at {temp:g} C" if temp is not None else "")
+        table[label] = rows
+        print(label)
+        for settle, f, drift, off in rows:
+            read = "moving" if f is None else f"{f / 1e6:.4f} MHz, {off * 100:+.4f} % off the longest"
+            print(f"  settle {settle:3d} cycles: {read}, window drift "
+                  f"{'-' if drift is None else f'{drift * 100:.4f} %'}")
+    (workdir / "run_length.json").write_text(json.dumps(table, indent=1))
+
+
+if __name__ == "__main__":
+    main()
