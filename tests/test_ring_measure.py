@@ -356,3 +356,38 @@ def test_frequency_by_stop_refuses_a_stop_past_the_run_and_garbage():
         ringmeasure.frequency_by_stop(t, v, 0.9, 12, [50e-9])
     with pytest.raises(ValueError):
         ringmeasure.frequency_by_stop(t, v[:-1], 0.9, 12, [30e-9])
+
+
+# frequency guess
+
+def test_guess_without_a_temperature_is_the_scaled_typical_curve():
+    current = 40e-6
+    typical = 1e9 * np.exp(np.polyval(ringmeasure.GuessFromCurrent.COEFFICIENTS, np.log(4.0))) * 1.05
+    assert ringmeasure.GuessFromCurrent("typical")(current) == pytest.approx(typical)
+    assert ringmeasure.GuessFromCurrent("fast")(current) == pytest.approx(1.15 * typical)
+    assert ringmeasure.GuessFromCurrent("slow", temp=27.0)(current) == pytest.approx(typical)
+    assert ringmeasure.GuessFromCurrent("nokit", temp=125.0)(current) == pytest.approx(1.25 * typical)
+
+
+def test_guess_keeps_the_scaled_curve_where_it_runs_once():
+    guess = ringmeasure.GuessFromCurrent("slow", temp=125)
+    coefficients = ringmeasure.GuessFromCurrent.FITTED[("slow", 125.0)]
+    for current in (12e-6, 40e-6, 100e-6):
+        x = np.log(current / 10e-6)
+        scaled = 1e9 * np.exp(np.polyval(ringmeasure.GuessFromCurrent.COEFFICIENTS, x)) * 1.05
+        own = 1e9 * np.exp(np.polyval(coefficients, x)) * 1.05
+        expected = scaled if own <= scaled <= 1.15 * own else own
+        assert guess(current) == pytest.approx(expected)
+
+
+def test_guess_takes_its_own_fit_below_it_and_far_above_it():
+    guess = ringmeasure.GuessFromCurrent("slow", temp=125)
+    guess.COEFFICIENTS = guess.FITTED[("slow", 125.0)]
+    own = guess(40e-6)
+    for speed, expected in ((0.9, own), (1.1, 1.1 * own), (1.3, own)):
+        guess.scale = speed * 1.05
+        assert guess(40e-6) == pytest.approx(expected)
+    # the slow ring cold lies well below the scaled typical curve, so it takes its own fit
+    cold = ringmeasure.GuessFromCurrent("slow", temp=-40)(40e-6)
+    coefficients = ringmeasure.GuessFromCurrent.FITTED[("slow", -40.0)]
+    assert cold == pytest.approx(1e9 * np.exp(np.polyval(coefficients, np.log(4.0))) * 1.05)

@@ -232,19 +232,41 @@ class GuessFromCurrent:
     Fitted to the ring bench at the typical corner (13 to 120 uA, within
     0.5 %); the other corners and extra wire loads only scale it. It sets
     time steps and run lengths, never a figure. A guess below the ring's own
-    frequency costs a rerun, one far above it costs steps.
+    frequency costs a rerun, one far above it costs steps, and one more than
+    ROOM above the corner's own fit leaves the run too short for its window.
+
+    Given the run's temperature, a corner that has a fit of its own there
+    (FITTED) keeps the scaled typical guess wherever that would run once, so
+    that the time step and the figures stay as they were, and takes its own
+    fit wherever the scaled guess would cost a rerun.
     """
 
     SPEED = {"typical": 1.0, "slow": 1.0, "fast": 1.15}
     COEFFICIENTS = (0.0736, -0.4498, 1.4738, -2.1526)
+    # ln(f / 1 GHz) as a cubic of ln(I / 10 uA) through the twelve transients
+    # of CI's ring bench of 319cf76 at each corner and temperature, within 3 %
+    # at slow and 125 C and within 1 % at the others
+    FITTED = {
+        ("slow", 125.0): (0.0677, -0.4553, 1.4084, -2.0276),
+        ("slow", -40.0): (-0.0145, 0.0275, 0.8345, -2.3785),
+        ("fast", -40.0): (0.0497, -0.3773, 1.5382, -2.2525),
+    }
+    ROOM = 1.15
 
-    def __init__(self, corner, margin=1.05):
+    def __init__(self, corner, margin=1.05, temp=None):
         self.scale = self.SPEED.get(corner, 1.25) * margin
+        self.margin = margin
+        self.fitted = None if temp is None else self.FITTED.get((corner, float(temp)))
 
     def __call__(self, current, load_factor=1.0):
         x = np.log(current / 10e-6)
         load = 1.0 if load_factor <= 1 else load_factor ** -0.3
-        return 1e9 * np.exp(np.polyval(self.COEFFICIENTS, x)) * self.scale * load
+        scaled = 1e9 * np.exp(np.polyval(self.COEFFICIENTS, x)) * self.scale * load
+        if self.fitted is None:
+            return scaled
+        own = 1e9 * np.exp(np.polyval(self.fitted, x)) * self.margin * load
+        chosen = np.where((scaled < own) | (scaled > self.ROOM * own), own, scaled)
+        return float(chosen) if chosen.ndim == 0 else chosen
 
 
 def nearest_band(frequencies, target=600e6):

@@ -176,7 +176,7 @@ def main():
     started = time.time()
     bench = Bench(args.corner, workdir, load_factor=args.load_factor)
     currents = bench.state_currents()
-    guess = ringmeasure.GuessFromCurrent(bench.corner)
+    guess = ringmeasure.GuessFromCurrent(bench.corner, margin=GUESS_MARGIN, temp=bench.temp)
 
     def transient(state):
         band, share, code = state
@@ -254,6 +254,7 @@ def main():
         "drift": {"band": drift_band, "frequencies_hz": {f"{k:g}": v for k, v in drift_frequencies.items()},
                   "ratio": ratio},
         "wall_s": time.time() - started, "cpu_s": cpu_s,
+        "run_cpu_s": {name: cpu for name, (cpu, _, _) in ringbench.spice.ledger_stages(workdir, depth=2).items()},
     }
     (workdir / "summary.json").write_text(json.dumps(summary, indent=1))
 

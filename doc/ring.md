@@ -199,9 +199,12 @@ currents into frequencies through transient runs:
    768, 896) in every band, and at both window edges in every band. The
    smooth current against the code is a cubic through the six codes, and each
    band's current is a cubic of band 7's at the same code.
-3. Twelve transients at 100 steps a ring cycle: 12 cycles of settling, then 12
+3. Twelve transients at 100 steps a ring cycle: 12 cycles of settling, then 8
    cycles measured (16 for the two pairs below). Their currents and
-   frequencies give the conversion, a monotone cubic in log-log.
+   frequencies give the conversion, a monotone cubic in log-log. They run
+   three to an ngspice process, each transient altering the sources and
+   starting again from the ring's initial condition, so that one netlist
+   expansion serves three states.
 
 On the dc sweeps of all 1024 codes that an earlier version of this bench ran
 at typical and slow (the fast corner's sweep needed gmin stepping at every
@@ -218,13 +221,22 @@ figure is the largest of the converted steps and the two transient steps.
 
 **Drift.** The bench takes the band whose conversion puts it nearest 600
 MHz at mid-code and the middle tap, and runs it twice more at the corner's
-process and supply, once at -40 °C and once at 125 °C: 40 ring cycles of
-settling, then 12 measured, at 100 steps a ring cycle. `drift_ratio` is the
+process and supply, once at -40 °C and once at 125 °C: 20 ring cycles of
+settling, then 8 measured, at 100 steps a ring cycle. Their time step comes
+from the corner's own conversion at the run's current, moved by 0.17 % a
+kelvin, since the ring runs faster hot at the same current. `drift_ratio` is the
 larger of the two frequencies over the smaller, so it is at least 1 and does
 not say which end is faster (the summary gives both). The project row
 `ring_drift` holds it to 1.15 at every corner. A run whose temperature a
 row's `at` moved (the slow-cold and fast-hot band rows) skips the drift
 runs, because they would repeat those of its corner's own run.
+
+**Run length.** `python3 benches/ring/run_length.py --corner CORNER` runs one
+long transient of a state and reads the frequency as a run stopped after
+each settling time would (`--edges` for the edges of bands 0 and 1,
+`--drift` for the drift band at -40 and 125 °C). The window and settling
+lengths above rest on it and on CI's saved waveforms (failure note Loop
+transient slower than planned, section Ring bench cut).
 
 ## Results
 
