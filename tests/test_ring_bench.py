@@ -1,4 +1,5 @@
 import importlib.util
+import json
 import sys
 from pathlib import Path
 
@@ -351,3 +352,65 @@ def test_judge_refuses_a_dead_ring():
     data = {"time": np.linspace(0, 50e-9, 1000), "v(out)": np.full(1000, 1.8)}
     with pytest.raises(RuntimeError, match="does not oscillate"):
         bare_bench().judge("x", data, 1e-11, 12, 20.0, 100)
+
+
+# saved runs read again
+
+def load_run_length():
+    saved = sys.modules.get("run")
+    sys.modules["run"] = ringrun
+    try:
+        spec = importlib.util.spec_from_file_location("ring_run_length", ROOT / "benches" / "ring" / "run_length.py")
+        module = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(module)
+    finally:
+        if saved is None:
+            del sys.modules["run"]
+        else:
+            sys.modules["run"] = saved
+    return module
+
+
+def saved_run(folder, f=300e6, start_period=None, deck=True):
+    """A ring bench folder with one saved transient of the lowest state, as the old bench ran it."""
+    f_guess = 1.05 * f
+    step = 1 / (f_guess * 100)
+    stop = float(f"{12 / f_guess + 1.15 * 14 / f_guess:.5g}")
+    t = np.arange(0, stop + step / 2, step)
+    if start_period is None:
+        phase = f * t
+    else:
+        phase = np.cumsum(f + (1 / start_period - f) * np.exp(-t / 6e-9)) * step
+    v = np.where(np.sin(2 * np.pi * phase + 0.3) > 0, 1.8, 0.0)
+    state = folder / "tran_b0_60_f0"
+    state.mkdir(parents=True)
+    if deck:
+        (state / "deck.spice").write_text(f"* tran_b0_60_f0\n.control\ntran {step:.5g} {stop:.6g} 0 {step:.5g}\n.endc\n")
+    else:
+        (state / "deck.spice").write_text("* tran_b0_60_f0\n.control\n.endc\n")
+    np.savetxt(state / "tran.dat", np.column_stack([t, v]), header="time v(out)", comments="")
+    (folder / "summary.json").write_text(json.dumps({"vdd": 1.8, "conversion": [[[0, 0.6, 0], 1e-5, f]]}))
+    return folder
+
+
+def test_reread_of_a_clean_clock_reads_its_frequency(tmp_path):
+    rows = load_run_length().reread(saved_run(tmp_path), 8, 1.0)
+    f, drift, saved = rows[(0, 0.6, 0)]
+    assert f == pytest.approx(300e6, rel=1e-4) and saved == 300e6 and drift < 1e-4
+
+
+def test_reread_sees_a_short_settling_still_moving(tmp_path):
+    folder = saved_run(tmp_path, start_period=1 / 400e6)
+    module = load_run_length()
+    assert module.reread(folder, 8, 0.2)[(0, 0.6, 0)][0] is None
+    assert module.reread(folder, 8, 1.0)[(0, 0.6, 0)][0] == pytest.approx(300e6, rel=2e-3)
+
+
+def test_reread_refuses_a_deck_without_its_tran_line_and_a_missing_waveform(tmp_path):
+    module = load_run_length()
+    with pytest.raises(ValueError, match="tran line"):
+        module.reread(saved_run(tmp_path / "a", deck=False), 8, 1.0)
+    folder = saved_run(tmp_path / "b")
+    (folder / "tran_b0_60_f0" / "tran.dat").unlink()
+    with pytest.raises(ValueError, match="no such file"):
+        module.reread(folder, 8, 1.0)

@@ -387,7 +387,6 @@ def test_guess_takes_its_own_fit_below_it_and_far_above_it():
     for speed, expected in ((0.9, own), (1.1, 1.1 * own), (1.3, own)):
         guess.scale = speed * 1.05
         assert guess(40e-6) == pytest.approx(expected)
-    # the slow ring cold lies well below the scaled typical curve, so it takes its own fit
-    cold = ringmeasure.GuessFromCurrent("slow", temp=-40)(40e-6)
-    coefficients = ringmeasure.GuessFromCurrent.FITTED[("slow", -40.0)]
-    assert cold == pytest.approx(1e9 * np.exp(np.polyval(coefficients, np.log(4.0))) * 1.05)
+    # the slow-cold row has no fit of its own
+    assert ringmeasure.GuessFromCurrent("slow", temp=-40)(40e-6) == pytest.approx(
+        ringmeasure.GuessFromCurrent("slow")(40e-6))

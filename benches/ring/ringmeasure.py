@@ -244,11 +244,13 @@ class GuessFromCurrent:
     SPEED = {"typical": 1.0, "slow": 1.0, "fast": 1.15}
     COEFFICIENTS = (0.0736, -0.4498, 1.4738, -2.1526)
     # ln(f / 1 GHz) as a cubic of ln(I / 10 uA) through the twelve transients
-    # of CI's ring bench of 319cf76 at each corner and temperature, within 3 %
-    # at slow and 125 C and within 1 % at the others
+    # of CI's ring bench of 319cf76 at the corner's own temperature, within 3 %
+    # at slow and within 1 % at fast
+    # The slow-cold row keeps the scaled guess and its reruns: the step of its
+    # first confirming pair moves by a fifth with the window's place, which
+    # the reruns' settling time sets.
     FITTED = {
         ("slow", 125.0): (0.0677, -0.4553, 1.4084, -2.0276),
-        ("slow", -40.0): (-0.0145, 0.0275, 0.8345, -2.3785),
         ("fast", -40.0): (0.0497, -0.3773, 1.5382, -2.2525),
     }
     ROOM = 1.15

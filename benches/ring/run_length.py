@@ -3,15 +3,18 @@
 import argparse
 import concurrent.futures
 import json
+import re
 import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent))
 
+import edges  # noqa: E402
 import ringbench  # noqa: E402
 import ringmeasure  # noqa: E402
-from run import Bench, CYCLES, PAIR_CYCLES  # noqa: E402
+from run import Bench, CYCLES, PAIR_CYCLES, PAIRS  # noqa: E402
 
 MID = ringbench.TAP_MID
 # the lowest state, a pair's first state and the top band's edge, then the edges where bands 0 and 1 meet
@@ -46,6 +49,49 @@ def study(corner, workdir, state, cycles, settles=SETTLES, temp=None, steps_per_
             for settle, (_, f, drift) in zip(settles, rows)]
 
 
+def reread(rundir, window, settle_share, pair_window=None, saved_cycles=12, saved_pair_cycles=16,
+           steps_per_cycle=100):
+    """A saved ring bench run's transients read again as runs with another window and settling time would read them.
+
+    The saved runs took saved_cycles (saved_pair_cycles for the confirming
+    pairs) after their settling time. The new run keeps the saved time step,
+    settles for settle_share of the saved time and reads `window` cycles
+    (pair_window for the pairs, by default their saved length), and
+    its read is the first part of the saved run up to its own stop. Returns
+    {state: (frequency or None where still moving or too short, window drift,
+    saved frequency)}.
+    """
+    rundir = Path(rundir)
+    summary = json.loads((rundir / "summary.json").read_text())
+    paired = {tuple(state) for pair in PAIRS for state in pair}
+    rows = {}
+    for state, _, saved in summary["conversion"]:
+        band, share, code = state
+        name = f"tran_b{band}_{int(round(share * 100))}_f{code}"
+        match = re.search(r"^tran (\S+) (\S+)", (rundir / name / "deck.spice").read_text(), flags=re.M)
+        if not match:
+            raise ValueError(f"{name}: no tran line in its deck")
+        step, stop = float(match.group(1)), float(match.group(2))
+        f_guess = 1 / (step * steps_per_cycle)
+        if tuple(state) in paired:
+            cycles, use = saved_pair_cycles, pair_window or saved_pair_cycles
+        else:
+            cycles, use = saved_cycles, window
+        settle = (stop - 1.15 * (cycles + 2) / f_guess) * settle_share
+        data = edges.read_wrdata(rundir / name / "tran.dat")
+        # the saved stop was printed to five digits, so the new one stops at the run's end at most
+        new_stop = min(float(f"{settle + 1.15 * (use + 2) / f_guess:.5g}"), data["time"][-1])
+        kept = data["time"] <= new_stop
+        rising = edges.crossings(data["time"][kept], data["v(out)"][kept], summary["vdd"] / 2)
+        if rising[rising >= settle].size < use + 1:
+            rows[tuple(state)] = (None, None, saved)
+            continue
+        (_, frequency, drift), = ringmeasure.frequency_by_stop(data["time"], data["v(out)"], summary["vdd"] / 2,
+                                                               use, [new_stop])
+        rows[tuple(state)] = (frequency, drift, saved)
+    return rows
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="typical")
@@ -54,7 +100,25 @@ def main():
     parser.add_argument("--edges", action="store_true", help="the edges of bands 0 and 1 instead")
     parser.add_argument("--cycles", type=int, default=None, help="window length instead of the bench's own")
     parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--saved", help="a ring bench run's folder to read again instead of running")
+    parser.add_argument("--window", type=int, default=CYCLES, help="with --saved: cycles read outside the pairs")
+    parser.add_argument("--settle-share", type=float, default=1.0, help="with --saved: share of the saved settling")
+    parser.add_argument("--pair-window", type=int, default=None, help="with --saved: cycles read in the pairs")
     args = parser.parse_args()
+    if args.saved:
+        rows = reread(args.saved, args.window, args.settle_share, args.pair_window)
+        for state, (f, drift, saved) in rows.items():
+            read = ("too short" if drift is None else f"moving by {drift * 100:.3f} %") if f is None else \
+                f"{(f / saved - 1) * 100:+.4f} % off the saved read, window drift {drift * 100:.3f} %"
+            print(f"{state}: {read}")
+        for first, second in PAIRS:
+            (f1, _, s1), (f2, _, s2) = rows[first], rows[second]
+            if f1 is None or f2 is None:
+                print(f"pair {first} to {second}: not read")
+            else:
+                print(f"pair {first} to {second}: step {(f2 / f1 - 1) * 100:.4f} %, saved {(s2 / s1 - 1) * 100:.4f} %, "
+                      f"{((f2 / f1 - 1) / (s2 / s1 - 1) - 1) * 100:+.2f} % of the step")
+        return
     workdir = Path(args.workdir or f"build/ring/run_length_{args.corner}")
     if args.drift:
         jobs = [((4, MID, ringbench.MID_CODE), CYCLES, temp) for temp in (-40.0, 125.0)]
