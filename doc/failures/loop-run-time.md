@@ -1143,3 +1143,201 @@ structure: the tuning on one ring with its half-lines instead of half of
 the array, where the two agree to the band choice, and the kicks and
 tuning of the noise benches taken from the same runs. None of these was
 tried in this round.
+
+## Ring bench cut
+
+The ring bench runs eight times in CI (three corners, the slow-cold and
+fast-hot band rows, and the fine-msb-doubled fault at three corners) and took
+2,847 s of simulation CPU in CI of commit 319cf76, 324 to 404 s a run
+against the plan's 3 minutes. The aim was about 230 s a run at typical with
+every printed figure as before. The bench now takes 234 s at typical beside
+310 s for the old bench run at the same time, a quarter less, about a third
+less at slow and fast, where the old bench ran several transients twice,
+and a sixth less at slow and -40 °C. Every figure stays within its
+tolerance at the three corners and the slow-cold row.
+
+### Where the time went
+
+Before is `python3 benches/ring/run.py --corner typical` on commit d61648d,
+whose ring bench is that of 319cf76, with spice.py's ledger printed at the
+end (`RING_WORKERS=2`). It gave CI's figures to the last digit.
+
+| Runs at typical | ngspice runs | CPU (s) |
+|---|---|---|
+| operating points: states, coarse grid and edges, carry pairs | 3 | 50.0 |
+| eight transients outside the pairs, 28 ring cycles each | 8 | 129.9 |
+| four pair transients, 33 ring cycles each | 4 | 71.5 |
+| drift operating points | 2 | 3.9 |
+| drift transients, 56 ring cycles each, the hot one twice | 3 | 91.3 |
+| in all | 20 | 346.5 |
+
+One of CI's decks run alone under `rusage all` took 15.6 s, of which 1.8 s
+went to loading, subcircuit expansion and parsing and 13.6 s to the
+transient (2,850 accepted points). The hot drift run ran twice because its
+guess came from the typical curve at 27 °C and lay 13 % below the ring at
+125 °C, so its first run had fewer than 100 steps a cycle. The same happened at the other corners: CI's saved decks show that
+6 of the 12 transients ran twice at slow, 3 at fast and 11 at slow and
+-40 °C, each about 15 s.
+
+### What changed
+
+The twelve transients share four ngspice runs, three states each, shared
+out by their window lengths. Each transient alters the sources and starts
+again from the ring's initial condition. The four pair states, whose run
+lengths did not change, read the same frequency to the last digit as their
+separate runs (192.3646, 192.7258, 538.9691 and 539.2255 MHz at typical on
+commit ebb2180), first or second in their ngspice run.
+
+The eight states outside the pairs read over 8 cycles instead of 12, after
+the same 12 cycles of settling. A run cut short reads as the first part of
+a longer run does (the edge study's long run of band 0 at tap_lo, cut where
+the old bench stops, read the old bench's 287.1863 MHz), so CI's saved
+waveforms were read again as shorter runs would have read them
+(`python3 benches/ring/run_length.py --saved FOLDER --window 8`, or
+`--window 12 --settle-share 0.6667` for 8 cycles of settling):
+
+| Corner (CI of 319cf76) | 8-cycle window after 12 | window drift | 12-cycle window after 8 |
+|---|---|---|---|
+| typical | within 0.0045 % | at most 0.033 % | edges moving by 0.10 % |
+| slow | within 0.013 % | at most 0.055 % | edges moving by 0.16 to 0.24 % |
+| fast | within 0.005 % | at most 0.054 % | edges moving by 0.11 to 0.25 % |
+| slow, -40 °C | within 0.009 % | at most 0.019 % | within 0.007 % |
+
+The bench refuses a window whose two halves differ by more than 0.1 %, so
+the settling stays at 12 cycles. The pairs keep their 16 cycles after 12:
+their step is the difference of two reads, and CI's waveforms read again
+with 12 cycles after 12, or 16 after 10 or 8, move a pair's step by up to
+6.2, 5.6 and 7.2 % at slow or slow-cold (`--pair-window 12`,
+`--settle-share 0.8333` and `0.6667`), against the 2 % that fine_step may
+move.
+
+The drift runs settle for 20 cycles instead of 40 and read over 8.
+`benches/ring/run_length.py --corner typical --drift` (commit ebb2180) ran
+band 4 at -40 and 125 °C for 56 guessed cycles: after 20 cycles an 8-cycle
+read lies within 0.014 % of the read after 40. Their guess is now the
+corner's own conversion at the run's current, moved by 0.17 % a kelvin. CI's drift runs of 319cf76 give 0.13 to 0.21 % a kelvin at a fixed
+current, so the 5 % margin covers all three corners.
+
+At slow and fast the bench keeps the scaled typical guess wherever it ran
+once, so that the time steps stay as CI's, and takes the corner's own fit
+(a cubic through CI's transients at that corner) where the scaled guess
+lies below the ring or more than 15 % above that fit. A rerun kept the
+first run's settling time, so a state that CI ran twice now settles a
+little longer at nearly the same step. The figures move with the time step
+by a few hundredths of a per cent, and band_overlap_pct, a difference of
+two edges about a quarter of a band's span apart, moves some fifteen times
+as much. With the fit everywhere (a run at fast between commits ebb2180 and
+c8cbd64, not kept) band_overlap_pct moved by -0.25 %, and with the rule
+above by +0.005 %.
+
+The four window-edge operating points that a transient gives are no longer
+solved (4 of 64 points in op_bands).
+
+### Before and after at typical
+
+Both runs at once on this machine, one worker each, under the load of
+other helpers' jobs (load 5 to 6): before on commit d61648d, after on
+commit c8cbd64, `RING_WORKERS=1 python3 benches/ring/run.py --corner
+typical`, schematic. The before run finished alone for its last minute.
+
+| Runs at typical | before: runs, CPU (s) | after: runs, CPU (s) |
+|---|---|---|
+| operating points | 3, 48.3 | 3, 45.7 |
+| twelve transients | 12, 177.8 | 4, 152.8 |
+| drift | 5, 84.0 | 4, 35.2 |
+| in all | 20, 310.1 | 11, 233.7 |
+| wall time, one worker | 315 s | 237 s |
+
+Scaled to CI's load the after run comes to about 245 s. An earlier run of
+the same transients at a lighter load (commit ebb2180, two workers) took
+214.5 s. The guess change of c8cbd64 does not touch the typical corner.
+
+| Figure at typical | CI of 319cf76 | after | change | tolerance |
+|---|---|---|---|---|
+| band_low_mhz | 287.19 | 287.19 | +0.003 % | 0.2 % |
+| band_high_mhz | 779.98 | 779.97 | -0.001 % | 0.2 % |
+| band_overlap_pct | 28.36 | 28.39 | +0.095 % | 0.2 % |
+| fine_step_pct | 0.1877 | 0.1877 | 0.000 % | 2 % |
+| drift_ratio | 1.5222 | 1.5224 | +0.016 % | 0.5 % |
+| band rows, 16 edges | | | within 0.0045 % | 0.2 % |
+| drift band 4 at -40 and 125 °C | 485.31, 738.73 MHz | 485.24, 738.74 MHz | -0.015 %, +0.001 % | 0.5 % |
+| confirming steps | 0.1877, 0.0476 % | 0.1877, 0.0476 % | 0.000 % | 2 % |
+| leave-one-out error | 1.31 % | 1.32 % | | printed only |
+
+### Slow and fast
+
+`RING_WORKERS=1 python3 benches/ring/run.py --corner slow` and `--corner
+fast` side by side on commit c8cbd64 (commit 348df1f changes only the
+slow-cold row), against CI of 319cf76:
+
+| Figure | slow, CI | slow, after | fast, CI | fast, after |
+|---|---|---|---|---|
+| band_low_mhz | 268.74 | 268.82 (+0.027 %) | 337.51 | 337.53 (+0.005 %) |
+| band_high_mhz | 649.27 | 649.29 (+0.003 %) | 988.58 | 988.57 (-0.001 %) |
+| band_overlap_pct | 25.25 | 25.20 (-0.173 %) | 33.20 | 33.20 (+0.005 %) |
+| fine_step_pct | 0.1791 | 0.1792 (+0.086 %) | 0.1892 | 0.1900 (+0.44 %) |
+| drift_ratio | 1.4491 | 1.4488 (-0.019 %) | 1.4017 | 1.4029 (+0.082 %) |
+| band rows, 16 edges | | within 0.029 % | | within 0.005 % |
+| ngspice runs | 26 | 12 | 23 | 11 |
+| CPU (s) | 381.7 | 245.1 | 361.4 | 247.7 |
+
+At slow the lowest state still runs twice, because its first cycles run
+faster than the settled ring. At fast the first pair's step moves by
+0.44 %, since CI ran both pair states a second time, with a step 0.13 %
+coarser and about two cycles less settling than they now take.
+
+### The slow-cold row
+
+The slow-cold row first had a fit of its own as well, and there the bench
+stopped. `SIGNOFF_CORNER=slow SIGNOFF_TEMP=-40 RING_WORKERS=2 python3
+benches/ring/run.py --corner slow` on commit c8cbd64 read the first
+confirming pair (band 0, code 0 to 1) as a step of 0.1076 % against the
+0.1474 % that the operating points give, 37 % off the step against 10 %,
+and printed no figure. CI read 0.1351 %, 9.1 % off. The fit let both pair
+states settle for 11.4 ring cycles where CI's reruns kept the 9 cycles of
+their first runs, and at slow-cold the ring's period wanders by about
+0.1 % from cycle to cycle at 100 steps a cycle, so a 16-cycle window reads
+this step only to about a fifth. The row now keeps the scaled guess and its
+reruns, and the same run on commit 348df1f read CI's 0.1351 % to the last
+digit:
+
+| Figure at slow, -40 °C | CI of 319cf76 | after |
+|---|---|---|
+| band_low_mhz | 130.26 | 130.26 (-0.002 %) |
+| band_high_mhz | 482.16 | 482.16 (-0.001 %) |
+| band_overlap_pct | 41.05 | 41.09 (+0.091 %) |
+| fine_step_pct | 0.6846 | 0.6849 (+0.035 %) |
+| confirming steps | 0.1351, 0.1718 % | 0.1351, 0.1718 % |
+| ngspice runs | 26 | 17 |
+| CPU (s) | 370.1 | 304.3 |
+
+The confirmation at slow-cold passes by the place of its window more than
+by its margin. A longer pair window there would settle it, at about 20 s a
+run; it is not in this cut.
+
+### Planted fault
+
+tests/faults/fine-msb-doubled.patch applied to a copy of commit ebb2180,
+`RING_WORKERS=2 python3 benches/ring/run.py --corner typical`: fine_step_pct
+10.4688 against its 0.2 % limit (CI 10.4673), so the fine_step row fails as
+signoff's fault entry expects. The other figures came out as in the clean
+run above, in 203.9 s of ngspice and 11 runs (CI 339.8 s).
+
+### Tried and not taken
+
+- Settling for 8 cycles instead of 12 (run-length study at typical): the
+  edges of bands 0 and 1 are still moving by 0.10 % across their window.
+- Cheaper operating points. The 103 points take 0.4 to 0.5 s each, 326
+  Newton iterations a point in dynamic gmin stepping from scratch. On the
+  twelve-point state deck, gminsteps at 1 or 3 or itl1 at 400 took as long
+  or longer, and gminsteps at 0 took twice as long and moved a current by
+  0.28 %.
+
+### What is left
+
+The fast-hot band row and the fault at slow and fast were not run on the
+new bench. The fast-hot row stops as before, since its lowest state does
+not oscillate. CI has not run the new bench. From the runs above, the seven
+runs other than the fast-hot row would take about 1,800 s (typical, slow
+and fast about 245 s each with their faults, slow-cold 305 s), against
+2,520 s for them in CI of 319cf76.
