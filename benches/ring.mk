@@ -4,7 +4,8 @@ ROOT ?= .
 PYTHON ?= python3
 RING_WORK ?= $(ROOT)/build/ring
 
-.PHONY: ring ring-jumps ring-settling ring-settling-held ring-loads3 ring-test ring-tuning ring-follower ring-filter
+.PHONY: ring ring-jumps ring-settling ring-settling-held ring-loads3 ring-test ring-tuning ring-follower ring-filter \
+	ring-run-length
 
 ring:
 	$(AT)$(PYTHON) $(ROOT)/benches/ring/run.py --corner $(CORNER) --workdir $(RING_WORK)/$(CORNER)$(if $(TEMP),_t$(TEMP))
@@ -46,3 +47,9 @@ ring-follower:
 # fine filter: ring current after a fine code step, fine_fast low and high
 ring-filter:
 	$(PYTHON) $(ROOT)/benches/ring/filter.py --corner $(CORNER) --workdir $(RING_WORK)/filter_$(CORNER)
+
+# frequency read against the settling time: three states, then the edges of bands 0 and 1, then the drift band
+ring-run-length:
+	$(PYTHON) $(ROOT)/benches/ring/run_length.py --corner $(CORNER) --workdir $(RING_WORK)/run_length_$(CORNER)
+	$(PYTHON) $(ROOT)/benches/ring/run_length.py --corner $(CORNER) --edges --workdir $(RING_WORK)/run_length_edges_$(CORNER)
+	$(PYTHON) $(ROOT)/benches/ring/run_length.py --corner $(CORNER) --drift --workdir $(RING_WORK)/run_length_drift_$(CORNER)

@@ -38,9 +38,7 @@ def study(corner, workdir, state, cycles, settles=SETTLES, temp=None, steps_per_
                                  name=name + "_rough")
         f_guess = max(f_guess, 1.05 * f_ring)
     step = 1 / (f_guess * steps_per_cycle)
-    stimulus = [f"Vvc vc 0 {share * bench.vdd}"]
-    stimulus += [f"V{pin} {pin} 0 {level}" for pin, level in ringbench.code_levels(band, code, bench.vdd).items()]
-    stimulus.append(bench.ring_ic())
+    stimulus = bench.fixed_stimulus(band, code, share)
     stops = [settle / f_guess + 1.15 * (cycles + 2) / f_guess for settle in settles]
     _, data, _ = bench.out_transient(name, stimulus, step, float(f"{max(stops) + 1 / f_guess:.5g}"), "tran.dat")
     rows = ringmeasure.frequency_by_stop(data["time"], data["v(out)"], bench.vdd / 2, cycles, stops)
@@ -53,7 +51,8 @@ def reread(rundir, window, settle_share, pair_window=None, saved_cycles=12, save
            steps_per_cycle=100):
     """A saved ring bench run's transients read again as runs with another window and settling time would read them.
 
-    The saved runs took saved_cycles (saved_pair_cycles for the confirming
+    The run is one of the bench before its transients shared ngspice runs,
+    one folder a state with its deck and tran.dat (CI of 319cf76). The saved runs took saved_cycles (saved_pair_cycles for the confirming
     pairs) after their settling time. The new run keeps the saved time step,
     settles for settle_share of the saved time and reads `window` cycles
     (pair_window for the pairs, by default their saved length), and
