@@ -80,6 +80,9 @@ WORKERS = 2
 CRITICAL, BLOCKS, SPECULATIVE = 0, 1, 2
 
 RING_NODES = ["n1", "n2", "n4"]
+# the vectors that each deck of array points writes, and the only ones it keeps
+POINT_SAVED = {"array": ["v(clk_out1)", "v(clk_out2)", "v(clk_out3)", "v(clk_out4)", "v(xarray.vc_ring2)"],
+               "half": half_array.SAVED}
 SUPPLY_SOURCES = ["vsupply", "vsupply_ring1", "vsupply_ring2", "vsupply_ring3", "vsupply_ring4"]
 
 
@@ -209,6 +212,40 @@ def ring_ic(prefix, vdd):
     return ".ic " + " ".join(values)
 
 
+def point_name(deck, band, vc, fine, steps):
+    name = f"{deck}_b{band}_{vc * 1e3:.1f}mV_{steps:g}"
+    return name if fine == MID_CODE else name + f"_f{fine}"
+
+
+def point_file(deck, index):
+    """Data file of the point at INDEX in a deck of array points."""
+    return f"{deck}.dat" if index == 0 else f"{deck}{index + 1}.dat"
+
+
+def point_sources(band, vc, fine, vdd):
+    """Source values that differ between array points on one circuit, written as the deck writes them."""
+    values = {"vvc": f"{vc:.6f}"}
+    values.update({f"v{pin}": f"{level}" for pin, level in code_levels(band, fine, vdd).items()})
+    return values
+
+
+def balanced_groups(costs, count):
+    """Indices of COSTS in at most COUNT groups of nearly equal total, largest first onto the lightest group.
+
+    Each group keeps its indices in order, and the groups come in the order of their first index.
+    """
+    if count < 1:
+        raise ValueError(f"{count} groups")
+    if any(not cost > 0 for cost in costs):
+        raise ValueError(f"costs must be positive: {costs}")
+    loads = [[0.0, []] for _ in range(min(count, len(costs)))]
+    for k in sorted(range(len(costs)), key=lambda k: (-costs[k], k)):
+        lightest = min(loads, key=lambda load: load[0])
+        lightest[0] += costs[k]
+        lightest[1].append(k)
+    return sorted((sorted(members) for _, members in loads), key=lambda members: members[0])
+
+
 class Slots:
     """At most COUNT ngspice runs at once; a waiting run with a lower priority number starts first."""
 
@@ -241,7 +278,8 @@ class Slots:
 class Bench:
     def __init__(self, corner, workdir, workers=None):
         self.corner = corner
-        self.slots = Slots(workers or WORKERS)
+        self.workers = workers or WORKERS
+        self.slots = Slots(self.workers)
         self.workdir = Path(workdir).resolve()
         self.workdir.mkdir(parents=True, exist_ok=True)
         self.vdd = float(spice.corner_settings(corner)["vdd"])
@@ -284,12 +322,9 @@ class Bench:
 
     # array alone
 
-    def array_job(self, band, vc, fine=MID_CODE, steps=STEPS_PER_CYCLE, stop_ns=TUNE_STOP_NS, name=None):
+    def array_body(self, band, vc, fine=MID_CODE):
         vdd = self.vdd
-        name = name or f"array_b{band}_{vc * 1e3:.1f}mV_{steps:g}"
-        if fine != MID_CODE:
-            name += f"_f{fine}"
-        body = "\n".join([
+        return "\n".join([
             f"Vsupply vdd 0 {vdd}",
             *(f"Vsupply_ring{k} vdd_ring{k} 0 {vdd}" for k in range(1, 5)),
             f"Vvc vc 0 {vc:.6f}",
@@ -308,14 +343,43 @@ class Bench:
             "Cw_div2_out div2_out 0 10f",
             ring_ic("xarray.", vdd),
         ])
-        control = "\n".join([
-            self.tran(stop_ns, steps),
-            "wrdata array.dat v(clk_out1) v(clk_out2) v(clk_out3) v(clk_out4) v(xarray.vc_ring2)",
-        ])
-        return self.deck(name, body, control), self.workdir / name
 
-    def array_point(self, rundir, band, vc, fine, steps, cycles, cpu_s):
-        data = edges.read_wrdata(Path(rundir) / "array.dat")
+    def point_body(self, deck, band, vc, fine):
+        if deck == "half":
+            return half_array.body(self.vdd, vc, code_levels(band, fine, self.vdd))
+        return self.array_body(band, vc, fine)
+
+    def point_control(self, deck, points):
+        """Control lines for (band, vc, fine, steps, stop_ns) points on one circuit, each into its own file.
+
+        The circuit is the first point's. Before each later point the sources
+        that differ are altered to the values that its own deck would give
+        them, and its transient starts again from the operating point and .ic.
+        """
+        saved = " ".join(POINT_SAVED[deck])
+        lines = [f"save {saved}"]
+        current = None
+        for index, (band, vc, fine, steps, stop_ns) in enumerate(points):
+            values = point_sources(band, vc, fine, self.vdd)
+            if current is not None:
+                lines.append("destroy all")
+                lines += [f"alter {name} dc = {value}" for name, value in values.items() if value != current[name]]
+            current = values
+            lines += [self.tran(stop_ns, steps), f"wrdata {point_file(deck, index)} {saved}"]
+        return "\n".join(lines)
+
+    def points_job(self, deck, points, name=None):
+        """One deck and run folder for (band, vc, fine, steps, stop_ns) points, run in turn in one ngspice process."""
+        name = name or "+".join(point_name(deck, band, vc, fine, steps) for band, vc, fine, steps, _ in points)
+        band, vc, fine = points[0][:3]
+        return self.deck(name, self.point_body(deck, band, vc, fine), self.point_control(deck, points)), \
+            self.workdir / name
+
+    def array_job(self, band, vc, fine=MID_CODE, steps=STEPS_PER_CYCLE, stop_ns=TUNE_STOP_NS, name=None):
+        return self.points_job("array", [(band, vc, fine, steps, stop_ns)], name)
+
+    def array_point(self, rundir, band, vc, fine, steps, cycles, cpu_s, data="array.dat"):
+        data = edges.read_wrdata(Path(rundir) / data)
         t = data["time"]
         half = self.vdd / 2
         rising = edges.crossings(t, data["v(clk_out1)"], half)
@@ -336,34 +400,35 @@ class Bench:
                           drift=float(drift), cpu_s=cpu_s)
 
     def half_job(self, band, vc, fine=MID_CODE, steps=STEPS_PER_CYCLE, stop_ns=TUNE_STOP_NS, name=None):
-        name = name or f"half_b{band}_{vc * 1e3:.1f}mV_{steps:g}"
-        if fine != MID_CODE:
-            name += f"_f{fine}"
-        control = "\n".join([
-            self.tran(stop_ns, steps),
-            "wrdata half.dat " + " ".join(half_array.SAVED),
-        ])
-        body = half_array.body(self.vdd, vc, code_levels(band, fine, self.vdd))
-        return self.deck(name, body, control), self.workdir / name
+        return self.points_job("half", [(band, vc, fine, steps, stop_ns)], name)
 
-    def half_point(self, rundir, band, vc, fine, steps, cycles, cpu_s):
-        found = half_array.point(edges.read_wrdata(Path(rundir) / "half.dat"), self.vdd, cycles)
+    def half_point(self, rundir, band, vc, fine, steps, cycles, cpu_s, data="half.dat"):
+        found = half_array.point(edges.read_wrdata(Path(rundir) / data), self.vdd, cycles)
         return ArrayPoint(band=band, vc=vc, fine=fine, steps=steps, cpu_s=cpu_s, **found)
 
-    def array_points(self, specs, deck="array"):
+    def array_points(self, specs, deck="array", groups=None):
         """Runs for (band, vc, fine, steps, stop_ns, cycles) specs, within the bench's slots.
 
-        DECK is "array" for the four coupled rings or "half" for rings 1 and 2 alone.
+        DECK is "array" for the four coupled rings or "half" for rings 1 and 2
+        alone. Each point has an ngspice run of its own, or with GROUPS the
+        points share that many runs, balanced by their time steps, and each
+        run's CPU time is shared among its points in the same proportion.
         """
-        job, reader = {"array": (self.array_job, self.array_point),
-                       "half": (self.half_job, self.half_point)}[deck]
-        jobs = [job(band, vc, fine, steps, stop_ns) for band, vc, fine, steps, stop_ns, _ in specs]
-        cpu = self.run_all(jobs)
-        return [reader(rundir, band, vc, fine, steps, cycles, seconds)
-                for (_, rundir), (band, vc, fine, steps, _, cycles), seconds in zip(jobs, specs, cpu)]
+        reader = {"array": self.array_point, "half": self.half_point}[deck]
+        costs = [stop_ns * steps for _, _, _, steps, stop_ns, _ in specs]
+        members = [[k] for k in range(len(specs))] if groups is None else balanced_groups(costs, groups)
+        jobs = [self.points_job(deck, [specs[k][:5] for k in group]) for group in members]
+        found = {}
+        for group, (_, rundir), seconds in zip(members, jobs, self.run_all(jobs)):
+            total = sum(costs[k] for k in group)
+            for index, k in enumerate(group):
+                band, vc, fine, steps, _, cycles = specs[k]
+                found[k] = reader(rundir, band, vc, fine, steps, cycles, seconds * costs[k] / total,
+                                  data=point_file(deck, index))
+        return [found[k] for k in range(len(specs))]
 
-    def tuning_points(self, specs):
-        return self.array_points(specs, TUNING_DECK)
+    def tuning_points(self, specs, groups=None):
+        return self.array_points(specs, TUNING_DECK, groups)
 
     def tune_point(self, band, share, fine=MID_CODE):
         point, = self.tuning_points([(band, share * self.vdd, fine, STEPS_PER_CYCLE, TUNE_STOP_NS, TUNE_CYCLES)])
@@ -383,8 +448,9 @@ class Bench:
 
         band, freqs = band_search(middles, first=FIRST_BAND.get(self.corner, FIRST_BAND["typical"]))
         shares = [s for s in WINDOW_SHARES if s != TAP_MID]
+        # The band's other points share one ngspice run a slot, since they run on the same circuit.
         others = self.tuning_points([(band, s * vdd, MID_CODE, curve_steps(freqs[band], s), TUNE_STOP_NS,
-                                      TUNE_CYCLES) for s in shares])
+                                      TUNE_CYCLES) for s in shares], groups=self.workers)
         curve_points = [found[band]] + others
         short = [p for p in curve_points if p.points_per_cycle < STEPS_PER_CYCLE]
         if short:
@@ -433,9 +499,11 @@ class Bench:
     def prerun(self, band, vc_start, trim_code):
         """The deck with the PFD held: first fb edge after 10 ns, ref buffer and feedback path delays, frequency."""
         body = self.loop_body(band, vc_start, trim_code, ref_first_ns=2.0, hold_release_ns=None, ref_on=False)
+        saved = "v(ref_clk) v(xdut.ref) v(fb) v(xdut.tap_out2) v(clk_out2)"
         control = "\n".join([
+            f"save {saved}",
             self.tran(PRERUN_NS),
-            "wrdata prerun.dat v(ref_clk) v(xdut.ref) v(fb) v(xdut.tap_out2) v(clk_out2)",
+            f"wrdata prerun.dat {saved}",
         ])
         rundir = self.workdir / "prerun"
         cpu_s, = self.run_all([(self.deck("loop prerun", body, control), rundir)])

@@ -14,6 +14,8 @@ PUMP_PATH = ["bias_gen", "ref_buffer", "pfd", "charge_pump", "loop_filter", "win
              "vc_follower"]
 BEHAVIOURAL = [spice.ROOT / "cells/behavioural/vco_behavioural.spice",
                spice.ROOT / "cells/behavioural/divider_behavioural.spice"]
+# the vectors that a settling run writes, and the only ones it keeps
+SAVED = ["v(ref)", "v(fb)", "v(vc)", "v(phase)", "v(vc_ring2)"]
 BIAS_OUTPUTS = ["ib_pump", "ib_ring1", "ib_ring2", "ib_ring3", "ib_ring4", "ib_foll1", "ib_foll2", "ib_foll3",
                 "ib_foll4", "ib_comp"]
 
@@ -208,8 +210,9 @@ def settle(bench, fit, vc_start, trim_code, ref_buffer_ns, cycles=common.BEHAVIO
         else:
             step_control, largest_ps = "", fixed_step_ps
         control = "\n".join([
+            f"save {' '.join(SAVED)}",
             f"tran {MAX_STEP_PS:.4g}p {stop_ns:.3f}n 0 {largest_ps:.4g}p",
-            f"wrdata {run_name}.dat v(ref) v(fb) v(vc) v(phase) v(vc_ring2)",
+            f"wrdata {run_name}.dat {' '.join(SAVED)}",
         ])
         deck = [f"* {run_name}: loop with behavioural oscillator and dividers"]
         deck += [f".include {bench.header}", f".include {bench.netlist}"]

@@ -100,3 +100,81 @@ def test_gain_row_compares_the_two_slopes():
     assert row["error_pct"] == pytest.approx(3.0)
     # the same pairs the other way round read low by the same ratio
     assert tuning_deck.gain_row(half, array)["error_pct"] == pytest.approx(100 / 1.03 - 100)
+
+
+# points that share one ngspice run
+
+def test_groups_balance_their_steps():
+    assert loop.balanced_groups([40 * 102, 40 * 102, 40 * 120, 40 * 130], 2) == [[0, 2], [1, 3]]
+
+
+@pytest.mark.parametrize("costs, groups", [([1.0, 5.0, 2.0, 4.0], [[0, 1], [2, 3]]),
+                                           ([5.0, 1.0, 4.0, 2.0], [[0, 1], [2, 3]])])
+def test_groups_put_the_largest_apart_in_either_order(costs, groups):
+    assert loop.balanced_groups(costs, 2) == groups
+
+
+def test_more_groups_than_points_gives_one_a_point():
+    assert loop.balanced_groups([3.0, 1.0], 4) == [[0], [1]]
+
+
+@pytest.mark.parametrize("costs, count", [([1.0, 2.0], 0), ([1.0, 0.0], 2), ([1.0, float("nan")], 2)])
+def test_groups_of_garbled_costs_fail(costs, count):
+    with pytest.raises(ValueError):
+        loop.balanced_groups(costs, count)
+
+
+def test_point_control_alters_only_the_sources_that_change(bare_bench):
+    control = bare_bench.point_control("half", [(5, 1.008, 512, 102, 40), (5, 1.404, 512, 130, 40),
+                                                (4, 1.404, 512, 130, 90)]).splitlines()
+    saved = " ".join(half_array.SAVED)
+    assert control[0] == f"save {saved}"
+    assert [line for line in control if line.startswith("alter")] == [
+        "alter vvc dc = 1.404000", "alter vband0 dc = 0.0"]
+    assert [line for line in control if line.startswith("wrdata")] == [
+        f"wrdata half.dat {saved}", f"wrdata half2.dat {saved}", f"wrdata half3.dat {saved}"]
+    trans = [line.split() for line in control if line.startswith("tran")]
+    assert [t[2] for t in trans] == ["40n", "40n", "90n"]
+    assert float(trans[1][1]) == pytest.approx(1 / 600e6 / 130, rel=1e-4)
+    assert control.count("destroy all") == 2
+
+
+def test_a_point_alone_is_the_deck_it_always_was(bare_bench):
+    control = bare_bench.point_control("array", [(5, 1.152, 512, 111, 40)]).splitlines()
+    saved = " ".join(loop.POINT_SAVED["array"])
+    assert control == [f"save {saved}", loop.Bench.tran(40, 111), f"wrdata array.dat {saved}"]
+
+
+def test_altered_values_are_written_as_the_deck_writes_them():
+    values = loop.point_sources(5, 1.0080004, 512, 1.8)
+    body = half_array.body(1.8, 1.0080004, loop.code_levels(5, 512, 1.8))
+    for name, value in values.items():
+        assert f"{name[1:]} 0 {value}" in body
+
+
+def test_grouped_points_read_their_own_files_and_share_the_cpu(tmp_path, bare_bench, monkeypatch):
+    bare_bench.workdir = tmp_path
+    bare_bench.includes = []
+    specs = [(5, 0.9, 512, 100, 40, 10), (5, 1.0, 512, 100, 40, 10), (5, 1.1, 512, 100, 120, 10)]
+    frequencies = [500e6, 550e6, 600e6]
+    jobs_seen = []
+
+    def run_all(jobs):
+        jobs_seen.extend(jobs)
+        for deck, rundir in jobs:
+            files = [line.split()[1] for line in deck.splitlines() if line.startswith("wrdata")]
+            volts = [float(line.split()[-1]) for line in deck.splitlines() if line.startswith(("Vvc", "alter vvc"))]
+            for name, vc in zip(files, volts):
+                write_half_run(rundir, frequencies[[s[1] for s in specs].index(vc)])
+                (rundir / "half.dat").rename(rundir / f"{name}.tmp")
+            for name in files:
+                (rundir / f"{name}.tmp").rename(rundir / name)
+        return [10.0] * len(jobs)
+
+    monkeypatch.setattr(bare_bench, "run_all", run_all, raising=False)
+    points = bare_bench.array_points(specs, "half", groups=2)
+    assert len(jobs_seen) == 2
+    assert [p.frequency for p in points] == [pytest.approx(f, rel=1e-3) for f in frequencies]
+    assert sum(p.cpu_s for p in points) == pytest.approx(20.0)
+    assert points[2].cpu_s == pytest.approx(10.0)
+    assert points[0].cpu_s == pytest.approx(5.0)

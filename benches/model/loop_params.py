@@ -412,6 +412,7 @@ def pump_deck(blocks, offset_ps, pins, code, settle_grid=True):
     ])
     start, stop = middle - PUMP_PERIOD / 2, middle + PUMP_PERIOD / 2
     control = "\n".join([
+        "save i(vmeter)",
         f"tran {PUMP_STEP} {stop} 0 {PUMP_QUIET_STEP}",
         f"meas tran qnet integ i(vmeter) from={start} to={stop}",
         "wrdata charge.dat i(vmeter)",

@@ -66,6 +66,7 @@ XLF vcf 0 loop_filter
 .ic v(vc)={{{preset}*vdd}} v(vcf)={{{preset}*vdd}} v(xlf.nz)={{{preset}*vdd}}
 
 .control
+save i(vam) v(dn) v(upb)
 tran {step} {stop} 0 {quiet_step}
 {measures}
 .endc
