@@ -21,8 +21,8 @@ import edges  # noqa: E402
 import half_array  # noqa: E402
 import loop_behavioural  # noqa: E402
 from loop_common import (BEHAVIOURAL_CYCLES, F_REF, F_TARGET, LOCK_WINDOW_CYCLES, PHASE_ERROR_NS,  # noqa: E402
-                         RATIO, SETTLE_WITHIN_PS, STEPS_PER_CYCLE, TAP_HI, TAP_LO, TAP_MID, pin_code, pump_share,
-                         sources, subckt_ports, trim_levels, trim_pins)
+                         RATIO, SETTLE_WITHIN_PS, STEPS_PER_CYCLE, TAP_HI, TAP_LO, TAP_MID, TRAN_OPTIONS, pin_code,
+                         pump_share, sources, subckt_ports, trim_levels, trim_pins)
 import spice  # noqa: E402
 import step_response  # noqa: E402
 from model import trim  # noqa: E402
@@ -297,7 +297,7 @@ class Bench:
     def deck(self, title, body, control):
         lines = [f"* {title}"]
         lines += [f".include {path}" for path in self.includes]
-        lines += [body, ".options method=trap klu", ".control", "set wr_singlescale", "set wr_vecnames",
+        lines += [body, TRAN_OPTIONS, ".control", "set wr_singlescale", "set wr_vecnames",
                   control, ".endc", ".end", ""]
         return "\n".join(lines)
 

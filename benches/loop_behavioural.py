@@ -218,7 +218,7 @@ def settle(bench, fit, vc_start, trim_code, ref_buffer_ns, cycles=common.BEHAVIO
         deck += [f".include {bench.header}", f".include {bench.netlist}"]
         deck += [f".include {path}" for path in BEHAVIOURAL]
         deck += [body(bench, fit, vc_start, trim_code, ref_first_ns, phase_start, hold_release_ns), step_control,
-                 ".options method=trap klu",
+                 common.TRAN_OPTIONS,
                  ".control", "set wr_singlescale", "set wr_vecnames", control, ".endc", ".end", ""]
         rundir = bench.workdir / run_name
         cpu_s = bench.run_one("\n".join(deck), rundir, started=after)

@@ -13,6 +13,12 @@ TAP_LO, TAP_MID, TAP_HI = 0.56, 0.64, 0.72
 # read 345 and 428 MHz/V at typical, against 411 to 421 from 100 to 200.
 STEPS_PER_CYCLE = 100
 
+# Every transient deck of the loop and the array fails the operating point's
+# direct Newton within its 100 iterations and finds it by dynamic gmin
+# stepping, which starts afresh. Skipping the direct attempt gives the same
+# operating point, bit for bit, and saves up to 2 s of CPU a run.
+TRAN_OPTIONS = ".options method=trap klu noopiter"
+
 PHASE_ERROR_NS = 1.0
 LOCK_WINDOW_CYCLES = 20
 SETTLE_WITHIN_PS = 10.0

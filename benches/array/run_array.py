@@ -17,6 +17,7 @@ import edges  # noqa: E402
 import skew  # noqa: E402
 import spice  # noqa: E402
 from loop import code_levels  # noqa: E402
+from loop_common import TRAN_OPTIONS  # noqa: E402
 
 LEAF_CELLS = ["bias_gen", "window_comparator", "vc_follower", "ring_inner", "ring_end",
               "met3_line", "clock_buffer", "divider_tap", "div2_tspc"]
@@ -182,7 +183,7 @@ class ArrayBench:
             f"* array {name}",
             *(f".include {path}" for path in self.includes),
             self.body(band, vc, shifts),
-            ".options method=trap klu",
+            TRAN_OPTIONS,
             ".control",
             "set wr_singlescale",
             "set wr_vecnames",

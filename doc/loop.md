@@ -23,7 +23,12 @@ settle within the lock window).
    stops if the measured bands do not rise). That band then runs at the other four window points. Each
    frequency is the mean of rings 1 and 2 over the last 10 cycles. Each run
    sets its step for the frequency it expects, so that a ring cycle takes
-   100 steps or more, and the bench stops if a curve point has fewer.
+   100 steps or more, and the bench stops if a curve point has fewer. The
+   four other window points run on one circuit, so they share one ngspice
+   process a slot (two with the usual two slots): the process alters vc
+   between them and starts each transient afresh from the operating point,
+   which reads the same frequencies to the last bit as a run of their own
+   and saves the netlist's setup once a point.
 2. Local gain. Two 90 ns runs of the same deck in the chosen band, 3 mV
    apart around the 600 MHz point of the tuning curve, give the local gain
    (last 40 cycles) and the start voltage for exactly 600 MHz. The same pair
