@@ -1143,3 +1143,164 @@ structure: the tuning on one ring with its half-lines instead of half of
 the array, where the two agree to the band choice, and the kicks and
 tuning of the noise benches taken from the same runs. None of these was
 tried in this round.
+
+## Fixed costs of the loop, array and pump runs
+
+The CI run of commit 319cf76 took 15,907 s of simulation CPU against the
+budget of 12,000 s: the loop bench about 1,170 s a corner, the array bench
+1,769 s in all and the model bench's pump stages 180 to 270 s a run. This
+section measures what each run pays before and around its transient, and
+cuts it where the figures stay the same to the last bit. All figures here
+come from the schematic.
+
+### Where a run's fixed cost goes
+
+Copies of the CI run's decks at typical (commit 319cf76), each run alone by
+`ngspice -b` with `rusage all` at the end of its control block, at a machine
+load of 1 to 5:
+
+| Run | Setup (s) | Operating point (s) | Transient (s) | Whole run (s) |
+|---|---|---|---|---|
+| half-array tuning run, band 5 at 1.008 V, 40 ns | 3.0 | 2.2 | 25.6 | 29.7 |
+| whole-loop prerun, 40 ns | 8.0 | 13.4 | 73.3 | 89.1 |
+| array skew run, mismatch sample 1, 40 ns | 6.3 | 3.6 | 48.3 | 55.5 |
+| pump shape run at +50 ps, 35 ns | 1.0 | 0.2 | 17.6 | 18.1 |
+| pump bench charge run, trim code 1, 155 ns | 1.2 | 0.2 | 38.4 | 39.2 |
+| pump leakage, eight codes, operating point only | 2.9 | 1.4 | | 3.3 |
+
+The setup is ngspice's netlist loading, subcircuit and parameter expansion
+and parsing (1.8 s of expansion for the half array, 3.8 s for the four-ring
+array and 5.0 s for the whole loop). It is paid once a process. The
+operating point is paid once a transient. In every deck of the loop, the
+settling run, the array and the pump, ngspice's direct Newton fails after
+its 100 iterations and dynamic gmin stepping finds the operating point
+(all 118 logs of these runs in the CI run say so). Gmin
+stepping starts from zero and not from the failed attempt. None of the
+decks saved only the vectors it writes, except the lock runs and the array
+bench's skew runs.
+
+### What changed
+
+- Every deck of tuning points, the prerun, the settling run, the pump shape
+  runs and the pump bench's charge runs keep only the vectors they write or
+  measure (`save`).
+- The loop bench's decks, the settling run and the array bench's runs skip
+  the failing direct Newton (`.options noopiter`). The operating point comes
+  out the same, bit for bit.
+- The four window points of the chosen band share one ngspice process a
+  slot of the loop bench (two processes with its two slots). Between points
+  the process alters vc with `alter vvc dc`, written as the point's own deck
+  writes it, and runs a new transient from the operating point and the
+  `.ic`. The curve points took 40 ns each before and still do.
+
+### Paired runs
+
+Each pair ran the same deck of the CI run at typical by `ngspice -b`, with
+and without the change, side by side or one after the other, and compared
+the written files with `cmp`.
+
+| Run | Change | CPU before (s) | CPU after (s) | Output |
+|---|---|---|---|---|
+| half-array tuning run, 40 ns | `save` | 28.0 | 24.9 | identical |
+| whole-loop prerun, 40 ns | `save` | 89.1 | 78.7 | identical |
+| settling run, its first 600 ns | `save` | 99.7 | 94.2 | identical |
+| pump shape run at +50 ps | `save` | 15.0 | 14.4 | identical |
+| pump bench charge run, trim code 1 | `save` | 39.9 | 36.6 | identical measures |
+| half-array deck, operating point and 0.1 ns | `noopiter` | 1.79 (781 iterations) | 1.68 (680) | identical |
+| array mismatch sample 1, the same | `noopiter` | 3.90 (529) | 2.72 (428) | identical |
+| whole-loop prerun, the same | `noopiter` | 11.43 (945) | 9.52 (844) | identical |
+| settling deck, the same | `noopiter` | 0.60 (467) | 0.48 (366) | identical |
+| tuning points at 1.008 and 1.152 V in one process | shared setup | | 61.8 for both | both files identical to CI's separate runs |
+
+The CPU figures of a pair move by a few percent with the load of the other
+helpers' runs, so the small ones (the pump shape run's 4 %) are estimates.
+
+### Loop bench at typical
+
+`python3 benches/loop.py --corner typical --workers 1` at commit d61648d
+(before) and at commit c2eac7a (after), the two side by side, one ngspice run
+each, at a load of 4 to 6. Both took the fallback and every figure in
+their summaries, printed or not, came out the same to the last bit.
+
+| Stage at typical | CPU before (s) | CPU after (s) |
+|---|---|---|
+| tuning, 6 points (after: 2 middle-tap runs and 1 run of 4 points) | 166.5 | 149.8 |
+| local gain, 2 runs of 90 ns | 107.5 | 97.2 |
+| block stage, 6 pump runs and the AC run | 113.7 | 95.4 |
+| prerun | 83.3 | 75.9 |
+| settling run | 317.1 | 322.7 |
+| ten transistor cycles started in lock | 337.8 | 347.7 |
+| bench in all | 1,126.1 | 1,088.7 |
+
+| Figure at typical | CI run of 319cf76 | Before | After |
+|---|---|---|---|
+| locked | 1 | 1 | 1 |
+| static_phase_error_ps | 36.84 | 36.84 | 36.84 |
+| power_mw | 7.403 | 7.403 | 7.403 |
+| model_error_pct | 9.00 | 9.00 | 9.00 |
+| tuning curve (MHz) | 480.30 to 711.24 | the same | the same |
+| local gain (MHz/V) | 460.53 | 460.53 | 460.53 |
+| pump slope (µA), far share, knee (ps) | 10.57, 0.771, 75 | the same | the same |
+
+The settling run and the cycles in lock each took about 3 % more after than
+before, though the after decks do less work. The two benches ran them within
+a minute of each other, so 3 % is the noise of this comparison under the
+other helpers' changing load, and the bench's saving lies between the 37 s
+measured here and about 70 s, the sum of the paired runs above for one
+corner. `python3 benches/loop.py --corner typical`
+at commit b49cc9e (two slots, load 3 to 5, the curve points in two runs)
+gave the same figures again, bit for bit, in 977 s against the CI run's
+1,177 s at CI's load.
+
+### Array bench
+
+`python3 benches/array/run_array.py` at commit c2eac7a with the CI run's
+header and netlist (`SIGNOFF_HEADER`, `SIGNOFF_NETLIST`), for mismatch
+sample 1 and for the droop of ring 1 at typical, wrote the same waveforms
+as the CI run, byte for byte, and the same skews (6.14 and 4.98 ps). They
+took 50.0 and 114 s against 49.3 and 118 s in CI, within the load's noise.
+Only `noopiter` applies here, since the skew runs already saved only their
+vectors: about 1.2 s of the 55 s of each of the 39 runs of a CI pass, some
+47 s, or 2.6 % of the bench.
+
+### Pump stages
+
+`python3 benches/model/pump_stage.py --corner typical --workers 2` (new,
+the model bench's `pump()` alone) at commit c2eac7a with the CI run's header
+and netlist, codes 1 and 2 as in CI, gave every pump figure of the CI run's
+model bench to the last bit: slope 17.9086 µA at code 7, zero crossing
+-0.520 ps, far share 0.7903, knee 75.049 ps, ripple 59.530 nA, and the pump
+bench's slopes and leakage at codes 1 and 2. It took 102 s for the six shape
+runs and 81 s for the pump bench, against 100 and 88 s in CI. By the paired
+runs the cut is about 4 % of the shape runs and 8 % of the charge runs,
+some 10 s a model bench run.
+
+### Tried and not taken
+
+- The six pump offsets in one process. Altering the grid source's PWL
+  between transients (`alter @vgrid[pwl]`, padded to equal length or not)
+  lost the new grid's breakpoints: the time points differed from 4.4 ns on
+  and the charge at -300 ps moved by 5e-5 of itself. Altering the same PWL
+  to its own values, or running the deck twice, gave identical files. Each
+  offset keeps its own deck; the setup is 1 s of its 15 to 18 s.
+- The pump bench's trim codes in one process. The alter would be of DC
+  sources only, but the setup is 1.2 s of a 39 s run, and the codes run side
+  by side in the model bench's pool now.
+- The local gain pair in one process. It is on the bench's longest chain,
+  and its two runs side by side take half the wall time.
+- The prerun and the lock runs in one process. The lock runs start from a vc
+  that the prerun gives, through `.ic`, which `alter` cannot change.
+- The array's droop probes in one process. Each probe's point follows from
+  the one before, and the skew run starts from other `.ic` values.
+- KLU for the pump decks. It took 6 % off a shape run and 2 % off a charge
+  run, and the charges were no longer identical.
+
+### What is left
+
+These cuts take about 40 to 70 s off each loop corner (aim 150 s), about
+47 s off the array bench (aim 10 %, 177 s) and about 10 s off each model
+bench run's pump stages (aim a third), so CI would still be some 3,600 s
+above its 12,000 s. What a run pays outside its transient is small: the
+setup is 3 to 11 % of a run and the operating point 1 to 15 %, and the
+operating point has to be found afresh for each point. Most of the rest is
+transient at the step that the figures need.
