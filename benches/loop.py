@@ -378,8 +378,8 @@ class Bench:
     def array_job(self, band, vc, fine=MID_CODE, steps=STEPS_PER_CYCLE, stop_ns=TUNE_STOP_NS, name=None):
         return self.points_job("array", [(band, vc, fine, steps, stop_ns)], name)
 
-    def array_point(self, rundir, band, vc, fine, steps, cycles, cpu_s, data="array.dat"):
-        data = edges.read_wrdata(Path(rundir) / data)
+    def array_point(self, rundir, band, vc, fine, steps, cycles, cpu_s, data_file="array.dat"):
+        data = edges.read_wrdata(Path(rundir) / data_file)
         t = data["time"]
         half = self.vdd / 2
         rising = edges.crossings(t, data["v(clk_out1)"], half)
@@ -402,8 +402,8 @@ class Bench:
     def half_job(self, band, vc, fine=MID_CODE, steps=STEPS_PER_CYCLE, stop_ns=TUNE_STOP_NS, name=None):
         return self.points_job("half", [(band, vc, fine, steps, stop_ns)], name)
 
-    def half_point(self, rundir, band, vc, fine, steps, cycles, cpu_s, data="half.dat"):
-        found = half_array.point(edges.read_wrdata(Path(rundir) / data), self.vdd, cycles)
+    def half_point(self, rundir, band, vc, fine, steps, cycles, cpu_s, data_file="half.dat"):
+        found = half_array.point(edges.read_wrdata(Path(rundir) / data_file), self.vdd, cycles)
         return ArrayPoint(band=band, vc=vc, fine=fine, steps=steps, cpu_s=cpu_s, **found)
 
     def array_points(self, specs, deck="array", groups=None):
@@ -424,7 +424,7 @@ class Bench:
             for index, k in enumerate(group):
                 band, vc, fine, steps, _, cycles = specs[k]
                 found[k] = reader(rundir, band, vc, fine, steps, cycles, seconds * costs[k] / total,
-                                  data=point_file(deck, index))
+                                  data_file=point_file(deck, index))
         return [found[k] for k in range(len(specs))]
 
     def tuning_points(self, specs, groups=None):

@@ -178,3 +178,17 @@ def test_grouped_points_read_their_own_files_and_share_the_cpu(tmp_path, bare_be
     assert sum(p.cpu_s for p in points) == pytest.approx(20.0)
     assert points[2].cpu_s == pytest.approx(10.0)
     assert points[0].cpu_s == pytest.approx(5.0)
+
+
+def test_a_group_that_wrote_only_its_first_point_fails(tmp_path, bare_bench, monkeypatch):
+    bare_bench.workdir = tmp_path
+    bare_bench.includes = []
+
+    def run_all(jobs):
+        for _, rundir in jobs:
+            write_half_run(rundir, 550e6)
+        return [10.0] * len(jobs)
+
+    monkeypatch.setattr(bare_bench, "run_all", run_all, raising=False)
+    with pytest.raises(ValueError):
+        bare_bench.array_points([(5, 0.9, 512, 100, 40, 10), (5, 1.0, 512, 100, 40, 10)], "half", groups=1)
