@@ -1252,6 +1252,30 @@ at commit b49cc9e (two slots, load 3 to 5, the curve points in two runs)
 gave the same figures again, bit for bit, in 977 s against the CI run's
 1,177 s at CI's load.
 
+### Loop bench at slow
+
+`python3 benches/loop.py --corner slow` at commit c2eac7a (two slots, load 4
+to 6) against the CI run of 319cf76 at slow. Every figure of the summary
+came out the same to the last bit except the tuning curve's point at
+0.78 vdd, 656.6875978308 against 656.6875978321 MHz (2e-12 of itself, from
+the second point of a shared run). The band, the preset, the trim code, the
+local gain and the printed figures (locked 1, static phase error 49.95 ps,
+power 6.476 mW, model error 9.05 %) are those of CI.
+
+| Stage at slow | CPU in CI (s) | CPU after (s) |
+|---|---|---|
+| tuning, 5 points (after: 1 middle-tap run and 2 runs of 2 points) | 128.7 | 100.3 |
+| local gain | 107.1 | 79.5 |
+| block stage | 120.1 | 77.3 |
+| prerun | 70.7 | 49.2 |
+| settling run | 434.7 | 312.9 |
+| ten transistor cycles started in lock | 338.8 | 305.9 |
+| bench in all | 1,200.1 | 925.0 |
+
+Most of this difference is the load: CI ran eight benches at once, and the
+in-lock deck, whose only change is the skipped direct Newton, took 10 % less
+here.
+
 ### Array bench
 
 `python3 benches/array/run_array.py` at commit c2eac7a with the CI run's
