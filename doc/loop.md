@@ -27,8 +27,9 @@ settle within the lock window).
    four other window points run on one circuit, so they share one ngspice
    process a slot (two with the usual two slots): the process alters vc
    between them and starts each transient afresh from the operating point,
-   which reads the same frequencies to the last bit as a run of their own
-   and saves the netlist's setup once a point.
+   which reads the frequencies of runs of their own (to the last bit at
+   typical, within 2e-12 at slow) and saves the netlist's setup once a
+   point.
 2. Local gain. Two 90 ns runs of the same deck in the chosen band, 3 mV
    apart around the 600 MHz point of the tuning curve, give the local gain
    (last 40 cycles) and the start voltage for exactly 600 MHz. The same pair
