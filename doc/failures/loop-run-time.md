@@ -1174,8 +1174,8 @@ array and 5.0 s for the whole loop). It is paid once a process. The
 operating point is paid once a transient. In every deck of the loop, the
 settling run, the array and the pump, ngspice's direct Newton fails after
 its 100 iterations and dynamic gmin stepping finds the operating point
-(all 118 logs of these runs in the CI run say so). Gmin
-stepping starts from zero and not from the failed attempt. None of the
+(all 118 logs of these runs in the CI run say so). Gmin stepping starts
+from zero and not from the failed attempt. None of the
 decks saved only the vectors it writes, except the lock runs and the array
 bench's skew runs.
 
@@ -1247,34 +1247,35 @@ before, though the after decks do less work. The two benches ran them within
 a minute of each other, so 3 % is the noise of this comparison under the
 other helpers' changing load, and the bench's saving lies between the 37 s
 measured here and about 70 s, the sum of the paired runs above for one
-corner. `python3 benches/loop.py --corner typical`
-at commit b49cc9e (two slots, load 3 to 5, the curve points in two runs)
-gave the same figures again, bit for bit, in 977 s against the CI run's
-1,177 s at CI's load.
+corner. `python3 benches/loop.py --corner typical` at commit b49cc9e (two
+slots, load 3 to 5, the curve points in two runs) gave the same figures
+again, bit for bit, in 977 s against the CI run's 1,177 s at CI's load.
 
-### Loop bench at slow
+### Loop bench at slow and fast
 
-`python3 benches/loop.py --corner slow` at commit c2eac7a (two slots, load 4
-to 6) against the CI run of 319cf76 at slow. Every figure of the summary
-came out the same to the last bit except the tuning curve's point at
-0.78 vdd, 656.6875978308 against 656.6875978321 MHz (2e-12 of itself, from
-the second point of a shared run). The band, the preset, the trim code, the
+`python3 benches/loop.py --corner slow` at commit c2eac7a and `--corner fast`
+at commit b5f4611 (two slots, load 4 to 6), against the CI run of 319cf76.
+At fast every figure of the summary came out the same to the last bit
+(static phase error 23.83 ps, power 8.734 mW, model error 9.42 %). At slow
+every figure did too except the tuning curve's point at 0.78 vdd,
+656.6875978308 against 656.6875978321 MHz (2e-12 of itself, the second
+point of a shared run). The band, the preset, the trim code, the
 local gain and the printed figures (locked 1, static phase error 49.95 ps,
 power 6.476 mW, model error 9.05 %) are those of CI.
 
-| Stage at slow | CPU in CI (s) | CPU after (s) |
-|---|---|---|
-| tuning, 5 points (after: 1 middle-tap run and 2 runs of 2 points) | 128.7 | 100.3 |
-| local gain | 107.1 | 79.5 |
-| block stage | 120.1 | 77.3 |
-| prerun | 70.7 | 49.2 |
-| settling run | 434.7 | 312.9 |
-| ten transistor cycles started in lock | 338.8 | 305.9 |
-| bench in all | 1,200.1 | 925.0 |
+| Stage | slow, CI (s) | slow, after (s) | fast, CI (s) | fast, after (s) |
+|---|---|---|---|---|
+| tuning (slow: 5 points, after in 3 runs; fast: 6 points, after in 4 runs) | 128.7 | 100.3 | 168.7 | 148.0 |
+| local gain | 107.1 | 79.5 | 112.5 | 101.3 |
+| block stage | 120.1 | 77.3 | 121.7 | 111.4 |
+| prerun | 70.7 | 49.2 | 89.3 | 64.4 |
+| settling run | 434.7 | 312.9 | 259.6 | 192.8 |
+| ten transistor cycles started in lock | 338.8 | 305.9 | 389.7 | 346.8 |
+| bench in all | 1,200.1 | 925.0 | 1,141.5 | 964.8 |
 
 Most of this difference is the load: CI ran eight benches at once, and the
-in-lock deck, whose only change is the skipped direct Newton, took 10 % less
-here.
+in-lock deck, whose only change is the skipped direct Newton, took 10 and
+11 % less here.
 
 ### Array bench
 
