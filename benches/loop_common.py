@@ -15,8 +15,8 @@ STEPS_PER_CYCLE = 100
 
 # Every transient deck of the loop and the array fails the operating point's
 # direct Newton within its 100 iterations and finds it by dynamic gmin
-# stepping, which starts afresh. Skipping the direct attempt gives the same
-# operating point, bit for bit, and saves up to 2 s of CPU a run.
+# stepping. Skipping the direct attempt gave the same operating point, bit
+# for bit, in each deck tried, and saves up to 2 s of CPU a run.
 TRAN_OPTIONS = ".options method=trap klu noopiter"
 
 PHASE_ERROR_NS = 1.0

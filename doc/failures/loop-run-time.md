@@ -1174,8 +1174,9 @@ array and 5.0 s for the whole loop). It is paid once a process. The
 operating point is paid once a transient. In every deck of the loop, the
 settling run, the array and the pump, ngspice's direct Newton fails after
 its 100 iterations and dynamic gmin stepping finds the operating point
-(all 118 logs of these runs in the CI run say so). Gmin stepping starts
-from zero and not from the failed attempt. None of the
+(all 118 logs of these runs in the CI run say so). Skipping the failed
+attempt left the operating point as it was in every deck tried (paired runs
+below). None of the
 decks saved only the vectors it writes, except the lock runs and the array
 bench's skew runs.
 
