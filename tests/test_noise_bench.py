@@ -472,3 +472,80 @@ def test_fewer_kicks_take_every_other_sample_from_each_start():
     first, second = subsets(grid, 2)
     assert first["a"][0] == pytest.approx([0, 2 / 6, 4 / 6])
     assert second["a"][1] == pytest.approx(10 * np.array([1, 3, 5]) / 6)
+
+
+# kick settings and their cost
+
+RUSAGE_LOG = """No. of Data Rows : 76257
+Transient iterations = 190448
+
+Transient timepoints = 76257
+
+Accepted timepoints = 76257
+
+Rejected timepoints = 312
+
+Transient analysis time = 181.2
+"""
+
+
+def test_step_counts_read_from_the_rusage_lines():
+    found = ring.step_counts(RUSAGE_LOG)
+    assert found == {"traniter": 190448, "tranpoints": 76257, "accept": 76257, "rejected": 312}
+    swapped = RUSAGE_LOG.replace("= 76257\n\nAccepted timepoints = 76257", "= 80000\n\nAccepted timepoints = 76257")
+    assert ring.step_counts(swapped)["tranpoints"] == 80000 and ring.step_counts(swapped)["accept"] == 76257
+
+
+def test_step_counts_fail_on_a_missing_garbled_or_repeated_line():
+    with pytest.raises(ValueError, match="rejected"):
+        ring.step_counts(RUSAGE_LOG.replace("Rejected timepoints = 312", ""))
+    with pytest.raises(ValueError, match="reads"):
+        ring.step_counts(RUSAGE_LOG.replace("= 312", "= 3l2"))
+    with pytest.raises(ValueError, match="2 lines"):
+        ring.step_counts(RUSAGE_LOG + "Transient iterations = 5\n")
+    with pytest.raises(ValueError):
+        ring.step_counts("")
+
+
+def test_kick_deck_carries_its_steps_options_and_step_counts(tmp_path, monkeypatch):
+    bench = ring.RingBench.__new__(ring.RingBench)
+    bench.steps, bench.kicks, bench.slot_cycles, bench.kick_charge = 100, 2, 2, 1e-16
+    bench.master_kicks, bench.master_slot_cycles, bench.master_charge = 1, 14, 2e-15
+    bench.lead_cycles, bench.vdd, bench.kick_options = 30, 1.8, "reltol=3e-4 trtol=1"
+    bench.top = lambda node: "ring_" + node
+    seen = {}
+
+    def deck(title, band, vc_ring, body, control, fine=None, options=None):
+        seen.update(control=control, options=options)
+        return ""
+
+    def run(name, text):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "kicks.dat").write_text("time v(out)\n0 0\n")
+        return tmp_path / name, ""
+    bench.deck, bench.run = deck, run
+    monkeypatch.setattr(ring.isf, "analyse", lambda rising, kicks, skip_before: (PERIOD, kicks, 0.0))
+    monkeypatch.setattr(ring.edges, "read_wrdata", lambda path: {"time": np.zeros(2), "v(out)": np.zeros(2)})
+    monkeypatch.setattr(ring.edges, "crossings", lambda t, v, level: np.zeros(0))
+    _, kicks, _ = bench.kick_transient("kicks_1", PERIOD, 4, 1.0, ["n1"], ["pmaster"])
+    tran = seen["control"].splitlines()[0].split()
+    assert float(tran[1]) == pytest.approx(PERIOD / 100, rel=1e-3)
+    assert float(tran[4]) == pytest.approx(PERIOD / 100, rel=1e-3)
+    assert seen["options"] == "reltol=3e-4 trtol=1"
+    assert seen["control"].splitlines()[-1] == "rusage traniter tranpoints accept rejected"
+    assert [k.charge for k in kicks] == [1e-16, 1e-16, 2e-15]
+
+
+def test_master_figures_average_each_node_and_need_a_recovery_time():
+    from benches.noise.isf_grid import master_figures
+    results = [isf.KickResult("pmaster", 0.1, 1e-12, -4e13, 3.6e-9), isf.KickResult("nmaster", 0.2, 1e-12, 3e13, 2e-9),
+               isf.KickResult("pmaster", 0.6, 1e-12, -4.4e13, 3.6e-9), isf.KickResult("n1", 0.3, 1e-13, 1e12)]
+    found = master_figures(results, ["pmaster", "nmaster"])
+    assert found["pmaster"]["rad_per_s_per_a"] == pytest.approx(-4.2e13)
+    assert found["pmaster"]["pole_hz"] == pytest.approx(1 / (2 * np.pi * 3.6e-9))
+    assert found["nmaster"]["pole_hz"] == pytest.approx(1 / (2 * np.pi * 2e-9))
+    assert master_figures(results[::-1], ["nmaster", "pmaster"]) == found
+    with pytest.raises(RuntimeError, match="n1"):
+        master_figures(results, ["n1"])
+    with pytest.raises(RuntimeError):
+        master_figures(results, ["vp1"])

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The kicks of a finished noise run again with their phases moved, and how far each node's ISF reads apart."""
+"""The kicks of a finished noise run again, moved in phase or at another setting, and how far each node's ISF reads apart."""
 import argparse
 import concurrent.futures
 import json
@@ -12,9 +12,9 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from benches import edges  # noqa: E402
+from benches import edges, spice  # noqa: E402
 from benches.noise import rawfile  # noqa: E402
-from benches.noise.ring import NOISE_POINTS, Environment, RingBench  # noqa: E402
+from benches.noise.ring import KICK_OPTIONS, NOISE_POINTS, Environment, RingBench, step_counts  # noqa: E402
 from benches.noise.run_noise import KICK_TRANSIENTS  # noqa: E402
 from model import modes, noise  # noqa: E402
 from model.noise import periodic_resample  # noqa: E402
@@ -112,13 +112,47 @@ def saved_isf(info, nodes):
             for node in nodes}
 
 
+def kick_setting(bench):
+    return {"steps_per_cycle": bench.steps, "options": bench.kick_options, "kick_charge_c": bench.kick_charge,
+            "master_charge_c": bench.master_charge, "master_kicks": bench.master_kicks}
+
+
+def master_figures(results, masters):
+    """Mean gain (rad/s per A) and pole (Hz) of each master node from its kicks."""
+    found = {}
+    for node in masters:
+        rows = [r for r in results if r.node == node]
+        taus = [r.tau_s for r in rows if r.tau_s > 0]
+        if not rows or not taus:
+            raise RuntimeError(f"no gain or recovery time read for master node {node}")
+        found[node] = {"rad_per_s_per_a": float(np.mean([r.sensitivity for r in rows])),
+                       "pole_hz": float(1 / (2 * np.pi * np.mean(taus)))}
+    return found
+
+
+def run_figures(bench):
+    """CPU seconds and step counts of each kick transient the bench ran."""
+    cpu = spice.ledger_stages(bench.workdir)
+    figures = {}
+    for name, rundir in bench.runs.items():
+        if name not in cpu:
+            raise RuntimeError(f"no CPU time recorded for {name}")
+        figures[name] = {"cpu_s": cpu[name][0], **step_counts((rundir / "ngspice.log").read_text(errors="replace"))}
+    return figures
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--workdir", required=True, help="the noise run's folder, with noise_spectra.json")
     parser.add_argument("--shift", type=float, default=0.5, help="kick phases moved by this share of their spacing")
+    parser.add_argument("--steps", type=int, help="steps a ring cycle, the run's own by default")
+    parser.add_argument("--options", default=KICK_OPTIONS, help="simulator options of the kick transients")
+    parser.add_argument("--charge", type=float, help="charge of a ring-core kick (C), the run's own by default")
+    parser.add_argument("--master-charge", type=float, help="charge of a master node's kick (C)")
+    parser.add_argument("--name", default="isf_grid", help="folder and report name below the workdir")
     parser.add_argument("--workers", type=int, default=2, choices=(1, 2))
-    parser.add_argument("--reuse", action="store_true", help="take the moved kicks from an earlier isf_grid.json")
+    parser.add_argument("--reuse", action="store_true", help="take the moved kicks from an earlier report")
     parser.add_argument("--model", help="the model bench's folder, for its jitter again with each grid")
     args = parser.parse_args()
     workdir = Path(args.workdir)
@@ -127,16 +161,20 @@ def main():
     env = Environment(**info["environment"])
 
     # the saved operating point, with the lead-in lengthened by the shift
-    bench = RingBench(args.corner, workdir / "isf_grid", env, steps=info["steps_per_cycle"], kicks=kicks)
+    bench = RingBench(args.corner, workdir / args.name, env, steps=args.steps or info["steps_per_cycle"],
+                      kicks=kicks, kick_charge=args.charge or info["kick_charge_c"], kick_options=args.options)
+    if args.master_charge:
+        bench.master_charge = args.master_charge
     bench.lead_cycles += args.shift / kicks
     core = bench.core(edges.read_wrdata(workdir / "ring" / "operating_point" / "tune.dat"))
     if core.kicked != info["kicked_nodes"]:
         raise RuntimeError(f"the operating point gives kicked nodes {core.kicked}, the run {info['kicked_nodes']}")
+    report_path = workdir / f"{args.name}.json"
     if args.reuse:
-        earlier = json.loads((workdir / "isf_grid.json").read_text())
-        if earlier["shift"] != args.shift or earlier["kicks_per_node"] != kicks:
-            raise RuntimeError("the saved moved grid was run with another shift or kick count")
-        residual = earlier["edge_residual_s"]
+        earlier = json.loads(report_path.read_text())
+        if earlier["shift"] != args.shift or earlier["kicks_per_node"] != kicks or earlier["setting"] != kick_setting(bench):
+            raise RuntimeError("the saved moved grid was run with another shift, kick count or setting")
+        residual, masters, runs = earlier["edge_residual_s"], earlier["masters"], earlier["runs"]
         moved = {node: (np.array(earlier["moved"][node]["phase"]), np.array(earlier["moved"][node]["h_rad_per_c"]))
                  for node in core.kicked}
     else:
@@ -147,27 +185,46 @@ def main():
         for node in core.kicked:
             found = sorted((r.phase, r.sensitivity) for r in results if r.node == node)
             moved[node] = (np.array([p for p, _ in found]), np.array([h for _, h in found]))
+        masters, runs = master_figures(results, core.masters), run_figures(bench)
 
     saved = saved_isf(info, core.kicked)
-    both = {node: merged(saved[node], moved[node]) for node in core.kicked}
-    report = {"shift": args.shift, "kicks_per_node": kicks, "edge_residual_s": residual,
+    report = {"shift": args.shift, "kicks_per_node": kicks, "setting": kick_setting(bench),
+              "edge_residual_s": residual, "runs": runs, "masters": masters,
+              "masters_against_saved": {
+                  node: {key: 100 * (value / info["master_nodes"][node][key] - 1) for key, value in found.items()}
+                  for node, found in masters.items()},
               "moved": {n: {"phase": p.tolist(), "h_rad_per_c": h.tolist()} for n, (p, h) in moved.items()},
-              "moved_against_saved": compare(saved, moved), "merged_against_saved": compare(saved, both),
-              "saved_against_merged": compare(both, saved)}
-    (workdir / "isf_grid.json").write_text(json.dumps(report, indent=1))
-    print(f"{'node':6s} {'moved rms %':>12s} {'moved mean %':>13s} {'merged rms %':>13s} {'merged mean %':>14s}")
+              "moved_against_saved": compare(saved, moved)}
+    grids = {"saved": saved, "moved": moved}
+    # a grid moved by a share of the spacing doubles the samples; the same phases again would repeat them
+    if args.shift % 1:
+        both = {node: merged(saved[node], moved[node]) for node in core.kicked}
+        report["merged_against_saved"] = compare(saved, both)
+        report["saved_against_merged"] = compare(both, saved)
+        grids["merged"] = both
+        grids.update({f"half of saved from {k}": grid for k, grid in enumerate(subsets(saved, 2))})
+        grids.update({f"half of moved from {k}": grid for k, grid in enumerate(subsets(moved, 2))})
+    report_path.write_text(json.dumps(report, indent=1))
+    print(f"{'node':6s} {'moved rms %':>12s} {'moved mean %':>13s}"
+          + (f" {'merged rms %':>13s} {'merged mean %':>14s}" if "merged" in grids else ""))
     for node in core.kicked:
-        a, b = report["moved_against_saved"][node], report["merged_against_saved"][node]
-        print(f"{node:6s} {a['rms_pct']:12.2f} {a['mean_pct']:13.2f} {b['rms_pct']:13.2f} {b['mean_pct']:14.2f}")
+        a = report["moved_against_saved"][node]
+        line = f"{node:6s} {a['rms_pct']:12.2f} {a['mean_pct']:13.2f}"
+        if "merged" in grids:
+            b = report["merged_against_saved"][node]
+            line += f" {b['rms_pct']:13.2f} {b['mean_pct']:14.2f}"
+        print(line)
+    for node, moved_by in report["masters_against_saved"].items():
+        print(f"{node}: gain {moved_by['rad_per_s_per_a']:+.2f} %, pole {moved_by['pole_hz']:+.2f} %")
     print(f"edge residual {residual * 1e15:.1f} fs")
+    for name, found in runs.items():
+        print(f"{name}: {found['cpu_s']:.1f} s CPU, {found['accept']} accepted and {found['rejected']} rejected "
+              f"time points, {found['traniter']} iterations")
 
     if args.model:
         jitter = RingJitter(args.model, core)
-        grids = {"saved": saved, "moved": moved, "merged": both}
-        grids.update({f"half of saved from {k}": grid for k, grid in enumerate(subsets(saved, 2))})
-        grids.update({f"half of moved from {k}": grid for k, grid in enumerate(subsets(moved, 2))})
         report["jitter_ps"] = {name: jitter(grid) for name, grid in grids.items()}
-        (workdir / "isf_grid.json").write_text(json.dumps(report, indent=1))
+        report_path.write_text(json.dumps(report, indent=1))
         for name, found in report["jitter_ps"].items():
             print(f"jitter with the {name} ISF: total {found['total']:.3f} ps, rings' thermal "
                   f"{found['ring_thermal']:.3f} ps, flicker {found['ring_flicker']:.3f} ps")

@@ -25,6 +25,9 @@ PREFIX = "ring_"
 # every third of 24 kicks moved the rings' thermal and flicker jitter by under 0.8 %.
 QUIET_SHARE = 0.02
 QUIET_KICKS = 8
+KICK_OPTIONS = "reltol=1e-4 trtol=1"
+STEP_COUNTS = {"traniter": "Transient iterations", "tranpoints": "Transient timepoints",
+               "accept": "Accepted timepoints", "rejected": "Rejected timepoints"}
 
 
 def offset_grid(start=1e3, stop=100e6, per_decade=10):
@@ -145,6 +148,20 @@ def kick_counts(shares, kicks, quiet_kicks=QUIET_KICKS, quiet_share=QUIET_SHARE)
     return {node: quiet_kicks if max(share) < quiet_share else kicks for node, share in shares.items()}
 
 
+def step_counts(log):
+    """Newton iterations and time points of a transient, from the rusage lines of its ngspice log."""
+    found = {}
+    for key, label in STEP_COUNTS.items():
+        lines = [line for line in log.splitlines() if line.strip().startswith(label + " =")]
+        if len(lines) != 1:
+            raise ValueError(f"{len(lines)} lines of {label.lower()} in the log")
+        value = lines[0].split("=", 1)[1].strip()
+        if not value.isdigit():
+            raise ValueError(f"{label.lower()} reads {value!r}")
+        found[key] = int(value)
+    return found
+
+
 def split_by_load(loads, groups):
     """Nodes in order, cut into at most GROUPS runs of about equal load; LOADS maps each node to its load."""
     nodes = list(loads)
@@ -186,7 +203,7 @@ class RingCore:
 class RingBench:
     def __init__(self, corner, workdir, environment, cell="ring_inner", steps=200, tune_steps=100,
                  kicks=24, slot_cycles=2, kick_charge=0.1e-15, master_kicks=2, master_slot_cycles=14,
-                 master_charge=2e-15, lead_cycles=30, header=None, library=None):
+                 master_charge=2e-15, lead_cycles=30, kick_options=KICK_OPTIONS, header=None, library=None):
         self.corner = corner
         self.workdir = Path(workdir).resolve()
         self.workdir.mkdir(parents=True, exist_ok=True)
@@ -212,6 +229,7 @@ class RingBench:
         self.master_slot_cycles = master_slot_cycles
         self.master_charge = master_charge
         self.lead_cycles = lead_cycles
+        self.kick_options = kick_options
         self.runs = {}
 
     # deck
@@ -485,8 +503,10 @@ class RingBench:
         stop = end + 2 * period
         sources = isf.sources(kicks, self.top, period / 100)
         step = period / self.steps
-        control = f"tran {step:.4e} {stop:.4e} 0 {step:.4e}\nwrdata kicks.dat v(out)"
-        rundir, _ = self.run(name, self.deck(f"ring {name}", band, vc_ring, "\n".join(sources), control))
+        control = "\n".join([f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", "wrdata kicks.dat v(out)",
+                             "rusage " + " ".join(STEP_COUNTS)])
+        rundir, _ = self.run(name, self.deck(f"ring {name}", band, vc_ring, "\n".join(sources), control,
+                                             options=self.kick_options))
         data = edges.read_wrdata(rundir / "kicks.dat")
         rising = edges.crossings(data["time"], data["v(out)"], self.vdd / 2)
         return isf.analyse(rising, kicks, skip_before=(self.lead_cycles - 8) * period)
