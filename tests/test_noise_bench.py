@@ -282,25 +282,28 @@ def test_kicks_share_out_with_each_node_in_one_transient():
     seen = []
 
     def transient(name, period, band, vc_ring, nodes, masters, counts=None):
+        assert period == 1.0003e-9
         seen.append((name, list(nodes), list(masters)))
         return period * (1 + len(seen) * 1e-6), [name], float(len(nodes))
     bench.kick_transient = transient
+    # kicks at another step count are laid out on the period at that count
     core = SimpleNamespace(kicked=["out", "n1", "n2", "tap", "n4", "vp1", "vn1"], masters=["pmaster", "nmaster"],
                            period=1e-9)
-    period, results, residual = bench.kick_run(core, 5, 1.0, groups=3)
+    period, results, residual = bench.kick_run(core, 5, 1.0, groups=3, period=1.0003e-9)
     assert [nodes for _, nodes, _ in seen] == [["out", "n1"], ["n2", "tap"], ["n4", "vp1", "vn1"]]
     assert [masters for _, _, masters in seen] == [[], [], ["pmaster", "nmaster"]]
     assert results == ["kicks_1", "kicks_2", "kicks_3"]
     assert residual == 3.0
-    assert abs(period - 1e-9) < 1e-14
+    assert abs(period - 1.0003e-9) < 1e-14
 
     seen.clear()
+    core.period = 1.0003e-9
     bench.kick_run(core, 5, 1.0)
     assert seen == [("kicks", core.kicked, core.masters)]
 
     # nodes with fewer kicks weigh less in the sharing out
     seen.clear()
-    bench.kick_run(core, 5, 1.0, groups=2, counts={"out": 8, "n1": 8, "n2": 8})
+    bench.kick_run(core, 5, 1.0, groups=2, counts={"out": 8, "n1": 8, "n2": 8}, period=1.0003e-9)
     assert [nodes for _, nodes, _ in seen] == [["out", "n1", "n2", "tap"], ["n4", "vp1", "vn1"]]
 
 
@@ -549,3 +552,74 @@ def test_master_figures_average_each_node_and_need_a_recovery_time():
         master_figures(results, ["n1"])
     with pytest.raises(RuntimeError):
         master_figures(results, ["vp1"])
+
+
+def test_master_scale_moves_only_the_sources_outside_the_rings():
+    from types import SimpleNamespace
+    from benches.noise.isf_grid import RingJitter
+    from model import noise
+    offsets = np.logspace(3, 8, 51)
+    flat = np.full(offsets.size, 1e-20)
+    sources = {"ring_thermal": ("phase", flat), "ring_flicker": ("phase", flat),
+               "mirrors": ("phase", 1e-6 / offsets ** 2), "pump": ("vc", np.full(offsets.size, 1e-16))}
+    jitter = RingJitter.__new__(RingJitter)
+    jitter.spectra = noise.NoiseSpectra("typical", offsets, 600e6, sources, 2 * np.pi * 4e8 / (1j * offsets),
+                                        {"ring_noise_share": 0.278})
+    jitter.gain = 1e7 / (1j * offsets)
+    jitter.core = SimpleNamespace(merged={"a": "a"})
+    phase = np.arange(8) / 8
+    jitter.devices = {"m1": {"drain": "a", "source": "vss", "phase": phase,
+                             "total": np.full((8, offsets.size), 1e-22),
+                             "flicker": np.full((8, offsets.size), 1e-23)}}
+    isf_by_node = {"a": (phase, 1e12 * (0.3 + np.sin(2 * np.pi * phase)))}
+    base = jitter(isf_by_node)
+    rings = base["ring_thermal"] ** 2 + base["ring_flicker"] ** 2
+    for scale in (1.1, 0.9):
+        found = jitter(isf_by_node, scale)
+        assert found["ring_thermal"] == base["ring_thermal"] and found["ring_flicker"] == base["ring_flicker"]
+        assert found["total"] ** 2 - rings == pytest.approx(scale ** 2 * (base["total"] ** 2 - rings), rel=1e-9)
+    assert jitter(isf_by_node, 1.1)["total"] > base["total"] > jitter(isf_by_node, 0.9)["total"]
+
+
+def test_kick_period_reads_the_last_cycles_at_the_kick_setting(tmp_path):
+    bench = ring.RingBench.__new__(ring.RingBench)
+    bench.steps, bench.vdd, bench.kick_options = 100, 1.8, "reltol=3e-4 trtol=1"
+    seen = {}
+
+    def deck(title, band, vc_ring, body, control, fine=None, options=None):
+        seen.update(control=control, options=options)
+        return ""
+
+    def run_with(period, cycles):
+        def run(name, text):
+            folder = tmp_path / f"{name}_{cycles}_{period:.3e}"
+            folder.mkdir()
+            time = np.arange(cycles * 100) * period / 100
+            # a square wave whose period settles from 1 % long to PERIOD
+            wave = np.where(((time / period) * (1 + 0.01 * np.exp(-time / (5 * period)))) % 1 < 0.5, 1.8, 0.0)
+            lines = ["time v(out)"] + [f"{t:.9e} {v}" for t, v in zip(time, wave)]
+            (folder / "period.dat").write_text("\n".join(lines) + "\n")
+            return folder, ""
+        return run
+    bench.deck = deck
+    bench.run = run_with(1.665e-9, 45)
+    assert bench.kick_period(4, 1.0, 1.6655e-9) == pytest.approx(1.665e-9, rel=1e-4)
+    assert seen["options"] == "reltol=3e-4 trtol=1"
+    assert float(seen["control"].split()[1]) == pytest.approx(1.6655e-11, rel=1e-3)
+    bench.run = run_with(1.2e-9, 45)
+    assert bench.kick_period(4, 1.0, 1.6655e-9) == pytest.approx(1.2e-9, rel=1e-4)
+    bench.run = run_with(1.665e-9, 20)
+    with pytest.raises(RuntimeError, match="rising edges"):
+        bench.kick_period(4, 1.0, 1.6655e-9)
+
+
+def test_worst_node_takes_the_largest_move_either_way_among_the_nodes_asked():
+    from benches.noise.isf_grid import worst_node
+    rows = {"a": {"rms_pct": 3.0}, "b": {"rms_pct": -7.5}, "c": {"rms_pct": 12.0}}
+    assert worst_node(rows, ["a", "b"]) == ("b", -7.5)
+    assert worst_node(rows, ["b", "a"]) == ("b", -7.5)
+    assert worst_node(rows, ["a", "b", "c"]) == ("c", 12.0)
+    with pytest.raises(ValueError):
+        worst_node(rows, [])
+    with pytest.raises(KeyError):
+        worst_node(rows, ["d"])

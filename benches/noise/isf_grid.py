@@ -58,6 +58,14 @@ def compare(reference, other):
     return rows
 
 
+def worst_node(rows, nodes):
+    """The node of NODES whose ISF rms moved furthest either way in ROWS from compare(), and its move in %."""
+    if not nodes:
+        raise ValueError("no nodes to rank")
+    node = max(nodes, key=lambda n: abs(rows[n]["rms_pct"]))
+    return node, rows[node]["rms_pct"]
+
+
 def subsets(grid, step):
     """Every STEP-th sample of each node's ISF, once from each start: the grids of fewer kicks."""
     return [{node: (phase[start::step], h[start::step]) for node, (phase, h) in grid.items()}
@@ -91,18 +99,24 @@ class RingJitter:
                                          "total": np.array([total for total, _ in rows]),
                                          "flicker": np.array([flicker for _, flicker in rows])}
 
-    def __call__(self, isf_by_node):
-        """Total, ring thermal and ring flicker jitter (ps) with these ISFs."""
+    def __call__(self, isf_by_node, master_scale=1.0):
+        """Total, ring thermal and ring flicker jitter (ps) with these ISFs.
+
+        Every source outside the rings reaches the phase through the master
+        nodes' gains, so MASTER_SCALE scales those sources' phase and vc_to_phase
+        as the masters' gains would.
+        """
         full = dict(isf_by_node)
         full.update({node: full[target] for node, target in self.core.merged.items() if node != target})
         offsets = self.spectra.offset_hz
         thermal, flicker, _ = noise.ring_phase_psd(offsets, full, self.devices)
         share = self.spectra.info["ring_noise_share"]
-        sources = dict(self.spectra.sources)
+        sources = {name: (kind, psd * master_scale ** 2 if kind == "phase" else psd)
+                   for name, (kind, psd) in self.spectra.sources.items()}
         sources["ring_thermal"] = ("phase", thermal * share)
         sources["ring_flicker"] = ("phase", flicker * share)
         swapped = noise.NoiseSpectra(self.spectra.corner, offsets, self.spectra.f_osc, sources,
-                                     self.spectra.vc_to_phase, self.spectra.info)
+                                     self.spectra.vc_to_phase * master_scale, self.spectra.info)
         jitter = noise.report(swapped, self.gain)["jitter_s"]
         return {name: jitter[name] * 1e12 for name in ("total", "ring_thermal", "ring_flicker")}
 
@@ -178,9 +192,13 @@ def main():
         moved = {node: (np.array(earlier["moved"][node]["phase"]), np.array(earlier["moved"][node]["h_rad_per_c"]))
                  for node in core.kicked}
     else:
+        # kicks at another step count or tolerance need the period at that setting
+        period = None
+        if bench.steps != info["steps_per_cycle"] or bench.kick_options != KICK_OPTIONS:
+            period = bench.kick_period(info["band"], info["vc_ring"], core.period)
         with concurrent.futures.ThreadPoolExecutor(args.workers) as pool:
             _, results, residual = bench.kick_run(core, info["band"], info["vc_ring"], groups=KICK_TRANSIENTS,
-                                                  pool=pool, counts=info.get("kick_counts"))
+                                                  pool=pool, counts=info.get("kick_counts"), period=period)
         moved = {}
         for node in core.kicked:
             found = sorted((r.phase, r.sensitivity) for r in results if r.node == node)
@@ -214,6 +232,9 @@ def main():
             b = report["merged_against_saved"][node]
             line += f" {b['rms_pct']:13.2f} {b['mean_pct']:14.2f}"
         print(line)
+    loud = [node for node in core.kicked if info.get("kick_counts", {}).get(node, kicks) == kicks]
+    report["worst_loud_node"] = worst_node(report["moved_against_saved"], loud)
+    print("largest rms move on a node with every kick: {} {:+.2f} %".format(*report["worst_loud_node"]))
     for node, moved_by in report["masters_against_saved"].items():
         print(f"{node}: gain {moved_by['rad_per_s_per_a']:+.2f} %, pole {moved_by['pole_hz']:+.2f} %")
     print(f"edge residual {residual * 1e15:.1f} fs")
@@ -224,6 +245,10 @@ def main():
     if args.model:
         jitter = RingJitter(args.model, core)
         report["jitter_ps"] = {name: jitter(grid) for name, grid in grids.items()}
+        # the control path and pump with each master node's gain moved as the new kicks read it
+        for node, moved_by in report["masters_against_saved"].items():
+            scale = 1 + moved_by["rad_per_s_per_a"] / 100
+            report["jitter_ps"][f"moved, sources outside the rings scaled by {node}'s gain"] = jitter(moved, scale)
         report_path.write_text(json.dumps(report, indent=1))
         for name, found in report["jitter_ps"].items():
             print(f"jitter with the {name} ISF: total {found['total']:.3f} ps, rings' thermal "

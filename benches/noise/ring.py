@@ -466,10 +466,12 @@ class RingBench:
 
     # kicks
 
-    def kick_run(self, core, band, vc_ring, groups=1, pool=None, counts=None):
+    def kick_run(self, core, band, vc_ring, groups=1, pool=None, counts=None, period=None):
         """Charge kicks on every kicked node, then on the master nodes.
 
         COUNTS maps a node to its number of kicks, KICKS where it is not given.
+        The kicks' phases are laid out on PERIOD, the operating point's where it
+        is not given, which suits kicks at that run's steps and tolerances.
         With GROUPS above one the kicked nodes are shared out over that many
         transients by their cycles, so that they can run side by side in POOL.
         Every node's kicks stay in one transient. The master nodes come last in
@@ -482,12 +484,29 @@ class RingBench:
         parts = [(part, []) for part in split_by_load(loads, groups)]
         parts[-1] = (parts[-1][0], list(core.masters))
         names = ["kicks"] if len(parts) == 1 else [f"kicks_{k + 1}" for k in range(len(parts))]
+        period = period or core.period
 
         def run(index):
-            return self.kick_transient(names[index], core.period, band, vc_ring, *parts[index], counts=counts)
+            return self.kick_transient(names[index], period, band, vc_ring, *parts[index], counts=counts)
         found = list(pool.map(run, range(len(parts)))) if pool else [run(k) for k in range(len(parts))]
         return (float(np.mean([period for period, _, _ in found])), [r for _, part, _ in found for r in part],
                 max(residual for _, _, residual in found))
+
+    # The ring's period moves with the step count and tolerances, by about 3e-4
+    # from 200 to 100 steps a cycle at typical, which over 350 cycles would move
+    # the last kicks by a tenth of a cycle against the phases they were laid out on.
+    def kick_period(self, band, vc_ring, guess):
+        """The ring's period at the kicks' step count and tolerances, on which their phases are laid out."""
+        step = guess / self.steps
+        control = "\n".join([f"tran {step:.4e} {TUNE_CYCLES * guess:.4e} 0 {step:.4e}", "wrdata period.dat v(out)",
+                             "rusage " + " ".join(STEP_COUNTS)])
+        rundir, _ = self.run("kicks_period", self.deck("ring kicks_period", band, vc_ring, "", control,
+                                                       options=self.kick_options))
+        data = edges.read_wrdata(rundir / "period.dat")
+        rising = edges.crossings(data["time"], data["v(out)"], self.vdd / 2)
+        if rising.size < TUNE_MEASURED + 10:
+            raise RuntimeError(f"kicks_period: only {rising.size} rising edges in {TUNE_CYCLES} cycles")
+        return float(np.mean(np.diff(rising[-TUNE_MEASURED:])))
 
     def kick_transient(self, name, period, band, vc_ring, nodes, masters, counts=None):
         """Kicks on NODES and then on the master nodes MASTERS in one transient."""
