@@ -514,7 +514,7 @@ def test_kick_deck_carries_its_steps_options_and_step_counts(tmp_path, monkeypat
     bench = ring.RingBench.__new__(ring.RingBench)
     bench.steps, bench.kicks, bench.slot_cycles, bench.kick_charge = 100, 2, 2, 1e-16
     bench.master_kicks, bench.master_slot_cycles, bench.master_charge = 1, 14, 2e-15
-    bench.lead_cycles, bench.vdd, bench.kick_options = 30, 1.8, "reltol=3e-4 trtol=1"
+    bench.lead_cycles, bench.vdd, bench.kick_options, bench.alternate = 30, 1.8, "reltol=3e-4 trtol=1", False
     bench.top = lambda node: "ring_" + node
     seen = {}
 
@@ -623,3 +623,17 @@ def test_worst_node_takes_the_largest_move_either_way_among_the_nodes_asked():
         worst_node(rows, [])
     with pytest.raises(KeyError):
         worst_node(rows, ["d"])
+
+
+def test_alternate_kicks_change_sign_within_each_node_and_keep_their_times():
+    plain, end = isf.schedule(["a", "b"], {"a": 3, "b": 2}, 2, PERIOD, 10 * PERIOD, 1e-15)
+    alternate, other_end = isf.schedule(["a", "b"], {"a": 3, "b": 2}, 2, PERIOD, 10 * PERIOD, 1e-15, alternate=True)
+    assert end == other_end and [k.time for k in plain] == [k.time for k in alternate]
+    assert [k.charge for k in plain] == [1e-15] * 5
+    assert [k.charge for k in alternate] == [1e-15, -1e-15, 1e-15, 1e-15, -1e-15]
+    # a negative kick reads the same sensitivity from an opposite shift
+    kicks = [isf.Kick("a", 30.3 * PERIOD, 1e-15), isf.Kick("a", 32.3 * PERIOD, -1e-15)]
+    edges = kicked_edges(kicks, [-2e-12, 2e-12], 40 * PERIOD)
+    _, results, _ = isf.analyse(edges, kicks, 20 * PERIOD)
+    assert results[0].sensitivity == pytest.approx(results[1].sensitivity, rel=1e-6)
+    assert results[0].sensitivity > 0

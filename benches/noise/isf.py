@@ -23,17 +23,20 @@ class KickResult:
     tau_s: float = 0.0
 
 
-def schedule(nodes, count, slot_cycles, period, start, charge):
+def schedule(nodes, count, slot_cycles, period, start, charge, alternate=False):
     """Kicks for each node at `count` phases rising through the cycle, one a slot.
 
-    COUNT is one number for every node or a map from each node to its own.
+    COUNT is one number for every node or a map from each node to its own. With
+    ALTERNATE every other kick takes the opposite charge, so that large kicks do
+    not carry the ring's phase away from the schedule.
     """
     kicks = []
     time = start
     for node in nodes:
         found = count[node] if isinstance(count, dict) else count
         for k in range(found):
-            kicks.append(Kick(node, time + k / found * period, charge))
+            sign = -1 if alternate and k % 2 else 1
+            kicks.append(Kick(node, time + k / found * period, sign * charge))
             time += slot_cycles * period
         # a spare cycle, because the next node starts again at the beginning of a cycle
         time += period

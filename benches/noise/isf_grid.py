@@ -128,6 +128,7 @@ def saved_isf(info, nodes):
 
 def kick_setting(bench):
     return {"steps_per_cycle": bench.steps, "options": bench.kick_options, "kick_charge_c": bench.kick_charge,
+            "alternate": bench.alternate,
             "master_charge_c": bench.master_charge, "master_kicks": bench.master_kicks}
 
 
@@ -164,6 +165,7 @@ def main():
     parser.add_argument("--options", default=KICK_OPTIONS, help="simulator options of the kick transients")
     parser.add_argument("--charge", type=float, help="charge of a ring-core kick (C), the run's own by default")
     parser.add_argument("--master-charge", type=float, help="charge of a master node's kick (C)")
+    parser.add_argument("--alternate", action="store_true", help="every other ring-core kick of opposite charge")
     parser.add_argument("--name", default="isf_grid", help="folder and report name below the workdir")
     parser.add_argument("--workers", type=int, default=2, choices=(1, 2))
     parser.add_argument("--reuse", action="store_true", help="take the moved kicks from an earlier report")
@@ -176,7 +178,8 @@ def main():
 
     # the saved operating point, with the lead-in lengthened by the shift
     bench = RingBench(args.corner, workdir / args.name, env, steps=args.steps or info["steps_per_cycle"],
-                      kicks=kicks, kick_charge=args.charge or info["kick_charge_c"], kick_options=args.options)
+                      kicks=kicks, kick_charge=args.charge or info["kick_charge_c"], kick_options=args.options,
+                      alternate=args.alternate)
     if args.master_charge:
         bench.master_charge = args.master_charge
     bench.lead_cycles += args.shift / kicks

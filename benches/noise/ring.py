@@ -203,7 +203,8 @@ class RingCore:
 class RingBench:
     def __init__(self, corner, workdir, environment, cell="ring_inner", steps=200, tune_steps=100,
                  kicks=24, slot_cycles=2, kick_charge=0.1e-15, master_kicks=2, master_slot_cycles=14,
-                 master_charge=2e-15, lead_cycles=30, kick_options=KICK_OPTIONS, header=None, library=None):
+                 master_charge=2e-15, lead_cycles=30, kick_options=KICK_OPTIONS, alternate=False, header=None,
+                 library=None):
         self.corner = corner
         self.workdir = Path(workdir).resolve()
         self.workdir.mkdir(parents=True, exist_ok=True)
@@ -230,6 +231,7 @@ class RingBench:
         self.master_charge = master_charge
         self.lead_cycles = lead_cycles
         self.kick_options = kick_options
+        self.alternate = alternate
         self.runs = {}
 
     # deck
@@ -512,7 +514,8 @@ class RingBench:
         """Kicks on NODES and then on the master nodes MASTERS in one transient."""
         start = self.lead_cycles * period
         counts = {node: (counts or {}).get(node, self.kicks) for node in nodes}
-        kicks, end = isf.schedule(nodes, counts, self.slot_cycles, period, start, self.kick_charge)
+        kicks, end = isf.schedule(nodes, counts, self.slot_cycles, period, start, self.kick_charge,
+                                  self.alternate)
         slow, end = isf.schedule(masters, self.master_kicks, self.master_slot_cycles, period,
                                  end, self.master_charge)
         for kick in slow:
