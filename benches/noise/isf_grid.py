@@ -189,7 +189,9 @@ def main():
     report_path = workdir / f"{args.name}.json"
     if args.reuse:
         earlier = json.loads(report_path.read_text())
-        if earlier["shift"] != args.shift or earlier["kicks_per_node"] != kicks or earlier["setting"] != kick_setting(bench):
+        # reports written before the alternating kicks carry no such key
+        setting = {"alternate": False, **earlier["setting"]}
+        if earlier["shift"] != args.shift or earlier["kicks_per_node"] != kicks or setting != kick_setting(bench):
             raise RuntimeError("the saved moved grid was run with another shift, kick count or setting")
         residual, masters, runs = earlier["edge_residual_s"], earlier["masters"], earlier["runs"]
         moved = {node: (np.array(earlier["moved"][node]["phase"]), np.array(earlier["moved"][node]["h_rad_per_c"]))

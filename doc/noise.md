@@ -57,7 +57,15 @@ kick's lasting shift, and with it h(x), the phase moved per coulomb (rad/C)
 at the kick's phase x. At the simulator's default tolerances the step
 pattern moved the edges by tens of femtoseconds between kicks, as much as a
 small kick's own shift, so these runs use `reltol=1e-4` and `trtol=1`, which
-leave 4 to 8 fs of residual in the fit. The transients use KLU, which took
+leave 4 to 8 fs of residual in the fit. Fewer steps do not hold. At 100 to
+150 steps a cycle, with these tolerances or looser ones, a 0.1 fC kick's
+shift moves by 45 to 230 fs rms against the 200-step one, as much as the
+whole shift on vp5a (78 fs rms) and vn5a (150 fs). The settings that save
+a third of the CPU or more read vp5a's ISF rms 20 to 185 % off and the
+rings' thermal jitter 3 to 12 % off.
+The 200-step kicks carry the same kind of error: at 201 steps they read
+vn5a's ISF rms 13 % and the rings' flicker 6 % apart (failure note: Loop
+transient slower than planned, Kicks at fewer steps). The transients use KLU, which took
 a fifth off the kick run's CPU and moved its edges by under 1 fs over the
 first 250 ns at typical. The master nodes are slow (a pole near 40 MHz at
 pmaster and 60 MHz at nmaster), so they get two 2 fC kicks each, 14 cycles

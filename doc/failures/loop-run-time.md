@@ -1143,3 +1143,131 @@ structure: the tuning on one ring with its half-lines instead of half of
 the array, where the two agree to the band choice, and the kicks and
 tuning of the noise benches taken from the same runs. None of these was
 tried in this round.
+
+## Kicks at fewer steps
+
+The aim was the ring's two kick transients at about 150 s of CPU at typical,
+against about 400 s, with the model bench's figures held against the kicks at
+200 steps a cycle: jitter_rms_ps within 1 %, the rings' thermal jitter within
+3 % and their flicker within 6 %, and the ISF rms of every node that takes all
+24 kicks within 5 %. No setting met it, and the bench is unchanged. The kicks'
+own numerical error on the small nodes is larger than those bounds even at 200
+steps, and every setting that saves CPU adds more.
+
+### How the runs were made
+
+Each run kicks the same nodes in the same two transients, from CI's saved
+operating point at typical (commit 319cf76, schematic, its run folder copied
+to build/ci/typical), and puts the new ISFs and master gains into the bench's
+jitter again with CI's saved device noise and loop:
+
+`python3 benches/noise/isf_grid.py --corner typical --workdir
+build/ci/typical/noise --shift 0 --model build/ci/typical --name NAME` with
+`--steps`, `--options`, `--charge` and `--alternate` as in the table.
+
+At 200 steps with CI's options the script gives CI's ISFs, master gains and
+jitter to the last digit. The ring's period moves with the step count, by
+about 3e-4 from 200 to 100 steps, which over 350 cycles put the last kicks a
+tenth of a cycle away from the reference's phases, and an ISF read at other
+phases differs by its sampling alone (section Kicks and tuning runs, a second
+look). So a rerun at another setting first reads the period in a 45-cycle
+run at that setting (11 to 23 s, counted below) and lays its kicks on it.
+Those kicks land within 0.007 of a cycle of the reference's.
+
+The master nodes' gains scale every source outside the rings, the control
+path through the masters' weights and the pump and filter through
+vc_to_phase. The jitter column gives jitter_rms_ps with the new ring ISFs,
+then the range with those sources scaled by either master's new gain.
+
+### Where the CPU goes
+
+At 200 steps with `reltol=1e-4 trtol=1` the two transients (343 and 386
+cycles) accept 162k time points, where 146k would follow from the step limit
+alone. 76 % of the steps sit at the limit, the rest are the short steps after
+each kick's three PWL corners and the tolerance's cuts at the edges, and 14k
+more steps are rejected. A point takes 3.4 Newton iterations and about
+2.5 ms. At 100 steps the same tolerances set the step: the points fall only
+to 110k, with 25k rejected, and 43 % of the steps sit at the limit. Only with
+the simulator's default tolerances does the limit set the step again (92 %,
+77k points, 0.6k rejected), at 143 s.
+
+### Results
+
+Runs at typical, with the period run in the CPU where there is one. The
+ISF column is the node with all 24 kicks whose rms moved most.
+
+| Run | Steps a cycle, options, charge | CPU (s) | Points | jitter_rms_ps | Rings' thermal | Rings' flicker | ISF rms, worst node | Master gains (p, n) |
+|---|---|---|---|---|---|---|---|---|
+| k200 | 200, reltol=1e-4 trtol=1, 0.1 fC (CI) | 404 | 162k | 20.331 | 9.961 ps | 5.769 ps | | |
+| k201 | 201, as CI | 389 | 162k | -0.1 %, +0.1 to +0.5 % | +1.4 % | -5.6 % | vn5a +12.9 % | +0.9, +0.3 % |
+| k200_q3_alt | 200, as CI, 0.3 fC alternating | 394 | 162k | +1.5 %, +1.5 to +2.2 % | +3.9 % | +6.6 % | vp5a -33.5 % | +0.1, +1.1 % |
+| k150 | 150, as CI | 352 | 134k | +0.5 %, -0.2 to +1.4 % | +1.9 % | +1.0 % | vn5a +10.7 % | +1.3, -1.1 % |
+| k120 | 120, as CI | 330 | 120k | +0.8 %, -0.1 to +1.6 % | +1.5 % | +5.0 % | vp5a -20.1 % | +1.3, -1.2 % |
+| k100p | 100, as CI | 331 | 110k | +0.7 %, +0.5 to +2.7 % | +2.7 % | +0.8 % | vp5a -15.1 % | +2.9, -0.3 % |
+| k120_fixed | 120, reltol=1e-4 trtol=1000 | 231 | 91k | +1.2 %, +0.8 to +1.5 % | +4.2 % | +2.1 % | vp5a +132 % | -0.7, +0.5 % |
+| k100_def | 100, default tolerances | 143 | 77k | +5.9 %, +5.9 to +7.1 % | +12.0 % | +32.3 % | vp5a +185 % | +0.1, +1.8 % |
+| k100_def_q1 | 100, default, 1 fC | 180 | 77k | +0.5 %, +1.3 to +3.4 % | +3.4 % | -3.6 % | vp5a -19.8 % | +1.1, +4.2 % |
+| k100_def_q1_alt | 100, default, 1 fC alternating | 193 | 77k | +2.1 %, +1.7 to +3.8 % | +2.9 % | +16.6 % | vp5a -35.4 % | -0.7, +2.5 % |
+
+k200 and k100 (100 steps, kicks on the operating point's period, the phases
+moved, 344 s) ran at commit 98c1583, k100p at ae09bec, k200_q3_alt and k201
+at df2f167. k120, k150, k120_fixed and the three runs at default tolerances
+ran between ae09bec and df2f167 with the step limit and kick times written
+to ten digits instead of five and seven (a trial not kept, see below), and
+k100_def_q1_alt with df2f167's alternating kicks.
+
+### Why no setting holds
+
+The difference from the reference is about the same on every node, whatever
+the node's own shift: 60 to 100 fs rms a kick of 0.1 fC at 100 steps with
+CI's tolerances (a mean of -40 fs), 45 to 80 fs at 150 steps, and about
+230 fs at 100 steps with the default tolerances. The fit's edge residual
+stays at 7 to 33 fs, so it is not noise on the edges but a shift that each
+kick leaves. The likely cause is the kick's disturbance of the step
+sequence. Its three PWL corners restart the steps from a tenth of the last
+one, and the tolerance's cuts follow the kicked edges, so the integration
+error in the ring's phase differs in the cycles around a kick from the
+others. The runs give the error's size, not its mechanism. The nodes with
+all 24 kicks that shift the phase least are vp5a (78 fs rms a kick) and
+vn5a (150 fs), so theirs move most. n1, n4, tap and vn4 stay
+within 2 % at 150 steps and within 4 % at 100 steps with CI's tolerances.
+
+The reference carries the same kind of error. Run at 201 steps a cycle, a
+step 0.5 % shorter and nothing else changed, vn5a's ISF rms moved by 12.9 %
+and the rings' flicker by 5.6 %, as far as at 150 steps. So the 5 % bound on
+every node is finer than the 0.1 fC kicks resolve on vp5a and vn5a at any
+step count, and a setting can only be judged against that spread.
+
+A larger charge does not clear it. At 1 fC the kicks on the loud nodes
+shift the ring by up to 36 ps, which carried the later kicks up to about a
+tenth of a cycle off their phases. With every other kick of opposite charge
+the phases held within 0.03 of a cycle. At 200 steps and 0.3 fC, kicked that
+way, each node's negative kicks read 17 to 108 fs low on average (per
+0.1 fC) against the reference, and its positive ones within 30 fs on all but
+vp1 and vp5a, so vp5a read 33 % low. Either the shift or its error is not
+linear in the charge to the few per cent that vp5a needs. The two charges
+read n1, n2, vn1, vn2 and vn5a within 4 % of each other.
+
+Removing the step restarts also failed. At 120 steps, with the step limit
+and every kick time on one grid (120 is a multiple of the 24 and 8 kicks,
+and the times written to ten digits) and the tolerance's cut turned off
+(`trtol=1000`), no step was rejected and the CPU fell to 231 s, but vp5a
+read 132 % high. At CI's tolerances the same grid (k120) left the error as
+at 100 steps, with an edge residual of 10.7 against 11.8 fs. The ten-digit
+times stayed out of the bench.
+
+### What is left
+
+The kick transients stay at 200 steps with `reltol=1e-4 trtol=1`. Every
+setting that saves a third or more leaves the rings' flicker or a node's ISF
+far outside the bounds. 150 steps comes closest, near the reference's own
+spread, but pmaster's gain (+1.3 %) takes jitter_rms_ps up to 1.4 % off,
+and it saves only 13 %. A cut of the kick CPU would have to come from fewer
+cycles or a cheaper ring cell, or from kicks whose error cancels, such as a
+positive and a negative kick at each phase, which doubles the kicks. The
+kicks on vp5a and vn5a need a larger charge of their own to stand above
+the error, once the shift is shown linear at that charge. The runs'
+logs now end with ngspice's step counts, and `isf_grid.py` takes the step
+count, options, charge and alternating kicks, so each of these can be
+scored against CI's run without a model bench run. The fast corner was not
+run, since no setting was chosen.
