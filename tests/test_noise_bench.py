@@ -278,7 +278,7 @@ def test_kicks_share_out_with_each_node_in_one_transient():
     from types import SimpleNamespace
     from benches.noise.ring import RingBench
     bench = RingBench.__new__(RingBench)
-    bench.kicks, bench.slot_cycles = 24, 2
+    bench.kicks, bench.slot_cycles, bench.pairs = 24, 2, False
     seen = []
 
     def transient(name, period, band, vc_ring, nodes, masters, counts=None):
@@ -515,6 +515,7 @@ def test_kick_deck_carries_its_steps_options_and_step_counts(tmp_path, monkeypat
     bench.steps, bench.kicks, bench.slot_cycles, bench.kick_charge = 100, 2, 2, 1e-16
     bench.master_kicks, bench.master_slot_cycles, bench.master_charge = 1, 14, 2e-15
     bench.lead_cycles, bench.vdd, bench.kick_options, bench.alternate = 30, 1.8, "reltol=3e-4 trtol=1", False
+    bench.pairs = False
     bench.top = lambda node: "ring_" + node
     seen = {}
 
@@ -637,3 +638,23 @@ def test_alternate_kicks_change_sign_within_each_node_and_keep_their_times():
     _, results, _ = isf.analyse(edges, kicks, 20 * PERIOD)
     assert results[0].sensitivity == pytest.approx(results[1].sensitivity, rel=1e-6)
     assert results[0].sensitivity > 0
+
+
+def test_pairs_kick_each_phase_both_ways_and_average_out_what_does_not_turn():
+    kicks, end = isf.schedule(["a"], 3, 2, PERIOD, 10 * PERIOD, 1e-16, pairs=True)
+    assert [k.charge for k in kicks] == [1e-16, -1e-16] * 3
+    assert [round(k.time / PERIOD % 1, 6) for k in kicks] == pytest.approx([0, 0, 1 / 3, 1 / 3, 2 / 3, 2 / 3])
+    assert end == pytest.approx(10 * PERIOD + 13 * PERIOD)
+    # each kick leaves h q T / 2 pi and a further 20 fs whatever its sign
+    h = np.array([4e13, -1e13, 2e13])
+    shifts = [-(h[k // 2] * kick.charge * PERIOD) / (2 * np.pi) + 20e-15 for k, kick in enumerate(kicks)]
+    _, results, _ = isf.analyse(kicked_edges(kicks, shifts, end + 3 * PERIOD), kicks, 5 * PERIOD)
+    rows = isf.paired(results)
+    assert [row[2] for row in rows] == pytest.approx(h, rel=1e-6)
+    odd = -2 * np.pi * 20e-15 / (PERIOD * 1e-16)
+    assert [row[3] for row in rows] == pytest.approx([odd] * 3, rel=1e-6)
+    assert isf.paired(results[::-1])[0][2] == pytest.approx(h[2], rel=1e-6)
+    with pytest.raises(ValueError, match="pairs"):
+        isf.paired(results[:5])
+    with pytest.raises(ValueError, match="apart"):
+        isf.paired([results[0], results[2]])

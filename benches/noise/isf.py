@@ -23,20 +23,21 @@ class KickResult:
     tau_s: float = 0.0
 
 
-def schedule(nodes, count, slot_cycles, period, start, charge, alternate=False):
+def schedule(nodes, count, slot_cycles, period, start, charge, alternate=False, pairs=False):
     """Kicks for each node at `count` phases rising through the cycle, one a slot.
 
     COUNT is one number for every node or a map from each node to its own. With
     ALTERNATE every other kick takes the opposite charge, so that large kicks do
-    not carry the ring's phase away from the schedule.
+    not carry the ring's phase away from the schedule. With PAIRS every phase is
+    kicked twice, first with the charge and then with its opposite.
     """
     kicks = []
     time = start
     for node in nodes:
         found = count[node] if isinstance(count, dict) else count
-        for k in range(found):
-            sign = -1 if alternate and k % 2 else 1
-            kicks.append(Kick(node, time + k / found * period, sign * charge))
+        for k in range(2 * found if pairs else found):
+            sign = -1 if (alternate or pairs) and k % 2 else 1
+            kicks.append(Kick(node, time + (k // 2 if pairs else k) / found * period, sign * charge))
             time += slot_cycles * period
         # a spare cycle, because the next node starts again at the beginning of a cycle
         time += period
@@ -142,3 +143,26 @@ def analyse(edges, kicks, skip_before):
         results.append(KickResult(kick.node, float(phase), float(shift),
                                   float(-2 * np.pi * shift / (period * kick.charge)), tau))
     return period, results, residual
+
+
+def paired(results):
+    """Each node's kicks taken two by two, a positive kick and then its opposite at the same phase.
+
+    Returns, per pair in kick order, the node, the first kick's phase, the mean
+    sensitivity and half the difference of the two, which is what the kicks
+    leave that does not turn with the charge's sign.
+    """
+    by_node = {}
+    for result in results:
+        by_node.setdefault(result.node, []).append(result)
+    found = []
+    for node, group in by_node.items():
+        if len(group) % 2:
+            raise ValueError(f"{node}: {len(group)} kicks do not make pairs")
+        for first, second in zip(group[0::2], group[1::2]):
+            gap = abs((first.phase - second.phase + 0.5) % 1.0 - 0.5)
+            if gap > 0.05:
+                raise ValueError(f"{node}: a pair of kicks {gap:.3f} of a cycle apart")
+            found.append((node, first.phase, (first.sensitivity + second.sensitivity) / 2,
+                          (first.sensitivity - second.sensitivity) / 2))
+    return found

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from benches import edges, spice  # noqa: E402
-from benches.noise import rawfile  # noqa: E402
+from benches.noise import isf, rawfile  # noqa: E402
 from benches.noise.ring import KICK_OPTIONS, NOISE_POINTS, Environment, RingBench, step_counts  # noqa: E402
 from benches.noise.run_noise import KICK_TRANSIENTS  # noqa: E402
 from model import modes, noise  # noqa: E402
@@ -128,7 +128,7 @@ def saved_isf(info, nodes):
 
 def kick_setting(bench):
     return {"steps_per_cycle": bench.steps, "options": bench.kick_options, "kick_charge_c": bench.kick_charge,
-            "alternate": bench.alternate,
+            "alternate": bench.alternate, "pairs": bench.pairs,
             "master_charge_c": bench.master_charge, "master_kicks": bench.master_kicks}
 
 
@@ -166,6 +166,7 @@ def main():
     parser.add_argument("--charge", type=float, help="charge of a ring-core kick (C), the run's own by default")
     parser.add_argument("--master-charge", type=float, help="charge of a master node's kick (C)")
     parser.add_argument("--alternate", action="store_true", help="every other ring-core kick of opposite charge")
+    parser.add_argument("--pairs", action="store_true", help="each phase kicked with the charge and its opposite")
     parser.add_argument("--name", default="isf_grid", help="folder and report name below the workdir")
     parser.add_argument("--workers", type=int, default=2, choices=(1, 2))
     parser.add_argument("--reuse", action="store_true", help="take the moved kicks from an earlier report")
@@ -179,7 +180,7 @@ def main():
     # the saved operating point, with the lead-in lengthened by the shift
     bench = RingBench(args.corner, workdir / args.name, env, steps=args.steps or info["steps_per_cycle"],
                       kicks=kicks, kick_charge=args.charge or info["kick_charge_c"], kick_options=args.options,
-                      alternate=args.alternate)
+                      alternate=args.alternate, pairs=args.pairs)
     if args.master_charge:
         bench.master_charge = args.master_charge
     bench.lead_cycles += args.shift / kicks
@@ -190,7 +191,7 @@ def main():
     if args.reuse:
         earlier = json.loads(report_path.read_text())
         # reports written before the alternating kicks carry no such key
-        setting = {"alternate": False, **earlier["setting"]}
+        setting = {"alternate": False, "pairs": False, **earlier["setting"]}
         if earlier["shift"] != args.shift or earlier["kicks_per_node"] != kicks or setting != kick_setting(bench):
             raise RuntimeError("the saved moved grid was run with another shift, kick count or setting")
         residual, masters, runs = earlier["edge_residual_s"], earlier["masters"], earlier["runs"]
@@ -204,10 +205,18 @@ def main():
         with concurrent.futures.ThreadPoolExecutor(args.workers) as pool:
             _, results, residual = bench.kick_run(core, info["band"], info["vc_ring"], groups=KICK_TRANSIENTS,
                                                   pool=pool, counts=info.get("kick_counts"), period=period)
+        ring_results = [r for r in results if r.node in core.kicked]
+        rows = ([(r.node, r.phase, r.sensitivity) for r in ring_results] if not args.pairs
+                else [row[:3] for row in isf.paired(ring_results)])
         moved = {}
         for node in core.kicked:
-            found = sorted((r.phase, r.sensitivity) for r in results if r.node == node)
+            found = sorted((phase, h) for n, phase, h in rows if n == node)
             moved[node] = (np.array([p for p, _ in found]), np.array([h for _, h in found]))
+        if args.pairs:
+            odd = {}
+            for node, phase, _, half in isf.paired(ring_results):
+                odd.setdefault(node, []).append(half)
+            pair_halves = {node: float(np.sqrt(np.mean(np.square(v)))) for node, v in odd.items()}
         masters, runs = master_figures(results, core.masters), run_figures(bench)
 
     saved = saved_isf(info, core.kicked)
@@ -218,6 +227,8 @@ def main():
                   for node, found in masters.items()},
               "moved": {n: {"phase": p.tolist(), "h_rad_per_c": h.tolist()} for n, (p, h) in moved.items()},
               "moved_against_saved": compare(saved, moved)}
+    if args.pairs and not args.reuse:
+        report["pair_half_difference_rms"] = pair_halves
     grids = {"saved": saved, "moved": moved}
     # a grid moved by a share of the spacing doubles the samples; the same phases again would repeat them
     if args.shift % 1:

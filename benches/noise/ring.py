@@ -203,8 +203,8 @@ class RingCore:
 class RingBench:
     def __init__(self, corner, workdir, environment, cell="ring_inner", steps=200, tune_steps=100,
                  kicks=24, slot_cycles=2, kick_charge=0.1e-15, master_kicks=2, master_slot_cycles=14,
-                 master_charge=2e-15, lead_cycles=30, kick_options=KICK_OPTIONS, alternate=False, header=None,
-                 library=None):
+                 master_charge=2e-15, lead_cycles=30, kick_options=KICK_OPTIONS, alternate=False, pairs=False,
+                 header=None, library=None):
         self.corner = corner
         self.workdir = Path(workdir).resolve()
         self.workdir.mkdir(parents=True, exist_ok=True)
@@ -232,6 +232,7 @@ class RingBench:
         self.lead_cycles = lead_cycles
         self.kick_options = kick_options
         self.alternate = alternate
+        self.pairs = pairs
         self.runs = {}
 
     # deck
@@ -482,7 +483,7 @@ class RingBench:
         worst residual.
         """
         counts = {node: (counts or {}).get(node, self.kicks) for node in core.kicked}
-        loads = {node: count * self.slot_cycles + 1 for node, count in counts.items()}
+        loads = {node: count * self.slot_cycles * (2 if self.pairs else 1) + 1 for node, count in counts.items()}
         parts = [(part, []) for part in split_by_load(loads, groups)]
         parts[-1] = (parts[-1][0], list(core.masters))
         names = ["kicks"] if len(parts) == 1 else [f"kicks_{k + 1}" for k in range(len(parts))]
@@ -515,7 +516,7 @@ class RingBench:
         start = self.lead_cycles * period
         counts = {node: (counts or {}).get(node, self.kicks) for node in nodes}
         kicks, end = isf.schedule(nodes, counts, self.slot_cycles, period, start, self.kick_charge,
-                                  self.alternate)
+                                  self.alternate, self.pairs)
         slow, end = isf.schedule(masters, self.master_kicks, self.master_slot_cycles, period,
                                  end, self.master_charge)
         for kick in slow:
