@@ -167,6 +167,7 @@ def main():
     parser.add_argument("--master-charge", type=float, help="charge of a master node's kick (C)")
     parser.add_argument("--alternate", action="store_true", help="every other ring-core kick of opposite charge")
     parser.add_argument("--pairs", action="store_true", help="each phase kicked with the charge and its opposite")
+    parser.add_argument("--against", help="an earlier report whose kicks stand for the saved ones")
     parser.add_argument("--name", default="isf_grid", help="folder and report name below the workdir")
     parser.add_argument("--workers", type=int, default=2, choices=(1, 2))
     parser.add_argument("--reuse", action="store_true", help="take the moved kicks from an earlier report")
@@ -188,6 +189,8 @@ def main():
     if core.kicked != info["kicked_nodes"]:
         raise RuntimeError(f"the operating point gives kicked nodes {core.kicked}, the run {info['kicked_nodes']}")
     report_path = workdir / f"{args.name}.json"
+    # a comparison with another run's kicks keeps the report against the saved ones
+    written = workdir / (f"{args.name}_against_{args.against}.json" if args.against else f"{args.name}.json")
     if args.reuse:
         earlier = json.loads(report_path.read_text())
         # reports written before the alternating kicks carry no such key
@@ -220,10 +223,16 @@ def main():
         masters, runs = master_figures(results, core.masters), run_figures(bench)
 
     saved = saved_isf(info, core.kicked)
-    report = {"shift": args.shift, "kicks_per_node": kicks, "setting": kick_setting(bench),
+    saved_masters = info["master_nodes"]
+    if args.against:
+        other = json.loads((workdir / f"{args.against}.json").read_text())
+        saved = {node: (np.array(other["moved"][node]["phase"]), np.array(other["moved"][node]["h_rad_per_c"]))
+                 for node in core.kicked}
+        saved_masters = other["masters"]
+    report = {"shift": args.shift, "kicks_per_node": kicks, "setting": kick_setting(bench), "against": args.against,
               "edge_residual_s": residual, "runs": runs, "masters": masters,
               "masters_against_saved": {
-                  node: {key: 100 * (value / info["master_nodes"][node][key] - 1) for key, value in found.items()}
+                  node: {key: 100 * (value / saved_masters[node][key] - 1) for key, value in found.items()}
                   for node, found in masters.items()},
               "moved": {n: {"phase": p.tolist(), "h_rad_per_c": h.tolist()} for n, (p, h) in moved.items()},
               "moved_against_saved": compare(saved, moved)}
@@ -238,7 +247,7 @@ def main():
         grids["merged"] = both
         grids.update({f"half of saved from {k}": grid for k, grid in enumerate(subsets(saved, 2))})
         grids.update({f"half of moved from {k}": grid for k, grid in enumerate(subsets(moved, 2))})
-    report_path.write_text(json.dumps(report, indent=1))
+    written.write_text(json.dumps(report, indent=1))
     print(f"{'node':6s} {'moved rms %':>12s} {'moved mean %':>13s}"
           + (f" {'merged rms %':>13s} {'merged mean %':>14s}" if "merged" in grids else ""))
     for node in core.kicked:
@@ -265,7 +274,7 @@ def main():
         for node, moved_by in report["masters_against_saved"].items():
             scale = 1 + moved_by["rad_per_s_per_a"] / 100
             report["jitter_ps"][f"moved, sources outside the rings scaled by {node}'s gain"] = jitter(moved, scale)
-        report_path.write_text(json.dumps(report, indent=1))
+        written.write_text(json.dumps(report, indent=1))
         for name, found in report["jitter_ps"].items():
             print(f"jitter with the {name} ISF: total {found['total']:.3f} ps, rings' thermal "
                   f"{found['ring_thermal']:.3f} ps, flicker {found['ring_flicker']:.3f} ps")

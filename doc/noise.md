@@ -57,15 +57,7 @@ kick's lasting shift, and with it h(x), the phase moved per coulomb (rad/C)
 at the kick's phase x. At the simulator's default tolerances the step
 pattern moved the edges by tens of femtoseconds between kicks, as much as a
 small kick's own shift, so these runs use `reltol=1e-4` and `trtol=1`, which
-leave 4 to 8 fs of residual in the fit. Fewer steps do not hold. At 100 to
-150 steps a cycle, with these tolerances or looser ones, a 0.1 fC kick's
-shift moves by 45 to 230 fs rms against the 200-step one, as much as the
-whole shift on vp5a (78 fs rms) and vn5a (150 fs). The settings that save
-a third of the CPU or more read vp5a's ISF rms 20 to 185 % off and the
-rings' thermal jitter 3 to 12 % off.
-The 200-step kicks carry the same kind of error: at 201 steps they read
-vn5a's ISF rms 13 % and the rings' flicker 6 % apart (failure note: Loop
-transient slower than planned, Kicks at fewer steps). The transients use KLU, which took
+leave 4 to 8 fs of residual in the fit. The transients use KLU, which took
 a fifth off the kick run's CPU and moved its edges by under 1 fs over the
 first 250 ns at typical. The master nodes are slow (a pole near 40 MHz at
 pmaster and 60 MHz at nmaster), so they get two 2 fC kicks each, 14 cycles
@@ -76,6 +68,22 @@ kicks shared out over four transients, the master nodes' gains read 1 and
 had a transient of their own or came last, and the jitter estimate at
 typical moved from 34.02 to 33.35 ps (`signoff sim signoff/sdo_clock.toml
 model --corner typical`, schematic).
+
+Fewer steps do not hold. At 100 to 150 steps a cycle, with these
+tolerances or looser ones, a 0.1 fC kick's shift moves by 45 to 230 fs rms
+against the 200-step one, as much as the whole shift on vp5a (78 fs rms)
+and vn5a (150 fs). The settings that save a third of the CPU or more read
+vp5a's ISF rms 20 to 185 % off and the rings' thermal jitter 3 to 12 % off.
+The 200-step kicks carry the same kind of error. At 201 steps they read
+vn5a's ISF rms 13 % and the rings' flicker 6 % apart, and each 0.1 fC kick
+leaves 55 to 95 fs rms of shift that does not turn with its sign. Kicked in
+pairs of opposite sign at each phase, which cancels that part, the same
+transients at typical read the rings' thermal jitter 4.3 % and their
+flicker 5.7 % higher than the one-sign kicks, jitter_rms_ps 1.5 % higher
+(20.64 against 20.33 ps) and vp5a's ISF rms 33 % lower. Alternating kicks
+of 0.3 fC, at the present cost, agree with the pairs to 2.4 % on every node
+with all 24 kicks. The bench does not use them yet (failure note: Loop
+transient slower than planned, Kicks at fewer steps).
 
 Each ring-core FET is then copied 64 times, once for each phase point of one
 cycle of the tuned run, with its four terminals held at the ring's voltages

@@ -1150,9 +1150,13 @@ The aim was the ring's two kick transients at about 150 s of CPU at typical,
 against about 400 s, with the model bench's figures held against the kicks at
 200 steps a cycle: jitter_rms_ps within 1 %, the rings' thermal jitter within
 3 % and their flicker within 6 %, and the ISF rms of every node that takes all
-24 kicks within 5 %. No setting met it, and the bench is unchanged. The kicks'
-own numerical error on the small nodes is larger than those bounds even at 200
-steps, and every setting that saves CPU adds more.
+24 kicks within 5 %. No setting met it, and the bench is unchanged. Each
+0.1 fC kick leaves a shift of its own, 55 to 95 fs at 200 steps and the same
+for either sign, which is as large as the whole shift on the smallest nodes.
+Every setting that saves CPU changes that error, and the figures move with
+it. The reference carries it too: kicked in pairs of opposite sign, which
+cancels it, the same 200-step transients read the rings' thermal jitter 4 %
+and their flicker 6 % above CI's figures.
 
 ### How the runs were made
 
@@ -1163,7 +1167,9 @@ jitter again with CI's saved device noise and loop:
 
 `python3 benches/noise/isf_grid.py --corner typical --workdir
 build/ci/typical/noise --shift 0 --model build/ci/typical --name NAME` with
-`--steps`, `--options`, `--charge` and `--alternate` as in the table.
+`--steps`, `--options`, `--charge`, `--alternate` and `--pairs` as in the
+tables, and `--reuse --against k200_pairs` for the comparison with the
+paired kicks.
 
 At 200 steps with CI's options the script gives CI's ISFs, master gains and
 jitter to the last digit. The ring's period moves with the step count, by
@@ -1208,13 +1214,17 @@ ISF column is the node with all 24 kicks whose rms moved most.
 | k100_def | 100, default tolerances | 143 | 77k | +5.9 %, +5.9 to +7.1 % | +12.0 % | +32.3 % | vp5a +185 % | +0.1, +1.8 % |
 | k100_def_q1 | 100, default, 1 fC | 180 | 77k | +0.5 %, +1.3 to +3.4 % | +3.4 % | -3.6 % | vp5a -19.8 % | +1.1, +4.2 % |
 | k100_def_q1_alt | 100, default, 1 fC alternating | 193 | 77k | +2.1 %, +1.7 to +3.8 % | +2.9 % | +16.6 % | vp5a -35.4 % | -0.7, +2.5 % |
+| k100_def_q3_alt | 100, default, 0.3 fC alternating | 182 | 77k | +3.3 %, +2.1 to +5.1 % | +5.0 % | +23.1 % | vn2 +12.6 % | +2.8, -1.7 % |
+| k200_pairs | 200, as CI, 0.1 fC in pairs | 606 | 294k | +1.5 %, +0.9 to +1.7 % | +4.3 % | +5.7 % | vp5a -33.0 % | -0.9, +0.2 % |
+| k100_def_pairs | 100, default, 0.1 fC in pairs | 276 | 139k | +1.5 %, -2.8 to +6.8 % | +4.2 % | +6.3 % | vp5a -21.4 % | +7.8, -6.6 % |
 
 k200 and k100 (100 steps, kicks on the operating point's period, the phases
 moved, 344 s) ran at commit 98c1583, k100p at ae09bec, k200_q3_alt and k201
-at df2f167. k120, k150, k120_fixed and the three runs at default tolerances
+at df2f167, and the paired runs at 84e09b8. k120, k150, k120_fixed and the three runs at default tolerances
 ran between ae09bec and df2f167 with the step limit and kick times written
 to ten digits instead of five and seven (a trial not kept, see below), and
-k100_def_q1_alt with df2f167's alternating kicks.
+k100_def_q1_alt with df2f167's alternating kicks. k100_def_q3_alt ran at
+84e09b8.
 
 ### Why no setting holds
 
@@ -1238,15 +1248,11 @@ and the rings' flicker by 5.6 %, as far as at 150 steps. So the 5 % bound on
 every node is finer than the 0.1 fC kicks resolve on vp5a and vn5a at any
 step count, and a setting can only be judged against that spread.
 
-A larger charge does not clear it. At 1 fC the kicks on the loud nodes
-shift the ring by up to 36 ps, which carried the later kicks up to about a
-tenth of a cycle off their phases. With every other kick of opposite charge
-the phases held within 0.03 of a cycle. At 200 steps and 0.3 fC, kicked that
-way, each node's negative kicks read 17 to 108 fs low on average (per
-0.1 fC) against the reference, and its positive ones within 30 fs on all but
-vp1 and vp5a, so vp5a read 33 % low. Either the shift or its error is not
-linear in the charge to the few per cent that vp5a needs. The two charges
-read n1, n2, vn1, vn2 and vn5a within 4 % of each other.
+A larger charge does not clear it at 100 steps. At 1 fC the kicks on the
+loud nodes shift the ring by up to 36 ps, which carried the later kicks up
+to about a tenth of a cycle off their phases. With every other kick of
+opposite charge the phases held within 0.03 of a cycle, but vp5a still read
+35 % low and the flicker 17 % high.
 
 Removing the step restarts also failed. At 120 steps, with the step limit
 and every kick time on one grid (120 is a multiple of the 24 and 8 kicks,
@@ -1256,18 +1262,55 @@ read 132 % high. At CI's tolerances the same grid (k120) left the error as
 at 100 steps, with an edge residual of 10.7 against 11.8 fs. The ten-digit
 times stayed out of the bench.
 
+### The reference's own error
+
+Kicked at 200 steps with every other kick of opposite charge, at 0.3 fC,
+the negative kicks read 17 to 108 fs low on average (per 0.1 fC) against
+CI's and the positive ones mostly within 30 fs, so the error does not turn
+with the charge's sign. To take it out, we kicked each phase twice at
+0.1 fC, first with the charge and then with its opposite, and took the mean
+of the two sensitivities (k200_pairs, 606 s, twice the kicks). Half their
+difference, the part that does not turn with the sign, came to 55 to 95 fs
+rms a kick on every node, against 52 fs rms for vp5a's own shift. The
+alternating 0.3 fC run and the paired 0.1 fC run, two charges and two ways
+of cancelling, read every node with all 24 kicks within 2.4 % of each other
+in rms, the rings' thermal jitter within 0.4 % and their flicker within
+0.9 %, so the shift is linear at 0.3 fC to that level. Against the paired
+run CI's own kicks read vp5a's ISF rms 49 % high, the rings' thermal jitter
+4.2 % and their flicker 5.4 % low, and jitter_rms_ps 1.5 % low (20.331
+against 20.641 ps), outside three of the four bounds.
+
+| Run, against k200_pairs | jitter_rms_ps | Rings' thermal | Rings' flicker | ISF rms, worst node | Master gains (p, n) |
+|---|---|---|---|---|---|
+| k200 (CI) | -1.5 %, -1.7 to -0.9 % | -4.2 % | -5.4 % | vp5a +49 % | +0.9, -0.2 % |
+| k201 | -1.6 %, -1.6 to -0.4 % | -2.8 % | -10.7 % | vp5a +56 % | +1.8, +0.1 % |
+| k200_q3_alt | -0.0 %, +0.5 to +0.6 % | -0.4 % | +0.9 % | vn5a -2.4 % | +1.0, +0.8 % |
+| k150 | -1.0 %, -1.8 to +0.5 % | -2.3 % | -4.5 % | vp5a +47 % | +2.2, -1.3 % |
+| k100p | -0.8 %, -1.1 to +1.8 % | -1.5 % | -4.6 % | vp5a +27 % | +3.9, -0.5 % |
+| k100_def_q1_alt | +0.6 %, +0.8 to +2.1 % | -1.4 % | +10.2 % | vn3 -4.7 % | +0.3, +2.2 % |
+| k100_def_q3_alt | +1.7 %, +0.5 to +4.1 % | +0.6 % | +16.4 % | vp5a +61 % | +3.7, -1.9 % |
+| k100_def_pairs (100, default, pairs, 276 s) | +0.0 %, -4.4 to +5.9 % | -0.2 % | +0.6 % | vp5a +17 % | +8.8, -6.8 % |
+
+At 100 steps with the default tolerances the pairs hold the rings' jitter
+to 0.6 %, but vp5a and vn5a still read 17 and 13 % off, and the master
+nodes' gains, kicked at one sign, 9 and 7 %. Alternating kicks at 0.3 and
+1 fC there read the flicker 10 to 16 % high.
+
 ### What is left
 
-The kick transients stay at 200 steps with `reltol=1e-4 trtol=1`. Every
-setting that saves a third or more leaves the rings' flicker or a node's ISF
-far outside the bounds. 150 steps comes closest, near the reference's own
-spread, but pmaster's gain (+1.3 %) takes jitter_rms_ps up to 1.4 % off,
-and it saves only 13 %. A cut of the kick CPU would have to come from fewer
-cycles or a cheaper ring cell, or from kicks whose error cancels, such as a
-positive and a negative kick at each phase, which doubles the kicks. The
-kicks on vp5a and vn5a need a larger charge of their own to stand above
-the error, once the shift is shown linear at that charge. The runs'
-logs now end with ngspice's step counts, and `isf_grid.py` takes the step
-count, options, charge and alternating kicks, so each of these can be
-scored against CI's run without a model bench run. The fast corner was not
-run, since no setting was chosen.
+The kick transients stay at 200 steps with `reltol=1e-4 trtol=1` and 0.1 fC
+kicks of one sign. Against them, every setting that saves a third of the CPU
+or more leaves the rings' flicker or a node's ISF far outside the bounds, and
+150 steps, the closest, saves only 13 %. The bounds themselves are finer than
+the reference: a 201-step rerun misses two of them, and the paired kicks
+show CI's figures 4 to 5 % low in the rings' jitter. The next step is to make
+the paired or the alternating kicks at 0.3 fC the bench's reference, which
+the lead has to decide, since it moves CI's figures. Alternating 0.3 fC
+kicks cost the same as today's. A cut could then be judged against that
+reference, and the runs above show what it would have to beat: at 100
+steps the master nodes' gains move by 2 to 9 % and vp5a's ISF by 17 % or
+more. The kick logs now end with ngspice's step counts, and `isf_grid.py`
+takes the step count, options, charge, alternating or paired kicks and
+another run's kicks as the reference, so each of these can be scored
+without a model bench run. The fast corner was not run, since no setting
+was chosen.
