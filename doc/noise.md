@@ -73,10 +73,11 @@ Fewer steps do not hold. At 100 to 150 steps a cycle, with these
 tolerances or looser ones, a 0.1 fC kick's shift moves by 45 to 230 fs rms
 against the 200-step one, as much as the whole shift on vp5a (78 fs rms)
 and vn5a (150 fs). The settings that save a third of the CPU or more read
-vp5a's ISF rms 20 to 185 % off and the rings' thermal jitter 3 to 12 % off.
+the worst node's ISF rms 13 to 185 % off and the rings' thermal jitter 3 to
+12 % off.
 The 200-step kicks carry the same kind of error. At 201 steps they read
 vn5a's ISF rms 13 % and the rings' flicker 6 % apart, and each 0.1 fC kick
-leaves 55 to 95 fs rms of shift that does not turn with its sign. Kicked in
+leaves 54 to 93 fs rms of shift that does not turn with its sign. Kicked in
 pairs of opposite sign at each phase, which cancels that part, the same
 transients at typical read the rings' thermal jitter 4.3 % and their
 flicker 5.7 % higher than the one-sign kicks, jitter_rms_ps 1.5 % higher

@@ -1151,8 +1151,9 @@ against about 400 s, with the model bench's figures held against the kicks at
 200 steps a cycle: jitter_rms_ps within 1 %, the rings' thermal jitter within
 3 % and their flicker within 6 %, and the ISF rms of every node that takes all
 24 kicks within 5 %. No setting met it, and the bench is unchanged. Each
-0.1 fC kick leaves a shift of its own, 55 to 95 fs at 200 steps and the same
-for either sign, which is as large as the whole shift on the smallest nodes.
+0.1 fC kick leaves a shift of its own, 54 to 93 fs rms at 200 steps and the
+same for either sign, which is as large as the whole shift on the smallest
+nodes.
 Every setting that saves CPU changes that error, and the figures move with
 it. The reference carries it too: kicked in pairs of opposite sign, which
 cancels it, the same 200-step transients read the rings' thermal jitter 4 %
@@ -1219,12 +1220,12 @@ ISF column is the node with all 24 kicks whose rms moved most.
 | k100_def_pairs | 100, default, 0.1 fC in pairs | 276 | 139k | +1.5 %, -2.8 to +6.8 % | +4.2 % | +6.3 % | vp5a -21.4 % | +7.8, -6.6 % |
 
 k200 and k100 (100 steps, kicks on the operating point's period, the phases
-moved, 344 s) ran at commit 98c1583, k100p at ae09bec, k200_q3_alt and k201
-at df2f167, and the paired runs at 84e09b8. k120, k150, k120_fixed and the three runs at default tolerances
-ran between ae09bec and df2f167 with the step limit and kick times written
-to ten digits instead of five and seven (a trial not kept, see below), and
-k100_def_q1_alt with df2f167's alternating kicks. k100_def_q3_alt ran at
-84e09b8.
+moved, 344 s) ran at commit 98c1583, k100p at ae09bec, k201 and k200_q3_alt
+at df2f167, and k200_pairs, k100_def_pairs and k100_def_q3_alt at 84e09b8.
+k120, k150, k120_fixed, k100_def, k100_def_q1 and k100_def_q1_alt ran on
+ae09bec's bench with the step limit and kick times written to ten digits
+instead of five and seven (a trial not kept, see below), the last with
+df2f167's alternating kicks.
 
 ### Why no setting holds
 
@@ -1270,7 +1271,7 @@ CI's and the positive ones mostly within 30 fs, so the error does not turn
 with the charge's sign. To take it out, we kicked each phase twice at
 0.1 fC, first with the charge and then with its opposite, and took the mean
 of the two sensitivities (k200_pairs, 606 s, twice the kicks). Half their
-difference, the part that does not turn with the sign, came to 55 to 95 fs
+difference, the part that does not turn with the sign, came to 54 to 93 fs
 rms a kick on every node, against 52 fs rms for vp5a's own shift. The
 alternating 0.3 fC run and the paired 0.1 fC run, two charges and two ways
 of cancelling, read every node with all 24 kicks within 2.4 % of each other
@@ -1302,14 +1303,14 @@ The kick transients stay at 200 steps with `reltol=1e-4 trtol=1` and 0.1 fC
 kicks of one sign. Against them, every setting that saves a third of the CPU
 or more leaves the rings' flicker or a node's ISF far outside the bounds, and
 150 steps, the closest, saves only 13 %. The bounds themselves are finer than
-the reference: a 201-step rerun misses two of them, and the paired kicks
-show CI's figures 4 to 5 % low in the rings' jitter. The next step is to make
+the reference: a 201-step rerun misses the bound on the nodes, and the
+paired kicks show CI's figures 4 to 5 % low in the rings' jitter. The next step is to make
 the paired or the alternating kicks at 0.3 fC the bench's reference, which
 the lead has to decide, since it moves CI's figures. Alternating 0.3 fC
 kicks cost the same as today's. A cut could then be judged against that
 reference, and the runs above show what it would have to beat: at 100
-steps the master nodes' gains move by 2 to 9 % and vp5a's ISF by 17 % or
-more. The kick logs now end with ngspice's step counts, and `isf_grid.py`
+steps the master nodes' gains move by 2 to 9 %, and either vp5a's ISF moves
+by 17 % or more or the rings' flicker by 10 % or more. The kick logs now end with ngspice's step counts, and `isf_grid.py`
 takes the step count, options, charge, alternating or paired kicks and
 another run's kicks as the reference, so each of these can be scored
 without a model bench run. The fast corner was not run, since no setting
