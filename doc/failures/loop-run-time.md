@@ -1292,6 +1292,15 @@ against 20.641 ps), outside three of the four bounds.
 | k100_def_q3_alt | +1.7 %, +0.5 to +4.1 % | +0.6 % | +16.4 % | vp5a +61 % | +3.7, -1.9 % |
 | k100_def_pairs (100, default, pairs, 276 s) | +0.0 %, -4.4 to +5.9 % | -0.2 % | +0.6 % | vp5a +17 % | +8.8, -6.8 % |
 
+At fast, from CI's run folder of the same commit, the alternating 0.3 fC
+kicks read as at typical against CI's: vp5a's ISF rms 37 % lower, the rings'
+thermal jitter 3.0 % and their flicker 7.8 % higher, and jitter_rms_ps 0.8 %
+higher (30.926 against 30.666 ps, 380 s, commit 79a8eca). The paired run at
+fast stopped with an error. One of n1's kicks fell on an edge of `out`, and
+with its partner exactly two cycles later its slot held a single edge, which
+the fit leaves out as unsettled. The paired schedule needs a spare fraction
+of a cycle in each pair before it can run at every corner.
+
 At 100 steps with the default tolerances the pairs hold the rings' jitter
 to 0.6 %, but vp5a and vn5a still read 17 and 13 % off, and the master
 nodes' gains, kicked at one sign, 9 and 7 %. Alternating kicks at 0.3 and
@@ -1313,5 +1322,5 @@ steps the master nodes' gains move by 2 to 9 %, and either vp5a's ISF moves
 by 17 % or more or the rings' flicker by 10 % or more. The kick logs now end with ngspice's step counts, and `isf_grid.py`
 takes the step count, options, charge, alternating or paired kicks and
 another run's kicks as the reference, so each of these can be scored
-without a model bench run. The fast corner was not run, since no setting
-was chosen.
+without a model bench run. No setting was chosen, so none was checked at
+fast.
