@@ -29,7 +29,9 @@ def schedule(nodes, count, slot_cycles, period, start, charge, alternate=False, 
     COUNT is one number for every node or a map from each node to its own. With
     ALTERNATE every other kick takes the opposite charge, so that large kicks do
     not carry the ring's phase away from the schedule. With PAIRS every phase is
-    kicked twice, first with the charge and then with its opposite.
+    kicked twice, first with the charge and then with its opposite. A paired
+    kick that falls on an edge of the output leaves its slot a single edge,
+    since its partner follows exactly a slot later, and the fit then stops.
     """
     kicks = []
     time = start
