@@ -128,7 +128,7 @@ def saved_isf(info, nodes):
 
 def kick_setting(bench):
     return {"steps_per_cycle": bench.steps, "options": bench.kick_options, "kick_charge_c": bench.kick_charge,
-            "alternate": bench.alternate, "pairs": bench.pairs,
+            "alternate": bench.alternate, "pairs": bench.pairs, "master_alternate": bench.master_alternate,
             "master_charge_c": bench.master_charge, "master_kicks": bench.master_kicks}
 
 
@@ -167,6 +167,7 @@ def main():
     parser.add_argument("--master-charge", type=float, help="charge of a master node's kick (C)")
     parser.add_argument("--alternate", action="store_true", help="every other ring-core kick of opposite charge")
     parser.add_argument("--pairs", action="store_true", help="each phase kicked with the charge and its opposite")
+    parser.add_argument("--master-alternate", action="store_true", help="the master nodes' second kick of opposite charge")
     parser.add_argument("--against", help="an earlier report whose kicks stand for the saved ones")
     parser.add_argument("--name", default="isf_grid", help="folder and report name below the workdir")
     parser.add_argument("--workers", type=int, default=2, choices=(1, 2))
@@ -181,7 +182,7 @@ def main():
     # the saved operating point, with the lead-in lengthened by the shift
     bench = RingBench(args.corner, workdir / args.name, env, steps=args.steps or info["steps_per_cycle"],
                       kicks=kicks, kick_charge=args.charge or info["kick_charge_c"], kick_options=args.options,
-                      alternate=args.alternate, pairs=args.pairs)
+                      alternate=args.alternate, pairs=args.pairs, master_alternate=args.master_alternate)
     if args.master_charge:
         bench.master_charge = args.master_charge
     bench.lead_cycles += args.shift / kicks
@@ -194,7 +195,7 @@ def main():
     if args.reuse:
         earlier = json.loads(report_path.read_text())
         # reports written before the alternating kicks carry no such key
-        setting = {"alternate": False, "pairs": False, **earlier["setting"]}
+        setting = {"alternate": False, "pairs": False, "master_alternate": False, **earlier["setting"]}
         if earlier["shift"] != args.shift or earlier["kicks_per_node"] != kicks or setting != kick_setting(bench):
             raise RuntimeError("the saved moved grid was run with another shift, kick count or setting")
         residual, masters, runs = earlier["edge_residual_s"], earlier["masters"], earlier["runs"]

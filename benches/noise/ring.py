@@ -204,7 +204,7 @@ class RingBench:
     def __init__(self, corner, workdir, environment, cell="ring_inner", steps=200, tune_steps=100,
                  kicks=24, slot_cycles=2, kick_charge=0.1e-15, master_kicks=2, master_slot_cycles=14,
                  master_charge=2e-15, lead_cycles=30, kick_options=KICK_OPTIONS, alternate=False, pairs=False,
-                 header=None, library=None):
+                 master_alternate=False, header=None, library=None):
         self.corner = corner
         self.workdir = Path(workdir).resolve()
         self.workdir.mkdir(parents=True, exist_ok=True)
@@ -233,6 +233,7 @@ class RingBench:
         self.kick_options = kick_options
         self.alternate = alternate
         self.pairs = pairs
+        self.master_alternate = master_alternate
         self.runs = {}
 
     # deck
@@ -518,7 +519,7 @@ class RingBench:
         kicks, end = isf.schedule(nodes, counts, self.slot_cycles, period, start, self.kick_charge,
                                   self.alternate, self.pairs)
         slow, end = isf.schedule(masters, self.master_kicks, self.master_slot_cycles, period,
-                                 end, self.master_charge)
+                                 end, self.master_charge, self.master_alternate)
         for kick in slow:
             kick.settle_edges = 1
             kick.tail_edges = 3
