@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from benches import edges, spice  # noqa: E402
 from benches.noise import isf, rawfile  # noqa: E402
-from benches.noise.ring import KICK_OPTIONS, NOISE_POINTS, Environment, RingBench, step_counts  # noqa: E402
+from benches.noise.ring import NOISE_POINTS, Environment, RingBench, step_counts  # noqa: E402
 from benches.noise.run_noise import KICK_TRANSIENTS  # noqa: E402
 from model import modes, noise  # noqa: E402
 from model.noise import periodic_resample  # noqa: E402
@@ -22,6 +22,9 @@ from model.params import LoopParams  # noqa: E402
 
 OPERATING_POINT = 2
 GRID_POINTS = 512
+# kicks of runs that recorded no setting of their own, at 200 steps a cycle
+EARLIER_SETTING = {"kick_options": "reltol=1e-4 trtol=1", "kick_alternate": False, "kick_pairs": False,
+                   "master_alternate": False}
 
 
 def isf_figures(phase, h, points=GRID_POINTS):
@@ -162,12 +165,17 @@ def main():
     parser.add_argument("--workdir", required=True, help="the noise run's folder, with noise_spectra.json")
     parser.add_argument("--shift", type=float, default=0.5, help="kick phases moved by this share of their spacing")
     parser.add_argument("--steps", type=int, help="steps a ring cycle, the run's own by default")
-    parser.add_argument("--options", default=KICK_OPTIONS, help="simulator options of the kick transients")
+    parser.add_argument("--options", help="simulator options of the kick transients, the run's own by default")
     parser.add_argument("--charge", type=float, help="charge of a ring-core kick (C), the run's own by default")
     parser.add_argument("--master-charge", type=float, help="charge of a master node's kick (C)")
-    parser.add_argument("--alternate", action="store_true", help="every other ring-core kick of opposite charge")
-    parser.add_argument("--pairs", action="store_true", help="each phase kicked with the charge and its opposite")
-    parser.add_argument("--master-alternate", action="store_true", help="the master nodes' second kick of opposite charge")
+    parser.add_argument("--alternate", action=argparse.BooleanOptionalAction,
+                        help="every other ring-core kick of opposite charge, as the run by default")
+    parser.add_argument("--pairs", action=argparse.BooleanOptionalAction,
+                        help="each phase kicked with the charge and its opposite, as the run by default")
+    parser.add_argument("--master-alternate", action=argparse.BooleanOptionalAction,
+                        help="the master nodes' second kick of opposite charge, as the run by default")
+    parser.add_argument("--clear-edges", action="store_true",
+                        help="kicks delayed off the output's edges as the bench's paired kicks would be")
     parser.add_argument("--against", help="an earlier report whose kicks stand for the saved ones")
     parser.add_argument("--name", default="isf_grid", help="folder and report name below the workdir")
     parser.add_argument("--workers", type=int, default=2, choices=(1, 2))
@@ -178,11 +186,17 @@ def main():
     info = json.loads((workdir / "noise_spectra.json").read_text())["info"]
     kicks = info["kicks_per_node"]
     env = Environment(**info["environment"])
+    saved_setting = {key: info.get(key, value) for key, value in EARLIER_SETTING.items()}
+
+    def chosen(value, key):
+        return saved_setting[key] if value is None else value
 
     # the saved operating point, with the lead-in lengthened by the shift
     bench = RingBench(args.corner, workdir / args.name, env, steps=args.steps or info["steps_per_cycle"],
-                      kicks=kicks, kick_charge=args.charge or info["kick_charge_c"], kick_options=args.options,
-                      alternate=args.alternate, pairs=args.pairs, master_alternate=args.master_alternate)
+                      kicks=kicks, kick_charge=args.charge or info["kick_charge_c"],
+                      kick_options=chosen(args.options, "kick_options"),
+                      alternate=chosen(args.alternate, "kick_alternate"), pairs=chosen(args.pairs, "kick_pairs"),
+                      master_alternate=chosen(args.master_alternate, "master_alternate"))
     if args.master_charge:
         bench.master_charge = args.master_charge
     bench.lead_cycles += args.shift / kicks
@@ -196,27 +210,32 @@ def main():
         earlier = json.loads(report_path.read_text())
         # reports written before the alternating kicks carry no such key
         setting = {"alternate": False, "pairs": False, "master_alternate": False, **earlier["setting"]}
-        if earlier["shift"] != args.shift or earlier["kicks_per_node"] != kicks or setting != kick_setting(bench):
+        if (earlier["shift"] != args.shift or earlier["kicks_per_node"] != kicks or setting != kick_setting(bench)
+                or earlier.get("clear_edges", False) != args.clear_edges):
             raise RuntimeError("the saved moved grid was run with another shift, kick count or setting")
         residual, masters, runs = earlier["edge_residual_s"], earlier["masters"], earlier["runs"]
         moved = {node: (np.array(earlier["moved"][node]["phase"]), np.array(earlier["moved"][node]["h_rad_per_c"]))
                  for node in core.kicked}
     else:
         # kicks at another step count or tolerance need the period at that setting
-        period = None
-        if bench.steps != info["steps_per_cycle"] or bench.kick_options != KICK_OPTIONS:
-            period = bench.kick_period(info["band"], info["vc_ring"], core.period)
+        period, edge = None, None
+        if (bench.steps != info["steps_per_cycle"] or bench.kick_options != saved_setting["kick_options"]
+                or args.clear_edges):
+            period, edge = bench.kick_period(info["band"], info["vc_ring"], core.period)
+        if not args.clear_edges:
+            edge = None
         with concurrent.futures.ThreadPoolExecutor(args.workers) as pool:
             _, results, residual = bench.kick_run(core, info["band"], info["vc_ring"], groups=KICK_TRANSIENTS,
-                                                  pool=pool, counts=info.get("kick_counts"), period=period)
+                                                  pool=pool, counts=info.get("kick_counts"), period=period,
+                                                  edge=edge)
         ring_results = [r for r in results if r.node in core.kicked]
-        rows = ([(r.node, r.phase, r.sensitivity) for r in ring_results] if not args.pairs
+        rows = ([(r.node, r.phase, r.sensitivity) for r in ring_results] if not bench.pairs
                 else [row[:3] for row in isf.paired(ring_results)])
         moved = {}
         for node in core.kicked:
             found = sorted((phase, h) for n, phase, h in rows if n == node)
             moved[node] = (np.array([p for p, _ in found]), np.array([h for _, h in found]))
-        if args.pairs:
+        if bench.pairs:
             odd = {}
             for node, phase, _, half in isf.paired(ring_results):
                 odd.setdefault(node, []).append(half)
@@ -231,13 +250,14 @@ def main():
                  for node in core.kicked}
         saved_masters = other["masters"]
     report = {"shift": args.shift, "kicks_per_node": kicks, "setting": kick_setting(bench), "against": args.against,
+              "clear_edges": args.clear_edges,
               "edge_residual_s": residual, "runs": runs, "masters": masters,
               "masters_against_saved": {
                   node: {key: 100 * (value / saved_masters[node][key] - 1) for key, value in found.items()}
                   for node, found in masters.items()},
               "moved": {n: {"phase": p.tolist(), "h_rad_per_c": h.tolist()} for n, (p, h) in moved.items()},
               "moved_against_saved": compare(saved, moved)}
-    if args.pairs and not args.reuse:
+    if bench.pairs and not args.reuse:
         report["pair_half_difference_rms"] = pair_halves
     grids = {"saved": saved, "moved": moved}
     # a grid moved by a share of the spacing doubles the samples; the same phases again would repeat them

@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from benches import spice  # noqa: E402
 from benches.noise.cells import CellLibrary  # noqa: E402
+from benches.noise import isf  # noqa: E402
 from benches.noise.control import ControlBench, PumpBench, filter_noise  # noqa: E402
 from benches.noise.ring import RingBench, kick_counts, node_noise, offset_grid  # noqa: E402
 from model import noise  # noqa: E402
@@ -26,6 +27,8 @@ PUMP_GRID = (1e3, 1e10)
 # The kicks go into two transients whatever the number of workers, since the way
 # the nodes share out moves their phases and with them the jitter estimate.
 KICK_TRANSIENTS = 2
+# the tolerances of RingBench.tune, which runs the operating point
+OPERATING_POINT_OPTIONS = "reltol=1e-4 trtol=1"
 
 # control-path devices by where they sit; the first match names the group
 CONTROL_GROUPS = [
@@ -183,9 +186,15 @@ def measure_ring(corner, workdir, band=None, vc=None, f_target=600e6, steps=200,
     def kicks_and_control(core, runs, device):
         # fewer kicks on the quiet nodes
         counts = kick_counts(node_noise(core, device.result()[2], offsets), kicks)
+
+        # The operating point's period holds for kicks at its own steps and
+        # tolerances. Other kicks need a period run, and paired kicks its edges.
+        laid_out, edge = None, None
+        if bench.pairs or bench.steps != steps or bench.kick_options != OPERATING_POINT_OPTIONS:
+            laid_out, edge = bench.kick_period(band, vc_ring, core.period)
         period, results, residual = bench.kick_run(core, band, vc_ring, groups=KICK_TRANSIENTS, pool=runs,
-                                                   counts=counts)
-        log(f"{corner}: kicks read at {steps} steps a cycle, period {period * 1e12:.2f} ps, "
+                                                   counts=counts, period=laid_out, edge=edge)
+        log(f"{corner}: kicks read at {bench.steps} steps a cycle, period {period * 1e12:.2f} ps, "
             f"edge residual {residual * 1e15:.1f} fs")
         sensitivities = {}
         for node in core.masters:
@@ -239,8 +248,11 @@ def finish(ring, trim_code, workers=1):
 
     # impulse sensitivity of each node
     isf_by_node = {}
+    ring_results = [r for r in results if r.node in core.kicked]
+    rows = ([row[:3] for row in isf.paired(ring_results)] if bench.pairs
+            else [(r.node, r.phase, r.sensitivity) for r in ring_results])
     for node in core.kicked:
-        found = sorted((r.phase, r.sensitivity) for r in results if r.node == node)
+        found = sorted((phase, h) for n, phase, h in rows if n == node)
         isf_by_node[node] = (np.array([p for p, _ in found]), np.array([h for _, h in found]))
     for node, target in core.merged.items():
         if node != target:
@@ -281,8 +293,9 @@ def finish(ring, trim_code, workers=1):
     info = {
         "band": ring["band"], "vc": vc_array, "vc_ring": ring["vc_ring"], "ring_frequency_hz": ring["freq"],
         "ring_weights": weights, "ring_noise_share": share,
-        "ring_cell": bench.cell, "steps_per_cycle": ring["steps"], "kicks_per_node": ring["kicks"],
-        "kick_counts": ring["kick_counts"],
+        "ring_cell": bench.cell, "operating_point_steps": ring["steps"], "steps_per_cycle": bench.steps,
+        "kick_options": bench.kick_options, "kick_alternate": bench.alternate, "kick_pairs": bench.pairs,
+        "master_alternate": bench.master_alternate, "kicks_per_node": ring["kicks"], "kick_counts": ring["kick_counts"],
         "kick_charge_c": bench.kick_charge, "edge_residual_s": ring["residual"], "period_s": ring["period"],
         "kicked_nodes": core.kicked, "merged_nodes": {k: v for k, v in core.merged.items() if k != v},
         "master_nodes": {n: {"rad_per_s_per_a": g, "pole_hz": p} for n, (g, p) in ring["sensitivities"].items()},
@@ -356,7 +369,7 @@ def main():
     parser.add_argument("--band", type=int, default=None)
     parser.add_argument("--vc", type=float, default=None)
     parser.add_argument("--trim", type=int, default=1)
-    parser.add_argument("--steps", type=int, default=200)
+    parser.add_argument("--steps", type=int, default=200, help="steps a cycle of the operating point's run")
     parser.add_argument("--kicks", type=int, default=24)
     parser.add_argument("--workers", type=int, default=1, choices=(1, 2, 3, 4),
                         help="ngspice runs at once, and the transients that the kicks share out over")
