@@ -281,9 +281,8 @@ def test_kicks_share_out_with_each_node_in_one_transient():
     bench.kicks, bench.slot_cycles, bench.pairs = 24, 2, False
     seen = []
 
-    def transient(name, period, band, vc_ring, nodes, masters, counts=None, edge=None):
+    def transient(name, period, band, vc_ring, nodes, masters, counts=None):
         assert period == 1.0003e-9
-        assert edge is None
         seen.append((name, list(nodes), list(masters)))
         return period * (1 + len(seen) * 1e-6), [name], float(len(nodes))
     bench.kick_transient = transient
@@ -539,10 +538,6 @@ def test_kick_deck_carries_its_steps_options_and_step_counts(tmp_path, monkeypat
     assert seen["options"] == "reltol=3e-4 trtol=1"
     assert seen["control"].splitlines()[-1] == "rusage traniter tranpoints accept rejected"
     assert [k.charge for k in kicks] == [1e-16, 1e-16, 2e-15, -2e-15]
-    # an output edge on the first kick moves every kick a quarter cycle on
-    (tmp_path / "kicks_1").rename(tmp_path / "first")
-    _, moved, _ = bench.kick_transient("kicks_1", PERIOD, 4, 1.0, ["n1"], ["pmaster"], edge=2 * PERIOD)
-    assert [(b.time - a.time) / PERIOD for a, b in zip(kicks, moved)] == pytest.approx([0.25] * 4)
 
 
 def test_master_figures_average_each_node_and_need_a_recovery_time():
@@ -609,15 +604,11 @@ def test_kick_period_reads_the_last_cycles_at_the_kick_setting(tmp_path):
         return run
     bench.deck = deck
     bench.run = run_with(1.665e-9, 45)
-    period, edge = bench.kick_period(4, 1.0, 1.6655e-9)
-    assert period == pytest.approx(1.665e-9, rel=1e-4)
-    # the square wave rises at whole periods
-    assert edge / 1.665e-9 == pytest.approx(round(edge / 1.665e-9), abs=0.02)
-    assert edge > 40 * 1.665e-9
+    assert bench.kick_period(4, 1.0, 1.6655e-9) == pytest.approx(1.665e-9, rel=1e-4)
     assert seen["options"] == "reltol=3e-4 trtol=1"
     assert float(seen["control"].split()[1]) == pytest.approx(1.6655e-11, rel=1e-3)
     bench.run = run_with(1.2e-9, 45)
-    assert bench.kick_period(4, 1.0, 1.6655e-9)[0] == pytest.approx(1.2e-9, rel=1e-4)
+    assert bench.kick_period(4, 1.0, 1.6655e-9) == pytest.approx(1.2e-9, rel=1e-4)
     bench.run = run_with(1.665e-9, 20)
     with pytest.raises(RuntimeError, match="rising edges"):
         bench.kick_period(4, 1.0, 1.6655e-9)
@@ -669,24 +660,7 @@ def test_pairs_kick_each_phase_both_ways_and_average_out_what_does_not_turn():
         isf.paired([results[0], results[2]])
 
 
-def test_edge_clearance_moves_kicks_off_the_edges_either_side():
-    times = (10 + np.arange(24) / 24) * PERIOD
-    # clear of the edges: no delay
-    assert isf.edge_clearance(times, 7.5 / 24 * PERIOD, PERIOD, 0.015) == 0.0
-    # an edge 0.002 of a cycle after a kick, then one 0.002 before
-    for edge, delay in ((0.002, 1 / 48 + 0.002), (-0.002, 1 / 48 - 0.002)):
-        found = isf.edge_clearance(times[::-1], 5 / 24 * PERIOD + edge * PERIOD, PERIOD, 0.015)
-        assert found / PERIOD == pytest.approx(delay, abs=1e-9)
-        phase = ((times + found - 5 / 24 * PERIOD - edge * PERIOD) / PERIOD) % 1
-        assert np.min(np.minimum(phase, 1 - phase)) == pytest.approx(1 / 48, abs=1e-9)
-    with pytest.raises(ValueError, match="gap"):
-        isf.edge_clearance(times, 10 * PERIOD, PERIOD, 0.03)
-    for bad in (([], 0.0, PERIOD, 0.015), (times, 0.0, 0.0, 0.015), (times, 0.0, PERIOD, 0.6)):
-        with pytest.raises(ValueError):
-            isf.edge_clearance(*bad)
-
-
-def test_a_paired_kick_on_an_edge_fails_loudly_and_the_clearance_avoids_it():
+def test_a_paired_kick_on_an_edge_fails_loudly():
     h = np.array([3e13, -1e13, 2e13])
     # the ring runs 0.2 % slower than the period the kicks are laid out on
     slow = PERIOD * 1.002
@@ -700,11 +674,7 @@ def test_a_paired_kick_on_an_edge_fails_loudly_and_the_clearance_avoids_it():
 
     # an edge 0.0005 of a cycle before the first kick drifts past its partner two cycles on
     edge = 0.3 * PERIOD + 10 * slow
-    start = edge + 0.0005 * PERIOD
-    with pytest.raises(ValueError, match="edge of the output"):
-        run(start)
-    kicks, _ = isf.schedule(["a"], 3, 2, PERIOD, start, 1e-16, pairs=True)
-    delay = isf.edge_clearance([k.time for k in kicks], edge, PERIOD, 0.015)
-    # three phases a node: the edge goes to the middle of a third of a cycle
-    assert delay / PERIOD == pytest.approx(1 / 6 - 0.0005, abs=1e-9)
-    assert [row[2] for row in isf.paired(run(start + delay))] == pytest.approx(h, rel=1e-3)
+    with pytest.raises(ValueError, match=r"kick 1 \(a, .*edge of the output"):
+        run(edge + 0.0005 * PERIOD)
+    # a sixth of a cycle on, the same pairs read h
+    assert [row[2] for row in isf.paired(run(edge + PERIOD / 6))] == pytest.approx(h, rel=1e-3)

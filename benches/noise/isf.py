@@ -31,8 +31,8 @@ def schedule(nodes, count, slot_cycles, period, start, charge, alternate=False, 
     not carry the ring's phase away from the schedule. With PAIRS every phase is
     kicked twice, first with the charge and then with its opposite. A paired
     kick that falls on an edge of the output can leave its slot a single edge,
-    since its partner follows exactly a slot later, so the bench moves such a
-    schedule off the edges with edge_clearance().
+    since its partner follows exactly a slot later, and the fit then stops
+    with an error that names the kick.
     """
     kicks = []
     time = start
@@ -45,29 +45,6 @@ def schedule(nodes, count, slot_cycles, period, start, charge, alternate=False, 
         # a spare cycle, because the next node starts again at the beginning of a cycle
         time += period
     return kicks, time
-
-
-def edge_clearance(times, edge, period, margin):
-    """Delay (s) that keeps every kick time at least MARGIN of a cycle off the rising edges at EDGE + n PERIOD.
-
-    None is needed where the kicks already clear the edges. Otherwise the edge
-    goes into the middle of the widest gap between the kicks' phases, at the
-    smallest such delay.
-    """
-    times = np.asarray(times, dtype=float)
-    if times.size == 0 or not period > 0 or not 0 < margin < 0.5:
-        raise ValueError("no kicks, no period or a margin outside half a cycle")
-    phase = ((times - edge) / period) % 1.0
-    if np.min(np.minimum(phase, 1 - phase)) >= margin:
-        return 0.0
-    found = np.unique(np.round(phase, 9))
-    gaps = np.diff(np.append(found, found[0] + 1))
-    middles = found[gaps >= gaps.max() * (1 - 1e-6)] + gaps.max() / 2
-    delay = float(np.min((-middles) % 1.0))
-    moved = (phase + delay) % 1.0
-    if np.min(np.minimum(moved, 1 - moved)) < margin * (1 - 1e-9):
-        raise ValueError(f"the kicks' phases leave no gap of {2 * margin:.3f} of a cycle for the edges")
-    return delay * period
 
 
 def sources(kicks, top, width):

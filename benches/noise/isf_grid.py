@@ -174,8 +174,6 @@ def main():
                         help="each phase kicked with the charge and its opposite, as the run by default")
     parser.add_argument("--master-alternate", action=argparse.BooleanOptionalAction,
                         help="the master nodes' second kick of opposite charge, as the run by default")
-    parser.add_argument("--clear-edges", action="store_true",
-                        help="kicks delayed off the output's edges as the bench's paired kicks would be")
     parser.add_argument("--against", help="an earlier report whose kicks stand for the saved ones")
     parser.add_argument("--name", default="isf_grid", help="folder and report name below the workdir")
     parser.add_argument("--workers", type=int, default=2, choices=(1, 2))
@@ -210,24 +208,19 @@ def main():
         earlier = json.loads(report_path.read_text())
         # reports written before the alternating kicks carry no such key
         setting = {"alternate": False, "pairs": False, "master_alternate": False, **earlier["setting"]}
-        if (earlier["shift"] != args.shift or earlier["kicks_per_node"] != kicks or setting != kick_setting(bench)
-                or earlier.get("clear_edges", False) != args.clear_edges):
+        if earlier["shift"] != args.shift or earlier["kicks_per_node"] != kicks or setting != kick_setting(bench):
             raise RuntimeError("the saved moved grid was run with another shift, kick count or setting")
         residual, masters, runs = earlier["edge_residual_s"], earlier["masters"], earlier["runs"]
         moved = {node: (np.array(earlier["moved"][node]["phase"]), np.array(earlier["moved"][node]["h_rad_per_c"]))
                  for node in core.kicked}
     else:
         # kicks at another step count or tolerance need the period at that setting
-        period, edge = None, None
-        if (bench.steps != info["steps_per_cycle"] or bench.kick_options != saved_setting["kick_options"]
-                or args.clear_edges):
-            period, edge = bench.kick_period(info["band"], info["vc_ring"], core.period)
-        if not args.clear_edges:
-            edge = None
+        period = None
+        if bench.steps != info["steps_per_cycle"] or bench.kick_options != saved_setting["kick_options"]:
+            period = bench.kick_period(info["band"], info["vc_ring"], core.period)
         with concurrent.futures.ThreadPoolExecutor(args.workers) as pool:
             _, results, residual = bench.kick_run(core, info["band"], info["vc_ring"], groups=KICK_TRANSIENTS,
-                                                  pool=pool, counts=info.get("kick_counts"), period=period,
-                                                  edge=edge)
+                                                  pool=pool, counts=info.get("kick_counts"), period=period)
         ring_results = [r for r in results if r.node in core.kicked]
         rows = ([(r.node, r.phase, r.sensitivity) for r in ring_results] if not bench.pairs
                 else [row[:3] for row in isf.paired(ring_results)])
@@ -250,7 +243,6 @@ def main():
                  for node in core.kicked}
         saved_masters = other["masters"]
     report = {"shift": args.shift, "kicks_per_node": kicks, "setting": kick_setting(bench), "against": args.against,
-              "clear_edges": args.clear_edges,
               "edge_residual_s": residual, "runs": runs, "masters": masters,
               "masters_against_saved": {
                   node: {key: 100 * (value / saved_masters[node][key] - 1) for key, value in found.items()}

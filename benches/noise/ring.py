@@ -26,9 +26,6 @@ PREFIX = "ring_"
 QUIET_SHARE = 0.02
 QUIET_KICKS = 8
 KICK_OPTIONS = "reltol=1e-4 trtol=1"
-# A paired kick closer than this share of a cycle to an edge of the output can
-# lose its slot's settled edge to the drift and its own shift.
-KICK_EDGE_MARGIN = 0.015
 STEP_COUNTS = {"traniter": "Transient iterations", "tranpoints": "Transient timepoints",
                "accept": "Accepted timepoints", "rejected": "Rejected timepoints"}
 
@@ -473,14 +470,12 @@ class RingBench:
 
     # kicks
 
-    def kick_run(self, core, band, vc_ring, groups=1, pool=None, counts=None, period=None, edge=None):
+    def kick_run(self, core, band, vc_ring, groups=1, pool=None, counts=None, period=None):
         """Charge kicks on every kicked node, then on the master nodes.
 
         COUNTS maps a node to its number of kicks, KICKS where it is not given.
         The kicks' phases are laid out on PERIOD, the operating point's where it
         is not given, which suits kicks at that run's steps and tolerances.
-        EDGE, a rising edge of the output in a run at the kicks' setting from
-        kick_period(), lets each transient delay its kicks off the edges.
         With GROUPS above one the kicked nodes are shared out over that many
         transients by their cycles, so that they can run side by side in POOL.
         Every node's kicks stay in one transient. The master nodes come last in
@@ -496,7 +491,7 @@ class RingBench:
         period = period or core.period
 
         def run(index):
-            return self.kick_transient(names[index], period, band, vc_ring, *parts[index], counts=counts, edge=edge)
+            return self.kick_transient(names[index], period, band, vc_ring, *parts[index], counts=counts)
         found = list(pool.map(run, range(len(parts)))) if pool else [run(k) for k in range(len(parts))]
         return (float(np.mean([period for period, _, _ in found])), [r for _, part, _ in found for r in part],
                 max(residual for _, _, residual in found))
@@ -505,8 +500,7 @@ class RingBench:
     # from 200 to 100 steps a cycle at typical, which over 350 cycles would move
     # the last kicks by a tenth of a cycle against the phases they were laid out on.
     def kick_period(self, band, vc_ring, guess):
-        """The ring's period at the kicks' step count and tolerances, on which their phases are laid out,
-        and the time of its last rising edge."""
+        """The ring's period at the kicks' step count and tolerances, on which their phases are laid out."""
         step = guess / self.steps
         control = "\n".join([f"tran {step:.4e} {TUNE_CYCLES * guess:.4e} 0 {step:.4e}", "wrdata period.dat v(out)",
                              "rusage " + " ".join(STEP_COUNTS)])
@@ -516,23 +510,14 @@ class RingBench:
         rising = edges.crossings(data["time"], data["v(out)"], self.vdd / 2)
         if rising.size < TUNE_MEASURED + 10:
             raise RuntimeError(f"kicks_period: only {rising.size} rising edges in {TUNE_CYCLES} cycles")
-        return float(np.mean(np.diff(rising[-TUNE_MEASURED:]))), float(rising[-1])
+        return float(np.mean(np.diff(rising[-TUNE_MEASURED:])))
 
-    def kick_transient(self, name, period, band, vc_ring, nodes, masters, counts=None, edge=None):
-        """Kicks on NODES and then on the master nodes MASTERS in one transient.
-
-        With EDGE the kicks are delayed off the output's rising edges as
-        edge_clearance() finds them, and without it they start on the lead-in's
-        end as laid out.
-        """
+    def kick_transient(self, name, period, band, vc_ring, nodes, masters, counts=None):
+        """Kicks on NODES and then on the master nodes MASTERS in one transient."""
         start = self.lead_cycles * period
         counts = {node: (counts or {}).get(node, self.kicks) for node in nodes}
         kicks, end = isf.schedule(nodes, counts, self.slot_cycles, period, start, self.kick_charge,
                                   self.alternate, self.pairs)
-        if edge is not None:
-            start += isf.edge_clearance([kick.time for kick in kicks], edge, period, KICK_EDGE_MARGIN)
-            kicks, end = isf.schedule(nodes, counts, self.slot_cycles, period, start, self.kick_charge,
-                                      self.alternate, self.pairs)
         slow, end = isf.schedule(masters, self.master_kicks, self.master_slot_cycles, period,
                                  end, self.master_charge, self.master_alternate)
         for kick in slow:

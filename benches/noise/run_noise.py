@@ -187,13 +187,12 @@ def measure_ring(corner, workdir, band=None, vc=None, f_target=600e6, steps=200,
         # fewer kicks on the quiet nodes
         counts = kick_counts(node_noise(core, device.result()[2], offsets), kicks)
 
-        # The operating point's period holds for kicks at its own steps and
-        # tolerances. Other kicks need a period run, and paired kicks its edges.
-        laid_out, edge = None, None
-        if bench.pairs or bench.steps != steps or bench.kick_options != OPERATING_POINT_OPTIONS:
-            laid_out, edge = bench.kick_period(band, vc_ring, core.period)
+        # the operating point's period holds only for kicks at its own steps and tolerances
+        laid_out = None
+        if bench.steps != steps or bench.kick_options != OPERATING_POINT_OPTIONS:
+            laid_out = bench.kick_period(band, vc_ring, core.period)
         period, results, residual = bench.kick_run(core, band, vc_ring, groups=KICK_TRANSIENTS, pool=runs,
-                                                   counts=counts, period=laid_out, edge=edge)
+                                                   counts=counts, period=laid_out)
         log(f"{corner}: kicks read at {bench.steps} steps a cycle, period {period * 1e12:.2f} ps, "
             f"edge residual {residual * 1e15:.1f} fs")
         sensitivities = {}
