@@ -1324,3 +1324,123 @@ takes the step count, options, charge, alternating or paired kicks and
 another run's kicks as the reference, so each of these can be scored
 without a model bench run. No setting was chosen, so none was checked at
 fast.
+
+### Against the paired kicks
+
+Since CI's kicks carry an error of their own, every run was scored again
+against the paired kicks (k200_pairs) instead of CI's, from the reports saved
+under build/ci/typical/noise with `--reuse --against k200_pairs` and no new
+simulation. One new setting was run at typical, k100_def_q3_pairs_malt: 100
+steps a cycle, the simulator's default tolerances, 0.3 fC kicks in pairs of
+opposite charge and the master nodes' two 2 fC kicks of opposite charge
+(`python3 benches/noise/isf_grid.py --corner typical --workdir
+build/ci/typical/noise --shift 0 --model build/ci/typical --name
+k100_def_q3_pairs_malt --steps 100 --options "" --charge 0.3e-15 --pairs
+--master-alternate`, commit 2d85572, two workers). k120 was scored at the
+same commit, the others as listed above.
+
+The CPU of an ngspice iteration moved from 0.59 to 0.73 ms between these
+runs with the load on the machine, so the table also gives the Newton
+iterations of the kick transients and their period run, which do not move
+with the load. The jitter column gives jitter_rms_ps with the run's ring
+ISFs, then the range with the sources outside the rings scaled by either
+master node's gain.
+
+| Run | CPU (s) | Iterations | jitter_rms_ps | Rings' thermal | Rings' flicker | Master gains (p, n) |
+|---|---|---|---|---|---|---|
+| k200 (CI) | 404 | 555k | -1.5 %, -1.7 to -0.9 % | -4.2 % | -5.4 % | +0.9, -0.2 % |
+| k201 | 389 | 592k | -1.6 %, -1.6 to -0.4 % | -2.8 % | -10.7 % | +1.8, +0.1 % |
+| k200_q3_alt | 394 | 555k | -0.0 %, -0.0 to +0.6 % | -0.4 % | +0.9 % | +1.0, +0.8 % |
+| k150 | 352 | 534k | -1.0 %, -1.8 to +0.5 % | -2.3 % | -4.5 % | +2.2, -1.3 % |
+| k120 | 330 | 504k | -0.8 %, -1.7 to +0.7 % | -2.7 % | -0.7 % | +2.2, -1.5 % |
+| k100p | 331 | 479k | -0.8 %, -1.1 to +1.8 % | -1.5 % | -4.6 % | +3.9, -0.5 % |
+| k120_fixed | 231 | 324k | -0.3 %, -0.3 to -0.1 % | -0.1 % | -3.4 % | +0.3, +0.3 % |
+| k100_def_q1 | 180 | 266k | -1.0 %, -1.0 to +1.7 % | -0.9 % | -8.8 % | +2.0, +4.0 % |
+| k100_def_q1_alt | 193 | 266k | +0.6 %, +0.6 to +2.1 % | -1.4 % | +10.2 % | +0.3, +2.2 % |
+| k100_def_q3_alt | 182 | 266k | +1.7 %, +0.5 to +4.1 % | +0.6 % | +16.4 % | +3.7, -1.9 % |
+| k100_def_pairs | 276 | 471k | +0.0 %, -4.4 to +5.9 % | -0.2 % | +0.6 % | +8.8, -6.8 % |
+| k100_def_q3_pairs_malt | 337 | 471k | -0.0 %, -0.0 to +1.7 % | -0.5 % | +1.3 % | +2.2, +2.6 % |
+
+ISF rms of each node with all 24 kicks against the paired kicks, in %:
+
+| Run | out | n1 | n2 | tap | n4 | vn1 | vn2 | vn3 | vn4 | vp5a | vn5a |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| k200 (CI) | +1 | -3 | -0 | -3 | -5 | -3 | -2 | -5 | -5 | +49 | -2 |
+| k201 | +3 | -3 | -1 | -3 | -5 | -1 | -0 | -3 | -4 | +56 | +10 |
+| k200_q3_alt | +1 | +0 | +1 | -0 | -0 | +1 | +2 | -1 | -0 | -1 | -2 |
+| k150 | +4 | -1 | +1 | -2 | -5 | -1 | +2 | -2 | -5 | +47 | +8 |
+| k120 | -3 | -2 | +4 | -1 | -4 | +1 | +1 | -2 | -4 | +19 | +8 |
+| k100p | +1 | -3 | +1 | -1 | -5 | +3 | +2 | -1 | -2 | +27 | -3 |
+| k120_fixed | +35 | -2 | +3 | -7 | -5 | -3 | -2 | -10 | -4 | +246 | +7 |
+| k100_def_q1 | -1 | +0 | +2 | +2 | -4 | +9 | +6 | +4 | -2 | +20 | +3 |
+| k100_def_q1_alt | -0 | -2 | +2 | -1 | -0 | -3 | +2 | -5 | -1 | -4 | +0 |
+| k100_def_q3_alt | +8 | -2 | +7 | -1 | +1 | -4 | +11 | -1 | +1 | +61 | -6 |
+| k100_def_pairs | -9 | -2 | +1 | +0 | +2 | -1 | +2 | -2 | -1 | +17 | +13 |
+| k100_def_q3_pairs_malt | -1 | -1 | +0 | +1 | -0 | -0 | +0 | -2 | -1 | +6 | +1 |
+
+No setting qualifies, and the bench keeps CI's kicks. The aim was a setting
+that reads the paired kicks at least as closely as CI's on jitter_rms_ps
+(1.7 % at worst), the rings' thermal jitter (4.2 %) and their flicker
+(5.4 %), with kick transients of about 250 s of CPU at typical, about 340k
+iterations at CI's 0.73 ms.
+
+- The paired 0.3 fC kicks at 100 steps read closest of all: jitter 0.0 %
+  (up to 1.7 % with the master gains), thermal -0.5 %, flicker +1.3 %, every
+  node with all 24 kicks within 2 % but vp5a (+6 %). They take 471k
+  iterations, 0.85 of CI's, and 337 s at this load, a third above the
+  bound. Their cost is the cycles, two 2-cycle slots a phase, since at 100
+  steps with the default tolerances the step limit already sets most steps
+  (92 % in k100_def).
+- Under the bound, k120_fixed meets the three figures, but it reads out's
+  ISF rms 35 % high, vp5a's 3.5 times, vn3's 10 % and tap's 7 % low. Its
+  totals agree because those errors cancel between nodes, which nothing
+  makes hold at another corner, and it ran on a trial bench with its kick
+  times on one grid that was not kept. We did not take it.
+- The one-sign and alternating kicks at 100 steps with the default
+  tolerances (180 to 193 s) miss the flicker by 9 to 16 %.
+- k120 (330 s) and the alternating 0.3 fC kicks at 200 steps (394 s) also
+  read as closely as CI's on the three figures, and k150 and k100p come
+  within 0.1 % of CI's jitter, all above the bound.
+
+The master nodes' recovery times at 100 steps read their poles 3 to 25 %
+away from the reference's in every run (paired run: pmaster -11 %,
+nmaster -17 %), against under 1 % for CI's kicks and the alternating kicks
+at 200 steps and 2.5 and 10 % at 201 steps. The jitter above scales only
+the masters' gains, so what the poles would move was not assessed.
+
+### Linearity of the paired kicks
+
+Half the difference of each pair, the part that does not turn with the
+charge's sign, came to 3.1e12 to 5.4e12 rad/C rms a node at 0.3 fC and to
+9.8e12 to 16.7e12 rad/C at 0.1 fC, both 250 to 440 fs of shift a kick. A
+second-order term of the kick would grow with the charge in these units,
+so what the pairs cancel at 100 steps is the step pattern's error and the
+kicks are linear at 0.3 fC. The two charges read the rings' thermal jitter
+0.4 % and the flicker 0.8 % apart (0.3 against 0.1 fC), and n1, n2, tap,
+n4, vn1 to vn4 within 2.4 %. out, vp5a and vn5a, the smallest of those
+ISFs, differ by 8 to 10 %, which is the 0.1 fC pairs' own error: against
+the 200-step pairs they read 9, 17 and 13 % off, the 0.3 fC pairs 1, 6
+and 1 %.
+
+### Paired kicks on an edge
+
+The one-sign kicks are 2 1/24 cycles apart, so each slot holds two edges as
+long as the ring drifts less than a twenty-fourth of a cycle against the
+schedule. A paired kick's partner follows exactly two cycles later, and an
+edge just before the first kick can drift past the partner and leave the
+first slot one edge, which the fit leaves out as unsettled. The fit then
+stops with an error naming the kick and its time, as the 200-step pairs did
+at fast on n1.
+
+We tried to keep the pairs off the edges from the period run: the kicks
+were delayed so that each lay at least 0.015 of a cycle from the rising
+edges that the 45-cycle period run predicts (`--clear-edges`, commit
+c1ccc8e, the paired 0.3 fC setting above at fast). It failed the same way
+on kick 151 (tap). The kick transients' edges left the period run's by up
+to 0.004 of a cycle within its 45 cycles, and their period lay 1.7e-4 above
+the period run's before the first kick and 0.6e-4 to 0.8e-4 above it on
+average after, so the kicks drifted 0.04 to 0.05 of a cycle against the
+prediction by the end, and one fell 8e-5 of a cycle from an edge. The clearance was taken out again
+(commit ba757ab). Pairs at every corner need either a first slot of three
+cycles, a quarter more cycles, or a fit that keeps an edge which lies just
+after the partner's kick in the first slot. Neither was tried.
