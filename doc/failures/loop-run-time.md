@@ -1440,7 +1440,8 @@ on kick 151 (tap). The kick transients' edges left the period run's by up
 to 0.004 of a cycle within its 45 cycles, and their period lay 1.7e-4 above
 the period run's before the first kick and 0.6e-4 to 0.8e-4 above it on
 average after, so the kicks drifted 0.04 to 0.05 of a cycle against the
-prediction by the end, and one fell 8e-5 of a cycle from an edge. The clearance was taken out again
+prediction by the end. Kick 151 fell 0.0009 of a cycle after an edge, and
+the edge two cycles on came 0.0001 of a cycle after its partner. The clearance was taken out again
 (commit ba757ab). Pairs at every corner need either a first slot of three
 cycles, a quarter more cycles, or a fit that keeps an edge which lies just
 after the partner's kick in the first slot. Neither was tried.
