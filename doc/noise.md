@@ -83,8 +83,21 @@ transients at typical read the rings' thermal jitter 4.3 % and their
 flicker 5.7 % higher than the one-sign kicks, jitter_rms_ps 1.5 % higher
 (20.64 against 20.33 ps) and vp5a's ISF rms 33 % lower. Alternating kicks
 of 0.3 fC, at the present cost, agree with the pairs to 2.4 % on every node
-with all 24 kicks. The bench does not use them yet (failure note: Loop
-transient slower than planned, Kicks at fewer steps).
+with all 24 kicks.
+
+Against the pairs, no setting that costs about 250 s of CPU at typical
+reads jitter_rms_ps and the rings' thermal and flicker jitter as closely as
+the present kicks. The closest cheaper one kicks each phase in a pair of
+0.3 fC at 100 steps with the simulator's default tolerances, and the master
+nodes once with each sign. It reads all three within 1.7 % and every node
+with all 24 kicks within 6 %, but takes 0.85 of the present Newton
+iterations (337 s at typical), and at fast a pair's first kick fell on an
+edge of `out`, which stops the fit with an error that names the kick. So
+the bench keeps 0.1 fC kicks of one sign at 200 steps and `reltol=1e-4
+trtol=1`, and the pairs and the masters' kicks of opposite sign stay bench
+options (failure note: Loop transient slower than planned, Kicks at fewer
+steps, Against the paired kicks). The noise report records the kicks'
+steps, tolerances, charge and signs.
 
 Each ring-core FET is then copied 64 times, once for each phase point of one
 cycle of the tuned run, with its four terminals held at the ring's voltages
