@@ -278,29 +278,32 @@ def test_kicks_share_out_with_each_node_in_one_transient():
     from types import SimpleNamespace
     from benches.noise.ring import RingBench
     bench = RingBench.__new__(RingBench)
-    bench.kicks, bench.slot_cycles = 24, 2
+    bench.kicks, bench.slot_cycles, bench.pairs = 24, 2, False
     seen = []
 
     def transient(name, period, band, vc_ring, nodes, masters, counts=None):
+        assert period == 1.0003e-9
         seen.append((name, list(nodes), list(masters)))
         return period * (1 + len(seen) * 1e-6), [name], float(len(nodes))
     bench.kick_transient = transient
+    # kicks at another step count are laid out on the period at that count
     core = SimpleNamespace(kicked=["out", "n1", "n2", "tap", "n4", "vp1", "vn1"], masters=["pmaster", "nmaster"],
                            period=1e-9)
-    period, results, residual = bench.kick_run(core, 5, 1.0, groups=3)
+    period, results, residual = bench.kick_run(core, 5, 1.0, groups=3, period=1.0003e-9)
     assert [nodes for _, nodes, _ in seen] == [["out", "n1"], ["n2", "tap"], ["n4", "vp1", "vn1"]]
     assert [masters for _, _, masters in seen] == [[], [], ["pmaster", "nmaster"]]
     assert results == ["kicks_1", "kicks_2", "kicks_3"]
     assert residual == 3.0
-    assert abs(period - 1e-9) < 1e-14
+    assert abs(period - 1.0003e-9) < 1e-14
 
     seen.clear()
+    core.period = 1.0003e-9
     bench.kick_run(core, 5, 1.0)
     assert seen == [("kicks", core.kicked, core.masters)]
 
     # nodes with fewer kicks weigh less in the sharing out
     seen.clear()
-    bench.kick_run(core, 5, 1.0, groups=2, counts={"out": 8, "n1": 8, "n2": 8})
+    bench.kick_run(core, 5, 1.0, groups=2, counts={"out": 8, "n1": 8, "n2": 8}, period=1.0003e-9)
     assert [nodes for _, nodes, _ in seen] == [["out", "n1", "n2", "tap"], ["n4", "vp1", "vn1"]]
 
 
@@ -472,3 +475,206 @@ def test_fewer_kicks_take_every_other_sample_from_each_start():
     first, second = subsets(grid, 2)
     assert first["a"][0] == pytest.approx([0, 2 / 6, 4 / 6])
     assert second["a"][1] == pytest.approx(10 * np.array([1, 3, 5]) / 6)
+
+
+# kick settings and their cost
+
+RUSAGE_LOG = """No. of Data Rows : 76257
+Transient iterations = 190448
+
+Transient timepoints = 76257
+
+Accepted timepoints = 76257
+
+Rejected timepoints = 312
+
+Transient analysis time = 181.2
+"""
+
+
+def test_step_counts_read_from_the_rusage_lines():
+    found = ring.step_counts(RUSAGE_LOG)
+    assert found == {"traniter": 190448, "tranpoints": 76257, "accept": 76257, "rejected": 312}
+    swapped = RUSAGE_LOG.replace("= 76257\n\nAccepted timepoints = 76257", "= 80000\n\nAccepted timepoints = 76257")
+    assert ring.step_counts(swapped)["tranpoints"] == 80000 and ring.step_counts(swapped)["accept"] == 76257
+
+
+def test_step_counts_fail_on_a_missing_garbled_or_repeated_line():
+    with pytest.raises(ValueError, match="rejected"):
+        ring.step_counts(RUSAGE_LOG.replace("Rejected timepoints = 312", ""))
+    with pytest.raises(ValueError, match="reads"):
+        ring.step_counts(RUSAGE_LOG.replace("= 312", "= 3l2"))
+    with pytest.raises(ValueError, match="2 lines"):
+        ring.step_counts(RUSAGE_LOG + "Transient iterations = 5\n")
+    with pytest.raises(ValueError):
+        ring.step_counts("")
+
+
+def test_kick_deck_carries_its_steps_options_and_step_counts(tmp_path, monkeypatch):
+    bench = ring.RingBench.__new__(ring.RingBench)
+    bench.steps, bench.kicks, bench.slot_cycles, bench.kick_charge = 100, 2, 2, 1e-16
+    bench.master_kicks, bench.master_slot_cycles, bench.master_charge = 2, 14, 2e-15
+    bench.lead_cycles, bench.vdd, bench.kick_options, bench.alternate = 30, 1.8, "reltol=3e-4 trtol=1", False
+    bench.pairs, bench.master_alternate = False, True
+    bench.top = lambda node: "ring_" + node
+    seen = {}
+
+    def deck(title, band, vc_ring, body, control, fine=None, options=None):
+        seen.update(control=control, options=options)
+        return ""
+
+    def run(name, text):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "kicks.dat").write_text("time v(out)\n0 0\n")
+        return tmp_path / name, ""
+    bench.deck, bench.run = deck, run
+    monkeypatch.setattr(ring.isf, "analyse", lambda rising, kicks, skip_before: (PERIOD, kicks, 0.0))
+    monkeypatch.setattr(ring.edges, "read_wrdata", lambda path: {"time": np.zeros(2), "v(out)": np.zeros(2)})
+    monkeypatch.setattr(ring.edges, "crossings", lambda t, v, level: np.zeros(0))
+    _, kicks, _ = bench.kick_transient("kicks_1", PERIOD, 4, 1.0, ["n1"], ["pmaster"])
+    tran = seen["control"].splitlines()[0].split()
+    assert float(tran[1]) == pytest.approx(PERIOD / 100, rel=1e-3)
+    assert float(tran[4]) == pytest.approx(PERIOD / 100, rel=1e-3)
+    assert seen["options"] == "reltol=3e-4 trtol=1"
+    assert seen["control"].splitlines()[-1] == "rusage traniter tranpoints accept rejected"
+    assert [k.charge for k in kicks] == [1e-16, 1e-16, 2e-15, -2e-15]
+
+
+def test_master_figures_average_each_node_and_need_a_recovery_time():
+    from benches.noise.isf_grid import master_figures
+    results = [isf.KickResult("pmaster", 0.1, 1e-12, -4e13, 3.6e-9), isf.KickResult("nmaster", 0.2, 1e-12, 3e13, 2e-9),
+               isf.KickResult("pmaster", 0.6, 1e-12, -4.4e13, 3.6e-9), isf.KickResult("n1", 0.3, 1e-13, 1e12)]
+    found = master_figures(results, ["pmaster", "nmaster"])
+    assert found["pmaster"]["rad_per_s_per_a"] == pytest.approx(-4.2e13)
+    assert found["pmaster"]["pole_hz"] == pytest.approx(1 / (2 * np.pi * 3.6e-9))
+    assert found["nmaster"]["pole_hz"] == pytest.approx(1 / (2 * np.pi * 2e-9))
+    assert master_figures(results[::-1], ["nmaster", "pmaster"]) == found
+    with pytest.raises(RuntimeError, match="n1"):
+        master_figures(results, ["n1"])
+    with pytest.raises(RuntimeError):
+        master_figures(results, ["vp1"])
+
+
+def test_master_scale_moves_only_the_sources_outside_the_rings():
+    from types import SimpleNamespace
+    from benches.noise.isf_grid import RingJitter
+    from model import noise
+    offsets = np.logspace(3, 8, 51)
+    flat = np.full(offsets.size, 1e-20)
+    sources = {"ring_thermal": ("phase", flat), "ring_flicker": ("phase", flat),
+               "mirrors": ("phase", 1e-6 / offsets ** 2), "pump": ("vc", np.full(offsets.size, 1e-16))}
+    jitter = RingJitter.__new__(RingJitter)
+    jitter.spectra = noise.NoiseSpectra("typical", offsets, 600e6, sources, 2 * np.pi * 4e8 / (1j * offsets),
+                                        {"ring_noise_share": 0.278})
+    jitter.gain = 1e7 / (1j * offsets)
+    jitter.core = SimpleNamespace(merged={"a": "a"})
+    phase = np.arange(8) / 8
+    jitter.devices = {"m1": {"drain": "a", "source": "vss", "phase": phase,
+                             "total": np.full((8, offsets.size), 1e-22),
+                             "flicker": np.full((8, offsets.size), 1e-23)}}
+    isf_by_node = {"a": (phase, 1e12 * (0.3 + np.sin(2 * np.pi * phase)))}
+    base = jitter(isf_by_node)
+    rings = base["ring_thermal"] ** 2 + base["ring_flicker"] ** 2
+    for scale in (1.1, 0.9):
+        found = jitter(isf_by_node, scale)
+        assert found["ring_thermal"] == base["ring_thermal"] and found["ring_flicker"] == base["ring_flicker"]
+        assert found["total"] ** 2 - rings == pytest.approx(scale ** 2 * (base["total"] ** 2 - rings), rel=1e-9)
+    assert jitter(isf_by_node, 1.1)["total"] > base["total"] > jitter(isf_by_node, 0.9)["total"]
+
+
+def test_kick_period_reads_the_last_cycles_at_the_kick_setting(tmp_path):
+    bench = ring.RingBench.__new__(ring.RingBench)
+    bench.steps, bench.vdd, bench.kick_options = 100, 1.8, "reltol=3e-4 trtol=1"
+    seen = {}
+
+    def deck(title, band, vc_ring, body, control, fine=None, options=None):
+        seen.update(control=control, options=options)
+        return ""
+
+    def run_with(period, cycles):
+        def run(name, text):
+            folder = tmp_path / f"{name}_{cycles}_{period:.3e}"
+            folder.mkdir()
+            time = np.arange(cycles * 100) * period / 100
+            # a square wave whose period settles from 1 % long to PERIOD
+            wave = np.where(((time / period) * (1 + 0.01 * np.exp(-time / (5 * period)))) % 1 < 0.5, 1.8, 0.0)
+            lines = ["time v(out)"] + [f"{t:.9e} {v}" for t, v in zip(time, wave)]
+            (folder / "period.dat").write_text("\n".join(lines) + "\n")
+            return folder, ""
+        return run
+    bench.deck = deck
+    bench.run = run_with(1.665e-9, 45)
+    assert bench.kick_period(4, 1.0, 1.6655e-9) == pytest.approx(1.665e-9, rel=1e-4)
+    assert seen["options"] == "reltol=3e-4 trtol=1"
+    assert float(seen["control"].split()[1]) == pytest.approx(1.6655e-11, rel=1e-3)
+    bench.run = run_with(1.2e-9, 45)
+    assert bench.kick_period(4, 1.0, 1.6655e-9) == pytest.approx(1.2e-9, rel=1e-4)
+    bench.run = run_with(1.665e-9, 20)
+    with pytest.raises(RuntimeError, match="rising edges"):
+        bench.kick_period(4, 1.0, 1.6655e-9)
+
+
+def test_worst_node_takes_the_largest_move_either_way_among_the_nodes_asked():
+    from benches.noise.isf_grid import worst_node
+    rows = {"a": {"rms_pct": 3.0}, "b": {"rms_pct": -7.5}, "c": {"rms_pct": 12.0}}
+    assert worst_node(rows, ["a", "b"]) == ("b", -7.5)
+    assert worst_node(rows, ["b", "a"]) == ("b", -7.5)
+    assert worst_node(rows, ["a", "b", "c"]) == ("c", 12.0)
+    with pytest.raises(ValueError):
+        worst_node(rows, [])
+    with pytest.raises(KeyError):
+        worst_node(rows, ["d"])
+
+
+def test_alternate_kicks_change_sign_within_each_node_and_keep_their_times():
+    plain, end = isf.schedule(["a", "b"], {"a": 3, "b": 2}, 2, PERIOD, 10 * PERIOD, 1e-15)
+    alternate, other_end = isf.schedule(["a", "b"], {"a": 3, "b": 2}, 2, PERIOD, 10 * PERIOD, 1e-15, alternate=True)
+    assert end == other_end and [k.time for k in plain] == [k.time for k in alternate]
+    assert [k.charge for k in plain] == [1e-15] * 5
+    assert [k.charge for k in alternate] == [1e-15, -1e-15, 1e-15, 1e-15, -1e-15]
+    # a negative kick reads the same sensitivity from an opposite shift
+    kicks = [isf.Kick("a", 30.3 * PERIOD, 1e-15), isf.Kick("a", 32.3 * PERIOD, -1e-15)]
+    edges = kicked_edges(kicks, [-2e-12, 2e-12], 40 * PERIOD)
+    _, results, _ = isf.analyse(edges, kicks, 20 * PERIOD)
+    assert results[0].sensitivity == pytest.approx(results[1].sensitivity, rel=1e-6)
+    assert results[0].sensitivity > 0
+
+
+def test_pairs_kick_each_phase_both_ways_and_average_out_what_does_not_turn():
+    kicks, end = isf.schedule(["a"], 3, 2, PERIOD, 10 * PERIOD, 1e-16, pairs=True)
+    assert [k.charge for k in kicks] == [1e-16, -1e-16] * 3
+    assert [round(k.time / PERIOD % 1, 6) for k in kicks] == pytest.approx([0, 0, 1 / 3, 1 / 3, 2 / 3, 2 / 3])
+    assert end == pytest.approx(10 * PERIOD + 13 * PERIOD)
+    # each kick leaves h q T / 2 pi and a further 20 fs whatever its sign
+    h = np.array([4e13, -1e13, 2e13])
+    shifts = [-(h[k // 2] * kick.charge * PERIOD) / (2 * np.pi) + 20e-15 for k, kick in enumerate(kicks)]
+    _, results, _ = isf.analyse(kicked_edges(kicks, shifts, end + 3 * PERIOD), kicks, 5 * PERIOD)
+    rows = isf.paired(results)
+    assert [row[2] for row in rows] == pytest.approx(h, rel=1e-6)
+    odd = -2 * np.pi * 20e-15 / (PERIOD * 1e-16)
+    assert [row[3] for row in rows] == pytest.approx([odd] * 3, rel=1e-6)
+    assert isf.paired(results[::-1])[0][2] == pytest.approx(h[2], rel=1e-6)
+    with pytest.raises(ValueError, match="pairs"):
+        isf.paired(results[:5])
+    with pytest.raises(ValueError, match="apart"):
+        isf.paired([results[0], results[2]])
+
+
+def test_a_paired_kick_on_an_edge_fails_loudly():
+    h = np.array([3e13, -1e13, 2e13])
+    # the ring runs 0.2 % slower than the period the kicks are laid out on
+    slow = PERIOD * 1.002
+
+    def run(start):
+        kicks, end = isf.schedule(["a"], 3, 2, PERIOD, start, 1e-16, pairs=True)
+        edges = np.arange(0, end + 3 * PERIOD, slow) + 0.3 * PERIOD
+        for k, kick in enumerate(kicks):
+            edges[edges > kick.time] -= h[k // 2] * kick.charge * slow / (2 * np.pi)
+        return isf.analyse(edges, kicks, 5 * PERIOD)[1]
+
+    # an edge 0.0005 of a cycle before the first kick drifts past its partner two cycles on
+    edge = 0.3 * PERIOD + 10 * slow
+    with pytest.raises(ValueError, match=r"kick 1 \(a, .*edge of the output"):
+        run(edge + 0.0005 * PERIOD)
+    # a sixth of a cycle on, the same pairs read h
+    assert [row[2] for row in isf.paired(run(edge + PERIOD / 6))] == pytest.approx(h, rel=1e-3)

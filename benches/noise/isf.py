@@ -23,17 +23,24 @@ class KickResult:
     tau_s: float = 0.0
 
 
-def schedule(nodes, count, slot_cycles, period, start, charge):
+def schedule(nodes, count, slot_cycles, period, start, charge, alternate=False, pairs=False):
     """Kicks for each node at `count` phases rising through the cycle, one a slot.
 
-    COUNT is one number for every node or a map from each node to its own.
+    COUNT is one number for every node or a map from each node to its own. With
+    ALTERNATE every other kick takes the opposite charge, so that large kicks do
+    not carry the ring's phase away from the schedule. With PAIRS every phase is
+    kicked twice, first with the charge and then with its opposite. A paired
+    kick that falls on an edge of the output can leave its slot a single edge,
+    since its partner follows exactly a slot later, and the fit then stops
+    with an error that names the kick.
     """
     kicks = []
     time = start
     for node in nodes:
         found = count[node] if isinstance(count, dict) else count
-        for k in range(found):
-            kicks.append(Kick(node, time + k / found * period, charge))
+        for k in range(2 * found if pairs else found):
+            sign = -1 if (alternate or pairs) and k % 2 else 1
+            kicks.append(Kick(node, time + (k // 2 if pairs else k) / found * period, sign * charge))
             time += slot_cycles * period
         # a spare cycle, because the next node starts again at the beginning of a cycle
         time += period
@@ -80,7 +87,8 @@ def lasting_shifts(edges, kicks, skip_before):
     for index, kick in enumerate(kicks, start=1):
         in_slot = np.flatnonzero(slot == index)
         if in_slot.size <= kick.settle_edges:
-            raise ValueError(f"kick {index} ({kick.node}) has no settled edge before the next kick")
+            raise ValueError(f"kick {index} ({kick.node}, {kick.time:.6e} s) has no settled edge before the next "
+                             f"kick: a kick on an edge of the output or a slot too short")
         use[in_slot[:kick.settle_edges]] = False
         if kick.tail_edges:
             use[in_slot[:-kick.tail_edges]] = False
@@ -139,3 +147,26 @@ def analyse(edges, kicks, skip_before):
         results.append(KickResult(kick.node, float(phase), float(shift),
                                   float(-2 * np.pi * shift / (period * kick.charge)), tau))
     return period, results, residual
+
+
+def paired(results):
+    """Each node's kicks taken two by two, a positive kick and then its opposite at the same phase.
+
+    Returns, per pair in kick order, the node, the first kick's phase, the mean
+    sensitivity and half the difference of the two, which is what the kicks
+    leave that does not turn with the charge's sign.
+    """
+    by_node = {}
+    for result in results:
+        by_node.setdefault(result.node, []).append(result)
+    found = []
+    for node, group in by_node.items():
+        if len(group) % 2:
+            raise ValueError(f"{node}: {len(group)} kicks do not make pairs")
+        for first, second in zip(group[0::2], group[1::2]):
+            gap = abs((first.phase - second.phase + 0.5) % 1.0 - 0.5)
+            if gap > 0.05:
+                raise ValueError(f"{node}: a pair of kicks {gap:.3f} of a cycle apart")
+            found.append((node, first.phase, (first.sensitivity + second.sensitivity) / 2,
+                          (first.sensitivity - second.sensitivity) / 2))
+    return found

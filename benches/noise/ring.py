@@ -25,6 +25,9 @@ PREFIX = "ring_"
 # every third of 24 kicks moved the rings' thermal and flicker jitter by under 0.8 %.
 QUIET_SHARE = 0.02
 QUIET_KICKS = 8
+KICK_OPTIONS = "reltol=1e-4 trtol=1"
+STEP_COUNTS = {"traniter": "Transient iterations", "tranpoints": "Transient timepoints",
+               "accept": "Accepted timepoints", "rejected": "Rejected timepoints"}
 
 
 def offset_grid(start=1e3, stop=100e6, per_decade=10):
@@ -145,6 +148,20 @@ def kick_counts(shares, kicks, quiet_kicks=QUIET_KICKS, quiet_share=QUIET_SHARE)
     return {node: quiet_kicks if max(share) < quiet_share else kicks for node, share in shares.items()}
 
 
+def step_counts(log):
+    """Newton iterations and time points of a transient, from the rusage lines of its ngspice log."""
+    found = {}
+    for key, label in STEP_COUNTS.items():
+        lines = [line for line in log.splitlines() if line.strip().startswith(label + " =")]
+        if len(lines) != 1:
+            raise ValueError(f"{len(lines)} lines of {label.lower()} in the log")
+        value = lines[0].split("=", 1)[1].strip()
+        if not value.isdigit():
+            raise ValueError(f"{label.lower()} reads {value!r}")
+        found[key] = int(value)
+    return found
+
+
 def split_by_load(loads, groups):
     """Nodes in order, cut into at most GROUPS runs of about equal load; LOADS maps each node to its load."""
     nodes = list(loads)
@@ -186,7 +203,8 @@ class RingCore:
 class RingBench:
     def __init__(self, corner, workdir, environment, cell="ring_inner", steps=200, tune_steps=100,
                  kicks=24, slot_cycles=2, kick_charge=0.1e-15, master_kicks=2, master_slot_cycles=14,
-                 master_charge=2e-15, lead_cycles=30, header=None, library=None):
+                 master_charge=2e-15, lead_cycles=30, kick_options=KICK_OPTIONS, alternate=False, pairs=False,
+                 master_alternate=False, header=None, library=None):
         self.corner = corner
         self.workdir = Path(workdir).resolve()
         self.workdir.mkdir(parents=True, exist_ok=True)
@@ -212,6 +230,10 @@ class RingBench:
         self.master_slot_cycles = master_slot_cycles
         self.master_charge = master_charge
         self.lead_cycles = lead_cycles
+        self.kick_options = kick_options
+        self.alternate = alternate
+        self.pairs = pairs
+        self.master_alternate = master_alternate
         self.runs = {}
 
     # deck
@@ -448,10 +470,12 @@ class RingBench:
 
     # kicks
 
-    def kick_run(self, core, band, vc_ring, groups=1, pool=None, counts=None):
+    def kick_run(self, core, band, vc_ring, groups=1, pool=None, counts=None, period=None):
         """Charge kicks on every kicked node, then on the master nodes.
 
         COUNTS maps a node to its number of kicks, KICKS where it is not given.
+        The kicks' phases are laid out on PERIOD, the operating point's where it
+        is not given, which suits kicks at that run's steps and tolerances.
         With GROUPS above one the kicked nodes are shared out over that many
         transients by their cycles, so that they can run side by side in POOL.
         Every node's kicks stay in one transient. The master nodes come last in
@@ -460,24 +484,42 @@ class RingBench:
         worst residual.
         """
         counts = {node: (counts or {}).get(node, self.kicks) for node in core.kicked}
-        loads = {node: count * self.slot_cycles + 1 for node, count in counts.items()}
+        loads = {node: count * self.slot_cycles * (2 if self.pairs else 1) + 1 for node, count in counts.items()}
         parts = [(part, []) for part in split_by_load(loads, groups)]
         parts[-1] = (parts[-1][0], list(core.masters))
         names = ["kicks"] if len(parts) == 1 else [f"kicks_{k + 1}" for k in range(len(parts))]
+        period = period or core.period
 
         def run(index):
-            return self.kick_transient(names[index], core.period, band, vc_ring, *parts[index], counts=counts)
+            return self.kick_transient(names[index], period, band, vc_ring, *parts[index], counts=counts)
         found = list(pool.map(run, range(len(parts)))) if pool else [run(k) for k in range(len(parts))]
         return (float(np.mean([period for period, _, _ in found])), [r for _, part, _ in found for r in part],
                 max(residual for _, _, residual in found))
+
+    # The ring's period moves with the step count and tolerances, by about 3e-4
+    # from 200 to 100 steps a cycle at typical, which over 350 cycles would move
+    # the last kicks by a tenth of a cycle against the phases they were laid out on.
+    def kick_period(self, band, vc_ring, guess):
+        """The ring's period at the kicks' step count and tolerances, on which their phases are laid out."""
+        step = guess / self.steps
+        control = "\n".join([f"tran {step:.4e} {TUNE_CYCLES * guess:.4e} 0 {step:.4e}", "wrdata period.dat v(out)",
+                             "rusage " + " ".join(STEP_COUNTS)])
+        rundir, _ = self.run("kicks_period", self.deck("ring kicks_period", band, vc_ring, "", control,
+                                                       options=self.kick_options))
+        data = edges.read_wrdata(rundir / "period.dat")
+        rising = edges.crossings(data["time"], data["v(out)"], self.vdd / 2)
+        if rising.size < TUNE_MEASURED + 10:
+            raise RuntimeError(f"kicks_period: only {rising.size} rising edges in {TUNE_CYCLES} cycles")
+        return float(np.mean(np.diff(rising[-TUNE_MEASURED:])))
 
     def kick_transient(self, name, period, band, vc_ring, nodes, masters, counts=None):
         """Kicks on NODES and then on the master nodes MASTERS in one transient."""
         start = self.lead_cycles * period
         counts = {node: (counts or {}).get(node, self.kicks) for node in nodes}
-        kicks, end = isf.schedule(nodes, counts, self.slot_cycles, period, start, self.kick_charge)
+        kicks, end = isf.schedule(nodes, counts, self.slot_cycles, period, start, self.kick_charge,
+                                  self.alternate, self.pairs)
         slow, end = isf.schedule(masters, self.master_kicks, self.master_slot_cycles, period,
-                                 end, self.master_charge)
+                                 end, self.master_charge, self.master_alternate)
         for kick in slow:
             kick.settle_edges = 1
             kick.tail_edges = 3
@@ -485,8 +527,10 @@ class RingBench:
         stop = end + 2 * period
         sources = isf.sources(kicks, self.top, period / 100)
         step = period / self.steps
-        control = f"tran {step:.4e} {stop:.4e} 0 {step:.4e}\nwrdata kicks.dat v(out)"
-        rundir, _ = self.run(name, self.deck(f"ring {name}", band, vc_ring, "\n".join(sources), control))
+        control = "\n".join([f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", "wrdata kicks.dat v(out)",
+                             "rusage " + " ".join(STEP_COUNTS)])
+        rundir, _ = self.run(name, self.deck(f"ring {name}", band, vc_ring, "\n".join(sources), control,
+                                             options=self.kick_options))
         data = edges.read_wrdata(rundir / "kicks.dat")
         rising = edges.crossings(data["time"], data["v(out)"], self.vdd / 2)
         return isf.analyse(rising, kicks, skip_before=(self.lead_cycles - 8) * period)

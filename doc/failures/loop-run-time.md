@@ -1528,3 +1528,305 @@ above its 12,000 s. What a run pays outside its transient is small: the
 setup is 3 to 11 % of a run and the operating point 1 to 15 %, and the
 operating point has to be found afresh for each point. Most of the rest is
 transient at the step that the figures need.
+
+## Kicks at fewer steps
+
+The aim was the ring's two kick transients at about 150 s of CPU at typical,
+against about 400 s, with the model bench's figures held against the kicks at
+200 steps a cycle: jitter_rms_ps within 1 %, the rings' thermal jitter within
+3 % and their flicker within 6 %, and the ISF rms of every node that takes all
+24 kicks within 5 %. No setting met it, and the bench is unchanged. Each
+0.1 fC kick leaves a shift of its own, 54 to 93 fs rms at 200 steps and the
+same for either sign, which is as large as the whole shift on the smallest
+nodes.
+Every setting that saves CPU changes that error, and the figures move with
+it. The reference carries it too: kicked in pairs of opposite sign, which
+cancels it, the same 200-step transients read the rings' thermal jitter 4 %
+and their flicker 6 % above CI's figures.
+
+### How the runs were made
+
+Each run kicks the same nodes in the same two transients, from CI's saved
+operating point at typical (commit 319cf76, schematic, its run folder copied
+to build/ci/typical), and puts the new ISFs and master gains into the bench's
+jitter again with CI's saved device noise and loop:
+
+`python3 benches/noise/isf_grid.py --corner typical --workdir
+build/ci/typical/noise --shift 0 --model build/ci/typical --name NAME` with
+`--steps`, `--options`, `--charge`, `--alternate` and `--pairs` as in the
+tables, and `--reuse --against k200_pairs` for the comparison with the
+paired kicks.
+
+At 200 steps with CI's options the script gives CI's ISFs, master gains and
+jitter to the last digit. The ring's period moves with the step count, by
+about 3e-4 from 200 to 100 steps, which over 350 cycles put the last kicks a
+tenth of a cycle away from the reference's phases, and an ISF read at other
+phases differs by its sampling alone (section Kicks and tuning runs, a second
+look). So a rerun at another setting first reads the period in a 45-cycle
+run at that setting (11 to 23 s, counted below) and lays its kicks on it.
+Those kicks land within 0.007 of a cycle of the reference's.
+
+The master nodes' gains scale every source outside the rings, the control
+path through the masters' weights and the pump and filter through
+vc_to_phase. The jitter column gives jitter_rms_ps with the new ring ISFs,
+then the range with those sources scaled by either master's new gain.
+
+### Where the CPU goes
+
+At 200 steps with `reltol=1e-4 trtol=1` the two transients (343 and 386
+cycles) accept 162k time points, where 146k would follow from the step limit
+alone. 76 % of the steps sit at the limit, the rest are the short steps after
+each kick's three PWL corners and the tolerance's cuts at the edges, and 14k
+more steps are rejected. A point takes 3.4 Newton iterations and about
+2.5 ms. At 100 steps the same tolerances set the step: the points fall only
+to 110k, with 25k rejected, and 43 % of the steps sit at the limit. Only with
+the simulator's default tolerances does the limit set the step again (92 %,
+77k points, 0.6k rejected), at 143 s.
+
+### Results
+
+Runs at typical, with the period run in the CPU where there is one. The
+ISF column is the node with all 24 kicks whose rms moved most.
+
+| Run | Steps a cycle, options, charge | CPU (s) | Points | jitter_rms_ps | Rings' thermal | Rings' flicker | ISF rms, worst node | Master gains (p, n) |
+|---|---|---|---|---|---|---|---|---|
+| k200 | 200, reltol=1e-4 trtol=1, 0.1 fC (CI) | 404 | 162k | 20.331 | 9.961 ps | 5.769 ps | | |
+| k201 | 201, as CI | 389 | 162k | -0.1 %, +0.1 to +0.5 % | +1.4 % | -5.6 % | vn5a +12.9 % | +0.9, +0.3 % |
+| k200_q3_alt | 200, as CI, 0.3 fC alternating | 394 | 162k | +1.5 %, +1.5 to +2.2 % | +3.9 % | +6.6 % | vp5a -33.5 % | +0.1, +1.1 % |
+| k150 | 150, as CI | 352 | 134k | +0.5 %, -0.2 to +1.4 % | +1.9 % | +1.0 % | vn5a +10.7 % | +1.3, -1.1 % |
+| k120 | 120, as CI | 330 | 120k | +0.8 %, -0.1 to +1.6 % | +1.5 % | +5.0 % | vp5a -20.1 % | +1.3, -1.2 % |
+| k100p | 100, as CI | 331 | 110k | +0.7 %, +0.5 to +2.7 % | +2.7 % | +0.8 % | vp5a -15.1 % | +2.9, -0.3 % |
+| k120_fixed | 120, reltol=1e-4 trtol=1000 | 231 | 91k | +1.2 %, +0.8 to +1.5 % | +4.2 % | +2.1 % | vp5a +132 % | -0.7, +0.5 % |
+| k100_def | 100, default tolerances | 143 | 77k | +5.9 %, +5.9 to +7.1 % | +12.0 % | +32.3 % | vp5a +185 % | +0.1, +1.8 % |
+| k100_def_q1 | 100, default, 1 fC | 180 | 77k | +0.5 %, +1.3 to +3.4 % | +3.4 % | -3.6 % | vp5a -19.8 % | +1.1, +4.2 % |
+| k100_def_q1_alt | 100, default, 1 fC alternating | 193 | 77k | +2.1 %, +1.7 to +3.8 % | +2.9 % | +16.6 % | vp5a -35.4 % | -0.7, +2.5 % |
+| k100_def_q3_alt | 100, default, 0.3 fC alternating | 182 | 77k | +3.3 %, +2.1 to +5.1 % | +5.0 % | +23.1 % | vn2 +12.6 % | +2.8, -1.7 % |
+| k200_pairs | 200, as CI, 0.1 fC in pairs | 606 | 294k | +1.5 %, +0.9 to +1.7 % | +4.3 % | +5.7 % | vp5a -33.0 % | -0.9, +0.2 % |
+| k100_def_pairs | 100, default, 0.1 fC in pairs | 276 | 139k | +1.5 %, -2.8 to +6.8 % | +4.2 % | +6.3 % | vp5a -21.4 % | +7.8, -6.6 % |
+
+k200 and k100 (100 steps, kicks on the operating point's period, the phases
+moved, 344 s) ran at commit 98c1583, k100p at ae09bec, k201 and k200_q3_alt
+at df2f167, and k200_pairs, k100_def_pairs and k100_def_q3_alt at 84e09b8.
+k120, k150, k120_fixed, k100_def, k100_def_q1 and k100_def_q1_alt ran on
+ae09bec's bench with the step limit and kick times written to ten digits
+instead of five and seven (a trial not kept, see below), the last with
+df2f167's alternating kicks.
+
+### Why no setting holds
+
+The difference from the reference is about the same on every node, whatever
+the node's own shift: 60 to 100 fs rms a kick of 0.1 fC at 100 steps with
+CI's tolerances (a mean of -40 fs), 45 to 80 fs at 150 steps, and about
+230 fs at 100 steps with the default tolerances. The fit's edge residual
+stays at 7 to 33 fs, so it is not noise on the edges but a shift that each
+kick leaves. The likely cause is the kick's disturbance of the step
+sequence. Its three PWL corners restart the steps from a tenth of the last
+one, and the tolerance's cuts follow the kicked edges, so the integration
+error in the ring's phase differs in the cycles around a kick from the
+others. The runs give the error's size, not its mechanism. The nodes with
+all 24 kicks that shift the phase least are vp5a (78 fs rms a kick) and
+vn5a (150 fs), so theirs move most. n1, n4, tap and vn4 stay
+within 2 % at 150 steps and within 4 % at 100 steps with CI's tolerances.
+
+The reference carries the same kind of error. Run at 201 steps a cycle, a
+step 0.5 % shorter and nothing else changed, vn5a's ISF rms moved by 12.9 %
+and the rings' flicker by 5.6 %, as far as at 150 steps. So the 5 % bound on
+every node is finer than the 0.1 fC kicks resolve on vp5a and vn5a at any
+step count, and a setting can only be judged against that spread.
+
+A larger charge does not clear it at 100 steps. At 1 fC the kicks on the
+loud nodes shift the ring by up to 36 ps, which carried the later kicks up
+to about a tenth of a cycle off their phases. With every other kick of
+opposite charge the phases held within 0.03 of a cycle, but vp5a still read
+35 % low and the flicker 17 % high.
+
+Removing the step restarts also failed. At 120 steps, with the step limit
+and every kick time on one grid (120 is a multiple of the 24 and 8 kicks,
+and the times written to ten digits) and the tolerance's cut turned off
+(`trtol=1000`), no step was rejected and the CPU fell to 231 s, but vp5a
+read 132 % high. At CI's tolerances the same grid (k120) left the error as
+at 100 steps, with an edge residual of 10.7 against 11.8 fs. The ten-digit
+times stayed out of the bench.
+
+### The reference's own error
+
+Kicked at 200 steps with every other kick of opposite charge, at 0.3 fC,
+the negative kicks read 17 to 108 fs low on average (per 0.1 fC) against
+CI's and the positive ones mostly within 30 fs, so the error does not turn
+with the charge's sign. To take it out, we kicked each phase twice at
+0.1 fC, first with the charge and then with its opposite, and took the mean
+of the two sensitivities (k200_pairs, 606 s, twice the kicks). Half their
+difference, the part that does not turn with the sign, came to 54 to 93 fs
+rms a kick on every node, against 52 fs rms for vp5a's own shift. The
+alternating 0.3 fC run and the paired 0.1 fC run, two charges and two ways
+of cancelling, read every node with all 24 kicks within 2.4 % of each other
+in rms, the rings' thermal jitter within 0.4 % and their flicker within
+0.9 %, so the shift is linear at 0.3 fC to that level. Against the paired
+run CI's own kicks read vp5a's ISF rms 49 % high, the rings' thermal jitter
+4.2 % and their flicker 5.4 % low, and jitter_rms_ps 1.5 % low (20.331
+against 20.641 ps), outside three of the four bounds.
+
+| Run, against k200_pairs | jitter_rms_ps | Rings' thermal | Rings' flicker | ISF rms, worst node | Master gains (p, n) |
+|---|---|---|---|---|---|
+| k200 (CI) | -1.5 %, -1.7 to -0.9 % | -4.2 % | -5.4 % | vp5a +49 % | +0.9, -0.2 % |
+| k201 | -1.6 %, -1.6 to -0.4 % | -2.8 % | -10.7 % | vp5a +56 % | +1.8, +0.1 % |
+| k200_q3_alt | -0.0 %, +0.5 to +0.6 % | -0.4 % | +0.9 % | vn5a -2.4 % | +1.0, +0.8 % |
+| k150 | -1.0 %, -1.8 to +0.5 % | -2.3 % | -4.5 % | vp5a +47 % | +2.2, -1.3 % |
+| k100p | -0.8 %, -1.1 to +1.8 % | -1.5 % | -4.6 % | vp5a +27 % | +3.9, -0.5 % |
+| k100_def_q1_alt | +0.6 %, +0.8 to +2.1 % | -1.4 % | +10.2 % | vn3 -4.7 % | +0.3, +2.2 % |
+| k100_def_q3_alt | +1.7 %, +0.5 to +4.1 % | +0.6 % | +16.4 % | vp5a +61 % | +3.7, -1.9 % |
+| k100_def_pairs (100, default, pairs, 276 s) | +0.0 %, -4.4 to +5.9 % | -0.2 % | +0.6 % | vp5a +17 % | +8.8, -6.8 % |
+
+At fast, from CI's run folder of the same commit, the alternating 0.3 fC
+kicks read as at typical against CI's: vp5a's ISF rms 37 % lower, the rings'
+thermal jitter 3.0 % and their flicker 7.8 % higher, and jitter_rms_ps 0.8 %
+higher (30.926 against 30.666 ps, 380 s, commit 79a8eca). The paired run at
+fast stopped with an error. One of n1's kicks fell on an edge of `out`, and
+with its partner exactly two cycles later its slot held a single edge, which
+the fit leaves out as unsettled. The paired schedule needs a spare fraction
+of a cycle in each pair before it can run at every corner.
+
+At 100 steps with the default tolerances the pairs hold the rings' jitter
+to 0.6 %, but vp5a and vn5a still read 17 and 13 % off, and the master
+nodes' gains, kicked at one sign, 9 and 7 %. Alternating kicks at 0.3 and
+1 fC there read the flicker 10 to 16 % high.
+
+### What is left
+
+The kick transients stay at 200 steps with `reltol=1e-4 trtol=1` and 0.1 fC
+kicks of one sign. Against them, every setting that saves a third of the CPU
+or more leaves the rings' flicker or a node's ISF far outside the bounds, and
+150 steps, the closest, saves only 13 %. The bounds themselves are finer than
+the reference: a 201-step rerun misses the bound on the nodes, and the
+paired kicks show CI's figures 4 to 5 % low in the rings' jitter. The next step is to make
+the paired or the alternating kicks at 0.3 fC the bench's reference, which
+the lead has to decide, since it moves CI's figures. Alternating 0.3 fC
+kicks cost the same as today's. A cut could then be judged against that
+reference, and the runs above show what it would have to beat: at 100
+steps the master nodes' gains move by 2 to 9 %, and either vp5a's ISF moves
+by 17 % or more or the rings' flicker by 10 % or more. The kick logs now end with ngspice's step counts, and `isf_grid.py`
+takes the step count, options, charge, alternating or paired kicks and
+another run's kicks as the reference, so each of these can be scored
+without a model bench run. No setting was chosen, so none was checked at
+fast.
+
+### Against the paired kicks
+
+Since CI's kicks carry an error of their own, every run was scored again
+against the paired kicks (k200_pairs) instead of CI's, from the reports saved
+under build/ci/typical/noise with `--reuse --against k200_pairs` and no new
+simulation. One new setting was run at typical, k100_def_q3_pairs_malt: 100
+steps a cycle, the simulator's default tolerances, 0.3 fC kicks in pairs of
+opposite charge and the master nodes' two 2 fC kicks of opposite charge
+(`python3 benches/noise/isf_grid.py --corner typical --workdir
+build/ci/typical/noise --shift 0 --model build/ci/typical --name
+k100_def_q3_pairs_malt --steps 100 --options "" --charge 0.3e-15 --pairs
+--master-alternate`, commit 2d85572, two workers). k120 was scored at the
+same commit, the others as listed above.
+
+The CPU of an ngspice iteration moved from 0.59 to 0.73 ms between these
+runs with the load on the machine, so the table also gives the Newton
+iterations of the kick transients and their period run, which do not move
+with the load. The jitter column gives jitter_rms_ps with the run's ring
+ISFs, then the range with the sources outside the rings scaled by either
+master node's gain.
+
+| Run | CPU (s) | Iterations | jitter_rms_ps | Rings' thermal | Rings' flicker | Master gains (p, n) |
+|---|---|---|---|---|---|---|
+| k200 (CI) | 404 | 555k | -1.5 %, -1.7 to -0.9 % | -4.2 % | -5.4 % | +0.9, -0.2 % |
+| k201 | 389 | 592k | -1.6 %, -1.6 to -0.4 % | -2.8 % | -10.7 % | +1.8, +0.1 % |
+| k200_q3_alt | 394 | 555k | -0.0 %, -0.0 to +0.6 % | -0.4 % | +0.9 % | +1.0, +0.8 % |
+| k150 | 352 | 534k | -1.0 %, -1.8 to +0.5 % | -2.3 % | -4.5 % | +2.2, -1.3 % |
+| k120 | 330 | 504k | -0.8 %, -1.7 to +0.7 % | -2.7 % | -0.7 % | +2.2, -1.5 % |
+| k100p | 331 | 479k | -0.8 %, -1.1 to +1.8 % | -1.5 % | -4.6 % | +3.9, -0.5 % |
+| k120_fixed | 231 | 324k | -0.3 %, -0.3 to -0.1 % | -0.1 % | -3.4 % | +0.3, +0.3 % |
+| k100_def_q1 | 180 | 266k | -1.0 %, -1.0 to +1.7 % | -0.9 % | -8.8 % | +2.0, +4.0 % |
+| k100_def_q1_alt | 193 | 266k | +0.6 %, +0.6 to +2.1 % | -1.4 % | +10.2 % | +0.3, +2.2 % |
+| k100_def_q3_alt | 182 | 266k | +1.7 %, +0.5 to +4.1 % | +0.6 % | +16.4 % | +3.7, -1.9 % |
+| k100_def_pairs | 276 | 471k | +0.0 %, -4.4 to +5.9 % | -0.2 % | +0.6 % | +8.8, -6.8 % |
+| k100_def_q3_pairs_malt | 337 | 471k | -0.0 %, -0.0 to +1.7 % | -0.5 % | +1.3 % | +2.2, +2.6 % |
+
+ISF rms of each node with all 24 kicks against the paired kicks, in %:
+
+| Run | out | n1 | n2 | tap | n4 | vn1 | vn2 | vn3 | vn4 | vp5a | vn5a |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| k200 (CI) | +1 | -3 | -0 | -3 | -5 | -3 | -2 | -5 | -5 | +49 | -2 |
+| k201 | +3 | -3 | -1 | -3 | -5 | -1 | -0 | -3 | -4 | +56 | +10 |
+| k200_q3_alt | +1 | +0 | +1 | -0 | -0 | +1 | +2 | -1 | -0 | -1 | -2 |
+| k150 | +4 | -1 | +1 | -2 | -5 | -1 | +2 | -2 | -5 | +47 | +8 |
+| k120 | -3 | -2 | +4 | -1 | -4 | +1 | +1 | -2 | -4 | +19 | +8 |
+| k100p | +1 | -3 | +1 | -1 | -5 | +3 | +2 | -1 | -2 | +27 | -3 |
+| k120_fixed | +35 | -2 | +3 | -7 | -5 | -3 | -2 | -10 | -4 | +246 | +7 |
+| k100_def_q1 | -1 | +0 | +2 | +2 | -4 | +9 | +6 | +4 | -2 | +20 | +3 |
+| k100_def_q1_alt | -0 | -2 | +2 | -1 | -0 | -3 | +2 | -5 | -1 | -4 | +0 |
+| k100_def_q3_alt | +8 | -2 | +7 | -1 | +1 | -4 | +11 | -1 | +1 | +61 | -6 |
+| k100_def_pairs | -9 | -2 | +1 | +0 | +2 | -1 | +2 | -2 | -1 | +17 | +13 |
+| k100_def_q3_pairs_malt | -1 | -1 | +0 | +1 | -0 | -0 | +0 | -2 | -1 | +6 | +1 |
+
+No setting qualifies, and the bench keeps CI's kicks. The aim was a setting
+that reads the paired kicks at least as closely as CI's on jitter_rms_ps
+(1.7 % at worst), the rings' thermal jitter (4.2 %) and their flicker
+(5.4 %), with kick transients of about 250 s of CPU at typical, about 340k
+iterations at CI's 0.73 ms.
+
+- The paired 0.3 fC kicks at 100 steps read closest of all: jitter 0.0 %
+  (up to 1.7 % with the master gains), thermal -0.5 %, flicker +1.3 %, every
+  node with all 24 kicks within 2 % but vp5a (+6 %). They take 471k
+  iterations, 0.85 of CI's, and 337 s at this load, a third above the
+  bound. Their cost is the cycles, two 2-cycle slots a phase, since at 100
+  steps with the default tolerances the step limit already sets most steps
+  (92 % in k100_def).
+- Under the bound, k120_fixed meets the three figures, but it reads out's
+  ISF rms 35 % high, vp5a's 3.5 times, vn3's 10 % and tap's 7 % low. Its
+  totals agree because those errors cancel between nodes, which nothing
+  makes hold at another corner, and it ran on a trial bench with its kick
+  times on one grid that was not kept. We did not take it.
+- The one-sign and alternating kicks at 100 steps with the default
+  tolerances (180 to 193 s) miss the flicker by 9 to 16 %.
+- k120 (330 s) and the alternating 0.3 fC kicks at 200 steps (394 s) also
+  read as closely as CI's on the three figures, and k150 and k100p come
+  within 0.1 % of CI's jitter, all above the bound.
+
+The master nodes' recovery times at 100 steps read their poles 3 to 25 %
+away from the reference's in every run (paired run: pmaster -11 %,
+nmaster -17 %), against under 1 % for CI's kicks and the alternating kicks
+at 200 steps and 2.5 and 10 % at 201 steps. The jitter above scales only
+the masters' gains, so what the poles would move was not assessed.
+
+### Linearity of the paired kicks
+
+Half the difference of each pair, the part that does not turn with the
+charge's sign, came to 3.1e12 to 5.4e12 rad/C rms a node at 0.3 fC and to
+9.8e12 to 16.7e12 rad/C at 0.1 fC, both 250 to 440 fs of shift a kick. A
+second-order term of the kick would grow with the charge in these units,
+so what the pairs cancel at 100 steps is the step pattern's error and the
+kicks are linear at 0.3 fC. The two charges read the rings' thermal jitter
+0.4 % and the flicker 0.8 % apart (0.3 against 0.1 fC), and n1, n2, tap,
+n4, vn1 to vn4 within 2.4 %. out, vp5a and vn5a, the smallest of those
+ISFs, differ by 8 to 10 %, which is the 0.1 fC pairs' own error: against
+the 200-step pairs they read 9, 17 and 13 % off, the 0.3 fC pairs 1, 6
+and 1 %.
+
+### Paired kicks on an edge
+
+The one-sign kicks are 2 1/24 cycles apart, so each slot holds two edges as
+long as the ring drifts less than a twenty-fourth of a cycle against the
+schedule. A paired kick's partner follows exactly two cycles later, and an
+edge just before the first kick can drift past the partner and leave the
+first slot one edge, which the fit leaves out as unsettled. The fit then
+stops with an error naming the kick and its time, as the 200-step pairs did
+at fast on n1.
+
+We tried to keep the pairs off the edges from the period run: the kicks
+were delayed so that each lay at least 0.015 of a cycle from the rising
+edges that the 45-cycle period run predicts (`--clear-edges`, commit
+c1ccc8e, the paired 0.3 fC setting above at fast). It failed the same way
+on kick 151 (tap). The kick transients' edges left the period run's by up
+to 0.004 of a cycle within its 45 cycles, and their period lay 1.7e-4 above
+the period run's before the first kick and 0.6e-4 to 0.8e-4 above it on
+average after, so the kicks drifted 0.04 to 0.05 of a cycle against the
+prediction by the end. Kick 151 fell 0.0009 of a cycle after an edge, and
+the edge two cycles on came 0.0001 of a cycle after its partner. The clearance was taken out again
+(commit ba757ab). Pairs at every corner need either a first slot of three
+cycles, a quarter more cycles, or a fit that keeps an edge which lies just
+after the partner's kick in the first slot. Neither was tried.
