@@ -279,32 +279,42 @@ def test_kicks_share_out_with_each_node_in_one_transient():
     from benches.noise.ring import RingBench
     bench = RingBench.__new__(RingBench)
     bench.kicks, bench.slot_cycles, bench.pairs = 24, 2, False
+    bench.steps, bench.kick_options, bench.master_steps, bench.master_options = 100, "", 200, "reltol=1e-4 trtol=1"
     seen = []
 
-    def transient(name, period, band, vc_ring, nodes, masters, counts=None):
-        assert period == 1.0003e-9
-        seen.append((name, list(nodes), list(masters)))
-        return period * (1 + len(seen) * 1e-6), [name], float(len(nodes))
+    def transient(name, period, band, vc_ring, nodes, masters, counts=None, steps=None, options=None):
+        seen.append((name, list(nodes), list(masters), period, steps, options))
+        return period * (1 + len(seen) * 1e-6), [name], float(len(nodes) + 10 * len(masters))
     bench.kick_transient = transient
-    # kicks at another step count are laid out on the period at that count
+    # kicks at another step count are laid out on the period at that count,
+    # the master nodes on the operating point's at its own setting
     core = SimpleNamespace(kicked=["out", "n1", "n2", "tap", "n4", "vp1", "vn1"], masters=["pmaster", "nmaster"],
                            period=1e-9)
     period, results, residual = bench.kick_run(core, 5, 1.0, groups=3, period=1.0003e-9)
-    assert [nodes for _, nodes, _ in seen] == [["out", "n1"], ["n2", "tap"], ["n4", "vp1", "vn1"]]
-    assert [masters for _, _, masters in seen] == [[], [], ["pmaster", "nmaster"]]
-    assert results == ["kicks_1", "kicks_2", "kicks_3"]
-    assert residual == 3.0
-    assert abs(period - 1.0003e-9) < 1e-14
+    assert [nodes for _, nodes, _, _, _, _ in seen] == [["out", "n1"], ["n2", "tap"], ["n4", "vp1", "vn1"], []]
+    assert [masters for _, _, masters, _, _, _ in seen] == [[], [], [], ["pmaster", "nmaster"]]
+    assert [(p, s, o) for _, _, _, p, s, o in seen] == [(1.0003e-9, 100, "")] * 3 + [(1e-9, 200, "reltol=1e-4 trtol=1")]
+    assert results == ["kicks_1", "kicks_2", "kicks_3", "kicks_masters"]
+    assert residual == 20.0
+    # the period returned is the ring transients', not the master nodes'
+    assert abs(period - 1.0003e-9 * (1 + 2e-6)) < 1e-16
 
     seen.clear()
     core.period = 1.0003e-9
     bench.kick_run(core, 5, 1.0)
-    assert seen == [("kicks", core.kicked, core.masters)]
+    assert [(name, nodes, masters) for name, nodes, masters, _, _, _ in seen] == [
+        ("kicks", core.kicked, []), ("kicks_masters", [], core.masters)]
 
     # nodes with fewer kicks weigh less in the sharing out
     seen.clear()
     bench.kick_run(core, 5, 1.0, groups=2, counts={"out": 8, "n1": 8, "n2": 8}, period=1.0003e-9)
-    assert [nodes for _, nodes, _ in seen] == [["out", "n1", "n2", "tap"], ["n4", "vp1", "vn1"]]
+    assert [nodes for _, nodes, _, _, _, _ in seen] == [["out", "n1", "n2", "tap"], ["n4", "vp1", "vn1"], []]
+
+    # no master nodes, no master transient
+    seen.clear()
+    core.masters = []
+    bench.kick_run(core, 5, 1.0, groups=2, period=1.0003e-9)
+    assert [name for name, _, _, _, _, _ in seen] == ["kicks_1", "kicks_2"]
 
 
 def test_split_by_load_cuts_at_equal_load_and_never_beyond_the_groups():
@@ -538,6 +548,15 @@ def test_kick_deck_carries_its_steps_options_and_step_counts(tmp_path, monkeypat
     assert seen["options"] == "reltol=3e-4 trtol=1"
     assert seen["control"].splitlines()[-1] == "rusage traniter tranpoints accept rejected"
     assert [k.charge for k in kicks] == [1e-16, 1e-16, 2e-15, -2e-15]
+
+    # the master nodes' transient at its own steps and tolerances
+    _, kicks, _ = bench.kick_transient("kicks_masters", PERIOD, 4, 1.0, [], ["pmaster"], steps=200,
+                                       options="reltol=1e-4 trtol=1")
+    tran = seen["control"].splitlines()[0].split()
+    assert float(tran[1]) == pytest.approx(PERIOD / 200, rel=1e-3)
+    assert seen["options"] == "reltol=1e-4 trtol=1"
+    assert [k.node for k in kicks] == ["pmaster", "pmaster"]
+    assert kicks[0].time == pytest.approx(30 * PERIOD)
 
 
 def test_master_figures_average_each_node_and_need_a_recovery_time():

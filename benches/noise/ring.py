@@ -201,10 +201,10 @@ class RingCore:
 
 
 class RingBench:
-    def __init__(self, corner, workdir, environment, cell="ring_inner", steps=200, tune_steps=100,
-                 kicks=24, slot_cycles=2, kick_charge=0.1e-15, master_kicks=2, master_slot_cycles=14,
-                 master_charge=2e-15, lead_cycles=30, kick_options=KICK_OPTIONS, alternate=False, pairs=False,
-                 master_alternate=False, header=None, library=None):
+    def __init__(self, corner, workdir, environment, cell="ring_inner", steps=100, tune_steps=100,
+                 kicks=24, slot_cycles=2, kick_charge=1e-15, master_kicks=2, master_slot_cycles=14,
+                 master_charge=2e-15, lead_cycles=30, kick_options="", alternate=True, pairs=False,
+                 master_alternate=False, master_steps=200, master_options=KICK_OPTIONS, header=None, library=None):
         self.corner = corner
         self.workdir = Path(workdir).resolve()
         self.workdir.mkdir(parents=True, exist_ok=True)
@@ -234,6 +234,8 @@ class RingBench:
         self.alternate = alternate
         self.pairs = pairs
         self.master_alternate = master_alternate
+        self.master_steps = master_steps
+        self.master_options = master_options
         self.runs = {}
 
     # deck
@@ -471,29 +473,35 @@ class RingBench:
     # kicks
 
     def kick_run(self, core, band, vc_ring, groups=1, pool=None, counts=None, period=None):
-        """Charge kicks on every kicked node, then on the master nodes.
+        """Charge kicks on every kicked node, and on the master nodes in a transient of their own.
 
         COUNTS maps a node to its number of kicks, KICKS where it is not given.
-        The kicks' phases are laid out on PERIOD, the operating point's where it
-        is not given, which suits kicks at that run's steps and tolerances.
+        The ring nodes' kicks are laid out on PERIOD, the operating point's where
+        it is not given, which suits kicks at that run's steps and tolerances.
         With GROUPS above one the kicked nodes are shared out over that many
         transients by their cycles, so that they can run side by side in POOL.
-        Every node's kicks stay in one transient. The master nodes come last in
-        the last transient, after a long run of edges, as in a single transient.
-        Returns the mean of the transients' periods, every kick's result and the
-        worst residual.
+        Every node's kicks stay in one transient. The master nodes take the
+        operating point's steps and tolerances, and with them its period.
+        Returns the mean of the ring transients' periods, every kick's result
+        and the worst residual.
         """
         counts = {node: (counts or {}).get(node, self.kicks) for node in core.kicked}
         loads = {node: count * self.slot_cycles * (2 if self.pairs else 1) + 1 for node, count in counts.items()}
-        parts = [(part, []) for part in split_by_load(loads, groups)]
-        parts[-1] = (parts[-1][0], list(core.masters))
+        parts = split_by_load(loads, groups)
         names = ["kicks"] if len(parts) == 1 else [f"kicks_{k + 1}" for k in range(len(parts))]
         period = period or core.period
+        jobs = [(name, period, part, [], self.steps, self.kick_options) for name, part in zip(names, parts)]
+        if core.masters:
+            jobs.append(("kicks_masters", core.period, [], list(core.masters), self.master_steps,
+                         self.master_options))
 
-        def run(index):
-            return self.kick_transient(names[index], period, band, vc_ring, *parts[index], counts=counts)
-        found = list(pool.map(run, range(len(parts)))) if pool else [run(k) for k in range(len(parts))]
-        return (float(np.mean([period for period, _, _ in found])), [r for _, part, _ in found for r in part],
+        def run(job):
+            name, laid_out, nodes, masters, steps, options = job
+            return self.kick_transient(name, laid_out, band, vc_ring, nodes, masters, counts=counts, steps=steps,
+                                       options=options)
+        found = list(pool.map(run, jobs)) if pool else [run(job) for job in jobs]
+        ring_periods = [found[k][0] for k in range(len(parts))]
+        return (float(np.mean(ring_periods)), [r for _, part, _ in found for r in part],
                 max(residual for _, _, residual in found))
 
     # The ring's period moves with the step count and tolerances, by about 3e-4
@@ -512,8 +520,11 @@ class RingBench:
             raise RuntimeError(f"kicks_period: only {rising.size} rising edges in {TUNE_CYCLES} cycles")
         return float(np.mean(np.diff(rising[-TUNE_MEASURED:])))
 
-    def kick_transient(self, name, period, band, vc_ring, nodes, masters, counts=None):
-        """Kicks on NODES and then on the master nodes MASTERS in one transient."""
+    def kick_transient(self, name, period, band, vc_ring, nodes, masters, counts=None, steps=None, options=None):
+        """Kicks on NODES and then on the master nodes MASTERS in one transient, at STEPS a cycle
+        and the simulator OPTIONS, the kicks' own setting where not given."""
+        steps = steps or self.steps
+        options = self.kick_options if options is None else options
         start = self.lead_cycles * period
         counts = {node: (counts or {}).get(node, self.kicks) for node in nodes}
         kicks, end = isf.schedule(nodes, counts, self.slot_cycles, period, start, self.kick_charge,
@@ -526,11 +537,11 @@ class RingBench:
         kicks += slow
         stop = end + 2 * period
         sources = isf.sources(kicks, self.top, period / 100)
-        step = period / self.steps
+        step = period / steps
         control = "\n".join([f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", "wrdata kicks.dat v(out)",
                              "rusage " + " ".join(STEP_COUNTS)])
         rundir, _ = self.run(name, self.deck(f"ring {name}", band, vc_ring, "\n".join(sources), control,
-                                             options=self.kick_options))
+                                             options=options))
         data = edges.read_wrdata(rundir / "kicks.dat")
         rising = edges.crossings(data["time"], data["v(out)"], self.vdd / 2)
         return isf.analyse(rising, kicks, skip_before=(self.lead_cycles - 8) * period)

@@ -178,7 +178,11 @@ def measure_ring(corner, workdir, band=None, vc=None, f_target=600e6, steps=200,
     env = first.environment(vc if vc is not None else 0.64 * vdd)
 
     # one inner ring at the target frequency
-    bench = RingBench(corner, workdir / "ring", env, steps=steps, kicks=kicks, header=header, library=library)
+    bench = RingBench(corner, workdir / "ring", env, kicks=kicks, header=header, library=library)
+    # the master nodes' kicks are laid out on the operating point's period
+    if (bench.master_steps, bench.master_options) != (steps, OPERATING_POINT_OPTIONS):
+        raise ValueError(f"master kicks at {bench.master_steps} steps and {bench.master_options!r} do not match "
+                         f"the operating point's {steps} steps and {OPERATING_POINT_OPTIONS!r}")
     band, vc_ring, history = bench.find_operating_point(
         f_target, band, None if vc is None else vc - env.follower_offset)
     vc_array = vc_ring + env.follower_offset
@@ -193,8 +197,8 @@ def measure_ring(corner, workdir, band=None, vc=None, f_target=600e6, steps=200,
             laid_out = bench.kick_period(band, vc_ring, core.period)
         period, results, residual = bench.kick_run(core, band, vc_ring, groups=KICK_TRANSIENTS, pool=runs,
                                                    counts=counts, period=laid_out)
-        log(f"{corner}: kicks read at {bench.steps} steps a cycle, period {period * 1e12:.2f} ps, "
-            f"edge residual {residual * 1e15:.1f} fs")
+        log(f"{corner}: kicks read at {bench.steps} steps a cycle, master nodes' at {bench.master_steps}, "
+            f"period {period * 1e12:.2f} ps, edge residual {residual * 1e15:.1f} fs")
         sensitivities = {}
         for node in core.masters:
             found = [r for r in results if r.node == node]
@@ -294,7 +298,8 @@ def finish(ring, trim_code, workers=1):
         "ring_weights": weights, "ring_noise_share": share,
         "ring_cell": bench.cell, "operating_point_steps": ring["steps"], "steps_per_cycle": bench.steps,
         "kick_options": bench.kick_options, "kick_alternate": bench.alternate, "kick_pairs": bench.pairs,
-        "master_alternate": bench.master_alternate, "kicks_per_node": ring["kicks"], "kick_counts": ring["kick_counts"],
+        "master_alternate": bench.master_alternate, "master_steps_per_cycle": bench.master_steps,
+        "master_options": bench.master_options, "kicks_per_node": ring["kicks"], "kick_counts": ring["kick_counts"],
         "kick_charge_c": bench.kick_charge, "edge_residual_s": ring["residual"], "period_s": ring["period"],
         "kicked_nodes": core.kicked, "merged_nodes": {k: v for k, v in core.merged.items() if k != v},
         "master_nodes": {n: {"rad_per_s_per_a": g, "pole_hz": p} for n, (g, p) in ring["sensitivities"].items()},

@@ -42,62 +42,53 @@ in rms when both were kicked, within the fit's residual for nodes that small.
 The gates of ring-core FETs that lie outside the core are the master nodes
 (pmaster and nmaster).
 
-Every ring-core node gets 24 kicks of 0.1 fC, a triangle of a hundredth of a
-period, one every two cycles at phases rising through the cycle, at 200
-steps a cycle. A node that carries under 2 % of the largest node's device
-noise current (the drain noise of every FET whose drain or source sits on
-it, total at 1 MHz and flicker at 100 kHz) gets 8 kicks instead, so the kicks
-wait for the device noise run. At typical that is vp1 to vp4, whose noise is
-under 1 % of vn5a's. The nodes are shared out over two transients by their
-cycles, each node's kicks staying in one of them, whatever the number of
-workers, because a node's place in its transient moves its kicks' phases
-(failure note: Loop transient slower than planned, Model bench cut). A least-squares fit of every rising edge of
-`out` against one period and the accumulated shift of each kick gives each
-kick's lasting shift, and with it h(x), the phase moved per coulomb (rad/C)
-at the kick's phase x. At the simulator's default tolerances the step
-pattern moved the edges by tens of femtoseconds between kicks, as much as a
-small kick's own shift, so these runs use `reltol=1e-4` and `trtol=1`, which
-leave 4 to 8 fs of residual in the fit. The transients use KLU, which took
-a fifth off the kick run's CPU and moved its edges by under 1 fs over the
-first 250 ns at typical. The master nodes are slow (a pole near 40 MHz at
-pmaster and 60 MHz at nmaster), so they get two 2 fC kicks each, 14 cycles
-apart, and the fit also gives the time constant of the approach to the
-lasting shift. They come last in the last transient. With KLU and the
-kicks shared out over four transients, the master nodes' gains read 1 and
-3 % higher than in the single transient on the default solver, whether they
-had a transient of their own or came last, and the jitter estimate at
-typical moved from 34.02 to 33.35 ps (`signoff sim signoff/sdo_clock.toml
-model --corner typical`, schematic).
+Every ring-core node gets 24 kicks of 1 fC, a triangle of a hundredth of a
+period, one every two cycles at phases rising through the cycle, with every
+other kick of opposite charge, at 100 steps a cycle and the simulator's
+default tolerances. A node that carries under 2 % of the largest node's
+device noise current (the drain noise of every FET whose drain or source
+sits on it, total at 1 MHz and flicker at 100 kHz) gets 8 kicks instead, so
+the kicks wait for the device noise run. At typical that is vp1 to vp4,
+whose noise is under 1 % of vn5a's. The nodes are shared out over two
+transients by their cycles, each node's kicks staying in one of them,
+whatever the number of workers, because a node's place in its transient
+moves its kicks' phases (failure note: Loop transient slower than planned,
+Model bench cut). The ring's period moves with the step count, so a 45-cycle
+run at the kicks' own setting gives the period that their phases are laid
+out on. A least-squares fit of every rising edge of `out` against one period
+and the accumulated shift of each kick gives each kick's lasting shift, and
+with it h(x), the phase moved per coulomb (rad/C) at the kick's phase x. The
+transients use KLU, which took a fifth off the kick run's CPU and moved its
+edges by under 1 fs over the first 250 ns at typical.
 
-Fewer steps do not hold. At 100 to 150 steps a cycle, with these
-tolerances or looser ones, a 0.1 fC kick's shift moves by 45 to 230 fs rms
-against the 200-step one, as much as the whole shift on vp5a (78 fs rms)
-and vn5a (150 fs). The settings that save a third of the CPU or more read
-the worst node's ISF rms 13 to 185 % off and the rings' thermal jitter 3 to
-12 % off.
-The 200-step kicks carry the same kind of error. At 201 steps they read
-vn5a's ISF rms 13 % and the rings' flicker 6 % apart, and each 0.1 fC kick
-leaves 54 to 93 fs rms of shift that does not turn with its sign. Kicked in
-pairs of opposite sign at each phase, which cancels that part, the same
-transients at typical read the rings' thermal jitter 4.3 % and their
-flicker 5.7 % higher than the one-sign kicks, jitter_rms_ps 1.5 % higher
-(20.64 against 20.33 ps) and vp5a's ISF rms 33 % lower. Alternating kicks
-of 0.3 fC, at the present cost, agree with the pairs to 2.4 % on every node
-with all 24 kicks.
+The kicks' own numerical error sets this choice. Each kick's PWL corners
+force short steps, and the step pattern they leave moves the edges by tens
+of femtoseconds whatever the kick's sign, as much as a 0.1 fC kick's whole
+shift on the small nodes. Kicks of both signs at each phase cancel that part,
+and we take such paired 0.1 fC kicks at 200 steps and `reltol=1e-4 trtol=1`
+as the reference. Against them the 1 fC alternating kicks at 100 steps read every
+node with all 24 kicks within 5 %, the rings' thermal jitter 1.4 % low and
+their flicker 10 % high, and jitter_rms_ps 0.6 % high. With the master
+nodes' transient and the period run they take 314k Newton iterations at
+typical against 555k for the earlier kicks. The earlier 0.1 fC kicks of one sign at 200
+steps read vp5a's ISF 49 % high, the thermal jitter 4.2 % and the flicker
+5.4 % low, and jitter_rms_ps 1.5 % low, at 404 s of CPU at typical. The
+flicker leans on the ISF's mean, where the alternating signs cancel the
+step-pattern error less well than in the rms (failure note: Loop transient
+slower than planned, Kicks at fewer steps).
 
-Against the pairs, no setting that costs about 250 s of CPU at typical
-reads jitter_rms_ps and the rings' thermal and flicker jitter as closely as
-the present kicks. The closest cheaper one kicks each phase in a pair of
-0.3 fC at 100 steps with the simulator's default tolerances, and the master
-nodes once with each sign. It reads all three within 1.7 % and every node
-with all 24 kicks within 6 %, but takes 0.85 of the present Newton
-iterations (337 s at typical), and at fast a pair's first kick fell on an
-edge of `out`, which stops the fit with an error that names the kick. So
-the bench keeps 0.1 fC kicks of one sign at 200 steps and `reltol=1e-4
-trtol=1`, and the pairs and the masters' kicks of opposite sign stay bench
-options (failure note: Loop transient slower than planned, Kicks at fewer
-steps, Against the paired kicks). The noise report records the kicks'
-steps, tolerances, charge and signs.
+The master nodes are slow (a pole near 40 MHz at pmaster and 60 MHz at
+nmaster), so they get two 2 fC kicks each, 14 cycles apart, and the fit also
+gives the time constant of the approach to the lasting shift. At 100 steps
+those time constants read the poles 3 to 25 % off, against under 1 % at 200
+steps, so the master nodes take a transient of their own at the operating
+point's setting (200 steps, `reltol=1e-4 trtol=1`) and its period. The
+bench checks that the two settings match. With KLU and the kicks shared out
+over four transients, the master nodes' gains read 1 and 3 % higher than in
+a single transient on the default solver, whether they had a transient of
+their own or came last. The noise report records the kicks' and the master
+nodes' steps, tolerances, charge and signs, and the paired kicks stay a
+bench option of `benches/noise/isf_grid.py`.
 
 Each ring-core FET is then copied 64 times, once for each phase point of one
 cycle of the tuned run, with its four terminals held at the ring's voltages

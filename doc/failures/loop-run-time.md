@@ -1830,3 +1830,35 @@ the edge two cycles on came 0.0001 of a cycle after its partner. The clearance w
 (commit ba757ab). Pairs at every corner need either a first slot of three
 cycles, a quarter more cycles, or a fit that keeps an edge which lies just
 after the partner's kick in the first slot. Neither was tried.
+
+### Ring nodes at 100 steps, master nodes at 200
+
+Scored against the paired kicks, the 1 fC alternating kicks at 100 steps
+with the default tolerances (k100_def_q1_alt) read every node with all 24
+kicks within 5 % and jitter_rms_ps 0.6 % high, better than the one-sign
+kicks on every node and on the thermal jitter, and 10 % high on the
+flicker. Their one weak part was the master nodes, whose poles read 3 to
+25 % off at 100 steps. The bench now kicks the ring nodes that way and
+gives the master nodes a transient of their own at the operating point's
+setting (200 steps, `reltol=1e-4 trtol=1`) and its period, as before. The
+three transients run side by side with the bench's three workers.
+
+Runs: `python3 benches/model/run.py --corner C --workers 3 --workdir
+build/model4/C` at each corner, schematic, on main after the merge of this
+branch (the kick change itself committed with this section), against CI's
+run of commit 319cf76. Every op code, loop_bw_mhz, phase_margin_deg,
+ref_spur_dbc, calibrated_points and relock_us came out as CI's.
+
+| Corner | Kick iterations (k) | noise/ring CPU (s), CI / here | jitter_rms_ps, CI / here | rings' thermal | rings' flicker | vtoi, mirrors, band bank |
+|---|---|---|---|---|---|---|
+| typical | 314 (CI's setting 555) | 466 / 257 | 20.331 / 20.786 (+2.2 %) | +3.0 % | +15.3 % | +0.1, +0.4, +0.1 % |
+| slow | 301 | 469 / 253 | 19.886 / 19.859 (-0.1 %) | +0.9 % | +0.6 % | -0.7, +0.3, -0.7 % |
+| fast | 321 | 505 / 299 | 30.666 / 30.753 (+0.3 %) | +0.9 % | +9.5 % | -0.1, -0.7, -0.1 % |
+
+The iterations count the two ring transients, the master nodes' transient
+and the period run. The CPU here ran at a lower machine load than CI's, so
+only part of the difference is the cut. The edge residual of the fit rose
+from 4.8 fs to 27 to 68 fs with the default tolerances, which the 1 fC
+kicks (shifts of about 1 to 30 ps) stand well above. The flicker reads high
+at typical and fast against CI's one-sign kicks, which read it 5.4 % low
+against the paired kicks at typical.
