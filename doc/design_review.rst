@@ -6,7 +6,8 @@ requirements and the plan only and working concrete cases through it. The
 faults below each came with a failing case, and the plan was changed for each.
 A second reading of the plan added S1 to S4, a review of the first
 transistor loop added T1 to T5, and a review after the logic, model and
-corners added U1 to U9. The last column says which test or run covers
+corners added U1 to U9. F1 and F2 were found later by the benches while
+cutting CI's run time. The last column says which test or run covers
 the case today, and where one is not built yet, says so.
 
 .. list-table::
@@ -300,3 +301,30 @@ the case today, and where one is not built yet, says so.
        does not swing there. Three attempts are in the failure note "Lowest
        ring state short of mid-supply at the fast-hot crossing: three
        attempts".
+   * - F1
+     - At slow the logic's cold-start count for op2 sits on the trim
+       table's step between 75 and 76. A change of the model's tuning by
+       0.03 % stores trim code 6 instead of 5, and the loop case with the
+       pump 20 % high then reads 2.5037 MHz against 2.5.
+     - loop_bandwidth margin at slow
+     - None yet. The trim table's steps of up to 1.15 leave the nominal
+       bandwidth up to about 7 % above its aim, which a pump 20 % high
+       carries past 2.5 MHz; finer steps near the aim, or the aim lowered
+       within the row, would give the margin back.
+     - The model bench at slow (``loop_bandwidth`` row, four loop cases);
+       the one-ring tuning run that moved the code is in the failure note
+       "Loop transient slower than planned", section "Model bench tuning on
+       one ring, not landed".
+   * - F2
+     - At the slow-cold crossing (band 0, code 0 to 1) the ring bench's
+       confirming pair reads the fine step over a 16-cycle window, while the
+       ring's period wanders by about 0.1 % from cycle to cycle at 100 steps
+       a cycle. With 11.4 settling cycles instead of 9 the pair read 0.1076 %
+       against 0.1474 % from the operating points, 37 % off against the
+       bench's 10 %.
+     - ring bench stops without figures at slow-cold
+     - None yet. The bench keeps the settling that reads 9.1 % off; a
+       longer pair window there would settle it at about 20 s a run.
+     - The ring bench at slow, -40 °C (``band_*_slow_cold`` rows); failure
+       note "Loop transient slower than planned", section "Ring bench cut",
+       "The slow-cold row".

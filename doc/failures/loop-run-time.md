@@ -1862,3 +1862,36 @@ from 4.8 fs to 27 to 68 fs with the default tolerances, which the 1 fC
 kicks (shifts of about 1 to 30 ps) stand well above. The flicker reads high
 at typical and fast against CI's one-sign kicks, which read it 5.4 % low
 against the paired kicks at typical.
+
+## Model bench tuning on one ring, not landed
+
+Branch tune1 (commit 1f218cb) ran the model bench's tuning points on one
+inner ring with its follower, bias_gen, clock buffer, divider tap and half
+a met3 line each side, and took the array's figure from half-array runs at
+five anchor points, with the offset between them piecewise linear in log
+frequency. Several points shared one ngspice process through `alter` and a
+new `tran`, which read band 5 at 0.64 vdd to the last digit as the first
+point and as the sixth. The drift ran on the one ring, and the noise part's
+search for 600 MHz started from the one ring's curve. A single anchor at
+band 5 had missed band 1 by 1.49 %, since the one ring runs 20 to 25 MHz
+above the array by an offset that moves with frequency and temperature.
+
+`python3 benches/model/run.py --corner C --workers 2 --workdir
+build/model/C` at each corner (commit 8136dfd, schematic) against CI's run
+of commit 319cf76:
+
+| Corner | ring tuning, drift and noise search CPU (s), CI / one ring | tuning against CI | drift against CI | codes and loop figures |
+|---|---|---|---|---|
+| typical | 440 / 259 | within 0.045 %, gain within 0.37 % | -0.41, +0.36 % | op0's trim 2 to 1 (count 108 against the step at 109) |
+| slow | 360 / 201 | within 0.03 %, gain within 0.27 % | -0.65 % | op2's trim 5 to 6; loop_bw_mhz 2.1311, 2.4160, 1.8656, 2.5037 |
+| fast | 379 / 275 | within 0.13 %, gain within 0.75 % | +0.80 % | as CI's; jitter_rms_ps -3.7 % |
+
+It was not landed. At slow the cold start's count for op2 sits on the trim
+table's step between 75 and 76, so a tuning change of 0.03 % moved the
+stored trim code from 5 to 6, and the loop case with the pump 20 % high
+then reads 2.5037 MHz against the specification's 2.5 MHz. The drift also
+missed its 0.5 % at slow and fast. At fast the control-path sources that
+the master nodes' kicks weight moved by up to 80 % (vtoi 20.61 to 11.47 ps,
+mirrors 12.08 to 21.59 ps) with vc_ring 0.25 mV from CI's, while the total
+moved 3.7 %. The count on the step at slow is a margin of the trim table,
+not of the tuning, and stands in the design review.
