@@ -249,10 +249,10 @@ the case today, and where one is not built yet, says so.
        each bench's limit holds at half speed.
      - ``.ci/run`` prints each bench's simulation CPU by corner, the faults
        apart, the total against 12,000 s and the whole run's CPU; each
-       bench's limit is twice its slowest corner's CPU. Not met yet: CI of
-       4e5867c took 17,403 s and 47 minutes (21,568 s and 62 minutes
-       before the cuts); the pending row ``ci-cpu-budget`` gives the
-       breakdown.
+       bench's limit is twice its slowest corner's CPU. The wall time is met
+       and the CPU is not: CI of 2204c1c took 15,079 s and 39.6 minutes
+       (17,403 s and 47 minutes on 4e5867c, 21,568 s and 62 minutes before
+       the cuts); the pending row ``ci-cpu-budget`` gives the breakdown.
    * - U5
      - The masters have other channel lengths than the devices they feed,
        so the starving current moves by 17.9 % over temperature on the P

@@ -33,12 +33,12 @@ the rest.
 
 | Row (limit) | typical | slow | fast | Source | Run |
 |---|---|---|---|---|---|
-| lowest band at tap_lo (≤ 380 MHz) | 287.19 | 268.74 | 337.51 | schematic | ring |
-| highest band at tap_hi (≥ 620 MHz) | 779.98 | 649.27 | 988.58 | schematic | ring |
-| band overlap, inner window (≥ 10 %) | 28.36 | 25.25 | 33.20 | schematic | ring |
-| largest fine step (≤ 0.2 %) | 0.1877 | 0.1791 | 0.1892 | schematic | ring |
+| lowest band at tap_lo (≤ 380 MHz) | 287.19 | 268.82 | 337.53 | schematic | ring |
+| highest band at tap_hi (≥ 620 MHz) | 779.97 | 649.29 | 988.57 | schematic | ring |
+| band overlap, inner window (≥ 10 %) | 28.39 | 25.20 | 33.20 | schematic | ring |
+| largest fine step (≤ 0.2 %) | 0.1877 | 0.1792 | 0.1900 | schematic | ring |
 | band drift, -40 to 125 °C at fixed codes (≤ 1.15, project row) | **1.522** | **1.449** | **1.402** | schematic | ring |
-| band rows at ss, 1.71 V, -40 °C: lowest, highest (≥ 620 MHz), overlap (project rows) | | 130.26, **482.16**, 41.05 | | schematic | ring |
+| band rows at ss, 1.71 V, -40 °C: lowest, highest (≥ 620 MHz), overlap (project rows) | | 130.26, **482.16**, 41.09 | | schematic | ring |
 | band rows at ff, 1.89 V, 125 °C (project rows) | | | **no figure** | schematic | ring |
 | skew, one ring's supply 10 % low, end and inner ring (≤ 70 ps) | 4.98, 4.19 | 4.24, 3.32 | 2.55, 2.13 | schematic | array |
 | skew under mismatch, worst of 20 samples (≤ 30 ps) | 9.49 | | | schematic | array |
@@ -49,7 +49,7 @@ the rest.
 | loop bandwidth, middle tap (1.5 to 2.5 MHz) | 1.862 | 1.976 | 1.947 | model | model |
 | loop bandwidth, lowest and highest of the four cases | 1.606, 2.254 | 1.725, 2.338 | 1.691, 2.372 | model | model |
 | phase margin, worst case (≥ 45°) | 53.1 | 49.1 | 53.8 | model | model |
-| jitter, 10 kHz to 25 MHz (≤ 12 ps) | **20.3** | **19.9** | **30.7** | model with the noise benches | model |
+| jitter, 10 kHz to 25 MHz (≤ 12 ps) | **20.8** | **19.9** | **30.8** | model with the noise benches | model |
 | reference spur (≤ -35 dBc, stretch) | -81.8 | -85.9 | -78.1 | model | model |
 | operating points calibrated from reset (≥ 3) | 3 | 3 | 3 | model with the RTL | model |
 | ramp -40 to 125 °C, losses of lock (0) | **1** | **1** | **1** | model with the RTL | model |
@@ -58,33 +58,38 @@ the rest.
 | crossing rows (follower gain, comparator trip and hysteresis, preset settling, reference path) | | met at slow, -40 °C | met at fast, 1.71 V, 125 °C | schematic | crossing |
 
 Bold figures miss their row. Every figure of the table is from one CI run,
-`.ci/run` in a clean clone of commit 4e5867c with an empty HOME, which exited
-0 with `SIGNOFF OPEN` after 2843 s (specification check 1710 s, planted
-faults 1100 s, all three caught). The Run column names the bench of
+`.ci/run` in a clean clone of commit 2204c1c with an empty HOME, which exited
+0 with `SIGNOFF OPEN` after 2377 s (specification check 1433 s, planted
+faults 903 s, all three caught). The Run column names the bench of
 `signoff/sdo_clock.toml` that printed the figure. Every corner of the loop
 bench took the two-run fallback: static phase error from the settling run,
 power and the model comparison from ten transistor cycles started in lock.
 The ring bench's band rows use the inner window (tap_lo to tap_hi) at
 mid-code (`doc/ring.md`).
 
-That CI run printed 17,403 s of simulation CPU against the budget of
-12,000 s. The specification check took 12,342 s: the model bench 1,409 to
-1,445 s a corner, the loop bench 1,331 to 1,370 s, the ring bench 329 to
-434 s a run over five runs, the array bench 1,842 s with its 20 mismatch
-samples, the crossing and logic benches 219 s. The planted faults took
-5,062 s, of which 3,860 s is the pump fault's three model runs. The run of
-000a815 before the cuts took 21,568 s and 62 minutes. The loop bench's
-settling run now steps finely only about the edges the model expects, the
-model bench kicks the quiet ring nodes a third as often, the array's runs
-are shorter, and the ring bench no longer repeats its drift runs at the
-crossings (failure note "Loop transient slower than planned"). The budget
-is still not met and stands in `signoff/pending`. A lighter ring cell was
-the largest cut left, and all three ways of dropping the fine DAC's
-steering moved the edges at a code change (failure notes "Unsteered fine
-DAC behind the fine filter still moves the edges by a nanosecond",
-"Steering pair without its inverter leaves tens of picoseconds" and
-"Low-threshold steering switches: the slow corner's confirming pair
-misses").
+That CI run printed 15,079 s of simulation CPU against the budget of
+12,000 s, and took 39.6 minutes against 40. The specification check took
+10,703 s: the model bench 1,180 to 1,260 s a corner, the loop bench 1,237 to
+1,328 s, the ring bench 219 to 351 s a run over five runs, the array bench
+with its 20 mismatch samples 1,647 s, the crossing and logic benches
+220 s. The planted faults took 4,376 s, of which 3,425 s is the pump fault's
+three model runs. The run of 319cf76 took 15,907 s and 44 minutes, and the
+run of 000a815 before the cuts 21,568 s and 62 minutes. Since 319cf76 the
+ring bench runs three states to an ngspice process and reads the states
+outside its confirming pairs over shorter windows, the loop, array and pump
+decks keep only the vectors they write and skip the operating point's
+failing direct Newton, and the model bench kicks the ring nodes at 100 steps
+a cycle with 1 fC kicks of alternating sign (`doc/noise.md`). The same decks
+take 20 to 30 % more CPU when the machine is full than alone, and this run
+was shorter and fuller than the last, so the cuts show more in the wall time
+than in the CPU. The budget is still not met and stands in
+`signoff/pending` (failure note "Loop transient slower than planned"). A
+lighter ring cell was the largest cut left, and all three ways of dropping
+the fine DAC's steering moved the edges at a code change (failure notes
+"Unsteered fine DAC behind the fine filter still moves the edges by a
+nanosecond", "Steering pair without its inverter leaves tens of
+picoseconds" and "Low-threshold steering switches: the slow corner's
+confirming pair misses").
 
 The ring cell's second cut brings the fine DAC's current to the ring through
 a gate-line filter of about 0.76 µs, which the logic's fine_fast shorts for
@@ -92,8 +97,11 @@ a gate-line filter of about 0.76 µs, which the logic's fine_fast shorts for
 its reference gate line now sits behind about 20 kΩ against 40 pF of gates.
 The two filters took the jitter estimate at typical from 33.4 to 20.3 ps,
 and the edges' jump at a fine code change from 15 to 28 ps down to about
-1 ps (`make ring-jumps`). The row is still missed; what is left is mostly
-the ring's mirrors, its own thermal noise and the V-to-I (`doc/noise.md`).
+1 ps (`make ring-jumps`). The kicks at 100 steps a cycle now read it at
+20.8 ps, 0.6 % above kicks of both signs at each phase, where the earlier
+one-sign kicks read 1.5 % below. The row is still missed, and what is left
+is mostly the ring's mirrors, its own thermal noise and the V-to-I
+(`doc/noise.md`).
 The ramps lose lock going down because a band drifts by a factor of 1.40 to
 1.52 from -40 to 125 °C against 1.15. A threshold-following ring reference
 brought that to 1.12 to 1.16, but with it the ring's lowest state stops

@@ -279,6 +279,14 @@ inversion, lead at typical, and the V-to-I leads at fast, where Kvco is
 -68.7 dBc/Hz at 100 kHz and -93.9, -95.3 and -91.4 dBc/Hz at 1 MHz at
 typical, slow and fast.
 
+CI's model bench on commit 2204c1c kicks the ring nodes at 100 steps a
+cycle with 1 fC kicks of alternating sign. It reads the rings' thermal
+noise at 10.3, 8.3 and 13.8 ps and their flicker at 6.7, 5.8 and 5.8 ps at
+typical, slow and fast, every other line within 0.15 ps of the table, and
+the total at 20.8, 19.9 and 30.8 ps. The rings' own phase noise, loop open,
+reads -69.0, -70.5 and -68.3 dBc/Hz at 100 kHz and -93.4, -95.2 and
+-91.2 dBc/Hz at 1 MHz.
+
 ## What the estimate leaves out
 
 - The PFD, ref_buffer and dividers (in-band noise multiplied by N), the

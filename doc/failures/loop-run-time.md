@@ -1895,3 +1895,41 @@ the master nodes' kicks weight moved by up to 80 % (vtoi 20.61 to 11.47 ps,
 mirrors 12.08 to 21.59 ps) with vc_ring 0.25 mV from CI's, while the total
 moved 3.7 %. The count on the step at slow is a margin of the trim table,
 not of the tuning, and stands in the design review.
+
+## CI of the third round
+
+`CI=true bash .ci/run` in a clean clone of commit 2204c1c, beside nothing
+but the machine's tools, with an empty HOME, exited 0 with SIGNOFF OPEN
+after 2377 s (39.6 minutes): specification check 1433 s, planted faults
+903 s, all three caught. It printed 15,079 s of simulation CPU against the
+12,000 s budget.
+
+| Bench | CI of 319cf76 (s) | CI of 2204c1c (s) |
+|---|---|---|
+| model, three corners | 3,856 | 3,676 |
+| model, pump fault's three runs | 3,685 | 3,425 |
+| loop | 3,519 | 3,870 |
+| ring, five runs | 1,765 | 1,291 |
+| ring, fine-msb fault's three runs | 1,081 | 902 |
+| array | 1,769 | 1,647 |
+| crossing and logic, with the logic fault | 232 | 269 |
+| all | 15,907 | 15,079 |
+| wall time | 44 minutes | 39.6 minutes |
+
+The model bench's kick stage took 356 to 377 s a corner against 466 to
+505 s, but every other stage of it took 5 to 25 % more than in the last CI
+run, and the loop bench about 10 % more, with the same decks. This run kept
+the machine fuller: its simulation CPU over the specification check's wall
+time comes to 7.5 busy cores against 6.5, and the load average stood at 12
+to 14 on eight cores.
+The same single-ring tuning deck took 7.3 s of user CPU alone, 9.4 s with
+four copies at once and 8.6 s with eight (one run each, `/usr/bin/time`,
+`set num_threads=1`), and the helpers' paired runs moved by 20 to 40 %
+with the machine's load. So the wall time came within its 40 minutes while
+much of the CPU cut was taken back by the fuller machine. The budget stays
+in `signoff/pending` as ci-cpu-budget.
+
+Not landed this round: the model bench's tuning on one ring (section Model
+bench tuning on one ring, not landed), which would save about 150 s a run
+but moved the slow corner's trim code, and kick settings under about 250 s
+that misread single nodes (section Kicks at fewer steps).
