@@ -466,7 +466,7 @@ took about 9,000 s. The aim was about 300 s a corner, with every figure
 measured as before.
 
 Both runs below are `python3 benches/model/run.py --corner typical --workers
-2` on the schematic, with other helpers' jobs on the machine. The run before
+2` on the schematic, with other jobs on the machine. The run before
 is commit 9080640 with one change, so that it kept to two ngspice runs at
 once: one bound over all of the bench's pools. Without it the noise benches'
 ring part started up to four runs of its own beside the block benches' two.
@@ -544,7 +544,7 @@ The aim was the bench's ngspice part at about 600 s at typical. No cut met
 the conditions, so the bench is unchanged and still runs about 820 s of
 ngspice at typical. The baseline is `python3 benches/model/run.py --corner
 typical --workers 2 --workdir build/model/typical` at commit 1c49818 on the
-schematic, with other helpers' jobs on the machine.
+schematic, with other jobs on the machine.
 
 | Stage at typical, baseline run | CPU (s) |
 |---|---|
@@ -683,7 +683,7 @@ CPU seconds of each scenario inside the simulator (`cpu_s_total`) from
 `make logic-scenarios`, before at commit 1c49818 and after at commits
 0001317 (first pair) and 492ca22 (second pair, whose plant differs only by
 a branch that was no longer used). The two runs of each pair ran at the same
-time, one core each, beside other helpers' ngspice jobs with a load average
+time, one core each, beside other ngspice jobs with a load average
 of 6 to 8 on eight cores, which inflates CPU times by up to a third from one
 run to the next.
 
@@ -845,7 +845,7 @@ part of which is the changed gain.
 All figures here are from the schematic. Before: the CI run of commit
 000a815 (`signoff run`, eight benches at once, load near 13). After:
 `make loop CORNER=typical` at commit fe71f7c, two
-ngspice runs at once beside other helpers' runs (load 6 to 8). Both took the
+ngspice runs at once beside other runs (load 6 to 8). Both took the
 fallback. The ten transistor cycles, the same deck in both, took 14 % less
 CPU in the second run, which is about the difference in load.
 
@@ -1015,7 +1015,7 @@ so the line sits well below the first node that matters.
 Before is CI's run of commit 000a815 (`python3 benches/model/run.py` under
 `signoff`, three workers, eight benches at once and a load near 13). After
 is `python3 benches/model/run.py --corner typical --workers 2 --workdir
-build/model/typical` at commit e831d5f, schematic, with other helpers' jobs
+build/model/typical` at commit e831d5f, schematic, with other jobs
 on the machine (load about 8). The CPU of the same decks moves with the load:
 the stages that did not change took 20 to 40 % less in the second run. The
 kick transients' length in ring cycles does not.
@@ -1236,7 +1236,7 @@ solved (4 of 64 points in op_bands).
 ### Before and after at typical
 
 Both runs at once on this machine, one worker each, under the load of
-other helpers' jobs (load 5 to 6): before on commit d61648d, after on
+other jobs (load 5 to 6): before on commit d61648d, after on
 commit c8cbd64, `RING_WORKERS=1 python3 benches/ring/run.py --corner
 typical`, schematic. The before run finished alone for its last minute.
 
@@ -1412,7 +1412,7 @@ the written files with `cmp`.
 | tuning points at 1.008 and 1.152 V in one process | shared setup | | 61.8 for both | both files identical to CI's separate runs |
 
 The CPU figures of a pair move by a few percent with the load of the other
-helpers' runs, so the small ones (the pump shape run's 4 %) are estimates.
+runs on the machine, so the small ones (the pump shape run's 4 %) are estimates.
 
 ### Loop bench at typical
 
@@ -1444,7 +1444,7 @@ their summaries, printed or not, came out the same to the last bit.
 The settling run and the cycles in lock each took about 3 % more after than
 before, though the after decks do less work. The two benches ran them within
 a minute of each other, so 3 % is the noise of this comparison under the
-other helpers' changing load, and the bench's saving lies between the 37 s
+other jobs' changing load, and the bench's saving lies between the 37 s
 measured here and about 70 s, the sum of the paired runs above for one
 corner. `python3 benches/loop.py --corner typical` at commit b49cc9e (two
 slots, load 3 to 5, the curve points in two runs) gave the same figures
@@ -1700,7 +1700,7 @@ or more leaves the rings' flicker or a node's ISF far outside the bounds, and
 the reference: a 201-step rerun misses the bound on the nodes, and the
 paired kicks show CI's figures 4 to 5 % low in the rings' jitter. The next step is to make
 the paired or the alternating kicks at 0.3 fC the bench's reference, which
-the lead has to decide, since it moves CI's figures. Alternating 0.3 fC
+moves CI's figures. Alternating 0.3 fC
 kicks cost the same as today's. A cut could then be judged against that
 reference, and the runs above show what it would have to beat: at 100
 steps the master nodes' gains move by 2 to 9 %, and either vp5a's ISF moves
@@ -1924,7 +1924,7 @@ time comes to 7.5 busy cores against 6.5, and the load average stood at 12
 to 14 on eight cores.
 The same single-ring tuning deck took 7.3 s of user CPU alone, 9.4 s with
 four copies at once and 8.6 s with eight (one run each, `/usr/bin/time`,
-`set num_threads=1`), and the helpers' paired runs moved by 20 to 40 %
+`set num_threads=1`), and the paired runs of this round moved by 20 to 40 %
 with the machine's load. So the wall time came within its 40 minutes while
 much of the CPU cut was taken back by the fuller machine. The budget stays
 in `signoff/pending` as ci-cpu-budget.
