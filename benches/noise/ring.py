@@ -25,7 +25,8 @@ PREFIX = "ring_"
 # every third of 24 kicks moved the rings' thermal and flicker jitter by under 0.8 %.
 QUIET_SHARE = 0.02
 QUIET_KICKS = 8
-KICK_OPTIONS = "reltol=1e-4 trtol=1"
+# tolerances that hold the edges to a few fs, for the operating point and the master nodes' kicks
+FINE_OPTIONS = "reltol=1e-4 trtol=1"
 STEP_COUNTS = {"traniter": "Transient iterations", "tranpoints": "Transient timepoints",
                "accept": "Accepted timepoints", "rejected": "Rejected timepoints"}
 
@@ -204,7 +205,7 @@ class RingBench:
     def __init__(self, corner, workdir, environment, cell="ring_inner", steps=100, tune_steps=100,
                  kicks=24, slot_cycles=2, kick_charge=1e-15, master_kicks=2, master_slot_cycles=14,
                  master_charge=2e-15, lead_cycles=30, kick_options="", alternate=True, pairs=False,
-                 master_alternate=False, master_steps=200, master_options=KICK_OPTIONS, header=None, library=None):
+                 master_alternate=False, master_steps=200, master_options=FINE_OPTIONS, header=None, library=None):
         self.corner = corner
         self.workdir = Path(workdir).resolve()
         self.workdir.mkdir(parents=True, exist_ok=True)
@@ -252,7 +253,7 @@ class RingBench:
     # between kicks, as much as a small kick does, and by a few fs at these.
     # KLU took a fifth off the kick run and moved its edges by under 1 fs
     # (typical, first 250 ns).
-    def deck(self, title, band, vc_ring, body, control, fine=MID_CODE, options="reltol=1e-4 trtol=1"):
+    def deck(self, title, band, vc_ring, body, control, fine=MID_CODE, options=FINE_OPTIONS):
         vdd = self.vdd
         levels = code_levels(band, fine, vdd)
         ports = [self.top(p) for p in self.sub.ports] + [self.top(n) for n in self.internal]
@@ -300,7 +301,7 @@ class RingBench:
         control = f"tran {step:.4e} {stop:.4e} 0 {step:.4e}\nwrdata tune.dat {' '.join(saved)}"
         name = name or f"tune_b{band}_{vc_ring:.4f}_s{steps}"
         # the simulator's own tolerances will do for finding the operating point
-        options = "reltol=1e-4 trtol=1" if save_all else ""
+        options = FINE_OPTIONS if save_all else ""
         rundir, _ = self.run(name, self.deck(name, band, vc_ring, "", control, options=options))
         data = edges.read_wrdata(rundir / "tune.dat")
         rising = edges.crossings(data["time"], data["v(out)"], self.vdd / 2)

@@ -18,7 +18,7 @@ from benches import spice  # noqa: E402
 from benches.noise.cells import CellLibrary  # noqa: E402
 from benches.noise import isf  # noqa: E402
 from benches.noise.control import ControlBench, PumpBench, filter_noise  # noqa: E402
-from benches.noise.ring import RingBench, kick_counts, node_noise, offset_grid  # noqa: E402
+from benches.noise.ring import FINE_OPTIONS, RingBench, kick_counts, node_noise, offset_grid  # noqa: E402
 from model import noise  # noqa: E402
 from model.params import LoopParams  # noqa: E402
 
@@ -27,8 +27,6 @@ PUMP_GRID = (1e3, 1e10)
 # The kicks go into two transients whatever the number of workers, since the way
 # the nodes share out moves their phases and with them the jitter estimate.
 KICK_TRANSIENTS = 2
-# the tolerances of RingBench.tune, which runs the operating point
-OPERATING_POINT_OPTIONS = "reltol=1e-4 trtol=1"
 
 # control-path devices by where they sit; the first match names the group
 CONTROL_GROUPS = [
@@ -180,9 +178,9 @@ def measure_ring(corner, workdir, band=None, vc=None, f_target=600e6, steps=200,
     # one inner ring at the target frequency
     bench = RingBench(corner, workdir / "ring", env, kicks=kicks, header=header, library=library)
     # the master nodes' kicks are laid out on the operating point's period
-    if (bench.master_steps, bench.master_options) != (steps, OPERATING_POINT_OPTIONS):
+    if (bench.master_steps, bench.master_options) != (steps, FINE_OPTIONS):
         raise ValueError(f"master kicks at {bench.master_steps} steps and {bench.master_options!r} do not match "
-                         f"the operating point's {steps} steps and {OPERATING_POINT_OPTIONS!r}")
+                         f"the operating point's {steps} steps and {FINE_OPTIONS!r}")
     band, vc_ring, history = bench.find_operating_point(
         f_target, band, None if vc is None else vc - env.follower_offset)
     vc_array = vc_ring + env.follower_offset
@@ -193,7 +191,7 @@ def measure_ring(corner, workdir, band=None, vc=None, f_target=600e6, steps=200,
 
         # the operating point's period holds only for kicks at its own steps and tolerances
         laid_out = None
-        if bench.steps != steps or bench.kick_options != OPERATING_POINT_OPTIONS:
+        if bench.steps != steps or bench.kick_options != FINE_OPTIONS:
             laid_out = bench.kick_period(band, vc_ring, core.period)
         period, results, residual = bench.kick_run(core, band, vc_ring, groups=KICK_TRANSIENTS, pool=runs,
                                                    counts=counts, period=laid_out)
