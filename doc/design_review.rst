@@ -250,7 +250,8 @@ the case today, and where one is not built yet, says so.
      - ``.ci/run`` prints each bench's simulation CPU by corner, the faults
        apart, the total against 12,000 s and the whole run's CPU; each
        bench's limit is twice its slowest corner's CPU. The wall time is met
-       and the CPU is not: CI of 2204c1c took 15,079 s and 39.6 minutes
+       and the CPU is not: CI of d33194b took 12,695 s and 34.4 minutes,
+       and of 2204c1c, with the same benches, 15,079 s and 39.6 minutes
        (17,403 s and 47 minutes on 4e5867c, 21,568 s and 62 minutes before
        the cuts); the pending row ``ci-cpu-budget`` gives the breakdown.
    * - U5

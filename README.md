@@ -58,31 +58,34 @@ the rest.
 | crossing rows (follower gain, comparator trip and hysteresis, preset settling, reference path) | | met at slow, -40 °C | met at fast, 1.71 V, 125 °C | schematic | crossing |
 
 Bold figures miss their row. Every figure of the table is from one CI run,
-`.ci/run` in a clean clone of commit 2204c1c with an empty HOME, which exited
-0 with `SIGNOFF OPEN` after 2377 s (specification check 1433 s, planted
-faults 903 s, all three caught). The Run column names the bench of
+`.ci/run` in a clean clone of commit d33194b with an empty HOME, which exited
+0 with `SIGNOFF OPEN` after 2066 s (specification check 1280 s, planted
+faults 743 s, all three caught). The run of commit 2204c1c before it gave
+the same figures. The Run column names the bench of
 `signoff/sdo_clock.toml` that printed the figure. Every corner of the loop
 bench took the two-run fallback: static phase error from the settling run,
 power and the model comparison from ten transistor cycles started in lock.
 The ring bench's band rows use the inner window (tap_lo to tap_hi) at
 mid-code (`doc/ring.md`).
 
-That CI run printed 15,079 s of simulation CPU against the budget of
-12,000 s, and took 39.6 minutes against 40. The specification check took
-10,703 s: the model bench 1,180 to 1,260 s a corner, the loop bench 1,237 to
-1,328 s, the ring bench 219 to 351 s a run over five runs, the array bench
-with its 20 mismatch samples 1,647 s, the crossing and logic benches
-220 s. The planted faults took 4,376 s, of which 3,425 s is the pump fault's
-three model runs. The run of 319cf76 took 15,907 s and 44 minutes, and the
-run of 000a815 before the cuts 21,568 s and 62 minutes. Since 319cf76 the
+That CI run printed 12,695 s of simulation CPU against the budget of
+12,000 s, and took 34.4 minutes against 40. The specification check took
+8,920 s: the model bench 958 to 994 s a corner, the loop bench 974 to
+1,052 s, the ring bench 192 to 285 s a run over five runs, the array bench
+with its 20 mismatch samples 1,612 s, the crossing and logic benches 176 s.
+The planted faults took 3,775 s, of which 2,869 s is the pump fault's three
+model runs. The run of 2204c1c, with the same benches and figures, took
+15,079 s and 39.6 minutes, the run of 319cf76 15,907 s
+and 44 minutes, and the run of 000a815 before the cuts 21,568 s and 62
+minutes. Since 319cf76 the
 ring bench runs three states to an ngspice process and reads the states
 outside its confirming pairs over shorter windows, the loop, array and pump
 decks keep only the vectors they write and skip the operating point's
 failing direct Newton, and the model bench kicks the ring nodes at 100 steps
 a cycle with 1 fC kicks of alternating sign (`doc/noise.md`). The same decks
-take 20 to 30 % more CPU when the machine is full than alone, and this run
-was shorter and fuller than the last, so the cuts show more in the wall time
-than in the CPU. The budget is still not met and stands in
+take 20 to 30 % more CPU when the machine is full than alone, and the
+printed CPU of the same commit's benches moved by a sixth between these two
+runs. The budget is still not met and stands in
 `signoff/pending` (failure note "Loop transient slower than planned"). A
 lighter ring cell was the largest cut left, and all three ways of dropping
 the fine DAC's steering moved the edges at a code change (failure notes

@@ -1933,3 +1933,13 @@ Not landed this round: the model bench's tuning on one ring (section Model
 bench tuning on one ring, not landed), which would save about 150 s a run
 but moved the slow corner's trim code, and kick settings under about 250 s
 that misread single nodes (section Kicks at fewer steps).
+
+A second clean-clone run on commit d33194b, whose benches differ from
+2204c1c's only by the name of a constant, gave every figure the same and
+printed 12,695 s of simulation CPU in 34.4 minutes: specification check
+8,920 s (model 2,934, loop 3,057, ring 1,142, array 1,612, crossing and
+logic 176), faults 3,775 s (the pump fault's model runs 2,869). Its
+specification check kept 7.0 cores busy against 7.5 in the run before, and
+the same benches' CPU fell by a sixth, so the printed figure carries that
+much of the machine's load. The budget is still missed by 695 s and stays
+in `signoff/pending`.
