@@ -414,3 +414,83 @@ def test_reread_refuses_a_deck_without_its_tran_line_and_a_missing_waveform(tmp_
     (folder / "tran_b0_60_f0" / "tran.dat").unlink()
     with pytest.raises(ValueError, match="no such file"):
         module.reread(folder, 8, 1.0)
+
+
+# drift, Kvco and current exponent runs
+
+def test_drift_plan_runs_three_shares_at_three_temperatures():
+    plan = ringrun.drift_plan(False, 27.0)
+    assert sorted(plan) == [-40.0, 27.0, 125.0]
+    assert all(shares == (0.64, 0.60, 0.68) for shares in plan.values())
+
+
+def test_drift_plan_of_a_moved_run_takes_the_exponent_pair_alone():
+    assert ringrun.drift_plan(True, -40.0) == {-40.0: (0.60, 0.68)}
+    # a corner at another temperature still gets its exponent pair
+    assert ringrun.drift_plan(False, 85.0)[85.0] == (0.60, 0.68)
+
+
+def test_kvco_labels():
+    assert [ringrun.kvco_label(temp) for temp in ringrun.KVCO_TEMPS] == ["m40", "27", "125"]
+
+
+# fine filter step with the ring held
+
+def test_held_code_step_drives_band_fine_and_fine_fast_through_the_code_drivers(tmp_path):
+    bench = bare_bench()
+    decks = []
+
+    def run(name, stimulus, control, **kwargs):
+        decks.append((stimulus, control, kwargs))
+        (tmp_path / "current.dat").write_text("time i(vhold)\n0 5e-05\n1e-09 6e-05\n")
+        return tmp_path
+
+    bench.run = run
+    t, current = bench.held_code_step((3, 448), (4, 576), 0.64, 1, 0.5e-9, 5e-9, 255e-9, "filter")
+    assert list(t) == [0, 1e-9] and list(current) == [5e-05, 6e-05]
+    stimulus, control, kwargs = decks[0]
+    lines = stimulus.splitlines()
+    assert ringbench.HOLD in lines and f"Vvc vc 0 {0.64 * 1.8}" in lines
+    assert kwargs == {"divider": False}
+    assert "tran 5e-10 2.55e-07 0 5e-10" in control and "i(vhold)" in control
+    # band 3 to 4 moves all three band bits; 448 to 576 turns seg4 on and keeps fine6
+    assert "Vband0 band0_source 0 PWL(0 1.8 5e-09 1.8 5.1e-09 0.0)" in lines
+    assert "Vband2 band2_source 0 PWL(0 0.0 5e-09 0.0 5.1e-09 1.8)" in lines
+    assert "Vseg4 seg4_source 0 PWL(0 0.0 5e-09 0.0 5.1e-09 1.8)" in lines
+    assert "Vfine6 fine6_source 0 PWL(0 1.8 5e-09 1.8 5.1e-09 1.8)" in lines
+    assert "Vfine_fast fine_fast_source 0 PWL(0 1.8 5e-09 1.8 5.1e-09 1.8)" in lines
+    assert "Rband2 band2_source band2 1000" in lines
+    bench.held_code_step((3, 448), (4, 576), 0.64, 0, 0.5e-9, 5e-9, 255e-9, "filter")
+    assert "Vfine_fast fine_fast_source 0 PWL(0 0.0 5e-09 0.0 5.1e-09 0.0)" in decks[1][0].splitlines()
+
+
+class FilterBench:
+    """Stands in for the bench: a held step that settles with tau, or a ramp without it."""
+
+    def __init__(self, tau, settles=True):
+        self.tau, self.settles, self.calls = tau, settles, []
+
+    def held_code_step(self, start, end, share, fine_fast, step, t_change, stop, name):
+        self.calls.append((start, end, share, fine_fast, step, t_change, stop))
+        t = np.arange(0, stop + step / 2, step)
+        x = np.clip(t - t_change, 0, None)
+        moved = 1 - np.exp(-x / self.tau) if self.settles else x / stop
+        return t, 50e-6 + 14e-6 * moved
+
+
+@pytest.mark.parametrize("guess", [23e-9, 2.3e-9, 0.23e-6])
+def test_filter_fit_sizes_its_run_by_the_time_constant(guess):
+    bench = FilterBench(23e-9)
+    fit = ringrun.filter_fit(bench, 1, guess)
+    assert fit["tau"] == pytest.approx(23e-9, rel=1e-3)
+    start, end, share, fine_fast, step, t_change, stop = bench.calls[-1]
+    assert (start, end, share, fine_fast) == ((3, 448), (4, 576), 0.64, 1)
+    assert stop - t_change >= 6 * 23e-9 and step <= 23e-9 / 20
+    assert len(bench.calls) == (1 if guess == 23e-9 else 2)
+
+
+def test_filter_fit_fails_where_the_current_never_settles():
+    bench = FilterBench(0.8e-6, settles=False)
+    with pytest.raises(ValueError, match="time constants"):
+        ringrun.filter_fit(bench, 0, 0.8e-6)
+    assert len(bench.calls) == 3

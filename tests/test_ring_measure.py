@@ -390,3 +390,153 @@ def test_guess_takes_its_own_fit_below_it_and_far_above_it():
     # the slow-cold row has no fit of its own
     assert ringmeasure.GuessFromCurrent("slow", temp=-40)(40e-6) == pytest.approx(
         ringmeasure.GuessFromCurrent("slow")(40e-6))
+
+
+# current exponent
+
+def power_law(current, exponent):
+    return current, 600e6 * (current / 60e-6) ** exponent
+
+
+@pytest.mark.parametrize("exponent", [0.45, 1.0])
+def test_current_exponent_of_a_power_law_in_either_order(exponent):
+    low, high = power_law(55e-6, exponent), power_law(66e-6, exponent)
+    assert ringmeasure.current_exponent(low, high) == pytest.approx(exponent, rel=1e-9)
+    assert ringmeasure.current_exponent(high, low) == pytest.approx(exponent, rel=1e-9)
+
+
+def test_current_exponent_keeps_the_sign_of_a_falling_frequency():
+    assert ringmeasure.current_exponent((55e-6, 600e6), power_law(66e-6, -0.45)) < 0
+
+
+@pytest.mark.parametrize("first, second", [
+    ((60e-6, 550e6), (60e-6, 600e6)),
+    ((55e-6, 600e6), (66e-6, 600e6)),
+    ((0.0, 550e6), (66e-6, 600e6)),
+    ((-55e-6, 550e6), (66e-6, 600e6)),
+    ((55e-6, -550e6), (66e-6, 600e6)),
+    ((55e-6, float("nan")), (66e-6, 600e6)),
+    ((55e-6, 550e6, 0.6), (66e-6, 600e6)),
+])
+def test_current_exponent_refuses_equal_or_non_positive_states_and_garbage(first, second):
+    with pytest.raises(ValueError):
+        ringmeasure.current_exponent(first, second)
+
+
+# Kvco and its spread
+
+def test_frequency_slope_in_either_order():
+    low, high = (0.60 * 1.8, 557.6e6), (0.68 * 1.8, 619.7e6)
+    slope = 62.1e6 / (0.08 * 1.8)
+    assert ringmeasure.frequency_slope(low, high) == pytest.approx(slope, rel=1e-9)
+    assert ringmeasure.frequency_slope(high, low) == pytest.approx(slope, rel=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [
+    ((1.08, 557.6e6), (1.08, 619.7e6)),
+    ((1.08, 619.7e6), (1.224, 557.6e6)),
+    ((1.08, 557.6e6), (1.224, 557.6e6)),
+    ((1.08, 0.0), (1.224, 619.7e6)),
+    ((float("nan"), 557.6e6), (1.224, 619.7e6)),
+    ((1.08,), (1.224, 619.7e6)),
+])
+def test_frequency_slope_refuses_a_flat_or_falling_pair_and_garbage(first, second):
+    with pytest.raises(ValueError):
+        ringmeasure.frequency_slope(first, second)
+
+
+def test_gain_spread_of_unequal_gains_in_either_order():
+    gains = [469e6, 431e6, 342e6]
+    frequencies = [485e6, 590e6, 739e6]
+    # Kvco/f 0.967, 0.731 and 0.463 per volt
+    expected = (469 / 485) / (342 / 739)
+    assert ringmeasure.gain_spread(gains, frequencies) == pytest.approx(expected, rel=1e-9)
+    assert ringmeasure.gain_spread(gains[::-1], frequencies[::-1]) == pytest.approx(expected, rel=1e-9)
+    # the gains alone, or the frequencies out of step with them, give another spread
+    assert ringmeasure.gain_spread(gains, frequencies[::-1]) != pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("gains, frequencies", [
+    ([469e6, 431e6], [485e6, 590e6, 739e6]),
+    ([469e6], [485e6]),
+    ([469e6, -431e6, 342e6], [485e6, 590e6, 739e6]),
+    ([469e6, 431e6, 342e6], [485e6, 0.0, 739e6]),
+    ([469e6, float("nan"), 342e6], [485e6, 590e6, 739e6]),
+])
+def test_gain_spread_refuses_missing_or_non_positive_values(gains, frequencies):
+    with pytest.raises(ValueError):
+        ringmeasure.gain_spread(gains, frequencies)
+
+
+# settling of the held ring's current
+
+def held_step(tau, rising=True, run_taus=10, steps_per_tau=50, jump=0.0, shape=None):
+    """A current that steps at t_change by 14 uA, `jump` of it within 0.1 ns and the rest with tau."""
+    step = tau / steps_per_tau
+    t_change = 10 * step
+    t = np.arange(0, t_change + run_taus * tau + step / 2, step)
+    x = np.clip(t - t_change, 0, None)
+    settling = (1 - np.exp(-x / tau)) if shape is None else shape(x)
+    moved = 14e-6 * (jump * (1 - np.exp(-x / 0.1e-9)) + (1 - jump) * settling)
+    return t, 50e-6 + (moved if rising else -moved), t_change
+
+
+@pytest.mark.parametrize("tau", [23e-9, 0.76e-6])
+@pytest.mark.parametrize("rising", [True, False])
+def test_settled_exponential_of_a_known_step(tau, rising):
+    t, current, t_change = held_step(tau, rising)
+    fit = ringmeasure.settled_exponential(t, current, t_change)
+    assert fit["tau"] == pytest.approx(tau, rel=1e-3)
+    assert fit["final"] == pytest.approx(64e-6 if rising else 36e-6, rel=1e-4)
+    assert fit["misfit"] < 1e-3
+
+
+def test_settled_exponential_leaves_out_the_first_nanosecond_of_a_band_jump():
+    t, current, t_change = held_step(23e-9, jump=0.4, steps_per_tau=200)
+    assert ringmeasure.settled_exponential(t, current, t_change)["tau"] == pytest.approx(23e-9, rel=1e-3)
+
+
+@pytest.mark.parametrize("tau, run_taus", [(1e-6, 3), (1e-6, 0.3)])
+def test_settled_exponential_refuses_a_run_too_short_to_settle(tau, run_taus):
+    t, current, t_change = held_step(tau, run_taus=run_taus, steps_per_tau=500)
+    with pytest.raises(ValueError, match="time constants"):
+        ringmeasure.settled_exponential(t, current, t_change)
+
+
+def test_settled_exponential_refuses_a_ramp():
+    t, current, t_change = held_step(1e-6, shape=lambda x: x / 1e-6)
+    with pytest.raises(ValueError, match="time constants"):
+        ringmeasure.settled_exponential(t, current, t_change)
+
+
+def test_settled_exponential_refuses_a_coarse_run():
+    t, current, t_change = held_step(1e-6, steps_per_tau=8)
+    with pytest.raises(ValueError, match="points"):
+        ringmeasure.settled_exponential(t, current, t_change)
+
+
+def test_settled_exponential_refuses_a_ringing_step_and_a_bump():
+    w0, q = 1 / 20e-9, 2.0
+    decay, turning = w0 / (2 * q), w0 * np.sqrt(1 - 1 / (4 * q * q))
+    ringing = lambda x: 1 - np.exp(-decay * x) * (np.cos(turning * x) + decay / turning * np.sin(turning * x))
+    bump = lambda x: (x / 20e-9) * np.exp(1 - x / 20e-9) + 0.2 * (1 - np.exp(-x / 20e-9))
+    for shape, run_taus in ((ringing, 10), (bump, 60)):
+        t, current, t_change = held_step(20e-9, shape=shape, run_taus=run_taus)
+        with pytest.raises(ValueError, match="one exponential"):
+            ringmeasure.settled_exponential(t, current, t_change)
+
+
+def test_exponential_fit_refuses_garbage():
+    t, current, t_change = held_step(23e-9)
+    with pytest.raises(ValueError, match="does not move"):
+        ringmeasure.exponential_fit(t, np.full_like(t, 50e-6), t_change)
+    with pytest.raises(ValueError):
+        ringmeasure.exponential_fit(t, np.where(t > 100e-9, np.nan, current), t_change)
+    with pytest.raises(ValueError):
+        ringmeasure.exponential_fit(t[:-1], current, t_change)
+    with pytest.raises(ValueError, match="after the change"):
+        ringmeasure.exponential_fit(t[t > t_change], current[t > t_change], t_change)
+    with pytest.raises(ValueError, match="points after"):
+        ringmeasure.exponential_fit(t[:15], current[:15], t_change)
+    with pytest.raises(ValueError, match="rise"):
+        ringmeasure.exponential_fit(t[::-1], current, t_change)

@@ -67,6 +67,16 @@ def spice_number(text):
     return float(match.group(1)) * SUFFIX.get(match.group(2) or "", 1.0)
 
 
+def code_drivers(before, after, t_change):
+    """Code pins through 1 kohm, each from a source that steps from `before` to `after` in 100 ps at t_change."""
+    lines = []
+    for pin in code_pins():
+        lines.append(f"V{pin} {pin}_source 0 PWL(0 {before[pin]} {t_change:.6g} {before[pin]} "
+                     f"{t_change + CODE_EDGE_S:.6g} {after[pin]})")
+        lines.append(f"R{pin} {pin}_source {pin} {CODE_SOURCE_OHM:g}")
+    return lines
+
+
 class RingBench:
     """One inner ring with its follower, bias_gen and array loads at one corner."""
 
@@ -277,12 +287,8 @@ class RingBench:
         with code_to equal to code_from has exactly the same breakpoints.
         """
         vdd = self.vdd
-        before, after = code_levels(band, code_from, vdd), code_levels(band, code_to, vdd)
         stimulus = [f"Vvc vc 0 {share * vdd}"]
-        for pin in code_pins():
-            stimulus.append(f"V{pin} {pin}_source 0 PWL(0 {before[pin]} {t_change:.6g} {before[pin]} "
-                            f"{t_change + CODE_EDGE_S:.6g} {after[pin]})")
-            stimulus.append(f"R{pin} {pin}_source {pin} {CODE_SOURCE_OHM:g}")
+        stimulus += code_drivers(code_levels(band, code_from, vdd), code_levels(band, code_to, vdd), t_change)
         stimulus.append(self.ring_ic())
         step = 1 / (f_guess * steps_per_cycle)
         rundir, data, rising = self.out_transient(name, stimulus, step, t_stop, "edges.dat")
@@ -295,3 +301,19 @@ class RingBench:
             raise RuntimeError(f"{name}: a cycle of {periods.min() * 1e12:.1f} ps holds fewer than "
                                f"{steps_per_cycle} steps of {step * 1e12:.2f} ps")
         return rising
+
+    def held_code_step(self, start, end, share, fine_fast, step, t_change, stop, name):
+        """Ring current across a change of (band, fine) codes with the ring held as in the operating points.
+
+        The code pins are driven as in code_change(). Returns the time and the
+        current into the hold.
+        """
+        vdd = self.vdd
+        before = code_levels(*start, vdd, fine_fast=fine_fast)
+        after = code_levels(*end, vdd, fine_fast=fine_fast)
+        stimulus = [f"Vvc vc 0 {share * vdd}", HOLD] + code_drivers(before, after, t_change)
+        control = "\n".join([f"save {PROBE}", f"tran {step:.5g} {stop:.6g} 0 {step:.5g}",
+                             f"wrdata current.dat {PROBE}"])
+        rundir = self.run(name, "\n".join(stimulus), control, divider=False)
+        data = edges.read_wrdata(rundir / "current.dat")
+        return data["time"], data[PROBE]

@@ -1,10 +1,11 @@
-"""Measurements of the ring bench: sweeps, frequencies, band figures, fine steps and phase jumps."""
+"""Measurements of the ring bench: sweeps, frequencies, band figures, fine steps, phase jumps, gains and settling."""
 import os
 import re
 from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator
+from scipy.optimize import minimize_scalar
 
 import edges
 
@@ -348,3 +349,109 @@ def frequency_by_stop(t, v, level, cycles, stops, drift_limit=1e-3):
         frequency = settled_frequency(t[kept], v[kept], level, cycles, drift_limit) if drift <= drift_limit else None
         rows.append((stop, frequency, drift))
     return rows
+
+
+def current_exponent(first, second):
+    """ln(f2 / f1) / ln(I2 / I1) between two states of a band, each given as (current, frequency)."""
+    values = np.array([first, second], dtype=float)
+    if values.shape != (2, 2) or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise ValueError(f"need two positive (current, frequency) states, not {first!r} and {second!r}")
+    (current_1, f_1), (current_2, f_2) = values
+    if current_1 == current_2 or f_1 == f_2:
+        raise ValueError(f"the two states share a current or a frequency: {first!r} and {second!r}")
+    return float(np.log(f_2 / f_1) / np.log(current_2 / current_1))
+
+
+def frequency_slope(first, second):
+    """Frequency slope (Hz/V) between two (control voltage, frequency) points, given in either order."""
+    values = np.array([first, second], dtype=float)
+    if values.shape != (2, 2) or not np.all(np.isfinite(values)) or np.any(values[:, 1] <= 0):
+        raise ValueError(f"need two (voltage, positive frequency) points, not {first!r} and {second!r}")
+    (v_low, f_low), (v_high, f_high) = values[np.argsort(values[:, 0])]
+    if v_high == v_low:
+        raise ValueError(f"both points at {v_low} V")
+    slope = (f_high - f_low) / (v_high - v_low)
+    if slope <= 0:
+        raise ValueError(f"frequency does not rise with the control voltage ({slope / 1e6:.1f} MHz/V)")
+    return float(slope)
+
+
+def gain_spread(gains, frequencies):
+    """The largest of the gains' Kvco/f over the smallest, each gain with its own frequency."""
+    gains = np.asarray(gains, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if gains.ndim != 1 or gains.shape != frequencies.shape or gains.size < 2:
+        raise ValueError(f"need one frequency a gain, and two gains or more: {gains!r}, {frequencies!r}")
+    values = np.concatenate([gains, frequencies])
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise ValueError(f"gains and frequencies must be positive and finite: {gains!r}, {frequencies!r}")
+    relative = gains / frequencies
+    return float(relative.max() / relative.min())
+
+
+def exponential_fit(t, value, t_change, skip=1e-9):
+    """One exponential, final + amplitude * exp(-x / tau), fitted to a step response from skip after t_change.
+
+    x is the time from the fit's start. Each point is weighted by the time it
+    stands for, because a run takes dense points after a breakpoint and they
+    would outweigh the rest. Returns tau, final, amplitude, the rms misfit as
+    a share of the amplitude, the span fitted and the points within the first
+    time constant.
+    """
+    t = np.asarray(t, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if t.ndim != 1 or t.shape != value.shape or not (np.all(np.isfinite(t)) and np.all(np.isfinite(value))):
+        raise ValueError("time and value must be finite arrays of one length")
+    if t.size < 2 or np.any(np.diff(t) <= 0):
+        raise ValueError("time must rise from point to point")
+    if t[0] > t_change:
+        raise ValueError(f"the run starts at {t[0]:.4g} s, after the change at {t_change:.4g} s")
+    used = t >= t_change + skip
+    x, y = t[used] - t_change - skip, value[used]
+    if x.size < 10:
+        raise ValueError(f"{x.size} points after the change, 10 needed")
+    if np.ptp(y) == 0:
+        raise ValueError("the value does not move after the change")
+    weight = np.gradient(x)
+    root = np.sqrt(weight)
+
+    def solve(tau):
+        basis = np.column_stack([np.ones_like(x), np.exp(-x / tau)])
+        coefficients = np.linalg.lstsq(basis * root[:, None], y * root, rcond=None)[0]
+        return coefficients, float(np.sum(weight * (y - basis @ coefficients) ** 2))
+
+    # a grid over seven decades, then a bounded search between the best point's neighbours
+    span = x[-1]
+    grid = np.geomspace(span * 1e-5, span * 1e2, 141)
+    errors = [solve(tau)[1] for tau in grid]
+    best = int(np.argmin(errors))
+    low, high = np.log(grid[max(best - 1, 0)]), np.log(grid[min(best + 1, grid.size - 1)])
+    found = minimize_scalar(lambda log_tau: solve(np.exp(log_tau))[1], bounds=(low, high), method="bounded",
+                            options={"xatol": 1e-6})
+    tau = float(np.exp(found.x))
+    (final, amplitude), error = solve(tau)
+    if amplitude == 0:
+        raise ValueError("no step after the change")
+    return {"tau": tau, "final": float(final), "amplitude": float(amplitude),
+            "misfit": float(np.sqrt(error / np.sum(weight)) / abs(amplitude)),
+            "span": float(span), "points": int(np.count_nonzero(x <= tau))}
+
+
+def settled_exponential(t, value, t_change, skip=1e-9, spans=6, misfit_limit=0.05, points=20):
+    """exponential_fit() of a run that has settled, or a failure.
+
+    The run must hold `spans` time constants after the fit's start and
+    `points` points within the first, and one exponential must meet it within
+    misfit_limit (rms, as a share of its amplitude).
+    """
+    fit = exponential_fit(t, value, t_change, skip)
+    if fit["span"] < spans * fit["tau"]:
+        raise ValueError(f"the run holds {fit['span'] / fit['tau']:.2f} time constants of "
+                         f"{fit['tau']:.4g} s after the change, {spans} needed")
+    if fit["points"] < points:
+        raise ValueError(f"{fit['points']} points within the first time constant of {fit['tau']:.4g} s, "
+                         f"{points} needed")
+    if fit["misfit"] > misfit_limit:
+        raise ValueError(f"one exponential misses the step by {fit['misfit']:.1%} of its amplitude rms, "
+                         f"{misfit_limit:.0%} allowed")
+    return fit

@@ -70,6 +70,27 @@ DRIFT_SETTLE_CYCLES = 20
 # lower end, since its 5 % margin covers the rest either way.
 DRIFT_GUESS_PER_K = 0.0017
 GUESS_MARGIN = 1.05
+# Kvco of the drift band at mid-code, two control voltages about the middle tap
+KVCO_TEMPS = (-40.0, 27.0, 125.0)
+KVCO_SHARES = (0.60, 0.68)
+# fine filter: one band and 128 fine codes up at once, the ring held
+FILTER_FROM, FILTER_TO = (3, 448), (4, 576)
+# First time constants, the landed cell's at typical. A run whose fit finds
+# another is sized again from the fit, so a cell with another filter costs
+# a rerun, not a wrong figure.
+FILTER_TAU_GUESS = {1: 25e-9, 0: 0.8e-6}
+FILTER_RUN_TAUS = 10
+FILTER_STEPS_PER_TAU = 50
+FILTER_LEAD_STEPS = 10
+# The first nanosecond holds the band step and the switching, which settle
+# faster than any filter.
+FILTER_SKIP_S = 1e-9
+FILTER_SPANS = 6
+FILTER_POINTS = 20
+# At typical the landed cell's current misses one exponential by 2.0 % rms
+# with fine_fast high, where a component of a few nanoseconds and a tail of
+# 0.4 % of the step at 200 ns sit beside the filter, and by 0.45 % with it low.
+FILTER_MISFIT = 0.05
 
 
 def edge_state(band, side):
@@ -116,20 +137,67 @@ def drift_guess(fit, current, temp, corner_temp, fallback):
     return GUESS_MARGIN * base * np.exp(DRIFT_GUESS_PER_K * (temp - corner_temp))
 
 
-def drift(corner, workdir, band, fit, load_factor=1.0, temps=DRIFT_TEMPS):
-    """Frequency of one band at mid-code and the middle tap at each temperature, the corner's process and supply."""
+def drift(corner, workdir, band, fit, load_factor=1.0, plan=None):
+    """Current and frequency of one band at mid-code at each temperature and share of vdd.
+
+    Every run takes the corner's process and supply. plan maps each
+    temperature to its shares of vdd, by default the middle tap at both ends
+    of DRIFT_TEMPS. Each temperature takes one ngspice run of operating points
+    and one of transients. Returns {temp: {share: (current, frequency)}}.
+    """
+    plan = plan or {temp: (MID,) for temp in DRIFT_TEMPS}
     guess = ringmeasure.GuessFromCurrent(corner, margin=GUESS_MARGIN)
     corner_temp = float(ringbench.spice.corner_settings(corner)["temp"])
 
     def run(temp):
+        shares = plan[temp]
         bench = Bench(corner, Path(workdir) / f"drift_t{temp:g}", temp=temp, load_factor=load_factor)
-        current = bench.operating_points([(band, MID_CODE, MID)], name="op_drift")[0]
-        f_guess = drift_guess(fit, current, temp, corner_temp, lambda i: guess(i, load_factor))
-        return bench.frequency(band, MID_CODE, MID, f_guess=f_guess, cycles=CYCLES,
-                               settle_ns=1e9 * DRIFT_SETTLE_CYCLES / f_guess, name=f"tran_b{band}")
+        currents = bench.operating_points([(band, MID_CODE, share) for share in shares], name="op_drift")
+        runs = []
+        for share, current in zip(shares, currents):
+            f_guess = drift_guess(fit, current, temp, corner_temp, lambda i: guess(i, load_factor))
+            runs.append((band, MID_CODE, share, f_guess, CYCLES, 1e9 * DRIFT_SETTLE_CYCLES / f_guess,
+                         f"tran_b{band}_{int(round(share * 100))}"))
+        frequencies = bench.frequencies(runs, name=f"trans_b{band}")
+        return dict(zip(shares, zip(currents, frequencies)))
 
+    temps = list(plan)
     with concurrent.futures.ThreadPoolExecutor(min(WORKERS, len(temps))) as pool:
         return dict(zip(temps, pool.map(run, temps)))
+
+
+def drift_plan(moved, temp):
+    """Shares of vdd to run at each temperature.
+
+    These are the drift and Kvco states, and the current exponent's pair at
+    the run's own temperature. A run whose temperature a row moved takes that
+    pair alone.
+    """
+    plan = {} if moved else {t: (MID,) + KVCO_SHARES for t in KVCO_TEMPS}
+    plan[temp] = tuple(dict.fromkeys(plan.get(temp, ()) + KVCO_SHARES))
+    return plan
+
+
+def kvco_label(temp):
+    return f"m{-temp:g}" if temp < 0 else f"{temp:g}"
+
+
+def filter_fit(bench, fine_fast, tau_guess, attempts=3):
+    """One exponential through the held ring's current after the band and fine code step.
+
+    The run is sized in time constants of tau_guess. A run whose fit finds it
+    too short or too coarse for the time constant runs again from that fit.
+    """
+    step = tau_guess / FILTER_STEPS_PER_TAU
+    t_change = FILTER_LEAD_STEPS * step
+    stop = t_change + FILTER_RUN_TAUS * tau_guess
+    t, current = bench.held_code_step(FILTER_FROM, FILTER_TO, MID, fine_fast, step, t_change, stop,
+                                      name=f"filter_fast{fine_fast}")
+    fit = ringmeasure.exponential_fit(t, current, t_change, FILTER_SKIP_S)
+    if attempts > 1 and (fit["span"] < FILTER_SPANS * fit["tau"] or fit["points"] < FILTER_POINTS):
+        return filter_fit(bench, fine_fast, fit["tau"], attempts - 1)
+    return ringmeasure.settled_exponential(t, current, t_change, FILTER_SKIP_S, FILTER_SPANS, FILTER_MISFIT,
+                                           FILTER_POINTS)
 
 
 def groups(items, costs, size=GROUP):
@@ -197,6 +265,8 @@ def main():
         pairs_job = pool.submit(bench.carry_pairs)
         bands_job = pool.submit(bench.band_points)
         tran_jobs = [(group, pool.submit(group_frequencies, group)) for group in tran_groups]
+        filter_jobs = {fine_fast: pool.submit(filter_fit, bench, fine_fast, FILTER_TAU_GUESS[fine_fast])
+                       for fine_fast in (1, 0)}
         pair_currents, (coarse, edges) = pairs_job.result(), bands_job.result()
         measured = {state: f for group, job in tran_jobs for state, f in zip(group, job.result())}
     measured = {state: measured[state] for state in STATES}
@@ -233,13 +303,42 @@ def main():
 
     mid_frequencies = fit(coarse[:, STEP_CODES.index(MID_CODE)])
     drift_band = ringmeasure.nearest_band(mid_frequencies, DRIFT_TARGET)
-    # The drift runs take the corner's process and supply at both ends of the
-    # range, so a run whose temperature a row moved would repeat the corner's.
-    if temperature_moved(args.corner):
-        drift_frequencies, ratio = {}, None
-    else:
-        drift_frequencies = drift(args.corner, workdir, drift_band, fit, args.load_factor)
+    # The drift and Kvco runs take the corner's process and supply at three
+    # temperatures, so a run whose temperature a row moved would repeat the corner's.
+    moved = temperature_moved(args.corner)
+    states = drift(args.corner, workdir, drift_band, fit, args.load_factor, drift_plan(moved, bench.temp))
+    figures, failures = [], {}
+    own = [states[bench.temp][share] for share in KVCO_SHARES]
+    try:
+        figures.append(("current_exponent", ringmeasure.current_exponent(*own), ".4f"))
+    except ValueError as error:
+        failures["current_exponent"] = str(error)
+    drift_frequencies, ratio, gains = {}, None, {}
+    if not moved:
+        drift_frequencies = {temp: states[temp][MID][1] for temp in DRIFT_TEMPS}
         ratio = ringmeasure.drift_ratio(drift_frequencies[DRIFT_TEMPS[0]], drift_frequencies[DRIFT_TEMPS[1]])
+        try:
+            gains = {temp: ringmeasure.frequency_slope(*[(share * bench.vdd, states[temp][share][1])
+                                                         for share in KVCO_SHARES]) for temp in KVCO_TEMPS}
+            spread = ringmeasure.gain_spread([gains[temp] for temp in KVCO_TEMPS],
+                                             [states[temp][MID][1] for temp in KVCO_TEMPS])
+        except ValueError as error:
+            gains, failures["kvco"] = {}, str(error)
+        else:
+            figures += [(f"kvco_{kvco_label(temp)}_mhz_per_v", gains[temp] / 1e6, ".2f") for temp in KVCO_TEMPS]
+            figures.append(("kvco_over_f_spread", spread, ".4f"))
+
+    # fine filter, fine_fast high and low
+    filters = {}
+    for fine_fast, job in filter_jobs.items():
+        try:
+            filters[fine_fast] = job.result()
+        except ValueError as error:
+            failures[f"filter with fine_fast {'high' if fine_fast else 'low'}"] = str(error)
+    if 1 in filters:
+        figures.append(("fast_filter_tau_ns", filters[1]["tau"] * 1e9, ".2f"))
+    if 0 in filters:
+        figures.append(("filter_tau_us", filters[0]["tau"] * 1e6, ".4f"))
 
     confirm = confirm_pairs(fit, currents, measured)
     cpu_s = ringmeasure.child_cpu_seconds()
@@ -253,6 +352,12 @@ def main():
         "carry_pairs": {str(code): current for code, current in pair_currents.items()},
         "drift": {"band": drift_band, "frequencies_hz": {f"{k:g}": v for k, v in drift_frequencies.items()},
                   "ratio": ratio},
+        "drift_states": {f"{temp:g}": {f"{share:g}": list(values) for share, values in by_share.items()}
+                         for temp, by_share in states.items()},
+        "kvco_hz_per_v": {f"{temp:g}": gain for temp, gain in gains.items()},
+        "filter": {("fine_fast_high" if fine_fast else "fine_fast_low"): fit for fine_fast, fit in filters.items()},
+        "figures": {name: value for name, value, _ in figures},
+        "not_measured": failures,
         "wall_s": time.time() - started, "cpu_s": cpu_s,
         "run_cpu_s": {name: cpu for name, (cpu, _, _) in ringbench.spice.ledger_stages(workdir, depth=2).items()},
     }
@@ -270,10 +375,24 @@ def main():
         print(f"fine step not measured: {unmeasured}", file=sys.stderr)
     print(f"smallest overlap between bands {overlap_at} and {overlap_at + 1}")
     if ratio is None:
-        print(f"drift not run: the temperature was moved off the {args.corner} corner's, whose run gives it")
+        print(f"drift and Kvco not run: the temperature was moved off the {args.corner} corner's, "
+              "whose run gives them")
     else:
         print(f"drift of band {drift_band}: " + ", ".join(f"{f / 1e6:.2f} MHz at {temp:g} C"
                                                         for temp, f in drift_frequencies.items()))
+    if gains:
+        print(f"Kvco of band {drift_band} from {KVCO_SHARES[0]:.2f} to {KVCO_SHARES[1]:.2f} of vdd: " + ", ".join(
+            f"{gains[temp] / 1e6:.1f} MHz/V at {states[temp][MID][1] / 1e6:.2f} MHz, {temp:g} C"
+            for temp in KVCO_TEMPS))
+    (current_low, f_low), (current_high, f_high) = own
+    print(f"current exponent of band {drift_band} at {bench.temp:g} C: {current_low * 1e6:.3f} to "
+          f"{current_high * 1e6:.3f} uA, {f_low / 1e6:.2f} to {f_high / 1e6:.2f} MHz")
+    for fine_fast, found in filters.items():
+        print(f"ring current from band {FILTER_FROM[0]} code {FILTER_FROM[1]} to band {FILTER_TO[0]} code "
+              f"{FILTER_TO[1]}, fine_fast {'high' if fine_fast else 'low'}: "
+              f"time constant {found['tau'] * 1e9:.2f} ns, one exponential off by {found['misfit']:.2%} rms")
+    for name, reason in failures.items():
+        print(f"{name} not measured: {reason}", file=sys.stderr)
     print(f"ngspice cpu {cpu_s:.0f} s, wall {summary['wall_s']:.0f} s")
     bad = [row for row in confirm if row[4] > CONFIRM_TOLERANCE]
     if bad:
@@ -286,6 +405,10 @@ def main():
         print(f"fine_step_pct = {worst[0]:.4f}")
     if ratio is not None:
         print(f"drift_ratio = {ratio:.4f}")
+    for name, value, form in figures:
+        print(f"{name} = {value:{form}}")
+    if failures:
+        sys.exit(1)
 
 
 if __name__ == "__main__":
