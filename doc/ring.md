@@ -231,6 +231,46 @@ not say which end is faster (the summary gives both). The project row
 row's `at` moved (the slow-cold and fast-hot band rows) skips the drift
 runs, because they would repeat those of its corner's own run.
 
+**Gain and current exponent.** The drift runs carry the Kvco states too. At
+-40, 27 and 125 °C, each at the corner's process and supply, the drift band
+at mid-code runs at 0.60, 0.64 and 0.68 of vdd (vc, through the follower as
+everywhere in the bench). Each temperature takes one ngspice run of
+operating points for the three currents and one of three transients, with
+the drift runs' 20 cycles of settling and 8 measured at 100 steps a ring
+cycle. Kvco is the frequency slope from 0.60 to 0.68 of vdd, and its spread
+is taken over Kvco/f with f at the middle tap. The current exponent comes
+from the two outer states at the run's own temperature, with the currents
+of the operating points (i(vhold)). A run whose temperature a row moved
+runs only that pair, at its own temperature, and says that drift and Kvco
+were not run.
+
+**Fine filter.** With the ring held as in the operating points, band and
+fine code step together from band 3, code 448 to band 4, code 576 at the
+middle tap, every code pin through 1 kΩ with 100 ps edges, once with
+fine_fast high and once low. One exponential (final value, amplitude and
+time constant) is fitted to i(vhold) from 1 ns after the step to the end of
+the run, each point weighted by the time it stands for. On the landed cell
+the band step arrives within that first nanosecond and the fine step comes
+through the filter, but the fit does not rely on that, so a cell that filters
+both is measured the same way. A run lasts 10 time constants at 50 steps a
+time constant, sized from a first guess (25 ns with fine_fast high, 0.8 µs
+low). Where the fit finds fewer than 6 time constants in the run or fewer
+than 20 points in the first one, the run is made again from the fit, up to
+three runs. The figure fails if that still holds after the third run, or if
+one exponential misses the current by more than 5 % rms of its amplitude.
+
+These figures have no row in the limits file. A figure that cannot be
+measured is named on stderr, and the bench exits non-zero after printing
+the others.
+
+| Figure | Meaning |
+|---|---|
+| `current_exponent` | ln(f2/f1)/ln(I2/I1) of the drift band at mid-code between 0.60 and 0.68 of vdd, at the run's own temperature |
+| `kvco_m40_mhz_per_v`, `kvco_27_mhz_per_v`, `kvco_125_mhz_per_v` | Kvco of the drift band at mid-code from 0.60 to 0.68 of vdd at -40, 27 and 125 °C (MHz per volt of vc) |
+| `kvco_over_f_spread` | The largest of the three Kvco/f over the smallest, f at the middle tap |
+| `fast_filter_tau_ns` | Time constant of the ring current after the band and fine code step, fine_fast high |
+| `filter_tau_us` | The same with fine_fast low |
+
 **Run length.** `python3 benches/ring/run_length.py --corner CORNER` runs one
 long transient of a state and reads the frequency as a run stopped after
 each settling time would (`--edges` for the edges of bands 0 and 1,
@@ -282,6 +322,34 @@ bench stopped. These stand in the pending list's crossing row.
 
 The drift of the landed cell is that of the first cut: the band nearest
 600 MHz runs 485.3 and 738.7 MHz at -40 and 125 °C at typical.
+
+### Gain, current exponent and filter
+
+`python3 benches/ring/run.py --corner typical` on commit d90c9f8, and the
+same with `SIGNOFF_CORNER=slow SIGNOFF_TEMP=-40` (as `make ring CORNER=slow
+TEMP=-40` runs it), schematic, 100 steps a ring cycle:
+
+| figure | typical (tt, 1.8 V, 27 °C) | slow moved to -40 °C (ss, 1.71 V) |
+|---|---|---|
+| current_exponent | 0.5939 (band 4, 557.63 to 619.70 MHz) | 0.7953 (band 7, 386.29 to 451.98 MHz) |
+| kvco_m40_mhz_per_v | 469.01 (485.24 MHz at the middle tap) | not run |
+| kvco_27_mhz_per_v | 430.99 (589.72 MHz) | not run |
+| kvco_125_mhz_per_v | 341.89 (738.74 MHz) | not run |
+| kvco_over_f_spread | 2.0885 | not run |
+| fast_filter_tau_ns | 23.01 (misfit 1.99 %) | 26.21 (misfit 1.74 %) |
+| filter_tau_us | 0.7558 (misfit 0.45 %) | 0.8492 (misfit 0.54 %) |
+
+Kvco/f falls from 0.967 per volt at -40 °C to 0.463 at 125 °C at typical,
+so at fixed codes the ring's relative gain halves from cold to hot. The
+27 °C Kvco agrees with the 431.0 MHz/V of two transients 3 mV apart (Gain
+and power, above). With fine_fast low the fitted time constant lies 3 %
+below the 782 ns to 63 % that `make ring-filter` reads for a fine step
+alone. The row figures of both runs are those that the README gives from
+the CI run of d33194b. The typical run took 119 s of ngspice CPU against
+80 s for the commit before, both run the same way beside other work. Of the
+39 s added, 35 s are the seven new transients, 1 s their operating points
+and 2.6 s the two filter runs. The moved run adds 14 s, for its exponent
+pair and the filter runs.
 
 ### With the threshold-following reference (not landed)
 
