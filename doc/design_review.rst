@@ -7,7 +7,10 @@ faults below each came with a failing case, and the plan was changed for each.
 A second reading of the plan added S1 to S4, a review of the first
 transistor loop added T1 to T5, and a review after the logic, model and
 corners added U1 to U9. F1 and F2 were found later by the benches while
-cutting CI's run time. The last column says which test or run covers
+cutting CI's run time. A review after the second cut added V1 to V4 and,
+from a check of the changed plan, W1 to W5; the third cut that answers them is
+drafted but not landed (failure note "Third cut of the ring cell drafted, not
+re-closed"), so their fixes stand in the plan only. The last column says which test or run covers
 the case today, and where one is not built yet, says so.
 
 .. list-table::
@@ -329,3 +332,83 @@ the case today, and where one is not built yet, says so.
      - The ring bench at slow, -40 °C (``band_*_slow_cold`` rows); failure
        note "Loop transient slower than planned", section "Ring bench cut",
        "The slow-cold row".
+   * - V1
+     - The whole ring current passes through seven or eight mirror stages,
+       the last three unfiltered, and the V-to-I cancels 162 µA to deliver
+       6.9 µA at the middle tap.
+     - misses jitter (the mirrors and V-to-I give 15.8 ps at typical)
+     - Starving devices split into a static share behind a 1 µs gate-line
+       filter and a tuning share from a degenerated pair with no folding
+       source. Drafted, not landed.
+     - Not built in the landed cell. The model bench's jitter by source
+       (``jitter`` row, pending) still carries the second cut's lines; the
+       lines for the static and tuning paths wait for the third cut.
+   * - V2
+     - The starved stage is half starved: an idle starving device's drain
+       (36 fF) shares charge with the stage's output (7 fF), so the
+       frequency goes as I^0.45 and with the threshold.
+     - misses ring_drift, the slow-cold top band and the fast-hot rows
+     - A steered stage whose starving devices never stop. Drafted, not
+       landed: it reads drift 1.026 to 1.041 and gives every fast-hot band
+       row on the ring bench.
+     - The ring bench's ``current_exponent`` at every corner (0.594 at
+       typical on the landed cell) and ``ring_drift``; the draft's figures
+       are in the failure note.
+   * - V3
+     - Rstrap is a bare resistor, and only the output nodes have wire
+       estimates.
+     - fails the strapped cell's LVS; risks cell_band_high
+     - Both last-stage drains on ``out``, every internal node with an
+       estimate. Drafted, not landed: tripled estimates give 517.7 MHz at
+       slow against 620.
+     - ``make ring-loads3`` (second cut: 420.8 MHz at slow); the draft's
+       run is in the failure note. Pending rows ``ring-extraction-margin``
+       and ``ring-third-cut``.
+   * - V4
+     - The V-to-I compares vc with the raw tap_mid, which carries vdd
+       ripple near the loop bandwidth into every ring.
+     - jitter not counted
+     - A filtered copy of tap_mid (4 µs) at the pair. Drafted, not landed.
+     - Not built: the model bench's supply run (pending row
+       ``supply-run``).
+   * - W1
+     - A degenerated pair's gain is set by its resistor, so Kvco/f moves
+       with temperature while the trim is set once.
+     - misses loop_bandwidth at the ends of a ramp
+     - Degeneration of the same resistor mix as the ring's reference.
+       Drafted, not landed.
+     - The ring bench's ``kvco_m40_mhz_per_v``, ``kvco_27_mhz_per_v``,
+       ``kvco_125_mhz_per_v`` and ``kvco_over_f_spread`` (2.09 at typical
+       on the landed cell). The model's far-end bandwidth is not landed
+       (pending row ``model-kvco-drift``).
+   * - W2
+     - The threshold law belongs to the second cut's stage.
+     - would overcorrect a stage limited by its current
+     - The steered stage's law measured with forced masters: 1.14 times
+       faster at -40 than at 125 °C at tt, so its current must rise with
+       heat, which a resistor mix gives.
+     - The forced-master runs in the failure note "Third cut of the ring
+       cell drafted, not re-closed"; ``ring_drift`` on the landed cell.
+   * - W3
+     - The band bank behind the static filter biases band search unless
+       fine_fast shorts every filter to at most 40 ns.
+     - biases band search; relock past 4 µs
+     - fine_fast shorts both static lines. Drafted, not landed.
+     - The ring bench's ``fast_filter_tau_ns`` and ``filter_tau_us`` at
+       every corner (23.0 ns and 0.756 µs at typical on the landed cell,
+       whose band steps do not pass the filter). The model's band lag is
+       not landed (pending row ``model-kvco-drift``).
+   * - W4
+     - A linear filter keeps a code change's charge kick as a phase jump.
+     - misses ramp_phase_error
+     - The steered DAC stays.
+     - ``make ring-jumps`` on the landed cell; the draft keeps the steered
+       DAC unchanged.
+   * - W5
+     - The static filter's resistor is a noise source the loop barely
+       suppresses.
+     - takes the control-path budget
+     - R(gm/Id)² near 4 MΩ/V² in the draft, capacitors to the rail of the
+       devices they bias. Drafted, not landed.
+     - Not built: the filter resistors' line in the jitter by source waits
+       for the third cut.
