@@ -440,16 +440,18 @@ def drift_from_factor(params, factor):
     """Parameters whose every band moves by factor from -40 to 125 C, faster hot, split as the landed cell.
 
     The split between the two ends is the landed cell's, at the corner's
-    temperature, on a logarithmic scale.
+    temperature, on a logarithmic scale. Kvco moves with the frequency, as
+    the plan gives no figure of its own for it.
     """
     cold, hot = LANDED_DRIFT
     landed = math.log(hot / cold)
     share = math.log(factor) / landed
     sources = dict(params.sources)
     sources["drift"] = (f"one end-to-end factor of {factor:g} for every band, split between -40 and 125 C as "
-                        "the landed cell's band 5 at typical")
-    return replace(params, drift_cold=[cold ** share] * len(params.band_freq),
-                   drift_hot=[hot ** share] * len(params.band_freq), sources=sources)
+                        "the landed cell's band 5 at typical, and Kvco moving with the frequency")
+    bands = len(params.band_freq)
+    return replace(params, drift_cold=[cold ** share] * bands, drift_hot=[hot ** share] * bands,
+                   kvco_cold=[cold ** share] * bands, kvco_hot=[hot ** share] * bands, sources=sources)
 
 
 def every_step(params, step=None, jump_s=None):

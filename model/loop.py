@@ -140,9 +140,9 @@ class Loop:
         return self.error(f)
 
 
-def loop_for(params, band, fine, vc, ratio, trim, pump=1.0):
+def loop_for(params, band, fine, vc, ratio, trim, pump=1.0, temp=None):
     """The Loop of one operating point of LoopParams, at a band, fine code, vc, ratio and trim code."""
-    return Loop(icp=params.icp[trim] * pump, kvco=gain(params, band, fine, vc), ratio=ratio,
+    return Loop(icp=params.icp[trim] * pump, kvco=gain(params, band, fine, vc, temp), ratio=ratio,
                 r1=params.r1, c1=params.c1, c2=params.c2,
                 follower_pole_hz=params.follower_pole_hz, ring_filter_pole_hz=params.ring_filter_pole_hz,
                 f_ref=params.f_ref, feedback_delay_s=params.feedback_delay_s,

@@ -29,33 +29,33 @@ class Mode:
         return asdict(self)
 
 
-def count(params, band, fine, vc, ratio, cycles=CALIBRATION_CYCLES):
+def count(params, band, fine, vc, ratio, cycles=CALIBRATION_CYCLES, temp=None):
     """Feedback edges that the logic counts over `cycles` reference cycles."""
-    return int(np.floor(cycles * params.frequency(band, fine, vc) / (ratio * params.f_ref)))
+    return int(np.floor(cycles * params.frequency(band, fine, vc, temp) / (ratio * params.f_ref)))
 
 
-def gain_delta(params, band, ratio, fine=MID_CODE):
+def gain_delta(params, band, ratio, fine=MID_CODE, temp=None):
     """count_hi - count_lo with vc forced to tap_hi and to tap_lo."""
     lo = params.vc_of_share(params.window_shares[TAP_LO])
     hi = params.vc_of_share(params.window_shares[TAP_HI])
-    return count(params, band, fine, hi, ratio) - count(params, band, fine, lo, ratio)
+    return count(params, band, fine, hi, ratio, temp=temp) - count(params, band, fine, lo, ratio, temp=temp)
 
 
-def fine_for(params, band, target, vc):
+def fine_for(params, band, target, vc, temp=None):
     """Fine code that brings the band nearest the target at vc, or None outside the range."""
     rel = np.asarray(params.fine_rel[band], dtype=float)
-    ratio = target / params.frequency(band, MID_CODE, vc)
+    ratio = target / params.frequency(band, MID_CODE, vc, temp)
     if not rel[0] <= ratio <= rel[-1]:
         return None
     return int(np.argmin(np.abs(rel - ratio)))
 
 
-def choose_band(params, target):
+def choose_band(params, target, temp=None):
     """Band whose fine code for the target at the middle tap lies nearest mid-code."""
     mid = params.vc_of_share(params.window_shares[TAP_MID])
     best = None
     for band in range(len(params.band_freq)):
-        fine = fine_for(params, band, target, mid)
+        fine = fine_for(params, band, target, mid, temp)
         if fine is None:
             continue
         distance = abs(fine - MID_CODE)
@@ -66,22 +66,33 @@ def choose_band(params, target):
     return best[0], best[1]
 
 
-def mode_at(params, point, band, fine, trim):
+def mode_at(params, point, band, fine, trim, temp=None):
     """One operating point with given codes, its loop at the middle tap."""
     ratio = params.ratios[point]
     vc = params.vc_of_share(params.window_shares[TAP_MID])
-    loop = loop_for(params, band, fine, vc, ratio, trim)
+    loop = loop_for(params, band, fine, vc, ratio, trim, temp=temp)
     return Mode(point=point, ratio=ratio, target_hz=ratio * params.f_ref, band=band, fine=fine,
-                delta=gain_delta(params, band, ratio), trim=trim, vc=vc, kvco=loop.kvco,
+                delta=gain_delta(params, band, ratio, temp=temp), trim=trim, vc=vc, kvco=loop.kvco,
                 bandwidth_hz=loop.bandwidth_hz(), phase_margin_deg=loop.phase_margin_deg())
 
 
-def calibrate(params, point, trim_code):
-    """Band, centred fine code and trim for one operating point, as calibration would set them."""
+def calibrate(params, point, trim_code, temp=None):
+    """Band, centred fine code and trim for one operating point, as calibration would set them at temp."""
     ratio = params.ratios[point]
-    band, fine = choose_band(params, ratio * params.f_ref)
-    trim = int(trim_code(gain_delta(params, band, ratio)))
-    return mode_at(params, point, band, fine, trim)
+    band, fine = choose_band(params, ratio * params.f_ref, temp)
+    trim = int(trim_code(gain_delta(params, band, ratio, temp=temp)))
+    return mode_at(params, point, band, fine, trim, temp)
+
+
+def far_end(params, point, trim_code, start, end):
+    """The loop at temperature end with the codes that calibration at start gave, and the mode at start.
+
+    Band, fine code and trim stay as calibrated, so the loop gain follows the
+    ring's Kvco from one end to the other while the pump stays on its trim.
+    """
+    calibrated = calibrate(params, point, trim_code, start)
+    far = mode_at(params, point, calibrated.band, calibrated.fine, calibrated.trim, end)
+    return calibrated, far
 
 
 def mode_table(params, trim_code):

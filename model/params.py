@@ -47,10 +47,10 @@ class LoopParams:
     band_freq: list = field(default_factory=lambda: _plan_curves()[1])
     # frequency at each fine code as a share of that at mid-code, by band
     fine_rel: list = field(default_factory=_plan_fine)
-    # fine filter: time constant of the fine DAC's current into the ring (s), and
-    # that of the filter with its resistor shorted while fine_fast is high
-    tau_fine: float = 0.7e-6
-    tau_fine_fast: float = 20e-9
+    # fine filter: time constant of the ring's current (fine DAC, band and static share) into
+    # the ring (s), and that of the filter with its resistor shorted while fine_fast is high
+    tau_fine: float = 0.76e-6
+    tau_fine_fast: float = 32e-9
     # The model bench's former name for tau_fine, which it still fills with 0
     # (not measured); a value above 0 is taken as tau_fine.
     dac_tau_s: float = 0.0
@@ -61,6 +61,10 @@ class LoopParams:
     # band frequency at -40 and 125 C as a share of that at the corner's temperature
     drift_cold: list = field(default_factory=lambda: [1.07] * BANDS)
     drift_hot: list = field(default_factory=lambda: [0.93] * BANDS)
+    # band gain (Kvco) at -40 and 125 C as a share of that at the corner's temperature, at the
+    # same codes; the plan has no figure, so by default Kvco moves with the frequency
+    kvco_cold: list = field(default_factory=lambda: [1.07] * BANDS)
+    kvco_hot: list = field(default_factory=lambda: [0.93] * BANDS)
 
     # pump: charge per second of offset near zero offset (A), by trim code
     icp: list = field(default_factory=lambda: [(7 + k) / 16 * 16e-6 * 1.2 for k in range(8)])
@@ -111,7 +115,7 @@ class LoopParams:
                     or not math.isfinite(jump):
                 raise ValueError(f"LoopParams.fine_jump_s entry {key!r}: {jump!r} is not 'a-b': seconds")
         bands = len(self.band_freq)
-        for name in ("drift_cold", "drift_hot"):
+        for name in ("drift_cold", "drift_hot", "kvco_cold", "kvco_hot"):
             table = getattr(self, name)
             if not isinstance(table, (list, tuple)) or len(table) != bands \
                     or not all(isinstance(x, (int, float)) and math.isfinite(x) and x > 0 for x in table):
@@ -121,16 +125,32 @@ class LoopParams:
     def vc_of_share(self, share):
         return share * self.vdd
 
+    def temperature_share(self, cold, hot, band, temp):
+        """A band's share at temp from its shares at -40 and 125 C, linear on each side of the corner's temperature."""
+        if temp is None or temp == self.temp:
+            return 1.0
+        if temp < self.temp:
+            return 1 + (self.temp - temp) / (self.temp + 40.0) * (cold[band] - 1)
+        share = (temp - self.temp) / (125.0 - self.temp) if self.temp < 125 else 0.0
+        return 1 + share * (hot[band] - 1)
+
+    def kvco_share(self, band, temp=None):
+        """A band's gain at temp as a share of that at the corner's temperature."""
+        return self.temperature_share(self.kvco_cold, self.kvco_hot, band, temp)
+
     def frequency(self, band, fine, vc, temp=None):
-        """Array frequency at a band, fine code and control voltage, at temp (default the corner's)."""
-        f = np.interp(vc, self.vc_grid, self.band_freq[band]) * self.fine_rel[band][fine]
+        """Array frequency at a band, fine code and control voltage, at temp (default the corner's).
+
+        Away from the corner's temperature the frequency at the middle tap moves
+        by the drift share and the slope about it by the Kvco share.
+        """
+        rel = self.fine_rel[band][fine]
+        f = np.interp(vc, self.vc_grid, self.band_freq[band]) * rel
         if temp is None or temp == self.temp:
             return float(f)
-        if temp < self.temp:
-            share = (self.temp - temp) / (self.temp + 40.0)
-            return float(f * (1 + share * (self.drift_cold[band] - 1)))
-        share = (temp - self.temp) / (125.0 - self.temp) if self.temp < 125 else 0.0
-        return float(f * (1 + share * (self.drift_hot[band] - 1)))
+        middle = np.interp(self.vc_of_share(self.window_shares[2]), self.vc_grid, self.band_freq[band]) * rel
+        drift = self.temperature_share(self.drift_cold, self.drift_hot, band, temp)
+        return float(drift * middle + self.kvco_share(band, temp) * (f - middle))
 
     def to_json(self, path):
         Path(path).write_text(json.dumps(asdict(self), indent=1))

@@ -72,13 +72,15 @@ class Plant:
     reach the PFD at k/f_ref + ref_buffer_delay_s for k = 1, 2, ...  Codes are
     applied by set_codes() at the present time and hold until the next call.
 
-    The fine DAC's current reaches the ring through a first-order lag, of
-    tau_fine, or tau_fine_fast while fine_fast is high. The lag's state is
-    self.dac, the fine path's share of frequency still to come: the array
-    runs at frequency(band, fine, vr, temp) * (1 + dac), and dac decays to 0.
-    A code change keeps the frequency continuous, and its phase jump enters
-    as a kick of the same lag, so the ring gains the jump's phase over the
-    lag's time constant.
+    The ring's current reaches it through a first-order lag, of tau_fine, or
+    tau_fine_fast while fine_fast is high, whether a fine step, a band step
+    or an operating point's load changed it. The lag's state is self.dac, the
+    share of frequency still to come: the array runs at
+    frequency(band, fine, vr, temp) * (1 + dac), and dac decays to 0. A code
+    change keeps the frequency continuous, and a fine code change's phase
+    jump enters as a kick of the same lag, so the ring gains the jump's phase
+    over the lag's time constant. The first set_codes() places the plant at
+    its codes with the lag settled.
     """
 
     def __init__(self, params, temp=None, vc=None, phase=0.0):
@@ -138,6 +140,7 @@ class Plant:
         self.temp_rate = 0.0
 
         self.band, self.fine, self.ratio, self.trim = 4, MID_CODE, 0, 3
+        self.codes_given = False
         self.tap, self.hold = TAP_NONE, True
         self.icp = p.icp[self.trim]
         self._linear_key = None
@@ -165,16 +168,18 @@ class Plant:
         old_fine = self.fine
         self.fast = bool(fast)
         self.tau_dac = p.tau_fine_fast if self.fast else p.tau_fine
-        if band != self.band or fine != old_fine:
+        if (band != self.band or fine != old_fine) and self.codes_given:
+            # the ring's new current arrives through the lag, with a fine code change's kick
+            temp = self.temperature()
+            ratio_now = p.frequency(self.band, old_fine, self.vr, temp) / p.frequency(band, fine, self.vr, temp)
+            self.dac = (1.0 + self.dac) * ratio_now - 1.0
             if fine != old_fine:
-                # the fine path's new share arrives through the lag, with the code change's kick
-                temp = self.temperature()
-                ratio_now = p.frequency(band, old_fine, self.vr, temp) / p.frequency(band, fine, self.vr, temp)
-                self.dac = (1.0 + self.dac) * ratio_now - 1.0
                 self.dac += fine_jump(p, old_fine, fine) / self.tau_dac
+        if band != self.band or fine != old_fine:
             self.band, self.fine = band, fine
             self._linear_key = None
             self._linearise()
+        self.codes_given = True
         self.ratio, self.trim = ratio, trim
         self.icp = p.icp[trim]
         self.tap = tap
@@ -511,14 +516,15 @@ class Plant:
                 self.up, self.dn, self.up_time, self.dn_time, self.next_ref, tuple(self.fb_pending),
                 self.win, self.temp, self.temp_time, self.temp_rate, self.band, self.fine, self.ratio,
                 self.trim, self.icp, self.tap, self.hold, self.fast, self.tau_dac, self._linear_key,
-                self.v_lin, self.temp_lin, self.f_lin, self.k_v, self.k_t, len(self.fb_edges), len(self.errors))
+                self.v_lin, self.temp_lin, self.f_lin, self.k_v, self.k_t, len(self.fb_edges), len(self.errors),
+                self.codes_given)
 
     def restore(self, snap):
         (self.t, self.vc, self.vz, self.vf, self.vr, self.dac, self.phase, self.divide,
          self.up, self.dn, self.up_time, self.dn_time, self.next_ref, pending,
          self.win, self.temp, self.temp_time, self.temp_rate, self.band, self.fine, self.ratio,
          self.trim, self.icp, self.tap, self.hold, self.fast, self.tau_dac, self._linear_key,
-         self.v_lin, self.temp_lin, self.f_lin, self.k_v, self.k_t, edges, errors) = snap
+         self.v_lin, self.temp_lin, self.f_lin, self.k_v, self.k_t, edges, errors, self.codes_given) = snap
         self.fb_pending = list(pending)
         del self.fb_edges[edges:]
         del self.error_times[errors:]

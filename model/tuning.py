@@ -14,9 +14,9 @@ def band_gain(params, band, vc):
     return float(np.polyval(np.polyder(fit), vc - centre))
 
 
-def gain(params, band, fine, vc):
-    """Oscillator gain at a band, fine code and vc (Hz/V)."""
-    return band_gain(params, band, vc) * params.fine_rel[band][fine]
+def gain(params, band, fine, vc, temp=None):
+    """Oscillator gain at a band, fine code and vc (Hz/V), at temp (default the corner's)."""
+    return band_gain(params, band, vc) * params.fine_rel[band][fine] * params.kvco_share(band, temp)
 
 
 def vc_for(params, band, fine, target):

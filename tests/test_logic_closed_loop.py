@@ -142,7 +142,15 @@ def test_cold_start_through_icarus(tmp_path):
     assert result["calibrated_points"] == 1
     run = result["runs"][0]
     assert run["locked"] and not run["cal_fail"] and run["select_errors"] == 0
-    assert [p["band"] for p in run["stored"]] == run["nearest_band"]
+    # At plan values bands 3 and 4 lie 6.0 and 6.2 % from 500 MHz, counts of 60.2 and 68.0 against 64, so
+    # the edge phase at the count decides between them. The kept band must count within one of the nearest.
+    mid = 0.64 * params.vdd
+
+    def miss(point, band):
+        return abs(64 * params.frequency(band, MID_CODE, mid) / loop.target(params, point) - 64)
+    for point, (stored, nearest) in enumerate(zip(run["stored"], run["nearest_band"])):
+        assert miss(point, stored["band"]) <= miss(point, nearest) + 1
+    assert run["stored"][2]["band"] == run["nearest_band"][2]
     assert json.loads((tmp_path / "out.json").read_text())["calibrated_points"] == 1
 
 
@@ -190,6 +198,7 @@ def test_drift_factor_sets_every_band_and_says_so(factor):
         # faster hot, as the landed cell
         assert params.frequency(band, MID_CODE, mid, 125.0) > params.frequency(band, MID_CODE, mid)
     assert f"factor of {factor:g} for every band" in params.sources["drift"]
+    assert params.kvco_cold == params.drift_cold and params.kvco_hot == params.drift_hot
 
 
 def test_landed_split_gives_the_measured_ends():

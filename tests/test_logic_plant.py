@@ -234,11 +234,11 @@ def test_fine_fast_bypasses_the_lag():
     # fine_fast falls early: what is left goes on with tau_fine
     plant = held_plant(params)
     plant.set_codes(5, 620, 2, 3, TAP_NONE, True, fast=True)
-    plant.advance(plant.t + 20e-9)
+    plant.advance(plant.t + params.tau_fine_fast)
     plant.set_codes(5, 620, 2, 3, TAP_NONE, True)
     left = (plant.frequency_now() - f_new) / (f_old - f_new)
     assert left == pytest.approx(np.exp(-1.0), rel=1e-3)
-    run(plant, 35)
+    plant.advance(plant.t + params.tau_fine)
     assert (plant.frequency_now() - f_new) / (f_old - f_new) == pytest.approx(left * np.exp(-1.0), rel=1e-2)
 
 
@@ -266,7 +266,7 @@ def test_code_change_jump_is_a_kick_through_the_lag(fast):
 
 def test_former_field_name_sets_the_lag():
     assert LoopParams(dac_tau_s=1.2e-6).tau_fine == 1.2e-6
-    assert LoopParams(dac_tau_s=0.0).tau_fine == 0.7e-6
+    assert LoopParams(dac_tau_s=0.0).tau_fine == 0.76e-6
 
 
 # garbled fine path fields
@@ -354,3 +354,79 @@ def test_free_stretch_matches_the_network_integrated(pumping):
     assert moved == pytest.approx(expected[:4], abs=1e-9)
     assert [m - s for m, s in zip(moved, start)] == pytest.approx(list(expected[:4] - start[:4]), rel=1e-6)
     assert plant.phase == pytest.approx(expected[4], rel=1e-9)
+
+
+# band steps and point loads through the same lag
+
+@pytest.mark.parametrize("codes", [(6, 600, 2, 3), (4, 700, 1, 5)], ids=["band step", "point load"])
+def test_band_step_and_point_load_arrive_through_the_lag(codes):
+    params = LoopParams()
+    band, fine, ratio, trim = codes
+    shares = {}
+    for fast, tau in ((False, params.tau_fine), (True, params.tau_fine_fast)):
+        plant = held_plant(params)
+        f_old = plant.frequency_now()
+        plant.set_codes(band, fine, ratio, trim, TAP_NONE, True, fast=fast)
+        f_new = params.frequency(band, fine, MID)
+        assert plant.frequency_now() == pytest.approx(f_old, rel=1e-12)
+        start = plant.t
+        left = {}
+        for after in sorted((tau, 3 * params.tau_fine_fast)):
+            plant.advance(start + after)
+            left[after] = (plant.frequency_now() - f_new) / (f_old - f_new)
+        # 63 % of the way at one time constant
+        assert left[tau] == pytest.approx(np.exp(-1.0), rel=1e-3)
+        shares[fast] = left[3 * params.tau_fine_fast]
+    # fine_fast shorts the lag: nearly there after three shorted time constants, barely moved without it
+    assert shares[True] == pytest.approx(np.exp(-3.0), rel=1e-3)
+    assert shares[False] == pytest.approx(np.exp(-3 * params.tau_fine_fast / params.tau_fine), rel=1e-3)
+
+
+def test_first_codes_place_the_plant_without_the_lag():
+    plant = Plant(LoopParams(), vc=MID)
+    plant.set_codes(6, 700, 2, 3, TAP_NONE, True)
+    assert plant.dac == 0.0
+    assert plant.frequency_now() == pytest.approx(LoopParams().frequency(6, 700, MID), rel=1e-12)
+
+
+# Kvco over temperature
+
+@pytest.mark.parametrize("cold, hot", [(1.25, 0.80), (0.80, 1.25)])
+def test_kvco_follows_temperature_apart_from_the_drift(cold, hot):
+    params = replace(LoopParams(), drift_cold=[0.85] * 8, drift_hot=[1.20] * 8, kvco_cold=[cold] * 8,
+                     kvco_hot=[hot] * 8)
+
+    def slope(temp):
+        return (params.frequency(5, MID_CODE, MID + 1e-3, temp) - params.frequency(5, MID_CODE, MID - 1e-3, temp)) \
+            / 2e-3
+
+    at_corner = slope(27.0)
+    assert slope(-40.0) / at_corner == pytest.approx(cold, rel=1e-6)
+    assert slope(125.0) / at_corner == pytest.approx(hot, rel=1e-6)
+    # linear in temperature on each side of the corner's
+    assert slope(-6.5) / at_corner == pytest.approx(1 + 0.5 * (cold - 1), rel=1e-6)
+    assert slope(76.0) / at_corner == pytest.approx(1 + 0.5 * (hot - 1), rel=1e-6)
+    # the frequency at the middle tap still moves by the drift alone
+    middle = params.frequency(5, MID_CODE, MID)
+    assert params.frequency(5, MID_CODE, MID, -40.0) / middle == pytest.approx(0.85, rel=1e-12)
+    assert params.frequency(5, MID_CODE, MID, 125.0) / middle == pytest.approx(1.20, rel=1e-12)
+
+    # the plant's oscillator takes the same gain
+    plant = Plant(params, vc=MID, temp=125.0)
+    plant.set_codes(5, MID_CODE, 2, 3, TAP_NONE, True)
+    plant.advance(PERIOD)
+    assert plant.k_v / at_corner == pytest.approx(hot, rel=1e-3)
+
+
+def test_kvco_equal_to_the_drift_scales_the_whole_curve():
+    params = LoopParams()
+    for vc in (0.95, MID, 1.35):
+        scaled = params.frequency(5, MID_CODE, vc) * 0.93
+        assert params.frequency(5, MID_CODE, vc, 125.0) == pytest.approx(scaled, rel=1e-12)
+
+
+@pytest.mark.parametrize("change", [{"kvco_hot": [1.1] * 7}, {"kvco_cold": [0.9] * 7 + [0.0]},
+                                    {"kvco_cold": None}])
+def test_garbled_kvco_table_fails(change):
+    with pytest.raises(ValueError, match="kvco_"):
+        Plant(replace(LoopParams(), **change), vc=MID)

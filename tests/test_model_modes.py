@@ -122,3 +122,31 @@ def test_pump_twice_as_strong_leaves_the_bandwidth_row():
     strong = replace(params, icp=[2 * i for i in params.icp])
     mode = modes.calibrate(strong, 2, rule)
     assert mode.bandwidth_hz > 2.5e6
+
+
+# far end of a ramp
+
+@pytest.mark.parametrize("start, end, name", [(-40.0, 125.0, "kvco_hot"), (125.0, -40.0, "kvco_cold")])
+def test_far_end_bandwidth_rises_with_the_far_kvco(start, end, name):
+    rule = modes.nearest_trim_rule(modes.planned_trim_table())
+    found = {}
+    for share in (0.8, 1.25):
+        params = replace(LoopParams(), **{name: [share] * BANDS})
+        found[share] = modes.far_end(params, 2, rule, start, end)
+    (start_low, far_low), (start_high, far_high) = found[0.8], found[1.25]
+    # calibration at the start does not see the far end, and the trim stays
+    assert start_low == start_high
+    assert far_low.trim == far_high.trim == start_low.trim
+    corner_gain = modes.gain(params, start_low.band, start_low.fine, start_low.vc)
+    assert far_low.kvco == pytest.approx(0.8 * corner_gain, rel=1e-9)
+    assert far_high.kvco == pytest.approx(1.25 * corner_gain, rel=1e-9)
+    assert far_high.bandwidth_hz > 1.2 * far_low.bandwidth_hz
+    assert far_high.phase_margin_deg != far_low.phase_margin_deg
+
+
+def test_calibration_at_an_end_counts_the_delta_there():
+    params = replace(LoopParams(), kvco_hot=[1.3] * BANDS, drift_hot=[1.0] * BANDS)
+    band, _ = modes.choose_band(params, 600e6)
+    ratio = params.ratios[2]
+    assert modes.gain_delta(params, band, ratio, temp=125.0) == pytest.approx(
+        1.3 * modes.gain_delta(params, band, ratio), abs=1)
