@@ -263,7 +263,7 @@ def block_report():
         "tuning": {"vc_grid": [0.9, 1.0, 1.15, 1.3, 1.4], "band_freq": [[5e8, 5.4e8, 6e8, 6.5e8, 6.8e8]] * 8},
         "fine": {"fine_rel": [[1.0] * 1024] * 8},
         "fine_steps": {"dac_tau_s": 0.0, "fine_jump_s": {}},
-        "drift": {"drift_cold": [0.9] * 8, "drift_hot": [1.1] * 8},
+        "drift": {"drift_cold": [0.9] * 8, "drift_hot": [1.1] * 8, "kvco_cold": [0.8] * 8, "kvco_hot": [1.3] * 8},
         "pump": {"icp": [1e-5 * (7 + k) / 16 for k in range(8)], "zero_crossing_s": -4e-12, "far_share": 0.83,
                  "knee_s": 90e-12, "ripple_share": 0.005},
         "vc_node": {"r1": 18e3, "c1": 36e-12, "c2": 1.9e-12, "vc_load_f": 0.5e-12, "follower_pole_hz": 1e8,
@@ -279,11 +279,16 @@ def test_assembled_parameters_carry_the_load_in_c2_and_name_the_stand_ins():
     assert params.vdd == pytest.approx(1.71) and params.temp == 125
     assert params.pump_offset_s == pytest.approx(-4e-12)
     assert "fine_rel" in params.sources
+    assert params.kvco_cold == [0.8] * 8 and params.kvco_hot == [1.3] * 8
 
 
 def test_report_missing_a_block_fails():
     report = block_report()
     del report["vc_node"]
+    with pytest.raises(KeyError):
+        loop_params.assemble("typical", report)
+    report = block_report()
+    del report["drift"]["kvco_hot"]
     with pytest.raises(KeyError):
         loop_params.assemble("typical", report)
 
@@ -543,3 +548,76 @@ def test_a_mode_on_a_trim_code_the_pump_bench_did_not_run_is_named():
     assert [m["point"] for m in run.unmeasured_trims(modes_found, [1, 2])] == [2]
     assert run.unmeasured_trims(modes_found, [1, 2, 3]) == []
     assert run.unmeasured_trims(modes_found, None) == []
+
+
+# Kvco at the temperature ends
+
+def fake_array_bench(slopes, actual_middles):
+    """An ArrayBench whose band runs on straight lines through the middle tap, slope by temperature."""
+    class Bench:
+        def __init__(self, blocks, name, temp=None):
+            self.temp = temp
+
+        def tuning_points(self, specs, groups=None):
+            assert groups == 1
+            points = []
+            for _band, vc, _fine, steps, _stop, _cycles in specs:
+                frequency = actual_middles[self.temp] + slopes[self.temp] * (vc - 0.64 * 1.8)
+                points.append(type("Point", (), {"frequency": frequency,
+                                                 "points_per_cycle": steps * 600e6 / frequency}))
+            return points
+    return Bench
+
+
+class Blocks18:
+    vdd = 1.8
+    temp = 27.0
+
+
+@pytest.mark.parametrize("cold, hot", [(520e6, 380e6), (380e6, 520e6)])
+def test_kvco_at_the_ends_is_the_slope_over_the_inner_window(monkeypatch, cold, hot):
+    middles = {-40.0: 520e6, 125.0: 730e6}
+    monkeypatch.setattr(loop_params, "ArrayBench", fake_array_bench({-40.0: cold, 125.0: hot}, middles))
+    gains = loop_params.drift_gain(Blocks18(), type("Pool", (), {"map": staticmethod(map)})(), 5, middles)
+    assert gains == pytest.approx({-40.0: cold, 125.0: hot}, rel=1e-9)
+    shares = loop_params.kvco_shares(gains, 450e6, 27.0)
+    assert shares["kvco_cold"] == pytest.approx([cold / 450e6] * 8, rel=1e-9)
+    assert shares["kvco_hot"] == pytest.approx([hot / 450e6] * 8, rel=1e-9)
+    assert shares["gain_hz_per_v"]["27"] == 450e6
+
+
+def test_kvco_runs_below_a_hundred_steps_a_cycle_fail(monkeypatch):
+    actual = {-40.0: 520e6, 125.0: 730e6}
+    monkeypatch.setattr(loop_params, "ArrayBench", fake_array_bench({-40.0: 400e6, 125.0: 400e6}, actual))
+    # the drift runs said 125 C was no faster than 600 MHz, so the time step is too long for 730 MHz
+    with pytest.raises(RuntimeError, match="below 100 steps"):
+        loop_params.drift_gain(Blocks18(), type("Pool", (), {"map": staticmethod(map)})(), 5,
+                               {-40.0: 520e6, 125.0: 600e6})
+
+
+def test_kvco_shares_take_the_corner_at_its_own_end_and_fail_on_a_missing_or_dead_one():
+    hot_corner = loop_params.kvco_shares({-40.0: 500e6}, 400e6, 125.0)
+    assert hot_corner["kvco_cold"][0] == pytest.approx(1.25) and hot_corner["kvco_hot"][0] == 1.0
+    with pytest.raises(ValueError, match="no Kvco run at 125 C"):
+        loop_params.kvco_shares({-40.0: 500e6}, 400e6, 27.0)
+    with pytest.raises(ValueError, match="at -40 C"):
+        loop_params.kvco_shares({-40.0: -5e6, 125.0: 400e6}, 400e6, 27.0)
+    with pytest.raises(ValueError, match="corner"):
+        loop_params.kvco_shares({-40.0: 500e6, 125.0: 400e6}, float("nan"), 27.0)
+
+
+def test_far_ends_calibrate_at_the_start_of_each_ramp_and_take_the_other_end():
+    from dataclasses import replace
+    from model import modes
+    from model.params import LoopParams
+    bench_run = model_run()
+    rule = modes.nearest_trim_rule(modes.planned_trim_table())
+    params = replace(LoopParams(), kvco_cold=[0.8] * 8, kvco_hot=[1.3] * 8)
+    found = bench_run.far_ends(params, rule)
+    assert (found["up"]["start_temp"], found["up"]["end_temp"]) == (-40.0, 125.0)
+    assert (found["down"]["start_temp"], found["down"]["end_temp"]) == (125.0, -40.0)
+    for direction, at_start, at_far in (("up", 0.8, 1.3), ("down", 1.3, 0.8)):
+        start, far = found[direction]["start"], found[direction]["far"]
+        assert far["trim"] == start["trim"]
+        assert far["kvco"] / start["kvco"] == pytest.approx(at_far / at_start, rel=1e-9)
+    assert found["up"]["far"]["bandwidth_hz"] > found["down"]["far"]["bandwidth_hz"]

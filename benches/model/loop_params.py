@@ -228,7 +228,7 @@ def ring_tuning(blocks, pool, on_band=None):
     bench = ArrayBench(blocks, "ring")
     targets = [ratio * F_REF for ratio in RATIOS]
     shares = [s for s in WINDOW_SHARES if s != MID_SHARE]
-    found, band, others, drift = {}, None, None, None
+    found, band, others, drift, gains = {}, None, None, None, None
     wanted = list(FIRST_BANDS)
     with concurrent.futures.ThreadPoolExecutor(1) as side:
         while wanted:
@@ -242,17 +242,22 @@ def ring_tuning(blocks, pool, on_band=None):
                 drift = side.submit(ring_drift, blocks, pool, band, found[band])
             if not wanted:
                 ends = drift.result()
+                if gains is None:
+                    gains = side.submit(drift_gain, blocks, pool, band, ends["middle_hz"])
                 wanted = unbracketed(found, targets + [TARGET_HZ / ends["drift_cold"][band],
                                                        TARGET_HZ / ends["drift_hot"][band]])
     middles = fill_bands(found)
     curve = dict(zip(shares, [run.result() for run in others]))
     curve[MID_SHARE] = middles[band]
+    low, high = GAIN_SHARES
+    drift = dict(drift.result())
+    drift.update(kvco_shares(gains.result(), (curve[high] - curve[low]) / ((high - low) * blocks.vdd), blocks.temp))
     curve = np.array([curve[s] for s in WINDOW_SHARES])
     shape = curve / middles[band]
     tuning = {"vc_grid": [s * blocks.vdd for s in WINDOW_SHARES],
               "band_freq": [(m * shape).tolist() for m in middles],
               "measured_band": band, "middles": middles, "bands_run": sorted(found), "curve": curve.tolist()}
-    return tuning, drift.result()
+    return tuning, drift
 
 
 def ring_fine(blocks, pool):
@@ -270,7 +275,61 @@ def ring_drift(blocks, pool, band, reference):
     found = dict(zip(ends, pool.map(lambda t: benches[t].frequency(band, MID_SHARE), ends)))
     cold = found.get(TEMPERATURE_ENDS[0], reference) / reference
     hot = found.get(TEMPERATURE_ENDS[1], reference) / reference
-    return {"drift_cold": [cold] * BANDS, "drift_hot": [hot] * BANDS, "band": band}
+    return {"drift_cold": [cold] * BANDS, "drift_hot": [hot] * BANDS, "band": band, "middle_hz": found}
+
+
+# Kvco at the temperature ends: the slope between tap_lo and tap_hi, which the tuning
+# curve also holds at the corner's temperature
+GAIN_SHARES = (WINDOW_SHARES[1], WINDOW_SHARES[3])
+
+
+def drift_gain(blocks, pool, band, middles):
+    """The band's slope between tap_lo and tap_hi at mid-code (Hz/V), at each end in MIDDLES.
+
+    MIDDLES maps each temperature end to the band's middle-tap frequency there,
+    which sets the time step for 100 steps a ring cycle at least. Both points
+    of an end share one ngspice run.
+    """
+    low, high = GAIN_SHARES
+
+    def slope(temp):
+        bench = ArrayBench(blocks, f"ring_gain_{temp:g}C", temp=temp)
+        specs = [(band, share * blocks.vdd, MID_CODE, loop_bench.curve_steps(middles[temp], share),
+                  loop_bench.TUNE_STOP_NS, loop_bench.TUNE_CYCLES) for share in GAIN_SHARES]
+        points = bench.tuning_points(specs, groups=1)
+        short = [p for p in points if p.points_per_cycle < STEPS_PER_CYCLE]
+        if short:
+            raise RuntimeError(f"Kvco runs at {temp:g} C below {STEPS_PER_CYCLE} steps a ring cycle: "
+                               + ", ".join(f"{p.frequency / 1e6:.1f} MHz {p.points_per_cycle:.1f}" for p in short))
+        return (points[1].frequency - points[0].frequency) / ((high - low) * blocks.vdd)
+
+    ends = sorted(middles)
+    return dict(zip(ends, pool.map(slope, ends)))
+
+
+def kvco_shares(end_gains, corner_gain, corner_temp):
+    """Kvco at -40 and 125 C as a share of that at the corner's temperature, for every band.
+
+    END_GAINS maps each end that was run to its slope; the end at the corner's
+    own temperature is the corner itself. Every other end must be there.
+    """
+    if not corner_gain > 0:
+        raise ValueError(f"tuning slope at the corner's temperature is {corner_gain!r} Hz/V")
+    shares = {}
+    for end in TEMPERATURE_ENDS:
+        if end == corner_temp:
+            gain = corner_gain
+        elif end in end_gains:
+            gain = end_gains[end]
+        else:
+            raise ValueError(f"no Kvco run at {end:g} C")
+        if not gain > 0:
+            raise ValueError(f"tuning slope at {end:g} C is {gain!r} Hz/V")
+        shares[end] = gain / corner_gain
+    cold, hot = (shares[end] for end in TEMPERATURE_ENDS)
+    shares[corner_temp] = 1.0
+    return {"kvco_cold": [cold] * BANDS, "kvco_hot": [hot] * BANDS,
+            "gain_hz_per_v": {f"{t:g}": shares[t] * corner_gain for t in sorted(shares)}}
 
 
 def ring_fine_steps(blocks, pool):
@@ -730,7 +789,8 @@ STAND_INS = {
     "band_freq": "loop bench tuning runs on half of the array at 100 steps a cycle; one band over the window, "
                  "the others at the middle tap scaled by its shape",
     "fine_rel": "plan DAC law, current to the 0.45 power over 420 fixed units",
-    "drift": "one band at the middle tap at the temperature ends, taken for every band",
+    "drift": "one band at the middle tap at the temperature ends, and its slope between tap_lo and tap_hi for "
+             "Kvco, taken for every band",
     "fine_jump_s": "none; no phase jump of a code change is applied",
     "icp": "slope near zero at one trim code with bias_gen feeding the pump, scaled by (7 + k)/16",
     "pump_leak_a": "none; the charge runs include the leakage in the zero crossing",
@@ -776,6 +836,7 @@ def assemble(corner, report):
         vc_grid=report["tuning"]["vc_grid"], band_freq=report["tuning"]["band_freq"], fine_rel=report["fine"]["fine_rel"],
         dac_tau_s=report["fine_steps"]["dac_tau_s"], fine_jump_s=report["fine_steps"]["fine_jump_s"],
         drift_cold=report["drift"]["drift_cold"], drift_hot=report["drift"]["drift_hot"],
+        kvco_cold=report["drift"]["kvco_cold"], kvco_hot=report["drift"]["kvco_hot"],
         icp=report["pump"]["icp"], pump_offset_s=report["pump"]["zero_crossing_s"],
         pump_far_share=report["pump"]["far_share"], pump_knee_s=report["pump"]["knee_s"],
         pump_ripple_share=report["pump"]["ripple_share"],

@@ -37,6 +37,16 @@ def loop_cases(params, mode):
     return cases
 
 
+def far_ends(params, trim_code):
+    """The 600 MHz loop at the far end of each ramp, on the codes and trim that calibration at its start gave."""
+    cold, hot = loop_params.TEMPERATURE_ENDS
+    found = {}
+    for direction, start, end in (("up", cold, hot), ("down", hot, cold)):
+        calibrated, far = modes.far_end(params, OPERATING_POINT, trim_code, start, end)
+        found[direction] = {"start_temp": start, "end_temp": end, "start": calibrated.as_dict(), "far": far.as_dict()}
+    return found
+
+
 def reference_spur(params, mode):
     loop = modes.loop_for(params, mode.band, mode.fine, mode.vc, mode.ratio, mode.trim)
     if params.pump_ripple_share is None:
@@ -251,6 +261,7 @@ def evaluate(params, workdir, trim_code=None, reuse_noise=False, workers=1, ring
     noise_figures = loop.pop("beside") if loop else jitter(params, mode, workdir, reuse_noise, workers, ring_noise)
     return {"corner": params.corner, "trim_rule": rule_name, "codes_from": codes_from,
             "modes": [m.as_dict() for m in table], "cases": loop_cases(params, mode),
+            "far_ends": far_ends(params, trim_code),
             "ref_spur_dbc": reference_spur(params, mode), "noise": noise_figures,
             "closed_loop": loop}
 
@@ -262,6 +273,13 @@ def print_figures(results, params, report):
               f"crossover {case['crossover_mhz']:.3f} MHz, peaking {case['peaking_db']:.2f} dB")
         print(f"loop_bw_mhz = {case['loop_bw_mhz']:.4f}")
         print(f"phase_margin_deg = {case['phase_margin_deg']:.3f}")
+    for direction, found in results["far_ends"].items():
+        start, far = found["start"], found["far"]
+        print(f"# ramp {direction}: calibrated at {found['start_temp']:g} C to band {start['band']}, fine "
+              f"{start['fine']}, trim {start['trim']}, Kvco {start['kvco'] / 1e6:.1f} MHz/V; at {found['end_temp']:g} C "
+              f"Kvco {far['kvco'] / 1e6:.1f} MHz/V")
+        print(f"ramp_far_bw_mhz_{direction} = {far['bandwidth_hz'] / 1e6:.4f}")
+        print(f"ramp_far_pm_deg_{direction} = {far['phase_margin_deg']:.3f}")
     print(f"ref_spur_dbc = {results['ref_spur_dbc']:.2f}")
     if results["noise"] is None:
         print("# jitter: the noise model is not in the tree, so jitter_rms_ps is not given")
@@ -330,6 +348,11 @@ def print_figures(results, params, report):
         print(f"block_band{band}_middle_mhz = {f / 1e6:.3f}")
     print(f"block_drift_cold = {params.drift_cold[0]:.4f}")
     print(f"block_drift_hot = {params.drift_hot[0]:.4f}")
+    print(f"block_kvco_cold = {params.kvco_cold[0]:.4f}")
+    print(f"block_kvco_hot = {params.kvco_hot[0]:.4f}")
+    gains = report["drift"]["gain_hz_per_v"]
+    print("# Kvco of the measured band between tap_lo and tap_hi: "
+          + ", ".join(f"{gain / 1e6:.1f} MHz/V at {temp} C" for temp, gain in gains.items()))
     for name, text in params.sources.items():
         print(f"# stand-in for {name}: {text}")
     for m in unmeasured_trims(results["modes"], pump.get("icp_codes")):
