@@ -214,8 +214,8 @@ through cocotb. `model/plant.py` is the loop advanced in reference cycles: the
 PFD with its edges in time order, the pump as its charge slope per trim code
 with offset and leakage, the R1-C1-C2 filter solved exactly over each stretch
 of constant current, the follower and ring-filter poles, the array's frequency
-from LoopParams.frequency() with the fine filter, fine_fast and the phase jump
-of a fine code change (model note, Fine path of the reference-cycle plant), the dividers, the preset through the tap's source resistance and the
+from LoopParams.frequency() with the fine filter (which band steps and point
+loads pass through too), fine_fast and the phase jump of a fine code change (model note, Fine path of the reference-cycle plant), the dividers, the preset through the tap's source resistance and the
 window comparators with hysteresis. It gives the fb edges, the comparator
 levels and the phase error at the PFD each cycle. Its phase-step response
 follows the linear loop with the sampling delay to within 20 ps of a 1 ns step

@@ -102,21 +102,25 @@ deviation over the reference frequency (`model.spur.ref_spur_dbc`).
 
 The logic's closed loop (`model/plant.py`, described in the logic note under
 The closed loop with the model) carries the ring cell's fine filter. The
-fine DAC's current reaches the ring through a first-order lag of time
-constant `tau_fine`, and while the logic holds fine_fast high the lag runs
-with `tau_fine_fast`, the filter with its resistor shorted. Band and the
-fixed currents are not filtered. The plant keeps the lag's state as the fine
-path's share of frequency still to come, so the array runs at
+ring's current reaches it through a first-order lag of time constant
+`tau_fine`, and while the logic holds fine_fast high the lag runs with
+`tau_fine_fast`, the filter with its resistor shorted. A fine step, a band
+step and an operating point's load (which changes the ring's static current)
+all pass through this one lag. The logic raises fine_fast for 15 reference
+cycles at every load and band step, so those settle through the shorted
+filter, and fine steps in tracking go through the open one. The plant keeps
+the lag's state as the share of frequency still to come, so the array runs at
 
     f(t) = F(band, fine, vc_ring, T) · (1 + d(t)),   d' = -d / tau
 
 where F is `LoopParams.frequency()` and tau is the time constant in force.
-A code change from a to b leaves f continuous: d becomes
-(1 + d)·F(a)/F(b) - 1, and then decays. The lag acts on the fine path's share
-of frequency rather than on its current, which is the same to first order
-for a step of a few codes. A large code change, such as an op_sel change,
+A code change from a to b (band and fine together) leaves f continuous: d
+becomes (1 + d)·F(a)/F(b) - 1, and then decays. The lag acts on the share of
+frequency rather than on the current, which is the same to first order for a
+step of a few codes. A large change, such as a band step or an op_sel change,
 comes under fine_fast and settles within its 15 cycles either way. When
-fine_fast falls, what is left of d goes on with `tau_fine`.
+fine_fast falls, what is left of d goes on with `tau_fine`. The first codes
+that a plant is given place it with the lag settled.
 
 The phase jump of a code change, `fine_jump_s` (seconds of ring time, by code
 pair, looked up as in `model.plant.fine_jump`), enters as a charge kick of
@@ -128,14 +132,24 @@ kick to pass through the filter like the rest of the fine current.
 
 The drift over temperature is a table by band, `drift_cold` and `drift_hot`,
 each band's frequency at -40 and 125 °C as a share of that at the corner's
-temperature. Between the corner's temperature and each end the share moves
-linearly. Where a bench gives one figure for every band, the same share
-stands in each band's place and `sources["drift"]` says so. For plan values
-the scenarios take one end-to-end factor for every band
-(`model.closed_loop.drift_from_factor`), split between the two ends as the
-landed cell's band 5 at typical, 514.0 and 739.3 MHz at -40 and 125 °C
-against 608.4 MHz (failure note "Band drift over temperature far beyond the
-plan"), and faster hot as that cell is.
+temperature, at the middle tap. The gain moves apart from it: `kvco_cold`
+and `kvco_hot` are each band's slope at -40 and 125 °C as a share of that at
+the corner's temperature, at the same codes. Away from the corner's
+temperature T0 the array runs at
+
+    F(band, fine, vc, T) = D(T)·F(vc_mid) + K(T)·(F(vc) - F(vc_mid))
+
+with D and K the two shares, each moving linearly between T0 and each end,
+and vc_mid the middle tap. With K equal to D the whole curve scales, as it
+did before Kvco had its own figure. A ramp thus changes the loop gain while
+the pump stays on the trim that calibration set. Where a bench gives one
+figure for every band, the same share stands in each band's place and
+`sources["drift"]` says so. For plan values the scenarios take one
+end-to-end factor for every band (`model.closed_loop.drift_from_factor`),
+split between the two ends as the landed cell's band 5 at typical, 514.0 and
+739.3 MHz at -40 and 125 °C against 608.4 MHz (failure note "Band drift over
+temperature far beyond the plan"), and faster hot as that cell is. The plan
+has no Kvco figure, so there K follows D.
 
 The worst fine step under mismatch, `fine_step_worst` (0.165 % until a
 fixed-seed ring run measures it), replaces the step at every segment
@@ -145,20 +159,25 @@ take it, and each ramp reports how many boundaries it crossed.
 
 | Field | Default | Meaning |
 |---|---|---|
-| tau_fine | 0.7 µs | fine filter time constant, the plan's least until the block bench measures it |
-| tau_fine_fast | 20 ns | the same filter with its resistor shorted by fine_fast |
+| tau_fine | 0.76 µs | time constant of the filter that fine, band and point changes pass through, as the model bench's fine filter run reads the landed cell at typical (0.755 µs); the bench passes its own |
+| tau_fine_fast | 32 ns | the same filter with its resistor shorted by fine_fast, 63 % of the step in the ring note's filter run |
 | fine_jump_s | none | extra ring phase of a code change, by code pair |
 | fine_step_worst | 0.165 % | largest fine step under mismatch, at each segment boundary |
-| drift_cold, drift_hot | 1.07, 0.93 | each band's share at -40 and 125 °C |
+| drift_cold, drift_hot | 1.07, 0.93 | each band's frequency share at -40 and 125 °C |
+| kvco_cold, kvco_hot | 1.07, 0.93 | each band's Kvco share at -40 and 125 °C |
 
 `LoopParams.check_fine_path()`, which the plant calls, fails on a time
 constant that is not a positive number, a shorted filter no faster than the
 open one, a jump entry that is not `"a-b": seconds` and a drift table without
-one positive share for every band. The closed loop reads its parameters with
+one positive share for every band (the Kvco tables alike). The closed loop reads its parameters with
 `LoopParams.from_json(path, complete=True)`, which fails on any missing
 field.
 
 ### Scenarios at plan values
+
+The figures in this section were taken before band steps and point loads
+passed through the lag, with the filter at 0.7 µs and 20 ns, and have not
+been run again since.
 
 `make logic-scenarios` runs cold start at plan values, then relock and both
 ramps at drift factors of 1.15 (the second cut's target) and 1.44 (the
@@ -223,6 +242,7 @@ from its own runs (see Closed loop on transistors, How a run goes).
 | tuning of every band | tuning runs of the loop bench on half of the array, 100 steps a ring cycle | band nearest 600 MHz at the five window shares; at the middle tap bands 4 and 5, then the bands about each of 400, 500 and 600 MHz until each lies between two measured bands |
 | fine code law | plan value | frequency as the 0.45 power of the current, 420 fixed units under 1024 |
 | drift | the same tuning run at -40 and 125 °C | band nearest 600 MHz at the middle tap, the same share for every band |
+| Kvco over temperature | the same tuning runs at -40 and 125 °C, tap_lo and tap_hi in one ngspice run an end, at least 100 steps of the ring's own cycle | slope between tap_lo and tap_hi at mid-code over the corner's tuning curve's slope between the same taps, the same share for every band |
 | icp per trim code | the pump bench (`benches/pump/gain.py`), bias_gen feeding the pump | net charge against fb offset within ±50 ps of zero, at every code that the logic's table gives the three outputs for a gain delta within 5 % of the tuning's; leakage at every code |
 | pump shape, zero crossing | pfd, charge_pump and loop_filter with bias_gen feeding the pump, trim code 7 | net charge over a period at fb offsets of ±50, ±300 and ±1000 ps; shape fitted to all six |
 | ripple current | same runs | fundamental of the pump current at ±50 ps, interpolated to the zero crossing |
@@ -348,6 +368,42 @@ note: band drift over temperature far beyond the plan). At typical the ramp
 upwards keeps lock with a peak of 99 ps, but it ends with cal_fail raised and
 the fine code held at 127 since about 90 °C.
 
+### Kvco over temperature and the far end of each ramp
+
+The model bench at typical on the schematic (`python3 benches/model/run.py
+--corner typical`, run outside CI on commit 9274e54) measured the band
+nearest 600 MHz (band 5) between tap_lo and tap_hi at mid-code. Its Kvco
+falls as it warms while its frequency rises, so Kvco/f moves by a factor of
+two over the range.
+
+| Temperature (°C) | Kvco (MHz/V) | Share of 27 °C | Frequency share at the middle tap |
+|---|---|---|---|
+| -40 | 500.6 | 1.1006 (block_kvco_cold) | 0.8416 |
+| 27 | 454.8 | 1 | 1 |
+| 125 | 356.8 | 0.7846 (block_kvco_hot) | 1.2185 |
+
+The bench prints the 600 MHz loop at the far end of each ramp, with the band,
+fine code and trim that the model's calibration gives at the ramp's start
+(`modes.far_end`). The trim from a calibration at one end thus meets the
+other end's Kvco.
+
+| Ramp | Calibrated at start | Kvco at start, at far end (MHz/V) | Far-end bandwidth (MHz) | Far-end margin (°) |
+|---|---|---|---|---|
+| up, -40 to 125 °C | band 7, fine 588, trim 0 | 584.2, 416.4 | 1.4968 (ramp_far_bw_mhz_up) | 56.014 (ramp_far_pm_deg_up) |
+| down, 125 to -40 °C | band 3, fine 428, trim 6 | 287.7, 403.6 | 2.7358 (ramp_far_bw_mhz_down) | 50.226 (ramp_far_pm_deg_down) |
+
+Both far ends lie outside the 1.5 to 2.5 MHz of the loop bandwidth row, the
+ramp upwards just below it. Against a run of the commit before (d91c63f) the
+same way, every block figure, loop case, noise figure and spur is the same.
+The closed-loop figures moved, because the ramps now see Kvco change and band
+steps and point loads go through the lag: the ramp upwards now runs fine to 0
+with cal_fail raised and a peak of 130.1 ps (93.1 ps before), the ramp
+downwards still loses lock, and relock_us went from 2.411 to 2.131 µs. The
+logic's cold start stored trim 1 rather than 2 for op0, whose gain count of
+108 sits on the table's step from 2 to 1, so a count's change in edge phase
+moves it. The four Kvco runs added 30 s of ngspice CPU (14 and 16 s) to the
+179 s of the block benches, and the closed loop's CPU stayed at 50 s.
+
 ## Mode table
 
 Codes as the logic stored them in its cold start at each corner, with the
@@ -376,7 +432,7 @@ The jumps cost six ring transients of 160 ns (187 to 277 s of CPU a corner
 in the ring bench), most of what the model bench may spend, so the model
 bench does not run them. The scenarios at plan values above take the jumps
 measured at typical. The tuning of every band
-but one and the drift of every band but one are scaled, as above.
+but one and the drift and Kvco of every band but one are scaled, as above.
 
 ## Running
 
