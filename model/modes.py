@@ -85,7 +85,7 @@ def calibrate(params, point, trim_code, temp=None):
 
 
 def far_end(params, point, trim_code, start, end):
-    """The loop at temperature end with the codes that calibration at start gave, and the mode at start.
+    """The mode that calibration at temperature start gives, and the mode of the same codes at end.
 
     Band, fine code and trim stay as calibrated, so the loop gain follows the
     ring's Kvco from one end to the other while the pump stays on its trim.
