@@ -51,6 +51,9 @@ class LoopParams:
     # the ring (s), and that of the filter with its resistor shorted while fine_fast is high
     tau_fine: float = 0.76e-6
     tau_fine_fast: float = 32e-9
+    # Whether band steps and point loads pass the same lag as fine steps. The
+    # landed ring copies its band after the fine filter, so its band lands at once.
+    band_lag: bool = False
     # The model bench's former name for tau_fine, which it still fills with 0
     # (not measured); a value above 0 is taken as tau_fine.
     dac_tau_s: float = 0.0

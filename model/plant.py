@@ -168,13 +168,19 @@ class Plant:
         old_fine = self.fine
         self.fast = bool(fast)
         self.tau_dac = p.tau_fine_fast if self.fast else p.tau_fine
-        if (band != self.band or fine != old_fine) and self.codes_given:
+        if p.band_lag and (band != self.band or fine != old_fine) and self.codes_given:
             # the ring's new current arrives through the lag, with a fine code change's kick
             temp = self.temperature()
             ratio_now = p.frequency(self.band, old_fine, self.vr, temp) / p.frequency(band, fine, self.vr, temp)
             self.dac = (1.0 + self.dac) * ratio_now - 1.0
             if fine != old_fine:
                 self.dac += fine_jump(p, old_fine, fine) / self.tau_dac
+        elif not p.band_lag and fine != old_fine and self.codes_given:
+            # only the fine path's new share arrives through the lag, with the code change's kick
+            temp = self.temperature()
+            ratio_now = p.frequency(band, old_fine, self.vr, temp) / p.frequency(band, fine, self.vr, temp)
+            self.dac = (1.0 + self.dac) * ratio_now - 1.0
+            self.dac += fine_jump(p, old_fine, fine) / self.tau_dac
         if band != self.band or fine != old_fine:
             self.band, self.fine = band, fine
             self._linear_key = None

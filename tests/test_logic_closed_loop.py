@@ -142,15 +142,7 @@ def test_cold_start_through_icarus(tmp_path):
     assert result["calibrated_points"] == 1
     run = result["runs"][0]
     assert run["locked"] and not run["cal_fail"] and run["select_errors"] == 0
-    # At plan values bands 3 and 4 lie 6.0 and 6.2 % from 500 MHz, counts of 60.2 and 68.0 against 64, so
-    # the edge phase at the count decides between them. The kept band must count within one of the nearest.
-    mid = 0.64 * params.vdd
-
-    def miss(point, band):
-        return abs(64 * params.frequency(band, MID_CODE, mid) / loop.target(params, point) - 64)
-    for point, (stored, nearest) in enumerate(zip(run["stored"], run["nearest_band"])):
-        assert miss(point, stored["band"]) <= miss(point, nearest) + 1
-    assert run["stored"][2]["band"] == run["nearest_band"][2]
+    assert [p["band"] for p in run["stored"]] == run["nearest_band"]
     assert json.loads((tmp_path / "out.json").read_text())["calibrated_points"] == 1
 
 

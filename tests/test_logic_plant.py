@@ -356,11 +356,11 @@ def test_free_stretch_matches_the_network_integrated(pumping):
     assert plant.phase == pytest.approx(expected[4], rel=1e-9)
 
 
-# band steps and point loads through the same lag
+# band steps and point loads through the same lag, where the cell passes them through it
 
 @pytest.mark.parametrize("codes", [(6, 600, 2, 3), (4, 700, 1, 5)], ids=["band step", "point load"])
 def test_band_step_and_point_load_arrive_through_the_lag(codes):
-    params = LoopParams()
+    params = LoopParams(band_lag=True)
     band, fine, ratio, trim = codes
     shares = {}
     for fast, tau in ((False, params.tau_fine), (True, params.tau_fine_fast)):
@@ -383,10 +383,10 @@ def test_band_step_and_point_load_arrive_through_the_lag(codes):
 
 
 def test_first_codes_place_the_plant_without_the_lag():
-    plant = Plant(LoopParams(), vc=MID)
+    plant = Plant(LoopParams(band_lag=True), vc=MID)
     plant.set_codes(6, 700, 2, 3, TAP_NONE, True)
     assert plant.dac == 0.0
-    assert plant.frequency_now() == pytest.approx(LoopParams().frequency(6, 700, MID), rel=1e-12)
+    assert plant.frequency_now() == pytest.approx(LoopParams(band_lag=True).frequency(6, 700, MID), rel=1e-12)
 
 
 # Kvco over temperature
@@ -430,3 +430,11 @@ def test_kvco_equal_to_the_drift_scales_the_whole_curve():
 def test_garbled_kvco_table_fails(change):
     with pytest.raises(ValueError, match="kvco_"):
         Plant(replace(LoopParams(), **change), vc=MID)
+
+
+def test_band_step_lands_at_once_without_the_band_lag():
+    params = LoopParams()
+    plant = held_plant(params)
+    plant.set_codes(6, plant.fine, 2, 3, TAP_NONE, True, fast=False)
+    assert plant.dac == 0.0
+    assert plant.frequency_now() == pytest.approx(params.frequency(6, plant.fine, MID), rel=1e-12)

@@ -104,9 +104,11 @@ The logic's closed loop (`model/plant.py`, described in the logic note under
 The closed loop with the model) carries the ring cell's fine filter. The
 ring's current reaches it through a first-order lag of time constant
 `tau_fine`, and while the logic holds fine_fast high the lag runs with
-`tau_fine_fast`, the filter with its resistor shorted. A fine step, a band
-step and an operating point's load (which changes the ring's static current)
-all pass through this one lag. The logic raises fine_fast for 15 reference
+`tau_fine_fast`, the filter with its resistor shorted. A fine step passes
+through this lag. A band step and an operating point's load (which changes
+the ring's static current) pass through the same lag only where the cell
+copies its band before the filter (`band_lag`); the landed cell copies it
+after, so there they land at once, and `band_lag` is off by default. The logic raises fine_fast for 15 reference
 cycles at every load and band step, so those settle through the shorted
 filter, and fine steps in tracking go through the open one. The plant keeps
 the lag's state as the share of frequency still to come, so the array runs at
@@ -395,8 +397,9 @@ other end's Kvco.
 Both far ends lie outside the 1.5 to 2.5 MHz of the loop bandwidth row, the
 ramp upwards just below it. Against a run of the commit before (d91c63f) the
 same way, every block figure, loop case, noise figure and spur is the same.
-The closed-loop figures moved, because the ramps now see Kvco change and band
-steps and point loads go through the lag: the ramp upwards now runs fine to 0
+The closed-loop figures moved, because the ramps now see Kvco change and
+band steps and point loads went through the lag in that run (with `band_lag`
+on, before it was made a setting): the ramp upwards now runs fine to 0
 with cal_fail raised and a peak of 130.1 ps (93.1 ps before), the ramp
 downwards still loses lock, and relock_us went from 2.411 to 2.131 µs. The
 logic's cold start stored trim 1 rather than 2 for op0, whose gain count of
