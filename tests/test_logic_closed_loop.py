@@ -190,6 +190,7 @@ def test_drift_factor_sets_every_band_and_says_so(factor):
         # faster hot, as the landed cell
         assert params.frequency(band, MID_CODE, mid, 125.0) > params.frequency(band, MID_CODE, mid)
     assert f"factor of {factor:g} for every band" in params.sources["drift"]
+    assert params.kvco_cold == params.drift_cold and params.kvco_hot == params.drift_hot
 
 
 def test_landed_split_gives_the_measured_ends():
