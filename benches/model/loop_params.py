@@ -23,6 +23,7 @@ from loop_common import subckt_ports_in_text as subckt_ports  # noqa: E402
 import measure as bias_measure  # noqa: E402
 import run_div  # noqa: E402
 import spice  # noqa: E402
+import supply  # noqa: E402
 from model.params import BANDS, MID_CODE, RATIOS, WINDOW_SHARES, LoopParams  # noqa: E402
 from model import modes  # noqa: E402
 from model.spur import fundamental  # noqa: E402
@@ -724,6 +725,19 @@ def delays(blocks, pool):
             "ref_buffer_delay_s": figures["delay_ref_ps"] * 1e-12}
 
 
+# supply pushing of one inner ring
+
+def supply_pushing(blocks, pool, tuning):
+    """The supply runs in the band nearest 600 MHz, once the tuning has found it.
+
+    One ring alone runs a few per cent faster than the half array that the
+    tuning measures, so the time step allows for 5 % more.
+    """
+    found, _ = tuning.result()
+    band = found["measured_band"]
+    return supply.measure(blocks.corner, blocks.workdir / "supply", band, 1.05 * found["middles"][band], pool)
+
+
 # all blocks
 
 STAND_INS = {
@@ -756,12 +770,14 @@ def measure(corner, workdir, workers=WORKERS, on_band=None):
         delayed = measurements.submit(delays, blocks, pool)
         fine = measurements.submit(ring_fine, blocks, pool)
         steps = measurements.submit(ring_fine_steps, blocks, pool)
+        supplied = measurements.submit(supply_pushing, blocks, pool, tuning)
         report["tuning"], report["drift"] = tuning.result()
         report["pump"] = pumped.result()
         report["vc_node"] = node.result()
         report["delays"] = delayed.result()
         report["fine"] = {"fine_rel": fine.result()}
         report["fine_steps"] = steps.result()
+        report["supply"] = supplied.result()
 
     params = assemble(corner, report)
     params.to_json(blocks.workdir / "loop_params.json")

@@ -14,6 +14,7 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 import loop_params  # noqa: E402
+import supply  # noqa: E402
 
 from model import modes, spur  # noqa: E402
 
@@ -92,7 +93,7 @@ class RingNoise:
         self.pool.shutdown(wait=True)
 
 
-def jitter(params, mode, workdir, reuse=False, workers=1, ring_noise=None):
+def jitter(params, mode, workdir, reuse=False, workers=1, ring_noise=None, supply_found=None):
     """Closed-loop phase noise by source and the jitter, or None where the noise model is not in the tree.
 
     The noise benches measure every source's open-loop spectrum with the ring in
@@ -100,7 +101,9 @@ def jitter(params, mode, workdir, reuse=False, workers=1, ring_noise=None):
     closes the loop. With reuse, a spectrum that an earlier run of the same corner
     saved for the same band and trim is read back instead of measured again.
     RING_NOISE, where given, holds the ring part already started; WORKERS bounds
-    the noise benches' ngspice runs at once.
+    the noise benches' ngspice runs at once. SUPPLY_FOUND, the block stage's
+    supply runs, gives the jitter of white supply noise through the same loop
+    gain, kept out of the total.
     """
     modules = noise_modules()
     if modules is None:
@@ -121,12 +124,16 @@ def jitter(params, mode, workdir, reuse=False, workers=1, ring_noise=None):
                                            workers=workers)
         spectra.to_json(saved)
     loop = modes.loop_for(params, mode.band, mode.fine, mode.vc, mode.ratio, mode.trim)
-    result = noise.report(spectra, loop.open_loop(spectra.offset_hz))
+    gain = loop.open_loop(spectra.offset_hz)
+    result = noise.report(spectra, gain)
+    supply_jitter = None
+    if supply_found is not None:
+        supply_jitter = supply.jitter_figures(spectra.offset_hz, gain, supply_found, spectra.f_osc)
     return {"jitter_rms_ps": result["jitter_s"]["total"] * 1e12,
             "by_source_ps": {name: value * 1e12 for name, value in result["jitter_s"].items()},
             "dbc_at": result["dbc_at"], "budget": budget_lines(result["jitter_s"]),
             "ring_open_dbc": ring_open_loop_dbc(spectra.offset_hz, noise.open_loop(spectra)),
-            "cpu_s": sum(spectra.info.get("cpu_s", {}).values())}
+            "cpu_s": sum(spectra.info.get("cpu_s", {}).values()), "supply": supply_jitter}
 
 
 # the plan's jitter budget lines (ps) and the noise benches' sources that fall in each
@@ -224,7 +231,7 @@ def closed_loop_summary(runs):
     }
 
 
-def evaluate(params, workdir, trim_code=None, reuse_noise=False, workers=1, ring_noise=None):
+def evaluate(params, workdir, trim_code=None, reuse_noise=False, workers=1, ring_noise=None, supply_found=None):
     """Every model figure of one corner's parameters.
 
     The mode table takes the codes that the logic stored in its cold start where
@@ -243,12 +250,13 @@ def evaluate(params, workdir, trim_code=None, reuse_noise=False, workers=1, ring
 
     def noise_of(cold_start):
         table, _ = mode_table(stored_codes(cold_start))
-        return jitter(params, table[OPERATING_POINT], workdir, reuse_noise, workers, ring_noise)
+        return jitter(params, table[OPERATING_POINT], workdir, reuse_noise, workers, ring_noise, supply_found)
 
     loop = closed_loop(Path(workdir) / "loop_params.json", workdir, beside=noise_of)
     table, codes_from = mode_table(loop["stored"] if loop else None)
     mode = table[OPERATING_POINT]
-    noise_figures = loop.pop("beside") if loop else jitter(params, mode, workdir, reuse_noise, workers, ring_noise)
+    noise_figures = (loop.pop("beside") if loop
+                     else jitter(params, mode, workdir, reuse_noise, workers, ring_noise, supply_found))
     return {"corner": params.corner, "trim_rule": rule_name, "codes_from": codes_from,
             "modes": [m.as_dict() for m in table], "cases": loop_cases(params, mode),
             "ref_spur_dbc": reference_spur(params, mode), "noise": noise_figures,
@@ -282,6 +290,8 @@ def print_figures(results, params, report):
         print(f"# closed-loop phase noise at 600 MHz: {total['100000']:.1f} dBc/Hz at 100 kHz, "
               f"{total['1e+06']:.1f} at 1 MHz")
         print(f"jitter_rms_ps = {found['jitter_rms_ps']:.3f}")
+        for line in supply_jitter_lines(found.get("supply"), report.get("supply")):
+            print(line)
     if results["closed_loop"] is None:
         print("# cold start, ramp and relock: the logic's closed loop is not in the tree, so "
               "calibrated_points, ramp_unlocks, ramp_peak_error_ps and relock_us are not given")
@@ -330,10 +340,36 @@ def print_figures(results, params, report):
         print(f"block_band{band}_middle_mhz = {f / 1e6:.3f}")
     print(f"block_drift_cold = {params.drift_cold[0]:.4f}")
     print(f"block_drift_hot = {params.drift_hot[0]:.4f}")
+    for line in supply_pushing_lines(report.get("supply")):
+        print(line)
     for name, text in params.sources.items():
         print(f"# stand-in for {name}: {text}")
     for m in unmeasured_trims(results["modes"], pump.get("icp_codes")):
         print(f"# op{m['point']} takes trim code {m['trim']}, which the pump bench did not run; its slope is scaled")
+
+
+def supply_pushing_lines(pushing_found):
+    if pushing_found is None:
+        return ["# supply pushing: the block figures hold no supply runs, so the supply_pushing figures "
+                "are not given"]
+    lines = []
+    supply.print_pushing(pushing_found, lines.append)
+    return lines
+
+
+def supply_jitter_lines(jitter_found, pushing_found):
+    """The jitter of white supply noise, or a line that says why it is not given."""
+    if pushing_found is None:
+        return ["# supply jitter: the block figures hold no supply runs, so supply_jitter_ps and "
+                "supply_jitter_ring_ps are not given"]
+    if jitter_found is None:
+        raise ValueError("supply runs found but no supply jitter computed")
+    return [f"# supply jitter: an estimate from the pushing of noiseless transients and "
+            f"{supply.NOISE_RMS_V * 1e3:g} mV rms of white supply noise over "
+            f"{supply.NOISE_LOW_HZ / 1e3:g} kHz to {supply.NOISE_HIGH_HZ / 1e6:g} MHz through the loop's "
+            "error function, not a random-jitter simulation, and not part of jitter_rms_ps",
+            f"supply_jitter_ps = {jitter_found['supply_jitter_ps']:.3f}",
+            f"supply_jitter_ring_ps = {jitter_found['supply_jitter_ring_ps']:.3f}"]
 
 
 def unmeasured_trims(modes_found, codes_run):
@@ -367,7 +403,8 @@ def main(argv=None):
         params, report = loop_params.measure(args.corner, workdir, args.workers,
                                              on_band=ring_noise.start if ring_noise else None)
         (workdir / "blocks.json").write_text(json.dumps(report, indent=1, default=_plain))
-    results = evaluate(params, workdir, reuse_noise=reuse_noise, workers=args.workers, ring_noise=ring_noise)
+    results = evaluate(params, workdir, reuse_noise=reuse_noise, workers=args.workers, ring_noise=ring_noise,
+                       supply_found=report.get("supply"))
     if ring_noise is not None:
         ring_noise.close()
     results["stages"] = stage_cpu(workdir, started)

@@ -112,7 +112,8 @@ class RingBench:
 
     # decks
 
-    def deck(self, title, stimulus, control, options=".options method=trap klu", divider=True, supply=None):
+    def deck(self, title, stimulus, control, options=".options method=trap klu", divider=True, supply=None,
+             ring_vdd="vdd"):
         vdd = self.vdd
         lines = [f"* {title}", f".include {self.header}", f".include {self.netlist}",
                  supply or f"Vsupply vdd 0 {vdd}",
@@ -125,7 +126,7 @@ class RingBench:
             "Xwindow vc ib_comp win0 win1 win2 win3 win4 tap_lo tap_mid tap_hi vdd 0 window_comparator",
             "Xfollow vc vc_ring ib_foll vdd 0 vc_follower",
             "Cw_vc_ring vc_ring 0 10f",
-            "Xring vc_ring tap_mid ib_ring " + " ".join(code_pins()) + f" out tap vdd 0 {RING}",
+            "Xring vc_ring tap_mid ib_ring " + " ".join(code_pins()) + f" out tap {ring_vdd} 0 {RING}",
             # half a line each side; the middle of a line carries no current in phase
             "Xline_left out left_end 0 met3_line length=500",
             "Xline_right out right_end 0 met3_line length=500",
