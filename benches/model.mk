@@ -37,4 +37,4 @@ model-pump-grid:
 
 model-test:
 	python3 -m pytest -q $(ROOT)/tests/test_model_loop.py $(ROOT)/tests/test_model_modes.py \
-		$(ROOT)/tests/test_model_spur.py $(ROOT)/tests/test_model_bench.py
+		$(ROOT)/tests/test_model_spur.py $(ROOT)/tests/test_model_bench.py $(ROOT)/tests/test_model_supply.py

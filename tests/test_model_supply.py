@@ -11,6 +11,7 @@ import supply  # noqa: E402
 
 F0 = 600e6
 RIPPLE_V = 10e-3
+STOP = supply.SETTLE_S + 1.6e-6
 
 
 def ring_edges(tones, stop, f0=F0, drift_hz_per_s=0.0):
@@ -91,7 +92,7 @@ def test_sparse_or_garbled_record_fails():
 
 def test_pushing_from_edges():
     pushing = 500e6
-    rising = ring_edges([(1e6, pushing * RIPPLE_V, np.radians(10))], 1.65e-6)
+    rising = ring_edges([(1e6, pushing * RIPPLE_V, np.radians(10))], STOP)
     fit = supply.pushing(rising, 1e6, RIPPLE_V)
     sine = fit["sines"][0]
     assert sine["pushing_hz_per_v"] == pytest.approx(pushing, rel=1e-3)
@@ -101,7 +102,7 @@ def test_pushing_from_edges():
 
 @pytest.mark.parametrize("low, high", [(500e6, 300e6), (300e6, 500e6)])
 def test_pushing_of_two_ripples_in_one_run(low, high):
-    rising = ring_edges([(1e6, low * RIPPLE_V, 0.0), (2e6, high * RIPPLE_V, np.pi)], 1.65e-6,
+    rising = ring_edges([(1e6, low * RIPPLE_V, 0.0), (2e6, high * RIPPLE_V, np.pi)], STOP,
                         drift_hz_per_s=1e12)
     sines = supply.pushing(rising, [1e6, 2e6], RIPPLE_V)["sines"]
     assert [s["pushing_hz_per_v"] for s in sines] == pytest.approx([low, high], rel=1e-3)
@@ -110,8 +111,8 @@ def test_pushing_of_two_ripples_in_one_run(low, high):
 
 def test_edges_before_the_settling_are_left_out():
     pushing = 500e6
-    rising = ring_edges([(1e6, pushing * RIPPLE_V, 0.0)], 1.65e-6)
-    start_up = np.arange(1, 30) * 2.2e-9
+    rising = ring_edges([(1e6, pushing * RIPPLE_V, 0.0)], STOP)
+    start_up = np.arange(1, 100) * 2.2e-9
     garbled = np.concatenate((start_up, rising[rising > start_up[-1] + 1e-9]))
     sine = supply.pushing(garbled, 1e6, RIPPLE_V, start=supply.SETTLE_S)["sines"][0]
     assert sine["pushing_hz_per_v"] == pytest.approx(pushing, rel=1e-3)
@@ -122,9 +123,9 @@ def test_missing_short_or_broken_edges_fail():
         supply.pushing([], 1e6, RIPPLE_V)
     with pytest.raises(ValueError, match="rising edges"):
         supply.pushing([1e-6, 1.1e-6], 1e6, RIPPLE_V, start=0.0)
-    rising = ring_edges([(1e6, 5e6, 0.0)], 1.65e-6)
+    rising = ring_edges([(1e6, 5e6, 0.0)], STOP)
     with pytest.raises(ValueError, match="periods"):
-        supply.pushing(rising[rising < 1.2e-6], 1e6, RIPPLE_V)
+        supply.pushing(rising[rising < supply.SETTLE_S + 1.2e-6], 1e6, RIPPLE_V)
     with pytest.raises(ValueError, match="do not rise"):
         supply.pushing(rising[::-1], 1e6, RIPPLE_V, start=0.0)
     with pytest.raises(ValueError, match="not positive"):
@@ -209,7 +210,8 @@ def test_printout_names_every_figure():
     for case in supply.CASES:
         for tag, freq in supply.RIPPLE_HZ.items():
             runs[f"{case}_{tag}"] = {"ripple_hz": freq, "ripple_v": RIPPLE_V, "pushing_hz_per_v": 512e6,
-                                     "mean": F0, "amplitude": 5.12e6, "phase_deg": 2.0, "steps_per_cycle": 104.0}
+                                     "mean": F0, "amplitude": 5.12e6, "phase_deg": 2.0, "steps_per_cycle": 104.0,
+                                     "residual_rms": 40e3}
     lines = []
     supply.print_pushing({"runs": runs}, lines.append)
     figures = dict(line.split(" = ") for line in lines if not line.startswith("#"))

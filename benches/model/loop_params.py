@@ -730,12 +730,13 @@ def delays(blocks, pool):
 def supply_pushing(blocks, pool, tuning):
     """The supply runs in the band nearest 600 MHz, once the tuning has found it.
 
-    One ring alone runs a few per cent faster than the half array that the
-    tuning measures, so the time step allows for 5 % more.
+    One ring alone runs faster than the half array that the tuning measures,
+    because the end cell is slower, so the time step allows for 10 % more.
+    A ring faster still is run again.
     """
     found, _ = tuning.result()
     band = found["measured_band"]
-    return supply.measure(blocks.corner, blocks.workdir / "supply", band, 1.05 * found["middles"][band], pool)
+    return supply.measure(blocks.corner, blocks.workdir / "supply", band, 1.1 * found["middles"][band], pool)
 
 
 # all blocks

@@ -21,8 +21,11 @@ RIPPLE_V = 10e-3
 RIPPLE_HZ = {"1mhz": 1e6, "bw": 2e6}
 CASES = ("vdd", "ring")
 RIPPLE_PERIODS = 1.5
-# The master gates drift for tens of nanoseconds after the ring starts.
-SETTLE_S = 70e-9
+# The ripple starts with the run, and the fit waits for the ring and for the
+# bias's slow path to settle. With ripple on the whole vdd at typical, a fit
+# from 70 ns read the pushing 4.5 % low at 1 MHz, and fits from 0.3 us to
+# 0.8 us agreed with one 2 us later within 0.3 %.
+SETTLE_S = 0.3e-6
 STEPS_PER_CYCLE = 100
 MID_SHARE = 0.64
 MID_CODE = 512
@@ -186,7 +189,7 @@ def ripple_run(bench, band, case, tags, f_guess, attempts=2):
 def measure(corner, workdir, band, f_guess, pool=None):
     """Pushing of one inner ring at BAND, mid-code and the middle tap, with ripple on vdd and on the ring's vdd.
 
-    F_GUESS sets the time step, which a faster ring makes the run take again.
+    F_GUESS sets the time step, and a run whose ring is faster than that is run again.
     The transients go to POOL where given, else run one after another.
     """
     from ringbench import RingBench
@@ -263,7 +266,7 @@ def print_pushing(found, log=print):
             log(f"# supply ripple {run['ripple_v'] * 1e3:g} mV at {run['ripple_hz'] / 1e6:g} MHz on "
                 f"{'the whole vdd' if case == 'vdd' else 'the ring cell alone'}: ring at {run['mean'] / 1e6:.2f} MHz, "
                 f"frequency swing {run['amplitude'] / 1e6:.4f} MHz at {run['phase_deg']:+.1f} deg to the ripple, "
-                f"{run['steps_per_cycle']:.0f} steps a cycle")
+                f"fit residual {run['residual_rms'] / 1e3:.0f} kHz rms, {run['steps_per_cycle']:.0f} steps a cycle")
     for name, value in figures(found).items():
         log(f"{name} = {value:.2f}")
 
