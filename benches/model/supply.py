@@ -1,6 +1,8 @@
 """Supply pushing of one inner ring, and the jitter that white supply noise gives through it."""
+import argparse
 import concurrent.futures
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +17,8 @@ if str(HERE.parent / "ring") not in sys.path:
 
 import edges  # noqa: E402
 from model import noise  # noqa: E402
+from ringbench import RingBench  # noqa: E402
+import spice  # noqa: E402
 
 RIPPLE_V = 10e-3
 # 1 MHz, and the loop bandwidth that the trim rule aims at
@@ -22,19 +26,19 @@ RIPPLE_HZ = {"1mhz": 1e6, "bw": 2e6}
 CASES = ("vdd", "ring")
 RIPPLE_PERIODS = 1.5
 # The ripple starts with the run, and the fit waits for the ring and for the
-# bias's slow path to settle. With ripple on the whole vdd at typical, a fit
-# from 70 ns read the pushing 4.5 % low at 1 MHz, and fits from 0.3 us to
-# 0.8 us agreed with one 2 us later within 0.3 %.
+# bias's slow path to settle. With ripple on the whole vdd in band 4 at
+# typical, a fit from 70 ns read the pushing 4.5 % low at 1 MHz, and fits
+# from 0.3 us to 0.8 us agreed with one 2 us later within 0.3 %.
 SETTLE_S = 0.3e-6
 STEPS_PER_CYCLE = 100
 MID_SHARE = 0.64
 MID_CODE = 512
 # fewest ring cycles a ripple period for the fit to mean anything
 MIN_CYCLES_PER_PERIOD = 20
-# Both ripples run in one transient a case, which halves the CPU of a run for
-# each. At typical the ring case read 620.6 and 620.3 MHz/V that way against
-# 620.4 and 619.8 from a run for each, and a 1 MHz ripple alone gave a 2 MHz
-# line of 0.2 % of its own.
+# Both ripples run in one transient a case, which saves the two 2 MHz runs,
+# over a third of the CPU. In band 4 at typical the ring case read 620.6 and 620.3 MHz/V
+# that way against 620.4 and 619.8 from a run for each, and a 1 MHz ripple
+# alone gave a 2 MHz line of 0.2 % of its own.
 RUNS = [(case, tuple(RIPPLE_HZ)) for case in CASES]
 
 NOISE_RMS_V = 1e-3
@@ -189,11 +193,9 @@ def ripple_run(bench, band, case, tags, f_guess, attempts=2):
 def measure(corner, workdir, band, f_guess, pool=None):
     """Pushing of one inner ring at BAND, mid-code and the middle tap, with ripple on vdd and on the ring's vdd.
 
-    F_GUESS sets the time step, and a run whose ring is faster than that is run again.
-    The transients go to POOL where given, else run one after another.
+    F_GUESS sets the time step, and a run whose ring is faster than that is
+    run again. The transients go to POOL where given, else one after another.
     """
-    from ringbench import RingBench
-
     bench = RingBench(corner, workdir)
     if pool is None:
         found = [ripple_run(bench, band, case, tags, f_guess) for case, tags in RUNS]
@@ -272,11 +274,6 @@ def print_pushing(found, log=print):
 
 
 def main(argv=None):
-    import argparse
-    import time
-
-    import spice
-
     parser = argparse.ArgumentParser(description="Supply transients of the model bench on their own.")
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--workdir")

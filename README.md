@@ -105,6 +105,11 @@ and the edges' jump at a fine code change from 15 to 28 ps down to about
 one-sign kicks read 1.5 % below. The row is still missed, and what is left
 is mostly the ring's mirrors, its own thermal noise and the V-to-I
 (`doc/noise.md`).
+The model bench also prints the ring's supply pushing and the jitter that
+1 mV rms of white supply noise would add, which no row limits: at typical
+(schematic, outside CI on commit 848797b) 420.6 and 576.6 MHz/V at 1 and
+2 MHz with the whole vdd rippled, 651.1 MHz/V with the ring's own vdd alone,
+and 39.9 and 52.5 ps of jitter (`doc/noise.md`, Supply).
 The ramps lose lock going down because a band drifts by a factor of 1.40 to
 1.52 from -40 to 125 °C against 1.15. A threshold-following ring reference
 brought that to 1.12 to 1.16, but with it the ring's lowest state stops
@@ -143,7 +148,7 @@ the second cut.
 |---|---|---|
 | ring | one inner ring loaded by its two half-lines as in the in-phase array: ring current at operating points over codes, bands and the window, turned into frequency by transients at 100 steps a ring cycle; prints band_low_mhz, band_high_mhz, band_overlap_pct and fine_step_pct | `doc/ring.md` |
 | loop | tuning and local gain on half of the in-phase array, pump trim by the logic's table, a block stage for the model, then the whole transistor deck or the two-run fallback; prints locked, static_phase_error_ps, power_mw and model_error_pct | `doc/loop.md` |
-| model | block benches at the corner (ring tuning and drift on half of the in-phase array, pump slope per trim code, filter and poles, delays, noise), then the phase-domain model and the RTL in its reference-cycle loop | `doc/model.md`, `doc/noise.md` |
+| model | block benches at the corner (ring tuning and drift on half of the in-phase array, pump slope per trim code, filter and poles, delays, noise, one ring's supply pushing), then the phase-domain model and the RTL in its reference-cycle loop | `doc/model.md`, `doc/noise.md` |
 | array | the four rings with lines, followers and buffers at 600 MHz, one ring's supply 10 % low or under mismatch | `doc/array.md` |
 | logic | sdo_ctrl in Icarus under cocotb, closed around the model's plant | `doc/logic.md` |
 | crossing | bias and divider benches at slow and cold, and at fast and hot at low supply | `doc/crossings.md` |

@@ -232,6 +232,7 @@ from its own runs (see Closed loop on transistors, How a run goes).
 | feedback path and ref_buffer delays | the divider bench's decks | rising edges at half vdd, 600 MHz ring, ratio 6 |
 | fine filter time constant | one ring_inner with its output held low and fine_fast low, bias_gen feeding it | the last stage's starving current after a fine code step from 448 to 576, fitted from 70 % to 10 % of the way still to go; run only where the cell has a fine_fast port, 0 otherwise |
 | noise of every source | the noise benches (`benches/noise/run_noise.py`) in the mode's band and at its trim code | open-loop spectra, closed here with the model's loop gain |
+| supply pushing (printed, not a parameter) | one inner ring of the ring bench with bias_gen, its follower and the window comparator, band nearest 600 MHz, mid-code, vc at the middle tap (`benches/model/supply.py`) | 10 mV at 1 and 2 MHz on the whole vdd, then on the ring cell's vdd alone, one transient each; sine fit to each cycle's frequency (noise note, Supply) |
 
 Some rows stand in for benches that other parts of the project bring, each
 behind one function of `benches/model/loop_params.py` that will call the real
@@ -387,6 +388,7 @@ but one and the drift of every band but one are scaled, as above.
 | `make model-plots` | the plots above, from the three corners' results (a corner without results is run first) |
 | `make datasheet` | `doc/datasheet.md` from the same results |
 | `make model-test` | the model's and the bench's own tests |
+| `python3 benches/model/supply.py --corner typical --band 4` | the supply runs alone, for one band, in `build/model_supply/CORNER` |
 
 `benches/model/run.py --blocks build/model/CORNER/blocks.json` evaluates the
 model again from a run's block figures, without the block benches and, where

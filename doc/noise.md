@@ -287,10 +287,69 @@ the total at 20.8, 19.9 and 30.8 ps. The rings' own phase noise, loop open,
 reads -69.0, -70.5 and -68.3 dBc/Hz at 100 kHz and -93.4, -95.2 and
 -91.2 dBc/Hz at 1 MHz.
 
+## Supply
+
+The model bench also estimates the jitter that noise on the supply would
+give. Its block stage runs one inner ring as the ring bench builds it, loaded
+as in the in-phase array and fed by bias_gen, its follower and the window
+comparator, in the band that the tuning finds nearest 600 MHz, at mid-code
+and with vc at the middle tap, all held (`benches/model/supply.py`). A
+10 mV sine at 1 MHz and another at 2 MHz, the loop bandwidth, sit on the
+supply together. One transient has them on the whole vdd, and the other on
+the ring cell's own vdd pin alone, with bias_gen, the follower and the
+comparator on a clean vdd. Each transient takes 100 steps a ring cycle and
+runs for 0.3 µs to settle and then one and a half periods of the 1 MHz
+sine. The frequency of every ring cycle, from the rising edges of out, is
+fitted with a mean, a linear drift and a sine at each ripple frequency, and
+the pushing is the sine's frequency amplitude over the 10 mV.
+
+For the jitter, the supply carries 1 mV rms of white noise over 10 kHz to
+25 MHz. Through a pushing K it gives the phase PSD K²·S_v/f², with |K| held
+at its 1 MHz value below 1 MHz, interpolated on log scales up to 2 MHz and
+held at its 2 MHz value above. That goes through the loop's error function
+with the model's loop gain, as every other source does, and is integrated
+over the same band. Both figures are estimates from the pushing of
+noiseless transients and a stated noise level, not simulations of random
+jitter, and neither is part of jitter_rms_ps. supply_jitter_ring_ps takes
+one ring's pushing whole, which holds when every ring's own supply carries
+the same noise. Noise on one ring's supply alone reaches the array at that
+ring's weight, a third for an inner ring.
+
+`python3 benches/model/run.py --corner typical --workers 3`, run outside CI
+on commit 848797b (schematic), gave these figures. The ring ran in band 5
+at 635 MHz, with the model's loop at 1.86 MHz.
+
+| Figure | 1 MHz | 2 MHz |
+|---|---|---|
+| pushing, ripple on the whole vdd (MHz/V) | 420.6 | 576.6 |
+| phase of the frequency to the ripple, whole vdd | +25.9° | +23.8° |
+| pushing, ripple on the ring cell's vdd alone (MHz/V) | 651.1 | 651.1 |
+| phase of the frequency to the ripple, ring's vdd alone | +0.9° | +3.8° |
+
+| Figure | typical |
+|---|---|
+| supply_jitter_ps, 1 mV rms on the whole vdd | 39.9 |
+| supply_jitter_ring_ps, 1 mV rms on the rings' own vdd | 52.5 |
+| ngspice CPU of the two transients (s) | 378 |
+
+The ring's frequency rises with its own supply and follows it at both
+frequencies. With the whole vdd rippled the pushing is a third lower at
+1 MHz and leads the ripple by about 25°, so some of the bias, follower and
+comparator path pushes the other way through a slower response. At 1 mV
+rms the supply would add more jitter than every other source together
+(20.8 ps in the same run), because above the loop bandwidth nothing takes
+it out. The fit residual was 42 to 47 kHz rms against swings of 4.2 to
+6.5 MHz. In development runs in band 4 at typical, a fit from 70 ns read the
+whole-vdd pushing 4.5 % low at 1 MHz, while fits from 0.3 µs on agreed with
+one 2 µs later within 0.3 %, so the fit waits 0.3 µs. In the same band the
+two ripples in one transient agreed with a transient for each within 0.1 %
+in the ring-only case.
+
 ## What the estimate leaves out
 
-- The PFD, ref_buffer and dividers (in-band noise multiplied by N), the
-  clock buffers (a white floor after the ring) and the supplies.
+- The PFD, ref_buffer and dividers (in-band noise multiplied by N) and the
+  clock buffers (a white floor after the ring). The supplies are estimated
+  apart (Supply) and left out of the total.
 - The met3 lines' resistors, and any correlation between bias_gen's noise
   through the pump and through the rings, which are summed as independent.
 - The end rings' own ISF and device noise (the inner ring's stand in), and
