@@ -296,8 +296,7 @@ comparator, in the band that the tuning finds nearest 600 MHz, at mid-code
 and with vc at the middle tap, all held (`benches/model/supply.py`). A
 10 mV sine at 1 MHz and another at 2 MHz, the loop bandwidth, sit on the
 supply together. One transient has them on the whole vdd, and the other on
-the ring cell's own vdd pin alone, with bias_gen, the follower and the
-comparator on a clean vdd. Each transient takes 100 steps a ring cycle and
+the ring cell's own vdd pin alone, with everything else on a clean vdd. Each transient takes 100 steps a ring cycle and
 runs for 0.3 µs to settle and then one and a half periods of the 1 MHz
 sine. The frequency of every ring cycle, from the rising edges of out, is
 fitted with a mean, a linear drift and a sine at each ripple frequency, and
