@@ -369,8 +369,10 @@ the case today, and where one is not built yet, says so.
        ripple near the loop bandwidth into every ring.
      - jitter not counted
      - A filtered copy of tap_mid (4 µs) at the pair. Drafted, not landed.
-     - Not built: the model bench's supply run (pending row
-       ``supply-run``).
+     - The model bench's supply run: pushing on the whole vdd and on one
+       ring's vdd at 1 MHz and at 2 MHz, and the jitter of 1 mV rms of
+       white supply noise through the loop, printed beside the jitter by
+       source (second cut: 39.9 ps at typical).
    * - W1
      - A degenerated pair's gain is set by its resistor, so Kvco/f moves
        with temperature while the trim is set once.
@@ -379,8 +381,10 @@ the case today, and where one is not built yet, says so.
        Drafted, not landed.
      - The ring bench's ``kvco_m40_mhz_per_v``, ``kvco_27_mhz_per_v``,
        ``kvco_125_mhz_per_v`` and ``kvco_over_f_spread`` (2.09 at typical
-       on the landed cell). The model's far-end bandwidth is not landed
-       (pending row ``model-kvco-drift``).
+       on the landed cell); the model bench's Kvco at both ends of the
+       range and the loop's bandwidth and margin at the far end of each
+       ramp with the trim from calibration (``ramp_far_bw_mhz_up`` and
+       the rest).
    * - W2
      - The threshold law belongs to the second cut's stage.
      - would overcorrect a stage limited by its current
@@ -396,8 +400,9 @@ the case today, and where one is not built yet, says so.
      - fine_fast shorts both static lines. Drafted, not landed.
      - The ring bench's ``fast_filter_tau_ns`` and ``filter_tau_us`` at
        every corner (23.0 ns and 0.756 µs at typical on the landed cell,
-       whose band steps do not pass the filter). The model's band lag is
-       not landed (pending row ``model-kvco-drift``).
+       whose band steps do not pass the filter). The model passes band
+       steps and point loads through the same lag where the cell does
+       (``band_lag``, off for the landed cell).
    * - W4
      - A linear filter keeps a code change's charge kick as a phase jump.
      - misses ramp_phase_error
