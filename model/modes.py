@@ -50,6 +50,10 @@ def fine_for(params, band, target, vc, temp=None):
     return int(np.argmin(np.abs(rel - ratio)))
 
 
+class NoBand(ValueError):
+    """No band holds the target frequency within the fine range."""
+
+
 def choose_band(params, target, temp=None):
     """Band whose fine code for the target at the middle tap lies nearest mid-code."""
     mid = params.vc_of_share(params.window_shares[TAP_MID])
@@ -62,7 +66,7 @@ def choose_band(params, target, temp=None):
         if best is None or distance < best[2]:
             best = (band, fine, distance)
     if best is None:
-        raise ValueError(f"no band reaches {target / 1e6:.1f} MHz with the fine range at the middle tap")
+        raise NoBand(f"no band reaches {target / 1e6:.1f} MHz with the fine range at the middle tap")
     return best[0], best[1]
 
 

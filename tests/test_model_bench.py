@@ -621,3 +621,18 @@ def test_far_ends_calibrate_at_the_start_of_each_ramp_and_take_the_other_end():
         assert far["trim"] == start["trim"]
         assert far["kvco"] / start["kvco"] == pytest.approx(at_far / at_start, rel=1e-9)
     assert found["up"]["far"]["bandwidth_hz"] > found["down"]["far"]["bandwidth_hz"]
+
+
+@pytest.mark.parametrize("slow_end", ["cold", "hot"])
+def test_a_ramp_that_cannot_calibrate_at_its_start_says_so(slow_end, capsys):
+    from dataclasses import replace
+    from model import modes
+    from model.params import LoopParams
+    bench_run = model_run()
+    rule = modes.nearest_trim_rule(modes.planned_trim_table())
+    # every band at half its frequency at one end: 600 MHz cannot be reached there
+    params = replace(LoopParams(), **{f"drift_{slow_end}": [0.5] * 8})
+    found = bench_run.far_ends(params, rule)
+    stuck, fine = ("up", "down") if slow_end == "cold" else ("down", "up")
+    assert "no band reaches 600.0 MHz" in found[stuck]["not_calibrated"]
+    assert "far" in found[fine] and "not_calibrated" not in found[fine]

@@ -43,7 +43,13 @@ def far_ends(params, trim_code):
     cold, hot = loop_params.TEMPERATURE_ENDS
     found = {}
     for direction, start, end in (("up", cold, hot), ("down", hot, cold)):
-        calibrated, far = modes.far_end(params, OPERATING_POINT, trim_code, start, end)
+        # Where no band holds 600 MHz at the start temperature the ramp cannot calibrate there,
+        # and the far end has no figure; the reason is printed in its place.
+        try:
+            calibrated, far = modes.far_end(params, OPERATING_POINT, trim_code, start, end)
+        except modes.NoBand as error:
+            found[direction] = {"start_temp": start, "end_temp": end, "not_calibrated": str(error)}
+            continue
         found[direction] = {"start_temp": start, "end_temp": end, "start": calibrated.as_dict(), "far": far.as_dict()}
     return found
 
@@ -282,6 +288,10 @@ def print_figures(results, params, report):
         print(f"loop_bw_mhz = {case['loop_bw_mhz']:.4f}")
         print(f"phase_margin_deg = {case['phase_margin_deg']:.3f}")
     for direction, found in results["far_ends"].items():
+        if "not_calibrated" in found:
+            print(f"# ramp {direction}: no figure at the far end, because calibration at {found['start_temp']:g} C "
+                  f"fails: {found['not_calibrated']}")
+            continue
         start, far = found["start"], found["far"]
         print(f"# ramp {direction}: calibrated at {found['start_temp']:g} C to band {start['band']}, fine "
               f"{start['fine']}, trim {start['trim']}, Kvco {start['kvco'] / 1e6:.1f} MHz/V; at {found['end_temp']:g} C "
