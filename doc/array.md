@@ -215,10 +215,11 @@ ring carries a third of the drive.
 - The falling clock edge of a drooped ring is 69 to 87 ps late, while its
   rising edge is within 4 ps. The shared ring node swings from the nominal
   rings' supply, and the drooped buffer's first-stage PMOS turns on only
-  once that node falls below its own lower supply less a threshold. The tile
-  is clocked on rising edges, so skew_droop holds, but the duty cycle of a
-  drooped region moves by about 10 %. With the buffer's first stage on vdd,
-  which is present at each ring for its follower, one buffer moves by
+  once that node falls below its own lower supply less a threshold.
+  skew_droop is defined on rising edges and holds there; the drooped ring's
+  falling edges miss 70 ps in five of the six runs above, and the duty cycle
+  of a drooped region moves by about 10 %. With the buffer's first stage on
+  vdd, which is present at each ring for its follower, one buffer moves by
   -7.3 ps on the falling edge and +15.0 ps on the rising edge at 0.9 vdd
   (`buffer_delay.py --split-supply`). That changes the supply plan and the
   buffer's ports, so it waits for review.
